@@ -1,0 +1,64 @@
+"""Cell generators, one per family, and the registry of built cells."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from importlib import resources
+from typing import Callable
+
+import klayout.db as kdb
+
+from . import dly as _dly
+from .draw import Canvas, Pin
+
+
+@dataclass(frozen=True)
+class CellDef:
+    name: str
+    family: str
+    drive: int
+    draw: Callable[[Canvas, int], None]
+    ports: tuple[str, ...]          # canonical pin order of the .SUBCKT line
+
+
+CELLS: dict[str, CellDef] = {
+    "irt_dly_1": CellDef("irt_dly_1", "dly", 1, _dly.draw, ("A", "BIAS", "Y", "VDD", "VSS")),
+}
+
+
+class UnknownCell(KeyError):
+    pass
+
+
+def get(name: str) -> CellDef:
+    if name not in CELLS:
+        raise UnknownCell(f"unknown cell {name!r}; known cells: {', '.join(sorted(CELLS))}")
+    return CELLS[name]
+
+
+def draw_into(layout: kdb.Layout, name: str) -> tuple[kdb.Cell, list[Pin]]:
+    """Draw a cell into a klayout.db layout (dbu 1 nm); return it with its pins."""
+    d = get(name)
+    cell = layout.create_cell(name)
+    canvas = Canvas(cell)
+    d.draw(canvas, d.drive)
+    return cell, canvas.pins
+
+
+def schematic(name: str) -> str:
+    """The hand-written CDL source of a cell (never derived from the layout)."""
+    get(name)
+    return resources.files(__package__).joinpath("schematics", f"{name}.cdl").read_text()
+
+
+def dly(drive: int = 1):
+    """The delay stage of the given drive as a gdsfactory Component."""
+    return component(f"irt_dly_{drive}")
+
+
+def component(name: str):
+    import gdsfactory as gf  # heavy import: only where a Component is asked for
+
+    c = gf.Component(name)
+    d = get(name)
+    d.draw(Canvas(c.kdb_cell), d.drive)
+    return c

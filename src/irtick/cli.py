@@ -1,0 +1,70 @@
+"""The irtick command: build, char, block."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import cells, corners, paths
+
+EXIT_USAGE = 2
+
+
+def _names(given: list[str]) -> list[str]:
+    names = given or sorted(cells.CELLS)
+    for n in names:
+        cells.get(n)          # raises UnknownCell before anything is written
+    return names
+
+
+def build(names: list[str], out: Path) -> list[Path]:
+    """GDS, CDL, LEF and Verilog of each cell into `out`."""
+    from .views import cdl, lef, verilog
+    from .views.liberty import reference_delays
+
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for n in names:
+        gds = out / f"{n}.gds"
+        cells.component(n).write_gds(str(gds))
+        written += [gds, cdl.write(n, out / f"{n}.cdl"), lef.write(gds, n, out / f"{n}.lef")]
+        lib = paths.committed_liberty(n, corners.CORNERS["tt"].lib_suffix)
+        delays = reference_delays(lib, n) if lib.exists() else None
+        written.append(verilog.write(n, out / f"{n}.v", delays))
+    return written
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="irtick", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="write GDS, CDL, LEF and Verilog into build/")
+    b.add_argument("cells", nargs="*")
+    b.add_argument("--out", type=Path, default=paths.BUILD)
+    c = sub.add_parser("char", help="characterise cells into Liberty, one file per corner")
+    c.add_argument("cells", nargs="+")
+    c.add_argument("--corner", default="tt,ss")
+    c.add_argument("--out", type=Path, default=paths.BUILD / "char")
+    k = sub.add_parser("block", help="place and route the test block with OpenROAD")
+    k.add_argument("--out", type=Path, default=paths.BUILD / "block")
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "build":
+            for p in build(_names(args.cells), args.out):
+                print(p)
+        elif args.cmd == "char":
+            names = _names(args.cells)
+            corner_list = corners.parse(args.corner)
+            from .char import liberty_run
+            for p in liberty_run.characterise(names, corner_list, args.out):
+                print(p)
+        elif args.cmd == "block":
+            from .block import flow
+            print(flow.run(args.out))
+    except (cells.UnknownCell, corners.UnknownCorner) as e:
+        print(f"irtick: {e.args[0]}", file=sys.stderr)
+        return EXIT_USAGE
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

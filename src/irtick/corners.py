@@ -1,0 +1,44 @@
+"""Process/voltage/temperature corners of characterisation, and the nominal bias."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    model_section: str   # section of the kit's cornerMOSlv.lib
+    vdd: float           # V
+    temp: float          # degC
+
+    @property
+    def lib_suffix(self) -> str:
+        """Kit-style corner tag, e.g. tt_1p20V_25C."""
+        v = f"{self.vdd:.2f}".replace(".", "p")
+        t = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
+        return f"{self.name}_{v}V_{t}C"
+
+
+CORNERS: dict[str, Corner] = {
+    "tt": Corner("tt", "mos_tt", 1.20, 25.0),
+    "ss": Corner("ss", "mos_ss", 1.08, 125.0),
+}
+
+# Nominal voltage on the bias track for irt_dly_* (V).  Chosen from the bias
+# sweep in docs/irt_dly_1.md; the replica loop (irt_rbias) will later drive it.
+NOMINAL_BIAS = 0.75
+
+
+class UnknownCorner(KeyError):
+    pass
+
+
+def parse(names: str) -> list[Corner]:
+    out = []
+    for n in [x.strip() for x in names.split(",") if x.strip()]:
+        if n not in CORNERS:
+            raise UnknownCorner(f"unknown corner {n!r}; known corners: {', '.join(CORNERS)}")
+        out.append(CORNERS[n])
+    if not out:
+        raise UnknownCorner(f"no corner given; known corners: {', '.join(CORNERS)}")
+    return out

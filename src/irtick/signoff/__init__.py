@@ -1,0 +1,1 @@
+"""Sign-off runners (DRC, LVS, extraction) and the parsers of their verdicts."""

@@ -1,0 +1,1 @@
+"""Writers of the cell views: CDL, LEF, Verilog and Liberty."""

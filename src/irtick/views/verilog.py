@@ -1,0 +1,40 @@
+"""Verilog model: zero-delay function, specify delays read from the Liberty file."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from .. import cells
+from . import cdl
+
+# Logic function of each family, as a Verilog primitive on (output, input)
+FUNCTION = {"dly": "buf"}
+
+
+def model(name: str, arc_delays_ns: dict[tuple[str, str], tuple[float, float]] | None) -> str:
+    """Module text.  arc_delays_ns: {(input, output): (rise, fall)} from Liberty,
+    written into the specify block; None writes no specify block."""
+    d = cells.get(name)
+    text = cells.schematic(name)
+    info = cdl.pin_info(text)
+    signal = [p for p in cdl.ports(text, name) if info[p] != "B"]
+    outs = [p for p in signal if info[p] == "O"]
+    ins = [p for p in signal if info[p] == "I"]
+    lines = [f"// {name}: function of the hand schematic; power pins implicit, as the kit's models.",
+             "`timescale 1ns/1ps", f"module {name} ({', '.join(outs + ins)});"]
+    lines += [f"  output {p};" for p in outs] + [f"  input {p};" for p in ins]
+    if d.family == "dly":
+        lines.append(f"  {FUNCTION['dly']} (Y, A);")
+    else:
+        raise ValueError(f"no Verilog function for family {d.family}")
+    if arc_delays_ns:
+        lines.append("  specify")
+        for (i, o), (rise, fall) in sorted(arc_delays_ns.items()):
+            lines.append(f"    ({i} => {o}) = ({rise:.4f}, {fall:.4f});")
+        lines.append("  endspecify")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def write(name: str, path: Path, arc_delays_ns=None) -> Path:
+    path.write_text(model(name, arc_delays_ns))
+    return path
