@@ -7,7 +7,7 @@ from typing import Callable
 
 import klayout.db as kdb
 
-from . import dly as _dly
+from . import delay as _delay
 from .draw import Canvas, Pin
 
 
@@ -21,7 +21,7 @@ class CellDef:
 
 
 CELLS: dict[str, CellDef] = {
-    "irt_dly_1": CellDef("irt_dly_1", "dly", 1, _dly.draw, ("A", "BIAS", "Y", "VDD", "VSS")),
+    "irt_dly_1": CellDef("irt_dly_1", "dly", 1, _delay.draw, ("A", "BIAS", "Y", "VDD", "VSS")),
 }
 
 

@@ -69,3 +69,9 @@ def build(cell_gds: Path, cell: str, out_gds: Path, top: str | None = None) -> s
     opts.select_cell(top_cell.cell_index())
     ly.write(str(out_gds), opts)
     return top
+
+
+def track_gate(array_gds: Path, top: str):
+    """Bias-track rule on an abutment array (see signoff/track.py)."""
+    from . import track
+    return track.check(array_gds, top)

@@ -31,6 +31,8 @@ def _orientations(cell_box: kdb.Box) -> list[kdb.Trans]:
 
 def equal_kit_cells(gds: Path, cell: str) -> list[str]:
     """Names of kit cells whose Activ, GatPoly and Metal1 equal those of `cell`."""
+    if not Path(gds).is_file():
+        raise kit.MissingInput(f"XOR input missing: {gds}")
     ours = kdb.Layout()
     ours.read(str(gds))
     c = ours.cell(cell)

@@ -1,6 +1,6 @@
 """The bias-controlled delay-stage family (irt_dly_<drive>).
 
-Circuit (the hand-written schematic is schematics/irt_dly_1.cdl): two inverters
+Circuit (hand-written schematic: schematics/irt_dly_1.cdl): two inverters
 whose pull-down runs through an NMOS with its gate on BIAS (the current-starved
 stages; they set the fall of N1 after A rises and the fall of N2 after A falls,
 so both output edges follow BIAS), then two plain inverters that restore sharp

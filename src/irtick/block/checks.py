@@ -1,0 +1,310 @@
+"""Readers and verdicts for the routed block's outputs.
+
+Each reader raises irtick.kit.MissingInput when its input is missing or
+cannot be read: a check that cannot run fails, it never counts as a zero.
+"""
+from __future__ import annotations
+
+import json
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..kit import MissingInput
+
+
+# --- the detailed router ---------------------------------------------------------------
+
+_DRT_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+_DRT_DONE = "[INFO DRT-0198] Complete detail routing."
+_RPT_ENTRY = re.compile(r"^violation type:", re.M)
+
+
+@dataclass(frozen=True)
+class RouterResult:
+    log_count: int        # last "Number of violations" before "Complete detail routing"
+    metric_count: int     # detailedroute__route__drc_errors of the stage's metrics
+    report_count: int     # entries in the router's DRC report
+
+    @property
+    def violations(self) -> int:
+        return self.log_count
+
+    @property
+    def clean(self) -> bool:
+        return self.violations == 0
+
+
+def router_result(log: Path, metrics: Path, report: Path) -> RouterResult:
+    """The detailed router's final violation count, read three ways that must agree."""
+    for p in (log, metrics, report):
+        if not p.is_file():
+            raise MissingInput(f"router output missing: {p}")
+    text = log.read_text(errors="replace")
+    end = text.rfind(_DRT_DONE)
+    if end < 0:
+        raise MissingInput(f"{log}: no '{_DRT_DONE}' line")
+    counts = _DRT_COUNT.findall(text[:end])
+    if not counts:
+        raise MissingInput(f"{log}: no violation count before the end of detailed routing")
+    try:
+        data = json.loads(metrics.read_text())
+        metric = int(data["detailedroute__route__drc_errors"])
+    except (ValueError, KeyError, TypeError) as e:
+        raise MissingInput(f"{metrics}: no detailedroute__route__drc_errors: {e}") from e
+    rpt = report.read_text(errors="replace")
+    entries = len(_RPT_ENTRY.findall(rpt))
+    if rpt.strip() and entries == 0:
+        raise MissingInput(f"{report}: text without a 'violation type:' entry")
+    result = RouterResult(int(counts[-1]), metric, entries)
+    if not (result.log_count == result.metric_count == result.report_count):
+        raise MissingInput(f"router counts disagree: log {result.log_count}, "
+                           f"metrics {result.metric_count}, report {result.report_count}")
+    return result
+
+
+# --- flow metrics ---------------------------------------------------------------------------
+
+FIGURE_KEYS = {
+    "cells": "finish__design__instance__count",
+    "cell_area_um2": "finish__design__instance__area",
+    "fill_cells": "finish__design__instance__count__class:fill_cell",
+    "die_area_um2": "finish__design__die__area",
+    "core_area_um2": "finish__design__core__area",
+    "utilization": "finish__design__instance__utilization",
+    "setup_ws_ns": "finish__timing__setup__ws",
+    "hold_ws_ns": "finish__timing__hold__ws",
+    "setup_tns_ns": "finish__timing__setup__tns",
+    "hold_tns_ns": "finish__timing__hold__tns",
+}
+
+
+def figures(report_metrics: Path) -> dict[str, float]:
+    """The block's figures from the final report's metrics (6_report.json)."""
+    if not report_metrics.is_file():
+        raise MissingInput(f"flow metrics missing: {report_metrics}")
+    try:
+        data = json.loads(report_metrics.read_text())
+    except ValueError as e:
+        raise MissingInput(f"{report_metrics}: not JSON: {e}") from e
+    out: dict[str, float] = {}
+    for name, key in FIGURE_KEYS.items():
+        if key not in data:
+            raise MissingInput(f"{report_metrics}: no {key}")
+        try:
+            out[name] = float(data[key])
+        except (TypeError, ValueError):
+            raise MissingInput(f"{report_metrics}: {key} = {data[key]!r} is not a number") from None
+    out["worst_slack_ns"] = worst_slack([out["setup_ws_ns"], out["hold_ws_ns"]])
+    return out
+
+
+def worst_slack(slacks: list[float]) -> float:
+    """The worst (least) of several slacks."""
+    if not slacks:
+        raise MissingInput("no slack to judge")
+    return min(slacks)
+
+
+# --- the routed netlist (CDL from write_cdl) --------------------------------------------------
+
+def _cdl_lines(text: str) -> list[str]:
+    """CDL lines with '+' continuations joined and comments dropped."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise MissingInput("CDL continuation without a line")
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def subckts(text: str) -> dict[str, tuple[list[str], list[tuple[str, list[str], str]]]]:
+    """name -> (ports, [(instance, nets, master)]) of every .SUBCKT in a CDL text."""
+    found: dict[str, tuple[list[str], list[tuple[str, list[str], str]]]] = {}
+    current: str | None = None
+    for line in _cdl_lines(text):
+        words = line.split()
+        head = words[0].upper()
+        if head == ".SUBCKT":
+            current = words[1]
+            found[current] = (words[2:], [])
+        elif head == ".ENDS":
+            current = None
+        elif current is not None and head.startswith("X"):
+            nets = [w for w in words[1:] if "=" not in w]
+            found[current][1].append((words[0][1:], nets[:-1], nets[-1]))
+    return found
+
+
+@dataclass(frozen=True)
+class NetlistCheck:
+    masters: dict[str, int]        # master -> instance count in the top circuit
+    bias_loads: list[str]          # instance/pin on the BIAS net
+    problems: tuple[str, ...]
+
+    @property
+    def ok(self) -> bool:
+        return not self.problems
+
+
+def check_netlist(top_cdl: Path, master_cdls: list[Path], top: str,
+                  irtick_cells: dict[str, int], bias_net: str = "BIAS") -> NetlistCheck:
+    """The routed block's netlist holds the expected irtick instances, and the bias
+    net runs from the top port to the BIAS pin of each of them and to nothing else
+    (no buffer, no other load)."""
+    for p in (top_cdl, *master_cdls):
+        if not Path(p).is_file():
+            raise MissingInput(f"netlist missing: {p}")
+    blocks = subckts(Path(top_cdl).read_text())
+    if top not in blocks:
+        raise MissingInput(f"{top_cdl}: no .SUBCKT {top}")
+    masters: dict[str, list[str]] = {}
+    for m in master_cdls:
+        for name, (ports, _) in subckts(Path(m).read_text()).items():
+            masters[name] = ports
+    top_ports, insts = blocks[top]
+    problems: list[str] = []
+    counts: dict[str, int] = {}
+    bias_loads: list[str] = []
+    for inst, nets, master in insts:
+        counts[master] = counts.get(master, 0) + 1
+        if master not in masters:
+            problems.append(f"{inst}: master {master} not in the cell netlists")
+            continue
+        pins = masters[master]
+        if len(pins) != len(nets):
+            problems.append(f"{inst}: {len(nets)} nets for {len(pins)} pins of {master}")
+            continue
+        bias_loads += [f"{inst}/{pin}" for pin, net in zip(pins, nets) if net == bias_net]
+    if bias_net not in top_ports:
+        problems.append(f"{bias_net} is not a port of {top}")
+    for cell, n in irtick_cells.items():
+        if counts.get(cell, 0) != n:
+            problems.append(f"{counts.get(cell, 0)} instances of {cell}, expected {n}")
+    expected = sorted(f"{inst}/BIAS" for inst, _, master in insts if master in irtick_cells)
+    if sorted(bias_loads) != expected:
+        problems.append(f"net {bias_net} reaches {sorted(bias_loads)}, expected {expected}")
+    return NetlistCheck(counts, sorted(bias_loads), tuple(problems))
+
+
+OPEN_NET_PREFIX = "_unconnected_"   # write_cdl's name for a net on one open pin
+
+
+def open_cell_pins(top_cdl: Path, master_cdls: list[Path], top: str) -> set[tuple[str, str]]:
+    """(cell, PIN) pairs, cell in lower case and pin in upper case, that the routed
+    netlist leaves open (a write_cdl '_unconnected_' net) on every instance of the cell."""
+    blocks = subckts(Path(top_cdl).read_text())
+    if top not in blocks:
+        raise MissingInput(f"{top_cdl}: no .SUBCKT {top}")
+    masters: dict[str, list[str]] = {}
+    for m in master_cdls:
+        for name, (ports, _) in subckts(Path(m).read_text()).items():
+            masters[name] = ports
+    top_ports, insts = blocks[top]
+    uses: dict[str, int] = {}
+    for _, nets, _ in insts:
+        for net in nets:
+            uses[net] = uses.get(net, 0) + 1
+    seen: dict[tuple[str, str], bool] = {}
+    for _, nets, master in insts:
+        pins = masters.get(master)
+        if pins is None or len(pins) != len(nets):
+            continue
+        for pin, net in zip(pins, nets):
+            key = (master.lower(), pin.upper())
+            is_open = net.startswith(OPEN_NET_PREFIX) and uses[net] == 1 and net not in top_ports
+            seen[key] = seen.get(key, True) and is_open
+    return {k for k, v in seen.items() if v}
+
+
+# --- abutment in the final DEF ------------------------------------------------------------------
+
+_DEF_UNITS = re.compile(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;")
+_DEF_COMP = re.compile(r"^\s*-\s+(\S+)\s+(\S+)\s+\+\s+(PLACED|FIXED|COVER|FIRM)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)",
+                       re.M)
+# DEF orientation of a cell in a row of the given OpenDB orientation
+_DEF_ORIENT = {"R0": {"N", "FN"}, "MX": {"FS", "S"}}
+
+
+def def_components(def_text: str) -> tuple[int, dict[str, tuple[str, str, int, int, str]]]:
+    m = _DEF_UNITS.search(def_text)
+    if m is None:
+        raise MissingInput("DEF without UNITS DISTANCE MICRONS")
+    comps = {name: (master, status, int(x), int(y), orient)
+             for name, master, status, x, y, orient in _DEF_COMP.findall(def_text)}
+    if not comps:
+        raise MissingInput("DEF without placed components")
+    return int(m.group(1)), comps
+
+
+def check_abutment(def_path: Path, groups, cell_width_um: dict[str, float]) -> list[str]:
+    """Problems with the abutted groups in a DEF: each group on one row, in the row's
+    orientation, each cell's left edge on the previous cell's right edge."""
+    if not Path(def_path).is_file():
+        raise MissingInput(f"DEF missing: {def_path}")
+    units, comps = def_components(Path(def_path).read_text())
+    problems: list[str] = []
+    for orient, names in groups:
+        prev = None
+        for name in names:
+            if name not in comps:
+                problems.append(f"{name} not placed")
+                prev = None
+                continue
+            master, status, x, y, o = comps[name]
+            if master not in cell_width_um:
+                problems.append(f"{name}: master {master} has no known width")
+                prev = None
+                continue
+            if o not in _DEF_ORIENT[orient]:
+                problems.append(f"{name}: orientation {o} in a group of {orient} rows")
+            if prev is not None:
+                pmaster, px, py = prev
+                right = px + round(cell_width_um[pmaster] * units)
+                if y != py or x != right:
+                    problems.append(f"{name} at ({x}, {y}) does not abut the previous cell "
+                                    f"(right edge {right}, row {py})")
+            prev = (master, x, y)
+    return problems
+
+
+def lef_width_um(lef: Path, macro: str) -> float:
+    text = Path(lef).read_text()
+    m = re.search(rf"MACRO\s+{re.escape(macro)}\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", text, re.S)
+    if m is None:
+        raise MissingInput(f"{lef}: no SIZE of {macro}")
+    return float(m.group(1))
+
+
+# --- top-level labels in the merged GDS ------------------------------------------------------------
+
+def top_labels(gds: Path, top: str) -> dict[str, set[tuple[int, int]]]:
+    """Text strings on the top cell -> the (layer, datatype) pairs they sit on."""
+    import klayout.db as kdb
+
+    if not Path(gds).is_file():
+        raise MissingInput(f"GDS missing: {gds}")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise MissingInput(f"{gds}: no cell {top}")
+    out: dict[str, set[tuple[int, int]]] = {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        for s in cell.shapes(li).each():
+            if s.is_text():
+                out.setdefault(s.text_string, set()).add((info.layer, info.datatype))
+    return out
+
+
+def unlabelled_ports(labels: dict[str, set[tuple[int, int]]], ports: list[str],
+                     text_datatype: int = 25) -> list[str]:
+    """Ports without a label on a text layer (datatype 25) of the kit, which its LVS reads."""
+    return sorted(p for p in ports if not any(dt == text_datatype for _, dt in labels.get(p, ())))

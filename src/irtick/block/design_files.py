@@ -1,0 +1,205 @@
+"""The block's design files (package data in block/design/) and what they state.
+
+The design is a gate-level netlist, its SDC, two flow hooks and a config.mk
+template.  This module reads them: the irtick cells the netlist instantiates,
+the abutted groups that the placement hook puts edge to edge, and the values
+of the SDC (compared with docs/block.md by a test).
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+
+DESIGN_NAME = "irt_blk"
+NETLIST = "irt_blk.v"
+SDC = "irt_blk.sdc"
+CONFIG_TEMPLATE = "config.mk.in"
+HOOKS = ("pre_floorplan.tcl", "post_floorplan.tcl")
+FILES = (NETLIST, SDC, CONFIG_TEMPLATE, *HOOKS)
+
+# Groups of irt_dly_1 instances placed cell edge on cell edge, so that their
+# bias tracks join: (row orientation, instance names).  The placement hook
+# reads these from groups.tcl, which flow.py writes from this table.
+ABUTTED_GROUPS: tuple[tuple[str, tuple[str, ...]], ...] = (
+    ("R0", ("dly0", "dly1", "dly2", "dly3")),
+    ("MX", ("dly4", "dly5")),
+)
+
+
+class DesignError(ValueError):
+    """A design file says something this module cannot read: a failed check."""
+
+
+def design_dir() -> Path:
+    return Path(str(resources.files("irtick.block").joinpath("design")))
+
+
+def read(name: str) -> str:
+    p = design_dir() / name
+    if not p.is_file():
+        raise DesignError(f"design file missing: {p}")
+    return p.read_text()
+
+
+def groups_tcl(groups=ABUTTED_GROUPS) -> str:
+    body = "\n".join(f"  {orient} {{{' '.join(names)}}}" for orient, names in groups)
+    return ("# Written by irtick.block.flow from design_files.ABUTTED_GROUPS.\n"
+            f"set irt_groups {{\n{body}\n}}\n")
+
+
+# --- the netlist --------------------------------------------------------------------
+
+_INST = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s+([A-Za-z_][A-Za-z0-9_]*)\s*\(", re.M)
+_KEYWORDS = {"module", "input", "output", "inout", "wire", "endmodule", "assign"}
+
+
+def instances(verilog: str) -> dict[str, str]:
+    """Instance name -> master of a flat gate-level module."""
+    out: dict[str, str] = {}
+    for master, inst in _INST.findall(verilog):
+        if master in _KEYWORDS:
+            continue
+        if inst in out:
+            raise DesignError(f"instance {inst} appears twice")
+        out[inst] = master
+    if not out:
+        raise DesignError("no instance found in the netlist")
+    return out
+
+
+def ports(verilog: str) -> list[str]:
+    m = re.search(r"^\s*module\s+\w+\s*\(([^)]*)\)\s*;", verilog, re.M)
+    if m is None:
+        raise DesignError("no module header")
+    return [p.strip() for p in m.group(1).split(",") if p.strip()]
+
+
+# --- the SDC --------------------------------------------------------------------------
+
+@dataclass
+class SdcValues:
+    design: str = ""
+    clocks: dict[str, tuple[float, str]] = field(default_factory=dict)   # name -> (period ns, port)
+    uncertainty: dict[str, float] = field(default_factory=dict)          # clock -> ns
+    input_delay: dict[str, tuple[float, str]] = field(default_factory=dict)   # port -> (ns, clock)
+    output_delay: dict[str, tuple[float, str]] = field(default_factory=dict)  # port -> (ns, clock)
+    load: dict[str, float] = field(default_factory=dict)                 # port -> pF
+    max_transition: float | None = None                                  # ns, whole design
+    max_fanout: float | None = None                                      # whole design
+    max_capacitance: float | None = None                                 # pF, whole design
+    derates: list[str] = field(default_factory=list)                     # set_timing_derate lines
+    false_from: list[str] = field(default_factory=list)                  # ports
+
+
+def _objs(text: str) -> list[str]:
+    m = re.fullmatch(r"\[get_(?:ports|clocks)\s+(?:\{([^}]*)\}|(\S+))\]", text.strip())
+    if m is None:
+        raise DesignError(f"unparsed object list {text!r}")
+    return (m.group(1) or m.group(2)).split()
+
+
+def _num(text: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise DesignError(f"not a plain number: {text!r}") from None
+
+
+def parse_sdc(text: str) -> SdcValues:
+    """The values of the block's SDC.  Every non-comment line must be one of the
+    commands below with plain numbers; anything else raises DesignError."""
+    v = SdcValues()
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        cmd, _, rest = line.partition(" ")
+        rest = rest.strip()
+        try:
+            if cmd == "current_design":
+                v.design = rest
+            elif cmd == "create_clock":
+                m = re.fullmatch(r"-name\s+(\S+)\s+-period\s+(\S+)\s+(\[.*\])", rest)
+                if m is None:
+                    raise DesignError("create_clock form")
+                (port,) = _objs(m.group(3))
+                v.clocks[m.group(1)] = (_num(m.group(2)), port)
+            elif cmd == "set_clock_uncertainty":
+                m = re.fullmatch(r"(\S+)\s+(\[.*\])", rest)
+                if m is None:
+                    raise DesignError("set_clock_uncertainty form")
+                for c in _objs(m.group(2)):
+                    v.uncertainty[c] = _num(m.group(1))
+            elif cmd in ("set_input_delay", "set_output_delay"):
+                m = re.fullmatch(r"(\S+)\s+-clock\s+(\S+)\s+(\[.*\])", rest)
+                if m is None:
+                    raise DesignError(f"{cmd} form")
+                table = v.input_delay if cmd == "set_input_delay" else v.output_delay
+                for p in _objs(m.group(3)):
+                    if p in table:
+                        raise DesignError(f"{cmd} twice on {p}")
+                    table[p] = (_num(m.group(1)), m.group(2))
+            elif cmd == "set_load":
+                m = re.fullmatch(r"(\S+)\s+(\[.*\])", rest)
+                if m is None:
+                    raise DesignError("set_load form")
+                for p in _objs(m.group(2)):
+                    v.load[p] = _num(m.group(1))
+            elif cmd in ("set_max_transition", "set_max_fanout", "set_max_capacitance"):
+                m = re.fullmatch(r"(\S+)\s+\[current_design\]", rest)
+                if m is None:
+                    raise DesignError(f"{cmd} form")
+                setattr(v, cmd[4:], _num(m.group(1)))
+            elif cmd == "set_timing_derate":
+                v.derates.append(rest)
+            elif cmd == "set_false_path":
+                m = re.fullmatch(r"-from\s+(\[.*\])", rest)
+                if m is None:
+                    raise DesignError("set_false_path form")
+                v.false_from += _objs(m.group(1))
+            else:
+                raise DesignError(f"unknown command {cmd}")
+        except DesignError as e:
+            raise DesignError(f"SDC line {n}: {e}: {raw.strip()!r}") from None
+    if not v.clocks:
+        raise DesignError("SDC defines no clock")
+    return v
+
+
+def _fmt(x: float) -> str:
+    return f"{x:g}"
+
+
+def _ports_key(ports: list[str]) -> str:
+    return " ".join(sorted(ports, key=lambda p: (re.sub(r"\d+$", "", p), int(re.search(r"(\d*)$", p).group(1) or 0))))
+
+
+def stated_values(v: SdcValues, lib_corner_suffix: str, rc_source: str) -> dict[str, str]:
+    """The timing set-up as key -> value strings, in the form docs/block.md states it:
+    one entry per clock, per delay value (ports with equal values grouped) and per limit."""
+    out: dict[str, str] = {"design": v.design}
+    for name, (period, port) in v.clocks.items():
+        out[f"clock {name} port"] = port
+        out[f"clock {name} period"] = _fmt(period)
+        out[f"clock {name} uncertainty"] = _fmt(v.uncertainty[name]) if name in v.uncertainty else "none"
+    for label, table in (("input_delay", v.input_delay), ("output_delay", v.output_delay)):
+        grouped: dict[tuple[float, str], list[str]] = {}
+        for port, key in table.items():
+            grouped.setdefault(key, []).append(port)
+        for (value, clock), ports in grouped.items():
+            out[f"{label} {_ports_key(ports)}"] = f"{_fmt(value)} {clock}"
+    grouped_load: dict[float, list[str]] = {}
+    for port, value in v.load.items():
+        grouped_load.setdefault(value, []).append(port)
+    for value, ports in grouped_load.items():
+        out[f"load {_ports_key(ports)}"] = _fmt(value)
+    for limit in ("max_transition", "max_fanout", "max_capacitance"):
+        value = getattr(v, limit)
+        out[limit] = "none" if value is None else _fmt(value)
+    out["derates"] = "; ".join(v.derates) if v.derates else "none"
+    out["false_path from"] = " ".join(sorted(v.false_from)) if v.false_from else "none"
+    out["liberty corner"] = lib_corner_suffix
+    out["rc"] = rc_source
+    return out

@@ -1,0 +1,441 @@
+"""`irtick block`: place and route the test block with the OpenROAD flow scripts
+(platform ihp-sg13g2), then run the kit's DRC and LVS on the merged GDS.
+
+The flow runs in a work folder under the output folder, never inside
+$FLOW_HOME.  Gates: the detailed router ends with 0 violations, the kit's DRC
+(run_drc.py, no density) reports 0 items on 6_final.gds, and the kit's LVS
+(run_lvs.py, deep mode) matches 6_final.gds against a netlist written from the
+routed database (OpenROAD write_cdl) plus the cells' CDL.  `run` writes a report
+into the output folder and raises GateFailed if any gate fails.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from datetime import datetime, timezone
+from pathlib import Path
+
+from .. import corners, kit, paths
+from ..kit import MissingInput
+from ..signoff import drc as kit_drc
+from ..signoff import lvs as kit_lvs
+from . import checks, design_files
+
+PLATFORM = "ihp-sg13g2"
+OR_SEED = 42                      # the detailed router's seed (the flow's only seed)
+NUM_CORES_ENV = "IRTICK_NUM_CORES"
+DEFAULT_NUM_CORES = 4
+FLOW_TARGET = "finish"
+FLOW_TIMEOUT_S = 1800
+LIB_CORNER = "tt"                 # the Liberty corner the flow times with (ADDITIONAL_TYP_LIBS)
+FLOW_VARIANT = "base"
+# Parasitics: the config sets neither SET_RC_TCL nor RCX_RULES, so the platform's
+# files apply (a test reads the config template and the platform's config.mk).
+RC_SOURCE = "platform setRC.tcl and rcx_patterns.rules"
+
+
+class FlowFailed(RuntimeError):
+    """The OpenROAD flow or a tool it needs did not finish."""
+
+
+class GateFailed(RuntimeError):
+    """The block was routed but a gate (router, DRC, LVS, netlist, abutment) failed."""
+
+
+@dataclass(frozen=True)
+class CellViews:
+    name: str
+    lef: Path
+    gds: Path
+    cdl: Path
+    lib_tt: Path
+
+
+def irtick_cells_in_design() -> dict[str, int]:
+    """irtick cell -> number of instances in the block's netlist."""
+    from .. import cells
+
+    counts: dict[str, int] = {}
+    for master in design_files.instances(design_files.read(design_files.NETLIST)).values():
+        if master in cells.CELLS:
+            counts[master] = counts.get(master, 0) + 1
+    return counts
+
+
+def cell_views(names, build_dir: Path | None = None) -> list[CellViews]:
+    """The views the flow reads for each irtick cell: the committed LEF and Liberty
+    (lib/) and the GDS and CDL that `irtick build` writes (build/)."""
+    build_dir = paths.BUILD if build_dir is None else Path(build_dir)
+    suffix = corners.CORNERS[LIB_CORNER].lib_suffix
+    views = []
+    for n in sorted(names):
+        v = CellViews(n, paths.committed_lef(n), build_dir / f"{n}.gds", build_dir / f"{n}.cdl",
+                      paths.committed_liberty(n, suffix))
+        for p in (v.lef, v.gds, v.cdl, v.lib_tt):
+            if not p.is_file():
+                hint = " (run `irtick build`)" if p.parent == build_dir else ""
+                raise MissingInput(f"block input missing: {p}{hint}")
+        views.append(v)
+    return views
+
+
+def num_cores() -> int:
+    raw = os.environ.get(NUM_CORES_ENV, str(DEFAULT_NUM_CORES))
+    try:
+        n = int(raw)
+    except ValueError:
+        raise ValueError(f"{NUM_CORES_ENV}={raw!r} is not a whole number") from None
+    if n < 1:
+        raise ValueError(f"{NUM_CORES_ENV}={n} must be at least 1")
+    return n
+
+
+def write_design(design: Path, views: list[CellViews], seed: int = OR_SEED) -> Path:
+    """Copy the design files into `design` and fill the config template; return config.mk."""
+    design.mkdir(parents=True, exist_ok=True)
+    for name in design_files.FILES:
+        (design / name).write_text(design_files.read(name))
+    (design / "groups.tcl").write_text(design_files.groups_tcl())
+    fields = {
+        "@DESIGN_DIR@": str(design),
+        "@IRT_LEF@": " ".join(str(v.lef) for v in views),
+        "@IRT_GDS@": " ".join(str(v.gds) for v in views),
+        "@IRT_LIB_TT@": " ".join(str(v.lib_tt) for v in views),
+        "@OR_SEED@": str(seed),
+    }
+    text = design_files.read(design_files.CONFIG_TEMPLATE)
+    for key, value in fields.items():
+        if key not in text:
+            raise design_files.DesignError(f"config template has no field {key}")
+        text = text.replace(key, value)
+    body = "\n".join(l for l in text.splitlines() if not l.lstrip().startswith("#"))
+    left = re.findall(r"@[A-Z_]+@", body)
+    if left:
+        raise design_files.DesignError(f"config template fields left unfilled: {left}")
+    config = design / "config.mk"
+    config.write_text(text)
+    return config
+
+
+def results_dir(work: Path) -> Path:
+    return work / "results" / PLATFORM / design_files.DESIGN_NAME / FLOW_VARIANT
+
+
+def logs_dir(work: Path) -> Path:
+    return work / "logs" / PLATFORM / design_files.DESIGN_NAME / FLOW_VARIANT
+
+
+def reports_dir(work: Path) -> Path:
+    return work / "reports" / PLATFORM / design_files.DESIGN_NAME / FLOW_VARIANT
+
+
+def flow_command(config: Path, work: Path, cores: int) -> list[str]:
+    return ["make", "-f", str(kit.flow_home() / "Makefile"), f"DESIGN_CONFIG={config}",
+            f"WORK_HOME={work}", f"NUM_CORES={cores}", FLOW_TARGET]
+
+
+def run_orfs(work: Path, config: Path, cores: int) -> Path:
+    """Run the flow to the merged GDS; return 6_final.gds."""
+    kit.tool("make")
+    kit.tool("openroad")
+    kit.tool("klayout")
+    home = kit.flow_home()
+    if work.resolve().is_relative_to(home.resolve()):
+        raise FlowFailed(f"work folder {work} lies inside $FLOW_HOME")
+    env = dict(os.environ, FLOW_HOME=str(home), TMPDIR="/tmp")
+    env.pop("MAKEFLAGS", None)
+    env.pop("MFLAGS", None)
+    log = work / "flow.log"
+    with log.open("w") as fh:
+        try:
+            proc = subprocess.run(flow_command(config, work, cores), cwd=work, env=env,
+                                  stdout=fh, stderr=subprocess.STDOUT, timeout=FLOW_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise FlowFailed(f"flow timed out after {FLOW_TIMEOUT_S} s; see {log}") from None
+    if proc.returncode != 0:
+        raise FlowFailed(f"flow exit {proc.returncode}; see {log}")
+    gds = results_dir(work) / "6_final.gds"
+    if not gds.is_file():
+        raise FlowFailed(f"flow ended without {gds}; see {log}")
+    return gds
+
+
+CDL_TCL = """\
+read_db {odb}
+write_cdl -masters {{{masters}}} {out}
+"""
+
+
+def write_netlist(final_odb: Path, master_cdls: list[Path], out_dir: Path) -> tuple[Path, Path]:
+    """The routed block's CDL (OpenROAD write_cdl) and the LVS netlist: that CDL
+    followed by the cells' CDL.  Returns (block CDL, LVS netlist)."""
+    for p in (final_odb, *master_cdls):
+        if not Path(p).is_file():
+            raise MissingInput(f"netlist input missing: {p}")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    top_cdl = out_dir / f"{design_files.DESIGN_NAME}.cdl"
+    script = out_dir / "write_cdl.tcl"
+    script.write_text(CDL_TCL.format(odb=final_odb, masters=" ".join(map(str, master_cdls)),
+                                     out=top_cdl))
+    proc = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=600)
+    (out_dir / "write_cdl.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not top_cdl.is_file():
+        raise FlowFailed(f"write_cdl failed (exit {proc.returncode}); see {out_dir / 'write_cdl.log'}")
+    netlist = out_dir / f"{design_files.DESIGN_NAME}_lvs.cdl"
+    parts = [top_cdl.read_text()] + [Path(m).read_text() for m in master_cdls]
+    netlist.write_text("\n".join(p.rstrip() + "\n" for p in parts))
+    return top_cdl, netlist
+
+
+_LVS_LOOSE = "Selected IGNORE_TOP_PORTS_MISMATCH option: true"
+
+
+def unconnected_cell_pins(lvsdb: Path, top: str) -> dict[str, tuple[str, str]]:
+    """Pins of a kit or irtick cell that no net of the block reaches (a flop's
+    unused Q_N, say).  KLayout pairs them as Match with no layout-side pin; the
+    sign-off parser words each such pair as 'names differ'.  Returned in that
+    wording (message -> (cell, pin)); the top circuit is never here."""
+    import klayout.db as kdb
+
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    out: dict[str, tuple[str, str]] = {}
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        if a is None or b is None or a.name == top:
+            continue
+        for pp in xref.each_pin_pair(cp):
+            if (pp.first() is None and pp.second() is not None
+                    and pp.status() == kdb.NetlistCrossReference.Match):
+                pin = pp.second().name()
+                out[f"pin {a.name}/{b.name} (none)/{pin}: names differ"] = (a.name, pin)
+    return out
+
+
+def lvs_compare(gds: Path, netlist: Path, run_dir: Path,
+                open_pins: set[tuple[str, str]]) -> tuple[kit_lvs.LvsResult, list[str]]:
+    """The kit's LVS of the merged block (irtick.signoff.lvs.run).
+
+    Returns the result and the problems set apart from it: a cell pin that the
+    LVS pairs with no layout pin is set apart only when the routed netlist
+    leaves that pin open on every instance of the cell (`open_pins`, from
+    checks.open_cell_pins).  A run in which the deck loosened the top-port
+    compare on its own counts as a mismatch."""
+    kit_lvs.run(gds, netlist, design_files.DESIGN_NAME, run_dir)
+    return lvs_verdict(run_dir, Path(gds).stem, open_pins)
+
+
+def lvs_verdict(run_dir: Path, stem: str,
+                open_pins: set[tuple[str, str]]) -> tuple[kit_lvs.LvsResult, list[str]]:
+    """The verdict of a finished LVS run in `run_dir` (log and lvsdb named after
+    the layout's stem), read with irtick.signoff.lvs.judge; see lvs_compare."""
+    top = design_files.DESIGN_NAME
+    log, lvsdb = run_dir / f"{stem}.log", run_dir / f"{stem}.lvsdb"
+    if not log.is_file():
+        raise MissingInput(f"LVS log missing: {log}")
+    text = log.read_text(errors="replace")
+    result = kit_lvs.judge(top, text, lvsdb)
+    if _LVS_LOOSE in text:
+        result.problems.append("the deck ignored top-port mismatches")
+    floating = unconnected_cell_pins(lvsdb, top)
+    set_apart = [p for p in result.problems
+                 if p in floating and (floating[p][0].lower(), floating[p][1].upper()) in open_pins]
+    result.problems[:] = [p for p in result.problems if p not in set_apart]
+    return result, set_apart
+
+
+def drc_verdict(run_dir: Path) -> kit_drc.DrcResult:
+    """The verdict of a finished kit DRC run in `run_dir` (the runner's log
+    run_drc.out and the one *_full.lyrdb), read with irtick.signoff.drc.judge."""
+    log = run_dir / "run_drc.out"
+    reports = sorted(run_dir.glob("*_full.lyrdb"))
+    if not log.is_file() or len(reports) != 1:
+        raise MissingInput(f"{run_dir}: needs run_drc.out and one *_full.lyrdb")
+    return kit_drc.judge(design_files.DESIGN_NAME, reports[0], log.read_text(errors="replace"))
+
+
+@dataclass
+class BlockResult:
+    out_dir: Path
+    gds: Path
+    figures: dict[str, float]
+    router: checks.RouterResult
+    drc: kit_drc.DrcResult
+    lvs: kit_lvs.LvsResult
+    lvs_unconnected_pins: list[str]
+    netlist: checks.NetlistCheck
+    abutment: list[str]
+    unlabelled: list[str]
+    seconds: dict[str, float] = field(default_factory=dict)
+    info: dict[str, str] = field(default_factory=dict)
+
+    def gates(self) -> dict[str, bool]:
+        return {
+            "router: 0 violations": self.router.clean,
+            "kit DRC: 0 items": self.drc.clean,
+            "kit LVS: netlists match": self.lvs.match,
+            "netlist: irtick cells and BIAS net as designed": self.netlist.ok,
+            "abutted groups abut": not self.abutment,
+            "top ports labelled": not self.unlabelled,
+        }
+
+    @property
+    def passed(self) -> bool:
+        return all(self.gates().values())
+
+
+def _version(cmd: list[str]) -> str:
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+    out = (p.stdout or p.stderr).strip().splitlines()
+    return out[0].strip() if out else "unknown"
+
+
+def run_flow(out_dir: Path, views: list[CellViews] | None = None, cores: int | None = None,
+             seed: int = OR_SEED) -> BlockResult:
+    """Flow, netlist, then DRC and LVS side by side; returns every verdict (raises
+    only when a step cannot run)."""
+    out_dir = Path(out_dir).resolve()
+    expected = irtick_cells_in_design()
+    views = cell_views(expected) if views is None else views
+    cores = num_cores() if cores is None else cores
+    work = out_dir / "work"
+    if work.exists():
+        shutil.rmtree(work)       # a stale result must never stand in for this run
+    work.mkdir(parents=True)
+    seconds: dict[str, float] = {}
+
+    t0 = time.monotonic()
+    config = write_design(work / "design", views, seed)
+    gds = run_orfs(work, config, cores)
+    seconds["flow"] = time.monotonic() - t0
+
+    res, logs, reps = results_dir(work), logs_dir(work), reports_dir(work)
+    router = checks.router_result(logs / "5_2_route.log", logs / "5_2_route.json",
+                                  reps / "5_route_drc.rpt")
+    figs = checks.figures(logs / "6_report.json")
+
+    masters = [kit.stdcell("cdl"), *[v.cdl for v in views]]
+    top_cdl, netlist = write_netlist(res / "6_final.odb", masters, out_dir / "lvs")
+    net_check = checks.check_netlist(top_cdl, masters, design_files.DESIGN_NAME, expected)
+    open_pins = checks.open_cell_pins(top_cdl, masters, design_files.DESIGN_NAME)
+    widths = {v.name: checks.lef_width_um(v.lef, v.name) for v in views}
+    abut = checks.check_abutment(res / "6_final.def", design_files.ABUTTED_GROUPS, widths)
+    ports = design_files.ports(design_files.read(design_files.NETLIST))
+    unlabelled = checks.unlabelled_ports(checks.top_labels(gds, design_files.DESIGN_NAME), ports)
+
+    def timed(name, fn, *args):
+        s = time.monotonic()
+        try:
+            return fn(*args)
+        finally:
+            seconds[name] = time.monotonic() - s
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        f_drc = pool.submit(timed, "drc", kit_drc.run, gds, design_files.DESIGN_NAME, out_dir / "drc")
+        f_lvs = pool.submit(timed, "lvs", lvs_compare, gds, netlist, out_dir / "lvs" / "run",
+                            open_pins)
+        drc_result, (lvs_result, lvs_unconnected) = f_drc.result(), f_lvs.result()
+    seconds["total"] = time.monotonic() - t0
+
+    info = {
+        "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        "command": f"irtick block --out {out_dir}",
+        "flow_command": " ".join(flow_command(config, work, cores)),
+        "num_cores": str(cores),
+        "or_seed": str(seed),
+        "openroad": _version([kit.tool("openroad"), "-version"]),
+        "klayout": _version([kit.tool("klayout"), "-v"]),
+        "liberty": " ".join(str(v.lib_tt) for v in views),
+        "lef": " ".join(str(v.lef) for v in views),
+        "gds_in": " ".join(str(v.gds) for v in views),
+        "labels": "top-level labels on datatype 25 of the kit's metal layers",
+    }
+    return BlockResult(out_dir, gds, figs, router, drc_result, lvs_result, lvs_unconnected,
+                       net_check, abut, unlabelled, seconds, info)
+
+
+def write_report(result: BlockResult) -> Path:
+    """block_report.json and block_report.md in the output folder; returns the .md."""
+    f = result.figures
+    data = {
+        "info": result.info,
+        "seconds": {k: round(v, 1) for k, v in result.seconds.items()},
+        "figures": f,
+        "router_violations": result.router.violations,
+        "drc_items": result.drc.total,
+        "drc_categories": result.drc.categories,
+        "drc_violated": result.drc.violated(),
+        "lvs_match": result.lvs.match,
+        "lvs_log_says_match": result.lvs.log_says_match,
+        "lvs_problems": result.lvs.problems,
+        "lvs_unconnected_cell_pins": result.lvs_unconnected_pins,
+        "netlist_masters": result.netlist.masters,
+        "netlist_problems": list(result.netlist.problems),
+        "bias_loads": result.netlist.bias_loads,
+        "abutment_problems": result.abutment,
+        "unlabelled_ports": result.unlabelled,
+        "gates": result.gates(),
+        "passed": result.passed,
+    }
+    (result.out_dir / "block_report.json").write_text(json.dumps(data, indent=2) + "\n")
+    lines = [
+        f"# irtick block report ({design_files.DESIGN_NAME}, {PLATFORM})",
+        "",
+        f"Command: `{result.info['command']}` on {result.info['date']}; "
+        f"NUM_CORES={result.info['num_cores']}, OR_SEED={result.info['or_seed']}.",
+        f"Tools: {result.info['openroad']} (OpenROAD), {result.info['klayout']}.",
+        "",
+        "| figure | value |",
+        "|---|---|",
+        f"| cells (without fill) | {f['cells']:.0f} |",
+        f"| irtick cells | {sum(n for m, n in result.netlist.masters.items() if m.startswith('irt_'))} |",
+        f"| fill cells | {f['fill_cells']:.0f} |",
+        f"| cell area | {f['cell_area_um2']:.1f} um2 |",
+        f"| core area / die area | {f['core_area_um2']:.1f} / {f['die_area_um2']:.1f} um2 |",
+        f"| utilization | {100 * f['utilization']:.1f} % |",
+        f"| setup worst slack | {f['setup_ws_ns']:.3f} ns |",
+        f"| hold worst slack | {f['hold_ws_ns']:.3f} ns |",
+        f"| worst slack | {f['worst_slack_ns']:.3f} ns |",
+        f"| router violations | {result.router.violations} |",
+        f"| kit DRC items | {result.drc.total} ({result.drc.categories} rule categories run) |",
+        f"| kit LVS | {'netlists match' if result.lvs.match else 'NO MATCH'} |",
+        f"| cell pins no net reaches (LVS pairs them without a layout pin) | "
+        f"{len(result.lvs_unconnected_pins)} |",
+        "",
+        "Wall time: " + ", ".join(f"{k} {v:.0f} s" for k, v in result.seconds.items()) + ".",
+        "",
+        "| gate | verdict |",
+        "|---|---|",
+        *[f"| {g} | {'pass' if ok else 'FAIL'} |" for g, ok in result.gates().items()],
+        "",
+    ]
+    problems = ([f"DRC: {r}" for r in result.drc.violated()] + [f"LVS: {p}" for p in result.lvs.problems]
+                + [f"netlist: {p}" for p in result.netlist.problems]
+                + [f"abutment: {p}" for p in result.abutment]
+                + [f"unlabelled port: {p}" for p in result.unlabelled])
+    if problems:
+        lines += ["Problems:", "", *[f"- {p}" for p in problems[:200]], ""]
+    md = result.out_dir / "block_report.md"
+    md.write_text("\n".join(lines))
+    return md
+
+
+def run(out_dir: Path) -> Path:
+    """Route the block, run the gates, write the report; GateFailed if a gate fails."""
+    result = run_flow(Path(out_dir))
+    report = write_report(result)
+    if not result.passed:
+        failed = [g for g, ok in result.gates().items() if not ok]
+        raise GateFailed(f"block gates failed: {', '.join(failed)}; see {report}")
+    return report

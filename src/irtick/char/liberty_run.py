@@ -1,0 +1,101 @@
+"""`irtick char`: extract each cell with klayout-pex, run one ngspice session per
+corner on the extracted netlist at the nominal bias, write one Liberty file per
+cell and corner."""
+from __future__ import annotations
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import cells
+from ..corners import NOMINAL_BIAS, Corner
+from ..layers import LAYERS
+from ..signoff import pex
+from ..views import liberty
+from . import bench, nldm
+
+# Logic function and timing sense of the A->Y arc of each family.
+FAMILY_ARCS = {"dly": [("A", "Y", "A", "positive_unate")]}
+
+
+def write_layout(name: str, out_dir: Path) -> tuple[Path, Path, float]:
+    """GDS (drawn with klayout.db, as `irtick build` draws it) and CDL of a cell;
+    also its area in um2 from the prBoundary outline."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top, _pins = cells.draw_into(ly, name)
+    gds = out_dir / f"{name}.gds"
+    ly.write(str(gds))
+    cdl = out_dir / f"{name}.cdl"
+    cdl.write_text(cells.schematic(name))
+    layer, datatype = LAYERS["prBoundary"]
+    li = ly.find_layer(layer, datatype)
+    if li is None:
+        raise ValueError(f"{name}: no prBoundary shape")
+    area = kdb.Region(top.begin_shapes_rec(li)).area() * ly.dbu * ly.dbu
+    return gds, cdl, round(area, 4)
+
+
+def extract(name: str, work: Path) -> tuple[bench.Dut, float]:
+    """Extracted netlist of `name` (klayout-pex 2.5D) as a Dut, and the cell area."""
+    gds, cdl, area = write_layout(name, work / "layout")
+    netlist = pex.extract(gds, name, cdl, work / "pex")
+    return bench.Dut.from_netlist(netlist, name, cells.get(name).ports), area
+
+
+def cell_view(res: nldm.CornerChar, area: float) -> liberty.CellView:
+    """The Liberty figures of one cell at one corner from what ngspice measured."""
+    d = cells.get(res.cell)
+    if d.family not in FAMILY_ARCS:
+        raise NotImplementedError(f"no characterisation for family {d.family}")
+    arcs, pins = [], {}
+    a_cap = (res.a_rise_cap_pf + res.a_fall_cap_pf) / 2
+    pins["A"] = liberty.PinView("A", "input", a_cap, res.a_rise_cap_pf, res.a_fall_cap_pf,
+                                max_transition=nldm.greatest(res.slews_ns))
+    pins["BIAS"] = liberty.PinView("BIAS", "input", res.bias_cap_pf)
+    for related, out, function, sense in FAMILY_ARCS[d.family]:
+        pins[out] = liberty.PinView(out, "output", res.y_cap_pf, function=function,
+                                    max_capacitance=nldm.greatest(res.loads_pf),
+                                    min_capacitance=nldm.least(res.loads_pf))
+        arcs.append(liberty.Arc(related, out, sense, res.slews_ns, res.loads_pf,
+                                {t: res.tables[t] for t in liberty.TABLES}))
+    leak = dict(res.leakage_pw)
+    return liberty.CellView(res.cell, area, leak, sum(leak.values()) / len(leak), pins, arcs,
+                            {"VDD": "primary_power", "VSS": "primary_ground"})
+
+
+def library_info(cell: str, corner: Corner, bias: float) -> liberty.LibraryInfo:
+    return liberty.LibraryInfo(
+        f"{cell}_{corner.lib_suffix}", corner.vdd, corner.temp,
+        f"irtick char: {cell} at BIAS {bias:.3f} V, {corner.model_section}, ngspice on the "
+        "klayout-pex 2.5D netlist; linear input ramps (20-80% slew), A capacitance from "
+        "the charge of a full swing, BIAS and Y capacitance small-signal at "
+        f"{bench.AC_FREQ_HZ:g} Hz, leakage from VDD")
+
+
+def run_corners(dut: bench.Dut, corner_list: list[Corner], bias: float, work: Path,
+                slews_ns=nldm.SLEWS_NS, loads_pf=nldm.LOADS_PF) -> list[nldm.CornerChar]:
+    """One ngspice session per corner, the corners side by side."""
+    with ThreadPoolExecutor(max_workers=len(corner_list)) as ex:
+        futs = [ex.submit(nldm.run_corner, dut, c, bias, work / c.name, slews_ns, loads_pf)
+                for c in corner_list]
+        return [f.result() for f in futs]
+
+
+def characterise(names: list[str], corner_list: list[Corner], out_dir: Path,
+                 bias: float = NOMINAL_BIAS) -> list[Path]:
+    """Liberty <cell>_<corner suffix>.lib for each cell and corner, in out_dir.
+    Nothing is written for a cell unless all its corners ran."""
+    out_dir = Path(out_dir)
+    written = []
+    for name in names:
+        work = out_dir / "work" / name
+        dut, area = extract(name, work)
+        results = run_corners(dut, corner_list, bias, work)
+        for res in results:
+            path = out_dir / f"{name}_{res.corner.lib_suffix}.lib"
+            liberty.write(path, library_info(name, res.corner, bias), [cell_view(res, area)])
+            written.append(path)
+    return written

@@ -1,0 +1,56 @@
+"""Shared fixtures: the built cells (from `irtick build`, which `make test` runs first)."""
+from __future__ import annotations
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from irtick import paths
+
+ROOT = paths.REPO
+CASES = ROOT / "tests" / "cases"
+
+
+def built(name: str, ext: str) -> Path:
+    p = paths.BUILD / f"{name}.{ext}"
+    if not p.is_file():
+        pytest.fail(f"{p} missing: run `irtick build` before the tests (make test does)")
+    return p
+
+
+@pytest.fixture
+def dly_gds() -> Path:
+    return built("irt_dly_1", "gds")
+
+
+@pytest.fixture
+def dly_cdl() -> Path:
+    return built("irt_dly_1", "cdl")
+
+
+def patched_source(tmp: Path, patch: Path) -> Path:
+    """A copy of src/ with a deliberate-bug patch applied; returns the copy's src/."""
+    dest = tmp / "patched"
+    shutil.copytree(ROOT / "src", dest / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    first = patch.read_text().splitlines()[0].lower()
+    assert "deliberate test bug" in first, f"{patch} must say in its first line that it is a deliberate test bug"
+    subprocess.run(["git", "apply", "--unsafe-paths", f"--directory=", str(patch)], cwd=dest, check=True)
+    return dest / "src"
+
+
+def draw_with(src: Path, cell: str, out_gds: Path, rename: str | None = None) -> Path:
+    """Draw `cell` with the package found in `src` (klayout.db only) into out_gds."""
+    code = (
+        "import sys, klayout.db as kdb\n"
+        f"sys.path.insert(0, {str(src)!r})\n"
+        "from irtick import cells\n"
+        "ly = kdb.Layout(); ly.dbu = 0.001\n"
+        f"c, _ = cells.draw_into(ly, {cell!r})\n"
+        f"c.name = {(rename or cell)!r}\n"
+        f"ly.write({str(out_gds)!r})\n"
+    )
+    subprocess.run([sys.executable, "-c", code], check=True)
+    return out_gds

@@ -1,0 +1,45 @@
+"""The irtick command: errors name the known choices, exit 2 and write nothing."""
+from __future__ import annotations
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from irtick import cells, corners
+from conftest import built
+
+IRTICK = [sys.executable, "-m", "irtick.cli"]
+
+
+def run(*args: str) -> subprocess.CompletedProcess:
+    return subprocess.run([*IRTICK, *args], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("args", [
+    ("build", "irt_nosuch_1"),
+    ("build", "irt_dly_1", "irt_nosuch_1"),          # one bad name among good ones
+    ("char", "--corner", "tt", "irt_nosuch_1"),
+    ("char", "--corner", "tt,nokit", "irt_dly_1"),   # one bad corner among good ones
+    ("char", "--corner", "ff", "irt_dly_1"),
+    ("char", "--corner", ",", "irt_dly_1"),
+])
+def test_unknown_name_or_corner_exits_2_and_writes_nothing(tmp_path: Path, args):
+    out = tmp_path / "out"
+    r = run(*args, "--out", str(out))
+    assert r.returncode == 2, r.stderr
+    assert not out.exists()
+    known = cells.CELLS if "nosuch" in " ".join(args) else corners.CORNERS
+    for k in known:
+        assert k in r.stderr
+
+
+def test_build_writes_the_four_views(tmp_path: Path):
+    r = run("build", "irt_dly_1", "--out", str(tmp_path))
+    assert r.returncode == 0, r.stderr
+    for ext in ("gds", "cdl", "lef", "v"):
+        assert (tmp_path / f"irt_dly_1.{ext}").stat().st_size > 0
+    # the regenerated views equal the ones `make test` built
+    for ext in ("cdl", "lef", "v"):
+        assert (tmp_path / f"irt_dly_1.{ext}").read_text() == built("irt_dly_1", ext).read_text()

@@ -1,0 +1,79 @@
+# The irtick row template
+
+Every irtick row cell is drawn on one template.  Its numbers live in one module,
+`src/irtick/template.py`; this page states each with its reason.  The table is
+read by `tests/test_template.py`, which checks that each value here equals the
+module's and that the built GDS of every cell carries it.
+
+Kit figures quoted below were read from the kit's own files on this machine:
+sg13g2_inv_1 in `libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds`, the kit's
+DRC rule table (`sg13g2_tech_default.json`), the technology LEF and the flow
+platform's `make_tracks.tcl`.
+
+| constant | value (um) | reason |
+|---|---|---|
+| HEIGHT | 3.78 | the kit's row height (CoreSite 0.48 x 3.78) |
+| SITE | 0.48 | the kit's placement site; every cell width is a multiple of it |
+| RAIL_HALF | 0.22 | Metal1 rails 0.44 wide, as the kit's |
+| VSS_Y | 0 | VSS rail centred on the bottom edge, as the kit's |
+| VDD_Y | 3.78 | VDD rail centred on the top edge, as the kit's |
+| TAP_HALF | 0.15 | tap Activ 0.30 tall under each rail, as the kit's |
+| PTAP_PSD_HALF | 0.18 | pSD over the VSS tap from -0.18 to 0.18, as the kit's |
+| PSD_OVER_EDGE | 0.07 | pSD runs 0.07 past each side edge, as the kit's, so abutted pSD merges |
+| TAP_CONT_X0 | 0.16 | first tap contact, as the kit's; one contact per site after it |
+| TAP_CONT_PITCH | 0.48 | one tap contact per site |
+| NWELL_Y0 | 1.75 | NWell bottom edge, as the kit's (abutted NWell merges without a step) |
+| NWELL_Y1 | 4.17 | NWell top edge: encloses the n+ tap by 0.24 (NW.e), as the kit's |
+| NWELL_OVER_EDGE | 0.24 | NWell runs 0.24 past each side edge, as the kit's |
+| PSD_Y0 | 1.76 | bottom of the PMOS pSD band, as the kit's |
+| PSD_Y1 | 3.60 | top of the PMOS pSD band, as the kit's |
+| NMOS_Y0 | 0.50 | NMOS Activ bottom: the NFET gate keeps 0.30 from the tap's pSD (pSD.j) with margin |
+| NMOS_Y1 | 1.14 | NMOS Activ top: leaves the N/P gap 0.92 tall for two contact rows (input gates above, BIAS gates below) |
+| PMOS_Y0 | 2.06 | PMOS Activ bottom: the PFET gate sits 0.30 inside pSD (pSD.i) and 0.31 inside NWell (NW.c) |
+| PMOS_Y1 | 3.26 | PMOS Activ top: 0.34 inside the pSD band, below the Metal1 rail's spacing |
+| BIAS_Y | 1.36 | centre of the bias track (Metal2): over the BIAS gate contacts in the lower half of the N/P gap |
+| BIAS_WIDTH | 0.24 | bias track width: y 1.24 to 1.48; 0.20 is the Metal2 minimum, 0.24 keeps the Via1 enclosed by 0.025 |
+| EDGE_ACTIV | 0.11 | device Activ keeps 0.11 from a side edge: the kit's own cells keep at least 0.11, and 0.11 + 0.11 >= Act.b 0.21 |
+| EDGE_POLY | 0.105 | GatPoly keeps 0.105 from a side edge (kit cells: at least 0.105; Gat.b 0.18) |
+| EDGE_METAL1 | 0.105 | signal Metal1 keeps 0.105 from a side edge (kit cells: at least 0.105; M1.b 0.18) |
+| PIN_WIDTH | 0.23 | signal pin bars are 0.23 wide: a Via1 (0.19) with Metal1 enclosure 0.01 on both sides fits, as on the kit's 0.23 bars |
+| PIN_MIN_HEIGHT | 0.96 | a signal pin bar spans at least two Metal3 tracks (pitch 0.48) |
+| ROUTE_TRACK_PITCH_Y | 0.48 | the flow's Metal3 (horizontal) track pitch, offset 0 (`make_tracks.tcl`) |
+
+## Rails, wells and taps
+
+The rails, NWell and pSD edges are those of the kit's cells, so that an irtick
+cell and a sg13g2 cell abut in one row with merged wells and implants and no
+step.  Tap policy: like the kit, every irtick cell carries a p+ tap (Activ under
+pSD) under VSS and an n+ tap (Activ outside pSD, inside NWell) under VDD, along
+its full width with one contact per site.  There are no separate tap cells, so
+any row of irtick and kit cells meets the latch-up rules LU.a and LU.b.
+
+## The bias track
+
+One Metal2 rectangle, full cell width edge to edge, centred at y = 1.36 and
+0.24 wide (y 1.24 to 1.48).  It lies between the rails' Metal1 (which end at
+y 0.22 and 3.56): the bias never rides on a supply rail, and it keeps
+1.02 um (below) and 2.08 um (above) from a supply via's Metal2 landing that is
+no wider than the rail it sits on.  It is the LEF pin BIAS of every cell; abutted cells join their tracks
+into one wire.  Inside a cell it reaches each BIAS gate through one contact and
+one Via1.
+
+In a row flipped about X (MX) the track sits at 3.78 - 1.36 = 2.42, so rows
+alternate between 1.36 and 2.42; the rule in `signoff/track.py` accepts a
+centre at 1.36 in an R0 row and at 2.42 in an MX row, and nothing else.
+
+Metal2 is the kit's vertical routing layer.  The track blocks vertical Metal2
+across the full width of each irtick cell: the router cannot run Metal2 over
+an irtick cell and crosses it on Metal3 or above instead.  It reaches an
+irtick signal pin with Via1 and a short Metal2 landing that keeps the Metal2
+spacing (0.21) from the track, then Via2 to Metal3.  It reaches the BIAS pin of
+a cell run with Via2 from Metal3 onto the track (each cell's track is the pin).
+
+## Pins
+
+Signal pins are vertical Metal1 bars (A and Y of irt_dly_1), at least
+PIN_WIDTH wide and PIN_MIN_HEIGHT tall, so each crosses at least two Metal3
+tracks in R0 and MX rows clear of the bias track (a Via1 landing there keeps
+the Metal2 spacing to the track).  `tests/test_template.py` checks this on the
+built GDS.  VDD and VSS are the rails (LEF `SHAPE ABUTMENT`).

@@ -1,0 +1,13 @@
+# Test inputs for the block gates (written for irtick's tests)
+
+- `router_ok/`: the three outputs of the detailed router that
+  `irtick.block.checks.router_result` reads, cut down to the lines it reads:
+  a log whose last count before "Complete detail routing" is 0, the stage's
+  metrics JSON, and an empty DRC report.  The tests derive each damaged
+  variant (one violation, no end line, no metric, a report line that is not
+  an entry, counts that disagree) from these in a temporary folder.
+- `router_one.rpt`: a router DRC report with one entry, in the router's
+  format.
+- `netlist/`: small block netlists in the form OpenROAD's write_cdl writes:
+  `bias_ok.cdl` (the BIAS port reaches only irt_dly_1 BIAS pins) and
+  `bias_buffered.cdl` (a kit buffer sits between the BIAS port and the stages).
