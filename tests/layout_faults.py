@@ -1,6 +1,6 @@
 """Damaged copies of a built cell's GDS, for the gates' fault tests.
 
-Positions come from the same generator code that drew the cell (cells/dly.py),
+Positions come from the same generator code that drew the cell (cells/delay.py),
 so each damage lands on the shape it names.
 """
 from __future__ import annotations
@@ -90,6 +90,18 @@ def nmos_wider(gds: Path, out: Path, grid_steps: int = 1) -> Path:
     """Output NMOS (MN4) W grows by one grid: its Activ top edge moves up 5 nm."""
     p = places()[3]
     return add_box(gds, out, "Activ", kdb.Box(p.x0, T.NMOS_Y1, p.x1, T.NMOS_Y1 + grid_steps * T.GRID))
+
+
+def nmos_narrower(gds: Path, out: Path) -> Path:
+    """Output NMOS (MN4) W shrinks by one grid: its Activ top edge moves down 5 nm."""
+    p = places()[3]
+    return cut_box(gds, out, "Activ", kdb.Box(p.x0, T.NMOS_Y1 - T.GRID, p.x1, T.NMOS_Y1))
+
+
+def nmos_shorter(gds: Path, out: Path) -> Path:
+    """Output NMOS (MN4) L shrinks by one grid over its Activ."""
+    p = places()[3]
+    return cut_box(gds, out, "GatPoly", kdb.Box(p.g + R.GAT_A - T.GRID, T.NMOS_Y0, p.g + R.GAT_A, T.NMOS_Y1))
 
 
 def nmos_longer(gds: Path, out: Path) -> Path:

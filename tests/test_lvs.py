@@ -57,8 +57,8 @@ def test_schematic_w_just_past_the_tolerance(tmp_path, dly_gds, dly_cdl, factor,
         assert any(p.startswith("device") for p in r.problems)
 
 
-@pytest.mark.parametrize("damage", [F.nmos_wider, F.nmos_longer])
-def test_layout_device_one_grid_larger_fails(tmp_path, dly_gds, dly_cdl, damage):
+@pytest.mark.parametrize("damage", [F.nmos_wider, F.nmos_narrower, F.nmos_longer, F.nmos_shorter])
+def test_layout_device_one_grid_off_fails(tmp_path, dly_gds, dly_cdl, damage):
     gds = damage(dly_gds, tmp_path / "damaged.gds")
     r = lone(gds, dly_cdl, tmp_path)
     assert not r.match

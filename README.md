@@ -1,0 +1,48 @@
+# irtick
+
+Bias-controlled timing cells for the IHP SG13G2 kit (`$PDK_ROOT/ihp-sg13g2`),
+drawn as row cells that abut the kit's `sg13g2_stdcell` library: one Metal2
+bias track runs through every cell (see `docs/template.md`).  Built so far:
+`irt_dly_1`, a non-inverting delay stage whose delay follows the voltage on
+BIAS.  What the specification asks for and is not yet built or met is listed
+in `UNMET.md`.
+
+## Set-up on a fresh machine: two commands
+
+    make build      # makes .venv (Python 3.12, uv) if missing, installs, writes build/<cell>.{gds,cdl,lef,v}
+    make test       # makes .venv if missing, builds, runs every test and gate
+
+`.ci/run` installs what it uses and calls `make test`; it prints `UNMET.md`.
+
+The venv holds gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, scikit-rf,
+klayout-pex, pytest and pytest-xdist, and ihp-gdsfactory 2.0.1 installed with
+`--no-deps` (its layer map is compared with ours in a test; its bundled kit
+cells are never used).  The kit's DRC and LVS scripts run under `$PYTHON_EXE`.
+Tools on PATH that the gates call: KLayout, ngspice, OpenROAD and OpenSTA,
+OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
+
+## Use
+
+    irtick build irt_dly_1                   # build/irt_dly_1.gds .cdl .lef .v (never committed)
+    irtick char --corner tt,ss irt_dly_1     # build/char/irt_dly_1_<corner>.lib
+    irtick block                             # build/block: routed test block, its DRC and LVS
+
+    from irtick import cells
+    cells.dly(drive=1).write_gds("d1.gds")   # a gdsfactory Component
+
+Unknown cell or corner names stop with exit code 2, name the known ones and
+write nothing.
+
+## Layout of the project
+
+- `src/irtick/template.py`: every number of the row template (stated in `docs/template.md`).
+- `src/irtick/cells/`: one generator per family (`delay.py`), drawing primitives (`draw.py`),
+  hand-written schematics (`schematics/*.cdl`).
+- `src/irtick/views/`: CDL, LEF, Verilog and Liberty writers.
+- `src/irtick/signoff/`: kit DRC and LVS runners and their verdict parsers, the positional
+  LVS wrapper, klayout-pex extraction, the abutment array and its bias-track rule, the
+  LEF check, the XOR against kit cells.
+- `src/irtick/char/`: ngspice benches and characterisation.
+- `src/irtick/block/`: the OpenROAD block.
+- `lib/`: committed LEF and Liberty; `tests/`: the tests; `tests/cases/`: inputs we wrote
+  (planted-bug patches among them); `tests/fixtures/`: files taken from elsewhere.
