@@ -24,9 +24,12 @@ CORNERS: dict[str, Corner] = {
     "ss": Corner("ss", "mos_ss", 1.08, 125.0),
 }
 
-# Nominal voltage on the bias track for irt_dly_* (V).  Chosen from the bias
-# sweep in docs/irt_dly_1.md; the replica loop (irt_rbias) will later drive it.
-NOMINAL_BIAS = 0.75
+# Nominal voltage on the bias track for irt_dly_* (V), chosen from the bias
+# sweep of irt_dly_1 in docs/irt_dly_1.md: delay falls with bias on both edges
+# at tt and ss from 0.45 to 1.08 V, and at 0.70 V the starved pull-downs still
+# set a large part of the delay while a 10 mV bias error moves it by about 4%.
+# The replica loop (irt_rbias) will later drive it.
+NOMINAL_BIAS = 0.70
 
 
 class UnknownCorner(KeyError):

@@ -32,7 +32,7 @@ AC_FREQ_HZ = 1e6
 # Transient accuracy options and the cap on the internal time step (s).
 RELTOL = 1e-5
 TRTOL = 0.5
-TMAX_S = 20e-12
+TMAX_S = 50e-12
 # A settled output lies within this fraction of the supply of its rail.
 SETTLED = 0.01
 
@@ -87,7 +87,8 @@ def header(title: str, dut: Dut, corner: Corner) -> list[str]:
         f".include {dut.netlist}",
         f".temp {_g(corner.temp)}",
         # tighter time-step control than ngspice's default (reltol 1e-3, trtol 7):
-        # with the default, a 0.1 ns step cap moved delays by up to 6%
+        # with the default and a 0.1 ns step cap, delays moved by up to 6% and 20 ps
+        # transitions by 15% against a 5 ps cap
         f".option reltol={_g(RELTOL)} trtol={_g(TRTOL)}",
     ]
 
