@@ -56,9 +56,10 @@ def cell_view(res: nldm.CornerChar, area: float) -> liberty.CellView:
                                 max_transition=nldm.greatest(res.slews_ns))
     pins["BIAS"] = liberty.PinView("BIAS", "input", res.bias_cap_pf)
     for related, out, function, sense in FAMILY_ARCS[d.family]:
-        pins[out] = liberty.PinView(out, "output", res.y_cap_pf, function=function,
+        pins[out] = liberty.PinView(out, "output", 0.0, function=function,
                                     max_capacitance=nldm.greatest(res.loads_pf),
-                                    min_capacitance=nldm.least(res.loads_pf))
+                                    min_capacitance=nldm.least(res.loads_pf),
+                                    intrinsic_capacitance=res.y_cap_pf)
         arcs.append(liberty.Arc(related, out, sense, res.slews_ns, res.loads_pf,
                                 {t: res.tables[t] for t in liberty.TABLES}))
     leak = dict(res.leakage_pw)

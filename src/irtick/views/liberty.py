@@ -13,6 +13,7 @@ from pathlib import Path
 from ..kit import MissingInput
 
 TEMPLATE = "irt_delay_{n}x{m}"
+INTRINSIC_ATTR = "irt_intrinsic_capacitance"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 # The table point whose delays go into the Verilog specify block: the second
@@ -48,6 +49,10 @@ class PinView:
     max_transition: float | None = None
     max_capacitance: float | None = None
     min_capacitance: float | None = None
+    # Output pins: the cell's own capacitance at the pin.  The tables already
+    # contain it, and OpenSTA adds an output pin's `capacitance` to the load it
+    # drives, so it is written under INTRINSIC_ATTR with `capacitance : 0`.
+    intrinsic_capacitance: float | None = None
 
 
 @dataclass
@@ -85,6 +90,7 @@ def library_text(info: LibraryInfo, cells: list[CellView]) -> str:
     L = [f"library ({info.name}) {{",
          f'  comment : "{info.comment}";',
          "  delay_model : table_lookup;",
+         f"  define ({INTRINSIC_ATTR}, pin, float);",
          "  capacitive_load_unit (1,pf);",
          '  current_unit : "1uA";',
          '  leakage_power_unit : "1pW";',
@@ -134,16 +140,20 @@ def library_text(info: LibraryInfo, cells: list[CellView]) -> str:
                   f"      pg_type : {kind};",
                   "    }"]
         for p in c.pins.values():
+            if p.intrinsic_capacitance is not None:
+                L.append(f"    /* {p.name}: {INTRINSIC_ATTR} is the cell's own capacitance at the "
+                         "pin, included in the tables; not added to the load */")
             L += [f"    pin ({p.name}) {{",
                   f"      direction : {p.direction};",
                   "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;",
                   f"      capacitance : {_f(p.capacitance)};"]
             for attr in ("rise_capacitance", "fall_capacitance", "max_transition",
-                         "max_capacitance", "min_capacitance"):
+                         "max_capacitance", "min_capacitance", "intrinsic_capacitance"):
                 v = getattr(p, attr)
                 if v is not None:
-                    L.append(f"      {attr} : {_f(v)};")
+                    key = INTRINSIC_ATTR if attr == "intrinsic_capacitance" else attr
+                    L.append(f"      {key} : {_f(v)};")
             if p.function is not None:
                 L.append(f'      function : "{p.function}";')
             for a in c.arcs:
@@ -368,7 +378,8 @@ def read_cell(path: Path, cell: str) -> CellView:
         pins[name] = PinView(name, p.simple("direction"), p.number("capacitance"),
                              p.number("rise_capacitance", False), p.number("fall_capacitance", False),
                              p.simple("function", False), p.number("max_transition", False),
-                             p.number("max_capacitance", False), p.number("min_capacitance", False))
+                             p.number("max_capacitance", False), p.number("min_capacitance", False),
+                             p.number(INTRINSIC_ATTR, False))
         for t in p.groups("timing"):
             where = f"{cell} pin {name} timing"
             tables, idx = {}, None

@@ -1,0 +1,215 @@
+"""Logic check of the extracted netlist against the Verilog model.
+
+The same fixed input sequence drives (1) ngspice on the klayout-pex netlist at
+each corner and the nominal bias, one session per corner, and (2) the Verilog
+model itself under Icarus Verilog (iverilog, with its specify delays).  Y is
+sampled at fixed times, late in each bit period; every sample of every corner
+must equal the model's.
+
+Run as `python -m irtick.char.functional [CELL] --model build/CELL.v`.
+"""
+from __future__ import annotations
+
+import argparse
+import datetime
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import kit, paths
+from ..corners import CORNERS, NOMINAL_BIAS, Corner
+from . import bench, sim
+
+# Both edges, both levels held, a single-period pulse of each polarity.
+SEQUENCE = "0110100111001"
+PERIOD_NS = 5.0
+SAMPLE_AT_NS = 4.5           # after the start of each bit period
+SLEW_NS = 0.0966             # 20-80% of each edge of A
+LOAD_PF = 0.0234
+# A sample above HIGH*VDD reads 1, below LOW*VDD reads 0, anything else is X.
+LOGIC_HIGH = 0.9
+LOGIC_LOW = 0.1
+TIMEOUT_S = 120
+
+
+class FunctionalMismatch(AssertionError):
+    """The extracted netlist does not follow the Verilog model (or a sample is X)."""
+
+
+def sample_times_ns(bits: str = SEQUENCE) -> list[float]:
+    return [k * PERIOD_NS + SAMPLE_AT_NS for k in range(len(bits))]
+
+
+def logic(v: float, vdd: float) -> str:
+    if v >= LOGIC_HIGH * vdd:
+        return "1"
+    if v <= LOGIC_LOW * vdd:
+        return "0"
+    return "x"
+
+
+def spice_samples(dut: bench.Dut, corner: Corner, work: Path, bias: float = NOMINAL_BIAS,
+                  bits: str = SEQUENCE) -> list[float]:
+    """Voltage of Y at each sample time (one ngspice session)."""
+    times = sample_times_ns(bits)
+    deck = bench.sequence_deck(dut, corner, bias, bits, PERIOD_NS, SLEW_NS, LOAD_PF, times)
+    out = sim.run(deck, work, f"sequence_{corner.name}")
+    return parse_samples(out, len(times))
+
+
+def parse_samples(out: str, n: int) -> list[float]:
+    got = {}
+    for f in sim.records(out, "seq", 2):
+        try:
+            k = int(f[0])
+        except ValueError as e:
+            raise sim.SimFailed(f"unparsed sample index {f[0]!r}") from e
+        if k in got or not 0 <= k < n:
+            raise sim.SimFailed(f"unexpected sample {k}")
+        got[k] = sim.number(f[1])
+    if len(got) != n:
+        raise sim.SimFailed(f"{n - len(got)} of {n} samples missing from ngspice output")
+    return [got[k] for k in range(n)]
+
+
+# --------------------------------------------------------------------------- model
+def model_ports(text: str, cell: str) -> tuple[list[str], list[str]]:
+    """(inputs, outputs) of `module cell` in a Verilog text."""
+    m = re.search(rf"\bmodule\s+{re.escape(cell)}\s*\(([^)]*)\)\s*;(.*?)\bendmodule\b", text, re.S)
+    if m is None:
+        raise kit.MissingInput(f"no module {cell} in the Verilog model")
+    body = m.group(2)
+    ins = re.findall(r"^\s*input\s+(\w+)\s*;", body, re.M)
+    outs = re.findall(r"^\s*output\s+(\w+)\s*;", body, re.M)
+    return ins, outs
+
+
+def testbench(cell: str, inputs: list[str], bits: str, data_in: str = "A", out: str = "Y") -> str:
+    """Verilog testbench: `data_in` follows `bits`, the other inputs are held at 1,
+    `out` is printed at each sample time as `IRTV k value`."""
+    if data_in not in inputs:
+        raise kit.MissingInput(f"the model of {cell} has no input {data_in}")
+    conns = [f".{out}(y)", f".{data_in}(a)"] + [f".{p}(1'b1)" for p in inputs if p != data_in]
+    L = ["`timescale 1ns/1ps", "module irtick_tb;", "  reg a;", "  wire y;",
+         f"  {cell} dut ({', '.join(conns)});",
+         "  initial begin", f"    a = 1'b{bits[0]};"]
+    for b in bits[1:]:
+        L.append(f"    #{PERIOD_NS:g} a = 1'b{b};")
+    L += ["  end", "  initial begin"]
+    prev = 0.0
+    for k, t in enumerate(sample_times_ns(bits)):
+        L.append(f"    #{t - prev:g} $display(\"IRTV {k} %b\", y);")
+        prev = t
+    L += ["    $finish;", "  end", "endmodule"]
+    return "\n".join(L) + "\n"
+
+
+def model_samples(model: Path, cell: str, work: Path, bits: str = SEQUENCE) -> list[str]:
+    """Y of the Verilog model at each sample time, run with iverilog/vvp."""
+    model = Path(model)
+    if not model.is_file():
+        raise kit.MissingInput(f"Verilog model missing: {model}")
+    work.mkdir(parents=True, exist_ok=True)
+    inputs, _outs = model_ports(model.read_text(), cell)
+    tb = work / "tb.v"
+    tb.write_text(testbench(cell, inputs, bits))
+    exe = work / "tb.vvp"
+    comp = subprocess.run([kit.tool("iverilog"), "-gspecify", "-o", str(exe), str(model), str(tb)],
+                          capture_output=True, text=True, timeout=TIMEOUT_S)
+    if comp.returncode != 0:
+        raise kit.MissingInput(f"iverilog failed on {model}: {comp.stderr.strip()}")
+    run = subprocess.run([kit.tool("vvp"), "-n", str(exe)], capture_output=True, text=True,
+                         timeout=TIMEOUT_S)
+    (work / "vvp.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise kit.MissingInput(f"vvp failed (exit {run.returncode}) on {exe}")
+    return parse_model_output(run.stdout, len(bits))
+
+
+def parse_model_output(text: str, n: int) -> list[str]:
+    got = {}
+    for line in text.splitlines():
+        f = line.split()
+        if not f or f[0] != "IRTV":
+            continue
+        if len(f) != 3 or not f[1].isdigit() or f[2] not in ("0", "1", "x", "z"):
+            raise kit.MissingInput(f"unparsed model output line {line!r}")
+        k = int(f[1])
+        if k in got or k >= n:
+            raise kit.MissingInput(f"unexpected model sample {k}")
+        got[k] = f[2]
+    if len(got) != n:
+        raise kit.MissingInput(f"{n - len(got)} of {n} model samples missing")
+    return [got[k] for k in range(n)]
+
+
+# --------------------------------------------------------------------------- verdict
+def compare(corner: str, volts: list[float], vdd: float, model: list[str]) -> list[str]:
+    """Mismatches between sampled voltages and the model's values; an X on either
+    side is a mismatch."""
+    if len(volts) != len(model):
+        return [f"{corner}: {len(volts)} samples against {len(model)} from the model"]
+    fails = []
+    for k, (v, m) in enumerate(zip(volts, model)):
+        got = logic(v, vdd)
+        if got == "x" or m not in ("0", "1") or got != m:
+            fails.append(f"{corner}: sample {k} at {sample_times_ns()[k]:g} ns: Y = {v:.4f} V "
+                         f"reads {got}, model {m}")
+    return fails
+
+
+@dataclass
+class Result:
+    model: list[str]
+    volts: dict[str, list[float]]     # corner name -> samples
+
+
+def check(dut: bench.Dut, corner_list: list[Corner], model: Path, work: Path,
+          bias: float = NOMINAL_BIAS) -> Result:
+    """Raise FunctionalMismatch unless every corner's samples equal the model's."""
+    expect = model_samples(model, dut.cell, work / "model")
+    with ThreadPoolExecutor(max_workers=len(corner_list)) as ex:
+        futs = {c.name: ex.submit(spice_samples, dut, c, work / c.name, bias) for c in corner_list}
+        volts = {n: f.result() for n, f in futs.items()}
+    fails = []
+    for c in corner_list:
+        fails += compare(c.name, volts[c.name], c.vdd, expect)
+    if fails:
+        raise FunctionalMismatch("; ".join(fails))
+    return Result(expect, volts)
+
+
+def main(argv=None) -> int:
+    from .liberty_run import extract
+
+    ap = argparse.ArgumentParser(prog="python -m irtick.char.functional", description=__doc__)
+    ap.add_argument("cell", nargs="?", default="irt_dly_1")
+    ap.add_argument("--model", type=Path, default=None)
+    ap.add_argument("--out", type=Path, default=paths.BUILD / "functional")
+    a = ap.parse_args(argv)
+    model = a.model or paths.BUILD / f"{a.cell}.v"
+    dut, _ = extract(a.cell, a.out / a.cell)
+    corner_list = [CORNERS["tt"], CORNERS["ss"]]
+    try:
+        r = check(dut, corner_list, model, a.out / a.cell)
+        verdict = "all samples match the model"
+        code = 0
+    except FunctionalMismatch as e:
+        verdict = f"MISMATCH: {e}"
+        r, code = None, 1
+    print(f"{a.cell}: sequence {SEQUENCE}, {PERIOD_NS:g} ns a bit, samples {SAMPLE_AT_NS:g} ns "
+          f"into each bit, BIAS {NOMINAL_BIAS} V, load {LOAD_PF} pF; "
+          f"{datetime.date.today().isoformat()}")
+    if r is not None:
+        print("model (iverilog): " + "".join(r.model))
+        for n, v in r.volts.items():
+            print(f"{n}: " + " ".join(f"{x:.3f}" for x in v))
+    print(verdict)
+    return code
+
+
+if __name__ == "__main__":
+    sys.exit(main())

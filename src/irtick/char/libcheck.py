@@ -1,0 +1,117 @@
+"""Gates on Liberty files: OpenSTA reads them cleanly, and the committed figures
+lie within the specification's limits of a regeneration."""
+from __future__ import annotations
+
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .. import kit
+from ..views import liberty
+
+# Committed against regenerated (the specification's limit): 1%, or 0.5 ps for
+# times, whichever is larger.  Capacitance and leakage: 1%.
+REGEN_REL = 0.01
+REGEN_ABS_NS = 0.0005
+STA_TIMEOUT_S = 120
+
+
+class LibertyCheckFailed(AssertionError):
+    """A Liberty gate found a fault."""
+
+
+def sta_read(lib: Path, cell: str) -> str:
+    """Read `lib` with OpenSTA and report the cell.  Fails (raises) on a missing
+    file, a non-zero exit, any output line with 'Warning' or 'Error' in it, or a
+    report that does not list the cell's pins and its timing arcs."""
+    lib = Path(lib)
+    if not lib.is_file():
+        raise liberty.LibertyError(f"Liberty file missing: {lib}")
+    name = liberty.read_library(lib).args
+    if len(name) != 1:
+        raise liberty.LibertyError(f"{lib}: library group has arguments {name}")
+    with tempfile.TemporaryDirectory(prefix="irtick-sta-") as d:
+        script = Path(d) / "read.tcl"
+        script.write_text(f"read_liberty {{{lib.resolve()}}}\n"
+                          f"report_lib_cell {name[0]}/{cell}\n")
+        try:
+            proc = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                                  capture_output=True, text=True, timeout=STA_TIMEOUT_S, cwd=d)
+        except subprocess.TimeoutExpired as e:
+            raise LibertyCheckFailed(f"OpenSTA timed out on {lib}") from e
+    out = proc.stdout + proc.stderr
+    bad = [ln for ln in out.splitlines() if "warning" in ln.lower() or "error" in ln.lower()]
+    if proc.returncode != 0 or bad:
+        raise LibertyCheckFailed(f"OpenSTA on {lib}: exit {proc.returncode}; "
+                                 + "; ".join(bad[:5]))
+    if f"Cell {cell}" not in out or "Timing arcs" not in out:
+        raise LibertyCheckFailed(f"OpenSTA on {lib}: no report of cell {cell}:\n{out}")
+    return out
+
+
+def time_ok(ref: float, new: float, rel: float = REGEN_REL, abs_ns: float = REGEN_ABS_NS) -> bool:
+    """|new - ref| within rel of ref, or within abs_ns, whichever is larger."""
+    return abs(new - ref) <= max(rel * abs(ref), abs_ns)
+
+
+def value_ok(ref: float, new: float, rel: float = REGEN_REL) -> bool:
+    return abs(new - ref) <= rel * abs(ref)
+
+
+def compare_views(ref: liberty.CellView, new: liberty.CellView) -> list[str]:
+    """Every table entry, pin capacitance and leakage figure of `ref` against
+    `new`; also every entry that one has and the other lacks."""
+    fails = []
+
+    def num(what: str, a, b, ok) -> None:
+        if a is None and b is None:
+            return
+        if a is None or b is None:
+            fails.append(f"{what}: {a} against {b}")
+        elif not ok(a, b):
+            fails.append(f"{what}: committed {a:.6g}, regenerated {b:.6g}")
+
+    num("area", ref.area, new.area, value_ok)
+    num("cell_leakage_power", ref.cell_leakage, new.cell_leakage, value_ok)
+    for when in sorted(set(ref.leakage) | set(new.leakage)):
+        num(f"leakage when {when}", ref.leakage.get(when), new.leakage.get(when), value_ok)
+    if set(ref.pins) != set(new.pins):
+        fails.append(f"pins {sorted(ref.pins)} against {sorted(new.pins)}")
+    if ref.pg_pins != new.pg_pins:
+        fails.append(f"pg_pins {ref.pg_pins} against {new.pg_pins}")
+    for p in sorted(set(ref.pins) & set(new.pins)):
+        a, b = ref.pins[p], new.pins[p]
+        if (a.direction, a.function) != (b.direction, b.function):
+            fails.append(f"pin {p}: {a.direction} {a.function} against {b.direction} {b.function}")
+        for attr in ("capacitance", "rise_capacitance", "fall_capacitance", "intrinsic_capacitance",
+                     "max_capacitance", "min_capacitance", "max_transition"):
+            x, y = getattr(a, attr), getattr(b, attr)
+            if x == 0 and y == 0:
+                continue
+            num(f"pin {p} {attr}", x, y, value_ok)
+    arcs_a = {(x.related, x.output): x for x in ref.arcs}
+    arcs_b = {(x.related, x.output): x for x in new.arcs}
+    if set(arcs_a) != set(arcs_b):
+        fails.append(f"arcs {sorted(arcs_a)} against {sorted(arcs_b)}")
+    for key in sorted(set(arcs_a) & set(arcs_b)):
+        a, b = arcs_a[key], arcs_b[key]
+        if (a.index_1, a.index_2) != (b.index_1, b.index_2):
+            fails.append(f"arc {key}: indices differ")
+            continue
+        if a.sense != b.sense:
+            fails.append(f"arc {key}: timing_sense {a.sense} against {b.sense}")
+        for t in liberty.TABLES:
+            for i, s in enumerate(a.index_1):
+                for j, c in enumerate(a.index_2):
+                    num(f"{key[0]}->{key[1]} {t} at slew {s} ns, load {c} pF",
+                        a.tables[t][i][j], b.tables[t][i][j], time_ok)
+    return fails
+
+
+def check_regenerated(committed: Path, regenerated: Path, cell: str) -> None:
+    """Raise LibertyCheckFailed unless each committed figure lies within the
+    limits of the regenerated one (a missing or garbled file raises LibertyError)."""
+    fails = compare_views(liberty.read_cell(committed, cell), liberty.read_cell(regenerated, cell))
+    if fails:
+        raise LibertyCheckFailed(f"{committed} against {regenerated}: {len(fails)} differences: "
+                                 + "; ".join(fails[:8]))
