@@ -194,7 +194,8 @@ def write_netlist(final_odb: Path, master_cdls: list[Path], out_dir: Path) -> tu
     return top_cdl, netlist
 
 
-_LVS_LOOSE = "Selected IGNORE_TOP_PORTS_MISMATCH option: true"
+# The deck logs the top-port switch on every run (empty or "false" when off).
+_LVS_TOP_PORTS = re.compile(r"Selected IGNORE_TOP_PORTS_MISMATCH option:[ \t]*(\S*)")
 
 
 def unconnected_cell_pins(lvsdb: Path, top: str) -> dict[str, tuple[str, str]]:
@@ -243,7 +244,10 @@ def lvs_verdict(run_dir: Path, stem: str,
         raise MissingInput(f"LVS log missing: {log}")
     text = log.read_text(errors="replace")
     result = kit_lvs.judge(top, text, lvsdb)
-    if _LVS_LOOSE in text:
+    switch = _LVS_TOP_PORTS.findall(text)
+    if not switch:
+        raise MissingInput(f"{log}: no IGNORE_TOP_PORTS_MISMATCH line; cannot tell how the compare ran")
+    if any(v not in ("", "false") for v in switch):
         result.problems.append("the deck ignored top-port mismatches")
     floating = unconnected_cell_pins(lvsdb, top)
     set_apart = [p for p in result.problems
