@@ -400,3 +400,33 @@ def test_top_labels_read(tmp_path):
         checks.top_labels(gds, "other")
     with pytest.raises(MissingInput):
         checks.top_labels(tmp_path / "none.gds", "blk")
+
+
+# --- the flow run itself ----------------------------------------------------------------------------
+
+class _Done:
+    def __init__(self, rc):
+        self.returncode = rc
+
+
+@pytest.mark.parametrize("rc", [0, 2])
+def test_flow_without_final_gds_fails(tmp_path, monkeypatch, rc):
+    """make ending with an error, or ending without 6_final.gds, is a failed flow."""
+    monkeypatch.setattr(flow.subprocess, "run", lambda *a, **k: _Done(rc))
+    config = tmp_path / "config.mk"
+    config.write_text("")
+    with pytest.raises(flow.FlowFailed):
+        flow.run_orfs(tmp_path, config, 1)
+
+
+def test_flow_time_out_fails(tmp_path, monkeypatch):
+    import subprocess
+
+    def late(*a, **k):
+        raise subprocess.TimeoutExpired("make", flow.FLOW_TIMEOUT_S)
+
+    monkeypatch.setattr(flow.subprocess, "run", late)
+    config = tmp_path / "config.mk"
+    config.write_text("")
+    with pytest.raises(flow.FlowFailed):
+        flow.run_orfs(tmp_path, config, 1)
