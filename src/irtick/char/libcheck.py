@@ -2,6 +2,7 @@
 lie within the specification's limits of a regeneration."""
 from __future__ import annotations
 
+import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -14,6 +15,12 @@ from ..views import liberty
 REGEN_REL = 0.01
 REGEN_ABS_NS = 0.0005
 STA_TIMEOUT_S = 120
+# One arc re-simulated against its table entry (the specification's limit): 5%,
+# or 2 ps, whichever is larger.
+ARC_REL = 0.05
+ARC_ABS_NS = 0.002
+# Digits of the Verilog specify delays (ns), as views/verilog.py writes them.
+SPECIFY_DIGITS = 4
 
 
 class LibertyCheckFailed(AssertionError):
@@ -27,9 +34,11 @@ def sta_read(lib: Path, cell: str) -> str:
     lib = Path(lib)
     if not lib.is_file():
         raise liberty.LibertyError(f"Liberty file missing: {lib}")
-    name = liberty.read_library(lib).args
-    if len(name) != 1:
-        raise liberty.LibertyError(f"{lib}: library group has arguments {name}")
+    # The library name only, so that OpenSTA itself meets whatever else is in the file.
+    m = re.search(r"^\s*library\s*\(\s*([^()\s]+)\s*\)", lib.read_text(), re.M)
+    if m is None:
+        raise liberty.LibertyError(f"{lib}: no library group")
+    name = [m.group(1)]
     with tempfile.TemporaryDirectory(prefix="irtick-sta-") as d:
         script = Path(d) / "read.tcl"
         script.write_text(f"read_liberty {{{lib.resolve()}}}\n"
@@ -40,13 +49,23 @@ def sta_read(lib: Path, cell: str) -> str:
         except subprocess.TimeoutExpired as e:
             raise LibertyCheckFailed(f"OpenSTA timed out on {lib}") from e
     out = proc.stdout + proc.stderr
-    bad = [ln for ln in out.splitlines() if "warning" in ln.lower() or "error" in ln.lower()]
-    if proc.returncode != 0 or bad:
-        raise LibertyCheckFailed(f"OpenSTA on {lib}: exit {proc.returncode}; "
-                                 + "; ".join(bad[:5]))
-    if f"Cell {cell}" not in out or "Timing arcs" not in out:
-        raise LibertyCheckFailed(f"OpenSTA on {lib}: no report of cell {cell}:\n{out}")
+    fails = sta_verdict(proc.returncode, out, cell)
+    if fails:
+        raise LibertyCheckFailed(f"OpenSTA on {lib}: " + "; ".join(fails))
     return out
+
+
+def sta_verdict(returncode: int, out: str, cell: str) -> list[str]:
+    """Faults in an OpenSTA run that read a Liberty file and reported `cell`:
+    a non-zero exit, any line with Warning or Error (any case), no cell report."""
+    fails = []
+    if returncode != 0:
+        fails.append(f"exit {returncode}")
+    fails += [ln.strip() for ln in out.splitlines()
+              if "warning" in ln.lower() or "error" in ln.lower()][:5]
+    if not re.search(rf"^Cell {re.escape(cell)}$", out, re.M) or "Timing arcs" not in out:
+        fails.append(f"no report of cell {cell}")
+    return fails
 
 
 def time_ok(ref: float, new: float, rel: float = REGEN_REL, abs_ns: float = REGEN_ABS_NS) -> bool:
@@ -115,3 +134,48 @@ def check_regenerated(committed: Path, regenerated: Path, cell: str) -> None:
     if fails:
         raise LibertyCheckFailed(f"{committed} against {regenerated}: {len(fails)} differences: "
                                  + "; ".join(fails[:8]))
+
+
+def arc_ok(table: float, simulated: float) -> bool:
+    """An independently simulated arc figure against its table entry."""
+    return time_ok(table, simulated, ARC_REL, ARC_ABS_NS)
+
+
+def specify_delays(text: str, cell: str) -> dict[tuple[str, str], tuple[float, float]]:
+    """{(input, output): (rise, fall)} of the specify block of `module cell`."""
+    m = re.search(rf"\bmodule\s+{re.escape(cell)}\b(.*?)\bendmodule\b", text, re.S)
+    if m is None:
+        raise kit.MissingInput(f"no module {cell} in the Verilog model")
+    sp = re.search(r"\bspecify\b(.*?)\bendspecify\b", m.group(1), re.S)
+    if sp is None:
+        raise kit.MissingInput(f"module {cell} has no specify block")
+    out = {}
+    for line in sp.group(1).strip().splitlines():
+        pm = re.fullmatch(r"\s*\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-0-9.eE+]+)\s*,"
+                          r"\s*([-0-9.eE+]+)\s*\)\s*;\s*", line)
+        if pm is None:
+            raise kit.MissingInput(f"unparsed specify line {line.strip()!r}")
+        out[(pm.group(1), pm.group(2))] = (float(pm.group(3)), float(pm.group(4)))
+    if not out:
+        raise kit.MissingInput(f"module {cell}: empty specify block")
+    return out
+
+
+def check_specify(model: Path, lib: Path, cell: str) -> dict:
+    """Raise LibertyCheckFailed unless the model's specify delays equal the
+    Liberty reference delays (liberty.reference_delays) to SPECIFY_DIGITS."""
+    model = Path(model)
+    if not model.is_file():
+        raise kit.MissingInput(f"Verilog model missing: {model}")
+    got = specify_delays(model.read_text(), cell)
+    want = liberty.reference_delays(lib, cell)
+    fails = []
+    if set(got) != set(want):
+        fails.append(f"arcs {sorted(got)} in the model, {sorted(want)} in {lib}")
+    for k in sorted(set(got) & set(want)):
+        for edge, g, w in zip(("rise", "fall"), got[k], want[k]):
+            if abs(g - round(w, SPECIFY_DIGITS)) > 0.5 * 10 ** -SPECIFY_DIGITS:
+                fails.append(f"{k[0]}->{k[1]} {edge}: model {g}, Liberty {w}")
+    if fails:
+        raise LibertyCheckFailed(f"{model} against {lib}: " + "; ".join(fails))
+    return got

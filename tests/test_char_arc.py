@@ -1,0 +1,93 @@
+"""One arc of irt_dly_1 re-simulated with a deck written in the tests (see
+test_char_shared), at the last input slew and the first load, against the
+committed Liberty at tt and ss: delays and transitions within 5% or 2 ps
+(whichever is larger); pin capacitances and leakage from the same run."""
+from __future__ import annotations
+
+import pytest
+
+from irtick.char import libcheck
+from irtick.views import liberty
+from test_char_shared import (CELL, CORNER_NAMES, POINT_LOAD_PF, POINT_SLEW_NS, committed_lib,
+                              independent)
+
+pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("char-arc")]
+
+# Pin capacitance and leakage against the independent run: tight enough to
+# catch a factor of 2 (and a wrong sign); the two runs measure them with
+# different stimuli (A: another slew; BIAS: a 20 mV step against a 1 MHz
+# small-signal analysis; Y: 100 MHz against 1 MHz; leakage: a transient average
+# against an operating point).
+CAP_REL = 0.10
+LEAK_REL = 0.05
+
+
+def _point(corner):
+    v = liberty.read_cell(committed_lib(corner), CELL)
+    a = v.arcs[0]
+    i, j = a.index_1.index(POINT_SLEW_NS), a.index_2.index(POINT_LOAD_PF)
+    return v, a, i, j
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("table", liberty.TABLES)
+def test_arc_entry_matches_independent_simulation(corner, table):
+    _v, a, i, j = _point(corner)
+    sim = independent()[corner][table]
+    assert libcheck.arc_ok(a.tables[table][i][j], sim), (a.tables[table][i][j], sim)
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_the_point_tells_edges_apart(corner):
+    """At this point a swapped rise/fall, in delay or in transition, fails the arc limit."""
+    _v, a, i, j = _point(corner)
+    sim = independent()[corner]
+    for x, y in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        assert not libcheck.arc_ok(a.tables[y][i][j], sim[x])
+        assert not libcheck.arc_ok(a.tables[x][i][j], sim[y])
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_the_point_tells_least_from_greatest(corner):
+    """The table's greatest entry of each kind, and the least of each delay,
+    fail against the simulated point (a writer that put that extreme in its
+    place would fail).  The least transitions sit at the same (first) load as
+    the point and lie within the limit of it, so they are not used."""
+    _v, a, i, j = _point(corner)
+    sim = independent()[corner]
+    for t in liberty.TABLES:
+        flat = [x for r in a.tables[t] for x in r]
+        assert not libcheck.arc_ok(max(flat), sim[t])
+    for t in ("cell_rise", "cell_fall"):
+        flat = [x for r in a.tables[t] for x in r]
+        assert not libcheck.arc_ok(min(flat), sim[t])
+
+
+def _rel_ok(lib, sim, rel):
+    return abs(lib - sim) <= rel * abs(sim)
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_pin_capacitances_match_independent_simulation(corner):
+    v, *_ = _point(corner)
+    sim = independent()[corner]
+    checks = [(v.pins["A"].rise_capacitance, sim["a_rise_cap"]),
+              (v.pins["A"].fall_capacitance, sim["a_fall_cap"]),
+              (v.pins["A"].capacitance, (sim["a_rise_cap"] + sim["a_fall_cap"]) / 2),
+              (v.pins["BIAS"].capacitance, sim["bias_cap"]),
+              (v.pins["Y"].intrinsic_capacitance, sim["y_cap"])]
+    for lib, s in checks:
+        assert s > 0 and _rel_ok(lib, s, CAP_REL), (lib, s)
+        assert not _rel_ok(2 * lib, s, CAP_REL) and not _rel_ok(lib / 2, s, CAP_REL)
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_leakage_matches_independent_simulation(corner):
+    v, *_ = _point(corner)
+    sim = independent()[corner]
+    for when in ("!A", "A"):
+        s = sim[f"leak_{when}"]
+        assert s > 0 and _rel_ok(v.leakage[when], s, LEAK_REL), (when, v.leakage[when], s)
+        assert not _rel_ok(2 * v.leakage[when], s, LEAK_REL)
+    mean = (sim["leak_!A"] + sim["leak_A"]) / 2
+    assert _rel_ok(v.cell_leakage, mean, LEAK_REL)

@@ -1,0 +1,264 @@
+"""Shared helpers and heavy results of the char tests; this file holds no tests.
+
+Heavy results (the extraction, a full `irtick char` regeneration, the bias
+sweep, the independent re-simulation) are made once per pytest run and shared
+by all xdist workers: each is built under build/test-char/<run id>/<name>
+while holding a file lock, and its result is kept as JSON beside it.  A build
+that failed leaves its error there, so every test that needs it fails too.
+
+The independent re-simulation deck here is written without the product's
+bench code: its own stimulus (PULSE source), its own measurements (`meas when`
+crossings, current probes, a 100 MHz AC analysis) and its own runner.
+"""
+from __future__ import annotations
+
+import fcntl
+import json
+import math
+import os
+import subprocess
+import sys
+import uuid
+from pathlib import Path
+
+import pytest
+
+from irtick import paths
+from irtick.corners import CORNERS, NOMINAL_BIAS
+from irtick.kit import MissingInput, ngspice_dir
+
+CELL = "irt_dly_1"
+CORNER_NAMES = ("tt", "ss")
+RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"solo-{os.getpid()}-{uuid.uuid4().hex[:8]}"
+ROOT = paths.BUILD / "test-char" / RUN_ID
+REPO = paths.REPO
+
+# The re-simulated point: the last input slew and the first load of the grid,
+# where cell_rise and cell_fall (and the two transitions) differ by more than
+# the arc limit at both corners, so a swapped edge cannot pass.
+POINT_SLEW_NS = 2.5074
+POINT_LOAD_PF = 0.001
+
+
+class SharedBuildFailed(RuntimeError):
+    pass
+
+
+def shared(name: str, make):
+    """make(dir) -> JSON-able value, run once per pytest run across workers."""
+    ROOT.mkdir(parents=True, exist_ok=True)
+    result = ROOT / f"{name}.json"
+    with open(ROOT / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            data = json.loads(result.read_text())
+            if "error" in data:
+                raise SharedBuildFailed(f"{name} failed in another worker: {data['error']}")
+            return data["value"]
+        try:
+            value = make(ROOT / name)
+        except BaseException as e:
+            result.write_text(json.dumps({"error": f"{type(e).__name__}: {e}"}))
+            raise
+        result.write_text(json.dumps({"value": value}))
+        return value
+
+
+def committed_lib(corner: str) -> Path:
+    return paths.committed_liberty(CELL, CORNERS[corner].lib_suffix)
+
+
+def extracted_netlist() -> Path:
+    from irtick.char import liberty_run
+
+    def make(d: Path):
+        dut, _area = liberty_run.extract(CELL, d)
+        return str(dut.netlist)
+
+    return Path(shared("pex", make))
+
+
+def regenerated_libs() -> dict[str, Path]:
+    """`irtick char --corner tt,ss irt_dly_1` into the run's folder (the real command)."""
+    def make(d: Path):
+        proc = subprocess.run([sys.executable, "-m", "irtick.cli", "char", "--corner", "tt,ss", CELL,
+                               "--out", str(d)], capture_output=True, text=True, timeout=900,
+                              cwd=REPO)
+        if proc.returncode != 0:
+            raise RuntimeError(f"irtick char exit {proc.returncode}: {proc.stderr[-2000:]}")
+        return {c: str(d / f"{CELL}_{CORNERS[c].lib_suffix}.lib") for c in CORNER_NAMES}
+
+    return {c: Path(p) for c, p in shared("regen", make).items()}
+
+
+# --------------------------------------------------------------------------- independent deck
+def _indep_deck(netlist: Path, corner: str) -> tuple[str, list[str]]:
+    c = CORNERS[corner]
+    vdd = c.vdd
+    ports = None
+    for line in netlist.read_text().splitlines():
+        f = line.split()
+        if len(f) > 2 and f[0].upper() == ".SUBCKT" and f[1] == CELL:
+            ports = f[2:]
+    if ports is None:
+        raise MissingInput(f"no subcircuit {CELL} in {netlist}")
+
+    def inst(name, **conn):
+        return f"X{name} " + " ".join(conn[p] for p in ports) + f" {CELL}"
+
+    ramp = POINT_SLEW_NS / 0.6
+    td, pw = 1.0, 12.0
+    t_fall = td + ramp + pw          # start of the falling edge (ns)
+    stop = t_fall + ramp + 10.0
+    lines = [
+        f"* independent re-simulation of {CELL} at {corner}",
+        f".lib cornerMOSlv.lib {c.model_section}",
+        f".include {netlist}",
+        f".temp {c.temp}",
+        ".option reltol=1e-4",
+        f"VSUP sup 0 {vdd}",
+        "VGND gnd2 0 0",
+        f"VBN bn 0 {NOMINAL_BIAS}",
+        # timing and A capacitance: a trapezoid through a current probe
+        f"VSTIM stim 0 PULSE(0 {vdd} {td}n {ramp}n {ramp}n {pw}n {4 * stop}n)",
+        "VPA stim pa 0",
+        inst("T", A="pa", BIAS="bn", Y="yt", VDD="sup", VSS="gnd2"),
+        f"CT yt 0 {POINT_LOAD_PF}p",
+    ]
+    # static copies: leakage (own supplies), BIAS charge for a 20 mV step (probes)
+    for s, a in (("0", "gnd2"), ("1", "sup")):
+        lines += [f"VDS{s} sup{s} 0 {vdd}",
+                  f"VBS{s} bs{s} 0 PWL(0 {NOMINAL_BIAS} 12n {NOMINAL_BIAS} 13n {NOMINAL_BIAS + 0.02})",
+                  f"VPB{s} bs{s} pb{s} 0",
+                  inst(f"S{s}", A=a, BIAS=f"pb{s}", Y=f"ys{s}", VDD=f"sup{s}", VSS="gnd2"),
+                  f"VYF{s} yf{s} 0 DC {vdd if s == '1' else 0} AC 1",
+                  inst(f"F{s}", A=a, BIAS="bn", Y=f"yf{s}", VDD="sup", VSS="gnd2")]
+    h = vdd / 2
+    lines += [
+        ".control",
+        f"tran 2p {stop}n 0 5p",
+        f"meas tran ta_r when v(pa)={h} rise=1",
+        f"meas tran ty_r when v(yt)={h} rise=1",
+        f"meas tran ta_f when v(pa)={h} fall=1",
+        f"meas tran ty_f when v(yt)={h} fall=1",
+        f"meas tran y20_r when v(yt)={0.2 * vdd} rise=1",
+        f"meas tran y80_r when v(yt)={0.8 * vdd} rise=1",
+        f"meas tran y80_f when v(yt)={0.8 * vdd} fall=1",
+        f"meas tran y20_f when v(yt)={0.2 * vdd} fall=1",
+        f"meas tran qa_r integ i(VPA) from=0.5n to={t_fall - 0.5}n",
+        f"meas tran qa_f integ i(VPA) from={t_fall - 0.5}n to={stop}n",
+        "meas tran il0 avg i(VDS0) from=5n to=10n",
+        "meas tran il1 avg i(VDS1) from=5n to=10n",
+        "meas tran ib0 avg i(VPB0) from=5n to=10n",
+        "meas tran ib1 avg i(VPB1) from=5n to=10n",
+        "meas tran qb0 integ i(VPB0) from=11n to=25n",
+        "meas tran qb1 integ i(VPB1) from=11n to=25n",
+    ]
+    keys = ["ta_r", "ty_r", "ta_f", "ty_f", "y20_r", "y80_r", "y80_f", "y20_f",
+            "qa_r", "qa_f", "il0", "il1", "ib0", "ib1", "qb0", "qb1"]
+    lines += [f'echo "INDEP {k} $&{k}"' for k in keys]
+    lines += ["ac lin 1 100meg 100meg",
+              "let cy0 = imag(i(VYF0))", "let cy1 = imag(i(VYF1))",
+              'echo "INDEP cy0 $&cy0"', 'echo "INDEP cy1 $&cy1"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", keys + ["cy0", "cy1"]
+
+
+def parse_indep(out: str, keys: list[str]) -> dict[str, float]:
+    got = {}
+    for line in out.splitlines():
+        f = line.split()
+        if not f or f[0] != "INDEP":
+            continue
+        if len(f) != 3:
+            raise ValueError(f"unparsed line {line!r}")
+        got[f[1]] = float(f[2])
+    missing = [k for k in keys if k not in got]
+    if missing:
+        raise ValueError(f"no value for {missing}")
+    return got
+
+
+def run_indep(netlist: Path, corner: str, work: Path) -> dict[str, float]:
+    """Figures at the re-simulated point, in Liberty units (ns, pF, pW)."""
+    work.mkdir(parents=True, exist_ok=True)
+    init = (ngspice_dir() / ".spiceinit").read_text() + "\nset num_threads=1\n"
+    (work / ".spiceinit").write_text(init)
+    deck, keys = _indep_deck(netlist, corner)
+    (work / "indep.cir").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    proc = subprocess.run(["ngspice", "-b", "indep.cir"], cwd=work, env=env,
+                          capture_output=True, text=True, timeout=600)
+    out = proc.stdout + proc.stderr
+    (work / "indep.log").write_text(out)
+    if proc.returncode != 0 or "rror" in out:
+        raise RuntimeError(f"independent ngspice run failed; see {work / 'indep.log'}")
+    r = parse_indep(out, keys)
+    vdd = CORNERS[corner].vdd
+    w = 2 * math.pi * 1e8
+    return {
+        "cell_rise": (r["ty_r"] - r["ta_r"]) * 1e9,
+        "cell_fall": (r["ty_f"] - r["ta_f"]) * 1e9,
+        "rise_transition": (r["y80_r"] - r["y20_r"]) * 1e9,
+        "fall_transition": (r["y20_f"] - r["y80_f"]) * 1e9,
+        "a_rise_cap": r["qa_r"] / vdd * 1e12,
+        "a_fall_cap": -r["qa_f"] / vdd * 1e12,
+        # charge for the 20 mV step, less the steady gate current over the window
+        "bias_cap": sum((r[f"qb{s}"] - r[f"ib{s}"] * 14e-9) / 0.02 for s in "01") / 2 * 1e12,
+        "y_cap": sum(-r[f"cy{s}"] / w for s in "01") / 2 * 1e12,
+        "leak_!A": -r["il0"] * vdd * 1e12,
+        "leak_A": -r["il1"] * vdd * 1e12,
+    }
+
+
+def independent() -> dict[str, dict[str, float]]:
+    netlist = extracted_netlist()
+
+    def make(d: Path):
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(2) as ex:
+            futs = {c: ex.submit(run_indep, netlist, c, d / c) for c in CORNER_NAMES}
+            return {c: f.result() for c, f in futs.items()}
+
+    return shared("independent", make)
+
+
+def sweeps() -> dict[str, list]:
+    from irtick.char import bench, sweep
+    from irtick import cells
+
+    netlist = extracted_netlist()
+
+    def make(d: Path):
+        dut = bench.Dut.from_netlist(netlist, CELL, cells.get(CELL).ports)
+        return sweep.run(dut, [CORNERS[c] for c in CORNER_NAMES], d)
+
+    return {c: [tuple(r) for r in rows] for c, rows in shared("sweep", make).items()}
+
+
+@pytest.fixture(scope="session")
+def dut():
+    from irtick.char import bench
+    from irtick import cells
+    return bench.Dut.from_netlist(extracted_netlist(), CELL, cells.get(CELL).ports)
+
+
+def src_copy_with_patch(tmp: Path, patch: Path) -> Path:
+    """Copy src/ of the repository to tmp/src and apply `patch` there; return tmp/src."""
+    import shutil
+    dst = tmp / "src"
+    shutil.copytree(REPO / "src", dst, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    proc = subprocess.run(["git", "apply", "-p1", str(patch)], cwd=tmp, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise RuntimeError(f"patch {patch.name} does not apply: {proc.stdout}{proc.stderr}")
+    return dst
+
+
+def run_in_copy(src: Path, code: str, timeout: int = 600) -> str:
+    """Run Python `code` with the copied (patched) source tree first on the path."""
+    env = dict(os.environ, PYTHONPATH=str(src))
+    proc = subprocess.run([sys.executable, "-c", code], env=env, capture_output=True, text=True,
+                          timeout=timeout, cwd=src.parent)
+    if proc.returncode != 0:
+        raise RuntimeError(f"patched run failed: {proc.stderr[-3000:]}")
+    return proc.stdout
