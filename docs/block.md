@@ -138,6 +138,34 @@ DRC and LVS run side by side after the flow.
 
 ## Results
 
+Made by `.venv/bin/irtick block` (output `build/block/`) on 2026-12-17 08:03 UTC,
+with NUM_CORES=4, OR_SEED=42, OpenROAD 26Q2, KLayout 0.30.8, the committed
+`lib/irt_dly_1.lef` and `lib/irt_dly_1_tt_1p20V_25C.lib`, and
+`build/irt_dly_1.gds` and `.cdl` from `irtick build` of the same tree.  Wall
+time 156 s on a shared 8-core machine: flow 94 s, then DRC 62 s and LVS 14 s
+side by side.  `tests/test_block_flow.py::test_docs_state_this_runs_figures`
+reruns the flow and compares the counts and verdicts below with its own run
+(worst slack within 0.05 ns).
+
 <!-- results -->
-Not yet run with the committed Liberty.
+| figure | value |
+|---|---|
+| cells (without fill) | 21 |
+| irtick cells | 8 |
+| fill cells | 751 |
+| cell area | 665.9 um2 |
+| core area / die area | 3374.8 / 9070.6 um2 |
+| utilization | 19.7 % |
+| setup worst slack | 1.903 ns |
+| hold worst slack | 0.465 ns |
+| worst slack | 0.465 ns |
+| router violations | 0 |
+| kit DRC items | 0 (862 rule categories run) |
+| kit LVS | netlists match |
 <!-- /results -->
+
+The 21 cells are the 8 irt_dly_1, the 9 sg13g2_dfrbp_1, and the clock tree's
+3 sg13g2_buf_2 and 1 sg13g2_inv_1 (a load inverter whose output is open).
+Slacks are OpenSTA's at the end of the flow with OpenRCX parasitics, typical
+corner only.  The LVS set two entries apart (the flops' open `Q_N` and the
+load inverter's open `Y`; see gate 3).
