@@ -257,8 +257,9 @@ def src_copy_with_patch(tmp: Path, patch: Path) -> Path:
 def run_in_copy(src: Path, code: str, timeout: int = 600) -> str:
     """Run Python `code` with the copied (patched) source tree first on the path."""
     env = dict(os.environ, PYTHONPATH=str(src))
-    proc = subprocess.run([sys.executable, "-c", code], env=env, capture_output=True, text=True,
-                          timeout=timeout, cwd=src.parent)
+    guard = (f"import irtick\nassert irtick.__file__.startswith({str(src)!r}), irtick.__file__\n")
+    proc = subprocess.run([sys.executable, "-c", guard + code], env=env, capture_output=True,
+                          text=True, timeout=timeout, cwd=src.parent)
     if proc.returncode != 0:
         raise RuntimeError(f"patched run failed: {proc.stderr[-3000:]}")
     return proc.stdout

@@ -87,8 +87,9 @@ def header(title: str, dut: Dut, corner: Corner) -> list[str]:
         f".include {dut.netlist}",
         f".temp {_g(corner.temp)}",
         # tighter time-step control than ngspice's default (reltol 1e-3, trtol 7):
-        # with the default and a 0.1 ns step cap, delays moved by up to 6% and 20 ps
-        # transitions by 15% against a 5 ps cap
+        # with the default and a 0.1 ns step cap a delay moved by 6% against a
+        # 1 ps cap, and with a cap of 1/500 of each run an 18 ps transition read
+        # 44 ps at the largest input slew
         f".option reltol={_g(RELTOL)} trtol={_g(TRTOL)}",
     ]
 

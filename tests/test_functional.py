@@ -1,0 +1,143 @@
+"""ngspice on the extracted netlist of irt_dly_1 at tt and ss, nominal bias,
+follows the Verilog model (build/irt_dly_1.v, written by `irtick build`, run
+with iverilog) on a fixed input sequence; damaged models, netlists and outputs
+fail the same check."""
+from __future__ import annotations
+
+import pytest
+
+from irtick import cells, paths
+from irtick.char import bench, functional, sim
+from irtick.corners import CORNERS
+from irtick.kit import MissingInput
+from test_char_shared import CELL, CORNER_NAMES, ROOT, extracted_netlist, shared
+
+MODEL = paths.BUILD / f"{CELL}.v"
+
+
+def _dut(netlist=None):
+    return bench.Dut.from_netlist(netlist or extracted_netlist(), CELL, cells.get(CELL).ports)
+
+
+def _check_result():
+    def make(d):
+        r = functional.check(_dut(), [CORNERS[c] for c in CORNER_NAMES], MODEL, d)
+        return {"model": r.model, "volts": r.volts}
+    return shared("functional", make)
+
+
+@pytest.mark.slow
+@pytest.mark.xdist_group("char-func")
+def test_extracted_netlist_follows_the_verilog_model_at_tt_and_ss():
+    r = _check_result()
+    assert "".join(r["model"]) == functional.SEQUENCE      # the model is a buffer
+    assert sorted(r["volts"]) == sorted(CORNER_NAMES)
+
+
+@pytest.mark.slow
+@pytest.mark.xdist_group("char-func")
+def test_sequence_has_both_edges_and_both_levels_held():
+    s = functional.SEQUENCE
+    assert "01" in s and "10" in s and "00" in s and "11" in s
+
+
+@pytest.mark.slow
+@pytest.mark.xdist_group("char-func")
+def test_inverted_model_fails(tmp_path):
+    text = MODEL.read_text()
+    assert "buf (Y, A);" in text
+    bad = tmp_path / f"{CELL}.v"
+    bad.write_text(text.replace("buf (Y, A);", "not (Y, A);"))
+    with pytest.raises(functional.FunctionalMismatch):
+        functional.check(_dut(), [CORNERS["tt"]], bad, tmp_path / "run")
+
+
+@pytest.mark.slow
+@pytest.mark.xdist_group("char-func")
+def test_netlist_with_a_and_y_swapped_fails(tmp_path):
+    """The nets A and Y exchanged inside the subcircuit (its port line unchanged)."""
+    src = extracted_netlist()
+    lines = src.read_text().splitlines()
+    out, inside = [], False
+    for line in lines:
+        if line.upper().startswith(".SUBCKT"):
+            inside = True
+        elif inside and not line.upper().startswith(".ENDS"):
+            line = " ".join({"A": "Y", "Y": "A"}.get(t, t) for t in line.split())
+        out.append(line)
+    bad = tmp_path / src.name
+    bad.write_text("\n".join(out) + "\n")
+    assert bad.read_text() != src.read_text()
+    with pytest.raises((functional.FunctionalMismatch, sim.SimFailed)):
+        functional.check(_dut(bad), [CORNERS["tt"]], MODEL, tmp_path / "run")
+
+
+def test_missing_model_fails(tmp_path):
+    with pytest.raises(MissingInput):
+        functional.model_samples(tmp_path / "none.v", CELL, tmp_path)
+
+
+def test_model_without_the_module_fails(tmp_path):
+    p = tmp_path / "x.v"
+    p.write_text("module other (Y, A);\n output Y;\n input A;\n buf (Y, A);\nendmodule\n")
+    with pytest.raises(MissingInput):
+        functional.model_samples(p, CELL, tmp_path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(MissingInput):
+        _dut(tmp_path / "none.spice")
+
+
+def test_netlist_without_transistors_fails(tmp_path):
+    p = tmp_path / "empty.spice"
+    p.write_text(f".SUBCKT {CELL} Y BIAS A VDD VSS\nCext_1 A VSS 1f\n.ENDS\n")
+    with pytest.raises(MissingInput):
+        _dut(p)
+
+
+@pytest.mark.parametrize("out", [
+    "IRT seq 0 0.001\n",                                   # a sample missing
+    "IRT seq 0 0.001\nIRT seq 1\n",                        # failed meas: no value
+    "IRT seq 0 0.001\nIRT seq 1 1.2x\n",                   # not a number
+    "IRT seq 0 0.001\nIRT seq 0 1.2\n",                    # twice the same
+])
+def test_sample_parser_fails_on_garbled_output(out):
+    with pytest.raises(sim.SimFailed):
+        functional.parse_samples(out, 2)
+
+
+@pytest.mark.parametrize("out", ["IRTV 0 1\n", "IRTV 0 1\nIRTV 1 q\n", "IRTV 0 1\nIRTV one 1\n"])
+def test_model_output_parser_fails_on_garbled_output(out):
+    with pytest.raises(MissingInput):
+        functional.parse_model_output(out, 2)
+
+
+# --------------------------------------------------------------------------- verdict
+VDD = 1.2
+
+
+def test_logic_levels_just_past_each_threshold():
+    assert functional.logic(functional.LOGIC_HIGH * VDD, VDD) == "1"
+    assert functional.logic(functional.LOGIC_HIGH * VDD - 1e-4, VDD) == "x"
+    assert functional.logic(functional.LOGIC_LOW * VDD, VDD) == "0"
+    assert functional.logic(functional.LOGIC_LOW * VDD + 1e-4, VDD) == "x"
+
+
+@pytest.mark.parametrize("k,v", [(0, 0.1 * VDD + 1e-4), (1, 0.9 * VDD - 1e-4), (1, 0.0), (0, VDD)])
+def test_one_sample_off_fails_alone(k, v):
+    model = ["0", "1", "0"]
+    good = [0.0, VDD, 0.0]
+    assert functional.compare("tt", good, VDD, model) == []
+    volts = list(good)
+    volts[k] = v
+    fails = functional.compare("tt", volts, VDD, model)
+    assert len(fails) == 1 and f"sample {k}" in fails[0]
+
+
+def test_model_x_fails():
+    assert functional.compare("ss", [0.0, VDD], VDD, ["0", "x"])
+
+
+def test_sample_count_mismatch_fails():
+    assert functional.compare("tt", [0.0], VDD, ["0", "1"])

@@ -1,0 +1,224 @@
+# irt_dly_1: bias-controlled delay stage
+
+A to Y, non-inverting.  Ports `A BIAS Y VDD VSS` (hand schematic
+`src/irtick/cells/schematics/irt_dly_1.cdl`).  Stages 1 and 2 are inverters
+whose pull-down runs through an NMOS gated by BIAS; stages 3 and 4 are plain
+inverters.  A rising edge on A is slowed in stage 1 (its output falls through
+the starved pull-down), a falling edge on A in stage 2, so both edges of Y
+depend on BIAS.  BIAS is the NMOS gate bias that the replica loop of the
+self-aligned threshold inverter (irt_rbias) will drive.
+
+Every figure below comes from ngspice 45 with the kit's `cornerMOSlv.lib`
+sections on the klayout-pex 2.5D netlist of the cell (`kpex --2.5D`,
+capacitances only, no resistors), one ngspice session per corner, one thread
+per session (`set num_threads=1` in a copy of the kit's `.spiceinit` beside
+each deck).  Corners: tt = `mos_tt`, 1.20 V, 25 C; ss = `mos_ss`, 1.08 V, 125 C.
+Input edges are linear ramps whose 20-80% time is the stated slew (a ramp lasts
+slew/0.6); delays are 50%-50%; Y drives only the stated load capacitor.
+
+## Nominal bias and the range of control
+
+- Nominal bias: **0.70 V** (`NOMINAL_BIAS` in `src/irtick/corners.py`).
+- Stated range: **0.45 V to 1.08 V**.  Over every swept point in it, ends
+  included, the delay falls strictly with rising bias on both edges at tt and
+  at ss.  The top end is the ss supply; the bottom end is where the delay is
+  already about 9 times the nominal one (below it, at 0.40 V, it is 20 to 30
+  times).  The points at 0.40 V and above 1.08 V were swept and are shown, but
+  they are outside the claim.
+- Why 0.70 V: the starved pull-downs still set a large part of the delay
+  (1.7 times the delay at full bias, 1.20 V, at tt), so the bias can move the
+  delay both ways: down by 40% (to 1.20 V at tt) and up to about 9 times (to
+  0.45 V); near 0.70 V the slope is about 1.5 ns/V at tt, so a 10 mV error of
+  the bias moves the delay by about 4%.
+
+Table: delay A to Y versus BIAS, input slew 0.0966 ns, load 0.0234 pF (the
+second entries of the Liberty grid, the same point as the Verilog specify
+delays).  Made by `.venv/bin/python -m irtick.char.sweep` on 2026-12-17.
+
+| BIAS (V) | tt rise (ns) | tt fall (ns) | ss rise (ns) | ss fall (ns) |
+|---|---|---|---|---|
+| 0.40 | 8.3634 | 10.1535 | 7.0695 | 8.0863 |
+| 0.45 | 3.3099 | 3.8096 | 3.3075 | 3.6092 |
+| 0.50 | 1.6491 | 1.8126 | 1.8172 | 1.9215 |
+| 0.55 | 0.9728 | 1.0348 | 1.1401 | 1.1886 |
+| 0.60 | 0.6472 | 0.6777 | 0.7987 | 0.8291 |
+| 0.65 | 0.4752 | 0.4952 | 0.6125 | 0.6356 |
+| 0.70 (nominal) | 0.3781 | 0.3934 | 0.5049 | 0.5236 |
+| 0.75 | 0.3204 | 0.3325 | 0.4403 | 0.4557 |
+| 0.80 | 0.2851 | 0.2942 | 0.4007 | 0.4138 |
+| 0.85 | 0.2631 | 0.2698 | 0.3760 | 0.3876 |
+| 0.90 | 0.2492 | 0.2541 | 0.3603 | 0.3710 |
+| 0.95 | 0.2402 | 0.2439 | 0.3498 | 0.3600 |
+| 1.00 | 0.2342 | 0.2370 | 0.3426 | 0.3524 |
+| 1.05 | 0.2300 | 0.2322 | 0.3373 | 0.3469 |
+| 1.08 | 0.2280 | 0.2300 | 0.3348 | 0.3444 |
+| 1.10 | 0.2269 | 0.2288 | 0.3334 | 0.3429 |
+| 1.15 | 0.2246 | 0.2262 | 0.3304 | 0.3397 |
+| 1.20 | 0.2228 | 0.2242 | 0.3279 | 0.3372 |
+
+`tests/test_bias_sweep.py` runs the same sweep again and fails unless: the
+delay falls strictly from each swept point to the next over 0.45 to 1.08 V,
+both edges, both corners; each edge slows by more than 2 times from the top to
+the bottom of the range; the delays at 0.70 V equal the Liberty reference
+point within 1% or 0.5 ps; and this table equals the new sweep within the same
+limits.  The same verdict code is run on made-up sweeps: one corner and edge
+rising just inside the low end, or just inside the high end, fails alone (four
+items, both ends); a flat step fails; a rise just past each end passes with the
+stated range and fails once the range is widened to include it; a range end
+that was not swept fails.
+
+Each sweep run holds A for 25 ns after each edge and checks that Y has settled
+within 1% of the supply before the next edge; a run that has not settled, a
+missing point or an unparsed result line fails.
+
+## Logic check on the extracted netlist
+
+A fixed sequence `0110100111001` (both edges, both levels held, one-bit pulses
+of each polarity), 5 ns a bit, edges with 0.0966 ns slew, load 0.0234 pF, BIAS
+at 0.70 V, drives the extracted netlist at tt and at ss (one ngspice session
+each).  Y is sampled 4.5 ns into each bit; a sample above 90% of the supply
+reads 1, below 10% reads 0, anything between reads X and fails.  The
+reference is the Verilog model itself: `build/irt_dly_1.v` (written by
+`irtick build`) is run under Icarus Verilog (`iverilog -gspecify`, then `vvp`)
+on the same sequence and sampled at the same times.  Every sample of both
+corners must equal the model's.
+
+Made by `.venv/bin/python -m irtick.char.functional` on 2026-12-17:
+
+```
+model (iverilog): 0110100111001
+tt: 0.000 1.200 1.200 0.000 1.200 0.000 0.000 1.200 1.200 1.200 0.000 0.000 1.200
+ss: 0.000 1.080 1.080 0.000 1.080 0.000 0.000 1.080 1.080 1.080 0.000 0.000 1.080
+all samples match the model
+```
+
+`tests/test_functional.py` runs it and also fails it with: the model's `buf`
+changed to `not`; the nets A and Y exchanged inside a copy of the extracted
+netlist; a missing model, a model without the module, a missing netlist, a
+netlist without transistors; garbled ngspice or vvp output; a sample just past
+either logic threshold (each alone).
+
+## Liberty
+
+`irtick char --corner tt,ss irt_dly_1` writes `irt_dly_1_tt_1p20V_25C.lib` and
+`irt_dly_1_ss_1p08V_125C.lib` (default folder `build/char`); the committed
+copies in `lib/` were made by that command followed by a copy into `lib/`.
+It draws the cell with klayout.db (the same drawing code as `irtick build`),
+extracts it with klayout-pex, and runs one ngspice session per corner (the two
+corners side by side) at BIAS 0.70 V.
+
+Contents, in the kit's units (ns, pF, pW) and kit-style thresholds (slews
+20-80%, delays 50%):
+
+- `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` of A to Y
+  (positive unate) on the kit's 7x7 grid of drive-1 cells: input slew 0.0186,
+  0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns; load 0.001, 0.0234, 0.039,
+  0.0648, 0.108, 0.18, 0.3 pF.  One transient per point, a rising then a
+  falling edge on A.
+- Pin A: `rise_capacitance` and `fall_capacitance` from the charge into A over
+  a full rising and falling swing at the first table point, over the supply;
+  `capacitance` their mean; `max_transition` the greatest slew of the grid.
+- Pin BIAS: input, no timing arc; `capacitance` small-signal at 1 MHz at the
+  nominal bias, mean of A low and A high.
+- Pin Y: `function : "A"`, `max_capacitance` and `min_capacitance` the
+  greatest and least load of the grid.  Y's own capacitance (small-signal at
+  1 MHz, mean of both levels) is written as `irt_intrinsic_capacitance` (a
+  `define`d attribute) and `capacitance : 0`: the tables already include it,
+  and OpenSTA 3.1.0 adds a driver pin's `capacitance` to the load it sees
+  (a run of `report_checks` on a one-cell netlist with 0.1 pF written on Y
+  showed 0.1234 pF for a 0.0234 pF load), which would count it twice.
+- Leakage: power from VDD at the operating point for `!A` and `A` at the
+  nominal bias; `cell_leakage_power` their mean.  Current into BIAS is not
+  included.
+- `pg_pin` VDD (primary_power) and VSS (primary_ground), `voltage_map`.
+
+Figures of the committed files, made by `irtick char --corner tt,ss
+irt_dly_1` on 2026-12-17:
+
+| | tt 1.20 V 25 C | ss 1.08 V 125 C |
+|---|---|---|
+| cell_rise at 0.0966 ns, 0.0234 pF (ns) | 0.3781 | 0.5049 |
+| cell_fall at 0.0966 ns, 0.0234 pF (ns) | 0.3934 | 0.5236 |
+| rise / fall transition there (ns) | 0.0970 / 0.0941 | 0.1505 / 0.1537 |
+| cell_rise / cell_fall at 2.5074 ns, 0.3 pF (ns) | 1.4321 / 1.1729 | 2.0265 / 1.9115 |
+| A capacitance (pF) | 0.00440 | 0.00424 |
+| BIAS capacitance (pF) | 0.00332 | 0.00319 |
+| Y own capacitance (pF) | 0.00213 | 0.00219 |
+| leakage !A / A (pW) | 235.0 / 213.7 | 1236.4 / 1232.5 |
+
+Time step control: `.option reltol=1e-5 trtol=0.5` and a 50 ps cap on the
+step.  Against a run with a 5 ps cap, every table entry at tt lay within 0.4%.
+With ngspice's default tolerances, a delay at the sweep point (BIAS 0.75 V) moved by 6%
+between a 100 ps and a 1 ps step cap, and with a cap of 1/500 of each run the
+rise transition at the largest slew and first load read 44 ps where the
+settings above give 18 ps; those settings are not used.
+
+### Verilog specify delays
+
+`irtick build` writes the specify block of `build/irt_dly_1.v` from the
+committed tt file with `irtick.views.liberty.reference_delays`: `cell_rise`
+and `cell_fall` at input slew 0.0966 ns and load 0.0234 pF (second entry of
+each index), to 4 decimals of a ns: `(A => Y) = (0.3781, 0.3934)`.
+`tests/test_char_verilog.py` compares the built model with the table entry it
+reads itself, and fails on a changed delay, swapped rise and fall, the ss file,
+a missing model, specify block or Liberty file.
+
+## Gates and their tests
+
+| Gate | Test file | Fails on (each run by the tests) |
+|---|---|---|
+| OpenSTA 3.1.0 `read_liberty` + `report_lib_cell`: no line with Warning or Error (any case), exit 0, the cell reported | `tests/test_liberty_sta.py` | a short table row, a non-number, an unknown template (Warning), a missing brace (Error), a missing file, a wrong cell name; each verdict term alone on made-up output |
+| Committed figures within 1%, or 0.5 ps for times, of a regeneration (every table entry, pin capacitance, leakage, area) | `tests/test_char_regen.py`, `tests/test_liberty.py` | a cell_fall entry halved in a copy (against the regeneration) and a cell_rise entry halved (against the committed file); one entry of each kind just past +1% and -1%; a 0.02 ns entry just past +-0.5 ps; a missing pin, leakage state, arc or attribute; a missing or garbled file |
+| One arc re-simulated by a deck written in the tests (its own PULSE stimulus, `meas when`, current probes, 100 MHz AC, its own runner), at slew 2.5074 ns and load 0.001 pF: each of the four tables within 5% or 2 ps; A, BIAS, Y capacitance within 10%; leakage within 5% | `tests/test_char_arc.py` | at this point a swapped rise and fall (delay or transition) fails at both corners, and so do the greatest entry of each table and the least delay; a doubled or halved capacitance or leakage fails |
+| Bias sweep monotonic over 0.45-1.08 V | `tests/test_bias_sweep.py` | see above |
+| Extracted netlist follows the Verilog model | `tests/test_functional.py` | see above |
+| Specify delays equal the Liberty reference | `tests/test_char_verilog.py` | see above |
+
+Removed or garbled inputs (`tests/test_char_inputs.py` and the files above):
+a missing extracted netlist, one with other ports or no transistors; ngspice
+missing from PATH; the kit's `.spiceinit` missing; an ngspice run that prints
+an error; table output with a missing, repeated or out-of-grid point, a missing
+or extra field, a non-number, a non-finite value, an output that did not
+settle, a negative delay, a missing leakage or AC line, a leakage or
+capacitance of the wrong sign, a bare result line.  Each raises; none passes or
+skips.
+
+Planted bugs, each a patch in `tests/cases/char/` applied by
+`tests/test_char_patches.py` to a copy of `src/` and run from there
+(PYTHONPATH); an unpatched copy through the same harness passes:
+
+| Patch | What it plants | Caught by |
+|---|---|---|
+| `swap_rise_fall` | cell_rise and cell_fall exchanged | arc re-simulation (cell_rise, cell_fall) |
+| `a_cap_half` | A capacitance over twice the supply | capacitance against the independent run |
+| `leak_half_supply` | leakage at half the supply | leakage against the independent run |
+| `slew_10_90` | 10-90% slews instead of 20-80% | arc re-simulation (both transitions) |
+| `reference_first_point` | specify delays from the first table point | specify check |
+| `greatest_is_least` | `greatest()` returns the least | greatest/least on unequal inputs in both orders |
+| `monotonic_not_strict` | monotonic verdict accepts a flat step | the flat-step case |
+| `functional_no_x_band` | logic read at half the supply, no X | the just-past-threshold case |
+
+## Running the tests
+
+`.venv/bin/python -m pytest -n 4 --dist loadgroup tests/test_char*.py
+tests/test_liberty*.py tests/test_functional*.py tests/test_bias*.py` after
+`irtick build` (the functional and specify tests read `build/irt_dly_1.v`).
+Heavy results (one extraction, one `irtick char` run, the sweep, the
+independent run, the logic check) are made once per pytest run under
+`build/test-char/<run id>/` and shared by all xdist workers through a file
+lock; tests that share one carry the same `xdist_group`.  On 2026-12-17 this
+set (188 tests) took 38 s of wall time with 4 workers on this 8-core machine;
+`irtick char --corner tt,ss irt_dly_1` alone took 26 s (extraction about 13 s,
+the two ngspice sessions side by side about 13 s).
+
+## Not done here
+
+- Liberty at a second bias point (the specification, section "Proof for this
+  project", asks for delay Liberty at the nominal bias and at one other bias
+  point): `characterise` takes a `bias` argument, but `irtick char` has no
+  option for it and no second file is written or committed.
+- Internal power tables are not written.
+- The extraction has no resistors (2.5D capacitances only).
+- The input waveform is a linear ramp, not the output of a driving cell; the
+  project's tool facts (section "ngspice with the kit models") report that the
+  waveform shape moved kit-cell results by 10 to 20%.
