@@ -430,3 +430,37 @@ def test_flow_time_out_fails(tmp_path, monkeypatch):
     config.write_text("")
     with pytest.raises(flow.FlowFailed):
         flow.run_orfs(tmp_path, config, 1)
+
+
+def _result(tmp_path, router=0, drc_counts=None, lvs_match=True) -> flow.BlockResult:
+    from irtick.signoff import drc as kit_drc
+    from irtick.signoff import lvs as kit_lvs
+
+    figs = {name: 1.0 for name in checks.FIGURE_KEYS}
+    figs["worst_slack_ns"] = 1.0
+    return flow.BlockResult(
+        out_dir=tmp_path, gds=tmp_path / "6_final.gds", figures=figs,
+        router=checks.RouterResult(router, router, router),
+        drc=kit_drc.DrcResult("irt_blk", drc_counts or {"M2.b": 0}, 862),
+        lvs=kit_lvs.LvsResult("irt_blk", lvs_match, [] if lvs_match else ["net x: Mismatch"]),
+        lvs_unconnected_pins=[], netlist=checks.NetlistCheck({"irt_dly_1": 8}, [], ()),
+        abutment=[], unlabelled=[], seconds={"flow": 1.0}, info={
+            "date": "d", "command": "c", "num_cores": "4", "or_seed": "42", "openroad": "o", "klayout": "k"})
+
+
+@pytest.mark.parametrize("kind", ["router", "drc", "lvs"])
+def test_run_raises_when_one_gate_fails(tmp_path, monkeypatch, kind):
+    bad = {"router": dict(router=1), "drc": dict(drc_counts={"M2.b": 1}), "lvs": dict(lvs_match=False)}[kind]
+    monkeypatch.setattr(flow, "run_flow", lambda out, **k: _result(tmp_path, **bad))
+    with pytest.raises(flow.GateFailed):
+        flow.run(tmp_path)
+    text = (tmp_path / "block_report.md").read_text()
+    assert "FAIL" in text
+    assert json.loads((tmp_path / "block_report.json").read_text())["passed"] is False
+
+
+def test_run_returns_the_report_when_all_gates_pass(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "run_flow", lambda out, **k: _result(tmp_path))
+    report = flow.run(tmp_path)
+    assert report == tmp_path / "block_report.md"
+    assert "FAIL" not in report.read_text()

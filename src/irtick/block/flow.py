@@ -306,7 +306,7 @@ def _version(cmd: list[str]) -> str:
 
 
 def run_flow(out_dir: Path, views: list[CellViews] | None = None, cores: int | None = None,
-             seed: int = OR_SEED) -> BlockResult:
+             seed: int = OR_SEED, command: str | None = None) -> BlockResult:
     """Flow, netlist, then DRC and LVS side by side; returns every verdict (raises
     only when a step cannot run)."""
     out_dir = Path(out_dir).resolve()
@@ -354,7 +354,7 @@ def run_flow(out_dir: Path, views: list[CellViews] | None = None, cores: int | N
 
     info = {
         "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-        "command": f"irtick block --out {out_dir}",
+        "command": command or f"irtick.block.flow.run_flow({str(out_dir)!r})",
         "flow_command": " ".join(flow_command(config, work, cores)),
         "num_cores": str(cores),
         "or_seed": str(seed),
@@ -437,7 +437,7 @@ def write_report(result: BlockResult) -> Path:
 
 def run(out_dir: Path) -> Path:
     """Route the block, run the gates, write the report; GateFailed if a gate fails."""
-    result = run_flow(Path(out_dir))
+    result = run_flow(Path(out_dir), command=f"irtick block --out {Path(out_dir).resolve()}")
     report = write_report(result)
     if not result.passed:
         failed = [g for g, ok in result.gates().items() if not ok]
