@@ -188,4 +188,6 @@ def test_ngspice_error_line_fails():
         sim.check_output("doAnalyses: TRAN:  Timestep too small; time = 2.1e-08\n")
     with pytest.raises(sim.SimFailed):
         sim.check_output(" meas tran yl find v(y) at=6.274000e-09 failed!\n")
+    with pytest.raises(sim.SimFailed):
+        sim.check_output("Warning: singular matrix:  check node xdut.n1\n")
     sim.check_output("Note: Simulation executed from .control section\n")

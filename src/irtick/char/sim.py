@@ -18,14 +18,15 @@ TIMEOUT_S = 900
 
 # Lines of ngspice output that mean the run did not do what the deck asked.
 _BAD = re.compile(
-    r"^\s*(Error\b|ERROR\b|Fatal|.*Timestep too small|.*simulation\(s\) aborted|.*\bfailed!)",
+    r"^\s*(Error\b|ERROR\b|Warning\b|Fatal|.*Timestep too small|.*simulation\(s\) aborted"
+    r"|.*\bfailed!)",
     re.M)
 
 RESULT_PREFIX = "IRT"
 
 
 class SimFailed(kit.MissingInput):
-    """ngspice did not run, or its output cannot be read: the check fails."""
+    """ngspice did not run, warned, or its output cannot be read: the check fails."""
 
 
 def spiceinit_text() -> str:

@@ -21,15 +21,15 @@ slew/0.6); delays are 50%-50%; Y drives only the stated load capacitor.
 - Nominal bias: **0.70 V** (`NOMINAL_BIAS` in `src/irtick/corners.py`).
 - Stated range: **0.45 V to 1.08 V**.  Over every swept point in it, ends
   included, the delay falls strictly with rising bias on both edges at tt and
-  at ss.  The top end is the ss supply; the bottom end is where the delay is
-  already about 9 times the nominal one (below it, at 0.40 V, it is 20 to 30
-  times).  The points at 0.40 V and above 1.08 V were swept and are shown, but
-  they are outside the claim.
-- Why 0.70 V: the starved pull-downs still set a large part of the delay
-  (1.7 times the delay at full bias, 1.20 V, at tt), so the bias can move the
-  delay both ways: down by 40% (to 1.20 V at tt) and up to about 9 times (to
-  0.45 V); near 0.70 V the slope is about 1.5 ns/V at tt, so a 10 mV error of
-  the bias moves the delay by about 4%.
+  at ss.  The top end is the ss supply.  At the bottom end the tt delay is
+  already 8.8 times (rise) and 9.7 times (fall) its value at the nominal bias.
+  The points at 0.40 V and above 1.08 V were swept and are shown, but they are
+  outside the claim.
+- Why 0.70 V: the starved pull-downs still set a large part of the delay (the
+  tt rise delay is 1.7 times its value at 1.20 V), so the bias moves the delay
+  both ways: at tt the rise delay goes from 0.3781 ns to 0.2228 ns at 1.20 V
+  and to 3.3099 ns at 0.45 V.  Between 0.65 and 0.75 V the tt rise delay falls
+  by 1.55 ns/V, so a 10 mV error of the bias moves it by about 4%.
 
 Table: delay A to Y versus BIAS, input slew 0.0966 ns, load 0.0234 pF (the
 second entries of the Liberty grid, the same point as the Verilog specify
@@ -147,8 +147,10 @@ irt_dly_1` on 2026-12-17:
 | leakage !A / A (pW) | 235.0 / 213.7 | 1236.4 / 1232.5 |
 
 Time step control: `.option reltol=1e-5 trtol=0.5` and a 50 ps cap on the
-step.  Against a run with a 5 ps cap, every table entry at tt lay within 0.4%.
-With ngspice's default tolerances, a delay at the sweep point (BIAS 0.75 V) moved by 6%
+step.  In one run of the tt table with a 5 ps cap instead (2026-12-17, not
+repeated by a test), the reference point's cell_rise read 0.378115 ns against
+0.3781 ns, and the rise transition at the largest slew and first load 17.965 ps
+against 17.964 ps.  With ngspice's default tolerances, a delay at the sweep point (BIAS 0.75 V) moved by 6%
 between a 100 ps and a 1 ps step cap, and with a cap of 1/500 of each run the
 rise transition at the largest slew and first load read 44 ps where the
 settings above give 18 ps; those settings are not used.
