@@ -91,3 +91,10 @@ def test_dut_refuses_a_netlist_with_other_ports(tmp_path):
                  "Cext_1 A VSS 1f\n.ENDS\n")
     with pytest.raises(MissingInput):
         bench.Dut.from_netlist(p, "irt_dly_1", ("A", "BIAS", "Y", "VDD", "VSS"))
+
+
+def test_library_names_by_corner_and_bias():
+    from irtick.char.liberty_run import library_name
+    from irtick.corners import NOMINAL_BIAS
+    assert library_name("irt_dly_1", TT, NOMINAL_BIAS) == "irt_dly_1_tt_1p20V_25C"
+    assert library_name("irt_dly_1", CORNERS["ss"], 0.55) == "irt_dly_1_ss_1p08V_125C_bias0p55V"

@@ -21,8 +21,6 @@ import sys
 import uuid
 from pathlib import Path
 
-import pytest
-
 from irtick import paths
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.kit import MissingInput, ngspice_dir
@@ -234,13 +232,6 @@ def sweeps() -> dict[str, list]:
         return sweep.run(dut, [CORNERS[c] for c in CORNER_NAMES], d)
 
     return {c: [tuple(r) for r in rows] for c, rows in shared("sweep", make).items()}
-
-
-@pytest.fixture(scope="session")
-def dut():
-    from irtick.char import bench
-    from irtick import cells
-    return bench.Dut.from_netlist(extracted_netlist(), CELL, cells.get(CELL).ports)
 
 
 def src_copy_with_patch(tmp: Path, patch: Path) -> Path:

@@ -67,9 +67,17 @@ def cell_view(res: nldm.CornerChar, area: float) -> liberty.CellView:
                             {"VDD": "primary_power", "VSS": "primary_ground"})
 
 
+def library_name(cell: str, corner: Corner, bias: float) -> str:
+    """<cell>_<corner suffix>, with _bias<V> appended when bias is not the nominal one."""
+    name = f"{cell}_{corner.lib_suffix}"
+    if abs(bias - NOMINAL_BIAS) > 1e-9:
+        name += "_bias" + f"{bias:.2f}".replace(".", "p") + "V"
+    return name
+
+
 def library_info(cell: str, corner: Corner, bias: float) -> liberty.LibraryInfo:
     return liberty.LibraryInfo(
-        f"{cell}_{corner.lib_suffix}", corner.vdd, corner.temp,
+        library_name(cell, corner, bias), corner.vdd, corner.temp,
         f"irtick char: {cell} at BIAS {bias:.3f} V, {corner.model_section}, ngspice on the "
         "klayout-pex 2.5D netlist; linear input ramps (20-80% slew), A capacitance from "
         "the charge of a full swing, BIAS and Y capacitance small-signal at "
@@ -87,8 +95,9 @@ def run_corners(dut: bench.Dut, corner_list: list[Corner], bias: float, work: Pa
 
 def characterise(names: list[str], corner_list: list[Corner], out_dir: Path,
                  bias: float = NOMINAL_BIAS) -> list[Path]:
-    """Liberty <cell>_<corner suffix>.lib for each cell and corner, in out_dir.
-    Nothing is written for a cell unless all its corners ran."""
+    """Liberty <cell>_<corner suffix>.lib for each cell and corner, in out_dir
+    (at another bias than the nominal one, see library_name).  Nothing is
+    written for a cell unless all its corners ran."""
     out_dir = Path(out_dir)
     written = []
     for name in names:
@@ -96,7 +105,7 @@ def characterise(names: list[str], corner_list: list[Corner], out_dir: Path,
         dut, area = extract(name, work)
         results = run_corners(dut, corner_list, bias, work)
         for res in results:
-            path = out_dir / f"{name}_{res.corner.lib_suffix}.lib"
+            path = out_dir / f"{library_name(name, res.corner, bias)}.lib"
             liberty.write(path, library_info(name, res.corner, bias), [cell_view(res, area)])
             written.append(path)
     return written

@@ -209,7 +209,7 @@ Heavy results (one extraction, one `irtick char` run, the sweep, the
 independent run, the logic check) are made once per pytest run under
 `build/test-char/<run id>/` and shared by all xdist workers through a file
 lock; tests that share one carry the same `xdist_group`.  On 2026-12-17 this
-set (188 tests) took 38 s of wall time with 4 workers on this 8-core machine;
+set (189 tests) took 36 s of wall time with 4 workers on this 8-core machine;
 `irtick char --corner tt,ss irt_dly_1` alone took 26 s (extraction about 13 s,
 the two ngspice sessions side by side about 13 s).
 
@@ -217,8 +217,9 @@ the two ngspice sessions side by side about 13 s).
 
 - Liberty at a second bias point (the specification, section "Proof for this
   project", asks for delay Liberty at the nominal bias and at one other bias
-  point): `characterise` takes a `bias` argument, but `irtick char` has no
-  option for it and no second file is written or committed.
+  point): `characterise` takes a `bias` argument (its files are then named
+  `<cell>_<corner>_bias<V>.lib`), but `irtick char` has no option for it and
+  no second file is written or committed.
 - Internal power tables are not written.
 - The extraction has no resistors (2.5D capacitances only).
 - The input waveform is a linear ramp, not the output of a driving cell; the
