@@ -44,6 +44,9 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("cells", nargs="+")
     c.add_argument("--corner", default="tt,ss")
     c.add_argument("--out", type=Path, default=paths.BUILD / "char")
+    c.add_argument("--bias", type=float, default=corners.NOMINAL_BIAS,
+                   help="voltage on BIAS; at a bias other than the nominal one the files "
+                        "are named <cell>_<corner>_bias<V>.lib")
     k = sub.add_parser("block", help="place and route the test block with OpenROAD")
     k.add_argument("--out", type=Path, default=paths.BUILD / "block")
     args = ap.parse_args(argv)
@@ -55,7 +58,7 @@ def main(argv: list[str] | None = None) -> int:
             names = _names(args.cells)
             corner_list = corners.parse(args.corner)
             from .char import liberty_run
-            for p in liberty_run.characterise(names, corner_list, args.out):
+            for p in liberty_run.characterise(names, corner_list, args.out, bias=args.bias):
                 print(p)
         elif args.cmd == "block":
             from .block import flow
