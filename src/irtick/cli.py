@@ -62,7 +62,12 @@ def main(argv: list[str] | None = None) -> int:
                 print(p)
         elif args.cmd == "block":
             from .block import flow
-            print(flow.run(args.out))
+            from .kit import MissingInput
+            try:
+                print(flow.run(args.out))
+            except (flow.GateFailed, flow.FlowFailed, MissingInput) as e:
+                print(f"irtick block: {e}", file=sys.stderr)
+                return 1
     except (cells.UnknownCell, corners.UnknownCorner) as e:
         print(f"irtick: {e.args[0]}", file=sys.stderr)
         return EXIT_USAGE
