@@ -62,8 +62,9 @@ def shared(name: str, make):
         return value
 
 
-def committed_lib(corner: str) -> Path:
-    return paths.committed_liberty(CELL, CORNERS[corner].lib_suffix)
+def committed_lib(corner: str, bias: float = NOMINAL_BIAS) -> Path:
+    from irtick.char import liberty_run
+    return liberty_run.liberty_path(paths.LIB, CELL, CORNERS[corner], bias)
 
 
 def extracted_netlist() -> Path:
@@ -76,21 +77,26 @@ def extracted_netlist() -> Path:
     return Path(shared("pex", make))
 
 
-def regenerated_libs() -> dict[str, Path]:
-    """`irtick char --corner tt,ss irt_dly_1` into the run's folder (the real command)."""
+def regenerated_libs(bias: float = NOMINAL_BIAS) -> dict[str, Path]:
+    """`irtick char --corner tt,ss [--bias V] irt_dly_1` into the run's folder (the
+    real command; --bias only away from the nominal bias)."""
+    nominal = abs(bias - NOMINAL_BIAS) < 1e-9
+
     def make(d: Path):
-        proc = subprocess.run([sys.executable, "-m", "irtick.cli", "char", "--corner", "tt,ss", CELL,
-                               "--out", str(d)], capture_output=True, text=True, timeout=900,
-                              cwd=REPO)
+        cmd = [sys.executable, "-m", "irtick.cli", "char", "--corner", "tt,ss", CELL, "--out", str(d)]
+        if not nominal:
+            cmd += ["--bias", f"{bias:g}"]
+        proc = subprocess.run(cmd, capture_output=True, text=True, timeout=900, cwd=REPO)
         if proc.returncode != 0:
             raise RuntimeError(f"irtick char exit {proc.returncode}: {proc.stderr[-2000:]}")
-        return {c: str(d / f"{CELL}_{CORNERS[c].lib_suffix}.lib") for c in CORNER_NAMES}
+        return {c: str(d / Path(committed_lib(c, bias)).name) for c in CORNER_NAMES}
 
-    return {c: Path(p) for c, p in shared("regen", make).items()}
+    name = "regen" if nominal else f"regen-bias{bias:g}"
+    return {c: Path(p) for c, p in shared(name, make).items()}
 
 
 # --------------------------------------------------------------------------- independent deck
-def _indep_deck(netlist: Path, corner: str) -> tuple[str, list[str]]:
+def _indep_deck(netlist: Path, corner: str, bias: float = NOMINAL_BIAS) -> tuple[str, list[str]]:
     c = CORNERS[corner]
     vdd = c.vdd
     ports = None
@@ -116,7 +122,7 @@ def _indep_deck(netlist: Path, corner: str) -> tuple[str, list[str]]:
         ".option reltol=1e-4",
         f"VSUP sup 0 {vdd}",
         "VGND gnd2 0 0",
-        f"VBN bn 0 {NOMINAL_BIAS}",
+        f"VBN bn 0 {bias}",
         # timing and A capacitance: a trapezoid through a current probe
         f"VSTIM stim 0 PULSE(0 {vdd} {td}n {ramp}n {ramp}n {pw}n {4 * stop}n)",
         "VPA stim pa 0",
@@ -126,7 +132,7 @@ def _indep_deck(netlist: Path, corner: str) -> tuple[str, list[str]]:
     # static copies: leakage (own supplies), BIAS charge for a 20 mV step (probes)
     for s, a in (("0", "gnd2"), ("1", "sup")):
         lines += [f"VDS{s} sup{s} 0 {vdd}",
-                  f"VBS{s} bs{s} 0 PWL(0 {NOMINAL_BIAS} 12n {NOMINAL_BIAS} 13n {NOMINAL_BIAS + 0.02})",
+                  f"VBS{s} bs{s} 0 PWL(0 {bias} 12n {bias} 13n {bias + 0.02})",
                   f"VPB{s} bs{s} pb{s} 0",
                   inst(f"S{s}", A=a, BIAS=f"pb{s}", Y=f"ys{s}", VDD=f"sup{s}", VSS="gnd2"),
                   f"VYF{s} yf{s} 0 DC {vdd if s == '1' else 0} AC 1",
@@ -177,12 +183,12 @@ def parse_indep(out: str, keys: list[str]) -> dict[str, float]:
     return got
 
 
-def run_indep(netlist: Path, corner: str, work: Path) -> dict[str, float]:
+def run_indep(netlist: Path, corner: str, work: Path, bias: float = NOMINAL_BIAS) -> dict[str, float]:
     """Figures at the re-simulated point, in Liberty units (ns, pF, pW)."""
     work.mkdir(parents=True, exist_ok=True)
     init = (ngspice_dir() / ".spiceinit").read_text() + "\nset num_threads=1\n"
     (work / ".spiceinit").write_text(init)
-    deck, keys = _indep_deck(netlist, corner)
+    deck, keys = _indep_deck(netlist, corner, bias)
     (work / "indep.cir").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
     proc = subprocess.run(["ngspice", "-b", "indep.cir"], cwd=work, env=env,
@@ -209,16 +215,17 @@ def run_indep(netlist: Path, corner: str, work: Path) -> dict[str, float]:
     }
 
 
-def independent() -> dict[str, dict[str, float]]:
+def independent(bias: float = NOMINAL_BIAS) -> dict[str, dict[str, float]]:
     netlist = extracted_netlist()
 
     def make(d: Path):
         from concurrent.futures import ThreadPoolExecutor
         with ThreadPoolExecutor(2) as ex:
-            futs = {c: ex.submit(run_indep, netlist, c, d / c) for c in CORNER_NAMES}
+            futs = {c: ex.submit(run_indep, netlist, c, d / c, bias) for c in CORNER_NAMES}
             return {c: f.result() for c, f in futs.items()}
 
-    return shared("independent", make)
+    nominal = abs(bias - NOMINAL_BIAS) < 1e-9
+    return shared("independent" if nominal else f"independent-bias{bias:g}", make)
 
 
 def sweeps() -> dict[str, list]:

@@ -15,6 +15,13 @@ from ..signoff import pex
 from ..views import liberty
 from . import bench, nldm
 
+# The second bias point of the delay Liberty (V): the specification, section
+# "Proof for this project", asks for delay Liberty at the nominal bias and at one
+# other bias point.  0.55 V lies inside the stated monotonic range 0.45..1.08 V
+# of docs/irt_dly_1.md; there the bias sweep's delays at the reference point are
+# about 2.6 times (tt) and 2.3 times (ss) those at the nominal bias.
+SECOND_BIAS = 0.55
+
 # Logic function and timing sense of the A->Y arc of each family.
 FAMILY_ARCS = {"dly": [("A", "Y", "A", "positive_unate")]}
 
@@ -75,6 +82,35 @@ def library_name(cell: str, corner: Corner, bias: float) -> str:
     return name
 
 
+def liberty_path(folder: Path, cell: str, corner: Corner, bias: float = NOMINAL_BIAS) -> Path:
+    """The file `characterise` writes for this cell, corner and bias in `folder`."""
+    return Path(folder) / f"{library_name(cell, corner, bias)}.lib"
+
+
+def slower_at_lower_bias(nominal: liberty.CellView, lower: liberty.CellView) -> list[str]:
+    """Table points where the lower-bias view is not strictly slower than the
+    nominal one: every cell_rise and cell_fall entry of every arc must be
+    larger.  Both views must have the same arcs and indices."""
+    fails = []
+    arcs_n = {(a.related, a.output): a for a in nominal.arcs}
+    arcs_l = {(a.related, a.output): a for a in lower.arcs}
+    if not arcs_n or set(arcs_n) != set(arcs_l):
+        return [f"arcs {sorted(arcs_n)} against {sorted(arcs_l)}"]
+    for key, an in sorted(arcs_n.items()):
+        al = arcs_l[key]
+        if (an.index_1, an.index_2) != (al.index_1, al.index_2):
+            fails.append(f"{key[0]}->{key[1]}: indices differ")
+            continue
+        for t in ("cell_rise", "cell_fall"):
+            for i, s in enumerate(an.index_1):
+                for j, c in enumerate(an.index_2):
+                    if not al.tables[t][i][j] > an.tables[t][i][j]:
+                        fails.append(f"{key[0]}->{key[1]} {t} at slew {s} ns, load {c} pF: "
+                                     f"{al.tables[t][i][j]} at the lower bias, "
+                                     f"{an.tables[t][i][j]} at the nominal one")
+    return fails
+
+
 def library_info(cell: str, corner: Corner, bias: float) -> liberty.LibraryInfo:
     return liberty.LibraryInfo(
         library_name(cell, corner, bias), corner.vdd, corner.temp,
@@ -105,7 +141,7 @@ def characterise(names: list[str], corner_list: list[Corner], out_dir: Path,
         dut, area = extract(name, work)
         results = run_corners(dut, corner_list, bias, work)
         for res in results:
-            path = out_dir / f"{library_name(name, res.corner, bias)}.lib"
+            path = liberty_path(out_dir, name, res.corner, bias)
             liberty.write(path, library_info(name, res.corner, bias), [cell_view(res, area)])
             written.append(path)
     return written
