@@ -32,6 +32,12 @@ release is cut while it holds a row.
 | area, delay and power of irt_dly_1 compared with the kit's own cells | not written yet: no comparison report, and each of its figures would need its own independent simulation |
 | block that uses every cell of the specification | the block uses irt_dly_1, the only cell built |
 | CI within 60 minutes over all cells | only one cell exists; the present suite is timed in the CI log |
+| block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |
+| internal power in Liberty | not written: the Liberty files hold leakage only, no internal_power tables |
+| extraction with resistance | klayout-pex runs in 2.5D capacitance mode; no wire resistance is extracted (`--mode RC` is not used) |
+| characterisation input waveform | linear ramps (20-80 % slew), not the output of a real driving cell; the kit's tables came from other waveforms, so figures differ by an unknown amount |
+| independence of the arc re-simulation | its deck, stimulus, measurement and runner are separate from the product's, but it uses the same extracted netlist and models |
+| least transition at the re-simulated point | at that table point the smallest transition entries lie within the 5 % / 2 ps limit, so a writer that put the least transition there would not be caught; the greatest transition and the least delay would |
 
 ## Faults the specification plants
 
@@ -39,4 +45,5 @@ release is cut while it holds a row.
 |---|---|
 | replica loop's feedback inputs swapped: the DC test must fail | needs irt_rbias |
 | PFD reference and feedback inputs swapped: LVS must fail | needs irt_pfd_1 |
+| the bias track shifted one grid: block LVS | not tried on the block; the abutment gate (the bias-track rule on the abutment array) fails on it. The kit's DRC alone does not see a 5 nm jog in Metal2, which is why the track rule exists |
 | TDC tap clock and data swapped: LVS must fail | needs irt_tdctap_1 |

@@ -62,6 +62,11 @@ one Via1.
 In a row flipped about X (MX) the track sits at 3.78 - 1.36 = 2.42, so rows
 alternate between 1.36 and 2.42; the rule in `signoff/track.py` accepts a
 centre at 1.36 in an R0 row and at 2.42 in an MX row, and nothing else.
+The kit's DRC does not hold this rule: on 2026-12-17 the kit's run_drc.py
+(`--no_density`) reported no violation on the irt_dly_1 abutment array with
+one copy's track moved up 5 nm, while the track rule reported the merged
+track as "not one rectangle" (`tests/test_drc.py` runs the rule on that case
+and on the specification's planted patch).
 
 Metal2 is the kit's vertical routing layer.  The track blocks vertical Metal2
 across the full width of each irtick cell: the router cannot run Metal2 over
