@@ -153,14 +153,8 @@ class NetlistCheck:
         return not self.problems
 
 
-def check_netlist(top_cdl: Path, master_cdls: list[Path], top: str,
-                  irtick_cells: dict[str, int], bias_net: str = "BIAS") -> NetlistCheck:
-    """The routed block's netlist holds the expected irtick instances, and the bias
-    net runs from the top port to the BIAS pin of each of them and to nothing else
-    (no buffer, no other load)."""
-    for p in (top_cdl, *master_cdls):
-        if not Path(p).is_file():
-            raise MissingInput(f"netlist missing: {p}")
+def _read_netlists(top_cdl: Path, master_cdls: list[Path], top: str):
+    """(top ports, top instances, {master: ports}) of a routed netlist and its cell netlists."""
     blocks = subckts(Path(top_cdl).read_text())
     if top not in blocks:
         raise MissingInput(f"{top_cdl}: no .SUBCKT {top}")
@@ -169,6 +163,18 @@ def check_netlist(top_cdl: Path, master_cdls: list[Path], top: str,
         for name, (ports, _) in subckts(Path(m).read_text()).items():
             masters[name] = ports
     top_ports, insts = blocks[top]
+    return top_ports, insts, masters
+
+
+def check_netlist(top_cdl: Path, master_cdls: list[Path], top: str,
+                  irtick_cells: dict[str, int], bias_net: str = "BIAS") -> NetlistCheck:
+    """The routed block's netlist holds the expected irtick instances, and the bias
+    net runs from the top port to the BIAS pin of each of them and to nothing else
+    (no buffer, no other load)."""
+    for p in (top_cdl, *master_cdls):
+        if not Path(p).is_file():
+            raise MissingInput(f"netlist missing: {p}")
+    top_ports, insts, masters = _read_netlists(top_cdl, master_cdls, top)
     problems: list[str] = []
     counts: dict[str, int] = {}
     bias_loads: list[str] = []
@@ -199,14 +205,7 @@ OPEN_NET_PREFIX = "_unconnected_"   # write_cdl's name for a net on one open pin
 def open_cell_pins(top_cdl: Path, master_cdls: list[Path], top: str) -> set[tuple[str, str]]:
     """(cell, PIN) pairs, cell in lower case and pin in upper case, that the routed
     netlist leaves open (a write_cdl '_unconnected_' net) on every instance of the cell."""
-    blocks = subckts(Path(top_cdl).read_text())
-    if top not in blocks:
-        raise MissingInput(f"{top_cdl}: no .SUBCKT {top}")
-    masters: dict[str, list[str]] = {}
-    for m in master_cdls:
-        for name, (ports, _) in subckts(Path(m).read_text()).items():
-            masters[name] = ports
-    top_ports, insts = blocks[top]
+    top_ports, insts, masters = _read_netlists(top_cdl, master_cdls, top)
     uses: dict[str, int] = {}
     for _, nets, _ in insts:
         for net in nets:

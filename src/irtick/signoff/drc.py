@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,6 +10,7 @@ import klayout.rdb as rdb
 
 from .. import kit
 from ..kit import MissingInput
+from . import fresh_run_dir
 
 TIMEOUT_S = 1800
 # the maximal deck defines several hundred rule categories; fewer means a deck
@@ -83,13 +83,7 @@ def judge(top: str, report: Path, log_text: str) -> DrcResult:
 
 def run(gds: Path, top: str, run_dir: Path, extra_args: tuple[str, ...] = ()) -> DrcResult:
     """Run the kit's deck on `top` of `gds` (one thread, density rules off)."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise MissingInput(f"DRC input missing: {gds}")
-    run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    run_dir = fresh_run_dir("DRC", (gds,), run_dir)
     cmd = [kit.kit_python(), str(kit.drc_script()), f"--path={gds}", f"--topcell={top}",
            f"--run_dir={run_dir}", "--no_density", "--mp=1", "--density_thr=1", *extra_args]
     proc = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S)

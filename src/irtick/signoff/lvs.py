@@ -5,7 +5,6 @@ from its log and from the cross-reference in the .lvsdb, never from the exit cod
 """
 from __future__ import annotations
 
-import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,6 +13,7 @@ import klayout.db as kdb
 
 from .. import kit
 from ..kit import MissingInput
+from . import fresh_run_dir
 
 TIMEOUT_S = 1800
 LOG_MATCH = "Congratulations! Netlists match."
@@ -89,13 +89,7 @@ def judge(top: str, log_text: str, lvsdb: Path) -> LvsResult:
 
 
 def run(gds: Path, netlist: Path, top: str, run_dir: Path) -> LvsResult:
-    for f in (gds, netlist):
-        if not Path(f).is_file():
-            raise MissingInput(f"LVS input missing: {f}")
-    run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    run_dir = fresh_run_dir("LVS", (gds, netlist), run_dir)
     cmd = [kit.kit_python(), str(kit.lvs_script()), f"--layout={gds}", f"--netlist={netlist}",
            f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep"]
     proc = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S)

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from ..kit import KIT_NAME, MissingInput
+from . import fresh_run_dir
 
 TIMEOUT_S = 600
 
@@ -28,15 +29,9 @@ def extract(gds: Path, cell: str, cdl: Path, out_dir: Path) -> Path:
 
     Raises MissingInput when kpex fails or leaves no netlist with devices.
     """
-    out_dir = Path(out_dir)
-    if out_dir.exists():
-        shutil.rmtree(out_dir)
-    out_dir.mkdir(parents=True)
-    for f in (gds, cdl):
-        if not Path(f).is_file():
-            raise MissingInput(f"extraction input missing: {f}")
+    out_dir = fresh_run_dir("extraction", (gds, cdl), out_dir)
     env = dict(os.environ, PDK=KIT_NAME)
-    cmd = [_kpex(), "--pdk", KIT_NAME, "--gds", str(gds), "--cell", cell, "--2.5D",
+    cmd = [_kpex(), "extract", "--pdk", KIT_NAME, "--gds", str(gds), "--cell", cell, "--2.5D",
            "--schematic", str(cdl), "--out-dir", str(out_dir)]
     proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
     (out_dir / "kpex_stdout.log").write_text(proc.stdout + proc.stderr)
