@@ -43,3 +43,9 @@ def test_build_writes_the_four_views(tmp_path: Path):
     # the regenerated views equal the ones `make test` built
     for ext in ("cdl", "lef", "v"):
         assert (tmp_path / f"irt_dly_1.{ext}").read_text() == built("irt_dly_1", ext).read_text()
+
+
+def test_python_api_names_the_built_drives():
+    with pytest.raises(cells.UnknownCell) as e:
+        cells.dly(drive=2)
+    assert "irt_dly_1" in str(e.value)

@@ -53,6 +53,8 @@ def template_problems(ly: kdb.Layout, c: kdb.Cell) -> list[str]:
     """Every way the drawn cell departs from the template (empty when it conforms)."""
     p: list[str] = []
     outline = _region(ly, c, "prBoundary").bbox()
+    if outline.empty():
+        return ["no prBoundary"]
     W = outline.width()
     if (outline.left, outline.bottom, outline.height()) != (0, 0, T.HEIGHT):
         p.append(f"outline {outline}")
@@ -162,3 +164,10 @@ def test_pin_check_catches_a_short_pin():
         half = (T.PIN_MIN_HEIGHT - 2 * T.GRID) // 2
         s.box = kdb.Box(b.left, y - half, b.right, y + half)
     assert pin_access_problems(ly, c)
+
+
+@pytest.mark.parametrize("layer", ["prBoundary", "Metal2", "NWell", "pSD", "Activ", "Cont"])
+def test_template_check_fails_on_a_removed_layer(layer):
+    ly, c = _load("irt_dly_1")
+    c.shapes(ly.find_layer(*LAYERS[layer])).clear()
+    assert template_problems(ly, c)

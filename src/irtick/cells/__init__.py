@@ -56,9 +56,9 @@ def dly(drive: int = 1):
 
 
 def component(name: str):
+    d = get(name)
     import gdsfactory as gf  # heavy import: only where a Component is asked for
 
     c = gf.Component(name)
-    d = get(name)
     d.draw(Canvas(c.kdb_cell), d.drive)
     return c
