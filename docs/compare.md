@@ -1,0 +1,181 @@
+# irt_dly_1 beside the kit's own delay cells
+
+This page compares the area, delay and power of irt_dly_1, the only cell built
+so far, with the kit's own cells, and judges it as a library designer would.
+The kit cells are the drive-1 cells that a designer would otherwise place for
+a delay:
+`sg13g2_buf_1`, `sg13g2_dlygate4sd1_1`, `sg13g2_dlygate4sd2_1` and
+`sg13g2_dlygate4sd3_1`.
+
+Code: `src/irtick/char/compare.py`.  Command:
+
+    .venv/bin/python -m irtick.char.compare      # rewrites the table below
+
+## Where each figure comes from
+
+One point for every cell: input slew 0.0966 ns (20-80%), load 0.0234 pF.  It
+is the second entry of each index of the kit's drive-1 grid, which
+irt_dly_1's Liberty shares, so the bilinear interpolation that the module
+applies to every table returns the table entry itself there.  It is also the
+point of irt_dly_1's Verilog specify delays and of its bias sweep
+(docs/irt_dly_1.md).
+
+- Kit cells, tt and ss: the kit's Liberty files
+  `sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`
+  (libs.ref/sg13g2_stdcell/lib), arc A to X.  irt_dly_1: its committed
+  Liberty at the nominal bias 0.70 V and at the second bias point 0.55 V
+  (lib/), arc A to Y.  The module checks that the supply and temperature of
+  each file are those of the corner, and the units (ns, pF, pW, V).
+- Area: the Liberty `area`; the module fails unless it equals width times
+  height of the LEF `SIZE` (the kit's LEF, irt_dly_1's committed LEF).
+- Delay rise / fall: `cell_rise` / `cell_fall`; "slower edge" is the larger of
+  the two.  Transition: `rise_transition` / `fall_transition` (20-80%).
+- A capacitance: the pin's Liberty `capacitance`.
+- Leakage: `cell_leakage_power`, the mean over the two input states in both
+  libraries.
+- Energy per transition, ngspice: simulated by the module for every cell with
+  one deck and one definition, one ngspice session per corner with all cells
+  side by side: the energy that the cell's own VDD source delivers over one
+  rising and one falling edge of A, less the static energy over that time,
+  less C_load x VDD^2 (which any driver of the load delivers per cycle), halved.
+  Kit cells run on the kit's SPICE netlist (libs.ref/sg13g2_stdcell/spice:
+  devices with junction areas, no wiring capacitance), irt_dly_1 on its
+  klayout-pex 2.5D netlist as in its Liberty, at its bias.
+- Kit Liberty internal energy: the mean of the kit's `rise_power` and
+  `fall_power` of the A arc at the point (V^2 x pF = pJ, shown in fJ).  It is
+  the kit's own figure of the same quantity, shown beside the simulated one.
+
+## Table
+
+`n/a`: irt_dly_1's Liberty has no internal power tables, so there is no
+Liberty figure of its internal energy; only the simulated one.
+
+<!-- compare table: begin (written by python -m irtick.char.compare) -->
+Made by `python -m irtick.char.compare` on 2026-12-17.  Point: input slew 0.0966 ns (20-80%), load 0.0234 pF.
+
+| cell | corner | BIAS (V) | area (um2) | A capacitance (fF) | delay rise (ns) | delay fall (ns) | slower edge (ns) | transition rise (ns) | transition fall (ns) | leakage (pW) | energy per transition, ngspice (fJ) | kit Liberty internal energy (fJ) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| irt_dly_1 | tt | 0.70 | 19.9584 | 4.401 | 0.3781 | 0.3934 | 0.3934 | 0.0970 | 0.0941 | 224.3 | 16.45 | n/a |
+| irt_dly_1 | tt | 0.55 | 19.9584 | 4.396 | 0.9728 | 1.0348 | 1.0348 | 0.0984 | 0.1170 | 224.3 | 18.82 | n/a |
+| sg13g2_buf_1 | tt | - | 7.2576 | 2.263 | 0.1492 | 0.1421 | 0.1492 | 0.1040 | 0.0803 | 110.3 | 5.70 | 5.78 |
+| sg13g2_dlygate4sd1_1 | tt | - | 14.5152 | 1.486 | 0.2161 | 0.2293 | 0.2293 | 0.1038 | 0.0789 | 186.8 | 11.83 | 12.51 |
+| sg13g2_dlygate4sd2_1 | tt | - | 14.5152 | 1.483 | 0.2713 | 0.2929 | 0.2929 | 0.1044 | 0.0841 | 188.6 | 14.19 | 14.78 |
+| sg13g2_dlygate4sd3_1 | tt | - | 16.3296 | 1.502 | 0.4636 | 0.4802 | 0.4802 | 0.1126 | 0.1000 | 399.9 | 20.55 | 20.96 |
+| irt_dly_1 | ss | 0.70 | 19.9584 | 4.242 | 0.5049 | 0.5236 | 0.5236 | 0.1505 | 0.1537 | 1234.5 | 13.05 | n/a |
+| irt_dly_1 | ss | 0.55 | 19.9584 | 4.251 | 1.1401 | 1.1886 | 1.1886 | 0.1512 | 0.1700 | 1234.5 | 13.65 | n/a |
+| sg13g2_buf_1 | ss | - | 7.2576 | 2.115 | 0.2179 | 0.2081 | 0.2179 | 0.1604 | 0.1312 | 531.7 | 4.57 | 4.69 |
+| sg13g2_dlygate4sd1_1 | ss | - | 14.5152 | 1.395 | 0.3268 | 0.3438 | 0.3438 | 0.1607 | 0.1299 | 914.9 | 9.41 | 9.98 |
+| sg13g2_dlygate4sd2_1 | ss | - | 14.5152 | 1.394 | 0.4074 | 0.4364 | 0.4364 | 0.1620 | 0.1370 | 957.9 | 11.21 | 11.67 |
+| sg13g2_dlygate4sd3_1 | ss | - | 16.3296 | 1.419 | 0.7086 | 0.7379 | 0.7379 | 0.1777 | 0.1614 | 1811.3 | 16.02 | 16.35 |
+
+<!-- compare table: end -->
+
+## How the figures are checked
+
+`tests/test_compare.py` runs a plain ngspice deck written in the test
+(`tests/test_compare_shared.py`: PULSE stimulus through a 0 V probe per cell,
+`meas when` crossings, probe integrals, an operating point of static copies
+for leakage; one session per corner, all cells side by side; kit cells on the
+kit's SPICE netlist, irt_dly_1 on its extracted netlist) and compares every
+figure of the table with it.  Each tolerance is far inside a factor of 2, and
+for each figure the test also asserts that the figure doubled and halved fails:
+
+| figure | kit cells | irt_dly_1 |
+|---|---|---|
+| delay, transition | 25% | the specification's arc limit, 5% or 2 ps |
+| rise against fall | same order as the plain deck, every pair | same |
+| A capacitance | 30% | 10% |
+| leakage (cell mean and each state) | 30% | 5% |
+| energy, ngspice | 5% | 5% |
+| kit Liberty internal energy | 25% | (none written) |
+
+Why these limits: the kit's tables come from the kit's own characterisation,
+the plain deck runs the kit's SPICE netlist with an ideal linear ramp; the
+project's tool facts (section "ngspice with the kit models") put such decks
+within about 5 to 20% of the kit's tables.  In a run of `tests/test_compare.py`
+on 2026-12-17 the kit's delays lay 4.5 to 8.4% above the plain deck's (largest:
+sg13g2_dlygate4sd1_1 cell_fall at ss), transitions within 2.2%, A
+capacitances 12.5 to 20.1% below it (the plain deck counts the whole charge of
+a full swing), one leakage state 27.5% above it (sg13g2_buf_1 with A high at
+tt; the cell means within 15%), the kit's internal energy within 6.1%, and
+this module's energy within 0.4%.  irt_dly_1 runs on the same extracted
+netlist in both decks; its largest difference was 1.0% (A capacitance).
+
+A swapped rise and fall of a kit delay changes it by only 3.5 to 7.7% at this
+point, inside 25%, so the test asserts separately that rise and fall stand in
+the same order as in the plain deck for every cell, corner and kind (delay,
+transition), and that each pair differs by more than 1% in the plain deck
+(2.2% or more in that run); a swapped pair of each row fails this check.
+
+The written table is compared with a new run of the module (the same limits
+as committed Liberty against a regeneration: 1%, or 0.5 ps for times); each
+area is compared with the LEF `SIZE` read by the test's own parser.
+`tests/test_compare_units.py` runs the interpolation, the slower-edge rule,
+the readers, the energy parser and the table reader on made-up and damaged
+inputs (a point outside the grid, a kit named `nokit`, a kit Liberty copy
+without the cell or without its internal power, a LEF without `SIZE`, an
+ngspice output with a missing, repeated or unsettled result, a table row with
+a non-number, a document without its markers).  `tests/test_compare_patches.py`
+applies the planted bugs in `tests/cases/compare/` to a copy of `src/` and
+runs the check that must catch each; an unpatched copy passes every one:
+
+| patch | what it plants | caught by |
+|---|---|---|
+| `worse_returns_smaller` | the slower-edge rule takes the smaller delay | the rule on unequal inputs in both orders (both fail); on the real rows every slower-edge figure is then the faster edge |
+| `kit_rise_fall_swapped` | kit delay rise read from `cell_fall`, fall from `cell_rise` | the rise/fall order against the plain deck, every kit row (the 25% limit alone passes all of them) |
+| `bilinear_axes_swapped` | slew looked up in the load index and the reverse | the interpolation on a made-up table; at the compared point every figure stays the same (asserted) |
+| `energy_keeps_load` | C_load x VDD^2 left inside the internal energy | the module's energy against the plain deck, all 12 rows |
+| `kit_energy_not_halved` | the kit's internal energy as rise_power + fall_power | the kit's energy against the plain deck, all 8 kit rows |
+
+## Judgement
+
+Read from the table above (the run it names); ratios are of the slower edge at
+tt unless said otherwise.
+
+- As a fixed delay, irt_dly_1 at its nominal bias does not earn its area.  Its
+  slower edge (0.393 ns) lies between sg13g2_dlygate4sd2_1 (0.293 ns) and
+  sg13g2_dlygate4sd3_1 (0.480 ns), while it is 11 sites wide (19.96 um2)
+  against 8 and 9 sites (14.52 and 16.33 um2).  sg13g2_dlygate4sd3_1 gives
+  about 1.5 times as much delay per um2.  A designer who needs one fixed
+  delay should place the kit's delay gates.
+- What the kit cannot give is the tunable delay: at 0.55 V on BIAS the same
+  cell is 2.6 times slower at tt (1.035 ns, about 2.2 times
+  sg13g2_dlygate4sd3_1), and one bias track retunes every stage of a row at
+  once.  That is the reason to use it, and also its cost: a 10 mV error on the
+  track moves the tt delay by about 4% (docs/irt_dly_1.md, section "Nominal
+  bias and the range of control"), which no kit cell is exposed to, and each
+  cell adds its BIAS capacitance (3.3 fF at tt, from its Liberty) to the track.
+- Input load is its weak point: A presents 4.4 fF, about three times the
+  kit's delay gates (1.5 fF) and twice sg13g2_buf_1 (2.3 fF).  Its first stage
+  uses the same widths as its output stage (NMOS 0.64 um, PMOS 1.2 um in the
+  hand schematic) where the kit's delay gates start with 0.42 um devices
+  (kit SPICE netlist).  A smaller first stage is the obvious revision; it has
+  not been tried here.
+- Output transition is kit-like (0.097 / 0.094 ns rise / fall at tt against
+  0.104 to 0.113 / 0.079 to 0.100 ns for the kit cells), so the next cell sees
+  the slews it was characterised for.
+- Leakage and switching energy at the nominal bias lie below
+  sg13g2_dlygate4sd3_1 (224 against 400 pW, 16.5 against 20.6 fJ per
+  transition at tt) and above sg13g2_dlygate4sd1_1/sd2_1 (187 to 189 pW,
+  11.8 to 14.2 fJ).  At 0.55 V the simulated energy rises to 18.8 fJ; the
+  cause was not analysed here.
+- From tt to ss at a fixed bias its slower edge grows by 1.33 times, less
+  than the kit's delay gates (1.49 to 1.54 times).  In use the bias loop, not built
+  yet, is meant to set the bias per corner, so this is not a claim about the
+  delay the loop will hold.
+
+## Not compared
+
+- Internal power tables are not written into irt_dly_1's Liberty, so a power
+  analysis run on its Liberty counts no internal energy for it; the energy in
+  this table is the only figure.
+- Energy delivered by the BIAS source is not counted, nor the static current
+  of the bias generator (irt_rbias is not built).
+- One slew/load point only: no other point, no dependence on input slew or
+  load, no other kit cells (drive 2 and above, inverter chains), no ff corner,
+  no -40 C.
+- Kit cells were not extracted here: their simulated figures come from the
+  kit's SPICE netlist without wiring capacitance, while irt_dly_1's come from
+  its extracted netlist.  Their table figures (delay, transition, capacitance,
+  leakage, the kit's internal energy) are the kit's own.
+- Mismatch, supply sensitivity and noise on the bias track are not compared.
