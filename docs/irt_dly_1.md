@@ -225,3 +225,66 @@ the two ngspice sessions side by side about 13 s).
 - The input waveform is a linear ramp, not the output of a driving cell; the
   project's tool facts (section "ngspice with the kit models") report that the
   waveform shape moved kit-cell results by 10 to 20%.
+
+## Liberty at the second bias point (0.55 V)
+
+The specification, section "Proof for this project", asks for delay Liberty at
+the nominal bias and at one other bias point.  The second point is **0.55 V**
+(`SECOND_BIAS` in `src/irtick/char/liberty_run.py`), inside the stated range
+0.45 to 1.08 V and below the nominal 0.70 V.  The committed files
+`lib/irt_dly_1_tt_1p20V_25C_bias0p55V.lib` and
+`lib/irt_dly_1_ss_1p08V_125C_bias0p55V.lib` were made on 2026-12-17 by
+
+    .venv/bin/irtick char --corner tt,ss --bias 0.55 irt_dly_1 --out build/char-bias
+
+followed by a copy into `lib/` (24 s wall: one extraction, the two ngspice
+sessions side by side).  Everything else is as for the nominal files above
+(same grid, thresholds, entries and benches); the library name and the
+comment carry the bias (`irt_dly_1_tt_1p20V_25C_bias0p55V`, "at BIAS 0.550 V").
+
+Figures of the committed files:
+
+| | tt 1.20 V 25 C | ss 1.08 V 125 C |
+|---|---|---|
+| cell_rise / cell_fall at 0.0966 ns, 0.0234 pF (ns) | 0.9728 / 1.0348 | 1.1401 / 1.1886 |
+| rise / fall transition there (ns) | 0.0984 / 0.1170 | 0.1512 / 0.1700 |
+| cell_rise / cell_fall at 2.5074 ns, 0.3 pF (ns) | 2.2071 / 1.6784 | 2.7077 / 2.4647 |
+| each delay over the nominal file's at the same point, least to greatest | 1.43 to 3.09 | 1.29 to 2.70 |
+| A / BIAS / Y own capacitance (pF) | 0.00440 / 0.00314 / 0.00213 | 0.00425 / 0.00301 / 0.00219 |
+| leakage !A / A (pW) | 235.0 / 213.7 | 1236.5 / 1232.5 |
+
+The delays at the reference point equal the 0.55 V row of the bias sweep table
+above to its printed digits.  Leakage equals the nominal file's within 0.01%.
+
+### Gates on these files
+
+The nominal files' gates are run on them too, each test parametrised over both
+biases (`NOMINAL_BIAS`, `SECOND_BIAS`):
+
+- OpenSTA 3.1.0 reads each committed file with no line containing Warning or
+  Error and reports the cell (`tests/test_char_bias2.py`), and reads each
+  regenerated one the same way (`tests/test_char_regen.py`).
+- Each committed figure lies within 1%, or 0.5 ps, of a regeneration by
+  `irtick char --corner tt,ss --bias 0.55 irt_dly_1` (`tests/test_char_regen.py`;
+  a cell_fall entry halved in a copy fails; the nominal tt file fails against
+  the 0.55 V regeneration).
+- The arc at input slew 2.5074 ns and load 0.001 pF is re-simulated by the
+  tests' own deck at 0.55 V (`tests/test_char_arc.py`): each of the four
+  tables within 5% or 2 ps, and the pin capacitances and leakage.  In the run
+  of 2026-12-17 the four tables differed from it by at most 0.61% (tt
+  fall_transition).  At that point a swapped rise and fall fails at both
+  corners; the greatest entry of each table fails too.  At tt the point itself
+  holds the least cell_fall of the table (there the fall delay falls with
+  input slew), so the least-for-entry case is left out for that one table; it
+  is run for the other three (corner, table) pairs of delays.
+- Every cell_rise and cell_fall entry of the 0.55 V file is larger than the
+  nominal file's at the same point, both corners, all 49 points each
+  (`liberty_run.slower_at_lower_bias`, `tests/test_char_bias2.py`).  The same
+  verdict fails when one entry of one table is set equal to, or 0.1% below,
+  the nominal one (alone, at three points, each edge), when the two files are
+  exchanged (all 98 points), on a missing arc and on other indices; an entry
+  0.01% above the nominal one passes.
+
+Not done here: no Verilog model at the second bias (the specify delays come
+from the nominal tt file); the bias sweep gives the delay at one table point
+only for biases other than 0.70 and 0.55 V.
