@@ -164,3 +164,31 @@ def test_a_swapped_edge_fails_the_order_check(corner, key):
         swapped = dataclasses.replace(r, **{a: getattr(r, b), b: getattr(r, a)})
         fails = order_fails(swapped, s)
         assert len(fails) == 1 and a in fails[0], fails
+
+
+@pytest.mark.parametrize("key,corner,attr,name", [
+    ("sg13g2_buf_1", "ss", "cell_rise_ns", "cell_rise"),
+    ("sg13g2_dlygate4sd3_1", "tt", "fall_transition_ns", "fall_transition"),
+    ("irt_dly_1@0.55", "ss", "cell_fall_ns", "cell_fall"),
+    ("irt_dly_1@0.70", "tt", "rise_transition_ns", "rise_transition"),
+])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_one_row_just_past_its_limit_fails_alone(key, corner, attr, name, side):
+    """On the real rows: one figure of one row moved just past its limit (each
+    side) fails alone; moved just inside, nothing fails."""
+    import dataclasses
+    from test_compare_shared import KIT_TIME_REL, time_fails
+    ind = independent()
+    rows = compare_rows()
+    sim = ind[corner][key][name]
+    if is_kit(key):     # 25% of the plain deck's figure
+        edge = sim * (1 + side * KIT_TIME_REL)
+    else:               # 5% of the Liberty figure (larger than 2 ps for all of these)
+        edge = sim / (1 - side * 0.05)
+        assert 0.05 * edge > 0.002
+    inside, past = sim + (edge - sim) * 0.998, sim + (edge - sim) * 1.002
+    for value, n_fail in ((inside, 0), (past, 1)):
+        changed = [dataclasses.replace(r, **{attr: value}) if (r.corner, r.key) == (corner, key) else r
+                   for r in rows]
+        fails = [f for r in changed for f in time_fails(r, ind[r.corner][r.key])]
+        assert len(fails) == n_fail, (value, sim, fails)

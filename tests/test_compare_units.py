@@ -289,3 +289,68 @@ def test_doc_markers(tmp_path):
         p.write_text(bad)
         with pytest.raises(compare.CompareFailed):
             compare.write_doc(p, _rows(), "x", "y")
+
+
+# --------------------------------------------------------------------------- plain-deck limits
+import test_compare_shared as tcs  # noqa: E402
+
+
+@pytest.mark.parametrize("ok,key,rel", [
+    (tcs.time_ok, "sg13g2_buf_1", 0.25), (tcs.cap_ok, "sg13g2_buf_1", 0.30),
+    (tcs.leak_ok, "sg13g2_buf_1", 0.30), (tcs.cap_ok, "irt_dly_1@0.70", 0.10),
+    (tcs.leak_ok, "irt_dly_1@0.70", 0.05),
+    (lambda k, v, r: tcs.rel_ok(v, r, tcs.ENERGY_REL), "any", 0.05),
+    (lambda k, v, r: tcs.rel_ok(v, r, tcs.KIT_ENERGY_REL), "any", 0.25),
+])
+def test_plain_deck_limits_just_inside_and_past_both_sides(ok, key, rel):
+    ref = 0.4
+    assert ok(key, ref * (1 + rel * 0.999), ref) and ok(key, ref * (1 - rel * 0.999), ref)
+    assert not ok(key, ref * (1 + rel * 1.001), ref) and not ok(key, ref * (1 - rel * 1.001), ref)
+
+
+def test_irt_time_limit_is_the_arc_limit():
+    """5% of the Liberty figure (the first argument) or 2 ps, whichever is larger."""
+    key = "irt_dly_1@0.55"
+    assert tcs.time_ok(key, 1.0, 1.0499) and tcs.time_ok(key, 1.0, 0.9501)
+    assert not tcs.time_ok(key, 1.0, 1.0501) and not tcs.time_ok(key, 1.0, 0.9499)
+    assert tcs.time_ok(key, 0.02, 0.0219) and tcs.time_ok(key, 0.02, 0.0181)
+    assert not tcs.time_ok(key, 0.02, 0.0221) and not tcs.time_ok(key, 0.02, 0.0179)
+
+
+def _fig(rise, fall, tr, tf):
+    return compare.Figures("k", "tt", None, "x", 1.0, 1.0, 0.001, rise, fall, tr, tf, 1.0)
+
+
+SIM = {"cell_rise": 0.40, "cell_fall": 0.42, "rise_transition": 0.10, "fall_transition": 0.08}
+
+
+def test_order_check_each_pair_alone():
+    assert tcs.order_fails(_fig(0.41, 0.43, 0.11, 0.09), SIM) == []
+    one = tcs.order_fails(_fig(0.43, 0.41, 0.11, 0.09), SIM)
+    assert len(one) == 1 and "cell_rise_ns" in one[0]
+    one = tcs.order_fails(_fig(0.41, 0.43, 0.09, 0.11), SIM)
+    assert len(one) == 1 and "rise_transition_ns" in one[0]
+    assert len(tcs.order_fails(_fig(0.41, 0.41, 0.11, 0.09), SIM)) == 1   # equal in the row
+
+
+@pytest.mark.parametrize("d,fails", [(0.0101, False), (0.0099, True), (-0.0101, False), (-0.0099, True)])
+def test_order_check_needs_the_plain_deck_to_tell_the_edges_apart(d, fails):
+    sim = dict(SIM, cell_rise=1.0 + d / 2, cell_fall=1.0 - d / 2)
+    row = _fig(1.0 + d, 1.0 - d, 0.11, 0.09)
+    assert bool(tcs.order_fails(row, sim)) == fails
+
+
+def test_plain_deck_reader_refuses_garbled_output():
+    good = "PLAIN a 1.0\nPLAIN b 2e-9\n"
+    assert tcs.parse(good, ["a", "b"]) == {"a": 1.0, "b": 2e-9}
+    for bad in ("PLAIN a 1.0\n", "PLAIN a 1.0\nPLAIN a 1.0\nPLAIN b 1\n", "PLAIN a 1.0 2\nPLAIN b 1\n",
+                "PLAIN a x\nPLAIN b 1\n"):
+        with pytest.raises(ValueError):
+            tcs.parse(bad, ["a", "b"])
+
+
+def test_plain_deck_needs_the_irt_subcircuit(tmp_path):
+    p = tmp_path / "n.spice"
+    p.write_text(".SUBCKT other A Y\n.ENDS\n")
+    with pytest.raises(kit.MissingInput):
+        tcs.deck("tt", p)

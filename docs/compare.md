@@ -115,7 +115,9 @@ the readers, the energy parser and the table reader on made-up and damaged
 inputs (a point outside the grid, a kit named `nokit`, a kit Liberty copy
 without the cell or without its internal power, a LEF without `SIZE`, an
 ngspice output with a missing, repeated or unsettled result, a table row with
-a non-number, a document without its markers).  `tests/test_compare_patches.py`
+a non-number, a document without its markers), and every limit above just
+inside and just past each side; `tests/test_compare.py` also moves one figure
+of one real row just past its limit, each side, and only that row fails.  `tests/test_compare_patches.py`
 applies the planted bugs in `tests/cases/compare/` to a copy of `src/` and
 runs the check that must catch each; an unpatched copy passes every one:
 
