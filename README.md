@@ -24,8 +24,10 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
 ## Use
 
     irtick build irt_dly_1                   # build/irt_dly_1.gds .cdl .lef .v (never committed)
-    irtick char --corner tt,ss irt_dly_1     # build/char/irt_dly_1_<corner>.lib
+    irtick char --corner tt,ss irt_dly_1     # build/char/irt_dly_1_<corner>.lib (nominal bias 0.70 V)
+    irtick char --corner tt,ss --bias 0.55 irt_dly_1   # Liberty at a second bias: <cell>_<corner>_bias0p55V.lib
     irtick block                             # build/block: routed test block, its DRC and LVS
+    python -m irtick.char.compare            # rewrites the comparison table in docs/compare.md
 
     from irtick import cells
     cells.dly(drive=1).write_gds("d1.gds")   # a gdsfactory Component

@@ -29,7 +29,11 @@ release is cut while it holds a row.
 | DCO maximum frequency beside an sg13g2_inv_1 ring; `irtick sweep` | needs irt_dcostg_1; the `sweep` command does not exist yet |
 | fastest clock at which irt_tdctap_1 samples correctly after extraction, beside a tap on sg13g2_dfrbp_1 | needs irt_tdctap_1 |
 | irt_bbpd_1 metastability window | needs irt_bbpd_1 |
-| area, delay and power of irt_dly_1 compared with the kit's own cells | not written yet: no comparison report, and each of its figures would need its own independent simulation |
+| power of irt_dly_1 in STA | its Liberty holds no internal power tables, so OpenSTA counts no internal energy for it; docs/compare.md reports the switching energy from simulation instead |
+| energy of the bias | docs/compare.md's energy figures leave out the BIAS source and the bias generator (irt_rbias is not built) |
+| kit cells in the comparison | simulated on the kit's SPICE netlist, not extracted; compared at one slew/load point, at tt and ss only (no ff corner, no -40 C) |
+| Verilog model at the second bias | the Verilog specify delays come from the nominal-bias tt Liberty only |
+| listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes this one case and asserts it is the only one excluded |
 | block that uses every cell of the specification | the block uses irt_dly_1, the only cell built |
 | CI within 60 minutes over all cells | only one cell exists; the present suite is timed in the CI log |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |

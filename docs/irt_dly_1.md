@@ -215,11 +215,6 @@ the two ngspice sessions side by side about 13 s).
 
 ## Not done here
 
-- Liberty at a second bias point (the specification, section "Proof for this
-  project", asks for delay Liberty at the nominal bias and at one other bias
-  point): `characterise` takes a `bias` argument (its files are then named
-  `<cell>_<corner>_bias<V>.lib`), but `irtick char` has no option for it and
-  no second file is written or committed.
 - Internal power tables are not written.
 - The extraction has no resistors (2.5D capacitances only).
 - The input waveform is a linear ramp, not the output of a driving cell; the
