@@ -31,14 +31,19 @@ def dly_cdl() -> Path:
     return built("irt_dly_1", "cdl")
 
 
-def patched_source(tmp: Path, patch: Path) -> Path:
-    """A copy of src/ with a deliberate-bug patch applied; returns the copy's src/."""
-    dest = tmp / "patched"
-    shutil.copytree(ROOT / "src", dest / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+def patched_source(tmp: Path, patch: Path | None) -> Path:
+    """A copy of src/ in tmp, with a deliberate-bug patch applied (none: a plain copy);
+    returns the copy's src/."""
+    dest = tmp / "src"
+    shutil.copytree(ROOT / "src", dest, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    if patch is None:
+        return dest
     first = patch.read_text().splitlines()[0].lower()
     assert "deliberate test bug" in first, f"{patch} must say in its first line that it is a deliberate test bug"
-    subprocess.run(["git", "apply", "--unsafe-paths", f"--directory=", str(patch)], cwd=dest, check=True)
-    return dest / "src"
+    proc = subprocess.run(["git", "apply", "-p1", str(patch)], cwd=tmp, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise RuntimeError(f"patch {patch.name} does not apply: {proc.stdout}{proc.stderr}")
+    return dest
 
 
 def draw_with(src: Path, cell: str, out_gds: Path, rename: str | None = None) -> Path:

@@ -15,18 +15,15 @@ from irtick.views import liberty
 from test_char_shared import (CELL, POINT_LOAD_PF, POINT_SLEW_NS, REPO, committed_lib,
                               extracted_netlist, independent, run_in_copy, src_copy_with_patch)
 
+from conftest import patched_source
+
 CASES = REPO / "tests" / "cases" / "char"
 CAP_REL = 0.10
 LEAK_REL = 0.05
 
 
 def _copy(tmp_path, name):
-    if name is None:
-        import shutil
-        dst = tmp_path / "src"
-        shutil.copytree(REPO / "src", dst, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
-        return dst
-    return src_copy_with_patch(tmp_path, CASES / f"{name}.patch")
+    return patched_source(tmp_path, None if name is None else CASES / f"{name}.patch")
 
 
 def test_every_patch_says_it_is_a_deliberate_test_bug():

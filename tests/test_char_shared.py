@@ -243,13 +243,8 @@ def sweeps() -> dict[str, list]:
 
 def src_copy_with_patch(tmp: Path, patch: Path) -> Path:
     """Copy src/ of the repository to tmp/src and apply `patch` there; return tmp/src."""
-    import shutil
-    dst = tmp / "src"
-    shutil.copytree(REPO / "src", dst, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
-    proc = subprocess.run(["git", "apply", "-p1", str(patch)], cwd=tmp, capture_output=True, text=True)
-    if proc.returncode != 0:
-        raise RuntimeError(f"patch {patch.name} does not apply: {proc.stdout}{proc.stderr}")
-    return dst
+    from conftest import patched_source
+    return patched_source(tmp, patch)
 
 
 def run_in_copy(src: Path, code: str, timeout: int = 600) -> str:

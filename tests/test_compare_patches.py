@@ -14,6 +14,8 @@ from test_char_shared import REPO, extracted_netlist, run_in_copy, src_copy_with
 from test_compare_shared import (KIT_ENERGY_REL, ENERGY_REL, independent, is_kit, order_fails,
                                  rel_ok, time_fails)
 
+from conftest import patched_source
+
 CASES = REPO / "tests" / "cases" / "compare"
 PATCHES = {"worse_returns_smaller", "kit_rise_fall_swapped", "bilinear_axes_swapped",
            "energy_keeps_load", "kit_energy_not_halved"}
@@ -22,11 +24,7 @@ pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("compare-patch")]
 
 
 def _copy(tmp_path, name):
-    if name is None:
-        dst = tmp_path / "src"
-        shutil.copytree(REPO / "src", dst, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
-        return dst
-    return src_copy_with_patch(tmp_path, CASES / f"{name}.patch")
+    return patched_source(tmp_path, None if name is None else CASES / f"{name}.patch")
 
 
 def _json(src, code: str):

@@ -316,15 +316,8 @@ def parse_energy(out: str, corner: Corner, duts: list[_Dut], load_pf: float = PO
     t3 = t1 + r + hold_ns
     tend = t3 + r + hold_ns
     got = {}
-    for f in sim.records(out, "energy", 6):
-        try:
-            k = int(f[0])
-        except ValueError as e:
-            raise sim.SimFailed(f"unparsed energy index {f[0]!r}") from e
-        if k in got or not 0 <= k < len(duts):
-            raise sim.SimFailed(f"unexpected energy result {k}")
-        q, iqh, iql, yh, yl = (sim.number(x) for x in f[1:])
-        d = duts[k]
+    for d, f in zip(duts, sim.indexed_records(out, "energy", 6, len(duts), "energy result")):
+        q, iqh, iql, yh, yl = (sim.number(x) for x in f)
         if yh < (1 - bench.SETTLED) * vdd or yl > bench.SETTLED * vdd:
             raise sim.SimFailed(f"{d.key} {corner.name}: output not settled "
                                 f"(high {yh:.4g} V, low {yl:.4g} V)")
@@ -335,11 +328,8 @@ def parse_energy(out: str, corner: Corner, duts: list[_Dut], load_pf: float = PO
         e = (e_total - e_static - e_load) / 2 * 1e15
         if not e > 0:
             raise sim.SimFailed(f"{d.key} {corner.name}: internal energy {e} fJ")
-        got[k] = e
-    missing = [duts[k].key for k in range(len(duts)) if k not in got]
-    if missing:
-        raise sim.SimFailed(f"{corner.name}: no energy result for {missing}")
-    return {duts[k].key: got[k] for k in range(len(duts))}
+        got[d.key] = e
+    return got
 
 
 def kit_ports(kit_name: str = kit.KIT_NAME) -> tuple[Path, dict[str, list[str]]]:

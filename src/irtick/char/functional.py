@@ -61,18 +61,7 @@ def spice_samples(dut: bench.Dut, corner: Corner, work: Path, bias: float = NOMI
 
 
 def parse_samples(out: str, n: int) -> list[float]:
-    got = {}
-    for f in sim.records(out, "seq", 2):
-        try:
-            k = int(f[0])
-        except ValueError as e:
-            raise sim.SimFailed(f"unparsed sample index {f[0]!r}") from e
-        if k in got or not 0 <= k < n:
-            raise sim.SimFailed(f"unexpected sample {k}")
-        got[k] = sim.number(f[1])
-    if len(got) != n:
-        raise sim.SimFailed(f"{n - len(got)} of {n} samples missing from ngspice output")
-    return [got[k] for k in range(n)]
+    return [sim.number(f[0]) for f in sim.indexed_records(out, "seq", 2, n, "sample")]
 
 
 # --------------------------------------------------------------------------- model

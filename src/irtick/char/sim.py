@@ -90,6 +90,26 @@ def records(out: str, tag: str, nfields: int) -> list[list[str]]:
     return rows
 
 
+
+def indexed_records(out: str, tag: str, nfields: int, count: int, what: str) -> list[list[str]]:
+    """The `IRT <tag> k ...` records for k = 0 .. count-1, in order, without k.
+
+    Each index must come exactly once; a bad, repeated or missing one fails."""
+    got: dict[int, list[str]] = {}
+    for f in records(out, tag, nfields):
+        try:
+            k = int(f[0])
+        except ValueError as e:
+            raise SimFailed(f"unparsed {what} index {f[0]!r}") from e
+        if k in got or not 0 <= k < count:
+            raise SimFailed(f"unexpected {what} {k}")
+        got[k] = f[1:]
+    missing = [k for k in range(count) if k not in got]
+    if missing:
+        raise SimFailed(f"no {what} result for index {missing}")
+    return [got[k] for k in range(count)]
+
+
 def number(text: str) -> float:
     """A float written by ngspice's echo; anything else is an unparsed line."""
     try:

@@ -42,25 +42,16 @@ def run_corner(dut: bench.Dut, corner: Corner, work: Path, biases=SWEEP_BIASES,
 
 
 def parse_corner(out: str, corner: Corner, biases) -> list[tuple[float, float, float]]:
-    got = {}
-    for f in sim.records(out, "sweep", 5):
-        try:
-            k = int(f[0])
-        except ValueError as e:
-            raise sim.SimFailed(f"unparsed sweep index {f[0]!r}") from e
-        if k in got or not 0 <= k < len(biases):
-            raise sim.SimFailed(f"unexpected sweep point {k}")
-        dr, df, yh, yl = (sim.number(x) for x in f[1:])
+    rows = []
+    for bias, f in zip(biases, sim.indexed_records(out, "sweep", 5, len(biases), "sweep point")):
+        dr, df, yh, yl = (sim.number(x) for x in f)
         if yh < (1 - bench.SETTLED) * corner.vdd or yl > bench.SETTLED * corner.vdd:
-            raise sim.SimFailed(f"{corner.name} bias {biases[k]} V: Y not settled "
+            raise sim.SimFailed(f"{corner.name} bias {bias} V: Y not settled "
                                 f"(high {yh:.4g} V, low {yl:.4g} V)")
         if dr <= 0 or df <= 0:
-            raise sim.SimFailed(f"{corner.name} bias {biases[k]} V: delay {dr}, {df} s")
-        got[k] = (biases[k], dr * 1e9, df * 1e9)
-    missing = [biases[k] for k in range(len(biases)) if k not in got]
-    if missing:
-        raise sim.SimFailed(f"{corner.name}: no sweep result at bias {missing}")
-    return [got[k] for k in range(len(biases))]
+            raise sim.SimFailed(f"{corner.name} bias {bias} V: delay {dr}, {df} s")
+        rows.append((bias, dr * 1e9, df * 1e9))
+    return rows
 
 
 def run(dut: bench.Dut, corner_list: list[Corner], work: Path, **kw) -> dict[str, list]:
