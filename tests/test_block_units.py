@@ -237,6 +237,8 @@ def test_figures_without_report_fail(tmp_path):
 def router_dir(tmp_path) -> Path:
     d = tmp_path / "router"
     shutil.copytree(CASES / "router_ok", d)
+    # stored as .txt: the repository ignores *.log files
+    (d / "5_2_route.log.txt").rename(d / "5_2_route.log")
     return d
 
 

@@ -3,7 +3,9 @@
 - `router_ok/`: the three outputs of the detailed router that
   `irtick.block.checks.router_result` reads, cut down to the lines it reads:
   a log whose last count before "Complete detail routing" is 0, the stage's
-  metrics JSON, and an empty DRC report.  The tests derive each damaged
+  metrics JSON, and an empty DRC report.  The log is stored as
+  `5_2_route.log.txt` (the repository ignores `*.log`); the tests copy it to
+  the name the router writes.  The tests derive each damaged
   variant (one violation, no end line, no metric, a report line that is not
   an entry, counts that disagree) from these in a temporary folder.
 - `router_one.rpt`: a router DRC report with one entry, in the router's
