@@ -37,6 +37,8 @@ release is cut while it holds a row.
 | block that uses every cell of the specification | the block uses irt_dly_1, the only cell built |
 | CI within 60 minutes over all cells | only one cell exists; the present suite is timed in the CI log |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |
+| block figures against an independent simulation | the slacks, areas and counts in docs/block.md come from the flow's own reports (OpenSTA with OpenRCX parasitics); no separate simulation checks them |
+| SDC, derates, limits and corner-RC pairs against the specification's values | the specification states none for the block; the test compares the SDC and the flow's corner and RC choice with the values stated in docs/block.md instead |
 | internal power in Liberty | not written: the Liberty files hold leakage only, no internal_power tables |
 | extraction with resistance | klayout-pex runs in 2.5D capacitance mode; no wire resistance is extracted (`--mode RC` is not used) |
 | characterisation input waveform | linear ramps (20-80 % slew), not the output of a real driving cell; the kit's tables came from other waveforms, so figures differ by an unknown amount |
