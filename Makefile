@@ -2,7 +2,7 @@
 PY312 ?= /root/.pyenv/versions/3.12.1/bin/python
 VENV := .venv
 PY := $(VENV)/bin/python
-JOBS ?= 8
+JOBS ?= $(shell nproc)
 
 .PHONY: build test venv
 
