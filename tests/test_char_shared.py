@@ -168,19 +168,24 @@ def _indep_deck(netlist: Path, corner: str, bias: float = NOMINAL_BIAS) -> tuple
     return "\n".join(lines) + "\n", keys + ["cy0", "cy1"]
 
 
-def parse_indep(out: str, keys: list[str]) -> dict[str, float]:
+def parse_tagged(out: str, tag: str, keys: list[str]) -> dict[str, float]:
+    """`<tag> key value` lines of a test deck's output; each key once, all present."""
     got = {}
     for line in out.splitlines():
         f = line.split()
-        if not f or f[0] != "INDEP":
+        if not f or f[0] != tag:
             continue
-        if len(f) != 3:
-            raise ValueError(f"unparsed line {line!r}")
+        if len(f) != 3 or f[1] in got:
+            raise ValueError(f"unparsed or repeated line {line!r}")
         got[f[1]] = float(f[2])
     missing = [k for k in keys if k not in got]
     if missing:
-        raise ValueError(f"no value for {missing}")
+        raise ValueError(f"no value for {missing[:5]}")
     return got
+
+
+def parse_indep(out: str, keys: list[str]) -> dict[str, float]:
+    return parse_tagged(out, "INDEP", keys)
 
 
 def run_indep(netlist: Path, corner: str, work: Path, bias: float = NOMINAL_BIAS) -> dict[str, float]:

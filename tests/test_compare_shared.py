@@ -171,18 +171,8 @@ def deck(corner: str, irt_netlist: Path) -> tuple[str, dict]:
 
 
 def parse(out: str, keys: list[str]) -> dict[str, float]:
-    got = {}
-    for line in out.splitlines():
-        f = line.split()
-        if not f or f[0] != "PLAIN":
-            continue
-        if len(f) != 3 or f[1] in got:
-            raise ValueError(f"unparsed or repeated line {line!r}")
-        got[f[1]] = float(f[2])
-    missing = [k for k in keys if k not in got]
-    if missing:
-        raise ValueError(f"no value for {missing[:5]}")
-    return got
+    from test_char_shared import parse_tagged
+    return parse_tagged(out, "PLAIN", keys)
 
 
 def run_corner(corner: str, irt_netlist: Path, work: Path) -> dict[str, dict[str, float]]:

@@ -285,15 +285,9 @@ def lef_width_um(lef: Path, macro: str) -> float:
 
 def top_labels(gds: Path, top: str) -> dict[str, set[tuple[int, int]]]:
     """Text strings on the top cell -> the (layer, datatype) pairs they sit on."""
-    import klayout.db as kdb
+    from ..signoff import read_cell
 
-    if not Path(gds).is_file():
-        raise MissingInput(f"GDS missing: {gds}")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    cell = ly.cell(top)
-    if cell is None:
-        raise MissingInput(f"{gds}: no cell {top}")
+    ly, cell = read_cell(gds, top, "label check")
     out: dict[str, set[tuple[int, int]]] = {}
     for li in ly.layer_indexes():
         info = ly.get_info(li)

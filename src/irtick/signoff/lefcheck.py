@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..kit import MissingInput
+from . import read_cell
 from ..views.lef import pins_from_gds
 
 _TOKEN = re.compile(r"[^\s;]+|;")
@@ -51,14 +52,9 @@ def read_pins(lef_text: str, cell: str) -> dict[str, list[tuple[str, kdb.Box]]]:
 
 def problems(lef: Path, gds: Path, cell: str) -> list[str]:
     """Differences between the LEF pins and the GDS pin shapes of `cell`."""
-    for f in (lef, gds):
-        if not Path(f).is_file():
-            raise MissingInput(f"LEF check input missing: {f}")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    c = ly.cell(cell)
-    if c is None:
-        raise MissingInput(f"{gds} has no cell {cell}")
+    if not Path(lef).is_file():
+        raise MissingInput(f"LEF check input missing: {lef}")
+    _, c = read_cell(gds, cell, "LEF check")
     want = {p: sorted((l, b.to_s()) for l, b in s) for p, s in pins_from_gds(c).items()}
     have = {p: sorted((l, b.to_s()) for l, b in s) for p, s in read_pins(Path(lef).read_text(), cell).items()}
     out = []

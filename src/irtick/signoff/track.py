@@ -15,6 +15,7 @@ import klayout.db as kdb
 
 from .. import template as T
 from ..kit import MissingInput
+from . import read_cell
 from ..layers import LAYERS
 
 PREFIX = "irt_"
@@ -22,11 +23,7 @@ PREFIX = "irt_"
 
 def check(gds: Path, top: str) -> list[str]:
     """Violations of the bias-track rule in `top` (empty when it holds)."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    t = ly.cell(top)
-    if t is None:
-        raise MissingInput(f"{gds} has no cell {top}")
+    ly, t = read_cell(gds, top, "bias-track rule")
     pr = ly.find_layer(*LAYERS["prBoundary"])
     m2 = ly.find_layer(*LAYERS[T.BIAS_LAYER])
     if pr is None or m2 is None:

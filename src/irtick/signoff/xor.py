@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import kit
+from . import read_cell
 from ..layers import LAYERS
 
 COMPARED = ("Activ", "GatPoly", "Metal1")
@@ -31,13 +32,7 @@ def _orientations(cell_box: kdb.Box) -> list[kdb.Trans]:
 
 def equal_kit_cells(gds: Path, cell: str) -> list[str]:
     """Names of kit cells whose Activ, GatPoly and Metal1 equal those of `cell`."""
-    if not Path(gds).is_file():
-        raise kit.MissingInput(f"XOR input missing: {gds}")
-    ours = kdb.Layout()
-    ours.read(str(gds))
-    c = ours.cell(cell)
-    if c is None:
-        raise kit.MissingInput(f"{gds} has no cell {cell}")
+    ours, c = read_cell(gds, cell, "XOR")
     mine = _regions(ours, c)
     if all(r.is_empty() for r in mine.values()):
         raise kit.MissingInput(f"{cell} has no Activ, GatPoly or Metal1 to compare")

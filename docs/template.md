@@ -86,16 +86,16 @@ built GDS.  VDD and VSS are the rails (LEF `SHAPE ABUTMENT`).
 ## Devices
 
 irt_dly_1's transistors are drawn with klayout.db on the kit's layers
-(`src/irtick/cells/delay.py`, `draw.py`), not placed as ihp-gdsfactory's
-`nmos`/`pmos` PCells.  The PCells draw each device on its own contacted
-diffusion; the delay stage needs series devices that share one diffusion with
+(`src/irtick/cells/delay.py`, `draw.py`), not placed as the `nmos`/`pmos`
+PCells of the kit's gdsfactory package (Python module `ihp`).  The PCells
+draw each device on its own contacted diffusion; the delay stage needs series devices that share one diffusion with
 an uncontacted node between their gates (the BIAS device and the input
 device of each starved stage), contact rows placed on the template's gap
 rows, and supply contacts that run straight into the rails.  The PCells also
 leave Metal1 and GatPoly pin shapes on inner nets (the project's tool facts),
 which the LEF writer would read as pins.  The layer numbers are the kit's
 (`src/irtick/layers.py`, compared in `tests/test_kit_tables.py` with the kit's
-layer file and with ihp-gdsfactory's map) and the drawn rule values are the
+layer file and with the map of module `ihp`) and the drawn rule values are the
 kit's (`src/irtick/rules.py`, compared with the kit's rule table).  A device
 size or placement error would show in the kit's LVS (W and L are compared
 exactly) and DRC, both of which run on every build in CI.
