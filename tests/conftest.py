@@ -59,3 +59,19 @@ def draw_with(src: Path, cell: str, out_gds: Path, rename: str | None = None) ->
     )
     subprocess.run([sys.executable, "-c", code], check=True)
     return out_gds
+
+
+def views_with(src: Path, cell: str, out_dir: Path) -> tuple[Path, Path]:
+    """GDS and LEF of `cell` drawn and written by the package found in `src`."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = draw_with(src, cell, out_dir / f"{cell}.gds")
+    lef = out_dir / f"{cell}.lef"
+    code = (
+        "import sys\n"
+        f"sys.path.insert(0, {str(src)!r})\n"
+        "from pathlib import Path\n"
+        "from irtick.views import lef\n"
+        f"lef.write(Path({str(gds)!r}), {cell!r}, Path({str(lef)!r}))\n"
+    )
+    subprocess.run([sys.executable, "-c", code], check=True)
+    return gds, lef

@@ -88,8 +88,9 @@ def template_problems(ly: kdb.Layout, c: kdb.Cell) -> list[str]:
     track = box(0, T.BIAS_Y - T.BIAS_WIDTH // 2, W, T.BIAS_Y + T.BIAS_WIDTH // 2)
     if not (_region(ly, c, "Metal2") ^ track).is_empty():
         p.append("Metal2 is not exactly the bias track")
-    if not (_region(ly, c, "Metal2.pin") ^ track).is_empty():
-        p.append("bias track is not the BIAS pin shape")
+    if not (_region(ly, c, "Metal2.pin") ^ box(T.BIAS_PIN_INSET, T.BIAS_Y - T.BIAS_WIDTH // 2,
+                                                W - T.BIAS_PIN_INSET, T.BIAS_Y + T.BIAS_WIDTH // 2)).is_empty():
+        p.append("the BIAS pin shape is not the bias track less BIAS_PIN_INSET at each end")
     # keep-outs at the side edges (rails and taps excepted)
     core = box(0, T.VSS_Y + T.TAP_HALF + 1, W, T.VDD_Y - T.TAP_HALF - 1)
     inner = box(T.EDGE_ACTIV, -10**6, W - T.EDGE_ACTIV, 10**6)

@@ -6,6 +6,8 @@ same constants and check them on the built GDS.
 """
 from __future__ import annotations
 
+from . import rules as R
+
 DBU_UM = 0.001          # one database unit in um
 GRID = 5                # kit manufacturing grid (rule 'grid' of the DRC deck)
 
@@ -44,11 +46,24 @@ BIAS_Y = NMOS_Y1 + 220  # track centre: over the BIAS poly contacts, 1.36 um
 BIAS_WIDTH = 240        # 0.24 um: y 1.24 .. 1.48, clear of both rails' Metal1
 BIAS_PIN = "BIAS"
 
-# --- keep-outs at the left and right cell edges (half the kit's spacing rules,
-# at least the kit cells' own margins, so that any kit cell may abut) -----------
+# --- keep-outs at the left and right cell edges (at least half the kit's spacing
+# rules and the kit cells' own margins, so that any kit cell may abut) --------
 EDGE_ACTIV = 110        # device Activ (Act.b 0.21)
 EDGE_POLY = 105         # GatPoly (Gat.b 0.18)
-EDGE_METAL1 = 105       # signal Metal1 (M1.b 0.18)
+EDGE_METAL1 = 155       # every Metal1 between the rails (M1.b 0.18; see docs/template.md)
+
+# --- the router's view of a cell edge (docs/template.md, "Abutted cells route") -----
+# Largest Metal1 half-extent of the single-cut Via1 definitions of the kit's
+# technology LEF (Via1_XX, _XY, _s: 0.145 about the cut centre); compared with
+# the LEF by tests/test_edges.py.
+ROUTER_V1_M1_HALF = 145
+# A Metal1 signal pin keeps this from each side edge: a Via1 landing centred
+# anywhere on the pin still keeps half of M1.b (0.09) from the edge.
+EDGE_PIN_METAL1 = R.M1_B // 2 + ROUTER_V1_M1_HALF
+# The LEF pin BIAS covers the track from one site in from each side edge; the
+# two end pieces are Metal2 OBS.  No access point lies where a neighbour's
+# track meets this one.
+BIAS_PIN_INSET = SITE
 
 # --- pins ---------------------------------------------------------------------------
 PIN_WIDTH = 230         # signal pin bars: wide enough for a Via1 (0.19 + 2 x 0.01)

@@ -21,7 +21,8 @@ class CellDef:
 
 
 CELLS: dict[str, CellDef] = {
-    "irt_dly_1": CellDef("irt_dly_1", "dly", 1, _delay.draw, ("A", "BIAS", "Y", "VDD", "VSS")),
+    f"irt_dly_{d}": CellDef(f"irt_dly_{d}", "dly", d, _delay.draw, ("A", "BIAS", "Y", "VDD", "VSS"))
+    for d in sorted(_delay.SITES)
 }
 
 

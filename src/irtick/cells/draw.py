@@ -87,7 +87,12 @@ def frame(c: Canvas, width: int) -> None:
     # NWell and the PMOS pSD band
     c.box("NWell", -T.NWELL_OVER_EDGE, T.NWELL_Y0, width + T.NWELL_OVER_EDGE, T.NWELL_Y1)
     c.box("pSD", -T.PSD_OVER_EDGE, T.PSD_Y0, width + T.PSD_OVER_EDGE, T.PSD_Y1)
-    # the bias track: Metal2, edge to edge
+    # the bias track: Metal2, edge to edge; its pin keeps BIAS_PIN_INSET from
+    # both side edges (the LEF declares the two end pieces as OBS)
     half_w = T.BIAS_WIDTH // 2
     track = c.box(T.BIAS_LAYER, 0, T.BIAS_Y - half_w, width, T.BIAS_Y + half_w)
-    c.pin(T.BIAS_PIN, T.BIAS_LAYER, track, "INPUT")
+    if width <= 2 * T.BIAS_PIN_INSET:
+        raise ValueError(f"a cell {width} nm wide has no room for a BIAS pin inset "
+                         f"{T.BIAS_PIN_INSET} nm from each side")
+    pin = track.enlarged(-T.BIAS_PIN_INSET, 0)
+    c.pin(T.BIAS_PIN, T.BIAS_LAYER, pin, "INPUT")

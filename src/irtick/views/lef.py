@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import cells
+from ..kit import MissingInput
 from ..layers import LAYERS, PIN_OF, TEXT_OF
 from . import cdl
 
@@ -22,32 +23,44 @@ def _rect(b: kdb.Box) -> str:
 
 
 def pins_from_gds(cell: kdb.Cell) -> dict[str, list[tuple[str, kdb.Box]]]:
-    """{pin name: [(routing layer, box), ...]} from pin shapes that carry a label."""
+    """{pin name: [(routing layer, box), ...]} from pin shapes that carry a label.
+    A pin shape with no label or with two names is a missing input."""
     ly = cell.layout()
     out: dict[str, list[tuple[str, kdb.Box]]] = {}
     for routing in PIN_OF:
         pin_li = ly.find_layer(*LAYERS[PIN_OF[routing]])
-        txt_li = ly.find_layer(*LAYERS[TEXT_OF[routing]])
-        if pin_li is None or txt_li is None:
+        if pin_li is None:
             continue
-        labels = [s.text for s in cell.shapes(txt_li).each() if s.is_text()]
+        txt_li = ly.find_layer(*LAYERS[TEXT_OF[routing]])
+        shapes = [] if txt_li is None else cell.shapes(txt_li).each()
+        labels = [s.text for s in shapes if s.is_text()]
         for shape in cell.shapes(pin_li).each():
             box = shape.bbox()
             names = {t.string for t in labels if box.contains(kdb.Point(t.x, t.y))}
             if len(names) != 1:
-                raise ValueError(f"pin shape {box} on {routing} has labels {sorted(names)}")
+                raise MissingInput(f"{cell.name}: pin shape {box} on {routing} has labels "
+                                   f"{sorted(names)}; it needs exactly one")
             out.setdefault(names.pop(), []).append((routing, box))
     return out
 
 
-def obstructions(cell: kdb.Cell, pins: dict[str, list[tuple[str, kdb.Box]]]) -> list[kdb.Box]:
-    """Metal1 that is not part of a pin, as rectangles."""
+def obstructions(cell: kdb.Cell, pins: dict[str, list[tuple[str, kdb.Box]]]) -> dict[str, list[kdb.Box]]:
+    """{routing layer: rectangles} of the metal that is not part of a pin: the
+    inner Metal1, and on Metal2 the ends of the bias track outside its pin."""
     ly = cell.layout()
-    m1 = kdb.Region(cell.shapes(ly.find_layer(*LAYERS["Metal1"])))
-    pin_region = kdb.Region([b for shapes in pins.values() for layer, b in shapes if layer == "Metal1"])
-    rest = (m1.merged() - pin_region).merged()
-    return sorted((p.bbox() for p in rest.decompose_trapezoids_to_region().each()),
-                  key=lambda b: (b.left, b.bottom))
+    out: dict[str, list[kdb.Box]] = {}
+    for routing in PIN_OF:
+        li = ly.find_layer(*LAYERS[routing])
+        if li is None:
+            continue
+        drawn = kdb.Region(cell.shapes(li))
+        pin_region = kdb.Region([b for shapes in pins.values() for layer, b in shapes if layer == routing])
+        rest = (drawn.merged() - pin_region).merged()
+        boxes = sorted((p.bbox() for p in rest.decompose_trapezoids_to_region().each()),
+                       key=lambda b: (b.left, b.bottom))
+        if boxes:
+            out[routing] = boxes
+    return out
 
 
 def macro(gds: Path, name: str) -> str:
@@ -81,7 +94,10 @@ def macro(gds: Path, name: str) -> str:
         lines += ["    END", f"  END {pin}"]
     obs = obstructions(cell, pins)
     if obs:
-        lines += ["  OBS", "    LAYER Metal1 ;"] + [f"      {_rect(b)}" for b in obs] + ["  END"]
+        lines.append("  OBS")
+        for layer, boxes in obs.items():
+            lines += [f"    LAYER {layer} ;"] + [f"      {_rect(b)}" for b in boxes]
+        lines.append("  END")
     lines.append(f"END {name}")
     return "\n".join(lines) + "\n"
 

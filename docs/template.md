@@ -35,7 +35,10 @@ platform's `make_tracks.tcl`.
 | BIAS_WIDTH | 0.24 | bias track width: y 1.24 to 1.48; 0.20 is the Metal2 minimum, 0.24 keeps the Via1 enclosed by 0.025 |
 | EDGE_ACTIV | 0.11 | device Activ keeps 0.11 from a side edge: the kit's own cells keep at least 0.11, and 0.11 + 0.11 >= Act.b 0.21 |
 | EDGE_POLY | 0.105 | GatPoly keeps 0.105 from a side edge (kit cells: at least 0.105; Gat.b 0.18) |
-| EDGE_METAL1 | 0.105 | signal Metal1 keeps 0.105 from a side edge (kit cells: at least 0.105; M1.b 0.18) |
+| EDGE_METAL1 | 0.155 | every Metal1 between the rails, pins included, keeps 0.155 from a side edge (see "Abutted cells route") |
+| ROUTER_V1_M1_HALF | 0.145 | the largest Metal1 half-extent of the single-cut Via1 vias of the kit's technology LEF (Via1_XX, Via1_XY, Via1_s) |
+| EDGE_PIN_METAL1 | 0.235 | a Metal1 signal pin keeps M1.b / 2 + 0.145 from a side edge (see "Abutted cells route") |
+| BIAS_PIN_INSET | 0.48 | the LEF pin BIAS starts and ends one site inside the side edges (see "Abutted cells route") |
 | PIN_WIDTH | 0.23 | signal pin bars are 0.23 wide: a Via1 (0.19) with Metal1 enclosure 0.01 on both sides fits, as on the kit's 0.23 bars |
 | PIN_MIN_HEIGHT | 0.96 | a signal pin bar spans at least two Metal3 tracks (pitch 0.48) |
 | ROUTE_TRACK_PITCH_Y | 0.48 | the flow's Metal3 (horizontal) track pitch, offset 0 (`make_tracks.tcl`) |
@@ -55,8 +58,9 @@ One Metal2 rectangle, full cell width edge to edge, centred at y = 1.36 and
 0.24 wide (y 1.24 to 1.48).  It lies between the rails' Metal1 (which end at
 y 0.22 and 3.56): the bias never rides on a supply rail, and it keeps
 1.02 um (below) and 2.08 um (above) from a supply via's Metal2 landing that is
-no wider than the rail it sits on.  It is the LEF pin BIAS of every cell; abutted cells join their tracks
-into one wire.  Inside a cell it reaches each BIAS gate through one contact and
+no wider than the rail it sits on.  Its middle is the LEF pin BIAS of every
+cell and its ends are Metal2 OBS (see "Abutted cells route"); abutted cells
+join their tracks into one wire.  Inside a cell it reaches each BIAS gate through one contact and
 one Via1.
 
 In a row flipped about X (MX) the track sits at 3.78 - 1.36 = 2.42, so rows
@@ -73,11 +77,59 @@ across the full width of each irtick cell: the router cannot run Metal2 over
 an irtick cell and crosses it on Metal3 or above instead.  It reaches an
 irtick signal pin with Via1 and a short Metal2 landing that keeps the Metal2
 spacing (0.21) from the track, then Via2 to Metal3.  It reaches the BIAS pin of
-a cell run with Via2 from Metal3 onto the track (each cell's track is the pin).
+each cell with Via2 from Metal3 onto the middle of its track.
+
+## Abutted cells route: the edge rule
+
+Two irtick cells, or an irtick cell and a kit cell, abut edge on edge and the
+detailed router (OpenROAD's TritonRoute in the flow) must still reach every
+pin.  It did not, before this rule, in a free-placed block of 24 irt_dly_1:
+
+1. Where two cells abutted with the shared edge on a Metal2 routing track, the
+   router's pin access put a BIAS access point on the edge, where the
+   neighbour's BIAS pin touched ours, laid no wire there and then stopped with
+   DRT-0206 ("pin not visited").
+2. The router's Via1 landing on a Metal1 pin 0.11 from the right edge met the
+   neighbour's Metal1 0.13 inside its left edge: 0.175 where M1.b needs 0.18.
+
+The rule, obeyed by every irtick cell, in its LEF and in its GDS:
+
+- **BIAS pin**: the drawn Metal2 track still runs edge to edge, so abutted
+  tracks still join into one wire.  The LEF pin BIAS (and the Metal2.pin shape
+  in the GDS) covers the track only from BIAS_PIN_INSET = 0.48 (one site) to
+  W - 0.48; the two end pieces are declared Metal2 OBS.  Pin and OBS together
+  are exactly the track.  Every access point the router can pick then lies at
+  least 0.48 - 0.145 (the largest Via2 landing half-extent on Metal2 in the
+  technology LEF) = 0.335 inside the cell, never on a shared edge; the OBS keeps
+  every other net off the track's ends.  The router joins the BIAS pins of a
+  run of abutted cells with its own wires as well (Via2 from Metal3 onto each
+  pin); the joined tracks are the same net, so the kit's LVS sees one BIAS net.
+  A cell narrower than two insets would have no BIAS pin; none is built.
+- **Metal1 signal pins** keep EDGE_PIN_METAL1 = M1.b / 2 + ROUTER_V1_M1_HALF =
+  0.09 + 0.145 = 0.235 from both side edges.  A Via1 landing of any single-cut
+  Via1 of the technology LEF, centred anywhere on the pin (in any of its
+  orientations), then keeps at least 0.09, half of M1.b, from the edge.  Two
+  such landings on abutted irtick cells keep M1.b between them.
+- **Every other Metal1** between the rails keeps EDGE_METAL1 = 0.155 from both
+  side edges.  It then keeps M1.b from a landing on a neighbouring irtick pin
+  with 0.065 to spare.  For kit neighbours, 0.155 is at least what most kit
+  cells keep: 70 of the 78 kit cells that have Metal1 between the rails keep all of it at least 0.155 um from both side edges; the least is 0.105 um
+  (read from the kit's `sg13g2_stdcell.lef` by `tests/test_edges.py`, which
+  recomputes these counts).  A kit pin that routes beside those kit cells
+  meets no nearer Metal1 beside an irtick cell.
+
+Nothing is padded, blocked or waived: the placer may put any cell next to any
+other, on or off the tracks.  The gate is `irtick.signoff.edges` (no flow run):
+it reads each built LEF and GDS and lists every breach; `tests/test_edges.py`
+runs it on every built and committed cell, on made-up geometry at each limit
+and one grid past it on each side, on planted patches in `tests/cases/edges/`
+(one term and one side each, drawn by a patched copy of the generator) and on
+removed or garbled input.  `irtick block` runs the rule on every LEF it is
+given before the flow starts.
 
 ## Pins
 
-Signal pins are vertical Metal1 bars (A and Y of irt_dly_1), at least
+Signal pins are vertical Metal1 bars (A and Y of irt_dly_1 and irt_dly_2), at least
 PIN_WIDTH wide and PIN_MIN_HEIGHT tall, so each crosses at least two Metal3
 tracks in R0 and MX rows clear of the bias track (a Via1 landing there keeps
 the Metal2 spacing to the track).  `tests/test_template.py` checks this on the
@@ -85,7 +137,7 @@ built GDS.  VDD and VSS are the rails (LEF `SHAPE ABUTMENT`).
 
 ## Devices
 
-irt_dly_1's transistors are drawn with klayout.db on the kit's layers
+The transistors of irt_dly_1 and irt_dly_2 are drawn with klayout.db on the kit's layers
 (`src/irtick/cells/delay.py`, `draw.py`), not placed as the `nmos`/`pmos`
 PCells of the kit's gdsfactory package (Python module `ihp`).  The PCells
 draw each device on its own contacted diffusion; the delay stage needs series devices that share one diffusion with
