@@ -16,12 +16,12 @@ pytestmark = pytest.mark.slow
 CELL = "irt_dly_1"
 
 
-def lone(gds: Path, cdl: Path, tmp: Path) -> lvs.LvsResult:
-    return lvs.run(gds, cdl, CELL, tmp / "lvs")
+def lone(gds: Path, cdl: Path, tmp: Path, cell: str = CELL) -> lvs.LvsResult:
+    return lvs.run(gds, cdl, cell, tmp / "lvs")
 
 
-def positional(gds: Path, cdl_text: str, tmp: Path) -> lvs.LvsResult:
-    return lvs.run_positional(gds, CELL, cells.get(CELL).ports, cdl_text, tmp / "pos")
+def positional(gds: Path, cdl_text: str, tmp: Path, cell: str = CELL) -> lvs.LvsResult:
+    return lvs.run_positional(gds, cell, cells.get(cell).ports, cdl_text, tmp / "pos")
 
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
@@ -47,11 +47,13 @@ def _resize(text: str, device: str, factor: float) -> str:
     return new
 
 
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
 @pytest.mark.parametrize("factor,match", [(1 + 2e-6, False), (1 - 2e-6, False), (1 + 2e-7, True)])
-def test_schematic_w_just_past_the_tolerance(tmp_path, dly_gds, dly_cdl, factor, match):
+def test_schematic_w_just_past_the_tolerance(tmp_path, name, factor, match):
+    """MN4 is the output NMOS: one finger in irt_dly_1, two in irt_dly_2."""
     cdl = tmp_path / "w.cdl"
-    cdl.write_text(_resize(dly_cdl.read_text(), "MN4", factor))
-    r = lone(dly_gds, cdl, tmp_path)
+    cdl.write_text(_resize(built(name, "cdl").read_text(), "MN4", factor))
+    r = lone(built(name, "gds"), cdl, tmp_path, name)
     assert r.match is match, r.problems
     if not match:
         assert any(p.startswith("device") for p in r.problems)
@@ -69,17 +71,19 @@ def test_layout_device_one_grid_off_fails(tmp_path, dly_gds, dly_cdl, damage):
 SWAPS = [("A", "Y"), ("A", "BIAS"), ("VDD", "VSS")]
 
 
-def _swap_header(text: str, a: str, b: str) -> str:
-    head = re.search(rf"^\.SUBCKT {CELL} (.*)$", text, re.M)
+def _swap_header(text: str, a: str, b: str, cell: str = CELL) -> str:
+    head = re.search(rf"^\.SUBCKT {cell} (.*)$", text, re.M)
     ports = head.group(1).split()
     i, j = ports.index(a), ports.index(b)
     ports[i], ports[j] = ports[j], ports[i]
-    return text.replace(head.group(0), f".SUBCKT {CELL} {' '.join(ports)}")
+    return text.replace(head.group(0), f".SUBCKT {cell} {' '.join(ports)}")
 
 
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
 @pytest.mark.parametrize("a,b", SWAPS)
-def test_ports_swapped_in_the_subckt_line_fail_the_positional_check(tmp_path, dly_gds, dly_cdl, a, b):
-    r = positional(dly_gds, _swap_header(dly_cdl.read_text(), a, b), tmp_path)
+def test_ports_swapped_in_the_subckt_line_fail_the_positional_check(tmp_path, name, a, b):
+    text = built(name, "cdl").read_text()
+    r = positional(built(name, "gds"), _swap_header(text, a, b, name), tmp_path, name)
     assert not r.match
 
 
