@@ -36,16 +36,26 @@ def test_unknown_name_or_corner_exits_2_and_writes_nothing(tmp_path: Path, args)
 
 
 def test_build_writes_the_four_views(tmp_path: Path):
-    r = run("build", "irt_dly_1", "--out", str(tmp_path))
+    r = run("build", "irt_dly_1", "irt_dly_2", "--out", str(tmp_path))
     assert r.returncode == 0, r.stderr
-    for ext in ("gds", "cdl", "lef", "v"):
-        assert (tmp_path / f"irt_dly_1.{ext}").stat().st_size > 0
-    # the regenerated views equal the ones `make test` built
-    for ext in ("cdl", "lef", "v"):
-        assert (tmp_path / f"irt_dly_1.{ext}").read_text() == built("irt_dly_1", ext).read_text()
+    for name in ("irt_dly_1", "irt_dly_2"):
+        for ext in ("gds", "cdl", "lef", "v"):
+            assert (tmp_path / f"{name}.{ext}").stat().st_size > 0
+        # the regenerated views equal the ones `make test` built
+        for ext in ("cdl", "lef", "v"):
+            assert (tmp_path / f"{name}.{ext}").read_text() == built(name, ext).read_text()
 
 
-def test_python_api_names_the_built_drives():
+def test_python_api_draws_each_built_drive_and_names_them_for_another():
+    import klayout.db as kdb
+    from irtick import template as T
+    from irtick.cells import delay
+
+    for drive, sites in delay.SITES.items():
+        c = cells.dly(drive=drive)
+        assert c.name == f"irt_dly_{drive}"
+        outline = c.kdb_cell.bbox_per_layer(c.kdb_cell.layout().layer(189, 4))
+        assert outline == kdb.Box(0, 0, T.cell_width(sites), T.HEIGHT)
     with pytest.raises(cells.UnknownCell) as e:
-        cells.dly(drive=2)
-    assert "irt_dly_1" in str(e.value)
+        cells.dly(drive=3)
+    assert "irt_dly_1" in str(e.value) and "irt_dly_2" in str(e.value)

@@ -2,8 +2,9 @@
 
 Bias-controlled timing cells for the IHP SG13G2 kit (`$PDK_ROOT/ihp-sg13g2`),
 drawn as row cells that abut the kit's `sg13g2_stdcell` library: one Metal2
-bias track runs through every cell (see `docs/template.md`).  Built so far:
-`irt_dly_1`, a non-inverting delay stage whose delay follows the voltage on
+bias track runs through every cell (see `docs/template.md`, whose edge rule
+lets abutted cells route).  Built so far: `irt_dly_1` and `irt_dly_2`,
+non-inverting delay stages of drive 1 and 2 whose delay follows the voltage on
 BIAS.  What the specification asks for and is not yet built or met is listed
 in `UNMET.md`.
 
@@ -23,14 +24,14 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
 
 ## Use
 
-    irtick build irt_dly_1                   # build/irt_dly_1.gds .cdl .lef .v (never committed)
+    irtick build irt_dly_1 irt_dly_2         # build/<cell>.gds .cdl .lef .v (never committed)
     irtick char --corner tt,ss irt_dly_1     # build/char/irt_dly_1_<corner>.lib (nominal bias 0.70 V)
     irtick char --corner tt,ss --bias 0.55 irt_dly_1   # Liberty at a second bias: <cell>_<corner>_bias0p55V.lib
     irtick block                             # build/block: routed test block, its DRC and LVS
     python -m irtick.char.compare            # rewrites the comparison table in docs/compare.md
 
     from irtick import cells
-    cells.dly(drive=1).write_gds("d1.gds")   # a gdsfactory Component
+    cells.dly(drive=2).write_gds("d2.gds")   # a gdsfactory Component (drives 1 and 2)
 
 Unknown cell or corner names stop with exit code 2, name the known ones and
 write nothing.
@@ -43,7 +44,7 @@ write nothing.
 - `src/irtick/views/`: CDL, LEF, Verilog and Liberty writers.
 - `src/irtick/signoff/`: kit DRC and LVS runners and their verdict parsers, the positional
   LVS wrapper, klayout-pex extraction, the abutment array and its bias-track rule, the
-  LEF check, the XOR against kit cells.
+  LEF check, the template's edge rule (`edges.py`), the XOR against kit cells.
 - `src/irtick/char/`: ngspice benches and characterisation.
 - `src/irtick/block/`: the OpenROAD block.
 - `lib/`: committed LEF and Liberty; `tests/`: the tests; `tests/cases/`: inputs we wrote

@@ -9,7 +9,6 @@ release is cut while it holds a row.
 | item | reason |
 |---|---|
 | irt_rbias (replica-bias generator) and its DC test | not built yet: the first issue builds the spine on irt_dly_1 only |
-| irt_dly_2 | not built yet: `cells.dly(drive=2)` raises; only drive 1 is drawn |
 | irt_sati_1 (threshold-inverter sampler) | not built yet |
 | irt_tdctap_1 (delay stage plus sampling flop) | not built yet |
 | irt_bbpd_1 (bang-bang phase detector) | not built yet |
@@ -53,3 +52,19 @@ release is cut while it holds a row.
 | PFD reference and feedback inputs swapped: LVS must fail | needs irt_pfd_1 |
 | the bias track shifted one grid: block LVS | not tried on the block; the abutment gate (the bias-track rule on the abutment array) fails on it. The kit's DRC alone does not see a 5 nm jog in Metal2, which is why the track rule exists |
 | TDC tap clock and data swapped: LVS must fail | needs irt_tdctap_1 |
+
+## Faults that no gate catches
+
+Damages that an earlier trial of random damages on copies of irt_dly_1 (on the
+layout before the edge rule) found passing every gate; not rerun on the
+present layout.  They change only parasitics that no gate compares: the kit's
+LVS compares MOS W and L but neither the source/drain areas and perimeters
+(AS, AD, PS, PD) nor the number of contacts, and the extraction gates run
+klayout-pex in 2.5D capacitance mode, which extracts no resistance.  They are
+listed as uncaught; no check that fails on them exists yet (an extraction with
+resistance compared with the clean cell's would be one).
+
+| damage | why no gate fails |
+|---|---|
+| one of the three source contacts of a PMOS removed (tried on two different PMOS) | the device, its nets and its capacitances stay; only the contact resistance changes, and no gate extracts resistance |
+| a GatPoly finger moved 5 nm in x | W and L stay; only AS/AD/PS/PD change, which the kit's LVS does not compare; the change to the Liberty figures was not measured |
