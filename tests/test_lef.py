@@ -65,3 +65,51 @@ def test_missing_lef_or_macro_fails(tmp_path, dly_gds):
         lefcheck.problems(tmp_path / "none.lef", dly_gds, "irt_dly_1")
     with pytest.raises(MissingInput):
         lefcheck.problems(_damaged(tmp_path, "VERSION 5.7 ;\n"), dly_gds, "irt_dly_1")
+
+
+# --- labels: a pin shape without its label, or with two, is a missing input ----------------
+def _relabelled(gds: Path, out: Path, name: str, doubled: bool) -> Path:
+    """A copy of the built GDS with the label `name` deleted, or written a second time."""
+    import klayout.db as kdb
+
+    from irtick.layers import LAYERS, TEXT_OF
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell("irt_dly_1")
+    found = []
+    for routing in TEXT_OF:
+        li = ly.find_layer(*LAYERS[TEXT_OF[routing]])
+        if li is not None:
+            found += [(li, s) for s in c.shapes(li).each() if s.is_text() and s.text.string == name]
+    assert len(found) == 1, found
+    li, shape = found[0]
+    if doubled:
+        t = shape.text
+        c.shapes(li).insert(kdb.Text(name, kdb.Trans(t.x + 5, t.y)))
+    else:
+        c.shapes(li).erase(shape)
+    ly.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("doubled", [False, True], ids=["deleted", "doubled"])
+@pytest.mark.parametrize("name", ["A", "Y", "BIAS", "VDD", "VSS"])
+def test_a_deleted_or_doubled_label_is_a_missing_input(tmp_path, dly_gds, name, doubled):
+    from irtick.views import lef
+    gds = _relabelled(dly_gds, tmp_path / "relabelled.gds", name, doubled)
+    with pytest.raises(MissingInput, match="no label" if not doubled else "2 labels"):
+        lef.write(gds, "irt_dly_1", tmp_path / "irt_dly_1.lef")
+    assert not (tmp_path / "irt_dly_1.lef").exists()
+    with pytest.raises(MissingInput, match="no label" if not doubled else "2 labels"):
+        lefcheck.problems(built("irt_dly_1", "lef"), gds, "irt_dly_1")
+
+
+def test_an_unchanged_copy_of_the_gds_passes_both(tmp_path, dly_gds):
+    """The same harness, nothing deleted: the writer gives the committed LEF."""
+    import shutil
+
+    from irtick.views import lef
+    gds = Path(shutil.copy(dly_gds, tmp_path / "copy.gds"))
+    lef.write(gds, "irt_dly_1", tmp_path / "irt_dly_1.lef")
+    assert (tmp_path / "irt_dly_1.lef").read_text() == paths.committed_lef("irt_dly_1").read_text()
+    assert lefcheck.problems(built("irt_dly_1", "lef"), gds, "irt_dly_1") == []

@@ -24,23 +24,27 @@ def _rect(b: kdb.Box) -> str:
 
 def pins_from_gds(cell: kdb.Cell) -> dict[str, list[tuple[str, kdb.Box]]]:
     """{pin name: [(routing layer, box), ...]} from pin shapes that carry a label.
-    A pin shape with no label or with two names is a missing input."""
+
+    Each pin shape must hold exactly one label of its layer: a shape without a
+    label, or with two (the same name twice or two names), is a missing input."""
     ly = cell.layout()
     out: dict[str, list[tuple[str, kdb.Box]]] = {}
     for routing in PIN_OF:
         pin_li = ly.find_layer(*LAYERS[PIN_OF[routing]])
+        txt_li = ly.find_layer(*LAYERS[TEXT_OF[routing]])
         if pin_li is None:
             continue
-        txt_li = ly.find_layer(*LAYERS[TEXT_OF[routing]])
-        shapes = [] if txt_li is None else cell.shapes(txt_li).each()
-        labels = [s.text for s in shapes if s.is_text()]
+        labels = [] if txt_li is None else [s.text for s in cell.shapes(txt_li).each() if s.is_text()]
         for shape in cell.shapes(pin_li).each():
             box = shape.bbox()
-            names = {t.string for t in labels if box.contains(kdb.Point(t.x, t.y))}
-            if len(names) != 1:
-                raise MissingInput(f"{cell.name}: pin shape {box} on {routing} has labels "
-                                   f"{sorted(names)}; it needs exactly one")
-            out.setdefault(names.pop(), []).append((routing, box))
+            names = sorted(t.string for t in labels if box.contains(kdb.Point(t.x, t.y)))
+            if not names:
+                raise MissingInput(f"{cell.name}: pin shape {box} on {routing} has no label "
+                                   f"(layer {TEXT_OF[routing]})")
+            if len(names) > 1:
+                raise MissingInput(f"{cell.name}: pin shape {box} on {routing} has "
+                                   f"{len(names)} labels {names}, one expected")
+            out.setdefault(names[0], []).append((routing, box))
     return out
 
 
