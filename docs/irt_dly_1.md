@@ -12,7 +12,12 @@ Every figure below comes from ngspice 45 with the kit's `cornerMOSlv.lib`
 sections on the klayout-pex 2.5D netlist of the cell (`kpex --2.5D`,
 capacitances only, no resistors), one ngspice session per corner, one thread
 per session (`set num_threads=1` in a copy of the kit's `.spiceinit` beside
-each deck).  Corners: tt = `mos_tt`, 1.20 V, 25 C; ss = `mos_ss`, 1.08 V, 125 C.
+each deck).  klayout-pex writes the same circuit in different forms from run
+to run (net numbers, port and capacitor order); the product rewrites each
+extraction in one fixed form (`irtick.signoff.pex.canonical`), so the same
+layout gives the same decks and the same figures to the last digit
+(docs/compare.md, section "Repeatability").  Corners: tt = `mos_tt`,
+1.20 V, 25 C; ss = `mos_ss`, 1.08 V, 125 C.
 Input edges are linear ramps whose 20-80% time is the stated slew (a ramp lasts
 slew/0.6); delays are 50%-50%; Y drives only the stated load capacitor.
 
