@@ -36,7 +36,8 @@ from irtick import kit, paths
 from irtick.char import compare
 from test_compare_shared import (CORNER_NAMES, ENERGY_REL, KIT_ENERGY_REL, TIMES, cap_ok,
                                  compare_rows, duts, independent, is_kit, leak_ok, order_fails,
-                                 rel_ok, time_ok)
+                                 rel_ok, time_ok, written_near_the_limit)
+from test_char_shared import extracted_netlist
 
 pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("compare")]
 
@@ -142,17 +143,30 @@ def test_written_table_names_command_date_and_point():
     assert f"input slew {compare.POINT_SLEW_NS} ns" in table and f"load {compare.POINT_LOAD_PF} pF" in table
 
 
-def test_one_written_figure_just_past_the_limit_fails_alone():
+@pytest.mark.parametrize("attr", ["cell_fall_ns", "leakage_pw", "energy_fj"])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_one_written_figure_just_past_the_limit_fails_alone(attr, side):
+    """One written figure of one real row just past the limit (each side) fails
+    alone; just inside, nothing fails."""
     rows = compare_rows()
     doc = compare.read_markdown(compare.markdown(rows))
     assert compare.table_fails(doc, rows) == []
     key = ("sg13g2_dlygate4sd3_1", "ss", "-")
-    for attr, factor in (("cell_fall_ns", 1.0102), ("cell_fall_ns", 0.9898),
-                         ("leakage_pw", 1.0102), ("energy_fj", 0.9898)):
+    made = getattr(next(r for r in rows if (r.cell, r.corner, r.bias) == (key[0], "ss", None)), attr)
+    past, inside = written_near_the_limit(made, attr, side)
+    for value, n_fail in ((past, 1), (inside, 0)):
         changed = {k: dict(v) for k, v in doc.items()}
-        changed[key][attr] *= factor
+        changed[key][attr] = value
         fails = compare.table_fails(changed, rows)
-        assert len(fails) == 1 and attr in fails[0], fails
+        assert len(fails) == n_fail and all(attr in f for f in fails), (value, made, fails)
+
+
+def test_energy_is_the_same_in_a_second_run(tmp_path):
+    """The energy deck on the same extracted netlist, run again: the same figures
+    to the last digit (the netlist's fixed form: irtick.signoff.pex.canonical)."""
+    again = compare.simulate_energy(extracted_netlist(), tmp_path)
+    first = {c: {r.key: r.energy_fj for r in compare_rows() if r.corner == c} for c in CORNER_NAMES}
+    assert again == first
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)

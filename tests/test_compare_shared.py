@@ -87,6 +87,27 @@ def order_fails(row, sim: dict) -> list[str]:
     return fails
 
 
+def written_near_the_limit(made: float, attr: str, side: int) -> tuple[float, float]:
+    """(just past, just inside) the table's limit on one side of a made figure,
+    each a figure the table could hold (written to its column's digits).
+
+    A figure as written is off by up to half a unit of its last digit, so each
+    planted figure is aimed one unit of that digit beyond (or within) the limit
+    and then written: it clears the limit by at least half a unit.  The
+    run-to-run spread of the figure does not enter: the made figure and the
+    planted one come from the same run (and a run repeats its figures to the
+    last digit: test_compare.py, test_energy_is_the_same_in_a_second_run)."""
+    from irtick.char import compare
+    _h, _a, scale, digits = next(c for c in compare.COLUMNS if c[1] == attr)
+    unit = 10.0 ** -digits
+    # room for a written figure inside: the limit spans more than 1.5 units
+    assert compare.allowed(attr, made) * scale >= 1.5 * unit, (attr, made)
+    edge = (made + side * compare.allowed(attr, made)) * scale
+    past = float(f"{edge + side * unit:.{digits}f}") / scale
+    inside = float(f"{edge - side * unit:.{digits}f}") / scale
+    return past, inside
+
+
 def compare_rows():
     """[compare.Figures] of the product, made once per run."""
     from irtick.char import compare

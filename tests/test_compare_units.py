@@ -3,6 +3,7 @@ simulation): the slower-edge rule in both orders, bilinear interpolation, the
 kit and LEF readers, the energy parser, the table reader and writer."""
 from __future__ import annotations
 
+import dataclasses
 import re
 
 import pytest
@@ -258,9 +259,15 @@ def test_table_fails_on_a_missing_row_or_value():
                                   "leakage_pw", "energy_fj", "area_um2"])
 @pytest.mark.parametrize("factor,fails", [(1.0102, True), (0.9898, True), (1.0098, False), (0.9902, False)])
 def test_table_limit_just_inside_and_past_one_percent(attr, factor, fails):
-    """Every figure of these rows is large enough for the 1% term to decide."""
+    """Every figure of these rows is large enough for the 1% term to decide.
+    The made-up figures are exact at the table's digits (asserted), so the
+    written figure carries no rounding and no run-to-run spread: 0.02% of a
+    figure clears the limit on every machine."""
     rows = _rows()
     doc = compare.read_markdown(compare.markdown(rows))
+    made = getattr(rows[0], attr)
+    assert doc[("irt_dly_1", "tt", "0.70")][attr] == pytest.approx(made, rel=1e-12)
+    assert compare.allowed(attr, made) == pytest.approx(0.01 * made, rel=1e-12)
     doc[("irt_dly_1", "tt", "0.70")][attr] *= factor
     out = compare.table_fails(doc, rows)
     assert bool(out) == fails, out
@@ -274,8 +281,35 @@ def test_table_half_picosecond_term(delta, fails):
     rows = _rows()
     rows[0].cell_rise_ns = 0.02
     doc = compare.read_markdown(compare.markdown(rows))
+    assert doc[("irt_dly_1", "tt", "0.70")]["cell_rise_ns"] == pytest.approx(0.02, rel=1e-12)
+    assert compare.allowed("cell_rise_ns", 0.02) == 0.0005
     doc[("irt_dly_1", "tt", "0.70")]["cell_rise_ns"] += delta
     assert bool(compare.table_fails(doc, rows)) == fails
+
+
+@pytest.mark.parametrize("attr", ["cell_fall_ns", "leakage_pw", "energy_fj", "a_cap_pf"])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_planted_written_figures_clear_the_limit_for_any_made_figure(attr, side):
+    """The planted figures of test_compare.py on made figures spread over two
+    decades (fixed seed), among them the three energies that sg13g2_dlygate4sd3_1
+    at ss read in runs on netlists of other forms (16.024102, 16.024750,
+    16.025668 fJ): just past always fails, just inside always passes, whatever
+    the rounding of the written figure."""
+    import random
+    from test_compare_shared import written_near_the_limit
+    base = {"cell_fall_ns": 0.7, "leakage_pw": 1800.0, "energy_fj": 16.0, "a_cap_pf": 0.0015}[attr]
+    rnd = random.Random(5)
+    made_values = [base * 10 ** rnd.uniform(-1, 1) for _ in range(300)]
+    if attr == "energy_fj":
+        made_values += [16.024102, 16.024750, 16.025668]
+    key = ("sg13g2_dlygate4sd3_1", "ss", "-")
+    for made in made_values:
+        row = dataclasses.replace(_rows()[1], corner="ss", **{attr: made})
+        doc = compare.read_markdown(compare.markdown([row]))
+        past, inside = written_near_the_limit(made, attr, side)
+        for value, n_fail in ((past, 1), (inside, 0)):
+            doc[key][attr] = value
+            assert len(compare.table_fails(doc, [row])) == n_fail, (made, value)
 
 
 def test_doc_markers(tmp_path):

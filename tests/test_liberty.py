@@ -198,7 +198,11 @@ def _one_changed(mutate):
 @pytest.mark.parametrize("table", liberty.TABLES)
 @pytest.mark.parametrize("factor,fails", [(1.0102, True), (0.9898, True), (1.0098, False), (0.9902, False)])
 def test_one_table_entry_just_past_one_percent(table, factor, fails):
-    # entry (6, 6) is above 0.05 ns, so the 1% term is the larger one
+    # entry (6, 6) is above 0.05 ns, so the 1% term is the larger one.  Both
+    # figures are the committed entry (one read, no rounding between them,
+    # no second run), so 0.02% of it clears the limit on every machine.
+    assert libcheck.REGEN_REL * view().arcs[0].tables[table][6][6] > libcheck.REGEN_ABS_NS
+
     def m(v):
         v.arcs[0].tables[table][6][6] *= factor
     out = _one_changed(m)

@@ -433,9 +433,20 @@ def read_markdown(text: str) -> dict[tuple[str, str, str], dict[str, float | Non
     return out
 
 
+def allowed(attr: str, made: float) -> float:
+    """How far a written figure of the column `attr` may lie from a newly made
+    one: the committed-against-regenerated limit, 1% of the made figure, or
+    0.5 ps for times, or the rounding of the printed digits (0.6 of a unit of
+    the last digit), whichever is larger."""
+    _h, _a, scale, digits = next(c for c in COLUMNS if c[1] == attr)
+    if attr in TIME_ATTRS:
+        return max(libcheck.REGEN_REL * abs(made), libcheck.REGEN_ABS_NS)
+    return max(libcheck.REGEN_REL * abs(made), 0.6 * 10 ** -digits / scale)
+
+
 def table_fails(doc_rows: dict, rows: list[Figures]) -> list[str]:
     """The written table against newly made rows: the same rows, each figure
-    within 1% (or 0.5 ps for times) as the committed-against-regenerated limit."""
+    within `allowed` of the made one."""
     fails = []
     new = {}
     for r in rows:
@@ -443,16 +454,13 @@ def table_fails(doc_rows: dict, rows: list[Figures]) -> list[str]:
     if set(new) != set(doc_rows):
         fails.append(f"rows {sorted(doc_rows)} in the document, {sorted(new)} made")
     for key in sorted(set(new) & set(doc_rows)):
-        for _h, attr, scale, digits in COLUMNS:
+        for _h, attr, _scale, _digits in COLUMNS:
             a, b = doc_rows[key][attr], getattr(new[key], attr)
             if a is None or b is None:
                 if a is not b:
                     fails.append(f"{key} {attr}: {a} written, {b} made")
                 continue
-            ok = (libcheck.time_ok(b, a) if attr in TIME_ATTRS
-                  # 1%, or the rounding of the printed digits (in the column's scale)
-                  else abs(a - b) <= max(libcheck.REGEN_REL * abs(b), 0.6 * 10 ** -digits / scale))
-            if not ok:
+            if not abs(a - b) <= allowed(attr, b):
                 fails.append(f"{key} {attr}: {a} written, {b:.6g} made")
     return fails
 

@@ -129,6 +129,54 @@ runs the check that must catch each; an unpatched copy passes every one:
 | `energy_keeps_load` | C_load x VDD^2 left inside the internal energy | the module's energy against the plain deck, all 12 rows |
 | `kit_energy_not_halved` | the kit's internal energy as rise_power + fall_power | the kit's energy against the plain deck, all 8 kit rows |
 
+## Repeatability
+
+A figure of the same commit must not move from run to run: a just-past-the-limit
+case is sized against the rounding of the written figure and the figure's
+run-to-run spread.  What was measured on 2026-12-17 (one machine, 8 cores),
+on the layout of irt_dly_1 at commits 8f9b44a and 24ef3b3:
+
+- klayout-pex is not repeatable in form.  `kpex extract --2.5D` run on one GDS
+  (each run its own process, some with `PYTHONHASHSEED=0`) wrote 5 different
+  netlists of one circuit in 24 runs (8f9b44a) and 4 in 10 runs (24ef3b3):
+  KLayout's netlist extraction numbered the unnamed nets differently, ordered
+  the subcircuit's ports `Y BIAS ...` or `BIAS Y ...` and, at 24ef3b3, the
+  devices differently; the capacitors follow the net names.  Values were the
+  same.  The LVS step alone (`klayout -b -r sg13g2.lvs`, 8 runs, and 8 more
+  with `threads(1)` added to a copy of the deck) did the same, so the cause is
+  in KLayout's extraction, not in a setting of ours.
+- ngspice is repeatable: the same deck text gives the same output to the last
+  digit.  But its result depends on the netlist's form in the last digits.
+  On every form, each Liberty table entry, pin capacitance and leakage (both
+  corners, both biases), each bias-sweep point and each figure of the plain
+  and independent test decks came out the same (one BIAS capacitance of the
+  independent deck within 1e-11), while the energies of this page took up to
+  3 values per cell: up to 0.034% apart at 8f9b44a and 0.098% at 24ef3b3
+  (sg13g2_buf_1 at ss: 4.5702, 4.5730 and 4.5746 fJ; sg13g2_dlygate4sd3_1 at
+  ss: 16.0230, 16.0246 and 16.0256 fJ; an earlier CI run read 16.0257 and
+  16.0248 fJ).  The kit cells' figures move too, though their own netlist
+  does not change: they share one session with irt_dly_1.
+- The fix: every extraction is rewritten in one fixed form
+  (`irtick.signoff.pex.canonical`: ports in the schematic's order; devices
+  and unnamed nets ordered by colour refinement of the circuit itself, so the
+  extractor's numbers and line order do not matter; capacitors sorted).  The
+  24 and the 10 netlists above, 20 more extractions at 24ef3b3 and 8 of
+  irt_dly_2 each gave one fixed netlist per cell, and the figures on it were
+  the same in two runs of every deck (tables, sweep, energy).
+  `tests/test_pex.py` extracts the cell three times and compares the files
+  and renumbers a real extraction; `tests/test_compare.py` runs the energy
+  deck a second time and compares every figure.  The table above was made
+  before the fix, on one of the forms: a new run may differ from it by up to
+  0.1%, inside the 1% limit against the written table.
+
+The planted cases on this table (`tests/test_compare.py`,
+`test_one_written_figure_just_past_the_limit_fails_alone`) aim one unit of the
+column's last written digit beyond or within the limit and then write the
+figure with the column's digits, so each clears the limit by half a unit
+whatever the rounding; `tests/test_compare_units.py` checks that on 300 made
+figures per column and on three energies that sg13g2_dlygate4sd3_1 read at ss
+(16.0241, 16.0248 and 16.0257 fJ).
+
 ## Judgement
 
 Read from the table above (the run it names); ratios are of the slower edge at
