@@ -13,8 +13,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from irtick import kit, paths
-from irtick.block import checks, design_files, flow
+from irtick import cells, kit, paths
+from irtick.block import checks, design_files, flow, placement
 from irtick.kit import MissingInput
 from irtick.signoff import drc as kit_drc
 from irtick.signoff import lvs as kit_lvs
@@ -39,7 +39,11 @@ def lvs_dir(block: flow.BlockResult) -> Path:
 
 def open_pins(block: flow.BlockResult) -> set[tuple[str, str]]:
     return checks.open_cell_pins(lvs_dir(block) / f"{TOP}.cdl",
-                                 [kit.stdcell("cdl"), *(v.cdl for v in flow.cell_views(["irt_dly_1"]))], TOP)
+                                 [kit.stdcell("cdl"), *(v.cdl for v in flow.cell_views(sorted(cells.CELLS)))], TOP)
+
+
+def final_def(block: flow.BlockResult) -> Path:
+    return flow.results_dir(block.out_dir / "work") / "6_final.def"
 
 
 # --- the gates ------------------------------------------------------------------------------
@@ -70,12 +74,39 @@ def test_lvs_set_apart_only_open_pins(block):
 
 def test_netlist_holds_the_stages_and_bias(block):
     assert block.netlist.ok, block.netlist.problems
-    assert block.netlist.masters["irt_dly_1"] == 8
-    assert block.netlist.bias_loads == [f"dly{i}/BIAS" for i in range(8)]
+    expected = flow.irtick_cells_in_design()
+    assert {m: block.netlist.masters.get(m, 0) for m in expected} == expected
+    stages = [n for n, m in design_files.instances(design_files.read(design_files.NETLIST)).items()
+              if m in cells.CELLS]
+    assert block.netlist.bias_loads == sorted(f"{n}/BIAS" for n in stages)
 
 
-def test_groups_abut(block):
-    assert block.abutment == []
+def test_forced_cases_as_stated(block):
+    """Each forced edge is a shared edge of 6_final.def, on a Metal2 track where stated."""
+    assert block.forced == []
+    found = {(a.left, a.right): a for a in block.abutments}
+    for e in block.forced_edges:
+        a = found.get((e.left, e.right))
+        assert a is not None, (e.left, e.right)
+        assert a.x == e.x and a.on_track == (e.kind == design_files.ON), (a, e)
+    assert {e.kind for e in block.forced_edges} == {design_files.ON, design_files.OFF}
+
+
+def test_other_irtick_cells_were_placed_by_the_flow(block):
+    """Every irtick instance outside the forced cases is PLACED (not FIXED) in 6_final.def."""
+    _, comps = checks.def_components(final_def(block).read_text())
+    forced = set(design_files.forced_instances())
+    free = {n: c for n, c in comps.items() if c[0] in cells.CELLS and n not in forced}
+    assert len(free) >= 16
+    assert {c[1] for c in free.values()} == {"PLACED"}
+    assert {c[0] for c in free.values()} == set(cells.CELLS)
+
+
+def test_fill_is_the_platforms(block):
+    """The platform's FILL_CELLS apply: fill and decap cells both sit in the block."""
+    masters = set(block.fill_masters)
+    assert any(m.startswith("sg13g2_decap_") for m in masters), masters
+    assert any(m.startswith("sg13g2_fill_") for m in masters), masters
 
 
 def test_top_ports_labelled(block):
@@ -137,10 +168,12 @@ def test_docs_state_this_runs_figures(block):
     rows = _doc_results()
     f = block.figures
     assert rows.get("cells (without fill)") == f"{f['cells']:.0f}"
-    assert rows.get("irtick cells") == str(block.netlist.masters["irt_dly_1"])
+    assert rows.get("irtick cells") == str(sum(block.netlist.masters.get(m, 0) for m in cells.CELLS))
     assert rows.get("router violations") == str(block.router.violations)
     assert rows.get("kit DRC items", "").split()[0] == str(block.drc.total)
     assert rows.get("kit LVS") == ("netlists match" if block.lvs.match else "NO MATCH")
+    on = sum(e.kind == design_files.ON for e in block.forced_edges)
+    assert rows.get("forced edges / on a Metal2 track") == f"{len(block.forced_edges)} / {on}"
     stated = float(rows["worst slack"].split()[0])
     assert abs(stated - f["worst_slack_ns"]) <= 0.05, (stated, f["worst_slack_ns"])
 
@@ -193,22 +226,23 @@ def _lvs_netlist(block, tmp_path, edit) -> Path:
 
 
 def test_lvs_fails_with_two_stage_nets_swapped(block, tmp_path):
-    netlist = _lvs_netlist(block, tmp_path, lambda t: t.replace("Xdly2 d2 BIAS d3 ", "Xdly2 d3 BIAS d2 "))
+    netlist = _lvs_netlist(block, tmp_path, lambda t: t.replace("Xdly2 l2 BIAS l3 ", "Xdly2 l3 BIAS l2 "))
     result, _ = flow.lvs_compare(block.gds, netlist, tmp_path / "lvs", open_pins(block))
     assert not result.match
 
 
 def test_lvs_fails_with_stage_on_another_bias(block, tmp_path):
     """dly5's BIAS pin on a net of its own in the netlist: the layout joins it to BIAS."""
-    netlist = _lvs_netlist(block, tmp_path, lambda t: t.replace("Xdly5 d5 BIAS d6 ", "Xdly5 d5 BIAS5 d6 "))
+    netlist = _lvs_netlist(block, tmp_path, lambda t: t.replace("Xdly5 l5 BIAS l6 ", "Xdly5 l5 BIAS5 l6 "))
     result, _ = flow.lvs_compare(block.gds, netlist, tmp_path / "lvs", open_pins(block))
     assert not result.match
 
 
-def test_lvs_without_cell_cdl_fails(block, tmp_path):
-    """The LVS netlist without irt_dly_1's subcircuit must not match."""
+@pytest.mark.parametrize("cell", sorted(cells.CELLS))
+def test_lvs_without_cell_cdl_fails(block, tmp_path, cell):
+    """The LVS netlist without one irtick cell's subcircuit must not match."""
     def drop(text: str) -> str:
-        return re.sub(r"^\.SUBCKT irt_dly_1 .*?^\.ENDS\s*$", "", text, flags=re.S | re.M)
+        return re.sub(rf"^\.SUBCKT {cell} .*?^\.ENDS\s*$", "", text, flags=re.S | re.M)
 
     netlist = _lvs_netlist(block, tmp_path, drop)
     try:

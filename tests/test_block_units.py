@@ -2,15 +2,17 @@
 design files.  No flow run here; tests/test_block_flow.py runs the flow."""
 from __future__ import annotations
 
+import dataclasses
 import json
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from irtick import cells, corners, kit, paths
-from irtick.block import checks, design_files, flow
+from irtick.block import checks, design_files, flow, placement
 from irtick.kit import MissingInput
 
 CASES = paths.REPO / "tests" / "cases" / "block"
@@ -70,8 +72,8 @@ def test_sdc_matches_docs():
 
 @pytest.mark.parametrize("side", ["sdc", "docs"])
 @pytest.mark.parametrize("old,new", [
-    ("-period 5.0 ", "-period 5.5 "),                       # clock period
-    ("set_output_delay 1.0 ", "set_output_delay 1.2 "),     # IO delay
+    ("-period 20.0 ", "-period 20.5 "),                     # clock period
+    ("set_output_delay 4.0 ", "set_output_delay 4.2 "),     # IO delay
     ("set_max_transition 1.0 ", "set_max_transition 0.9 "),  # limit
 ])
 def test_sdc_docs_compare_catches_one_changed_value(side, old, new):
@@ -81,7 +83,7 @@ def test_sdc_docs_compare_catches_one_changed_value(side, old, new):
     if side == "sdc":
         diffs = compare(stated(sdc.replace(old, new)), doc)
     else:
-        key = {"-period": "clock clk period", "set_output_delay": "output_delay q1 q2 q3 q4 q5 q6 q7 q8",
+        key = {"-period": "clock clk period", "set_output_delay": "output_delay code0 code1 code2 code3",
                "set_max_transition": "max_transition"}[old.split()[0]]
         changed = dict(doc)
         changed[key] = changed[key].replace(old.split()[1], new.split()[1], 1)
@@ -133,38 +135,211 @@ def test_block_uses_every_irtick_cell():
     assert used == set(cells.CELLS), f"cells not in the block: {sorted(set(cells.CELLS) - used)}"
 
 
-def test_abutted_groups_name_irtick_instances():
-    insts = design_files.instances(design_files.read(design_files.NETLIST))
-    names = [n for _, group in design_files.ABUTTED_GROUPS for n in group]
-    assert len(names) == len(set(names))
-    assert all(insts.get(n) in cells.CELLS for n in names)
-    assert {o for o, _ in design_files.ABUTTED_GROUPS} == {"R0", "MX"}
-    assert all(len(g) >= 2 for _, g in design_files.ABUTTED_GROUPS)
+def _block_masters() -> dict[str, str]:
+    return design_files.instances(design_files.read(design_files.NETLIST))
+
+
+def _kind(master: str) -> str:
+    return master if master in cells.CELLS else "kit"
+
+
+def test_forced_cases_cover_every_edge_kind():
+    """The forced cases hold, each at least once: irtick|irtick edges on and off a
+    Metal2 track for every order of two irtick cells, kit|irtick and irtick|kit,
+    R0 and MX rows, and an on-track irtick|irtick edge in each row orientation."""
+    masters = _block_masters()
+    groups = design_files.FORCED_GROUPS
+    names = design_files.forced_instances()
+    assert len(names) == len(set(names)), "an instance in two forced groups"
+    assert all(n in masters for n in names)
+    seen = set()
+    for g in groups:
+        assert len(g.edges) == len(g.cells) - 1, g.name
+        for (a, b), kind in zip(zip(g.cells, g.cells[1:]), g.edges):
+            left, right = _kind(masters[a]), _kind(masters[b])
+            seen.add((left, right, kind))
+            seen.add((left, right, kind, g.orient))
+    own = sorted(cells.CELLS)
+    for a in own:
+        for b in own:
+            for kind in (design_files.ON, design_files.OFF):
+                assert (a, b, kind) in seen, (a, b, kind)
+    for kind in (design_files.ON, design_files.OFF):
+        assert any(k[:3] == ("kit", a, kind) for k in seen for a in own), ("kit|irtick", kind)
+        assert any(k[:3] == (a, "kit", kind) for k in seen for a in own), ("irtick|kit", kind)
+    for orient in design_files.ROW_ORIENTS:
+        assert any(len(k) == 4 and k[3] == orient and k[2] == design_files.ON
+                   and k[0] in own and k[1] in own for k in seen), orient
+
+
+def test_free_stages_are_enough_and_use_every_cell():
+    """At least 16 irtick instances are left to the placer, of every irtick cell."""
+    masters = _block_masters()
+    forced = set(design_files.forced_instances())
+    free = [m for n, m in masters.items() if m in cells.CELLS and n not in forced]
+    assert len(free) >= 16
+    assert set(free) == set(cells.CELLS)
+
+
+def doc_forced_rows(text: str) -> list[tuple[str, ...]]:
+    m = re.search(r"<!-- forced-table -->(.*?)<!-- /forced-table -->", text, re.S)
+    assert m, "docs/block.md has no forced-table section"
+    rows = []
+    for line in m.group(1).strip().splitlines():
+        cols = tuple(c.strip().replace("\\|", "|") for c in line.strip().strip("|").split("|"))
+        if cols[0] in ("group", "") or set(cols[0]) <= set("-: "):
+            continue
+        rows.append(cols)
+    return rows
+
+
+def test_docs_show_the_forced_cases():
+    assert doc_forced_rows(DOC.read_text()) == design_files.forced_table(_block_masters())
+
+
+@pytest.mark.parametrize("index", [1, 0])     # an on edge stated off, an off edge stated on
+def test_docs_forced_table_compare_catches_one_change(index):
+    rows = design_files.forced_table(_block_masters())
+    flipped = design_files.OFF if rows[index][-1] == design_files.ON else design_files.ON
+    changed = list(rows)
+    changed[index] = rows[index][:-1] + (flipped,)
+    assert doc_forced_rows(DOC.read_text()) != changed
+
+
+# --- placement of the forced cases -----------------------------------------------------------
+
+def _widths() -> dict[str, int]:
+    w = placement.lef_widths(placement.kit_lef().read_text())
+    for name in cells.CELLS:
+        w.update(placement.lef_widths(paths.committed_lef(name).read_text()))
+    return w
+
+
+def test_tracks_read_from_make_tracks():
+    t = placement.flow_tracks()
+    text = placement.make_tracks_file().read_text()
+    m = re.search(r"make_tracks Metal2 -x_offset (\S+) -x_pitch (\S+)", text)
+    assert (t.offset, t.pitch) == (round(float(m.group(1)) * 1000), round(float(m.group(2)) * 1000))
+
+
+@pytest.mark.parametrize("text", [
+    "make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48\n",       # no Metal2
+    "make_tracks Metal2 -x_offset 0.0 -y_offset 0.0 -y_pitch 0.42\n",                    # no x pitch
+    "make_tracks Metal2 -x_offset 0.0 -x_pitch 0.42\nmake_tracks Metal2 -x_offset 0.1 -x_pitch 0.42\n",
+    "make_tracks Metal2 -x_offset 0.0 -x_pitch 0.4205\n",                                 # off the 1 nm grid
+])
+def test_make_tracks_reader_refuses_what_it_cannot_read(text):
+    with pytest.raises(design_files.DesignError):
+        placement.read_tracks(text)
+
+
+def test_on_track_is_exact():
+    t = placement.Tracks(offset=0, pitch=420)
+    assert t.on_track(20160) and t.on_track(20160 + 420)
+    assert not t.on_track(20160 + 480) and not t.on_track(20160 - 480)
+    assert placement.Tracks(offset=210, pitch=420).on_track(630)
+    assert not placement.Tracks(offset=210, pitch=420).on_track(420)
+
+
+def test_floorplan_of_the_config():
+    fp = placement.floorplan()
+    assert fp.row_x % fp.site == 0 and fp.row_x >= fp.core[0]
+    assert fp.sites > 0 and fp.rows > 0
+    assert fp.row_orient(0) == "R0" and fp.row_orient(1) == "MX"
+    with pytest.raises(design_files.DesignError):
+        placement.floorplan("export DIE_AREA = 0 0 10 10\n")
+
+
+def test_forced_places_meet_the_stated_edges():
+    """Each stated edge kind holds at the computed place, and the groups fit their rows."""
+    fp, tracks = placement.floorplan(), placement.flow_tracks()
+    placed, edges = placement.place_all(_block_masters(), _widths(), fp, tracks)
+    assert [p.name for p in placed] == design_files.forced_instances()
+    stated = [k for g in design_files.FORCED_GROUPS for k in g.edges]
+    assert [e.kind for e in edges] == stated
+    for e in edges:
+        assert tracks.on_track(e.x) == (e.kind == design_files.ON), e
+        assert (e.x - fp.row_x) % fp.site == 0
+    for p in placed:
+        assert fp.row_x <= p.x and p.x + p.width <= fp.row_x + fp.sites * fp.site
+
+
+def test_forced_places_follow_the_tracks():
+    """Moving the tracks by one pitch leaves the places; moving them by a fraction of a
+    pitch moves the places (they are computed from the tracks, not fixed)."""
+    fp = placement.floorplan()
+    t = placement.flow_tracks()
+    base, _ = placement.place_all(_block_masters(), _widths(), fp, t)
+    same, _ = placement.place_all(_block_masters(), _widths(), fp, placement.Tracks(t.offset + t.pitch, t.pitch))
+    moved, _ = placement.place_all(_block_masters(), _widths(), fp, placement.Tracks(t.offset + 60, t.pitch))
+    assert [p.x for p in same] == [p.x for p in base]
+    assert [p.x for p in moved] != [p.x for p in base]
+
+
+@pytest.mark.parametrize("change", ["impossible_edges", "wrong_orient", "row_outside", "unknown_instance",
+                                    "edge_count", "same_row"])
+def test_forced_table_errors_are_refused(change):
+    g = design_files.FORCED_GROUPS[0]
+    other = design_files.FORCED_GROUPS[1]
+    if change == "impossible_edges":     # two neighbouring edges on the track: 11 or 12 sites apart
+        bad = [dataclasses.replace(g, edges=(design_files.ON,) * len(g.edges))]
+    elif change == "wrong_orient":
+        bad = [dataclasses.replace(g, orient="MX" if g.orient == "R0" else "R0")]
+    elif change == "row_outside":
+        bad = [dataclasses.replace(g, row=g.row + 2 * placement.floorplan().rows)]
+    elif change == "unknown_instance":
+        bad = [dataclasses.replace(g, cells=g.cells[:-1] + ("nosuch",))]
+    elif change == "edge_count":
+        bad = [dataclasses.replace(g, edges=g.edges[:-1])]
+    else:
+        bad = [g, dataclasses.replace(other, row=g.row, orient=g.orient)]
+    with pytest.raises(design_files.DesignError):
+        placement.place_all(_block_masters(), _widths(), groups=bad)
+
+
+def test_lef_widths_reads_every_macro():
+    w = placement.lef_widths(paths.committed_lef("irt_dly_1").read_text())
+    assert w == {"irt_dly_1": 5280}
+    with pytest.raises(design_files.DesignError):
+        placement.lef_widths("VERSION 5.7 ;\n")
+
+
+def _fake_lefs(tmp_path) -> list[flow.CellViews]:
+    views = []
+    for name in sorted(cells.CELLS):
+        lef = tmp_path / f"{name}.lef"
+        shutil.copy(paths.committed_lef(name), lef)
+        views.append(flow.CellViews(name, lef, tmp_path / f"{name}.gds", tmp_path / f"{name}.cdl",
+                                    tmp_path / f"{name}.lib"))
+    return views
 
 
 def test_config_is_filled(tmp_path):
-    v = flow.CellViews("irt_dly_1", tmp_path / "a.lef", tmp_path / "a.gds", tmp_path / "a.cdl",
-                       tmp_path / "a.lib")
-    config = flow.write_design(tmp_path / "design", [v], seed=7)
+    views = _fake_lefs(tmp_path)
+    config = flow.write_design(tmp_path / "design", views, seed=7)
     text = config.read_text()
     assert not re.search(r"@[A-Z_]+@", text)
     assert re.search(r"^export OR_SEED = 7$", text, re.M)
-    assert re.search(r"^export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2$", text, re.M)
-    assert f"ADDITIONAL_TYP_LIBS = {tmp_path / 'a.lib'}" in text
-    assert (tmp_path / "design" / "groups.tcl").read_text().count("dly") == 6
+    assert not re.search(r"^\s*export\s+FILL_CELLS\b", text, re.M), "the platform's fill must apply"
+    assert re.search(r"^export DONT_USE_CELLS = irt_dly_1 irt_dly_2$", text, re.M)
+    assert f"ADDITIONAL_TYP_LIBS = {tmp_path / 'irt_dly_1.lib'} {tmp_path / 'irt_dly_2.lib'}" in text
+    forced = (tmp_path / "design" / "forced.tcl").read_text()
+    for name in design_files.forced_instances():
+        assert re.search(rf"^  {name} \S+ \d+ \d+ (R0|MX)$", forced, re.M), name
+    assert re.search(r"^set irt_forced_dont_touch \{seg1 seg2 seg3\}$", forced, re.M)
 
 
-def test_config_template_with_a_lost_field_is_refused(tmp_path, monkeypatch):
+@pytest.mark.parametrize("field", ["@OR_SEED@", "@IRT_CELLS@"])
+def test_config_template_with_a_lost_field_is_refused(tmp_path, monkeypatch, field):
     original = design_files.read
 
     def read(name):
         text = original(name)
-        return text.replace("@OR_SEED@", "") if name == design_files.CONFIG_TEMPLATE else text
+        return text.replace(field, "") if name == design_files.CONFIG_TEMPLATE else text
 
     monkeypatch.setattr(design_files, "read", read)
-    v = flow.CellViews("irt_dly_1", *(tmp_path / f"a.{e}" for e in ("lef", "gds", "cdl", "lib")))
     with pytest.raises(design_files.DesignError):
-        flow.write_design(tmp_path / "design", [v])
+        flow.write_design(tmp_path / "design", _fake_lefs(tmp_path))
 
 
 def test_work_folder_inside_flow_home_is_refused(tmp_path):
@@ -333,52 +508,177 @@ def test_open_cell_pins(tmp_path):
     assert checks.open_cell_pins(shared, masters, "blk") == set()
 
 
-# --- abutment ---------------------------------------------------------------------------------------
+# --- the forced cases and the shared edges in the final DEF ------------------------------------------
 
-def _def(comps: list[tuple[str, int, int, str]]) -> str:
-    lines = ["VERSION 5.8 ;", "DESIGN blk ;", "UNITS DISTANCE MICRONS 1000 ;", f"COMPONENTS {len(comps)} ;"]
-    lines += [f"    - {n} irt_dly_1 + FIXED ( {x} {y} ) {o} ;" for n, x, y, o in comps]
+TRACK_LINE = "TRACKS X {start} DO 240 STEP 420 LAYER Metal2 ;"
+
+
+def _forced():
+    return placement.place_all(_block_masters(), _widths(), placement.floorplan(), placement.flow_tracks())
+
+
+def _def(comps, tracks: str | None = TRACK_LINE.format(start=420)) -> str:
+    """A DEF of components (name, master, status, x, y, DEF orientation)."""
+    lines = ["VERSION 5.8 ;", "DESIGN blk ;", "UNITS DISTANCE MICRONS 1000 ;",
+             "DIEAREA ( 0 0 ) ( 100320 102060 ) ;"]
+    if tracks:
+        lines.append(tracks)
+    lines.append(f"COMPONENTS {len(comps)} ;")
+    lines += [f"    - {n} {m} + {st} ( {x} {y} ) {o} ;" for n, m, st, x, y, o in comps]
     lines += ["END COMPONENTS", "END DESIGN"]
     return "\n".join(lines) + "\n"
 
 
-GROUPS = (("R0", ("a", "b", "c")), ("MX", ("d", "e")))
-WIDTH = {"irt_dly_1": 5.28}
-GOOD = [("a", 10000, 3780, "N"), ("b", 15280, 3780, "N"), ("c", 20560, 3780, "N"),
-        ("d", 10000, 7560, "FS"), ("e", 15280, 7560, "FS")]
+def _good_comps(placed):
+    return [(p.name, p.master, "FIXED", p.x, p.y, "N" if p.orient == "R0" else "FS") for p in placed]
 
 
-def test_abutment_ok(tmp_path):
-    p = tmp_path / "ok.def"
-    p.write_text(_def(GOOD))
-    assert checks.check_abutment(p, GROUPS, WIDTH) == []
+def _check(tmp_path, comps, placed, edges, tracks=TRACK_LINE.format(start=420)):
+    d = tmp_path / "6_final.def"
+    d.write_text(_def(comps, tracks))
+    return checks.check_forced(d, placed, edges, _widths(), "Metal2", placement.flow_tracks())
 
 
-@pytest.mark.parametrize("index,change", [
-    (1, (15760, 3780, "N")),     # one site of gap after the first cell
-    (2, (20555, 3780, "N")),     # overlapping by one grid
-    (4, (15280, 11340, "FS")),   # next row up
-    (4, (15280, 7560, "N")),     # unflipped in a flipped group
-])
-def test_abutment_one_cell_off_is_caught(tmp_path, index, change):
-    comps = list(GOOD)
-    comps[index] = (comps[index][0], *change)
-    p = tmp_path / "bad.def"
-    p.write_text(_def(comps))
-    problems = checks.check_abutment(p, GROUPS, WIDTH)
-    assert problems and any(comps[index][0] in q for q in problems), problems
+def test_forced_ok(tmp_path):
+    placed, edges = _forced()
+    assert _check(tmp_path, _good_comps(placed), placed, edges) == []
 
 
-def test_abutment_missing_def_fails(tmp_path):
+@pytest.mark.parametrize("what", ["one_site_right", "unflipped_in_mx", "placed_not_fixed", "other_master",
+                                  "missing"])
+def test_forced_one_instance_off_is_caught(tmp_path, what):
+    placed, edges = _forced()
+    comps = _good_comps(placed)
+    i = next(k for k, p in enumerate(placed) if p.orient == "MX" and p.master in cells.CELLS)
+    n, m, st, x, y, o = comps[i]
+    if what == "one_site_right":
+        comps[i] = (n, m, st, x + 480, y, o)
+    elif what == "unflipped_in_mx":
+        comps[i] = (n, m, st, x, y, "N")
+    elif what == "placed_not_fixed":
+        comps[i] = (n, m, "PLACED", x, y, o)
+    elif what == "other_master":
+        comps[i] = (n, "irt_dly_2" if m == "irt_dly_1" else "irt_dly_1", st, x, y, o)
+    else:
+        del comps[i]
+    problems = _check(tmp_path, comps, placed, edges)
+    assert problems and all(n in q for q in problems), problems
+
+
+@pytest.mark.parametrize("stated", [design_files.ON, design_files.OFF])
+def test_forced_edge_on_the_other_side_of_a_track_is_caught(tmp_path, stated):
+    """One edge stated on a track that lies off it, or the other way round: one problem."""
+    placed, edges = _forced()
+    i = next(k for k, e in enumerate(edges) if e.kind != stated)
+    edges = list(edges)
+    edges[i] = dataclasses.replace(edges[i], kind=stated)
+    problems = _check(tmp_path, _good_comps(placed), placed, edges)
+    assert len(problems) == 1 and f"{edges[i].left}|{edges[i].right}" in problems[0], problems
+
+
+def test_forced_def_tracks_elsewhere_are_caught(tmp_path):
+    placed, edges = _forced()
+    problems = _check(tmp_path, _good_comps(placed), placed, edges, TRACK_LINE.format(start=630))
+    assert any("make_tracks" in q for q in problems), problems
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_units", "no_tracks", "no_components"])
+def test_forced_unreadable_def_fails(tmp_path, damage):
+    placed, edges = _forced()
+    d = tmp_path / "6_final.def"
+    text = _def(_good_comps(placed))
+    if damage == "no_units":
+        d.write_text(text.replace("UNITS DISTANCE MICRONS 1000 ;\n", ""))
+    elif damage == "no_tracks":
+        d.write_text(text.replace(TRACK_LINE.format(start=420) + "\n", ""))
+    elif damage == "no_components":
+        d.write_text(_def([]))
     with pytest.raises(MissingInput):
-        checks.check_abutment(tmp_path / "none.def", GROUPS, WIDTH)
+        checks.check_forced(d, placed, edges, _widths(), "Metal2", placement.flow_tracks())
 
 
-def test_abutment_def_without_units_fails(tmp_path):
-    p = tmp_path / "nounits.def"
-    p.write_text(_def(GOOD).replace("UNITS DISTANCE MICRONS 1000 ;\n", ""))
+def test_abutments_found_with_their_track(tmp_path):
+    comps = [("a", "irt_dly_1", "PLACED", 14880, 18900, "N"),      # a|b at 20160: on a track
+             ("b", "irt_dly_2", "PLACED", 20160, 18900, "N"),
+             ("c", "sg13g2_inv_1", "PLACED", 25920, 18900, "N"),   # b|c at 25920: off
+             ("d", "irt_dly_1", "PLACED", 27840, 18900, "N"),      # one site after c: no edge
+             ("e", "irt_dly_1", "PLACED", 20160, 22680, "FS")]     # another row
+    d = tmp_path / "6_final.def"
+    d.write_text(_def(comps))
+    found = checks.abutments(d, _widths(), "Metal2")
+    assert [(a.left, a.right, a.x, a.on_track) for a in found] == [("a", "b", 20160, True),
+                                                                    ("b", "c", 25920, False)]
+
+
+def test_abutments_unknown_master_fails(tmp_path):
+    d = tmp_path / "6_final.def"
+    d.write_text(_def([("a", "nocell", "PLACED", 14880, 18900, "N")]))
     with pytest.raises(MissingInput):
-        checks.check_abutment(p, GROUPS, WIDTH)
+        checks.abutments(d, _widths(), "Metal2")
+
+
+def test_edge_counts_by_kind():
+    ab = [checks.Abutment("dly0", "dly1", "irt_dly_1", "irt_dly_1", 43680, 0, True),   # forced
+          checks.Abutment("dly5", "dly6", "irt_dly_2", "irt_dly_1", 20160, 0, True),
+          checks.Abutment("dly6", "tap3", "irt_dly_1", "sg13g2_dfrbp_1", 25440, 0, False),
+          checks.Abutment("FILLER_1", "dly7", "sg13g2_decap_4", "irt_dly_2", 30000, 0, False),
+          checks.Abutment("tap3", "hot2", "sg13g2_dfrbp_1", "sg13g2_xor2_1", 40000, 0, False)]
+    forced = [placement.Edge("A", "dly0", "dly1", 43680, 0, design_files.ON)]
+    r = dataclasses.replace(_result(Path("/tmp")), abutments=ab, forced_edges=forced,
+                            irtick_cells=("irt_dly_1", "irt_dly_2"))
+    assert r.edge_counts() == {"forced": 1, "forced on a track": 1, "placed irtick|irtick": 1,
+                               "placed irtick|irtick on a track": 1, "placed irtick|kit": 1,
+                               "sg13g2_decap_4|irtick": 1}
+
+
+# --- the edge gate before the flow --------------------------------------------------------------------
+
+class _FlowStarted(Exception):
+    pass
+
+
+def _no_flow(*a, **k):
+    raise _FlowStarted
+
+
+def _old_style_lef(tmp_path) -> Path:
+    """A copy of irt_dly_1's LEF with the planted old BIAS declaration."""
+    (tmp_path / "lib").mkdir()
+    shutil.copy(paths.committed_lef("irt_dly_1"), tmp_path / "lib" / "irt_dly_1.lef")
+    patch = CASES / "bias_pin_edge_to_edge.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    subprocess.run(["git", "apply", "-p1", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    return tmp_path / "lib" / "irt_dly_1.lef"
+
+
+def test_block_refuses_a_lef_with_the_bias_pin_to_the_edges(tmp_path, monkeypatch):
+    """The planted old BIAS pin (edge to edge, no Metal2 OBS): refused before the flow starts."""
+    monkeypatch.setattr(flow, "run_orfs", _no_flow)
+    views = flow.cell_views(sorted(cells.CELLS))
+    old = _old_style_lef(tmp_path)
+    views = [dataclasses.replace(v, lef=old) if v.name == "irt_dly_1" else v for v in views]
+    with pytest.raises(flow.CellRefused) as e:
+        flow.run_flow(tmp_path / "out", views=views, cores=1)
+    assert "irt_dly_1" in str(e.value) and "BIAS" in str(e.value)
+    assert not (tmp_path / "out" / "work" / "design").exists()
+
+
+def test_block_starts_the_flow_with_the_committed_lefs(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "run_orfs", _no_flow)
+    with pytest.raises(_FlowStarted):
+        flow.run_flow(tmp_path / "out", cores=1)
+
+
+def test_block_refusal_is_a_failed_run_on_the_command_line(tmp_path, monkeypatch, capsys):
+    from irtick import cli
+
+    monkeypatch.setattr(flow, "run_orfs", _no_flow)
+    views = flow.cell_views(sorted(cells.CELLS))
+    old = _old_style_lef(tmp_path)
+    monkeypatch.setattr(flow, "cell_views", lambda names, build_dir=None: [
+        dataclasses.replace(v, lef=old) if v.name == "irt_dly_1" else v for v in views])
+    assert cli.main(["block", "--out", str(tmp_path / "out")]) == 1
+    assert "edge gate" in capsys.readouterr().err
 
 
 # --- labels -------------------------------------------------------------------------------------------
@@ -434,7 +734,7 @@ def test_flow_time_out_fails(tmp_path, monkeypatch):
         flow.run_orfs(tmp_path, config, 1)
 
 
-def _result(tmp_path, router=0, drc_counts=None, lvs_match=True) -> flow.BlockResult:
+def _result(tmp_path, router=0, drc_counts=None, lvs_match=True, forced=()) -> flow.BlockResult:
     from irtick.signoff import drc as kit_drc
     from irtick.signoff import lvs as kit_lvs
 
@@ -446,13 +746,14 @@ def _result(tmp_path, router=0, drc_counts=None, lvs_match=True) -> flow.BlockRe
         drc=kit_drc.DrcResult("irt_blk", drc_counts or {"M2.b": 0}, 862),
         lvs=kit_lvs.LvsResult("irt_blk", lvs_match, [] if lvs_match else ["net x: Mismatch"]),
         lvs_unconnected_pins=[], netlist=checks.NetlistCheck({"irt_dly_1": 8}, [], ()),
-        abutment=[], unlabelled=[], seconds={"flow": 1.0}, info={
+        forced=list(forced), unlabelled=[], seconds={"flow": 1.0}, info={
             "date": "d", "command": "c", "num_cores": "4", "or_seed": "42", "openroad": "o", "klayout": "k"})
 
 
-@pytest.mark.parametrize("kind", ["router", "drc", "lvs"])
+@pytest.mark.parametrize("kind", ["router", "drc", "lvs", "forced"])
 def test_run_raises_when_one_gate_fails(tmp_path, monkeypatch, kind):
-    bad = {"router": dict(router=1), "drc": dict(drc_counts={"M2.b": 1}), "lvs": dict(lvs_match=False)}[kind]
+    bad = {"router": dict(router=1), "drc": dict(drc_counts={"M2.b": 1}), "lvs": dict(lvs_match=False),
+           "forced": dict(forced=["dly0|dly1: edge at x = 43680 is off a Metal2 track, stated on"])}[kind]
     monkeypatch.setattr(flow, "run_flow", lambda out, **k: _result(tmp_path, **bad))
     with pytest.raises(flow.GateFailed):
         flow.run(tmp_path)

@@ -222,63 +222,133 @@ def open_cell_pins(top_cdl: Path, master_cdls: list[Path], top: str) -> set[tupl
     return {k for k, v in seen.items() if v}
 
 
-# --- abutment in the final DEF ------------------------------------------------------------------
+# --- placement in the final DEF: the forced cases and every abutment ------------------------------
 
 _DEF_UNITS = re.compile(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;")
-_DEF_COMP = re.compile(r"^\s*-\s+(\S+)\s+(\S+)\s+\+\s+(PLACED|FIXED|COVER|FIRM)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)",
-                       re.M)
-# DEF orientation of a cell in a row of the given OpenDB orientation
-_DEF_ORIENT = {"R0": {"N", "FN"}, "MX": {"FS", "S"}}
+_DEF_COMPONENTS = re.compile(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END COMPONENTS", re.M | re.S)
+_DEF_COMP = re.compile(r"^\s*-\s+(\S+)\s+(\S+)\s+(.*?);", re.M | re.S)
+_DEF_PLACE = re.compile(r"\+\s+(PLACED|FIXED|COVER|FIRM)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)")
+_DEF_TRACKS = re.compile(r"^\s*TRACKS\s+([XY])\s+(-?\d+)\s+DO\s+(\d+)\s+STEP\s+(\d+)\s+LAYER\s+(\S+)\s*;", re.M)
+# DEF orientations of a cell in a row of the given OpenDB orientation
+DEF_ORIENT = {"R0": {"N", "FN"}, "MX": {"FS", "S"}}
 
 
 def def_components(def_text: str) -> tuple[int, dict[str, tuple[str, str, int, int, str]]]:
+    """(database units per um, {instance: (master, status, x, y, orient)}) of a DEF.
+    Every component the COMPONENTS header counts must be read, with its place."""
     m = _DEF_UNITS.search(def_text)
     if m is None:
         raise MissingInput("DEF without UNITS DISTANCE MICRONS")
-    comps = {name: (master, status, int(x), int(y), orient)
-             for name, master, status, x, y, orient in _DEF_COMP.findall(def_text)}
-    if not comps:
-        raise MissingInput("DEF without placed components")
+    section = _DEF_COMPONENTS.search(def_text)
+    if section is None:
+        raise MissingInput("DEF without a COMPONENTS section")
+    comps = {}
+    for name, master, rest in _DEF_COMP.findall(section.group(2)):
+        place = _DEF_PLACE.search(rest)
+        if place is None:
+            raise MissingInput(f"DEF component {name} has no place")
+        status, x, y, orient = place.groups()
+        comps[name] = (master, status, int(x), int(y), orient)
+    if not comps or len(comps) != int(section.group(1)):
+        raise MissingInput(f"DEF: read {len(comps)} components, its header says {section.group(1)}")
     return int(m.group(1)), comps
 
 
-def check_abutment(def_path: Path, groups, cell_width_um: dict[str, float]) -> list[str]:
-    """Problems with the abutted groups in a DEF: each group on one row, in the row's
-    orientation, each cell's left edge on the previous cell's right edge."""
+def def_tracks(def_text: str, layer: str, axis: str = "X") -> set[int]:
+    """The positions of the routing tracks of `layer` along `axis` in a DEF."""
+    found = [(int(s), int(n), int(step)) for a, s, n, step, l in _DEF_TRACKS.findall(def_text)
+             if a == axis and l == layer]
+    if not found:
+        raise MissingInput(f"DEF without TRACKS {axis} on {layer}")
+    return {s + i * step for s, n, step in found for i in range(n)}
+
+
+def _read_def(def_path: Path) -> str:
     if not Path(def_path).is_file():
         raise MissingInput(f"DEF missing: {def_path}")
-    units, comps = def_components(Path(def_path).read_text())
+    return Path(def_path).read_text()
+
+
+def check_forced(def_path: Path, placed, edges, widths: dict[str, int], track_layer: str,
+                 tracks, die_x0: int = 0) -> list[str]:
+    """Problems with the forced cases in a DEF (lengths in nm, 1000 DEF units per um):
+    each instance FIXED at its stated place and in its row's orientation, each
+    stated pair of instances sharing its edge, each edge on a track of
+    `track_layer` or off the tracks as stated, and the DEF's tracks of that layer
+    where the platform's make_tracks.tcl puts them (`tracks`: placement.Tracks,
+    counted from the die's left edge `die_x0`)."""
+    text = _read_def(def_path)
+    units, comps = def_components(text)
+    if units != 1000:
+        raise MissingInput(f"{def_path}: {units} units per um, expected 1000")
+    grid = def_tracks(text, track_layer)
     problems: list[str] = []
-    for orient, names in groups:
-        prev = None
-        for name in names:
-            if name not in comps:
-                problems.append(f"{name} not placed")
-                prev = None
-                continue
-            master, status, x, y, o = comps[name]
-            if master not in cell_width_um:
-                problems.append(f"{name}: master {master} has no known width")
-                prev = None
-                continue
-            if o not in _DEF_ORIENT[orient]:
-                problems.append(f"{name}: orientation {o} in a group of {orient} rows")
-            if prev is not None:
-                pmaster, px, py = prev
-                right = px + round(cell_width_um[pmaster] * units)
-                if y != py or x != right:
-                    problems.append(f"{name} at ({x}, {y}) does not abut the previous cell "
-                                    f"(right edge {right}, row {py})")
-            prev = (master, x, y)
+    wrong = sorted(t for t in grid if not tracks.on_track(t, die_x0))
+    if wrong:
+        problems.append(f"{track_layer} tracks at {wrong[:3]} nm are not where make_tracks.tcl puts them")
+    for p in placed:
+        if p.name not in comps:
+            problems.append(f"{p.name} not placed")
+            continue
+        master, status, x, y, o = comps[p.name]
+        if master != p.master:
+            problems.append(f"{p.name} is a {master}, stated {p.master}")
+        if status != "FIXED":
+            problems.append(f"{p.name} is {status}, not FIXED")
+        if (x, y) != (p.x, p.y):
+            problems.append(f"{p.name} at ({x}, {y}), stated ({p.x}, {p.y})")
+        if o not in DEF_ORIENT[p.orient]:
+            problems.append(f"{p.name}: orientation {o} in a {p.orient} row")
+    for e in edges:
+        if e.left not in comps or e.right not in comps:
+            continue
+        lm, _, lx, ly, _ = comps[e.left]
+        _, _, rx, ry, _ = comps[e.right]
+        if lm not in widths:
+            problems.append(f"{e.left}: master {lm} has no known width")
+            continue
+        if ly != ry or lx + widths[lm] != rx:
+            problems.append(f"{e.left}|{e.right}: no shared edge ({e.left} ends at "
+                            f"({lx + widths[lm]}, {ly}), {e.right} starts at ({rx}, {ry}))")
+            continue
+        if rx != e.x:
+            problems.append(f"{e.left}|{e.right}: edge at x = {rx}, stated {e.x}")
+        on = rx in grid
+        if on != (e.kind == "on"):
+            problems.append(f"{e.left}|{e.right}: edge at x = {rx} is {'on' if on else 'off'} a "
+                            f"{track_layer} track, stated {e.kind}")
     return problems
 
 
-def lef_width_um(lef: Path, macro: str) -> float:
-    text = Path(lef).read_text()
-    m = re.search(rf"MACRO\s+{re.escape(macro)}\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", text, re.S)
-    if m is None:
-        raise MissingInput(f"{lef}: no SIZE of {macro}")
-    return float(m.group(1))
+@dataclass(frozen=True)
+class Abutment:
+    left: str
+    right: str
+    left_master: str
+    right_master: str
+    x: int
+    y: int
+    on_track: bool
+
+
+def abutments(def_path: Path, widths: dict[str, int], track_layer: str) -> list[Abutment]:
+    """Every pair of cells in a DEF that share a side edge in one row."""
+    text = _read_def(def_path)
+    units, comps = def_components(text)
+    if units != 1000:
+        raise MissingInput(f"{def_path}: {units} units per um, expected 1000")
+    grid = def_tracks(text, track_layer)
+    missing = sorted({m for m, *_ in comps.values()} - set(widths))
+    if missing:
+        raise MissingInput(f"no width for masters {missing}")
+    by_left = {(x, y): n for n, (m, s, x, y, o) in comps.items()}
+    out = []
+    for name, (master, _, x, y, _) in sorted(comps.items()):
+        right = by_left.get((x + widths[master], y))
+        if right is not None:
+            rx = x + widths[master]
+            out.append(Abutment(name, right, master, comps[right][0], rx, y, rx in grid))
+    return out
 
 
 # --- top-level labels in the merged GDS ------------------------------------------------------------

@@ -1,9 +1,10 @@
 """The block's design files (package data in block/design/) and what they state.
 
 The design is a gate-level netlist, its SDC, two flow hooks and a config.mk
-template.  This module reads them: the irtick cells the netlist instantiates,
-the abutted groups that the placement hook puts edge to edge, and the values
-of the SDC (compared with docs/block.md by a test).
+template.  This module reads them (the instances of the netlist, the
+floorplan of the config, the values of the SDC, compared with docs/block.md
+by a test) and states the forced cases: the groups of instances that the
+placement hook puts edge to edge at fixed places.
 """
 from __future__ import annotations
 
@@ -19,13 +20,58 @@ CONFIG_TEMPLATE = "config.mk.in"
 HOOKS = ("pre_floorplan.tcl", "post_floorplan.tcl")
 FILES = (NETLIST, SDC, CONFIG_TEMPLATE, *HOOKS)
 
-# Groups of irt_dly_1 instances placed cell edge on cell edge, so that their
-# bias tracks join: (row orientation, instance names).  The placement hook
-# reads these from groups.tcl, which flow.py writes from this table.
-ABUTTED_GROUPS: tuple[tuple[str, tuple[str, ...]], ...] = (
-    ("R0", ("dly0", "dly1", "dly2", "dly3")),
-    ("MX", ("dly4", "dly5")),
+EDGE_ON_TRACK = "on"     # the shared edge lies on a Metal2 routing track of the flow
+EDGE_OFF_TRACK = "off"   # it lies between two Metal2 tracks
+ROW_ORIENTS = ("R0", "MX")
+
+
+@dataclass(frozen=True)
+class ForcedGroup:
+    """Instances placed by hand, edge to edge from left to right in one row, and
+    FIXED there.  `row` counts the core's rows from the bottom (0); `edges` gives,
+    for each shared edge from the left, whether it must lie on a Metal2 track.
+    The group starts at the site nearest the middle of the row at which every
+    edge has its stated kind (irtick.block.placement computes it)."""
+    name: str
+    row: int
+    orient: str
+    cells: tuple[str, ...]
+    edges: tuple[str, ...]
+
+
+# The forced cases: every other irtick and kit instance is placed by the flow.
+# Together they hold irtick|irtick edges on and off a Metal2 track for each
+# order of irt_dly_1 and irt_dly_2, kit|irtick and irtick|kit edges (kit buffer
+# or flop on the left, the stage's tap flop on the right), in R0 and MX rows.
+ON, OFF = EDGE_ON_TRACK, EDGE_OFF_TRACK
+FORCED_GROUPS: tuple[ForcedGroup, ...] = (
+    ForcedGroup("A", 2, "R0", ("launch", "dly0", "dly1", "dly2", "dly3", "tap1"), (OFF, ON, OFF, OFF, OFF)),
+    ForcedGroup("B", 5, "MX", ("seg1", "dly8", "dly9", "dly10", "dly11", "tap5"), (OFF, OFF, ON, OFF, OFF)),
+    ForcedGroup("C", 10, "R0", ("seg2", "dly16", "dly17", "dly18", "dly19", "tap9"), (ON, OFF, OFF, ON, OFF)),
+    ForcedGroup("D", 13, "MX", ("seg3", "dly24", "dly25", "dly26", "dly27", "tap13"), (OFF, ON, OFF, OFF, ON)),
 )
+
+
+# Forced kit cells that the flow could remove (a buffer reads as Y = A to the
+# resizer's buffer removal): they are dont_touch.  Forced flops are not: a
+# dont_touch load stops the resizer from buffering the reset net (RSZ-3006);
+# the check on 6_final.def confirms that they kept their master and place.
+FORCED_DONT_TOUCH_KIT_MASTERS = ("sg13g2_buf_1",)
+
+
+def forced_instances(groups=FORCED_GROUPS) -> list[str]:
+    return [name for g in groups for name in g.cells]
+
+
+def forced_table(masters: dict[str, str], groups=FORCED_GROUPS) -> list[tuple[str, ...]]:
+    """The forced cases as docs/block.md states them: one row per shared edge
+    (group, row, orientation, left instance (master), right instance (master), edge)."""
+    rows = []
+    for g in groups:
+        for (a, b), kind in zip(zip(g.cells, g.cells[1:]), g.edges):
+            rows.append((g.name, str(g.row), g.orient, f"{a} ({masters.get(a, '?')})",
+                         f"{b} ({masters.get(b, '?')})", kind))
+    return rows
 
 
 class DesignError(ValueError):
@@ -41,12 +87,6 @@ def read(name: str) -> str:
     if not p.is_file():
         raise DesignError(f"design file missing: {p}")
     return p.read_text()
-
-
-def groups_tcl(groups=ABUTTED_GROUPS) -> str:
-    body = "\n".join(f"  {orient} {{{' '.join(names)}}}" for orient, names in groups)
-    return ("# Written by irtick.block.flow from design_files.ABUTTED_GROUPS.\n"
-            f"set irt_groups {{\n{body}\n}}\n")
 
 
 # --- the netlist --------------------------------------------------------------------

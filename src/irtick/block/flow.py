@@ -1,12 +1,17 @@
 """`irtick block`: place and route the test block with the OpenROAD flow scripts
 (platform ihp-sg13g2), then run the kit's DRC and LVS on the merged GDS.
 
-The flow runs in a work folder under the output folder, never inside
-$FLOW_HOME.  Gates: the detailed router ends with 0 violations, the kit's DRC
-(run_drc.py, no density) reports 0 items on 6_final.gds, and the kit's LVS
-(run_lvs.py, deep mode) matches 6_final.gds against a netlist written from the
-routed database (OpenROAD write_cdl) plus the cells' CDL.  `run` writes a report
-into the output folder and raises GateFailed if any gate fails.
+Before the flow starts, every irtick cell's LEF and GDS must pass the
+template's edge gate (irtick.signoff.edges); a breach refuses the run
+(CellRefused).  The flow runs in a work folder under the output folder, never
+inside $FLOW_HOME.  Gates: the detailed router ends with 0 violations, the
+kit's DRC (run_drc.py, no density) reports 0 items on 6_final.gds, the kit's
+LVS (run_lvs.py, deep mode) matches 6_final.gds against a netlist written from
+the routed database (OpenROAD write_cdl, fill and decap cells included) plus
+the cells' CDL, the routed netlist and BIAS net are as designed, and the
+forced cases sit in 6_final.def as design_files.FORCED_GROUPS states them.
+`run` writes a report into the output folder and raises GateFailed if any
+gate fails.
 """
 from __future__ import annotations
 
@@ -25,7 +30,7 @@ from .. import corners, kit, paths
 from ..kit import MissingInput
 from ..signoff import drc as kit_drc
 from ..signoff import lvs as kit_lvs
-from . import checks, design_files
+from . import checks, design_files, placement
 
 PLATFORM = "ihp-sg13g2"
 OR_SEED = 42                      # the detailed router's seed (the flow's only seed)
@@ -38,6 +43,7 @@ FLOW_VARIANT = "base"
 # Parasitics: the config sets neither SET_RC_TCL nor RCX_RULES, so the platform's
 # files apply (a test reads the config template and the platform's config.mk).
 RC_SOURCE = "platform setRC.tcl and rcx_patterns.rules"
+FILL_PREFIXES = ("sg13g2_fill_", "sg13g2_decap_")    # the platform's FILL_CELLS
 
 
 class FlowFailed(RuntimeError):
@@ -46,6 +52,11 @@ class FlowFailed(RuntimeError):
 
 class GateFailed(RuntimeError):
     """The block was routed but a gate (router, DRC, LVS, netlist, abutment) failed."""
+
+
+class CellRefused(GateFailed):
+    """A cell view given to the block fails the template's edge gate
+    (irtick.signoff.edges): the flow is not started."""
 
 
 @dataclass(frozen=True)
@@ -96,17 +107,52 @@ def num_cores() -> int:
     return n
 
 
+def edge_gate(views: list[CellViews]) -> None:
+    """The template's edge gate (irtick.signoff.edges) on every LEF and GDS given to
+    the block; CellRefused names each problem.  Runs before the flow starts."""
+    try:
+        from ..signoff import edges
+    except ImportError as e:
+        raise MissingInput(f"the edge gate irtick.signoff.edges cannot be loaded: {e}") from None
+    found = []
+    for v in views:
+        found += [f"{v.name} ({v.lef.name}): {p}" for p in edges.problems(v.lef, v.gds, v.name)]
+    if found:
+        raise CellRefused("cell views refused by the edge gate, flow not started: " + "; ".join(found))
+
+
+def cell_widths(views: list[CellViews]) -> dict[str, int]:
+    """Master -> width in nm of the kit cells (the flow's LEF) and of the given irtick cells."""
+    widths = placement.lef_widths(placement.kit_lef().read_text())
+    for v in views:
+        own = placement.lef_widths(v.lef.read_text())
+        if v.name not in own:
+            raise MissingInput(f"{v.lef}: no MACRO {v.name}")
+        widths[v.name] = own[v.name]
+    return widths
+
+
+def forced_placement(views: list[CellViews]):
+    """(placed instances, edges) of the forced cases, from design_files.FORCED_GROUPS."""
+    masters = design_files.instances(design_files.read(design_files.NETLIST))
+    return placement.place_all(masters, cell_widths(views))
+
+
 def write_design(design: Path, views: list[CellViews], seed: int = OR_SEED) -> Path:
-    """Copy the design files into `design` and fill the config template; return config.mk."""
+    """Copy the design files into `design`, write forced.tcl and fill the config
+    template; return config.mk."""
     design.mkdir(parents=True, exist_ok=True)
     for name in design_files.FILES:
         (design / name).write_text(design_files.read(name))
-    (design / "groups.tcl").write_text(design_files.groups_tcl())
+    placed, _ = forced_placement(views)
+    (design / "forced.tcl").write_text(
+        placement.forced_tcl(placed, placement.floorplan(), [v.name for v in views]))
     fields = {
         "@DESIGN_DIR@": str(design),
         "@IRT_LEF@": " ".join(str(v.lef) for v in views),
         "@IRT_GDS@": " ".join(str(v.gds) for v in views),
         "@IRT_LIB_TT@": " ".join(str(v.lib_tt) for v in views),
+        "@IRT_CELLS@": " ".join(v.name for v in views),
         "@OR_SEED@": str(seed),
     }
     text = design_files.read(design_files.CONFIG_TEMPLATE)
@@ -166,9 +212,11 @@ def run_orfs(work: Path, config: Path, cores: int) -> Path:
     return gds
 
 
+# -include_fillers: the fill and decap cells are in the layout, so they must be in
+# the netlist (decap cells hold transistors).
 CDL_TCL = """\
 read_db {odb}
-write_cdl -masters {{{masters}}} {out}
+write_cdl -include_fillers -masters {{{masters}}} {out}
 """
 
 
@@ -276,8 +324,12 @@ class BlockResult:
     lvs: kit_lvs.LvsResult
     lvs_unconnected_pins: list[str]
     netlist: checks.NetlistCheck
-    abutment: list[str]
+    forced: list[str]                         # problems of the forced cases in 6_final.def
     unlabelled: list[str]
+    forced_edges: list[placement.Edge] = field(default_factory=list)
+    abutments: list[checks.Abutment] = field(default_factory=list)   # every shared edge in 6_final.def
+    irtick_cells: tuple[str, ...] = ()
+    fill_masters: dict[str, int] = field(default_factory=dict)       # fill and decap cells by master
     seconds: dict[str, float] = field(default_factory=dict)
     info: dict[str, str] = field(default_factory=dict)
 
@@ -287,9 +339,35 @@ class BlockResult:
             "kit DRC: 0 items": self.drc.clean,
             "kit LVS: netlists match": self.lvs.match,
             "netlist: irtick cells and BIAS net as designed": self.netlist.ok,
-            "abutted groups abut": not self.abutment,
+            "forced cases placed, abutted and on or off the tracks as stated": not self.forced,
             "top ports labelled": not self.unlabelled,
         }
+
+    def edge_counts(self) -> dict[str, int]:
+        """Shared edges in the routed block by kind: the forced ones, those the
+        placers made between irtick cells and between an irtick and a kit cell
+        (fill and decap cells apart), and how many of each lie on a Metal2 track."""
+        forced = {(e.left, e.right) for e in self.forced_edges}
+        fill = {m for a in self.abutments for m in (a.left_master, a.right_master)
+                if m.startswith(FILL_PREFIXES)}
+        out: dict[str, int] = {}
+        for a in self.abutments:
+            sides = [a.left_master in self.irtick_cells, a.right_master in self.irtick_cells]
+            if not any(sides):
+                continue
+            other = a.right_master if sides[0] else a.left_master
+            if (a.left, a.right) in forced:
+                kind = "forced"
+            elif all(sides):
+                kind = "placed irtick|irtick"
+            elif other in fill:
+                kind = "irtick|" + other if sides[0] else other + "|irtick"
+            else:
+                kind = "placed irtick|kit" if sides[0] else "placed kit|irtick"
+            out[kind] = out.get(kind, 0) + 1
+            if a.on_track:
+                out[kind + " on a track"] = out.get(kind + " on a track", 0) + 1
+        return dict(sorted(out.items()))
 
     @property
     def passed(self) -> bool:
@@ -313,6 +391,7 @@ def run_flow(out_dir: Path, views: list[CellViews] | None = None, cores: int | N
     expected = irtick_cells_in_design()
     views = cell_views(expected) if views is None else views
     cores = num_cores() if cores is None else cores
+    edge_gate(views)
     work = out_dir / "work"
     if work.exists():
         shutil.rmtree(work)       # a stale result must never stand in for this run
@@ -333,8 +412,16 @@ def run_flow(out_dir: Path, views: list[CellViews] | None = None, cores: int | N
     top_cdl, netlist = write_netlist(res / "6_final.odb", masters, out_dir / "lvs")
     net_check = checks.check_netlist(top_cdl, masters, design_files.DESIGN_NAME, expected)
     open_pins = checks.open_cell_pins(top_cdl, masters, design_files.DESIGN_NAME)
-    widths = {v.name: checks.lef_width_um(v.lef, v.name) for v in views}
-    abut = checks.check_abutment(res / "6_final.def", design_files.ABUTTED_GROUPS, widths)
+    widths = cell_widths(views)
+    placed, forced_edges = forced_placement(views)
+    final_def = res / "6_final.def"
+    forced = checks.check_forced(final_def, placed, forced_edges, widths, placement.TRACK_LAYER,
+                                 placement.flow_tracks(), placement.floorplan().die[0])
+    shared = checks.abutments(final_def, widths, placement.TRACK_LAYER)
+    fill: dict[str, int] = {}
+    for master, *_ in checks.def_components(final_def.read_text())[1].values():
+        if master.startswith(FILL_PREFIXES):
+            fill[master] = fill.get(master, 0) + 1
     ports = design_files.ports(design_files.read(design_files.NETLIST))
     unlabelled = checks.unlabelled_ports(checks.top_labels(gds, design_files.DESIGN_NAME), ports)
 
@@ -366,7 +453,8 @@ def run_flow(out_dir: Path, views: list[CellViews] | None = None, cores: int | N
         "labels": "top-level labels on datatype 25 of the kit's metal layers",
     }
     return BlockResult(out_dir, gds, figs, router, drc_result, lvs_result, lvs_unconnected,
-                       net_check, abut, unlabelled, seconds, info)
+                       net_check, forced, unlabelled, forced_edges, shared,
+                       tuple(v.name for v in views), dict(sorted(fill.items())), seconds, info)
 
 
 def write_report(result: BlockResult) -> Path:
@@ -387,7 +475,11 @@ def write_report(result: BlockResult) -> Path:
         "netlist_masters": result.netlist.masters,
         "netlist_problems": list(result.netlist.problems),
         "bias_loads": result.netlist.bias_loads,
-        "abutment_problems": result.abutment,
+        "forced_problems": result.forced,
+        "forced_edges": [{"left": e.left, "right": e.right, "x_um": e.x / 1000, "y_um": e.y / 1000,
+                          "stated": e.kind} for e in result.forced_edges],
+        "edge_counts": result.edge_counts(),
+        "fill_masters": result.fill_masters,
         "unlabelled_ports": result.unlabelled,
         "gates": result.gates(),
         "passed": result.passed,
@@ -414,10 +506,23 @@ def write_report(result: BlockResult) -> Path:
         f"| router violations | {result.router.violations} |",
         f"| kit DRC items | {result.drc.total} ({result.drc.categories} rule categories run) |",
         f"| kit LVS | {'netlists match' if result.lvs.match else 'NO MATCH'} |",
+        f"| forced edges / on a Metal2 track | {len(result.forced_edges)} / "
+        f"{sum(e.kind == design_files.ON for e in result.forced_edges)} |",
         f"| cell pins no net reaches (LVS pairs them without a layout pin) | "
         f"{len(result.lvs_unconnected_pins)} |",
         "",
         "Wall time: " + ", ".join(f"{k} {v:.0f} s" for k, v in result.seconds.items()) + ".",
+        "",
+        "Fill and decap cells: " + (", ".join(f"{n} {m}" for m, n in result.fill_masters.items()) or "none") + ".",
+        "",
+        "| forced edge | x (um) | y (um) | stated |",
+        "|---|---|---|---|",
+        *[f"| {e.group}: {e.left}\\|{e.right} | {e.x / 1000:.2f} | {e.y / 1000:.2f} | {e.kind} |"
+          for e in result.forced_edges],
+        "",
+        "| shared edges in 6_final.def | count |",
+        "|---|---|",
+        *[f"| {k.replace('|', chr(92) + '|')} | {n} |" for k, n in result.edge_counts().items()],
         "",
         "| gate | verdict |",
         "|---|---|",
@@ -426,7 +531,7 @@ def write_report(result: BlockResult) -> Path:
     ]
     problems = ([f"DRC: {r}" for r in result.drc.violated()] + [f"LVS: {p}" for p in result.lvs.problems]
                 + [f"netlist: {p}" for p in result.netlist.problems]
-                + [f"abutment: {p}" for p in result.abutment]
+                + [f"forced cases: {p}" for p in result.forced]
                 + [f"unlabelled port: {p}" for p in result.unlabelled])
     if problems:
         lines += ["Problems:", "", *[f"- {p}" for p in problems[:200]], ""]

@@ -4,14 +4,14 @@
 # that the test can read them.
 current_design irt_blk
 
-create_clock -name clk -period 5.0 [get_ports clk]
+create_clock -name clk -period 20.0 [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
-set_input_delay 1.0 -clock clk [get_ports start]
-set_input_delay 1.0 -clock clk [get_ports rst_n]
-set_output_delay 1.0 -clock clk [get_ports {q1 q2 q3 q4 q5 q6 q7 q8}]
+set_input_delay 4.0 -clock clk [get_ports start]
+set_input_delay 4.0 -clock clk [get_ports rst_n]
+set_output_delay 4.0 -clock clk [get_ports {code0 code1 code2 code3}]
 
-set_load 0.01 [get_ports {q1 q2 q3 q4 q5 q6 q7 q8}]
+set_load 0.01 [get_ports {code0 code1 code2 code3}]
 set_max_transition 1.0 [current_design]
 set_max_fanout 10 [current_design]
 

@@ -1,41 +1,116 @@
-// irt_blk: the irtick test block for the OpenROAD flow (a small TDC tap line).
+// irt_blk: the irtick test block for the OpenROAD flow, a 32-stage TDC line.
 //
-// A launch flop sends `start` into a line of eight irt_dly_1 stages; a capture
-// flop samples the output of every stage on the same clock edge, so q1..q8
-// hold a thermometer code of how far the edge travelled in one clock period.
-// BIAS comes from a top-level pin and feeds every stage's bias track.
+// `launch` (sg13g2_dfrbp_1) sends `start` into a line of 32 bias-controlled delay
+// stages dly0..dly31 (irt_dly_1 and irt_dly_2); three kit buffers seg1..seg3 re-drive
+// the line before dly8, dly16 and dly24.  The taps tap0..tap15 (sg13g2_dfrbp_1) sample
+// the output of every second stage on the rising edge of clk, so q0..q15 hold a
+// thermometer code of how far the edge travelled.  hot0..hot14 (sg13g2_xor2_1) mark the
+// edge, and an OR encoder (sg13g2_or4_1, sg13g2_or2_1) writes its position 1..15 as
+// the binary code code3..code0 (0: the edge passed no tap or every tap).
+// BIAS is a top-level input wired to the BIAS pin of every stage.
 //
-// This is a gate-level netlist of library cells (kit sg13g2_stdcell and
-// irtick's irt_dly_1); the flow takes it as it is (SYNTH_NETLIST_FILES).
-// Instance names dly0..dly7 are read by place.tcl, which abuts dly0..dly3 in
-// one row and dly4..dly5 in a mirrored row so that their bias tracks join.
+// A gate-level netlist of library cells; the flow takes it as it is
+// (SYNTH_NETLIST_FILES).  Which instances are placed by hand is stated in
+// irtick.block.design_files.FORCED_GROUPS; the placer places the others.
 
-module irt_blk (clk, rst_n, start, BIAS, q1, q2, q3, q4, q5, q6, q7, q8);
+module irt_blk (clk, rst_n, start, BIAS, code0, code1, code2, code3);
   input clk;
   input rst_n;
   input start;
   input BIAS;
-  output q1, q2, q3, q4, q5, q6, q7, q8;
+  output code0, code1, code2, code3;
 
-  wire d0, d1, d2, d3, d4, d5, d6, d7, d8;
+  wire l0, l1, l2, l3, l4, l5, l6, l7, l8, l9, l10, l11, l12, l13, l14, l15, l16, l17, l18, l19, l20, l21, l22, l23, l24, l25, l26, l27, l28, l29, l30, l31, l32;
+  wire l8b, l16b, l24b;
+  wire q0, q1, q2, q3, q4, q5, q6, q7, q8, q9, q10, q11, q12, q13, q14, q15;
+  wire h0, h1, h2, h3, h4, h5, h6, h7, h8, h9, h10, h11, h12, h13, h14;
+  wire c0a, c0b, c1a, c1b, c2a, c2b, c3a, c3b;
 
-  sg13g2_dfrbp_1 launch (.CLK(clk), .D(start), .RESET_B(rst_n), .Q(d0), .Q_N());
+  sg13g2_dfrbp_1 launch (.CLK(clk), .D(start), .RESET_B(rst_n), .Q(l0), .Q_N());
 
-  irt_dly_1 dly0 (.A(d0), .BIAS(BIAS), .Y(d1));
-  irt_dly_1 dly1 (.A(d1), .BIAS(BIAS), .Y(d2));
-  irt_dly_1 dly2 (.A(d2), .BIAS(BIAS), .Y(d3));
-  irt_dly_1 dly3 (.A(d3), .BIAS(BIAS), .Y(d4));
-  irt_dly_1 dly4 (.A(d4), .BIAS(BIAS), .Y(d5));
-  irt_dly_1 dly5 (.A(d5), .BIAS(BIAS), .Y(d6));
-  irt_dly_1 dly6 (.A(d6), .BIAS(BIAS), .Y(d7));
-  irt_dly_1 dly7 (.A(d7), .BIAS(BIAS), .Y(d8));
+  irt_dly_1 dly0 (.A(l0), .BIAS(BIAS), .Y(l1));
+  irt_dly_1 dly1 (.A(l1), .BIAS(BIAS), .Y(l2));
+  irt_dly_1 dly2 (.A(l2), .BIAS(BIAS), .Y(l3));
+  irt_dly_2 dly3 (.A(l3), .BIAS(BIAS), .Y(l4));
+  irt_dly_1 dly4 (.A(l4), .BIAS(BIAS), .Y(l5));
+  irt_dly_2 dly5 (.A(l5), .BIAS(BIAS), .Y(l6));
+  irt_dly_1 dly6 (.A(l6), .BIAS(BIAS), .Y(l7));
+  irt_dly_2 dly7 (.A(l7), .BIAS(BIAS), .Y(l8));
+  sg13g2_buf_1 seg1 (.A(l8), .X(l8b));
+  irt_dly_2 dly8 (.A(l8b), .BIAS(BIAS), .Y(l9));
+  irt_dly_2 dly9 (.A(l9), .BIAS(BIAS), .Y(l10));
+  irt_dly_2 dly10 (.A(l10), .BIAS(BIAS), .Y(l11));
+  irt_dly_1 dly11 (.A(l11), .BIAS(BIAS), .Y(l12));
+  irt_dly_1 dly12 (.A(l12), .BIAS(BIAS), .Y(l13));
+  irt_dly_2 dly13 (.A(l13), .BIAS(BIAS), .Y(l14));
+  irt_dly_1 dly14 (.A(l14), .BIAS(BIAS), .Y(l15));
+  irt_dly_2 dly15 (.A(l15), .BIAS(BIAS), .Y(l16));
+  sg13g2_buf_1 seg2 (.A(l16), .X(l16b));
+  irt_dly_1 dly16 (.A(l16b), .BIAS(BIAS), .Y(l17));
+  irt_dly_2 dly17 (.A(l17), .BIAS(BIAS), .Y(l18));
+  irt_dly_2 dly18 (.A(l18), .BIAS(BIAS), .Y(l19));
+  irt_dly_1 dly19 (.A(l19), .BIAS(BIAS), .Y(l20));
+  irt_dly_1 dly20 (.A(l20), .BIAS(BIAS), .Y(l21));
+  irt_dly_2 dly21 (.A(l21), .BIAS(BIAS), .Y(l22));
+  irt_dly_1 dly22 (.A(l22), .BIAS(BIAS), .Y(l23));
+  irt_dly_2 dly23 (.A(l23), .BIAS(BIAS), .Y(l24));
+  sg13g2_buf_1 seg3 (.A(l24), .X(l24b));
+  irt_dly_1 dly24 (.A(l24b), .BIAS(BIAS), .Y(l25));
+  irt_dly_2 dly25 (.A(l25), .BIAS(BIAS), .Y(l26));
+  irt_dly_1 dly26 (.A(l26), .BIAS(BIAS), .Y(l27));
+  irt_dly_2 dly27 (.A(l27), .BIAS(BIAS), .Y(l28));
+  irt_dly_1 dly28 (.A(l28), .BIAS(BIAS), .Y(l29));
+  irt_dly_2 dly29 (.A(l29), .BIAS(BIAS), .Y(l30));
+  irt_dly_1 dly30 (.A(l30), .BIAS(BIAS), .Y(l31));
+  irt_dly_2 dly31 (.A(l31), .BIAS(BIAS), .Y(l32));
 
-  sg13g2_dfrbp_1 cap1 (.CLK(clk), .D(d1), .RESET_B(rst_n), .Q(q1), .Q_N());
-  sg13g2_dfrbp_1 cap2 (.CLK(clk), .D(d2), .RESET_B(rst_n), .Q(q2), .Q_N());
-  sg13g2_dfrbp_1 cap3 (.CLK(clk), .D(d3), .RESET_B(rst_n), .Q(q3), .Q_N());
-  sg13g2_dfrbp_1 cap4 (.CLK(clk), .D(d4), .RESET_B(rst_n), .Q(q4), .Q_N());
-  sg13g2_dfrbp_1 cap5 (.CLK(clk), .D(d5), .RESET_B(rst_n), .Q(q5), .Q_N());
-  sg13g2_dfrbp_1 cap6 (.CLK(clk), .D(d6), .RESET_B(rst_n), .Q(q6), .Q_N());
-  sg13g2_dfrbp_1 cap7 (.CLK(clk), .D(d7), .RESET_B(rst_n), .Q(q7), .Q_N());
-  sg13g2_dfrbp_1 cap8 (.CLK(clk), .D(d8), .RESET_B(rst_n), .Q(q8), .Q_N());
+  sg13g2_dfrbp_1 tap0 (.CLK(clk), .D(l2), .RESET_B(rst_n), .Q(q0), .Q_N());
+  sg13g2_dfrbp_1 tap1 (.CLK(clk), .D(l4), .RESET_B(rst_n), .Q(q1), .Q_N());
+  sg13g2_dfrbp_1 tap2 (.CLK(clk), .D(l6), .RESET_B(rst_n), .Q(q2), .Q_N());
+  sg13g2_dfrbp_1 tap3 (.CLK(clk), .D(l8), .RESET_B(rst_n), .Q(q3), .Q_N());
+  sg13g2_dfrbp_1 tap4 (.CLK(clk), .D(l10), .RESET_B(rst_n), .Q(q4), .Q_N());
+  sg13g2_dfrbp_1 tap5 (.CLK(clk), .D(l12), .RESET_B(rst_n), .Q(q5), .Q_N());
+  sg13g2_dfrbp_1 tap6 (.CLK(clk), .D(l14), .RESET_B(rst_n), .Q(q6), .Q_N());
+  sg13g2_dfrbp_1 tap7 (.CLK(clk), .D(l16), .RESET_B(rst_n), .Q(q7), .Q_N());
+  sg13g2_dfrbp_1 tap8 (.CLK(clk), .D(l18), .RESET_B(rst_n), .Q(q8), .Q_N());
+  sg13g2_dfrbp_1 tap9 (.CLK(clk), .D(l20), .RESET_B(rst_n), .Q(q9), .Q_N());
+  sg13g2_dfrbp_1 tap10 (.CLK(clk), .D(l22), .RESET_B(rst_n), .Q(q10), .Q_N());
+  sg13g2_dfrbp_1 tap11 (.CLK(clk), .D(l24), .RESET_B(rst_n), .Q(q11), .Q_N());
+  sg13g2_dfrbp_1 tap12 (.CLK(clk), .D(l26), .RESET_B(rst_n), .Q(q12), .Q_N());
+  sg13g2_dfrbp_1 tap13 (.CLK(clk), .D(l28), .RESET_B(rst_n), .Q(q13), .Q_N());
+  sg13g2_dfrbp_1 tap14 (.CLK(clk), .D(l30), .RESET_B(rst_n), .Q(q14), .Q_N());
+  sg13g2_dfrbp_1 tap15 (.CLK(clk), .D(l32), .RESET_B(rst_n), .Q(q15), .Q_N());
+
+  sg13g2_xor2_1 hot0 (.A(q0), .B(q1), .X(h0));
+  sg13g2_xor2_1 hot1 (.A(q1), .B(q2), .X(h1));
+  sg13g2_xor2_1 hot2 (.A(q2), .B(q3), .X(h2));
+  sg13g2_xor2_1 hot3 (.A(q3), .B(q4), .X(h3));
+  sg13g2_xor2_1 hot4 (.A(q4), .B(q5), .X(h4));
+  sg13g2_xor2_1 hot5 (.A(q5), .B(q6), .X(h5));
+  sg13g2_xor2_1 hot6 (.A(q6), .B(q7), .X(h6));
+  sg13g2_xor2_1 hot7 (.A(q7), .B(q8), .X(h7));
+  sg13g2_xor2_1 hot8 (.A(q8), .B(q9), .X(h8));
+  sg13g2_xor2_1 hot9 (.A(q9), .B(q10), .X(h9));
+  sg13g2_xor2_1 hot10 (.A(q10), .B(q11), .X(h10));
+  sg13g2_xor2_1 hot11 (.A(q11), .B(q12), .X(h11));
+  sg13g2_xor2_1 hot12 (.A(q12), .B(q13), .X(h12));
+  sg13g2_xor2_1 hot13 (.A(q13), .B(q14), .X(h13));
+  sg13g2_xor2_1 hot14 (.A(q14), .B(q15), .X(h14));
+
+  // code0: the edge at a position with bit 0 set
+  sg13g2_or4_1 enc0a (.A(h0), .B(h2), .C(h4), .D(h6), .X(c0a));
+  sg13g2_or4_1 enc0b (.A(h8), .B(h10), .C(h12), .D(h14), .X(c0b));
+  sg13g2_or2_1 enc0 (.A(c0a), .B(c0b), .X(code0));
+  // code1: the edge at a position with bit 1 set
+  sg13g2_or4_1 enc1a (.A(h1), .B(h2), .C(h5), .D(h6), .X(c1a));
+  sg13g2_or4_1 enc1b (.A(h9), .B(h10), .C(h13), .D(h14), .X(c1b));
+  sg13g2_or2_1 enc1 (.A(c1a), .B(c1b), .X(code1));
+  // code2: the edge at a position with bit 2 set
+  sg13g2_or4_1 enc2a (.A(h3), .B(h4), .C(h5), .D(h6), .X(c2a));
+  sg13g2_or4_1 enc2b (.A(h11), .B(h12), .C(h13), .D(h14), .X(c2b));
+  sg13g2_or2_1 enc2 (.A(c2a), .B(c2b), .X(code2));
+  // code3: the edge at a position with bit 3 set
+  sg13g2_or4_1 enc3a (.A(h7), .B(h8), .C(h9), .D(h10), .X(c3a));
+  sg13g2_or4_1 enc3b (.A(h11), .B(h12), .C(h13), .D(h14), .X(c3b));
+  sg13g2_or2_1 enc3 (.A(c3a), .B(c3b), .X(code3));
 endmodule

@@ -1,54 +1,57 @@
 # irtick block hook, run by the flow after the floorplan (POST_FLOORPLAN_TCL).
 #
-# Places groups of irt_dly_1 side by side, cell edge on cell edge, so that
-# their Metal2 bias tracks touch and form one strip (irtick's groups are
-# dly0..dly3 in an unflipped R0 row and dly4..dly5 in a flipped MX row).
-# The groups are LOCKED (DEF FIXED) so that the placers keep them; the other
-# cells are placed by the flow.
+# Places the forced cases: each instance of irt_forced at its x and y (nm) in
+# the orientation of its row, and LOCKED there (DEF FIXED), so that the
+# placers keep it.  irtick.block.placement computed the places from the
+# floorplan and the Metal2 tracks; this hook stops the flow if the rows it
+# finds differ from those that were assumed.  Every other cell is placed by
+# the flow.
 
-# irt_groups: {orientation {instance ...} ...}, written by irtick.block.flow
-# into groups.tcl beside this file.
-source [file join [file dirname [info script]] groups.tcl]
-
-# Which row of each orientation to use, counted from the bottom of the core.
-set irt_row_pick 1
+source [file join [file dirname [info script]] forced.tcl]
 
 set block [ord::get_db_block]
-set rows [$block getRows]
+if { [$block getDbUnitsPerMicron] != 1000 } {
+  error "irtick: [$block getDbUnitsPerMicron] database units per um; the places are in nm"
+}
+set rows {}
+foreach row [$block getRows] {
+  set site [$row getSite]
+  if { [$site getName] == "CoreSite" } {
+    lappend rows $row
+  }
+}
 
-foreach {orient names} $irt_groups {
-  set matching {}
+proc irt_row_at { rows y } {
   foreach row $rows {
-    if { [$row getOrient] == $orient } {
-      lappend matching $row
+    if { [lindex [$row getOrigin] 1] == $y } {
+      return $row
     }
   }
-  if { [llength $matching] <= $irt_row_pick } {
-    error "irtick: fewer than [expr {$irt_row_pick + 1}] rows of orientation $orient"
-  }
-  set row [lindex $matching $irt_row_pick]
-  set row_x [lindex [$row getOrigin] 0]
-  set row_y [lindex [$row getOrigin] 1]
-  set site_w [[$row getSite] getWidth]
-  set row_sites [$row getSiteCount]
+  error "irtick: no core row at y = $y nm"
+}
 
-  set group_w 0
-  foreach name $names {
-    set inst [$block findInst $name]
-    if { $inst == "NULL" } {
-      error "irtick: instance $name not found"
-    }
-    set group_w [expr {$group_w + [[$inst getMaster] getWidth]}]
+foreach {name master x y orient} $irt_forced {
+  set inst [$block findInst $name]
+  if { $inst == "NULL" } {
+    error "irtick: instance $name not found"
   }
-  # Start near the middle of the row, on a site boundary.
-  set start_site [expr {($row_sites - $group_w / $site_w) / 2}]
-  set x [expr {$row_x + $start_site * $site_w}]
-  foreach name $names {
-    set inst [$block findInst $name]
-    $inst setOrient $orient
-    $inst setLocation $x $row_y
-    $inst setPlacementStatus LOCKED
-    puts "irtick: placed $name at ($x, $row_y) dbu $orient"
-    set x [expr {$x + [[$inst getMaster] getWidth]}]
+  if { [[$inst getMaster] getName] != $master } {
+    error "irtick: $name is a [[$inst getMaster] getName], not a $master"
   }
+  set row [irt_row_at $rows $y]
+  set row_x [lindex [$row getOrigin] 0]
+  if { $row_x != $irt_row_x || [[$row getSite] getWidth] != $irt_site } {
+    error "irtick: row at y = $y starts at x = $row_x with sites of [[$row getSite] getWidth]; expected $irt_row_x and $irt_site"
+  }
+  if { [$row getOrient] != $orient } {
+    error "irtick: row at y = $y is [$row getOrient], $name needs $orient"
+  }
+  set right [expr {$row_x + [$row getSiteCount] * $irt_site}]
+  if { $x < $row_x || $x + [[$inst getMaster] getWidth] > $right || ($x - $row_x) % $irt_site != 0 } {
+    error "irtick: $name at x = $x is not on a site of its row"
+  }
+  $inst setOrient $orient
+  $inst setLocation $x $y
+  $inst setPlacementStatus LOCKED
+  puts "irtick: placed $name ($master) at ($x, $y) nm $orient"
 }

@@ -1,19 +1,35 @@
 # irtick block hook, run by the flow before floorplanning (PRE_FLOORPLAN_TCL).
 #
-# The delay stages and the BIAS net are marked dont_touch so that the
-# resizer neither removes an irt_dly_1 (its Liberty function is Y = A, which
-# reads as a buffer) nor buffers the bias net.  set_dont_touch also makes
-# later global_connect calls skip those instances, so VDD and VSS are
-# connected here first.
+# The irtick instances, the forced kit buffers and the net BIAS are marked
+# dont_touch: the resizer must neither remove a delay stage (its Liberty
+# function Y = A reads as a buffer) or a forced buffer, nor buffer the bias
+# net.  Forced flops are not marked (see design_files.FORCED_DONT_TOUCH_KIT_MASTERS).
+# set_dont_touch also makes later global_connect calls skip those instances,
+# so VDD and VSS are connected here first.
+
+# irt_cells, irt_forced_dont_touch: written by irtick.block.flow into forced.tcl beside this file.
+source [file join [file dirname [info script]] forced.tcl]
 
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
 
-set irt_dly_insts [get_cells -filter "ref_name == irt_dly_1" *]
-if { [llength $irt_dly_insts] == 0 } {
-  error "irtick: no irt_dly_1 instance in the block"
+set irt_insts {}
+foreach cell $irt_cells {
+  foreach inst [get_cells -filter "ref_name == $cell" *] {
+    lappend irt_insts $inst
+  }
 }
-set_dont_touch $irt_dly_insts
+if { [llength $irt_insts] == 0 } {
+  error "irtick: no irtick instance in the block"
+}
+set_dont_touch $irt_insts
+set forced_kit {}
+foreach name $irt_forced_dont_touch {
+  lappend forced_kit [get_cells $name]
+}
+if { [llength $forced_kit] > 0 } {
+  set_dont_touch $forced_kit
+}
 set_dont_touch [get_nets BIAS]
-puts "irtick: dont_touch on [llength $irt_dly_insts] irt_dly_1 instances and net BIAS"
+puts "irtick: dont_touch on [llength $irt_insts] irtick instances, [llength $forced_kit] forced kit instances and net BIAS"

@@ -33,7 +33,8 @@ release is cut while it holds a row.
 | kit cells in the comparison | simulated on the kit's SPICE netlist, not extracted; compared at one slew/load point, at tt and ss only (no ff corner, no -40 C) |
 | Verilog model at the second bias | the Verilog specify delays come from the nominal-bias tt Liberty only |
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes this one case and asserts it is the only one excluded |
-| block that uses every cell of the specification | the block uses irt_dly_1, the only cell built |
+| block that uses every cell of the specification | the block uses irt_dly_1 and irt_dly_2, the only cells built |
+| kit fill and decap cells against every irtick edge | the block shows one placement: in the run of docs/block.md decap and fill cells abut irtick cells on both sides and the kit DRC is clean, but no array puts each kit fill and decap cell against each side of each irtick cell, on and off the tracks |
 | CI within 60 minutes over all cells | only one cell exists; the present suite is timed in the CI log |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |
 | block figures against an independent simulation | the slacks, areas and counts in docs/block.md come from the flow's own reports (OpenSTA with OpenRCX parasitics); no separate simulation checks them |

@@ -8,61 +8,140 @@ GDS.  It answers the specification, section "This is how we expect to use it"
 block that uses every cell, whose merged GDS passes DRC and LVS".
 
 Code: `src/irtick/block/` (`flow.py` drives the run, `checks.py` reads the
-outputs, `design_files.py` reads the design files in `block/design/`).
+outputs, `design_files.py` reads the design files in `block/design/` and
+states the forced cases, `placement.py` computes where they go).
 
 ## The design
 
-`block/design/irt_blk.v` is a gate-level netlist, a small TDC tap line:
+`block/design/irt_blk.v` is a gate-level netlist, a 32-stage TDC line as a
+library user would write it:
 
-- `launch` (sg13g2_dfrbp_1) samples `start` and drives a line of eight
-  irt_dly_1 stages `dly0` .. `dly7`;
-- `cap1` .. `cap8` (sg13g2_dfrbp_1) sample the output of each stage on the
-  same clock edge and drive the outputs `q1` .. `q8`;
-- `BIAS` is a top-level input pin wired to the BIAS pin of every stage.
+- `launch` (sg13g2_dfrbp_1) samples `start` and drives a line of 32 delay
+  stages `dly0` .. `dly31`, 16 irt_dly_1 and 16 irt_dly_2; three kit buffers
+  `seg1` .. `seg3` (sg13g2_buf_1) re-drive the line before `dly8`, `dly16`
+  and `dly24`;
+- `tap0` .. `tap15` (sg13g2_dfrbp_1) sample the output of every second stage
+  on the same clock edge: a thermometer code of how far the edge travelled;
+- kit logic on the flop outputs: `hot0` .. `hot14` (sg13g2_xor2_1) mark the
+  edge, and an OR encoder (eight sg13g2_or4_1, four sg13g2_or2_1) writes its
+  position 1 .. 15 to the outputs `code0` .. `code3`;
+- `BIAS` is one top-level input pin wired to the BIAS pin of all 32 stages.
 
-The flow takes the netlist as it is (`SYNTH_NETLIST_FILES`; no synthesis).
-`irt_blk` uses irt_dly_1, the only row cell irtick builds so far; a test
-(`test_block_uses_every_irtick_cell`) fails as soon as a row cell exists that
-the block does not use.
+The flow takes the netlist as it is (`SYNTH_NETLIST_FILES`; no synthesis).  A
+test (`test_block_uses_every_irtick_cell`) fails as soon as a row cell exists
+that the block does not use.
 
-Placement: the hook `post_floorplan.tcl` puts `dly0`..`dly3` edge to edge in
-the second unflipped (R0) row of the core and `dly4`..`dly5` edge to edge in
-the second flipped (MX) row, so that their Metal2 bias tracks touch and form
-one strip per group; these six are fixed (DEF FIXED).  `dly6`, `dly7`, the
-flops and the clock tree are placed by the flow.  The groups are listed once,
-in `design_files.ABUTTED_GROUPS`; the flow writes them into `groups.tcl`.
+## Placement
 
-`pre_floorplan.tcl` runs `global_connect` for VDD and VSS and then marks the
-irt_dly_1 instances and the net BIAS `dont_touch`: irt_dly_1's Liberty
-function is Y = A, which the resizer would otherwise treat as a buffer it may
-remove, and a buffer on BIAS would break the bias.  `set_dont_touch` makes
-later `global_connect` calls skip those instances, hence the order.  The
-config also puts irt_dly_1 on `DONT_USE_CELLS` and sets `DONT_BUFFER_PORTS = 1`.
+The placers place every cell except the forced cases below: 16 of the 32
+stages (8 irt_dly_1, 8 irt_dly_2) and every kit cell but eight are placed by
+the flow's global and detailed placers, with the platform's PLACE_DENSITY
+(0.65).  The core is sized so that the cells fill about half of it, which
+makes the placers abut cells (see "shared edges" in the results).  No
+padding, placement blockage or region is set.
+
+### Forced cases
+
+Beside the free placement, four groups of instances are placed by hand, edge
+to edge, and LOCKED (DEF FIXED), in the same flow run.  They cover, each at
+least once: irtick|irtick edges on a Metal2 routing track and off the tracks
+for every order of irt_dly_1 and irt_dly_2; kit|irtick edges (a flop or buffer
+on the left) and irtick|kit edges (the stage's tap flop on the right), each on
+and off a track; R0 rows and MX rows, with an on-track irtick|irtick edge in
+each.  They are stated once, in `design_files.FORCED_GROUPS`; the table below
+shows them (`test_docs_show_the_forced_cases` compares the two, and
+`test_forced_cases_cover_every_edge_kind` checks the coverage).  Rows count
+from the bottom of the core (0); "on" means that the shared edge lies on a
+Metal2 track.
+
+<!-- forced-table -->
+| group | row | orientation | left | right | edge |
+|---|---|---|---|---|---|
+| A | 2 | R0 | launch (sg13g2_dfrbp_1) | dly0 (irt_dly_1) | off |
+| A | 2 | R0 | dly0 (irt_dly_1) | dly1 (irt_dly_1) | on |
+| A | 2 | R0 | dly1 (irt_dly_1) | dly2 (irt_dly_1) | off |
+| A | 2 | R0 | dly2 (irt_dly_1) | dly3 (irt_dly_2) | off |
+| A | 2 | R0 | dly3 (irt_dly_2) | tap1 (sg13g2_dfrbp_1) | off |
+| B | 5 | MX | seg1 (sg13g2_buf_1) | dly8 (irt_dly_2) | off |
+| B | 5 | MX | dly8 (irt_dly_2) | dly9 (irt_dly_2) | off |
+| B | 5 | MX | dly9 (irt_dly_2) | dly10 (irt_dly_2) | on |
+| B | 5 | MX | dly10 (irt_dly_2) | dly11 (irt_dly_1) | off |
+| B | 5 | MX | dly11 (irt_dly_1) | tap5 (sg13g2_dfrbp_1) | off |
+| C | 10 | R0 | seg2 (sg13g2_buf_1) | dly16 (irt_dly_1) | on |
+| C | 10 | R0 | dly16 (irt_dly_1) | dly17 (irt_dly_2) | off |
+| C | 10 | R0 | dly17 (irt_dly_2) | dly18 (irt_dly_2) | off |
+| C | 10 | R0 | dly18 (irt_dly_2) | dly19 (irt_dly_1) | on |
+| C | 10 | R0 | dly19 (irt_dly_1) | tap9 (sg13g2_dfrbp_1) | off |
+| D | 13 | MX | seg3 (sg13g2_buf_1) | dly24 (irt_dly_1) | off |
+| D | 13 | MX | dly24 (irt_dly_1) | dly25 (irt_dly_2) | on |
+| D | 13 | MX | dly25 (irt_dly_2) | dly26 (irt_dly_1) | off |
+| D | 13 | MX | dly26 (irt_dly_1) | dly27 (irt_dly_2) | off |
+| D | 13 | MX | dly27 (irt_dly_2) | tap13 (sg13g2_dfrbp_1) | on |
+<!-- /forced-table -->
+
+Where a Metal2 track lies is not guessed.  `irtick.block.placement` reads the
+Metal2 x offset (0.0) and pitch (0.42 um) from the platform's
+`make_tracks.tcl` (OpenROAD counts the offset from the die's lower left
+corner, here 0, 0), and the rows from the config's DIE_AREA and CORE_AREA
+(rows start at x = 17.76 um; sites 0.48 um).  With these numbers a site edge
+lies on a track once every 7 sites (3.36 um = 7 x 0.48 = 8 x 0.42).  For
+each group the module takes the site nearest the middle of the row at which
+every edge falls on or off a track as stated, and writes the places into
+`forced.tcl`.  The hook `post_floorplan.tcl` puts each instance there and
+stops the flow if a row does not start where the computation assumed.  After
+the flow, the forced-case gate reads `6_final.def` (see Gates).
+
+`pre_floorplan.tcl` runs `global_connect` for VDD and VSS and then marks every
+irtick instance, the forced kit buffers and the net BIAS `dont_touch`: a
+delay stage's Liberty function is Y = A, so the resizer would treat it as a
+buffer it may remove; the same holds for the forced buffers; and a buffer on
+BIAS would break the bias.  `set_dont_touch` makes later `global_connect`
+calls skip those instances, hence the order.  The forced flops are not
+`dont_touch`: with them marked, the resizer stopped at global placement with
+RSZ-3006 ("Failed to insert buffer before loads for net rst_n") on the
+17-load reset net (seen on this design on 2026-12-17).  The forced-case gate
+confirms that they kept their master and place.  The config puts every
+irtick cell on `DONT_USE_CELLS` and sets `DONT_BUFFER_PORTS = 1`.
+
+## Fill
+
+The platform's own `FILL_CELLS` apply (sg13g2_fill_1, sg13g2_fill_2,
+sg13g2_decap_4, sg13g2_decap_8); the config no longer limits fill to the fill
+cells.  The routed netlist for LVS is written with `write_cdl
+-include_fillers`, because decap cells hold transistors.  In the run under
+Results, decap cells abut irtick cells on both sides, and the kit DRC
+reports no item (the edges are listed in `block_report.md`).  That is one
+placement: it does not put every decap cell against every irtick edge.
 
 ## Flow settings (`block/design/config.mk.in`)
 
 | setting | value | reason |
 |---|---|---|
 | platform | ihp-sg13g2 | the kit |
-| die / core | 0 0 95 95.48 / 17.5 17.5 77.5 77.98 um | the platform's power grid needs 17.5 um around the core for its ring and a core of about 54 um or more for its TopMetal straps (a 45 um core stopped with PDN-0185) |
-| FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | fill cells only: decap cells break rule M1.b |
+| die / core | 0 0 100.32 102.06 / 17.76 18.9 82.56 83.16 um | a 64.8 x 64.26 um core (17 rows of 135 sites) on the site and row grid, sized so that the cells fill about half of it; the platform's power grid needs 17.5 um around the core for its ring and a core of about 54 um or more for its TopMetal straps (a 45 um core stopped with PDN-0185) |
+| FILL_CELLS | the platform's | fill and decap cells (see Fill) |
+| PLACE_DENSITY | the platform's (0.65) | |
+| DONT_USE_CELLS | irt_dly_1 irt_dly_2, added to the platform's | the resizer must never insert a delay stage |
 | OR_SEED | 42 | the router's seed, fixed |
 | NUM_CORES | `$IRTICK_NUM_CORES`, default 4 | |
-| ADDITIONAL_LEFS | `lib/irt_dly_1.lef` (committed) | |
-| ADDITIONAL_GDS | `build/irt_dly_1.gds` (from `irtick build`) | |
-| ADDITIONAL_TYP_LIBS | `lib/irt_dly_1_tt_1p20V_25C.lib` (committed) | this platform does not read ADDITIONAL_LIBS for timing |
+| ADDITIONAL_LEFS | `lib/irt_dly_1.lef lib/irt_dly_2.lef` (committed) | |
+| ADDITIONAL_GDS | `build/irt_dly_1.gds build/irt_dly_2.gds` (from `irtick build`) | |
+| ADDITIONAL_TYP_LIBS | `lib/irt_dly_1_tt_1p20V_25C.lib lib/irt_dly_2_tt_1p20V_25C.lib` (committed) | this platform does not read ADDITIONAL_LIBS for timing |
 | power grid, RC, routing layers | the platform's (`pdn.tcl`, `setRC.tcl`, `rcx_patterns.rules`, Metal2..Metal5) | |
 
-A missing LEF, Liberty, GDS or CDL stops the run with `irtick.kit.MissingInput`.
-The flow runs in `DIR/work` (`WORK_HOME`), which is deleted first, never in
-`$FLOW_HOME`.
+Before the flow starts, `irtick block` runs the template's edge gate
+(`irtick.signoff.edges`; docs/template.md, "Abutted cells route") on the LEF
+and GDS of every irtick cell it is given, and refuses the run
+(`flow.CellRefused`, exit code 1) on any breach.  A missing LEF, Liberty, GDS
+or CDL stops the run with `irtick.kit.MissingInput`.  The flow runs in
+`DIR/work` (`WORK_HOME`), which is deleted first, never in `$FLOW_HOME`.
 
 ## Timing constraints (`block/design/irt_blk.sdc`)
 
 The specification gives no clock, IO delay, load, limit, derate or corner for
 the block.  The values below are irtick's own choice for a block whose
-longest path is a flop, eight delay stages and a flop; they are not taken from
-the specification.  `tests/test_block_units.py::test_sdc_matches_docs` reads
+longest path is a flop, 32 delay stages and three buffers, and a flop; they
+are not taken from the specification.  `tests/test_block_units.py::test_sdc_matches_docs` reads
 the SDC (and the flow's corner and RC choice) and compares every entry with
 this table.
 
@@ -71,11 +150,11 @@ this table.
 |---|---|---|---|
 | `design` | `irt_blk` | | |
 | `clock clk port` | `clk` | | |
-| `clock clk period` | `5.0` | ns | 200 MHz: room for the eight stages at any bias point the Liberty covers |
+| `clock clk period` | `20.0` | ns | 50 MHz: the edge crosses the whole line (32 stages of about 0.3 to 0.5 ns each at the nominal bias) within one period, so the line times as ordinary flop-to-flop paths |
 | `clock clk uncertainty` | `0.1` | ns | |
-| `input_delay rst_n start` | `1.0 clk` | ns, clock | 20 % of the period |
-| `output_delay q1 q2 q3 q4 q5 q6 q7 q8` | `1.0 clk` | ns, clock | 20 % of the period |
-| `load q1 q2 q3 q4 q5 q6 q7 q8` | `0.01` | pF | |
+| `input_delay rst_n start` | `4.0 clk` | ns, clock | 20 % of the period |
+| `output_delay code0 code1 code2 code3` | `4.0 clk` | ns, clock | 20 % of the period |
+| `load code0 code1 code2 code3` | `0.01` | pF | |
 | `max_transition` | `1.0` | ns | |
 | `max_fanout` | `10` | | |
 | `max_capacitance` | `none` | | the Liberty pin limits apply |
@@ -100,8 +179,8 @@ exits with an error (`flow.GateFailed`) when any gate fails:
    `6_final.gds`, through `irtick.signoff.drc.run` (exit code, log line and
    the items of `*_full.lyrdb` must agree); 0 items.
 3. Kit LVS: `run_lvs.py --run_mode=deep` on `6_final.gds` against the CDL that
-   OpenROAD's `write_cdl` writes from `6_final.odb`, followed by the kit's
-   `sg13g2_stdcell.cdl` and `build/irt_dly_1.cdl`, through
+   OpenROAD's `write_cdl -include_fillers` writes from `6_final.odb`, followed
+   by the kit's `sg13g2_stdcell.cdl` and `build/irt_dly_<1,2>.cdl`, through
    `irtick.signoff.lvs.run`: the log must say "Congratulations! Netlists
    match." and every pair of the lvsdb cross-reference must be a Match.  No
    flag that loosens the compare is passed, and a log in which the deck
@@ -110,10 +189,17 @@ exits with an error (`flow.GateFailed`) when any gate fails:
    the routed netlist leaves open on every instance (the flops' unused `Q_N`,
    the output of the clock tree's load inverter) has no pin on the layout side,
    and KLayout pairs it as a Match with a layout pin of none.
-4. Netlist: the routed netlist holds the eight irt_dly_1 and its BIAS net
-   reaches exactly the BIAS pins of those eight (no buffer, no other load).
-5. Abutment: in `6_final.def` each group's cells sit on one row, in the row's
-   orientation, each left edge on the previous cell's right edge.
+4. Netlist: the routed netlist holds the 32 stages (16 irt_dly_1, 16
+   irt_dly_2) and its BIAS net reaches exactly their BIAS pins (no buffer, no
+   other load).
+5. Forced cases: in `6_final.def` every forced instance is FIXED at its
+   computed place, in its row's orientation, with its stated master; each
+   stated pair shares its edge; each edge lies on a Metal2 track (a position
+   of the DEF's `TRACKS X ... LAYER Metal2`) where stated, and off every track
+   where stated; and the DEF's Metal2 tracks lie where `make_tracks.tcl` puts
+   them.  The report also lists every shared edge of the block with an irtick
+   cell on one side (forced, placed, fill), and how many lie on a track; those
+   counts are reported, not judged.
 6. Labels: every top-level port has a text label on datatype 25 of a kit
    metal layer (which the kit's LVS reads).  The `6_final.gds` written by this
    ORFS has pin shapes on datatype 2 and text on datatype 25 (e.g. Metal2
@@ -127,45 +213,95 @@ DRC and LVS run side by side after the flow.
 - `tests/test_block_units.py`: the readers on small inputs in
   `tests/cases/block/` and on damaged copies of them (each must raise or give
   a failing verdict), the SDC against the table above with one value changed
-  on either side, and the design files.
+  on either side, the design files, the forced cases (their coverage, the
+  table above, the computed places against the tracks, and made-up DEFs with
+  one instance off, one edge on the wrong side of a track in each direction,
+  tracks elsewhere, or a part missing), and the planted old BIAS declaration:
+  `tests/cases/block/bias_pin_edge_to_edge.patch` turns a copy of
+  `lib/irt_dly_1.lef` back into the edge-to-edge BIAS pin without Metal2 OBS,
+  and `irtick block` must refuse it before the flow starts (also from the
+  command line, exit code 1).
 - `tests/test_block_flow.py` (`xdist_group("block")`): runs the flow once per
-  session into `build/test-block/` and checks each gate, the SDC that the flow
-  wrote back, and the figures in this page; then damages copies of the gates'
-  inputs: `6_final.gds` missing or cut short, one Metal2 shape planted in the
-  merged GDS (the kit DRC must report it), two nets of a stage swapped in the
-  LVS netlist, the irt_dly_1 CDL left out of it, and LVS logs and lvsdb files
-  without a verdict.
+  session into `build/test-block/` and checks each gate, that the free irtick
+  cells were placed by the flow, that fill and decap cells were placed, the
+  SDC that the flow wrote back, and the figures in this page; then damages
+  copies of the gates' inputs: `6_final.gds` missing or cut short, one Metal2
+  shape planted in the merged GDS (the kit DRC must report it), two nets of a
+  stage swapped in the LVS netlist, one stage on a bias net of its own, each
+  irtick cell's CDL left out of it, and LVS logs and lvsdb files without a
+  verdict.
 
 ## Results
 
-Made by `.venv/bin/irtick block` (output `build/block/`) on 2026-12-17 08:03 UTC,
-with NUM_CORES=4, OR_SEED=42, OpenROAD 26Q2, KLayout 0.30.8, the committed
-`lib/irt_dly_1.lef` and `lib/irt_dly_1_tt_1p20V_25C.lib`, and
-`build/irt_dly_1.gds` and `.cdl` from `irtick build` of the same tree.  Wall
-time 156 s on a shared 8-core machine: flow 94 s, then DRC 62 s and LVS 14 s
-side by side.  `tests/test_block_flow.py::test_docs_state_this_runs_figures`
-reruns the flow and compares the counts and verdicts below with its own run
-(worst slack within 0.05 ns).
+Made by `IRTICK_NUM_CORES=3 .venv/bin/irtick block` (output `build/block/`)
+on 2026-12-17, 12:54 to 12:56 UTC, with NUM_CORES=3, OR_SEED=42, OpenROAD
+26Q2, KLayout 0.30.8, the committed `lib/irt_dly_1.lef`, `lib/irt_dly_2.lef`
+and `lib/irt_dly_1_tt_1p20V_25C.lib`, and `build/irt_dly_<1,2>.gds` and
+`.cdl` from `irtick build` of the same tree.  irt_dly_2's typical Liberty was
+not yet committed: the run read `lib/irt_dly_2_tt_1p20V_25C.lib` written by
+`irtick char --corner tt irt_dly_2` of the same tree and copied there for the
+run.  Wall time 96 s on a shared 8-core machine (`time`: 1 min 36 s): flow
+63 s, then DRC 32 s and LVS 7 s side by side.  The whole of
+`tests/test_block_units.py` and `tests/test_block_flow.py`, which runs the
+flow once, took 152 s (2 min 34 s wall, 138 tests) with `pytest -n 2 --dist loadgroup` and
+IRTICK_NUM_CORES=3 (2026-12-17, from 12:56 UTC).  No 2-core machine was tried.
+`tests/test_block_flow.py::test_docs_state_this_runs_figures` reruns the flow
+and compares the counts and verdicts below with its own run (worst slack
+within 0.05 ns).
 
 <!-- results -->
 | figure | value |
 |---|---|
-| cells (without fill) | 21 |
-| irtick cells | 8 |
-| fill cells | 751 |
-| cell area | 665.9 um2 |
-| core area / die area | 3374.8 / 9070.6 um2 |
-| utilization | 19.7 % |
-| setup worst slack | 1.903 ns |
-| hold worst slack | 0.465 ns |
-| worst slack | 0.465 ns |
+| cells (without fill) | 90 |
+| irtick cells | 32 |
+| fill cells | 221 |
+| cell area | 2037.6 um2 |
+| core area / die area | 4164.1 / 10238.7 um2 |
+| utilization | 48.9 % |
+| setup worst slack | 8.727 ns |
+| hold worst slack | 0.784 ns |
+| worst slack | 0.784 ns |
 | router violations | 0 |
 | kit DRC items | 0 (862 rule categories run) |
 | kit LVS | netlists match |
+| forced edges / on a Metal2 track | 20 / 6 |
 <!-- /results -->
 
-The 21 cells are the 8 irt_dly_1, the 9 sg13g2_dfrbp_1, and the clock tree's
-3 sg13g2_buf_2 and 1 sg13g2_inv_1 (a load inverter whose output is open).
-Slacks are OpenSTA's at the end of the flow with OpenRCX parasitics, typical
-corner only.  The LVS set two entries apart (the flops' open `Q_N` and the
-load inverter's open `Y`; see gate 3).
+The 90 cells are the 32 stages (16 irt_dly_1, 16 irt_dly_2), 17
+sg13g2_dfrbp_1, 15 sg13g2_xor2_1, 8 sg13g2_or4_1, 4 sg13g2_or2_1, the 3
+line buffers `seg1` .. `seg3` (sg13g2_buf_1), 3 sg13g2_buf_1 the resizer
+added (`fanout1` .. `fanout3`), and the clock tree's 5 sg13g2_buf_2 and 3
+sg13g2_inv_1 (load inverters whose outputs are open).  The 221 fill cells
+are 140 sg13g2_decap_8, 28 sg13g2_decap_4, 27 sg13g2_fill_2 and 26
+sg13g2_fill_1.  Slacks are OpenSTA's at the end of the flow with OpenRCX
+parasitics, typical corner only.  The LVS set two entries apart (the flops'
+open `Q_N` and the load inverters' open `Y`; see gate 3).
+
+Every forced edge landed where the table states (the forced-case gate
+passed): on a Metal2 track at x = 43.68 um (dly0|dly1, row 2, R0), 43.68
+(dly9|dly10, row 5, MX), 33.60 (seg2|dly16) and 50.40 (dly18|dly19, row 10,
+R0), 36.96 (dly24|dly25) and 53.76 (dly27|tap13, row 13, MX); the other 14
+off the tracks.  Shared edges that the placers made, with an irtick cell on
+one side (from `block_report.md`): 4 irtick|irtick (dly12|dly13,
+dly28|dly29, dly29|dly31, dly5|dly4), one of them on a track (dly28|dly29,
+irt_dly_1|irt_dly_2 at 43.68 um, row 15, MX); 6 irtick|kit or kit|irtick with a logic or clock cell
+(e.g. dly14|tap6, dly7|tap3, dly4|clkload0, clkbuf_2_0__f_clk|dly23); 6 with
+a decap cell (4 with the decap on the left, 2 on the right) and 12 with a
+fill cell, 4 of them on a track.  The router needed four iterations
+(violation counts 30, 12, 2, 0) and ended with 0.
+
+### The planted old BIAS pin
+
+- In CI: `irtick block` refuses a copy of `lib/irt_dly_1.lef` with the old
+  declaration (`tests/cases/block/bias_pin_edge_to_edge.patch`) before the
+  flow starts; the edge gate names the BIAS pin 0 nm from both edges.
+- Not in CI, run once on 2026-12-17 with a scratch script that skipped the
+  edge gate: the same design with that LEF copy for irt_dly_1 (irt_dly_2's
+  committed LEF) stopped in detailed routing with `[ERROR DRT-0206]
+  checkConnectivity error`, "BIAS 5 pin not visited": the BIAS pins of dly1,
+  dly2 and dly3 (forced group A, joined through the on-track edge dly0|dly1
+  at x = 43.68 um) and of dly4 and dly5 (placed by the flow, abutting off the
+  tracks at x = 56.16 um, dly4's old pin against dly5's Metal2 OBS).  Earlier
+  the same day, the same design with irt_dly_1's LEF of that time (the old
+  declaration) in place of both cells also stopped with DRT-0206 on BIAS.
+  The kit DRC and LVS were not reached in these runs.

@@ -13,3 +13,7 @@
 - `netlist/`: small block netlists in the form OpenROAD's write_cdl writes:
   `bias_ok.cdl` (the BIAS port reaches only irt_dly_1 BIAS pins) and
   `bias_buffered.cdl` (a kit buffer sits between the BIAS port and the stages).
+- `bias_pin_edge_to_edge.patch`: a deliberate test bug for a copy of
+  `lib/irt_dly_1.lef`: the old BIAS declaration, the pin on the whole track
+  edge to edge and no Metal2 OBS on the track ends.  `irtick block` must refuse
+  that LEF (the template's edge gate) before the flow starts.
