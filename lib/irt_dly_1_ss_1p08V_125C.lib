@@ -59,16 +59,16 @@ library (irt_dly_1_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00424183;
-      rise_capacitance : 0.00427066;
-      fall_capacitance : 0.00421301;
+      capacitance : 0.00424636;
+      rise_capacitance : 0.00427144;
+      fall_capacitance : 0.00422129;
       max_transition : 2.5074;
     }
     pin (BIAS) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00319026;
+      capacitance : 0.00318953;
     }
     /* Y: irt_intrinsic_capacitance is the cell's own capacitance at the pin, included in the tables; not added to the load */
     pin (Y) {
@@ -78,7 +78,7 @@ library (irt_dly_1_ss_1p08V_125C) {
       capacitance : 0;
       max_capacitance : 0.3;
       min_capacitance : 0.001;
-      irt_intrinsic_capacitance : 0.00219195;
+      irt_intrinsic_capacitance : 0.00219281;
       function : "A";
       timing () {
         related_pin : "A";
@@ -88,52 +88,52 @@ library (irt_dly_1_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.409571, 0.504871, 0.568142, 0.672421, 0.846983, 1.13735, 1.62133", \
-            "0.409574, 0.504876, 0.568151, 0.672408, 0.846984, 1.13735, 1.62134", \
-            "0.424264, 0.519599, 0.582881, 0.687177, 0.86167, 1.15206, 1.63608", \
-            "0.460244, 0.555566, 0.618867, 0.723198, 0.897522, 1.18804, 1.67208", \
-            "0.52443, 0.619787, 0.683029, 0.787423, 0.961871, 1.25231, 1.73631", \
-            "0.63512, 0.730531, 0.793796, 0.898083, 1.07247, 1.36303, 1.84712", \
-            "0.814278, 0.909926, 0.973235, 1.0776, 1.25211, 1.54255, 2.02654" \
+            "0.409942, 0.505249, 0.568516, 0.672807, 0.847363, 1.13773, 1.62171", \
+            "0.409938, 0.505246, 0.568518, 0.672788, 0.847357, 1.13772, 1.62171", \
+            "0.424623, 0.519966, 0.583248, 0.687529, 0.862035, 1.15243, 1.63645", \
+            "0.460594, 0.555907, 0.619199, 0.723497, 0.897976, 1.18836, 1.67239", \
+            "0.524814, 0.62016, 0.683439, 0.787822, 0.962163, 1.25267, 1.73672", \
+            "0.635538, 0.730954, 0.794223, 0.898509, 1.0729, 1.36345, 1.84755", \
+            "0.814767, 0.910422, 0.973732, 1.07809, 1.25261, 1.54304, 2.02704" \
           );
         }
         cell_fall (irt_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.389974, 0.496774, 0.564541, 0.675706, 0.861636, 1.17106, 1.68677", \
-            "0.416809, 0.523617, 0.591391, 0.702641, 0.888384, 1.19792, 1.71362", \
-            "0.438393, 0.545197, 0.612984, 0.724213, 0.91, 1.21948, 1.73519", \
-            "0.470522, 0.577345, 0.64511, 0.756335, 0.942082, 1.25163, 1.76733", \
-            "0.513078, 0.619861, 0.687648, 0.798876, 0.984695, 1.29418, 1.80986", \
-            "0.563988, 0.670811, 0.73865, 0.849828, 1.03566, 1.34506, 1.86081", \
-            "0.614596, 0.721497, 0.789286, 0.900536, 1.08634, 1.39584, 1.91152" \
+            "0.39034, 0.497165, 0.564932, 0.67618, 0.862015, 1.17145, 1.68716", \
+            "0.417188, 0.523998, 0.591742, 0.703041, 0.888816, 1.19832, 1.71399", \
+            "0.438778, 0.545588, 0.613361, 0.724608, 0.910409, 1.21989, 1.73559", \
+            "0.470915, 0.577758, 0.645505, 0.756715, 0.942535, 1.25202, 1.76774", \
+            "0.513509, 0.620314, 0.688137, 0.799266, 0.985128, 1.29457, 1.81031", \
+            "0.564464, 0.671307, 0.739079, 0.850291, 1.03617, 1.3456, 1.86131", \
+            "0.615171, 0.722051, 0.789867, 0.901108, 1.08691, 1.39637, 1.9121" \
           );
         }
         rise_transition (irt_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0252447, 0.150496, 0.240537, 0.38989, 0.639346, 1.05515, 1.74831", \
-            "0.0251885, 0.150496, 0.240522, 0.389874, 0.639384, 1.05514, 1.74832", \
-            "0.0251708, 0.150454, 0.24055, 0.389879, 0.63904, 1.05525, 1.74825", \
-            "0.0251967, 0.150431, 0.240396, 0.389619, 0.639558, 1.05523, 1.74835", \
-            "0.0253841, 0.150488, 0.240602, 0.389818, 0.639231, 1.05526, 1.74817", \
-            "0.0257132, 0.150509, 0.240634, 0.389868, 0.639611, 1.05515, 1.74832", \
-            "0.0266217, 0.150581, 0.240519, 0.389385, 0.639096, 1.05493, 1.7484" \
+            "0.0252273, 0.150504, 0.240555, 0.389902, 0.639336, 1.05517, 1.74831", \
+            "0.0251981, 0.150504, 0.240542, 0.389889, 0.639376, 1.05515, 1.74832", \
+            "0.0251805, 0.150433, 0.240538, 0.389878, 0.639024, 1.05526, 1.74829", \
+            "0.0252712, 0.150501, 0.240455, 0.389545, 0.639553, 1.05508, 1.74835", \
+            "0.0253924, 0.150532, 0.240639, 0.389741, 0.639576, 1.05523, 1.74831", \
+            "0.0257281, 0.150521, 0.240643, 0.389815, 0.639616, 1.05513, 1.74834", \
+            "0.0266319, 0.150588, 0.240523, 0.38938, 0.639093, 1.05491, 1.74842" \
           );
         }
         fall_transition (irt_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0328926, 0.153698, 0.242709, 0.391153, 0.640675, 1.05707, 1.75129", \
-            "0.0330131, 0.153699, 0.242753, 0.391208, 0.640756, 1.05708, 1.75121", \
-            "0.0329135, 0.15374, 0.242746, 0.391157, 0.640776, 1.05707, 1.75127", \
-            "0.0329469, 0.153716, 0.242722, 0.391157, 0.640745, 1.05707, 1.75127", \
-            "0.0330764, 0.153715, 0.242735, 0.391129, 0.64078, 1.05706, 1.75119", \
-            "0.0329293, 0.153758, 0.242762, 0.391122, 0.640724, 1.05728, 1.75126", \
-            "0.0331942, 0.153775, 0.242779, 0.391233, 0.640775, 1.05707, 1.75122" \
+            "0.0329474, 0.153729, 0.242732, 0.391211, 0.640722, 1.05708, 1.75131", \
+            "0.0330251, 0.153722, 0.242726, 0.391225, 0.640782, 1.05706, 1.75117", \
+            "0.0329287, 0.153756, 0.242721, 0.391167, 0.640787, 1.05709, 1.75128", \
+            "0.0330373, 0.153711, 0.242725, 0.391105, 0.640783, 1.0571, 1.75128", \
+            "0.0330012, 0.153713, 0.24276, 0.391183, 0.640778, 1.05729, 1.75115", \
+            "0.0329788, 0.153773, 0.242733, 0.391129, 0.640678, 1.05726, 1.75128", \
+            "0.0333178, 0.153794, 0.242802, 0.39124, 0.640634, 1.05711, 1.75121" \
           );
         }
       }

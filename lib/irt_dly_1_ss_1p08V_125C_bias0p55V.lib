@@ -59,16 +59,16 @@ library (irt_dly_1_ss_1p08V_125C_bias0p55V) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00425081;
-      rise_capacitance : 0.00421391;
-      fall_capacitance : 0.00428772;
+      capacitance : 0.00424234;
+      rise_capacitance : 0.0042147;
+      fall_capacitance : 0.00426997;
       max_transition : 2.5074;
     }
     pin (BIAS) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00300778;
+      capacitance : 0.00300705;
     }
     /* Y: irt_intrinsic_capacitance is the cell's own capacitance at the pin, included in the tables; not added to the load */
     pin (Y) {
@@ -78,7 +78,7 @@ library (irt_dly_1_ss_1p08V_125C_bias0p55V) {
       capacitance : 0;
       max_capacitance : 0.3;
       min_capacitance : 0.001;
-      irt_intrinsic_capacitance : 0.00219195;
+      irt_intrinsic_capacitance : 0.00219281;
       function : "A";
       timing () {
         related_pin : "A";
@@ -88,52 +88,52 @@ library (irt_dly_1_ss_1p08V_125C_bias0p55V) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "1.10496, 1.20264, 1.2659, 1.37025, 1.54475, 1.83513, 2.31924", \
-            "1.04243, 1.1401, 1.20332, 1.30769, 1.48221, 1.77256, 2.25671", \
-            "1.03845, 1.13611, 1.19935, 1.30372, 1.47823, 1.76858, 2.25273", \
-            "1.05858, 1.15625, 1.21952, 1.32387, 1.49836, 1.78875, 2.27285", \
-            "1.12275, 1.22042, 1.2837, 1.38807, 1.56244, 1.85291, 2.337", \
-            "1.26728, 1.36505, 1.42835, 1.53273, 1.70722, 1.99765, 2.48166", \
-            "1.49285, 1.59108, 1.65438, 1.75874, 1.93322, 2.22362, 2.70771" \
+            "1.10599, 1.20368, 1.26691, 1.3713, 1.54579, 1.83618, 2.32027", \
+            "1.04343, 1.14111, 1.20434, 1.30872, 1.48322, 1.77358, 2.25772", \
+            "1.03943, 1.13711, 1.20033, 1.30471, 1.47922, 1.76958, 2.25373", \
+            "1.05954, 1.15723, 1.22049, 1.32484, 1.49934, 1.78973, 2.27383", \
+            "1.1237, 1.22137, 1.28466, 1.38903, 1.56341, 1.85387, 2.33796", \
+            "1.26825, 1.36602, 1.42934, 1.5337, 1.70813, 1.99857, 2.48265", \
+            "1.4939, 1.59214, 1.65544, 1.7598, 1.93428, 2.22466, 2.70877" \
           );
         }
         cell_fall (irt_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "1.05283, 1.18442, 1.25294, 1.36451, 1.55079, 1.86039, 2.37567", \
-            "1.05708, 1.18865, 1.25718, 1.36885, 1.55505, 1.86462, 2.37988", \
-            "1.06194, 1.19351, 1.26202, 1.37363, 1.55988, 1.86956, 2.38474", \
-            "1.07706, 1.2086, 1.27705, 1.38873, 1.57495, 1.8846, 2.39979", \
-            "1.10269, 1.23421, 1.30273, 1.41432, 1.60063, 1.91019, 2.42547", \
-            "1.13145, 1.26306, 1.33156, 1.44314, 1.62942, 1.93907, 2.45435", \
-            "1.14185, 1.27349, 1.34201, 1.45362, 1.63986, 1.94944, 2.46474" \
+            "1.05391, 1.18556, 1.25407, 1.36565, 1.5519, 1.86154, 2.37681", \
+            "1.05816, 1.18977, 1.2584, 1.36991, 1.5562, 1.86578, 2.38114", \
+            "1.06302, 1.19467, 1.26319, 1.37481, 1.561, 1.87067, 2.38586", \
+            "1.07812, 1.20974, 1.27827, 1.3899, 1.57608, 1.88577, 2.40101", \
+            "1.1038, 1.2354, 1.30392, 1.41552, 1.60178, 1.91138, 2.42665", \
+            "1.13258, 1.26429, 1.33282, 1.44437, 1.6307, 1.94032, 2.45559", \
+            "1.14307, 1.27478, 1.3433, 1.45493, 1.64116, 1.95077, 2.46604" \
           );
         }
         rise_transition (irt_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0319869, 0.151258, 0.240988, 0.389979, 0.639618, 1.05493, 1.74836", \
-            "0.0318731, 0.15124, 0.240997, 0.389995, 0.639621, 1.05495, 1.74838", \
-            "0.0318716, 0.151269, 0.240999, 0.38999, 0.639619, 1.05496, 1.74838", \
-            "0.0319963, 0.151268, 0.240988, 0.389973, 0.639618, 1.05494, 1.74836", \
-            "0.0320694, 0.151355, 0.240952, 0.389838, 0.639692, 1.05492, 1.74834", \
-            "0.0324425, 0.151472, 0.240817, 0.389633, 0.639547, 1.05519, 1.74827", \
-            "0.0335422, 0.151659, 0.240833, 0.389835, 0.639465, 1.05514, 1.74818" \
+            "0.0320222, 0.151292, 0.240986, 0.389966, 0.639628, 1.05496, 1.74837", \
+            "0.0319243, 0.151334, 0.240996, 0.389998, 0.639637, 1.05498, 1.74838", \
+            "0.0319092, 0.151224, 0.241004, 0.390002, 0.639631, 1.05495, 1.74838", \
+            "0.0320162, 0.151272, 0.240997, 0.389987, 0.639623, 1.05495, 1.74837", \
+            "0.0320985, 0.15137, 0.240955, 0.389832, 0.639698, 1.05493, 1.74834", \
+            "0.0324616, 0.151484, 0.24095, 0.389839, 0.639681, 1.05501, 1.74837", \
+            "0.0335718, 0.151672, 0.240837, 0.389807, 0.639315, 1.05509, 1.74824" \
           );
         }
         fall_transition (irt_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0668028, 0.170012, 0.252913, 0.397865, 0.645457, 1.06024, 1.75256", \
-            "0.0666435, 0.170026, 0.252904, 0.397899, 0.645467, 1.06023, 1.75256", \
-            "0.0668723, 0.170024, 0.252913, 0.397891, 0.645457, 1.06006, 1.75249", \
-            "0.066998, 0.170018, 0.252922, 0.397848, 0.64548, 1.06024, 1.75244", \
-            "0.067018, 0.170026, 0.252922, 0.397854, 0.645502, 1.06024, 1.75255", \
-            "0.0672855, 0.170073, 0.252957, 0.397886, 0.645538, 1.06024, 1.75256", \
-            "0.0667128, 0.170059, 0.25293, 0.397898, 0.645503, 1.06004, 1.75255" \
+            "0.0671983, 0.170071, 0.252959, 0.397887, 0.645491, 1.0602, 1.75258", \
+            "0.0667943, 0.170088, 0.25296, 0.397912, 0.645477, 1.06025, 1.75258", \
+            "0.0669166, 0.170081, 0.252956, 0.397912, 0.645498, 1.0602, 1.75241", \
+            "0.066781, 0.170073, 0.252946, 0.397888, 0.645627, 1.0602, 1.75258", \
+            "0.0670345, 0.170066, 0.252975, 0.397909, 0.64565, 1.06021, 1.75254", \
+            "0.0673653, 0.170117, 0.252978, 0.397903, 0.645484, 1.06, 1.75259", \
+            "0.066768, 0.170114, 0.252963, 0.397927, 0.645483, 1.05999, 1.75257" \
           );
         }
       }

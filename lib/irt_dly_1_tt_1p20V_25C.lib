@@ -59,16 +59,16 @@ library (irt_dly_1_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00440116;
-      rise_capacitance : 0.00440204;
-      fall_capacitance : 0.00440028;
+      capacitance : 0.00440236;
+      rise_capacitance : 0.00440284;
+      fall_capacitance : 0.00440188;
       max_transition : 2.5074;
     }
     pin (BIAS) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00331534;
+      capacitance : 0.00331461;
     }
     /* Y: irt_intrinsic_capacitance is the cell's own capacitance at the pin, included in the tables; not added to the load */
     pin (Y) {
@@ -78,7 +78,7 @@ library (irt_dly_1_tt_1p20V_25C) {
       capacitance : 0;
       max_capacitance : 0.3;
       min_capacitance : 0.001;
-      irt_intrinsic_capacitance : 0.00212555;
+      irt_intrinsic_capacitance : 0.00212641;
       function : "A";
       timing () {
         related_pin : "A";
@@ -88,52 +88,52 @@ library (irt_dly_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.317387, 0.378527, 0.418916, 0.485412, 0.596735, 0.782077, 1.09064", \
-            "0.316963, 0.3781, 0.418489, 0.485033, 0.596254, 0.781656, 1.0902", \
-            "0.330045, 0.391182, 0.431572, 0.498109, 0.609334, 0.794737, 1.10328", \
-            "0.359655, 0.420804, 0.461198, 0.527759, 0.638955, 0.824369, 1.13294", \
-            "0.406319, 0.467499, 0.507845, 0.574464, 0.685697, 0.871026, 1.17964", \
-            "0.498108, 0.559366, 0.599736, 0.666316, 0.777571, 0.962951, 1.2714", \
-            "0.658332, 0.719854, 0.760261, 0.826796, 0.938065, 1.12332, 1.43206" \
+            "0.317673, 0.378819, 0.419212, 0.485709, 0.597034, 0.782373, 1.09093", \
+            "0.317239, 0.37838, 0.418777, 0.485315, 0.596533, 0.781937, 1.09048", \
+            "0.330322, 0.391458, 0.431848, 0.498388, 0.60961, 0.795014, 1.10356", \
+            "0.359934, 0.421075, 0.461477, 0.528014, 0.639307, 0.824654, 1.13321", \
+            "0.40661, 0.467796, 0.508169, 0.574717, 0.686034, 0.871287, 1.17992", \
+            "0.498417, 0.55968, 0.600049, 0.666631, 0.777945, 0.963259, 1.27173", \
+            "0.658683, 0.720205, 0.760616, 0.827162, 0.938412, 1.12372, 1.43243" \
           );
         }
         cell_fall (irt_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.308166, 0.374781, 0.415519, 0.482047, 0.592872, 0.777414, 1.08485", \
-            "0.326854, 0.393445, 0.434185, 0.500694, 0.611553, 0.796069, 1.10353", \
-            "0.340198, 0.406806, 0.44755, 0.514076, 0.624917, 0.809456, 1.11692", \
-            "0.358482, 0.425095, 0.465818, 0.532348, 0.643204, 0.827732, 1.13518", \
-            "0.379485, 0.446106, 0.486844, 0.553349, 0.664152, 0.848767, 1.15617", \
-            "0.397603, 0.464242, 0.504993, 0.571505, 0.682326, 0.866793, 1.17428", \
-            "0.396097, 0.46281, 0.503573, 0.570115, 0.680873, 0.865394, 1.17294" \
+            "0.308456, 0.375077, 0.415825, 0.482353, 0.593158, 0.777703, 1.08518", \
+            "0.327148, 0.393758, 0.434485, 0.50103, 0.611858, 0.796319, 1.10384", \
+            "0.340501, 0.407125, 0.447853, 0.514393, 0.625221, 0.809773, 1.11723", \
+            "0.358805, 0.425421, 0.466139, 0.532695, 0.643521, 0.827961, 1.1355", \
+            "0.37983, 0.44646, 0.4872, 0.5537, 0.664507, 0.849098, 1.15652", \
+            "0.397984, 0.464614, 0.505379, 0.57192, 0.682706, 0.867178, 1.17467", \
+            "0.396505, 0.463295, 0.504004, 0.570538, 0.681374, 0.865852, 1.17336" \
           );
         }
         rise_transition (irt_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0166087, 0.09714, 0.155396, 0.251975, 0.413624, 0.682444, 1.13072", \
-            "0.0166309, 0.0970014, 0.155199, 0.251902, 0.413227, 0.682604, 1.13069", \
-            "0.0166228, 0.0969935, 0.155207, 0.251942, 0.413244, 0.682615, 1.13069", \
-            "0.0166855, 0.0969963, 0.155239, 0.25181, 0.4133, 0.682603, 1.13071", \
-            "0.0168148, 0.09716, 0.155279, 0.251742, 0.413685, 0.682664, 1.1307", \
-            "0.0171196, 0.0971838, 0.155323, 0.251972, 0.412994, 0.682438, 1.13044", \
-            "0.0179641, 0.0972428, 0.155327, 0.251979, 0.413079, 0.682533, 1.13043" \
+            "0.0166196, 0.0971338, 0.155353, 0.251984, 0.413428, 0.682498, 1.13072", \
+            "0.0166375, 0.0970133, 0.155348, 0.25189, 0.413246, 0.682608, 1.1307", \
+            "0.0166743, 0.097003, 0.155208, 0.251933, 0.413252, 0.682616, 1.1307", \
+            "0.0166946, 0.0971749, 0.155409, 0.251625, 0.413265, 0.682543, 1.13071", \
+            "0.0168257, 0.0971631, 0.155325, 0.251534, 0.413578, 0.682641, 1.13069", \
+            "0.0171314, 0.097187, 0.155334, 0.251975, 0.413477, 0.682514, 1.13037", \
+            "0.0179752, 0.0972788, 0.155299, 0.251989, 0.413222, 0.682181, 1.13048" \
           );
         }
         fall_transition (irt_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.023741, 0.0940991, 0.147178, 0.236025, 0.385562, 0.635641, 1.05309", \
-            "0.0237427, 0.0940995, 0.147156, 0.235974, 0.385587, 0.635669, 1.05308", \
-            "0.023743, 0.094088, 0.147182, 0.236018, 0.385587, 0.6356, 1.05291", \
-            "0.0237204, 0.0941048, 0.147144, 0.236003, 0.385586, 0.635633, 1.05309", \
-            "0.0237575, 0.0940812, 0.147136, 0.235966, 0.385552, 0.63579, 1.05319", \
-            "0.0238005, 0.094095, 0.147184, 0.236015, 0.385532, 0.635767, 1.05319", \
-            "0.0239299, 0.0941541, 0.147227, 0.236052, 0.385573, 0.635756, 1.05312" \
+            "0.0237489, 0.0941053, 0.147182, 0.236024, 0.385551, 0.635686, 1.05304", \
+            "0.0237755, 0.0941114, 0.147159, 0.236024, 0.385569, 0.635784, 1.05309", \
+            "0.0237551, 0.0941109, 0.147154, 0.236025, 0.385569, 0.635616, 1.053", \
+            "0.0237078, 0.0940779, 0.147157, 0.236032, 0.385564, 0.635771, 1.05314", \
+            "0.0237782, 0.0940778, 0.147178, 0.236029, 0.385556, 0.63579, 1.0532", \
+            "0.0238271, 0.0940998, 0.147192, 0.236048, 0.385544, 0.635787, 1.05319", \
+            "0.0240351, 0.0941666, 0.147229, 0.236056, 0.385635, 0.63575, 1.05312" \
           );
         }
       }

@@ -59,16 +59,16 @@ library (irt_dly_1_tt_1p20V_25C_bias0p55V) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00439607;
-      rise_capacitance : 0.00440242;
-      fall_capacitance : 0.00438971;
+      capacitance : 0.00439717;
+      rise_capacitance : 0.00440322;
+      fall_capacitance : 0.00439113;
       max_transition : 2.5074;
     }
     pin (BIAS) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0031385;
+      capacitance : 0.00313777;
     }
     /* Y: irt_intrinsic_capacitance is the cell's own capacitance at the pin, included in the tables; not added to the load */
     pin (Y) {
@@ -78,7 +78,7 @@ library (irt_dly_1_tt_1p20V_25C_bias0p55V) {
       capacitance : 0;
       max_capacitance : 0.3;
       min_capacitance : 0.001;
-      irt_intrinsic_capacitance : 0.00212555;
+      irt_intrinsic_capacitance : 0.00212641;
       function : "A";
       timing () {
         related_pin : "A";
@@ -88,52 +88,52 @@ library (irt_dly_1_tt_1p20V_25C_bias0p55V) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.966514, 1.03087, 1.0713, 1.13783, 1.249, 1.4344, 1.74295", \
-            "0.908398, 0.972752, 1.01318, 1.07972, 1.19093, 1.37618, 1.68486", \
-            "0.910533, 0.97491, 1.01533, 1.08185, 1.19308, 1.37834, 1.68698", \
-            "0.938463, 1.00283, 1.04325, 1.10973, 1.22106, 1.40636, 1.71485", \
-            "1.01324, 1.07762, 1.11803, 1.18452, 1.29585, 1.48111, 1.78967", \
-            "1.17192, 1.23656, 1.27699, 1.34348, 1.45479, 1.64007, 1.94859", \
-            "1.43003, 1.49508, 1.53551, 1.60201, 1.7133, 1.89864, 2.20709" \
+            "0.967408, 1.03178, 1.0722, 1.13872, 1.25, 1.43534, 1.74384", \
+            "0.909249, 0.973615, 1.01404, 1.08058, 1.1918, 1.37705, 1.68572", \
+            "0.911367, 0.975756, 1.01618, 1.0827, 1.19392, 1.37919, 1.68783", \
+            "0.939266, 1.00366, 1.04408, 1.11057, 1.22186, 1.40712, 1.71572", \
+            "1.01405, 1.07843, 1.11885, 1.18534, 1.29667, 1.48193, 1.79048", \
+            "1.17275, 1.2374, 1.27781, 1.34436, 1.4556, 1.64098, 1.94946", \
+            "1.43091, 1.49598, 1.53641, 1.60291, 1.7142, 1.89954, 2.20803" \
           );
         }
         cell_fall (irt_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.951895, 1.04791, 1.09135, 1.15901, 1.27023, 1.45505, 1.7627", \
-            "0.93869, 1.03477, 1.07821, 1.14585, 1.2571, 1.44185, 1.74954", \
-            "0.936495, 1.03261, 1.076, 1.14363, 1.25488, 1.43967, 1.74732", \
-            "0.938782, 1.03475, 1.07825, 1.14579, 1.25712, 1.44192, 1.7495", \
-            "0.942216, 1.03829, 1.0817, 1.14938, 1.26061, 1.44539, 1.75306", \
-            "0.931175, 1.02729, 1.0707, 1.13835, 1.24964, 1.43434, 1.74198", \
-            "0.867396, 0.963561, 1.007, 1.07467, 1.18592, 1.37071, 1.67835" \
+            "0.95286, 1.04893, 1.09238, 1.16005, 1.27131, 1.45606, 1.76371", \
+            "0.93963, 1.03579, 1.0792, 1.14686, 1.25817, 1.4429, 1.75063", \
+            "0.937422, 1.03364, 1.07702, 1.14477, 1.25589, 1.44072, 1.74837", \
+            "0.939661, 1.0358, 1.07922, 1.14692, 1.25821, 1.44281, 1.75055", \
+            "0.943207, 1.03932, 1.08281, 1.15042, 1.26169, 1.44653, 1.75411", \
+            "0.932219, 1.02837, 1.0718, 1.13948, 1.25076, 1.43551, 1.7431", \
+            "0.86848, 0.964705, 1.00814, 1.07582, 1.1871, 1.37179, 1.67956" \
           );
         }
         rise_transition (irt_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024121, 0.0983872, 0.155938, 0.251898, 0.413647, 0.682107, 1.13053", \
-            "0.0241175, 0.0984467, 0.155985, 0.252024, 0.41346, 0.682313, 1.13059", \
-            "0.0241559, 0.0984772, 0.155897, 0.252227, 0.413392, 0.682559, 1.13033", \
-            "0.0240813, 0.098421, 0.155894, 0.252223, 0.4137, 0.682677, 1.13039", \
-            "0.0241112, 0.0984324, 0.156018, 0.25223, 0.413224, 0.68265, 1.1303", \
-            "0.0246413, 0.0986181, 0.155898, 0.252274, 0.413247, 0.682672, 1.13037", \
-            "0.0255098, 0.0987052, 0.156096, 0.252105, 0.413197, 0.682175, 1.13042" \
+            "0.0241078, 0.0983893, 0.155917, 0.251877, 0.413752, 0.682689, 1.1305", \
+            "0.0241491, 0.0984626, 0.156036, 0.252056, 0.413413, 0.682319, 1.13061", \
+            "0.0241814, 0.0984929, 0.155885, 0.252225, 0.413444, 0.68256, 1.13034", \
+            "0.0241596, 0.0984501, 0.155976, 0.252245, 0.413147, 0.682619, 1.13031", \
+            "0.0241224, 0.0984395, 0.156031, 0.252235, 0.413253, 0.682659, 1.13032", \
+            "0.0248266, 0.0986425, 0.156145, 0.251989, 0.413776, 0.682675, 1.1305", \
+            "0.0255281, 0.0987237, 0.156089, 0.252148, 0.413175, 0.682139, 1.13052" \
           );
         }
         fall_transition (irt_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.053651, 0.117041, 0.162717, 0.245433, 0.391326, 0.639515, 1.05537", \
-            "0.0537082, 0.117042, 0.162706, 0.245444, 0.391324, 0.639677, 1.05532", \
-            "0.0537483, 0.117031, 0.162711, 0.245432, 0.391411, 0.639676, 1.05549", \
-            "0.0536942, 0.117, 0.162721, 0.245433, 0.391391, 0.639668, 1.05535", \
-            "0.0536856, 0.117045, 0.162724, 0.245444, 0.39141, 0.639677, 1.05534", \
-            "0.053674, 0.117007, 0.16272, 0.245446, 0.391442, 0.639641, 1.05553", \
-            "0.0537249, 0.117055, 0.162788, 0.245485, 0.391397, 0.639669, 1.05543" \
+            "0.0538038, 0.117101, 0.162799, 0.245466, 0.391339, 0.63969, 1.05541", \
+            "0.0537326, 0.117074, 0.162777, 0.245512, 0.391394, 0.63969, 1.05536", \
+            "0.0537802, 0.117142, 0.162777, 0.245467, 0.391398, 0.639689, 1.05548", \
+            "0.0537966, 0.117061, 0.16278, 0.24547, 0.391381, 0.639635, 1.05538", \
+            "0.0537514, 0.117107, 0.162776, 0.245513, 0.39143, 0.639668, 1.05541", \
+            "0.0537437, 0.117088, 0.162766, 0.245476, 0.39137, 0.639579, 1.05551", \
+            "0.0537779, 0.11711, 0.162815, 0.245515, 0.391436, 0.639682, 1.05538" \
           );
         }
       }

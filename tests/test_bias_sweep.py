@@ -1,8 +1,9 @@
-"""Delay of irt_dly_1 versus BIAS at tt and ss on the extracted netlist: it
-falls with rising bias on both edges over the stated range, the nominal bias
-lies inside it, and the table in docs/irt_dly_1.md is the one the sweep gives.
-The monotonicity verdict is also run on made-up sweeps that break it at one
-place, just inside or just past each end of the range."""
+"""Delay of every built cell versus BIAS at tt and ss on its extracted netlist,
+at the cell's reference point: it falls with rising bias on both edges over the
+stated range, the nominal bias lies inside it, and the table in
+docs/<cell>.md is the one the sweep gives.  The monotonicity verdict is also
+run on made-up sweeps that break it at one place, just inside or just past each
+end of the range."""
 from __future__ import annotations
 
 import re
@@ -14,25 +15,31 @@ from irtick.char import sim, sweep
 from irtick.char.libcheck import time_ok
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.views import liberty
-from test_char_shared import CELL, CORNER_NAMES, committed_lib, sweeps
+from test_char_shared import CELLS, CORNER_NAMES, cell_params, committed_lib, sweeps
 
 LO, HI = sweep.MONOTONIC_RANGE
 
 
 # --------------------------------------------------------------------------- real sweep
+def _doc(cell):
+    return paths.REPO / "docs" / f"{cell}.md"
+
+
 @pytest.mark.slow
 @pytest.mark.xdist_group("char-sweep")
-def test_delay_falls_with_bias_over_the_stated_range_both_edges_both_corners():
-    data = sweeps()
+@pytest.mark.parametrize("cell", cell_params("char-sweep"))
+def test_delay_falls_with_bias_over_the_stated_range_both_edges_both_corners(cell):
+    data = sweeps(cell)
     assert sorted(data) == sorted(CORNER_NAMES)
     assert sweep.judge(data, LO, HI) == []
 
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("char-sweep")
-def test_both_edges_depend_on_bias():
+@pytest.mark.parametrize("cell", cell_params("char-sweep"))
+def test_both_edges_depend_on_bias(cell):
     """Across the range each edge slows by more than 2x from the top to the bottom end."""
-    for corner, rows in sweeps().items():
+    for corner, rows in sweeps(cell).items():
         at = {round(b, 3): (r, f) for b, r, f in rows}
         for k in (0, 1):
             assert at[LO][k] > 2 * at[HI][k], (corner, k, at[LO], at[HI])
@@ -40,21 +47,31 @@ def test_both_edges_depend_on_bias():
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("char-sweep")
-def test_sweep_at_nominal_bias_equals_liberty_reference_point():
+@pytest.mark.parametrize("cell", cell_params("char-sweep"))
+def test_sweep_at_nominal_bias_equals_liberty_reference_point(cell):
     """The sweep's slew and load are the Liberty reference point: at the nominal
     bias both must give the same delays (same bench, another session)."""
-    for corner, rows in sweeps().items():
+    slew, load = sweep.point(cell)
+    assert (slew, load) == liberty_ref_point(cell)
+    for corner, rows in sweeps(cell).items():
         row = [r for r in rows if abs(r[0] - NOMINAL_BIAS) < 1e-9]
         assert len(row) == 1
-        a = liberty.read_cell(committed_lib(corner), CELL).arcs[0]
-        i = a.index_1.index(sweep.SWEEP_SLEW_NS)
-        j = a.index_2.index(sweep.SWEEP_LOAD_PF)
+        a = liberty.read_cell(committed_lib(corner, cell=cell), cell).arcs[0]
+        i = a.index_1.index(slew)
+        j = a.index_2.index(load)
         assert time_ok(a.tables["cell_rise"][i][j], row[0][1])
         assert time_ok(a.tables["cell_fall"][i][j], row[0][2])
 
 
-def _doc_table():
-    text = (paths.REPO / "docs" / "irt_dly_1.md").read_text()
+def liberty_ref_point(cell):
+    """The second entry of each index of the cell's committed tt file."""
+    a = liberty.read_cell(committed_lib("tt", cell=cell), cell).arcs[0]
+    i, j = liberty.REFERENCE_INDEX
+    return a.index_1[i], a.index_2[j]
+
+
+def _doc_table(cell):
+    text = _doc(cell).read_text()
     rows = {}
     for line in text.splitlines():
         m = re.match(r"\|\s*([0-9.]+)(?: \(nominal\))?\s*\|(.*)\|\s*$", line)
@@ -65,10 +82,11 @@ def _doc_table():
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("char-sweep")
-def test_docs_table_equals_the_sweep():
-    text, rows = _doc_table()
-    data = sweeps()
-    assert "python -m irtick.char.sweep" in text
+@pytest.mark.parametrize("cell", cell_params("char-sweep"))
+def test_docs_table_equals_the_sweep(cell):
+    text, rows = _doc_table(cell)
+    data = sweeps(cell)
+    assert f"python -m irtick.char.sweep {cell}" in text
     assert sorted(rows) == sorted(round(b, 3) for b, _, _ in data["tt"])
     for k, corner in enumerate(("tt", "ss")):
         for b, r, f in data[corner]:
@@ -76,13 +94,14 @@ def test_docs_table_equals_the_sweep():
             assert time_ok(doc[2 * k], r) and time_ok(doc[2 * k + 1], f), (corner, b, doc, r, f)
 
 
-def test_nominal_bias_and_range_are_stated_consistently():
+@pytest.mark.parametrize("cell", CELLS)
+def test_nominal_bias_and_range_are_stated_consistently(cell):
     assert LO < NOMINAL_BIAS < HI
     assert LO in sweep.SWEEP_BIASES and HI in sweep.SWEEP_BIASES and NOMINAL_BIAS in sweep.SWEEP_BIASES
     assert HI <= min(c.vdd for c in CORNERS.values())
     # points exist just past each end, to show what lies outside the claim
     assert min(sweep.SWEEP_BIASES) < LO and max(sweep.SWEEP_BIASES) > HI
-    text = (paths.REPO / "docs" / "irt_dly_1.md").read_text()
+    text = _doc(cell).read_text()
     assert f"{NOMINAL_BIAS:.2f} V" in text and f"{LO:.2f}" in text and f"{HI:.2f}" in text
 
 

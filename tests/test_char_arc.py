@@ -1,5 +1,5 @@
-"""One arc of irt_dly_1 re-simulated with a deck written in the tests (see
-test_char_shared), at the last input slew and the first load, against the
+"""One arc of every built cell re-simulated with a deck written in the tests
+(see test_char_shared), at the last input slew and the first load, against the
 committed Liberty at tt and ss, at the nominal bias and at the second bias
 point: delays and transitions within 5% or 2 ps (whichever is larger); pin
 capacitances and leakage from the same run."""
@@ -11,8 +11,8 @@ from irtick.char import libcheck
 from irtick.char.liberty_run import SECOND_BIAS
 from irtick.corners import NOMINAL_BIAS
 from irtick.views import liberty
-from test_char_shared import (CELL, CORNER_NAMES, POINT_LOAD_PF, POINT_SLEW_NS, committed_lib,
-                              independent)
+from test_char_shared import (CORNER_NAMES, POINT_LOAD_PF, POINT_SLEW_NS, cell_params,
+                              committed_lib, independent)
 
 pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("char-arc")]
 
@@ -28,8 +28,16 @@ LEAK_REL = 0.05
 BIASES = (NOMINAL_BIAS, SECOND_BIAS)
 
 
-def _point(corner, bias):
-    v = liberty.read_cell(committed_lib(corner, bias), CELL)
+CELLS = cell_params("char-arc")
+# (cell, corner, bias, table) where the re-simulated point itself holds the
+# least entry of a delay table (there the delay falls with input slew), so the
+# least-for-entry case cannot be run; each is a listed miss (UNMET.md).
+POINT_IS_LEAST = {("irt_dly_1", "tt", SECOND_BIAS, "cell_fall"),
+                  ("irt_dly_2", "tt", SECOND_BIAS, "cell_fall")}
+
+
+def _point(cell, corner, bias):
+    v = liberty.read_cell(committed_lib(corner, bias, cell), cell)
     a = v.arcs[0]
     i, j = a.index_1.index(POINT_SLEW_NS), a.index_2.index(POINT_LOAD_PF)
     return v, a, i, j
@@ -37,19 +45,21 @@ def _point(corner, bias):
 
 @pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("table", liberty.TABLES)
-def test_arc_entry_matches_independent_simulation(corner, table, bias):
-    _v, a, i, j = _point(corner, bias)
-    sim = independent(bias)[corner][table]
+def test_arc_entry_matches_independent_simulation(cell, corner, table, bias):
+    _v, a, i, j = _point(cell, corner, bias)
+    sim = independent(bias, cell)[corner][table]
     assert libcheck.arc_ok(a.tables[table][i][j], sim), (a.tables[table][i][j], sim)
 
 
 @pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_the_point_tells_edges_apart(corner, bias):
+@pytest.mark.parametrize("cell", CELLS)
+def test_the_point_tells_edges_apart(cell, corner, bias):
     """At this point a swapped rise/fall, in delay or in transition, fails the arc limit."""
-    _v, a, i, j = _point(corner, bias)
-    sim = independent(bias)[corner]
+    _v, a, i, j = _point(cell, corner, bias)
+    sim = independent(bias, cell)[corner]
     for x, y in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
         assert not libcheck.arc_ok(a.tables[y][i][j], sim[x])
         assert not libcheck.arc_ok(a.tables[x][i][j], sim[y])
@@ -57,25 +67,27 @@ def test_the_point_tells_edges_apart(corner, bias):
 
 @pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_the_point_tells_least_from_greatest(corner, bias):
+@pytest.mark.parametrize("cell", CELLS)
+def test_the_point_tells_least_from_greatest(cell, corner, bias):
     """The table's greatest entry of each kind, and the least of each delay,
     fail against the simulated point (a writer that put that extreme in its
     place would fail).  The least transitions sit at the same (first) load as
     the point and lie within the limit of it, so they are not used.  Where the
-    point itself holds the least delay (cell_fall at tt and the second bias:
-    there the fall delay falls with input slew), the least and the entry are
-    one number and that case is left out; every greatest is still checked."""
-    _v, a, i, j = _point(corner, bias)
-    sim = independent(bias)[corner]
+    point itself holds the least delay (POINT_IS_LEAST: there the delay falls
+    with input slew), the least and the entry are one number and that case is
+    left out; every greatest is still checked."""
+    _v, a, i, j = _point(cell, corner, bias)
+    sim = independent(bias, cell)[corner]
     for t in liberty.TABLES:
         flat = [x for r in a.tables[t] for x in r]
         assert max(flat) != a.tables[t][i][j]
         assert not libcheck.arc_ok(max(flat), sim[t])
     for t in ("cell_rise", "cell_fall"):
         flat = [x for r in a.tables[t] for x in r]
-        if min(flat) == a.tables[t][i][j]:
-            assert (corner, bias, t) == ("tt", SECOND_BIAS, "cell_fall")
+        if (cell, corner, bias, t) in POINT_IS_LEAST:
+            assert min(flat) == a.tables[t][i][j]
             continue
+        assert min(flat) != a.tables[t][i][j]
         assert not libcheck.arc_ok(min(flat), sim[t])
 
 
@@ -85,9 +97,10 @@ def _rel_ok(lib, sim, rel):
 
 @pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_pin_capacitances_match_independent_simulation(corner, bias):
-    v, *_ = _point(corner, bias)
-    sim = independent(bias)[corner]
+@pytest.mark.parametrize("cell", CELLS)
+def test_pin_capacitances_match_independent_simulation(cell, corner, bias):
+    v, *_ = _point(cell, corner, bias)
+    sim = independent(bias, cell)[corner]
     checks = [(v.pins["A"].rise_capacitance, sim["a_rise_cap"]),
               (v.pins["A"].fall_capacitance, sim["a_fall_cap"]),
               (v.pins["A"].capacitance, (sim["a_rise_cap"] + sim["a_fall_cap"]) / 2),
@@ -100,9 +113,10 @@ def test_pin_capacitances_match_independent_simulation(corner, bias):
 
 @pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_leakage_matches_independent_simulation(corner, bias):
-    v, *_ = _point(corner, bias)
-    sim = independent(bias)[corner]
+@pytest.mark.parametrize("cell", CELLS)
+def test_leakage_matches_independent_simulation(cell, corner, bias):
+    v, *_ = _point(cell, corner, bias)
+    sim = independent(bias, cell)[corner]
     for when in ("!A", "A"):
         s = sim[f"leak_{when}"]
         assert s > 0 and _rel_ok(v.leakage[when], s, LEAK_REL), (when, v.leakage[when], s)

@@ -2,8 +2,9 @@
 "Proof for this project": delay Liberty at the nominal bias and at one other
 bias point): OpenSTA reads it with no Warning or Error, its header names the
 bias, and on the files themselves every delay at the lower bias is larger than
-the nominal one at the same table point, both edges, both corners.  The
-slower-at-lower-bias verdict is also run on copies changed at one point.
+the nominal one at the same table point, both edges, both corners; for every
+built cell.  The slower-at-lower-bias verdict is also run on copies of
+irt_dly_1's files changed at one point.
 
 Regeneration and the independent re-simulation of one arc at this bias are in
 test_char_regen.py and test_char_arc.py (parametrised over both biases)."""
@@ -17,11 +18,11 @@ from irtick.char import libcheck, liberty_run, nldm
 from irtick.char.liberty_run import SECOND_BIAS
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.views import liberty
-from test_char_shared import CELL, CORNER_NAMES, committed_lib
+from test_char_shared import CELL, CELLS, CORNER_NAMES, committed_lib
 
 
-def view(corner, bias):
-    return liberty.read_cell(committed_lib(corner, bias), CELL)
+def view(corner, bias, cell=CELL):
+    return liberty.read_cell(committed_lib(corner, bias, cell), cell)
 
 
 def test_second_bias_is_inside_the_stated_range_and_below_nominal():
@@ -31,38 +32,42 @@ def test_second_bias_is_inside_the_stated_range_and_below_nominal():
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_committed_second_bias_files_exist_with_the_bias_in_name_and_header(corner):
-    p = committed_lib(corner, SECOND_BIAS)
-    assert p.name == f"{CELL}_{CORNERS[corner].lib_suffix}_bias0p55V.lib"
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_second_bias_files_exist_with_the_bias_in_name_and_header(cell, corner):
+    p = committed_lib(corner, SECOND_BIAS, cell)
+    assert p.name == f"{cell}_{CORNERS[corner].lib_suffix}_bias0p55V.lib"
     lib = liberty.parse(p.read_text())
     assert lib.args == [p.stem]
-    assert f"{CELL} at BIAS 0.550 V, {CORNERS[corner].model_section}" in lib.simple("comment")
+    assert f"{cell} at BIAS 0.550 V, {CORNERS[corner].model_section}" in lib.simple("comment")
     assert float(lib.simple("nom_voltage")) == CORNERS[corner].vdd
     assert float(lib.simple("nom_temperature")) == CORNERS[corner].temp
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_opensta_reads_committed_second_bias_liberty_cleanly(corner):
-    out = libcheck.sta_read(committed_lib(corner, SECOND_BIAS), CELL)
+@pytest.mark.parametrize("cell", CELLS)
+def test_opensta_reads_committed_second_bias_liberty_cleanly(cell, corner):
+    out = libcheck.sta_read(committed_lib(corner, SECOND_BIAS, cell), cell)
     assert "A -> Y" in out
     for pin in (" A input", " BIAS input", " Y output function=A", " VDD power", " VSS ground"):
         assert pin in out
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_second_bias_file_has_every_entry_of_the_nominal_one(corner):
-    a, b = view(corner, NOMINAL_BIAS), view(corner, SECOND_BIAS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_second_bias_file_has_every_entry_of_the_nominal_one(cell, corner):
+    a, b = view(corner, NOMINAL_BIAS, cell), view(corner, SECOND_BIAS, cell)
     assert set(a.pins) == set(b.pins) == {"A", "BIAS", "Y"}
     assert set(a.leakage) == set(b.leakage) == {"!A", "A"}
     assert [(x.related, x.output, x.sense, x.index_1, x.index_2) for x in a.arcs] == \
            [(x.related, x.output, x.sense, x.index_1, x.index_2) for x in b.arcs]
-    assert b.arcs[0].index_1 == nldm.SLEWS_NS and b.arcs[0].index_2 == nldm.LOADS_PF
+    assert (b.arcs[0].index_1, b.arcs[0].index_2) == nldm.grid(cell)
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_every_delay_is_larger_at_the_lower_bias_both_edges(corner):
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_delay_is_larger_at_the_lower_bias_both_edges(cell, corner):
     """On the committed files: all 49 points of cell_rise and of cell_fall."""
-    nominal, lower = view(corner, NOMINAL_BIAS), view(corner, SECOND_BIAS)
+    nominal, lower = view(corner, NOMINAL_BIAS, cell), view(corner, SECOND_BIAS, cell)
     assert liberty_run.slower_at_lower_bias(nominal, lower) == []
     # and the other way round every point fails
     assert len(liberty_run.slower_at_lower_bias(lower, nominal)) == 2 * 49

@@ -1,7 +1,7 @@
-"""`irtick char --corner tt,ss irt_dly_1` regenerates the Liberty files (and with
-`--bias 0.55` those at the second bias point); the committed figures lie within
-the specification's limits of the regeneration (1%, or 0.5 ps for times), and
-OpenSTA reads the regenerated files cleanly."""
+"""`irtick char --corner tt,ss <cell>` regenerates the Liberty files of every
+built cell (and with `--bias 0.55` those at the second bias point); the
+committed figures lie within the specification's limits of the regeneration
+(1%, or 0.5 ps for times), and OpenSTA reads the regenerated files cleanly."""
 from __future__ import annotations
 
 import re
@@ -12,7 +12,7 @@ from irtick.char import libcheck
 from irtick.char.liberty_run import SECOND_BIAS
 from irtick.corners import NOMINAL_BIAS
 from irtick.views import liberty
-from test_char_shared import CELL, CORNER_NAMES, committed_lib, regenerated_libs
+from test_char_shared import CELL, CORNER_NAMES, cell_params, committed_lib, regenerated_libs
 
 pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("char-regen")]
 
@@ -22,45 +22,51 @@ BIASES = (NOMINAL_BIAS, SECOND_BIAS)
 
 @pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_committed_liberty_matches_regeneration(corner, bias):
-    libcheck.check_regenerated(committed_lib(corner, bias), regenerated_libs(bias)[corner], CELL)
+@pytest.mark.parametrize("cell", cell_params("char-regen"))
+def test_committed_liberty_matches_regeneration(cell, corner, bias):
+    libcheck.check_regenerated(committed_lib(corner, bias, cell), regenerated_libs(bias, cell)[corner], cell)
 
 
 @pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_opensta_reads_regenerated_liberty(corner, bias):
-    libcheck.sta_read(regenerated_libs(bias)[corner], CELL)
+@pytest.mark.parametrize("cell", cell_params("char-regen"))
+def test_opensta_reads_regenerated_liberty(cell, corner, bias):
+    libcheck.sta_read(regenerated_libs(bias, cell)[corner], cell)
 
 
 @pytest.mark.parametrize("bias,tag", [(NOMINAL_BIAS, ""), (SECOND_BIAS, "_bias0p55V")])
-def test_regeneration_writes_one_file_per_corner_named_by_suffix(bias, tag):
-    libs = regenerated_libs(bias)
+@pytest.mark.parametrize("cell", cell_params("char-regen"))
+def test_regeneration_writes_one_file_per_corner_named_by_suffix(cell, bias, tag):
+    libs = regenerated_libs(bias, cell)
     assert sorted(p.name for p in libs.values()) == sorted(
-        f"{CELL}_{s}{tag}.lib" for s in ("tt_1p20V_25C", "ss_1p08V_125C"))
+        f"{cell}_{s}{tag}.lib" for s in ("tt_1p20V_25C", "ss_1p08V_125C"))
     assert all(p.is_file() for p in libs.values())
     for c, p in libs.items():
-        assert f"at BIAS {bias:.3f} V" in p.read_text().splitlines()[1]
+        assert f"{cell} at BIAS {bias:.3f} V" in p.read_text().splitlines()[1]
 
 
 @pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_halved_delay_fails_against_regeneration(tmp_path, corner, bias):
+@pytest.mark.parametrize("cell", cell_params("char-regen"))
+def test_halved_delay_fails_against_regeneration(tmp_path, cell, corner, bias):
     """A damaged copy of the committed file, one cell_fall entry halved."""
-    text = committed_lib(corner, bias).read_text()
+    text = committed_lib(corner, bias, cell).read_text()
     block = re.search(r"cell_fall \(.*?values \( \\\n\s*\"([^\"]*)\"", text, re.S)
     first = block.group(1).split(",")[0].strip()
     start = block.start(1)
     damaged = text[:start] + f"{float(first) / 2:.6g}" + text[start + len(first):]
-    p = tmp_path / committed_lib(corner, bias).name
+    p = tmp_path / committed_lib(corner, bias, cell).name
     p.write_text(damaged)
     with pytest.raises(libcheck.LibertyCheckFailed, match="cell_fall"):
-        libcheck.check_regenerated(p, regenerated_libs(bias)[corner], CELL)
+        libcheck.check_regenerated(p, regenerated_libs(bias, cell)[corner], cell)
 
 
-def test_nominal_file_fails_against_the_second_bias_regeneration():
+@pytest.mark.parametrize("cell", cell_params("char-regen"))
+def test_nominal_file_fails_against_the_second_bias_regeneration(cell):
     """The regeneration gate tells the two bias points apart."""
     with pytest.raises(libcheck.LibertyCheckFailed, match="cell_rise"):
-        libcheck.check_regenerated(committed_lib("tt"), regenerated_libs(SECOND_BIAS)["tt"], CELL)
+        libcheck.check_regenerated(committed_lib("tt", cell=cell), regenerated_libs(SECOND_BIAS, cell)["tt"],
+                                   cell)
 
 
 def test_missing_committed_file_fails(tmp_path):

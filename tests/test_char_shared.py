@@ -1,10 +1,15 @@
 """Shared helpers and heavy results of the char tests; this file holds no tests.
 
 Heavy results (the extraction, a full `irtick char` regeneration, the bias
-sweep, the independent re-simulation) are made once per pytest run and shared
-by all xdist workers: each is built under build/test-char/<run id>/<name>
-while holding a file lock, and its result is kept as JSON beside it.  A build
-that failed leaves its error there, so every test that needs it fails too.
+sweep, the independent re-simulation) are made once per pytest run and cell
+and shared by all xdist workers: each is built under
+build/test-char/<run id>/<name> (the name includes the cell) while holding a
+file lock, and its result is kept as JSON beside it.  A build that failed
+leaves its error there, so every test that needs it fails too.
+
+CELLS: every built cell (irtick.cells.CELLS); the char gates run on each.
+CELL: the cell on which the cases that test a gate itself (damaged copies,
+planted bugs, made-up verdict inputs) are run.
 
 The independent re-simulation deck here is written without the product's
 bench code: its own stimulus (PULSE source), its own measurements (`meas when`
@@ -21,10 +26,13 @@ import sys
 import uuid
 from pathlib import Path
 
-from irtick import paths
+import pytest
+
+from irtick import cells, paths
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.kit import MissingInput, ngspice_dir
 
+CELLS = tuple(sorted(cells.CELLS))
 CELL = "irt_dly_1"
 CORNER_NAMES = ("tt", "ss")
 RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"solo-{os.getpid()}-{uuid.uuid4().hex[:8]}"
@@ -36,6 +44,13 @@ REPO = paths.REPO
 # the arc limit at both corners, so a swapped edge cannot pass.
 POINT_SLEW_NS = 2.5074
 POINT_LOAD_PF = 0.001
+
+
+def cell_params(group: str) -> list:
+    """CELLS as pytest parameters; each cell's tests in their own xdist group
+    (joined with the module's group), so that the cells' heavy results can be
+    made by different workers."""
+    return [pytest.param(c, id=c, marks=pytest.mark.xdist_group(f"{group}-{c}")) for c in CELLS]
 
 
 class SharedBuildFailed(RuntimeError):
@@ -62,60 +77,61 @@ def shared(name: str, make):
         return value
 
 
-def committed_lib(corner: str, bias: float = NOMINAL_BIAS) -> Path:
+def committed_lib(corner: str, bias: float = NOMINAL_BIAS, cell: str = CELL) -> Path:
     from irtick.char import liberty_run
-    return liberty_run.liberty_path(paths.LIB, CELL, CORNERS[corner], bias)
+    return liberty_run.liberty_path(paths.LIB, cell, CORNERS[corner], bias)
 
 
-def extracted_netlist() -> Path:
+def extracted_netlist(cell: str = CELL) -> Path:
     from irtick.char import liberty_run
 
     def make(d: Path):
-        dut, _area = liberty_run.extract(CELL, d)
+        dut, _area = liberty_run.extract(cell, d)
         return str(dut.netlist)
 
-    return Path(shared("pex", make))
+    return Path(shared(f"pex-{cell}", make))
 
 
-def regenerated_libs(bias: float = NOMINAL_BIAS) -> dict[str, Path]:
-    """`irtick char --corner tt,ss [--bias V] irt_dly_1` into the run's folder (the
+def regenerated_libs(bias: float = NOMINAL_BIAS, cell: str = CELL) -> dict[str, Path]:
+    """`irtick char --corner tt,ss [--bias V] <cell>` into the run's folder (the
     real command; --bias only away from the nominal bias)."""
     nominal = abs(bias - NOMINAL_BIAS) < 1e-9
 
     def make(d: Path):
-        cmd = [sys.executable, "-m", "irtick.cli", "char", "--corner", "tt,ss", CELL, "--out", str(d)]
+        cmd = [sys.executable, "-m", "irtick.cli", "char", "--corner", "tt,ss", cell, "--out", str(d)]
         if not nominal:
             cmd += ["--bias", f"{bias:g}"]
         proc = subprocess.run(cmd, capture_output=True, text=True, timeout=900, cwd=REPO)
         if proc.returncode != 0:
             raise RuntimeError(f"irtick char exit {proc.returncode}: {proc.stderr[-2000:]}")
-        return {c: str(d / Path(committed_lib(c, bias)).name) for c in CORNER_NAMES}
+        return {c: str(d / Path(committed_lib(c, bias, cell)).name) for c in CORNER_NAMES}
 
-    name = "regen" if nominal else f"regen-bias{bias:g}"
+    name = f"regen-{cell}" if nominal else f"regen-{cell}-bias{bias:g}"
     return {c: Path(p) for c, p in shared(name, make).items()}
 
 
 # --------------------------------------------------------------------------- independent deck
-def _indep_deck(netlist: Path, corner: str, bias: float = NOMINAL_BIAS) -> tuple[str, list[str]]:
+def _indep_deck(netlist: Path, corner: str, bias: float = NOMINAL_BIAS,
+                cell: str = CELL) -> tuple[str, list[str]]:
     c = CORNERS[corner]
     vdd = c.vdd
     ports = None
     for line in netlist.read_text().splitlines():
         f = line.split()
-        if len(f) > 2 and f[0].upper() == ".SUBCKT" and f[1] == CELL:
+        if len(f) > 2 and f[0].upper() == ".SUBCKT" and f[1] == cell:
             ports = f[2:]
     if ports is None:
-        raise MissingInput(f"no subcircuit {CELL} in {netlist}")
+        raise MissingInput(f"no subcircuit {cell} in {netlist}")
 
     def inst(name, **conn):
-        return f"X{name} " + " ".join(conn[p] for p in ports) + f" {CELL}"
+        return f"X{name} " + " ".join(conn[p] for p in ports) + f" {cell}"
 
     ramp = POINT_SLEW_NS / 0.6
     td, pw = 1.0, 12.0
     t_fall = td + ramp + pw          # start of the falling edge (ns)
     stop = t_fall + ramp + 10.0
     lines = [
-        f"* independent re-simulation of {CELL} at {corner}",
+        f"* independent re-simulation of {cell} at {corner}",
         f".lib cornerMOSlv.lib {c.model_section}",
         f".include {netlist}",
         f".temp {c.temp}",
@@ -188,12 +204,13 @@ def parse_indep(out: str, keys: list[str]) -> dict[str, float]:
     return parse_tagged(out, "INDEP", keys)
 
 
-def run_indep(netlist: Path, corner: str, work: Path, bias: float = NOMINAL_BIAS) -> dict[str, float]:
+def run_indep(netlist: Path, corner: str, work: Path, bias: float = NOMINAL_BIAS,
+              cell: str = CELL) -> dict[str, float]:
     """Figures at the re-simulated point, in Liberty units (ns, pF, pW)."""
     work.mkdir(parents=True, exist_ok=True)
     init = (ngspice_dir() / ".spiceinit").read_text() + "\nset num_threads=1\n"
     (work / ".spiceinit").write_text(init)
-    deck, keys = _indep_deck(netlist, corner, bias)
+    deck, keys = _indep_deck(netlist, corner, bias, cell)
     (work / "indep.cir").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
     proc = subprocess.run(["ngspice", "-b", "indep.cir"], cwd=work, env=env,
@@ -220,30 +237,29 @@ def run_indep(netlist: Path, corner: str, work: Path, bias: float = NOMINAL_BIAS
     }
 
 
-def independent(bias: float = NOMINAL_BIAS) -> dict[str, dict[str, float]]:
-    netlist = extracted_netlist()
+def independent(bias: float = NOMINAL_BIAS, cell: str = CELL) -> dict[str, dict[str, float]]:
+    netlist = extracted_netlist(cell)
 
     def make(d: Path):
         from concurrent.futures import ThreadPoolExecutor
         with ThreadPoolExecutor(2) as ex:
-            futs = {c: ex.submit(run_indep, netlist, c, d / c, bias) for c in CORNER_NAMES}
+            futs = {c: ex.submit(run_indep, netlist, c, d / c, bias, cell) for c in CORNER_NAMES}
             return {c: f.result() for c, f in futs.items()}
 
     nominal = abs(bias - NOMINAL_BIAS) < 1e-9
-    return shared("independent" if nominal else f"independent-bias{bias:g}", make)
+    return shared(f"independent-{cell}" if nominal else f"independent-{cell}-bias{bias:g}", make)
 
 
-def sweeps() -> dict[str, list]:
+def sweeps(cell: str = CELL) -> dict[str, list]:
     from irtick.char import bench, sweep
-    from irtick import cells
 
-    netlist = extracted_netlist()
+    netlist = extracted_netlist(cell)
 
     def make(d: Path):
-        dut = bench.Dut.from_netlist(netlist, CELL, cells.get(CELL).ports)
+        dut = bench.Dut.from_netlist(netlist, cell, cells.get(cell).ports)
         return sweep.run(dut, [CORNERS[c] for c in CORNER_NAMES], d)
 
-    return {c: [tuple(r) for r in rows] for c, rows in shared("sweep", make).items()}
+    return {c: [tuple(r) for r in rows] for c, rows in shared(f"sweep-{cell}", make).items()}
 
 
 def src_copy_with_patch(tmp: Path, patch: Path) -> Path:

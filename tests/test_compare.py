@@ -1,7 +1,9 @@
-"""The comparison of irt_dly_1 with the kit's delay cells (docs/compare.md):
-every reported figure against a plain ngspice deck written in the tests
-(test_compare_shared), the written table against a regeneration, area against
-the LEF, and the slower-edge column on real rows of both orders.
+"""The comparison of the irtick cells with the kit's cells of their drive
+(docs/compare.md: irt_dly_1 with the kit's drive-1 buffer and delay gates,
+irt_dly_2 with sg13g2_buf_2): every reported figure against a plain ngspice
+deck written in the tests (test_compare_shared), the written table against a
+regeneration, area against the LEF, and the slower-edge column on real rows of
+both orders.
 
 Tolerances against the plain deck (test_compare_shared), each far inside a
 factor of 2 (every figure doubled or halved fails, asserted below):
@@ -11,20 +13,20 @@ factor of 2 (every figure doubled or halved fails, asserted below):
   wiring capacitance and with an ideal linear ramp; the project's tool facts
   (section "ngspice with the kit models") put plain decks within about 5 to 20%
   of the kit's tables.  In a run on 2026-12-17 the largest difference here was
-  8.4% (sg13g2_dlygate4sd1_1 cell_fall at ss).  A swapped rise and fall of a
-  kit delay differs by only 3.5 to 7.7% at this point, so the order of rise and
-  fall is asserted separately, for every pair.
+  10.5% (sg13g2_buf_2 cell_rise at ss).  A swapped rise and fall of a kit delay
+  differs by only 2.7 to 7.7% at these points, so the order of rise and fall
+  is asserted separately, for every pair.
 - kit cells, A capacitance and leakage: 30%.  The plain deck counts the whole
-  charge into A over a full swing (the kit's figures lay 12.5 to 20.1% below it in
-  that run) and its leakage is an operating point of the kit's SPICE netlist
+  charge into A over a full swing (the kit's figures lay 12.6 to 21.5% below it
+  in that run) and its leakage is an operating point of the kit's SPICE netlist
   (largest difference 27.5%, sg13g2_buf_1 with A high at tt; cell means within
   15%).
 - kit cells, energy: the kit Liberty's internal energy 25%, this project's
-  simulated energy 5% (largest seen 6.1% and 0.4%).
-- irt_dly_1 (same extracted netlist in both decks): delay and transition
-  within the specification's arc limit, 5% or 2 ps whichever is larger; A
-  capacitance 10%; leakage 5%; energy 5% (largest seen 1.0%, the A
-  capacitance).
+  simulated energy 5% (largest seen 11.1% and 0.5%).
+- irt_dly_1 and irt_dly_2 (the same extracted netlist in both decks): delay
+  and transition within the specification's arc limit, 5% or 2 ps whichever is
+  larger; A capacitance 10%; leakage 5%; energy 5% (largest seen 1.3%, the A
+  capacitance of irt_dly_2 at 0.55 V and ss).
 """
 from __future__ import annotations
 
@@ -32,15 +34,16 @@ import re
 
 import pytest
 
-from irtick import kit, paths
+from irtick import cells, kit, paths
 from irtick.char import compare
-from test_compare_shared import (CORNER_NAMES, ENERGY_REL, KIT_ENERGY_REL, TIMES, cap_ok,
+from test_compare_shared import (CORNER_NAMES, ENERGY_REL, GROUPS, KIT_ENERGY_REL, TIMES, cap_ok,
                                  compare_rows, duts, independent, is_kit, leak_ok, order_fails,
                                  rel_ok, time_ok)
 
 pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("compare")]
 
-KEYS = [k for k, _c, _b in duts()]
+KEYS = [d[0] for d in duts()]
+LOADS = {d[0]: d[3] for d in duts()}
 
 
 def _row(corner, key):
@@ -58,6 +61,17 @@ def _check(value, ref, ok):
 def test_every_compared_cell_has_a_row_at_each_corner():
     got = sorted((r.corner, r.key) for r in compare_rows())
     assert got == sorted((c, k) for c in CORNER_NAMES for k in KEYS)
+
+
+def test_every_built_cell_is_compared_with_the_kit_cells_of_its_drive():
+    assert sorted(compare.GROUPS) == sorted(cells.CELLS) == sorted(GROUPS)
+    assert {c: tuple(ks) for c, ks in compare.GROUPS.items()} == {c: ks for c, (_l, ks) in GROUPS.items()}
+
+
+def test_each_row_is_at_its_groups_load():
+    """The load written in each row is the one the plain deck drives."""
+    for r in compare_rows():
+        assert r.load_pf == LOADS[r.key], (r.key, r.load_pf)
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
@@ -119,7 +133,7 @@ def test_energy_against_plain_deck(corner, key):
 
 def test_area_equals_the_lef_size_read_here():
     sizes = {}
-    for path in (kit.kit_file(compare.KIT_LEF), paths.committed_lef("irt_dly_1")):
+    for path in (kit.kit_file(compare.KIT_LEF), *(paths.committed_lef(c) for c in GROUPS)):
         for m in re.finditer(r"MACRO (\S+)\n(?:.*\n)*?\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", path.read_text()):
             sizes.setdefault(m.group(1), float(m.group(2)) * float(m.group(3)))
     for r in compare_rows():
@@ -139,7 +153,9 @@ def test_written_table_equals_a_regeneration():
 def test_written_table_names_command_date_and_point():
     table = compare.doc_table(DOC.read_text())
     assert re.search(r"Made by `python -m irtick\.char\.compare` on \d{4}-\d\d-\d\d\.", table)
-    assert f"input slew {compare.POINT_SLEW_NS} ns" in table and f"load {compare.POINT_LOAD_PF} pF" in table
+    assert f"Point: {compare.point_text()}." in table
+    for cell, (load, kit_cells) in GROUPS.items():
+        assert f"{load} pF for {cell} and {', '.join(kit_cells)}" in table
 
 
 def test_one_written_figure_just_past_the_limit_fails_alone():
@@ -171,6 +187,9 @@ def test_a_swapped_edge_fails_the_order_check(corner, key):
     ("sg13g2_dlygate4sd3_1", "tt", "fall_transition_ns", "fall_transition"),
     ("irt_dly_1@0.55", "ss", "cell_fall_ns", "cell_fall"),
     ("irt_dly_1@0.70", "tt", "rise_transition_ns", "rise_transition"),
+    ("sg13g2_buf_2", "tt", "cell_fall_ns", "cell_fall"),
+    ("irt_dly_2@0.70", "ss", "cell_rise_ns", "cell_rise"),
+    ("irt_dly_2@0.55", "tt", "fall_transition_ns", "fall_transition"),
 ])
 @pytest.mark.parametrize("side", [+1, -1])
 def test_one_row_just_past_its_limit_fails_alone(key, corner, attr, name, side):

@@ -10,9 +10,9 @@ import shutil
 
 import pytest
 
-from test_char_shared import REPO, extracted_netlist, run_in_copy, src_copy_with_patch
-from test_compare_shared import (KIT_ENERGY_REL, ENERGY_REL, independent, is_kit, order_fails,
-                                 rel_ok, time_fails)
+from test_char_shared import REPO, run_in_copy
+from test_compare_shared import (CORNER_NAMES, KIT_ENERGY_REL, ENERGY_REL, duts, independent, is_kit,
+                                 netlists, order_fails, rel_ok, time_fails)
 
 from conftest import patched_source
 
@@ -47,10 +47,12 @@ print("RESULT " + json.dumps([dataclasses.asdict(r) for r in rows]))
 
 
 def _energy(src, work):
+    nets = {c: str(p) for c, p in netlists().items()}
     return _json(src, f"""
 from pathlib import Path
 from irtick.char import compare
-print("RESULT " + json.dumps(compare.simulate_energy(Path({str(extracted_netlist())!r}), Path({str(work)!r}))))
+nets = {{c: Path(p) for c, p in {nets!r}.items()}}
+print("RESULT " + json.dumps(compare.simulate_energy(nets, Path({str(work)!r}))))
 """)
 
 
@@ -139,9 +141,9 @@ def test_planted_bilinear_axes_swap_fails_the_interpolation_check(tmp_path):
 def test_planted_energy_with_load_fails_against_the_plain_deck(tmp_path):
     src = _copy(tmp_path, "energy_keeps_load")
     fails = energy_check(_energy(src, tmp_path / "e"))
-    assert len(fails) == 12, fails
+    assert len(fails) == len(duts()) * len(CORNER_NAMES), fails
 
 
 def test_planted_kit_energy_sum_fails_against_the_plain_deck(tmp_path):
     fails = kit_energy_check(_rows(_copy(tmp_path, "kit_energy_not_halved")))
-    assert len(fails) == 8, fails
+    assert len(fails) == len([d for d in duts() if d[2] is None]) * len(CORNER_NAMES), fails

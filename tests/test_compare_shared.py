@@ -1,13 +1,15 @@
 """Shared heavy results of the comparison tests; this file holds no tests.
 
 - `compare_rows()`: the product's comparison (irtick.char.compare.run) made
-  once per pytest run on the shared extracted netlist of irt_dly_1.
+  once per pytest run on the shared extracted netlists of the irtick cells.
 - `independent()`: a plain ngspice deck written here, not with the product's
   bench or compare code: one session per corner with every compared cell side
   by side, a PULSE stimulus through a 0 V probe per cell, `meas when`
   crossings, the charge into A and from VDD by integrating the probes, and an
   operating point of static copies (A low, A high) for leakage.  Kit cells run
-  on the kit's SPICE netlist, irt_dly_1 on its klayout-pex netlist.
+  on the kit's SPICE netlist, the irtick cells on their klayout-pex netlists.
+  Each cell drives the load of its group (GROUPS, written here: the second
+  load of the kit's grid of that drive).
 
 Both are kept as JSON under build/test-char/<run id>/ (test_char_shared.shared).
 """
@@ -26,11 +28,16 @@ from irtick.kit import MissingInput, kit_file, ngspice_dir
 from test_char_shared import extracted_netlist, shared
 
 SECOND_BIAS = 0.55
-KIT = ("sg13g2_buf_1", "sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
-IRT = "irt_dly_1"
+# irtick cell: (load pF, the kit cells compared with it)
+GROUPS = {
+    "irt_dly_1": (0.0234, ("sg13g2_buf_1", "sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1",
+                           "sg13g2_dlygate4sd3_1")),
+    "irt_dly_2": (0.0468, ("sg13g2_buf_2",)),
+}
+KIT = tuple(k for _load, ks in GROUPS.values() for k in ks)
+IRT = tuple(GROUPS)
 CORNER_NAMES = ("tt", "ss")
 SLEW_NS = 0.0966
-LOAD_PF = 0.0234
 KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -43,7 +50,9 @@ IRT_CAP_REL = 0.10
 IRT_LEAK_REL = 0.05
 ENERGY_REL = 0.05
 # A rise/fall pair is told apart only if the plain deck's two figures differ
-# by more than this (all pairs here differ by 2% or more).
+# by more than this (in the run of 2026-12-17 two pairs were under 2% apart:
+# irt_dly_2's transitions at tt and 0.70 V, 1.3%, and sg13g2_buf_2's delays at
+# ss, 1.9%; every other pair 2% or more).
 ORDER_MIN_REL = 0.01
 TIMES = (("cell_rise", "cell_rise_ns"), ("cell_fall", "cell_fall_ns"),
          ("rise_transition", "rise_transition_ns"), ("fall_transition", "fall_transition_ns"))
@@ -87,12 +96,17 @@ def order_fails(row, sim: dict) -> list[str]:
     return fails
 
 
+def netlists() -> dict[str, Path]:
+    """{irtick cell: its shared extracted netlist}."""
+    return {c: extracted_netlist(c) for c in IRT}
+
+
 def compare_rows():
     """[compare.Figures] of the product, made once per run."""
     from irtick.char import compare
 
     def make(d: Path):
-        return [dataclasses.asdict(r) for r in compare.run(d, extracted_netlist())]
+        return [dataclasses.asdict(r) for r in compare.run(d, netlists())]
 
     return [compare.Figures(**r) for r in shared("compare", make)]
 
@@ -104,31 +118,38 @@ def _ports(text: str, cell: str) -> list[str]:
     return m.group(1).split()
 
 
-def duts() -> list[tuple[str, str, float | None]]:
-    """(key, cell, bias) in deck order; key as compare.Figures.key."""
-    return [(c, c, None) for c in KIT] + [(f"{IRT}@{b:.2f}", IRT, b) for b in (NOMINAL_BIAS, SECOND_BIAS)]
+def duts() -> list[tuple[str, str, float | None, float]]:
+    """(key, cell, bias, load pF) in deck order; key as compare.Figures.key."""
+    out = []
+    for irt, (load, kit_cells) in GROUPS.items():
+        out += [(c, c, None, load) for c in kit_cells]
+        out += [(f"{irt}@{b:.2f}", irt, b, load) for b in (NOMINAL_BIAS, SECOND_BIAS)]
+    return out
 
 
-def deck(corner: str, irt_netlist: Path) -> tuple[str, dict]:
+def deck(corner: str, irt_netlists: dict[str, Path]) -> tuple[str, dict]:
     c = CORNERS[corner]
     vdd = c.vdd
     spice = kit_file(KIT_SPICE)
     ports = {x: _ports(spice.read_text(), x) for x in KIT}
-    ports[IRT] = _ports(Path(irt_netlist).read_text(), IRT)
+    for irt in IRT:
+        if irt not in irt_netlists:
+            raise MissingInput(f"no extracted netlist of {irt}")
+        ports[irt] = _ports(Path(irt_netlists[irt]).read_text(), irt)
     ramp = SLEW_NS / 0.6
     td, pw = 1.0, 12.0
     t_fall = td + ramp + pw
     stop = t_fall + ramp + 12.0
     L = [f"* plain deck: compared cells at {corner}",
          f".lib cornerMOSlv.lib {c.model_section}",
-         f".include {spice}",
-         f".include {irt_netlist}",
-         f".temp {c.temp}",
-         ".option reltol=1e-4",
-         f"VSTIM stim 0 PULSE(0 {vdd} {td}n {ramp}n {ramp}n {pw}n {4 * stop}n)",
-         f"VHI hi 0 {vdd}",
-         "VGND g 0 0"]
-    for k, (_key, cell, bias) in enumerate(duts()):
+         f".include {spice}"]
+    L += [f".include {irt_netlists[irt]}" for irt in IRT]
+    L += [f".temp {c.temp}",
+          ".option reltol=1e-4",
+          f"VSTIM stim 0 PULSE(0 {vdd} {td}n {ramp}n {ramp}n {pw}n {4 * stop}n)",
+          f"VHI hi 0 {vdd}",
+          "VGND g 0 0"]
+    for k, (_key, cell, bias, load) in enumerate(duts()):
         def inst(name, a, y, sup, b):
             conn = {"A": a, "X": y, "Y": y, "VDD": sup, "VSS": "g", "BIAS": b}
             return f"{name} " + " ".join(conn[p] for p in ports[cell]) + f" {cell}"
@@ -137,7 +158,7 @@ def deck(corner: str, irt_netlist: Path) -> tuple[str, dict]:
         L += [f"VP{k} stim in{k} 0",
               f"VS{k} s{k} 0 {vdd}",
               inst(f"XT{k}", f"in{k}", f"o{k}", f"s{k}", f"bb{k}"),
-              f"CL{k} o{k} 0 {LOAD_PF}p"]
+              f"CL{k} o{k} 0 {load}p"]
         for s, a in (("0", "g"), ("1", "hi")):
             L += [f"VL{k}{s} l{k}{s} 0 {vdd}", inst(f"XL{k}{s}", a, f"q{k}{s}", f"l{k}{s}", f"bb{k}")]
     L += [".control", "op"]
@@ -175,12 +196,12 @@ def parse(out: str, keys: list[str]) -> dict[str, float]:
     return parse_tagged(out, "PLAIN", keys)
 
 
-def run_corner(corner: str, irt_netlist: Path, work: Path) -> dict[str, dict[str, float]]:
+def run_corner(corner: str, irt_netlists: dict[str, Path], work: Path) -> dict[str, dict[str, float]]:
     """{key: figures in ns, pF, pW, fJ} at one corner."""
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text((ngspice_dir() / ".spiceinit").read_text()
                                      + "\nset num_threads=1\n")
-    text, info = deck(corner, irt_netlist)
+    text, info = deck(corner, irt_netlists)
     (work / "plain.cir").write_text(text)
     proc = subprocess.run(["ngspice", "-b", "plain.cir"], cwd=work, capture_output=True, text=True,
                           timeout=600, env=dict(os.environ, PDK="ihp-sg13g2"))
@@ -191,7 +212,7 @@ def run_corner(corner: str, irt_netlist: Path, work: Path) -> dict[str, dict[str
     r = parse(out, info["keys"])
     vdd = CORNERS[corner].vdd
     res = {}
-    for k, (key, _cell, _b) in enumerate(duts()):
+    for k, (key, _cell, _b, load) in enumerate(duts()):
         if r[f"ymid{k}"] < 0.99 * vdd or r[f"yend{k}"] > 0.01 * vdd:
             raise RuntimeError(f"{key} {corner}: output not settled")
         leak0 = -r[f"lk{k}0"] * vdd          # W, A low
@@ -208,18 +229,18 @@ def run_corner(corner: str, irt_netlist: Path, work: Path) -> dict[str, dict[str
             "leak_low": leak0 * 1e12,
             "leak_high": leak1 * 1e12,
             "leak_mean": (leak0 + leak1) / 2 * 1e12,
-            "energy": (e_cycle - LOAD_PF * 1e-12 * vdd * vdd) / 2 * 1e15,
+            "energy": (e_cycle - load * 1e-12 * vdd * vdd) / 2 * 1e15,
         }
     return res
 
 
 def independent() -> dict[str, dict[str, dict[str, float]]]:
     """{corner: {key: figures}} from the plain deck, made once per run."""
-    netlist = extracted_netlist()
+    nets = netlists()
 
     def make(d: Path):
         with ThreadPoolExecutor(2) as ex:
-            futs = {c: ex.submit(run_corner, c, netlist, d / c) for c in CORNER_NAMES}
+            futs = {c: ex.submit(run_corner, c, nets, d / c) for c in CORNER_NAMES}
             return {c: f.result() for c, f in futs.items()}
 
     return shared("compare-plain", make)

@@ -62,11 +62,26 @@ def test_bilinear_refuses_points_outside_the_grid(x, y):
         compare.bilinear(I1, I2, ROWS, x, y)
 
 
-def test_the_compared_point_is_on_both_grids():
-    for path in (KIT_LIB_TT,):
-        text = path.read_text()
-        assert '"0.0186, 0.0966, 0.174' in text and '"0.001, 0.0234, 0.039' in text
-    assert compare.POINT_SLEW_NS == 0.0966 and compare.POINT_LOAD_PF == 0.0234
+def _kit_index(cell: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    lib = liberty.parse(_kit_excerpt(cell))
+    g = [c for c in lib.groups("cell") if c.args == [cell]][0]
+    out = [p for p in g.groups("pin") if p.args == ["X"]][0]
+    t = [x for x in out.groups("timing") if x.simple("related_pin") == "A"][0]
+    i1, i2, _rows = liberty._table(t.groups("cell_rise")[0], cell)
+    return tuple(i1), tuple(i2)
+
+
+@pytest.mark.parametrize("irt,load", [("irt_dly_1", 0.0234), ("irt_dly_2", 0.0468)])
+def test_the_compared_point_is_on_every_grid_of_its_group(irt, load):
+    """The point of each group is an entry of the irtick cell's grid and of the
+    grid of each of its kit cells (read from the kit's tt Liberty)."""
+    from irtick.char import nldm
+    assert compare.point(irt) == (0.0966, load)
+    slews, loads = nldm.grid(irt)
+    assert 0.0966 in slews and load in loads
+    for kc in compare.GROUPS[irt]:
+        i1, i2 = _kit_index(kc)
+        assert 0.0966 in i1 and load in i2, (kc, i2)
 
 
 # --------------------------------------------------------------------------- kit reader
@@ -86,16 +101,27 @@ def _entry(text: str, table: str, i: int = 1, j: int = 1) -> float:
     return float(rows[i].split(",")[j])
 
 
-def test_kit_reader_takes_each_table_at_the_point():
-    text = _kit_excerpt()
+@pytest.mark.parametrize("cell,area", [(SD3, 16.3296), ("sg13g2_buf_2", 9.072)])
+def test_kit_reader_takes_each_table_at_the_point(cell, area):
+    """At each cell's own point (second load of its grid) the figure is that entry."""
+    text = _kit_excerpt(cell)
     lib = liberty.parse(text)
-    areas = {SD3: 16.3296}
-    f = compare.kit_figures(lib, SD3, "tt", "excerpt", areas)
+    load = _kit_index(cell)[1][1]
+    f = compare.kit_figures(lib, cell, "tt", "excerpt", {cell: area}, load)
+    assert f.load_pf == load
     assert f.cell_rise_ns == _entry(text, "cell_rise")
     assert f.cell_fall_ns == _entry(text, "cell_fall")
     assert f.rise_transition_ns == _entry(text, "rise_transition")
     assert f.fall_transition_ns == _entry(text, "fall_transition")
     assert f.kit_energy_fj == pytest.approx((_entry(text, "rise_power") + _entry(text, "fall_power")) / 2 * 1e3)
+    assert f.area_um2 == area
+
+
+def test_kit_reader_figures_of_sd3():
+    text = _kit_excerpt()
+    lib = liberty.parse(text)
+    areas = {SD3: 16.3296}
+    f = compare.kit_figures(lib, SD3, "tt", "excerpt", areas, 0.0234)
     assert f.area_um2 == 16.3296 and f.leakage_pw == 399.858 and f.a_cap_pf == 0.00150175
     assert f.leakage_states_pw == {"!A&!X": 409.819, "A&X": 389.897}
     assert f.slower_ns == f.cell_fall_ns > f.cell_rise_ns
@@ -113,17 +139,24 @@ def test_kit_reader_fails_on_a_damaged_cell(old, new):
     assert old in text
     lib = liberty.parse(text.replace(old, new, 1))
     with pytest.raises(compare.CompareFailed):
-        compare.kit_figures(lib, SD3, "tt", "excerpt", {SD3: 16.3296})
+        compare.kit_figures(lib, SD3, "tt", "excerpt", {SD3: 16.3296}, 0.0234)
 
 
 def test_kit_reader_fails_on_a_missing_cell_or_area_mismatch():
     lib = liberty.parse(_kit_excerpt())
     with pytest.raises(compare.CompareFailed):
-        compare.kit_figures(lib, "sg13g2_buf_1", "tt", "excerpt", {"sg13g2_buf_1": 7.2576})
+        compare.kit_figures(lib, "sg13g2_buf_1", "tt", "excerpt", {"sg13g2_buf_1": 7.2576}, 0.0234)
     with pytest.raises(compare.CompareFailed, match="LEF"):
-        compare.kit_figures(lib, SD3, "tt", "excerpt", {SD3: 16.3296 + 0.48 * 3.78})
+        compare.kit_figures(lib, SD3, "tt", "excerpt", {SD3: 16.3296 + 0.48 * 3.78}, 0.0234)
     with pytest.raises(compare.CompareFailed, match="LEF"):
-        compare.kit_figures(lib, SD3, "tt", "excerpt", {})
+        compare.kit_figures(lib, SD3, "tt", "excerpt", {}, 0.0234)
+
+
+def test_kit_reader_refuses_a_load_outside_the_grid():
+    """sg13g2_dlygate4sd3_1's grid ends at 0.3 pF: drive 2's largest load is past it."""
+    lib = liberty.parse(_kit_excerpt())
+    with pytest.raises(compare.OutsideGrid):
+        compare.kit_figures(lib, SD3, "tt", "excerpt", {SD3: 16.3296}, 0.6)
 
 
 def test_corner_and_unit_checks_fail_on_other_values():
@@ -146,8 +179,20 @@ def test_wrong_kit_name_fails():
 def test_missing_irt_liberty_fails(tmp_path):
     import shutil
     from irtick import paths
-    shutil.copy(paths.committed_lef("irt_dly_1"), tmp_path)
+    for cell in compare.IRT_CELLS:
+        shutil.copy(paths.committed_lef(cell), tmp_path)
     with pytest.raises(liberty.LibertyError):
+        compare.read_figures(lib_dir=tmp_path)
+
+
+def test_missing_irt_lef_fails(tmp_path):
+    """Every Liberty file there, the LEF of one irtick cell missing."""
+    import shutil
+    from irtick import paths
+    for p in paths.LIB.glob("*.lib"):
+        shutil.copy(p, tmp_path)
+    shutil.copy(paths.committed_lef("irt_dly_1"), tmp_path)
+    with pytest.raises(compare.CompareFailed, match="irt_dly_2.lef"):
         compare.read_figures(lib_dir=tmp_path)
 
 
@@ -175,8 +220,9 @@ def test_kit_lef_areas_are_read():
 
 
 # --------------------------------------------------------------------------- energy parser
-DUTS = [compare._Dut("k0", "k0", ("X", "A", "VDD", "VSS"), None),
-        compare._Dut("k1", "k1", ("X", "A", "VDD", "VSS"), None)]
+# two cells on unequal loads: each energy is taken less its own load's C*VDD^2
+DUTS = [compare._Dut("k0", "k0", ("X", "A", "VDD", "VSS"), None, 0.0234),
+        compare._Dut("k1", "k1", ("X", "A", "VDD", "VSS"), None, 0.0468)]
 TT = CORNERS["tt"]
 
 
@@ -187,7 +233,7 @@ def _line(k, e_fj, iq=-1e-10, yh=1.2, yl=0.0):
     tend = t3 + r + compare.ENERGY_HOLD_NS
     vdd = TT.vdd
     e_static = -(iq * tend) * 1e-9 * vdd
-    e_load = compare.POINT_LOAD_PF * 1e-12 * vdd * vdd
+    e_load = DUTS[k].load_pf * 1e-12 * vdd * vdd if k < len(DUTS) else 0.0
     q = -((2 * e_fj * 1e-15) + e_static + e_load) / vdd
     return f"IRT energy {k} {q:.9e} {iq:.6e} {iq:.6e} {yh} {yl}"
 
@@ -216,9 +262,9 @@ def test_energy_parser_refuses(out):
 
 # --------------------------------------------------------------------------- table
 def _rows():
-    f = compare.Figures("irt_dly_1", "tt", 0.7, "x.lib", 19.9584, 19.9584, 0.0044, 0.3781, 0.3934,
-                        0.097, 0.0941, 224.3, {"!A": 235.0, "A": 213.7}, None, 16.45)
-    g = compare.Figures(SD3, "tt", None, "y.lib", 16.3296, 16.3296, 0.0015, 0.4636, 0.4802,
+    f = compare.Figures("irt_dly_1", "tt", 0.7, 0.0234, "x.lib", 19.9584, 19.9584, 0.0044, 0.3781,
+                        0.3934, 0.097, 0.0941, 224.3, {"!A": 235.0, "A": 213.7}, None, 16.45)
+    g = compare.Figures(SD3, "tt", None, 0.0234, "y.lib", 16.3296, 16.3296, 0.0015, 0.4636, 0.4802,
                         0.1126, 0.1, 399.9, {}, 20.96, 20.55)
     return [f, g]
 
@@ -255,7 +301,7 @@ def test_table_fails_on_a_missing_row_or_value():
 
 
 @pytest.mark.parametrize("attr", ["cell_rise_ns", "fall_transition_ns", "slower_ns", "a_cap_pf",
-                                  "leakage_pw", "energy_fj", "area_um2"])
+                                  "leakage_pw", "energy_fj", "area_um2", "load_pf"])
 @pytest.mark.parametrize("factor,fails", [(1.0102, True), (0.9898, True), (1.0098, False), (0.9902, False)])
 def test_table_limit_just_inside_and_past_one_percent(attr, factor, fails):
     """Every figure of these rows is large enough for the 1% term to decide."""
@@ -318,7 +364,7 @@ def test_irt_time_limit_is_the_arc_limit():
 
 
 def _fig(rise, fall, tr, tf):
-    return compare.Figures("k", "tt", None, "x", 1.0, 1.0, 0.001, rise, fall, tr, tf, 1.0)
+    return compare.Figures("k", "tt", None, 0.0234, "x", 1.0, 1.0, 0.001, rise, fall, tr, tf, 1.0)
 
 
 SIM = {"cell_rise": 0.40, "cell_fall": 0.42, "rise_transition": 0.10, "fall_transition": 0.08}
@@ -353,4 +399,6 @@ def test_plain_deck_needs_the_irt_subcircuit(tmp_path):
     p = tmp_path / "n.spice"
     p.write_text(".SUBCKT other A Y\n.ENDS\n")
     with pytest.raises(kit.MissingInput):
-        tcs.deck("tt", p)
+        tcs.deck("tt", {c: p for c in tcs.IRT})
+    with pytest.raises(kit.MissingInput):
+        tcs.deck("tt", {})

@@ -1,7 +1,7 @@
-"""ngspice on the extracted netlist of irt_dly_1 at tt and ss, nominal bias,
-follows the Verilog model (build/irt_dly_1.v, written by `irtick build`, run
-with iverilog) on a fixed input sequence; damaged models, netlists and outputs
-fail the same check."""
+"""ngspice on the extracted netlist of every built cell at tt and ss, nominal
+bias, follows its Verilog model (build/<cell>.v, written by `irtick build`, run
+with iverilog) on a fixed input sequence; damaged models and netlists of each
+cell, and garbled outputs, fail the same check."""
 from __future__ import annotations
 
 import pytest
@@ -10,26 +10,29 @@ from irtick import cells, paths
 from irtick.char import bench, functional, sim
 from irtick.corners import CORNERS
 from irtick.kit import MissingInput
-from test_char_shared import CELL, CORNER_NAMES, ROOT, extracted_netlist, shared
-
-MODEL = paths.BUILD / f"{CELL}.v"
+from test_char_shared import CELL, CORNER_NAMES, cell_params, extracted_netlist, shared
 
 
-def _dut(netlist=None):
-    return bench.Dut.from_netlist(netlist or extracted_netlist(), CELL, cells.get(CELL).ports)
+def _model(cell):
+    return paths.BUILD / f"{cell}.v"
 
 
-def _check_result():
+def _dut(netlist=None, cell=CELL):
+    return bench.Dut.from_netlist(netlist or extracted_netlist(cell), cell, cells.get(cell).ports)
+
+
+def _check_result(cell):
     def make(d):
-        r = functional.check(_dut(), [CORNERS[c] for c in CORNER_NAMES], MODEL, d)
+        r = functional.check(_dut(cell=cell), [CORNERS[c] for c in CORNER_NAMES], _model(cell), d)
         return {"model": r.model, "volts": r.volts}
-    return shared("functional", make)
+    return shared(f"functional-{cell}", make)
 
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("char-func")
-def test_extracted_netlist_follows_the_verilog_model_at_tt_and_ss():
-    r = _check_result()
+@pytest.mark.parametrize("cell", cell_params("char-func"))
+def test_extracted_netlist_follows_the_verilog_model_at_tt_and_ss(cell):
+    r = _check_result(cell)
     assert "".join(r["model"]) == functional.SEQUENCE      # the model is a buffer
     assert sorted(r["volts"]) == sorted(CORNER_NAMES)
 
@@ -43,20 +46,22 @@ def test_sequence_has_both_edges_and_both_levels_held():
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("char-func")
-def test_inverted_model_fails(tmp_path):
-    text = MODEL.read_text()
+@pytest.mark.parametrize("cell", cell_params("char-func"))
+def test_inverted_model_fails(tmp_path, cell):
+    text = _model(cell).read_text()
     assert "buf (Y, A);" in text
-    bad = tmp_path / f"{CELL}.v"
+    bad = tmp_path / f"{cell}.v"
     bad.write_text(text.replace("buf (Y, A);", "not (Y, A);"))
     with pytest.raises(functional.FunctionalMismatch):
-        functional.check(_dut(), [CORNERS["tt"]], bad, tmp_path / "run")
+        functional.check(_dut(cell=cell), [CORNERS["tt"]], bad, tmp_path / "run")
 
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("char-func")
-def test_netlist_with_a_and_y_swapped_fails(tmp_path):
+@pytest.mark.parametrize("cell", cell_params("char-func"))
+def test_netlist_with_a_and_y_swapped_fails(tmp_path, cell):
     """The nets A and Y exchanged inside the subcircuit (its port line unchanged)."""
-    src = extracted_netlist()
+    src = extracted_netlist(cell)
     lines = src.read_text().splitlines()
     out, inside = [], False
     for line in lines:
@@ -69,7 +74,7 @@ def test_netlist_with_a_and_y_swapped_fails(tmp_path):
     bad.write_text("\n".join(out) + "\n")
     assert bad.read_text() != src.read_text()
     with pytest.raises((functional.FunctionalMismatch, sim.SimFailed)):
-        functional.check(_dut(bad), [CORNERS["tt"]], MODEL, tmp_path / "run")
+        functional.check(_dut(bad, cell), [CORNERS["tt"]], _model(cell), tmp_path / "run")
 
 
 def test_missing_model_fails(tmp_path):

@@ -9,24 +9,30 @@ import pytest
 
 from irtick.char import libcheck, nldm
 from irtick.views import liberty
-from test_char_shared import CELL, CORNER_NAMES, committed_lib
+from irtick.char.liberty_run import SECOND_BIAS
+from irtick.corners import NOMINAL_BIAS
+from test_char_shared import CELL, CELLS, CORNER_NAMES, committed_lib
+
+BIASES = (NOMINAL_BIAS, SECOND_BIAS)
 
 
-def view(corner="tt"):
-    return liberty.read_cell(committed_lib(corner), CELL)
+def view(corner="tt", bias=NOMINAL_BIAS, cell=CELL):
+    return liberty.read_cell(committed_lib(corner, bias, cell), cell)
 
 
 # --------------------------------------------------------------------------- committed files
+@pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_committed_liberty_has_every_entry_type(corner):
-    v = view(corner)
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_liberty_has_every_entry_type(cell, corner, bias):
+    v = view(corner, bias, cell)
     assert set(v.pins) == {"A", "BIAS", "Y"}
     assert v.pg_pins == {"VDD": "primary_power", "VSS": "primary_ground"}
     assert v.pins["A"].direction == "input" and v.pins["BIAS"].direction == "input"
     assert v.pins["Y"].direction == "output" and v.pins["Y"].function == "A"
     assert [(a.related, a.output, a.sense) for a in v.arcs] == [("A", "Y", "positive_unate")]
     a = v.arcs[0]
-    assert a.index_1 == nldm.SLEWS_NS and a.index_2 == nldm.LOADS_PF
+    assert (a.index_1, a.index_2) == nldm.grid(cell)
     for t in liberty.TABLES:
         assert len(a.tables[t]) == 7 and all(len(r) == 7 for r in a.tables[t])
         assert all(x > 0 for r in a.tables[t] for x in r)
@@ -38,11 +44,12 @@ def test_committed_liberty_has_every_entry_type(corner):
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_committed_liberty_header_kit_style(corner):
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_liberty_header_kit_style(cell, corner):
     from irtick.corners import CORNERS
-    text = committed_lib(corner).read_text()
+    text = committed_lib(corner, cell=cell).read_text()
     lib = liberty.parse(text)
-    assert lib.args == [f"{CELL}_{CORNERS[corner].lib_suffix}"]
+    assert lib.args == [f"{cell}_{CORNERS[corner].lib_suffix}"]
     for k in ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"):
         assert lib.simple(k) == "20"
     for k in ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
@@ -125,14 +132,40 @@ def test_reader_fails_on_decreasing_index(tmp_path):
         liberty.read_cell(_damaged(tmp_path, '"0.001, 0.0234', '"0.0234, 0.001', -1), CELL)
 
 
-# --------------------------------------------------------------------------- reference delays
-def test_reference_delays_are_the_stated_table_point():
-    v = view()
+# --------------------------------------------------------------------------- grids and reference points
+KIT_GRID_CELL = {1: "sg13g2_buf_1", 2: "sg13g2_buf_2"}
+
+
+@pytest.mark.parametrize("drive", sorted(nldm.LOADS_PF_BY_DRIVE))
+def test_grid_of_each_drive_is_the_kit_cells_grid(drive):
+    """The indices of the kit's own cell of that drive, read from the kit's tt Liberty."""
+    from irtick import kit
+    from irtick.char import compare
+    lib = liberty.parse(kit.kit_file(f"{compare.KIT_LIBERTY_DIR}/{compare.KIT_LIBERTY['tt']}").read_text())
+    cell = [c for c in lib.groups("cell") if c.args == [KIT_GRID_CELL[drive]]][0]
+    pin = [p for p in cell.groups("pin") if p.args == ["X"]][0]
+    timing = [t for t in pin.groups("timing") if t.simple("related_pin") == "A"][0]
+    i1, i2, _rows = liberty._table(timing.groups("cell_rise")[0], "kit cell_rise")
+    assert (tuple(i1), tuple(i2)) == (nldm.SLEWS_NS, nldm.LOADS_PF_BY_DRIVE[drive])
+
+
+def test_reference_points_are_the_stated_ones():
+    """docs/irt_dly_1.md and docs/irt_dly_2.md: 0.0966 ns, and 0.0234 pF at
+    drive 1, 0.0468 pF at drive 2."""
+    assert liberty.REFERENCE_INDEX == (1, 1)
+    assert nldm.reference_point("irt_dly_1") == (0.0966, 0.0234)
+    assert nldm.reference_point("irt_dly_2") == (0.0966, 0.0468)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_reference_delays_are_the_stated_table_point(cell):
+    v = view(cell=cell)
     a = v.arcs[0]
-    i = a.index_1.index(liberty.REFERENCE_SLEW_NS)
-    j = a.index_2.index(liberty.REFERENCE_LOAD_PF)
+    slew, load = nldm.reference_point(cell)
+    i = a.index_1.index(slew)
+    j = a.index_2.index(load)
     assert (i, j) == (1, 1)
-    got = liberty.reference_delays(committed_lib("tt"), CELL)
+    got = liberty.reference_delays(committed_lib("tt", cell=cell), cell)
     assert got == {("A", "Y"): (a.tables["cell_rise"][1][1], a.tables["cell_fall"][1][1])}
     # not the transition, not another point
     assert got[("A", "Y")][0] != a.tables["rise_transition"][1][1]
@@ -140,7 +173,15 @@ def test_reference_delays_are_the_stated_table_point():
 
 
 def test_reference_delays_fail_without_the_reference_index(tmp_path):
-    p = _damaged(tmp_path, "0.0966,", "0.0967,", count=-1)
+    """A 1x1 table has no second entry."""
+    text = committed_lib("tt").read_text()
+    lib = liberty.parse(text)
+    v = liberty.read_cell(committed_lib("tt"), CELL)
+    for a in v.arcs:
+        a.index_1, a.index_2 = a.index_1[:1], a.index_2[:1]
+        a.tables = {k: [r[:1] for r in rows[:1]] for k, rows in a.tables.items()}
+    info = liberty.LibraryInfo(lib.args[0], 1.2, 25.0, "one point")
+    p = liberty.write(tmp_path / "one.lib", info, [v])
     with pytest.raises(liberty.LibertyError, match="reference"):
         liberty.reference_delays(p, CELL)
 
@@ -161,11 +202,13 @@ def test_greatest_and_least_of_nothing_fail():
         nldm.least([])
 
 
-def test_written_limits_are_greatest_and_least_of_the_grid():
-    v = view()
-    assert v.pins["A"].max_transition == max(nldm.SLEWS_NS)
-    assert v.pins["Y"].max_capacitance == max(nldm.LOADS_PF)
-    assert v.pins["Y"].min_capacitance == min(nldm.LOADS_PF)
+@pytest.mark.parametrize("cell", CELLS)
+def test_written_limits_are_greatest_and_least_of_the_grid(cell):
+    v = view(cell=cell)
+    slews, loads = nldm.grid(cell)
+    assert v.pins["A"].max_transition == max(slews)
+    assert v.pins["Y"].max_capacitance == max(loads)
+    assert v.pins["Y"].min_capacitance == min(loads)
 
 
 # --------------------------------------------------------------------------- regeneration verdict

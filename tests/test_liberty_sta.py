@@ -1,5 +1,6 @@
-"""OpenSTA reads each committed Liberty file with no Warning or Error line; the
-same gate fails on damaged copies and on a missing file."""
+"""OpenSTA reads each committed Liberty file (every built cell, both corners,
+both biases) with no Warning or Error line; the same gate fails on damaged
+copies of irt_dly_1's tt file and on a missing file."""
 from __future__ import annotations
 
 import re
@@ -8,12 +9,16 @@ import pytest
 
 from irtick.char import libcheck
 from irtick.views import liberty
-from test_char_shared import CELL, CORNER_NAMES, committed_lib
+from irtick.char.liberty_run import SECOND_BIAS
+from irtick.corners import NOMINAL_BIAS
+from test_char_shared import CELL, CELLS, CORNER_NAMES, committed_lib
 
 
+@pytest.mark.parametrize("bias", [NOMINAL_BIAS, SECOND_BIAS])
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_opensta_reads_committed_liberty_cleanly(corner):
-    out = libcheck.sta_read(committed_lib(corner), CELL)
+@pytest.mark.parametrize("cell", CELLS)
+def test_opensta_reads_committed_liberty_cleanly(cell, corner, bias):
+    out = libcheck.sta_read(committed_lib(corner, bias, cell), cell)
     assert "A -> Y" in out
     for pin in (" A input", " BIAS input", " Y output function=A", " VDD power", " VSS ground"):
         assert pin in out

@@ -1,24 +1,27 @@
-"""irt_dly_1 beside the kit's own delay cells: area, delay, output transition,
-input capacitance, leakage and switching energy at one slew/load point, at tt
-and ss.
+"""The irtick delay cells beside the kit's own cells of the same drive: area,
+delay, output transition, input capacitance, leakage and switching energy at
+one slew/load point per drive, at tt and ss.
 
-Run as `python -m irtick.char.compare`: it reads the figures of irt_dly_1 from
-its committed Liberty (nominal bias and second bias point) and those of the kit
-cells from the kit's own Liberty files, reads each cell's area a second time
-from its LEF, simulates the switching energy of every cell with one ngspice
-deck per corner, and writes the table between the markers of docs/compare.md.
+Run as `python -m irtick.char.compare`: it reads the figures of each irtick
+cell from its committed Liberty (nominal bias and second bias point) and those
+of the kit cells from the kit's own Liberty files, reads each cell's area a
+second time from its LEF, simulates the switching energy of every cell with
+one ngspice deck per corner, and writes the table between the markers of
+docs/compare.md.
 
 Figures read from Liberty tables are taken by bilinear interpolation at the
-point (POINT_SLEW_NS, POINT_LOAD_PF); the point is an entry of both grids, so
-the interpolation returns the table entry itself there.
+point of the irtick cell's group (point()): input slew POINT_SLEW_NS and the
+second load of the cell's grid; the point is an entry of the irtick cell's grid
+and of the kit cells' grids of that drive, so the interpolation returns the
+table entry itself there.
 
 Switching energy, for every cell the same deck and definition: the energy that
 the cell's own VDD source delivers over one rising and one falling edge of A at
 the point, less the static (leakage) energy over the same time and less
 C_load * VDD^2 (what any driver of that load must deliver per cycle), halved:
 the internal energy per output transition.  Kit cells run on the kit's SPICE
-netlist (devices with junction areas, no wiring capacitance); irt_dly_1 runs on
-its klayout-pex 2.5D netlist, as its Liberty does.  The energy delivered by the
+netlist (devices with junction areas, no wiring capacitance); the irtick cells
+run on their klayout-pex 2.5D netlists, as their Liberty does.  The energy delivered by the
 BIAS source is not counted (a DC source on a gate delivers no net charge over a
 cycle), nor is the power of the bias generator that drives the track.
 """
@@ -36,15 +39,23 @@ from .. import cells, kit, paths
 from ..corners import CORNERS, NOMINAL_BIAS, Corner
 from ..signoff import pex
 from ..views import liberty
-from . import bench, libcheck, liberty_run, sim
+from . import bench, libcheck, liberty_run, nldm, sim
 
-CELL = "irt_dly_1"
 BIASES = (NOMINAL_BIAS, liberty_run.SECOND_BIAS)
 CORNER_NAMES = ("tt", "ss")
 
-# The kit's delay-type cells of drive 1 that a designer would place instead of
-# irt_dly_1: the plain buffer and the three delay gates.
-KIT_CELLS = ("sg13g2_buf_1", "sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
+# Each irtick cell and the kit cells of its drive that a designer would place
+# instead, compared at the irtick cell's point.  Drive 1: the plain buffer and
+# the three delay gates.  Drive 2: sg13g2_buf_2, the kit's only non-inverting
+# one-input cell of drive 2 (the kit's delay gates exist at drive 1 only, and
+# its other drive-2 cells invert, have an enable, or are logic gates).
+GROUPS: dict[str, tuple[str, ...]] = {
+    "irt_dly_1": ("sg13g2_buf_1", "sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1",
+                  "sg13g2_dlygate4sd3_1"),
+    "irt_dly_2": ("sg13g2_buf_2",),
+}
+IRT_CELLS = tuple(GROUPS)
+KIT_CELLS = tuple(k for ks in GROUPS.values() for k in ks)
 KIT_INPUT, KIT_OUTPUT = "A", "X"
 # The kit's Liberty files of the two CI corners (same supply and temperature as
 # irtick.corners.CORNERS; checked when read).
@@ -53,11 +64,19 @@ KIT_LIBERTY_DIR = "libs.ref/sg13g2_stdcell/lib"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# The compared point: input slew 0.0966 ns (20-80%), load 0.0234 pF, the second
-# entry of each index of the kit's drive-1 grid (also irt_dly_1's Liberty
-# reference point and the point of its bias sweep).
-POINT_SLEW_NS = liberty.REFERENCE_SLEW_NS
-POINT_LOAD_PF = liberty.REFERENCE_LOAD_PF
+# The compared input slew (20-80%, ns): the second slew of the kit's grid, the
+# same at every drive.  The load is the second of the drive's grid (point()).
+POINT_SLEW_NS = nldm.SLEWS_NS[liberty.REFERENCE_INDEX[0]]
+
+
+def point(irt_cell: str) -> tuple[float, float]:
+    """(input slew ns, load pF) at which an irtick cell and its kit cells are
+    compared: the cell's Liberty reference point (nldm.reference_point), also the
+    point of its Verilog specify delays and its bias sweep."""
+    slew, load = nldm.reference_point(irt_cell)
+    if slew != POINT_SLEW_NS:
+        raise CompareFailed(f"{irt_cell}: reference slew {slew} ns, {POINT_SLEW_NS} ns expected")
+    return slew, load
 
 # Energy deck: A is held this long after each edge (ns); every output is checked
 # to have settled within bench.SETTLED of its rail before the next edge.
@@ -111,6 +130,7 @@ class Figures:
     cell: str
     corner: str
     bias: float | None                      # V on BIAS; None for a kit cell
+    load_pf: float                          # load of the compared point
     source: str                             # the Liberty file read
     area_um2: float
     lef_area_um2: float
@@ -156,9 +176,9 @@ def _check_corner(lib: liberty.Group, corner: str, where: str) -> None:
                             f"{lib.number('nom_temperature')} C, corner {corner} is {c.vdd} V {c.temp} C")
 
 
-def _at_point(g: liberty.Group, kind: str, where: str) -> float:
+def _at_point(g: liberty.Group, kind: str, where: str, load_pf: float) -> float:
     i1, i2, rows = liberty._table(_one(g.groups(kind), f"{kind} tables in {where}"), f"{where} {kind}")
-    return bilinear(i1, i2, rows, POINT_SLEW_NS, POINT_LOAD_PF)
+    return bilinear(i1, i2, rows, POINT_SLEW_NS, load_pf)
 
 
 def kit_liberty(corner: str, kit_name: str = kit.KIT_NAME) -> Path:
@@ -185,8 +205,9 @@ def _lef_area(areas: dict[str, float], cell: str, liberty_area: float, where: st
 
 
 def kit_figures(lib: liberty.Group, cell: str, corner: str, source: str,
-                areas: dict[str, float]) -> Figures:
-    """The figures of one kit cell from the kit's Liberty (already parsed)."""
+                areas: dict[str, float], load_pf: float) -> Figures:
+    """The figures of one kit cell from the kit's Liberty (already parsed), at
+    input slew POINT_SLEW_NS and load load_pf."""
     where = f"{source} {cell}"
     g = _one([c for c in lib.groups("cell") if c.args == [cell]], f"cell groups {cell} in {source}")
     out = _one([p for p in g.groups("pin") if p.args == [KIT_OUTPUT]], f"pins {KIT_OUTPUT} of {where}")
@@ -206,48 +227,56 @@ def kit_figures(lib: liberty.Group, cell: str, corner: str, source: str,
         states[lp.simple("when")] = lp.number("value")
     area = g.number("area")
     # rise_power/fall_power are energies in V^2 * pF = pJ per transition
-    e_rise = _at_point(p, "rise_power", where)
-    e_fall = _at_point(p, "fall_power", where)
-    return Figures(cell, corner, None, source, area, _lef_area(areas, cell, area, where),
+    e_rise = _at_point(p, "rise_power", where, load_pf)
+    e_fall = _at_point(p, "fall_power", where, load_pf)
+    return Figures(cell, corner, None, load_pf, source, area, _lef_area(areas, cell, area, where),
                    inp.number("capacitance"),
-                   _at_point(t, "cell_rise", where), _at_point(t, "cell_fall", where),
-                   _at_point(t, "rise_transition", where), _at_point(t, "fall_transition", where),
+                   _at_point(t, "cell_rise", where, load_pf), _at_point(t, "cell_fall", where, load_pf),
+                   _at_point(t, "rise_transition", where, load_pf),
+                   _at_point(t, "fall_transition", where, load_pf),
                    g.number("cell_leakage_power"), states,
                    kit_energy_fj=(e_rise + e_fall) / 2 * 1e3)
 
 
-def irt_figures(corner: str, bias: float, areas: dict[str, float],
+def irt_figures(cell: str, corner: str, bias: float, areas: dict[str, float],
                 lib_dir: Path = paths.LIB) -> Figures:
-    """The figures of irt_dly_1 from its committed Liberty at this corner and bias."""
-    path = liberty_run.liberty_path(lib_dir, CELL, CORNERS[corner], bias)
+    """The figures of an irtick cell from its committed Liberty at this corner
+    and bias, at the cell's point."""
+    _slew, load_pf = point(cell)
+    path = liberty_run.liberty_path(lib_dir, cell, CORNERS[corner], bias)
     lib = liberty.read_library(path)
     _check_units(lib, path.name)
     _check_corner(lib, corner, path.name)
-    v = liberty.read_cell(path, CELL)
+    v = liberty.read_cell(path, cell)
     a = _one([x for x in v.arcs if (x.related, x.output) == ("A", "Y")], f"A->Y arcs in {path.name}")
-    pt = {t: bilinear(a.index_1, a.index_2, a.tables[t], POINT_SLEW_NS, POINT_LOAD_PF)
+    pt = {t: bilinear(a.index_1, a.index_2, a.tables[t], POINT_SLEW_NS, load_pf)
           for t in liberty.TABLES}
-    return Figures(CELL, corner, bias, path.name, v.area,
-                   _lef_area(areas, CELL, v.area, path.name), v.pins["A"].capacitance,
+    return Figures(cell, corner, bias, load_pf, path.name, v.area,
+                   _lef_area(areas, cell, v.area, path.name), v.pins["A"].capacitance,
                    pt["cell_rise"], pt["cell_fall"], pt["rise_transition"], pt["fall_transition"],
                    v.cell_leakage, dict(v.leakage))
 
 
 def read_figures(kit_name: str = kit.KIT_NAME, lib_dir: Path = paths.LIB) -> list[Figures]:
-    """Every row of the table without the simulated energy."""
+    """Every row of the table without the simulated energy: per corner, each
+    irtick cell at each bias followed by its kit cells."""
     kit_areas = lef_areas(kit.kit_file(KIT_LEF, kit_name).read_text())
-    lef = paths.committed_lef(CELL) if lib_dir == paths.LIB else Path(lib_dir) / f"{CELL}.lef"
-    if not lef.is_file():
-        raise CompareFailed(f"LEF missing: {lef}")
-    irt_areas = lef_areas(lef.read_text())
+    irt_areas = {}
+    for cell in IRT_CELLS:
+        lef = paths.committed_lef(cell) if lib_dir == paths.LIB else Path(lib_dir) / f"{cell}.lef"
+        if not lef.is_file():
+            raise CompareFailed(f"LEF missing: {lef}")
+        irt_areas.update(lef_areas(lef.read_text()))
     rows = []
     for corner in CORNER_NAMES:
         path = kit_liberty(corner, kit_name)
         lib = liberty.read_library(path)
         _check_units(lib, path.name)
         _check_corner(lib, corner, path.name)
-        rows += [irt_figures(corner, b, irt_areas, lib_dir) for b in BIASES]
-        rows += [kit_figures(lib, c, corner, path.name, kit_areas) for c in KIT_CELLS]
+        for cell, kit_cells in GROUPS.items():
+            _slew, load_pf = point(cell)
+            rows += [irt_figures(cell, corner, b, irt_areas, lib_dir) for b in BIASES]
+            rows += [kit_figures(lib, c, corner, path.name, kit_areas, load_pf) for c in kit_cells]
     return rows
 
 
@@ -258,25 +287,41 @@ class _Dut:
     cell: str
     ports: tuple[str, ...]
     bias: float | None
+    load_pf: float
 
 
-def energy_deck(corner: Corner, irt: bench.Dut, kit_spice: Path, kit_ports: dict[str, list[str]],
-                slew_ns: float = POINT_SLEW_NS, load_pf: float = POINT_LOAD_PF,
+def energy_duts(irt: dict[str, bench.Dut], kit_ports: dict[str, list[str]]) -> list[_Dut]:
+    """Every compared cell in table order (per group: the irtick cell at each
+    bias, then its kit cells), each with its group's load."""
+    duts = []
+    for cell, kit_cells in GROUPS.items():
+        _slew, load_pf = point(cell)
+        duts += [_Dut(f"{cell}@{b:.2f}", cell, irt[cell].ports, b, load_pf) for b in BIASES]
+        duts += [_Dut(c, c, tuple(kit_ports[c]), None, load_pf) for c in kit_cells]
+    return duts
+
+
+def energy_deck(corner: Corner, irt: dict[str, bench.Dut], kit_spice: Path,
+                kit_ports: dict[str, list[str]], slew_ns: float = POINT_SLEW_NS,
                 hold_ns: float = ENERGY_HOLD_NS) -> tuple[str, list[_Dut]]:
-    """One session: every kit cell and irt_dly_1 at each bias, side by side, each
-    with its own VDD source and load, all driven by one ideal A.  Echoes
-    `IRT energy k q iqh iql yh yl` per cell: VDD charge over both edges (C),
-    VDD current with A settled high and low (A), Y before the falling edge and
-    at the end (V)."""
+    """One session: every kit cell and every irtick cell at each bias, side by
+    side, each with its own VDD source and its group's load, all driven by one
+    ideal A.  Echoes `IRT energy k q iqh iql yh yl` per cell: VDD charge over
+    both edges (C), VDD current with A settled high and low (A), Y before the
+    falling edge and at the end (V)."""
     g = bench._g
     vdd = corner.vdd
-    duts = [_Dut(c, c, tuple(kit_ports[c]), None) for c in KIT_CELLS]
-    duts += [_Dut(f"{CELL}@{b:.2f}", CELL, irt.ports, b) for b in BIASES]
+    missing = [c for c in IRT_CELLS if c not in irt]
+    if missing:
+        raise CompareFailed(f"no extracted netlist for {missing}")
+    duts = energy_duts(irt, kit_ports)
     r = bench.ramp_ns(slew_ns)
     t1 = bench.T_START_NS
     t3 = t1 + r + hold_ns
     tend = t3 + r + hold_ns
-    lines = bench.header(f"irtick compare energy {corner.lib_suffix}", irt, corner)
+    first, *others = [irt[c] for c in IRT_CELLS]
+    lines = bench.header(f"irtick compare energy {corner.lib_suffix}", first, corner)
+    lines += [f".include {d.netlist}" for d in others]
     lines += [f".include {kit_spice}",
               "Vvss vss 0 0",
               f"Va a 0 pwl(0 0 {g(t1 * 1e-9)} 0 {g((t1 + r) * 1e-9)} {g(vdd)} "
@@ -293,7 +338,7 @@ def energy_deck(corner: Corner, irt: bench.Dut, kit_spice: Path, kit_ports: dict
             raise CompareFailed(f"{d.cell}: no connection for ports {sorted(missing)}")
         lines += [f"Vdd{k} vdd{k} 0 {g(vdd)}",
                   f"X{k} " + " ".join(conn[p] for p in d.ports) + f" {d.cell}",
-                  f"Cl{k} y{k} 0 {g(load_pf * 1e-12)}"]
+                  f"Cl{k} y{k} 0 {g(d.load_pf * 1e-12)}"]
     lines += [".control", f"tran 1p {g((tend + 0.1) * 1e-9)} 0 {g(bench.TMAX_S)}"]
     for k in range(len(duts)):
         lines += [f"meas tran q{k} integ i(Vdd{k}) from=0 to={g(tend * 1e-9)}",
@@ -306,7 +351,7 @@ def energy_deck(corner: Corner, irt: bench.Dut, kit_spice: Path, kit_ports: dict
     return "\n".join(lines) + "\n", duts
 
 
-def parse_energy(out: str, corner: Corner, duts: list[_Dut], load_pf: float = POINT_LOAD_PF,
+def parse_energy(out: str, corner: Corner, duts: list[_Dut],
                  slew_ns: float = POINT_SLEW_NS, hold_ns: float = ENERGY_HOLD_NS) -> dict[str, float]:
     """{dut key: internal energy per transition (fJ)}; every cell must report,
     once, and have settled."""
@@ -324,7 +369,7 @@ def parse_energy(out: str, corner: Corner, duts: list[_Dut], load_pf: float = PO
         # a source that delivers current has a negative branch current
         e_total = -q * vdd
         e_static = -(iqh * t3 + iql * (tend - t3)) * 1e-9 * vdd
-        e_load = load_pf * 1e-12 * vdd * vdd
+        e_load = d.load_pf * 1e-12 * vdd * vdd
         e = (e_total - e_static - e_load) / 2 * 1e15
         if not e > 0:
             raise sim.SimFailed(f"{d.key} {corner.name}: internal energy {e} fJ")
@@ -344,9 +389,11 @@ def kit_ports(kit_name: str = kit.KIT_NAME) -> tuple[Path, dict[str, list[str]]]
     return spice, ports
 
 
-def simulate_energy(irt_netlist: Path, work: Path, kit_name: str = kit.KIT_NAME) -> dict[str, dict[str, float]]:
-    """{corner: {dut key: fJ}}; one ngspice session per corner, side by side."""
-    irt = bench.Dut.from_netlist(Path(irt_netlist), CELL, cells.get(CELL).ports)
+def simulate_energy(irt_netlists: dict[str, Path], work: Path,
+                    kit_name: str = kit.KIT_NAME) -> dict[str, dict[str, float]]:
+    """{corner: {dut key: fJ}}; one ngspice session per corner, side by side.
+    irt_netlists: {irtick cell: its extracted netlist}."""
+    irt = {c: bench.Dut.from_netlist(Path(n), c, cells.get(c).ports) for c, n in irt_netlists.items()}
     spice, ports = kit_ports(kit_name)
 
     def one(corner: Corner):
@@ -359,15 +406,18 @@ def simulate_energy(irt_netlist: Path, work: Path, kit_name: str = kit.KIT_NAME)
         return {c: f.result() for c, f in futs.items()}
 
 
-def run(work: Path, irt_netlist: Path | None = None, kit_name: str = kit.KIT_NAME) -> list[Figures]:
-    """Every row with its simulated energy.  Without a netlist, irt_dly_1 is
-    drawn and extracted first (as `irtick char` does)."""
+def run(work: Path, irt_netlists: dict[str, Path] | None = None,
+        kit_name: str = kit.KIT_NAME) -> list[Figures]:
+    """Every row with its simulated energy.  Each irtick cell without a given
+    netlist is drawn and extracted first (as `irtick char` does)."""
     work = Path(work)
     rows = read_figures(kit_name)
-    if irt_netlist is None:
-        dut, _area = liberty_run.extract(CELL, work / "extract")
-        irt_netlist = dut.netlist
-    energy = simulate_energy(irt_netlist, work / "energy", kit_name)
+    netlists = dict(irt_netlists or {})
+    for cell in IRT_CELLS:
+        if cell not in netlists:
+            dut, _area = liberty_run.extract(cell, work / "extract" / cell)
+            netlists[cell] = dut.netlist
+    energy = simulate_energy(netlists, work / "energy", kit_name)
     for r in rows:
         r.energy_fj = energy[r.corner][r.key]
     return rows
@@ -376,6 +426,7 @@ def run(work: Path, irt_netlist: Path | None = None, kit_name: str = kit.KIT_NAM
 # --------------------------------------------------------------------------- table
 COLUMNS = (
     # (heading, attribute, scale, digits)
+    ("load (pF)", "load_pf", 1.0, 4),
     ("area (um2)", "area_um2", 1.0, 4),
     ("A capacitance (fF)", "a_cap_pf", 1e3, 3),
     ("delay rise (ns)", "cell_rise_ns", 1.0, 4),
@@ -464,9 +515,16 @@ def doc_table(text: str) -> str:
     return text[text.index(BEGIN) + len(BEGIN):text.index(END)]
 
 
+def point_text() -> str:
+    """The compared point of every group, as the table's heading line states it."""
+    loads = ", ".join(f"{point(c)[1]} pF for {c} and {', '.join(ks)}" for c, ks in GROUPS.items())
+    return (f"input slew {POINT_SLEW_NS} ns (20-80%) for every row; load (column 'load') "
+            f"the second of each drive's grid: {loads}")
+
+
 def table_block(rows: list[Figures], command: str, date: str) -> str:
-    return (f"\nMade by `{command}` on {date}.  Point: input slew {POINT_SLEW_NS} ns "
-            f"(20-80%), load {POINT_LOAD_PF} pF.\n\n" + markdown(rows) + "\n")
+    return (f"\nMade by `{command}` on {date}.  Point: {point_text()}.\n\n"
+            + markdown(rows) + "\n")
 
 
 def write_doc(doc: Path, rows: list[Figures], command: str, date: str) -> None:

@@ -21,14 +21,14 @@ from pathlib import Path
 
 from .. import kit, paths
 from ..corners import CORNERS, NOMINAL_BIAS, Corner
-from . import bench, sim
+from . import bench, nldm, sim
 
 # Both edges, both levels held, a single-period pulse of each polarity.
 SEQUENCE = "0110100111001"
 PERIOD_NS = 5.0
 SAMPLE_AT_NS = 4.5           # after the start of each bit period
-SLEW_NS = 0.0966             # 20-80% of each edge of A
-LOAD_PF = 0.0234
+# Edges of A (20-80%, ns) and the load on Y: nldm.reference_point of the cell
+# (0.0966 ns; 0.0234 pF at drive 1, 0.0468 pF at drive 2).
 # A sample above HIGH*VDD reads 1, below LOW*VDD reads 0, anything else is X.
 LOGIC_HIGH = 0.9
 LOGIC_LOW = 0.1
@@ -55,7 +55,8 @@ def spice_samples(dut: bench.Dut, corner: Corner, work: Path, bias: float = NOMI
                   bits: str = SEQUENCE) -> list[float]:
     """Voltage of Y at each sample time (one ngspice session)."""
     times = sample_times_ns(bits)
-    deck = bench.sequence_deck(dut, corner, bias, bits, PERIOD_NS, SLEW_NS, LOAD_PF, times)
+    slew_ns, load_pf = nldm.reference_point(dut.cell)
+    deck = bench.sequence_deck(dut, corner, bias, bits, PERIOD_NS, slew_ns, load_pf, times)
     out = sim.run(deck, work, f"sequence_{corner.name}")
     return parse_samples(out, len(times))
 
@@ -189,8 +190,9 @@ def main(argv=None) -> int:
     except FunctionalMismatch as e:
         verdict = f"MISMATCH: {e}"
         r, code = None, 1
+    slew_ns, load_pf = nldm.reference_point(a.cell)
     print(f"{a.cell}: sequence {SEQUENCE}, {PERIOD_NS:g} ns a bit, samples {SAMPLE_AT_NS:g} ns "
-          f"into each bit, BIAS {NOMINAL_BIAS} V, load {LOAD_PF} pF; "
+          f"into each bit, BIAS {NOMINAL_BIAS} V, edges {slew_ns} ns, load {load_pf} pF; "
           f"{datetime.date.today().isoformat()}")
     if r is not None:
         print("model (iverilog): " + "".join(r.model))

@@ -121,8 +121,9 @@ def library_info(cell: str, corner: Corner, bias: float) -> liberty.LibraryInfo:
 
 
 def run_corners(dut: bench.Dut, corner_list: list[Corner], bias: float, work: Path,
-                slews_ns=nldm.SLEWS_NS, loads_pf=nldm.LOADS_PF) -> list[nldm.CornerChar]:
-    """One ngspice session per corner, the corners side by side."""
+                slews_ns=None, loads_pf=None) -> list[nldm.CornerChar]:
+    """One ngspice session per corner, the corners side by side; by default on
+    the cell's grid (nldm.grid)."""
     with ThreadPoolExecutor(max_workers=len(corner_list)) as ex:
         futs = [ex.submit(nldm.run_corner, dut, c, bias, work / c.name, slews_ns, loads_pf)
                 for c in corner_list]

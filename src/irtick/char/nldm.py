@@ -5,15 +5,40 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import cells
 from ..corners import Corner
+from ..views import liberty
 from . import bench, sim
 
-# The kit's 7x7 grid of sg13g2_stdcell drive-1 cells: input slew (ns, 20-80%)
-# and output load (pF).
+# The kit's 7x7 grid of sg13g2_stdcell cells: input slew (ns, 20-80%), the
+# same at every drive, and output load (pF) by drive, as the kit's own cells of
+# that drive have it (drive 1: sg13g2_buf_1; drive 2: sg13g2_buf_2,
+# sg13g2_inv_2): the first load 0.001 pF, the others scaled with the drive.
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+LOADS_PF_BY_DRIVE = {
+    1: (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3),
+    2: (0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6),
+}
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def grid(cell: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    """(input slews, output loads) of the Liberty tables of `cell`, by its drive."""
+    drive = cells.get(cell).drive
+    if drive not in LOADS_PF_BY_DRIVE:
+        raise NotImplementedError(f"{cell}: no Liberty grid for drive {drive}; "
+                                  f"grids exist for drives {sorted(LOADS_PF_BY_DRIVE)}")
+    return SLEWS_NS, LOADS_PF_BY_DRIVE[drive]
+
+
+def reference_point(cell: str) -> tuple[float, float]:
+    """(input slew ns, load pF) of the entry liberty.REFERENCE_INDEX of the
+    cell's grid: the point of its Verilog specify delays, bias sweep, logic
+    check and comparison with the kit."""
+    slews, loads = grid(cell)
+    i, j = liberty.REFERENCE_INDEX
+    return slews[i], loads[j]
 
 
 def greatest(values) -> float:
@@ -57,12 +82,14 @@ class CornerChar:
 
 
 def run_corner(dut: bench.Dut, corner: Corner, bias: float, work: Path,
-               slews_ns=SLEWS_NS, loads_pf=LOADS_PF) -> CornerChar:
+               slews_ns=None, loads_pf=None) -> CornerChar:
     """One ngspice session: the table, then the static circuit (leakage, BIAS and Y
     capacitance).  The A capacitances are the charge into A over the rising and
     the falling half of the first table point (first slew, first load) over the
-    supply."""
-    slews_ns, loads_pf = tuple(slews_ns), tuple(loads_pf)
+    supply.  The grid is the cell's (grid()) unless given."""
+    grid_slews, grid_loads = grid(dut.cell)
+    slews_ns = tuple(grid_slews if slews_ns is None else slews_ns)
+    loads_pf = tuple(grid_loads if loads_pf is None else loads_pf)
     deck = bench.table_deck(dut, corner, bias, slews_ns, loads_pf)
     static = bench.static_deck(dut, corner, bias)
     out = sim.run(deck, work, f"table_{corner.name}", {"static.cir": static})

@@ -13,17 +13,16 @@ from pathlib import Path
 
 from .. import paths
 from ..corners import CORNERS, NOMINAL_BIAS, Corner
-from . import bench, sim
+from . import bench, nldm, sim
 
 # Bias points (V): 0.40 to 1.20 in 0.05 steps, plus the ss supply 1.08.
 SWEEP_BIASES = tuple(sorted({round(0.40 + 0.05 * k, 3) for k in range(17)} | {1.08}))
 # The stated range of monotonic control (V): delay falls with rising bias on
 # both edges at both corners for every swept point inside it, ends included.
 MONOTONIC_RANGE = (0.45, 1.08)
-# Input slew (20-80%, ns) and load (pF) of the sweep: the second entries of the
-# Liberty grid, the same point as the Verilog specify delays.
-SWEEP_SLEW_NS = 0.0966
-SWEEP_LOAD_PF = 0.0234
+# Input slew (20-80%, ns) and load (pF) of the sweep: nldm.reference_point of
+# the cell, the second entries of its Liberty grid, the same point as its
+# Verilog specify delays (0.0966 ns; 0.0234 pF at drive 1, 0.0468 pF at drive 2).
 # A is held this long after each edge; the slowest swept point (0.40 V) needs
 # about 10 ns, and each run is checked to have settled.
 SWEEP_HOLD_NS = 25.0
@@ -31,11 +30,17 @@ SWEEP_HOLD_NS = 25.0
 EPS_V = 1e-9
 
 
+def point(cell: str) -> tuple[float, float]:
+    """(input slew ns, load pF) of the sweep of `cell`."""
+    return nldm.reference_point(cell)
+
+
 def run_corner(dut: bench.Dut, corner: Corner, work: Path, biases=SWEEP_BIASES,
-               slew_ns: float = SWEEP_SLEW_NS, load_pf: float = SWEEP_LOAD_PF,
                hold: float = SWEEP_HOLD_NS) -> list[tuple[float, float, float]]:
-    """[(bias V, rise delay ns, fall delay ns)] from one ngspice session."""
+    """[(bias V, rise delay ns, fall delay ns)] from one ngspice session, at the
+    cell's sweep point."""
     biases = tuple(biases)
+    slew_ns, load_pf = point(dut.cell)
     deck = bench.sweep_deck(dut, corner, biases, slew_ns, load_pf, hold)
     out = sim.run(deck, work, f"sweep_{corner.name}")
     return parse_corner(out, corner, biases)
@@ -110,8 +115,9 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     dut, _area = extract(a.cell, a.out / a.cell)
     sweeps = run(dut, [CORNERS["tt"], CORNERS["ss"]], a.out / a.cell)
-    print(f"{a.cell}: delay A->Y versus BIAS, input slew {SWEEP_SLEW_NS} ns (20-80%), "
-          f"load {SWEEP_LOAD_PF} pF; {datetime.date.today().isoformat()}\n")
+    slew_ns, load_pf = point(a.cell)
+    print(f"{a.cell}: delay A->Y versus BIAS, input slew {slew_ns} ns (20-80%), "
+          f"load {load_pf} pF; {datetime.date.today().isoformat()}\n")
     print(markdown(sweeps))
     fails = judge(sweeps, *MONOTONIC_RANGE)
     print(f"monotonic over {MONOTONIC_RANGE[0]} to {MONOTONIC_RANGE[1]} V: "

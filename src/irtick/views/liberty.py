@@ -17,10 +17,10 @@ INTRINSIC_ATTR = "irt_intrinsic_capacitance"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 # The table point whose delays go into the Verilog specify block: the second
-# entry of each index of the kit's grid (0.0966 ns input slew, 0.0234 pF load),
-# the same input slew and load as the bias sweep in docs/irt_dly_1.md.
-REFERENCE_SLEW_NS = 0.0966
-REFERENCE_LOAD_PF = 0.0234
+# entry of each index of the cell's grid (input slew 0.0966 ns; load 0.0234 pF
+# at drive 1, 0.0468 pF at drive 2), the same point as the bias sweep in
+# docs/irt_dly_1.md and docs/irt_dly_2.md.
+REFERENCE_INDEX = (1, 1)
 
 
 class LibertyError(MissingInput):
@@ -398,19 +398,18 @@ def read_cell(path: Path, cell: str) -> CellView:
 
 
 def reference_delays(lib: Path, cell: str) -> dict[tuple[str, str], tuple[float, float]]:
-    """{(input, output): (cell_rise, cell_fall)} in ns at REFERENCE_SLEW_NS and
-    REFERENCE_LOAD_PF, read from a Liberty file (the Verilog specify delays)."""
+    """{(input, output): (cell_rise, cell_fall)} in ns at the entry
+    REFERENCE_INDEX of each arc's indices, read from a Liberty file (the Verilog
+    specify delays)."""
     view = read_cell(lib, cell)
     if not view.arcs:
         raise LibertyError(f"{lib}: {cell} has no timing arcs")
+    i, j = REFERENCE_INDEX
     out = {}
     for a in view.arcs:
-        try:
-            i = a.index_1.index(REFERENCE_SLEW_NS)
-            j = a.index_2.index(REFERENCE_LOAD_PF)
-        except ValueError as e:
-            raise LibertyError(f"{lib}: {cell} {a.related}->{a.output}: reference slew "
-                               f"{REFERENCE_SLEW_NS} ns or load {REFERENCE_LOAD_PF} pF "
-                               "is not an index entry") from e
+        if len(a.index_1) <= i or len(a.index_2) <= j:
+            raise LibertyError(f"{lib}: {cell} {a.related}->{a.output}: no reference entry "
+                               f"{REFERENCE_INDEX} in an index of {len(a.index_1)} x "
+                               f"{len(a.index_2)}")
         out[(a.related, a.output)] = (a.tables["cell_rise"][i][j], a.tables["cell_fall"][i][j])
     return out

@@ -28,11 +28,11 @@ release is cut while it holds a row.
 | DCO maximum frequency beside an sg13g2_inv_1 ring; `irtick sweep` | needs irt_dcostg_1; the `sweep` command does not exist yet |
 | fastest clock at which irt_tdctap_1 samples correctly after extraction, beside a tap on sg13g2_dfrbp_1 | needs irt_tdctap_1 |
 | irt_bbpd_1 metastability window | needs irt_bbpd_1 |
-| power of irt_dly_1 in STA | its Liberty holds no internal power tables, so OpenSTA counts no internal energy for it; docs/compare.md reports the switching energy from simulation instead |
+| power of irt_dly_1 and irt_dly_2 in STA | their Liberty holds no internal power tables, so OpenSTA counts no internal energy for them; docs/compare.md reports the switching energy from simulation instead |
 | energy of the bias | docs/compare.md's energy figures leave out the BIAS source and the bias generator (irt_rbias is not built) |
-| kit cells in the comparison | simulated on the kit's SPICE netlist, not extracted; compared at one slew/load point, at tt and ss only (no ff corner, no -40 C) |
-| Verilog model at the second bias | the Verilog specify delays come from the nominal-bias tt Liberty only |
-| listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes this one case and asserts it is the only one excluded |
+| kit cells in the comparison | simulated on the kit's SPICE netlist, not extracted; compared at one slew/load point per drive, at tt and ss only (no ff corner, no -40 C); irt_dly_2 is compared with sg13g2_buf_2 only (the kit has no drive-2 delay gate; a delay gate followed by sg13g2_buf_2 is not compared) |
+| Verilog model at the second bias | the Verilog specify delays of irt_dly_1 and irt_dly_2 come from the nominal-bias tt Liberty only |
+| listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
 | block that uses every cell of the specification | the block uses irt_dly_1, the only cell built |
 | CI within 60 minutes over all cells | only one cell exists; the present suite is timed in the CI log |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |
@@ -42,7 +42,7 @@ release is cut while it holds a row.
 | extraction with resistance | klayout-pex runs in 2.5D capacitance mode; no wire resistance is extracted (`--mode RC` is not used) |
 | characterisation input waveform | linear ramps (20-80 % slew), not the output of a real driving cell; the kit's tables came from other waveforms, so figures differ by an unknown amount |
 | independence of the arc re-simulation | its deck, stimulus, measurement and runner are separate from the product's, but it uses the same extracted netlist and models |
-| least transition at the re-simulated point | at that table point the smallest transition entries lie within the 5 % / 2 ps limit, so a writer that put the least transition there would not be caught; the greatest transition and the least delay would |
+| least transition at the re-simulated point | at that table point the smallest transition entries lie within the 5 % / 2 ps limit (irt_dly_1 and irt_dly_2), so a writer that put the least transition there would not be caught; the greatest transition and the least delay would |
 
 ## Faults the specification plants
 

@@ -27,34 +27,35 @@ slew/0.6); delays are 50%-50%; Y drives only the stated load capacitor.
   outside the claim.
 - Why 0.70 V: the starved pull-downs still set a large part of the delay (the
   tt rise delay is 1.7 times its value at 1.20 V), so the bias moves the delay
-  both ways: at tt the rise delay goes from 0.3781 ns to 0.2228 ns at 1.20 V
-  and to 3.3099 ns at 0.45 V.  Between 0.65 and 0.75 V the tt rise delay falls
+  both ways: at tt the rise delay goes from 0.3784 ns to 0.2229 ns at 1.20 V
+  and to 3.3130 ns at 0.45 V.  Between 0.65 and 0.75 V the tt rise delay falls
   by 1.55 ns/V, so a 10 mV error of the bias moves it by about 4%.
 
 Table: delay A to Y versus BIAS, input slew 0.0966 ns, load 0.0234 pF (the
 second entries of the Liberty grid, the same point as the Verilog specify
-delays).  Made by `.venv/bin/python -m irtick.char.sweep` on 2026-12-17.
+delays).  Made by `.venv/bin/python -m irtick.char.sweep irt_dly_1` on
+2026-12-17 (8 s wall), on the layout with the template's edge rule.
 
 | BIAS (V) | tt rise (ns) | tt fall (ns) | ss rise (ns) | ss fall (ns) |
 |---|---|---|---|---|
-| 0.40 | 8.3634 | 10.1535 | 7.0695 | 8.0863 |
-| 0.45 | 3.3099 | 3.8096 | 3.3075 | 3.6092 |
-| 0.50 | 1.6491 | 1.8126 | 1.8172 | 1.9215 |
-| 0.55 | 0.9728 | 1.0348 | 1.1401 | 1.1886 |
-| 0.60 | 0.6472 | 0.6777 | 0.7987 | 0.8291 |
-| 0.65 | 0.4752 | 0.4952 | 0.6125 | 0.6356 |
-| 0.70 (nominal) | 0.3781 | 0.3934 | 0.5049 | 0.5236 |
-| 0.75 | 0.3204 | 0.3325 | 0.4403 | 0.4557 |
-| 0.80 | 0.2851 | 0.2942 | 0.4007 | 0.4138 |
-| 0.85 | 0.2631 | 0.2698 | 0.3760 | 0.3876 |
-| 0.90 | 0.2492 | 0.2541 | 0.3603 | 0.3710 |
-| 0.95 | 0.2402 | 0.2439 | 0.3498 | 0.3600 |
-| 1.00 | 0.2342 | 0.2370 | 0.3426 | 0.3524 |
-| 1.05 | 0.2300 | 0.2322 | 0.3373 | 0.3469 |
-| 1.08 | 0.2280 | 0.2300 | 0.3348 | 0.3444 |
-| 1.10 | 0.2269 | 0.2288 | 0.3334 | 0.3429 |
-| 1.15 | 0.2246 | 0.2262 | 0.3304 | 0.3397 |
-| 1.20 | 0.2228 | 0.2242 | 0.3279 | 0.3372 |
+| 0.40 | 8.3713 | 10.1644 | 7.0763 | 8.0952 |
+| 0.45 | 3.3130 | 3.8141 | 3.3106 | 3.6131 |
+| 0.50 | 1.6506 | 1.8145 | 1.8189 | 1.9235 |
+| 0.55 | 0.9736 | 1.0358 | 1.1411 | 1.1899 |
+| 0.60 | 0.6478 | 0.6783 | 0.7993 | 0.8298 |
+| 0.65 | 0.4756 | 0.4957 | 0.6130 | 0.6361 |
+| 0.70 (nominal) | 0.3784 | 0.3938 | 0.5052 | 0.5240 |
+| 0.75 | 0.3207 | 0.3327 | 0.4406 | 0.4561 |
+| 0.80 | 0.2853 | 0.2944 | 0.4009 | 0.4141 |
+| 0.85 | 0.2633 | 0.2700 | 0.3762 | 0.3879 |
+| 0.90 | 0.2493 | 0.2543 | 0.3605 | 0.3712 |
+| 0.95 | 0.2404 | 0.2440 | 0.3500 | 0.3602 |
+| 1.00 | 0.2343 | 0.2371 | 0.3428 | 0.3526 |
+| 1.05 | 0.2301 | 0.2323 | 0.3375 | 0.3471 |
+| 1.08 | 0.2282 | 0.2301 | 0.3350 | 0.3445 |
+| 1.10 | 0.2270 | 0.2289 | 0.3336 | 0.3431 |
+| 1.15 | 0.2247 | 0.2263 | 0.3305 | 0.3399 |
+| 1.20 | 0.2229 | 0.2243 | 0.3281 | 0.3374 |
 
 `tests/test_bias_sweep.py` runs the same sweep again and fails unless: the
 delay falls strictly from each swept point to the next over 0.45 to 1.08 V,
@@ -83,7 +84,8 @@ reference is the Verilog model itself: `build/irt_dly_1.v` (written by
 on the same sequence and sampled at the same times.  Every sample of both
 corners must equal the model's.
 
-Made by `.venv/bin/python -m irtick.char.functional` on 2026-12-17:
+Made by `.venv/bin/python -m irtick.char.functional irt_dly_1` on 2026-12-17
+(5 s wall), on the layout with the template's edge rule:
 
 ```
 model (iverilog): 0110100111001
@@ -102,7 +104,8 @@ either logic threshold (each alone).
 
 `irtick char --corner tt,ss irt_dly_1` writes `irt_dly_1_tt_1p20V_25C.lib` and
 `irt_dly_1_ss_1p08V_125C.lib` (default folder `build/char`); the committed
-copies in `lib/` were made by that command followed by a copy into `lib/`.
+copies in `lib/` were made by that command followed by a copy into `lib/`,
+last on 2026-12-17 after the template's edge rule changed the layout.
 It draws the cell with klayout.db (the same drawing code as `irtick build`),
 extracts it with klayout-pex, and runs one ngspice session per corner (the two
 corners side by side) at BIAS 0.70 V.
@@ -111,7 +114,8 @@ Contents, in the kit's units (ns, pF, pW) and kit-style thresholds (slews
 20-80%, delays 50%):
 
 - `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` of A to Y
-  (positive unate) on the kit's 7x7 grid of drive-1 cells: input slew 0.0186,
+  (positive unate) on the kit's 7x7 grid of drive-1 cells (`nldm.grid`; a
+  test compares it with the kit's sg13g2_buf_1 tables): input slew 0.0186,
   0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns; load 0.001, 0.0234, 0.039,
   0.0648, 0.108, 0.18, 0.3 pF.  One transient per point, a rising then a
   falling edge on A.
@@ -133,39 +137,53 @@ Contents, in the kit's units (ns, pF, pW) and kit-style thresholds (slews
 - `pg_pin` VDD (primary_power) and VSS (primary_ground), `voltage_map`.
 
 Figures of the committed files, made by `irtick char --corner tt,ss
-irt_dly_1` on 2026-12-17:
+irt_dly_1` on 2026-12-17 (20 s wall for this command and the one at 0.55 V
+below, one after the other), on the layout with the template's edge rule:
 
 | | tt 1.20 V 25 C | ss 1.08 V 125 C |
 |---|---|---|
-| cell_rise at 0.0966 ns, 0.0234 pF (ns) | 0.3781 | 0.5049 |
-| cell_fall at 0.0966 ns, 0.0234 pF (ns) | 0.3934 | 0.5236 |
+| cell_rise at 0.0966 ns, 0.0234 pF (ns) | 0.3784 | 0.5052 |
+| cell_fall at 0.0966 ns, 0.0234 pF (ns) | 0.3938 | 0.5240 |
 | rise / fall transition there (ns) | 0.0970 / 0.0941 | 0.1505 / 0.1537 |
-| cell_rise / cell_fall at 2.5074 ns, 0.3 pF (ns) | 1.4321 / 1.1729 | 2.0265 / 1.9115 |
-| A capacitance (pF) | 0.00440 | 0.00424 |
-| BIAS capacitance (pF) | 0.00332 | 0.00319 |
+| cell_rise / cell_fall at 2.5074 ns, 0.3 pF (ns) | 1.4324 / 1.1734 | 2.0270 / 1.9121 |
+| A capacitance (pF) | 0.00440 | 0.00425 |
+| BIAS capacitance (pF) | 0.00331 | 0.00319 |
 | Y own capacitance (pF) | 0.00213 | 0.00219 |
-| leakage !A / A (pW) | 235.0 / 213.7 | 1236.4 / 1232.5 |
+| leakage !A / A (pW) | 235.0 / 213.7 | 1236.5 / 1232.5 |
+
+The files committed before the edge rule (same command, same day, on the
+previous layout) lay within the regeneration limits of these: every delay
+entry of the four files moved by 0.12% or less, at the reference point by at
+most 0.4 ps at the nominal bias and 1.1 ps at 0.55 V (ss cell_fall both).
 
 Time step control: `.option reltol=1e-5 trtol=0.5` and a 50 ps cap on the
-step.  In one run of the tt table with a 5 ps cap instead (2026-12-17, not
-repeated by a test), the reference point's cell_rise read 0.378115 ns against
-0.3781 ns, and the rise transition at the largest slew and first load 17.965 ps
-against 17.964 ps.  With ngspice's default tolerances, a delay at the sweep point (BIAS 0.75 V) moved by 6%
-between a 100 ps and a 1 ps step cap, and with a cap of 1/500 of each run the
-rise transition at the largest slew and first load read 44 ps where the
-settings above give 18 ps; those settings are not used.
+step.  In one run with a 5 ps cap instead (2026-12-17, the tt table at input
+slews 0.0966 and 2.5074 ns and loads 0.001 and 0.0234 pF only, a script run by
+hand, not repeated by a test), the reference point's cell_rise read 0.378395 ns
+against 0.378380 ns in the committed file, and the rise transition at the
+largest slew and first load 17.971 ps against 17.975 ps.  On the layout before
+the edge rule (2026-12-17, not repeated on the present one), with ngspice's
+default tolerances a delay at the sweep point (BIAS 0.75 V) moved by 6% between
+a 100 ps and a 1 ps step cap, and with a cap of 1/500 of each run the rise
+transition at the largest slew and first load read 44 ps where the settings
+above give 18 ps; those settings are not used.
 
 ### Verilog specify delays
 
 `irtick build` writes the specify block of `build/irt_dly_1.v` from the
 committed tt file with `irtick.views.liberty.reference_delays`: `cell_rise`
 and `cell_fall` at input slew 0.0966 ns and load 0.0234 pF (second entry of
-each index), to 4 decimals of a ns: `(A => Y) = (0.3781, 0.3934)`.
+each index, `liberty.REFERENCE_INDEX`), to 4 decimals of a ns:
+`(A => Y) = (0.3784, 0.3938)`.
 `tests/test_char_verilog.py` compares the built model with the table entry it
 reads itself, and fails on a changed delay, swapped rise and fall, the ss file,
 a missing model, specify block or Liberty file.
 
 ## Gates and their tests
+
+Each gate below runs on every built cell (`irtick.cells.CELLS`: irt_dly_1 and
+irt_dly_2, docs/irt_dly_2.md); the cases in the third column run on irt_dly_1,
+and those that docs/irt_dly_2.md names on irt_dly_2 too.
 
 | Gate | Test file | Fails on (each run by the tests) |
 |---|---|---|
@@ -204,11 +222,12 @@ Planted bugs, each a patch in `tests/cases/char/` applied by
 
 `.venv/bin/python -m pytest -n 4 --dist loadgroup tests/test_char*.py
 tests/test_liberty*.py tests/test_functional*.py tests/test_bias*.py` after
-`irtick build` (the functional and specify tests read `build/irt_dly_1.v`).
-Heavy results (one extraction, one `irtick char` run, the sweep, the
-independent run, the logic check) are made once per pytest run under
-`build/test-char/<run id>/` and shared by all xdist workers through a file
-lock; tests that share one carry the same `xdist_group`.  On 2026-12-17 this
+`irtick build` (the functional and specify tests read `build/<cell>.v`).
+Heavy results (per cell: one extraction, one `irtick char` run per bias, the
+sweep, the independent run per bias, the logic check) are made once per
+pytest run under `build/test-char/<run id>/` and shared by all xdist workers
+through a file lock; tests that share one carry the same `xdist_group`, one
+group per cell.  On 2026-12-17 this
 set (189 tests) took 36 s of wall time with 4 workers on this 8-core machine;
 `irtick char --corner tt,ss irt_dly_1` alone took 26 s (extraction about 13 s,
 the two ngspice sessions side by side about 13 s).
@@ -228,12 +247,13 @@ the nominal bias and at one other bias point.  The second point is **0.55 V**
 (`SECOND_BIAS` in `src/irtick/char/liberty_run.py`), inside the stated range
 0.45 to 1.08 V and below the nominal 0.70 V.  The committed files
 `lib/irt_dly_1_tt_1p20V_25C_bias0p55V.lib` and
-`lib/irt_dly_1_ss_1p08V_125C_bias0p55V.lib` were made on 2026-12-17 by
+`lib/irt_dly_1_ss_1p08V_125C_bias0p55V.lib` were made on 2026-12-17, on the
+layout with the template's edge rule, by
 
     .venv/bin/irtick char --corner tt,ss --bias 0.55 irt_dly_1 --out build/char-bias
 
-followed by a copy into `lib/` (24 s wall: one extraction, the two ngspice
-sessions side by side).  Everything else is as for the nominal files above
+followed by a copy into `lib/` (one extraction, the two ngspice sessions side
+by side).  Everything else is as for the nominal files above
 (same grid, thresholds, entries and benches); the library name and the
 comment carry the bias (`irt_dly_1_tt_1p20V_25C_bias0p55V`, "at BIAS 0.550 V").
 
@@ -241,15 +261,17 @@ Figures of the committed files:
 
 | | tt 1.20 V 25 C | ss 1.08 V 125 C |
 |---|---|---|
-| cell_rise / cell_fall at 0.0966 ns, 0.0234 pF (ns) | 0.9728 / 1.0348 | 1.1401 / 1.1886 |
-| rise / fall transition there (ns) | 0.0984 / 0.1170 | 0.1512 / 0.1700 |
-| cell_rise / cell_fall at 2.5074 ns, 0.3 pF (ns) | 2.2071 / 1.6784 | 2.7077 / 2.4647 |
+| cell_rise / cell_fall at 0.0966 ns, 0.0234 pF (ns) | 0.9736 / 1.0358 | 1.1411 / 1.1898 |
+| rise / fall transition there (ns) | 0.0985 / 0.1171 | 0.1513 / 0.1701 |
+| cell_rise / cell_fall at 2.5074 ns, 0.3 pF (ns) | 2.2080 / 1.6796 | 2.7088 / 2.4660 |
 | each delay over the nominal file's at the same point, least to greatest | 1.43 to 3.09 | 1.29 to 2.70 |
-| A / BIAS / Y own capacitance (pF) | 0.00440 / 0.00314 / 0.00213 | 0.00425 / 0.00301 / 0.00219 |
+| A / BIAS / Y own capacitance (pF) | 0.00440 / 0.00314 / 0.00213 | 0.00424 / 0.00301 / 0.00219 |
 | leakage !A / A (pW) | 235.0 / 213.7 | 1236.5 / 1232.5 |
 
 The delays at the reference point equal the 0.55 V row of the bias sweep table
-above to its printed digits.  Leakage equals the nominal file's within 0.01%.
+above to its printed digits but one: ss cell_fall reads 1.1898 ns in the file
+and 1.1899 ns in the sweep (another session).  Leakage equals the nominal
+file's within 0.01%.
 
 ### Gates on these files
 
@@ -265,9 +287,9 @@ biases (`NOMINAL_BIAS`, `SECOND_BIAS`):
   the 0.55 V regeneration).
 - The arc at input slew 2.5074 ns and load 0.001 pF is re-simulated by the
   tests' own deck at 0.55 V (`tests/test_char_arc.py`): each of the four
-  tables within 5% or 2 ps, and the pin capacitances and leakage.  In the run
-  of 2026-12-17 the four tables differed from it by at most 0.61% (tt
-  fall_transition).  At that point a swapped rise and fall fails at both
+  tables within 5% or 2 ps, and the pin capacitances and leakage.  In a run
+  of the tests on 2026-12-17 (after the edge rule) the four tables differed
+  from it by at most 0.52% (tt fall_transition).  At that point a swapped rise and fall fails at both
   corners; the greatest entry of each table fails too.  At tt the point itself
   holds the least cell_fall of the table (there the fall delay falls with
   input slew), so the least-for-entry case is left out for that one table; it

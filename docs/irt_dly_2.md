@@ -1,0 +1,142 @@
+# irt_dly_2: bias-controlled delay stage, drive 2
+
+A to Y, non-inverting.  Ports `A BIAS Y VDD VSS` (hand schematic
+`src/irtick/cells/schematics/irt_dly_2.cdl`).  The circuit of irt_dly_1
+(docs/irt_dly_1.md) with a stronger output stage: stages 1 and 2 are inverters
+whose pull-down runs through an NMOS gated by BIAS, stage 3 is a plain
+inverter, and stage 4, the output inverter, has two gate fingers (NMOS 2 x
+0.64 um, PMOS 2 x 1.2 um; every other device as in irt_dly_1: NMOS 0.64 um,
+PMOS 1.2 um, L 0.13 um).  The bias control is the same; the drive changes
+only what Y can drive.
+
+## Layout
+
+`cells.dly(drive=2)` (`src/irtick/cells/delay.py`, the same generator as
+irt_dly_1 with the drive as its parameter): 12 sites, 5.76 x 3.78 um
+(21.7728 um2), one site wider than irt_dly_1 for the second output finger.
+The committed LEF is `lib/irt_dly_2.lef`.  The sign-off tests that run over
+every cell of `cells.CELLS` (`tests/test_drc.py`, `test_lvs.py`,
+`test_xor.py`, `test_template.py`, `test_edges.py`, `test_lef.py`) include
+it; they were not run as part of the characterisation described here.
+
+## Liberty
+
+Made on 2026-12-17, on the layout with the template's edge rule, by
+
+    .venv/bin/irtick char --corner tt,ss irt_dly_2 --out build/char
+    .venv/bin/irtick char --corner tt,ss --bias 0.55 irt_dly_2 --out build/char-bias
+
+each followed by a copy into `lib/` (24 s wall for the two commands, one
+after the other): `irt_dly_2_tt_1p20V_25C.lib`, `irt_dly_2_ss_1p08V_125C.lib`,
+`irt_dly_2_tt_1p20V_25C_bias0p55V.lib`, `irt_dly_2_ss_1p08V_125C_bias0p55V.lib`.
+Benches, corners, thresholds, entries and pins are those of irt_dly_1's files
+(docs/irt_dly_1.md, section "Liberty"), at the same nominal bias 0.70 V and
+second bias 0.55 V, both chosen on irt_dly_1's sweep.  The grid is the kit's
+grid of drive-2 cells (`nldm.grid`; a test compares it with the kit's
+sg13g2_buf_2 tables): input slew 0.0186 to 2.5074 ns as for drive 1, load
+0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6 pF, so `max_capacitance` is
+0.6 pF, as the kit's sg13g2_buf_2 has it.  The reference point, the second
+entry of each index, is input slew 0.0966 ns and load 0.0468 pF.
+
+| | tt 0.70 V | ss 0.70 V | tt 0.55 V | ss 0.55 V |
+|---|---|---|---|---|
+| cell_rise / cell_fall at 0.0966 ns, 0.0468 pF (ns) | 0.3925 / 0.4183 | 0.5273 / 0.5553 | 0.9939 / 1.0818 | 1.1677 / 1.2525 |
+| rise / fall transition there (ns) | 0.0977 / 0.0963 | 0.1513 / 0.1559 | 0.0993 / 0.1240 | 0.1523 / 0.1781 |
+| cell_rise / cell_fall at 2.5074 ns, 0.6 pF (ns) | 1.4477 / 1.1980 | 2.0501 / 1.9438 | 2.2297 / 1.7236 | 2.7369 / 2.5270 |
+| A / BIAS / Y own capacitance (fF) | 4.40 / 3.36 / 3.44 | 4.24 / 3.24 / 3.49 | 4.39 / 3.19 / 3.44 | 4.26 / 3.06 / 3.49 |
+| leakage !A / A (pW) | 313.5 / 252.7 | 1744.0 / 1342.9 | 313.5 / 252.7 | 1744.0 / 1342.9 |
+
+Each delay of the 0.55 V files over the nominal file's at the same point,
+least to greatest: 1.44 to 3.03 at tt, 1.30 to 2.67 at ss.  Beside
+irt_dly_1 at its own reference point (twice the load here), the nominal-bias
+delays are 3.7% (rise) and 6.2% (fall) longer at tt; the A capacitance is the
+same (same first stage), Y's own capacitance 1.6 times, the leakage 1.26 times
+at tt.
+
+The Verilog model `build/irt_dly_2.v` (written by `irtick build` from the
+committed tt file) holds `(A => Y) = (0.3925, 0.4183)`.
+
+## Bias sweep
+
+Delay A to Y versus BIAS at the reference point (input slew 0.0966 ns, load
+0.0468 pF).  Made by `.venv/bin/python -m irtick.char.sweep irt_dly_2` on
+2026-12-17 (9 s wall).  The nominal bias is **0.70 V**, the stated range of
+monotonic control **0.45 V to 1.08 V**, the same as irt_dly_1's; over every
+swept point in it, ends included, the delay falls strictly with rising bias on
+both edges at tt and at ss ("monotonic over 0.45 to 1.08 V: yes").  At the
+bottom end the tt delay is 8.5 times (rise) and 9.3 times (fall) its value at
+the nominal bias.  The points at 0.40 V and above 1.08 V are outside the
+claim.
+
+| BIAS (V) | tt rise (ns) | tt fall (ns) | ss rise (ns) | ss fall (ns) |
+|---|---|---|---|---|
+| 0.40 | 8.4242 | 10.2614 | 7.1485 | 8.2233 |
+| 0.45 | 3.3517 | 3.8840 | 3.3601 | 3.7141 |
+| 0.50 | 1.6782 | 1.8708 | 1.8533 | 2.0040 |
+| 0.55 | 0.9939 | 1.0818 | 1.1677 | 1.2525 |
+| 0.60 | 0.6642 | 0.7155 | 0.8228 | 0.8780 |
+| 0.65 | 0.4903 | 0.5257 | 0.6354 | 0.6739 |
+| 0.70 (nominal) | 0.3925 | 0.4183 | 0.5273 | 0.5553 |
+| 0.75 | 0.3346 | 0.3536 | 0.4625 | 0.4839 |
+| 0.80 | 0.2991 | 0.3133 | 0.4227 | 0.4403 |
+| 0.85 | 0.2770 | 0.2878 | 0.3980 | 0.4132 |
+| 0.90 | 0.2630 | 0.2715 | 0.3823 | 0.3960 |
+| 0.95 | 0.2540 | 0.2609 | 0.3718 | 0.3846 |
+| 1.00 | 0.2480 | 0.2538 | 0.3645 | 0.3768 |
+| 1.05 | 0.2438 | 0.2488 | 0.3592 | 0.3711 |
+| 1.08 | 0.2418 | 0.2465 | 0.3568 | 0.3685 |
+| 1.10 | 0.2407 | 0.2452 | 0.3553 | 0.3669 |
+| 1.15 | 0.2384 | 0.2426 | 0.3523 | 0.3637 |
+| 1.20 | 0.2365 | 0.2405 | 0.3499 | 0.3611 |
+
+## Logic check on the extracted netlist
+
+The sequence, timing and verdict of docs/irt_dly_1.md (section "Logic check on
+the extracted netlist"), with the load 0.0468 pF.  Made by
+`.venv/bin/python -m irtick.char.functional irt_dly_2` on 2026-12-17 (5 s wall):
+
+```
+model (iverilog): 0110100111001
+tt: 0.000 1.200 1.200 0.000 1.200 0.000 0.000 1.200 1.200 1.200 0.000 0.000 1.200
+ss: 0.000 1.080 1.080 0.000 1.080 0.000 0.000 1.080 1.080 1.080 0.000 0.000 1.080
+all samples match the model
+```
+
+## Figures a test checks
+
+Each test below is parametrised over every built cell and runs on irt_dly_2 as
+on irt_dly_1; the cases that test a gate itself (damaged copies, planted bugs,
+made-up verdict inputs) run on irt_dly_1 only, except where said.
+
+| Figure | Test |
+|---|---|
+| every entry, pin capacitance, leakage and area of the four files within 1%, or 0.5 ps for times, of a regeneration by the commands above; OpenSTA reads each regenerated file cleanly; a cell_fall entry halved in a copy fails (irt_dly_2 too); the nominal tt file fails against the 0.55 V regeneration (irt_dly_2 too) | `tests/test_char_regen.py` |
+| OpenSTA 3.1.0 reads each of the four committed files with no Warning or Error line and reports the cell, its pins and the A to Y arc | `tests/test_liberty_sta.py`, `tests/test_char_bias2.py` |
+| entry types, header, grid (the kit's drive-2 grid), `max_transition`, `max_capacitance`, `min_capacitance`, reference point | `tests/test_liberty.py` |
+| the arc at input slew 2.5074 ns and load 0.001 pF re-simulated by the tests' own deck, at both corners and both biases: the four tables within 5% or 2 ps, A, BIAS and Y capacitance within 10%, leakage within 5%; a swapped edge and the greatest entry of each table fail there, and so does the least delay except where the point holds it | `tests/test_char_arc.py` |
+| every cell_rise and cell_fall entry larger at 0.55 V than at 0.70 V, both corners | `tests/test_char_bias2.py` |
+| the sweep monotonic over 0.45 to 1.08 V, both edges, both corners; each edge more than 2 times slower at 0.45 than at 1.08 V; the 0.70 V row equals the Liberty reference point; the table above equals a new sweep within 1% or 0.5 ps | `tests/test_bias_sweep.py` |
+| the extracted netlist follows `build/irt_dly_2.v` at tt and ss; the model with `not` for `buf`, and the netlist with A and Y exchanged, fail (irt_dly_2 too) | `tests/test_functional.py` |
+| the specify delays equal the tt file's reference point; a changed delay, swapped rise and fall, the ss file, a missing model, specify block or Liberty file fail (irt_dly_2 too) | `tests/test_char_verilog.py` |
+| its rows in docs/compare.md | `tests/test_compare.py` (see docs/compare.md) |
+
+In a run of the tests on 2026-12-17 the re-simulated arc differed from the
+files by at most 0.88% (tt fall_transition, 0.70 V) in the four tables and
+2.3% (ss A fall capacitance, 0.55 V) in the pin capacitances and leakage.
+
+## Not done here
+
+- At tt and 0.55 V the re-simulated point (slew 2.5074 ns, load 0.001 pF)
+  itself holds the least cell_fall of the table, as for irt_dly_1, so the case
+  "the least entry put in its place fails" cannot be run for that table (a
+  listed miss in UNMET.md).
+- The independent re-simulation covers one table point, at the first load, as
+  for irt_dly_1; the other 48 points, the loads beyond irt_dly_1's grid (0.36
+  and 0.6 pF) among them, are checked only against a regeneration by the same
+  benches.
+- The nominal and second bias were chosen on irt_dly_1's sweep and not chosen
+  again for irt_dly_2; its own sweep (above) shows the same range holds.
+- No internal power tables; no resistance in the extraction; linear input
+  ramps (as for irt_dly_1).
+- The block (`irtick block`, docs/block.md) is outside this page; whether it
+  places irt_dly_2 is stated there.
