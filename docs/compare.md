@@ -83,9 +83,9 @@ Made by `python -m irtick.char.compare` on 2026-12-17.  Point: input slew 0.0966
 | sg13g2_buf_1 | ss | - | 0.0234 | 7.2576 | 2.115 | 0.2179 | 0.2081 | 0.2179 | 0.1604 | 0.1312 | 531.7 | 4.57 | 4.69 |
 | sg13g2_dlygate4sd1_1 | ss | - | 0.0234 | 14.5152 | 1.395 | 0.3268 | 0.3438 | 0.3438 | 0.1607 | 0.1299 | 914.9 | 9.41 | 9.98 |
 | sg13g2_dlygate4sd2_1 | ss | - | 0.0234 | 14.5152 | 1.394 | 0.4074 | 0.4364 | 0.4364 | 0.1620 | 0.1370 | 957.9 | 11.21 | 11.67 |
-| sg13g2_dlygate4sd3_1 | ss | - | 0.0234 | 16.3296 | 1.419 | 0.7086 | 0.7379 | 0.7379 | 0.1777 | 0.1614 | 1811.3 | 16.03 | 16.35 |
+| sg13g2_dlygate4sd3_1 | ss | - | 0.0234 | 16.3296 | 1.419 | 0.7086 | 0.7379 | 0.7379 | 0.1777 | 0.1614 | 1811.3 | 16.02 | 16.35 |
 | irt_dly_2 | ss | 0.70 | 0.0468 | 21.7728 | 4.245 | 0.5273 | 0.5553 | 0.5553 | 0.1513 | 0.1559 | 1543.5 | 16.46 | n/a |
-| irt_dly_2 | ss | 0.55 | 0.0468 | 21.7728 | 4.263 | 1.1677 | 1.2525 | 1.2525 | 0.1523 | 0.1781 | 1543.5 | 16.80 | n/a |
+| irt_dly_2 | ss | 0.55 | 0.0468 | 21.7728 | 4.263 | 1.1677 | 1.2525 | 1.2525 | 0.1523 | 0.1781 | 1543.5 | 16.79 | n/a |
 | sg13g2_buf_2 | ss | - | 0.0468 | 9.0720 | 2.453 | 0.2380 | 0.2317 | 0.2380 | 0.1608 | 0.1340 | 882.3 | 7.29 | 8.10 |
 
 <!-- compare table: end -->
@@ -120,7 +120,7 @@ transitions within 3.6% (sg13g2_buf_2 fall at tt), A capacitances 12.6 to
 21.5% below it (the plain deck counts the whole charge of a full swing;
 largest: sg13g2_buf_2 at ss), one leakage state 27.5% above it (sg13g2_buf_1
 with A high at tt; the cell means within 15%), the kit's internal energy
-within 11.1% (sg13g2_buf_2 at ss), and this module's energy within 0.5%.  The
+within 11.1% (sg13g2_buf_2 at ss), and this module's energy within 0.4%.  The
 irtick cells run on the same extracted netlists in both decks; their largest
 difference was 1.3% (A capacitance of irt_dly_2 at 0.55 V and ss).
 
@@ -158,6 +158,59 @@ that must catch each; an unpatched copy passes every one:
 | `bilinear_axes_swapped` | slew looked up in the load index and the reverse | the interpolation on a made-up table; at the compared points every figure stays the same (asserted) |
 | `energy_keeps_load` | C_load x VDD^2 left inside the internal energy | the module's energy against the plain deck, every row (18) |
 | `kit_energy_not_halved` | the kit's internal energy as rise_power + fall_power | the kit's energy against the plain deck, every kit row (10) |
+
+## Repeatability
+
+A figure of the same commit must not move from run to run: a just-past-the-limit
+case is sized against the rounding of the written figure and the figure's
+run-to-run spread.  What was measured on 2026-12-17 (one machine, 8 cores),
+on the layout of irt_dly_1 at commits 8f9b44a and 24ef3b3:
+
+- klayout-pex is not repeatable in form.  `kpex extract --2.5D` run on one GDS
+  (each run its own process, some with `PYTHONHASHSEED=0`) wrote 5 different
+  netlists of one circuit in 24 runs (8f9b44a) and 4 in 10 runs (24ef3b3):
+  KLayout's netlist extraction numbered the unnamed nets differently, ordered
+  the subcircuit's ports `Y BIAS ...` or `BIAS Y ...` and, at 24ef3b3, the
+  devices differently; the capacitors follow the net names.  Values were the
+  same.  The LVS step alone (`klayout -b -r sg13g2.lvs`, 8 runs, and 8 more
+  with `threads(1)` added to a copy of the deck) did the same, so the cause is
+  in KLayout's extraction, not in a setting of ours.
+- ngspice is repeatable: the same deck text gives the same output to the last
+  digit.  But its result depends on the netlist's form in the last digits.
+  On every form, each Liberty table entry, pin capacitance and leakage (both
+  corners, both biases), each bias-sweep point and each figure of the plain
+  and independent test decks came out the same (one BIAS capacitance of the
+  independent deck within 1e-11), while the energies of this page took up to
+  3 values per cell: up to 0.034% apart at 8f9b44a and 0.098% at 24ef3b3
+  (sg13g2_buf_1 at ss: 4.5702, 4.5730 and 4.5746 fJ; sg13g2_dlygate4sd3_1 at
+  ss: 16.0230, 16.0246 and 16.0256 fJ; an earlier CI run read 16.0257 and
+  16.0248 fJ).  The kit cells' figures move too, though their own netlist
+  does not change: they share one session with the irtick cells.
+- The fix: every extraction is rewritten in one fixed form
+  (`irtick.signoff.pex.canonical`: ports in the schematic's order; devices
+  and unnamed nets ordered by colour refinement of the circuit itself, so the
+  extractor's numbers and line order do not matter; capacitors sorted).  The
+  24 and the 10 netlists above, 20 more extractions at 24ef3b3 and 8 of
+  irt_dly_2 each gave one fixed netlist per cell, and the figures on it were
+  the same in two runs of every deck (tables, sweep, energy).
+  `tests/test_pex.py` extracts the cell three times and compares the files
+  and renumbers a real extraction; `tests/test_compare.py` runs the energy
+  deck a second time and compares every figure.  The table above was made
+  after the fix (the run it names, irt_dly_2 included).  The table made
+  earlier the same day, before the fix, differed from it in two figures, each
+  by one unit of the last written digit: the energy of sg13g2_dlygate4sd3_1 at
+  ss (16.03 then, 16.02 fJ now) and of irt_dly_2 at 0.55 V and ss (16.80,
+  16.79 fJ); the Liberty files of both irtick cells, regenerated after the
+  fix, were byte for byte those made before it.
+
+The planted cases on this table (`tests/test_compare.py`,
+`test_one_written_figure_just_past_the_limit_fails_alone`) aim one unit of the
+column's last written digit beyond or within the limit and then write the
+figure with the column's digits, so each clears the limit by half a unit
+whatever the rounding, on three rows (sg13g2_dlygate4sd3_1 at ss, irt_dly_2
+at 0.70 V and ss, sg13g2_buf_2 at tt); `tests/test_compare_units.py` checks that on 300 made
+figures per column and on three energies that sg13g2_dlygate4sd3_1 read at ss
+(16.0241, 16.0248 and 16.0257 fJ).
 
 ## Judgement
 

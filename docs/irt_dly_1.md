@@ -12,7 +12,12 @@ Every figure below comes from ngspice 45 with the kit's `cornerMOSlv.lib`
 sections on the klayout-pex 2.5D netlist of the cell (`kpex --2.5D`,
 capacitances only, no resistors), one ngspice session per corner, one thread
 per session (`set num_threads=1` in a copy of the kit's `.spiceinit` beside
-each deck).  Corners: tt = `mos_tt`, 1.20 V, 25 C; ss = `mos_ss`, 1.08 V, 125 C.
+each deck).  klayout-pex writes the same circuit in different forms from run
+to run (net numbers, port and capacitor order); the product rewrites each
+extraction in one fixed form (`irtick.signoff.pex.canonical`), so the same
+layout gives the same decks and the same figures to the last digit
+(docs/compare.md, section "Repeatability").  Corners: tt = `mos_tt`,
+1.20 V, 25 C; ss = `mos_ss`, 1.08 V, 125 C.
 Input edges are linear ramps whose 20-80% time is the stated slew (a ramp lasts
 slew/0.6); delays are 50%-50%; Y drives only the stated load capacitor.
 
@@ -105,7 +110,9 @@ either logic threshold (each alone).
 `irtick char --corner tt,ss irt_dly_1` writes `irt_dly_1_tt_1p20V_25C.lib` and
 `irt_dly_1_ss_1p08V_125C.lib` (default folder `build/char`); the committed
 copies in `lib/` were made by that command followed by a copy into `lib/`,
-last on 2026-12-17 after the template's edge rule changed the layout.
+last on 2026-12-17 after the template's edge rule changed the layout (and
+made again after the extraction's fixed form came in: byte for byte the
+same).
 It draws the cell with klayout.db (the same drawing code as `irtick build`),
 extracts it with klayout-pex, and runs one ngspice session per corner (the two
 corners side by side) at BIAS 0.70 V.
@@ -227,10 +234,11 @@ Heavy results (per cell: one extraction, one `irtick char` run per bias, the
 sweep, the independent run per bias, the logic check) are made once per
 pytest run under `build/test-char/<run id>/` and shared by all xdist workers
 through a file lock; tests that share one carry the same `xdist_group`, one
-group per cell.  On 2026-12-17 this
-set (189 tests) took 36 s of wall time with 4 workers on this 8-core machine;
-`irtick char --corner tt,ss irt_dly_1` alone took 26 s (extraction about 13 s,
-the two ngspice sessions side by side about 13 s).
+group per cell.  On 2026-12-17 this set together with
+`tests/test_compare*.py` and `tests/test_pex.py`, over irt_dly_1 and
+irt_dly_2 (617 tests), took 55 s of wall time with 4 workers on this 8-core
+machine (shared with other work); `irtick char --corner tt,ss` for both cells
+at both biases, the four commands one after the other, took 51 s.
 
 ## Not done here
 

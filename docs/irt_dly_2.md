@@ -27,8 +27,12 @@ Made on 2026-12-17, on the layout with the template's edge rule, by
     .venv/bin/irtick char --corner tt,ss --bias 0.55 irt_dly_2 --out build/char-bias
 
 each followed by a copy into `lib/` (24 s wall for the two commands, one
-after the other): `irt_dly_2_tt_1p20V_25C.lib`, `irt_dly_2_ss_1p08V_125C.lib`,
-`irt_dly_2_tt_1p20V_25C_bias0p55V.lib`, `irt_dly_2_ss_1p08V_125C_bias0p55V.lib`.
+after the other), and made again the same day after every extraction was
+rewritten in one fixed form (`irtick.signoff.pex.canonical`, docs/compare.md,
+section "Repeatability"): the files came out byte for byte the same.
+Files: `irt_dly_2_tt_1p20V_25C.lib`, `irt_dly_2_ss_1p08V_125C.lib`,
+`irt_dly_2_tt_1p20V_25C_bias0p55V.lib`,
+`irt_dly_2_ss_1p08V_125C_bias0p55V.lib`.
 Benches, corners, thresholds, entries and pins are those of irt_dly_1's files
 (docs/irt_dly_1.md, section "Liberty"), at the same nominal bias 0.70 V and
 second bias 0.55 V, both chosen on irt_dly_1's sweep.  The grid is the kit's
