@@ -8,7 +8,7 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| irt_rbias (replica-bias generator) and its DC test | not built yet: the first issue builds the spine on irt_dly_1 only |
+| irt_rbias (replica-bias generator) and its DC test | not built yet: the delay stages and the template were built first |
 | irt_sati_1 (threshold-inverter sampler) | not built yet |
 | irt_tdctap_1 (delay stage plus sampling flop) | not built yet |
 | irt_bbpd_1 (bang-bang phase detector) | not built yet |
@@ -34,7 +34,7 @@ release is cut while it holds a row.
 | Verilog model at the second bias | the Verilog specify delays of irt_dly_1 and irt_dly_2 come from the nominal-bias tt Liberty only |
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
 | block that uses every cell of the specification | the block uses irt_dly_1, the only cell built |
-| CI within 60 minutes over all cells | only one cell exists; the present suite is timed in the CI log |
+| CI within 60 minutes over all cells | two of the specification's cells exist; `.ci/run` prints its run time on every run, so the figure over all cells is not known yet |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |
 | block figures against an independent simulation | the slacks, areas and counts in docs/block.md come from the flow's own reports (OpenSTA with OpenRCX parasitics); no separate simulation checks them |
 | SDC, derates, limits and corner-RC pairs against the specification's values | the specification states none for the block; the test compares the SDC and the flow's corner and RC choice with the values stated in docs/block.md instead |
