@@ -234,17 +234,15 @@ DRC and LVS run side by side after the flow.
 ## Results
 
 Made by `IRTICK_NUM_CORES=3 .venv/bin/irtick block` (output `build/block/`)
-on 2026-12-17, 12:54 to 12:56 UTC, with NUM_CORES=3, OR_SEED=42, OpenROAD
-26Q2, KLayout 0.30.8, the committed `lib/irt_dly_1.lef`, `lib/irt_dly_2.lef`
-and `lib/irt_dly_1_tt_1p20V_25C.lib`, and `build/irt_dly_<1,2>.gds` and
-`.cdl` from `irtick build` of the same tree.  irt_dly_2's typical Liberty was
-not yet committed: the run read `lib/irt_dly_2_tt_1p20V_25C.lib` written by
-`irtick char --corner tt irt_dly_2` of the same tree and copied there for the
-run.  Wall time 96 s on a shared 8-core machine (`time`: 1 min 36 s): flow
-63 s, then DRC 32 s and LVS 7 s side by side.  The whole of
-`tests/test_block_units.py` and `tests/test_block_flow.py`, which runs the
-flow once, took 152 s (2 min 34 s wall, 138 tests) with `pytest -n 2 --dist loadgroup` and
-IRTICK_NUM_CORES=3 (2026-12-17, from 12:56 UTC).  No 2-core machine was tried.
+on 2026-12-17, 12:59 to 13:01 UTC, with NUM_CORES=3, OR_SEED=42, OpenROAD
+26Q2, KLayout 0.30.8, the committed `lib/irt_dly_<1,2>.lef` and
+`lib/irt_dly_<1,2>_tt_1p20V_25C.lib`, and `build/irt_dly_<1,2>.gds` and
+`.cdl` from `irtick build` of the same tree.  Wall time 98 s on a shared
+8-core machine (`time`: 1 min 38 s): flow 61 s, then DRC 37 s and LVS 7 s
+side by side.  The whole of `tests/test_block_units.py` and
+`tests/test_block_flow.py`, which runs the flow once, took 167 s (2 min 49 s wall, 138 tests) with
+`pytest -n 2 --dist loadgroup` and IRTICK_NUM_CORES=3 (2026-12-17, from 13:01 UTC).  No
+2-core machine was tried.
 `tests/test_block_flow.py::test_docs_state_this_runs_figures` reruns the flow
 and compares the counts and verdicts below with its own run (worst slack
 within 0.05 ns).
@@ -254,13 +252,13 @@ within 0.05 ns).
 |---|---|
 | cells (without fill) | 90 |
 | irtick cells | 32 |
-| fill cells | 221 |
+| fill cells | 216 |
 | cell area | 2037.6 um2 |
 | core area / die area | 4164.1 / 10238.7 um2 |
 | utilization | 48.9 % |
-| setup worst slack | 8.727 ns |
-| hold worst slack | 0.784 ns |
-| worst slack | 0.784 ns |
+| setup worst slack | 8.741 ns |
+| hold worst slack | 0.785 ns |
+| worst slack | 0.785 ns |
 | router violations | 0 |
 | kit DRC items | 0 (862 rule categories run) |
 | kit LVS | netlists match |
@@ -271,8 +269,8 @@ The 90 cells are the 32 stages (16 irt_dly_1, 16 irt_dly_2), 17
 sg13g2_dfrbp_1, 15 sg13g2_xor2_1, 8 sg13g2_or4_1, 4 sg13g2_or2_1, the 3
 line buffers `seg1` .. `seg3` (sg13g2_buf_1), 3 sg13g2_buf_1 the resizer
 added (`fanout1` .. `fanout3`), and the clock tree's 5 sg13g2_buf_2 and 3
-sg13g2_inv_1 (load inverters whose outputs are open).  The 221 fill cells
-are 140 sg13g2_decap_8, 28 sg13g2_decap_4, 27 sg13g2_fill_2 and 26
+sg13g2_inv_1 (load inverters whose outputs are open).  The 216 fill cells
+are 143 sg13g2_decap_8, 25 sg13g2_decap_4, 23 sg13g2_fill_2 and 25
 sg13g2_fill_1.  Slacks are OpenSTA's at the end of the flow with OpenRCX
 parasitics, typical corner only.  The LVS set two entries apart (the flops'
 open `Q_N` and the load inverters' open `Y`; see gate 3).
@@ -283,12 +281,12 @@ passed): on a Metal2 track at x = 43.68 um (dly0|dly1, row 2, R0), 43.68
 R0), 36.96 (dly24|dly25) and 53.76 (dly27|tap13, row 13, MX); the other 14
 off the tracks.  Shared edges that the placers made, with an irtick cell on
 one side (from `block_report.md`): 4 irtick|irtick (dly12|dly13,
-dly28|dly29, dly29|dly31, dly5|dly4), one of them on a track (dly28|dly29,
-irt_dly_1|irt_dly_2 at 43.68 um, row 15, MX); 6 irtick|kit or kit|irtick with a logic or clock cell
-(e.g. dly14|tap6, dly7|tap3, dly4|clkload0, clkbuf_2_0__f_clk|dly23); 6 with
-a decap cell (4 with the decap on the left, 2 on the right) and 12 with a
-fill cell, 4 of them on a track.  The router needed four iterations
-(violation counts 30, 12, 2, 0) and ended with 0.
+dly13|dly15, dly21|dly22, dly30|dly31), none of them on a track in this run;
+7 with a logic cell (e.g. dly14|tap3, dly28|tap14, fanout3|dly20,
+tap12|dly29); 8 with a decap cell (5 with the decap on the right, 2 of them
+on a track: dly6|sg13g2_decap_8 at 47.04 um and dly5|sg13g2_decap_8 at 60.48
+um; 3 on the left) and 9 with a fill cell, 2 of them on a track.  The router
+needed four iterations (violation counts 29, 6, 21, 0) and ended with 0.
 
 ### The planted old BIAS pin
 
