@@ -295,7 +295,8 @@ needed four iterations (violation counts 29, 6, 21, 0) and ended with 0.
   flow starts; the edge gate names the BIAS pin 0 nm from both edges.
 - Not in CI, run once on 2026-12-17 with a scratch script that skipped the
   edge gate: the same design with that LEF copy for irt_dly_1 (irt_dly_2's
-  committed LEF) stopped in detailed routing with `[ERROR DRT-0206]
+  committed LEF; irt_dly_2's tt Liberty from `irtick char --corner tt
+  irt_dly_2`, before the committed one existed) stopped in detailed routing with `[ERROR DRT-0206]
   checkConnectivity error`, "BIAS 5 pin not visited": the BIAS pins of dly1,
   dly2 and dly3 (forced group A, joined through the on-track edge dly0|dly1
   at x = 43.68 um) and of dly4 and dly5 (placed by the flow, abutting off the
