@@ -29,6 +29,7 @@ from pathlib import Path
 from .. import corners, kit, paths
 from ..kit import MissingInput
 from ..signoff import drc as kit_drc
+from ..signoff import edges
 from ..signoff import lvs as kit_lvs
 from . import checks, design_files, placement
 
@@ -110,10 +111,6 @@ def num_cores() -> int:
 def edge_gate(views: list[CellViews]) -> None:
     """The template's edge gate (irtick.signoff.edges) on every LEF and GDS given to
     the block; CellRefused names each problem.  Runs before the flow starts."""
-    try:
-        from ..signoff import edges
-    except ImportError as e:
-        raise MissingInput(f"the edge gate irtick.signoff.edges cannot be loaded: {e}") from None
     found = []
     for v in views:
         found += [f"{v.name} ({v.lef.name}): {p}" for p in edges.problems(v.lef, v.gds, v.name)]
