@@ -304,3 +304,26 @@ needed four iterations (violation counts 29, 6, 21, 0) and ended with 0.
   the same day, the same design with irt_dly_1's LEF of that time (the old
   declaration) in place of both cells also stopped with DRT-0206 on BIAS.
   The kit DRC and LVS were not reached in these runs.
+
+### A block of another design
+
+Not in CI, run once on 2026-12-17 (13:15 to 13:22 UTC) to try the rule on a
+design that nobody tuned for: a scratch gate-level netlist (not committed) of
+a launch flop, a chain of 48 stages drawn at random (seed 7) from irt_dly_1
+(28) and irt_dly_2 (20), every third stage's output sampled by a
+sg13g2_dfrbp_1 (16 flops) and sg13g2_xor2_1 / sg13g2_and2_1 logic on the flop
+outputs; one BIAS port to all 48 stages; `CORE_UTILIZATION = 46`, no forced
+placement, no FILL_CELLS override, OR_SEED 11, the flow's defaults otherwise
+(the irtick cells dont_touch and on DONT_USE_CELLS, DONT_BUFFER_PORTS = 1), run
+with `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... finish` and the committed
+LEF and tt Liberty of both cells.  (A first try with 24 stages stopped in the
+platform's power grid, PDN-0185: the core was too narrow for its TopMetal
+straps.)  Result: detailed routing ended with 0 violations (26, 1, 2, 0 over
+four iterations); the kit DRC (`irtick.signoff.drc.run`, --no_density) found
+0 items; the kit LVS (`irtick.signoff.lvs.run` on a `write_cdl
+-include_fillers` netlist plus the kit's and both cells' CDL) said "Netlists
+match", its only cross-reference entries not a Match being the flops' open
+`Q_N` and the clock tree's load inverter's open `Y`, which gate 3 sets apart.
+The placers made 5 irtick|irtick edges (none on a Metal2 track in that run)
+and 46 edges between an irtick cell and a kit cell, 12 of them with a decap
+cell and 12 of the 46 on a track.
