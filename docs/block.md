@@ -325,5 +325,7 @@ four iterations); the kit DRC (`irtick.signoff.drc.run`, --no_density) found
 match", its only cross-reference entries not a Match being the flops' open
 `Q_N` and the clock tree's load inverter's open `Y`, which gate 3 sets apart.
 The placers made 5 irtick|irtick edges (none on a Metal2 track in that run)
-and 46 edges between an irtick cell and a kit cell, 12 of them with a decap
-cell and 12 of the 46 on a track.
+and 53 edges between an irtick cell and a kit cell (counted from its
+6_final.def with `irtick.block.checks.abutments`): 14 of them with a decap
+cell, 32 with a fill cell, 7 with a flop, buffer or XOR; 9 of the 53 on a
+Metal2 track.
