@@ -32,6 +32,19 @@ CORNERS: dict[str, Corner] = {
 NOMINAL_BIAS = 0.70
 
 
+# Points of the DC test of irt_rbias and irt_sati_1 (docs/irt_rbias.md): the
+# kit's tt, ss and ff MOS sections at their supplies, each at -40, 25 and 125 C.
+# The divider's rhigh resistors take the matching section of the kit's
+# cornerRES.lib (typical, worst-case high, best-case low resistance).
+DC_SUPPLY = {"tt": 1.20, "ss": 1.08, "ff": 1.32}
+DC_TEMPS = (-40.0, 25.0, 125.0)
+RES_SECTION = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}
+DC_POINTS: tuple[Corner, ...] = tuple(
+    Corner(name, f"mos_{name}", vdd, temp) for name, vdd in DC_SUPPLY.items() for temp in DC_TEMPS)
+# the open-loop comparison holds BIAS at its closed-loop value at this point
+DC_REFERENCE = Corner("tt", "mos_tt", 1.20, 25.0)
+
+
 class UnknownCorner(KeyError):
     pass
 
