@@ -17,8 +17,11 @@ LAYERS: dict[str, tuple[int, int]] = {
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
+    "SalBlock": (28, 0),
     "Via1": (19, 0),
     "NWell": (31, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
     "prBoundary": (189, 4),
 }
 

@@ -26,14 +26,29 @@ V1_C1 = 50       # Metal1 end-cap enclosure of Via1
 M2_A = 200       # Metal2 width
 M2_B = 210       # Metal2 space
 M2_C = 5         # Metal2 enclosure of Via1
+PSD_B = 310      # pSD space (rhigh implant to the tap's and the PMOS band's pSD)
 PSD_C = 180      # pSD enclosure of P+Activ in NWell
+PSD_D = 180      # pSD space to unrelated N+Activ in PWell
 PSD_I = 300      # pSD enclosure of a PFET gate
 PSD_J = 300      # pSD space to an NFET gate
 NW_C = 310       # NWell enclosure of P+Activ
 NW_D = 310       # NWell space to N+Activ
+# rhigh poly resistor (irt_rbias)
+RHI_A = 500      # rhigh GatPoly width (min)
+RHI_C = 180      # pSD and nSD enclosure of the rhigh GatPoly
+RHI_D = 200      # SalBlock space to Cont, min and max (exact)
+RHI_E = 180      # EXTBlock enclosure of the rhigh GatPoly
+RHI_F = 500      # SalBlock length (min)
+SAL_C = 200      # SalBlock extension over GatPoly
+EXTB_C = 310     # EXTBlock space to pSD
+CNTB_A = 160     # ContBar width (min and max)
+CNTB_A1 = 340    # ContBar length (min)
+CNTB_D = 70      # GatPoly enclosure of ContBar
+CNTB_H1 = 50     # Metal1 enclosure of ContBar
 
 _KIT_PREFIX = {"ACT": "Act", "GAT": "Gat", "CNT": "Cnt", "M1": "M1", "V1": "V1",
-               "M2": "Mn", "PSD": "pSD", "NW": "NW"}
+               "M2": "Mn", "PSD": "pSD", "NW": "NW",
+               "RHI": "Rhi", "SAL": "Sal", "EXTB": "EXTB", "CNTB": "CntB"}
 
 
 def kit_key(name: str) -> str:
