@@ -20,6 +20,7 @@ CNT_F = 110      # Cont on Activ to GatPoly
 M1_A = 160       # Metal1 width
 M1_B = 180       # Metal1 space
 M1_C1 = 50       # Metal1 end-cap enclosure of Cont
+M1_E = 220       # Metal1 space where one line is wider than 0.3 um over a run of more than 1 um
 V1_A = 190       # Via1 size
 V1_C = 10        # Metal1 enclosure of Via1
 V1_C1 = 50       # Metal1 end-cap enclosure of Via1

@@ -8,6 +8,7 @@ from typing import Callable
 import klayout.db as kdb
 
 from . import delay as _delay
+from . import rbias as _rbias
 from .draw import Canvas, Pin
 
 
@@ -24,6 +25,12 @@ CELLS: dict[str, CellDef] = {
     f"irt_dly_{d}": CellDef(f"irt_dly_{d}", "dly", d, _delay.draw, ("A", "BIAS", "Y", "VDD", "VSS"))
     for d in sorted(_delay.SITES)
 }
+CELLS["irt_rbias"] = CellDef("irt_rbias", "rbias", 1, _rbias.draw, ("BIAS", "VDD", "VSS"))
+
+# Families whose cells are logic cells (an input A, an output Y and the arc A->Y):
+# the timing characterisation, the logic check and the Verilog function cover these.
+LOGIC_FAMILIES = ("dly",)
+LOGIC_CELLS: dict[str, CellDef] = {n: d for n, d in CELLS.items() if d.family in LOGIC_FAMILIES}
 
 
 class UnknownCell(KeyError):

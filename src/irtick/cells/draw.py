@@ -66,8 +66,11 @@ class Canvas:
         return self.box("Via1", cx - h, cy - h, cx + h, cy + h)
 
 
-def frame(c: Canvas, width: int) -> None:
-    """Row frame of the template: outline, rails, taps, NWell, pSD and the bias track."""
+def frame(c: Canvas, width: int, bias_direction: str = "INPUT") -> None:
+    """Row frame of the template: outline, rails, taps, NWell, pSD and the bias track.
+
+    bias_direction: INPUT for a cell that takes its bias from the track, OUTPUT
+    for the cell that drives it (irt_rbias)."""
     H = T.HEIGHT
     c.box("prBoundary", 0, 0, width, H)
     # Metal1 rails
@@ -95,4 +98,4 @@ def frame(c: Canvas, width: int) -> None:
         raise ValueError(f"a cell {width} nm wide has no room for a BIAS pin inset "
                          f"{T.BIAS_PIN_INSET} nm from each side")
     pin = track.enlarged(-T.BIAS_PIN_INSET, 0)
-    c.pin(T.BIAS_PIN, T.BIAS_LAYER, pin, "INPUT")
+    c.pin(T.BIAS_PIN, T.BIAS_LAYER, pin, bias_direction)
