@@ -67,6 +67,12 @@ def obstructions(cell: kdb.Cell, pins: dict[str, list[tuple[str, kdb.Box]]]) -> 
     return out
 
 
+def drawn_directions(name: str) -> dict[str, str]:
+    """{pin: INPUT / OUTPUT / INOUT} as the cell's generator declares its pins."""
+    _cell, pins = cells.draw_into(kdb.Layout(), name)
+    return {p.name: p.direction for p in pins}
+
+
 def macro(gds: Path, name: str) -> str:
     ly = kdb.Layout()
     ly.read(str(gds))
@@ -82,7 +88,11 @@ def macro(gds: Path, name: str) -> str:
     lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {_um(boundary.width())} BY {_um(boundary.height())} ;",
              "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
+    drawn = drawn_directions(name)
     for pin in cdl.ports(text, name):
+        if drawn.get(pin) != DIRECTION[info[pin]]:
+            raise ValueError(f"{name}: pin {pin} is drawn {drawn.get(pin)}, the schematic "
+                             f"says {DIRECTION[info[pin]]}")
         lines += [f"  PIN {pin}", f"    DIRECTION {DIRECTION[info[pin]]} ;",
                   f"    USE {USE.get(pin, 'SIGNAL')} ;"]
         if pin in USE:

@@ -8,6 +8,9 @@ from . import cdl
 
 # Logic function of each family, as a Verilog primitive on (output, input)
 FUNCTION = {"dly": "buf"}
+# Families with no logic function: the module lists the ports and nothing else
+# (irt_rbias drives BIAS, an analogue level).
+NO_FUNCTION = ("rbias",)
 
 
 def model(name: str, arc_delays_ns: dict[tuple[str, str], tuple[float, float]] | None) -> str:
@@ -22,7 +25,9 @@ def model(name: str, arc_delays_ns: dict[tuple[str, str], tuple[float, float]] |
     lines = [f"// {name}: function of the hand schematic; power pins implicit, as the kit's models.",
              "`timescale 1ns/1ps", f"module {name} ({', '.join(outs + ins)});"]
     lines += [f"  output {p};" for p in outs] + [f"  input {p};" for p in ins]
-    if d.family == "dly":
+    if d.family in NO_FUNCTION:
+        lines.append("  // no logic function")
+    elif d.family == "dly":
         lines.append(f"  {FUNCTION['dly']} (Y, A);")
     else:
         raise ValueError(f"no Verilog function for family {d.family}")
