@@ -58,8 +58,12 @@ def main(argv: list[str] | None = None) -> int:
             names = _names(args.cells)
             corner_list = corners.parse(args.corner)
             from .char import liberty_run
-            for p in liberty_run.characterise(names, corner_list, args.out, bias=args.bias):
-                print(p)
+            try:
+                for p in liberty_run.characterise(names, corner_list, args.out, bias=args.bias):
+                    print(p)
+            except liberty_run.BiasNotApplied as e:
+                print(f"irtick: {e}", file=sys.stderr)
+                return EXIT_USAGE
         elif args.cmd == "block":
             from .block import flow
             from .kit import MissingInput

@@ -27,10 +27,11 @@ class LibertyCheckFailed(AssertionError):
     """A Liberty gate found a fault."""
 
 
-def sta_read(lib: Path, cell: str) -> str:
+def sta_read(lib: Path, cell: str, arcs: bool = True) -> str:
     """Read `lib` with OpenSTA and report the cell.  Fails (raises) on a missing
     file, a non-zero exit, any output line with 'Warning' or 'Error' in it, or a
-    report that does not list the cell's pins and its timing arcs."""
+    report that does not list the cell's pins and its timing arcs (arcs=False:
+    a cell without arcs, whose report must list none)."""
     lib = Path(lib)
     if not lib.is_file():
         raise liberty.LibertyError(f"Liberty file missing: {lib}")
@@ -49,22 +50,23 @@ def sta_read(lib: Path, cell: str) -> str:
         except subprocess.TimeoutExpired as e:
             raise LibertyCheckFailed(f"OpenSTA timed out on {lib}") from e
     out = proc.stdout + proc.stderr
-    fails = sta_verdict(proc.returncode, out, cell)
+    fails = sta_verdict(proc.returncode, out, cell, arcs)
     if fails:
         raise LibertyCheckFailed(f"OpenSTA on {lib}: " + "; ".join(fails))
     return out
 
 
-def sta_verdict(returncode: int, out: str, cell: str) -> list[str]:
+def sta_verdict(returncode: int, out: str, cell: str, arcs: bool = True) -> list[str]:
     """Faults in an OpenSTA run that read a Liberty file and reported `cell`:
-    a non-zero exit, any line with Warning or Error (any case), no cell report."""
+    a non-zero exit, any line with Warning or Error (any case), no cell report,
+    no timing arcs in it (arcs=False: any timing arc in it)."""
     fails = []
     if returncode != 0:
         fails.append(f"exit {returncode}")
     fails += [ln.strip() for ln in out.splitlines()
               if "warning" in ln.lower() or "error" in ln.lower()][:5]
-    if not re.search(rf"^Cell {re.escape(cell)}$", out, re.M) or "Timing arcs" not in out:
-        fails.append(f"no report of cell {cell}")
+    if not re.search(rf"^Cell {re.escape(cell)}$", out, re.M) or ("Timing arcs" in out) != arcs:
+        fails.append(f"no report of cell {cell}" + ("" if arcs else " without timing arcs"))
     return fails
 
 

@@ -13,7 +13,7 @@ from ..corners import NOMINAL_BIAS, Corner
 from ..layers import LAYERS
 from ..signoff import pex
 from ..views import liberty
-from . import bench, nldm
+from . import bench, nldm, static
 
 # The second bias point of the delay Liberty (V): the specification, section
 # "Proof for this project", asks for delay Liberty at the nominal bias and at one
@@ -130,16 +130,41 @@ def run_corners(dut: bench.Dut, corner_list: list[Corner], bias: float, work: Pa
         return [f.result() for f in futs]
 
 
+class BiasNotApplied(ValueError):
+    """--bias given for a cell that drives BIAS itself."""
+
+
+def characterise_static(dut: bench.Dut, area: float, corner_list: list[Corner], out_dir: Path,
+                        work: Path) -> list[Path]:
+    """Liberty of a cell with no arc (static.py): one operating point per corner,
+    the corners side by side."""
+    with ThreadPoolExecutor(max_workers=len(corner_list)) as ex:
+        results = list(ex.map(lambda c: static.run_corner(dut, c, work / c.name), corner_list))
+    written = []
+    for res in results:
+        path = liberty_path(out_dir, dut.cell, res.corner)
+        info = static.library_info(dut.cell, res.corner, library_name(dut.cell, res.corner, NOMINAL_BIAS))
+        liberty.write(path, info, [static.cell_view(res, area)])
+        written.append(path)
+    return written
+
+
 def characterise(names: list[str], corner_list: list[Corner], out_dir: Path,
                  bias: float = NOMINAL_BIAS) -> list[Path]:
     """Liberty <cell>_<corner suffix>.lib for each cell and corner, in out_dir
     (at another bias than the nominal one, see library_name).  Nothing is
     written for a cell unless all its corners ran."""
     out_dir = Path(out_dir)
+    fixed = [n for n in names if cells.get(n).family in static.FAMILIES]
+    if fixed and abs(bias - NOMINAL_BIAS) > 1e-9:
+        raise BiasNotApplied(f"{', '.join(fixed)} drive BIAS: no bias is applied to them")
     written = []
     for name in names:
         work = out_dir / "work" / name
         dut, area = extract(name, work)
+        if name in fixed:
+            written += characterise_static(dut, area, corner_list, out_dir, work)
+            continue
         results = run_corners(dut, corner_list, bias, work)
         for res in results:
             path = liberty_path(out_dir, name, res.corner, bias)
