@@ -7,7 +7,9 @@ build/test-char/<run id>/<name> (the name includes the cell) while holding a
 file lock, and its result is kept as JSON beside it.  A build that failed
 leaves its error there, so every test that needs it fails too.
 
-CELLS: every built cell (irtick.cells.CELLS); the char gates run on each.
+CELLS: every built logic cell (irtick.cells.LOGIC_CELLS: input A, output Y, the
+arc A->Y); the timing gates run on each.  irt_rbias, which has no arc, has its
+own gates (test_rbias_char.py).
 CELL: the cell on which the cases that test a gate itself (damaged copies,
 planted bugs, made-up verdict inputs) are run.
 
@@ -32,7 +34,7 @@ from irtick import cells, paths
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.kit import MissingInput, ngspice_dir
 
-CELLS = tuple(sorted(cells.CELLS))
+CELLS = tuple(sorted(cells.LOGIC_CELLS))
 CELL = "irt_dly_1"
 CORNER_NAMES = ("tt", "ss")
 RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"solo-{os.getpid()}-{uuid.uuid4().hex[:8]}"

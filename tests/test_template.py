@@ -83,8 +83,12 @@ def template_problems(ly: kdb.Layout, c: kdb.Cell) -> list[str]:
         p.append("NWell edges differ from the template")
     want_psd = box(-T.PSD_OVER_EDGE, T.VSS_Y - T.PTAP_PSD_HALF, W + T.PSD_OVER_EDGE, T.VSS_Y + T.PTAP_PSD_HALF) \
         + box(-T.PSD_OVER_EDGE, T.PSD_Y0, W + T.PSD_OVER_EDGE, T.PSD_Y1)
-    if not (psd ^ want_psd.merged()).is_empty():
-        p.append("pSD edges differ from the template")
+    # rhigh resistors (irt_rbias) add their implant, pSD = nSD = EXTBlock, clear of the bands
+    ext = _region(ly, c, "EXTBlock")
+    if not (psd ^ (want_psd + ext).merged()).is_empty():
+        p.append("pSD edges differ from the template (its bands and the rhigh implants)")
+    if not (ext & want_psd).is_empty():
+        p.append("a rhigh implant overlaps the template's pSD")
     track = box(0, T.BIAS_Y - T.BIAS_WIDTH // 2, W, T.BIAS_Y + T.BIAS_WIDTH // 2)
     if not (_region(ly, c, "Metal2") ^ track).is_empty():
         p.append("Metal2 is not exactly the bias track")
@@ -171,4 +175,20 @@ def test_pin_check_catches_a_short_pin():
 def test_template_check_fails_on_a_removed_layer(layer):
     ly, c = _load("irt_dly_1")
     c.shapes(ly.find_layer(*LAYERS[layer])).clear()
+    assert template_problems(ly, c)
+
+
+@pytest.mark.parametrize("layer", ["EXTBlock", "pSD"])
+def test_template_check_fails_on_a_rhigh_implant_layer_removed(layer):
+    """irt_rbias: pSD must be the template's bands plus the rhigh implant boxes."""
+    ly, c = _load("irt_rbias")
+    c.shapes(ly.find_layer(*LAYERS[layer])).clear()
+    assert template_problems(ly, c)
+
+
+def test_template_check_fails_on_a_rhigh_implant_over_a_band():
+    ly, c = _load("irt_rbias")
+    for name in ("EXTBlock", "pSD"):
+        li = ly.find_layer(*LAYERS[name])
+        c.shapes(li).insert(kdb.Box(1000, T.PSD_Y0 - T.GRID, 2000, T.PSD_Y0 + 400))
     assert template_problems(ly, c)
