@@ -20,10 +20,10 @@ def places() -> list[dly.StagePlace]:
     return dly._row_places(dly.STAGES_1, T.cell_width(dly.SITES[1]))
 
 
-def _open(gds: Path):
+def _open(gds: Path, cell: str = CELL):
     ly = kdb.Layout()
     ly.read(str(gds))
-    return ly, ly.cell(CELL)
+    return ly, ly.cell(cell)
 
 
 def _li(ly: kdb.Layout, name: str) -> int:
@@ -35,8 +35,8 @@ def _save(ly: kdb.Layout, out: Path) -> Path:
     return out
 
 
-def add_box(gds: Path, out: Path, layer: str, box: kdb.Box) -> Path:
-    ly, c = _open(gds)
+def add_box(gds: Path, out: Path, layer: str, box: kdb.Box, cell: str = CELL) -> Path:
+    ly, c = _open(gds, cell)
     c.shapes(_li(ly, layer)).insert(box)
     return _save(ly, out)
 

@@ -9,6 +9,7 @@ import pytest
 from irtick import cells
 from irtick.kit import MissingInput
 from irtick.signoff import lvs
+from irtick.views import cdl as cdl_view
 import layout_faults as F
 from conftest import built
 
@@ -47,12 +48,22 @@ def _resize(text: str, device: str, factor: float) -> str:
     return new
 
 
+def output_nmos(text: str, cell: str) -> str:
+    """The NMOS whose drain is the cell's output pin, read from the hand CDL: MN4
+    of irt_dly_1 (one finger) and irt_dly_2 (two); MA2 of irt_rbias (output BIAS)."""
+    outs = [p for p, d in cdl_view.pin_info(text).items() if d == "O"]
+    found = [d.name for d in cdl_view.devices(text) if d.drain in outs and d.model == "sg13_lv_nmos"]
+    assert len(outs) == 1 and len(found) == 1, (outs, found)
+    return found[0]
+
+
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
 @pytest.mark.parametrize("factor,match", [(1 + 2e-6, False), (1 - 2e-6, False), (1 + 2e-7, True)])
 def test_schematic_w_just_past_the_tolerance(tmp_path, name, factor, match):
-    """MN4 is the output NMOS: one finger in irt_dly_1, two in irt_dly_2."""
+    """W of the output NMOS changed just past, and just inside, the tolerance."""
+    text = built(name, "cdl").read_text()
     cdl = tmp_path / "w.cdl"
-    cdl.write_text(_resize(built(name, "cdl").read_text(), "MN4", factor))
+    cdl.write_text(_resize(text, output_nmos(text, name), factor))
     r = lone(built(name, "gds"), cdl, tmp_path, name)
     assert r.match is match, r.problems
     if not match:
@@ -68,7 +79,10 @@ def test_layout_device_one_grid_off_fails(tmp_path, dly_gds, dly_cdl, damage):
 
 
 # --- ports swapped in the .SUBCKT line ------------------------------------------------------
-SWAPS = [("A", "Y"), ("A", "BIAS"), ("VDD", "VSS")]
+SWAPS = [("A", "Y"), ("A", "BIAS"), ("VDD", "VSS"), ("BIAS", "VDD")]
+# each swap on every cell that has both ports (irt_rbias: BIAS VDD VSS)
+SWAP_CASES = [(n, a, b) for n in sorted(cells.CELLS) for a, b in SWAPS
+              if {a, b} <= set(cells.CELLS[n].ports)]
 
 
 def _swap_header(text: str, a: str, b: str, cell: str = CELL) -> str:
@@ -79,8 +93,7 @@ def _swap_header(text: str, a: str, b: str, cell: str = CELL) -> str:
     return text.replace(head.group(0), f".SUBCKT {cell} {' '.join(ports)}")
 
 
-@pytest.mark.parametrize("name", sorted(cells.CELLS))
-@pytest.mark.parametrize("a,b", SWAPS)
+@pytest.mark.parametrize("name,a,b", SWAP_CASES)
 def test_ports_swapped_in_the_subckt_line_fail_the_positional_check(tmp_path, name, a, b):
     text = built(name, "cdl").read_text()
     r = positional(built(name, "gds"), _swap_header(text, a, b, name), tmp_path, name)
@@ -137,3 +150,57 @@ def test_missing_or_garbled_lvsdb_fails(good_run, tmp_path):
 def test_log_mismatch_alone_fails(good_run):
     r = lvs.judge(CELL, lvs.LOG_MISMATCH, good_run / f"{CELL}.lvsdb")
     assert not r.match and r.problems == []
+
+
+# --- irt_rbias: the rhigh resistors ------------------------------------------------------------
+RBIAS = "irt_rbias"
+
+
+def _relength(text: str, device: str, factor: float) -> str:
+    def sub(m: re.Match) -> str:
+        return f"{m.group(1)}l={float(m.group(2)) * factor:.9f}u"
+    new, n = re.subn(rf"^({device} .*?)l=([0-9.]+)u", sub, text, flags=re.M)
+    assert n == 1
+    return new
+
+
+@pytest.mark.parametrize("change,match", [(2e-6, False), (-2e-6, False), (2e-7, True)])
+def test_schematic_resistor_l_just_past_the_tolerance(tmp_path, change, match):
+    """The deck joins series resistors (its SERIES_RES option) on both sides, so it
+    compares R5..R9, MID to VSS, as one rhigh of 5 x 2 um: R5's L changes by
+    5 times `change`, which moves that sum by `change`, relative."""
+    from irtick.cells import rbias
+    below_mid = rbias.RES_SEGMENTS - rbias.MID_AFTER
+    cdl = tmp_path / "l.cdl"
+    cdl.write_text(_relength(built(RBIAS, "cdl").read_text(), "R5", 1 + below_mid * change))
+    r = lone(built(RBIAS, "gds"), cdl, tmp_path, RBIAS)
+    assert r.match is match, r.problems
+    if not match:
+        assert any(p.startswith("device") for p in r.problems)
+
+
+def test_layout_resistor_one_grid_longer_fails(tmp_path):
+    """R5's body (PolyRes and SalBlock) one grid longer at its right end."""
+    from irtick.cells import rbias
+    x1 = rbias.plan().bodies[rbias.MID_AFTER] + rbias.RES_L
+    gds = tmp_path / "damaged.gds"
+    F.add_box(built(RBIAS, "gds"), gds, "PolyRes",
+              F.kdb.Box(x1, rbias.BODY_Y0, x1 + F.T.GRID, rbias.BODY_Y0 + rbias.RES_W), RBIAS)
+    F.add_box(gds, gds, "SalBlock", F.kdb.Box(x1, rbias.BODY_Y0 - F.R.SAL_C, x1 + F.T.GRID,
+                                             rbias.BODY_Y0 + rbias.RES_W + F.R.SAL_C), RBIAS)
+    r = lone(gds, built(RBIAS, "cdl"), tmp_path, RBIAS)
+    assert not r.match
+    assert any(p.startswith("device") for p in r.problems), r.problems
+
+
+def test_two_terminal_resistor_line_is_no_verdict(tmp_path):
+    """A rhigh line without its substrate terminal makes the kit's LVS stop with
+    an error while its summary table still says PASS: the gate finds no verdict
+    line and fails (MissingInput), never a match."""
+    text = built(RBIAS, "cdl").read_text()
+    new, n = re.subn(r"^(R\d+ \S+ \S+) VSS rhigh", r"\1 rhigh", text, flags=re.M)
+    assert n == 9
+    cdl = tmp_path / "two_terminal.cdl"
+    cdl.write_text(new)
+    with pytest.raises(MissingInput, match="verdict"):
+        lone(built(RBIAS, "gds"), cdl, tmp_path, RBIAS)
