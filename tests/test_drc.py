@@ -36,6 +36,22 @@ def test_abutment_array_is_clean(tmp_path, name):
     assert r.clean, r.violated()
 
 
+def test_rbias_array_with_a_delay_stage_is_clean(tmp_path):
+    """irt_rbias drives the track of its row: its abutment array also holds
+    irt_dly_1 left and right of it in every row, beside the kit cells."""
+    gds = tmp_path / "abut.gds"
+    top = abut.build(built("irt_rbias", "gds"), "irt_rbias", gds, "irt_rbias_dly_abut",
+                     partners=((built("irt_dly_1", "gds"), "irt_dly_1"),))
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    placed = [i.cell.name for i in ly.cell(top).each_inst()]
+    assert set(placed) == {"irt_rbias", "irt_dly_1", *abut.KIT_NEIGHBOURS}
+    assert placed.count("irt_dly_1") == 6
+    assert track.check(gds, top) == []
+    r = drc.run(gds, top, tmp_path / "drc")
+    assert r.clean, r.violated()
+
+
 @pytest.mark.parametrize("damage,rule", [(F.metal1_spacing_cut, "M1.b"), (F.metal1_width_cut, "M1.a")])
 def test_one_grid_below_a_rule_fails(tmp_path, dly_gds, damage, rule):
     gds = damage(dly_gds, tmp_path / "damaged.gds")

@@ -17,18 +17,22 @@ from .. import template as T
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_fill_1")
 
 
-def row_orders(cell: str) -> list[list[str]]:
+def row_orders(cell: str, partners: tuple[str, ...] = ()) -> list[list[str]]:
     """Cell order of each row (bottom to top: row -1, row 0, row 1).
 
     Every kit neighbour sits on the left and on the right of `cell` in each row,
     and `cell` abuts itself; row 1 also stacks `cell` over `cell` and over kit cells.
+    Each of `partners` (other irtick cells) follows the rows, left and right of `cell`.
     """
     inv, dff, fill = KIT_NEIGHBOURS
-    return [
+    rows = [
         [fill, cell, dff, cell, cell, inv, cell, fill],
         [fill, cell, inv, cell, cell, dff, cell, fill],
         [cell, cell, fill, cell, dff, cell, inv, cell],
     ]
+    for p in partners:
+        rows = [r + [p, cell, p] for r in rows]
+    return rows
 
 
 def _width(layout: kdb.Layout, cell: kdb.Cell) -> int:
@@ -39,19 +43,22 @@ def _width(layout: kdb.Layout, cell: kdb.Cell) -> int:
     return box.width()
 
 
-def build(cell_gds: Path, cell: str, out_gds: Path, top: str | None = None) -> str:
-    """Write an abutment array of `cell` with kit cells; return the top cell name."""
+def build(cell_gds: Path, cell: str, out_gds: Path, top: str | None = None,
+          partners: tuple[tuple[Path, str], ...] = ()) -> str:
+    """Write an abutment array of `cell` with kit cells (and with the irtick cells
+    `partners`, (gds, name) each); return the top cell name."""
     top = top or f"{cell}_abut"
     ly = kdb.Layout()
     ly.dbu = T.DBU_UM
     ly.read(str(kit.stdcell("gds")))
     if ly.cell(cell) is not None:
         raise ValueError(f"kit GDS already holds a cell named {cell}")
-    ly.read(str(cell_gds))
-    if ly.cell(cell) is None:
-        raise kit.MissingInput(f"{cell_gds} has no cell {cell}")
+    for gds, name in ((cell_gds, cell), *partners):
+        ly.read(str(gds))
+        if ly.cell(name) is None:
+            raise kit.MissingInput(f"{gds} has no cell {name}")
     top_cell = ly.create_cell(top)
-    for row, order in zip((-1, 0, 1), row_orders(cell)):
+    for row, order in zip((-1, 0, 1), row_orders(cell, tuple(n for _g, n in partners))):
         x = 0
         for name in order:
             c = ly.cell(name)
