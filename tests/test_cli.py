@@ -35,10 +35,18 @@ def test_unknown_name_or_corner_exits_2_and_writes_nothing(tmp_path: Path, args)
         assert k in r.stderr
 
 
+def test_a_bias_for_the_cell_that_drives_it_exits_2_and_writes_nothing(tmp_path: Path):
+    out = tmp_path / "out"
+    r = run("char", "--corner", "tt", "--bias", "0.55", "irt_rbias", "--out", str(out))
+    assert r.returncode == 2, r.stderr
+    assert "irt_rbias" in r.stderr and "drive BIAS" in r.stderr
+    assert not out.exists()
+
+
 def test_build_writes_the_four_views(tmp_path: Path):
-    r = run("build", "irt_dly_1", "irt_dly_2", "--out", str(tmp_path))
+    r = run("build", "irt_dly_1", "irt_dly_2", "irt_rbias", "--out", str(tmp_path))
     assert r.returncode == 0, r.stderr
-    for name in ("irt_dly_1", "irt_dly_2"):
+    for name in ("irt_dly_1", "irt_dly_2", "irt_rbias"):
         for ext in ("gds", "cdl", "lef", "v"):
             assert (tmp_path / f"{name}.{ext}").stat().st_size > 0
         # the regenerated views equal the ones `make test` built

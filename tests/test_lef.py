@@ -113,3 +113,28 @@ def test_an_unchanged_copy_of_the_gds_passes_both(tmp_path, dly_gds):
     lef.write(gds, "irt_dly_1", tmp_path / "irt_dly_1.lef")
     assert (tmp_path / "irt_dly_1.lef").read_text() == paths.committed_lef("irt_dly_1").read_text()
     assert lefcheck.problems(built("irt_dly_1", "lef"), gds, "irt_dly_1") == []
+
+
+# --- pin directions: the generator's against the schematic's ---------------------------------
+def test_rbias_bias_pin_is_an_output():
+    text = built("irt_rbias", "lef").read_text()
+    block = text[text.index("  PIN BIAS"):text.index("  END BIAS")]
+    assert "DIRECTION OUTPUT ;" in block and "ANTENNA" not in block
+
+
+@pytest.mark.parametrize("name,direction", [("irt_rbias", "INPUT"), ("irt_dly_1", "OUTPUT")])
+def test_a_bias_direction_unlike_the_schematic_fails(tmp_path, monkeypatch, name, direction):
+    """A generator that declares BIAS with the other direction: the LEF writer refuses."""
+    import dataclasses
+
+    from irtick.views import lef
+    d = cells.CELLS[name]
+
+    def draw(c, drive):
+        d.draw(c, drive)
+        for p in c.pins:
+            if p.name == "BIAS":
+                p.direction = direction
+    monkeypatch.setitem(cells.CELLS, name, dataclasses.replace(d, draw=draw))
+    with pytest.raises(ValueError, match="BIAS is drawn"):
+        lef.write(built(name, "gds"), name, tmp_path / f"{name}.lef")

@@ -189,3 +189,62 @@ def test_extractions_of_one_layout_give_one_netlist(tmp_path, dly_gds, dly_cdl):
     texts = {pex.extract(dly_gds, "irt_dly_1", dly_cdl, tmp_path / f"x{k}").read_text() for k in range(3)}
     assert len(texts) == 1
     assert pex.subckt_ports(texts.pop(), "irt_dly_1") == PORTS
+
+
+# --------------------------------------------------------------------------- irt_rbias
+def _cdl_fingers(text: str) -> list[tuple[str, float, float]]:
+    """(model, w um, l um) of every device finger of a hand CDL: MOS lines
+    (M name d g s b model w= l= ng=) split into ng fingers, rhigh lines (R name
+    a b sub rhigh w= l=) as they are."""
+    out = []
+    for line in text.splitlines():
+        f = line.split()
+        if not f or f[0][0] not in "MR":
+            continue
+        nets = 4 if f[0][0] == "M" else 3
+        model, params = f[1 + nets], dict(p.split("=") for p in f[2 + nets:])
+        ng = int(params.get("ng", "1"))
+        w, l = (float(params[k].rstrip("u")) for k in ("w", "l"))
+        out += [(model, round(w / ng, 6), round(l, 6))] * ng
+    return sorted(out)
+
+
+def _extracted_devices(text: str) -> list[tuple[str, float, float]]:
+    out = []
+    for line in text.splitlines():
+        f = line.split()
+        if not f or not f[0].startswith("X"):
+            continue
+        k = next(i for i, w in enumerate(f) if "=" in w)
+        params = dict(p.split("=") for p in f[k:])
+        out.append((f[k - 1], round(float(params["w"]) * 1e6, 6), round(float(params["l"]) * 1e6, 6)))
+    return sorted(out)
+
+
+@pytest.mark.slow
+@pytest.mark.xdist_group("pex-rbias")
+def test_rbias_extraction_keeps_every_device_of_the_schematic():
+    """The nine rhigh segments come through klayout-pex with their size and their
+    substrate on VSS, and every transistor finger of the hand CDL is there."""
+    from test_char_shared import extracted_netlist
+    from conftest import built
+    text = extracted_netlist("irt_rbias").read_text()
+    want = _cdl_fingers(built("irt_rbias", "cdl").read_text())
+    got = _extracted_devices(text)
+    assert got == want
+    assert [d for d in got if d[0] == "rhigh"] == [("rhigh", 0.5, 2.0)] * 9
+    res = [ln.split() for ln in text.splitlines() if ln.startswith("X") and " rhigh " in ln]
+    assert all(f[3] == "VSS" for f in res)
+    ends = [n for f in res for n in f[1:3]]
+    assert ends.count("VDD") == 1 and ends.count("VSS") == 1
+
+
+def test_finger_count_catches_a_missing_resistor():
+    """The comparison above on made-up input: one rhigh line fewer fails."""
+    cdl = ("R1 VDD a VSS rhigh w=0.5u l=2u\nR2 a VSS VSS rhigh w=0.5u l=2u\n"
+           "MC VSS B VSS VSS sg13_lv_nmos w=1.28u l=3u ng=2 m=1\n")
+    pexed = ("X$1 VDD \\$1 VSS rhigh w=5e-07 l=2e-06 ps=0 b=0 m=1\n"
+             "X$2 VSS B VSS VSS sg13_lv_nmos w=6.4e-07 l=3e-06\n"
+             "X$3 VSS B VSS VSS sg13_lv_nmos w=6.4e-07 l=3e-06\n")
+    assert _extracted_devices(pexed + "X$4 \\$1 VSS VSS rhigh w=5e-07 l=2e-06\n") == _cdl_fingers(cdl)
+    assert _extracted_devices(pexed) != _cdl_fingers(cdl)

@@ -1,0 +1,181 @@
+"""irt_rbias's Liberty (pins, area, leakage at tt and ss; no arcs) and Verilog model.
+
+The committed files against the product's regeneration (`irtick char irt_rbias`)
+and against an independent simulation written here: a transient from a supply
+ramp (not an operating point), the supply current read through a 0 V probe and
+averaged over a late window, with its own runner.
+"""
+from __future__ import annotations
+
+import copy
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from irtick import paths, template as T
+from irtick.cells import rbias
+from irtick.char import libcheck
+from irtick.corners import CORNERS, RES_SECTION
+from irtick.kit import ngspice_dir
+from irtick.views import liberty
+from test_char_shared import CORNER_NAMES, committed_lib, extracted_netlist, parse_tagged, regenerated_libs, shared
+
+CELL = "irt_rbias"
+LEAK_REL = 0.05          # as the logic cells' leakage against their independent run
+pytestmark = pytest.mark.xdist_group("rbias-char")
+
+
+def view(corner: str) -> liberty.CellView:
+    return liberty.read_cell(committed_lib(corner, cell=CELL), CELL)
+
+
+# --------------------------------------------------------------------------- committed files
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_committed_liberty_has_every_entry_type(corner):
+    v = view(corner)
+    assert set(v.pins) == {"BIAS"}
+    b = v.pins["BIAS"]
+    assert (b.direction, b.capacitance, b.function) == ("output", 0.0, None)
+    assert v.arcs == [] and v.leakage == {}
+    assert v.cell_leakage > 0
+    assert v.pg_pins == {"VDD": "primary_power", "VSS": "primary_ground"}
+    assert v.area == pytest.approx(T.um(rbias.plan().width) * T.um(T.HEIGHT), rel=1e-9)
+    lib = liberty.read_library(committed_lib(corner, cell=CELL))
+    assert lib.args == [f"{CELL}_{CORNERS[corner].lib_suffix}"]
+    assert float(lib.simple("nom_voltage")) == CORNERS[corner].vdd
+    assert float(lib.simple("nom_temperature")) == CORNERS[corner].temp
+    assert RES_SECTION[corner] in lib.simple("comment")
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_opensta_reads_committed_liberty_cleanly(corner):
+    out = libcheck.sta_read(committed_lib(corner, cell=CELL), CELL, arcs=False)
+    for pin in (" BIAS output", " VDD power", " VSS ground"):
+        assert pin in out
+
+
+REPORT = "Cell irt_rbias\nLibrary x\n VDD power\n VSS ground\n BIAS output\n"
+
+
+def test_sta_verdict_on_a_cell_without_arcs():
+    assert libcheck.sta_verdict(0, REPORT, CELL, arcs=False) == []
+    assert libcheck.sta_verdict(0, REPORT + "\nTiming arcs\n A -> Y\n", CELL, arcs=False)
+    assert libcheck.sta_verdict(0, REPORT, CELL, arcs=True)
+    assert libcheck.sta_verdict(0, REPORT + "Warning: x.lib line 3, y\n", CELL, arcs=False)
+    assert libcheck.sta_verdict(1, REPORT, CELL, arcs=False)
+
+
+def test_opensta_gate_fails_on_a_damaged_copy(tmp_path):
+    text = committed_lib("tt", cell=CELL).read_text()
+    p = tmp_path / "damaged.lib"
+    p.write_text(text.replace("    pin (BIAS) {", "    pin (BIAS) ", 1))
+    with pytest.raises(libcheck.LibertyCheckFailed):
+        libcheck.sta_read(p, CELL, arcs=False)
+
+
+# --------------------------------------------------------------------------- regeneration
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_committed_liberty_matches_regeneration(corner):
+    regen = regenerated_libs(cell=CELL)[corner]
+    assert regen.name == committed_lib(corner, cell=CELL).name
+    libcheck.check_regenerated(committed_lib(corner, cell=CELL), regen, CELL)
+    libcheck.sta_read(regen, CELL, arcs=False)
+
+
+@pytest.mark.parametrize("factor,fails", [(1.0102, True), (0.9898, True), (1.0098, False), (0.9902, False)])
+def test_leakage_just_past_one_percent(factor, fails):
+    ref = view("tt")
+    new = copy.deepcopy(ref)
+    new.cell_leakage *= factor
+    out = libcheck.compare_views(ref, new)
+    assert bool(out) == fails, out
+    if fails:
+        assert len(out) == 1 and "cell_leakage_power" in out[0]
+
+
+def test_a_pin_changed_to_input_fails_the_comparison():
+    ref = view("ss")
+    new = copy.deepcopy(ref)
+    new.pins["BIAS"].direction = "input"
+    assert libcheck.compare_views(ref, new)
+
+
+# --------------------------------------------------------------------------- independent run
+WINDOW_US = (15.0, 20.0)      # averaging window, after the supply ramp (0..1 us) and settling
+
+
+def _deck(netlist: Path, corner: str) -> str:
+    c = CORNERS[corner]
+    ports = next(ln.split()[2:] for ln in netlist.read_text().splitlines()
+                 if ln.upper().startswith(".SUBCKT") and ln.split()[1] == CELL)
+    conn = {"BIAS": "b", "VDD": "vp", "VSS": "0"}
+    return "\n".join([
+        f"* independent run of {CELL} at {corner}",
+        f".lib cornerMOSlv.lib {c.model_section}",
+        f".lib cornerRES.lib {RES_SECTION[corner]}",
+        f".include {netlist}",
+        f".temp {c.temp}",
+        f"VS s 0 PWL(0 0 1u {c.vdd})",
+        "VP s vp 0",
+        f"X1 {' '.join(conn[p] for p in ports)} {CELL}",
+        ".control",
+        "tran 10n 20u",
+        f"meas tran iavg avg i(VP) from={WINDOW_US[0]}u to={WINDOW_US[1]}u",
+        f"meas tran b0 find v(b) at={WINDOW_US[0]}u",
+        f"meas tran b1 find v(b) at={WINDOW_US[1]}u",
+        'echo "RB iavg $&iavg"', 'echo "RB b0 $&b0"', 'echo "RB b1 $&b1"',
+        ".endc", ".end", ""])
+
+
+def _run(netlist: Path, corner: str, work: Path) -> dict[str, float]:
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text((ngspice_dir() / ".spiceinit").read_text() + "\nset num_threads=1\n")
+    (work / "rb.cir").write_text(_deck(netlist, corner))
+    proc = subprocess.run(["ngspice", "-b", "rb.cir"], cwd=work, env=dict(os.environ, PDK="ihp-sg13g2"),
+                          capture_output=True, text=True, timeout=600)
+    out = proc.stdout + proc.stderr
+    (work / "rb.log").write_text(out)
+    if proc.returncode != 0 or "rror" in out:
+        raise RuntimeError(f"independent ngspice run failed; see {work / 'rb.log'}")
+    r = parse_tagged(out, "RB", ["iavg", "b0", "b1"])
+    return {"power_pw": r["iavg"] * CORNERS[corner].vdd * 1e12, "bias_v": (r["b0"], r["b1"])}
+
+
+def independent() -> dict[str, dict]:
+    netlist = extracted_netlist(CELL)
+    return shared(f"independent-{CELL}", lambda d: {c: _run(netlist, c, d / c) for c in CORNER_NAMES})
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_leakage_matches_independent_simulation(corner):
+    sim = independent()[corner]
+    b0, b1 = sim["bias_v"]
+    assert abs(b1 - b0) < 1e-3, "BIAS still moving in the averaging window"
+    lib = view(corner).cell_leakage
+    s = sim["power_pw"]
+    assert s > 0 and abs(lib - s) <= LEAK_REL * s, (lib, s)
+    assert abs(2 * lib - s) > LEAK_REL * s and abs(lib / 2 - s) > LEAK_REL * s
+
+
+@pytest.mark.slow
+def test_leakage_order_of_the_corners_is_the_simulated_one():
+    """tt and ss differ (supply, temperature, resistor section): the committed
+    files and the independent run put them in the same order."""
+    sim = independent()
+    assert (view("tt").cell_leakage > view("ss").cell_leakage) == \
+        (sim["tt"]["power_pw"] > sim["ss"]["power_pw"])
+    assert view("tt").cell_leakage != view("ss").cell_leakage
+
+
+# --------------------------------------------------------------------------- Verilog model
+def test_verilog_model_is_the_port_and_no_logic():
+    text = (paths.BUILD / f"{CELL}.v").read_text()
+    body = re.search(rf"module {CELL} \((.*?)\);(.*?)endmodule", text, re.S)
+    assert body and body.group(1) == "BIAS"
+    stmts = [ln.strip() for ln in body.group(2).splitlines() if ln.strip() and not ln.strip().startswith("//")]
+    assert stmts == ["output BIAS;"]
