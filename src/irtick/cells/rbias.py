@@ -9,15 +9,17 @@ output is BIAS; and the NMOS gate capacitor MC on BIAS.
 
 Layout, left to right (stick diagram; columns on Activ, `|` a contact column):
 
-  lower band   R1 R2 R3 R4 . R5 R6 R7 R8 R9      (rhigh, horizontal, implants merged)
+  lower band   R1 R2 R3 R4 . R5 R6 R7 R8 R9      (rhigh, horizontal, end to end, one implant)
                NMOS strip: VSS |MC| VSS |MC| ... VSS |MT| TAIL |MA2| BIAS |MA2| TAIL |MA1| DA |MA1| TAIL
                replica stage: VSS |MNBD| x |MND| T          (irt_dly_1's first stage)
   NWell band   PMOS over MA2/MA1:  BIAS |MA4| VDD |MA3| DA
                MPD over the replica stage: VDD | ... |MPD| T
 
 Wires, all Metal1 (no Metal2 but the track):
-- R1's outer pad rises to VDD, R9's falls to VSS; bridges join neighbouring pads;
-  MID rises from the R4-R5 bridge to the upper gap row and runs right to MT.
+- The segments lie end to end on one GatPoly strip; one contact bar sits between
+  each two bodies (Rhi.d from both), so no Metal1 joins them.  R1's outer pad
+  rises to VDD, R9's falls to VSS; MID rises from the R4-R5 pad to the upper gap
+  row and runs right to MT.
 - Gate rows: the lower row (under the bias track) holds the BIAS contacts (MC,
   MNBD, each with a Via1 up to the track) and the poly bars of MID (MT, MA2)
   and T (MA1); the upper row holds the replica stage's input contact and the
@@ -70,10 +72,12 @@ _SPC = max(R.PSD_B, R.EXTB_C)
 BODY_Y0_MIN = T.VSS_Y + T.PTAP_PSD_HALF + _SPC + IMP
 BODY_Y0_MAX = T.PSD_Y0 - _SPC - IMP - RES_W
 BODY_Y0 = (BODY_Y0_MIN + BODY_Y0_MAX) // 2 // T.GRID * T.GRID
-# GatPoly head past each body end: the contact bar at exactly Rhi.d from the
-# SalBlock (= the body end), then the bar, then its poly enclosure
+# The segments lie end to end on one GatPoly strip.  Between two bodies one
+# contact bar serves both, exactly Rhi.d from each body's SalBlock (= the body
+# end); at the two outer ends a head holds the bar and its poly enclosure.
+JOINT = 2 * R.RHI_D + R.CNTB_A
+SEG_PITCH = RES_L + JOINT
 HEAD = R.RHI_D + R.CNTB_A + R.CNTB_D
-SEG_PITCH = RES_L + 2 * HEAD + R.GAT_B       # heads of neighbouring segments Gat.b apart
 
 # --- gate rows (y) ---------------------------------------------------------------------
 # lower row: contacts centred on the bias track, as the BIAS contacts of irt_dly_1
@@ -169,21 +173,22 @@ def plan(width: int | None = None) -> Plan:
     return Plan(width, bodies, imp, nmos, pmos, stage_x0)
 
 
-def _rhigh(c: Canvas, x0: int) -> tuple[kdb.Box, kdb.Box]:
-    """One rhigh segment, body [x0, x0 + RES_L]: body marker, SalBlock, GatPoly heads,
-    a contact bar and a Metal1 pad at each end.  Returns the (left, right) pads."""
+def _rhigh_string(c: Canvas, bodies: tuple[int, ...]) -> list[kdb.Box]:
+    """The rhigh segments with bodies starting at `bodies`, end to end on one GatPoly
+    strip: a body marker and a SalBlock per body, a contact bar with its Metal1 pad
+    at each end and between each two bodies.  Returns the pads, left to right."""
     y0, y1 = BODY_Y0, BODY_Y0 + RES_W
-    x1 = x0 + RES_L
-    c.box("PolyRes", x0, y0, x1, y1)
-    c.box("SalBlock", x0, y0 - R.SAL_C, x1, y1 + R.SAL_C)
-    c.box("GatPoly", x0 - HEAD, y0, x1 + HEAD, y1)      # body and both heads, one poly
+    c.box("GatPoly", bodies[0] - HEAD, y0, bodies[-1] + RES_L + HEAD, y1)
+    for x in bodies:
+        c.box("PolyRes", x, y0, x + RES_L, y1)
+        c.box("SalBlock", x, y0 - R.SAL_C, x + RES_L, y1 + R.SAL_C)
+    bars = [x - R.RHI_D - R.CNTB_A for x in bodies] + [bodies[-1] + RES_L + R.RHI_D]
     pads = []
-    for edge, side in ((x0, -1), (x1, 1)):
-        bx0 = edge + side * R.RHI_D
-        bar = c.box("Cont", bx0, y0 + R.CNTB_D, bx0 + side * R.CNTB_A, y1 - R.CNTB_D)
+    for bx in bars:
+        bar = c.box("Cont", bx, y0 + R.CNTB_D, bx + R.CNTB_A, y1 - R.CNTB_D)
         pads.append(c.box("Metal1", bar.left - R.CNTB_H1, bar.bottom - R.CNTB_H1,
                           bar.right + R.CNTB_H1, bar.top + R.CNTB_H1))
-    return pads[0], pads[1]
+    return pads
 
 
 def _gate_contact(c: Canvas, cx: int, row: str) -> kdb.Box:
@@ -214,15 +219,13 @@ def draw(c: Canvas, drive: int = 1) -> None:
     frame(c, p.width, bias_direction="OUTPUT")
 
     # --- resistors --------------------------------------------------------------------
-    pads = [_rhigh(c, x) for x in p.bodies]
+    pads = _rhigh_string(c, p.bodies)
     for layer in ("pSD", "nSD", "EXTBlock"):              # Rhi.b: pSD and nSD identical
         c.box(layer, p.imp.left, p.imp.bottom, p.imp.right, p.imp.top)
-    first, last = pads[0][0], pads[-1][1]
+    first, last = pads[0], pads[-1]
     c.box("Metal1", first.left, first.bottom, first.right, T.VDD_Y)     # R1 to VDD
     c.box("Metal1", last.left, T.VSS_Y, last.right, last.top)           # R9 to VSS
-    bridges = [c.box("Metal1", a[1].left, a[1].bottom, b[0].right, a[1].top)
-               for a, b in zip(pads, pads[1:])]
-    mid = bridges[MID_AFTER - 1]
+    mid = pads[MID_AFTER]
     mid_x = mid.center().x - R.M1_A // 2
     c.box("Metal1", mid_x, mid.top - R.M1_A, mid_x + R.M1_A, UP_M1[1])  # MID riser
 
