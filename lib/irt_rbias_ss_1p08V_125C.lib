@@ -29,7 +29,7 @@ library (irt_rbias_ss_1p08V_125C) {
   }
   default_operating_conditions : irt_rbias_ss_1p08V_125C;
   cell (irt_rbias) {
-    area : 185.069;
+    area : 185.0688;
     cell_leakage_power : 2.72805e+07;
     pg_pin (VDD) {
       voltage_name : VDD;

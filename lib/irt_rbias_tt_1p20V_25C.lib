@@ -29,7 +29,7 @@ library (irt_rbias_tt_1p20V_25C) {
   }
   default_operating_conditions : irt_rbias_tt_1p20V_25C;
   cell (irt_rbias) {
-    area : 185.069;
+    area : 185.0688;
     cell_leakage_power : 4.26104e+07;
     pg_pin (VDD) {
       voltage_name : VDD;

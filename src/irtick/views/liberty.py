@@ -79,6 +79,12 @@ def _f(v: float) -> str:
     return f"{v:.6g}"
 
 
+def _area(v: float) -> str:
+    """Cell area in um2 to 4 decimals: a width of whole 0.48 um sites times 3.78 um
+    has no more (6 significant digits would round irt_rbias's 185.0688)."""
+    return f"{v:.4f}".rstrip("0").rstrip(".")
+
+
 def _row(vals) -> str:
     return '"' + ", ".join(_f(v) for v in vals) + '"'
 
@@ -126,7 +132,7 @@ def library_text(info: LibraryInfo, cells: list[CellView]) -> str:
               "  }"]
     for c in cells:
         L += [f"  cell ({c.name}) {{",
-              f"    area : {_f(c.area)};",
+              f"    area : {_area(c.area)};",
               f"    cell_leakage_power : {_f(c.cell_leakage)};"]
         for when, v in c.leakage.items():
             L += ["    leakage_power () {",
