@@ -5,8 +5,9 @@ drawn as row cells that abut the kit's `sg13g2_stdcell` library: one Metal2
 bias track runs through every cell (see `docs/template.md`, whose edge rule
 lets abutted cells route).  Built so far: `irt_dly_1` and `irt_dly_2`,
 non-inverting delay stages of drive 1 and 2 whose delay follows the voltage on
-BIAS.  What the specification asks for and is not yet built or met is listed
-in `UNMET.md`.
+BIAS.  `irt_rbias`, the replica-bias generator, drives the track of its row
+(docs/irt_rbias_layout.md).  What the specification asks for and is not yet
+built or met is listed in `UNMET.md`.
 
 ## Set-up on a fresh machine: two commands
 
@@ -27,6 +28,7 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
     irtick build irt_dly_1 irt_dly_2         # build/<cell>.gds .cdl .lef .v (never committed)
     irtick char --corner tt,ss irt_dly_1     # build/char/irt_dly_1_<corner>.lib (nominal bias 0.70 V)
     irtick char --corner tt,ss --bias 0.55 irt_dly_1   # Liberty at a second bias: <cell>_<corner>_bias0p55V.lib
+    irtick char irt_rbias                    # its Liberty: pins, area, leakage at tt and ss; no arcs
     irtick block                             # build/block: routed test block, its DRC and LVS
     python -m irtick.char.compare            # rewrites the comparison table in docs/compare.md
 
@@ -39,7 +41,7 @@ write nothing.
 ## Layout of the project
 
 - `src/irtick/template.py`: every number of the row template (stated in `docs/template.md`).
-- `src/irtick/cells/`: one generator per family (`delay.py`), drawing primitives (`draw.py`),
+- `src/irtick/cells/`: one generator per family (`delay.py`, `rbias.py`), drawing primitives (`draw.py`),
   hand-written schematics (`schematics/*.cdl`).
 - `src/irtick/views/`: CDL, LEF, Verilog and Liberty writers.
 - `src/irtick/signoff/`: kit DRC and LVS runners and their verdict parsers, the positional

@@ -8,7 +8,8 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| irt_rbias (replica-bias generator) and its DC test | not built yet: the delay stages and the template were built first |
+| irt_rbias DC test | the cell is drawn and signed off (docs/irt_rbias_layout.md); its DC test is not run yet |
+| irt_rbias in the block | the block does not place irt_rbias yet; the block tests that ask for every cell of `cells.CELLS` fail on it |
 | irt_sati_1 (threshold-inverter sampler) | not built yet |
 | irt_tdctap_1 (delay stage plus sampling flop) | not built yet |
 | irt_bbpd_1 (bang-bang phase detector) | not built yet |
@@ -29,7 +30,7 @@ release is cut while it holds a row.
 | fastest clock at which irt_tdctap_1 samples correctly after extraction, beside a tap on sg13g2_dfrbp_1 | needs irt_tdctap_1 |
 | irt_bbpd_1 metastability window | needs irt_bbpd_1 |
 | power of irt_dly_1 and irt_dly_2 in STA | their Liberty holds no internal power tables, so OpenSTA counts no internal energy for them; docs/compare.md reports the switching energy from simulation instead |
-| energy of the bias | docs/compare.md's energy figures leave out the BIAS source and the bias generator (irt_rbias is not built) |
+| energy of the bias | docs/compare.md's energy figures leave out the BIAS source and the bias generator (irt_rbias's static power is in its own Liberty, not in docs/compare.md) |
 | kit cells in the comparison | simulated on the kit's SPICE netlist, not extracted; compared at one slew/load point per drive, at tt and ss only (no ff corner, no -40 C); irt_dly_2 is compared with sg13g2_buf_2 only (the kit has no drive-2 delay gate; a delay gate followed by sg13g2_buf_2 is not compared) |
 | Verilog model at the second bias | the Verilog specify delays of irt_dly_1 and irt_dly_2 come from the nominal-bias tt Liberty only |
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |

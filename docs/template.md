@@ -52,6 +52,13 @@ pSD) under VSS and an n+ tap (Activ outside pSD, inside NWell) under VDD, along
 its full width with one contact per site.  There are no separate tap cells, so
 any row of irtick and kit cells meets the latch-up rules LU.a and LU.b.
 
+Resistor implants: a cell with rhigh resistors (irt_rbias) adds in its lower
+band one box of pSD, nSD and EXTBlock (identical, the kit's Rhi.b) over them,
+0.31 (pSD.b, EXTB.c) from the tap's pSD below and from the PMOS band's pSD
+above, and half of that from each side edge.  `tests/test_template.py` accepts
+pSD that is the template's bands plus the EXTBlock boxes, and no box that
+overlaps a band.
+
 ## The bias track
 
 One Metal2 rectangle, full cell width edge to edge, centred at y = 1.36 and
