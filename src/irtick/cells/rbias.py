@@ -105,7 +105,7 @@ VIA_PAD_LEN = 440
 
 @dataclass(frozen=True)
 class Strip:
-    """Columns of one NMOS diffusion strip: contact columns and gates, left edges."""
+    """Columns of one diffusion strip: contact columns and gates, left edges."""
     x0: int
     cols: tuple[tuple[int, str], ...]          # (x, net)
     gates: tuple[tuple[int, int, str], ...]    # (x, length, gate net)
