@@ -1,4 +1,4 @@
-"""The irtick command: build, char, block."""
+"""The irtick command: build, char, dctest, block."""
 from __future__ import annotations
 
 import argparse
@@ -47,6 +47,10 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--bias", type=float, default=corners.NOMINAL_BIAS,
                    help="voltage on BIAS; at a bias other than the nominal one the files "
                         "are named <cell>_<corner>_bias<V>.lib")
+    t = sub.add_parser("dctest", help="the DC test, mismatch and start-up of irt_rbias; "
+                                      "writes its report into docs/irt_rbias.md")
+    t.add_argument("--out", type=Path, default=paths.BUILD / "dctest")
+    t.add_argument("--no-doc", action="store_true", help="print the report instead of writing the doc")
     k = sub.add_parser("block", help="place and route the test block with OpenROAD")
     k.add_argument("--out", type=Path, default=paths.BUILD / "block")
     args = ap.parse_args(argv)
@@ -60,6 +64,19 @@ def main(argv: list[str] | None = None) -> int:
             from .char import liberty_run
             for p in liberty_run.characterise(names, corner_list, args.out, bias=args.bias):
                 print(p)
+        elif args.cmd == "dctest":
+            from .char import dcreport, dctest, loopstab
+            rep = dcreport.collect(args.out)
+            text = dcreport.markdown(rep)
+            if args.no_doc:
+                print(text)
+            else:
+                dcreport.write_doc(text)
+                print(dcreport.DOC)
+            bad = dctest.problems(rep.rows) + loopstab.problems(rep.stability)
+            if bad:
+                print("irtick dctest: " + "; ".join(bad), file=sys.stderr)
+                return 1
         elif args.cmd == "block":
             from .block import flow
             from .kit import MissingInput

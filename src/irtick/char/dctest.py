@@ -34,9 +34,12 @@ from ..kit import MissingInput
 from . import sim
 from .bench import Dut
 
-# The swing irt_sati_1 is biased for has its midpoint at 5/9 of the supply:
-# irt_rbias's divider takes MID four of nine equal rhigh segments below VDD.
-MIDPOINT_FRACTION = 5 / 9
+# The small swing irt_sati_1 is biased for runs from 4/9 to 6/9 of the supply
+# (docs/irt_rbias.md, "The swing"); its midpoint 5/9 is what irt_rbias's
+# divider makes: MID lies four of nine equal rhigh segments below VDD.
+SWING_LOW_FRACTION = 4 / 9
+SWING_HIGH_FRACTION = 6 / 9
+MIDPOINT_FRACTION = (SWING_LOW_FRACTION + SWING_HIGH_FRACTION) / 2
 # Pass: |threshold - midpoint| at every point (V).
 TOLERANCE_V = 0.010
 # Delay cells whose bias tracks load BIAS in the DC test (a TDC line of 32 taps).
@@ -125,10 +128,16 @@ def midpoint(point: Corner) -> float:
 
 # --- 1. the loop, from a supply ramp ---------------------------------------------------
 
-def loop_circuit(nets: Netlists, point: Corner, tracks: int) -> list[str]:
-    """irt_rbias on BIAS, one irt_sati_1 with A at the midpoint, `tracks` irt_dly_1 with A low."""
-    lines = [f"VDD vdd 0 pwl(0 0 {_g(RAMP_NS * 1e-9)} {_g(point.vdd)})",
-             nets.rbias.instance("rbias", {"BIAS": "bias", "VDD": "vdd", "VSS": "0"}),
+def loop_circuit(nets: Netlists, point: Corner, tracks: int, ramp: bool = True,
+                 rbias_line: str | None = None) -> list[str]:
+    """irt_rbias on BIAS, one irt_sati_1 with A at the midpoint, `tracks` irt_dly_1 with A low.
+
+    irt_rbias has a supply source of its own (VDDR, the same ramp), so that its
+    current can be read apart from the loads'."""
+    supply = f"pwl(0 0 {_g(RAMP_NS * 1e-9)} {_g(point.vdd)})" if ramp else _g(point.vdd)
+    lines = [f"VDD vdd 0 {supply}",
+             rbias_line or nets.rbias.instance("rbias", {"BIAS": "bias", "VDD": "vddr", "VSS": "0"}),
+             f"VDDR vddr 0 {supply}",
              f"EMID amid 0 vdd 0 {_g(MIDPOINT_FRACTION)}",
              nets.sati.instance("sati", {"A": "amid", "BIAS": "bias", "Y": "ys", "VDD": "vdd", "VSS": "0"})]
     for k in range(tracks):
@@ -149,7 +158,8 @@ def loop_deck(nets: Netlists, point: Corner, tracks: int = DC_TRACKS) -> str:
         f"meas tran bend find v(bias) at={_g(end)}",
         f"meas tran bmin min v(bias) from={_g(w0)} to={_g(end)}",
         f"meas tran bmax max v(bias) from={_g(w0)} to={_g(end)}",
-        "echo IRT loop $&bend $&bmin $&bmax",
+        f"meas tran iend find i(VDDR) at={_g(end)}",
+        "echo IRT loop $&bend $&bmin $&bmax $&iend",
         ".endc", ".end", ""])
 
 
@@ -157,14 +167,15 @@ def loop_deck(nets: Netlists, point: Corner, tracks: int = DC_TRACKS) -> str:
 class LoopState:
     bias: float          # V at the end of the run
     pp: float            # V, peak to peak in the settle window
+    current: float = 0.0  # A drawn by irt_rbias from its supply at the end of the run
 
 
 def read_loop(out: str) -> LoopState:
-    rows = sim.records(out, "loop", 3)
+    rows = sim.records(out, "loop", 4)
     if len(rows) != 1:
         raise DcTestFailed(f"{len(rows)} loop results, 1 expected")
-    end, lo, hi = (sim.number(v) for v in rows[0])
-    state = LoopState(end, hi - lo)
+    end, lo, hi, i = (sim.number(v) for v in rows[0])
+    state = LoopState(end, hi - lo, -i)
     settled(state)
     return state
 
@@ -236,6 +247,7 @@ class Row:
     threshold: float | None = None         # closed-loop threshold (V)
     open_threshold: float | None = None    # threshold with BIAS at the reference point's value (V)
     failure: str | None = None
+    current: float | None = None           # irt_rbias's supply current (A)
 
     @property
     def midpoint(self) -> float:
@@ -294,9 +306,9 @@ def run(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int = 3) -
             biases = [state.bias] + ([ref_state.bias] if ref_state else [])
             got, failure = _attempt(_thresholds, nets.sati, p, biases, work)
             if failure:
-                return Row(p, state.bias, failure=failure)
+                return Row(p, state.bias, failure=failure, current=state.current)
             return Row(p, state.bias, got[0], got[1] if ref_state else None,
-                       None if ref_state else f"reference point: {ref_failure}")
+                       None if ref_state else f"reference point: {ref_failure}", state.current)
         return list(pool.map(thresholds, DC_POINTS))
 
 
@@ -330,8 +342,7 @@ def worst(errors: list[float]) -> float:
 def op_deck(nets: Netlists, point: Corner, tracks: int) -> str:
     """The loop solved by a DC operating point only (no supply ramp): shown beside
     the test, never used by it."""
-    circuit = loop_circuit(nets, point, tracks)
-    circuit[0] = f"VDD vdd 0 {_g(point.vdd)}"
+    circuit = loop_circuit(nets, point, tracks, ramp=False)
     return "\n".join([*_header(f"irt_rbias operating point at {point.lib_suffix}", point,
                                 [nets.rbias, nets.sati, nets.dly]),
                       *circuit, ".control", "op", "echo IRT op $&v(bias)", ".endc", ".end", ""])

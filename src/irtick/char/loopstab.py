@@ -82,10 +82,9 @@ def break_loop(text: str, cell: str = "irt_rbias") -> str:
 
 
 def ac_deck(nets: Netlists, broken: Dut, point: Corner, tracks: int, data: str) -> str:
-    circuit = loop_circuit(nets, point, tracks)
-    circuit[0] = f"VDD vdd 0 {_g(point.vdd)}"
-    circuit[1] = (f"Xrbias " + " ".join({"BIAS": "bias", "VDD": "vdd", "VSS": "0"}[p]
-                                         for p in nets.rbias.ports) + f" gate {broken.cell}")
+    line = (f"Xrbias " + " ".join({"BIAS": "bias", "VDD": "vddr", "VSS": "0"}[p]
+                                  for p in nets.rbias.ports) + f" gate {broken.cell}")
+    circuit = loop_circuit(nets, point, tracks, ramp=False, rbias_line=line)
     return "\n".join([
         *_header(f"irt_rbias loop gain at {point.lib_suffix}, {tracks} tracks", point,
                  [broken, nets.sati, nets.dly]),
