@@ -284,7 +284,7 @@ def _attempt(fn, *args):
     """(value, None) or (None, reason) when the step could not decide."""
     try:
         return fn(*args), None
-    except DcTestFailed as e:
+    except MissingInput as e:           # DcTestFailed, sim.SimFailed
         return None, f"{type(e).__name__}: {e}"
 
 

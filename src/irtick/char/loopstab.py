@@ -25,6 +25,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..corners import Corner
+from ..kit import MissingInput
 from . import sim
 from .bench import Dut
 from .dctest import (RAMP_NS, RUN_NS, SETTLE_PP_V, SETTLE_WINDOW_NS, TMAX_NS, DcTestFailed,
@@ -240,7 +241,7 @@ def _one(nets: Netlists, broken: Dut, point: Corner, tracks: int, work: Path) ->
             raise DcTestFailed(f"{len(rows)} operating points, 1 expected")
         op = sim.number(rows[0][0])
         return StabRow(point, tracks, s, read_loop_gain(work / f"gain_{tag}.txt"), op)
-    except DcTestFailed as e:
+    except MissingInput as e:           # DcTestFailed, sim.SimFailed
         return StabRow(point, tracks, None, None, None, f"{type(e).__name__}: {e}")
 
 
