@@ -43,7 +43,11 @@ def run(deck: str, work: Path, name: str, extra_files: dict[str, str] | None = N
     work/<name>.log."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text(spiceinit_text())
+    # several sessions may share `work`: replace the file in one step, so that
+    # no session reads it half written
+    tmp = work / f".spiceinit.{name}.tmp"
+    tmp.write_text(spiceinit_text())
+    os.replace(tmp, work / ".spiceinit")
     for fname, text in (extra_files or {}).items():
         (work / fname).write_text(text)
     (work / f"{name}.cir").write_text(deck)
