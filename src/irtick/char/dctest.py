@@ -68,6 +68,23 @@ class NoCrossing(DcTestFailed):
     pass
 
 
+def _number(text: str) -> float:
+    """sim.number, an unparsed value failing the DC test (DcTestFailed, which
+    `_attempt` and loopstab's rows keep as the point's failure)."""
+    try:
+        return sim.number(text)
+    except sim.SimFailed as e:
+        raise DcTestFailed(str(e)) from e
+
+
+def _records(out: str, tag: str, nfields: int) -> list[list[str]]:
+    """sim.records, a malformed result line failing the DC test."""
+    try:
+        return sim.records(out, tag, nfields)
+    except sim.SimFailed as e:
+        raise DcTestFailed(str(e)) from e
+
+
 # --- netlists -------------------------------------------------------------------
 
 _DEVICE = re.compile(r"^(X\S+)\s+(.*)$")
@@ -160,10 +177,10 @@ class LoopState:
 
 
 def read_loop(out: str) -> LoopState:
-    rows = sim.records(out, "loop", 3)
+    rows = _records(out, "loop", 3)
     if len(rows) != 1:
         raise DcTestFailed(f"{len(rows)} loop results, 1 expected")
-    end, lo, hi = (sim.number(v) for v in rows[0])
+    end, lo, hi = (_number(v) for v in rows[0])
     state = LoopState(end, hi - lo)
     settled(state)
     return state
@@ -206,7 +223,7 @@ def read_sweep(path: Path, count: int) -> tuple[list[float], list[list[float]]]:
     for f in lines[1:]:
         if len(f) != count + 1:
             raise DcTestFailed(f"{path}: unparsed line {' '.join(f)!r}")
-        vals = [sim.number(v) for v in f]
+        vals = [_number(v) for v in f]
         a.append(vals[0])
         for k in range(count):
             xs[k].append(vals[k + 1])
@@ -345,10 +362,10 @@ def op_rows(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int = 
 
     def one(p: Corner) -> Row:
         out = sim.run(op_deck(nets, p, tracks), work, f"op_{p.lib_suffix}")
-        rows = sim.records(out, "op", 1)
+        rows = _records(out, "op", 1)
         if len(rows) != 1:
             raise DcTestFailed(f"{len(rows)} operating-point results, 1 expected")
-        bias = sim.number(rows[0][0])
+        bias = _number(rows[0][0])
         got, failure = _attempt(_thresholds, nets.sati, p, [bias], work)
         return Row(p, bias, got[0] if got else None, failure=failure)
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -28,7 +28,7 @@ from ..corners import Corner
 from . import sim
 from .bench import Dut
 from .dctest import (RAMP_NS, RUN_NS, SETTLE_PP_V, SETTLE_WINDOW_NS, TMAX_NS, DcTestFailed,
-                     Netlists, _g, _header, loop_circuit)
+                     Netlists, _g, _header, _number, _records, loop_circuit)
 
 STAB_POINTS = (Corner("tt", "mos_tt", 1.20, 25.0), Corner("ss", "mos_ss", 1.08, 125.0),
                Corner("ss", "mos_ss", 1.08, -40.0))
@@ -118,7 +118,7 @@ def read_loop_gain(path: Path) -> LoopGain:
     for r in rows[1:]:
         if len(r) != 3:
             raise DcTestFailed(f"{path}: unparsed line {' '.join(r)!r}")
-        a, b, c = (sim.number(v) for v in r)
+        a, b, c = (_number(v) for v in r)
         f.append(a), mag.append(b), ph.append(c)
     return loop_gain(f, mag, ph)
 
@@ -177,8 +177,8 @@ def read_waveform(path: Path) -> tuple[list[float], list[float]]:
     for r in rows[1:]:
         if len(r) != 2:
             raise DcTestFailed(f"{path}: unparsed line {' '.join(r)!r}")
-        t.append(sim.number(r[0]))
-        v.append(sim.number(r[1]))
+        t.append(_number(r[0]))
+        v.append(_number(r[1]))
     return t, v
 
 
@@ -236,10 +236,10 @@ def _one(nets: Netlists, broken: Dut, point: Corner, tracks: int, work: Path) ->
         sim.run(startup_deck(nets, point, tracks, f"startup_{tag}.txt"), work, f"startup_{tag}")
         s = startup(*read_waveform(work / f"startup_{tag}.txt"))
         out = sim.run(ac_deck(nets, broken, point, tracks, f"gain_{tag}.txt"), work, f"gain_{tag}")
-        rows = sim.records(out, "acop", 1)
+        rows = _records(out, "acop", 1)
         if len(rows) != 1:
             raise DcTestFailed(f"{len(rows)} operating points, 1 expected")
-        op = sim.number(rows[0][0])
+        op = _number(rows[0][0])
         return StabRow(point, tracks, s, read_loop_gain(work / f"gain_{tag}.txt"), op)
     except DcTestFailed as e:
         return StabRow(point, tracks, None, None, None, f"{type(e).__name__}: {e}")
