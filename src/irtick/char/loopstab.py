@@ -130,6 +130,9 @@ def loop_gain(freq: list[float], mag: list[float], phase: list[float]) -> LoopGa
     and cross unity exactly once going down."""
     if len(freq) < 2:
         raise DcTestFailed("loop gain: fewer than two frequencies")
+    # the unity crossing is interpolated on logarithms: both must be positive
+    if not all(x > 0 for x in freq) or not all(m > 0 for m in mag):
+        raise DcTestFailed("loop gain: a frequency or magnitude that is not positive")
     if not mag[0] > 1.0:
         raise LoopUnstable(f"loop gain {mag[0]:.3g} at {freq[0]:g} Hz: no gain to correct the threshold")
     if not abs(phase[0]) < 90.0:
