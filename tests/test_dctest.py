@@ -2,6 +2,7 @@
 in docs/irt_rbias.md, and the planted feedback swap (docs/irt_rbias.md)."""
 from __future__ import annotations
 
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -31,6 +32,8 @@ def _report() -> dict:
                          for r in rep.rows],
                 "mismatch": {k: dctest.mean_sigma([x.threshold - dctest.midpoint(DC_REFERENCE) for x in v])
                              for k, v in rep.mismatch.items()},
+                "stability": [[r.point.lib_suffix, r.tracks, r.gain.unity_hz if r.gain else None,
+                               r.gain.phase_margin if r.gain else None] for r in rep.stability],
                 "netlists": {n: str(d / "cells" / n / "pex" / f"{n}.pex.spice")
                              for n in ("irt_rbias", "irt_sati_1", "irt_dly_1")}}
     return shared("dctest-report", make)
@@ -107,3 +110,125 @@ def test_garbled_netlist_fails_every_point(report, tmp_path):
     rows = dctest.run(_nets(report, irt_rbias=bad), tmp_path / "run", tracks=1)
     probs = dctest.problems(rows)
     assert len(probs) == len(DC_POINTS) and all("SimFailed" in p for p in probs)
+
+
+# --- independent re-simulation ----------------------------------------------------------
+# Decks written here, not by the product's bench code: their own stimulus (a
+# 50 ns supply ramp, a 4 us run), `.meas` cards, their own way of reaching the
+# sampler's first-stage output and their own runner.
+
+def _ngspice(deck: str, work: Path) -> str:
+    work.mkdir(parents=True, exist_ok=True)
+    init = (ngspice_dir() / ".spiceinit").read_text() + "\nset num_threads=1\n"
+    (work / ".spiceinit").write_text(init)
+    (work / "deck.cir").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, capture_output=True, text=True,
+                          timeout=900, env={**__import__("os").environ, "PDK": "ihp-sg13g2"})
+    out = proc.stdout + proc.stderr
+    assert proc.returncode == 0 and not re.search(r"^\s*(Error|Warning)", out, re.M), out[-2000:]
+    return out
+
+
+def _value(out: str, name: str) -> float:
+    m = re.findall(rf"^{name}\s*=\s*(\S+)", out, re.M)
+    assert len(m) == 1, f"no single value of {name}"
+    return float(m[0])
+
+
+def _expose_x(netlist: Path, work: Path) -> Path:
+    """A copy of irt_sati_1 whose subcircuit also brings out the net driven by
+    the PMOS gated by A (written here without dctest.probe_netlist)."""
+    text = netlist.read_text()
+    xs = {ln.split()[1] if ln.split()[3] == "VDD" else ln.split()[3]
+          for ln in text.splitlines() if ln.startswith("X") and "sg13_lv_pmos" in ln and ln.split()[2] == "A"}
+    assert len(xs) == 1
+    out = text.replace(".SUBCKT irt_sati_1 ", ".SUBCKT sati_x XNODE_PLACEHOLDER ", 1)
+    ports = re.search(r"^\.SUBCKT sati_x XNODE_PLACEHOLDER (.*)$", out, re.M).group(1)
+    out = out.replace(f".SUBCKT sati_x XNODE_PLACEHOLDER {ports}", f".SUBCKT sati_x {ports} {xs.pop()}")
+    out = re.sub(r"^\.ENDS.*$", ".ENDS sati_x", out, flags=re.M)
+    path = work / "sati_x.spice"
+    path.write_text(out)
+    return path
+
+
+@pytest.mark.parametrize("point", [DC_REFERENCE, DC_POINTS[3]], ids=lambda p: p.lib_suffix)
+def test_independent_loop_and_threshold(report, tmp_path, point):
+    """BIAS settled in an independent run within 0.5 mV of the report's, and the
+    sampler's output equals its input within 0.1 mV of the report's threshold."""
+    row = next(r for r in report["rows"] if r[0] == point.lib_suffix)
+    nets = report["netlists"]
+    res = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}[point.name]
+    port = {n: pex.subckt_ports(Path(p).read_text(), n) for n, p in nets.items()}
+
+    def inst(name, cell, **conn):
+        return f"X{name} " + " ".join(conn[p] for p in port[cell]) + f" {cell}"
+    head = [f"* independent check at {point.lib_suffix}", f".lib cornerMOSlv.lib {point.model_section}",
+            f".lib cornerRES.lib {res}", *[f".include {p}" for p in nets.values()], f".temp {point.temp}"]
+    loads = [inst(f"D{k}", "irt_dly_1", A="0", BIAS="bn", Y=f"y{k}", VDD="sup", VSS="0")
+             for k in range(dctest.DC_TRACKS)]
+    deck = "\n".join([*head, f"VSUP sup 0 PWL(0 0 50n {point.vdd})",
+                      inst("R", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"),
+                      f"VIN in 0 {point.vdd * 5 / 9}",
+                      inst("S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"), *loads,
+                      ".tran 1n 4u", ".meas tran bset avg v(bn) from=3u to=4u", ".end", ""])
+    bias = _value(_ngspice(deck, tmp_path / "loop"), "bset")
+    assert abs(bias - row[1]) <= 0.5e-3
+
+    sati_x = _expose_x(Path(nets["irt_sati_1"]), tmp_path)
+    thr = row[2]
+    deck = "\n".join([f"* independent threshold at {point.lib_suffix}",
+                      f".lib cornerMOSlv.lib {point.model_section}", f".include {sati_x}",
+                      f".temp {point.temp}", f"VSUP sup 0 {point.vdd}", f"VB bn 0 {row[1]}",
+                      "VIN in 0 0", "XS " + " ".join({"A": "in", "BIAS": "bn", "Y": "ys", "VDD": "sup",
+                                                      "VSS": "0"}[p] for p in port["irt_sati_1"]) + " xo sati_x",
+                      f".dc VIN {thr - 2e-3} {thr + 2e-3} 2e-5",
+                      ".meas dc tx when v(xo)=v(in)", ".end", ""])
+    assert abs(_value(_ngspice(deck, tmp_path / "thr"), "tx") - thr) <= 0.1e-3
+
+
+def test_independent_loop_gain_broken_at_the_amplifier_input(report, tmp_path):
+    """The same loop broken at another place, the amplifier's input gates on T
+    instead of the dummy's N1 gate: unity-gain frequency within 10% and phase
+    margin within 5 degrees of the report's, at ss 1.08 V -40 C with one track."""
+    point = loopstab.STAB_POINTS[2]
+    unity, margin = next(r[2:] for r in report["stability"] if r[0] == point.lib_suffix and r[1] == 1)
+    nets = report["netlists"]
+    text = Path(nets["irt_rbias"]).read_text()
+    dev = [ln.split() for ln in text.splitlines() if ln.startswith("X") and "sg13_lv_nmos" in ln]
+    diode_gates = {f[2] for f in dev if f[1] == f[2]}          # the dummy's input tied to its output
+    assert len(diode_gates) == 1
+    t = diode_gates.pop()
+    amp = [f for f in dev if f[2] == t and f[1] != t]
+    assert len(amp) == 2                                         # the two fingers of the input device
+    lines = text.splitlines()
+    for f in amp:
+        i = lines.index(" ".join(f))
+        lines[i] = " ".join([f[0], f[1], "TBRK", *f[3:]])
+    ports = pex.subckt_ports(text, "irt_rbias")
+    broken = "\n".join(lines).replace(f".SUBCKT irt_rbias {' '.join(ports)}",
+                                      f".SUBCKT rb_brk {' '.join(ports)} TBRK TNODE")
+    broken = re.sub(r"^\.ENDS.*$", f"VTN TNODE {t} 0\n.ENDS rb_brk", broken, flags=re.M)
+    (tmp_path / "rb_brk.spice").write_text(broken)
+    port = {n: pex.subckt_ports(Path(p).read_text(), n) for n, p in nets.items() if n != "irt_rbias"}
+
+    def inst(name, cell, **conn):
+        return f"X{name} " + " ".join(conn[p] for p in port[cell]) + f" {cell}"
+    rb = "XR " + " ".join({"BIAS": "bn", "VDD": "sup", "VSS": "0"}[p] for p in ports) + " tb tn rb_brk"
+    deck = "\n".join([
+        "* loop gain at the amplifier input", f".lib cornerMOSlv.lib {point.model_section}",
+        ".lib cornerRES.lib res_wcs", f".include {tmp_path / 'rb_brk.spice'}",
+        *[f".include {p}" for n, p in nets.items() if n != "irt_rbias"], f".temp {point.temp}",
+        f"VSUP sup 0 {point.vdd}", rb, f"VIN in 0 {point.vdd * 5 / 9}",
+        inst("S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"),
+        inst("D0", "irt_dly_1", A="0", BIAS="bn", Y="y0", VDD="sup", VSS="0"),
+        "LB tn tb 1e9", "CB drive tb 1", "VAC drive 0 dc 0 ac 1",
+        ".ac dec 100 1e3 1e11",
+        ".meas ac fu when vdb(tn)=0 fall=1",
+        ".meas ac pu find vp(tn) when vdb(tn)=0 fall=1", ".end", ""])
+    out = _ngspice(deck, tmp_path / "ac")
+    fu = _value(out, "fu")
+    # v(tn) / v(tb) with v(tb) = 1: the loop gain is -v(tn); its phase is vp(tn) + 180 deg
+    phase = math.degrees(_value(out, "pu"))
+    pm = 180 + (((phase + 180) + 180) % 360 - 180)
+    assert abs(fu / unity - 1) <= 0.10
+    assert abs(pm - margin) <= 5.0
