@@ -232,3 +232,37 @@ def test_independent_loop_gain_broken_at_the_amplifier_input(report, tmp_path):
     pm = 180 + (((phase + 180) + 180) % 360 - 180)
     assert abs(fu / unity - 1) <= 0.10
     assert abs(pm - margin) <= 5.0
+
+
+# --- the planted feedback swap ------------------------------------------------------------
+
+def _swapped_copy(tmp_path: Path, patch: str) -> tuple[Path, Path]:
+    src = patched_source(tmp_path, PATCHES / patch)
+    gds = draw_with(src, "irt_rbias", tmp_path / "irt_rbias.gds")
+    cdl = tmp_path / "irt_rbias.cdl"
+    cdl.write_text((src / "irtick" / "cells" / "schematics" / "irt_rbias.cdl").read_text())
+    return gds, cdl
+
+
+def test_feedback_swap_passes_lvs_and_fails_the_dc_test_at_every_point(report, tmp_path):
+    gds, cdl = _swapped_copy(tmp_path, "amp_inputs_swapped.patch")
+    r = lvs.run(gds, cdl, "irt_rbias", tmp_path / "lvs")
+    assert r.log_says_match and not r.problems, r
+    net = pex.extract(gds, "irt_rbias", cdl, tmp_path / "pex")
+    nets = _nets(report, irt_rbias=net)
+    rows = dctest.run(nets, tmp_path / "dc")
+    probs = dctest.problems(rows)
+    assert len(probs) == len(DC_POINTS)
+    assert sorted(p.split(":")[0] for p in probs) == sorted(p.lib_suffix for p in DC_POINTS)
+    # the trap the transient avoids: DC operating points started from the good
+    # loop's BIAS sit on the swapped loop's balance point, within the tolerance,
+    # at some points
+    seeds = {row[0]: row[1] for row in report["rows"]}
+    ops = dctest.op_rows(nets, tmp_path / "op", seeds=seeds)
+    assert any(o.threshold is not None and abs(o.error) <= dctest.TOLERANCE_V for o in ops)
+
+
+def test_feedback_swap_in_the_drawing_only_fails_lvs(tmp_path):
+    gds, _ = _swapped_copy(tmp_path, "amp_inputs_swapped_drawing_only.patch")
+    r = lvs.run(gds, Path(cells.__file__).parent / "schematics" / "irt_rbias.cdl", "irt_rbias", tmp_path / "lvs")
+    assert not r.log_says_match and r.problems

@@ -308,6 +308,7 @@ def _attempt(fn, *args):
 def run(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int = 3) -> list[Row]:
     """Closed and open loop at every DC point.  A point that cannot be decided
     keeps its reason; `problems` then fails it."""
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     probed = work / f"{nets.sati.cell}_probe.spice"
     probed.write_text(probe_netlist(nets.sati.netlist.read_text(), nets.sati.cell))
@@ -356,23 +357,27 @@ def worst(errors: list[float]) -> float:
 
 # --- what a DC operating point alone would say ----------------------------------------
 
-def op_deck(nets: Netlists, point: Corner, tracks: int) -> str:
+def op_deck(nets: Netlists, point: Corner, tracks: int, seed: float | None = None) -> str:
     """The loop solved by a DC operating point only (no supply ramp): shown beside
-    the test, never used by it."""
+    the test, never used by it.  `seed`: a starting guess for BIAS (.nodeset)."""
     circuit = loop_circuit(nets, point, tracks, ramp=False)
+    nodeset = [f".nodeset v(bias)={_g(seed)}"] if seed is not None else []
     return "\n".join([*_header(f"irt_rbias operating point at {point.lib_suffix}", point,
                                 [nets.rbias, nets.sati, nets.dly]),
-                      *circuit, ".control", "op", "echo IRT op $&v(bias)", ".endc", ".end", ""])
+                      *circuit, *nodeset, ".control", "op", "echo IRT op $&v(bias)", ".endc", ".end", ""])
 
 
-def op_rows(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int = 3) -> list[Row]:
-    """The threshold at the BIAS of a DC operating point alone, at every DC point."""
+def op_rows(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int = 3,
+            seeds: dict[str, float] | None = None) -> list[Row]:
+    """The threshold at the BIAS of a DC operating point alone, at every DC point;
+    `seeds`: a starting guess for BIAS per point (by lib_suffix)."""
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     probed = work / f"{nets.sati.cell}_probe.spice"
     probed.write_text(probe_netlist(nets.sati.netlist.read_text(), nets.sati.cell))
 
     def one(p: Corner) -> Row:
-        out = sim.run(op_deck(nets, p, tracks), work, f"op_{p.lib_suffix}")
+        out = sim.run(op_deck(nets, p, tracks, (seeds or {}).get(p.lib_suffix)), work, f"op_{p.lib_suffix}")
         rows = _records(out, "op", 1)
         if len(rows) != 1:
             raise DcTestFailed(f"{len(rows)} operating-point results, 1 expected")
@@ -448,6 +453,7 @@ def read_mismatch(out: str, runs: int) -> list[MismatchRun]:
 def mismatch(nets: Netlists, work: Path, which: str = "all", seeds=MISMATCH_SEEDS,
              runs: int = MISMATCH_RUNS, workers: int = 3) -> list[MismatchRun]:
     """Every mismatch run, seed by seed in order."""
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"{nets.sati.cell}_probe.spice"
     path.write_text(probe_netlist(nets.sati.netlist.read_text(), nets.sati.cell))

@@ -254,6 +254,7 @@ OP_MATCH_V = 1e-3
 
 
 def run(nets: Netlists, work: Path, workers: int = 3) -> list[StabRow]:
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"{nets.rbias.cell}_break.spice"
     path.write_text(break_loop(nets.rbias.netlist.read_text(), nets.rbias.cell))
