@@ -18,7 +18,8 @@ from irtick.corners import DC_POINTS, DC_REFERENCE
 from irtick.kit import MissingInput, ngspice_dir
 from irtick.signoff import lvs, pex
 
-pytestmark = pytest.mark.xdist_group("dctest")
+# No xdist group: the heavy report is made once per run by `shared` (file lock),
+# and the tests that need it wait for it on whichever worker they land.
 PATCHES = CASES / "rbias"
 
 
@@ -244,11 +245,12 @@ def _swapped_copy(tmp_path: Path, patch: str) -> tuple[Path, Path]:
     return gds, cdl
 
 
-def test_feedback_swap_passes_lvs_and_fails_the_dc_test_at_every_point(report, tmp_path):
+def test_feedback_swap_passes_lvs_and_fails_the_dc_test_at_every_point(tmp_path):
     gds, cdl = _swapped_copy(tmp_path, "amp_inputs_swapped.patch")
     r = lvs.run(gds, cdl, "irt_rbias", tmp_path / "lvs")
     assert r.log_says_match and not r.problems, r
     net = pex.extract(gds, "irt_rbias", cdl, tmp_path / "pex")
+    report = _report()
     nets = _nets(report, irt_rbias=net)
     rows = dctest.run(nets, tmp_path / "dc")
     probs = dctest.problems(rows)
