@@ -1,6 +1,6 @@
 """Damaged copies of a built cell's GDS, for the gates' fault tests.
 
-Positions come from the same generator code that drew the cell (cells/delay.py),
+Positions come from the same generator code that drew the cell (cells/delay.py, cells/stages.py),
 so each damage lands on the shape it names.
 """
 from __future__ import annotations
@@ -10,14 +10,14 @@ from pathlib import Path
 import klayout.db as kdb
 
 from irtick import rules as R, template as T
-from irtick.cells import delay as dly
+from irtick.cells import delay as dly, stages as st
 from irtick.layers import LAYERS
 
 CELL = "irt_dly_1"
 
 
-def places() -> list[dly.StagePlace]:
-    return dly._row_places(dly.STAGES_1, T.cell_width(dly.SITES[1]))
+def places() -> list[st.StagePlace]:
+    return dly.row_places(1)
 
 
 def _open(gds: Path):
@@ -75,14 +75,14 @@ def rename_labels(gds: Path, out: Path, mapping: dict[str, str]) -> Path:
 def metal1_spacing_cut(gds: Path, out: Path) -> Path:
     """Stage 2's input wire reaches 5 nm closer to its output strap: M1 space 0.175 < M1.b."""
     p = places()[1]
-    y0 = dly.UPPER_CONT_Y0
+    y0 = st.UPPER_CONT_Y0
     return add_box(gds, out, "Metal1", kdb.Box(p.g + 10 + R.M1_C1, y0, p.g + 15 + R.M1_C1, y0 + R.CNT_A))
 
 
 def metal1_width_cut(gds: Path, out: Path) -> Path:
     """Stage 2's output strap narrowed by 5 nm where it crosses the N/P gap: width 0.155 < M1.a."""
     p = places()[1]
-    y0, y1 = T.NMOS_Y1 + 60, dly.UPPER_CONT_Y0 - 60      # clear of every contact
+    y0, y1 = T.NMOS_Y1 + 60, st.UPPER_CONT_Y0 - 60      # clear of every contact
     return cut_box(gds, out, "Metal1", kdb.Box(p.o + R.CNT_A - T.GRID, y0, p.o + R.CNT_A, y1))
 
 
@@ -113,7 +113,7 @@ def nmos_longer(gds: Path, out: Path) -> Path:
 def input_contact_removed(gds: Path, out: Path) -> Path:
     """The only contact of the A gate node (its poly contact) removed."""
     p = places()[0]
-    y0 = dly.UPPER_CONT_Y0
+    y0 = st.UPPER_CONT_Y0
     return delete_inside(gds, out, "Cont", kdb.Box(p.g - 150, y0, p.g + 10, y0 + R.CNT_A))
 
 
@@ -121,7 +121,7 @@ def inner_node_cut(gds: Path, out: Path) -> Path:
     """N1 cut: a 0.2 um gap in the wire from stage 1's output to stage 2's input."""
     p = places()[0]
     x = p.o + R.CNT_A + 100
-    y0 = dly.UPPER_CONT_Y0
+    y0 = st.UPPER_CONT_Y0
     return cut_box(gds, out, "Metal1", kdb.Box(x, y0, x + 200, y0 + R.CNT_A))
 
 
