@@ -9,6 +9,7 @@ import pytest
 from irtick import cells
 from irtick.kit import MissingInput
 from irtick.signoff import lvs
+from irtick.views import cdl as cdl_view
 import layout_faults as F
 from conftest import built
 
@@ -47,12 +48,21 @@ def _resize(text: str, device: str, factor: float) -> str:
     return new
 
 
+def output_nmos(text: str) -> str:
+    """The NMOS that drives Y (MN4 of irt_dly_1, one finger, and of irt_dly_2, two;
+    MN2 of irt_sati_1), read from the hand CDL."""
+    found = [d.name for d in cdl_view.devices(text) if d.drain == "Y" and d.model == "sg13_lv_nmos"]
+    assert len(found) == 1, found
+    return found[0]
+
+
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
 @pytest.mark.parametrize("factor,match", [(1 + 2e-6, False), (1 - 2e-6, False), (1 + 2e-7, True)])
 def test_schematic_w_just_past_the_tolerance(tmp_path, name, factor, match):
-    """MN4 is the output NMOS: one finger in irt_dly_1, two in irt_dly_2."""
+    """W of the output NMOS changed just past, and just inside, the tolerance."""
+    text = built(name, "cdl").read_text()
     cdl = tmp_path / "w.cdl"
-    cdl.write_text(_resize(built(name, "cdl").read_text(), "MN4", factor))
+    cdl.write_text(_resize(text, output_nmos(text), factor))
     r = lone(built(name, "gds"), cdl, tmp_path, name)
     assert r.match is match, r.problems
     if not match:

@@ -8,6 +8,7 @@ from typing import Callable
 import klayout.db as kdb
 
 from . import delay as _delay
+from . import sati as _sati
 from .draw import Canvas, Pin
 
 
@@ -20,9 +21,11 @@ class CellDef:
     ports: tuple[str, ...]          # canonical pin order of the .SUBCKT line
 
 
+PORTS = ("A", "BIAS", "Y", "VDD", "VSS")
+
 CELLS: dict[str, CellDef] = {
-    f"irt_dly_{d}": CellDef(f"irt_dly_{d}", "dly", d, _delay.draw, ("A", "BIAS", "Y", "VDD", "VSS"))
-    for d in sorted(_delay.SITES)
+    **{f"irt_dly_{d}": CellDef(f"irt_dly_{d}", "dly", d, _delay.draw, PORTS) for d in sorted(_delay.SITES)},
+    **{f"irt_sati_{d}": CellDef(f"irt_sati_{d}", "sati", d, _sati.draw, PORTS) for d in sorted(_sati.SITES)},
 }
 
 

@@ -23,7 +23,8 @@ from . import bench, nldm
 SECOND_BIAS = 0.55
 
 # Logic function and timing sense of the A->Y arc of each family.
-FAMILY_ARCS = {"dly": [("A", "Y", "A", "positive_unate")]}
+FAMILY_ARCS = {"dly": [("A", "Y", "A", "positive_unate")],
+               "sati": [("A", "Y", "A", "positive_unate")]}
 
 
 def write_layout(name: str, out_dir: Path) -> tuple[Path, Path, float]:

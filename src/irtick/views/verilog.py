@@ -7,7 +7,8 @@ from .. import cells
 from . import cdl
 
 # Logic function of each family, as a Verilog primitive on (output, input)
-FUNCTION = {"dly": "buf"}
+# (the sampler at a full-swing input: Y follows A)
+FUNCTION = {"dly": "buf", "sati": "buf"}
 
 
 def model(name: str, arc_delays_ns: dict[tuple[str, str], tuple[float, float]] | None) -> str:
@@ -22,8 +23,8 @@ def model(name: str, arc_delays_ns: dict[tuple[str, str], tuple[float, float]] |
     lines = [f"// {name}: function of the hand schematic; power pins implicit, as the kit's models.",
              "`timescale 1ns/1ps", f"module {name} ({', '.join(outs + ins)});"]
     lines += [f"  output {p};" for p in outs] + [f"  input {p};" for p in ins]
-    if d.family == "dly":
-        lines.append(f"  {FUNCTION['dly']} (Y, A);")
+    if d.family in FUNCTION:
+        lines.append(f"  {FUNCTION[d.family]} (Y, A);")
     else:
         raise ValueError(f"no Verilog function for family {d.family}")
     if arc_delays_ns:
