@@ -15,7 +15,7 @@ from irtick.char import sim, sweep
 from irtick.char.libcheck import time_ok
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.views import liberty
-from test_char_shared import CELLS, CORNER_NAMES, cell_params, committed_lib, sweeps
+from test_char_shared import CORNER_NAMES, DELAY_CELLS, cell_params, committed_lib, sweeps
 
 LO, HI = sweep.MONOTONIC_RANGE
 
@@ -27,7 +27,7 @@ def _doc(cell):
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("char-sweep")
-@pytest.mark.parametrize("cell", cell_params("char-sweep"))
+@pytest.mark.parametrize("cell", cell_params("char-sweep", DELAY_CELLS))
 def test_delay_falls_with_bias_over_the_stated_range_both_edges_both_corners(cell):
     data = sweeps(cell)
     assert sorted(data) == sorted(CORNER_NAMES)
@@ -36,7 +36,7 @@ def test_delay_falls_with_bias_over_the_stated_range_both_edges_both_corners(cel
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("char-sweep")
-@pytest.mark.parametrize("cell", cell_params("char-sweep"))
+@pytest.mark.parametrize("cell", cell_params("char-sweep", DELAY_CELLS))
 def test_both_edges_depend_on_bias(cell):
     """Across the range each edge slows by more than 2x from the top to the bottom end."""
     for corner, rows in sweeps(cell).items():
@@ -47,7 +47,7 @@ def test_both_edges_depend_on_bias(cell):
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("char-sweep")
-@pytest.mark.parametrize("cell", cell_params("char-sweep"))
+@pytest.mark.parametrize("cell", cell_params("char-sweep", DELAY_CELLS))
 def test_sweep_at_nominal_bias_equals_liberty_reference_point(cell):
     """The sweep's slew and load are the Liberty reference point: at the nominal
     bias both must give the same delays (same bench, another session)."""
@@ -82,7 +82,7 @@ def _doc_table(cell):
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("char-sweep")
-@pytest.mark.parametrize("cell", cell_params("char-sweep"))
+@pytest.mark.parametrize("cell", cell_params("char-sweep", DELAY_CELLS))
 def test_docs_table_equals_the_sweep(cell):
     text, rows = _doc_table(cell)
     data = sweeps(cell)
@@ -94,7 +94,7 @@ def test_docs_table_equals_the_sweep(cell):
             assert time_ok(doc[2 * k], r) and time_ok(doc[2 * k + 1], f), (corner, b, doc, r, f)
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", DELAY_CELLS)
 def test_nominal_bias_and_range_are_stated_consistently(cell):
     assert LO < NOMINAL_BIAS < HI
     assert LO in sweep.SWEEP_BIASES and HI in sweep.SWEEP_BIASES and NOMINAL_BIAS in sweep.SWEEP_BIASES

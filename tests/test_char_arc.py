@@ -1,7 +1,8 @@
 """One arc of every built cell re-simulated with a deck written in the tests
 (see test_char_shared), at the last input slew and the first load, against the
-committed Liberty at tt and ss, at the nominal bias and at the second bias
-point: delays and transitions within 5% or 2 ps (whichever is larger); pin
+committed Liberty at tt and ss, at each committed bias point (the delay
+cells: the nominal bias and the second bias point; irt_sati_1: the nominal
+bias): delays and transitions within 5% or 2 ps (whichever is larger); pin
 capacitances and leakage from the same run."""
 from __future__ import annotations
 
@@ -9,9 +10,8 @@ import pytest
 
 from irtick.char import libcheck
 from irtick.char.liberty_run import SECOND_BIAS
-from irtick.corners import NOMINAL_BIAS
 from irtick.views import liberty
-from test_char_shared import (CORNER_NAMES, POINT_LOAD_PF, POINT_SLEW_NS, cell_params,
+from test_char_shared import (CORNER_NAMES, POINT_LOAD_PF, POINT_SLEW_NS, cell_bias_params,
                               committed_lib, independent)
 
 pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("char-arc")]
@@ -25,10 +25,8 @@ CAP_REL = 0.10
 LEAK_REL = 0.05
 
 
-BIASES = (NOMINAL_BIAS, SECOND_BIAS)
-
-
-CELLS = cell_params("char-arc")
+# every committed bias point of every built cell (the sampler: the nominal bias only)
+CELL_BIASES = cell_bias_params("char-arc")
 # (cell, corner, bias, table) where the re-simulated point itself holds the
 # least entry of a delay table (there the delay falls with input slew), so the
 # least-for-entry case cannot be run; each is a listed miss (UNMET.md).
@@ -43,9 +41,8 @@ def _point(cell, corner, bias):
     return v, a, i, j
 
 
-@pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell,bias", CELL_BIASES)
 @pytest.mark.parametrize("table", liberty.TABLES)
 def test_arc_entry_matches_independent_simulation(cell, corner, table, bias):
     _v, a, i, j = _point(cell, corner, bias)
@@ -53,9 +50,8 @@ def test_arc_entry_matches_independent_simulation(cell, corner, table, bias):
     assert libcheck.arc_ok(a.tables[table][i][j], sim), (a.tables[table][i][j], sim)
 
 
-@pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell,bias", CELL_BIASES)
 def test_the_point_tells_edges_apart(cell, corner, bias):
     """At this point a swapped rise/fall, in delay or in transition, fails the arc limit."""
     _v, a, i, j = _point(cell, corner, bias)
@@ -65,9 +61,8 @@ def test_the_point_tells_edges_apart(cell, corner, bias):
         assert not libcheck.arc_ok(a.tables[x][i][j], sim[y])
 
 
-@pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell,bias", CELL_BIASES)
 def test_the_point_tells_least_from_greatest(cell, corner, bias):
     """The table's greatest entry of each kind, and the least of each delay,
     fail against the simulated point (a writer that put that extreme in its
@@ -95,9 +90,8 @@ def _rel_ok(lib, sim, rel):
     return abs(lib - sim) <= rel * abs(sim)
 
 
-@pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell,bias", CELL_BIASES)
 def test_pin_capacitances_match_independent_simulation(cell, corner, bias):
     v, *_ = _point(cell, corner, bias)
     sim = independent(bias, cell)[corner]
@@ -111,9 +105,8 @@ def test_pin_capacitances_match_independent_simulation(cell, corner, bias):
         assert not _rel_ok(2 * lib, s, CAP_REL) and not _rel_ok(lib / 2, s, CAP_REL)
 
 
-@pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell,bias", CELL_BIASES)
 def test_leakage_matches_independent_simulation(cell, corner, bias):
     v, *_ = _point(cell, corner, bias)
     sim = independent(bias, cell)[corner]

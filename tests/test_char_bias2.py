@@ -18,7 +18,7 @@ from irtick.char import libcheck, liberty_run, nldm
 from irtick.char.liberty_run import SECOND_BIAS
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.views import liberty
-from test_char_shared import CELL, CELLS, CORNER_NAMES, committed_lib
+from test_char_shared import CELL, CORNER_NAMES, DELAY_CELLS, committed_lib
 
 
 def view(corner, bias, cell=CELL):
@@ -32,7 +32,7 @@ def test_second_bias_is_inside_the_stated_range_and_below_nominal():
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", DELAY_CELLS)
 def test_committed_second_bias_files_exist_with_the_bias_in_name_and_header(cell, corner):
     p = committed_lib(corner, SECOND_BIAS, cell)
     assert p.name == f"{cell}_{CORNERS[corner].lib_suffix}_bias0p55V.lib"
@@ -44,7 +44,7 @@ def test_committed_second_bias_files_exist_with_the_bias_in_name_and_header(cell
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", DELAY_CELLS)
 def test_opensta_reads_committed_second_bias_liberty_cleanly(cell, corner):
     out = libcheck.sta_read(committed_lib(corner, SECOND_BIAS, cell), cell)
     assert "A -> Y" in out
@@ -53,7 +53,7 @@ def test_opensta_reads_committed_second_bias_liberty_cleanly(cell, corner):
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", DELAY_CELLS)
 def test_second_bias_file_has_every_entry_of_the_nominal_one(cell, corner):
     a, b = view(corner, NOMINAL_BIAS, cell), view(corner, SECOND_BIAS, cell)
     assert set(a.pins) == set(b.pins) == {"A", "BIAS", "Y"}
@@ -64,7 +64,7 @@ def test_second_bias_file_has_every_entry_of_the_nominal_one(cell, corner):
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", DELAY_CELLS)
 def test_every_delay_is_larger_at_the_lower_bias_both_edges(cell, corner):
     """On the committed files: all 49 points of cell_rise and of cell_fall."""
     nominal, lower = view(corner, NOMINAL_BIAS, cell), view(corner, SECOND_BIAS, cell)

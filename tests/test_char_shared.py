@@ -8,6 +8,11 @@ file lock, and its result is kept as JSON beside it.  A build that failed
 leaves its error there, so every test that needs it fails too.
 
 CELLS: every built cell (irtick.cells.CELLS); the char gates run on each.
+DELAY_CELLS: the delay family; the bias sweep, the second-bias Liberty and
+the comparison with kit cells are theirs (docs/irt_sati_1.md says why the
+sampler has none of these).
+CELL_BIASES: (cell, bias) of every committed Liberty bias point
+(liberty_run.liberty_biases).
 CELL: the cell on which the cases that test a gate itself (damaged copies,
 planted bugs, made-up verdict inputs) are run.
 
@@ -33,6 +38,7 @@ from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.kit import MissingInput, ngspice_dir
 
 CELLS = tuple(sorted(cells.CELLS))
+DELAY_CELLS = tuple(cells.of_family("dly"))
 CELL = "irt_dly_1"
 CORNER_NAMES = ("tt", "ss")
 RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"solo-{os.getpid()}-{uuid.uuid4().hex[:8]}"
@@ -46,11 +52,27 @@ POINT_SLEW_NS = 2.5074
 POINT_LOAD_PF = 0.001
 
 
-def cell_params(group: str) -> list:
-    """CELLS as pytest parameters; each cell's tests in their own xdist group
-    (joined with the module's group), so that the cells' heavy results can be
-    made by different workers."""
-    return [pytest.param(c, id=c, marks=pytest.mark.xdist_group(f"{group}-{c}")) for c in CELLS]
+def cell_params(group: str, among: tuple[str, ...] = CELLS) -> list:
+    """CELLS (or `among`) as pytest parameters; each cell's tests in their own
+    xdist group (joined with the module's group), so that the cells' heavy
+    results can be made by different workers."""
+    return [pytest.param(c, id=c, marks=pytest.mark.xdist_group(f"{group}-{c}")) for c in among]
+
+
+def _cell_biases() -> tuple[tuple[str, float], ...]:
+    from irtick.char import liberty_run
+    return tuple((c, b) for c in CELLS for b in liberty_run.liberty_biases(c))
+
+
+CELL_BIASES = _cell_biases()
+
+
+def cell_bias_params(group: str | None = None) -> list:
+    """CELL_BIASES as pytest parameters (cell, bias), in the cell's xdist group
+    when `group` is given."""
+    return [pytest.param(c, b, id=f"{c}-{b:g}",
+                         marks=[pytest.mark.xdist_group(f"{group}-{c}")] if group else [])
+            for c, b in CELL_BIASES]
 
 
 class SharedBuildFailed(RuntimeError):

@@ -63,8 +63,9 @@ def test_every_compared_cell_has_a_row_at_each_corner():
     assert got == sorted((c, k) for c in CORNER_NAMES for k in KEYS)
 
 
-def test_every_built_cell_is_compared_with_the_kit_cells_of_its_drive():
-    assert sorted(compare.GROUPS) == sorted(cells.CELLS) == sorted(GROUPS)
+def test_every_built_delay_cell_is_compared_with_the_kit_cells_of_its_drive():
+    """Every cell of the delay family; the sampler is not compared (docs/irt_sati_1.md)."""
+    assert sorted(compare.GROUPS) == cells.of_family("dly") == sorted(GROUPS)
     assert {c: tuple(ks) for c, ks in compare.GROUPS.items()} == {c: ks for c, (_l, ks) in GROUPS.items()}
 
 

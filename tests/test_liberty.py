@@ -9,11 +9,8 @@ import pytest
 
 from irtick.char import libcheck, nldm
 from irtick.views import liberty
-from irtick.char.liberty_run import SECOND_BIAS
 from irtick.corners import NOMINAL_BIAS
-from test_char_shared import CELL, CELLS, CORNER_NAMES, committed_lib
-
-BIASES = (NOMINAL_BIAS, SECOND_BIAS)
+from test_char_shared import CELL, CELL_BIASES, CELLS, CORNER_NAMES, committed_lib
 
 
 def view(corner="tt", bias=NOMINAL_BIAS, cell=CELL):
@@ -21,9 +18,8 @@ def view(corner="tt", bias=NOMINAL_BIAS, cell=CELL):
 
 
 # --------------------------------------------------------------------------- committed files
-@pytest.mark.parametrize("bias", BIASES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell,bias", CELL_BIASES)
 def test_committed_liberty_has_every_entry_type(cell, corner, bias):
     v = view(corner, bias, cell)
     assert set(v.pins) == {"A", "BIAS", "Y"}
@@ -331,3 +327,19 @@ def test_specify_parser_reads_and_refuses():
         libcheck.specify_delays(text.replace("(A => Y) = (0.3781, 0.3934);", "(A => Y) = 0.3781;"), CELL)
     with pytest.raises(Exception):
         libcheck.specify_delays(text.replace("specify\n", "").replace("endspecify\n", ""), CELL)
+
+
+# --------------------------------------------------------------------------- committed set
+def test_lib_holds_the_files_of_each_cells_bias_points_and_no_other():
+    """lib/ holds one Liberty file per built cell, corner and committed bias
+    point (liberty_run.liberty_biases): both biases for the delay cells, the
+    nominal bias alone for irt_sati_1."""
+    from irtick import cells, paths
+    from irtick.char import liberty_run
+    want = {committed_lib(c, b, cell).name for cell in CELLS for b in liberty_run.liberty_biases(cell)
+            for c in CORNER_NAMES}
+    got = {p.name for p in paths.LIB.glob("*.lib")}
+    assert got == want
+    assert liberty_run.liberty_biases("irt_sati_1") == (NOMINAL_BIAS,)
+    for cell in cells.of_family("dly"):
+        assert liberty_run.liberty_biases(cell) == (NOMINAL_BIAS, liberty_run.SECOND_BIAS)

@@ -1,5 +1,5 @@
 """OpenSTA reads each committed Liberty file (every built cell, both corners,
-both biases) with no Warning or Error line; the same gate fails on damaged
+every committed bias: liberty_run.liberty_biases) with no Warning or Error line; the same gate fails on damaged
 copies of irt_dly_1's tt file and on a missing file."""
 from __future__ import annotations
 
@@ -9,14 +9,11 @@ import pytest
 
 from irtick.char import libcheck
 from irtick.views import liberty
-from irtick.char.liberty_run import SECOND_BIAS
-from irtick.corners import NOMINAL_BIAS
-from test_char_shared import CELL, CELLS, CORNER_NAMES, committed_lib
+from test_char_shared import CELL, CELL_BIASES, CORNER_NAMES, committed_lib
 
 
-@pytest.mark.parametrize("bias", [NOMINAL_BIAS, SECOND_BIAS])
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell,bias", CELL_BIASES)
 def test_opensta_reads_committed_liberty_cleanly(cell, corner, bias):
     out = libcheck.sta_read(committed_lib(corner, bias, cell), cell)
     assert "A -> Y" in out

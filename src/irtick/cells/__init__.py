@@ -39,6 +39,11 @@ def get(name: str) -> CellDef:
     return CELLS[name]
 
 
+def of_family(family: str) -> list[str]:
+    """The built cells of one family, sorted by name."""
+    return sorted(n for n, d in CELLS.items() if d.family == family)
+
+
 def draw_into(layout: kdb.Layout, name: str) -> tuple[kdb.Cell, list[Pin]]:
     """Draw a cell into a klayout.db layout (dbu 1 nm); return it with its pins."""
     d = get(name)

@@ -22,6 +22,13 @@ from . import bench, nldm
 # about 2.6 times (tt) and 2.3 times (ss) those at the nominal bias.
 SECOND_BIAS = 0.55
 
+# The bias points of each family's committed Liberty: the delay family at the
+# nominal bias and at SECOND_BIAS (the specification, section "Proof for this
+# project", asks this of delay Liberty); the sampler at the nominal bias only
+# (docs/irt_sati_1.md, section "Liberty": its BIAS sets a threshold that the
+# replica-bias generator holds, not a delay).
+LIBERTY_BIASES = {"dly": (NOMINAL_BIAS, SECOND_BIAS), "sati": (NOMINAL_BIAS,)}
+
 # Logic function and timing sense of the A->Y arc of each family.
 FAMILY_ARCS = {"dly": [("A", "Y", "A", "positive_unate")],
                "sati": [("A", "Y", "A", "positive_unate")]}
@@ -73,6 +80,14 @@ def cell_view(res: nldm.CornerChar, area: float) -> liberty.CellView:
     leak = dict(res.leakage_pw)
     return liberty.CellView(res.cell, area, leak, sum(leak.values()) / len(leak), pins, arcs,
                             {"VDD": "primary_power", "VSS": "primary_ground"})
+
+
+def liberty_biases(cell: str) -> tuple[float, ...]:
+    """The bias points (V) of the cell's committed Liberty files, nominal first."""
+    family = cells.get(cell).family
+    if family not in LIBERTY_BIASES:
+        raise NotImplementedError(f"no Liberty bias points for family {family}")
+    return LIBERTY_BIASES[family]
 
 
 def library_name(cell: str, corner: Corner, bias: float) -> str:
