@@ -321,8 +321,9 @@ def test_config_is_filled(tmp_path):
     assert not re.search(r"@[A-Z_]+@", text)
     assert re.search(r"^export OR_SEED = 7$", text, re.M)
     assert not re.search(r"^\s*export\s+FILL_CELLS\b", text, re.M), "the platform's fill must apply"
-    assert re.search(r"^export DONT_USE_CELLS = irt_dly_1 irt_dly_2$", text, re.M)
-    assert f"ADDITIONAL_TYP_LIBS = {tmp_path / 'irt_dly_1.lib'} {tmp_path / 'irt_dly_2.lib'}" in text
+    own = sorted(cells.CELLS)
+    assert re.search(rf"^export DONT_USE_CELLS = {' '.join(own)}$", text, re.M)
+    assert f"ADDITIONAL_TYP_LIBS = {' '.join(str(tmp_path / f'{n}.lib') for n in own)}" in text
     forced = (tmp_path / "design" / "forced.tcl").read_text()
     for name in design_files.forced_instances():
         assert re.search(rf"^  {name} \S+ \d+ \d+ (R0|MX)$", forced, re.M), name

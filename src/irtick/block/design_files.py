@@ -41,14 +41,19 @@ class ForcedGroup:
 
 # The forced cases: every other irtick and kit instance is placed by the flow.
 # Together they hold irtick|irtick edges on and off a Metal2 track for each
-# order of irt_dly_1 and irt_dly_2, kit|irtick and irtick|kit edges (kit buffer
-# or flop on the left, the stage's tap flop on the right), in R0 and MX rows.
+# order of two of irt_dly_1, irt_dly_2 and irt_sati_1, kit|irtick and
+# irtick|kit edges (kit buffer or flop on the left, the stage's tap flop on the
+# right), in R0 and MX rows.  Groups E and F hold the edges with a sampler
+# (stages and samplers only; no one row can hold all ten of them).
 ON, OFF = EDGE_ON_TRACK, EDGE_OFF_TRACK
 FORCED_GROUPS: tuple[ForcedGroup, ...] = (
     ForcedGroup("A", 2, "R0", ("launch", "dly0", "dly1", "dly2", "dly3", "tap1"), (OFF, ON, OFF, OFF, OFF)),
     ForcedGroup("B", 5, "MX", ("seg1", "dly8", "dly9", "dly10", "dly11", "tap5"), (OFF, OFF, ON, OFF, OFF)),
     ForcedGroup("C", 10, "R0", ("seg2", "dly16", "dly17", "dly18", "dly19", "tap9"), (ON, OFF, OFF, ON, OFF)),
     ForcedGroup("D", 13, "MX", ("seg3", "dly24", "dly25", "dly26", "dly27", "tap13"), (OFF, ON, OFF, OFF, ON)),
+    ForcedGroup("E", 7, "MX", ("smp4", "dly12", "smp5", "smp6", "dly13", "smp7"), (ON, OFF, OFF, OFF, ON)),
+    ForcedGroup("F", 15, "MX", ("smp10", "dly21", "smp11", "dly20", "smp12", "smp13", "dly22", "dly28", "smp14"),
+                (ON, OFF, OFF, OFF, ON, OFF, OFF, ON)),
 )
 
 

@@ -3,11 +3,12 @@
 // `launch` (sg13g2_dfrbp_1) sends `start` into a line of 32 bias-controlled delay
 // stages dly0..dly31 (irt_dly_1 and irt_dly_2); three kit buffers seg1..seg3 re-drive
 // the line before dly8, dly16 and dly24.  The taps tap0..tap15 (sg13g2_dfrbp_1) sample
-// the output of every second stage on the rising edge of clk, so q0..q15 hold a
-// thermometer code of how far the edge travelled.  hot0..hot14 (sg13g2_xor2_1) mark the
-// edge, and an OR encoder (sg13g2_or4_1, sg13g2_or2_1) writes its position 1..15 as
+// the output of every second stage on the rising edge of clk, each through a sampler
+// smp0..smp15 (irt_sati_1, the self-aligned threshold inverter sampler; Y = A), so
+// q0..q15 hold a thermometer code of how far the edge travelled.  hot0..hot14
+// (sg13g2_xor2_1) mark the edge, and an OR encoder (sg13g2_or4_1, sg13g2_or2_1) writes its position 1..15 as
 // the binary code code3..code0 (0: the edge passed no tap or every tap).
-// BIAS is a top-level input wired to the BIAS pin of every stage.
+// BIAS is a top-level input wired to the BIAS pin of every stage and sampler.
 //
 // A gate-level netlist of library cells; the flow takes it as it is
 // (SYNTH_NETLIST_FILES).  Which instances are placed by hand is stated in
@@ -22,6 +23,7 @@ module irt_blk (clk, rst_n, start, BIAS, code0, code1, code2, code3);
 
   wire l0, l1, l2, l3, l4, l5, l6, l7, l8, l9, l10, l11, l12, l13, l14, l15, l16, l17, l18, l19, l20, l21, l22, l23, l24, l25, l26, l27, l28, l29, l30, l31, l32;
   wire l8b, l16b, l24b;
+  wire s0, s1, s2, s3, s4, s5, s6, s7, s8, s9, s10, s11, s12, s13, s14, s15;
   wire q0, q1, q2, q3, q4, q5, q6, q7, q8, q9, q10, q11, q12, q13, q14, q15;
   wire h0, h1, h2, h3, h4, h5, h6, h7, h8, h9, h10, h11, h12, h13, h14;
   wire c0a, c0b, c1a, c1b, c2a, c2b, c3a, c3b;
@@ -64,22 +66,39 @@ module irt_blk (clk, rst_n, start, BIAS, code0, code1, code2, code3);
   irt_dly_1 dly30 (.A(l30), .BIAS(BIAS), .Y(l31));
   irt_dly_2 dly31 (.A(l31), .BIAS(BIAS), .Y(l32));
 
-  sg13g2_dfrbp_1 tap0 (.CLK(clk), .D(l2), .RESET_B(rst_n), .Q(q0), .Q_N());
-  sg13g2_dfrbp_1 tap1 (.CLK(clk), .D(l4), .RESET_B(rst_n), .Q(q1), .Q_N());
-  sg13g2_dfrbp_1 tap2 (.CLK(clk), .D(l6), .RESET_B(rst_n), .Q(q2), .Q_N());
-  sg13g2_dfrbp_1 tap3 (.CLK(clk), .D(l8), .RESET_B(rst_n), .Q(q3), .Q_N());
-  sg13g2_dfrbp_1 tap4 (.CLK(clk), .D(l10), .RESET_B(rst_n), .Q(q4), .Q_N());
-  sg13g2_dfrbp_1 tap5 (.CLK(clk), .D(l12), .RESET_B(rst_n), .Q(q5), .Q_N());
-  sg13g2_dfrbp_1 tap6 (.CLK(clk), .D(l14), .RESET_B(rst_n), .Q(q6), .Q_N());
-  sg13g2_dfrbp_1 tap7 (.CLK(clk), .D(l16), .RESET_B(rst_n), .Q(q7), .Q_N());
-  sg13g2_dfrbp_1 tap8 (.CLK(clk), .D(l18), .RESET_B(rst_n), .Q(q8), .Q_N());
-  sg13g2_dfrbp_1 tap9 (.CLK(clk), .D(l20), .RESET_B(rst_n), .Q(q9), .Q_N());
-  sg13g2_dfrbp_1 tap10 (.CLK(clk), .D(l22), .RESET_B(rst_n), .Q(q10), .Q_N());
-  sg13g2_dfrbp_1 tap11 (.CLK(clk), .D(l24), .RESET_B(rst_n), .Q(q11), .Q_N());
-  sg13g2_dfrbp_1 tap12 (.CLK(clk), .D(l26), .RESET_B(rst_n), .Q(q12), .Q_N());
-  sg13g2_dfrbp_1 tap13 (.CLK(clk), .D(l28), .RESET_B(rst_n), .Q(q13), .Q_N());
-  sg13g2_dfrbp_1 tap14 (.CLK(clk), .D(l30), .RESET_B(rst_n), .Q(q14), .Q_N());
-  sg13g2_dfrbp_1 tap15 (.CLK(clk), .D(l32), .RESET_B(rst_n), .Q(q15), .Q_N());
+  irt_sati_1 smp0 (.A(l2), .BIAS(BIAS), .Y(s0));
+  irt_sati_1 smp1 (.A(l4), .BIAS(BIAS), .Y(s1));
+  irt_sati_1 smp2 (.A(l6), .BIAS(BIAS), .Y(s2));
+  irt_sati_1 smp3 (.A(l8), .BIAS(BIAS), .Y(s3));
+  irt_sati_1 smp4 (.A(l10), .BIAS(BIAS), .Y(s4));
+  irt_sati_1 smp5 (.A(l12), .BIAS(BIAS), .Y(s5));
+  irt_sati_1 smp6 (.A(l14), .BIAS(BIAS), .Y(s6));
+  irt_sati_1 smp7 (.A(l16), .BIAS(BIAS), .Y(s7));
+  irt_sati_1 smp8 (.A(l18), .BIAS(BIAS), .Y(s8));
+  irt_sati_1 smp9 (.A(l20), .BIAS(BIAS), .Y(s9));
+  irt_sati_1 smp10 (.A(l22), .BIAS(BIAS), .Y(s10));
+  irt_sati_1 smp11 (.A(l24), .BIAS(BIAS), .Y(s11));
+  irt_sati_1 smp12 (.A(l26), .BIAS(BIAS), .Y(s12));
+  irt_sati_1 smp13 (.A(l28), .BIAS(BIAS), .Y(s13));
+  irt_sati_1 smp14 (.A(l30), .BIAS(BIAS), .Y(s14));
+  irt_sati_1 smp15 (.A(l32), .BIAS(BIAS), .Y(s15));
+
+  sg13g2_dfrbp_1 tap0 (.CLK(clk), .D(s0), .RESET_B(rst_n), .Q(q0), .Q_N());
+  sg13g2_dfrbp_1 tap1 (.CLK(clk), .D(s1), .RESET_B(rst_n), .Q(q1), .Q_N());
+  sg13g2_dfrbp_1 tap2 (.CLK(clk), .D(s2), .RESET_B(rst_n), .Q(q2), .Q_N());
+  sg13g2_dfrbp_1 tap3 (.CLK(clk), .D(s3), .RESET_B(rst_n), .Q(q3), .Q_N());
+  sg13g2_dfrbp_1 tap4 (.CLK(clk), .D(s4), .RESET_B(rst_n), .Q(q4), .Q_N());
+  sg13g2_dfrbp_1 tap5 (.CLK(clk), .D(s5), .RESET_B(rst_n), .Q(q5), .Q_N());
+  sg13g2_dfrbp_1 tap6 (.CLK(clk), .D(s6), .RESET_B(rst_n), .Q(q6), .Q_N());
+  sg13g2_dfrbp_1 tap7 (.CLK(clk), .D(s7), .RESET_B(rst_n), .Q(q7), .Q_N());
+  sg13g2_dfrbp_1 tap8 (.CLK(clk), .D(s8), .RESET_B(rst_n), .Q(q8), .Q_N());
+  sg13g2_dfrbp_1 tap9 (.CLK(clk), .D(s9), .RESET_B(rst_n), .Q(q9), .Q_N());
+  sg13g2_dfrbp_1 tap10 (.CLK(clk), .D(s10), .RESET_B(rst_n), .Q(q10), .Q_N());
+  sg13g2_dfrbp_1 tap11 (.CLK(clk), .D(s11), .RESET_B(rst_n), .Q(q11), .Q_N());
+  sg13g2_dfrbp_1 tap12 (.CLK(clk), .D(s12), .RESET_B(rst_n), .Q(q12), .Q_N());
+  sg13g2_dfrbp_1 tap13 (.CLK(clk), .D(s13), .RESET_B(rst_n), .Q(q13), .Q_N());
+  sg13g2_dfrbp_1 tap14 (.CLK(clk), .D(s14), .RESET_B(rst_n), .Q(q14), .Q_N());
+  sg13g2_dfrbp_1 tap15 (.CLK(clk), .D(s15), .RESET_B(rst_n), .Q(q15), .Q_N());
 
   sg13g2_xor2_1 hot0 (.A(q0), .B(q1), .X(h0));
   sg13g2_xor2_1 hot1 (.A(q1), .B(q2), .X(h1));

@@ -21,11 +21,14 @@ library user would write it:
   `seg1` .. `seg3` (sg13g2_buf_1) re-drive the line before `dly8`, `dly16`
   and `dly24`;
 - `tap0` .. `tap15` (sg13g2_dfrbp_1) sample the output of every second stage
-  on the same clock edge: a thermometer code of how far the edge travelled;
+  on the same clock edge, each through a sampler `smp0` .. `smp15`
+  (irt_sati_1, Y = A, docs/irt_sati_1.md): a thermometer code of how far the
+  edge travelled;
 - kit logic on the flop outputs: `hot0` .. `hot14` (sg13g2_xor2_1) mark the
   edge, and an OR encoder (eight sg13g2_or4_1, four sg13g2_or2_1) writes its
   position 1 .. 15 to the outputs `code0` .. `code3`;
-- `BIAS` is one top-level input pin wired to the BIAS pin of all 32 stages.
+- `BIAS` is one top-level input pin wired to the BIAS pin of all 32 stages
+  and all 16 samplers.
 
 The flow takes the netlist as it is (`SYNTH_NETLIST_FILES`; no synthesis).  A
 test (`test_block_uses_every_irtick_cell`) fails as soon as a row cell exists
@@ -33,19 +36,22 @@ that the block does not use.
 
 ## Placement
 
-The placers place every cell except the forced cases below: 16 of the 32
-stages (8 irt_dly_1, 8 irt_dly_2) and every kit cell but eight are placed by
-the flow's global and detailed placers, with the platform's PLACE_DENSITY
+The placers place every cell except the forced cases below: 10 of the 32
+stages (4 irt_dly_1, 6 irt_dly_2), 7 of the 16 samplers and every kit cell
+but eight are placed by the flow's global and detailed placers, with the platform's PLACE_DENSITY
 (0.65).  The core is sized so that the cells fill about half of it, which
 makes the placers abut cells (see "shared edges" in the results).  No
 padding, placement blockage or region is set.
 
 ### Forced cases
 
-Beside the free placement, four groups of instances are placed by hand, edge
+Beside the free placement, six groups of instances are placed by hand, edge
 to edge, and LOCKED (DEF FIXED), in the same flow run.  They cover, each at
 least once: irtick|irtick edges on a Metal2 routing track and off the tracks
-for every order of irt_dly_1 and irt_dly_2; kit|irtick edges (a flop or buffer
+for every order of two of irt_dly_1, irt_dly_2 and irt_sati_1 (groups E and F
+hold the ten with a sampler: a site edge lies on a track once every 7 sites
+and the cells are 11, 12 and 6 sites wide, so no one row of them holds all
+ten); kit|irtick edges (a flop or buffer
 on the left) and irtick|kit edges (the stage's tap flop on the right), each on
 and off a track; R0 rows and MX rows, with an on-track irtick|irtick edge in
 each.  They are stated once, in `design_files.FORCED_GROUPS`; the table below
@@ -77,6 +83,19 @@ Metal2 track.
 | D | 13 | MX | dly25 (irt_dly_2) | dly26 (irt_dly_1) | off |
 | D | 13 | MX | dly26 (irt_dly_1) | dly27 (irt_dly_2) | off |
 | D | 13 | MX | dly27 (irt_dly_2) | tap13 (sg13g2_dfrbp_1) | on |
+| E | 7 | MX | smp4 (irt_sati_1) | dly12 (irt_dly_1) | on |
+| E | 7 | MX | dly12 (irt_dly_1) | smp5 (irt_sati_1) | off |
+| E | 7 | MX | smp5 (irt_sati_1) | smp6 (irt_sati_1) | off |
+| E | 7 | MX | smp6 (irt_sati_1) | dly13 (irt_dly_2) | off |
+| E | 7 | MX | dly13 (irt_dly_2) | smp7 (irt_sati_1) | on |
+| F | 15 | MX | smp10 (irt_sati_1) | dly21 (irt_dly_2) | on |
+| F | 15 | MX | dly21 (irt_dly_2) | smp11 (irt_sati_1) | off |
+| F | 15 | MX | smp11 (irt_sati_1) | dly20 (irt_dly_1) | off |
+| F | 15 | MX | dly20 (irt_dly_1) | smp12 (irt_sati_1) | off |
+| F | 15 | MX | smp12 (irt_sati_1) | smp13 (irt_sati_1) | on |
+| F | 15 | MX | smp13 (irt_sati_1) | dly22 (irt_dly_1) | off |
+| F | 15 | MX | dly22 (irt_dly_1) | dly28 (irt_dly_1) | off |
+| F | 15 | MX | dly28 (irt_dly_1) | smp14 (irt_sati_1) | on |
 <!-- /forced-table -->
 
 Where a Metal2 track lies is not guessed.  `irtick.block.placement` reads the
@@ -121,12 +140,12 @@ placement: it does not put every decap cell against every irtick edge.
 | die / core | 0 0 100.32 102.06 / 17.76 18.9 82.56 83.16 um | a 64.8 x 64.26 um core (17 rows of 135 sites) on the site and row grid, sized so that the cells fill about half of it; the platform's power grid needs 17.5 um around the core for its ring and a core of about 54 um or more for its TopMetal straps (a 45 um core stopped with PDN-0185) |
 | FILL_CELLS | the platform's | fill and decap cells (see Fill) |
 | PLACE_DENSITY | the platform's (0.65) | |
-| DONT_USE_CELLS | irt_dly_1 irt_dly_2, added to the platform's | the resizer must never insert a delay stage |
+| DONT_USE_CELLS | irt_dly_1 irt_dly_2 irt_sati_1, added to the platform's | the resizer must never insert an irtick cell |
 | OR_SEED | 42 | the router's seed, fixed |
 | NUM_CORES | `$IRTICK_NUM_CORES`, default 4 | |
-| ADDITIONAL_LEFS | `lib/irt_dly_1.lef lib/irt_dly_2.lef` (committed) | |
-| ADDITIONAL_GDS | `build/irt_dly_1.gds build/irt_dly_2.gds` (from `irtick build`) | |
-| ADDITIONAL_TYP_LIBS | `lib/irt_dly_1_tt_1p20V_25C.lib lib/irt_dly_2_tt_1p20V_25C.lib` (committed) | this platform does not read ADDITIONAL_LIBS for timing |
+| ADDITIONAL_LEFS | `lib/<cell>.lef` of irt_dly_1, irt_dly_2, irt_sati_1 (committed) | |
+| ADDITIONAL_GDS | `build/<cell>.gds` of the same cells (from `irtick build`) | |
+| ADDITIONAL_TYP_LIBS | `lib/<cell>_tt_1p20V_25C.lib` of the same cells (committed) | this platform does not read ADDITIONAL_LIBS for timing |
 | power grid, RC, routing layers | the platform's (`pdn.tcl`, `setRC.tcl`, `rcx_patterns.rules`, Metal2..Metal5) | |
 
 Before the flow starts, `irtick block` runs the template's edge gate
@@ -140,7 +159,8 @@ or CDL stops the run with `irtick.kit.MissingInput`.  The flow runs in
 
 The specification gives no clock, IO delay, load, limit, derate or corner for
 the block.  The values below are irtick's own choice for a block whose
-longest path is a flop, 32 delay stages and three buffers, and a flop; they
+longest path is a flop, 32 delay stages and three buffers, a sampler and a
+flop; they
 are not taken from the specification.  `tests/test_block_units.py::test_sdc_matches_docs` reads
 the SDC (and the flow's corner and RC choice) and compares every entry with
 this table.
@@ -180,7 +200,8 @@ exits with an error (`flow.GateFailed`) when any gate fails:
    the items of `*_full.lyrdb` must agree); 0 items.
 3. Kit LVS: `run_lvs.py --run_mode=deep` on `6_final.gds` against the CDL that
    OpenROAD's `write_cdl -include_fillers` writes from `6_final.odb`, followed
-   by the kit's `sg13g2_stdcell.cdl` and `build/irt_dly_<1,2>.cdl`, through
+   by the kit's `sg13g2_stdcell.cdl` and `build/<cell>.cdl` of each irtick
+   cell, through
    `irtick.signoff.lvs.run`: the log must say "Congratulations! Netlists
    match." and every pair of the lvsdb cross-reference must be a Match.  No
    flag that loosens the compare is passed, and a log in which the deck
@@ -189,9 +210,9 @@ exits with an error (`flow.GateFailed`) when any gate fails:
    the routed netlist leaves open on every instance (the flops' unused `Q_N`,
    the output of the clock tree's load inverter) has no pin on the layout side,
    and KLayout pairs it as a Match with a layout pin of none.
-4. Netlist: the routed netlist holds the 32 stages (16 irt_dly_1, 16
-   irt_dly_2) and its BIAS net reaches exactly their BIAS pins (no buffer, no
-   other load).
+4. Netlist: the routed netlist holds the 48 irtick cells (16 irt_dly_1, 16
+   irt_dly_2, 16 irt_sati_1) and its BIAS net reaches exactly their BIAS pins
+   (no buffer, no other load).
 5. Forced cases: in `6_final.def` every forced instance is FIXED at its
    computed place, in its row's orientation, with its stated master; each
    stated pair shares its edge; each edge lies on a Metal2 track (a position
@@ -234,15 +255,16 @@ DRC and LVS run side by side after the flow.
 ## Results
 
 Made by `IRTICK_NUM_CORES=3 .venv/bin/irtick block` (output `build/block/`)
-on 2026-12-17, 12:59 to 13:01 UTC, with NUM_CORES=3, OR_SEED=42, OpenROAD
-26Q2, KLayout 0.30.8, the committed `lib/irt_dly_<1,2>.lef` and
-`lib/irt_dly_<1,2>_tt_1p20V_25C.lib`, and `build/irt_dly_<1,2>.gds` and
-`.cdl` from `irtick build` of the same tree.  Wall time 98 s on a shared
-8-core machine (`time`: 1 min 38 s): flow 61 s, then DRC 37 s and LVS 7 s
-side by side.  The whole of `tests/test_block_units.py` and
-`tests/test_block_flow.py`, which runs the flow once, took 167 s (2 min 49 s wall, 138 tests) with
-`pytest -n 2 --dist loadgroup` and IRTICK_NUM_CORES=3 (2026-12-17, from 13:01 UTC).  No
-2-core machine was tried.
+on 2026-12-17, 14:12 to 14:14 UTC, with NUM_CORES=3, OR_SEED=42, OpenROAD
+26Q2, KLayout 0.30.8, the committed `lib/<cell>.lef` and
+`lib/<cell>_tt_1p20V_25C.lib` of irt_dly_1, irt_dly_2 and irt_sati_1, and
+their `build/<cell>.gds` and `.cdl` from `irtick build` of the same tree.
+Wall time 131 s on a shared 8-core machine (`time`: 2 min 11 s): flow 79 s,
+then DRC 51 s and LVS 7 s side by side.  The whole of
+`tests/test_block_units.py` and `tests/test_block_flow.py`, which runs the
+flow once, took 270 s (4 min 33 s wall, 139 tests) with `pytest -n 2 --dist
+loadgroup` and IRTICK_NUM_CORES=3 (2026-12-17, from 14:15 UTC).  No 2-core
+machine was tried.
 `tests/test_block_flow.py::test_docs_state_this_runs_figures` reruns the flow
 and compares the counts and verdicts below with its own run (worst slack
 within 0.05 ns).
@@ -250,43 +272,49 @@ within 0.05 ns).
 <!-- results -->
 | figure | value |
 |---|---|
-| cells (without fill) | 90 |
-| irtick cells | 32 |
-| fill cells | 216 |
-| cell area | 2037.6 um2 |
+| cells (without fill) | 106 |
+| irtick cells | 48 |
+| fill cells | 208 |
+| cell area | 2211.8 um2 |
 | core area / die area | 4164.1 / 10238.7 um2 |
-| utilization | 48.9 % |
-| setup worst slack | 8.741 ns |
-| hold worst slack | 0.785 ns |
-| worst slack | 0.785 ns |
+| utilization | 53.1 % |
+| setup worst slack | 8.393 ns |
+| hold worst slack | 0.851 ns |
+| worst slack | 0.851 ns |
 | router violations | 0 |
 | kit DRC items | 0 (862 rule categories run) |
 | kit LVS | netlists match |
-| forced edges / on a Metal2 track | 20 / 6 |
+| forced edges / on a Metal2 track | 33 / 11 |
 <!-- /results -->
 
-The 90 cells are the 32 stages (16 irt_dly_1, 16 irt_dly_2), 17
-sg13g2_dfrbp_1, 15 sg13g2_xor2_1, 8 sg13g2_or4_1, 4 sg13g2_or2_1, the 3
-line buffers `seg1` .. `seg3` (sg13g2_buf_1), 3 sg13g2_buf_1 the resizer
-added (`fanout1` .. `fanout3`), and the clock tree's 5 sg13g2_buf_2 and 3
-sg13g2_inv_1 (load inverters whose outputs are open).  The 216 fill cells
-are 143 sg13g2_decap_8, 25 sg13g2_decap_4, 23 sg13g2_fill_2 and 25
-sg13g2_fill_1.  Slacks are OpenSTA's at the end of the flow with OpenRCX
-parasitics, typical corner only.  The LVS set two entries apart (the flops'
-open `Q_N` and the load inverters' open `Y`; see gate 3).
+The 106 cells are the 32 stages (16 irt_dly_1, 16 irt_dly_2), the 16
+samplers (irt_sati_1), 17 sg13g2_dfrbp_1, 15 sg13g2_xor2_1, 8 sg13g2_or4_1,
+4 sg13g2_or2_1, the 3 line buffers `seg1` .. `seg3` (sg13g2_buf_1), 3
+sg13g2_buf_1 the resizer added (`fanout1` .. `fanout3`), and the clock
+tree's 5 sg13g2_buf_2 and 3 sg13g2_inv_1 (load inverters whose outputs are
+open).  The 208 fill cells are 127 sg13g2_decap_8, 28 sg13g2_decap_4, 22
+sg13g2_fill_2 and 31 sg13g2_fill_1.  Slacks are OpenSTA's at the end of the
+flow with OpenRCX parasitics, typical corner only.  The LVS set two entries
+apart (the flops' open `Q_N` and the load inverters' open `Y`; see gate 3).
 
 Every forced edge landed where the table states (the forced-case gate
 passed): on a Metal2 track at x = 43.68 um (dly0|dly1, row 2, R0), 43.68
-(dly9|dly10, row 5, MX), 33.60 (seg2|dly16) and 50.40 (dly18|dly19, row 10,
-R0), 36.96 (dly24|dly25) and 53.76 (dly27|tap13, row 13, MX); the other 14
-off the tracks.  Shared edges that the placers made, with an irtick cell on
-one side (from `block_report.md`): 4 irtick|irtick (dly12|dly13,
-dly13|dly15, dly21|dly22, dly30|dly31), none of them on a track in this run;
-7 with a logic cell (e.g. dly14|tap3, dly28|tap14, fanout3|dly20,
-tap12|dly29); 8 with a decap cell (5 with the decap on the right, 2 of them
-on a track: dly6|sg13g2_decap_8 at 47.04 um and dly5|sg13g2_decap_8 at 60.48
-um; 3 on the left) and 9 with a fill cell, 2 of them on a track.  The router
-needed four iterations (violation counts 29, 6, 21, 0) and ended with 0.
+(dly9|dly10, row 5, MX), 40.32 (smp4|dly12) and 57.12 (dly13|smp7, row 7,
+MX), 33.60 (seg2|dly16) and 50.40 (dly18|dly19, row 10, R0), 36.96
+(dly24|dly25) and 53.76 (dly27|tap13, row 13, MX), 33.60 (smp10|dly21),
+50.40 (smp12|smp13) and 63.84 (dly28|smp14, row 15, MX); the other 22 off
+the tracks.  Shared edges that the placers made, with an irtick cell on one
+side (from `block_report.md` and `6_final.def`): 6 irtick|irtick (dly6|dly4,
+dly14|dly15, dly30|dly31, dly29|smp15, dly4|smp2, smp0|smp1), one of them on
+a track (smp0|smp1 at 50.40 um); 3 with a logic cell (smp1|tap0,
+smp7|clkbuf_0_clk, smp9|hot10); 10 with a decap cell (7 with the decap on
+the right, 1 of them on a track: smp2|sg13g2_decap_4 at 47.04 um; 3 on the
+left) and 13 with a fill cell, 2 of them on a track.  The router needed
+four iterations (violation counts 43, 6, 5, 0) and ended with 0.
+
+The run before the samplers (2026-12-17, 12:59 UTC, the 32 stages alone, 90
+cells) gave: router 0 violations, kit DRC 0 items, kit LVS match, worst
+slack 0.785 ns, 20 forced edges of which 6 on a track.
 
 ### The planted old BIAS pin
 
