@@ -1,7 +1,9 @@
 """Delay of every built cell versus BIAS at tt and ss on its extracted netlist,
-at the cell's reference point: it falls with rising bias on both edges over the
-stated range, the nominal bias lies inside it, and the table in
-docs/<cell>.md is the one the sweep gives.  The monotonicity verdict is also
+at the cell's reference point; the table in docs/<cell>.md is the one the
+sweep gives, and its nominal row is the Liberty reference point.  For the
+delay cells the delay falls with rising bias on both edges over the stated
+range and the nominal bias lies inside it; in the sampler only the rise of Y
+follows BIAS (docs/irt_sati_1.md).  The monotonicity verdict is also
 run on made-up sweeps that break it at one place, just inside or just past each
 end of the range."""
 from __future__ import annotations
@@ -15,7 +17,8 @@ from irtick.char import sim, sweep
 from irtick.char.libcheck import time_ok
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.views import liberty
-from test_char_shared import CORNER_NAMES, DELAY_CELLS, cell_params, committed_lib, sweeps
+from test_char_shared import (CORNER_NAMES, DELAY_CELLS, SAMPLER_CELLS, cell_params, committed_lib,
+                              sweeps)
 
 LO, HI = sweep.MONOTONIC_RANGE
 
@@ -47,7 +50,7 @@ def test_both_edges_depend_on_bias(cell):
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("char-sweep")
-@pytest.mark.parametrize("cell", cell_params("char-sweep", DELAY_CELLS))
+@pytest.mark.parametrize("cell", cell_params("char-sweep"))
 def test_sweep_at_nominal_bias_equals_liberty_reference_point(cell):
     """The sweep's slew and load are the Liberty reference point: at the nominal
     bias both must give the same delays (same bench, another session)."""
@@ -61,6 +64,63 @@ def test_sweep_at_nominal_bias_equals_liberty_reference_point(cell):
         j = a.index_2.index(load)
         assert time_ok(a.tables["cell_rise"][i][j], row[0][1])
         assert time_ok(a.tables["cell_fall"][i][j], row[0][2])
+
+
+# docs/irt_sati_1.md: in the sampler only the rise of Y follows BIAS.  Across
+# the range the rise delay slows by more than SAMPLER_RISE_RATIO from the top to
+# the bottom end; the fall delay moves by less than SAMPLER_FALL_REL (its
+# pull-up does not pass through the BIAS device).
+SAMPLER_RISE_RATIO = 2.0
+SAMPLER_FALL_REL = 0.05
+
+
+def sampler_bias_fails(sweep_rows: dict[str, list]) -> list[str]:
+    fails = []
+    for corner, rows in sweep_rows.items():
+        at = {round(b, 3): (r, f) for b, r, f in rows}
+        if LO not in at or HI not in at:
+            fails.append(f"{corner}: range ends not swept")
+            continue
+        (r_lo, f_lo), (r_hi, f_hi) = at[LO], at[HI]
+        if not r_lo > SAMPLER_RISE_RATIO * r_hi:
+            fails.append(f"{corner}: rise {r_lo} ns at {LO} V, {r_hi} ns at {HI} V")
+        if not abs(f_lo - f_hi) < SAMPLER_FALL_REL * f_hi:
+            fails.append(f"{corner}: fall {f_lo} ns at {LO} V, {f_hi} ns at {HI} V")
+    return fails
+
+
+@pytest.mark.slow
+@pytest.mark.xdist_group("char-sweep")
+@pytest.mark.parametrize("cell", cell_params("char-sweep", SAMPLER_CELLS))
+def test_in_the_sampler_only_the_rise_follows_bias(cell):
+    assert sampler_bias_fails(sweeps(cell)) == []
+
+
+def _sampler_sweep(r_lo=1.0, f_lo=0.1, r_hi=0.3, f_hi=0.1):
+    return {c: [(LO, r_lo, f_lo), (NOMINAL_BIAS, 0.5, 0.1), (HI, r_hi, f_hi)] for c in ("tt", "ss")}
+
+
+@pytest.mark.parametrize("case,fails", [
+    (dict(), 0),
+    (dict(r_lo=0.6 * 1.0001), 0),                    # just over 2x
+    (dict(r_lo=0.6), 2),                             # exactly 2x: both corners fail
+    (dict(f_lo=0.1 * 1.0499), 0), (dict(f_lo=0.1 * 0.9501), 0),
+    (dict(f_lo=0.1 * 1.0501), 2), (dict(f_lo=0.1 * 0.9499), 2),   # just past 5%, each side
+])
+def test_sampler_bias_verdict_at_its_limits(case, fails):
+    assert len(sampler_bias_fails(_sampler_sweep(**case))) == fails
+
+
+def test_sampler_bias_verdict_one_corner_one_term_fails_alone():
+    data = _sampler_sweep()
+    data["ss"] = [(LO, 1.0, 0.106), (NOMINAL_BIAS, 0.5, 0.1), (HI, 0.3, 0.1)]
+    fails = sampler_bias_fails(data)
+    assert len(fails) == 1 and fails[0].startswith("ss: fall")
+    data = _sampler_sweep()
+    data["tt"] = [(LO, 0.5, 0.1), (NOMINAL_BIAS, 0.4, 0.1), (HI, 0.3, 0.1)]
+    fails = sampler_bias_fails(data)
+    assert len(fails) == 1 and fails[0].startswith("tt: rise")
+    assert sampler_bias_fails({"tt": [(NOMINAL_BIAS, 0.5, 0.1)]})
 
 
 def liberty_ref_point(cell):
@@ -82,7 +142,7 @@ def _doc_table(cell):
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("char-sweep")
-@pytest.mark.parametrize("cell", cell_params("char-sweep", DELAY_CELLS))
+@pytest.mark.parametrize("cell", cell_params("char-sweep"))
 def test_docs_table_equals_the_sweep(cell):
     text, rows = _doc_table(cell)
     data = sweeps(cell)

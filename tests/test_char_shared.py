@@ -8,9 +8,9 @@ file lock, and its result is kept as JSON beside it.  A build that failed
 leaves its error there, so every test that needs it fails too.
 
 CELLS: every built cell (irtick.cells.CELLS); the char gates run on each.
-DELAY_CELLS: the delay family; the bias sweep, the second-bias Liberty and
-the comparison with kit cells are theirs (docs/irt_sati_1.md says why the
-sampler has none of these).
+DELAY_CELLS: the delay family; the bias-control claims, the second-bias
+Liberty and the comparison with kit cells are theirs (docs/irt_sati_1.md says
+why the sampler has none of these).  SAMPLER_CELLS: the sampler family.
 CELL_BIASES: (cell, bias) of every committed Liberty bias point
 (liberty_run.liberty_biases).
 CELL: the cell on which the cases that test a gate itself (damaged copies,
@@ -39,6 +39,7 @@ from irtick.kit import MissingInput, ngspice_dir
 
 CELLS = tuple(sorted(cells.CELLS))
 DELAY_CELLS = tuple(cells.of_family("dly"))
+SAMPLER_CELLS = tuple(cells.of_family("sati"))
 CELL = "irt_dly_1"
 CORNER_NAMES = ("tt", "ss")
 RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"solo-{os.getpid()}-{uuid.uuid4().hex[:8]}"

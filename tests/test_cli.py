@@ -36,9 +36,9 @@ def test_unknown_name_or_corner_exits_2_and_writes_nothing(tmp_path: Path, args)
 
 
 def test_build_writes_the_four_views(tmp_path: Path):
-    r = run("build", "irt_dly_1", "irt_dly_2", "--out", str(tmp_path))
+    r = run("build", *sorted(cells.CELLS), "--out", str(tmp_path))
     assert r.returncode == 0, r.stderr
-    for name in ("irt_dly_1", "irt_dly_2"):
+    for name in sorted(cells.CELLS):
         for ext in ("gds", "cdl", "lef", "v"):
             assert (tmp_path / f"{name}.{ext}").stat().st_size > 0
         # the regenerated views equal the ones `make test` built
@@ -59,3 +59,17 @@ def test_python_api_draws_each_built_drive_and_names_them_for_another():
     with pytest.raises(cells.UnknownCell) as e:
         cells.dly(drive=3)
     assert "irt_dly_1" in str(e.value) and "irt_dly_2" in str(e.value)
+
+
+def test_python_api_draws_the_sampler():
+    import klayout.db as kdb
+    from irtick import template as T
+    from irtick.cells import sampler as sati
+
+    c = cells.sati(drive=1)
+    assert c.name == "irt_sati_1"
+    outline = c.kdb_cell.bbox_per_layer(c.kdb_cell.layout().layer(189, 4))
+    assert outline == kdb.Box(0, 0, T.cell_width(sati.SITES[1]), T.HEIGHT)
+    with pytest.raises(cells.UnknownCell) as e:
+        cells.sati(drive=2)
+    assert "irt_sati_1" in str(e.value)

@@ -6,7 +6,7 @@ from __future__ import annotations
 import pytest
 
 from irtick import cells, template as T
-from irtick.cells import delay, sati, stages
+from irtick.cells import delay, sampler as sati, stages
 from irtick.views import cdl
 
 

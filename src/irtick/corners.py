@@ -28,7 +28,8 @@ CORNERS: dict[str, Corner] = {
 # sweep of irt_dly_1 in docs/irt_dly_1.md: delay falls with bias on both edges
 # at tt and ss from 0.45 to 1.08 V, and at 0.70 V the starved pull-downs still
 # set a large part of the delay while a 10 mV bias error moves it by about 4%.
-# The replica loop (irt_rbias) will later drive it.
+# The replica loop (irt_rbias) will later drive it.  irt_sati_1's Liberty is
+# written at the same bias (docs/irt_sati_1.md).
 NOMINAL_BIAS = 0.70
 
 

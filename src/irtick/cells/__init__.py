@@ -8,7 +8,7 @@ from typing import Callable
 import klayout.db as kdb
 
 from . import delay as _delay
-from . import sati as _sati
+from . import sampler as _sati
 from .draw import Canvas, Pin
 
 
@@ -62,6 +62,11 @@ def schematic(name: str) -> str:
 def dly(drive: int = 1):
     """The delay stage of the given drive as a gdsfactory Component."""
     return component(f"irt_dly_{drive}")
+
+
+def sati(drive: int = 1):
+    """The threshold-inverter sampler of the given drive as a gdsfactory Component."""
+    return component(f"irt_sati_{drive}")
 
 
 def component(name: str):

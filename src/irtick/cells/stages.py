@@ -3,7 +3,7 @@
 A stage is one inverter from `inp` to `out`: a PMOS and an NMOS on their own
 diffusion pair, or, when `starved`, an inverter whose pull-down runs through a
 series NMOS with its gate on BIAS.  The delay family (delay.py) and the
-sampler (sati.py) are rows of such stages; this module places and draws them.
+sampler (sampler.py) are rows of such stages; this module places and draws them.
 
 Layout, left to right, one diffusion pair per stage, columns on Activ:
   starved stage  NMOS: VSS | g BIAS | x | g IN | OUT     PMOS: VDD | ... | g IN | OUT

@@ -5,7 +5,8 @@ drawn as row cells that abut the kit's `sg13g2_stdcell` library: one Metal2
 bias track runs through every cell (see `docs/template.md`, whose edge rule
 lets abutted cells route).  Built so far: `irt_dly_1` and `irt_dly_2`,
 non-inverting delay stages of drive 1 and 2 whose delay follows the voltage on
-BIAS.  What the specification asks for and is not yet built or met is listed
+BIAS, and `irt_sati_1`, the self-aligned threshold inverter sampler whose
+threshold BIAS sets (`docs/irt_sati_1.md`).  What the specification asks for and is not yet built or met is listed
 in `UNMET.md`.
 
 ## Set-up on a fresh machine: two commands
@@ -24,7 +25,7 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
 
 ## Use
 
-    irtick build irt_dly_1 irt_dly_2         # build/<cell>.gds .cdl .lef .v (never committed)
+    irtick build irt_dly_1 irt_sati_1        # build/<cell>.gds .cdl .lef .v (never committed)
     irtick char --corner tt,ss irt_dly_1     # build/char/irt_dly_1_<corner>.lib (nominal bias 0.70 V)
     irtick char --corner tt,ss --bias 0.55 irt_dly_1   # Liberty at a second bias: <cell>_<corner>_bias0p55V.lib
     irtick block                             # build/block: routed test block, its DRC and LVS
@@ -32,6 +33,7 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
 
     from irtick import cells
     cells.dly(drive=2).write_gds("d2.gds")   # a gdsfactory Component (drives 1 and 2)
+    cells.sati().write_gds("s1.gds")         # the sampler, drive 1
 
 Unknown cell or corner names stop with exit code 2, name the known ones and
 write nothing.
@@ -39,7 +41,8 @@ write nothing.
 ## Layout of the project
 
 - `src/irtick/template.py`: every number of the row template (stated in `docs/template.md`).
-- `src/irtick/cells/`: one generator per family (`delay.py`), drawing primitives (`draw.py`),
+- `src/irtick/cells/`: one generator per family (`delay.py`, `sampler.py`), the stage row they
+  share (`stages.py`), drawing primitives (`draw.py`),
   hand-written schematics (`schematics/*.cdl`).
 - `src/irtick/views/`: CDL, LEF, Verilog and Liberty writers.
 - `src/irtick/signoff/`: kit DRC and LVS runners and their verdict parsers, the positional

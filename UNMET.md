@@ -9,7 +9,6 @@ release is cut while it holds a row.
 | item | reason |
 |---|---|
 | irt_rbias (replica-bias generator) and its DC test | not built yet: the delay stages and the template were built first |
-| irt_sati_1 (threshold-inverter sampler) | not built yet |
 | irt_tdctap_1 (delay stage plus sampling flop) | not built yet |
 | irt_bbpd_1 (bang-bang phase detector) | not built yet |
 | irt_dly_4 and a Vernier tap pair | not built yet |
@@ -24,18 +23,19 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| DC test: sampler threshold within a stated tolerance of the swing midpoint at tt, ss, -40 C and 125 C, with the open-loop spread | needs irt_rbias and irt_sati_1 |
+| DC test: sampler threshold within a stated tolerance of the swing midpoint at tt, ss, -40 C and 125 C, with the open-loop spread | needs irt_rbias (irt_sati_1 is built) |
 | DCO maximum frequency beside an sg13g2_inv_1 ring; `irtick sweep` | needs irt_dcostg_1; the `sweep` command does not exist yet |
 | fastest clock at which irt_tdctap_1 samples correctly after extraction, beside a tap on sg13g2_dfrbp_1 | needs irt_tdctap_1 |
 | irt_bbpd_1 metastability window | needs irt_bbpd_1 |
-| power of irt_dly_1 and irt_dly_2 in STA | their Liberty holds no internal power tables, so OpenSTA counts no internal energy for them; docs/compare.md reports the switching energy from simulation instead |
+| power of irt_dly_1, irt_dly_2 and irt_sati_1 in STA | their Liberty holds no internal power tables, so OpenSTA counts no internal energy for them; docs/compare.md reports the switching energy of the delay cells from simulation instead (irt_sati_1's is not reported) |
 | energy of the bias | docs/compare.md's energy figures leave out the BIAS source and the bias generator (irt_rbias is not built) |
 | kit cells in the comparison | simulated on the kit's SPICE netlist, not extracted; compared at one slew/load point per drive, at tt and ss only (no ff corner, no -40 C); irt_dly_2 is compared with sg13g2_buf_2 only (the kit has no drive-2 delay gate; a delay gate followed by sg13g2_buf_2 is not compared) |
+| irt_sati_1 at a small input swing | its Liberty and Verilog delays describe a full-swing input (0 to VDD) at the kit's thresholds and BIAS 0.70 V; the threshold that irt_rbias will set, and the delay for a small swing about it, are not characterised (docs/irt_sati_1.md, "Small-swing use") |
 | Verilog model at the second bias | the Verilog specify delays of irt_dly_1 and irt_dly_2 come from the nominal-bias tt Liberty only |
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
-| block that uses every cell of the specification | the block uses irt_dly_1 and irt_dly_2, the only cells built |
+| block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2 and irt_sati_1, the only cells built |
 | kit fill and decap cells against every irtick edge | the block shows one placement: in the run of docs/block.md decap and fill cells abut irtick cells on both sides and the kit DRC is clean, but no array puts each kit fill and decap cell against each side of each irtick cell, on and off the tracks |
-| CI within 60 minutes over all cells | two of the specification's cells exist; `.ci/run` prints its run time on every run, so the figure over all cells is not known yet |
+| CI within 60 minutes over all cells | three of the specification's cells exist; `.ci/run` prints its run time on every run, so the figure over all cells is not known yet |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |
 | block figures against an independent simulation | the slacks, areas and counts in docs/block.md come from the flow's own reports (OpenSTA with OpenRCX parasitics); no separate simulation checks them |
 | SDC, derates, limits and corner-RC pairs against the specification's values | the specification states none for the block; the test compares the SDC and the flow's corner and RC choice with the values stated in docs/block.md instead |

@@ -188,9 +188,12 @@ a missing model, specify block or Liberty file.
 
 ## Gates and their tests
 
-Each gate below runs on every built cell (`irtick.cells.CELLS`: irt_dly_1 and
-irt_dly_2, docs/irt_dly_2.md); the cases in the third column run on irt_dly_1,
-and those that docs/irt_dly_2.md names on irt_dly_2 too.
+Each gate below runs on every built cell (`irtick.cells.CELLS`: irt_dly_1,
+irt_dly_2, docs/irt_dly_2.md, and irt_sati_1, docs/irt_sati_1.md), except the
+monotonic-bias claim and the Liberty at the second bias, which run on the
+delay cells only (docs/irt_sati_1.md, "Delay-family gates that do not
+apply"); the cases in the third column run on irt_dly_1, and those that
+docs/irt_dly_2.md names on irt_dly_2 too.
 
 | Gate | Test file | Fails on (each run by the tests) |
 |---|---|---|

@@ -12,7 +12,8 @@ only what Y can drive.
 ## Layout
 
 `cells.dly(drive=2)` (`src/irtick/cells/delay.py`, the same generator as
-irt_dly_1 with the drive as its parameter): 12 sites, 5.76 x 3.78 um
+irt_dly_1 with the drive as its parameter, on the stage row of
+`src/irtick/cells/stages.py`): 12 sites, 5.76 x 3.78 um
 (21.7728 um2), one site wider than irt_dly_1 for the second output finger.
 The committed LEF is `lib/irt_dly_2.lef`.  The sign-off tests that run over
 every cell of `cells.CELLS` (`tests/test_drc.py`, `test_lvs.py`,

@@ -1,0 +1,188 @@
+# irt_sati_1: self-aligned threshold inverter sampler
+
+A to Y, non-inverting.  Ports `A BIAS Y VDD VSS` (hand schematic
+`src/irtick/cells/schematics/irt_sati_1.cdl`).  The circuit is the
+self-aligned threshold inverter of '0.5-um 3.3-V BiCMOS Standard Cells with
+32-kilobyte Cache and Ten-Port Register File', section III-A: an inverter of
+three MOSFETs whose pull-down runs through an NMOS (the paper's N1) with its
+gate on a bias, so that the bias sets the inverter's logic threshold.  A
+replica loop drives that bias so that the threshold sits at the middle of a
+small input swing.  Here the loop is irt_rbias (not built yet), and the bias
+arrives on the template's bias track.
+
+## Circuit
+
+| device | drain | gate | source | bulk | model | W / L (um) |
+|---|---|---|---|---|---|---|
+| MP1 | X | A | VDD | VDD | sg13_lv_pmos | 1.2 / 0.13 |
+| MN1 | X | A | S1 | VSS | sg13_lv_nmos | 0.64 / 0.13 |
+| MNB (the paper's N1) | S1 | BIAS | VSS | VSS | sg13_lv_nmos | 0.64 / 0.13 |
+| MP2 | Y | X | VDD | VDD | sg13_lv_pmos | 1.2 / 0.13 |
+| MN2 | Y | X | VSS | VSS | sg13_lv_nmos | 0.64 / 0.13 |
+
+- Input stage MP1, MN1, MNB: the sampler itself.  These are the devices of
+  irt_dly_1's first (starved) stage, device for device (MP1, MNI1, MNS1 of
+  `irt_dly_1.cdl`; `tests/test_sati.py` compares them).  irt_rbias will hold
+  a copy of this stage with its input tied to its output and drive BIAS so
+  that the threshold sits at the swing midpoint, 5/9 of VDD.
+- Output stage MP2, MN2: one plain inverter that restores full CMOS levels
+  at Y.
+
+A rising A pulls X down through MN1 and MNB, so the rise of Y follows BIAS; a
+falling A pulls X up through MP1 alone, so the fall of Y hardly does (see
+"Bias sweep").
+
+## Layout
+
+`src/irtick/cells/sampler.py`: a row of two stages drawn by the stage machinery
+that the delay family uses too (`src/irtick/cells/stages.py`): the starved
+stage A -> X (NMOS: VSS | g BIAS | S1 | g A | X; PMOS: VDD | g A | X), then
+the plain stage X -> Y.  **6 sites, 2.88 x 3.78 um (10.8864 um2)**: the
+row needs 2.600 um with every diffusion break at Act.b and the side margins
+of the template's edge rule (`stages.packed_width`), so 6 sites is the least
+whole number that holds it (`stages.least_sites`; `tests/test_sati.py`
+draws the row into 5 sites and fails).  The spare 0.28 um lies in the
+diffusion break between the two stages.  The committed LEF is
+`lib/irt_sati_1.lef`; A is a Metal1 bar on the input contact (0.655 to 0.885
+um), Y the output strap (2.415 to 2.645 um, 0.235 um from the right edge),
+BIAS the bias track from 0.48 to 2.40 um with Metal2 OBS at its ends.
+
+Sign-off, run on 2026-12-17 by the tests that run over every cell of
+`irtick.cells.CELLS` (`pytest -k irt_sati_1` on `tests/test_drc.py`,
+`test_lvs.py`, `test_xor.py`, `test_template.py`, `test_edges.py`,
+`test_lef.py`), and once more by a script calling the same functions:
+
+| gate | result |
+|---|---|
+| kit DRC (`run_drc.py --no_density`, maximal deck, 862 rule categories), lone cell | 0 items |
+| kit DRC on the abutment array (`irtick.signoff.abut`: the cell beside sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_fill_1 and itself, R0 and MX rows), and the bias-track rule | 0 items; track rule clean |
+| kit LVS (`run_lvs.py`, deep) against the hand CDL | netlists match |
+| positional LVS (ports in the canonical order) | match; A/Y, A/BIAS and VDD/VSS swapped in the `.SUBCKT` line each fail |
+| W of MN2 changed by 2e-6 (either way) in the CDL | mismatch; 2e-7 matches |
+| XOR of Activ, GatPoly, Metal1 against every kit cell | equal to none |
+| template, pin access, edge rule on LEF and GDS; committed LEF equals the rebuilt one | pass |
+
+## Logic check on the extracted netlist
+
+As for irt_dly_1 (docs/irt_dly_1.md, same sequence, sampling, thresholds and
+reference): the extracted netlist at tt and ss, BIAS 0.70 V, against the
+Verilog model `build/irt_sati_1.v` run under Icarus Verilog.  Made by
+`.venv/bin/python -m irtick.char.functional irt_sati_1` on 2026-12-17 (10 s
+wall):
+
+```
+model (iverilog): 0110100111001
+tt: 0.000 1.200 1.200 0.000 1.200 0.000 0.000 1.200 1.200 1.200 0.000 0.000 1.200
+ss: 0.000 1.080 1.080 0.000 1.080 0.000 0.000 1.080 1.080 1.080 0.000 0.000 1.080
+all samples match the model
+```
+
+`tests/test_functional.py` runs it for every cell, and for this one too fails
+it with the model's `buf` changed to `not` and with A and Y exchanged inside
+the extracted netlist.
+
+## Liberty
+
+`irtick char --corner tt,ss irt_sati_1` wrote `irt_sati_1_tt_1p20V_25C.lib`
+and `irt_sati_1_ss_1p08V_125C.lib` on 2026-12-17 (10 s wall, one extraction,
+the two ngspice sessions side by side), copied into `lib/`.  Benches, grid
+(the kit's drive-1 7x7 grid), thresholds (slews 20-80%, delays 50%, input
+full swing 0 to VDD), entries and pins are those of irt_dly_1's files
+(docs/irt_dly_1.md, section "Liberty"), at the nominal bias 0.70 V
+(`irtick.corners.NOMINAL_BIAS`).  The function is `Y = A`, positive unate.
+
+| | tt 1.20 V 25 C | ss 1.08 V 125 C |
+|---|---|---|
+| cell_rise / cell_fall at 0.0966 ns, 0.0234 pF (ns) | 0.3299 / 0.1433 | 0.4176 / 0.2128 |
+| rise / fall transition there (ns) | 0.1313 / 0.0910 | 0.1805 / 0.1512 |
+| cell_rise / cell_fall at 2.5074 ns, 0.3 pF (ns) | 1.4046 / 1.0008 | 1.9620 / 1.6792 |
+| A / BIAS / Y own capacitance (fF) | 4.41 / 1.68 / 2.13 | 4.20 / 1.62 / 2.19 |
+| leakage !A / A (pW) | 117.5 / 96.2 | 618.2 / 614.3 |
+
+The Verilog model `build/irt_sati_1.v` (written by `irtick build` from the
+committed tt file) holds `(A => Y) = (0.3299, 0.1433)`.
+
+Gates, as for irt_dly_1 (each test file runs over every cell): OpenSTA 3.1.0
+reads both files with no Warning or Error (`tests/test_liberty_sta.py`); a
+regeneration by the same command lies within 1% or 0.5 ps of every committed
+figure, and a cell_fall entry halved in a copy fails
+(`tests/test_char_regen.py`); the arc at input slew 2.5074 ns and load
+0.001 pF re-simulated by the tests' own deck (`tests/test_char_arc.py`): in a
+run of the tests on 2026-12-17 the four tables differed from it by at most
+0.89% (ss fall_transition; at tt 0.24%); at that point a swapped rise and fall
+fails at both corners, and so do the greatest entry of each table and the
+least delay; the A, BIAS and Y capacitances lie within 10% and the leakage
+within 5% of the same run; the specify delays equal the reference entries
+(`tests/test_char_verilog.py`).
+
+## Small-swing use
+
+The Liberty files describe the sampler driven by a full-swing input, 0 to
+VDD, timed at the kit's thresholds (50% of VDD for delays, 20-80% for slews),
+with BIAS at the nominal 0.70 V.  That is not how the cell is meant to be
+used: in its intended use the input swings a little about the threshold that
+irt_rbias sets (the swing midpoint, 5/9 of VDD), and the cell resolves that
+small swing to full CMOS levels at Y.  Neither that threshold nor the delays
+for a small swing are in the Liberty files; they are not characterised here.
+
+The DC test of the threshold set by irt_rbias is reported in docs/irt_rbias.md (not written yet).
+
+## Bias sweep
+
+Delay A to Y versus BIAS at the reference point (input slew 0.0966 ns, load
+0.0234 pF), full-swing input.  Made by
+`.venv/bin/python -m irtick.char.sweep irt_sati_1` on 2026-12-17 (12 s wall).
+Only the rise follows BIAS: over 0.45 to 1.08 V the tt rise delay goes from
+3.5875 to 0.1674 ns, the tt fall delay from 0.1454 to 0.1426 ns (2%).
+`tests/test_bias_sweep.py` runs the
+sweep again and fails unless this table equals it (within 1% or 0.5 ps), the
+nominal row equals the Liberty reference point, and at both corners the rise
+slows by more than 2 times from 1.08 to 0.45 V while the fall moves by less
+than 5%.
+
+| BIAS (V) | tt rise (ns) | tt fall (ns) | ss rise (ns) | ss fall (ns) |
+|---|---|---|---|---|
+| 0.40 | 9.5617 | 0.1448 | 7.6851 | 0.2155 |
+| 0.45 | 3.5875 | 0.1454 | 3.4680 | 0.2149 |
+| 0.50 | 1.7189 | 0.1448 | 1.8451 | 0.2144 |
+| 0.55 | 0.9774 | 0.1443 | 1.1148 | 0.2138 |
+| 0.60 | 0.6254 | 0.1439 | 0.7423 | 0.2134 |
+| 0.65 | 0.4376 | 0.1435 | 0.5363 | 0.2130 |
+| 0.70 (nominal) | 0.3299 | 0.1433 | 0.4176 | 0.2128 |
+| 0.75 | 0.2661 | 0.1431 | 0.3479 | 0.2125 |
+| 0.80 | 0.2276 | 0.1429 | 0.3061 | 0.2124 |
+| 0.85 | 0.2042 | 0.1428 | 0.2803 | 0.2123 |
+| 0.90 | 0.1895 | 0.1428 | 0.2639 | 0.2122 |
+| 0.95 | 0.1801 | 0.1427 | 0.2530 | 0.2121 |
+| 1.00 | 0.1738 | 0.1427 | 0.2455 | 0.2121 |
+| 1.05 | 0.1694 | 0.1426 | 0.2401 | 0.2120 |
+| 1.08 | 0.1674 | 0.1426 | 0.2375 | 0.2120 |
+| 1.10 | 0.1662 | 0.1426 | 0.2360 | 0.2120 |
+| 1.15 | 0.1638 | 0.1425 | 0.2329 | 0.2119 |
+| 1.20 | 0.1619 | 0.1425 | 0.2304 | 0.2119 |
+
+## Delay-family gates that do not apply
+
+- The delay cells' claim of a range of control (delay falls with bias on both
+  edges, each more than 2 times slower at 0.45 V than at 1.08 V) is a delay
+  claim; the sampler's BIAS sets a threshold, and its fall edge does not pass
+  through the BIAS device (table above).  The sweep gates that apply (table
+  against a new sweep, nominal row against the Liberty) run on it; the rise
+  and fall claim above replaces the two-edge claim.
+- Liberty at the second bias point (0.55 V): the specification, section
+  "Proof for this project", asks it of delay Liberty.  The sampler's BIAS is
+  held by irt_rbias where the threshold sits at the swing midpoint; a file at
+  another fixed bias would describe a threshold the loop does not hold.  Its
+  committed Liberty is at the nominal bias only
+  (`liberty_run.LIBERTY_BIASES`; `tests/test_liberty.py` checks that `lib/`
+  holds exactly these files).
+- The comparison with kit cells (docs/compare.md) sets each delay cell beside
+  the kit cells a designer would place instead (buffers and delay gates).  The
+  sampler's job, resolving a small swing about a bias-set threshold, has no
+  kit counterpart, and its full-swing figures beside sg13g2_buf_1 would not
+  describe that job; it is not compared.
+
+## In the block
+
+`irtick block` places 16 samplers `smp0` .. `smp15`, one in front of each tap
+flop of the TDC line, their BIAS on the block's BIAS net (docs/block.md).
