@@ -16,6 +16,9 @@ chosen (`GROUPS` in the code):
   into a drive-2 load, a delay gate followed by `sg13g2_buf_2`, is a chain of
   two cells and is not compared here.
 
+The sampler irt_sati_1 is not compared (docs/irt_sati_1.md, section
+"Delay-family gates that do not apply").
+
 Code: `src/irtick/char/compare.py`.  Command:
 
     .venv/bin/python -m irtick.char.compare      # rewrites the table below
