@@ -50,7 +50,8 @@ def _resize(text: str, device: str, factor: float) -> str:
 
 def output_nmos(text: str, cell: str) -> str:
     """The NMOS whose drain is the cell's output pin, read from the hand CDL: MN4
-    of irt_dly_1 (one finger) and irt_dly_2 (two); MA2 of irt_rbias (output BIAS)."""
+    of irt_dly_1 (one finger) and irt_dly_2 (two); MN2 of irt_sati_1; MA2 of
+    irt_rbias (output BIAS)."""
     outs = [p for p, d in cdl_view.pin_info(text).items() if d == "O"]
     found = [d.name for d in cdl_view.devices(text) if d.drain in outs and d.model == "sg13_lv_nmos"]
     assert len(outs) == 1 and len(found) == 1, (outs, found)

@@ -9,6 +9,7 @@ import klayout.db as kdb
 
 from . import delay as _delay
 from . import rbias as _rbias
+from . import sampler as _sati
 from .draw import Canvas, Pin
 
 
@@ -21,15 +22,17 @@ class CellDef:
     ports: tuple[str, ...]          # canonical pin order of the .SUBCKT line
 
 
+PORTS = ("A", "BIAS", "Y", "VDD", "VSS")
+
 CELLS: dict[str, CellDef] = {
-    f"irt_dly_{d}": CellDef(f"irt_dly_{d}", "dly", d, _delay.draw, ("A", "BIAS", "Y", "VDD", "VSS"))
-    for d in sorted(_delay.SITES)
+    **{f"irt_dly_{d}": CellDef(f"irt_dly_{d}", "dly", d, _delay.draw, PORTS) for d in sorted(_delay.SITES)},
+    **{f"irt_sati_{d}": CellDef(f"irt_sati_{d}", "sati", d, _sati.draw, PORTS) for d in sorted(_sati.SITES)},
 }
 CELLS["irt_rbias"] = CellDef("irt_rbias", "rbias", 1, _rbias.draw, ("BIAS", "VDD", "VSS"))
 
 # Families whose cells are logic cells (an input A, an output Y and the arc A->Y):
 # the timing characterisation, the logic check and the Verilog function cover these.
-LOGIC_FAMILIES = ("dly",)
+LOGIC_FAMILIES = ("dly", "sati")
 LOGIC_CELLS: dict[str, CellDef] = {n: d for n, d in CELLS.items() if d.family in LOGIC_FAMILIES}
 
 
@@ -41,6 +44,11 @@ def get(name: str) -> CellDef:
     if name not in CELLS:
         raise UnknownCell(f"unknown cell {name!r}; known cells: {', '.join(sorted(CELLS))}")
     return CELLS[name]
+
+
+def of_family(family: str) -> list[str]:
+    """The built cells of one family, sorted by name."""
+    return sorted(n for n, d in CELLS.items() if d.family == family)
 
 
 def draw_into(layout: kdb.Layout, name: str) -> tuple[kdb.Cell, list[Pin]]:
@@ -61,6 +69,11 @@ def schematic(name: str) -> str:
 def dly(drive: int = 1):
     """The delay stage of the given drive as a gdsfactory Component."""
     return component(f"irt_dly_{drive}")
+
+
+def sati(drive: int = 1):
+    """The threshold-inverter sampler of the given drive as a gdsfactory Component."""
+    return component(f"irt_sati_{drive}")
 
 
 def component(name: str):

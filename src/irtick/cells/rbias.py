@@ -40,7 +40,7 @@ import klayout.db as kdb
 
 from .. import rules as R
 from .. import template as T
-from .delay import BIAS_CONT_Y0, IN_CONT_X0, UPPER_CONT_Y0, Stage, place
+from .stages import BIAS_CONT_Y0, IN_CONT_X0, UPPER_CONT_Y0, Stage, place
 from .draw import Canvas, frame
 
 # --- device sizes of the hand schematic (nm) -------------------------------------------

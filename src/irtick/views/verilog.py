@@ -7,7 +7,8 @@ from .. import cells
 from . import cdl
 
 # Logic function of each family, as a Verilog primitive on (output, input)
-FUNCTION = {"dly": "buf"}
+# (the sampler at a full-swing input: Y follows A)
+FUNCTION = {"dly": "buf", "sati": "buf"}
 # Families with no logic function: the module lists the ports and nothing else
 # (irt_rbias drives BIAS, an analogue level).
 NO_FUNCTION = ("rbias",)
@@ -27,8 +28,8 @@ def model(name: str, arc_delays_ns: dict[tuple[str, str], tuple[float, float]] |
     lines += [f"  output {p};" for p in outs] + [f"  input {p};" for p in ins]
     if d.family in NO_FUNCTION:
         lines.append("  // no logic function")
-    elif d.family == "dly":
-        lines.append(f"  {FUNCTION['dly']} (Y, A);")
+    elif d.family in FUNCTION:
+        lines.append(f"  {FUNCTION[d.family]} (Y, A);")
     else:
         raise ValueError(f"no Verilog function for family {d.family}")
     if arc_delays_ns:
