@@ -35,7 +35,7 @@ STAB_POINTS = (Corner("tt", "mos_tt", 1.20, 25.0), Corner("ss", "mos_ss", 1.08, 
                Corner("ss", "mos_ss", 1.08, -40.0))
 TRACKS = (1, 64)
 SETTLE_BAND = 0.01          # within 1% of the final value
-SETTLE_LIMIT_NS = 1000.0
+SETTLE_LIMIT_NS = 500.0
 OVERSHOOT_LIMIT = 0.05      # fraction of the final value
 RAIL_MARGIN_V = 0.15
 PHASE_MARGIN_LIMIT = 45.0   # degrees

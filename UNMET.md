@@ -23,14 +23,14 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| DC test: sampler threshold within a stated tolerance of the swing midpoint at tt, ss, -40 C and 125 C, with the open-loop spread | needs irt_rbias (irt_sati_1 is built) |
 | DCO maximum frequency beside an sg13g2_inv_1 ring; `irtick sweep` | needs irt_dcostg_1; the `sweep` command does not exist yet |
 | fastest clock at which irt_tdctap_1 samples correctly after extraction, beside a tap on sg13g2_dfrbp_1 | needs irt_tdctap_1 |
 | irt_bbpd_1 metastability window | needs irt_bbpd_1 |
 | power of irt_dly_1, irt_dly_2 and irt_sati_1 in STA | their Liberty holds no internal power tables, so OpenSTA counts no internal energy for them; docs/compare.md reports the switching energy of the delay cells from simulation instead (irt_sati_1's is not reported) |
 | energy of the bias | docs/compare.md's energy figures leave out the BIAS source and the bias generator (irt_rbias's static power is in its own Liberty and docs/irt_rbias.md, not in docs/compare.md) |
 | kit cells in the comparison | simulated on the kit's SPICE netlist, not extracted; compared at one slew/load point per drive, at tt and ss only (no ff corner, no -40 C); irt_dly_2 is compared with sg13g2_buf_2 only (the kit has no drive-2 delay gate; a delay gate followed by sg13g2_buf_2 is not compared) |
-| irt_sati_1 at a small input swing | its Liberty and Verilog delays describe a full-swing input (0 to VDD) at the kit's thresholds and BIAS 0.70 V; the threshold that irt_rbias will set, and the delay for a small swing about it, are not characterised (docs/irt_sati_1.md, "Small-swing use") |
+| irt_sati_1 at a small input swing | its Liberty and Verilog delays describe a full-swing input (0 to VDD) at the kit's thresholds and BIAS 0.70 V; the threshold that irt_rbias sets is measured by the DC test (docs/irt_rbias.md), but the delay for a small swing about it is not characterised (docs/irt_sati_1.md, "Small-swing use") |
+| Liberty at the BIAS that irt_rbias delivers | the delay and sampler Liberty is written at the fixed bias points 0.70 V and 0.55 V; irt_rbias delivers 0.62 V at tt 1.20 V 25 C and 0.57 V at ss 1.08 V 125 C (docs/irt_rbias.md), so a block biased by irt_rbias is timed at a bias it does not have |
 | Verilog model at the second bias | the Verilog specify delays of irt_dly_1 and irt_dly_2 come from the nominal-bias tt Liberty only |
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
 | block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2 and irt_sati_1, the only cells built |
@@ -49,7 +49,6 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| replica loop's feedback inputs swapped: the DC test must fail | needs irt_rbias |
 | PFD reference and feedback inputs swapped: LVS must fail | needs irt_pfd_1 |
 | the bias track shifted one grid: block LVS | not tried on the block; the abutment gate (the bias-track rule on the abutment array) fails on it. The kit's DRC alone does not see a 5 nm jog in Metal2, which is why the track rule exists |
 | TDC tap clock and data swapped: LVS must fail | needs irt_tdctap_1 |

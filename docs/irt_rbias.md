@@ -84,5 +84,160 @@ runs on the extracted netlists and writes the section below.
 - **Loop open**, for comparison: BIAS held at the closed-loop value of tt
   1.20 V 25 C at all nine points, and the threshold's spread then.
 
+- **Mismatch**, reported beside it: at tt 1.20 V 25 C, with the kit's
+  mismatch sections (`mos_tt_mismatch`, `res_typ_mismatch`), three ngspice
+  sessions seeded 11, 12 and 13 (`setseed`), 20 runs each; `mc_source` draws
+  new device values before every run.  Each run takes the loop from the supply
+  ramp as above (irt_rbias and irt_sati_1 only: the tracks of the delay cells
+  do not move a DC level) and sweeps irt_sati_1's input with BIAS held at the
+  settled value.  The runs are repeated with only the MOS varying and with
+  only the rhigh resistors varying, to show what limits the spread.
+- **Start-up and stability** (`loopstab.py`): at tt 1.20 V 25 C, ss 1.08 V
+  125 C and ss 1.08 V -40 C (the slowest), with BIAS loaded by irt_sati_1 and
+  the tracks of 1 and of 64 irt_dly_1.  From the same supply ramp, BIAS must
+  settle (as above), end at least 0.15 V from both rails (a loop that latches
+  at a rail fails), enter and stay within 1% of its final value no later than
+  500 ns after the supply starts to rise, and overshoot its final value by no
+  more than 5%.  The loop gain is read with the loop broken at the gate of the
+  dummy's N1 (a 1 GH inductor from BIAS keeps the DC state, a 1 F capacitor
+  injects the test signal; its operating point must equal the settled BIAS
+  within 1 mV); it must exceed 1 at low frequency with the sign of negative
+  feedback, and its phase margin must be at least 45 degrees.
+
 <!-- dctest report: begin (written by `irtick dctest`) -->
+
+Made by `.venv/bin/irtick dctest` on 2026-12-17 (328 s wall), on the klayout-pex 2.5D netlists of irt_rbias, irt_sati_1 and irt_dly_1 drawn from the source; BIAS loaded by one irt_sati_1 and the tracks of 32 irt_dly_1.
+
+### Closed loop
+
+| point | BIAS (V) | midpoint (V) | threshold (V) | error (mV) | irt_rbias current (uA) |
+|---|---|---|---|---|---|
+| tt 1.20 V -40 C | 0.6080 | 0.6667 | 0.6664 | -0.3 | 31.4 |
+| tt 1.20 V 25 C | 0.6238 | 0.6667 | 0.6657 | -0.9 | 35.5 |
+| tt 1.20 V 125 C | 0.6885 | 0.6667 | 0.6657 | -0.9 | 45.7 |
+| ss 1.08 V -40 C | 0.5156 | 0.6000 | 0.5999 | -0.1 | 16.9 |
+| ss 1.08 V 25 C | 0.5314 | 0.6000 | 0.5996 | -0.4 | 19.3 |
+| ss 1.08 V 125 C | 0.5696 | 0.6000 | 0.5984 | -1.6 | 25.3 |
+| ff 1.32 V -40 C | 0.7129 | 0.7333 | 0.7332 | -0.2 | 62.3 |
+| ff 1.32 V 25 C | 0.7331 | 0.7333 | 0.7325 | -0.9 | 67.8 |
+| ff 1.32 V 125 C | 0.8512 | 0.7333 | 0.7355 | +2.2 | 81.9 |
+
+Tolerance: 10 mV either side of the midpoint.  Verdict: **pass at every point**; worst error +2.2 mV, spread (greatest minus least error) 3.8 mV.
+
+### Loop open: BIAS held at the tt 25 C closed-loop value (0.6238 V)
+
+| point | threshold (V) | error (mV) |
+|---|---|---|
+| tt 1.20 V -40 C | 0.6593 | -7.3 |
+| tt 1.20 V 25 C | 0.6657 | -0.9 |
+| tt 1.20 V 125 C | 0.6845 | +17.9 |
+| ss 1.08 V -40 C | 0.5551 | -44.9 |
+| ss 1.08 V 25 C | 0.5642 | -35.8 |
+| ss 1.08 V 125 C | 0.5823 | -17.7 |
+| ff 1.32 V -40 C | 0.7723 | +39.0 |
+| ff 1.32 V 25 C | 0.7754 | +42.0 |
+| ff 1.32 V 125 C | 0.7950 | +61.7 |
+
+Spread with the loop open: 106.6 mV (worst error +61.7 mV), against 3.8 mV closed.
+
+### What a DC operating point alone gives (shown, not used by the test)
+
+| point | BIAS (V) | threshold error (mV) |
+|---|---|---|
+| tt 1.20 V -40 C | 0.6080 | -0.3 |
+| tt 1.20 V 25 C | 0.6238 | -0.9 |
+| tt 1.20 V 125 C | 0.6885 | -0.9 |
+| ss 1.08 V -40 C | 0.5156 | -0.1 |
+| ss 1.08 V 25 C | 0.5314 | -0.4 |
+| ss 1.08 V 125 C | 0.5696 | -1.6 |
+| ff 1.32 V -40 C | 0.7129 | -0.2 |
+| ff 1.32 V 25 C | 0.7331 | -0.9 |
+| ff 1.32 V 125 C | 0.8512 | +2.2 |
+
+### Mismatch at tt 1.20 V 25 C (60 runs: seeds 11, 12, 13, 20 runs each)
+
+| devices varied | mean error (mV) | sigma (mV) | 3 sigma (mV) | BIAS mean (V) | BIAS sigma (mV) |
+|---|---|---|---|---|---|
+| MOS and rhigh | -2.2 | 13.5 | 40.4 | 0.6303 | 31.0 |
+| MOS only | +0.8 | 12.3 | 36.8 | 0.6273 | 23.2 |
+| rhigh only | +0.3 | 9.6 | 28.7 | 0.6244 | 26.0 |
+
+Half the swing at tt 1.20 V: 133.3 mV.
+
+### Start-up and stability
+
+| point | tracks | final BIAS (V) | within 1% after (ns) | overshoot (%) | DC loop gain | unity gain (MHz) | phase margin (deg) |
+|---|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | 1 | 0.6238 | 105 | 0.00 | 7.19 | 29.1 | 94.7 |
+| tt 1.20 V 25 C | 64 | 0.6238 | 124 | 0.00 | 7.19 | 11.4 | 96.7 |
+| ss 1.08 V 125 C | 1 | 0.5696 | 115 | 0.00 | 6.08 | 15.0 | 96.2 |
+| ss 1.08 V 125 C | 64 | 0.5696 | 160 | 0.00 | 6.08 | 5.8 | 98.3 |
+| ss 1.08 V -40 C | 1 | 0.5156 | 111 | 3.80 | 16.62 | 45.7 | 69.2 |
+| ss 1.08 V -40 C | 64 | 0.5156 | 148 | 0.09 | 16.62 | 19.6 | 83.0 |
+
+Limits: within 1% of the final value no later than 500 ns after the supply starts to rise, overshoot at most 5%, phase margin at least 45 deg, final BIAS at least 0.15 V from both rails.  Verdict: **pass**.
+
 <!-- dctest report: end -->
+
+## Reading the report
+
+- The loop holds the threshold within 2.2 mV of the midpoint at all nine
+  points; with BIAS held at its tt 25 C value the threshold spreads over
+  106.6 mV.  The loop's own error is far inside the 10 mV tolerance: it comes
+  from the amplifier's finite gain (a DC loop gain of 2 to 17, lowest at ff
+  125 C, where the error is largest).
+- The BIAS the loop delivers moves with the corner, from 0.516 V (ss 1.08 V
+  -40 C) to 0.851 V (ff 1.32 V 125 C).  Every irt_dly_* on the track sees that
+  BIAS: the loop makes the sampler's threshold track the swing, not the delay
+  cells' delay, whose spread over corners it widens (a slow corner gets a
+  lower BIAS, so a slower delay).  The delay cells' Liberty is not written at
+  these values (UNMET.md).
+- A DC operating point of the good loop lands on the same state as the
+  transient (the table "What a DC operating point alone gives"); that is not
+  so for a broken loop (below).
+- **Mismatch** limits the threshold more than the loop does: sigma 13.5 mV
+  with MOS and rhigh varying, 12.3 mV with MOS alone (the dummy against the
+  sampler, and the amplifier's offset) and 9.6 mV with the rhigh resistors
+  alone (the divider's ratio: the kit gives rhigh a 5% sheet-resistance
+  mismatch figure at its reference size, against 1.5% for rppd).  3 sigma
+  plus the mean, 42.6 mV, fits inside half the swing (133.3 mV at tt 1.20 V),
+  so a 4/9 to 6/9 swing is resolved at 3 sigma.  BIAS itself moves with a
+  sigma of 31 mV under mismatch.
+- **Start-up**: BIAS enters its 1% band 105 to 160 ns after the supply starts
+  to rise (the ramp lasts 100 ns); the largest overshoot, 3.8%, and the least
+  phase margin, 69 degrees, are at ss 1.08 V -40 C with one track, where the
+  loop gain is highest and the load on BIAS least.  MC sets the dominant pole;
+  64 tracks add about 0.2 pF to BIAS, lower the unity-gain frequency and raise
+  the phase margin.
+
+## The planted feedback swap
+
+`tests/cases/rbias/amp_inputs_swapped.patch` swaps the amplifier's two inputs
+in a copy of the drawing code and in its hand schematic alike: the mirror's
+diode moves to the drain of the pair device on MID and the output to the drain
+of the device on T, and the schematic swaps the two devices' gates.  The kit's
+LVS matches the copy against its schematic; the DC test fails at all nine
+points (`tests/test_dctest.py`).  On 2026-12-17 the swapped loop latched BIAS
+low (0.23 to 0.43 V) at seven points, the threshold then lying 205 to 313 mV
+above the midpoint, and had not settled in 3 us at ss 1.08 V -40 C and 25 C.
+DC operating points started from the good loop's BIAS (`.nodeset`) sat on the
+swapped loop's unstable balance point within the 10 mV tolerance at four
+points (tt 25 C, ss 25 C, ss 125 C, ff 25 C): a test of DC operating points
+alone would have passed the broken loop there.  The test asserts that such a
+point exists.  `amp_inputs_swapped_drawing_only.patch` swaps them in the
+drawing only; the kit's LVS fails on it.
+
+## Area and current beside a plain divider
+
+irt_rbias is 102 sites, 48.96 x 3.78 um = 185.07 um2 (docs/irt_rbias_layout.md,
+which also gives where each device sits), and draws 35.5 uA at tt 1.20 V 25 C
+(16.9 to 81.9 uA over the nine points; the report above).  Of that, its
+divider draws 19.6 uA at tt (nine rhigh segments of 6.8 kOhm at `res_typ`),
+the dummy sampler and the amplifier the rest.  For scale, a plain divider
+that makes the same 0.624 V at tt from the same rhigh segments and the same
+19.6 uA would take about the length of irt_rbias's own resistor string,
+23.7 um of row (about 90 um2), half the area and 55% of the current; it holds
+BIAS at a fixed fraction of the supply and follows neither the process nor
+the temperature, so its sampler threshold would spread as in the open-loop
+table above or more.  This divider is an estimate from irt_rbias's drawn
+string, not a drawn or simulated cell.

@@ -7,8 +7,8 @@ self-aligned threshold inverter of '0.5-um 3.3-V BiCMOS Standard Cells with
 three MOSFETs whose pull-down runs through an NMOS (the paper's N1) with its
 gate on a bias, so that the bias sets the inverter's logic threshold.  A
 replica loop drives that bias so that the threshold sits at the middle of a
-small input swing.  Here the loop is irt_rbias (not built yet), and the bias
-arrives on the template's bias track.
+small input swing.  Here the loop is irt_rbias (docs/irt_rbias.md), and the
+bias arrives on the template's bias track.
 
 ## Circuit
 
@@ -22,8 +22,8 @@ arrives on the template's bias track.
 
 - Input stage MP1, MN1, MNB: the sampler itself.  These are the devices of
   irt_dly_1's first (starved) stage, device for device (MP1, MNI1, MNS1 of
-  `irt_dly_1.cdl`; `tests/test_sati.py` compares them).  irt_rbias will hold
-  a copy of this stage with its input tied to its output and drive BIAS so
+  `irt_dly_1.cdl`; `tests/test_sati.py` compares them).  irt_rbias holds
+  a copy of this stage with its input tied to its output and drives BIAS so
   that the threshold sits at the swing midpoint, 5/9 of VDD.
 - Output stage MP2, MN2: one plain inverter that restores full CMOS levels
   at Y.
@@ -121,11 +121,13 @@ The Liberty files describe the sampler driven by a full-swing input, 0 to
 VDD, timed at the kit's thresholds (50% of VDD for delays, 20-80% for slews),
 with BIAS at the nominal 0.70 V.  That is not how the cell is meant to be
 used: in its intended use the input swings a little about the threshold that
-irt_rbias sets (the swing midpoint, 5/9 of VDD), and the cell resolves that
-small swing to full CMOS levels at Y.  Neither that threshold nor the delays
-for a small swing are in the Liberty files; they are not characterised here.
-
-The DC test of the threshold set by irt_rbias is reported in docs/irt_rbias.md (not written yet).
+irt_rbias sets (the swing midpoint, 5/9 of VDD: the swing runs from 4/9 to
+6/9 of VDD), and the cell resolves that small swing to full CMOS levels at Y.
+The BIAS that irt_rbias then delivers is not 0.70 V (0.62 V at tt 1.20 V
+25 C, 0.57 V at ss 1.08 V 125 C; docs/irt_rbias.md).  The threshold the loop
+sets is measured by the DC test of irt_rbias and reported in
+docs/irt_rbias.md, at nine points and under mismatch.  The delays for a small
+swing are not in the Liberty files and are not characterised here (UNMET.md).
 
 ## Bias sweep
 
