@@ -184,8 +184,8 @@ Limits: within 1% of the final value no later than 500 ns after the supply start
 - The loop holds the threshold within 2.2 mV of the midpoint at all nine
   points; with BIAS held at its tt 25 C value the threshold spreads over
   106.6 mV.  The loop's own error is far inside the 10 mV tolerance: it comes
-  from the amplifier's finite gain (a DC loop gain of 2 to 17, lowest at ff
-  125 C, where the error is largest).
+  from the loop's finite gain (a DC loop gain of 6.1 to 16.6 at the three
+  start-up points below; it was not read at the other six).
 - The BIAS the loop delivers moves with the corner, from 0.516 V (ss 1.08 V
   -40 C) to 0.851 V (ff 1.32 V 125 C).  Every irt_dly_* on the track sees that
   BIAS: the loop makes the sampler's threshold track the swing, not the delay
