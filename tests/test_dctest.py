@@ -28,12 +28,14 @@ def _report() -> dict:
         return {"markdown": dcreport.markdown(rep),
                 "problems": dctest.problems(rep.rows),
                 "stab_problems": loopstab.problems(rep.stability),
-                "rows": [[r.point.lib_suffix, r.bias, r.threshold, r.open_threshold, r.failure]
+                "rows": [[r.point.lib_suffix, r.bias, r.threshold, r.open_threshold, r.failure, r.current]
                          for r in rep.rows],
                 "mismatch": {k: dctest.mean_sigma([x.threshold - dctest.midpoint(DC_REFERENCE) for x in v])
                              for k, v in rep.mismatch.items()},
                 "stability": [[r.point.lib_suffix, r.tracks, r.gain.unity_hz if r.gain else None,
-                               r.gain.phase_margin if r.gain else None] for r in rep.stability],
+                               r.gain.phase_margin if r.gain else None,
+                               r.startup.final if r.startup else None, r.startup.settle_ns if r.startup else None,
+                               r.startup.overshoot if r.startup else None] for r in rep.stability],
                 "netlists": {n: str(d / "cells" / n / "pex" / f"{n}.pex.spice")
                              for n in ("irt_rbias", "irt_sati_1", "irt_dly_1")}}
     return shared("dctest-report", make)
@@ -153,8 +155,9 @@ def _expose_x(netlist: Path, work: Path) -> Path:
 
 @pytest.mark.parametrize("point", [DC_REFERENCE, DC_POINTS[3]], ids=lambda p: p.lib_suffix)
 def test_independent_loop_and_threshold(report, tmp_path, point):
-    """BIAS settled in an independent run within 0.5 mV of the report's, and the
-    sampler's output equals its input within 0.1 mV of the report's threshold."""
+    """BIAS settled in an independent run within 0.5 mV of the report's and
+    irt_rbias's current within 1%; the sampler's output equals its input within
+    0.1 mV of the report's threshold, closed loop and open loop."""
     row = next(r for r in report["rows"] if r[0] == point.lib_suffix)
     nets = report["netlists"]
     res = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}[point.name]
@@ -166,13 +169,15 @@ def test_independent_loop_and_threshold(report, tmp_path, point):
             f".lib cornerRES.lib {res}", *[f".include {p}" for p in nets.values()], f".temp {point.temp}"]
     loads = [inst(f"D{k}", "irt_dly_1", A="0", BIAS="bn", Y=f"y{k}", VDD="sup", VSS="0")
              for k in range(dctest.DC_TRACKS)]
-    deck = "\n".join([*head, f"VSUP sup 0 PWL(0 0 50n {point.vdd})",
-                      inst("R", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"),
+    deck = "\n".join([*head, f"VSUP sup 0 PWL(0 0 50n {point.vdd})", f"VSR supr 0 PWL(0 0 50n {point.vdd})",
+                      inst("R", "irt_rbias", BIAS="bn", VDD="supr", VSS="0"),
                       f"VIN in 0 {point.vdd * 5 / 9}",
                       inst("S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"), *loads,
-                      ".tran 1n 4u", ".meas tran bset avg v(bn) from=3u to=4u", ".end", ""])
-    bias = _value(_ngspice(deck, tmp_path / "loop"), "bset")
-    assert abs(bias - row[1]) <= 0.5e-3
+                      ".tran 1n 4u", ".meas tran bset avg v(bn) from=3u to=4u",
+                      ".meas tran irb avg i(VSR) from=3u to=4u", ".end", ""])
+    out = _ngspice(deck, tmp_path / "loop")
+    assert abs(_value(out, "bset") - row[1]) <= 0.5e-3
+    assert abs(-_value(out, "irb") / row[5] - 1) <= 0.01
 
     sati_x = _expose_x(Path(nets["irt_sati_1"]), tmp_path)
     thr = row[2]
@@ -184,6 +189,42 @@ def test_independent_loop_and_threshold(report, tmp_path, point):
                       f".dc VIN {thr - 2e-3} {thr + 2e-3} 2e-5",
                       ".meas dc tx when v(xo)=v(in)", ".end", ""])
     assert abs(_value(_ngspice(deck, tmp_path / "thr"), "tx") - thr) <= 0.1e-3
+    # open loop: BIAS at the reference point's closed-loop value
+    ref = next(r for r in report["rows"] if r[0] == DC_REFERENCE.lib_suffix)[1]
+    opened = row[3]
+    deck = deck.replace(f"VB bn 0 {row[1]}", f"VB bn 0 {ref}").replace(
+        f".dc VIN {thr - 2e-3} {thr + 2e-3} 2e-5", f".dc VIN {opened - 2e-3} {opened + 2e-3} 2e-5")
+    assert abs(_value(_ngspice(deck, tmp_path / "open"), "tx") - opened) <= 0.1e-3
+
+
+def test_independent_start_up_at_the_slowest_point(report, tmp_path):
+    """ss 1.08 V -40 C, one track, the same 100 ns supply ramp: the last crossing
+    of either edge of the 1% band and the peak of BIAS, by `.meas` cards, equal
+    the report's settle time within 2 ns and its overshoot within 0.2 points of
+    a percent."""
+    point = loopstab.STAB_POINTS[2]
+    final, settle, over = next(r[4:7] for r in report["stability"] if r[0] == point.lib_suffix and r[1] == 1)
+    assert over > 0.01            # the point has an overshoot past the band, so both edges are crossed
+    nets = report["netlists"]
+    port = {n: pex.subckt_ports(Path(p).read_text(), n) for n, p in nets.items()}
+
+    def inst(name, cell, **conn):
+        return f"X{name} " + " ".join(conn[p] for p in port[cell]) + f" {cell}"
+    deck = "\n".join([
+        "* independent start-up", f".lib cornerMOSlv.lib {point.model_section}", ".lib cornerRES.lib res_wcs",
+        *[f".include {p}" for p in nets.values()], f".temp {point.temp}",
+        f"VSUP sup 0 PWL(0 0 100n {point.vdd})",
+        inst("R", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"), f"VIN in 0 {point.vdd * 5 / 9}",
+        inst("S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"),
+        inst("D0", "irt_dly_1", A="0", BIAS="bn", Y="y0", VDD="sup", VSS="0"),
+        ".tran 0.2n 3u 0 0.2n",
+        f".meas tran tup when v(bn)={final * 1.01} cross=last",
+        f".meas tran tlo when v(bn)={final * 0.99} cross=last",
+        ".meas tran peak max v(bn)", ".end", ""])
+    out = _ngspice(deck, tmp_path / "startup")
+    t_settle = max(_value(out, "tup"), _value(out, "tlo")) * 1e9
+    assert abs(t_settle - settle) <= 2.0
+    assert abs((_value(out, "peak") - final) / final - over) <= 0.002
 
 
 def test_independent_loop_gain_broken_at_the_amplifier_input(report, tmp_path):
@@ -195,7 +236,7 @@ def test_independent_loop_gain_broken_at_the_amplifier_input(report, tmp_path):
     capacitance (on 2026-12-17: 46.1 against 45.6 MHz, 78 against 69 degrees).
     A factor of 2 in frequency, or a phase margin read as 180 minus it, fails."""
     point = loopstab.STAB_POINTS[2]
-    unity, margin = next(r[2:] for r in report["stability"] if r[0] == point.lib_suffix and r[1] == 1)
+    unity, margin = next(r[2:4] for r in report["stability"] if r[0] == point.lib_suffix and r[1] == 1)
     nets = report["netlists"]
     text = Path(nets["irt_rbias"]).read_text()
     dev = [ln.split() for ln in text.splitlines() if ln.startswith("X") and "sg13_lv_nmos" in ln]
