@@ -44,8 +44,10 @@ voltage and temperature.  In irtick:
   loop's dominant pole.  An NMOS gate capacitor MC on BIAS (five fingers,
   w 0.64 um, l 3 um, about 0.1 pF) keeps the loop stable when BIAS carries
   only a few cell tracks; the second pole, at the dummy's node T, lies at a
-  low impedance (the dummy's input tied to its output).  Without MC, a
-  schematic trial with 3 fF on BIAS oscillated at ss 1.08 V -40 C.
+  low impedance (the dummy's input tied to its output).  In a schematic
+  trial of the loop before MC was added (ideal resistors, the amplifier's tail
+  l 1 um, 3 fF on BIAS) the loop oscillated at ss 1.08 V -40 C; with 0.1 pF
+  its phase margin there was about 60 degrees.
 
 The bias track then carries the loop's BIAS to every irt_sati_1 and every
 irt_dly_* of the row.  The BIAS it delivers depends on the corner (the table
