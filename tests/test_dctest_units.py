@@ -439,7 +439,8 @@ FINAL = 0.70
 VDD = loopstab.STAB_POINTS[0].vdd
 
 
-def _wave(settle_ns: float = 500.0, final: float = FINAL, bumps=(), end_ns: float = dctest.RUN_NS):
+def _wave(settle_ns: float = loopstab.SETTLE_LIMIT_NS * 0.4, final: float = FINAL, bumps=(),
+          end_ns: float = dctest.RUN_NS):
     """BIAS on a PAST_NS grid: a ramp from 0 that stays outside the settle band
     up to and including settle_ns, then `final`; each bump (t_ns, fraction)
     sets v = final * (1 + fraction) at t_ns."""
@@ -471,13 +472,13 @@ def test_startup_fails_a_waveform_settling_just_past_the_limit():
 
 
 def test_startup_passes_an_overshoot_just_inside_the_limit():
-    s = loopstab.startup(*_wave(bumps=[(300.0, loopstab.OVERSHOOT_LIMIT - PAST_FRACTION)]))
+    s = loopstab.startup(*_wave(bumps=[(loopstab.SETTLE_LIMIT_NS * 0.6, loopstab.OVERSHOOT_LIMIT - PAST_FRACTION)]))
     assert s.overshoot == pytest.approx(loopstab.OVERSHOOT_LIMIT - PAST_FRACTION, abs=1e-12)
     assert _problems(s) == []
 
 
 def test_startup_fails_an_overshoot_just_past_the_limit():
-    s = loopstab.startup(*_wave(bumps=[(300.0, loopstab.OVERSHOOT_LIMIT + PAST_FRACTION)]))
+    s = loopstab.startup(*_wave(bumps=[(loopstab.SETTLE_LIMIT_NS * 0.6, loopstab.OVERSHOOT_LIMIT + PAST_FRACTION)]))
     got = _problems(s)
     assert len(got) == 1 and "overshoots" in got[0]
     written = float(re.search(r"by (\d+\.\d)%", got[0]).group(1))
