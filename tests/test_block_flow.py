@@ -73,12 +73,55 @@ def test_lvs_set_apart_only_open_pins(block):
 
 
 def test_netlist_holds_the_stages_and_bias(block):
+    """BIAS is no port: the irt_rbias instance drives it, and it reaches the BIAS pin
+    of every irtick instance (the generator's own output included) and nothing else."""
     assert block.netlist.ok, block.netlist.problems
     expected = flow.irtick_cells_in_design()
     assert {m: block.netlist.masters.get(m, 0) for m in expected} == expected
-    stages = [n for n, m in design_files.instances(design_files.read(design_files.NETLIST)).items()
-              if m in cells.CELLS]
-    assert block.netlist.bias_loads == sorted(f"{n}/BIAS" for n in stages)
+    instances = design_files.instances(design_files.read(design_files.NETLIST))
+    own = [n for n, m in instances.items() if m in cells.CELLS]
+    generators = [n for n, m in instances.items() if m == checks.BIAS_DRIVER]
+    assert len(generators) == 1, generators
+    assert block.netlist.bias_drivers == [f"{generators[0]}/BIAS"]
+    assert block.netlist.bias_pins == sorted(f"{n}/BIAS" for n in own)
+    assert "BIAS" not in design_files.ports(design_files.read(design_files.NETLIST))
+    top_ports = checks.subckts((lvs_dir(block) / f"{TOP}.cdl").read_text())[TOP][0]
+    assert "BIAS" not in top_ports, top_ports
+
+
+def _subckt_lines(text: str, name: str) -> list[str]:
+    m = re.search(rf"^\.SUBCKT {name} .*?^\.ENDS", text, re.S | re.M | re.I)
+    assert m, f"no .SUBCKT {name}"
+    return m.group(0).splitlines()
+
+
+def test_lvs_netlist_carries_the_generator_resistors(block):
+    """The LVS netlist holds irt_rbias's subcircuit with the rhigh resistors of its CDL."""
+    hand = [l for l in _subckt_lines(cells.schematic(checks.BIAS_DRIVER), checks.BIAS_DRIVER)
+            if l.upper().startswith("R") and " rhigh " in l]
+    assert len(hand) == 9, hand
+    text = (lvs_dir(block) / f"{TOP}_lvs.cdl").read_text()
+    used = [l for l in _subckt_lines(text, checks.BIAS_DRIVER) if l.upper().startswith("R") and " rhigh " in l]
+    assert used == hand
+
+
+def test_lvs_compares_the_generator_resistors(block):
+    """In the block's lvsdb, irt_rbias's circuit pairs with its schematic, and the
+    schematic's rhigh devices (the deck joins series segments) each pair with a
+    layout rhigh as a Match."""
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvs_dir(block) / "run" / "6_final.lvsdb"))
+    xref = lvs.xref()
+    pairs = [cp for cp in xref.each_circuit_pair()
+             if cp.first() is not None and cp.first().name.lower() == checks.BIAS_DRIVER]
+    assert len(pairs) == 1 and pairs[0].second() is not None
+    assert pairs[0].status() == kdb.NetlistCrossReference.Match
+    res = [dp for dp in xref.each_device_pair(pairs[0])
+           if dp.second() is not None and dp.second().device_class().name.lower() == "rhigh"]
+    assert res, "no rhigh device in irt_rbias's schematic circuit"
+    for dp in res:
+        assert dp.first() is not None and dp.first().device_class().name.lower() == "rhigh"
+        assert dp.status() == kdb.NetlistCrossReference.Match
 
 
 def test_forced_cases_as_stated(block):
@@ -138,7 +181,7 @@ def test_flow_wrote_back_our_constraints(block):
     assert m and float(m.group(1)) == ours.max_transition
     m = re.search(r"set_max_fanout (\S+) \[current_design\]", text)
     assert m and float(m.group(1)) == ours.max_fanout
-    assert re.search(r"set_false_path\s+-from \[get_ports \{BIAS\}\]", text)
+    assert not ours.false_from and "set_false_path" not in text
     assert "set_timing_derate" not in text
 
 
@@ -234,6 +277,21 @@ def test_lvs_fails_with_two_stage_nets_swapped(block, tmp_path):
 def test_lvs_fails_with_stage_on_another_bias(block, tmp_path):
     """dly5's BIAS pin on a net of its own in the netlist: the layout joins it to BIAS."""
     netlist = _lvs_netlist(block, tmp_path, lambda t: t.replace("Xdly5 l5 BIAS l6 ", "Xdly5 l5 BIAS5 l6 "))
+    result, _ = flow.lvs_compare(block.gds, netlist, tmp_path / "lvs", open_pins(block))
+    assert not result.match
+
+
+def test_lvs_fails_with_the_generator_on_a_net_of_its_own(block, tmp_path):
+    """irt_rbias's BIAS output on a net of its own in the netlist: the layout joins it to BIAS."""
+    netlist = _lvs_netlist(block, tmp_path, lambda t: t.replace("Xrbias BIAS VDD VSS ", "Xrbias BIAS0 VDD VSS "))
+    result, _ = flow.lvs_compare(block.gds, netlist, tmp_path / "lvs", open_pins(block))
+    assert not result.match
+
+
+def test_lvs_fails_with_a_generator_resistor_lengthened(block, tmp_path):
+    """R5 of irt_rbias (MID to VSS) twice as long in the LVS netlist: the resistors are compared."""
+    netlist = _lvs_netlist(block, tmp_path, lambda t: re.sub(r"^(R5 MID D5R VSS rhigh w=0\.5u) l=2u",
+                                                              r"\1 l=4u", t, flags=re.M))
     result, _ = flow.lvs_compare(block.gds, netlist, tmp_path / "lvs", open_pins(block))
     assert not result.match
 

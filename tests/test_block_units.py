@@ -464,27 +464,50 @@ def test_router_damaged_input_fails(router_dir, damage):
 # --- the routed netlist ---------------------------------------------------------------------------
 
 def _masters(tmp_path) -> list[Path]:
-    own = tmp_path / "irt_dly_1.cdl"
-    own.write_text(cells.schematic("irt_dly_1"))
-    return [kit.stdcell("cdl"), own]
+    out = [kit.stdcell("cdl")]
+    for name in ("irt_dly_1", "irt_rbias"):
+        own = tmp_path / f"{name}.cdl"
+        own.write_text(cells.schematic(name))
+        out.append(own)
+    return out
+
+
+SMALL = {"irt_dly_1": 2, "irt_rbias": 1}     # the irtick instances of the small netlists
 
 
 def test_netlist_bias_ok(tmp_path):
-    r = checks.check_netlist(CASES / "netlist" / "bias_ok.cdl", _masters(tmp_path), "blk", {"irt_dly_1": 2})
+    r = checks.check_netlist(CASES / "netlist" / "bias_ok.cdl", _masters(tmp_path), "blk", SMALL)
     assert r.ok, r.problems
-    assert r.bias_loads == ["dly0/BIAS", "dly1/BIAS"]
-    assert r.masters == {"sg13g2_dfrbp_1": 2, "irt_dly_1": 2}
+    assert r.bias_pins == ["dly0/BIAS", "dly1/BIAS", "rbias/BIAS"]
+    assert r.bias_drivers == ["rbias/BIAS"]
+    assert r.masters == {"sg13g2_dfrbp_1": 2, "irt_dly_1": 2, "irt_rbias": 1}
 
 
 def test_netlist_bias_buffer_is_caught(tmp_path):
-    r = checks.check_netlist(CASES / "netlist" / "bias_buffered.cdl", _masters(tmp_path), "blk",
-                             {"irt_dly_1": 2})
+    r = checks.check_netlist(CASES / "netlist" / "bias_buffered.cdl", _masters(tmp_path), "blk", SMALL)
     assert not r.ok
     assert any("BIAS" in p for p in r.problems)
 
 
-@pytest.mark.parametrize("expected", [{"irt_dly_1": 1}, {"irt_dly_1": 3}])
-def test_netlist_wrong_stage_count_is_caught(tmp_path, expected):
+def test_netlist_bias_port_is_caught(tmp_path):
+    """The old top-level BIAS pin beside the generator: one problem, naming the port."""
+    r = checks.check_netlist(CASES / "netlist" / "bias_port.cdl", _masters(tmp_path), "blk", SMALL)
+    assert len(r.problems) == 1 and "port" in r.problems[0], r.problems
+    assert r.bias_drivers == ["rbias/BIAS"]
+
+
+def test_netlist_bias_without_generator_is_caught(tmp_path):
+    """irt_rbias on a net of its own: nothing drives the stages' BIAS."""
+    r = checks.check_netlist(CASES / "netlist" / "bias_undriven.cdl", _masters(tmp_path), "blk", SMALL)
+    assert not r.ok
+    assert r.bias_drivers == []
+    assert any("driven by []" in p for p in r.problems), r.problems
+
+
+@pytest.mark.parametrize("expected", [{"irt_dly_1": 1, "irt_rbias": 1}, {"irt_dly_1": 3, "irt_rbias": 1},
+                                      {"irt_dly_1": 2, "irt_rbias": 0}, {"irt_dly_1": 2, "irt_rbias": 2},
+                                      {"irt_dly_1": 2}])
+def test_netlist_wrong_cell_count_is_caught(tmp_path, expected):
     r = checks.check_netlist(CASES / "netlist" / "bias_ok.cdl", _masters(tmp_path), "blk", expected)
     assert not r.ok
 
@@ -492,11 +515,11 @@ def test_netlist_wrong_stage_count_is_caught(tmp_path, expected):
 def test_netlist_missing_cell_cdl_fails(tmp_path):
     with pytest.raises(MissingInput):
         checks.check_netlist(CASES / "netlist" / "bias_ok.cdl", [kit.stdcell("cdl"), tmp_path / "irt_dly_1.cdl"],
-                             "blk", {"irt_dly_1": 2})
+                             "blk", SMALL)
 
 
 def test_netlist_master_without_cdl_is_caught():
-    r = checks.check_netlist(CASES / "netlist" / "bias_ok.cdl", [kit.stdcell("cdl")], "blk", {"irt_dly_1": 2})
+    r = checks.check_netlist(CASES / "netlist" / "bias_ok.cdl", [kit.stdcell("cdl")], "blk", SMALL)
     assert not r.ok
 
 
@@ -746,7 +769,7 @@ def _result(tmp_path, router=0, drc_counts=None, lvs_match=True, forced=()) -> f
         router=checks.RouterResult(router, router, router),
         drc=kit_drc.DrcResult("irt_blk", drc_counts or {"M2.b": 0}, 862),
         lvs=kit_lvs.LvsResult("irt_blk", lvs_match, [] if lvs_match else ["net x: Mismatch"]),
-        lvs_unconnected_pins=[], netlist=checks.NetlistCheck({"irt_dly_1": 8}, [], ()),
+        lvs_unconnected_pins=[], netlist=checks.NetlistCheck({"irt_dly_1": 8}, [], [], ()),
         forced=list(forced), unlabelled=[], seconds={"flow": 1.0}, info={
             "date": "d", "command": "c", "num_cores": "4", "or_seed": "42", "openroad": "o", "klayout": "k"})
 

@@ -145,7 +145,8 @@ def subckts(text: str) -> dict[str, tuple[list[str], list[tuple[str, list[str], 
 @dataclass(frozen=True)
 class NetlistCheck:
     masters: dict[str, int]        # master -> instance count in the top circuit
-    bias_loads: list[str]          # instance/pin on the BIAS net
+    bias_pins: list[str]           # instance/pin on the BIAS net (the generator's output included)
+    bias_drivers: list[str]        # the generator's instance/pin on the BIAS net
     problems: tuple[str, ...]
 
     @property
@@ -166,18 +167,23 @@ def _read_netlists(top_cdl: Path, master_cdls: list[Path], top: str):
     return top_ports, insts, masters
 
 
+BIAS_DRIVER = "irt_rbias"     # the cell whose BIAS output drives the block's bias net
+
+
 def check_netlist(top_cdl: Path, master_cdls: list[Path], top: str,
-                  irtick_cells: dict[str, int], bias_net: str = "BIAS") -> NetlistCheck:
+                  irtick_cells: dict[str, int], bias_net: str = "BIAS",
+                  driver: str = BIAS_DRIVER) -> NetlistCheck:
     """The routed block's netlist holds the expected irtick instances, and the bias
-    net runs from the top port to the BIAS pin of each of them and to nothing else
-    (no buffer, no other load)."""
+    net is no port of the block: it runs from the BIAS output of the generator
+    (`driver`, whose instances irtick_cells counts) to the BIAS pin of every
+    other irtick instance and to nothing else (no buffer, no other load)."""
     for p in (top_cdl, *master_cdls):
         if not Path(p).is_file():
             raise MissingInput(f"netlist missing: {p}")
     top_ports, insts, masters = _read_netlists(top_cdl, master_cdls, top)
     problems: list[str] = []
     counts: dict[str, int] = {}
-    bias_loads: list[str] = []
+    bias_pins: list[str] = []
     for inst, nets, master in insts:
         counts[master] = counts.get(master, 0) + 1
         if master not in masters:
@@ -187,16 +193,22 @@ def check_netlist(top_cdl: Path, master_cdls: list[Path], top: str,
         if len(pins) != len(nets):
             problems.append(f"{inst}: {len(nets)} nets for {len(pins)} pins of {master}")
             continue
-        bias_loads += [f"{inst}/{pin}" for pin, net in zip(pins, nets) if net == bias_net]
-    if bias_net not in top_ports:
-        problems.append(f"{bias_net} is not a port of {top}")
+        bias_pins += [f"{inst}/{pin}" for pin, net in zip(pins, nets) if net == bias_net]
+    if bias_net in top_ports:
+        problems.append(f"{bias_net} is a port of {top}; {driver} must drive it")
     for cell, n in irtick_cells.items():
         if counts.get(cell, 0) != n:
             problems.append(f"{counts.get(cell, 0)} instances of {cell}, expected {n}")
+    if irtick_cells.get(driver, 0) < 1:
+        problems.append(f"no {driver} expected in the block: nothing drives {bias_net}")
+    generators = sorted(f"{inst}/BIAS" for inst, _, master in insts if master == driver)
+    drivers = sorted(p for p in bias_pins if p in generators)
+    if not generators or drivers != generators:
+        problems.append(f"net {bias_net} is driven by {drivers}, expected {generators or driver}")
     expected = sorted(f"{inst}/BIAS" for inst, _, master in insts if master in irtick_cells)
-    if sorted(bias_loads) != expected:
-        problems.append(f"net {bias_net} reaches {sorted(bias_loads)}, expected {expected}")
-    return NetlistCheck(counts, sorted(bias_loads), tuple(problems))
+    if sorted(bias_pins) != expected:
+        problems.append(f"net {bias_net} reaches {sorted(bias_pins)}, expected {expected}")
+    return NetlistCheck(counts, sorted(bias_pins), drivers, tuple(problems))
 
 
 OPEN_NET_PREFIX = "_unconnected_"   # write_cdl's name for a net on one open pin

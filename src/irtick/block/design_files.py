@@ -44,7 +44,10 @@ class ForcedGroup:
 # order of two of irt_dly_1, irt_dly_2 and irt_sati_1, kit|irtick and
 # irtick|kit edges (kit buffer or flop on the left, the stage's tap flop on the
 # right), in R0 and MX rows.  Groups E and F hold the edges with a sampler
-# (stages and samplers only; no one row can hold all ten of them).
+# (stages and samplers only; no one row can hold all ten of them).  Group G
+# holds the block's one irt_rbias (102 sites of a 135-site row) between a stage
+# (on a track) and a kit XOR (off the tracks: 102 sites is 4 sites past a
+# multiple of 7); its other pairs with irtick cells are not forced (docs/block.md).
 ON, OFF = EDGE_ON_TRACK, EDGE_OFF_TRACK
 FORCED_GROUPS: tuple[ForcedGroup, ...] = (
     ForcedGroup("A", 2, "R0", ("launch", "dly0", "dly1", "dly2", "dly3", "tap1"), (OFF, ON, OFF, OFF, OFF)),
@@ -54,6 +57,7 @@ FORCED_GROUPS: tuple[ForcedGroup, ...] = (
     ForcedGroup("E", 7, "MX", ("smp4", "dly12", "smp5", "smp6", "dly13", "smp7"), (ON, OFF, OFF, OFF, ON)),
     ForcedGroup("F", 15, "MX", ("smp10", "dly21", "smp11", "dly20", "smp12", "smp13", "dly22", "dly28", "smp14"),
                 (ON, OFF, OFF, OFF, ON, OFF, OFF, ON)),
+    ForcedGroup("G", 8, "R0", ("dly15", "rbias", "hot7"), (ON, OFF)),
 )
 
 

@@ -15,5 +15,5 @@ set_load 0.01 [get_ports {code0 code1 code2 code3}]
 set_max_transition 1.0 [current_design]
 set_max_fanout 10 [current_design]
 
-# BIAS is a DC bias level, not a timed signal.
-set_false_path -from [get_ports BIAS]
+# No false path: BIAS, a DC level, is no port; its driver irt_rbias has no
+# timing arc, so no timed path starts at it.

@@ -8,17 +8,17 @@
 // q0..q15 hold a thermometer code of how far the edge travelled.  hot0..hot14
 // (sg13g2_xor2_1) mark the edge, and an OR encoder (sg13g2_or4_1, sg13g2_or2_1) writes its position 1..15 as
 // the binary code code3..code0 (0: the edge passed no tap or every tap).
-// BIAS is a top-level input wired to the BIAS pin of every stage and sampler.
+// `rbias` (irt_rbias, the replica-bias generator) drives the net BIAS, wired to the
+// BIAS pin of every stage and sampler; BIAS is no port of the block.
 //
 // A gate-level netlist of library cells; the flow takes it as it is
 // (SYNTH_NETLIST_FILES).  Which instances are placed by hand is stated in
 // irtick.block.design_files.FORCED_GROUPS; the placer places the others.
 
-module irt_blk (clk, rst_n, start, BIAS, code0, code1, code2, code3);
+module irt_blk (clk, rst_n, start, code0, code1, code2, code3);
   input clk;
   input rst_n;
   input start;
-  input BIAS;
   output code0, code1, code2, code3;
 
   wire l0, l1, l2, l3, l4, l5, l6, l7, l8, l9, l10, l11, l12, l13, l14, l15, l16, l17, l18, l19, l20, l21, l22, l23, l24, l25, l26, l27, l28, l29, l30, l31, l32;
@@ -27,6 +27,9 @@ module irt_blk (clk, rst_n, start, BIAS, code0, code1, code2, code3);
   wire q0, q1, q2, q3, q4, q5, q6, q7, q8, q9, q10, q11, q12, q13, q14, q15;
   wire h0, h1, h2, h3, h4, h5, h6, h7, h8, h9, h10, h11, h12, h13, h14;
   wire c0a, c0b, c1a, c1b, c2a, c2b, c3a, c3b;
+  wire BIAS;
+
+  irt_rbias rbias (.BIAS(BIAS));
 
   sg13g2_dfrbp_1 launch (.CLK(clk), .D(start), .RESET_B(rst_n), .Q(l0), .Q_N());
 

@@ -2,8 +2,10 @@
 #
 # The irtick instances, the forced kit buffers and the net BIAS are marked
 # dont_touch: the resizer must neither remove a delay stage (its Liberty
-# function Y = A reads as a buffer) or a forced buffer, nor buffer the bias
-# net.  Forced flops are not marked (see design_files.FORCED_DONT_TOUCH_KIT_MASTERS).
+# function Y = A reads as a buffer), the bias generator (no function) or a
+# forced buffer, nor buffer the bias net (irt_rbias's output to 48 BIAS pins,
+# more than the SDC's max_fanout).  Forced flops are not marked (see
+# design_files.FORCED_DONT_TOUCH_KIT_MASTERS).
 # set_dont_touch also makes later global_connect calls skip those instances,
 # so VDD and VSS are connected here first.
 

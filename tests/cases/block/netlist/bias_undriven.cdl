@@ -1,0 +1,12 @@
+* a small block in write_cdl's form: irt_rbias drives a net of its own; the
+* stages' BIAS net has no driver
+
+.SUBCKT blk clk q1 start VDD VSS
+Xlaunch d0 _unconnected_0 clk start VDD VDD
++ VSS sg13g2_dfrbp_1
+Xrbias bias_gen VDD VSS irt_rbias
+Xdly0 d0 BIAS d1 VDD VSS irt_dly_1
+Xdly1 d1 BIAS d2 VDD VSS irt_dly_1
+Xcap q1 _unconnected_1 clk d2 VDD VDD
++ VSS sg13g2_dfrbp_1
+.ENDS blk

@@ -11,8 +11,11 @@
 - `router_one.rpt`: a router DRC report with one entry, in the router's
   format.
 - `netlist/`: small block netlists in the form OpenROAD's write_cdl writes:
-  `bias_ok.cdl` (the BIAS port reaches only irt_dly_1 BIAS pins) and
-  `bias_buffered.cdl` (a kit buffer sits between the BIAS port and the stages).
+  `bias_ok.cdl` (irt_rbias drives BIAS, which reaches only irt_dly_1 BIAS pins
+  and is no port), `bias_buffered.cdl` (a kit buffer sits between irt_rbias
+  and the stages), `bias_port.cdl` (as bias_ok.cdl, with BIAS also a port of
+  the block) and `bias_undriven.cdl` (irt_rbias on a net of its own, the
+  stages' BIAS net without a driver).
 - `bias_pin_edge_to_edge.patch`: a deliberate test bug for a copy of
   `lib/irt_dly_1.lef`: the old BIAS declaration, the pin on the whole track
   edge to edge and no Metal2 OBS on the track ends.  `irtick block` must refuse
