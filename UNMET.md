@@ -8,7 +8,7 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| irt_rbias in the block | the block does not place irt_rbias yet; the block tests that ask for every cell of `cells.CELLS` fail on it |
+| irt_rbias in the block | the block places one irt_rbias (`rbias`, forced in group G) whose output drives the net BIAS, and routes with the kit DRC clean and the kit LVS matching (docs/block.md); but the block tests that ask for every cell fail on it: 13 of the 14 ordered edges between irt_rbias and an irtick cell, on and off a Metal2 track, are in no forced group (one instance has two neighbours; two irt_rbias take 204 sites and a row holds 135), and no irt_rbias is left to the placers (`test_forced_cases_cover_every_edge_kind`, `test_free_stages_are_enough_and_use_every_cell`, `test_other_irtick_cells_were_placed_by_the_flow`; docs/block.md, "What the forced cases leave out") |
 | irt_tdctap_1 (delay stage plus sampling flop) | not built yet |
 | irt_bbpd_1 (bang-bang phase detector) | not built yet |
 | irt_dly_4 and a Vernier tap pair | not built yet |
@@ -16,7 +16,7 @@ release is cut while it holds a row.
 | irt_dcostg_1, irt_dcostg_2 (ring stages with enable) | not built yet |
 | irt_dcocap_1 (binary-weighted MOS load bank) | not built yet |
 | irt_bubble_1 (thermometer bubble corrector) | not built yet |
-| bias feed, bias decap, bias tie and fill cells | not built yet; the block takes BIAS straight from a top-level pin |
+| bias feed, bias decap, bias tie and fill cells | not built yet; in the block irt_rbias's output reaches the 48 BIAS pins through the routed net BIAS alone |
 | npn13G2 wired-OR hit detector (next release) | not built: next release |
 
 ## Proofs and figures
@@ -33,9 +33,9 @@ release is cut while it holds a row.
 | irt_sati_1 at a small input swing | its Liberty and Verilog delays describe a full-swing input (0 to VDD) at the kit's thresholds and BIAS 0.70 V; the threshold that irt_rbias will set, and the delay for a small swing about it, are not characterised (docs/irt_sati_1.md, "Small-swing use") |
 | Verilog model at the second bias | the Verilog specify delays of irt_dly_1 and irt_dly_2 come from the nominal-bias tt Liberty only |
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
-| block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2 and irt_sati_1, the only cells built |
+| block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2, irt_sati_1 and irt_rbias, the cells built so far; the block tests that ask for every cell fail on irt_rbias (row "irt_rbias in the block") |
 | kit fill and decap cells against every irtick edge | the block shows one placement: in the run of docs/block.md decap and fill cells abut irtick cells on both sides and the kit DRC is clean, but no array puts each kit fill and decap cell against each side of each irtick cell, on and off the tracks |
-| CI within 60 minutes over all cells | three of the specification's cells exist; `.ci/run` prints its run time on every run, so the figure over all cells is not known yet |
+| CI within 60 minutes over all cells | four of the specification's cells exist; `.ci/run` prints its run time on every run, so the figure over all cells is not known yet |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |
 | block figures against an independent simulation | the slacks, areas and counts in docs/block.md come from the flow's own reports (OpenSTA with OpenRCX parasitics); no separate simulation checks them |
 | SDC, derates, limits and corner-RC pairs against the specification's values | the specification states none for the block; the test compares the SDC and the flow's corner and RC choice with the values stated in docs/block.md instead |

@@ -27,8 +27,9 @@ library user would write it:
 - kit logic on the flop outputs: `hot0` .. `hot14` (sg13g2_xor2_1) mark the
   edge, and an OR encoder (eight sg13g2_or4_1, four sg13g2_or2_1) writes its
   position 1 .. 15 to the outputs `code0` .. `code3`;
-- `BIAS` is one top-level input pin wired to the BIAS pin of all 32 stages
-  and all 16 samplers.
+- `rbias` (irt_rbias, the replica-bias generator, docs/irt_rbias.md) drives
+  the net `BIAS` from its BIAS output; the net is wired to the BIAS pin of
+  all 32 stages and all 16 samplers.  BIAS is no port of the block.
 
 The flow takes the netlist as it is (`SYNTH_NETLIST_FILES`; no synthesis).  A
 test (`test_block_uses_every_irtick_cell`) fails as soon as a row cell exists
@@ -36,16 +37,18 @@ that the block does not use.
 
 ## Placement
 
-The placers place every cell except the forced cases below: 10 of the 32
-stages (4 irt_dly_1, 6 irt_dly_2), 7 of the 16 samplers and every kit cell
-but eight are placed by the flow's global and detailed placers, with the platform's PLACE_DENSITY
-(0.65).  The core is sized so that the cells fill about half of it, which
+The placers place every cell except the forced cases below: 9 of the 32
+stages (4 irt_dly_1, 5 irt_dly_2), 7 of the 16 samplers and every kit cell
+but nine are placed by the flow's global and detailed placers, with the
+platform's PLACE_DENSITY (0.65).  The one irt_rbias is forced (group G), so
+no irt_rbias is placed by the placers (see "What the forced cases leave
+out").  The core is sized so that the cells fill about half of it, which
 makes the placers abut cells (see "shared edges" in the results).  No
 padding, placement blockage or region is set.
 
 ### Forced cases
 
-Beside the free placement, six groups of instances are placed by hand, edge
+Beside the free placement, seven groups of instances are placed by hand, edge
 to edge, and LOCKED (DEF FIXED), in the same flow run.  They cover, each at
 least once: irtick|irtick edges on a Metal2 routing track and off the tracks
 for every order of two of irt_dly_1, irt_dly_2 and irt_sati_1 (groups E and F
@@ -54,8 +57,11 @@ and the cells are 11, 12 and 6 sites wide, so no one row of them holds all
 ten); kit|irtick edges (a flop or buffer
 on the left) and irtick|kit edges (the stage's tap flop on the right), each on
 and off a track; R0 rows and MX rows, with an on-track irtick|irtick edge in
-each.  They are stated once, in `design_files.FORCED_GROUPS`; the table below
-shows them (`test_docs_show_the_forced_cases` compares the two, and
+each.  Group G holds the irt_rbias `rbias` (102 sites) with a stage on its
+left, the shared edge on a track, and a kit XOR on its right, off the tracks
+(102 = 14 x 7 + 4 sites, so the two edges of one irt_rbias are never both on
+a track).  They are stated once, in `design_files.FORCED_GROUPS`; the table
+below shows them (`test_docs_show_the_forced_cases` compares the two, and
 `test_forced_cases_cover_every_edge_kind` checks the coverage).  Rows count
 from the bottom of the core (0); "on" means that the shared edge lies on a
 Metal2 track.
@@ -96,7 +102,44 @@ Metal2 track.
 | F | 15 | MX | smp13 (irt_sati_1) | dly22 (irt_dly_1) | off |
 | F | 15 | MX | dly22 (irt_dly_1) | dly28 (irt_dly_1) | off |
 | F | 15 | MX | dly28 (irt_dly_1) | smp14 (irt_sati_1) | on |
+| G | 8 | R0 | dly15 (irt_dly_2) | rbias (irt_rbias) | on |
+| G | 8 | R0 | rbias (irt_rbias) | hot7 (sg13g2_xor2_1) | off |
 <!-- /forced-table -->
+
+### What the forced cases leave out
+
+`test_forced_cases_cover_every_edge_kind` asks for an irtick|irtick edge on
+and off a track for every order of two irtick cells, and
+`test_free_stages_are_enough_and_use_every_cell` (and, on the routed block,
+`test_other_irtick_cells_were_placed_by_the_flow`) for an instance of every
+irtick cell left to the placers.  With irt_rbias these are not met, and the
+three tests fail:
+
+- The block has one irt_rbias (one bias generator drives the net BIAS).  One
+  instance has one left and one right neighbour, so it gives at most two of
+  the fourteen ordered edges with irt_rbias (irt_rbias left or right of each
+  of the four cells, on and off a track); group G gives one, dly15|rbias on a
+  track (its other edge has a kit cell).  The other thirteen are not in the
+  block: irt_dly_1|irt_rbias (on, off), irt_dly_2|irt_rbias (off),
+  irt_sati_1|irt_rbias (on, off), irt_rbias|irt_dly_1, irt_rbias|irt_dly_2,
+  irt_rbias|irt_sati_1 and irt_rbias|irt_rbias (each on and off).
+- irt_rbias|irt_rbias cannot be placed in this floorplan at all: two
+  irt_rbias take 204 sites and a row holds 135 (a 64.8 um core).
+- The one instance is forced, so none is left to the placers.  Meeting every
+  demand would take ten irt_rbias on the net BIAS and rows of more than 204
+  sites: nine forced and one free.  Twelve of the fourteen cases are edges
+  between irt_rbias and another cell, one on the left and one on the right
+  of each run of abutted irt_rbias, so they take six runs.  102 sites is 4
+  sites past a multiple of 7, so both end edges of a run lie on tracks only
+  in a run of seven, and an on-track end edge and an on-track
+  irt_rbias|irt_rbias edge share a run only in a run of eight; short of
+  that, the on-track irt_rbias|irt_rbias edge needs a seventh run of two,
+  and the off-track one a second irt_rbias in one of the six.  The block
+  does not do that.
+- The right neighbour of `rbias` is a kit cell rather than a second stage
+  because `test_free_stages_are_enough_and_use_every_cell` also asks for at
+  least 16 irtick instances left to the placers, and 16 are (9 stages, 7
+  samplers).
 
 Where a Metal2 track lies is not guessed.  `irtick.block.placement` reads the
 Metal2 x offset (0.0) and pitch (0.42 um) from the platform's
@@ -113,14 +156,17 @@ the flow, the forced-case gate reads `6_final.def` (see Gates).
 `pre_floorplan.tcl` runs `global_connect` for VDD and VSS and then marks every
 irtick instance, the forced kit buffers and the net BIAS `dont_touch`: a
 delay stage's Liberty function is Y = A, so the resizer would treat it as a
-buffer it may remove; the same holds for the forced buffers; and a buffer on
-BIAS would break the bias.  `set_dont_touch` makes later `global_connect`
-calls skip those instances, hence the order.  The forced flops are not
+buffer it may remove; the same holds for the forced buffers; irt_rbias has no
+function at all; and a buffer on BIAS would break the bias (the net has 48
+loads, more than the SDC's `max_fanout` of 10).  `set_dont_touch` makes
+later `global_connect` calls skip those instances, hence the order.  The forced flops are not
 `dont_touch`: with them marked, the resizer stopped at global placement with
 RSZ-3006 ("Failed to insert buffer before loads for net rst_n") on the
 17-load reset net (seen on this design on 2026-12-17).  The forced-case gate
 confirms that they kept their master and place.  The config puts every
-irtick cell on `DONT_USE_CELLS` and sets `DONT_BUFFER_PORTS = 1`.
+irtick cell on `DONT_USE_CELLS`.  It no longer sets `DONT_BUFFER_PORTS`
+(that was for the BIAS port): the flow buffers the ports `rst_n`, `start`
+and `code0` .. `code3` (see Results).
 
 ## Fill
 
@@ -137,13 +183,13 @@ placement: it does not put every decap cell against every irtick edge.
 | setting | value | reason |
 |---|---|---|
 | platform | ihp-sg13g2 | the kit |
-| die / core | 0 0 100.32 102.06 / 17.76 18.9 82.56 83.16 um | a 64.8 x 64.26 um core (17 rows of 135 sites) on the site and row grid, sized so that the cells fill about half of it; the platform's power grid needs 17.5 um around the core for its ring and a core of about 54 um or more for its TopMetal straps (a 45 um core stopped with PDN-0185) |
+| die / core | 0 0 100.32 102.06 / 17.76 18.9 82.56 83.16 um | a 64.8 x 64.26 um core (17 rows of 135 sites) on the site and row grid, sized so that the cells fill about half of it (58.4 % in the run under Results, with the flow's port buffers); the platform's power grid needs 17.5 um around the core for its ring and a core of about 54 um or more for its TopMetal straps (a 45 um core stopped with PDN-0185) |
 | FILL_CELLS | the platform's | fill and decap cells (see Fill) |
 | PLACE_DENSITY | the platform's (0.65) | |
-| DONT_USE_CELLS | irt_dly_1 irt_dly_2 irt_sati_1, added to the platform's | the resizer must never insert an irtick cell |
+| DONT_USE_CELLS | irt_dly_1 irt_dly_2 irt_rbias irt_sati_1, added to the platform's | the resizer must never insert an irtick cell |
 | OR_SEED | 42 | the router's seed, fixed |
 | NUM_CORES | `$IRTICK_NUM_CORES`, default 4 | |
-| ADDITIONAL_LEFS | `lib/<cell>.lef` of irt_dly_1, irt_dly_2, irt_sati_1 (committed) | |
+| ADDITIONAL_LEFS | `lib/<cell>.lef` of irt_dly_1, irt_dly_2, irt_rbias, irt_sati_1 (committed) | |
 | ADDITIONAL_GDS | `build/<cell>.gds` of the same cells (from `irtick build`) | |
 | ADDITIONAL_TYP_LIBS | `lib/<cell>_tt_1p20V_25C.lib` of the same cells (committed) | this platform does not read ADDITIONAL_LIBS for timing |
 | power grid, RC, routing layers | the platform's (`pdn.tcl`, `setRC.tcl`, `rcx_patterns.rules`, Metal2..Metal5) | |
@@ -179,7 +225,7 @@ this table.
 | `max_fanout` | `10` | | |
 | `max_capacitance` | `none` | | the Liberty pin limits apply |
 | `derates` | `none` | | no `set_timing_derate` |
-| `false_path from` | `BIAS` | | BIAS is a DC level, not a timed signal |
+| `false_path from` | `none` | | BIAS is a DC level driven by irt_rbias, a cell with no timing arc, and no port: no timed path starts at it |
 | `liberty corner` | `tt_1p20V_25C` | | the flow times with typical Liberty only (kit and irtick) |
 | `rc` | `platform setRC.tcl and rcx_patterns.rules` | | the config sets neither `SET_RC_TCL` nor `RCX_RULES` |
 <!-- /sdc-table -->
@@ -201,7 +247,9 @@ exits with an error (`flow.GateFailed`) when any gate fails:
 3. Kit LVS: `run_lvs.py --run_mode=deep` on `6_final.gds` against the CDL that
    OpenROAD's `write_cdl -include_fillers` writes from `6_final.odb`, followed
    by the kit's `sg13g2_stdcell.cdl` and `build/<cell>.cdl` of each irtick
-   cell, through
+   cell (irt_rbias's holds its nine rhigh resistors R1 .. R9; the deck joins
+   series resistors and compares them as two rhigh, as in the cell's own
+   LVS, docs/irt_rbias_layout.md), through
    `irtick.signoff.lvs.run`: the log must say "Congratulations! Netlists
    match." and every pair of the lvsdb cross-reference must be a Match.  No
    flag that loosens the compare is passed, and a log in which the deck
@@ -210,9 +258,10 @@ exits with an error (`flow.GateFailed`) when any gate fails:
    the routed netlist leaves open on every instance (the flops' unused `Q_N`,
    the output of the clock tree's load inverter) has no pin on the layout side,
    and KLayout pairs it as a Match with a layout pin of none.
-4. Netlist: the routed netlist holds the 48 irtick cells (16 irt_dly_1, 16
-   irt_dly_2, 16 irt_sati_1) and its BIAS net reaches exactly their BIAS pins
-   (no buffer, no other load).
+4. Netlist: the routed netlist holds the 49 irtick cells (16 irt_dly_1, 16
+   irt_dly_2, 16 irt_sati_1, 1 irt_rbias); its BIAS net is no port of the
+   block, is driven by the BIAS output of the irt_rbias instance, and reaches
+   exactly the BIAS pins of the irtick instances (no buffer, no other load).
 5. Forced cases: in `6_final.def` every forced instance is FIXED at its
    computed place, in its row's orientation, with its stated master; each
    stated pair shares its edge; each edge lies on a Metal2 track (a position
@@ -237,7 +286,11 @@ DRC and LVS run side by side after the flow.
   on either side, the design files, the forced cases (their coverage, the
   table above, the computed places against the tracks, and made-up DEFs with
   one instance off, one edge on the wrong side of a track in each direction,
-  tracks elsewhere, or a part missing), and the planted old BIAS declaration:
+  tracks elsewhere, or a part missing), the netlist gate on small netlists
+  (`tests/cases/block/netlist/`: BIAS driven by irt_rbias and reaching only
+  BIAS pins passes; a buffer on BIAS, BIAS also a port, irt_rbias on a net of
+  its own, or a wrong count of stages or of irt_rbias fails), and the
+  planted old BIAS declaration:
   `tests/cases/block/bias_pin_edge_to_edge.patch` turns a copy of
   `lib/irt_dly_1.lef` back into the edge-to-edge BIAS pin without Metal2 OBS,
   and `irtick block` must refuse it before the flow starts (also from the
@@ -248,23 +301,28 @@ DRC and LVS run side by side after the flow.
   SDC that the flow wrote back, and the figures in this page; then damages
   copies of the gates' inputs: `6_final.gds` missing or cut short, one Metal2
   shape planted in the merged GDS (the kit DRC must report it), two nets of a
-  stage swapped in the LVS netlist, one stage on a bias net of its own, each
+  stage swapped in the LVS netlist, one stage on a bias net of its own,
+  irt_rbias's output on a net of its own, irt_rbias's R5 twice as long, each
   irtick cell's CDL left out of it, and LVS logs and lvsdb files without a
-  verdict.
+  verdict.  It also checks that BIAS is no port and is driven by the
+  irt_rbias instance and reaches every BIAS pin of every irtick instance,
+  that the LVS netlist carries irt_rbias's rhigh lines as its CDL states
+  them, and that the lvsdb pairs irt_rbias's rhigh devices as a Match.
 
 ## Results
 
 Made by `IRTICK_NUM_CORES=3 .venv/bin/irtick block` (output `build/block/`)
-on 2026-12-17, 14:12 to 14:14 UTC, with NUM_CORES=3, OR_SEED=42, OpenROAD
+on 2026-12-17, 14:31 to 14:34 UTC, with NUM_CORES=3, OR_SEED=42, OpenROAD
 26Q2, KLayout 0.30.8, the committed `lib/<cell>.lef` and
-`lib/<cell>_tt_1p20V_25C.lib` of irt_dly_1, irt_dly_2 and irt_sati_1, and
-their `build/<cell>.gds` and `.cdl` from `irtick build` of the same tree.
-Wall time 131 s on a shared 8-core machine (`time`: 2 min 11 s): flow 79 s,
-then DRC 51 s and LVS 7 s side by side.  The whole of
+`lib/<cell>_tt_1p20V_25C.lib` of irt_dly_1, irt_dly_2, irt_rbias and
+irt_sati_1, and their `build/<cell>.gds` and `.cdl` from `irtick build` of
+the same tree.  Wall time 142 s on a shared 8-core machine (`time`: 2 min
+23 s): flow 88 s, then DRC 54 s and LVS 8 s side by side.  The whole of
 `tests/test_block_units.py` and `tests/test_block_flow.py`, which runs the
-flow once, took 270 s (4 min 33 s wall, 139 tests) with `pytest -n 2 --dist
-loadgroup` and IRTICK_NUM_CORES=3 (2026-12-17, from 14:15 UTC).  No 2-core
-machine was tried.
+flow once, took 254 s (4 min 16 s wall, 149 tests: 146 passed, and the
+three named under "What the forced cases leave out" failed) with `pytest -n
+4 --dist loadgroup` and IRTICK_NUM_CORES=3 (2026-12-17, from 14:55 UTC).  No
+2-core machine was tried.
 `tests/test_block_flow.py::test_docs_state_this_runs_figures` reruns the flow
 and compares the counts and verdicts below with its own run (worst slack
 within 0.05 ns).
@@ -272,49 +330,64 @@ within 0.05 ns).
 <!-- results -->
 | figure | value |
 |---|---|
-| cells (without fill) | 106 |
-| irtick cells | 48 |
-| fill cells | 208 |
-| cell area | 2211.8 um2 |
+| cells (without fill) | 112 |
+| irtick cells | 49 |
+| fill cells | 189 |
+| cell area | 2433.1 um2 |
 | core area / die area | 4164.1 / 10238.7 um2 |
-| utilization | 53.1 % |
-| setup worst slack | 8.393 ns |
-| hold worst slack | 0.851 ns |
-| worst slack | 0.851 ns |
+| utilization | 58.4 % |
+| setup worst slack | 8.388 ns |
+| hold worst slack | 0.850 ns |
+| worst slack | 0.850 ns |
 | router violations | 0 |
 | kit DRC items | 0 (862 rule categories run) |
 | kit LVS | netlists match |
-| forced edges / on a Metal2 track | 33 / 11 |
+| forced edges / on a Metal2 track | 35 / 12 |
 <!-- /results -->
 
-The 106 cells are the 32 stages (16 irt_dly_1, 16 irt_dly_2), the 16
-samplers (irt_sati_1), 17 sg13g2_dfrbp_1, 15 sg13g2_xor2_1, 8 sg13g2_or4_1,
-4 sg13g2_or2_1, the 3 line buffers `seg1` .. `seg3` (sg13g2_buf_1), 3
-sg13g2_buf_1 the resizer added (`fanout1` .. `fanout3`), and the clock
-tree's 5 sg13g2_buf_2 and 3 sg13g2_inv_1 (load inverters whose outputs are
-open).  The 208 fill cells are 127 sg13g2_decap_8, 28 sg13g2_decap_4, 22
-sg13g2_fill_2 and 31 sg13g2_fill_1.  Slacks are OpenSTA's at the end of the
-flow with OpenRCX parasitics, typical corner only.  The LVS set two entries
-apart (the flops' open `Q_N` and the load inverters' open `Y`; see gate 3).
+The 112 cells are the 32 stages (16 irt_dly_1, 16 irt_dly_2), the 16
+samplers (irt_sati_1), the bias generator `rbias` (irt_rbias), 17
+sg13g2_dfrbp_1, 15 sg13g2_xor2_1, 8 sg13g2_or4_1, 4 sg13g2_or2_1, 11
+sg13g2_buf_1 (the 3 line buffers `seg1` .. `seg3`, the flow's port buffers
+`input1`, `input2` on `rst_n` and `start` and `output3` .. `output6` on
+`code0` .. `code3`, and `place11`, `place12`, which the resizer added on the
+reset net), and the clock tree's 5 sg13g2_buf_2 and 3 sg13g2_inv_1 (load
+inverters whose outputs are open).  The 189 fill cells are 110
+sg13g2_decap_8, 26 sg13g2_decap_4, 27 sg13g2_fill_2 and 26 sg13g2_fill_1.
+Slacks are OpenSTA's at the end of the flow with OpenRCX parasitics, typical
+corner only.  The LVS set two entries apart (the flops' open `Q_N` and the
+load inverters' open `Y`; see gate 3).  In the routed netlist BIAS is no
+port (`irt_blk.cdl`: `Xrbias BIAS VDD VSS irt_rbias` and the 48 stages and
+samplers on BIAS); the LVS netlist `irt_blk_lvs.cdl` holds irt_rbias's
+subcircuit with its nine rhigh lines, and in the lvsdb irt_rbias's circuit
+pairs as a Match, with its two joined rhigh devices (R1 .. R4 and R5 .. R9)
+each a Match.
 
 Every forced edge landed where the table states (the forced-case gate
 passed): on a Metal2 track at x = 43.68 um (dly0|dly1, row 2, R0), 43.68
 (dly9|dly10, row 5, MX), 40.32 (smp4|dly12) and 57.12 (dly13|smp7, row 7,
-MX), 33.60 (seg2|dly16) and 50.40 (dly18|dly19, row 10, R0), 36.96
-(dly24|dly25) and 53.76 (dly27|tap13, row 13, MX), 33.60 (smp10|dly21),
-50.40 (smp12|smp13) and 63.84 (dly28|smp14, row 15, MX); the other 22 off
-the tracks.  Shared edges that the placers made, with an irtick cell on one
-side (from `block_report.md` and `6_final.def`): 6 irtick|irtick (dly6|dly4,
-dly14|dly15, dly30|dly31, dly29|smp15, dly4|smp2, smp0|smp1), one of them on
-a track (smp0|smp1 at 50.40 um); 3 with a logic cell (smp1|tap0,
-smp7|clkbuf_0_clk, smp9|hot10); 10 with a decap cell (7 with the decap on
-the right, 1 of them on a track: smp2|sg13g2_decap_4 at 47.04 um; 3 on the
-left) and 13 with a fill cell, 2 of them on a track.  The router needed
-four iterations (violation counts 43, 6, 5, 0) and ended with 0.
+MX), 26.88 (dly15|rbias, row 8, R0), 33.60 (seg2|dly16) and 50.40
+(dly18|dly19, row 10, R0), 36.96 (dly24|dly25) and 53.76 (dly27|tap13, row
+13, MX), 33.60 (smp10|dly21), 50.40 (smp12|smp13) and 63.84 (dly28|smp14,
+row 15, MX); the other 23 off the tracks (rbias|hot7 at 75.84 um among
+them).  Shared edges that the placers made, with an irtick cell on one side
+(from `block_report.md` and `6_final.def`): 5 irtick|irtick (dly5|dly4,
+dly4|smp0, dly7|smp3, dly30|dly29, dly31|smp15), one of them on a track
+(dly7|smp3 at 33.60 um); 5 with a logic cell (smp7|tap7, smp9|hot10,
+smp14|tap14, place12|smp8, tap12|dly31), one of them on a track
+(tap12|dly31 at 57.12 um); 10 with a decap cell (6 with the decap on the
+right, 3 of them on a track: dly14|sg13g2_decap_8 at 30.24, smp2|sg13g2_decap_4
+at 36.96 and smp1|sg13g2_decap_8 at 60.48 um; 4 on the left) and 12 with a
+fill cell, none on a track.  The router needed four iterations (violation
+counts 42, 7, 7, 0) and ended with 0.
 
-The run before the samplers (2026-12-17, 12:59 UTC, the 32 stages alone, 90
-cells) gave: router 0 violations, kit DRC 0 items, kit LVS match, worst
-slack 0.785 ns, 20 forced edges of which 6 on a track.
+The run before irt_rbias (2026-12-17, 14:12 UTC, BIAS a top-level input pin
+and a false path from it, `DONT_BUFFER_PORTS = 1`, 106 cells) gave: router
+0 violations, kit DRC 0 items, kit LVS match, worst slack 0.851 ns, 33
+forced edges of which 11 on a track.  The run before the samplers
+(2026-12-17, 12:59 UTC, the 32 stages alone, 90 cells) gave: router 0
+violations, kit DRC 0 items, kit LVS match, worst slack 0.785 ns, 20 forced
+edges of which 6 on a track.
 
 ### The planted old BIAS pin
 

@@ -77,3 +77,12 @@ for this cell.
   0.6238 V and 42.6 uW at tt (1.2 V, 25 C), 0.5696 V and 27.3 uW at ss
   (1.08 V, 125 C); the independent transient of `tests/test_rbias_char.py`
   gives the same powers.
+
+## In the block
+
+`irtick block` places one irt_rbias, `rbias`, forced in row 8 between the
+stage dly15 (the shared edge on a Metal2 track) and a kit XOR; its BIAS
+output drives the block's net BIAS, which the router joins to the BIAS pin of
+the 32 stages and 16 samplers (docs/block.md).  In the run of docs/block.md
+(2026-12-17) the block's kit LVS matched with irt_rbias's CDL, its rhigh
+devices included.
