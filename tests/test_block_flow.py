@@ -73,16 +73,17 @@ def test_lvs_set_apart_only_open_pins(block):
 
 
 def test_netlist_holds_the_stages_and_bias(block):
-    """BIAS is no port: the irt_rbias instance drives it, and it reaches the BIAS pin
-    of every irtick instance (the generator's own output included) and nothing else."""
+    """BIAS is no port: the two irt_rbias instances drive it in parallel, and it reaches
+    the BIAS pin of every irtick instance (the generators' outputs included) and
+    nothing else."""
     assert block.netlist.ok, block.netlist.problems
     expected = flow.irtick_cells_in_design()
     assert {m: block.netlist.masters.get(m, 0) for m in expected} == expected
     instances = design_files.instances(design_files.read(design_files.NETLIST))
     own = [n for n, m in instances.items() if m in cells.CELLS]
     generators = [n for n, m in instances.items() if m == checks.BIAS_DRIVER]
-    assert len(generators) == 1, generators
-    assert block.netlist.bias_drivers == [f"{generators[0]}/BIAS"]
+    assert len(generators) == 2, generators
+    assert block.netlist.bias_drivers == sorted(f"{g}/BIAS" for g in generators)
     assert block.netlist.bias_pins == sorted(f"{n}/BIAS" for n in own)
     assert "BIAS" not in design_files.ports(design_files.read(design_files.NETLIST))
     top_ports = checks.subckts((lvs_dir(block) / f"{TOP}.cdl").read_text())[TOP][0]

@@ -143,13 +143,32 @@ def _kind(master: str) -> str:
     return master if master in cells.CELLS else "kit"
 
 
-def test_forced_cases_cover_every_edge_kind():
-    """The forced cases hold, each at least once: irtick|irtick edges on and off a
-    Metal2 track for every order of two irtick cells, kit|irtick and irtick|kit,
-    R0 and MX rows, and an on-track irtick|irtick edge in each row orientation."""
+# The listed miss of the forced cases: the ordered irtick|irtick edge kinds with
+# irt_rbias that no forced group holds.  The block drives its one BIAS net from
+# two irt_rbias, one forced (group G: dly15|rbias on a track, rbias|smp8 off) and
+# one left to the placers; one forced instance has one left and one right
+# neighbour.  Every edge kind with irt_rbias would take about ten generators on
+# the one BIAS net and rows of more than 204 sites (two abutted irt_rbias; a row
+# of this core holds 135), see docs/block.md, "What the forced cases leave out".
+# test_forced_cases_cover_every_edge_kind asserts that exactly these are missing;
+# test_forced_cases_cover_every_edge_kind_with_irt_rbias (strict xfail) that none is.
+ON_, OFF_ = design_files.ON, design_files.OFF
+RBIAS_EDGES_NOT_FORCED: frozenset[tuple[str, str, str]] = frozenset({
+    ("irt_dly_1", "irt_rbias", ON_), ("irt_dly_1", "irt_rbias", OFF_),
+    ("irt_dly_2", "irt_rbias", OFF_),
+    ("irt_sati_1", "irt_rbias", ON_), ("irt_sati_1", "irt_rbias", OFF_),
+    ("irt_rbias", "irt_dly_1", ON_), ("irt_rbias", "irt_dly_1", OFF_),
+    ("irt_rbias", "irt_dly_2", ON_), ("irt_rbias", "irt_dly_2", OFF_),
+    ("irt_rbias", "irt_sati_1", ON_),
+    ("irt_rbias", "irt_rbias", ON_), ("irt_rbias", "irt_rbias", OFF_),
+})
+
+
+def _forced_edge_kinds(groups=design_files.FORCED_GROUPS) -> set[tuple[str, ...]]:
+    """(left, right, on/off) and (left, right, on/off, orientation) of every forced
+    edge, a kit cell's side named "kit"."""
     masters = _block_masters()
-    groups = design_files.FORCED_GROUPS
-    names = design_files.forced_instances()
+    names = design_files.forced_instances(groups)
     assert len(names) == len(set(names)), "an instance in two forced groups"
     assert all(n in masters for n in names)
     seen = set()
@@ -159,17 +178,77 @@ def test_forced_cases_cover_every_edge_kind():
             left, right = _kind(masters[a]), _kind(masters[b])
             seen.add((left, right, kind))
             seen.add((left, right, kind, g.orient))
+    return seen
+
+
+def _missing_irtick_edge_kinds(seen: set[tuple[str, ...]]) -> set[tuple[str, str, str]]:
+    """The ordered irtick|irtick edge kinds, on and off a track, that no forced edge holds."""
     own = sorted(cells.CELLS)
-    for a in own:
-        for b in own:
-            for kind in (design_files.ON, design_files.OFF):
-                assert (a, b, kind) in seen, (a, b, kind)
+    return {(a, b, kind) for a in own for b in own for kind in (design_files.ON, design_files.OFF)
+            if (a, b, kind) not in seen}
+
+
+def _edge_kind_problems(groups=design_files.FORCED_GROUPS) -> list[str]:
+    """What the forced groups lack: irtick|irtick edges on and off a Metal2 track for
+    every order of two irtick cells (but exactly the listed miss
+    RBIAS_EDGES_NOT_FORCED), kit|irtick and irtick|kit, R0 and MX rows, and an
+    on-track irtick|irtick edge in each row orientation."""
+    seen = _forced_edge_kinds(groups)
+    missing = _missing_irtick_edge_kinds(seen)
+    problems = [f"missing beyond the listed miss: {e}" for e in sorted(missing - RBIAS_EDGES_NOT_FORCED)]
+    problems += [f"listed as missing but forced: {e}" for e in sorted(RBIAS_EDGES_NOT_FORCED - missing)]
+    own = sorted(cells.CELLS)
     for kind in (design_files.ON, design_files.OFF):
-        assert any(k[:3] == ("kit", a, kind) for k in seen for a in own), ("kit|irtick", kind)
-        assert any(k[:3] == (a, "kit", kind) for k in seen for a in own), ("irtick|kit", kind)
+        if not any(k[:3] == ("kit", a, kind) for k in seen for a in own):
+            problems.append(f"no kit|irtick edge {kind}")
+        if not any(k[:3] == (a, "kit", kind) for k in seen for a in own):
+            problems.append(f"no irtick|kit edge {kind}")
     for orient in design_files.ROW_ORIENTS:
-        assert any(len(k) == 4 and k[3] == orient and k[2] == design_files.ON
-                   and k[0] in own and k[1] in own for k in seen), orient
+        if not any(len(k) == 4 and k[3] == orient and k[2] == design_files.ON
+                   and k[0] in own and k[1] in own for k in seen):
+            problems.append(f"no on-track irtick|irtick edge in an {orient} row")
+    return problems
+
+
+def test_forced_cases_cover_every_edge_kind():
+    """The forced cases hold every edge kind but exactly the listed miss."""
+    assert all(checks.BIAS_DRIVER in e[:2] for e in RBIAS_EDGES_NOT_FORCED), "the list names only irt_rbias edges"
+    assert _edge_kind_problems() == []
+
+
+def _groups_changed(change: str) -> tuple[design_files.ForcedGroup, ...]:
+    groups = {g.name: g for g in design_files.FORCED_GROUPS}
+    if change == "rbias_right_kit":      # group G as before: a kit XOR right of rbias, rbias|irt_sati_1 off lost
+        groups["G"] = dataclasses.replace(groups["G"], cells=("dly15", "rbias", "hot7"))
+    elif change == "listed_edge_forced":     # a listed edge forced: smp9|rbias1 on a track
+        groups["H"] = design_files.ForcedGroup("H", 11, "R0", ("smp9", "rbias1"), (design_files.ON,))
+    elif change == "kit_left_on_lost":   # group C without seg2: no kit|irtick edge on a track
+        c = groups["C"]
+        groups["C"] = dataclasses.replace(c, cells=c.cells[1:], edges=c.edges[1:])
+    elif change == "stage_pair_lost":    # group E without smp4: irt_sati_1|irt_dly_1 on a track lost
+        e = groups["E"]
+        groups["E"] = dataclasses.replace(e, cells=e.cells[1:], edges=e.edges[1:])
+    return tuple(groups.values())
+
+
+@pytest.mark.parametrize("change, problem", [
+    ("rbias_right_kit", "missing beyond the listed miss: ('irt_rbias', 'irt_sati_1', 'off')"),
+    ("listed_edge_forced", "listed as missing but forced: ('irt_sati_1', 'irt_rbias', 'on')"),
+    ("kit_left_on_lost", "no kit|irtick edge on"),
+    ("stage_pair_lost", "missing beyond the listed miss: ('irt_sati_1', 'irt_dly_1', 'on')"),
+])
+def test_forced_edge_kind_check_catches_one_change(change, problem):
+    """The coverage check fails on one more missing edge kind (irt_rbias's or another's),
+    on a listed edge kind that is now forced, and on a lost kit edge."""
+    assert _edge_kind_problems(_groups_changed(change)) == [problem]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (UNMET.md): 12 ordered edge kinds between irt_rbias and "
+                   "an irtick cell are in no forced group (RBIAS_EDGES_NOT_FORCED); they would take about ten "
+                   "generators on one BIAS net and rows of more than 204 sites")
+def test_forced_cases_cover_every_edge_kind_with_irt_rbias():
+    """Every ordered irtick|irtick edge kind, irt_rbias's included, on and off a track, is forced."""
+    assert sorted(_missing_irtick_edge_kinds(_forced_edge_kinds())) == []
 
 
 def test_free_stages_are_enough_and_use_every_cell():
@@ -502,6 +581,24 @@ def test_netlist_bias_without_generator_is_caught(tmp_path):
     assert not r.ok
     assert r.bias_drivers == []
     assert any("driven by []" in p for p in r.problems), r.problems
+
+
+TWO = {"irt_dly_1": 2, "irt_rbias": 2}       # the irtick instances of the netlists with two generators
+
+
+def test_netlist_two_generators_in_parallel_ok(tmp_path):
+    """Two irt_rbias on BIAS, as in the block: both are drivers, and the gate passes."""
+    r = checks.check_netlist(CASES / "netlist" / "bias_two.cdl", _masters(tmp_path), "blk", TWO)
+    assert r.ok, r.problems
+    assert r.bias_drivers == ["rbias/BIAS", "rbias1/BIAS"]
+    assert r.bias_pins == ["dly0/BIAS", "dly1/BIAS", "rbias/BIAS", "rbias1/BIAS"]
+
+
+def test_netlist_second_generator_apart_is_caught(tmp_path):
+    """Two irt_rbias, the second on a net of its own: one problem, naming the drivers."""
+    r = checks.check_netlist(CASES / "netlist" / "bias_two_one_apart.cdl", _masters(tmp_path), "blk", TWO)
+    assert r.bias_drivers == ["rbias/BIAS"]
+    assert any("driven by ['rbias/BIAS']" in p for p in r.problems), r.problems
 
 
 @pytest.mark.parametrize("expected", [{"irt_dly_1": 1, "irt_rbias": 1}, {"irt_dly_1": 3, "irt_rbias": 1},

@@ -45,9 +45,11 @@ class ForcedGroup:
 # irtick|kit edges (kit buffer or flop on the left, the stage's tap flop on the
 # right), in R0 and MX rows.  Groups E and F hold the edges with a sampler
 # (stages and samplers only; no one row can hold all ten of them).  Group G
-# holds the block's one irt_rbias (102 sites of a 135-site row) between a stage
-# (on a track) and a kit XOR (off the tracks: 102 sites is 4 sites past a
-# multiple of 7); its other pairs with irtick cells are not forced (docs/block.md).
+# holds one of the block's two irt_rbias (102 sites of a 135-site row) between a
+# stage (on a track) and a sampler (off the tracks: 102 sites is 4 sites past a
+# multiple of 7); the other irt_rbias is left to the placers.  The other edges
+# of irt_rbias with irtick cells are not forced (docs/block.md, and the listed
+# miss in tests/test_block_units.py).
 ON, OFF = EDGE_ON_TRACK, EDGE_OFF_TRACK
 FORCED_GROUPS: tuple[ForcedGroup, ...] = (
     ForcedGroup("A", 2, "R0", ("launch", "dly0", "dly1", "dly2", "dly3", "tap1"), (OFF, ON, OFF, OFF, OFF)),
@@ -57,7 +59,7 @@ FORCED_GROUPS: tuple[ForcedGroup, ...] = (
     ForcedGroup("E", 7, "MX", ("smp4", "dly12", "smp5", "smp6", "dly13", "smp7"), (ON, OFF, OFF, OFF, ON)),
     ForcedGroup("F", 15, "MX", ("smp10", "dly21", "smp11", "dly20", "smp12", "smp13", "dly22", "dly28", "smp14"),
                 (ON, OFF, OFF, OFF, ON, OFF, OFF, ON)),
-    ForcedGroup("G", 8, "R0", ("dly15", "rbias", "hot7"), (ON, OFF)),
+    ForcedGroup("G", 8, "R0", ("dly15", "rbias", "smp8"), (ON, OFF)),
 )
 
 

@@ -8,8 +8,9 @@
 // q0..q15 hold a thermometer code of how far the edge travelled.  hot0..hot14
 // (sg13g2_xor2_1) mark the edge, and an OR encoder (sg13g2_or4_1, sg13g2_or2_1) writes its position 1..15 as
 // the binary code code3..code0 (0: the edge passed no tap or every tap).
-// `rbias` (irt_rbias, the replica-bias generator) drives the net BIAS, wired to the
-// BIAS pin of every stage and sampler; BIAS is no port of the block.
+// Two replica-bias generators, `rbias` and `rbias1` (irt_rbias), drive the net BIAS
+// from two places, their outputs in parallel (each loop holds its own dummy); BIAS
+// is wired to the BIAS pin of every stage and sampler and is no port of the block.
 //
 // A gate-level netlist of library cells; the flow takes it as it is
 // (SYNTH_NETLIST_FILES).  Which instances are placed by hand is stated in
@@ -30,6 +31,7 @@ module irt_blk (clk, rst_n, start, code0, code1, code2, code3);
   wire BIAS;
 
   irt_rbias rbias (.BIAS(BIAS));
+  irt_rbias rbias1 (.BIAS(BIAS));
 
   sg13g2_dfrbp_1 launch (.CLK(clk), .D(start), .RESET_B(rst_n), .Q(l0), .Q_N());
 

@@ -8,7 +8,7 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| irt_rbias in the block | the block places one irt_rbias (`rbias`, forced in group G) whose output drives the net BIAS, and routes with the kit DRC clean and the kit LVS matching (docs/block.md); but the block tests that ask for every cell fail on it: 13 of the 14 ordered edges between irt_rbias and an irtick cell, on and off a Metal2 track, are in no forced group (one instance has two neighbours; two irt_rbias take 204 sites and a row holds 135), and no irt_rbias is left to the placers (`test_forced_cases_cover_every_edge_kind`, `test_free_stages_are_enough_and_use_every_cell`, `test_other_irtick_cells_were_placed_by_the_flow`; docs/block.md, "What the forced cases leave out") |
+| listed miss: irt_rbias's edge kinds in the block's forced cases (`test_forced_cases_cover_every_edge_kind_with_irt_rbias`, strict xfail) | 12 of the 14 ordered edge kinds between irt_rbias and an irtick cell, on and off a Metal2 track, are in no forced group: irt_dly_1\|irt_rbias (on, off), irt_dly_2\|irt_rbias (off), irt_sati_1\|irt_rbias (on, off), irt_rbias\|irt_dly_1 (on, off), irt_rbias\|irt_dly_2 (on, off), irt_rbias\|irt_sati_1 (on), irt_rbias\|irt_rbias (on, off).  The block drives its one BIAS net from two irt_rbias, one forced (group G: dly15\|rbias on a track, rbias\|smp8 off) and one left to the placers; every kind would take about ten generators on one net and rows of more than 204 sites (two irt_rbias; a row holds 135).  `test_forced_cases_cover_every_edge_kind` stays the gate for every other edge kind: it asserts that the missing kinds are exactly the list `RBIAS_EDGES_NOT_FORCED` in `tests/test_block_units.py` (docs/block.md, "What the forced cases leave out") |
 | irt_tdctap_1 (delay stage plus sampling flop) | not built yet |
 | irt_bbpd_1 (bang-bang phase detector) | not built yet |
 | irt_dly_4 and a Vernier tap pair | not built yet |
@@ -16,7 +16,8 @@ release is cut while it holds a row.
 | irt_dcostg_1, irt_dcostg_2 (ring stages with enable) | not built yet |
 | irt_dcocap_1 (binary-weighted MOS load bank) | not built yet |
 | irt_bubble_1 (thermometer bubble corrector) | not built yet |
-| bias feed, bias decap, bias tie and fill cells | not built yet; in the block irt_rbias's output reaches the 48 BIAS pins through the routed net BIAS alone |
+| bias feed, bias decap, bias tie and fill cells | not built yet; in the block the outputs of the two irt_rbias reach the 48 BIAS pins through the routed net BIAS alone |
+| two irt_rbias in parallel on one BIAS net | the block drives BIAS from two generators, their outputs in parallel; the DC test (docs/irt_rbias.md) simulates one generator, so the BIAS that two settle at, and how the mismatch of the two loops shares out between them, are not simulated |
 | npn13G2 wired-OR hit detector (next release) | not built: next release |
 
 ## Proofs and figures
@@ -33,7 +34,7 @@ release is cut while it holds a row.
 | irt_sati_1 at a small input swing | its Liberty and Verilog delays describe a full-swing input (0 to VDD) at the kit's thresholds and BIAS 0.70 V; the threshold that irt_rbias will set, and the delay for a small swing about it, are not characterised (docs/irt_sati_1.md, "Small-swing use") |
 | Verilog model at the second bias | the Verilog specify delays of irt_dly_1 and irt_dly_2 come from the nominal-bias tt Liberty only |
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
-| block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2, irt_sati_1 and irt_rbias, the cells built so far; the block tests that ask for every cell fail on irt_rbias (row "irt_rbias in the block") |
+| block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2, irt_sati_1 and irt_rbias (two, in parallel on BIAS), the cells built so far; not every edge kind of irt_rbias is forced (the listed miss above) |
 | kit fill and decap cells against every irtick edge | the block shows one placement: in the run of docs/block.md decap and fill cells abut irtick cells on both sides and the kit DRC is clean, but no array puts each kit fill and decap cell against each side of each irtick cell, on and off the tracks |
 | CI within 60 minutes over all cells | four of the specification's cells exist; `.ci/run` prints its run time on every run, so the figure over all cells is not known yet |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |

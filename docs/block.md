@@ -27,9 +27,15 @@ library user would write it:
 - kit logic on the flop outputs: `hot0` .. `hot14` (sg13g2_xor2_1) mark the
   edge, and an OR encoder (eight sg13g2_or4_1, four sg13g2_or2_1) writes its
   position 1 .. 15 to the outputs `code0` .. `code3`;
-- `rbias` (irt_rbias, the replica-bias generator, docs/irt_rbias.md) drives
-  the net `BIAS` from its BIAS output; the net is wired to the BIAS pin of
-  all 32 stages and all 16 samplers.  BIAS is no port of the block.
+- two replica-bias generators, `rbias` and `rbias1` (irt_rbias,
+  docs/irt_rbias.md), drive the one net `BIAS` from two places, their BIAS
+  outputs in parallel; the net is wired to the BIAS pin of all 32 stages and
+  all 16 samplers.  BIAS is no port of the block.  Each generator's loop
+  holds its own dummy cell (the rhigh divider that sets the midpoint) and
+  its own dummy sampler; with no mismatch between the two cells both loops
+  settle at the same BIAS.  Two generators on one net were not simulated: the DC test of
+  docs/irt_rbias.md drives BIAS from one (UNMET.md).  `rbias` is forced
+  (group G), `rbias1` is left to the placers.
 
 The flow takes the netlist as it is (`SYNTH_NETLIST_FILES`; no synthesis).  A
 test (`test_block_uses_every_irtick_cell`) fails as soon as a row cell exists
@@ -38,13 +44,13 @@ that the block does not use.
 ## Placement
 
 The placers place every cell except the forced cases below: 9 of the 32
-stages (4 irt_dly_1, 5 irt_dly_2), 7 of the 16 samplers and every kit cell
-but nine are placed by the flow's global and detailed placers, with the
-platform's PLACE_DENSITY (0.65).  The one irt_rbias is forced (group G), so
-no irt_rbias is placed by the placers (see "What the forced cases leave
-out").  The core is sized so that the cells fill about half of it, which
-makes the placers abut cells (see "shared edges" in the results).  No
-padding, placement blockage or region is set.
+stages (4 irt_dly_1, 5 irt_dly_2), 6 of the 16 samplers, one of the two
+irt_rbias (`rbias1`) and every kit cell but eight are placed by the flow's
+global and detailed placers, with the platform's PLACE_DENSITY (0.65): 16
+irtick instances, of every irtick cell.  The core is sized so that the cells
+fill about half of it (63 % with the second irt_rbias), which makes the
+placers abut cells (see "shared edges" in the results).  No padding,
+placement blockage or region is set.
 
 ### Forced cases
 
@@ -58,7 +64,7 @@ ten); kit|irtick edges (a flop or buffer
 on the left) and irtick|kit edges (the stage's tap flop on the right), each on
 and off a track; R0 rows and MX rows, with an on-track irtick|irtick edge in
 each.  Group G holds the irt_rbias `rbias` (102 sites) with a stage on its
-left, the shared edge on a track, and a kit XOR on its right, off the tracks
+left, the shared edge on a track, and a sampler on its right, off the tracks
 (102 = 14 x 7 + 4 sites, so the two edges of one irt_rbias are never both on
 a track).  They are stated once, in `design_files.FORCED_GROUPS`; the table
 below shows them (`test_docs_show_the_forced_cases` compares the two, and
@@ -103,43 +109,50 @@ Metal2 track.
 | F | 15 | MX | dly22 (irt_dly_1) | dly28 (irt_dly_1) | off |
 | F | 15 | MX | dly28 (irt_dly_1) | smp14 (irt_sati_1) | on |
 | G | 8 | R0 | dly15 (irt_dly_2) | rbias (irt_rbias) | on |
-| G | 8 | R0 | rbias (irt_rbias) | hot7 (sg13g2_xor2_1) | off |
+| G | 8 | R0 | rbias (irt_rbias) | smp8 (irt_sati_1) | off |
 <!-- /forced-table -->
 
-### What the forced cases leave out
+### What the forced cases leave out (a listed miss)
 
 `test_forced_cases_cover_every_edge_kind` asks for an irtick|irtick edge on
-and off a track for every order of two irtick cells, and
-`test_free_stages_are_enough_and_use_every_cell` (and, on the routed block,
-`test_other_irtick_cells_were_placed_by_the_flow`) for an instance of every
-irtick cell left to the placers.  With irt_rbias these are not met, and the
-three tests fail:
+and off a track for every order of two irtick cells: 32 ordered edge kinds
+with four cells.  The forced groups hold all of them but twelve, all with
+irt_rbias on one side.  The test asserts that the missing kinds are exactly
+the list `RBIAS_EDGES_NOT_FORCED` in `tests/test_block_units.py`, and fails
+on any other missing kind or when a listed kind is forced (so the list stays
+exact); `test_forced_edge_kind_check_catches_one_change` plants one change
+of each sort.  `test_forced_cases_cover_every_edge_kind_with_irt_rbias`
+asks for all 32 and is marked strict xfail: that is the listed miss
+(UNMET.md).
 
-- The block has one irt_rbias (one bias generator drives the net BIAS).  One
-  instance has one left and one right neighbour, so it gives at most two of
-  the fourteen ordered edges with irt_rbias (irt_rbias left or right of each
-  of the four cells, on and off a track); group G gives one, dly15|rbias on a
-  track (its other edge has a kit cell).  The other thirteen are not in the
-  block: irt_dly_1|irt_rbias (on, off), irt_dly_2|irt_rbias (off),
-  irt_sati_1|irt_rbias (on, off), irt_rbias|irt_dly_1, irt_rbias|irt_dly_2,
-  irt_rbias|irt_sati_1 and irt_rbias|irt_rbias (each on and off).
-- irt_rbias|irt_rbias cannot be placed in this floorplan at all: two
-  irt_rbias take 204 sites and a row holds 135 (a 64.8 um core).
-- The one instance is forced, so none is left to the placers.  Meeting every
-  demand would take ten irt_rbias on the net BIAS and rows of more than 204
-  sites: nine forced and one free.  Twelve of the fourteen cases are edges
-  between irt_rbias and another cell, one on the left and one on the right
-  of each run of abutted irt_rbias, so they take six runs.  102 sites is 4
-  sites past a multiple of 7, so both end edges of a run lie on tracks only
-  in a run of seven, and an on-track end edge and an on-track
-  irt_rbias|irt_rbias edge share a run only in a run of eight; short of
-  that, the on-track irt_rbias|irt_rbias edge needs a seventh run of two,
-  and the off-track one a second irt_rbias in one of the six.  The block
-  does not do that.
-- The right neighbour of `rbias` is a kit cell rather than a second stage
-  because `test_free_stages_are_enough_and_use_every_cell` also asks for at
-  least 16 irtick instances left to the placers, and 16 are (9 stages, 7
-  samplers).
+- Forced with irt_rbias: irt_dly_2|irt_rbias on a track (dly15|rbias) and
+  irt_rbias|irt_sati_1 off the tracks (rbias|smp8).
+- Not forced (the list): irt_dly_1|irt_rbias (on, off), irt_dly_2|irt_rbias
+  (off), irt_sati_1|irt_rbias (on, off), irt_rbias|irt_dly_1 (on, off),
+  irt_rbias|irt_dly_2 (on, off), irt_rbias|irt_sati_1 (on) and
+  irt_rbias|irt_rbias (on, off).
+- Why: the block drives its one BIAS net from two generators, and only one
+  of them is forced, since the other must be left to the placers
+  (`test_free_stages_are_enough_and_use_every_cell` and, on the routed
+  block, `test_other_irtick_cells_were_placed_by_the_flow` ask for an
+  instance of every irtick cell among at least 16 free irtick instances).
+  One forced instance has one left and one right neighbour.
+  irt_rbias|irt_rbias cannot be placed in this floorplan at all: two
+  irt_rbias take 204 sites and a row holds 135 (a 64.8 um core).  Every
+  kind would take about ten irt_rbias on the one BIAS net and rows of more
+  than 204 sites: nine forced and one free.  Twelve of the fourteen kinds
+  with irt_rbias are edges between irt_rbias and another cell, one on the
+  left and one on the right of each run of abutted irt_rbias, so they take
+  six runs.  102 sites is 4 sites past a multiple of 7, so both end edges of
+  a run lie on tracks only in a run of seven, and an on-track end edge and
+  an on-track irt_rbias|irt_rbias edge share a run only in a run of eight;
+  short of that, the on-track irt_rbias|irt_rbias edge needs a seventh run
+  of two, and the off-track one a second irt_rbias in one of the six.  The
+  block does not do that.
+- The right neighbour of `rbias` is a sampler (`smp8`), not a kit cell as in
+  the run before (see Results), because with `rbias1` free the block leaves
+  17 irtick instances to the placers, one more than the 16 asked for; with
+  smp8 forced, 16 are left (9 stages, 6 samplers, `rbias1`).
 
 Where a Metal2 track lies is not guessed.  `irtick.block.placement` reads the
 Metal2 x offset (0.0) and pitch (0.42 um) from the platform's
@@ -183,7 +196,7 @@ placement: it does not put every decap cell against every irtick edge.
 | setting | value | reason |
 |---|---|---|
 | platform | ihp-sg13g2 | the kit |
-| die / core | 0 0 100.32 102.06 / 17.76 18.9 82.56 83.16 um | a 64.8 x 64.26 um core (17 rows of 135 sites) on the site and row grid, sized so that the cells fill about half of it (58.4 % in the run under Results, with the flow's port buffers); the platform's power grid needs 17.5 um around the core for its ring and a core of about 54 um or more for its TopMetal straps (a 45 um core stopped with PDN-0185) |
+| die / core | 0 0 100.32 102.06 / 17.76 18.9 82.56 83.16 um | a 64.8 x 64.26 um core (17 rows of 135 sites) on the site and row grid, sized so that the cells fill about half of it (62.9 % in the run under Results, with the second irt_rbias and the flow's port buffers); the platform's power grid needs 17.5 um around the core for its ring and a core of about 54 um or more for its TopMetal straps (a 45 um core stopped with PDN-0185) |
 | FILL_CELLS | the platform's | fill and decap cells (see Fill) |
 | PLACE_DENSITY | the platform's (0.65) | |
 | DONT_USE_CELLS | irt_dly_1 irt_dly_2 irt_rbias irt_sati_1, added to the platform's | the resizer must never insert an irtick cell |
@@ -258,10 +271,11 @@ exits with an error (`flow.GateFailed`) when any gate fails:
    the routed netlist leaves open on every instance (the flops' unused `Q_N`,
    the output of the clock tree's load inverter) has no pin on the layout side,
    and KLayout pairs it as a Match with a layout pin of none.
-4. Netlist: the routed netlist holds the 49 irtick cells (16 irt_dly_1, 16
-   irt_dly_2, 16 irt_sati_1, 1 irt_rbias); its BIAS net is no port of the
-   block, is driven by the BIAS output of the irt_rbias instance, and reaches
-   exactly the BIAS pins of the irtick instances (no buffer, no other load).
+4. Netlist: the routed netlist holds the 50 irtick cells (16 irt_dly_1, 16
+   irt_dly_2, 16 irt_sati_1, 2 irt_rbias); its BIAS net is no port of the
+   block, is driven by the BIAS outputs of both irt_rbias instances, and
+   reaches exactly the BIAS pins of the irtick instances (no buffer, no other
+   load).
 5. Forced cases: in `6_final.def` every forced instance is FIXED at its
    computed place, in its row's orientation, with its stated master; each
    stated pair shares its edge; each edge lies on a Metal2 track (a position
@@ -283,13 +297,15 @@ DRC and LVS run side by side after the flow.
 - `tests/test_block_units.py`: the readers on small inputs in
   `tests/cases/block/` and on damaged copies of them (each must raise or give
   a failing verdict), the SDC against the table above with one value changed
-  on either side, the design files, the forced cases (their coverage, the
-  table above, the computed places against the tracks, and made-up DEFs with
+  on either side, the design files, the forced cases (their coverage, all
+  but the listed miss above, with one change planted of each sort that the
+  coverage check must catch; the table above, the computed places against the tracks, and made-up DEFs with
   one instance off, one edge on the wrong side of a track in each direction,
   tracks elsewhere, or a part missing), the netlist gate on small netlists
-  (`tests/cases/block/netlist/`: BIAS driven by irt_rbias and reaching only
-  BIAS pins passes; a buffer on BIAS, BIAS also a port, irt_rbias on a net of
-  its own, or a wrong count of stages or of irt_rbias fails), and the
+  (`tests/cases/block/netlist/`: BIAS driven by one irt_rbias, or by two in
+  parallel, and reaching only BIAS pins passes; a buffer on BIAS, BIAS also a
+  port, irt_rbias (or the second of two) on a net of its own, or a wrong
+  count of stages or of irt_rbias fails), and the
   planted old BIAS declaration:
   `tests/cases/block/bias_pin_edge_to_edge.patch` turns a copy of
   `lib/irt_dly_1.lef` back into the edge-to-edge BIAS pin without Metal2 OBS,
@@ -302,27 +318,28 @@ DRC and LVS run side by side after the flow.
   copies of the gates' inputs: `6_final.gds` missing or cut short, one Metal2
   shape planted in the merged GDS (the kit DRC must report it), two nets of a
   stage swapped in the LVS netlist, one stage on a bias net of its own,
-  irt_rbias's output on a net of its own, irt_rbias's R5 twice as long, each
+  `rbias`'s output on a net of its own, irt_rbias's R5 twice as long, each
   irtick cell's CDL left out of it, and LVS logs and lvsdb files without a
-  verdict.  It also checks that BIAS is no port and is driven by the
-  irt_rbias instance and reaches every BIAS pin of every irtick instance,
+  verdict.  It also checks that BIAS is no port and is driven by both
+  irt_rbias instances and reaches every BIAS pin of every irtick instance,
   that the LVS netlist carries irt_rbias's rhigh lines as its CDL states
   them, and that the lvsdb pairs irt_rbias's rhigh devices as a Match.
 
 ## Results
 
 Made by `IRTICK_NUM_CORES=3 .venv/bin/irtick block` (output `build/block/`)
-on 2026-12-17, 14:31 to 14:34 UTC, with NUM_CORES=3, OR_SEED=42, OpenROAD
+on 2026-12-17, 15:01 to 15:03 UTC, with NUM_CORES=3, OR_SEED=42, OpenROAD
 26Q2, KLayout 0.30.8, the committed `lib/<cell>.lef` and
 `lib/<cell>_tt_1p20V_25C.lib` of irt_dly_1, irt_dly_2, irt_rbias and
 irt_sati_1, and their `build/<cell>.gds` and `.cdl` from `irtick build` of
-the same tree.  Wall time 142 s on a shared 8-core machine (`time`: 2 min
-23 s): flow 88 s, then DRC 54 s and LVS 8 s side by side.  The whole of
+the same tree.  Wall time 127 s on a shared 8-core machine (`time`: 2 min
+8 s): flow 80 s, then DRC 47 s and LVS 7 s side by side.  The whole of
 `tests/test_block_units.py` and `tests/test_block_flow.py`, which runs the
-flow once, took 254 s (4 min 16 s wall, 149 tests: 146 passed, and the
-three named under "What the forced cases leave out" failed) with `pytest -n
-4 --dist loadgroup` and IRTICK_NUM_CORES=3 (2026-12-17, from 14:55 UTC).  No
-2-core machine was tried.
+flow once, took 234 s (3 min 55 s wall, 156 tests: 155 passed, and the
+listed miss `test_forced_cases_cover_every_edge_kind_with_irt_rbias`
+xfailed as marked) with `IRTICK_NUM_CORES=3 .venv/bin/python -m pytest -n
+4` (2026-12-17, from 15:06 UTC; `pyproject.toml` adds `--dist loadgroup`,
+so the flow tests stay on one worker).  No 2-core machine was tried.
 `tests/test_block_flow.py::test_docs_state_this_runs_figures` reruns the flow
 and compares the counts and verdicts below with its own run (worst slack
 within 0.05 ns).
@@ -330,38 +347,39 @@ within 0.05 ns).
 <!-- results -->
 | figure | value |
 |---|---|
-| cells (without fill) | 112 |
-| irtick cells | 49 |
-| fill cells | 189 |
-| cell area | 2433.1 um2 |
+| cells (without fill) | 113 |
+| irtick cells | 50 |
+| fill cells | 181 |
+| cell area | 2618.2 um2 |
 | core area / die area | 4164.1 / 10238.7 um2 |
-| utilization | 58.4 % |
-| setup worst slack | 8.388 ns |
-| hold worst slack | 0.850 ns |
-| worst slack | 0.850 ns |
+| utilization | 62.9 % |
+| setup worst slack | 8.382 ns |
+| hold worst slack | 0.848 ns |
+| worst slack | 0.848 ns |
 | router violations | 0 |
 | kit DRC items | 0 (862 rule categories run) |
 | kit LVS | netlists match |
 | forced edges / on a Metal2 track | 35 / 12 |
 <!-- /results -->
 
-The 112 cells are the 32 stages (16 irt_dly_1, 16 irt_dly_2), the 16
-samplers (irt_sati_1), the bias generator `rbias` (irt_rbias), 17
-sg13g2_dfrbp_1, 15 sg13g2_xor2_1, 8 sg13g2_or4_1, 4 sg13g2_or2_1, 11
-sg13g2_buf_1 (the 3 line buffers `seg1` .. `seg3`, the flow's port buffers
-`input1`, `input2` on `rst_n` and `start` and `output3` .. `output6` on
-`code0` .. `code3`, and `place11`, `place12`, which the resizer added on the
-reset net), and the clock tree's 5 sg13g2_buf_2 and 3 sg13g2_inv_1 (load
-inverters whose outputs are open).  The 189 fill cells are 110
-sg13g2_decap_8, 26 sg13g2_decap_4, 27 sg13g2_fill_2 and 26 sg13g2_fill_1.
-Slacks are OpenSTA's at the end of the flow with OpenRCX parasitics, typical
-corner only.  The LVS set two entries apart (the flops' open `Q_N` and the
-load inverters' open `Y`; see gate 3).  In the routed netlist BIAS is no
-port (`irt_blk.cdl`: `Xrbias BIAS VDD VSS irt_rbias` and the 48 stages and
-samplers on BIAS); the LVS netlist `irt_blk_lvs.cdl` holds irt_rbias's
-subcircuit with its nine rhigh lines, and in the lvsdb irt_rbias's circuit
-pairs as a Match, with its two joined rhigh devices (R1 .. R4 and R5 .. R9)
-each a Match.
+The 113 cells are the 32 stages (16 irt_dly_1, 16 irt_dly_2), the 16
+samplers (irt_sati_1), the two bias generators `rbias` and `rbias1`
+(irt_rbias), 17 sg13g2_dfrbp_1, 15 sg13g2_xor2_1, 8 sg13g2_or4_1, 4
+sg13g2_or2_1, 11 sg13g2_buf_1 (the 3 line buffers `seg1` .. `seg3`, the
+flow's port buffers `input1`, `input2` on `rst_n` and `start` and
+`output3` .. `output6` on `code0` .. `code3`, and `place11`, `place12`,
+which the resizer added on the reset net), and the clock tree's 5
+sg13g2_buf_2 and 3 sg13g2_inv_1 (load inverters whose outputs are open).
+The 181 fill cells are 95 sg13g2_decap_8, 24 sg13g2_decap_4, 29
+sg13g2_fill_2 and 33 sg13g2_fill_1.  Slacks are OpenSTA's at the end of the
+flow with OpenRCX parasitics, typical corner only.  The LVS set two entries
+apart (the flops' open `Q_N` and the load inverters' open `Y`; see gate 3).
+In the routed netlist BIAS is no port (`irt_blk.cdl`: `Xrbias BIAS VDD VSS
+irt_rbias`, `Xrbias1 BIAS VDD VSS irt_rbias` and the 48 stages and samplers
+on BIAS); the LVS netlist `irt_blk_lvs.cdl` holds irt_rbias's subcircuit
+with its nine rhigh lines, and in the lvsdb irt_rbias's circuit pairs as a
+Match, with its two joined rhigh devices (R1 .. R4 and R5 .. R9) each a
+Match.
 
 Every forced edge landed where the table states (the forced-case gate
 passed): on a Metal2 track at x = 43.68 um (dly0|dly1, row 2, R0), 43.68
@@ -369,19 +387,26 @@ passed): on a Metal2 track at x = 43.68 um (dly0|dly1, row 2, R0), 43.68
 MX), 26.88 (dly15|rbias, row 8, R0), 33.60 (seg2|dly16) and 50.40
 (dly18|dly19, row 10, R0), 36.96 (dly24|dly25) and 53.76 (dly27|tap13, row
 13, MX), 33.60 (smp10|dly21), 50.40 (smp12|smp13) and 63.84 (dly28|smp14,
-row 15, MX); the other 23 off the tracks (rbias|hot7 at 75.84 um among
-them).  Shared edges that the placers made, with an irtick cell on one side
-(from `block_report.md` and `6_final.def`): 5 irtick|irtick (dly5|dly4,
-dly4|smp0, dly7|smp3, dly30|dly29, dly31|smp15), one of them on a track
-(dly7|smp3 at 33.60 um); 5 with a logic cell (smp7|tap7, smp9|hot10,
-smp14|tap14, place12|smp8, tap12|dly31), one of them on a track
-(tap12|dly31 at 57.12 um); 10 with a decap cell (6 with the decap on the
-right, 3 of them on a track: dly14|sg13g2_decap_8 at 30.24, smp2|sg13g2_decap_4
-at 36.96 and smp1|sg13g2_decap_8 at 60.48 um; 4 on the left) and 12 with a
-fill cell, none on a track.  The router needed four iterations (violation
-counts 42, 7, 7, 0) and ended with 0.
+row 15, MX); the other 23 off the tracks (rbias|smp8 at 75.84 um among
+them).  The placers put `rbias1` in row 14 (R0) at the row's left end
+(x = 17.76 um, the core's edge, so no left neighbour), with a sg13g2_fill_2
+on its right, off the tracks (66.72 um).  Shared edges that the placers
+made, with an irtick cell on one side (from `block_report.md` and
+`6_final.def`): 2 irtick|irtick (smp0|dly4 off the tracks, dly29|dly30 on a
+track at 67.20 um); 4 with a logic cell, none on a track (smp2|tap2,
+input1|smp2, clkbuf_0_clk|smp9, hot13|smp15); 15 with a decap cell (12 with
+the decap on the right, one of them on a track: smp9|sg13g2_decap_8 at
+57.12 um; 3 on the left) and 14 with a fill cell (4 with the fill on the
+right, one on a track: smp15|sg13g2_fill_2 at 73.92 um; 10 on the left, two
+on a track: sg13g2_fill_1|dly5 and sg13g2_fill_1|smp3, both at 26.88 um).
+The router needed four iterations (violation counts 44, 6, 6, 0) and ended
+with 0.
 
-The run before irt_rbias (2026-12-17, 14:12 UTC, BIAS a top-level input pin
+The run before the second irt_rbias (2026-12-17, 14:31 UTC, `rbias` alone,
+forced in group G with the kit XOR `hot7` on its right, 112 cells) gave:
+router 0 violations, kit DRC 0 items, kit LVS match, worst slack 0.850 ns,
+35 forced edges of which 12 on a track.  The run before irt_rbias
+(2026-12-17, 14:12 UTC, BIAS a top-level input pin
 and a false path from it, `DONT_BUFFER_PORTS = 1`, 106 cells) gave: router
 0 violations, kit DRC 0 items, kit LVS match, worst slack 0.851 ns, 33
 forced edges of which 11 on a track.  The run before the samplers

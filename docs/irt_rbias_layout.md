@@ -80,9 +80,11 @@ for this cell.
 
 ## In the block
 
-`irtick block` places one irt_rbias, `rbias`, forced in row 8 between the
-stage dly15 (the shared edge on a Metal2 track) and a kit XOR; its BIAS
-output drives the block's net BIAS, which the router joins to the BIAS pin of
-the 32 stages and 16 samplers (docs/block.md).  In the run of docs/block.md
-(2026-12-17) the block's kit LVS matched with irt_rbias's CDL, its rhigh
-devices included.
+`irtick block` places two irt_rbias whose BIAS outputs drive the block's one
+net BIAS in parallel: `rbias`, forced in row 8 between the stage dly15 (the
+shared edge on a Metal2 track) and the sampler smp8 (off the tracks), and
+`rbias1`, placed by the flow's placers.  The router joins BIAS to the BIAS pin
+of the 32 stages and 16 samplers (docs/block.md).  In the run of docs/block.md
+(2026-12-17, 15:01 UTC) the block's kit LVS matched with irt_rbias's CDL, its
+rhigh devices included.  Two generators in parallel were not simulated
+(UNMET.md).

@@ -14,8 +14,10 @@
   `bias_ok.cdl` (irt_rbias drives BIAS, which reaches only irt_dly_1 BIAS pins
   and is no port), `bias_buffered.cdl` (a kit buffer sits between irt_rbias
   and the stages), `bias_port.cdl` (as bias_ok.cdl, with BIAS also a port of
-  the block) and `bias_undriven.cdl` (irt_rbias on a net of its own, the
-  stages' BIAS net without a driver).
+  the block), `bias_undriven.cdl` (irt_rbias on a net of its own, the
+  stages' BIAS net without a driver), `bias_two.cdl` (two irt_rbias drive
+  BIAS in parallel, as in the block) and `bias_two_one_apart.cdl` (two
+  irt_rbias, the second on a net of its own).
 - `bias_pin_edge_to_edge.patch`: a deliberate test bug for a copy of
   `lib/irt_dly_1.lef`: the old BIAS declaration, the pin on the whole track
   edge to edge and no Metal2 OBS on the track ends.  `irtick block` must refuse
