@@ -309,3 +309,31 @@ def test_feedback_swap_in_the_drawing_only_fails_lvs(tmp_path):
     gds, _ = _swapped_copy(tmp_path, "amp_inputs_swapped_drawing_only.patch")
     r = lvs.run(gds, Path(cells.__file__).parent / "schematics" / "irt_rbias.cdl", "irt_rbias", tmp_path / "lvs")
     assert not r.log_says_match and r.problems
+
+
+@pytest.mark.parametrize("point", [DC_REFERENCE, loopstab.STAB_POINTS[2]], ids=lambda p: p.lib_suffix)
+def test_two_generators_in_parallel_settle_where_one_does(report, tmp_path, point):
+    """The block drives BIAS from two irt_rbias in parallel (docs/block.md): from
+    the supply ramp, two generators with the loads of the DC test settle (at most
+    dctest.SETTLE_PP_V peak to peak in the last 1 us) within 1 mV of the BIAS
+    one generator delivers.  Without mismatch; UNMET.md lists what is not run."""
+    single = next(r for r in report["rows"] if r[0] == point.lib_suffix)[1]
+    nets = report["netlists"]
+    port = {n: pex.subckt_ports(Path(p).read_text(), n) for n, p in nets.items()}
+    res = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}[point.name]
+
+    def inst(name, cell, **conn):
+        return f"X{name} " + " ".join(conn[p] for p in port[cell]) + f" {cell}"
+    loads = [inst(f"D{k}", "irt_dly_1", A="0", BIAS="bn", Y=f"y{k}", VDD="sup", VSS="0")
+             for k in range(dctest.DC_TRACKS)]
+    deck = "\n".join([
+        "* two generators", f".lib cornerMOSlv.lib {point.model_section}", f".lib cornerRES.lib {res}",
+        *[f".include {p}" for p in nets.values()], f".temp {point.temp}",
+        f"VSUP sup 0 PWL(0 0 100n {point.vdd})",
+        inst("R1", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"), inst("R2", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"),
+        f"VIN in 0 {point.vdd * 5 / 9}", inst("S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"),
+        *loads, ".tran 0.5n 3u 0 0.5n", ".meas tran bend find v(bn) at=3u",
+        ".meas tran bpp pp v(bn) from=2u to=3u", ".end", ""])
+    out = _ngspice(deck, tmp_path / "two")
+    assert _value(out, "bpp") <= dctest.SETTLE_PP_V
+    assert abs(_value(out, "bend") - single) <= 1e-3

@@ -17,7 +17,7 @@ release is cut while it holds a row.
 | irt_dcocap_1 (binary-weighted MOS load bank) | not built yet |
 | irt_bubble_1 (thermometer bubble corrector) | not built yet |
 | bias feed, bias decap, bias tie and fill cells | not built yet; in the block the outputs of the two irt_rbias reach the 48 BIAS pins through the routed net BIAS alone |
-| two irt_rbias in parallel on one BIAS net | the block drives BIAS from two generators, their outputs in parallel; the DC test (docs/irt_rbias.md) simulates one generator, so the BIAS that two settle at, and how the mismatch of the two loops shares out between them, are not simulated |
+| two irt_rbias in parallel on one BIAS net | the block drives BIAS from two generators, their outputs in parallel; without mismatch two settle within 1 mV of the BIAS one delivers at tt 1.20 V 25 C and ss 1.08 V -40 C (`tests/test_dctest.py`), but the DC test at nine points, the mismatch runs and the loop gain (docs/irt_rbias.md) are of one generator: how the mismatch of two loops shares out between them, and their stability together, are not simulated |
 | npn13G2 wired-OR hit detector (next release) | not built: next release |
 
 ## Proofs and figures
