@@ -33,8 +33,10 @@ library user would write it:
   all 16 samplers.  BIAS is no port of the block.  Each generator's loop
   holds its own dummy cell (the rhigh divider that sets the midpoint) and
   its own dummy sampler; with no mismatch between the two cells both loops
-  settle at the same BIAS.  Two generators on one net were not simulated: the DC test of
-  docs/irt_rbias.md drives BIAS from one (UNMET.md).  `rbias` is forced
+  settle at the same BIAS.  Without mismatch, two generators on one net
+  settle within 1 mV of the BIAS one delivers at tt 1.20 V 25 C and ss
+  1.08 V -40 C (`tests/test_dctest.py`); the DC test, the mismatch runs and
+  the loop gain of docs/irt_rbias.md are of one generator (UNMET.md).  `rbias` is forced
   (group G), `rbias1` is left to the placers.
 
 The flow takes the netlist as it is (`SYNTH_NETLIST_FILES`; no synthesis).  A
