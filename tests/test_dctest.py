@@ -2,6 +2,7 @@
 in docs/irt_rbias.md, and the planted feedback swap (docs/irt_rbias.md)."""
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -13,7 +14,7 @@ from test_char_shared import shared
 from irtick import cells
 from irtick.char import dcreport, dctest, loopstab, sim
 from irtick.char.bench import Dut
-from irtick.corners import DC_POINTS, DC_REFERENCE
+from irtick.corners import DC_POINTS, DC_REFERENCE, RES_SECTION
 from irtick.kit import MissingInput, ngspice_dir
 from irtick.signoff import lvs, pex
 
@@ -125,7 +126,7 @@ def _ngspice(deck: str, work: Path) -> str:
     (work / ".spiceinit").write_text(init)
     (work / "deck.cir").write_text(deck)
     proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, capture_output=True, text=True,
-                          timeout=900, env={**__import__("os").environ, "PDK": "ihp-sg13g2"})
+                          timeout=900, env={**os.environ, "PDK": "ihp-sg13g2"})
     out = proc.stdout + proc.stderr
     assert proc.returncode == 0 and not re.search(r"^\s*(Error|Warning)", out, re.M), out[-2000:]
     return out
@@ -135,6 +136,27 @@ def _value(out: str, name: str) -> float:
     m = re.findall(rf"^{name}\s*=\s*(\S+)", out, re.M)
     assert len(m) == 1, f"no single value of {name}"
     return float(m[0])
+
+
+def _ports(nets: dict[str, str]) -> dict[str, list[str]]:
+    """Port order of each extracted subcircuit, read from its netlist."""
+    return {n: pex.subckt_ports(Path(p).read_text(), n) for n, p in nets.items()}
+
+
+def _inst(ports: dict[str, list[str]], name: str, cell: str, **conn: str) -> str:
+    return f"X{name} " + " ".join(conn[p] for p in ports[cell]) + f" {cell}"
+
+
+def _head(title: str, point, includes) -> list[str]:
+    return [f"* {title}", f".lib cornerMOSlv.lib {point.model_section}",
+            f".lib cornerRES.lib {RES_SECTION[point.name]}", *[f".include {p}" for p in includes],
+            f".temp {point.temp}"]
+
+
+def _tracks(ports: dict[str, list[str]], count: int) -> list[str]:
+    """`count` irt_dly_1 with A low, their tracks on BIAS (node bn)."""
+    return [_inst(ports, f"D{k}", "irt_dly_1", A="0", BIAS="bn", Y=f"y{k}", VDD="sup", VSS="0")
+            for k in range(count)]
 
 
 def _expose_x(netlist: Path, work: Path) -> Path:
@@ -160,19 +182,13 @@ def test_independent_loop_and_threshold(report, tmp_path, point):
     0.1 mV of the report's threshold, closed loop and open loop."""
     row = next(r for r in report["rows"] if r[0] == point.lib_suffix)
     nets = report["netlists"]
-    res = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}[point.name]
-    port = {n: pex.subckt_ports(Path(p).read_text(), n) for n, p in nets.items()}
-
-    def inst(name, cell, **conn):
-        return f"X{name} " + " ".join(conn[p] for p in port[cell]) + f" {cell}"
-    head = [f"* independent check at {point.lib_suffix}", f".lib cornerMOSlv.lib {point.model_section}",
-            f".lib cornerRES.lib {res}", *[f".include {p}" for p in nets.values()], f".temp {point.temp}"]
-    loads = [inst(f"D{k}", "irt_dly_1", A="0", BIAS="bn", Y=f"y{k}", VDD="sup", VSS="0")
-             for k in range(dctest.DC_TRACKS)]
-    deck = "\n".join([*head, f"VSUP sup 0 PWL(0 0 50n {point.vdd})", f"VSR supr 0 PWL(0 0 50n {point.vdd})",
-                      inst("R", "irt_rbias", BIAS="bn", VDD="supr", VSS="0"),
+    port = _ports(nets)
+    deck = "\n".join([*_head(f"independent check at {point.lib_suffix}", point, nets.values()),
+                      f"VSUP sup 0 PWL(0 0 50n {point.vdd})", f"VSR supr 0 PWL(0 0 50n {point.vdd})",
+                      _inst(port, "R", "irt_rbias", BIAS="bn", VDD="supr", VSS="0"),
                       f"VIN in 0 {point.vdd * 5 / 9}",
-                      inst("S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"), *loads,
+                      _inst(port, "S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"),
+                      *_tracks(port, dctest.DC_TRACKS),
                       ".tran 1n 4u", ".meas tran bset avg v(bn) from=3u to=4u",
                       ".meas tran irb avg i(VSR) from=3u to=4u", ".end", ""])
     out = _ngspice(deck, tmp_path / "loop")
@@ -206,17 +222,12 @@ def test_independent_start_up_at_the_slowest_point(report, tmp_path):
     final, settle, over = next(r[4:7] for r in report["stability"] if r[0] == point.lib_suffix and r[1] == 1)
     assert over > 0.01            # the point has an overshoot past the band, so both edges are crossed
     nets = report["netlists"]
-    port = {n: pex.subckt_ports(Path(p).read_text(), n) for n, p in nets.items()}
-
-    def inst(name, cell, **conn):
-        return f"X{name} " + " ".join(conn[p] for p in port[cell]) + f" {cell}"
+    port = _ports(nets)
     deck = "\n".join([
-        "* independent start-up", f".lib cornerMOSlv.lib {point.model_section}", ".lib cornerRES.lib res_wcs",
-        *[f".include {p}" for p in nets.values()], f".temp {point.temp}",
+        *_head("independent start-up", point, nets.values()),
         f"VSUP sup 0 PWL(0 0 100n {point.vdd})",
-        inst("R", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"), f"VIN in 0 {point.vdd * 5 / 9}",
-        inst("S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"),
-        inst("D0", "irt_dly_1", A="0", BIAS="bn", Y="y0", VDD="sup", VSS="0"),
+        _inst(port, "R", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"), f"VIN in 0 {point.vdd * 5 / 9}",
+        _inst(port, "S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"), *_tracks(port, 1),
         ".tran 0.2n 3u 0 0.2n",
         f".meas tran tup when v(bn)={final * 1.01} cross=last",
         f".meas tran tlo when v(bn)={final * 0.99} cross=last",
@@ -254,18 +265,13 @@ def test_independent_loop_gain_broken_at_the_amplifier_input(report, tmp_path):
                                       f".SUBCKT rb_brk {' '.join(ports)} TBRK TNODE")
     broken = re.sub(r"^\.ENDS.*$", f"VTN TNODE {t} 0\n.ENDS rb_brk", broken, flags=re.M)
     (tmp_path / "rb_brk.spice").write_text(broken)
-    port = {n: pex.subckt_ports(Path(p).read_text(), n) for n, p in nets.items() if n != "irt_rbias"}
-
-    def inst(name, cell, **conn):
-        return f"X{name} " + " ".join(conn[p] for p in port[cell]) + f" {cell}"
+    others = {n: p for n, p in nets.items() if n != "irt_rbias"}
+    port = _ports(others)
     rb = "XR " + " ".join({"BIAS": "bn", "VDD": "sup", "VSS": "0"}[p] for p in ports) + " tb tn rb_brk"
     deck = "\n".join([
-        "* loop gain at the amplifier input", f".lib cornerMOSlv.lib {point.model_section}",
-        ".lib cornerRES.lib res_wcs", f".include {tmp_path / 'rb_brk.spice'}",
-        *[f".include {p}" for n, p in nets.items() if n != "irt_rbias"], f".temp {point.temp}",
+        *_head("loop gain at the amplifier input", point, [tmp_path / "rb_brk.spice", *others.values()]),
         f"VSUP sup 0 {point.vdd}", rb, f"VIN in 0 {point.vdd * 5 / 9}",
-        inst("S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"),
-        inst("D0", "irt_dly_1", A="0", BIAS="bn", Y="y0", VDD="sup", VSS="0"),
+        _inst(port, "S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"), *_tracks(port, 1),
         "LB tn tb 1e9", "CB drive tb 1", "VAC drive 0 dc 0 ac 1",
         ".control", "ac dec 100 1e3 1e11", "let lg = -v(tn)/v(tb)", "let mag = abs(lg)",
         "let ph = 180/pi*cph(lg)", "meas ac fu when mag=1 fall=1", "meas ac pu find ph when mag=1 fall=1",
@@ -319,20 +325,13 @@ def test_two_generators_in_parallel_settle_where_one_does(report, tmp_path, poin
     one generator delivers.  Without mismatch; UNMET.md lists what is not run."""
     single = next(r for r in report["rows"] if r[0] == point.lib_suffix)[1]
     nets = report["netlists"]
-    port = {n: pex.subckt_ports(Path(p).read_text(), n) for n, p in nets.items()}
-    res = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}[point.name]
-
-    def inst(name, cell, **conn):
-        return f"X{name} " + " ".join(conn[p] for p in port[cell]) + f" {cell}"
-    loads = [inst(f"D{k}", "irt_dly_1", A="0", BIAS="bn", Y=f"y{k}", VDD="sup", VSS="0")
-             for k in range(dctest.DC_TRACKS)]
+    port = _ports(nets)
     deck = "\n".join([
-        "* two generators", f".lib cornerMOSlv.lib {point.model_section}", f".lib cornerRES.lib {res}",
-        *[f".include {p}" for p in nets.values()], f".temp {point.temp}",
-        f"VSUP sup 0 PWL(0 0 100n {point.vdd})",
-        inst("R1", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"), inst("R2", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"),
-        f"VIN in 0 {point.vdd * 5 / 9}", inst("S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"),
-        *loads, ".tran 0.5n 3u 0 0.5n", ".meas tran bend find v(bn) at=3u",
+        *_head("two generators", point, nets.values()), f"VSUP sup 0 PWL(0 0 100n {point.vdd})",
+        _inst(port, "R1", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"),
+        _inst(port, "R2", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"), f"VIN in 0 {point.vdd * 5 / 9}",
+        _inst(port, "S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"),
+        *_tracks(port, dctest.DC_TRACKS), ".tran 0.5n 3u 0 0.5n", ".meas tran bend find v(bn) at=3u",
         ".meas tran bpp pp v(bn) from=2u to=3u", ".end", ""])
     out = _ngspice(deck, tmp_path / "two")
     assert _value(out, "bpp") <= dctest.SETTLE_PP_V
