@@ -243,6 +243,36 @@ def sequence_deck(dut: Dut, corner: Corner, bias: float, bits: str, period_ns: f
     return "\n".join(lines) + "\n"
 
 
+def clocked_sequence_deck(dut: Dut, corner: Corner, bias: float, bits: str, period_ns: float,
+                          clock_rise_ns: float, slew_ns: float, load_pf: float, sample_ns,
+                          outputs: tuple[str, ...]) -> str:
+    """A driven by `bits` as in sequence_deck; CLK rises `clock_rise_ns` into each
+    bit period and falls at the period's end (edges of the same ramp as A); each
+    output loaded by `load_pf` and sampled at each time in sample_ns:
+    `IRT seq k v` with k running over the outputs in order, then the times."""
+    vdd = corner.vdd
+    r = ramp_ns(slew_ns)
+    lines = header(f"irtick clocked sequence {dut.cell} {corner.lib_suffix} bias {bias} V", dut, corner)
+    clk = (f"pulse(0 {_g(vdd)} {_g(clock_rise_ns * 1e-9)} {_g(r * 1e-9)} {_g(r * 1e-9)} "
+           f"{_g((period_ns - clock_rise_ns - r) * 1e-9)} {_g(period_ns * 1e-9)})")
+    conn = {"A": "a", "BIAS": "bias", "CLK": "clk", "VDD": "vdd", "VSS": "vss"}
+    conn.update({o: o.lower() for o in outputs})
+    lines += [f"Vvdd vdd 0 {_g(vdd)}", "Vvss vss 0 0", f"Vbias bias 0 {_g(bias)}",
+              f"Va a 0 {sequence_pwl(bits, vdd, period_ns, slew_ns)}", f"Vclk clk 0 {clk}",
+              dut.instance("dut", conn)]
+    lines += [f"Cload{o} {o.lower()} 0 {_g(load_pf * 1e-12)}" for o in outputs]
+    tend = (len(bits) * period_ns) * 1e-9
+    lines += [".control", _tran(tend)]
+    k = 0
+    for o in outputs:
+        for t in sample_ns:
+            lines += [f"meas tran s{k} find v({o.lower()}) at={_g(t * 1e-9)}",
+                      f"echo \"IRT seq {k} $&s{k}\""]
+            k += 1
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def cap_from_ac(imag_current: float) -> float:
     """Capacitance (F) seen by a source that carries `ac 1` from the imaginary part
     of its branch current at AC_FREQ_HZ (ngspice's branch current flows into the

@@ -4,7 +4,9 @@ The same fixed input sequence drives (1) ngspice on the klayout-pex netlist at
 each corner and the nominal bias, one session per corner, and (2) the Verilog
 model itself under Icarus Verilog (iverilog, with its specify delays).  Y is
 sampled at fixed times, late in each bit period; every sample of every corner
-must equal the model's.
+must equal the model's.  A cell with a flop (views.verilog.CLOCKED) also gets a
+clock that rises CLOCK_RISE_NS into each bit period and falls at its end, and
+its flop output is sampled at the same times as Y.
 
 Run as `python -m irtick.char.functional [CELL] --model build/CELL.v`.
 """
@@ -19,7 +21,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit, paths
+from .. import cells, kit, paths
+from ..views import verilog
 from ..corners import CORNERS, NOMINAL_BIAS, Corner
 from . import bench, nldm, sim
 
@@ -27,6 +30,10 @@ from . import bench, nldm, sim
 SEQUENCE = "0110100111001"
 PERIOD_NS = 5.0
 SAMPLE_AT_NS = 4.5           # after the start of each bit period
+# Rising clock edge of a clocked cell, after the start of each bit period: A has
+# settled through the delay stage by then, and the flop output has settled by
+# the sample time.
+CLOCK_RISE_NS = 2.5
 # Edges of A (20-80%, ns) and the load on Y: nldm.reference_point of the cell
 # (0.0966 ns; 0.0234 pF at drive 1, 0.0468 pF at drive 2).
 # A sample above HIGH*VDD reads 1, below LOW*VDD reads 0, anything else is X.
@@ -51,14 +58,38 @@ def logic(v: float, vdd: float) -> str:
     return "x"
 
 
+def outputs(cell: str) -> tuple[str, ...]:
+    """The outputs compared, in order: Y, then a flop's output."""
+    family = cells.get(cell).family
+    return ("Y", verilog.CLOCKED[family][2]) if family in verilog.CLOCKED else ("Y",)
+
+
+def clock(cell: str) -> str | None:
+    family = cells.get(cell).family
+    return verilog.CLOCKED[family][0] if family in verilog.CLOCKED else None
+
+
 def spice_samples(dut: bench.Dut, corner: Corner, work: Path, bias: float = NOMINAL_BIAS,
                   bits: str = SEQUENCE) -> list[float]:
-    """Voltage of Y at each sample time (one ngspice session)."""
+    """Voltage of each output (outputs()) at each sample time, output by output
+    (one ngspice session)."""
     times = sample_times_ns(bits)
-    slew_ns, load_pf = nldm.reference_point(dut.cell)
-    deck = bench.sequence_deck(dut, corner, bias, bits, PERIOD_NS, slew_ns, load_pf, times)
+    slew_ns, load_pf = reference_point(dut.cell)
+    if clock(dut.cell) is None:
+        deck = bench.sequence_deck(dut, corner, bias, bits, PERIOD_NS, slew_ns, load_pf, times)
+    else:
+        deck = bench.clocked_sequence_deck(dut, corner, bias, bits, PERIOD_NS, CLOCK_RISE_NS,
+                                           slew_ns, load_pf, times, outputs(dut.cell))
     out = sim.run(deck, work, f"sequence_{corner.name}")
-    return parse_samples(out, len(times))
+    return parse_samples(out, len(times) * len(outputs(dut.cell)))
+
+
+def reference_point(cell: str) -> tuple[float, float]:
+    """Edge (20-80 %, ns) and load (pF) of the sequence: the cell's NLDM reference
+    point; a clocked cell takes the drive-1 point."""
+    if clock(cell) is not None:
+        return nldm.SLEWS_NS[1], nldm.LOADS_PF_BY_DRIVE[1][1]
+    return nldm.reference_point(cell)
 
 
 def parse_samples(out: str, n: int) -> list[float]:
@@ -77,21 +108,37 @@ def model_ports(text: str, cell: str) -> tuple[list[str], list[str]]:
     return ins, outs
 
 
-def testbench(cell: str, inputs: list[str], bits: str, data_in: str = "A", out: str = "Y") -> str:
-    """Verilog testbench: `data_in` follows `bits`, the other inputs are held at 1,
-    `out` is printed at each sample time as `IRTV k value`."""
-    if data_in not in inputs:
-        raise kit.MissingInput(f"the model of {cell} has no input {data_in}")
-    conns = [f".{out}(y)", f".{data_in}(a)"] + [f".{p}(1'b1)" for p in inputs if p != data_in]
-    L = ["`timescale 1ns/1ps", "module irtick_tb;", "  reg a;", "  wire y;",
+def testbench(cell: str, inputs: list[str], bits: str, data_in: str = "A",
+              outs: tuple[str, ...] = ("Y",), clk: str | None = None) -> str:
+    """Verilog testbench: `data_in` follows `bits`, `clk` (if any) rises
+    CLOCK_RISE_NS into each bit and falls at its end, the other inputs are held
+    at 1; each output is printed at each sample time as `IRTV k value`, k
+    running over the outputs in order, then the times."""
+    for p in (data_in, clk):
+        if p is not None and p not in inputs:
+            raise kit.MissingInput(f"the model of {cell} has no input {p}")
+    wires = [f"o{i}" for i in range(len(outs))]
+    conns = [f".{o}({w})" for o, w in zip(outs, wires)] + [f".{data_in}(a)"]
+    conns += [f".{clk}(c)"] if clk else []
+    conns += [f".{p}(1'b1)" for p in inputs if p not in (data_in, clk)]
+    L = ["`timescale 1ns/1ps", "module irtick_tb;", "  reg a;", "  reg c;",
+         f"  wire {', '.join(wires)};",
          f"  {cell} dut ({', '.join(conns)});",
          "  initial begin", f"    a = 1'b{bits[0]};"]
     for b in bits[1:]:
         L.append(f"    #{PERIOD_NS:g} a = 1'b{b};")
+    L += ["  end", "  initial begin", "    c = 1'b0;"]
+    if clk:
+        for _ in bits:
+            L += [f"    #{CLOCK_RISE_NS:g} c = 1'b1;", f"    #{PERIOD_NS - CLOCK_RISE_NS:g} c = 1'b0;"]
     L += ["  end", "  initial begin"]
+    times = sample_times_ns(bits)
     prev = 0.0
-    for k, t in enumerate(sample_times_ns(bits)):
-        L.append(f"    #{t - prev:g} $display(\"IRTV {k} %b\", y);")
+    for t_i, t in enumerate(times):
+        line = f"    #{t - prev:g}"
+        for i, w in enumerate(wires):
+            line += f" $display(\"IRTV {i * len(times) + t_i} %b\", {w});"
+        L.append(line)
         prev = t
     L += ["    $finish;", "  end", "endmodule"]
     return "\n".join(L) + "\n"
@@ -105,7 +152,7 @@ def model_samples(model: Path, cell: str, work: Path, bits: str = SEQUENCE) -> l
     work.mkdir(parents=True, exist_ok=True)
     inputs, _outs = model_ports(model.read_text(), cell)
     tb = work / "tb.v"
-    tb.write_text(testbench(cell, inputs, bits))
+    tb.write_text(testbench(cell, inputs, bits, outs=outputs(cell), clk=clock(cell)))
     exe = work / "tb.vvp"
     comp = subprocess.run([kit.tool("iverilog"), "-gspecify", "-o", str(exe), str(model), str(tb)],
                           capture_output=True, text=True, timeout=TIMEOUT_S)
@@ -116,7 +163,7 @@ def model_samples(model: Path, cell: str, work: Path, bits: str = SEQUENCE) -> l
     (work / "vvp.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise kit.MissingInput(f"vvp failed (exit {run.returncode}) on {exe}")
-    return parse_model_output(run.stdout, len(bits))
+    return parse_model_output(run.stdout, len(bits) * len(outputs(cell)))
 
 
 def parse_model_output(text: str, n: int) -> list[str]:
@@ -137,16 +184,21 @@ def parse_model_output(text: str, n: int) -> list[str]:
 
 
 # --------------------------------------------------------------------------- verdict
-def compare(corner: str, volts: list[float], vdd: float, model: list[str]) -> list[str]:
-    """Mismatches between sampled voltages and the model's values; an X on either
-    side is a mismatch."""
+def compare(corner: str, volts: list[float], vdd: float, model: list[str],
+            outs: tuple[str, ...] = ("Y",)) -> list[str]:
+    """Mismatches between sampled voltages and the model's values (output by
+    output, as spice_samples orders them); an X on either side is a mismatch."""
     if len(volts) != len(model):
         return [f"{corner}: {len(volts)} samples against {len(model)} from the model"]
+    if len(volts) % len(outs):
+        return [f"{corner}: {len(volts)} samples for {len(outs)} outputs"]
+    times = sample_times_ns("0" * (len(volts) // len(outs)))
     fails = []
     for k, (v, m) in enumerate(zip(volts, model)):
         got = logic(v, vdd)
         if got == "x" or m not in ("0", "1") or got != m:
-            fails.append(f"{corner}: sample {k} at {sample_times_ns()[k]:g} ns: Y = {v:.4f} V "
+            o, t = outs[k // len(times)], times[k % len(times)]
+            fails.append(f"{corner}: sample {k} at {t:g} ns: {o} = {v:.4f} V "
                          f"reads {got}, model {m}")
     return fails
 
@@ -166,7 +218,7 @@ def check(dut: bench.Dut, corner_list: list[Corner], model: Path, work: Path,
         volts = {n: f.result() for n, f in futs.items()}
     fails = []
     for c in corner_list:
-        fails += compare(c.name, volts[c.name], c.vdd, expect)
+        fails += compare(c.name, volts[c.name], c.vdd, expect, outputs(dut.cell))
     if fails:
         raise FunctionalMismatch("; ".join(fails))
     return Result(expect, volts)
@@ -190,7 +242,7 @@ def main(argv=None) -> int:
     except FunctionalMismatch as e:
         verdict = f"MISMATCH: {e}"
         r, code = None, 1
-    slew_ns, load_pf = nldm.reference_point(a.cell)
+    slew_ns, load_pf = reference_point(a.cell)
     print(f"{a.cell}: sequence {SEQUENCE}, {PERIOD_NS:g} ns a bit, samples {SAMPLE_AT_NS:g} ns "
           f"into each bit, BIAS {NOMINAL_BIAS} V, edges {slew_ns} ns, load {load_pf} pF; "
           f"{datetime.date.today().isoformat()}")

@@ -143,6 +143,12 @@ def arc_ok(table: float, simulated: float) -> bool:
     return time_ok(table, simulated, ARC_REL, ARC_ABS_NS)
 
 
+# one specify path: `(A => Y) = (r, f);` or `(posedge CLK => (Q +: A)) = (r, f);`
+_SPECIFY_LINE = re.compile(
+    r"\s*\((?:\s*(\w+)\s*=>\s*(\w+)|\s*posedge\s+(\w+)\s*=>\s*\(\s*(\w+)\s*\+:\s*\w+\s*\))\s*\)"
+    r"\s*=\s*\(\s*([-0-9.eE+]+)\s*,\s*([-0-9.eE+]+)\s*\)\s*;\s*")
+
+
 def specify_delays(text: str, cell: str) -> dict[tuple[str, str], tuple[float, float]]:
     """{(input, output): (rise, fall)} of the specify block of `module cell`."""
     m = re.search(rf"\bmodule\s+{re.escape(cell)}\b(.*?)\bendmodule\b", text, re.S)
@@ -153,11 +159,12 @@ def specify_delays(text: str, cell: str) -> dict[tuple[str, str], tuple[float, f
         raise kit.MissingInput(f"module {cell} has no specify block")
     out = {}
     for line in sp.group(1).strip().splitlines():
-        pm = re.fullmatch(r"\s*\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-0-9.eE+]+)\s*,"
-                          r"\s*([-0-9.eE+]+)\s*\)\s*;\s*", line)
+        pm = _SPECIFY_LINE.fullmatch(line)
         if pm is None:
             raise kit.MissingInput(f"unparsed specify line {line.strip()!r}")
-        out[(pm.group(1), pm.group(2))] = (float(pm.group(3)), float(pm.group(4)))
+        # a clock path is keyed like its Liberty arc, (clock, output)
+        inp, outp = (pm.group(1), pm.group(2)) if pm.group(1) else (pm.group(3), pm.group(4))
+        out[(inp, outp)] = (float(pm.group(5)), float(pm.group(6)))
     if not out:
         raise kit.MissingInput(f"module {cell}: empty specify block")
     return out
