@@ -10,6 +10,7 @@ import klayout.db as kdb
 from . import delay as _delay
 from . import rbias as _rbias
 from . import sampler as _sati
+from . import tdctap as _tdctap
 from .draw import Canvas, Pin
 
 
@@ -29,6 +30,8 @@ CELLS: dict[str, CellDef] = {
     **{f"irt_sati_{d}": CellDef(f"irt_sati_{d}", "sati", d, _sati.draw, PORTS) for d in sorted(_sati.SITES)},
 }
 CELLS["irt_rbias"] = CellDef("irt_rbias", "rbias", 1, _rbias.draw, ("BIAS", "VDD", "VSS"))
+CELLS["irt_tdctap_1"] = CellDef("irt_tdctap_1", "tdctap", 1, _tdctap.draw,
+                                ("A", "BIAS", "CLK", "Q", "Y", "VDD", "VSS"))
 
 # Families whose cells are logic cells (an input A, an output Y and the arc A->Y):
 # the timing characterisation, the logic check and the Verilog function cover these.
@@ -74,6 +77,11 @@ def dly(drive: int = 1):
 def sati(drive: int = 1):
     """The threshold-inverter sampler of the given drive as a gdsfactory Component."""
     return component(f"irt_sati_{drive}")
+
+
+def tdctap(drive: int = 1):
+    """The TDC tap (delay stage and TSPC flop) of the given drive as a gdsfactory Component."""
+    return component(f"irt_tdctap_{drive}")
 
 
 def component(name: str):
