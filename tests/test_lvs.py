@@ -48,23 +48,30 @@ def _resize(text: str, device: str, factor: float) -> str:
     return new
 
 
-def output_nmos(text: str, cell: str) -> str:
-    """The NMOS whose drain is the cell's output pin, read from the hand CDL: MN4
-    of irt_dly_1 (one finger) and irt_dly_2 (two); MN2 of irt_sati_1; MA2 of
-    irt_rbias (output BIAS)."""
+def output_nmos(text: str) -> list[str]:
+    """The NMOS whose drain is an output pin of the cell, one per output pin, read
+    from the hand CDL: MN4 of irt_dly_1 (one finger) and irt_dly_2 (two); MN2 of
+    irt_sati_1; MA2 of irt_rbias (output BIAS); MNQ and MNY of irt_tdctap_1
+    (outputs Q and Y)."""
     outs = [p for p, d in cdl_view.pin_info(text).items() if d == "O"]
     found = [d.name for d in cdl_view.devices(text) if d.drain in outs and d.model == "sg13_lv_nmos"]
-    assert len(outs) == 1 and len(found) == 1, (outs, found)
-    return found[0]
+    assert outs and len(found) == len(outs), (outs, found)
+    assert {d.drain for d in cdl_view.devices(text) if d.name in found} == set(outs), (outs, found)
+    return found
 
 
-@pytest.mark.parametrize("name", sorted(cells.CELLS))
+# each output NMOS of each cell, changed alone (read from the hand CDL at collection)
+OUTPUT_NMOS = [(n, dev) for n in sorted(cells.CELLS) for dev in output_nmos(cells.schematic(n))]
+
+
+@pytest.mark.parametrize("name,device", OUTPUT_NMOS)
 @pytest.mark.parametrize("factor,match", [(1 + 2e-6, False), (1 - 2e-6, False), (1 + 2e-7, True)])
-def test_schematic_w_just_past_the_tolerance(tmp_path, name, factor, match):
-    """W of the output NMOS changed just past, and just inside, the tolerance."""
+def test_schematic_w_just_past_the_tolerance(tmp_path, name, device, factor, match):
+    """W of one output NMOS changed just past, and just inside, the tolerance (the
+    cell's other devices unchanged)."""
     text = built(name, "cdl").read_text()
     cdl = tmp_path / "w.cdl"
-    cdl.write_text(_resize(text, output_nmos(text, name), factor))
+    cdl.write_text(_resize(text, device, factor))
     r = lone(built(name, "gds"), cdl, tmp_path, name)
     assert r.match is match, r.problems
     if not match:
@@ -80,8 +87,9 @@ def test_layout_device_one_grid_off_fails(tmp_path, dly_gds, dly_cdl, damage):
 
 
 # --- ports swapped in the .SUBCKT line ------------------------------------------------------
-SWAPS = [("A", "Y"), ("A", "BIAS"), ("VDD", "VSS"), ("BIAS", "VDD")]
-# each swap on every cell that has both ports (irt_rbias: BIAS VDD VSS)
+SWAPS = [("A", "Y"), ("A", "BIAS"), ("VDD", "VSS"), ("BIAS", "VDD"), ("A", "CLK"), ("Q", "Y")]
+# each swap on every cell that has both ports (irt_rbias: BIAS VDD VSS; CLK and Q:
+# irt_tdctap_1 only)
 SWAP_CASES = [(n, a, b) for n in sorted(cells.CELLS) for a, b in SWAPS
               if {a, b} <= set(cells.CELLS[n].ports)]
 
