@@ -52,6 +52,23 @@ def test_rbias_array_with_a_delay_stage_is_clean(tmp_path):
     assert r.clean, r.violated()
 
 
+def test_tdctap_array_with_the_other_irtick_cells_is_clean(tmp_path):
+    """irt_tdctap_1 beside every other irtick cell (left and right of it in every
+    row, R0 and MX), beside the kit cells and beside itself."""
+    others = tuple(n for n in sorted(cells.CELLS) if n != "irt_tdctap_1")
+    gds = tmp_path / "abut.gds"
+    top = abut.build(built("irt_tdctap_1", "gds"), "irt_tdctap_1", gds, "irt_tdctap_1_irtick_abut",
+                     partners=tuple((built(n, "gds"), n) for n in others))
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    placed = [i.cell.name for i in ly.cell(top).each_inst()]
+    assert set(placed) == {"irt_tdctap_1", *others, *abut.KIT_NEIGHBOURS}
+    assert all(placed.count(n) == 6 for n in others)
+    assert track.check(gds, top) == []
+    r = drc.run(gds, top, tmp_path / "drc")
+    assert r.clean, r.violated()
+
+
 @pytest.mark.parametrize("damage,rule", [(F.metal1_spacing_cut, "M1.b"), (F.metal1_width_cut, "M1.a")])
 def test_one_grid_below_a_rule_fails(tmp_path, dly_gds, damage, rule):
     gds = damage(dly_gds, tmp_path / "damaged.gds")
