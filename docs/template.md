@@ -136,17 +136,17 @@ given before the flow starts.
 
 ## Pins
 
-Signal pins are vertical Metal1 bars (A and Y of every cell built), at least
-PIN_WIDTH wide and PIN_MIN_HEIGHT tall, so each crosses at least two Metal3
+Signal pins are vertical Metal1 bars (A and Y of every cell built but irt_rbias,
+and CLK and Q of irt_tdctap_1), at least PIN_WIDTH wide and PIN_MIN_HEIGHT tall, so each crosses at least two Metal3
 tracks in R0 and MX rows clear of the bias track (a Via1 landing there keeps
 the Metal2 spacing to the track).  `tests/test_template.py` checks this on the
 built GDS.  VDD and VSS are the rails (LEF `SHAPE ABUTMENT`).
 
 ## Devices
 
-The transistors of irt_dly_1, irt_dly_2 and irt_sati_1 are drawn with klayout.db on the kit's layers
+The transistors of irt_dly_1, irt_dly_2, irt_sati_1 and irt_tdctap_1 are drawn with klayout.db on the kit's layers
 (`src/irtick/cells/stages.py`, which draws a row of inverter stages for
-`delay.py` and `sampler.py`, and `draw.py`), not placed as the `nmos`/`pmos`
+`delay.py` and `sampler.py`, `tdctap.py`, and `draw.py`), not placed as the `nmos`/`pmos`
 PCells of the kit's gdsfactory package (Python module `ihp`).  The PCells
 draw each device on its own contacted diffusion; a starved stage needs series devices that share one diffusion with
 an uncontacted node between their gates (the BIAS device and the input
