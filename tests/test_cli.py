@@ -81,3 +81,21 @@ def test_python_api_draws_the_sampler():
     with pytest.raises(cells.UnknownCell) as e:
         cells.sati(drive=2)
     assert "irt_sati_1" in str(e.value)
+
+
+def test_python_api_draws_the_tdc_tap():
+    """cells.tdctap() is the accessor; its generator module is reached through
+    importlib, since the accessor's name hides the submodule's attribute."""
+    import importlib
+
+    import klayout.db as kdb
+    from irtick import template as T
+    tap = importlib.import_module("irtick.cells.tdctap")
+
+    c = cells.tdctap(drive=1)
+    assert c.name == "irt_tdctap_1"
+    outline = c.kdb_cell.bbox_per_layer(c.kdb_cell.layout().layer(189, 4))
+    assert outline == kdb.Box(0, 0, T.cell_width(tap.SITES[1]), T.HEIGHT)
+    with pytest.raises(cells.UnknownCell) as e:
+        cells.tdctap(drive=2)
+    assert "irt_tdctap_1" in str(e.value)
