@@ -84,13 +84,10 @@ def test_python_api_draws_the_sampler():
 
 
 def test_python_api_draws_the_tdc_tap():
-    """cells.tdctap() is the accessor; its generator module is reached through
-    importlib, since the accessor's name hides the submodule's attribute."""
-    import importlib
-
+    """cells.tdctap() is the accessor; its generator is the module cells.tap."""
     import klayout.db as kdb
     from irtick import template as T
-    tap = importlib.import_module("irtick.cells.tdctap")
+    from irtick.cells import tap
 
     c = cells.tdctap(drive=1)
     assert c.name == "irt_tdctap_1"

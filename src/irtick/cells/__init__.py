@@ -10,7 +10,7 @@ import klayout.db as kdb
 from . import delay as _delay
 from . import rbias as _rbias
 from . import sampler as _sati
-from . import tdctap as _tdctap
+from . import tap as _tdctap
 from .draw import Canvas, Pin
 
 

@@ -4,7 +4,7 @@ The TDC tap's drawing on the irtick row template (docs/template.md).  Ports
 `A BIAS CLK Q Y VDD VSS`, hand schematic
 `src/irtick/cells/schematics/irt_tdctap_1.cdl` (18 devices); the circuit and
 its reasons are on the cell's own page, docs/irt_tdctap_1.md.  Generator:
-`src/irtick/cells/tdctap.py` (family `tdctap`, drive 1 only; `cells.tdctap()`
+`src/irtick/cells/tap.py` (family `tdctap`, drive 1 only; `cells.tdctap()`
 gives it as a gdsfactory Component).
 
 ## Size

@@ -146,7 +146,7 @@ built GDS.  VDD and VSS are the rails (LEF `SHAPE ABUTMENT`).
 
 The transistors of irt_dly_1, irt_dly_2, irt_sati_1 and irt_tdctap_1 are drawn with klayout.db on the kit's layers
 (`src/irtick/cells/stages.py`, which draws a row of inverter stages for
-`delay.py` and `sampler.py`, `tdctap.py`, and `draw.py`), not placed as the `nmos`/`pmos`
+`delay.py` and `sampler.py`, `tap.py`, and `draw.py`), not placed as the `nmos`/`pmos`
 PCells of the kit's gdsfactory package (Python module `ihp`).  The PCells
 draw each device on its own contacted diffusion; a starved stage needs series devices that share one diffusion with
 an uncontacted node between their gates (the BIAS device and the input
