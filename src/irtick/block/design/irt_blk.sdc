@@ -9,9 +9,9 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 
 set_input_delay 4.0 -clock clk [get_ports start]
 set_input_delay 4.0 -clock clk [get_ports rst_n]
-set_output_delay 4.0 -clock clk [get_ports {code0 code1 code2 code3}]
+set_output_delay 4.0 -clock clk [get_ports {code0 code1 code2 code3 tcode0 tcode1 tcode2 tcode3}]
 
-set_load 0.01 [get_ports {code0 code1 code2 code3}]
+set_load 0.01 [get_ports {code0 code1 code2 code3 tcode0 tcode1 tcode2 tcode3}]
 set_max_transition 1.0 [current_design]
 set_max_fanout 10 [current_design]
 

@@ -1,26 +1,33 @@
-// irt_blk: the irtick test block for the OpenROAD flow, a 32-stage TDC line.
+// irt_blk: the irtick test block for the OpenROAD flow, two TDC lines on one clock.
 //
-// `launch` (sg13g2_dfrbp_1) sends `start` into a line of 32 bias-controlled delay
-// stages dly0..dly31 (irt_dly_1 and irt_dly_2); three kit buffers seg1..seg3 re-drive
-// the line before dly8, dly16 and dly24.  The taps tap0..tap15 (sg13g2_dfrbp_1) sample
-// the output of every second stage on the rising edge of clk, each through a sampler
-// smp0..smp15 (irt_sati_1, the self-aligned threshold inverter sampler; Y = A), so
-// q0..q15 hold a thermometer code of how far the edge travelled.  hot0..hot14
-// (sg13g2_xor2_1) mark the edge, and an OR encoder (sg13g2_or4_1, sg13g2_or2_1) writes its position 1..15 as
-// the binary code code3..code0 (0: the edge passed no tap or every tap).
+// `launch` (sg13g2_dfrbp_1) samples `start` and sends the edge into two lines.
+// Line 1: 32 bias-controlled delay stages dly0..dly31 (irt_dly_1 and irt_dly_2);
+// three kit buffers seg1..seg3 re-drive the line before dly8, dly16 and dly24.  The
+// taps tap0..tap15 (sg13g2_dfrbp_1) sample the output of every second stage on the
+// rising edge of clk, each through a sampler smp0..smp15 (irt_sati_1, the
+// self-aligned threshold inverter sampler; Y = A), so q0..q15 hold a thermometer
+// code of how far the edge travelled.  hot0..hot14 (sg13g2_xor2_1) mark the edge,
+// and an OR encoder (sg13g2_or4_1, sg13g2_or2_1) writes its position 1..15 as the
+// binary code code3..code0 (0: the edge passed no tap or every tap).
+// Line 2: 16 TDC taps ttap0..ttap15 (irt_tdctap_1) chained Y -> A from the launch
+// flop's output; each tap's stage delays the edge and its flop samples the stage on
+// the rising edge of clk into p0..p15, a thermometer code that thot0..thot14 and a
+// second OR encoder write as tcode3..tcode0 in the same way.
 // Two replica-bias generators, `rbias` and `rbias1` (irt_rbias), drive the net BIAS
 // from two places, their outputs in parallel (each loop holds its own dummy); BIAS
-// is wired to the BIAS pin of every stage and sampler and is no port of the block.
+// is wired to the BIAS pin of every stage, sampler and TDC tap and is no port of
+// the block.
 //
 // A gate-level netlist of library cells; the flow takes it as it is
 // (SYNTH_NETLIST_FILES).  Which instances are placed by hand is stated in
 // irtick.block.design_files.FORCED_GROUPS; the placer places the others.
 
-module irt_blk (clk, rst_n, start, code0, code1, code2, code3);
+module irt_blk (clk, rst_n, start, code0, code1, code2, code3, tcode0, tcode1, tcode2, tcode3);
   input clk;
   input rst_n;
   input start;
   output code0, code1, code2, code3;
+  output tcode0, tcode1, tcode2, tcode3;
 
   wire l0, l1, l2, l3, l4, l5, l6, l7, l8, l9, l10, l11, l12, l13, l14, l15, l16, l17, l18, l19, l20, l21, l22, l23, l24, l25, l26, l27, l28, l29, l30, l31, l32;
   wire l8b, l16b, l24b;
@@ -28,6 +35,10 @@ module irt_blk (clk, rst_n, start, code0, code1, code2, code3);
   wire q0, q1, q2, q3, q4, q5, q6, q7, q8, q9, q10, q11, q12, q13, q14, q15;
   wire h0, h1, h2, h3, h4, h5, h6, h7, h8, h9, h10, h11, h12, h13, h14;
   wire c0a, c0b, c1a, c1b, c2a, c2b, c3a, c3b;
+  wire t1, t2, t3, t4, t5, t6, t7, t8, t9, t10, t11, t12, t13, t14, t15;
+  wire p0, p1, p2, p3, p4, p5, p6, p7, p8, p9, p10, p11, p12, p13, p14, p15;
+  wire g0, g1, g2, g3, g4, g5, g6, g7, g8, g9, g10, g11, g12, g13, g14;
+  wire d0a, d0b, d1a, d1b, d2a, d2b, d3a, d3b;
   wire BIAS;
 
   irt_rbias rbias (.BIAS(BIAS));
@@ -137,4 +148,54 @@ module irt_blk (clk, rst_n, start, code0, code1, code2, code3);
   sg13g2_or4_1 enc3a (.A(h7), .B(h8), .C(h9), .D(h10), .X(c3a));
   sg13g2_or4_1 enc3b (.A(h11), .B(h12), .C(h13), .D(h14), .X(c3b));
   sg13g2_or2_1 enc3 (.A(c3a), .B(c3b), .X(code3));
+
+  // Line 2: the TDC taps, each a stage A -> Y and a flop on clk into Q; ttap15's Y drives nothing.
+  irt_tdctap_1 ttap0 (.A(l0), .BIAS(BIAS), .CLK(clk), .Q(p0), .Y(t1));
+  irt_tdctap_1 ttap1 (.A(t1), .BIAS(BIAS), .CLK(clk), .Q(p1), .Y(t2));
+  irt_tdctap_1 ttap2 (.A(t2), .BIAS(BIAS), .CLK(clk), .Q(p2), .Y(t3));
+  irt_tdctap_1 ttap3 (.A(t3), .BIAS(BIAS), .CLK(clk), .Q(p3), .Y(t4));
+  irt_tdctap_1 ttap4 (.A(t4), .BIAS(BIAS), .CLK(clk), .Q(p4), .Y(t5));
+  irt_tdctap_1 ttap5 (.A(t5), .BIAS(BIAS), .CLK(clk), .Q(p5), .Y(t6));
+  irt_tdctap_1 ttap6 (.A(t6), .BIAS(BIAS), .CLK(clk), .Q(p6), .Y(t7));
+  irt_tdctap_1 ttap7 (.A(t7), .BIAS(BIAS), .CLK(clk), .Q(p7), .Y(t8));
+  irt_tdctap_1 ttap8 (.A(t8), .BIAS(BIAS), .CLK(clk), .Q(p8), .Y(t9));
+  irt_tdctap_1 ttap9 (.A(t9), .BIAS(BIAS), .CLK(clk), .Q(p9), .Y(t10));
+  irt_tdctap_1 ttap10 (.A(t10), .BIAS(BIAS), .CLK(clk), .Q(p10), .Y(t11));
+  irt_tdctap_1 ttap11 (.A(t11), .BIAS(BIAS), .CLK(clk), .Q(p11), .Y(t12));
+  irt_tdctap_1 ttap12 (.A(t12), .BIAS(BIAS), .CLK(clk), .Q(p12), .Y(t13));
+  irt_tdctap_1 ttap13 (.A(t13), .BIAS(BIAS), .CLK(clk), .Q(p13), .Y(t14));
+  irt_tdctap_1 ttap14 (.A(t14), .BIAS(BIAS), .CLK(clk), .Q(p14), .Y(t15));
+  irt_tdctap_1 ttap15 (.A(t15), .BIAS(BIAS), .CLK(clk), .Q(p15), .Y());
+
+  sg13g2_xor2_1 thot0 (.A(p0), .B(p1), .X(g0));
+  sg13g2_xor2_1 thot1 (.A(p1), .B(p2), .X(g1));
+  sg13g2_xor2_1 thot2 (.A(p2), .B(p3), .X(g2));
+  sg13g2_xor2_1 thot3 (.A(p3), .B(p4), .X(g3));
+  sg13g2_xor2_1 thot4 (.A(p4), .B(p5), .X(g4));
+  sg13g2_xor2_1 thot5 (.A(p5), .B(p6), .X(g5));
+  sg13g2_xor2_1 thot6 (.A(p6), .B(p7), .X(g6));
+  sg13g2_xor2_1 thot7 (.A(p7), .B(p8), .X(g7));
+  sg13g2_xor2_1 thot8 (.A(p8), .B(p9), .X(g8));
+  sg13g2_xor2_1 thot9 (.A(p9), .B(p10), .X(g9));
+  sg13g2_xor2_1 thot10 (.A(p10), .B(p11), .X(g10));
+  sg13g2_xor2_1 thot11 (.A(p11), .B(p12), .X(g11));
+  sg13g2_xor2_1 thot12 (.A(p12), .B(p13), .X(g12));
+  sg13g2_xor2_1 thot13 (.A(p13), .B(p14), .X(g13));
+  sg13g2_xor2_1 thot14 (.A(p14), .B(p15), .X(g14));
+  // tcode0: the edge at a position with bit 0 set
+  sg13g2_or4_1 tenc0a (.A(g0), .B(g2), .C(g4), .D(g6), .X(d0a));
+  sg13g2_or4_1 tenc0b (.A(g8), .B(g10), .C(g12), .D(g14), .X(d0b));
+  sg13g2_or2_1 tenc0 (.A(d0a), .B(d0b), .X(tcode0));
+  // tcode1: the edge at a position with bit 1 set
+  sg13g2_or4_1 tenc1a (.A(g1), .B(g2), .C(g5), .D(g6), .X(d1a));
+  sg13g2_or4_1 tenc1b (.A(g9), .B(g10), .C(g13), .D(g14), .X(d1b));
+  sg13g2_or2_1 tenc1 (.A(d1a), .B(d1b), .X(tcode1));
+  // tcode2: the edge at a position with bit 2 set
+  sg13g2_or4_1 tenc2a (.A(g3), .B(g4), .C(g5), .D(g6), .X(d2a));
+  sg13g2_or4_1 tenc2b (.A(g11), .B(g12), .C(g13), .D(g14), .X(d2b));
+  sg13g2_or2_1 tenc2 (.A(d2a), .B(d2b), .X(tcode2));
+  // tcode3: the edge at a position with bit 3 set
+  sg13g2_or4_1 tenc3a (.A(g7), .B(g8), .C(g9), .D(g10), .X(d3a));
+  sg13g2_or4_1 tenc3b (.A(g11), .B(g12), .C(g13), .D(g14), .X(d3b));
+  sg13g2_or2_1 tenc3 (.A(d3a), .B(d3b), .X(tcode3));
 endmodule

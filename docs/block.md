@@ -234,8 +234,8 @@ this table.
 | `clock clk period` | `20.0` | ns | 50 MHz: the edge crosses the whole line (32 stages of about 0.3 to 0.5 ns each at the nominal bias) within one period, so the line times as ordinary flop-to-flop paths |
 | `clock clk uncertainty` | `0.1` | ns | |
 | `input_delay rst_n start` | `4.0 clk` | ns, clock | 20 % of the period |
-| `output_delay code0 code1 code2 code3` | `4.0 clk` | ns, clock | 20 % of the period |
-| `load code0 code1 code2 code3` | `0.01` | pF | |
+| `output_delay code0 code1 code2 code3 tcode0 tcode1 tcode2 tcode3` | `4.0 clk` | ns, clock | 20 % of the period |
+| `load code0 code1 code2 code3 tcode0 tcode1 tcode2 tcode3` | `0.01` | pF | |
 | `max_transition` | `1.0` | ns | |
 | `max_fanout` | `10` | | |
 | `max_capacitance` | `none` | | the Liberty pin limits apply |
