@@ -70,6 +70,9 @@ def test_sdc_matches_docs():
     assert not diffs, diffs
 
 
+OUTPUT_DELAY_KEY = "output_delay code0 code1 code2 code3 tcode0 tcode1 tcode2 tcode3"
+
+
 @pytest.mark.parametrize("side", ["sdc", "docs"])
 @pytest.mark.parametrize("old,new", [
     ("-period 20.0 ", "-period 20.5 "),                     # clock period
@@ -83,7 +86,7 @@ def test_sdc_docs_compare_catches_one_changed_value(side, old, new):
     if side == "sdc":
         diffs = compare(stated(sdc.replace(old, new)), doc)
     else:
-        key = {"-period": "clock clk period", "set_output_delay": "output_delay code0 code1 code2 code3",
+        key = {"-period": "clock clk period", "set_output_delay": OUTPUT_DELAY_KEY,
                "set_max_transition": "max_transition"}[old.split()[0]]
         changed = dict(doc)
         changed[key] = changed[key].replace(old.split()[1], new.split()[1], 1)
@@ -147,7 +150,7 @@ def _kind(master: str) -> str:
 # irt_rbias that no forced group holds.  The block drives its one BIAS net from
 # two irt_rbias, one forced (group G: dly15|rbias on a track, rbias|smp8 off) and
 # one left to the placers; one forced instance has one left and one right
-# neighbour.  Every edge kind with irt_rbias would take about ten generators on
+# neighbour.  Every edge kind with irt_rbias would take about twelve generators on
 # the one BIAS net and rows of more than 204 sites (two abutted irt_rbias; a row
 # of this core holds 135), see docs/block.md, "What the forced cases leave out".
 # test_forced_cases_cover_every_edge_kind asserts that exactly these are missing;
@@ -157,9 +160,11 @@ RBIAS_EDGES_NOT_FORCED: frozenset[tuple[str, str, str]] = frozenset({
     ("irt_dly_1", "irt_rbias", ON_), ("irt_dly_1", "irt_rbias", OFF_),
     ("irt_dly_2", "irt_rbias", OFF_),
     ("irt_sati_1", "irt_rbias", ON_), ("irt_sati_1", "irt_rbias", OFF_),
+    ("irt_tdctap_1", "irt_rbias", ON_), ("irt_tdctap_1", "irt_rbias", OFF_),
     ("irt_rbias", "irt_dly_1", ON_), ("irt_rbias", "irt_dly_1", OFF_),
     ("irt_rbias", "irt_dly_2", ON_), ("irt_rbias", "irt_dly_2", OFF_),
     ("irt_rbias", "irt_sati_1", ON_),
+    ("irt_rbias", "irt_tdctap_1", ON_), ("irt_rbias", "irt_tdctap_1", OFF_),
     ("irt_rbias", "irt_rbias", ON_), ("irt_rbias", "irt_rbias", OFF_),
 })
 
@@ -221,13 +226,16 @@ def _groups_changed(change: str) -> tuple[design_files.ForcedGroup, ...]:
     if change == "rbias_right_kit":      # group G as before: a kit XOR right of rbias, rbias|irt_sati_1 off lost
         groups["G"] = dataclasses.replace(groups["G"], cells=("dly15", "rbias", "hot7"))
     elif change == "listed_edge_forced":     # a listed edge forced: smp9|rbias1 on a track
-        groups["H"] = design_files.ForcedGroup("H", 11, "R0", ("smp9", "rbias1"), (design_files.ON,))
+        groups["X"] = design_files.ForcedGroup("X", 11, "MX", ("smp9", "rbias1"), (design_files.ON,))
     elif change == "kit_left_on_lost":   # group C without seg2: no kit|irtick edge on a track
         c = groups["C"]
         groups["C"] = dataclasses.replace(c, cells=c.cells[1:], edges=c.edges[1:])
-    elif change == "stage_pair_lost":    # group E without smp4: irt_sati_1|irt_dly_1 on a track lost
+    elif change == "stage_pair_lost":    # group E without dly12: irt_dly_1|irt_sati_1 on a track lost
         e = groups["E"]
         groups["E"] = dataclasses.replace(e, cells=e.cells[1:], edges=e.edges[1:])
+    elif change == "tap_pair_lost":      # group L without dly14: irt_tdctap_1|irt_dly_1 on a track lost
+        g = groups["L"]
+        groups["L"] = dataclasses.replace(g, cells=g.cells[:-1], edges=g.edges[:-1])
     return tuple(groups.values())
 
 
@@ -235,7 +243,8 @@ def _groups_changed(change: str) -> tuple[design_files.ForcedGroup, ...]:
     ("rbias_right_kit", "missing beyond the listed miss: ('irt_rbias', 'irt_sati_1', 'off')"),
     ("listed_edge_forced", "listed as missing but forced: ('irt_sati_1', 'irt_rbias', 'on')"),
     ("kit_left_on_lost", "no kit|irtick edge on"),
-    ("stage_pair_lost", "missing beyond the listed miss: ('irt_sati_1', 'irt_dly_1', 'on')"),
+    ("stage_pair_lost", "missing beyond the listed miss: ('irt_dly_1', 'irt_sati_1', 'on')"),
+    ("tap_pair_lost", "missing beyond the listed miss: ('irt_tdctap_1', 'irt_dly_1', 'on')"),
 ])
 def test_forced_edge_kind_check_catches_one_change(change, problem):
     """The coverage check fails on one more missing edge kind (irt_rbias's or another's),
@@ -243,8 +252,8 @@ def test_forced_edge_kind_check_catches_one_change(change, problem):
     assert _edge_kind_problems(_groups_changed(change)) == [problem]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (UNMET.md): 12 ordered edge kinds between irt_rbias and "
-                   "an irtick cell are in no forced group (RBIAS_EDGES_NOT_FORCED); they would take about ten "
+@pytest.mark.xfail(strict=True, reason="listed miss (UNMET.md): 16 ordered edge kinds between irt_rbias and "
+                   "an irtick cell are in no forced group (RBIAS_EDGES_NOT_FORCED); they would take about twelve "
                    "generators on one BIAS net and rows of more than 204 sites")
 def test_forced_cases_cover_every_edge_kind_with_irt_rbias():
     """Every ordered irtick|irtick edge kind, irt_rbias's included, on and off a track, is forced."""

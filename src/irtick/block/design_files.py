@@ -40,11 +40,14 @@ class ForcedGroup:
 
 
 # The forced cases: every other irtick and kit instance is placed by the flow.
-# Together they hold irtick|irtick edges on and off a Metal2 track for each
-# order of two of irt_dly_1, irt_dly_2 and irt_sati_1, kit|irtick and
-# irtick|kit edges (kit buffer or flop on the left, the stage's tap flop on the
-# right), in R0 and MX rows.  Groups E and F hold the edges with a sampler
-# (stages and samplers only; no one row can hold all ten of them).  Group G
+# Groups A to D hold irtick|irtick edges on and off a Metal2 track for each order
+# of two of irt_dly_1 and irt_dly_2, kit|irtick and irtick|kit edges (kit buffer
+# or flop on the left, the stage's tap flop on the right), in R0 and MX rows.
+# Groups E, F and H to L hold the edges with a sampler or a TDC tap (irtick cells
+# only).  A site edge lies on a track once every 7 sites and the cells are 11, 12,
+# 6 and 18 sites wide (4, 5, 6 and 4 sites past a multiple of 7), so two on-track
+# edges of one group are at least three cells apart; the 24 ordered kinds with
+# irt_sati_1 or irt_tdctap_1 take these seven groups (docs/block.md).  Group G
 # holds one of the block's two irt_rbias (102 sites of a 135-site row) between a
 # stage (on a track) and a sampler (off the tracks: 102 sites is 4 sites past a
 # multiple of 7); the other irt_rbias is left to the placers.  The other edges
@@ -56,10 +59,17 @@ FORCED_GROUPS: tuple[ForcedGroup, ...] = (
     ForcedGroup("B", 5, "MX", ("seg1", "dly8", "dly9", "dly10", "dly11", "tap5"), (OFF, OFF, ON, OFF, OFF)),
     ForcedGroup("C", 10, "R0", ("seg2", "dly16", "dly17", "dly18", "dly19", "tap9"), (ON, OFF, OFF, ON, OFF)),
     ForcedGroup("D", 13, "MX", ("seg3", "dly24", "dly25", "dly26", "dly27", "tap13"), (OFF, ON, OFF, OFF, ON)),
-    ForcedGroup("E", 7, "MX", ("smp4", "dly12", "smp5", "smp6", "dly13", "smp7"), (ON, OFF, OFF, OFF, ON)),
-    ForcedGroup("F", 15, "MX", ("smp10", "dly21", "smp11", "dly20", "smp12", "smp13", "dly22", "dly28", "smp14"),
-                (ON, OFF, OFF, OFF, ON, OFF, OFF, ON)),
+    ForcedGroup("E", 7, "MX", ("dly12", "smp5"), (ON,)),
+    ForcedGroup("F", 15, "MX", ("smp10", "dly21", "ttap2", "dly13", "smp11", "ttap3", "ttap4", "dly23"),
+                (ON, OFF, OFF, ON, OFF, OFF, ON)),
     ForcedGroup("G", 8, "R0", ("dly15", "rbias", "smp8"), (ON, OFF)),
+    ForcedGroup("H", 0, "R0", ("dly20", "ttap5"), (ON,)),
+    ForcedGroup("I", 3, "MX", ("ttap6", "smp4"), (ON,)),
+    ForcedGroup("J", 18, "R0", ("smp12", "smp13", "dly22", "ttap8", "ttap9", "dly28", "smp14", "dly6"),
+                (ON, OFF, OFF, ON, OFF, OFF, ON)),
+    ForcedGroup("K", 20, "R0", ("dly7", "smp1", "ttap11", "smp6", "smp7", "dly31", "ttap12"),
+                (OFF, ON, OFF, OFF, OFF, ON)),
+    ForcedGroup("L", 23, "MX", ("ttap14", "dly14"), (ON,)),
 )
 
 
