@@ -104,14 +104,20 @@ def compare_views(ref: liberty.CellView, new: liberty.CellView) -> list[str]:
         a, b = ref.pins[p], new.pins[p]
         if (a.direction, a.function) != (b.direction, b.function):
             fails.append(f"pin {p}: {a.direction} {a.function} against {b.direction} {b.function}")
+        if a.clock != b.clock:
+            fails.append(f"pin {p}: clock {a.clock} against {b.clock}")
         for attr in ("capacitance", "rise_capacitance", "fall_capacitance", "intrinsic_capacitance",
                      "max_capacitance", "min_capacitance", "max_transition"):
             x, y = getattr(a, attr), getattr(b, attr)
             if x == 0 and y == 0:
                 continue
             num(f"pin {p} {attr}", x, y, value_ok)
-    arcs_a = {(x.related, x.output): x for x in ref.arcs}
-    arcs_b = {(x.related, x.output): x for x in new.arcs}
+    if ref.ff != new.ff:
+        fails.append(f"ff {ref.ff} against {new.ff}")
+    arcs_a = {(x.related, x.output, x.timing_type): x for x in ref.arcs}
+    arcs_b = {(x.related, x.output, x.timing_type): x for x in new.arcs}
+    if len(arcs_a) != len(ref.arcs) or len(arcs_b) != len(new.arcs):
+        fails.append("an arc given twice")
     if set(arcs_a) != set(arcs_b):
         fails.append(f"arcs {sorted(arcs_a)} against {sorted(arcs_b)}")
     for key in sorted(set(arcs_a) & set(arcs_b)):
@@ -126,6 +132,37 @@ def compare_views(ref: liberty.CellView, new: liberty.CellView) -> list[str]:
                 for j, c in enumerate(a.index_2):
                     num(f"{key[0]}->{key[1]} {t} at slew {s} ns, load {c} pF",
                         a.tables[t][i][j], b.tables[t][i][j], time_ok)
+    fails += compare_constraints(ref.constraints, new.constraints)
+    return fails
+
+
+def compare_constraints(ref: list[liberty.Constraint], new: list[liberty.Constraint]) -> list[str]:
+    """Every entry of every setup, hold and pulse-width table (times: time_ok),
+    and any check that one side has and the other lacks."""
+    fails = []
+    ka = {(k.pin, k.related, k.timing_type): k for k in ref}
+    kb = {(k.pin, k.related, k.timing_type): k for k in new}
+    if len(ka) != len(ref) or len(kb) != len(new):
+        fails.append("a timing check given twice")
+    if set(ka) != set(kb):
+        fails.append(f"timing checks {sorted(ka)} against {sorted(kb)}")
+    for key in sorted(set(ka) & set(kb)):
+        a, b = ka[key], kb[key]
+        if (a.index_1, a.index_2) != (b.index_1, b.index_2):
+            fails.append(f"{key}: indices differ")
+            continue
+        for t in liberty.CONSTRAINT_TABLES:
+            ra, rb = a.tables.get(t), b.tables.get(t)
+            if ra is None or rb is None:
+                fails.append(f"{key} {t}: {ra is not None} against {rb is not None}")
+                continue
+            for i, (row_a, row_b) in enumerate(zip(ra, rb)):
+                for j, (x, y) in enumerate(zip(row_a, row_b)):
+                    if not time_ok(x, y):
+                        fails.append(f"{key[0]} {key[2]} ({key[1]}) {t} [{i}][{j}]: "
+                                     f"committed {x:.6g}, regenerated {y:.6g}")
+            if [len(r) for r in ra] != [len(r) for r in rb]:
+                fails.append(f"{key} {t}: shapes differ")
     return fails
 
 

@@ -13,7 +13,7 @@ from ..corners import NOMINAL_BIAS, Corner
 from ..layers import LAYERS
 from ..signoff import pex
 from ..views import liberty
-from . import bench, nldm, static
+from . import bench, nldm, seqchar, static
 
 # The second bias point of the delay Liberty (V): the specification, section
 # "Proof for this project", asks for delay Liberty at the nominal bias and at one
@@ -27,7 +27,15 @@ SECOND_BIAS = 0.55
 # project", asks this of delay Liberty); the sampler at the nominal bias only
 # (docs/irt_sati_1.md, section "Liberty": its BIAS sets a threshold that the
 # replica-bias generator holds, not a delay).
-LIBERTY_BIASES = {"dly": (NOMINAL_BIAS, SECOND_BIAS), "sati": (NOMINAL_BIAS,)}
+# The TDC tap at the nominal bias only: its stage is irt_dly_1's, whose Liberty
+# at the second bias point already shows how the bias moves that delay; the
+# tap's own figures (CLK->Q, setup, hold, pulse widths) are those of the bias
+# that the replica-bias generator holds on the track (docs/irt_tdctap_1.md,
+# section "Liberty").
+LIBERTY_BIASES = {"dly": (NOMINAL_BIAS, SECOND_BIAS), "sati": (NOMINAL_BIAS,),
+                  "tdctap": (NOMINAL_BIAS,)}
+# Families characterised as sequential cells (seqchar.py).
+SEQUENTIAL_FAMILIES = ("tdctap",)
 
 # Logic function and timing sense of the A->Y arc of each family.
 FAMILY_ARCS = {"dly": [("A", "Y", "A", "positive_unate")],
@@ -165,6 +173,21 @@ def characterise_static(dut: bench.Dut, area: float, corner_list: list[Corner], 
     return written
 
 
+def characterise_sequential(dut: bench.Dut, area: float, corner_list: list[Corner], bias: float,
+                            out_dir: Path, work: Path) -> list[Path]:
+    """Liberty of a sequential cell (seqchar.py): one session per corner, the
+    corners side by side."""
+    with ThreadPoolExecutor(max_workers=len(corner_list)) as ex:
+        results = list(ex.map(lambda c: seqchar.run_corner(dut, c, bias, work / c.name), corner_list))
+    written = []
+    for res in results:
+        path = liberty_path(out_dir, dut.cell, res.corner, bias)
+        info = seqchar.library_info(dut.cell, res.corner, bias, library_name(dut.cell, res.corner, bias))
+        liberty.write(path, info, [seqchar.cell_view(res, area)])
+        written.append(path)
+    return written
+
+
 def characterise(names: list[str], corner_list: list[Corner], out_dir: Path,
                  bias: float = NOMINAL_BIAS) -> list[Path]:
     """Liberty <cell>_<corner suffix>.lib for each cell and corner, in out_dir
@@ -180,6 +203,9 @@ def characterise(names: list[str], corner_list: list[Corner], out_dir: Path,
         dut, area = extract(name, work)
         if name in fixed:
             written += characterise_static(dut, area, corner_list, out_dir, work)
+            continue
+        if cells.get(name).family in SEQUENTIAL_FAMILIES:
+            written += characterise_sequential(dut, area, corner_list, bias, out_dir, work)
             continue
         results = run_corners(dut, corner_list, bias, work)
         for res in results:

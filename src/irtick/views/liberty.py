@@ -32,10 +32,33 @@ class LibertyError(MissingInput):
 class Arc:
     related: str
     output: str
-    sense: str                                  # positive_unate, ...
+    sense: str | None                           # positive_unate, ...; None: not written
     index_1: tuple[float, ...]                  # input slew (ns)
     index_2: tuple[float, ...]                  # output load (pF)
     tables: dict[str, list[list[float]]]        # name -> [index_1][index_2]
+    timing_type: str = "combinational"          # or rising_edge
+
+
+@dataclass
+class Constraint:
+    """A timing check on `pin` related to `related`: setup_rising, hold_rising
+    (index_1 the pin's slew, index_2 the related pin's slew) or min_pulse_width
+    (index_1 the pin's slew, index_2 None: one row)."""
+    pin: str
+    related: str
+    timing_type: str
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...] | None
+    tables: dict[str, list[list[float]]]        # rise_constraint / fall_constraint
+
+
+@dataclass
+class Flop:
+    """The cell's ff group."""
+    iq: str
+    iqn: str
+    clocked_on: str
+    next_state: str
 
 
 @dataclass
@@ -53,6 +76,7 @@ class PinView:
     # contain it, and OpenSTA adds an output pin's `capacitance` to the load it
     # drives, so it is written under INTRINSIC_ATTR with `capacitance : 0`.
     intrinsic_capacitance: float | None = None
+    clock: bool = False
 
 
 @dataclass
@@ -64,6 +88,14 @@ class CellView:
     pins: dict[str, PinView]
     arcs: list[Arc]
     pg_pins: dict[str, str] = field(default_factory=dict)   # name -> pg_type
+    ff: Flop | None = None
+    constraints: list[Constraint] = field(default_factory=list)
+    notes: list[str] = field(default_factory=list)          # written as comments, not read
+
+
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "min_pulse_width")
+EDGE_TYPES = ("rising_edge",)
 
 
 @dataclass
@@ -89,10 +121,23 @@ def _row(vals) -> str:
     return '"' + ", ".join(_f(v) for v in vals) + '"'
 
 
+def _constraint_template(k: tuple) -> str:
+    i1, i2 = k
+    return f"irt_mpw_{len(i1)}" if i2 is None else f"irt_constraint_{len(i1)}x{len(i2)}"
+
+
 def library_text(info: LibraryInfo, cells: list[CellView]) -> str:
     idx = {(a.index_1, a.index_2) for c in cells for a in c.arcs}
     templates = {k: TEMPLATE.format(n=len(k[0]), m=len(k[1])) + (f"_{i}" if i else "")
                  for i, k in enumerate(sorted(idx))}
+    cidx = {(k.index_1, k.index_2) for c in cells for k in c.constraints}
+    ctemplates: dict[tuple, str] = {}
+    for k in sorted(cidx, key=lambda k: (k[1] is None, k)):
+        name, n = _constraint_template(k), 0
+        while name in ctemplates.values():
+            n += 1
+            name = f"{_constraint_template(k)}_{n}"
+        ctemplates[k] = name
     L = [f"library ({info.name}) {{",
          f'  comment : "{info.comment}";',
          "  delay_model : table_lookup;",
@@ -130,6 +175,15 @@ def library_text(info: LibraryInfo, cells: list[CellView]) -> str:
               f"    index_1 ({_row(i1)});",
               f"    index_2 ({_row(i2)});",
               "  }"]
+    for (i1, i2), name in ctemplates.items():
+        L += [f"  lu_table_template ({name}) {{",
+              "    variable_1 : constrained_pin_transition;"]
+        if i2 is not None:
+            L.append("    variable_2 : related_pin_transition;")
+        L.append(f"    index_1 ({_row(i1)});")
+        if i2 is not None:
+            L.append(f"    index_2 ({_row(i2)});")
+        L.append("  }")
     for c in cells:
         L += [f"  cell ({c.name}) {{",
               f"    area : {_area(c.area)};",
@@ -139,6 +193,12 @@ def library_text(info: LibraryInfo, cells: list[CellView]) -> str:
                   f"      value : {_f(v)};",
                   f'      when : "{when}";',
                   "      related_pg_pin : VDD;",
+                  "    }"]
+        L += [f"    /* {n} */" for n in c.notes]
+        if c.ff is not None:
+            L += [f"    ff ({c.ff.iq}, {c.ff.iqn}) {{",
+                  f'      clocked_on : "{c.ff.clocked_on}";',
+                  f'      next_state : "{c.ff.next_state}";',
                   "    }"]
         for pg, kind in c.pg_pins.items():
             L += [f"    pg_pin ({pg}) {{",
@@ -154,6 +214,8 @@ def library_text(info: LibraryInfo, cells: list[CellView]) -> str:
                   "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;",
                   f"      capacitance : {_f(p.capacitance)};"]
+            if p.clock:
+                L.append("      clock : true;")
             for attr in ("rise_capacitance", "fall_capacitance", "max_transition",
                          "max_capacitance", "min_capacitance", "intrinsic_capacitance"):
                 v = getattr(p, attr)
@@ -166,9 +228,10 @@ def library_text(info: LibraryInfo, cells: list[CellView]) -> str:
                 if a.output != p.name:
                     continue
                 L += ["      timing () {",
-                      f'        related_pin : "{a.related}";',
-                      f"        timing_sense : {a.sense};",
-                      "        timing_type : combinational;"]
+                      f'        related_pin : "{a.related}";']
+                if a.sense is not None:
+                    L.append(f"        timing_sense : {a.sense};")
+                L.append(f"        timing_type : {a.timing_type};")
                 for t in TABLES:
                     rows = a.tables[t]
                     L += [f"        {t} ({templates[(a.index_1, a.index_2)]}) {{",
@@ -177,6 +240,23 @@ def library_text(info: LibraryInfo, cells: list[CellView]) -> str:
                           "          values ( \\"]
                     L += [f"            {_row(r)}" + (", \\" if k < len(rows) - 1 else " \\")
                           for k, r in enumerate(rows)]
+                    L += ["          );", "        }"]
+                L.append("      }")
+            for k in c.constraints:
+                if k.pin != p.name:
+                    continue
+                L += ["      timing () {",
+                      f'        related_pin : "{k.related}";',
+                      f"        timing_type : {k.timing_type};"]
+                for t in CONSTRAINT_TABLES:
+                    rows = k.tables[t]
+                    L += [f"        {t} ({ctemplates[(k.index_1, k.index_2)]}) {{",
+                          f"          index_1 ({_row(k.index_1)});"]
+                    if k.index_2 is not None:
+                        L.append(f"          index_2 ({_row(k.index_2)});")
+                    L.append("          values ( \\")
+                    L += [f"            {_row(r)}" + (", \\" if n < len(rows) - 1 else " \\")
+                          for n, r in enumerate(rows)]
                     L += ["          );", "        }"]
                 L.append("      }")
             L.append("    }")
@@ -354,6 +434,39 @@ def _table(g: Group, where: str) -> tuple[tuple[float, ...], tuple[float, ...], 
     return i1, i2, rows
 
 
+def _table_1d(g: Group, where: str) -> tuple[tuple[float, ...], list[list[float]]]:
+    """A table over index_1 only: one row of values."""
+    if g.attr("index_2") is not None:
+        raise LibertyError(f"{where}: index_2 in a one-index table")
+    i1 = _index(g, "index_1", where)
+    a = g.attr("values")
+    if a is None or a.args is None:
+        raise LibertyError(f"{where}: no values")
+    rows = [_floats(r, f"{where} values") for r in a.args]
+    if len(rows) != 1 or len(rows[0]) != len(i1):
+        raise LibertyError(f"{where}: values are {[len(r) for r in rows]} for a {len(i1)} index")
+    return i1, rows
+
+
+def _constraint(t: Group, pin: str, where: str) -> Constraint:
+    kind = t.simple("timing_type")
+    tables, idx = {}, None
+    for name in CONSTRAINT_TABLES:
+        tg = t.groups(name)
+        if len(tg) != 1:
+            raise LibertyError(f"{where}: {len(tg)} {name} tables")
+        if kind == "min_pulse_width":
+            i1, rows = _table_1d(tg[0], f"{where} {name}")
+            i2 = None
+        else:
+            i1, i2, rows = _table(tg[0], f"{where} {name}")
+        if idx is not None and idx != (i1, i2):
+            raise LibertyError(f"{where}: {name} has other indices")
+        idx = (i1, i2)
+        tables[name] = rows
+    return Constraint(pin, t.simple("related_pin"), kind, idx[0], idx[1], tables)
+
+
 def read_library(path: Path) -> Group:
     path = Path(path)
     if not path.is_file():
@@ -374,9 +487,18 @@ def read_cell(path: Path, cell: str) -> CellView:
         if when in leak:
             raise LibertyError(f"{path}: leakage_power when {when} twice")
         leak[when] = lp.number("value")
-    pins, arcs, pg = {}, [], {}
+    pins, arcs, pg, cons = {}, [], {}, []
     for pp in g.groups("pg_pin"):
         pg[pp.args[0]] = pp.simple("pg_type")
+    ffs = g.groups("ff")
+    if len(ffs) > 1:
+        raise LibertyError(f"{path}: {cell}: {len(ffs)} ff groups")
+    ff = None
+    if ffs:
+        if len(ffs[0].args) != 2:
+            raise LibertyError(f"{path}: {cell}: ff group with arguments {ffs[0].args}")
+        ff = Flop(ffs[0].args[0], ffs[0].args[1], ffs[0].simple("clocked_on"),
+                  ffs[0].simple("next_state"))
     for p in g.groups("pin"):
         if len(p.args) != 1:
             raise LibertyError(f"{path}: pin group with arguments {p.args}")
@@ -386,8 +508,18 @@ def read_cell(path: Path, cell: str) -> CellView:
                              p.simple("function", False), p.number("max_transition", False),
                              p.number("max_capacitance", False), p.number("min_capacitance", False),
                              p.number(INTRINSIC_ATTR, False))
+        clock = p.simple("clock", False)
+        if clock not in (None, "true", "false"):
+            raise LibertyError(f"{path}: {cell} pin {name}: clock : {clock}")
+        pins[name].clock = clock == "true"
         for t in p.groups("timing"):
             where = f"{cell} pin {name} timing"
+            ttype = t.simple("timing_type", False) or "combinational"
+            if ttype in CONSTRAINT_TYPES:
+                cons.append(_constraint(t, name, f"{path}: {where} {ttype}"))
+                continue
+            if ttype not in ("combinational",) + EDGE_TYPES:
+                raise LibertyError(f"{path}: {where}: timing_type {ttype} is not read")
             tables, idx = {}, None
             for kind in TABLES:
                 tg = t.groups(kind)
@@ -398,21 +530,23 @@ def read_cell(path: Path, cell: str) -> CellView:
                     raise LibertyError(f"{path}: {where}: {kind} has other indices")
                 idx = (i1, i2)
                 tables[kind] = rows
-            arcs.append(Arc(t.simple("related_pin"), name, t.simple("timing_sense"),
-                            idx[0], idx[1], tables))
-    return CellView(cell, g.number("area"), leak, g.number("cell_leakage_power"), pins, arcs, pg)
+            sense = t.simple("timing_sense", ttype == "combinational")
+            arcs.append(Arc(t.simple("related_pin"), name, sense, idx[0], idx[1], tables, ttype))
+    return CellView(cell, g.number("area"), leak, g.number("cell_leakage_power"), pins, arcs, pg,
+                    ff, cons)
 
 
 def reference_delays(lib: Path, cell: str) -> dict[tuple[str, str], tuple[float, float]]:
     """{(input, output): (cell_rise, cell_fall)} in ns at the entry
-    REFERENCE_INDEX of each arc's indices, read from a Liberty file (the Verilog
+    REFERENCE_INDEX of each combinational arc's indices, read from a Liberty file (the Verilog
     specify delays)."""
     view = read_cell(lib, cell)
-    if not view.arcs:
-        raise LibertyError(f"{lib}: {cell} has no timing arcs")
+    comb = [a for a in view.arcs if a.timing_type == "combinational"]
+    if not comb:
+        raise LibertyError(f"{lib}: {cell} has no combinational timing arcs")
     i, j = REFERENCE_INDEX
     out = {}
-    for a in view.arcs:
+    for a in comb:
         if len(a.index_1) <= i or len(a.index_2) <= j:
             raise LibertyError(f"{lib}: {cell} {a.related}->{a.output}: no reference entry "
                                f"{REFERENCE_INDEX} in an index of {len(a.index_1)} x "

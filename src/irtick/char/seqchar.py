@@ -1,0 +1,575 @@
+"""Sequential characterisation of irt_tdctap_1 at one corner: the plan of runs,
+the bisections, and the Liberty figures read back from one ngspice session.
+
+Measurement rules (every figure of the tap's Liberty; times between 50%
+crossings, slews 20-80% of the supply, as bench.py):
+
+- A->Y: as nldm.py, one transient per (A slew, Y load) of the cell's grid with
+  a rising then a falling edge on A; CLK held low, Q loaded with the first load.
+- CLK->Q (rising_edge): one transient per (CLK slew, Q load) of the same grid:
+  a clock pulse stores 0, A rises, a pulse stores 1 (cell_rise, rise_transition),
+  A falls, a pulse stores 0 (cell_fall, fall_transition).  A's edges lie
+  SETTLE_NS before the clock edge that samples them (a long setup), A slew
+  DATA_SLEW_NS, Y loaded with the first load.  Q must sit at its old rail before
+  each sampling edge and settle within bench.SETTLED of the new one.
+- Setup and hold (setup_rising, hold_rising on A related to CLK; rise_constraint
+  for A rising, fall_constraint for A falling) over CONSTRAINT_SLEWS_NS (A slew)
+  x CONSTRAINT_SLEWS_NS (CLK slew), Q load CONSTRAINT_LOAD_PF, Y the first load.
+  A first clock pulse stores the value opposite to the one the measured clock
+  edge must store.  Setup: A moves to the new value at `s` before the clock
+  edge.  Hold: A moves to the value to be stored long before the edge (SETTLE_NS
+  plus the hold bounds), and moves away again at `h` after the edge.  A trial
+  passes when Q lies within VALID of the stored value's rail CHECK_NS after the
+  clock edge, and its CLK->Q delay is at most (1 + PUSHOUT) times that of the
+  trial at the upper bound (the reference trial: a long setup, or a late
+  hold), or that delay plus PUSHOUT_MIN_NS, whichever is later (at slow clock
+  slews the 50%-50% CLK->Q delay is near zero: the flop switches before CLK
+  reaches half the supply).  The constraint is the least passing separation found by a bisection
+  of BISECT_STEPS steps between the bounds SETUP_BOUNDS_NS or HOLD_BOUNDS_NS;
+  the upper bound must pass and the lower bound must fail, else the bisection
+  is undecided and the characterisation fails.  Setup and hold are written on
+  A: the flop samples the internal node D (A through the stage and the D
+  inverter), which Liberty cannot name; A is the pin the user drives, and the
+  stage delay A->D lies inside the constraint.
+- Minimum pulse width of CLK (timing_type min_pulse_width; rise_constraint for
+  a high pulse, fall_constraint for a low pulse) over MPW_SLEWS_NS (CLK slew):
+  high pulse: a pulse stores the old value, A moves to the new value, and a
+  pulse of width w (50% to 50%) must store it; low pulse: CLK rises and stores
+  the old value, A moves to the new value while CLK is high, CLK falls for w
+  and rises again, and that edge must store the new value.  A trial passes
+  when Q lies within VALID of the new value's rail CHECK_NS after the end of
+  the widest pulse tried (no delay limit: "the flop still captures").  w is
+  bisected as above between MPW_BOUNDS_NS in MPW_STEPS steps, once for each new
+  value (0 and 1); the written width is the greater of the two.
+- Pin capacitances: A rise/fall from the charge into A over the rising and the
+  falling half of the first A->Y point, over the supply (as nldm.py); CLK rise/fall
+  from the charge into CLK over the rising edge that stores 1 and the falling edge
+  after it, at the first CLK->Q point; BIAS and Y's own capacitance small-signal
+  at bench.AC_FREQ_HZ (A low and A high, CLK low).
+- Leakage by state (A, CLK, stored Q): a clock pulse stores Q, then CLK and A
+  take the state's levels; the power is the mean current from VDD over
+  LEAK_AVG_NS starting LEAK_WAIT_NS after A's last edge, times the supply; Q
+  must still hold its value at the end of the window.  cell_leakage_power is the
+  mean of the eight states.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..corners import Corner
+from ..views import liberty
+from . import bench, nldm, seqbench, sim
+from .seqbench import Run
+
+# Table sizes (the cost: about 100 table transients, 48 bisections of 14 or 15
+# transients and 8 leakage transients per corner).
+CONSTRAINT_SLEWS_NS = (0.0186, 0.6408, 2.5074)   # first, middle and last of nldm.SLEWS_NS
+MPW_SLEWS_NS = CONSTRAINT_SLEWS_NS
+DATA_SLEW_NS = nldm.SLEWS_NS[0]                  # A slew of the CLK->Q, pulse-width and leakage runs
+CONSTRAINT_LOAD_PF = nldm.LOADS_PF_BY_DRIVE[1][1]  # Q load of constraint and pulse-width runs
+# Bisection rules.
+PUSHOUT = 0.10
+PUSHOUT_MIN_NS = 0.01     # least allowed pushout, where 10% of CLK->Q is smaller
+NO_DELAY_S = 1.0          # ngspice's CLK->Q (s) of a trial whose Q value is wrong
+VALID = 0.10
+CHECK_NS = 1.0
+SETUP_BOUNDS_NS = (-0.5, 2.0)
+HOLD_BOUNDS_NS = (-2.0, 0.5)
+BISECT_STEPS = 13                                # 2.5 ns / 2**13 = 0.31 ps
+MPW_BOUNDS_NS = (0.02, 1.3)
+MPW_STEPS = 12                                   # 1.28 ns / 2**12 = 0.31 ps
+# Timing of the runs (ns).
+T0_NS = 0.5            # before the first clock edge
+GAP_NS = 1.0           # plateau between clock edges (plus the ramp)
+SETTLE_NS = 2.0        # A edge to the clock edge that samples it, beyond the ramps
+AFTER_NS = 1.0         # after a sampling clock edge before A moves
+LEAK_WAIT_NS = 3.0
+LEAK_AVG_NS = 2.0
+
+CONSTRAINT_KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+MPW_KINDS = ("mpw_high", "mpw_low")
+LEAK_STATES = tuple((a, c, q) for a in (0, 1) for c in (0, 1) for q in (0, 1))
+
+
+class Undecided(sim.SimFailed):
+    """A bisection whose bounds do not bracket the limit, or whose steps do not
+    follow the rule."""
+
+
+def when(a: int, c: int, q: int) -> str:
+    """Liberty `when` of a leakage state."""
+    return "&".join(("" if v else "!") + n for n, v in (("A", a), ("CLK", c), ("Q", q)))
+
+
+# --------------------------------------------------------------------------- plans
+@dataclass(frozen=True)
+class Bisection:
+    """One bisection: `vary` names the parameter moved by x (ns) as base + sign*x."""
+    key: tuple                      # (kind, i, j) or (kind, new value, j)
+    run: Run
+    vary: str
+    base_ns: float
+    sign: int
+    lo: float
+    hi: float
+    steps: int
+    new: int                        # the value the sampling edge must store
+    t_old: float                    # Q sampled here must hold the old value (ns)
+    t_check: float                  # Q sampled here must hold the new value (ns)
+    pushout: bool
+
+
+def _r(slew: float) -> float:
+    return bench.ramp_ns(slew)
+
+
+def constraint_plan(kind: str, a_slew: float, c_slew: float, key) -> Bisection:
+    ra, rc = _r(a_slew), _r(c_slew)
+    setup = kind.startswith("setup")
+    rising = kind.endswith("rise")
+    vdd_levels = (0.0, 1.0)          # scaled by the supply in `levels`
+    e1 = T0_NS + rc / 2
+    e2 = e1 + rc + GAP_NS
+    if setup:
+        lo, hi = SETUP_BOUNDS_NS
+        new = 1 if rising else 0
+        old = 1 - new
+        e3 = max(e2 + rc + GAP_NS, e1 + rc / 2 + AFTER_NS + ra / 2 + hi)
+        a = (old, new, new)
+        ea = (e3 - hi, e3 + hi + 10.0)          # ea1 is moved: e3 - x
+        vary, base, sign = "ea1", e3, -1
+    else:
+        lo, hi = HOLD_BOUNDS_NS
+        # hold_rise: A rises after the edge, so the edge must store 0
+        new = 0 if rising else 1
+        old = 1 - new
+        ea1 = e1 + rc / 2 + AFTER_NS + ra / 2
+        e3 = max(e2 + rc + GAP_NS, ea1 + ra + SETTLE_NS - lo)
+        a = (old, new, old)
+        ea = (ea1, e3 + hi)                      # ea2 is moved: e3 + x
+        vary, base, sign = "ea2", e3, 1
+    e4 = e3 + rc + CHECK_NS + max(hi, 0.0) + ra + GAP_NS
+    t_check = e3 + CHECK_NS
+    run = Run(a, ea, ra, rc, [e1, e2, e3, e4], t_check + 0.1, CONSTRAINT_LOAD_PF,
+              nldm.LOADS_PF_BY_DRIVE[1][0])
+    del vdd_levels
+    return Bisection(key, run, vary, base, sign, lo, hi, BISECT_STEPS, new, e3 - rc / 2 - 0.01,
+                     t_check, True)
+
+
+def mpw_plan(kind: str, new: int, c_slew: float, key) -> Bisection:
+    ra, rc = _r(DATA_SLEW_NS), _r(c_slew)
+    lo, hi = MPW_BOUNDS_NS
+    old = 1 - new
+    e1 = T0_NS + rc / 2
+    if kind == "mpw_high":
+        e2 = e1 + rc + GAP_NS
+        ea1 = e2 + rc / 2 + AFTER_NS + ra / 2
+        e3 = ea1 + ra / 2 + SETTLE_NS + rc
+        edges = [e1, e2, e3, e3 + hi]           # e4 moved: e3 + x
+        vary, base, sign, idx = "e4", e3, 1, 3
+        t_check = e3 + hi + rc / 2 + CHECK_NS
+    else:
+        ea1 = e1 + rc / 2 + AFTER_NS + ra / 2
+        e3 = ea1 + ra / 2 + SETTLE_NS + rc + hi
+        edges = [e1, e3 - hi, e3]               # e2 moved: e3 - x
+        vary, base, sign, idx = "e2", e3, -1, 1
+        t_check = e3 + rc / 2 + CHECK_NS
+    del idx
+    run = Run((old, new, new), (ea1, t_check + 10.0), ra, rc, edges, t_check + 0.1,
+              CONSTRAINT_LOAD_PF, nldm.LOADS_PF_BY_DRIVE[1][0])
+    return Bisection(key, run, vary, base, sign, lo, hi, MPW_STEPS, new, e3 - rc / 2 - 0.01,
+                     t_check, False)
+
+
+def ay_run(slew: float, load: float) -> tuple[Run, float, float]:
+    """A->Y point: the run, the start of A's falling edge and the end (ns)."""
+    r = _r(slew)
+    hold = bench.hold_ns(slew, load)
+    t1 = bench.T_START_NS
+    t3 = t1 + r + hold
+    tend = t3 + r + hold
+    run = Run((0, 1, 0), (t1 + r / 2, t3 + r / 2), r, _r(nldm.SLEWS_NS[0]), [], tend + 0.1,
+              nldm.LOADS_PF_BY_DRIVE[1][0], load)
+    return run, t3, tend
+
+
+def cq_run(slew: float, load: float) -> tuple[Run, dict[str, float]]:
+    """CLK->Q point: the run and its sampling times (ns)."""
+    ra, rc = _r(DATA_SLEW_NS), _r(slew)
+    s = bench.hold_ns(slew, load)
+    e1 = T0_NS + rc / 2
+    e2 = e1 + rc + GAP_NS
+    ea1 = e2 + rc / 2 + AFTER_NS + ra / 2
+    e3 = ea1 + ra / 2 + SETTLE_NS + rc / 2
+    e4 = e3 + s
+    ea2 = e4 + rc / 2 + AFTER_NS + ra / 2
+    e5 = ea2 + ra / 2 + SETTLE_NS + rc / 2
+    end = e5 + s
+    run = Run((0, 1, 0), (ea1, ea2), ra, rc, [e1, e2, e3, e4, e5], end + 0.1, load,
+              nldm.LOADS_PF_BY_DRIVE[1][0])
+    return run, {"e3": e3, "e4": e4, "e5": e5, "end": end, "rc": rc}
+
+
+def leak_run(a: int, c: int, q: int) -> tuple[Run, float]:
+    ra = rc = _r(DATA_SLEW_NS)
+    e1 = T0_NS + rc / 2
+    edges = [e1]
+    if not c:
+        edges.append(e1 + rc + GAP_NS)
+    ea1 = edges[-1] + rc / 2 + AFTER_NS + ra / 2
+    w0 = ea1 + ra / 2 + LEAK_WAIT_NS
+    run = Run((q, a, a), (ea1, w0 + LEAK_AVG_NS + 10.0), ra, rc, edges, w0 + LEAK_AVG_NS + 0.1,
+              nldm.LOADS_PF_BY_DRIVE[1][0], nldm.LOADS_PF_BY_DRIVE[1][0])
+    return run, w0
+
+
+def bisections() -> list[Bisection]:
+    out = []
+    for kind in CONSTRAINT_KINDS:
+        for i, sa in enumerate(CONSTRAINT_SLEWS_NS):
+            for j, sc in enumerate(CONSTRAINT_SLEWS_NS):
+                out.append(constraint_plan(kind, sa, sc, (kind, i, j)))
+    for kind in MPW_KINDS:
+        for new in (0, 1):
+            for j, sc in enumerate(MPW_SLEWS_NS):
+                out.append(mpw_plan(kind, new, sc, (kind, new, j)))
+    return out
+
+
+# --------------------------------------------------------------------------- deck
+def _levels(run: Run, vdd: float) -> Run:
+    return Run(tuple(x * vdd for x in run.a), run.ea, run.ra, run.rc, run.edges, run.stop,
+               run.cq_pf, run.cy_pf)
+
+
+def _bisection_lines(n: int, b: Bisection, vdd: float) -> list[str]:
+    mid = bench.DELAY_THRESHOLD * vdd
+    run = _levels(b.run, vdd)
+    test = f"qv > {vdd * (1 - VALID):.9g}" if b.new else f"qv < {vdd * VALID:.9g}"
+    td = seqbench.at(b.t_old)
+    L = [f"* bisection {n}: {b.key}"] + seqbench.alter(run) + [
+        f"set lo = {b.lo * 1e-9:.6g}", f"set hi = {b.hi * 1e-9:.6g}", "set dmax = 1",
+        "let k = 0", f"while k < {b.steps + 2}",
+        "  if k < 0.5", "    let x = $hi", "  else", "    if k < 1.5", "      let x = $lo",
+        "    else", "      let x = ($lo + $hi) / 2", "    end", "  end",
+        f"  let pv = {b.base_ns * 1e-9:.12g} + ({b.sign}) * x",
+        "  set xs = \"$&x\"", "  set pvs = \"$&pv\"",
+        f"  alterparam {b.vary} = $pvs", "  reset", "  " + seqbench.tran(b.run.stop),
+        f"  meas tran qold find v(q) at={td}",
+        f"  meas tran qv find v(q) at={seqbench.at(b.t_check)}",
+        f"  let dq = {NO_DELAY_S:g}", "  let ok = 0",
+        f"  if {test}",
+        f"    meas tran dq trig v(clk) val={mid:.9g} td={td} rise=1 targ v(q) val={mid:.9g} "
+        f"td={td} cross=1",
+        "    let ok = 1", "  end"]
+    if b.pushout:
+        L += ["  if dq > $dmax", "    let ok = 0", "  end",
+              "  if k < 0.5", f"    let dl = abs(dq) * {PUSHOUT:.9g}",
+              f"    if dl < {PUSHOUT_MIN_NS * 1e-9:.9g}", f"      let dl = {PUSHOUT_MIN_NS * 1e-9:.9g}",
+              "    end", "    let dl = dq + dl", "    set dmax = \"$&dl\"", "  end"]
+    L += [f"  echo \"IRT bstep {n} $&k $xs $&qold $&qv $&dq\"",
+          "  if k > 1.5", "    if ok > 0.5", "      set hi = $xs", "    else", "      set lo = $xs",
+          "    end", "  end", "  destroy all", "  let k = k + 1", "end",
+          f"echo \"IRT bend {n} $lo $hi\""]
+    return L
+
+
+def deck(dut: bench.Dut, corner: Corner, bias: float, slews_ns, loads_pf,
+         plans: list[Bisection]) -> str:
+    vdd = corner.vdd
+    mid, lo, hi = (x * vdd for x in (bench.DELAY_THRESHOLD, bench.SLEW_LOW, bench.SLEW_HIGH))
+    L = bench.header(f"irtick sequential {dut.cell} {corner.lib_suffix} bias {bias} V", dut, corner)
+    L += seqbench.circuit(dut, corner, bias) + [".control"]
+    for i, s in enumerate(slews_ns):
+        for j, c in enumerate(loads_pf):
+            run, t3, tend = ay_run(s, c)
+            L += seqbench.alter(_levels(run, vdd)) + ["reset", seqbench.tran(run.stop)]
+            L += bench._edge_measures(vdd, t3 * 1e-9, tend * 1e-9)
+            p1 = (run.ea[0] - run.ra / 2) * 1e-9
+            L += [f"meas tran qr integ i(Va) from={p1:.9g} to={t3 * 1e-9:.9g}",
+                  f"meas tran qf integ i(Va) from={t3 * 1e-9:.9g} to={tend * 1e-9:.9g}",
+                  f"echo \"IRT ay {i} {j} $&dr $&df $&tr $&tf $&qr $&qf $&yh $&yl\"", "destroy all"]
+    for i, s in enumerate(slews_ns):
+        for j, c in enumerate(loads_pf):
+            run, t = cq_run(s, c)
+            L += seqbench.alter(_levels(run, vdd)) + ["reset", seqbench.tran(run.stop)]
+            r_td = seqbench.at(t["e3"] - t["rc"] / 2 - 0.01)
+            f_td = seqbench.at(t["e5"] - t["rc"] / 2 - 0.01)
+            w = t["rc"] / 2 + 0.2
+            L += [f"meas tran dr trig v(clk) val={mid:.9g} td={r_td} rise=1 targ v(q) val={mid:.9g} td={r_td} rise=1",
+                  f"meas tran df trig v(clk) val={mid:.9g} td={f_td} rise=1 targ v(q) val={mid:.9g} td={f_td} fall=1",
+                  f"meas tran tr trig v(q) val={lo:.9g} td={r_td} rise=1 targ v(q) val={hi:.9g} td={r_td} rise=1",
+                  f"meas tran tf trig v(q) val={hi:.9g} td={f_td} fall=1 targ v(q) val={lo:.9g} td={f_td} fall=1",
+                  f"meas tran qcr integ i(Vc) from={seqbench.at(t['e3'] - w)} to={seqbench.at(t['e3'] + w)}",
+                  f"meas tran qcf integ i(Vc) from={seqbench.at(t['e4'] - w)} to={seqbench.at(t['e4'] + w)}",
+                  f"meas tran q0 find v(q) at={r_td}",
+                  f"meas tran q1 find v(q) at={f_td}",
+                  f"meas tran q2 find v(q) at={seqbench.at(t['end'])}",
+                  f"echo \"IRT cq {i} {j} $&dr $&df $&tr $&tf $&qcr $&qcf $&q0 $&q1 $&q2\"", "destroy all"]
+    for n, b in enumerate(plans):
+        L += _bisection_lines(n, b, vdd)
+    for n, (a, c, q) in enumerate(LEAK_STATES):
+        run, w0 = leak_run(a, c, q)
+        L += seqbench.alter(_levels(run, vdd)) + ["reset", seqbench.tran(run.stop)]
+        L += [f"meas tran il avg i(Vvdd) from={seqbench.at(w0)} to={seqbench.at(w0 + LEAK_AVG_NS)}",
+              f"meas tran ql find v(q) at={seqbench.at(w0 + LEAK_AVG_NS)}",
+              f"echo \"IRT leak {n} $&il $&ql\"", "destroy all"]
+    L += seqbench.static_runs() + [".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+# --------------------------------------------------------------------------- results
+@dataclass
+class SeqChar:
+    """What one session measured.  Times in ns, capacitances in pF, power in pW."""
+    cell: str
+    corner: Corner
+    bias: float
+    slews_ns: tuple[float, ...]
+    loads_pf: tuple[float, ...]
+    ay: dict[str, list[list[float]]] = field(default_factory=dict)
+    cq: dict[str, list[list[float]]] = field(default_factory=dict)
+    # {"setup_rise": [[..]]} over [A slew][CLK slew]
+    constraints: dict[str, list[list[float]]] = field(default_factory=dict)
+    # {"mpw_high": [greatest over the new values, per CLK slew]}
+    mpw: dict[str, list[float]] = field(default_factory=dict)
+    # each pulse-width bisection: {("mpw_high", new, j): width}
+    mpw_each: dict[tuple, float] = field(default_factory=dict)
+    caps: dict[str, float] = field(default_factory=dict)
+    leakage_pw: dict[str, float] = field(default_factory=dict)
+
+
+def _sig6(v: float) -> float:
+    """v as ngspice's echo writes it (six significant digits)."""
+    return float(f"{v:.6g}")
+
+
+def pushout_limit(dref_s: float) -> float:
+    """The latest passing CLK->Q (s) after a reference delay dref_s, as ngspice
+    echoes it (six digits)."""
+    return _sig6(dref_s + max(abs(dref_s) * PUSHOUT, PUSHOUT_MIN_NS * 1e-9))
+
+
+def judge(b: Bisection, qold: float, qv: float, dq: float, dmax: float | None, vdd: float) -> bool:
+    """One bisection trial: Q held the old value before the edge (else the run is
+    not a trial: raises), Q within VALID of the new rail at the check, and (for
+    setup and hold) the delay at most dmax."""
+    old_ok = qold < VALID * vdd if b.new else qold > (1 - VALID) * vdd
+    if not old_ok:
+        raise sim.SimFailed(f"bisection {b.key}: Q is {qold} V before the sampling edge, "
+                            f"not the old value {1 - b.new}")
+    value_ok = qv > (1 - VALID) * vdd if b.new else qv < VALID * vdd
+    if not value_ok:
+        return False
+    if dq == NO_DELAY_S:
+        raise sim.SimFailed(f"bisection {b.key}: Q is right but no CLK->Q delay")
+    return dmax is None or dq <= dmax
+
+
+def replay(b: Bisection, steps: list[list[float]], end: tuple[float, float], vdd: float) -> float:
+    """Re-judge every trial of one bisection by the rule (judge); the trials must
+    be the upper bound, the lower bound, then each midpoint of the bounds so far,
+    and the upper bound must pass and the lower fail.  Returns the least passing
+    x found (ns)."""
+    if len(steps) != b.steps + 2:
+        raise Undecided(f"bisection {b.key}: {len(steps)} trials, {b.steps + 2} expected")
+    lo, hi = _sig6(b.lo * 1e-9), _sig6(b.hi * 1e-9)
+    dmax = None
+    for k, (x, qold, qv, dq) in enumerate(steps):
+        want = hi if k == 0 else lo if k == 1 else (lo + hi) / 2
+        if abs(x - want) > 1e-5 * max(abs(want), 1e-12):
+            raise Undecided(f"bisection {b.key}: trial {k} at {x}, the rule gives {want}")
+        ok = judge(b, qold, qv, dq, dmax, vdd)
+        if k == 0:
+            if not ok:
+                raise Undecided(f"bisection {b.key}: the upper bound {b.hi} ns fails")
+            if b.pushout:
+                dmax = pushout_limit(dq)
+        elif k == 1:
+            if ok:
+                raise Undecided(f"bisection {b.key}: the lower bound {b.lo} ns passes")
+        elif ok:
+            hi = x
+        else:
+            lo = x
+    if abs(end[0] - lo) > 1e-5 * max(abs(lo), 1e-12) or abs(end[1] - hi) > 1e-5 * max(abs(hi), 1e-12):
+        raise Undecided(f"bisection {b.key}: ngspice ended at {end}, the rule at {(lo, hi)}")
+    return hi * 1e9
+
+
+def greatest_width(widths: list[float]) -> float:
+    """The written minimum pulse width: the greatest over the stored values."""
+    return nldm.greatest(widths)
+
+
+def _grid_records(out: str, tag: str, nfields: int, ns: int, nl: int, what: str) -> dict:
+    got = {}
+    for f in sim.records(out, tag, nfields):
+        try:
+            key = (int(f[0]), int(f[1]))
+        except ValueError as e:
+            raise sim.SimFailed(f"unparsed {what} index in {f}") from e
+        if key in got or not (0 <= key[0] < ns and 0 <= key[1] < nl):
+            raise sim.SimFailed(f"unexpected {what} point {key}")
+        got[key] = [sim.number(x) for x in f[2:]]
+    missing = [(i, j) for i in range(ns) for j in range(nl) if (i, j) not in got]
+    if missing:
+        raise sim.SimFailed(f"no {what} result for points {missing}")
+    return got
+
+
+def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
+          plans: list[Bisection]) -> SeqChar:
+    """Read the session's output; every result must be there and pass its checks."""
+    vdd = corner.vdd
+    ns, nl = len(slews_ns), len(loads_pf)
+    res = SeqChar(cell, corner, bias, tuple(slews_ns), tuple(loads_pf))
+    for t in nldm.TABLES:
+        res.ay[t] = [[0.0] * nl for _ in range(ns)]
+        res.cq[t] = [[0.0] * nl for _ in range(ns)]
+    for (i, j), (dr, df, tr, tf, qr, qf, yh, yl) in _grid_records(out, "ay", 10, ns, nl, "A->Y").items():
+        if yh < (1 - bench.SETTLED) * vdd or yl > bench.SETTLED * vdd:
+            raise sim.SimFailed(f"{cell} {corner.name}: Y not settled at A->Y point {(i, j)}")
+        for t, v in zip(nldm.TABLES, (dr, df, tr, tf)):
+            if v <= 0:
+                raise sim.SimFailed(f"{cell} {corner.name}: A->Y {t} {v} s at {(i, j)}")
+            res.ay[t][i][j] = v * 1e9
+        if (i, j) == (0, 0):
+            res.caps["a_rise"] = -qr / vdd * 1e12
+            res.caps["a_fall"] = qf / vdd * 1e12
+    for (i, j), (dr, df, tr, tf, qcr, qcf, q0, q1, q2) in _grid_records(out, "cq", 11, ns, nl,
+                                                                     "CLK->Q").items():
+        if q0 > bench.SETTLED * vdd or q1 < (1 - bench.SETTLED) * vdd or q2 > bench.SETTLED * vdd:
+            raise sim.SimFailed(f"{cell} {corner.name}: Q not at 0, 1, 0 at CLK->Q point {(i, j)} "
+                                f"({q0:.4g}, {q1:.4g}, {q2:.4g} V)")
+        # CLK->Q delays may be negative at slow clock slews (Q switches before CLK
+        # reaches half the supply); transitions may not
+        for t, v in zip(nldm.TABLES, (dr, df, tr, tf)):
+            if t.endswith("transition") and v <= 0:
+                raise sim.SimFailed(f"{cell} {corner.name}: CLK->Q {t} {v} s at {(i, j)}")
+            res.cq[t][i][j] = v * 1e9
+        if (i, j) == (0, 0):
+            res.caps["clk_rise"] = -qcr / vdd * 1e12
+            res.caps["clk_fall"] = qcf / vdd * 1e12
+    steps: dict[int, dict[int, list[float]]] = {}
+    for f in sim.records(out, "bstep", 6):
+        try:
+            n, k = int(f[0]), int(float(f[1]))
+        except ValueError as e:
+            raise sim.SimFailed(f"unparsed bisection step {f}") from e
+        if not 0 <= n < len(plans) or k in steps.setdefault(n, {}):
+            raise sim.SimFailed(f"unexpected bisection step {f}")
+        steps[n][k] = [sim.number(x) for x in f[2:]]
+    ends = sim.indexed_records(out, "bend", 3, len(plans), "bisection end")
+    nk = len(CONSTRAINT_SLEWS_NS)
+    for kind in CONSTRAINT_KINDS:
+        res.constraints[kind] = [[float("nan")] * nk for _ in range(nk)]
+    for n, b in enumerate(plans):
+        got = steps.get(n, {})
+        trials = [got[k] for k in sorted(got)]
+        if sorted(got) != list(range(len(got))):
+            raise Undecided(f"bisection {b.key}: trials {sorted(got)}")
+        x = replay(b, trials, tuple(sim.number(v) for v in ends[n]), vdd)
+        kind = b.key[0]
+        if kind in CONSTRAINT_KINDS:
+            res.constraints[kind][b.key[1]][b.key[2]] = x
+        else:
+            res.mpw_each[b.key] = x
+    for kind in MPW_KINDS:
+        res.mpw[kind] = [greatest_width([res.mpw_each[(kind, new, j)] for new in (0, 1)])
+                         if all((kind, new, j) in res.mpw_each for new in (0, 1)) else float("nan")
+                         for j in range(len(MPW_SLEWS_NS))]
+    leak = sim.indexed_records(out, "leak", 3, len(LEAK_STATES), "leakage state")
+    for (a, c, q), (il, ql) in zip(LEAK_STATES, leak):
+        il, ql = sim.number(il), sim.number(ql)
+        if (ql > (1 - VALID) * vdd) != bool(q) or (ql < VALID * vdd) != (not q):
+            raise sim.SimFailed(f"{cell} {corner.name}: Q is {ql} V in leakage state {when(a, c, q)}")
+        # the branch current of a supply that delivers current is negative
+        res.leakage_pw[when(a, c, q)] = -il * vdd * 1e12
+    ac = sim.records(out, "ac", 4)
+    if len(ac) != 1:
+        raise sim.SimFailed(f"{cell} {corner.name}: {len(ac)} AC result lines")
+    b0, b1, y0, y1 = (bench.cap_from_ac(sim.number(x)) * 1e12 for x in ac[0])
+    res.caps["bias"] = (b0 + b1) / 2
+    res.caps["y"] = (y0 + y1) / 2
+    for what, v in list(res.caps.items()) + list(res.leakage_pw.items()):
+        if not v > 0:
+            raise sim.SimFailed(f"{cell} {corner.name}: {what} is {v}")
+    return res
+
+
+def run_corner(dut: bench.Dut, corner: Corner, bias: float, work: Path, slews_ns=None,
+               loads_pf=None, plans: list[Bisection] | None = None) -> SeqChar:
+    """The whole corner in one ngspice session (the grid of nldm.grid unless given)."""
+    grid_slews, grid_loads = nldm.grid(dut.cell)
+    slews_ns = tuple(grid_slews if slews_ns is None else slews_ns)
+    loads_pf = tuple(grid_loads if loads_pf is None else loads_pf)
+    plans = bisections() if plans is None else plans
+    text = deck(dut, corner, bias, slews_ns, loads_pf, plans)
+    out = sim.run(text, work, f"seq_{corner.name}",
+                  {"static.cir": seqbench.static_deck(dut, corner, bias)})
+    return parse(out, dut.cell, corner, bias, slews_ns, loads_pf, plans)
+
+
+# --------------------------------------------------------------------------- Liberty
+NOTES = (
+    "ff: the flop samples the internal node D, the stage A->N1 and the inverter N1->D "
+    "after A (A to D does not invert), so next_state names A, the pin the user drives",
+    "setup_rising and hold_rising sit on A for the same reason: D cannot be named in "
+    "Liberty, and the stage delay A->D lies inside each constraint",
+    "setup/hold: least passing separation of a bisection (irtick.char.seqchar); pass: "
+    f"Q right {CHECK_NS:g} ns after CLK and CLK->Q within {PUSHOUT * 100:g}% of a long setup",
+    "min_pulse_width: least width that still stores the new value, the greater of "
+    "new value 0 and 1",
+)
+
+
+def cell_view(res: SeqChar, area: float) -> liberty.CellView:
+    """The Liberty figures of the tap at one corner; every constraint and pulse
+    width must have been measured (a run on part of the bisections writes none)."""
+    missing = [f"{k}[{i}][{j}]" for k, rows in res.constraints.items() for i, r in enumerate(rows)
+               for j, v in enumerate(r) if v != v]
+    missing += [f"{k}[{j}]" for k, row in res.mpw.items() for j, v in enumerate(row) if v != v]
+    if missing or set(res.constraints) != set(CONSTRAINT_KINDS) or set(res.mpw) != set(MPW_KINDS):
+        raise sim.SimFailed(f"{res.cell} {res.corner.name}: not measured: {missing or 'tables'}")
+    slews, loads = res.slews_ns, res.loads_pf
+    c = res.caps
+    pins = {
+        "A": liberty.PinView("A", "input", (c["a_rise"] + c["a_fall"]) / 2, c["a_rise"], c["a_fall"],
+                             max_transition=nldm.greatest(slews)),
+        "BIAS": liberty.PinView("BIAS", "input", c["bias"]),
+        "CLK": liberty.PinView("CLK", "input", (c["clk_rise"] + c["clk_fall"]) / 2, c["clk_rise"],
+                               c["clk_fall"], max_transition=nldm.greatest(slews), clock=True),
+        "Q": liberty.PinView("Q", "output", 0.0, function="IQ",
+                             max_capacitance=nldm.greatest(loads), min_capacitance=nldm.least(loads)),
+        "Y": liberty.PinView("Y", "output", 0.0, function="A", max_capacitance=nldm.greatest(loads),
+                             min_capacitance=nldm.least(loads), intrinsic_capacitance=c["y"]),
+    }
+    arcs = [liberty.Arc("A", "Y", "positive_unate", slews, loads, {t: res.ay[t] for t in liberty.TABLES}),
+            liberty.Arc("CLK", "Q", None, slews, loads, {t: res.cq[t] for t in liberty.TABLES},
+                        timing_type="rising_edge")]
+    k = CONSTRAINT_SLEWS_NS
+    cons = [liberty.Constraint("A", "CLK", f"{what}_rising", k, k,
+                               {"rise_constraint": res.constraints[f"{what}_rise"],
+                                "fall_constraint": res.constraints[f"{what}_fall"]})
+            for what in ("setup", "hold")]
+    cons.append(liberty.Constraint("CLK", "CLK", "min_pulse_width", MPW_SLEWS_NS, None,
+                                   {"rise_constraint": [list(res.mpw["mpw_high"])],
+                                    "fall_constraint": [list(res.mpw["mpw_low"])]}))
+    leak = dict(res.leakage_pw)
+    return liberty.CellView(res.cell, area, leak, sum(leak.values()) / len(leak), pins, arcs,
+                            {"VDD": "primary_power", "VSS": "primary_ground"},
+                            ff=liberty.Flop("IQ", "IQN", "CLK", "A"), constraints=cons,
+                            notes=list(NOTES))
+
+
+def library_info(cell: str, corner: Corner, bias: float, name: str) -> liberty.LibraryInfo:
+    return liberty.LibraryInfo(
+        name, corner.vdd, corner.temp,
+        f"irtick char: {cell} at BIAS {bias:.3f} V, {corner.model_section}, ngspice on the "
+        "klayout-pex 2.5D netlist; linear input ramps (20-80% slew); setup, hold and minimum "
+        "pulse width by bisection (irtick.char.seqchar); A and CLK capacitance from the charge "
+        f"of a full swing, BIAS and Y capacitance small-signal at {bench.AC_FREQ_HZ:g} Hz; "
+        "leakage from VDD by state of A, CLK and the stored Q")
