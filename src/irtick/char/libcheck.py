@@ -27,11 +27,18 @@ class LibertyCheckFailed(AssertionError):
     """A Liberty gate found a fault."""
 
 
-def sta_read(lib: Path, cell: str, arcs: bool = True) -> str:
+# The timing arcs OpenSTA must report for a sequential cell (irt_tdctap_1's
+# Liberty): (from, to, role) as `report_lib_cell` prints them.
+SEQUENTIAL_ARCS = (("CLK", "A", "setup"), ("CLK", "A", "hold"), ("CLK", "CLK", "width"),
+                   ("CLK", "Q", "Reg Clk to Q"), ("A", "Y", "combinational"))
+
+
+def sta_read(lib: Path, cell: str, arcs: bool = True, expect=()) -> str:
     """Read `lib` with OpenSTA and report the cell.  Fails (raises) on a missing
     file, a non-zero exit, any output line with 'Warning' or 'Error' in it, or a
     report that does not list the cell's pins and its timing arcs (arcs=False:
-    a cell without arcs, whose report must list none)."""
+    a cell without arcs, whose report must list none; `expect`: (from, to, role)
+    arcs that the report must list, e.g. SEQUENTIAL_ARCS)."""
     lib = Path(lib)
     if not lib.is_file():
         raise liberty.LibertyError(f"Liberty file missing: {lib}")
@@ -50,16 +57,29 @@ def sta_read(lib: Path, cell: str, arcs: bool = True) -> str:
         except subprocess.TimeoutExpired as e:
             raise LibertyCheckFailed(f"OpenSTA timed out on {lib}") from e
     out = proc.stdout + proc.stderr
-    fails = sta_verdict(proc.returncode, out, cell, arcs)
+    fails = sta_verdict(proc.returncode, out, cell, arcs, expect)
     if fails:
         raise LibertyCheckFailed(f"OpenSTA on {lib}: " + "; ".join(fails))
     return out
 
 
-def sta_verdict(returncode: int, out: str, cell: str, arcs: bool = True) -> list[str]:
+def reported_arcs(out: str) -> set[tuple[str, str, str]]:
+    """(from, to, role) of each arc in the `Timing arcs` section of report_lib_cell."""
+    if "Timing arcs" not in out:
+        return set()
+    got, lines = set(), out.split("Timing arcs", 1)[1].splitlines()
+    for k, ln in enumerate(lines):
+        m = re.fullmatch(r" (\S+) -> (\S+)", ln)
+        if m and k + 1 < len(lines) and lines[k + 1].startswith("  "):
+            got.add((m.group(1), m.group(2), lines[k + 1].strip()))
+    return got
+
+
+def sta_verdict(returncode: int, out: str, cell: str, arcs: bool = True, expect=()) -> list[str]:
     """Faults in an OpenSTA run that read a Liberty file and reported `cell`:
     a non-zero exit, any line with Warning or Error (any case), no cell report,
-    no timing arcs in it (arcs=False: any timing arc in it)."""
+    no timing arcs in it (arcs=False: any timing arc in it), an arc of `expect`
+    that the report does not list."""
     fails = []
     if returncode != 0:
         fails.append(f"exit {returncode}")
@@ -67,6 +87,9 @@ def sta_verdict(returncode: int, out: str, cell: str, arcs: bool = True) -> list
               if "warning" in ln.lower() or "error" in ln.lower()][:5]
     if not re.search(rf"^Cell {re.escape(cell)}$", out, re.M) or ("Timing arcs" in out) != arcs:
         fails.append(f"no report of cell {cell}" + ("" if arcs else " without timing arcs"))
+    missing = sorted(set(expect) - reported_arcs(out))
+    if missing:
+        fails.append(f"arcs not reported: {missing}")
     return fails
 
 

@@ -6,23 +6,25 @@ crossings, slews 20-80% of the supply, as bench.py):
 
 - A->Y: as nldm.py, one transient per (A slew, Y load) of the cell's grid with
   a rising then a falling edge on A; CLK held low, Q loaded with the first load.
-- CLK->Q (rising_edge): one transient per (CLK slew, Q load) of the same grid:
-  a clock pulse stores 0, A rises, a pulse stores 1 (cell_rise, rise_transition),
-  A falls, a pulse stores 0 (cell_fall, fall_transition).  A's edges lie
-  SETTLE_NS before the clock edge that samples them (a long setup), A slew
+- CLK->Q (rising_edge): one transient per (CLK slew, Q load), CLK_SLEWS_NS x
+  the cell's loads: a clock pulse stores 0, A rises, a pulse stores 1
+  (cell_rise, rise_transition), A falls, a pulse stores 0 (cell_fall,
+  fall_transition).  In every run A moves only while CLK is steady, AFTER_NS
+  after a clock edge's ramp has ended; its edges lie SETTLE_NS before the clock
+  edge that samples them (a long setup), A slew
   DATA_SLEW_NS, Y loaded with the first load.  Q must sit at its old rail before
   each sampling edge and settle within bench.SETTLED of the new one.
 - Setup and hold (setup_rising, hold_rising on A related to CLK; rise_constraint
   for A rising, fall_constraint for A falling) over CONSTRAINT_SLEWS_NS (A slew)
-  x CONSTRAINT_SLEWS_NS (CLK slew), Q load CONSTRAINT_LOAD_PF, Y the first load.
+  x CONSTRAINT_CLK_SLEWS_NS (CLK slew), Q load CONSTRAINT_LOAD_PF, Y the first load.
   A first clock pulse stores the value opposite to the one the measured clock
   edge must store.  Setup: A moves to the new value at `s` before the clock
   edge.  Hold: A moves to the value to be stored long before the edge (SETTLE_NS
   plus the hold bounds), and moves away again at `h` after the edge.  A trial
   passes when Q lies within VALID of the stored value's rail CHECK_NS after the
-  clock edge, and its CLK->Q delay is at most (1 + PUSHOUT) times that of the
-  trial at the upper bound (the reference trial: a long setup, or a late
-  hold), or that delay plus PUSHOUT_MIN_NS, whichever is later (at slow clock
+  clock edge, and its CLK->Q delay is at most that of the trial at the upper
+  bound plus PUSHOUT of it (the reference trial: a long setup, or a late
+  hold), or plus PUSHOUT_MIN_NS, whichever is more (at slow clock
   slews the 50%-50% CLK->Q delay is near zero: the flop switches before CLK
   reaches half the supply).  The constraint is the least passing separation found by a bisection
   of BISECT_STEPS steps between the bounds SETUP_BOUNDS_NS or HOLD_BOUNDS_NS;
@@ -64,8 +66,17 @@ from .seqbench import Run
 
 # Table sizes (the cost: about 100 table transients, 48 bisections of 14 or 15
 # transients and 8 leakage transients per corner).
-CONSTRAINT_SLEWS_NS = (0.0186, 0.6408, 2.5074)   # first, middle and last of nldm.SLEWS_NS
-MPW_SLEWS_NS = CONSTRAINT_SLEWS_NS
+# A slews of the setup and hold tables: the first, middle and last of nldm.SLEWS_NS.
+CONSTRAINT_SLEWS_NS = (0.0186, 0.6408, 2.5074)
+# CLK slews: the first four of nldm.SLEWS_NS for CLK->Q, and three of them for
+# setup, hold and pulse width; CLK's max_transition is the greatest.  A trial of
+# the whole grid on the hand-written schematic (docs/irt_tdctap_1.md, section
+# "Liberty") found the flop unfit for slower clocks: at a CLK slew of 2.5074 ns Q
+# changed on a slow falling clock edge, and at 0.6408 ns a low pulse whose 50% width
+# was the bisection's lower bound (0.02 ns) still stored the new value.
+CLK_SLEWS_NS = nldm.SLEWS_NS[:4]
+CONSTRAINT_CLK_SLEWS_NS = (0.0186, 0.174, 0.3294)
+MPW_SLEWS_NS = CONSTRAINT_CLK_SLEWS_NS
 DATA_SLEW_NS = nldm.SLEWS_NS[0]                  # A slew of the CLK->Q, pulse-width and leakage runs
 CONSTRAINT_LOAD_PF = nldm.LOADS_PF_BY_DRIVE[1][1]  # Q load of constraint and pulse-width runs
 # Bisection rules.
@@ -135,7 +146,7 @@ def constraint_plan(kind: str, a_slew: float, c_slew: float, key) -> Bisection:
         lo, hi = SETUP_BOUNDS_NS
         new = 1 if rising else 0
         old = 1 - new
-        e3 = max(e2 + rc + GAP_NS, e1 + rc / 2 + AFTER_NS + ra / 2 + hi)
+        e3 = max(e2 + rc + GAP_NS, e2 + rc / 2 + AFTER_NS + ra / 2 + hi)
         a = (old, new, new)
         ea = (e3 - hi, e3 + hi + 10.0)          # ea1 is moved: e3 - x
         vary, base, sign = "ea1", e3, -1
@@ -144,7 +155,7 @@ def constraint_plan(kind: str, a_slew: float, c_slew: float, key) -> Bisection:
         # hold_rise: A rises after the edge, so the edge must store 0
         new = 0 if rising else 1
         old = 1 - new
-        ea1 = e1 + rc / 2 + AFTER_NS + ra / 2
+        ea1 = e2 + rc / 2 + AFTER_NS + ra / 2
         e3 = max(e2 + rc + GAP_NS, ea1 + ra + SETTLE_NS - lo)
         a = (old, new, old)
         ea = (ea1, e3 + hi)                      # ea2 is moved: e3 + x
@@ -229,7 +240,7 @@ def bisections() -> list[Bisection]:
     out = []
     for kind in CONSTRAINT_KINDS:
         for i, sa in enumerate(CONSTRAINT_SLEWS_NS):
-            for j, sc in enumerate(CONSTRAINT_SLEWS_NS):
+            for j, sc in enumerate(CONSTRAINT_CLK_SLEWS_NS):
                 out.append(constraint_plan(kind, sa, sc, (kind, i, j)))
     for kind in MPW_KINDS:
         for new in (0, 1):
@@ -277,7 +288,7 @@ def _bisection_lines(n: int, b: Bisection, vdd: float) -> list[str]:
 
 
 def deck(dut: bench.Dut, corner: Corner, bias: float, slews_ns, loads_pf,
-         plans: list[Bisection]) -> str:
+         plans: list[Bisection], clk_slews_ns=CLK_SLEWS_NS) -> str:
     vdd = corner.vdd
     mid, lo, hi = (x * vdd for x in (bench.DELAY_THRESHOLD, bench.SLEW_LOW, bench.SLEW_HIGH))
     L = bench.header(f"irtick sequential {dut.cell} {corner.lib_suffix} bias {bias} V", dut, corner)
@@ -291,7 +302,7 @@ def deck(dut: bench.Dut, corner: Corner, bias: float, slews_ns, loads_pf,
             L += [f"meas tran qr integ i(Va) from={p1:.9g} to={t3 * 1e-9:.9g}",
                   f"meas tran qf integ i(Va) from={t3 * 1e-9:.9g} to={tend * 1e-9:.9g}",
                   f"echo \"IRT ay {i} {j} $&dr $&df $&tr $&tf $&qr $&qf $&yh $&yl\"", "destroy all"]
-    for i, s in enumerate(slews_ns):
+    for i, s in enumerate(clk_slews_ns):
         for j, c in enumerate(loads_pf):
             run, t = cq_run(s, c)
             L += seqbench.alter(_levels(run, vdd)) + ["reset", seqbench.tran(run.stop)]
@@ -329,6 +340,7 @@ class SeqChar:
     bias: float
     slews_ns: tuple[float, ...]
     loads_pf: tuple[float, ...]
+    clk_slews_ns: tuple[float, ...]
     ay: dict[str, list[list[float]]] = field(default_factory=dict)
     cq: dict[str, list[list[float]]] = field(default_factory=dict)
     # {"setup_rise": [[..]]} over [A slew][CLK slew]
@@ -421,14 +433,15 @@ def _grid_records(out: str, tag: str, nfields: int, ns: int, nl: int, what: str)
 
 
 def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
-          plans: list[Bisection]) -> SeqChar:
+          plans: list[Bisection], clk_slews_ns=CLK_SLEWS_NS) -> SeqChar:
     """Read the session's output; every result must be there and pass its checks."""
     vdd = corner.vdd
     ns, nl = len(slews_ns), len(loads_pf)
-    res = SeqChar(cell, corner, bias, tuple(slews_ns), tuple(loads_pf))
+    nc = len(clk_slews_ns)
+    res = SeqChar(cell, corner, bias, tuple(slews_ns), tuple(loads_pf), tuple(clk_slews_ns))
     for t in nldm.TABLES:
         res.ay[t] = [[0.0] * nl for _ in range(ns)]
-        res.cq[t] = [[0.0] * nl for _ in range(ns)]
+        res.cq[t] = [[0.0] * nl for _ in range(nc)]
     for (i, j), (dr, df, tr, tf, qr, qf, yh, yl) in _grid_records(out, "ay", 10, ns, nl, "A->Y").items():
         if yh < (1 - bench.SETTLED) * vdd or yl > bench.SETTLED * vdd:
             raise sim.SimFailed(f"{cell} {corner.name}: Y not settled at A->Y point {(i, j)}")
@@ -439,7 +452,7 @@ def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
         if (i, j) == (0, 0):
             res.caps["a_rise"] = -qr / vdd * 1e12
             res.caps["a_fall"] = qf / vdd * 1e12
-    for (i, j), (dr, df, tr, tf, qcr, qcf, q0, q1, q2) in _grid_records(out, "cq", 11, ns, nl,
+    for (i, j), (dr, df, tr, tf, qcr, qcf, q0, q1, q2) in _grid_records(out, "cq", 11, nc, nl,
                                                                      "CLK->Q").items():
         if q0 > bench.SETTLED * vdd or q1 < (1 - bench.SETTLED) * vdd or q2 > bench.SETTLED * vdd:
             raise sim.SimFailed(f"{cell} {corner.name}: Q not at 0, 1, 0 at CLK->Q point {(i, j)} "
@@ -463,9 +476,9 @@ def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
             raise sim.SimFailed(f"unexpected bisection step {f}")
         steps[n][k] = [sim.number(x) for x in f[2:]]
     ends = sim.indexed_records(out, "bend", 3, len(plans), "bisection end")
-    nk = len(CONSTRAINT_SLEWS_NS)
     for kind in CONSTRAINT_KINDS:
-        res.constraints[kind] = [[float("nan")] * nk for _ in range(nk)]
+        res.constraints[kind] = [[float("nan")] * len(CONSTRAINT_CLK_SLEWS_NS)
+                                 for _ in CONSTRAINT_SLEWS_NS]
     for n, b in enumerate(plans):
         got = steps.get(n, {})
         trials = [got[k] for k in sorted(got)]
@@ -501,16 +514,17 @@ def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
 
 
 def run_corner(dut: bench.Dut, corner: Corner, bias: float, work: Path, slews_ns=None,
-               loads_pf=None, plans: list[Bisection] | None = None) -> SeqChar:
+               loads_pf=None, plans: list[Bisection] | None = None,
+               clk_slews_ns=CLK_SLEWS_NS) -> SeqChar:
     """The whole corner in one ngspice session (the grid of nldm.grid unless given)."""
     grid_slews, grid_loads = nldm.grid(dut.cell)
     slews_ns = tuple(grid_slews if slews_ns is None else slews_ns)
     loads_pf = tuple(grid_loads if loads_pf is None else loads_pf)
     plans = bisections() if plans is None else plans
-    text = deck(dut, corner, bias, slews_ns, loads_pf, plans)
+    text = deck(dut, corner, bias, slews_ns, loads_pf, plans, clk_slews_ns)
     out = sim.run(text, work, f"seq_{corner.name}",
                   {"static.cir": seqbench.static_deck(dut, corner, bias)})
-    return parse(out, dut.cell, corner, bias, slews_ns, loads_pf, plans)
+    return parse(out, dut.cell, corner, bias, slews_ns, loads_pf, plans, clk_slews_ns)
 
 
 # --------------------------------------------------------------------------- Liberty
@@ -541,17 +555,16 @@ def cell_view(res: SeqChar, area: float) -> liberty.CellView:
                              max_transition=nldm.greatest(slews)),
         "BIAS": liberty.PinView("BIAS", "input", c["bias"]),
         "CLK": liberty.PinView("CLK", "input", (c["clk_rise"] + c["clk_fall"]) / 2, c["clk_rise"],
-                               c["clk_fall"], max_transition=nldm.greatest(slews), clock=True),
+                               c["clk_fall"], max_transition=nldm.greatest(res.clk_slews_ns), clock=True),
         "Q": liberty.PinView("Q", "output", 0.0, function="IQ",
                              max_capacitance=nldm.greatest(loads), min_capacitance=nldm.least(loads)),
         "Y": liberty.PinView("Y", "output", 0.0, function="A", max_capacitance=nldm.greatest(loads),
                              min_capacitance=nldm.least(loads), intrinsic_capacitance=c["y"]),
     }
     arcs = [liberty.Arc("A", "Y", "positive_unate", slews, loads, {t: res.ay[t] for t in liberty.TABLES}),
-            liberty.Arc("CLK", "Q", None, slews, loads, {t: res.cq[t] for t in liberty.TABLES},
+            liberty.Arc("CLK", "Q", None, res.clk_slews_ns, loads, {t: res.cq[t] for t in liberty.TABLES},
                         timing_type="rising_edge")]
-    k = CONSTRAINT_SLEWS_NS
-    cons = [liberty.Constraint("A", "CLK", f"{what}_rising", k, k,
+    cons = [liberty.Constraint("A", "CLK", f"{what}_rising", CONSTRAINT_SLEWS_NS, CONSTRAINT_CLK_SLEWS_NS,
                                {"rise_constraint": res.constraints[f"{what}_rise"],
                                 "fall_constraint": res.constraints[f"{what}_fall"]})
             for what in ("setup", "hold")]
