@@ -1,0 +1,372 @@
+"""The sequential characterisation's rules, parsers and Liberty gates on made-up
+inputs (no simulation): bisection replay, the pulse-width worst case, the
+pushout limit, garbled or missing session output, the ff and check groups of
+the Liberty reader and comparison, and the OpenSTA verdict on the check arcs."""
+from __future__ import annotations
+
+import copy
+import dataclasses
+
+import pytest
+
+from irtick.char import libcheck, nldm, seqchar, sim
+from irtick.corners import CORNERS
+from irtick.views import liberty
+
+TT = CORNERS["tt"]
+VDD = TT.vdd
+CELL = "irt_tdctap_1"
+
+
+# --------------------------------------------------------------------------- made-up sessions
+def _small(b: seqchar.Bisection, steps: int = 4) -> seqchar.Bisection:
+    return dataclasses.replace(b, steps=steps)
+
+
+def _plans(steps: int = 4) -> list[seqchar.Bisection]:
+    """Every bisection of the rule, with fewer steps."""
+    return [_small(b, steps) for b in seqchar.bisections()]
+
+
+def _trials(b: seqchar.Bisection, limit_ns: float, dref_s: float = 1e-10) -> tuple[list, tuple]:
+    """The trials a bisection makes on a cell whose limit is limit_ns (x >= limit passes)."""
+    lo, hi = seqchar._sig6(b.lo * 1e-9), seqchar._sig6(b.hi * 1e-9)
+    rows = []
+    old = 0.0 if b.new else VDD
+    for k in range(b.steps + 2):
+        x = hi if k == 0 else lo if k == 1 else seqchar._sig6((lo + hi) / 2)
+        ok = x >= limit_ns * 1e-9
+        qv = (VDD if b.new else 0.0) if ok else old
+        rows.append([x, old, qv, dref_s if ok else seqchar.NO_DELAY_S])
+        if k >= 2:
+            if ok:
+                hi = x
+            else:
+                lo = x
+    return rows, (lo, hi)
+
+
+def fake_out(plans, limits: dict | None = None, drop: str | None = None, garble: str | None = None) -> str:
+    """A session's IRT lines for a 1x1 grid, one CLK slew, and `plans`."""
+    limits = limits or {}
+    L = ["IRT ay 0 0 3e-10 2e-10 5e-11 4e-11 -4e-18 4e-18 1.2 0",
+         "IRT cq 0 0 1e-10 1.2e-10 3e-11 2e-11 -6e-18 6e-18 0 1.2 0"]
+    for n, b in enumerate(plans):
+        rows, end = _trials(b, limits.get(b.key, 0.3))
+        for k, (x, qo, qv, dq) in enumerate(rows):
+            L.append(f"IRT bstep {n} {k} {x:.6g} {qo:.6g} {qv:.6g} {dq:.6g}")
+        L.append(f"IRT bend {n} {end[0]:.6g} {end[1]:.6g}")
+    for n, (a, c, q) in enumerate(seqchar.LEAK_STATES):
+        L.append(f"IRT leak {n} -{(n + 1) * 1e-10:.6g} {VDD if q else 0.0}")
+    L.append("IRT ac -1e-11 -1e-11 -2e-11 -2e-11")
+    text = "\n".join(L) + "\n"
+    if drop:
+        text = "\n".join(x for x in text.splitlines() if not x.startswith(drop)) + "\n"
+    if garble:
+        text = text.replace(garble, garble.replace("e", "x", 1), 1)
+    return text
+
+
+def _parse(text, plans):
+    return seqchar.parse(text, CELL, TT, 0.7, (0.0186,), (0.001,), plans, clk_slews_ns=(0.0186,))
+
+
+def test_made_up_session_parses_and_gives_the_limits():
+    plans = _plans()
+    res = _parse(fake_out(plans), plans)
+    assert res.ay["cell_rise"] == [[pytest.approx(0.3)]]
+    assert res.cq["cell_fall"] == [[pytest.approx(0.12)]]
+    # with 4 steps between -0.5 and 2.0 ns the least passing x above 0.3 ns is 0.4375
+    assert res.constraints["setup_rise"][0][0] == pytest.approx(0.4375)
+    assert len(res.leakage_pw) == 8 and res.caps["bias"] > 0
+
+
+@pytest.mark.parametrize("drop", ["IRT ay", "IRT cq", "IRT bend 3", "IRT bstep 5 2", "IRT leak 7", "IRT ac"])
+def test_missing_result_line_fails(drop):
+    plans = _plans()
+    with pytest.raises(sim.SimFailed):
+        _parse(fake_out(plans, drop=drop), plans)
+
+
+@pytest.mark.parametrize("garble", ["3e-10", "-1e-11", "IRT leak 2 -3e-10"])
+def test_unparsed_number_fails(garble):
+    plans = _plans()
+    with pytest.raises(sim.SimFailed):
+        _parse(fake_out(plans, garble=garble), plans)
+
+
+def test_repeated_result_line_fails():
+    plans = _plans()
+    text = fake_out(plans)
+    with pytest.raises(sim.SimFailed):
+        _parse(text + text.splitlines()[0] + "\n", plans)
+
+
+# --------------------------------------------------------------------------- bisection replay
+def _one(kind="setup_rise"):
+    return _small([b for b in seqchar.bisections() if b.key[0] == kind][0])
+
+
+def test_replay_follows_the_rule():
+    b = _one()
+    rows, end = _trials(b, 0.3)
+    assert seqchar.replay(b, rows, end, VDD) == pytest.approx(0.4375)
+
+
+def test_undecided_when_the_upper_bound_fails():
+    b = _one()
+    rows, end = _trials(b, 5.0)            # nothing passes
+    with pytest.raises(seqchar.Undecided, match="upper"):
+        seqchar.replay(b, rows, end, VDD)
+
+
+def test_undecided_when_the_lower_bound_passes():
+    b = _one()
+    rows, end = _trials(b, -5.0)           # everything passes
+    with pytest.raises(seqchar.Undecided, match="lower"):
+        seqchar.replay(b, rows, end, VDD)
+
+
+def test_undecided_on_a_trial_off_the_midpoint_or_a_missing_trial():
+    b = _one()
+    rows, end = _trials(b, 0.3)
+    moved = copy.deepcopy(rows)
+    moved[3][0] *= 1.01
+    with pytest.raises(seqchar.Undecided, match="trial 3"):
+        seqchar.replay(b, moved, end, VDD)
+    with pytest.raises(seqchar.Undecided, match="trials"):
+        seqchar.replay(b, rows[:-1], end, VDD)
+    with pytest.raises(seqchar.Undecided, match="ended"):
+        seqchar.replay(b, rows, (end[0], end[1] * 1.01), VDD)
+
+
+def test_a_trial_whose_q_did_not_hold_the_old_value_fails():
+    b = _one()
+    rows, end = _trials(b, 0.3)
+    rows[2][1] = VDD / 2
+    with pytest.raises(sim.SimFailed, match="old value"):
+        seqchar.replay(b, rows, end, VDD)
+
+
+def test_a_right_value_without_a_delay_fails():
+    b = _one()
+    rows, end = _trials(b, 0.3)
+    rows[0][3] = seqchar.NO_DELAY_S
+    with pytest.raises(sim.SimFailed, match="no CLK->Q"):
+        seqchar.replay(b, rows, end, VDD)
+
+
+@pytest.mark.parametrize("factor,passes", [(1.0, True), (1.099, True), (1.101, False)])
+def test_pushout_limit_relative_term(factor, passes):
+    b = _one()
+    dref = 2e-10                                   # 10% = 20 ps > the 10 ps floor
+    assert seqchar.judge(b, 0.0, VDD, dref * factor, seqchar.pushout_limit(dref), VDD) == passes
+
+
+@pytest.mark.parametrize("extra_ps,passes", [(9.9, True), (10.1, False)])
+def test_pushout_limit_floor_term(extra_ps, passes):
+    b = _one()
+    dref = 2e-11                                   # 10% = 2 ps < the 10 ps floor
+    assert seqchar.judge(b, 0.0, VDD, dref + extra_ps * 1e-12, seqchar.pushout_limit(dref), VDD) == passes
+    neg = -3e-11                                   # a negative reference: the floor again
+    assert seqchar.judge(b, 0.0, VDD, neg + extra_ps * 1e-12, seqchar.pushout_limit(neg), VDD) == passes
+
+
+@pytest.mark.parametrize("qv,passes", [(VDD * 0.91, True), (VDD * 0.89, False)])
+def test_value_within_valid_of_the_rail(qv, passes):
+    b = _one()                                     # stores 1
+    assert b.new == 1
+    assert seqchar.judge(b, 0.0, qv, 1e-10, None, VDD) == passes
+    h = _one("setup_fall")                         # stores 0
+    assert seqchar.judge(h, VDD, VDD - qv, 1e-10, None, VDD) == passes
+
+
+# --------------------------------------------------------------------------- greatest pulse width
+@pytest.mark.parametrize("widths", [[0.05, 0.08], [0.08, 0.05]])
+def test_greatest_width_both_orders(widths):
+    assert seqchar.greatest_width(widths) == 0.08
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.6), (0.6, 0.2)])
+def test_written_pulse_width_is_the_greater_of_the_two_new_values(order):
+    """The limit of new value 0 and of new value 1 differ; either order, the
+    greater is written."""
+    plans = _plans(6)
+    limits = {b.key: (order[0] if b.key[1] == 0 else order[1]) for b in plans if b.key[0] == "mpw_high"}
+    res = _parse(fake_out(plans, limits), plans)
+    each = [res.mpw_each[("mpw_high", new, 0)] for new in (0, 1)]
+    assert each[0] != each[1]
+    assert res.mpw["mpw_high"][0] == max(each)
+
+
+def test_leakage_state_that_lost_q_fails():
+    plans = _plans()
+    text = fake_out(plans).replace(f"IRT leak 1 -2e-10 {VDD}", "IRT leak 1 -2e-10 0.5")
+    with pytest.raises(sim.SimFailed, match="leakage state"):
+        _parse(text, plans)
+
+
+def test_cell_view_refuses_a_part_run():
+    plans = [b for b in _plans() if b.key[0] != "hold_fall"]
+    res = _parse(fake_out(plans), plans)
+    with pytest.raises(sim.SimFailed, match="not measured"):
+        seqchar.cell_view(res, 10.0)
+
+
+# --------------------------------------------------------------------------- Liberty groups
+def _view():
+    plans = _plans()
+    res = _parse(fake_out(plans, {b.key: 0.1 + 0.01 * n for n, b in enumerate(plans)}), plans)
+    return seqchar.cell_view(res, 20.0)
+
+
+def _write(tmp_path, v, name="x.lib"):
+    info = seqchar.library_info(CELL, TT, 0.7, f"{CELL}_tt")
+    return liberty.write(tmp_path / name, info, [v])
+
+
+def test_round_trip_keeps_every_group(tmp_path):
+    v = _view()
+    back = liberty.read_cell(_write(tmp_path, v), CELL)
+    assert libcheck.compare_views(v, back) == []
+    assert back.ff == liberty.Flop("IQ", "IQN", "CLK", "A")
+    assert back.pins["CLK"].clock and not back.pins["A"].clock
+    assert {(k.pin, k.timing_type) for k in back.constraints} == {
+        ("A", "setup_rising"), ("A", "hold_rising"), ("CLK", "min_pulse_width")}
+    assert sorted((a.related, a.output, a.timing_type) for a in back.arcs) == [
+        ("A", "Y", "combinational"), ("CLK", "Q", "rising_edge")]
+
+
+def test_reference_delays_take_the_combinational_arc_only(tmp_path):
+    v = _view()
+    for n, a in enumerate(v.arcs):
+        a.index_1, a.index_2 = (0.0186, 0.0966), (0.001, 0.0234)
+        a.tables = {t: [[0.1 + n, 0.2 + n], [0.3 + n, 0.4 + n]] for t in liberty.TABLES}
+    p = _write(tmp_path, v)
+    ay = [a for a in v.arcs if a.output == "Y"][0]
+    assert liberty.reference_delays(p, CELL) == {("A", "Y"): (ay.tables["cell_rise"][1][1],
+                                                               ay.tables["cell_fall"][1][1])}
+
+
+@pytest.mark.parametrize("mutate", [
+    lambda v: setattr(v, "ff", None),
+    lambda v: setattr(v.ff, "next_state", "Y"),
+    lambda v: setattr(v.pins["CLK"], "clock", False),
+    lambda v: v.constraints.pop(0),
+    lambda v: v.constraints[2].tables.pop("fall_constraint"),
+    lambda v: setattr(v.arcs[1], "timing_type", "falling_edge"),
+    lambda v: v.leakage.pop("A&CLK&Q"),
+])
+def test_missing_or_changed_group_fails_the_comparison(mutate):
+    ref = _view()
+    new = copy.deepcopy(ref)
+    mutate(new)
+    assert libcheck.compare_views(ref, new)
+    assert libcheck.compare_views(new, ref)
+
+
+@pytest.mark.parametrize("kind", ["setup_rising", "hold_rising", "min_pulse_width"])
+@pytest.mark.parametrize("table", liberty.CONSTRAINT_TABLES)
+@pytest.mark.parametrize("factor,fails", [(1.0102, True), (0.9898, True), (1.0098, False)])
+def test_one_check_entry_just_past_one_percent(kind, table, factor, fails):
+    ref = _view()
+    new = copy.deepcopy(ref)
+    k = [c for c in new.constraints if c.timing_type == kind][0]
+    assert abs(k.tables[table][0][0]) * libcheck.REGEN_REL > libcheck.REGEN_ABS_NS
+    k.tables[table][0][0] *= factor
+    out = libcheck.compare_views(ref, new)
+    assert bool(out) == fails, out
+    if fails:
+        assert len(out) == 1 and kind in out[0] and table in out[0]
+
+
+def test_setup_written_with_the_hold_values_fails_the_comparison():
+    ref = _view()
+    new = copy.deepcopy(ref)
+    setup = [c for c in new.constraints if c.timing_type == "setup_rising"][0]
+    hold = [c for c in new.constraints if c.timing_type == "hold_rising"][0]
+    setup.tables = copy.deepcopy(hold.tables)
+    assert libcheck.compare_views(ref, new)
+
+
+@pytest.mark.parametrize("old,new", [
+    ("ff (IQ, IQN) {", "ffx (IQ, IQN) {"),                      # no ff group read
+    ("timing_type : setup_rising;", "timing_type : setup_falling;"),
+])
+def test_reader_or_comparison_fails_on_a_changed_group(tmp_path, old, new):
+    v = _view()
+    p = _write(tmp_path, v)
+    text = p.read_text()
+    assert old in text
+    q = tmp_path / "changed.lib"
+    q.write_text(text.replace(old, new, 1))
+    try:
+        back = liberty.read_cell(q, CELL)
+    except liberty.LibertyError:
+        return
+    assert libcheck.compare_views(v, back)
+
+
+def test_reader_fails_on_a_short_constraint_row(tmp_path):
+    p = _write(tmp_path, _view())
+    text = p.read_text()
+    i = text.index("rise_constraint (irt_mpw_3)")
+    j = text.index("values ( \\\n", i) + len("values ( \\\n")
+    row_end = text.index('"', text.index('"', j) + 1)
+    row = text[j:row_end + 1]
+    short = row.rsplit(",", 1)[0] + '"'
+    q = tmp_path / "short.lib"
+    q.write_text(text[:j] + short + text[row_end + 1:])
+    with pytest.raises(liberty.LibertyError, match="values"):
+        liberty.read_cell(q, CELL)
+
+
+def test_reader_fails_on_a_missing_constraint_table(tmp_path):
+    p = _write(tmp_path, _view())
+    text = p.read_text()
+    i = text.index("timing_type : hold_rising;")
+    j = text.index("fall_constraint", i)
+    k = text.index("        }\n", j) + len("        }\n")
+    q = tmp_path / "cut.lib"
+    q.write_text(text[:j] + text[k:])
+    with pytest.raises(liberty.LibertyError, match="fall_constraint"):
+        liberty.read_cell(q, CELL)
+
+
+# --------------------------------------------------------------------------- OpenSTA verdict
+GOOD = ("Cell irt_tdctap_1\nLibrary x\n A input 0.00\n\nTiming arcs\n"
+        " CLK -> A\n  setup\n  ^ -> ^\n CLK -> A\n  hold\n  ^ -> ^\n CLK -> CLK\n  width\n  ^ -> v\n"
+        " CLK -> Q\n  Reg Clk to Q\n  ^ -> ^\n A -> Y\n  combinational\n  ^ -> ^\n")
+
+
+def test_sta_verdict_sequential_passes_on_the_full_report():
+    assert libcheck.sta_verdict(0, GOOD, CELL, expect=libcheck.SEQUENTIAL_ARCS) == []
+
+
+@pytest.mark.parametrize("cut", [" CLK -> A\n  setup\n", " CLK -> A\n  hold\n", " CLK -> CLK\n  width\n",
+                                 " CLK -> Q\n  Reg Clk to Q\n", " A -> Y\n  combinational\n"])
+def test_sta_verdict_fails_without_one_check_arc(cut):
+    out = GOOD.replace(cut, "")
+    assert libcheck.sta_verdict(0, out, CELL, expect=libcheck.SEQUENTIAL_ARCS)
+
+
+def test_opensta_reads_a_written_sequential_file_cleanly(tmp_path):
+    out = libcheck.sta_read(_write(tmp_path, _view()), CELL, expect=libcheck.SEQUENTIAL_ARCS)
+    assert " CLK input" in out and " Q output function=IQ" in out
+
+
+def test_opensta_gate_fails_on_an_unknown_constraint_template(tmp_path):
+    p = _write(tmp_path, _view())
+    q = tmp_path / "bad.lib"
+    q.write_text(p.read_text().replace("rise_constraint (irt_mpw_3)", "rise_constraint (irt_mpw_9)", 1))
+    with pytest.raises(libcheck.LibertyCheckFailed, match="Warning|Error"):
+        libcheck.sta_read(q, CELL, expect=libcheck.SEQUENTIAL_ARCS)
+
+
+def test_table_sizes_are_the_stated_ones():
+    """docs/irt_tdctap_1.md, section Liberty: 7x7 A->Y, 4x7 CLK->Q, 3x3 setup and
+    hold, 3 pulse widths; CLK's slews are the grid's first four."""
+    assert seqchar.CLK_SLEWS_NS == nldm.SLEWS_NS[:4]
+    assert set(seqchar.CONSTRAINT_CLK_SLEWS_NS) <= set(seqchar.CLK_SLEWS_NS)
+    assert set(seqchar.CONSTRAINT_SLEWS_NS) <= set(nldm.SLEWS_NS)
+    assert len(seqchar.bisections()) == 4 * 9 + 2 * 2 * 3
