@@ -37,7 +37,7 @@ def _trials(b: seqchar.Bisection, limit_ns: float, dref_s: float = 1e-10) -> tup
         x = hi if k == 0 else lo if k == 1 else seqchar._sig6((lo + hi) / 2)
         ok = x >= limit_ns * 1e-9
         qv = (VDD if b.new else 0.0) if ok else old
-        rows.append([x, old, qv, dref_s if ok else seqchar.NO_DELAY_S])
+        rows.append([x, old, qv, dref_s if ok else seqchar.NO_DELAY_S, 1.0 if ok else 0.0])
         if k >= 2:
             if ok:
                 hi = x
@@ -53,8 +53,8 @@ def fake_out(plans, limits: dict | None = None, drop: str | None = None, garble:
          "IRT cq 0 0 1e-10 1.2e-10 3e-11 2e-11 -6e-18 6e-18 0 1.2 0"]
     for n, b in enumerate(plans):
         rows, end = _trials(b, limits.get(b.key, 0.3))
-        for k, (x, qo, qv, dq) in enumerate(rows):
-            L.append(f"IRT bstep {n} {k} {x:.6g} {qo:.6g} {qv:.6g} {dq:.6g}")
+        for k, (x, qo, qv, dq, ok) in enumerate(rows):
+            L.append(f"IRT bstep {n} {k} {x:.6g} {qo:.6g} {qv:.6g} {dq:.6g} {ok:g}")
         L.append(f"IRT bend {n} {end[0]:.6g} {end[1]:.6g}")
     for n, (a, c, q) in enumerate(seqchar.LEAK_STATES):
         L.append(f"IRT leak {n} -{(n + 1) * 1e-10:.6g} {VDD if q else 0.0}")
@@ -138,6 +138,39 @@ def test_undecided_on_a_trial_off_the_midpoint_or_a_missing_trial():
         seqchar.replay(b, rows[:-1], end, VDD)
     with pytest.raises(seqchar.Undecided, match="ended"):
         seqchar.replay(b, rows, (end[0], end[1] * 1.01), VDD)
+
+
+def test_a_verdict_other_than_the_rule_fails_off_the_limit():
+    b = _one()
+    rows, end = _trials(b, 0.3)
+    flipped = copy.deepcopy(rows)
+    flipped[4][4] = 1.0 - flipped[4][4]
+    with pytest.raises(seqchar.Undecided, match="judged trial 4"):
+        seqchar.replay(b, flipped, end, VDD)
+    odd = copy.deepcopy(rows)
+    odd[4][4] = 0.5
+    with pytest.raises(seqchar.Undecided, match="verdict"):
+        seqchar.replay(b, odd, end, VDD)
+
+
+def test_a_verdict_on_the_limit_to_six_digits_stands():
+    """A delay equal to the limit to the echo's precision: ngspice's verdict
+    (fail) stands and the bisection moves up."""
+    b = _one()
+    rows, _end = _trials(b, -0.6)                   # every trial passes; the lower bound is set to fail below
+    dmax = seqchar.pushout_limit(rows[0][3])
+    rows[2][3], rows[2][4] = dmax * (1 - 5e-6), 0.0   # the rule: pass; ngspice: fail
+    lo, hi = seqchar._sig6(b.lo * 1e-9), seqchar._sig6(b.hi * 1e-9)
+    hi_lo = [lo, hi]
+    for k in range(2, len(rows)):
+        x = seqchar._sig6((hi_lo[0] + hi_lo[1]) / 2)
+        rows[k][0] = x
+        if k == 2:
+            hi_lo[0] = x
+        else:
+            hi_lo[1] = x
+    rows[1] = [lo, rows[1][1], rows[1][1], seqchar.NO_DELAY_S, 0.0]
+    assert seqchar.replay(b, rows, tuple(hi_lo), VDD) == pytest.approx(hi_lo[1] * 1e9)
 
 
 def test_a_trial_whose_q_did_not_hold_the_old_value_fails():

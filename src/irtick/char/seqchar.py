@@ -280,7 +280,7 @@ def _bisection_lines(n: int, b: Bisection, vdd: float) -> list[str]:
               "  if k < 0.5", f"    let dl = abs(dq) * {PUSHOUT:.9g}",
               f"    if dl < {PUSHOUT_MIN_NS * 1e-9:.9g}", f"      let dl = {PUSHOUT_MIN_NS * 1e-9:.9g}",
               "    end", "    let dl = dq + dl", "    set dmax = \"$&dl\"", "  end"]
-    L += [f"  echo \"IRT bstep {n} $&k $xs $&qold $&qv $&dq\"",
+    L += [f"  echo \"IRT bstep {n} $&k $xs $&qold $&qv $&dq $&ok\"",
           "  if k > 1.5", "    if ok > 0.5", "      set hi = $xs", "    else", "      set lo = $xs",
           "    end", "  end", "  destroy all", "  let k = k + 1", "end",
           f"echo \"IRT bend {n} $lo $hi\""]
@@ -381,19 +381,32 @@ def judge(b: Bisection, qold: float, qv: float, dq: float, dmax: float | None, v
 
 
 def replay(b: Bisection, steps: list[list[float]], end: tuple[float, float], vdd: float) -> float:
-    """Re-judge every trial of one bisection by the rule (judge); the trials must
-    be the upper bound, the lower bound, then each midpoint of the bounds so far,
-    and the upper bound must pass and the lower fail.  Returns the least passing
-    x found (ns)."""
+    """Re-judge every trial of one bisection by the rule (judge); each row is
+    (x, Q before the edge, Q at the check, CLK->Q, ngspice's verdict).  The trials
+    must be the upper bound, the lower bound, then each midpoint of the bounds
+    so far; the upper bound must pass and the lower fail; ngspice's verdict must
+    be the rule's but on the limit to the echo's six digits.  Returns the least
+    passing x found (ns)."""
     if len(steps) != b.steps + 2:
         raise Undecided(f"bisection {b.key}: {len(steps)} trials, {b.steps + 2} expected")
     lo, hi = _sig6(b.lo * 1e-9), _sig6(b.hi * 1e-9)
     dmax = None
-    for k, (x, qold, qv, dq) in enumerate(steps):
+    for k, (x, qold, qv, dq, said) in enumerate(steps):
         want = hi if k == 0 else lo if k == 1 else (lo + hi) / 2
         if abs(x - want) > 1e-5 * max(abs(want), 1e-12):
             raise Undecided(f"bisection {b.key}: trial {k} at {x}, the rule gives {want}")
         ok = judge(b, qold, qv, dq, dmax, vdd)
+        if said not in (0.0, 1.0):
+            raise Undecided(f"bisection {b.key}: trial {k} verdict {said}")
+        if ok != bool(said):
+            # the echo keeps six digits: a trial on the limit to that precision
+            # may be judged either way, ngspice's verdict then stands
+            thr = (1 - VALID) * vdd if b.new else VALID * vdd
+            on_limit = abs(qv - thr) <= 1e-5 * vdd or (
+                dmax is not None and abs(dq - dmax) <= 1e-5 * abs(dmax))
+            if not on_limit:
+                raise Undecided(f"bisection {b.key}: ngspice judged trial {k} {bool(said)}, the rule {ok}")
+            ok = bool(said)
         if k == 0:
             if not ok:
                 raise Undecided(f"bisection {b.key}: the upper bound {b.hi} ns fails")
@@ -467,7 +480,7 @@ def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
             res.caps["clk_rise"] = -qcr / vdd * 1e12
             res.caps["clk_fall"] = qcf / vdd * 1e12
     steps: dict[int, dict[int, list[float]]] = {}
-    for f in sim.records(out, "bstep", 6):
+    for f in sim.records(out, "bstep", 7):
         try:
             n, k = int(f[0]), int(float(f[1]))
         except ValueError as e:

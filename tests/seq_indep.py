@@ -1,0 +1,349 @@
+"""Independent re-simulation of irt_tdctap_1's Liberty figures; this file holds no tests.
+
+Written without the product's bench, deck or bisection code: its own deck
+(PULSE sources only; a clock with two pulses of different widths is two PULSE
+sources in series), its own measurements (`meas when` crossings, charge
+integrals, current averages, a 100 MHz AC analysis), its own bisection (one
+ngspice run per step, every bisection of the corner a copy of the cell in the
+same run) and its own runner.  It reads from the product only the stated rules
+(seqchar.PUSHOUT, PUSHOUT_MIN_NS, VALID, CHECK_NS, DATA_SLEW_NS,
+CONSTRAINT_LOAD_PF, the slew thresholds) and the extracted netlist.
+
+The points (each the same at tt and ss):
+- A->Y: the last A slew and the first Y load (as the other cells, test_char_arc);
+- CLK->Q: CLK slew CQ_SLEW_NS, Q load CQ_LOAD_PF;
+- setup and hold: A slew and CLK slew CONSTRAINT_SLEW_NS;
+- min_pulse_width: CLK slew CONSTRAINT_SLEW_NS, both new values (the greater written);
+- A and CLK capacitance from the charge of one edge, BIAS from a 20 mV step,
+  Y's own capacitance at 100 MHz, leakage in each of the eight states.
+"""
+from __future__ import annotations
+
+import math
+import os
+import subprocess
+from pathlib import Path
+
+from irtick.char import seqchar
+from irtick.corners import CORNERS, NOMINAL_BIAS
+from irtick.kit import MissingInput, ngspice_dir
+
+CELL = "irt_tdctap_1"
+AY_SLEW_NS = 2.5074
+AY_LOAD_PF = 0.001
+CQ_SLEW_NS = 0.0186
+CQ_LOAD_PF = 0.0234
+CONSTRAINT_SLEW_NS = 0.0186
+# The test's own bisection: bounds (ns) and steps.
+SETUP_NS = (-0.4, 1.6)
+HOLD_NS = (-1.6, 0.4)
+MPW_NS = (0.005, 1.0)
+STEPS = 14
+T_CLK1 = 1.0        # 50% of the first clock edge (ns)
+PERIOD = 6.0        # first to second clock edge (ns)
+BISECTIONS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall",
+              "mpw_high_0", "mpw_high_1", "mpw_low_0", "mpw_low_1")
+STATES = tuple((a, c, q) for a in (0, 1) for c in (0, 1) for q in (0, 1))
+
+
+def ramp(slew_ns: float) -> float:
+    return slew_ns / 0.6
+
+
+def _ports(netlist: Path) -> list[str]:
+    for line in netlist.read_text().splitlines():
+        f = line.split()
+        if len(f) > 2 and f[0].upper() == ".SUBCKT" and f[1] == CELL:
+            return f[2:]
+    raise MissingInput(f"no subcircuit {CELL} in {netlist}")
+
+
+class Deck:
+    def __init__(self, netlist: Path, corner: str):
+        self.c = CORNERS[corner]
+        self.v = self.c.vdd
+        self.ports = _ports(netlist)
+        self.lines = [f"* independent re-simulation of {CELL} at {corner}",
+                      f".lib cornerMOSlv.lib {self.c.model_section}", f".include {netlist}",
+                      f".temp {self.c.temp}", ".option reltol=1e-4",
+                      f"VSUP sup 0 {self.v}", "VGND gnd2 0 0", f"VBN bn 0 {NOMINAL_BIAS}"]
+        self.meas: list[str] = []
+        self.keys: list[str] = []
+
+    def inst(self, name: str, **conn: str) -> None:
+        conn.setdefault("BIAS", "bn")
+        conn.setdefault("VDD", "sup")
+        conn.setdefault("VSS", "gnd2")
+        self.lines.append(f"X{name} " + " ".join(conn[p] for p in self.ports) + f" {CELL}")
+
+    def pulse(self, name: str, node: str, v0: float, v1: float, at_ns: float, slew_ns: float,
+              width_ns: float = 1000.0) -> None:
+        """One pulse whose first 50% crossing is at at_ns and second at at_ns + width_ns."""
+        r = ramp(slew_ns)
+        self.lines.append(f"V{name} {node} 0 PULSE({v0} {v1} {at_ns - r / 2}n {r}n {r}n "
+                          f"{width_ns - r}n 4000n)")
+
+    def shaped(self, name: str, n1: str, n2: str, sign: int, at_ns: float, width_ns: float,
+               slew_ns: float) -> None:
+        """A PULSE of `sign` times the supply whose 50% crossings are at_ns and
+        at_ns + width_ns, edges of the slope of slew_ns; narrower than the
+        ramp, a triangle of that slope whose swing is cut short."""
+        r = ramp(slew_ns)
+        if width_ns >= r:
+            depth, tr, pw = self.v, r, width_ns - r
+        else:
+            depth = self.v / 2 + width_ns * self.v / (2 * r)
+            tr, pw = depth * r / self.v, 0.0
+        # the 50% crossing lies r/2 after the start of an edge of this slope;
+        # ngspice reads a PW of 0 as the run's length, so a triangle gets 0.01 ps
+        start = at_ns - r / 2
+        pw = max(pw, 1e-5)
+        self.lines.append(f"V{name} {n1} {n2} PULSE(0 {sign * depth} {start}n {tr}n {tr}n {pw}n 4000n)")
+
+    def two_pulses(self, name: str, node: str, first: tuple[float, float], second: tuple[float, float],
+                   slew_ns: float) -> None:
+        """Two positive clock pulses (50% start, width), as two PULSE sources in series."""
+        self.shaped(f"{name}a", node, f"{node}_m", 1, first[0], first[1], slew_ns)
+        self.shaped(f"{name}b", f"{node}_m", "0", 1, second[0], second[1], slew_ns)
+
+    def m(self, key: str, text: str) -> None:
+        self.meas.append(f"meas tran {key} {text}")
+        self.keys.append(key)
+
+    def text(self, stop_ns: float, ac: bool) -> str:
+        body = self.lines + [".control", f"tran 1p {stop_ns}n 0 5p"] + self.meas
+        body += [f'echo "INDEP {k} $&{k}"' for k in self.keys]
+        if ac:
+            body += ["ac lin 1 100meg 100meg", "let cy0 = imag(i(VYF0))", "let cy1 = imag(i(VYF1))",
+                     'echo "INDEP cy0 $&cy0"', 'echo "INDEP cy1 $&cy1"']
+        return "\n".join(body + [".endc", ".end"]) + "\n"
+
+
+def _trial(d: Deck, name: str, x: float) -> tuple[float, int]:
+    """One bisection copy at separation or width x (ns); returns (time of the
+    sampling edge's 50% crossing, the value it must store)."""
+    v, sa, sc = d.v, CONSTRAINT_SLEW_NS, CONSTRAINT_SLEW_NS
+    t2 = T_CLK1 + PERIOD
+    node_a, node_c, node_q = f"a_{name}", f"c_{name}", f"q_{name}"
+    if name.startswith("setup"):
+        new = 1 if name.endswith("rise") else 0
+        d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, t2 - x, sa)
+        d.two_pulses(f"C_{name}", node_c, (T_CLK1, 1.5), (t2, 3.0), sc)
+    elif name.startswith("hold"):
+        new = 0 if name.endswith("rise") else 1
+        t_first = T_CLK1 + 1.5
+        d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, t_first, sa, t2 + x - t_first)
+        d.two_pulses(f"C_{name}", node_c, (T_CLK1, 1.5), (t2, 3.0), sc)
+    elif name.startswith("mpw_high"):
+        new = int(name[-1])
+        d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, T_CLK1 + 1.5, sa)
+        d.two_pulses(f"C_{name}", node_c, (T_CLK1, 1.5), (t2, x), sc)
+    else:
+        new = int(name[-1])
+        d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, T_CLK1 + 1.5, sa)
+        # high from T_CLK1, low for x ending at t2: a high level minus a low pulse
+        d.shaped(f"C_{name}a", node_c, f"{node_c}_m", 1, T_CLK1, 1000.0, sc)
+        d.shaped(f"C_{name}b", f"{node_c}_m", "0", -1, t2 - x, x, sc)
+    d.inst(f"B_{name}", A=node_a, CLK=node_c, Q=node_q, Y=f"y_{name}")
+    d.lines.append(f"CQ_{name} {node_q} 0 {seqchar.CONSTRAINT_LOAD_PF}p")
+    d.lines.append(f"CY_{name} y_{name} 0 0.001p")
+    return t2, new
+
+
+def _bisection_deck(netlist: Path, corner: str, xs: dict[str, float], first: bool) -> tuple[str, float, dict]:
+    d = Deck(netlist, corner)
+    v = d.v
+    h = v / 2
+    edges = {}
+    for name, x in xs.items():
+        t2, new = _trial(d, name, x)
+        edges[name] = (t2, new)
+        end = t2 + (max(x, 0.0) if name.startswith("mpw_high") else 0.0)
+        d.m(f"old_{name}", f"find v(q_{name}) at={t2 - 0.1}n")
+        d.m(f"val_{name}", f"find v(q_{name}) at={end + seqchar.CHECK_NS + 0.02}n")
+        d.m(f"tq_{name}", f"when v(q_{name})={h} td={t2 - 0.1}n cross=1")
+        d.m(f"tc_{name}", f"when v(c_{name})={h} td={t2 - 0.1}n rise=1")
+    if first:
+        # references: CLK->Q with a 3 ns setup, both edges, at the constraint point
+        for new in (0, 1):
+            d.pulse(f"AR{new}", f"ar{new}", v * (1 - new), v * new, T_CLK1 + PERIOD - 3.0, CONSTRAINT_SLEW_NS)
+            d.two_pulses(f"CR{new}", f"cr{new}", (T_CLK1, 1.5), (T_CLK1 + PERIOD, 3.0), CONSTRAINT_SLEW_NS)
+            d.inst(f"R{new}", A=f"ar{new}", CLK=f"cr{new}", Q=f"qr{new}", Y=f"yr{new}")
+            d.lines += [f"CQR{new} qr{new} 0 {seqchar.CONSTRAINT_LOAD_PF}p", f"CYR{new} yr{new} 0 0.001p"]
+            d.m(f"ref{new}_tq", f"when v(qr{new})={h} td={T_CLK1 + PERIOD - 0.1}n cross=1")
+            d.m(f"ref{new}_tc", f"when v(cr{new})={h} td={T_CLK1 + PERIOD - 0.1}n rise=1")
+        _fixed(d)
+    stop = T_CLK1 + PERIOD + MPW_NS[1] + seqchar.CHECK_NS + 1.0
+    if first:
+        stop = max(stop, FIXED_STOP_NS)
+    return d.text(stop, first), stop, edges
+
+
+FIXED_STOP_NS = 40.0
+
+
+def _fixed(d: Deck) -> None:
+    """Copies run once: A->Y, CLK->Q, pin charges, BIAS step, Y AC, leakage."""
+    v, h = d.v, d.v / 2
+    lo, hi = 0.2 * v, 0.8 * v
+    # A->Y at the last slew, first load; CLK low
+    ra = ramp(AY_SLEW_NS)
+    d.pulse("AY", "ay_s", 0, v, 1.0, AY_SLEW_NS, 15.0)
+    d.lines += ["VPAY ay_s ay 0"]
+    d.inst("AY", A="ay", CLK="gnd2", Q="qay", Y="yay")
+    d.lines += [f"CYAY yay 0 {AY_LOAD_PF}p", "CQAY qay 0 0.001p"]
+    for k, t in (("ay_ta_r", f"when v(ay)={h} rise=1"), ("ay_ty_r", f"when v(yay)={h} rise=1"),
+                 ("ay_ta_f", f"when v(ay)={h} fall=1"), ("ay_ty_f", f"when v(yay)={h} fall=1"),
+                 ("ay_20r", f"when v(yay)={lo} rise=1"), ("ay_80r", f"when v(yay)={hi} rise=1"),
+                 ("ay_80f", f"when v(yay)={hi} fall=1"), ("ay_20f", f"when v(yay)={lo} fall=1"),
+                 ("ay_qr", f"integ i(VPAY) from=0.2n to={1.0 + ra + 7.0}n"),
+                 ("ay_qf", f"integ i(VPAY) from={1.0 + ra + 7.0}n to={FIXED_STOP_NS - 0.1}n")):
+        d.m(k, t)
+    # CLK->Q: a pulse stores 0, A rises, a pulse stores 1, A falls, a pulse stores 0
+    sc = CQ_SLEW_NS
+    d.pulse("ACQ", "acq", 0, v, 4.0, seqchar.DATA_SLEW_NS, 12.0)
+    r = ramp(sc)
+    d.lines.append(f"VCCQ cq_s 0 PULSE(0 {v} {2.0 - r / 2}n {r}n {r}n {3.0 - r}n 12n)")
+    d.lines.append("VPCQ cq_s cq 0")
+    d.inst("CQ", A="acq", CLK="cq", Q="qcq", Y="ycq")
+    d.lines += [f"CQCQ qcq 0 {CQ_LOAD_PF}p", "CYCQ ycq 0 0.001p"]
+    # clock rises at 2, 14, 26 ns; A rises at 4, falls at 16
+    for k, t in (("cq_tc_r", f"when v(cq)={h} td=13n rise=1"), ("cq_tq_r", f"when v(qcq)={h} td=13n rise=1"),
+                 ("cq_tc_f", f"when v(cq)={h} td=25n rise=1"), ("cq_tq_f", f"when v(qcq)={h} td=25n fall=1"),
+                 ("cq_20r", f"when v(qcq)={lo} td=13n rise=1"), ("cq_80r", f"when v(qcq)={hi} td=13n rise=1"),
+                 ("cq_80f", f"when v(qcq)={hi} td=25n fall=1"), ("cq_20f", f"when v(qcq)={lo} td=25n fall=1"),
+                 ("cq_qcr", "integ i(VPCQ) from=13.7n to=14.3n"),
+                 ("cq_qcf", "integ i(VPCQ) from=16.7n to=17.3n")):
+        d.m(k, t)
+    # BIAS: a 20 mV step into two static copies (A low, A high; CLK low)
+    for s, a in (("0", "gnd2"), ("1", "sup")):
+        d.lines += [f"VBS{s} bs{s} 0 PWL(0 {NOMINAL_BIAS} 12n {NOMINAL_BIAS} 13n {NOMINAL_BIAS + 0.02})",
+                    f"VPB{s} bs{s} pb{s} 0"]
+        d.inst(f"S{s}", A=a, BIAS=f"pb{s}", CLK="gnd2", Q=f"qs{s}", Y=f"ys{s}")
+        d.m(f"ib{s}", f"avg i(VPB{s}) from=5n to=10n")
+        d.m(f"qb{s}", f"integ i(VPB{s}) from=11n to=25n")
+        d.lines.append(f"VYF{s} yf{s} 0 DC {v if s == '1' else 0} AC 1")
+        d.inst(f"F{s}", A=a, CLK="gnd2", Q=f"qf{s}", Y=f"yf{s}")
+    # leakage: a pulse stores q, then CLK and A take the state's levels
+    for n, (a, c, q) in enumerate(STATES):
+        d.lines.append(f"VDL{n} supl{n} 0 {v}")
+        d.pulse(f"AL{n}", f"al{n}", v * q, v * a, 3.0, seqchar.DATA_SLEW_NS)
+        d.pulse(f"CL{n}", f"cl{n}", 0, v, 1.0, seqchar.DATA_SLEW_NS, 1000.0 if c else 1.0)
+        d.inst(f"L{n}", A=f"al{n}", CLK=f"cl{n}", Q=f"ql{n}", Y=f"yl{n}", VDD=f"supl{n}")
+        d.lines += [f"CQL{n} ql{n} 0 0.001p", f"CYL{n} yl{n} 0 0.001p"]
+        d.m(f"il{n}", f"avg i(VDL{n}) from=7n to=8n")
+        d.m(f"ql{n}", f"find v(ql{n}) at=8n")
+
+
+def parse(out: str) -> dict[str, float | None]:
+    """`INDEP key value` lines; a measurement ngspice could not make is None."""
+    got: dict[str, float | None] = {}
+    for line in out.splitlines():
+        f = line.split()
+        if not f or f[0] != "INDEP":
+            continue
+        if len(f) == 2:
+            got[f[1]] = None
+            continue
+        if len(f) != 3 or f[1] in got:
+            raise ValueError(f"unparsed or repeated line {line!r}")
+        got[f[1]] = float(f[2])
+    return got
+
+
+def run(deck: str, work: Path) -> dict[str, float | None]:
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text((ngspice_dir() / ".spiceinit").read_text() + "\nset num_threads=1\n")
+    (work / "indep.cir").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "indep.cir"], cwd=work, env=dict(os.environ, PDK="ihp-sg13g2"),
+                          capture_output=True, text=True, timeout=900)
+    out = proc.stdout + proc.stderr
+    (work / "indep.log").write_text(out)
+    if proc.returncode != 0:
+        raise RuntimeError(f"independent ngspice run failed; see {work / 'indep.log'}")
+    # the only errors allowed are crossings that a failing trial does not make
+    for line in out.splitlines():
+        if "rror" in line and "out of interval" not in line and "no such variable" not in line \
+                and "meas" not in line.lower():
+            raise RuntimeError(f"independent ngspice run: {line}; see {work / 'indep.log'}")
+    return parse(out)
+
+
+def trial_passes(name: str, r: dict, new: int, ref: dict[int, float], vdd: float) -> bool:
+    """The stated rule: Q held the old value before the edge, is within VALID of
+    the new rail at the check, and (setup, hold) its CLK->Q is at most the
+    reference's plus PUSHOUT of it or PUSHOUT_MIN_NS, whichever is more."""
+    old = r[f"old_{name}"]
+    if old is None or not (old < seqchar.VALID * vdd if new else old > (1 - seqchar.VALID) * vdd):
+        raise RuntimeError(f"{name}: Q {old} V before the sampling edge")
+    val = r[f"val_{name}"]
+    if val is None or not (val > (1 - seqchar.VALID) * vdd if new else val < seqchar.VALID * vdd):
+        return False
+    if name.startswith("mpw"):
+        return True
+    tq, tc = r[f"tq_{name}"], r[f"tc_{name}"]
+    if tq is None or tc is None:
+        raise RuntimeError(f"{name}: Q right but no crossing")
+    d = tq - tc
+    return d <= ref[new] + max(abs(ref[new]) * seqchar.PUSHOUT, seqchar.PUSHOUT_MIN_NS * 1e-9)
+
+
+def bounds(name: str) -> tuple[float, float]:
+    return SETUP_NS if name.startswith("setup") else HOLD_NS if name.startswith("hold") else MPW_NS
+
+
+def simulate(netlist: Path, corner: str, work: Path) -> dict[str, float]:
+    """Every independent figure at one corner, in Liberty units (ns, pF, pW)."""
+    vdd = CORNERS[corner].vdd
+    lo = {n: bounds(n)[0] for n in BISECTIONS}
+    hi = {n: bounds(n)[1] for n in BISECTIONS}
+    text, _stop, edges = _bisection_deck(netlist, corner, dict(hi), True)
+    first = run(text, work / "hi")
+    ref = {new: first[f"ref{new}_tq"] - first[f"ref{new}_tc"] for new in (0, 1)}
+    for n in BISECTIONS:
+        if not trial_passes(n, first, edges[n][1], ref, vdd):
+            raise RuntimeError(f"{corner} {n}: the upper bound fails")
+    text, _stop, _e = _bisection_deck(netlist, corner, dict(lo), False)
+    r = run(text, work / "lo")
+    for n in BISECTIONS:
+        if trial_passes(n, r, edges[n][1], ref, vdd):
+            raise RuntimeError(f"{corner} {n}: the lower bound passes")
+    for k in range(STEPS):
+        mid = {n: (lo[n] + hi[n]) / 2 for n in BISECTIONS}
+        text, _stop, _e = _bisection_deck(netlist, corner, mid, False)
+        r = run(text, work / f"step{k}")
+        for n in BISECTIONS:
+            if trial_passes(n, r, edges[n][1], ref, vdd):
+                hi[n] = mid[n]
+            else:
+                lo[n] = mid[n]
+    f = {k: v for k, v in first.items() if v is not None}
+    need = ["ay_ta_r", "ay_ty_r", "cq_tq_r", "cq_tq_f", "cy0", "cy1"] + [f"il{n}" for n in range(8)]
+    missing = [k for k in need if k not in f]
+    if missing:
+        raise RuntimeError(f"{corner}: no value for {missing}")
+    for n, (a, c, q) in enumerate(STATES):
+        if (f[f"ql{n}"] > vdd / 2) != bool(q):
+            raise RuntimeError(f"{corner}: leakage state {n} lost Q")
+    w = 2 * math.pi * 1e8
+    out = {
+        "ay_cell_rise": (f["ay_ty_r"] - f["ay_ta_r"]) * 1e9,
+        "ay_cell_fall": (f["ay_ty_f"] - f["ay_ta_f"]) * 1e9,
+        "ay_rise_transition": (f["ay_80r"] - f["ay_20r"]) * 1e9,
+        "ay_fall_transition": (f["ay_20f"] - f["ay_80f"]) * 1e9,
+        "cq_cell_rise": (f["cq_tq_r"] - f["cq_tc_r"]) * 1e9,
+        "cq_cell_fall": (f["cq_tq_f"] - f["cq_tc_f"]) * 1e9,
+        "cq_rise_transition": (f["cq_80r"] - f["cq_20r"]) * 1e9,
+        "cq_fall_transition": (f["cq_20f"] - f["cq_80f"]) * 1e9,
+        "a_rise_cap": f["ay_qr"] / vdd * 1e12,
+        "a_fall_cap": -f["ay_qf"] / vdd * 1e12,
+        "clk_rise_cap": f["cq_qcr"] / vdd * 1e12,
+        "clk_fall_cap": -f["cq_qcf"] / vdd * 1e12,
+        "bias_cap": sum((f[f"qb{s}"] - f[f"ib{s}"] * 14e-9) / 0.02 for s in "01") / 2 * 1e12,
+        "y_cap": sum(-f[f"cy{s}"] / w for s in "01") / 2 * 1e12,
+    }
+    for n, st in enumerate(STATES):
+        out["leak_" + seqchar.when(*st)] = -f[f"il{n}"] * vdd * 1e12
+    for n in BISECTIONS:
+        out[n] = hi[n]
+    return out
