@@ -12,8 +12,8 @@ CONSTRAINT_LOAD_PF, the slew thresholds) and the extracted netlist.
 The points (each the same at tt and ss):
 - A->Y: the last A slew and the first Y load (as the other cells, test_char_arc);
 - CLK->Q: CLK slew CQ_SLEW_NS, Q load CQ_LOAD_PF;
-- setup and hold: A slew and CLK slew CONSTRAINT_SLEW_NS;
-- min_pulse_width: CLK slew CONSTRAINT_SLEW_NS, both new values (the greater written);
+- setup and hold: A slew CONSTRAINT_A_SLEW_NS, CLK slew CONSTRAINT_SLEW_NS;
+- min_pulse_width: CLK slew MPW_SLEW_NS, both new values (the greater written);
 - A and CLK capacitance from the charge of one edge, BIAS from a 20 mV step,
   Y's own capacitance at 100 MHz, leakage in each of the eight states.
 """
@@ -31,15 +31,19 @@ from irtick.kit import MissingInput, ngspice_dir
 CELL = "irt_tdctap_1"
 AY_SLEW_NS = 2.5074
 AY_LOAD_PF = 0.001
-CQ_SLEW_NS = 0.0186
-CQ_LOAD_PF = 0.0234
-CONSTRAINT_SLEW_NS = 0.0186
+CQ_SLEW_NS = 0.0966
+CQ_LOAD_PF = 0.001
+CONSTRAINT_A_SLEW_NS = 0.6408
+CONSTRAINT_SLEW_NS = 0.0186         # CLK slew of the setup and hold point
+MPW_SLEW_NS = 0.174
 # The test's own bisection: bounds (ns) and steps.
 SETUP_NS = (-0.4, 1.6)
 HOLD_NS = (-1.6, 0.4)
 MPW_NS = (0.005, 1.0)
 STEPS = 14
 T_CLK1 = 1.0        # 50% of the first clock edge (ns)
+T_DATA = 3.6        # A's first edge where it follows the first pulse's fall (ns): A moves
+                    # only while CLK is steady, as the stated rule (seqchar's docstring)
 PERIOD = 6.0        # first to second clock edge (ns)
 BISECTIONS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall",
               "mpw_high_0", "mpw_high_1", "mpw_low_0", "mpw_low_1")
@@ -122,7 +126,9 @@ class Deck:
 def _trial(d: Deck, name: str, x: float) -> tuple[float, int]:
     """One bisection copy at separation or width x (ns); returns (time of the
     sampling edge's 50% crossing, the value it must store)."""
-    v, sa, sc = d.v, CONSTRAINT_SLEW_NS, CONSTRAINT_SLEW_NS
+    v = d.v
+    sa = CONSTRAINT_A_SLEW_NS if name.startswith(("setup", "hold")) else seqchar.DATA_SLEW_NS
+    sc = MPW_SLEW_NS if name.startswith("mpw") else CONSTRAINT_SLEW_NS
     t2 = T_CLK1 + PERIOD
     node_a, node_c, node_q = f"a_{name}", f"c_{name}", f"q_{name}"
     if name.startswith("setup"):
@@ -131,12 +137,12 @@ def _trial(d: Deck, name: str, x: float) -> tuple[float, int]:
         d.two_pulses(f"C_{name}", node_c, (T_CLK1, 1.5), (t2, 3.0), sc)
     elif name.startswith("hold"):
         new = 0 if name.endswith("rise") else 1
-        t_first = T_CLK1 + 1.5
+        t_first = T_DATA
         d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, t_first, sa, t2 + x - t_first)
         d.two_pulses(f"C_{name}", node_c, (T_CLK1, 1.5), (t2, 3.0), sc)
     elif name.startswith("mpw_high"):
         new = int(name[-1])
-        d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, T_CLK1 + 1.5, sa)
+        d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, T_DATA, sa)
         d.two_pulses(f"C_{name}", node_c, (T_CLK1, 1.5), (t2, x), sc)
     else:
         new = int(name[-1])
@@ -188,7 +194,8 @@ def _fixed(d: Deck) -> None:
     lo, hi = 0.2 * v, 0.8 * v
     # A->Y at the last slew, first load; CLK low
     ra = ramp(AY_SLEW_NS)
-    d.pulse("AY", "ay_s", 0, v, 1.0, AY_SLEW_NS, 15.0)
+    t_ay = 3.0                          # past half the ramp, so that the PULSE starts after 0
+    d.pulse("AY", "ay_s", 0, v, t_ay, AY_SLEW_NS, 15.0)
     d.lines += ["VPAY ay_s ay 0"]
     d.inst("AY", A="ay", CLK="gnd2", Q="qay", Y="yay")
     d.lines += [f"CYAY yay 0 {AY_LOAD_PF}p", "CQAY qay 0 0.001p"]
@@ -196,18 +203,19 @@ def _fixed(d: Deck) -> None:
                  ("ay_ta_f", f"when v(ay)={h} fall=1"), ("ay_ty_f", f"when v(yay)={h} fall=1"),
                  ("ay_20r", f"when v(yay)={lo} rise=1"), ("ay_80r", f"when v(yay)={hi} rise=1"),
                  ("ay_80f", f"when v(yay)={hi} fall=1"), ("ay_20f", f"when v(yay)={lo} fall=1"),
-                 ("ay_qr", f"integ i(VPAY) from=0.2n to={1.0 + ra + 7.0}n"),
-                 ("ay_qf", f"integ i(VPAY) from={1.0 + ra + 7.0}n to={FIXED_STOP_NS - 0.1}n")):
+                 ("ay_qr", f"integ i(VPAY) from=0.2n to={t_ay + ra + 7.0}n"),
+                 ("ay_qf", f"integ i(VPAY) from={t_ay + ra + 7.0}n to={FIXED_STOP_NS - 0.1}n")):
         d.m(k, t)
     # CLK->Q: a pulse stores 0, A rises, a pulse stores 1, A falls, a pulse stores 0
     sc = CQ_SLEW_NS
-    d.pulse("ACQ", "acq", 0, v, 4.0, seqchar.DATA_SLEW_NS, 12.0)
+    # A rises at 4 ns and falls at 18.5 ns, each while CLK is steady (the stated rule)
+    d.pulse("ACQ", "acq", 0, v, 4.0, seqchar.DATA_SLEW_NS, 14.5)
     r = ramp(sc)
     d.lines.append(f"VCCQ cq_s 0 PULSE(0 {v} {2.0 - r / 2}n {r}n {r}n {3.0 - r}n 12n)")
     d.lines.append("VPCQ cq_s cq 0")
     d.inst("CQ", A="acq", CLK="cq", Q="qcq", Y="ycq")
     d.lines += [f"CQCQ qcq 0 {CQ_LOAD_PF}p", "CYCQ ycq 0 0.001p"]
-    # clock rises at 2, 14, 26 ns; A rises at 4, falls at 16
+    # clock rises at 2, 14, 26 ns and falls 3 ns after each
     for k, t in (("cq_tc_r", f"when v(cq)={h} td=13n rise=1"), ("cq_tq_r", f"when v(qcq)={h} td=13n rise=1"),
                  ("cq_tc_f", f"when v(cq)={h} td=25n rise=1"), ("cq_tq_f", f"when v(qcq)={h} td=25n fall=1"),
                  ("cq_20r", f"when v(qcq)={lo} td=13n rise=1"), ("cq_80r", f"when v(qcq)={hi} td=13n rise=1"),
@@ -224,15 +232,21 @@ def _fixed(d: Deck) -> None:
         d.m(f"qb{s}", f"integ i(VPB{s}) from=11n to=25n")
         d.lines.append(f"VYF{s} yf{s} 0 DC {v if s == '1' else 0} AC 1")
         d.inst(f"F{s}", A=a, CLK="gnd2", Q=f"qf{s}", Y=f"yf{s}")
-    # leakage: a pulse stores q, then CLK and A take the state's levels
+    # leakage: a pulse stores q, then CLK and A take the state's levels; the
+    # stated timing (seqchar): A's edge AFTER_NS after the last clock ramp, the
+    # window LEAK_WAIT_NS after A's ramp, LEAK_AVG_NS long
+    r = ramp(seqchar.DATA_SLEW_NS)
     for n, (a, c, q) in enumerate(STATES):
+        t_clk = 1.0 if c else 2.0
+        t_a = t_clk + r / 2 + seqchar.AFTER_NS + r / 2
+        w0 = t_a + r / 2 + seqchar.LEAK_WAIT_NS
         d.lines.append(f"VDL{n} supl{n} 0 {v}")
-        d.pulse(f"AL{n}", f"al{n}", v * q, v * a, 3.0, seqchar.DATA_SLEW_NS)
+        d.pulse(f"AL{n}", f"al{n}", v * q, v * a, t_a, seqchar.DATA_SLEW_NS)
         d.pulse(f"CL{n}", f"cl{n}", 0, v, 1.0, seqchar.DATA_SLEW_NS, 1000.0 if c else 1.0)
         d.inst(f"L{n}", A=f"al{n}", CLK=f"cl{n}", Q=f"ql{n}", Y=f"yl{n}", VDD=f"supl{n}")
         d.lines += [f"CQL{n} ql{n} 0 0.001p", f"CYL{n} yl{n} 0 0.001p"]
-        d.m(f"il{n}", f"avg i(VDL{n}) from=7n to=8n")
-        d.m(f"ql{n}", f"find v(ql{n}) at=8n")
+        d.m(f"il{n}", f"avg i(VDL{n}) from={w0}n to={w0 + seqchar.LEAK_AVG_NS}n")
+        d.m(f"ql{n}", f"find v(ql{n}) at={w0 + seqchar.LEAK_AVG_NS}n")
 
 
 def parse(out: str) -> dict[str, float | None]:

@@ -403,3 +403,10 @@ def test_table_sizes_are_the_stated_ones():
     assert set(seqchar.CONSTRAINT_CLK_SLEWS_NS) <= set(seqchar.CLK_SLEWS_NS)
     assert set(seqchar.CONSTRAINT_SLEWS_NS) <= set(nldm.SLEWS_NS)
     assert len(seqchar.bisections()) == 4 * 9 + 2 * 2 * 3
+
+
+def test_the_tap_liberty_is_at_the_nominal_bias_only():
+    from irtick.char import liberty_run
+    from irtick.corners import NOMINAL_BIAS
+    assert liberty_run.LIBERTY_BIASES["tdctap"] == (NOMINAL_BIAS,)
+    assert "tdctap" in liberty_run.SEQUENTIAL_FAMILIES

@@ -334,13 +334,16 @@ def test_lib_holds_the_files_of_each_cells_bias_points_and_no_other():
     """lib/ holds one Liberty file per built cell, corner and committed bias
     point (liberty_run.liberty_biases): both biases for the delay cells, the
     nominal bias alone for irt_sati_1; irt_rbias, which drives BIAS, one file
-    per corner (its pins, area and leakage)."""
+    per corner (its pins, area and leakage); irt_tdctap_1 the nominal bias."""
     from irtick import cells, paths
     from irtick.char import liberty_run
     want = {committed_lib(c, b, cell).name for cell in CELLS for b in liberty_run.liberty_biases(cell)
             for c in CORNER_NAMES}
     want |= {committed_lib(c, NOMINAL_BIAS, cell).name for cell in cells.of_family("rbias")
              for c in CORNER_NAMES}
+    # the TDC tap: the nominal bias only (liberty_run.LIBERTY_BIASES)
+    want |= {committed_lib(c, b, cell).name for cell in cells.of_family("tdctap")
+             for b in liberty_run.liberty_biases(cell) for c in CORNER_NAMES}
     got = {p.name for p in paths.LIB.glob("*.lib")}
     assert got == want
     assert liberty_run.liberty_biases("irt_sati_1") == (NOMINAL_BIAS,)

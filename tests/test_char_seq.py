@@ -1,0 +1,318 @@
+"""irt_tdctap_1's committed sequential Liberty (tt and ss, the nominal bias):
+OpenSTA reads it with the check arcs, it lies within the specification's limits
+of a regeneration (`irtick char irt_tdctap_1`), and each table type agrees at one
+point with an independent re-simulation (tests/seq_indep.py: its own deck,
+stimulus, measurement, bisection and runner) within 5% or 2 ps, whichever is
+larger (libcheck.arc_ok, the specification's limit for an arc); pin
+capacitances within CAP_REL, leakage within LEAK_REL.
+
+Why each point catches a factor of 2, a swapped edge or sense, and a min for
+a max: each test below asserts it on the figures, at both corners.
+- CLK->Q at CLK slew 0.0966 ns and the first Q load, 0.001 pF: half or twice
+  each figure is off by more than the limit; rise and fall delays and
+  transitions differ by more than it (at larger loads the two transitions
+  come within 5% of each other at ss); the table's greatest entries and its
+  least delays lie beyond the limit of the point (the least transitions, at
+  the first slew and the same load, lie within it: not used, as test_char_arc).
+- Setup and hold at A slew 0.6408 ns and CLK slew 0.0186 ns: setup is positive
+  and hold negative, each over 0.2 ns in size, so a setup written with the
+  hold value (the planted patch) fails, as does half or twice either; rise and
+  fall differ by more than the limit; the greatest and least entries of each
+  table lie beyond it (at A slew 0.0186 ns the point would itself be the least
+  setup_fall and the greatest hold_fall).
+- Minimum pulse width at CLK slew 0.174 ns: high and low differ by more than the
+  limit; the written width is the greater over the stored value, and the
+  lesser (the min written for the max) fails.
+- A->Y at the last A slew and first load, as the other cells (test_char_arc).
+"""
+from __future__ import annotations
+
+import copy
+import json
+from pathlib import Path
+
+import pytest
+
+import seq_indep
+from irtick.char import libcheck, seqchar
+from irtick.corners import CORNERS, NOMINAL_BIAS
+from irtick.views import liberty
+from test_char_shared import (CORNER_NAMES, committed_lib, extracted_netlist, regenerated_libs,
+                              run_in_copy, shared)
+
+from conftest import patched_source
+
+pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("char-seq")]
+
+TAP = seq_indep.CELL
+CASES = Path(__file__).parent / "cases" / "char"
+CAP_REL = 0.10
+LEAK_REL = 0.05
+
+
+def lib(corner: str) -> Path:
+    return committed_lib(corner, NOMINAL_BIAS, TAP)
+
+
+def view(corner: str) -> liberty.CellView:
+    return liberty.read_cell(lib(corner), TAP)
+
+
+def independent() -> dict[str, dict[str, float]]:
+    netlist = extracted_netlist(TAP)
+
+    def make(d: Path):
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(2) as ex:
+            futs = {c: ex.submit(seq_indep.simulate, netlist, c, d / c) for c in CORNER_NAMES}
+            return {c: f.result() for c, f in futs.items()}
+
+    return shared(f"independent-seq-{TAP}", make)
+
+
+def _arc(v, related, output):
+    return [a for a in v.arcs if (a.related, a.output) == (related, output)][0]
+
+
+def _check(v, kind):
+    return [k for k in v.constraints if k.timing_type == kind][0]
+
+
+def points(corner: str) -> dict[str, tuple[float, list[float]]]:
+    """{figure: (table entry at the point, every entry of its table)}."""
+    v = view(corner)
+    out = {}
+    ay = _arc(v, "A", "Y")
+    i, j = ay.index_1.index(seq_indep.AY_SLEW_NS), ay.index_2.index(seq_indep.AY_LOAD_PF)
+    for t in liberty.TABLES:
+        out[f"ay_{t}"] = (ay.tables[t][i][j], [x for r in ay.tables[t] for x in r])
+    cq = _arc(v, "CLK", "Q")
+    i, j = cq.index_1.index(seq_indep.CQ_SLEW_NS), cq.index_2.index(seq_indep.CQ_LOAD_PF)
+    for t in liberty.TABLES:
+        out[f"cq_{t}"] = (cq.tables[t][i][j], [x for r in cq.tables[t] for x in r])
+    for what in ("setup", "hold"):
+        k = _check(v, f"{what}_rising")
+        i = k.index_1.index(seq_indep.CONSTRAINT_A_SLEW_NS)
+        j = k.index_2.index(seq_indep.CONSTRAINT_SLEW_NS)
+        for edge in ("rise", "fall"):
+            rows = k.tables[f"{edge}_constraint"]
+            out[f"{what}_{edge}"] = (rows[i][j], [x for r in rows for x in r])
+    k = _check(v, "min_pulse_width")
+    i = k.index_1.index(seq_indep.MPW_SLEW_NS)
+    for edge, kind in (("rise", "high"), ("fall", "low")):
+        row = k.tables[f"{edge}_constraint"][0]
+        out[f"mpw_{kind}"] = (row[i], list(row))
+    return out
+
+
+def simulated(corner: str) -> dict[str, float]:
+    s = dict(independent()[corner])
+    for kind in ("high", "low"):
+        s[f"mpw_{kind}"] = max(s[f"mpw_{kind}_0"], s[f"mpw_{kind}_1"])
+    return s
+
+
+FIGURES = ([f"ay_{t}" for t in liberty.TABLES] + [f"cq_{t}" for t in liberty.TABLES]
+           + ["setup_rise", "setup_fall", "hold_rise", "hold_fall", "mpw_high", "mpw_low"])
+
+
+# --------------------------------------------------------------------------- OpenSTA
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_opensta_reads_committed_tap_liberty_with_its_checks(corner):
+    out = libcheck.sta_read(lib(corner), TAP, expect=libcheck.SEQUENTIAL_ARCS)
+    for pin in (" A input", " BIAS input", " CLK input", " Q output function=IQ", " Y output function=A"):
+        assert pin in out
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_committed_tap_liberty_has_every_entry_type(corner):
+    v = view(corner)
+    assert v.ff == liberty.Flop("IQ", "IQN", "CLK", "A")
+    assert v.pins["CLK"].clock
+    for p in ("A", "BIAS", "CLK"):
+        assert v.pins[p].direction == "input" and v.pins[p].capacitance > 0
+    assert sorted((a.related, a.output, a.timing_type) for a in v.arcs) == [
+        ("A", "Y", "combinational"), ("CLK", "Q", "rising_edge")]
+    assert sorted((k.pin, k.related, k.timing_type) for k in v.constraints) == [
+        ("A", "CLK", "hold_rising"), ("A", "CLK", "setup_rising"), ("CLK", "CLK", "min_pulse_width")]
+    assert _check(v, "setup_rising").index_1 == seqchar.CONSTRAINT_SLEWS_NS
+    assert _check(v, "setup_rising").index_2 == seqchar.CONSTRAINT_CLK_SLEWS_NS
+    assert _check(v, "min_pulse_width").index_1 == seqchar.MPW_SLEWS_NS
+    assert _arc(v, "CLK", "Q").index_1 == seqchar.CLK_SLEWS_NS
+    assert v.pins["CLK"].max_transition == max(seqchar.CLK_SLEWS_NS)
+    assert set(v.leakage) == {seqchar.when(*s) for s in seqchar.LEAK_STATES}
+    assert v.cell_leakage == pytest.approx(sum(v.leakage.values()) / 8, rel=1e-5)
+    comment = liberty.read_library(lib(corner)).simple("comment")
+    assert "bisection" in comment
+    text = lib(corner).read_text()
+    assert "next_state names A" in text and "sit on A" in text
+
+
+# --------------------------------------------------------------------------- regeneration
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_committed_tap_liberty_matches_regeneration(corner):
+    libcheck.check_regenerated(lib(corner), regenerated_libs(NOMINAL_BIAS, TAP)[corner], TAP)
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_opensta_reads_regenerated_tap_liberty(corner):
+    libcheck.sta_read(regenerated_libs(NOMINAL_BIAS, TAP)[corner], TAP, expect=libcheck.SEQUENTIAL_ARCS)
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_setup_as_hold_fails_against_regeneration(tmp_path, corner):
+    """A copy of the committed file whose setup group carries the hold tables."""
+    v = view(corner)
+    _check(v, "setup_rising").tables = copy.deepcopy(_check(v, "hold_rising").tables)
+    c = CORNERS[corner]
+    info = liberty.LibraryInfo(liberty.read_library(lib(corner)).args[0], c.vdd, c.temp, "damaged copy")
+    p = liberty.write(tmp_path / lib(corner).name, info, [v])
+    with pytest.raises(libcheck.LibertyCheckFailed, match="setup_rising"):
+        libcheck.check_regenerated(p, regenerated_libs(NOMINAL_BIAS, TAP)[corner], TAP)
+
+
+# --------------------------------------------------------------------------- independent re-simulation
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("figure", FIGURES)
+def test_entry_matches_independent_simulation(corner, figure):
+    entry, _table = points(corner)[figure]
+    sim = simulated(corner)[figure]
+    assert libcheck.arc_ok(entry, sim), (entry, sim)
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("figure", FIGURES)
+def test_the_point_catches_half_and_twice(corner, figure):
+    entry, _table = points(corner)[figure]
+    sim = simulated(corner)[figure]
+    assert not libcheck.arc_ok(2 * entry, sim) and not libcheck.arc_ok(entry / 2, sim)
+
+
+SWAPS = [("cq_cell_rise", "cq_cell_fall"), ("cq_rise_transition", "cq_fall_transition"),
+         ("ay_cell_rise", "ay_cell_fall"), ("ay_rise_transition", "ay_fall_transition"),
+         ("setup_rise", "setup_fall"), ("hold_rise", "hold_fall"),
+         ("setup_rise", "hold_rise"), ("setup_fall", "hold_fall"), ("mpw_high", "mpw_low")]
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("x,y", SWAPS)
+def test_the_point_tells_edges_and_checks_apart(corner, x, y):
+    """A swapped edge (rise for fall), a swapped check (setup for hold) or a
+    swapped pulse (high for low) fails, both ways."""
+    p, s = points(corner), simulated(corner)
+    assert not libcheck.arc_ok(p[y][0], s[x]) and not libcheck.arc_ok(p[x][0], s[y])
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("figure", FIGURES)
+def test_the_point_tells_least_from_greatest(corner, figure):
+    """The table's greatest and least entries fail against the simulated point
+    (a writer that put that extreme in the point's place would fail).  The
+    least transitions sit at the point's (first) load and lie within the
+    limit of it, as for the other cells (test_char_arc), so they are not used."""
+    entry, table = points(corner)[figure]
+    sim = simulated(corner)[figure]
+    sides = [("greatest", max(table))]
+    if not figure.endswith("transition"):
+        sides.append(("least", min(table)))
+    for side, ext in sides:
+        assert ext != entry and not libcheck.arc_ok(ext, sim), (side, ext, entry, sim)
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("kind", ["high", "low"])
+def test_pulse_width_written_is_the_greater_over_the_stored_value(corner, kind):
+    """The two stored values give widths that differ by more than the limit;
+    the lesser (a min written for the max) fails, the greater passes."""
+    s = independent()[corner]
+    w0, w1 = s[f"mpw_{kind}_0"], s[f"mpw_{kind}_1"]
+    entry = points(corner)[f"mpw_{kind}"][0]
+    assert libcheck.arc_ok(entry, max(w0, w1))
+    assert not libcheck.arc_ok(entry, min(w0, w1))
+
+
+def _rel_ok(lib_v, sim_v, rel):
+    return abs(lib_v - sim_v) <= rel * abs(sim_v)
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_pin_capacitances_match_independent_simulation(corner):
+    v, s = view(corner), simulated(corner)
+    checks = [(v.pins["A"].rise_capacitance, s["a_rise_cap"]), (v.pins["A"].fall_capacitance, s["a_fall_cap"]),
+              (v.pins["CLK"].rise_capacitance, s["clk_rise_cap"]),
+              (v.pins["CLK"].fall_capacitance, s["clk_fall_cap"]),
+              (v.pins["CLK"].capacitance, (s["clk_rise_cap"] + s["clk_fall_cap"]) / 2),
+              (v.pins["BIAS"].capacitance, s["bias_cap"]), (v.pins["Y"].intrinsic_capacitance, s["y_cap"])]
+    for lib_v, sim_v in checks:
+        assert sim_v > 0 and _rel_ok(lib_v, sim_v, CAP_REL), (lib_v, sim_v)
+        assert not _rel_ok(2 * lib_v, sim_v, CAP_REL) and not _rel_ok(lib_v / 2, sim_v, CAP_REL)
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_leakage_by_state_matches_independent_simulation(corner):
+    v, s = view(corner), simulated(corner)
+    for state in seqchar.LEAK_STATES:
+        w = seqchar.when(*state)
+        assert _rel_ok(v.leakage[w], s[f"leak_{w}"], LEAK_REL), (w, v.leakage[w], s[f"leak_{w}"])
+        assert not _rel_ok(2 * v.leakage[w], s[f"leak_{w}"], LEAK_REL)
+    mean = sum(s[f"leak_{seqchar.when(*st)}"] for st in seqchar.LEAK_STATES) / 8
+    assert _rel_ok(v.cell_leakage, mean, LEAK_REL)
+
+
+# --------------------------------------------------------------------------- planted patch
+def _setup_hold_point(src: Path, work: Path) -> dict:
+    """The product's measurement and writer from `src` at the re-simulated point:
+    the four setup and hold bisections at A and CLK slew 0.0186 ns, written by
+    cell_view into Liberty and read back.  The harness (not the product) fills
+    the tables this run does not measure with the measured entry, so that the
+    writer runs on a complete result."""
+    code = f"""
+import json, math
+from pathlib import Path
+from irtick import cells
+from irtick.char import bench, seqchar
+from irtick.corners import CORNERS, NOMINAL_BIAS
+from irtick.views import liberty
+dut = bench.Dut.from_netlist(Path({str(extracted_netlist(TAP))!r}), {TAP!r}, cells.get({TAP!r}).ports)
+plans = [b for b in seqchar.bisections() if b.key[0] in seqchar.CONSTRAINT_KINDS and b.key[1:] == (0, 0)]
+assert len(plans) == 4
+r = seqchar.run_corner(dut, CORNERS["tt"], NOMINAL_BIAS, Path({str(work)!r}), (0.0186,), (0.001,), plans,
+                       clk_slews_ns=(0.0186,))
+for kind, rows in r.constraints.items():
+    for row in rows:
+        for j in range(len(row)):
+            row[j] = rows[0][0]
+for kind in r.mpw:
+    r.mpw[kind] = [1.0] * len(r.mpw[kind])
+v = seqchar.cell_view(r, 10.0)
+p = liberty.write(Path({str(work)!r}) / "x.lib", liberty.LibraryInfo("x", 1.2, 25.0, "x"), [v])
+back = liberty.read_cell(p, {TAP!r})
+out = {{}}
+for k in back.constraints:
+    if k.timing_type in ("setup_rising", "hold_rising"):
+        for edge in ("rise", "fall"):
+            out[k.timing_type.split("_")[0] + "_" + edge] = k.tables[edge + "_constraint"][0][0]
+print("RESULT " + json.dumps(out))
+"""
+    out = run_in_copy(src, code)
+    line = [ln for ln in out.splitlines() if ln.startswith("RESULT ")]
+    assert len(line) == 1, out
+    return json.loads(line[0][len("RESULT "):])
+
+
+def verdict(fig: dict, sim: dict) -> list[str]:
+    """The independent-simulation gate on the setup and hold entries."""
+    return [k for k in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+            if not libcheck.arc_ok(fig[k], sim[k])]
+
+
+@pytest.mark.xdist_group("char-patch")
+def test_unpatched_copy_passes_the_setup_hold_gate(tmp_path):
+    fig = _setup_hold_point(patched_source(tmp_path, None), tmp_path / "run")
+    assert verdict(fig, independent()["tt"]) == []
+
+
+@pytest.mark.xdist_group("char-patch")
+def test_setup_written_as_hold_fails_the_setup_hold_gate(tmp_path):
+    fig = _setup_hold_point(patched_source(tmp_path, CASES / "setup_as_hold.patch"), tmp_path / "run")
+    assert set(verdict(fig, independent()["tt"])) == {"setup_rise", "setup_fall"}
