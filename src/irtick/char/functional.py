@@ -34,6 +34,10 @@ SAMPLE_AT_NS = 4.5           # after the start of each bit period
 # settled through the delay stage by then, and the flop output has settled by
 # the sample time.
 CLOCK_RISE_NS = 2.5
+# A clocked cell is also sampled this long into each bit period but the first,
+# before the clock rises: its flop output still holds the previous bit there,
+# which tells a flop from a latch or a buffer.
+BEFORE_CLOCK_NS = 2.0
 # Edges of A (20-80%, ns) and the load on Y: nldm.reference_point of the cell
 # (0.0966 ns; 0.0234 pF at drive 1, 0.0468 pF at drive 2).
 # A sample above HIGH*VDD reads 1, below LOW*VDD reads 0, anything else is X.
@@ -46,8 +50,13 @@ class FunctionalMismatch(AssertionError):
     """The extracted netlist does not follow the Verilog model (or a sample is X)."""
 
 
-def sample_times_ns(bits: str = SEQUENCE) -> list[float]:
-    return [k * PERIOD_NS + SAMPLE_AT_NS for k in range(len(bits))]
+def sample_times_ns(bits: str = SEQUENCE, clocked: bool = False) -> list[float]:
+    """Sample times of each output; a clocked cell's add one before each clock
+    edge but the first."""
+    times = [k * PERIOD_NS + SAMPLE_AT_NS for k in range(len(bits))]
+    if clocked:
+        times += [k * PERIOD_NS + BEFORE_CLOCK_NS for k in range(1, len(bits))]
+    return sorted(times)
 
 
 def logic(v: float, vdd: float) -> str:
@@ -73,7 +82,7 @@ def spice_samples(dut: bench.Dut, corner: Corner, work: Path, bias: float = NOMI
                   bits: str = SEQUENCE) -> list[float]:
     """Voltage of each output (outputs()) at each sample time, output by output
     (one ngspice session)."""
-    times = sample_times_ns(bits)
+    times = sample_times_ns(bits, clock(dut.cell) is not None)
     slew_ns, load_pf = reference_point(dut.cell)
     if clock(dut.cell) is None:
         deck = bench.sequence_deck(dut, corner, bias, bits, PERIOD_NS, slew_ns, load_pf, times)
@@ -132,7 +141,7 @@ def testbench(cell: str, inputs: list[str], bits: str, data_in: str = "A",
         for _ in bits:
             L += [f"    #{CLOCK_RISE_NS:g} c = 1'b1;", f"    #{PERIOD_NS - CLOCK_RISE_NS:g} c = 1'b0;"]
     L += ["  end", "  initial begin"]
-    times = sample_times_ns(bits)
+    times = sample_times_ns(bits, clk is not None)
     prev = 0.0
     for t_i, t in enumerate(times):
         line = f"    #{t - prev:g}"
@@ -163,7 +172,8 @@ def model_samples(model: Path, cell: str, work: Path, bits: str = SEQUENCE) -> l
     (work / "vvp.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise kit.MissingInput(f"vvp failed (exit {run.returncode}) on {exe}")
-    return parse_model_output(run.stdout, len(bits) * len(outputs(cell)))
+    n = len(sample_times_ns(bits, clock(cell) is not None)) * len(outputs(cell))
+    return parse_model_output(run.stdout, n)
 
 
 def parse_model_output(text: str, n: int) -> list[str]:
@@ -185,14 +195,17 @@ def parse_model_output(text: str, n: int) -> list[str]:
 
 # --------------------------------------------------------------------------- verdict
 def compare(corner: str, volts: list[float], vdd: float, model: list[str],
-            outs: tuple[str, ...] = ("Y",)) -> list[str]:
+            outs: tuple[str, ...] = ("Y",), times: list[float] | None = None) -> list[str]:
     """Mismatches between sampled voltages and the model's values (output by
-    output, as spice_samples orders them); an X on either side is a mismatch."""
+    output at `times`, as spice_samples orders them; by default one sample per
+    bit); an X on either side is a mismatch."""
     if len(volts) != len(model):
         return [f"{corner}: {len(volts)} samples against {len(model)} from the model"]
     if len(volts) % len(outs):
         return [f"{corner}: {len(volts)} samples for {len(outs)} outputs"]
-    times = sample_times_ns("0" * (len(volts) // len(outs)))
+    times = times or sample_times_ns("0" * (len(volts) // len(outs)))
+    if len(times) * len(outs) != len(volts):
+        return [f"{corner}: {len(volts)} samples for {len(outs)} outputs at {len(times)} times"]
     fails = []
     for k, (v, m) in enumerate(zip(volts, model)):
         got = logic(v, vdd)
@@ -218,7 +231,8 @@ def check(dut: bench.Dut, corner_list: list[Corner], model: Path, work: Path,
         volts = {n: f.result() for n, f in futs.items()}
     fails = []
     for c in corner_list:
-        fails += compare(c.name, volts[c.name], c.vdd, expect, outputs(dut.cell))
+        fails += compare(c.name, volts[c.name], c.vdd, expect, outputs(dut.cell),
+                         sample_times_ns(SEQUENCE, clock(dut.cell) is not None))
     if fails:
         raise FunctionalMismatch("; ".join(fails))
     return Result(expect, volts)
