@@ -58,6 +58,16 @@ What it costs:
   X2 has evaluated.
 
 <!-- costs:begin -->
+Area, clock load, input load and leakage of the tap against the kit tap, read from the committed LEF and Liberty of irt_tdctap_1 (BIAS 0.70 V) and the kit's LEF and Liberty of the same corner (`src/irtick/char/tapcosts.py`; `tests/test_tapcosts.py` checks that this table equals what the files give):
+
+| corner | | area (um2) | CLK load (fF) | A load (fF) | leakage (pW) |
+|---|---|---|---|---|---|
+| tt | irt_tdctap_1 | 32.66 | 6.23 | 4.41 | 6090.9 |
+| tt | sg13g2_buf_1 + sg13g2_dfrbp_1 | 59.88 | 2.80 | 2.26 | 677.3 |
+| tt | ratio irtick / kit | 0.55 | 2.23 | 1.95 | 8.99 |
+| ss | irt_tdctap_1 | 32.66 | 5.94 | 4.27 | 9558.3 |
+| ss | sg13g2_buf_1 + sg13g2_dfrbp_1 | 59.88 | 2.61 | 2.12 | 3165.4 |
+| ss | ratio irtick / kit | 0.55 | 2.27 | 2.02 | 3.02 |
 <!-- costs:end -->
 
 <!-- liberty:begin -->
