@@ -14,6 +14,7 @@ The points (each the same at tt and ss):
 - CLK->Q: CLK slew CQ_SLEW_NS, Q load CQ_LOAD_PF;
 - setup and hold: A slew CONSTRAINT_A_SLEW_NS, CLK slew CONSTRAINT_SLEW_NS;
 - min_pulse_width: CLK slew MPW_SLEW_NS, both new values (the greater written);
+  the high pulse also at MPW_WIDE_SLEW_NS, where its two new values lie further apart;
 - A and CLK capacitance from the charge of one edge, BIAS from a 20 mV step,
   Y's own capacitance at 100 MHz, leakage in each of the eight states.
 """
@@ -36,6 +37,7 @@ CQ_LOAD_PF = 0.001
 CONSTRAINT_A_SLEW_NS = 0.6408
 CONSTRAINT_SLEW_NS = 0.0186         # CLK slew of the setup and hold point
 MPW_SLEW_NS = 0.174
+MPW_WIDE_SLEW_NS = 0.3294           # a second high-pulse point ("_wide" copies)
 # The test's own bisection: bounds (ns) and steps.
 SETUP_NS = (-0.4, 1.6)
 HOLD_NS = (-1.6, 0.4)
@@ -46,7 +48,7 @@ T_DATA = 3.6        # A's first edge where it follows the first pulse's fall (ns
                     # only while CLK is steady, as the stated rule (seqchar's docstring)
 PERIOD = 6.0        # first to second clock edge (ns)
 BISECTIONS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall",
-              "mpw_high_0", "mpw_high_1", "mpw_low_0", "mpw_low_1")
+              "mpw_high_0", "mpw_high_1", "mpw_low_0", "mpw_low_1", "mpw_high_0_wide", "mpw_high_1_wide")
 STATES = tuple((a, c, q) for a in (0, 1) for c in (0, 1) for q in (0, 1))
 
 
@@ -128,7 +130,8 @@ def _trial(d: Deck, name: str, x: float) -> tuple[float, int]:
     sampling edge's 50% crossing, the value it must store)."""
     v = d.v
     sa = CONSTRAINT_A_SLEW_NS if name.startswith(("setup", "hold")) else seqchar.DATA_SLEW_NS
-    sc = MPW_SLEW_NS if name.startswith("mpw") else CONSTRAINT_SLEW_NS
+    sc = (MPW_WIDE_SLEW_NS if name.endswith("_wide") else MPW_SLEW_NS) if name.startswith("mpw") \
+        else CONSTRAINT_SLEW_NS
     t2 = T_CLK1 + PERIOD
     node_a, node_c, node_q = f"a_{name}", f"c_{name}", f"q_{name}"
     if name.startswith("setup"):
@@ -141,11 +144,11 @@ def _trial(d: Deck, name: str, x: float) -> tuple[float, int]:
         d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, t_first, sa, t2 + x - t_first)
         d.two_pulses(f"C_{name}", node_c, (T_CLK1, 1.5), (t2, 3.0), sc)
     elif name.startswith("mpw_high"):
-        new = int(name[-1])
+        new = int(name.split("_")[2])
         d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, T_DATA, sa)
         d.two_pulses(f"C_{name}", node_c, (T_CLK1, 1.5), (t2, x), sc)
     else:
-        new = int(name[-1])
+        new = int(name.split("_")[2])
         d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, T_CLK1 + 1.5, sa)
         # high from T_CLK1, low for x ending at t2: a high level minus a low pulse
         d.shaped(f"C_{name}a", node_c, f"{node_c}_m", 1, T_CLK1, 1000.0, sc)

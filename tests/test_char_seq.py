@@ -22,7 +22,10 @@ a max: each test below asserts it on the figures, at both corners.
   setup_fall and the greatest hold_fall).
 - Minimum pulse width at CLK slew 0.174 ns: high and low differ by more than the
   limit; the written width is the greater over the stored value, and the
-  lesser (the min written for the max) fails.
+  lesser (the min written for the max) fails for the low pulse at tt and ss
+  and for the high pulse at tt (also at CLK slew 0.3294 ns); for the high
+  pulse at ss the two stored values' widths lie within the limit of each
+  other at both slews: listed misses (strict xfail, UNMET.md).
 - A->Y at the last A slew and first load, as the other cells (test_char_arc).
 """
 from __future__ import annotations
@@ -219,16 +222,44 @@ def test_the_point_tells_least_from_greatest(corner, figure):
         assert ext != entry and not libcheck.arc_ok(ext, sim), (side, ext, entry, sim)
 
 
+# (corner, pulse) where the two stored values' widths at CLK slew 0.174 ns lie
+# within the limit of each other, so the lesser passes too: a listed miss
+# (UNMET.md).  The high pulse is tried again at CLK slew 0.3294 ns (below),
+# where it is told apart at tt but not at ss (GREATER_NOT_TOLD_WIDE).
+GREATER_NOT_TOLD = {("ss", "high")}
+GREATER_NOT_TOLD_WIDE = {"ss"}
+
+
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 @pytest.mark.parametrize("kind", ["high", "low"])
-def test_pulse_width_written_is_the_greater_over_the_stored_value(corner, kind):
+def test_pulse_width_written_is_the_greater_over_the_stored_value(request, corner, kind):
     """The two stored values give widths that differ by more than the limit;
     the lesser (a min written for the max) fails, the greater passes."""
+    if (corner, kind) in GREATER_NOT_TOLD:
+        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: the two widths "
+                                              "lie within the limit of each other (UNMET.md)"))
     s = independent()[corner]
     w0, w1 = s[f"mpw_{kind}_0"], s[f"mpw_{kind}_1"]
     entry = points(corner)[f"mpw_{kind}"][0]
     assert libcheck.arc_ok(entry, max(w0, w1))
     assert not libcheck.arc_ok(entry, min(w0, w1))
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_high_pulse_width_at_the_wider_slew_is_the_greater_over_the_stored_value(request, corner):
+    """At CLK slew 0.3294 ns (the table's last entry) the high pulse's two stored
+    values lie further apart at tt: the entry matches the greater, and the
+    lesser (a min written for the max) fails.  At ss they lie 11 ps apart, within
+    the limit: a listed miss (GREATER_NOT_TOLD_WIDE, UNMET.md)."""
+    if corner in GREATER_NOT_TOLD_WIDE:
+        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: the two widths "
+                                              "lie within the limit of each other (UNMET.md)"))
+    s = independent()[corner]
+    w0, w1 = s["mpw_high_0_wide"], s["mpw_high_1_wide"]
+    k = _check(view(corner), "min_pulse_width")
+    entry = k.tables["rise_constraint"][0][k.index_1.index(seq_indep.MPW_WIDE_SLEW_NS)]
+    assert libcheck.arc_ok(entry, max(w0, w1)), (entry, w0, w1)
+    assert not libcheck.arc_ok(entry, min(w0, w1)), (entry, w0, w1)
 
 
 def _rel_ok(lib_v, sim_v, rel):
@@ -262,7 +293,7 @@ def test_leakage_by_state_matches_independent_simulation(corner):
 # --------------------------------------------------------------------------- planted patch
 def _setup_hold_point(src: Path, work: Path) -> dict:
     """The product's measurement and writer from `src` at the re-simulated point:
-    the four setup and hold bisections at A and CLK slew 0.0186 ns, written by
+    the four setup and hold bisections at A slew 0.6408 ns and CLK slew 0.0186 ns, written by
     cell_view into Liberty and read back.  The harness (not the product) fills
     the tables this run does not measure with the measured entry, so that the
     writer runs on a complete result."""
@@ -274,14 +305,17 @@ from irtick.char import bench, seqchar
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.views import liberty
 dut = bench.Dut.from_netlist(Path({str(extracted_netlist(TAP))!r}), {TAP!r}, cells.get({TAP!r}).ports)
-plans = [b for b in seqchar.bisections() if b.key[0] in seqchar.CONSTRAINT_KINDS and b.key[1:] == (0, 0)]
+i = seqchar.CONSTRAINT_SLEWS_NS.index({seq_indep.CONSTRAINT_A_SLEW_NS!r})
+j = seqchar.CONSTRAINT_CLK_SLEWS_NS.index({seq_indep.CONSTRAINT_SLEW_NS!r})
+plans = [b for b in seqchar.bisections() if b.key[0] in seqchar.CONSTRAINT_KINDS and b.key[1:] == (i, j)]
 assert len(plans) == 4
 r = seqchar.run_corner(dut, CORNERS["tt"], NOMINAL_BIAS, Path({str(work)!r}), (0.0186,), (0.001,), plans,
                        clk_slews_ns=(0.0186,))
 for kind, rows in r.constraints.items():
+    measured = rows[i][j]
     for row in rows:
-        for j in range(len(row)):
-            row[j] = rows[0][0]
+        for n in range(len(row)):
+            row[n] = measured
 for kind in r.mpw:
     r.mpw[kind] = [1.0] * len(r.mpw[kind])
 v = seqchar.cell_view(r, 10.0)
@@ -291,7 +325,7 @@ out = {{}}
 for k in back.constraints:
     if k.timing_type in ("setup_rising", "hold_rising"):
         for edge in ("rise", "fall"):
-            out[k.timing_type.split("_")[0] + "_" + edge] = k.tables[edge + "_constraint"][0][0]
+            out[k.timing_type.split("_")[0] + "_" + edge] = k.tables[edge + "_constraint"][i][j]
 print("RESULT " + json.dumps(out))
 """
     out = run_in_copy(src, code)

@@ -71,6 +71,108 @@ Area, clock load, input load and leakage of the tap against the kit tap, read fr
 <!-- costs:end -->
 
 <!-- liberty:begin -->
+## Liberty
+
+`lib/irt_tdctap_1_tt_1p20V_25C.lib` and `lib/irt_tdctap_1_ss_1p08V_125C.lib`,
+written on 2026-12-17 (16:53 to 16:57 UTC) by `irtick char irt_tdctap_1 --out DIR`
+(both corners, then copied into `lib/`) on the klayout-pex 2.5D extraction, one
+ngspice session per corner.  BIAS is 0.70 V only (`LIBERTY_BIASES` in
+`src/irtick/char/liberty_run.py`): the stage is irt_dly_1's, whose Liberty at
+the second bias point already shows how BIAS moves that delay, and the tap's
+own figures are those of the bias the replica-bias generator holds.  The
+rules are in the docstring of `src/irtick/char/seqchar.py`; in short:
+
+- **ff group**: `ff (IQ, IQN) { clocked_on : "CLK"; next_state : "A"; }`, Q's
+  function `IQ`.  The flop samples D, the output of the stage A->N1 and the
+  inverter N1->D; A to D does not invert, and D is internal, so next_state
+  names A, the pin the user drives.
+- **setup_rising and hold_rising sit on A** for the same reason: Liberty cannot
+  name D, and the stage delay A->D lies inside each constraint (which is why
+  setup on A is several tenths of a ns and hold on A is negative: D follows A
+  only after the starved stage).  rise_constraint is for A rising,
+  fall_constraint for A falling.  Each entry is the least passing separation
+  (A 50% to CLK 50%, or CLK to A for hold) found by a bisection of 13 steps
+  between -0.5 and 2.0 ns (setup) or -2.0 and 0.5 ns (hold), 0.31 ps apart at
+  the end; a trial passes when Q is within 10% of the stored value's rail 1 ns
+  after the clock edge and its CLK->Q delay is at most that of the trial at the
+  upper bound plus 10% of it, or plus 10 ps where 10% is less.  The upper bound
+  must pass and the lower bound fail, or the characterisation fails.
+- **min_pulse_width on CLK** (timing_type min_pulse_width, related_pin CLK;
+  rise_constraint the high pulse, fall_constraint the low pulse, as OpenSTA
+  reads them): the least 50%-to-50% width that still stores the new value
+  (Q within 10% of its rail 1 ns after the widest pulse tried), by a bisection
+  of 12 steps between 0.02 and 1.3 ns, for new value 0 and new value 1; the
+  greater of the two is written.  A pulse narrower than the clock ramp is a
+  triangle with the ramp's slope.
+- **CLK->Q** (rising_edge): cell_rise/cell_fall/rise_transition/fall_transition
+  over CLK slew x Q load; **A->Y** as the other cells.
+- **Pin capacitances**: A and CLK from the charge of a full swing (rise and fall),
+  BIAS and Y's own capacitance small-signal at 1 MHz.
+- **Leakage** in each of the eight states of A, CLK and the stored Q (`when`),
+  the mean current from VDD over 2 ns starting 3 ns after A's last edge;
+  cell_leakage_power is the mean of the eight.  The flop is dynamic: in some
+  states a floating node sits part-way (X2 near 0.96 V with CLK high and A
+  moved after the edge, in a trial on the schematic), and the leakage there is
+  tens of times that of irt_dly_1.
+
+Table sizes (the cost): A->Y 7x7 (the kit's grid of drive 1); CLK->Q 4x7, CLK
+slews 0.0186, 0.0966, 0.174, 0.3294 ns; setup and hold 3x3, A slews 0.0186,
+0.6408, 2.5074 ns x CLK slews 0.0186, 0.174, 0.3294 ns; min_pulse_width 3
+(CLK slews 0.0186, 0.174, 0.3294 ns).  CLK's max_transition is 0.3294 ns: in a
+trial of the whole 7-slew grid on the hand-written schematic (devices of the
+CDL, a few made-up node capacitances, no extraction), Q changed on a slow
+falling clock edge at a CLK slew of 2.5074 ns, and at 0.6408 ns a low pulse of
+0.02 ns (the bisection's lower bound) still stored the new value, so those
+slews are left out.  One session per corner: 98 table transients, 48
+bisections of 14 or 15 transients, 8 leakage transients; on the extraction the
+tt session ran 197 s and the ss session 168 s (single-threaded, side by side;
+the whole command 371 s of CPU with the extraction).
+
+OpenSTA 3.1.0 (`libcheck.sta_read` with `SEQUENTIAL_ARCS`) reads both files with
+no Warning or Error and reports the arcs CLK->A setup, CLK->A hold, CLK->CLK
+width, CLK->Q Reg Clk to Q and A->Y combinational.
+
+Figures at the re-simulated points (`tests/test_char_seq.py`; the independent
+deck is `tests/seq_indep.py`: PULSE sources, `meas when` crossings, its own
+bisection of 14 steps with all its copies in each run, its own runner), Liberty
+against the independent simulation, ns; the simulated figures are those of the
+run of 2026-12-17 at 17:03 UTC (`pytest -n 3 --dist loadgroup tests/test_char_seq.py`):
+
+| figure | point | tt Liberty | tt simulated | ss Liberty | ss simulated |
+|---|---|---|---|---|---|
+| A->Y cell rise | A slew 2.5074, Y load 0.001 pF | 0.6770 | 0.6770 | 0.8123 | 0.8124 |
+| A->Y cell fall | A slew 2.5074, Y load 0.001 pF | 0.2694 | 0.2695 | 0.4578 | 0.4579 |
+| A->Y rise_transition | A slew 2.5074, Y load 0.001 pF | 0.1252 | 0.1246 | 0.1564 | 0.1559 |
+| A->Y fall_transition | A slew 2.5074, Y load 0.001 pF | 0.0876 | 0.0872 | 0.1114 | 0.1111 |
+| CLK->Q cell rise | CLK slew 0.0966, Q load 0.001 pF | 0.1043 | 0.1052 | 0.1511 | 0.1523 |
+| CLK->Q cell fall | CLK slew 0.0966, Q load 0.001 pF | 0.1376 | 0.1382 | 0.2025 | 0.2037 |
+| CLK->Q rise_transition | CLK slew 0.0966, Q load 0.001 pF | 0.0229 | 0.0232 | 0.0362 | 0.0365 |
+| CLK->Q fall_transition | CLK slew 0.0966, Q load 0.001 pF | 0.0162 | 0.0166 | 0.0262 | 0.0264 |
+| setup rise | A slew 0.6408, CLK slew 0.0186 | 0.4854 | 0.4855 | 0.5986 | 0.5985 |
+| setup fall | A slew 0.6408, CLK slew 0.0186 | 0.2797 | 0.2794 | 0.4024 | 0.4022 |
+| hold rise | A slew 0.6408, CLK slew 0.0186 | -0.4164 | -0.4168 | -0.4991 | -0.4997 |
+| hold fall | A slew 0.6408, CLK slew 0.0186 | -0.2611 | -0.2609 | -0.3759 | -0.3755 |
+| min_pulse_width high | CLK slew 0.174 (greater of new 0, 1) | 0.1497 | 0.1503 | 0.2053 | 0.2084 |
+| min_pulse_width low | CLK slew 0.174 (greater of new 0, 1) | 0.0966 | 0.0972 | 0.1434 | 0.1448 |
+| min_pulse_width high_0 (one new value) | | | 0.1503 | | 0.2084 |
+| min_pulse_width high_1 (one new value) | | | 0.1364 | | 0.1989 |
+| min_pulse_width low_0 (one new value) | | | 0.0626 | | 0.1160 |
+| min_pulse_width low_1 (one new value) | | | 0.0972 | | 0.1448 |
+| min_pulse_width high_0 at CLK slew 0.3294 (one new value) | | | 0.2018 | | 0.2817 |
+| min_pulse_width high_1 at CLK slew 0.3294 (one new value) | | | 0.1718 | | 0.2672 |
+
+The limit is the specification's: 5% or 2 ps, whichever is larger, for every
+time above; pin capacitances within 10% and leakage within 5% (as the other
+cells).  At each point a factor of 2, a swapped edge (rise for fall, high for
+low), setup for hold and the table's greatest entry (and least delay or
+constraint) fail; `tests/test_char_seq.py` asserts each at both corners.  The
+one case it cannot tell: the high pulse at ss, where the widths of the two
+stored values lie within the limit of each other (11 ps apart at 0.3294 ns,
+10 ps at 0.174 ns), so a pulse width written as the lesser of the two would
+pass there (listed misses, UNMET.md); at tt and for the low pulse the lesser
+fails.  The planted patch `tests/cases/char/setup_as_hold.patch` (a copy of
+the writer that writes the hold tables into the setup group) fails the setup
+entries of this check, while the unpatched copy passes.
 <!-- liberty:end -->
 
 <!-- maxclock:begin -->
