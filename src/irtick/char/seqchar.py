@@ -139,7 +139,6 @@ def constraint_plan(kind: str, a_slew: float, c_slew: float, key) -> Bisection:
     ra, rc = _r(a_slew), _r(c_slew)
     setup = kind.startswith("setup")
     rising = kind.endswith("rise")
-    vdd_levels = (0.0, 1.0)          # scaled by the supply in `levels`
     e1 = T0_NS + rc / 2
     e2 = e1 + rc + GAP_NS
     if setup:
@@ -164,7 +163,6 @@ def constraint_plan(kind: str, a_slew: float, c_slew: float, key) -> Bisection:
     t_check = e3 + CHECK_NS
     run = Run(a, ea, ra, rc, [e1, e2, e3, e4], t_check + 0.1, CONSTRAINT_LOAD_PF,
               nldm.LOADS_PF_BY_DRIVE[1][0])
-    del vdd_levels
     return Bisection(key, run, vary, base, sign, lo, hi, BISECT_STEPS, new, e3 - rc / 2 - 0.01,
                      t_check, True)
 
@@ -179,15 +177,14 @@ def mpw_plan(kind: str, new: int, c_slew: float, key) -> Bisection:
         ea1 = e2 + rc / 2 + AFTER_NS + ra / 2
         e3 = ea1 + ra / 2 + SETTLE_NS + rc
         edges = [e1, e2, e3, e3 + hi]           # e4 moved: e3 + x
-        vary, base, sign, idx = "e4", e3, 1, 3
+        vary, base, sign = "e4", e3, 1
         t_check = e3 + hi + rc / 2 + CHECK_NS
     else:
         ea1 = e1 + rc / 2 + AFTER_NS + ra / 2
         e3 = ea1 + ra / 2 + SETTLE_NS + rc + hi
         edges = [e1, e3 - hi, e3]               # e2 moved: e3 - x
-        vary, base, sign, idx = "e2", e3, -1, 1
+        vary, base, sign = "e2", e3, -1
         t_check = e3 + rc / 2 + CHECK_NS
-    del idx
     run = Run((old, new, new), (ea1, t_check + 10.0), ra, rc, edges, t_check + 0.1,
               CONSTRAINT_LOAD_PF, nldm.LOADS_PF_BY_DRIVE[1][0])
     return Bisection(key, run, vary, base, sign, lo, hi, MPW_STEPS, new, e3 - rc / 2 - 0.01,
