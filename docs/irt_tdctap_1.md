@@ -53,9 +53,15 @@ What it costs:
   pulling against the stored bit, and fails unless Q holds; it also shows that
   phases of 200 ns at ff 1.32 V 125 C lose the bit.  Liberty carries no
   longest pulse width, so STA does not check this limit (UNMET.md).
-- Area, clock load and leakage against the kit tap: see the table below.
-- The hold time on A is positive: once CLK has risen, X1 must not move before
-  X2 has evaluated.
+- Area, clock load and leakage against the kit tap: the table below.  The
+  tap is about half the kit tap's area; its CLK load is about twice the kit
+  flop's, because CLK drives four full-width gates where sg13g2_dfrbp_1 buffers
+  its clock inside; its leakage is several times the kit tap's, because in a
+  held state a floating node of the flop can sit part-way and keep a stage
+  partly on (the Liberty section says how leakage is measured).
+- At the flop's own input D the hold time is positive (once CLK has risen, X1
+  must not move before X2 has evaluated); at A, which the stage delays before
+  D, setup and hold are the Liberty's (hold on A is negative).
 
 <!-- costs:begin -->
 Area, clock load, input load and leakage of the tap against the kit tap, read from the committed LEF and Liberty of irt_tdctap_1 (BIAS 0.70 V) and the kit's LEF and Liberty of the same corner (`src/irtick/char/tapcosts.py`; `tests/test_tapcosts.py` checks that this table equals what the files give):
