@@ -27,11 +27,18 @@ class LibertyCheckFailed(AssertionError):
     """A Liberty gate found a fault."""
 
 
-def sta_read(lib: Path, cell: str, arcs: bool = True) -> str:
+# The timing arcs OpenSTA must report for a sequential cell (irt_tdctap_1's
+# Liberty): (from, to, role) as `report_lib_cell` prints them.
+SEQUENTIAL_ARCS = (("CLK", "A", "setup"), ("CLK", "A", "hold"), ("CLK", "CLK", "width"),
+                   ("CLK", "Q", "Reg Clk to Q"), ("A", "Y", "combinational"))
+
+
+def sta_read(lib: Path, cell: str, arcs: bool = True, expect=()) -> str:
     """Read `lib` with OpenSTA and report the cell.  Fails (raises) on a missing
     file, a non-zero exit, any output line with 'Warning' or 'Error' in it, or a
     report that does not list the cell's pins and its timing arcs (arcs=False:
-    a cell without arcs, whose report must list none)."""
+    a cell without arcs, whose report must list none; `expect`: (from, to, role)
+    arcs that the report must list, e.g. SEQUENTIAL_ARCS)."""
     lib = Path(lib)
     if not lib.is_file():
         raise liberty.LibertyError(f"Liberty file missing: {lib}")
@@ -50,16 +57,29 @@ def sta_read(lib: Path, cell: str, arcs: bool = True) -> str:
         except subprocess.TimeoutExpired as e:
             raise LibertyCheckFailed(f"OpenSTA timed out on {lib}") from e
     out = proc.stdout + proc.stderr
-    fails = sta_verdict(proc.returncode, out, cell, arcs)
+    fails = sta_verdict(proc.returncode, out, cell, arcs, expect)
     if fails:
         raise LibertyCheckFailed(f"OpenSTA on {lib}: " + "; ".join(fails))
     return out
 
 
-def sta_verdict(returncode: int, out: str, cell: str, arcs: bool = True) -> list[str]:
+def reported_arcs(out: str) -> set[tuple[str, str, str]]:
+    """(from, to, role) of each arc in the `Timing arcs` section of report_lib_cell."""
+    if "Timing arcs" not in out:
+        return set()
+    got, lines = set(), out.split("Timing arcs", 1)[1].splitlines()
+    for k, ln in enumerate(lines):
+        m = re.fullmatch(r" (\S+) -> (\S+)", ln)
+        if m and k + 1 < len(lines) and lines[k + 1].startswith("  "):
+            got.add((m.group(1), m.group(2), lines[k + 1].strip()))
+    return got
+
+
+def sta_verdict(returncode: int, out: str, cell: str, arcs: bool = True, expect=()) -> list[str]:
     """Faults in an OpenSTA run that read a Liberty file and reported `cell`:
     a non-zero exit, any line with Warning or Error (any case), no cell report,
-    no timing arcs in it (arcs=False: any timing arc in it)."""
+    no timing arcs in it (arcs=False: any timing arc in it), an arc of `expect`
+    that the report does not list."""
     fails = []
     if returncode != 0:
         fails.append(f"exit {returncode}")
@@ -67,6 +87,9 @@ def sta_verdict(returncode: int, out: str, cell: str, arcs: bool = True) -> list
               if "warning" in ln.lower() or "error" in ln.lower()][:5]
     if not re.search(rf"^Cell {re.escape(cell)}$", out, re.M) or ("Timing arcs" in out) != arcs:
         fails.append(f"no report of cell {cell}" + ("" if arcs else " without timing arcs"))
+    missing = sorted(set(expect) - reported_arcs(out))
+    if missing:
+        fails.append(f"arcs not reported: {missing}")
     return fails
 
 
@@ -104,14 +127,20 @@ def compare_views(ref: liberty.CellView, new: liberty.CellView) -> list[str]:
         a, b = ref.pins[p], new.pins[p]
         if (a.direction, a.function) != (b.direction, b.function):
             fails.append(f"pin {p}: {a.direction} {a.function} against {b.direction} {b.function}")
+        if a.clock != b.clock:
+            fails.append(f"pin {p}: clock {a.clock} against {b.clock}")
         for attr in ("capacitance", "rise_capacitance", "fall_capacitance", "intrinsic_capacitance",
                      "max_capacitance", "min_capacitance", "max_transition"):
             x, y = getattr(a, attr), getattr(b, attr)
             if x == 0 and y == 0:
                 continue
             num(f"pin {p} {attr}", x, y, value_ok)
-    arcs_a = {(x.related, x.output): x for x in ref.arcs}
-    arcs_b = {(x.related, x.output): x for x in new.arcs}
+    if ref.ff != new.ff:
+        fails.append(f"ff {ref.ff} against {new.ff}")
+    arcs_a = {(x.related, x.output, x.timing_type): x for x in ref.arcs}
+    arcs_b = {(x.related, x.output, x.timing_type): x for x in new.arcs}
+    if len(arcs_a) != len(ref.arcs) or len(arcs_b) != len(new.arcs):
+        fails.append("an arc given twice")
     if set(arcs_a) != set(arcs_b):
         fails.append(f"arcs {sorted(arcs_a)} against {sorted(arcs_b)}")
     for key in sorted(set(arcs_a) & set(arcs_b)):
@@ -126,6 +155,37 @@ def compare_views(ref: liberty.CellView, new: liberty.CellView) -> list[str]:
                 for j, c in enumerate(a.index_2):
                     num(f"{key[0]}->{key[1]} {t} at slew {s} ns, load {c} pF",
                         a.tables[t][i][j], b.tables[t][i][j], time_ok)
+    fails += compare_constraints(ref.constraints, new.constraints)
+    return fails
+
+
+def compare_constraints(ref: list[liberty.Constraint], new: list[liberty.Constraint]) -> list[str]:
+    """Every entry of every setup, hold and pulse-width table (times: time_ok),
+    and any check that one side has and the other lacks."""
+    fails = []
+    ka = {(k.pin, k.related, k.timing_type): k for k in ref}
+    kb = {(k.pin, k.related, k.timing_type): k for k in new}
+    if len(ka) != len(ref) or len(kb) != len(new):
+        fails.append("a timing check given twice")
+    if set(ka) != set(kb):
+        fails.append(f"timing checks {sorted(ka)} against {sorted(kb)}")
+    for key in sorted(set(ka) & set(kb)):
+        a, b = ka[key], kb[key]
+        if (a.index_1, a.index_2) != (b.index_1, b.index_2):
+            fails.append(f"{key}: indices differ")
+            continue
+        for t in liberty.CONSTRAINT_TABLES:
+            ra, rb = a.tables.get(t), b.tables.get(t)
+            if ra is None or rb is None:
+                fails.append(f"{key} {t}: {ra is not None} against {rb is not None}")
+                continue
+            for i, (row_a, row_b) in enumerate(zip(ra, rb)):
+                for j, (x, y) in enumerate(zip(row_a, row_b)):
+                    if not time_ok(x, y):
+                        fails.append(f"{key[0]} {key[2]} ({key[1]}) {t} [{i}][{j}]: "
+                                     f"committed {x:.6g}, regenerated {y:.6g}")
+            if [len(r) for r in ra] != [len(r) for r in rb]:
+                fails.append(f"{key} {t}: shapes differ")
     return fails
 
 
