@@ -416,6 +416,10 @@ def test_config_is_filled(tmp_path):
     for name in design_files.forced_instances():
         assert re.search(rf"^  {name} \S+ \d+ \d+ (R0|MX)$", forced, re.M), name
     assert re.search(r"^set irt_forced_dont_touch \{seg1 seg2 seg3\}$", forced, re.M)
+    # every irtick master dont_touch but the clocked ones, whose CLK the clock tree must reach
+    m = re.search(r"^set irt_dont_touch_cells \{([^}]*)\}$", forced, re.M)
+    assert m and m.group(1).split() == [c for c in own if c not in design_files.CLOCKED_IRTICK_MASTERS]
+    assert "irt_tdctap_1" in design_files.CLOCKED_IRTICK_MASTERS and "irt_tdctap_1" in own
 
 
 @pytest.mark.parametrize("field", ["@OR_SEED@", "@IRT_CELLS@"])

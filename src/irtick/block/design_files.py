@@ -80,6 +80,20 @@ FORCED_GROUPS: tuple[ForcedGroup, ...] = (
 FORCED_DONT_TOUCH_KIT_MASTERS = ("sg13g2_buf_1",)
 
 
+# irtick cells with a clock pin are not dont_touch: clock tree synthesis must
+# connect their CLK to the clock tree, and a dont_touch instance's pin cannot be
+# moved to another net (ODB-0370, seen on this design on 2026-12-17).  Neither
+# the resizer's buffer removal (three inputs, a flop) nor its resizing (they are
+# on DONT_USE_CELLS and no other cell has their function) can change them; the
+# netlist gate counts them in the routed block.
+CLOCKED_IRTICK_MASTERS = ("irt_tdctap_1",)
+
+
+def dont_touch_masters(irtick_cells) -> list[str]:
+    """The irtick masters whose instances pre_floorplan.tcl marks dont_touch."""
+    return sorted(c for c in irtick_cells if c not in CLOCKED_IRTICK_MASTERS)
+
+
 def forced_instances(groups=FORCED_GROUPS) -> list[str]:
     return [name for g in groups for name in g.cells]
 

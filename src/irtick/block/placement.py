@@ -231,10 +231,10 @@ def kit_lef() -> Path:
 
 
 def forced_tcl(placed: list[Placed], fp: Floorplan, irtick_cells: list[str]) -> str:
-    """forced.tcl: the irtick masters, each forced instance with its place, and
-    the forced kit instances that are dont_touch."""
+    """forced.tcl: the irtick masters that are dont_touch, each forced instance
+    with its place, and the forced kit instances that are dont_touch."""
     lines = ["# Written by irtick.block.flow from design_files.FORCED_GROUPS (irtick.block.placement).",
-             f"set irt_cells {{{' '.join(sorted(irtick_cells))}}}",
+             f"set irt_dont_touch_cells {{{' '.join(design_files.dont_touch_masters(irtick_cells))}}}",
              f"set irt_row_x {fp.row_x}",
              f"set irt_site {fp.site}",
              "# instance master x y orient (nm)",

@@ -3,13 +3,15 @@
 # The irtick instances, the forced kit buffers and the net BIAS are marked
 # dont_touch: the resizer must neither remove a delay stage (its Liberty
 # function Y = A reads as a buffer), the bias generator (no function) or a
-# forced buffer, nor buffer the bias net (irt_rbias's output to 48 BIAS pins,
-# more than the SDC's max_fanout).  Forced flops are not marked (see
-# design_files.FORCED_DONT_TOUCH_KIT_MASTERS).
+# forced buffer, nor buffer the bias net (the outputs of two irt_rbias to 64
+# BIAS pins, more than the SDC's max_fanout).  Forced flops and the irtick
+# cells with a clock pin (the TDC taps, whose CLK the clock tree must reach)
+# are not marked (see design_files.FORCED_DONT_TOUCH_KIT_MASTERS and
+# design_files.CLOCKED_IRTICK_MASTERS).
 # set_dont_touch also makes later global_connect calls skip those instances,
 # so VDD and VSS are connected here first.
 
-# irt_cells, irt_forced_dont_touch: written by irtick.block.flow into forced.tcl beside this file.
+# irt_dont_touch_cells, irt_forced_dont_touch: written by irtick.block.flow into forced.tcl beside this file.
 source [file join [file dirname [info script]] forced.tcl]
 
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
@@ -17,7 +19,7 @@ add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
 
 set irt_insts {}
-foreach cell $irt_cells {
+foreach cell $irt_dont_touch_cells {
   foreach inst [get_cells -filter "ref_name == $cell" *] {
     lappend irt_insts $inst
   }
