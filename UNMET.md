@@ -8,7 +8,7 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| listed miss: irt_rbias's edge kinds in the block's forced cases (`test_forced_cases_cover_every_edge_kind_with_irt_rbias`, strict xfail) | 12 of the 14 ordered edge kinds between irt_rbias and an irtick cell, on and off a Metal2 track, are in no forced group: irt_dly_1\|irt_rbias (on, off), irt_dly_2\|irt_rbias (off), irt_sati_1\|irt_rbias (on, off), irt_rbias\|irt_dly_1 (on, off), irt_rbias\|irt_dly_2 (on, off), irt_rbias\|irt_sati_1 (on), irt_rbias\|irt_rbias (on, off).  The block drives its one BIAS net from two irt_rbias, one forced (group G: dly15\|rbias on a track, rbias\|smp8 off) and one left to the placers; every kind would take about ten generators on one net and rows of more than 204 sites (two irt_rbias; a row holds 135).  `test_forced_cases_cover_every_edge_kind` stays the gate for every other edge kind: it asserts that the missing kinds are exactly the list `RBIAS_EDGES_NOT_FORCED` in `tests/test_block_units.py` (docs/block.md, "What the forced cases leave out") |
+| listed miss: irt_rbias's edge kinds in the block's forced cases (`test_forced_cases_cover_every_edge_kind_with_irt_rbias`, strict xfail) | 16 of the 18 ordered edge kinds between irt_rbias and an irtick cell, on and off a Metal2 track, are in no forced group: irt_dly_1\|irt_rbias (on, off), irt_dly_2\|irt_rbias (off), irt_sati_1\|irt_rbias (on, off), irt_tdctap_1\|irt_rbias (on, off), irt_rbias\|irt_dly_1 (on, off), irt_rbias\|irt_dly_2 (on, off), irt_rbias\|irt_sati_1 (on), irt_rbias\|irt_tdctap_1 (on, off), irt_rbias\|irt_rbias (on, off).  The block drives its one BIAS net from two irt_rbias, one forced (group G: dly15\|rbias on a track, rbias\|smp8 off) and one left to the placers; every kind would take about twelve generators on one net and rows of more than 204 sites (two irt_rbias; a row holds 135).  `test_forced_cases_cover_every_edge_kind` stays the gate for every other edge kind: it asserts that the missing kinds are exactly the list `RBIAS_EDGES_NOT_FORCED` in `tests/test_block_units.py` (docs/block.md, "What the forced cases leave out") |
 | irt_tdctap_1 (delay stage plus sampling flop) | not built yet |
 | irt_bbpd_1 (bang-bang phase detector) | not built yet |
 | irt_dly_4 and a Vernier tap pair | not built yet |
@@ -16,7 +16,7 @@ release is cut while it holds a row.
 | irt_dcostg_1, irt_dcostg_2 (ring stages with enable) | not built yet |
 | irt_dcocap_1 (binary-weighted MOS load bank) | not built yet |
 | irt_bubble_1 (thermometer bubble corrector) | not built yet |
-| bias feed, bias decap, bias tie and fill cells | not built yet; in the block the outputs of the two irt_rbias reach the 48 BIAS pins through the routed net BIAS alone |
+| bias feed, bias decap, bias tie and fill cells | not built yet; in the block the outputs of the two irt_rbias reach the 64 BIAS pins through the routed net BIAS alone |
 | two irt_rbias in parallel on one BIAS net | the block drives BIAS from two generators, their outputs in parallel; without mismatch two settle within 1 mV of the BIAS one delivers at tt 1.20 V 25 C and ss 1.08 V -40 C (`tests/test_dctest.py`), but the DC test at nine points, the mismatch runs and the loop gain (docs/irt_rbias.md) are of one generator: how the mismatch of two loops shares out between them, and their stability together, are not simulated |
 | npn13G2 wired-OR hit detector (next release) | not built: next release |
 
@@ -39,7 +39,7 @@ release is cut while it holds a row.
 | Liberty at the BIAS that irt_rbias delivers | the delay and sampler Liberty is written at the fixed bias points 0.70 V and 0.55 V; irt_rbias delivers 0.62 V at tt 1.20 V 25 C and 0.57 V at ss 1.08 V 125 C (docs/irt_rbias.md), so a block biased by irt_rbias is timed at a bias it does not have |
 | Verilog model at the second bias | the Verilog specify delays of irt_dly_1 and irt_dly_2 come from the nominal-bias tt Liberty only |
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
-| block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2, irt_sati_1 and irt_rbias (two, in parallel on BIAS), the cells built so far; not every edge kind of irt_rbias is forced (the listed miss above) |
+| block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2, irt_sati_1, irt_tdctap_1 (a line of 16 taps) and irt_rbias (two, in parallel on BIAS), the cells built so far; not every edge kind of irt_rbias is forced (the listed miss above) |
 | kit fill and decap cells against every irtick edge | the block shows one placement: in the run of docs/block.md decap and fill cells abut irtick cells on both sides and the kit DRC is clean, but no array puts each kit fill and decap cell against each side of each irtick cell, on and off the tracks |
 | CI within 60 minutes over all cells | four of the specification's cells exist; `.ci/run` prints its run time on every run, so the figure over all cells is not known yet |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |

@@ -13,10 +13,11 @@ states the forced cases, `placement.py` computes where they go).
 
 ## The design
 
-`block/design/irt_blk.v` is a gate-level netlist, a 32-stage TDC line as a
-library user would write it:
+`block/design/irt_blk.v` is a gate-level netlist, two TDC lines on one clock
+as a library user would write them:
 
-- `launch` (sg13g2_dfrbp_1) samples `start` and drives a line of 32 delay
+- `launch` (sg13g2_dfrbp_1) samples `start` and drives both lines.  Line 1 is
+  32 delay
   stages `dly0` .. `dly31`, 16 irt_dly_1 and 16 irt_dly_2; three kit buffers
   `seg1` .. `seg3` (sg13g2_buf_1) re-drive the line before `dly8`, `dly16`
   and `dly24`;
@@ -27,10 +28,18 @@ library user would write it:
 - kit logic on the flop outputs: `hot0` .. `hot14` (sg13g2_xor2_1) mark the
   edge, and an OR encoder (eight sg13g2_or4_1, four sg13g2_or2_1) writes its
   position 1 .. 15 to the outputs `code0` .. `code3`;
+- line 2 is 16 TDC taps `ttap0` .. `ttap15` (irt_tdctap_1,
+  docs/irt_tdctap_1.md), chained Y to A from the launch flop's output (`l0`,
+  which also drives `dly0`; the last tap's Y drives nothing); each tap's flop
+  samples its own stage on the rising edge of the block clock `clk` into
+  `p0` .. `p15`, and a second encoder of the same form (`thot0` .. `thot14`,
+  eight sg13g2_or4_1 and four sg13g2_or2_1 `tenc*`) writes the position to
+  the outputs `tcode0` .. `tcode3`.  So every tap's Q reaches a port, and
+  OpenSTA times the taps' A against their Liberty setup and hold on CLK;
 - two replica-bias generators, `rbias` and `rbias1` (irt_rbias,
   docs/irt_rbias.md), drive the one net `BIAS` from two places, their BIAS
-  outputs in parallel; the net is wired to the BIAS pin of all 32 stages and
-  all 16 samplers.  BIAS is no port of the block.  Each generator's loop
+  outputs in parallel; the net is wired to the BIAS pin of all 32 stages,
+  all 16 samplers and all 16 taps.  BIAS is no port of the block.  Each generator's loop
   holds its own dummy cell (the rhigh divider that sets the midpoint) and
   its own dummy sampler; with no mismatch between the two cells both loops
   settle at the same BIAS.  Without mismatch, two generators on one net
@@ -45,27 +54,44 @@ that the block does not use.
 
 ## Placement
 
-The placers place every cell except the forced cases below: 9 of the 32
-stages (4 irt_dly_1, 5 irt_dly_2), 6 of the 16 samplers, one of the two
+The placers place every cell except the forced cases below: 4 of the 32
+stages (`dly4`, `dly30` irt_dly_1; `dly5`, `dly29` irt_dly_2), 5 of the 16
+samplers (`smp0`, `smp2`, `smp3`, `smp9`, `smp15`), 6 of the 16 taps
+(`ttap0`, `ttap1`, `ttap7`, `ttap10`, `ttap13`, `ttap15`), one of the two
 irt_rbias (`rbias1`) and every kit cell but eight are placed by the flow's
 global and detailed placers, with the platform's PLACE_DENSITY (0.65): 16
 irtick instances, of every irtick cell.  The core is sized so that the cells
-fill about half of it (63 % with the second irt_rbias), which makes the
-placers abut cells (see "shared edges" in the results).  No padding,
+fill a little over half of it (see the utilization in the results; the core
+grew from 17 to 26 rows with the taps' line), which makes the placers abut
+cells (see "shared edges" in the results).  No padding,
 placement blockage or region is set.
 
 ### Forced cases
 
-Beside the free placement, seven groups of instances are placed by hand, edge
-to edge, and LOCKED (DEF FIXED), in the same flow run.  They cover, each at
-least once: irtick|irtick edges on a Metal2 routing track and off the tracks
-for every order of two of irt_dly_1, irt_dly_2 and irt_sati_1 (groups E and F
-hold the ten with a sampler: a site edge lies on a track once every 7 sites
-and the cells are 11, 12 and 6 sites wide, so no one row of them holds all
-ten); kit|irtick edges (a flop or buffer
-on the left) and irtick|kit edges (the stage's tap flop on the right), each on
-and off a track; R0 rows and MX rows, with an on-track irtick|irtick edge in
-each.  Group G holds the irt_rbias `rbias` (102 sites) with a stage on its
+Beside the free placement, twelve groups of instances are placed by hand,
+edge to edge, and LOCKED (DEF FIXED), in the same flow run.  They cover, each
+at least once: irtick|irtick edges on a Metal2 routing track and off the
+tracks for every order of two of irt_dly_1, irt_dly_2, irt_sati_1 and
+irt_tdctap_1; kit|irtick edges (a flop or buffer on the left) and irtick|kit
+edges (the stage's tap flop on the right), each on and off a track; R0 rows
+and MX rows, with an on-track irtick|irtick edge in each.  Groups A to D hold
+the eight kinds between the two stages and the kit edges.  Groups E, F and H
+to L hold the 24 kinds with a sampler or a TDC tap: a site edge lies on a
+track once every 7 sites and the cells are 11, 12, 6 and 18 sites wide (4, 5,
+6 and 4 sites past a multiple of 7), so one or two cells are never 7k sites
+wide and two on-track edges of one group are at least three cells apart.
+With 12 on-track and 12 off-track kinds in g groups that takes at least
+36 - g instances for g up to 6 and 24 + g beyond, so at least 30 (six groups
+of five cells, on, off, off, on).  Thirty does not work: three cells are 7k
+sites wide only with residues 4, 4, 6 or 4, 5, 5, so no such run holds the
+off-track irt_sati_1|irt_sati_1, irt_sati_1|irt_dly_2 or
+irt_dly_2|irt_sati_1 edge.  The groups draw their instances from the 32
+stages, samplers and taps that groups A to D and G leave, and at least 16
+irtick instances must stay free, so they may use 31; the seven groups use
+31 (6 irt_dly_1, 5 irt_dly_2, 10 irt_sati_1, 10 irt_tdctap_1), found by a
+search over group sequences (not committed).  The groups mix cells of the two
+lines and of different places in them: a forced place says nothing of the
+logic.  Group G holds the irt_rbias `rbias` (102 sites) with a stage on its
 left, the shared edge on a track, and a sampler on its right, off the tracks
 (102 = 14 x 7 + 4 sites, so the two edges of one irt_rbias are never both on
 a track).  They are stated once, in `design_files.FORCED_GROUPS`; the table
@@ -97,41 +123,53 @@ Metal2 track.
 | D | 13 | MX | dly25 (irt_dly_2) | dly26 (irt_dly_1) | off |
 | D | 13 | MX | dly26 (irt_dly_1) | dly27 (irt_dly_2) | off |
 | D | 13 | MX | dly27 (irt_dly_2) | tap13 (sg13g2_dfrbp_1) | on |
-| E | 7 | MX | smp4 (irt_sati_1) | dly12 (irt_dly_1) | on |
-| E | 7 | MX | dly12 (irt_dly_1) | smp5 (irt_sati_1) | off |
-| E | 7 | MX | smp5 (irt_sati_1) | smp6 (irt_sati_1) | off |
-| E | 7 | MX | smp6 (irt_sati_1) | dly13 (irt_dly_2) | off |
-| E | 7 | MX | dly13 (irt_dly_2) | smp7 (irt_sati_1) | on |
+| E | 7 | MX | dly12 (irt_dly_1) | smp5 (irt_sati_1) | on |
 | F | 15 | MX | smp10 (irt_sati_1) | dly21 (irt_dly_2) | on |
-| F | 15 | MX | dly21 (irt_dly_2) | smp11 (irt_sati_1) | off |
-| F | 15 | MX | smp11 (irt_sati_1) | dly20 (irt_dly_1) | off |
-| F | 15 | MX | dly20 (irt_dly_1) | smp12 (irt_sati_1) | off |
-| F | 15 | MX | smp12 (irt_sati_1) | smp13 (irt_sati_1) | on |
-| F | 15 | MX | smp13 (irt_sati_1) | dly22 (irt_dly_1) | off |
-| F | 15 | MX | dly22 (irt_dly_1) | dly28 (irt_dly_1) | off |
-| F | 15 | MX | dly28 (irt_dly_1) | smp14 (irt_sati_1) | on |
+| F | 15 | MX | dly21 (irt_dly_2) | ttap2 (irt_tdctap_1) | off |
+| F | 15 | MX | ttap2 (irt_tdctap_1) | dly13 (irt_dly_2) | off |
+| F | 15 | MX | dly13 (irt_dly_2) | smp11 (irt_sati_1) | on |
+| F | 15 | MX | smp11 (irt_sati_1) | ttap3 (irt_tdctap_1) | off |
+| F | 15 | MX | ttap3 (irt_tdctap_1) | ttap4 (irt_tdctap_1) | off |
+| F | 15 | MX | ttap4 (irt_tdctap_1) | dly23 (irt_dly_2) | on |
 | G | 8 | R0 | dly15 (irt_dly_2) | rbias (irt_rbias) | on |
 | G | 8 | R0 | rbias (irt_rbias) | smp8 (irt_sati_1) | off |
+| H | 0 | R0 | dly20 (irt_dly_1) | ttap5 (irt_tdctap_1) | on |
+| I | 3 | MX | ttap6 (irt_tdctap_1) | smp4 (irt_sati_1) | on |
+| J | 18 | R0 | smp12 (irt_sati_1) | smp13 (irt_sati_1) | on |
+| J | 18 | R0 | smp13 (irt_sati_1) | dly22 (irt_dly_1) | off |
+| J | 18 | R0 | dly22 (irt_dly_1) | ttap8 (irt_tdctap_1) | off |
+| J | 18 | R0 | ttap8 (irt_tdctap_1) | ttap9 (irt_tdctap_1) | on |
+| J | 18 | R0 | ttap9 (irt_tdctap_1) | dly28 (irt_dly_1) | off |
+| J | 18 | R0 | dly28 (irt_dly_1) | smp14 (irt_sati_1) | off |
+| J | 18 | R0 | smp14 (irt_sati_1) | dly6 (irt_dly_1) | on |
+| K | 20 | R0 | dly7 (irt_dly_2) | smp1 (irt_sati_1) | off |
+| K | 20 | R0 | smp1 (irt_sati_1) | ttap11 (irt_tdctap_1) | on |
+| K | 20 | R0 | ttap11 (irt_tdctap_1) | smp6 (irt_sati_1) | off |
+| K | 20 | R0 | smp6 (irt_sati_1) | smp7 (irt_sati_1) | off |
+| K | 20 | R0 | smp7 (irt_sati_1) | dly31 (irt_dly_2) | off |
+| K | 20 | R0 | dly31 (irt_dly_2) | ttap12 (irt_tdctap_1) | on |
+| L | 23 | MX | ttap14 (irt_tdctap_1) | dly14 (irt_dly_1) | on |
 <!-- /forced-table -->
 
 ### What the forced cases leave out (a listed miss)
 
 `test_forced_cases_cover_every_edge_kind` asks for an irtick|irtick edge on
-and off a track for every order of two irtick cells: 32 ordered edge kinds
-with four cells.  The forced groups hold all of them but twelve, all with
+and off a track for every order of two irtick cells: 50 ordered edge kinds
+with five cells.  The forced groups hold all of them but sixteen, all with
 irt_rbias on one side.  The test asserts that the missing kinds are exactly
 the list `RBIAS_EDGES_NOT_FORCED` in `tests/test_block_units.py`, and fails
 on any other missing kind or when a listed kind is forced (so the list stays
 exact); `test_forced_edge_kind_check_catches_one_change` plants one change
 of each sort.  `test_forced_cases_cover_every_edge_kind_with_irt_rbias`
-asks for all 32 and is marked strict xfail: that is the listed miss
+asks for all 50 and is marked strict xfail: that is the listed miss
 (UNMET.md).
 
 - Forced with irt_rbias: irt_dly_2|irt_rbias on a track (dly15|rbias) and
   irt_rbias|irt_sati_1 off the tracks (rbias|smp8).
 - Not forced (the list): irt_dly_1|irt_rbias (on, off), irt_dly_2|irt_rbias
-  (off), irt_sati_1|irt_rbias (on, off), irt_rbias|irt_dly_1 (on, off),
-  irt_rbias|irt_dly_2 (on, off), irt_rbias|irt_sati_1 (on) and
+  (off), irt_sati_1|irt_rbias (on, off), irt_tdctap_1|irt_rbias (on, off),
+  irt_rbias|irt_dly_1 (on, off), irt_rbias|irt_dly_2 (on, off),
+  irt_rbias|irt_sati_1 (on), irt_rbias|irt_tdctap_1 (on, off) and
   irt_rbias|irt_rbias (on, off).
 - Why: the block drives its one BIAS net from two generators, and only one
   of them is forced, since the other must be left to the placers
@@ -141,20 +179,22 @@ asks for all 32 and is marked strict xfail: that is the listed miss
   One forced instance has one left and one right neighbour.
   irt_rbias|irt_rbias cannot be placed in this floorplan at all: two
   irt_rbias take 204 sites and a row holds 135 (a 64.8 um core).  Every
-  kind would take about ten irt_rbias on the one BIAS net and rows of more
-  than 204 sites: nine forced and one free.  Twelve of the fourteen kinds
-  with irt_rbias are edges between irt_rbias and another cell, one on the
-  left and one on the right of each run of abutted irt_rbias, so they take
-  six runs.  102 sites is 4 sites past a multiple of 7, so both end edges of
-  a run lie on tracks only in a run of seven, and an on-track end edge and
-  an on-track irt_rbias|irt_rbias edge share a run only in a run of eight;
-  short of that, the on-track irt_rbias|irt_rbias edge needs a seventh run
-  of two, and the off-track one a second irt_rbias in one of the six.  The
-  block does not do that.
+  kind would take about twelve irt_rbias on the one BIAS net and rows of
+  more than 204 sites: eleven forced and one free.  Sixteen of the eighteen
+  kinds with irt_rbias are edges between irt_rbias and another cell, one on
+  the left and one on the right of each run of abutted irt_rbias, so they
+  take eight runs.  102 sites is 4 sites past a multiple of 7, so both end
+  edges of a run lie on tracks only in a run of seven, and an on-track end
+  edge and an on-track irt_rbias|irt_rbias edge share a run only in a run of
+  eight; short of that, the on-track irt_rbias|irt_rbias edge needs a ninth
+  run of two, and the off-track one a second irt_rbias in one of the eight.
+  The block does not do that.
 - The right neighbour of `rbias` is a sampler (`smp8`), not a kit cell as in
-  the run before (see Results), because with `rbias1` free the block leaves
-  17 irtick instances to the placers, one more than the 16 asked for; with
-  smp8 forced, 16 are left (9 stages, 6 samplers, `rbias1`).
+  an earlier run (see Results), because with `rbias1` free the block left 17
+  irtick instances to the placers before the taps, one more than the 16
+  asked for; with smp8 forced, 16 were left.  With the taps, groups E, F and
+  H to L take 31 of the 32 stages, samplers and taps that A to D and G leave
+  and 16 are left (4 stages, 5 samplers, 6 taps, `rbias1`).
 
 Where a Metal2 track lies is not guessed.  `irtick.block.placement` reads the
 Metal2 x offset (0.0) and pitch (0.42 um) from the platform's
@@ -169,16 +209,23 @@ stops the flow if a row does not start where the computation assumed.  After
 the flow, the forced-case gate reads `6_final.def` (see Gates).
 
 `pre_floorplan.tcl` runs `global_connect` for VDD and VSS and then marks every
-irtick instance, the forced kit buffers and the net BIAS `dont_touch`: a
+irtick instance but the TDC taps, the forced kit buffers and the net BIAS
+`dont_touch`: a
 delay stage's Liberty function is Y = A, so the resizer would treat it as a
 buffer it may remove; the same holds for the forced buffers; irt_rbias has no
-function at all; and a buffer on BIAS would break the bias (the net has 48
+function at all; and a buffer on BIAS would break the bias (the net has 64
 loads, more than the SDC's `max_fanout` of 10).  `set_dont_touch` makes
 later `global_connect` calls skip those instances, hence the order.  The forced flops are not
 `dont_touch`: with them marked, the resizer stopped at global placement with
 RSZ-3006 ("Failed to insert buffer before loads for net rst_n") on the
-17-load reset net (seen on this design on 2026-12-17).  The forced-case gate
-confirms that they kept their master and place.  The config puts every
+17-load reset net (seen on this design on 2026-12-17).  Nor are the TDC
+taps (`design_files.CLOCKED_IRTICK_MASTERS`): with them marked, clock tree
+synthesis stopped with ODB-0370 ("Attempt to disconnect term CLK of
+dont_touch instance ttap9", this design, 2026-12-17), since it must move
+their CLK pins onto the clock tree's buffers.  A tap has three inputs and a
+flop, so the resizer's buffer removal does not apply to it, and no other
+cell has its function.  The forced-case gate confirms that the forced ones
+kept their master and place, and the netlist gate counts all 16.  The config puts every
 irtick cell on `DONT_USE_CELLS`.  It no longer sets `DONT_BUFFER_PORTS`
 (that was for the BIAS port): the flow buffers the ports `rst_n`, `start`
 and `code0` .. `code3` (see Results).
@@ -198,13 +245,13 @@ placement: it does not put every decap cell against every irtick edge.
 | setting | value | reason |
 |---|---|---|
 | platform | ihp-sg13g2 | the kit |
-| die / core | 0 0 100.32 102.06 / 17.76 18.9 82.56 83.16 um | a 64.8 x 64.26 um core (17 rows of 135 sites) on the site and row grid, sized so that the cells fill about half of it (62.9 % in the run under Results, with the second irt_rbias and the flow's port buffers); the platform's power grid needs 17.5 um around the core for its ring and a core of about 54 um or more for its TopMetal straps (a 45 um core stopped with PDN-0185) |
+| die / core | 0 0 100.32 136.08 / 17.76 18.9 82.56 117.18 um | a 64.8 x 98.28 um core (26 rows of 135 sites) on the site and row grid, sized so that the cells fill a little over half of it (see the utilization under Results); the platform's power grid needs 17.5 um around the core for its ring and a core of about 54 um or more for its TopMetal straps (a 45 um core stopped with PDN-0185) |
 | FILL_CELLS | the platform's | fill and decap cells (see Fill) |
 | PLACE_DENSITY | the platform's (0.65) | |
-| DONT_USE_CELLS | irt_dly_1 irt_dly_2 irt_rbias irt_sati_1, added to the platform's | the resizer must never insert an irtick cell |
+| DONT_USE_CELLS | irt_dly_1 irt_dly_2 irt_rbias irt_sati_1 irt_tdctap_1, added to the platform's | the resizer must never insert an irtick cell |
 | OR_SEED | 42 | the router's seed, fixed |
 | NUM_CORES | `$IRTICK_NUM_CORES`, default 4 | |
-| ADDITIONAL_LEFS | `lib/<cell>.lef` of irt_dly_1, irt_dly_2, irt_rbias, irt_sati_1 (committed) | |
+| ADDITIONAL_LEFS | `lib/<cell>.lef` of irt_dly_1, irt_dly_2, irt_rbias, irt_sati_1, irt_tdctap_1 (committed) | |
 | ADDITIONAL_GDS | `build/<cell>.gds` of the same cells (from `irtick build`) | |
 | ADDITIONAL_TYP_LIBS | `lib/<cell>_tt_1p20V_25C.lib` of the same cells (committed) | this platform does not read ADDITIONAL_LIBS for timing |
 | power grid, RC, routing layers | the platform's (`pdn.tcl`, `setRC.tcl`, `rcx_patterns.rules`, Metal2..Metal5) | |
@@ -222,7 +269,12 @@ The specification gives no clock, IO delay, load, limit, derate or corner for
 the block.  The values below are irtick's own choice for a block whose
 longest path is a flop, 32 delay stages and three buffers, a sampler and a
 flop; they
-are not taken from the specification.  `tests/test_block_units.py::test_sdc_matches_docs` reads
+are not taken from the specification.  The TDC taps' CLK is the block clock
+`clk`: OpenSTA checks each tap's A against the setup and hold of its tt
+Liberty (`lib/irt_tdctap_1_tt_1p20V_25C.lib`) and times CLK to Q into the
+encoder.  The 20 ns period gives 10 ns clock phases at 50 % duty, inside the
+tap's longest clock phase of 20 ns (docs/irt_tdctap_1.md), which STA does not
+check.  `tests/test_block_units.py::test_sdc_matches_docs` reads
 the SDC (and the flow's corner and RC choice) and compares every entry with
 this table.
 
@@ -273,8 +325,8 @@ exits with an error (`flow.GateFailed`) when any gate fails:
    the routed netlist leaves open on every instance (the flops' unused `Q_N`,
    the output of the clock tree's load inverter) has no pin on the layout side,
    and KLayout pairs it as a Match with a layout pin of none.
-4. Netlist: the routed netlist holds the 50 irtick cells (16 irt_dly_1, 16
-   irt_dly_2, 16 irt_sati_1, 2 irt_rbias); its BIAS net is no port of the
+4. Netlist: the routed netlist holds the 66 irtick cells (16 irt_dly_1, 16
+   irt_dly_2, 16 irt_sati_1, 16 irt_tdctap_1, 2 irt_rbias); its BIAS net is no port of the
    block, is driven by the BIAS outputs of both irt_rbias instances, and
    reaches exactly the BIAS pins of the irtick instances (no buffer, no other
    load).
@@ -301,7 +353,8 @@ DRC and LVS run side by side after the flow.
   a failing verdict), the SDC against the table above with one value changed
   on either side, the design files, the forced cases (their coverage, all
   but the listed miss above, with one change planted of each sort that the
-  coverage check must catch; the table above, the computed places against the tracks, and made-up DEFs with
+  coverage check must catch, a lost irt_tdctap_1|irt_dly_1 edge among them;
+  the dont_touch list in `forced.tcl` without the taps; the table above, the computed places against the tracks, and made-up DEFs with
   one instance off, one edge on the wrong side of a track in each direction,
   tracks elsewhere, or a part missing), the netlist gate on small netlists
   (`tests/cases/block/netlist/`: BIAS driven by one irt_rbias, or by two in
@@ -330,18 +383,21 @@ DRC and LVS run side by side after the flow.
 ## Results
 
 Made by `IRTICK_NUM_CORES=3 .venv/bin/irtick block` (output `build/block/`)
-on 2026-12-17, 15:01 to 15:03 UTC, with NUM_CORES=3, OR_SEED=42, OpenROAD
+on 2026-12-17, 17:18 to 17:20 UTC, with NUM_CORES=3, OR_SEED=42, OpenROAD
 26Q2, KLayout 0.30.8, the committed `lib/<cell>.lef` and
-`lib/<cell>_tt_1p20V_25C.lib` of irt_dly_1, irt_dly_2, irt_rbias and
-irt_sati_1, and their `build/<cell>.gds` and `.cdl` from `irtick build` of
-the same tree.  Wall time 127 s on a shared 8-core machine (`time`: 2 min
-8 s): flow 80 s, then DRC 47 s and LVS 7 s side by side.  The whole of
-`tests/test_block_units.py` and `tests/test_block_flow.py`, which runs the
-flow once, took 234 s (3 min 55 s wall, 156 tests: 155 passed, and the
-listed miss `test_forced_cases_cover_every_edge_kind_with_irt_rbias`
-xfailed as marked) with `IRTICK_NUM_CORES=3 .venv/bin/python -m pytest -n
-4` (2026-12-17, from 15:06 UTC; `pyproject.toml` adds `--dist loadgroup`,
-so the flow tests stay on one worker).  No 2-core machine was tried.
+`lib/<cell>_tt_1p20V_25C.lib` of irt_dly_1, irt_dly_2, irt_rbias, irt_sati_1
+and irt_tdctap_1, and their `build/<cell>.gds` and `.cdl` from `irtick build`
+of the same tree.  Wall time 111 s on a shared 8-core machine (`time`: 1 min
+51 s): flow 71 s, then DRC 39 s and LVS 7 s side by side.  The flow's logs
+hold no Warning or Error from reading the Liberty files (the only warnings
+are the platform's DRT-0349 on LEF58_ENCLOSURE, EST-0027 before placement
+and the GUI's on image names).  The whole of `tests/test_block_units.py`
+and `tests/test_block_flow.py`, which runs the flow once more, took 261 s
+(4 min 22 s wall, 158 tests: 157 passed, and the listed miss
+`test_forced_cases_cover_every_edge_kind_with_irt_rbias` xfailed as marked)
+with `IRTICK_NUM_CORES=3 .venv/bin/python -m pytest -n 3` (2026-12-17, from
+17:38 UTC); the run before the taps took 234 s with `-n 4`.  No 2-core
+machine was tried.
 `tests/test_block_flow.py::test_docs_state_this_runs_figures` reruns the flow
 and compares the counts and verdicts below with its own run (worst slack
 within 0.05 ns).
@@ -349,61 +405,70 @@ within 0.05 ns).
 <!-- results -->
 | figure | value |
 |---|---|
-| cells (without fill) | 113 |
-| irtick cells | 50 |
-| fill cells | 181 |
-| cell area | 2618.2 um2 |
-| core area / die area | 4164.1 / 10238.7 um2 |
-| utilization | 62.9 % |
-| setup worst slack | 8.382 ns |
-| hold worst slack | 0.848 ns |
-| worst slack | 0.848 ns |
+| cells (without fill) | 167 |
+| irtick cells | 66 |
+| fill cells | 295 |
+| cell area | 3670.5 um2 |
+| core area / die area | 6368.5 / 13651.5 um2 |
+| utilization | 57.6 % |
+| setup worst slack | 8.217 ns |
+| hold worst slack | 0.234 ns |
+| worst slack | 0.234 ns |
 | router violations | 0 |
 | kit DRC items | 0 (862 rule categories run) |
 | kit LVS | netlists match |
-| forced edges / on a Metal2 track | 35 / 12 |
+| forced edges / on a Metal2 track | 46 / 19 |
 <!-- /results -->
 
-The 113 cells are the 32 stages (16 irt_dly_1, 16 irt_dly_2), the 16
-samplers (irt_sati_1), the two bias generators `rbias` and `rbias1`
-(irt_rbias), 17 sg13g2_dfrbp_1, 15 sg13g2_xor2_1, 8 sg13g2_or4_1, 4
-sg13g2_or2_1, 11 sg13g2_buf_1 (the 3 line buffers `seg1` .. `seg3`, the
-flow's port buffers `input1`, `input2` on `rst_n` and `start` and
-`output3` .. `output6` on `code0` .. `code3`, and `place11`, `place12`,
-which the resizer added on the reset net), and the clock tree's 5
-sg13g2_buf_2 and 3 sg13g2_inv_1 (load inverters whose outputs are open).
-The 181 fill cells are 95 sg13g2_decap_8, 24 sg13g2_decap_4, 29
-sg13g2_fill_2 and 33 sg13g2_fill_1.  Slacks are OpenSTA's at the end of the
-flow with OpenRCX parasitics, typical corner only.  The LVS set two entries
-apart (the flops' open `Q_N` and the load inverters' open `Y`; see gate 3).
-In the routed netlist BIAS is no port (`irt_blk.cdl`: `Xrbias BIAS VDD VSS
-irt_rbias`, `Xrbias1 BIAS VDD VSS irt_rbias` and the 48 stages and samplers
-on BIAS); the LVS netlist `irt_blk_lvs.cdl` holds irt_rbias's subcircuit
-with its nine rhigh lines, and in the lvsdb irt_rbias's circuit pairs as a
-Match, with its two joined rhigh devices (R1 .. R4 and R5 .. R9) each a
-Match.
+The 167 cells are the 32 stages (16 irt_dly_1, 16 irt_dly_2), the 16
+samplers (irt_sati_1), the 16 TDC taps (irt_tdctap_1), the two bias
+generators `rbias` and `rbias1` (irt_rbias), 17 sg13g2_dfrbp_1, 30
+sg13g2_xor2_1, 16 sg13g2_or4_1, 8 sg13g2_or2_1, 15 sg13g2_buf_1 (the 3 line
+buffers `seg1` .. `seg3`, the flow's port buffers `input1`, `input2` on
+`rst_n` and `start` and `output3` .. `output10` on `code0` .. `code3` and
+`tcode0` .. `tcode3`, and `place16`, `place17`, which the resizer added),
+and the clock tree's 10 sg13g2_buf_4, 2 sg13g2_inv_2 and 3 sg13g2_inv_4
+(load inverters whose outputs are open).  The 295 fill cells are 173
+sg13g2_decap_8, 38 sg13g2_decap_4, 40 sg13g2_fill_2 and 44 sg13g2_fill_1.
+Slacks are OpenSTA's at the end of the flow with OpenRCX parasitics,
+typical corner only.  The worst hold path is launch to `ttap0`'s A (arrival
+0.44 ns; the tap's Liberty hold on A is -0.13 ns, clock uncertainty 0.1 ns):
+slack 0.234 ns, where the run before the taps had 0.848 ns on kit flops.
+The worst setup path is launch to `tap15` through line 1 (8.217 ns).  The
+LVS set three entries apart (the flops' open `Q_N` and the load inverters'
+open `Y` of sg13g2_inv_2 and sg13g2_inv_4; see gate 3); `ttap15`'s open Y
+needed no such entry.  In the routed netlist BIAS is no port (`irt_blk.cdl`:
+`Xrbias BIAS VDD VSS irt_rbias`, `Xrbias1 BIAS VDD VSS irt_rbias` and the 64
+stages, samplers and taps on BIAS); the LVS netlist `irt_blk_lvs.cdl` holds
+irt_rbias's subcircuit with its nine rhigh lines.
 
 Every forced edge landed where the table states (the forced-case gate
-passed): on a Metal2 track at x = 43.68 um (dly0|dly1, row 2, R0), 43.68
-(dly9|dly10, row 5, MX), 40.32 (smp4|dly12) and 57.12 (dly13|smp7, row 7,
-MX), 26.88 (dly15|rbias, row 8, R0), 33.60 (seg2|dly16) and 50.40
-(dly18|dly19, row 10, R0), 36.96 (dly24|dly25) and 53.76 (dly27|tap13, row
-13, MX), 33.60 (smp10|dly21), 50.40 (smp12|smp13) and 63.84 (dly28|smp14,
-row 15, MX); the other 23 off the tracks (rbias|smp8 at 75.84 um among
-them).  The placers put `rbias1` in row 14 (R0) at the row's left end
-(x = 17.76 um, the core's edge, so no left neighbour), with a sg13g2_fill_2
-on its right, off the tracks (66.72 um).  Shared edges that the placers
-made, with an irtick cell on one side (from `block_report.md` and
-`6_final.def`): 2 irtick|irtick (smp0|dly4 off the tracks, dly29|dly30 on a
-track at 67.20 um); 4 with a logic cell, none on a track (smp2|tap2,
-input1|smp2, clkbuf_0_clk|smp9, hot13|smp15); 15 with a decap cell (12 with
-the decap on the right, one of them on a track: smp9|sg13g2_decap_8 at
-57.12 um; 3 on the left) and 14 with a fill cell (4 with the fill on the
-right, one on a track: smp15|sg13g2_fill_2 at 73.92 um; 10 on the left, two
-on a track: sg13g2_fill_1|dly5 and sg13g2_fill_1|smp3, both at 26.88 um).
-The router needed four iterations (violation counts 44, 6, 6, 0) and ended
-with 0.
+passed); the 19 on a Metal2 track are at x = 43.68 um (dly0|dly1, row 2),
+43.68 (dly9|dly10, row 5), 33.60 and 50.40 (seg2|dly16, dly18|dly19, row
+10), 36.96 and 53.76 (dly24|dly25, dly27|tap13, row 13), 26.88
+(dly15|rbias, row 8), 50.40 (dly12|smp5, row 7), 26.88, 47.04 and 67.20
+(smp10|dly21, dly13|smp11, ttap4|dly23, row 15), 47.04 (dly20|ttap5, row
+0), 53.76 (ttap6|smp4, row 3), 33.60, 50.40 and 67.20 (smp12|smp13,
+ttap8|ttap9, smp14|dly6, row 18), 40.32 and 60.48 (smp1|ttap11,
+dly31|ttap12, row 20) and 50.40 (ttap14|dly14, row 23); the other 27 off
+the tracks.  The placers put `rbias1` in row 1 (MX) at the row's left end
+(x = 17.76 um, the core's edge), with the kit flop `tap0` on its right, off
+the tracks (66.72 um).  Shared edges that the placers made with an irtick
+cell on one side, fill and decap cells apart (from `6_final.def`): 2
+irtick|irtick, both off the tracks (dly4|dly5, ttap13|ttap14 at 41.76 um,
+left of the forced group L); 7 irtick|kit (one on a track: smp0|clkbuf at
+63.84 um; among them ttap1|thot0, ttap10|thot8 and ttap15|tenc2b) and 1
+kit|irtick (clkbuf|dly29 on a track at 60.48 um); 15 with a decap or fill
+cell on the right of an irtick cell and 20 on its left (one on a track,
+sg13g2_fill_2|dly30 at 57.12 um); taps among them on both sides of
+sg13g2_decap_4 and sg13g2_decap_8 and right of sg13g2_fill_1 and
+sg13g2_fill_2.  The router needed four iterations (violation counts 75, 27,
+20, 0) and ended with 0.
 
+The run before the taps (2026-12-17, 15:01 UTC, 17 rows, 113 cells, no
+irt_tdctap_1) gave: router 0 violations, kit DRC 0 items, kit LVS match,
+worst slack 0.848 ns, utilization 62.9 %, 35 forced edges of which 12 on a
+track; wall time 127 s (flow 80 s, DRC 47 s, LVS 7 s).
 The run before the second irt_rbias (2026-12-17, 14:31 UTC, `rbias` alone,
 forced in group G with the kit XOR `hot7` on its right, 112 cells) gave:
 router 0 violations, kit DRC 0 items, kit LVS match, worst slack 0.850 ns,
