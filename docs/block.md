@@ -396,7 +396,7 @@ and `tests/test_block_flow.py`, which runs the flow once more, took 261 s
 (4 min 22 s wall, 158 tests: 157 passed, and the listed miss
 `test_forced_cases_cover_every_edge_kind_with_irt_rbias` xfailed as marked)
 with `IRTICK_NUM_CORES=3 .venv/bin/python -m pytest -n 3` (2026-12-17, from
-17:38 UTC); the run before the taps took 234 s with `-n 4`.  No 2-core
+17:21 UTC); the run before the taps took 234 s with `-n 4`.  No 2-core
 machine was tried.
 `tests/test_block_flow.py::test_docs_state_this_runs_figures` reruns the flow
 and compares the counts and verdicts below with its own run (worst slack
