@@ -29,7 +29,8 @@ def build(names: list[str], out: Path) -> list[Path]:
         cells.component(n).write_gds(str(gds))
         written += [gds, cdl.write(n, out / f"{n}.cdl"), lef.write(gds, n, out / f"{n}.lef")]
         lib = paths.committed_liberty(n, corners.CORNERS["tt"].lib_suffix)
-        delays = reference_delays(lib, n) if lib.exists() and n in cells.LOGIC_CELLS else None
+        timed = n in cells.LOGIC_CELLS or cells.get(n).family in verilog.CLOCKED
+        delays = reference_delays(lib, n) if lib.exists() and timed else None
         written.append(verilog.write(n, out / f"{n}.v", delays))
     return written
 

@@ -222,8 +222,9 @@ def specify_delays(text: str, cell: str) -> dict[tuple[str, str], tuple[float, f
         pm = _SPECIFY_LINE.fullmatch(line)
         if pm is None:
             raise kit.MissingInput(f"unparsed specify line {line.strip()!r}")
-        # a clock path is keyed like its Liberty arc, (clock, output)
-        inp, outp = (pm.group(1), pm.group(2)) if pm.group(1) else (pm.group(3), pm.group(4))
+        # an edge path is keyed ("posedge <clock>", output), as liberty.reference_delays
+        # keys a rising_edge arc
+        inp, outp = (pm.group(1), pm.group(2)) if pm.group(1) else (f"posedge {pm.group(3)}", pm.group(4))
         out[(inp, outp)] = (float(pm.group(5)), float(pm.group(6)))
     if not out:
         raise kit.MissingInput(f"module {cell}: empty specify block")

@@ -538,18 +538,20 @@ def read_cell(path: Path, cell: str) -> CellView:
 
 def reference_delays(lib: Path, cell: str) -> dict[tuple[str, str], tuple[float, float]]:
     """{(input, output): (cell_rise, cell_fall)} in ns at the entry
-    REFERENCE_INDEX of each combinational arc's indices, read from a Liberty file (the Verilog
-    specify delays)."""
+    REFERENCE_INDEX of each delay arc's indices (combinational, and a clock's
+    rising_edge arc keyed ("posedge <clock>", output)), read from a Liberty file
+    (the Verilog specify delays)."""
     view = read_cell(lib, cell)
     comb = [a for a in view.arcs if a.timing_type == "combinational"]
     if not comb:
         raise LibertyError(f"{lib}: {cell} has no combinational timing arcs")
     i, j = REFERENCE_INDEX
     out = {}
-    for a in comb:
+    for a in comb + [a for a in view.arcs if a.timing_type in EDGE_TYPES]:
         if len(a.index_1) <= i or len(a.index_2) <= j:
             raise LibertyError(f"{lib}: {cell} {a.related}->{a.output}: no reference entry "
                                f"{REFERENCE_INDEX} in an index of {len(a.index_1)} x "
                                f"{len(a.index_2)}")
-        out[(a.related, a.output)] = (a.tables["cell_rise"][i][j], a.tables["cell_fall"][i][j])
+        key = (a.related if a.timing_type == "combinational" else f"posedge {a.related}", a.output)
+        out[key] = (a.tables["cell_rise"][i][j], a.tables["cell_fall"][i][j])
     return out

@@ -51,9 +51,12 @@ def model(name: str, arc_delays_ns: dict[tuple[str, str], tuple[float, float]] |
 
 
 def path(family: str, inp: str, out: str) -> str:
-    """The specify path of one arc: a plain path, or from the clock's rising edge
-    to the flop's output (its data source named for the polarity)."""
-    if family in CLOCKED and (inp, out) == CLOCKED[family][::2]:
+    """The specify path of one arc: a plain path, or, for an input "posedge
+    <clock>", from the clock's rising edge to the flop's output (its data source
+    named for the polarity)."""
+    if inp.startswith("posedge "):
+        if family not in CLOCKED or (inp.split()[1], out) != CLOCKED[family][::2]:
+            raise ValueError(f"no clocked path {inp} -> {out} in family {family}")
         clk, data, q = CLOCKED[family]
         return f"(posedge {clk} => ({q} +: {data}))"
     return f"({inp} => {out})"
