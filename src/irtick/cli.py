@@ -1,4 +1,4 @@
-"""The irtick command: build, char, dctest, block."""
+"""The irtick command: build, char, dctest, maxclock, block."""
 from __future__ import annotations
 
 import argparse
@@ -51,6 +51,14 @@ def main(argv: list[str] | None = None) -> int:
                                       "writes its report into docs/irt_rbias.md")
     t.add_argument("--out", type=Path, default=paths.BUILD / "dctest")
     t.add_argument("--no-doc", action="store_true", help="print the report instead of writing the doc")
+    m = sub.add_parser("maxclock", help="the highest clock of irt_tdctap_1 and of the kit's tap "
+                                         "after extraction; writes its section of docs/irt_tdctap_1.md")
+    m.add_argument("--out", type=Path, default=paths.BUILD / "maxclock")
+    m.add_argument("--corner", default="tt,ss")
+    m.add_argument("--no-doc", action="store_true", help="print the section instead of writing the doc")
+    m.add_argument("--tap-netlist", type=Path, default=None,
+                   help="use this netlist of irt_tdctap_1 instead of extracting it (never "
+                        "written into the doc)")
     k = sub.add_parser("block", help="place and route the test block with OpenROAD")
     k.add_argument("--out", type=Path, default=paths.BUILD / "block")
     args = ap.parse_args(argv)
@@ -81,6 +89,23 @@ def main(argv: list[str] | None = None) -> int:
             if bad:
                 print("irtick dctest: " + "; ".join(bad), file=sys.stderr)
                 return 1
+        elif args.cmd == "maxclock":
+            from .char import maxreport
+            from .kit import MissingInput
+            names = [c.name for c in corners.parse(args.corner)]
+            try:
+                rep = maxreport.collect(args.out, args.tap_netlist, names)
+            except MissingInput as e:
+                print(f"irtick maxclock: {e}", file=sys.stderr)
+                return 1
+            text = maxreport.markdown(rep)
+            if args.no_doc or args.tap_netlist is not None:
+                print(text)
+            else:
+                maxreport.write_doc(text)
+                print(maxreport.DOC)
+            for line in maxreport.short_of_aim(rep):
+                print(f"irtick maxclock: aim not met: {line}", file=sys.stderr)
         elif args.cmd == "block":
             from .block import flow
             from .kit import MissingInput

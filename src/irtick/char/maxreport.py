@@ -1,0 +1,156 @@
+"""`irtick maxclock`: the highest clock of irt_tdctap_1 and of the kit's tap
+(irtick.char.maxclock), written into docs/irt_tdctap_1.md between the two
+markers (only that section; other sections of the page are left as they are)."""
+from __future__ import annotations
+
+import datetime
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import paths
+from ..corners import CORNERS, NOMINAL_BIAS
+from ..signoff.lvs import LvsResult
+from . import maxclock as mc
+
+DOC = paths.REPO / "docs" / "irt_tdctap_1.md"
+BEGIN = "<!-- maxclock:begin (written by `irtick maxclock`) -->"
+END = "<!-- maxclock:end -->"
+COMMAND = ".venv/bin/irtick maxclock"
+# the aim of the specification: the kit tap's period over ours, at each corner
+RATIO_AIM = 1.3
+
+
+@dataclass(frozen=True)
+class Report:
+    measures: list[mc.Measure]
+    kit_lvs: dict[str, LvsResult]
+    notes: dict[str, str]          # tap name -> how its netlist was made
+    date: str
+
+    def get(self, tap: str, corner: str) -> mc.Measure:
+        found = [m for m in self.measures if m.tap == tap and m.corner == corner]
+        if len(found) != 1:
+            raise mc.MaxclockFailed(f"{len(found)} measures of {tap} at {corner}, one expected")
+        return found[0]
+
+
+def ratio(kit_ps: float, ours_ps: float) -> float:
+    """Kit period over ours: above 1 when our tap clocks faster."""
+    return kit_ps / ours_ps
+
+
+def short_of_aim(rep: Report) -> list[str]:
+    """Corners whose ratio is under RATIO_AIM."""
+    out = []
+    for c in sorted({m.corner for m in rep.measures}):
+        r = ratio(rep.get("kit", c).shortest_ps, rep.get(mc.OUR_CELL, c).shortest_ps)
+        if r < RATIO_AIM:
+            out.append(f"{c}: ratio {r:.2f} under {RATIO_AIM}")
+    return out
+
+
+def limit_text(m: mc.Measure) -> str:
+    """What limits one tap at one corner, from what the runs showed."""
+    parts = [f"first failure at {m.first_fail_ps:g} ps: {m.fail}"]
+    if m.d_centred_passes is not None:
+        if m.d_centred_passes:
+            parts.append("the same period passes with the bit centred at Y (A's edges earlier "
+                         "by the stage delay): the limit is the stage delay plus the flop's "
+                         "setup inside half a period")
+        else:
+            parts.append("the same period still fails with the bit centred at Y: the limit is "
+                         "the flop's clocking (pulse widths, clock-to-Q), not the data window")
+    return "; ".join(parts)
+
+
+def _ps(v: float | None) -> str:
+    return "n/a" if v is None else f"{v:.0f}"
+
+
+def markdown(rep: Report) -> str:
+    corner_names = [c for c in CORNERS if any(m.corner == c for m in rep.measures)]
+    L = [BEGIN, "", "## Highest clock after extraction", "",
+         f"Command `{COMMAND}`, run {rep.date}.  Module irtick.char.maxclock; every figure "
+         "below is from that run.", "",
+         "### Definition", "",
+         f"- Netlists: irt_tdctap_1 {rep.notes.get(mc.OUR_CELL, '')}; the kit tap "
+         f"(sg13g2_buf_1 from A to Y, Y into sg13g2_dfrbp_1's D, RESET_B at VDD): "
+         f"{rep.notes.get('kit', '')}.",
+         f"- CLK: ideal clock of period T, 50% duty at VDD/2, linear edges of {mc.RAMP_PS:g} ps "
+         f"0-100%.  BIAS {NOMINAL_BIAS} V (irt_tdctap_1 only).",
+         f"- A: data toggling every cycle, edges of {mc.RAMP_PS:g} ps, each bit centred on a CLK "
+         "rising edge at the tap input A: A's 50% crossings fall halfway between CLK rising "
+         "edges, for both taps alike.  The phase is set at A, the tap's input, because A is "
+         "the node the two taps share and the one a delay line drives; centring at the flop's "
+         "D would move each tap's bit by its own stage delay and leave that delay out of the "
+         "figure.",
+         f"- {mc.CYCLES} sampled clock edges per trial; Q read at the start of the next CLK "
+         f"rise (T - {mc.RAMP_PS / 2:g} ps after the edge).",
+         f"- Loads: Y drives A of a second copy of the same tap on the same CLK; Q, and the "
+         f"second tap's Q and Y, {mc.Q_LOAD_FF:g} fF each.",
+         f"- Pass: every read within {mc.SETTLE_BAND:.0%} of VDD of the expected rail (a read "
+         "on the wrong side of VDD/2 is a wrong bit, one outside the band on the right side a Q "
+         "not settled in the cycle).",
+         f"- Bisection: {mc.STEPS} halvings of [{mc.LO_PS:g}, {mc.HI_PS:g}] ps after checking "
+         f"that the lower bound fails and the upper one passes; resolution "
+         f"{(mc.HI_PS - mc.LO_PS) / 2 ** mc.STEPS:g} ps.  It assumes one boundary between them.",
+         "- One ngspice session (one thread) per trial, the kit's cornerMOSlv.lib section of "
+         f"the corner, reltol {mc.bench.RELTOL:g}, time step at most {mc.TMAX_PS:g} ps.", "",
+         "### Results", "",
+         "| corner | tap | shortest passing T (ps) | first failing T (ps) | highest clock (GHz) "
+         "| A to Y (ps) | Y before CLK, least (ps) | CLK to Q, longest (ps) |",
+         "|---|---|---|---|---|---|---|---|"]
+    for c in corner_names:
+        cn = CORNERS[c]
+        for tap in (mc.OUR_CELL, "kit"):
+            m = rep.get(tap, c)
+            lim = m.at_pass
+            L.append(f"| {c} {cn.vdd:.2f} V {cn.temp:g} C | {tap} | {m.shortest_ps:g} | "
+                     f"{m.first_fail_ps:g} | {1000 / m.shortest_ps:.2f} | "
+                     f"{_ps(lim.stage_ps if lim else None)} | {_ps(lim.slack_ps if lim else None)} | "
+                     f"{_ps(lim.clk_q_ps if lim else None)} |")
+    L += ["", "The last three columns are read from the waveforms at the shortest passing "
+          "period (50% crossings).", ""]
+    for c in corner_names:
+        r = ratio(rep.get("kit", c).shortest_ps, rep.get(mc.OUR_CELL, c).shortest_ps)
+        verdict = "meets" if r >= RATIO_AIM else "**does not meet**"
+        L.append(f"- {c}: ratio kit / irt_tdctap_1 = {r:.2f}; {verdict} the aim of {RATIO_AIM}.")
+    L += ["", "What limits each:", ""]
+    for c in corner_names:
+        for tap in (mc.OUR_CELL, "kit"):
+            L.append(f"- {tap} at {c}: {limit_text(rep.get(tap, c))}.")
+    L += ["", "Kit LVS of the extracted kit cells against the kit CDL (run_lvs.py, deep mode, "
+          "verdict from the log and the cross-reference): " +
+          ", ".join(f"{cell} {'match' if r.match else 'MISMATCH: ' + '; '.join(r.problems[:3])}"
+                    for cell, r in sorted(rep.kit_lvs.items())) + ".", "", END]
+    return "\n".join(L) + "\n"
+
+
+def write_doc(text: str, doc: Path = DOC) -> None:
+    """Replace the section between the markers; create the page with only this
+    section if it does not exist; append the section if the page has no markers."""
+    if not doc.exists():
+        doc.write_text("# irt_tdctap_1\n\n" + text)
+        return
+    page = doc.read_text()
+    nb, ne = page.count(BEGIN), page.count(END)
+    if (nb, ne) == (0, 0):
+        doc.write_text(page.rstrip("\n") + "\n\n" + text)
+        return
+    if (nb, ne) != (1, 1) or page.index(BEGIN) > page.index(END):
+        raise ValueError(f"{doc}: the maxclock markers must each appear once, begin before end")
+    head, rest = page.split(BEGIN)
+    _old, tail = rest.split(END)
+    doc.write_text(head + text.rstrip("\n") + tail)
+
+
+def collect(work: Path, tap_netlist: Path | None = None, corner_names=("tt", "ss")) -> Report:
+    """Extract both taps, measure each at each corner."""
+    kit_tap, checks = mc.extract_kit(work / "kit")
+    if tap_netlist is None:
+        ours = mc.extract_ours(work / mc.OUR_CELL / "extract")
+    else:
+        ours = mc.our_tap(tap_netlist, f"from the netlist {tap_netlist} given on the command line")
+    ms = mc.measure_all([ours, kit_tap], [CORNERS[c] for c in corner_names], work)
+    return Report(ms, checks, {mc.OUR_CELL: ours.note, "kit": kit_tap.note},
+                  datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"))
