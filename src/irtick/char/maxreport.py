@@ -13,7 +13,7 @@ from ..signoff.lvs import LvsResult
 from . import maxclock as mc
 
 DOC = paths.REPO / "docs" / "irt_tdctap_1.md"
-BEGIN = "<!-- maxclock:begin (written by `irtick maxclock`) -->"
+BEGIN = "<!-- maxclock:begin -->"
 END = "<!-- maxclock:end -->"
 COMMAND = ".venv/bin/irtick maxclock"
 # the aim of the specification: the kit tap's period over ours, at each corner

@@ -1,0 +1,168 @@
+"""The highest-clock measure without a simulator: the verdict on made-up runs
+(tests/cases/maxclock/), the bisection on a made-up pass/fail function, the
+deck's phase and the report's ratio and page section."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from irtick.char import maxclock as mc
+from irtick.char import maxreport, sim
+from irtick.corners import CORNERS
+
+CASES = Path(__file__).parent / "cases" / "maxclock"
+VDD = CORNERS["tt"].vdd          # the made-up runs are at tt
+
+
+def run(name: str) -> mc.Failure | None:
+    return mc.verdict(mc.parse((CASES / name).read_text()), VDD)
+
+
+# --------------------------------------------------------------------------- verdict
+def test_all_settled_passes():
+    assert run("pass_all.log") is None
+
+
+def test_just_inside_the_band_passes():
+    volts = mc.parse((CASES / "inside_band.log").read_text())
+    # the planted reads lie inside the band by less than 10 mV, on both rails
+    assert 0 < volts[56] - (1 - mc.SETTLE_BAND) * VDD < 0.01
+    assert 0 < mc.SETTLE_BAND * VDD - volts[57] < 0.01
+    assert run("inside_band.log") is None
+
+
+@pytest.mark.parametrize("case,cycle", [("one_wrong_bit.log", 56), ("one_wrong_bit_0.log", 57)])
+def test_one_wrong_bit_fails(case, cycle):
+    volts = mc.parse((CASES / case).read_text())
+    assert (volts[cycle] > VDD / 2) != (mc.expected(cycle) == 1)
+    assert all(abs(v - mc.expected(k) * VDD) <= mc.SETTLE_BAND * VDD
+               for k, v in enumerate(volts) if k != cycle)
+    f = run(case)
+    assert f is not None and f.kind == "wrong bit" and f.cycle == cycle
+
+
+@pytest.mark.parametrize("case,cycle,rail", [("late_settle_high.log", 56, 1), ("late_settle_low.log", 57, 0)])
+def test_q_settled_just_past_the_cycle_fails(case, cycle, rail):
+    volts = mc.parse((CASES / case).read_text())
+    limit = (1 - mc.SETTLE_BAND) * VDD if rail else mc.SETTLE_BAND * VDD
+    past = limit - volts[cycle] if rail else volts[cycle] - limit
+    # past the band by more than rounding to the mV and less than 10 mV
+    assert 0.001 < past < 0.01
+    # every other read is inside the band
+    assert all(abs(v - mc.expected(k) * VDD) <= mc.SETTLE_BAND * VDD
+               for k, v in enumerate(volts) if k != cycle)
+    f = run(case)
+    assert f is not None and f.kind == "not settled" and f.cycle == cycle
+
+
+@pytest.mark.parametrize("case", ["no_results.log", "garbled_number.log", "short_line.log",
+                                  "missing_cycle.log", "repeated_cycle.log"])
+def test_garbled_or_missing_input_fails(case):
+    with pytest.raises(sim.SimFailed):
+        run(case)
+
+
+def test_too_few_reads_fail():
+    with pytest.raises(sim.SimFailed):
+        mc.verdict([VDD] * (mc.CYCLES - 1), VDD)
+
+
+def test_expected_bits_toggle_every_cycle():
+    bits = [mc.expected(k) for k in range(mc.CYCLES)]
+    assert all(a != b for a, b in zip(bits, bits[1:]))
+
+
+# --------------------------------------------------------------------------- bisection
+BOUNDARY = 300.3   # not the midpoint of any step, so a swap of the two ends shows
+
+
+def test_bisection_returns_the_boundary_in_a_fixed_count():
+    calls = []
+
+    def passes(p):
+        calls.append(p)
+        return p >= BOUNDARY
+
+    best, worst = mc.bisect(passes)
+    step = (mc.HI_PS - mc.LO_PS) / 2 ** mc.STEPS
+    assert len(calls) == mc.STEPS + 2
+    assert calls[:2] == [mc.LO_PS, mc.HI_PS]
+    assert worst < BOUNDARY <= best
+    assert best - worst == pytest.approx(step)
+
+
+@pytest.mark.parametrize("boundary", [60.0, 1500.7])
+def test_bisection_follows_the_boundary(boundary):
+    best, worst = mc.bisect(lambda p: p >= boundary)
+    assert worst < boundary <= best
+
+
+def test_bisection_refuses_swapped_bounds():
+    with pytest.raises(mc.NoBoundary):
+        mc.bisect(lambda p: p >= BOUNDARY, lo=mc.HI_PS, hi=mc.LO_PS)
+
+
+@pytest.mark.parametrize("passes", [lambda p: True, lambda p: False, lambda p: p < BOUNDARY])
+def test_bisection_without_a_bracketed_boundary_fails(passes):
+    with pytest.raises(mc.NoBoundary):
+        mc.bisect(passes)
+
+
+# --------------------------------------------------------------------------- deck
+def test_deck_centres_the_bit_at_a():
+    """A's edges (a pulse of period 2T) fall halfway between CLK's rising edges."""
+    tap = mc.Tap("made_up", (Path("/dev/null"),), ("Xt A CLK Q Y VDD VSS x",))
+    T = 300.0
+    text = mc.deck(tap, CORNERS["tt"], T)
+    clk = next(ln for ln in text.splitlines() if ln.startswith("Vclk")).split("pulse(")[1].split()
+    a = next(ln for ln in text.splitlines() if ln.startswith("Va ")).split("pulse(")[1].split()
+    r = mc.RAMP_PS * 1e-12
+    clk_edge = float(clk[2]) + r / 2
+    a_edge = float(a[2]) + r / 2
+    assert float(clk[6].rstrip(")")) == pytest.approx(T * 1e-12)
+    assert float(a[6].rstrip(")")) == pytest.approx(2 * T * 1e-12)
+    assert a_edge - clk_edge == pytest.approx(T / 2 * 1e-12)
+    assert text.count("IRT mc ") == mc.CYCLES
+
+
+# --------------------------------------------------------------------------- report
+def test_ratio_both_orders():
+    assert maxreport.ratio(400.0, 200.0) == 2.0
+    assert maxreport.ratio(200.0, 400.0) == 0.5
+
+
+def _measure(tap, corner, ps):
+    return mc.Measure(tap, corner, ps, ps - 1, mc.Failure(3, "wrong bit", 0.0))
+
+
+@pytest.mark.parametrize("short", ["tt", "ss"])
+def test_short_of_aim_names_the_one_corner(short):
+    ms = []
+    for c in ("tt", "ss"):
+        ours = 400.0 if c == short else 200.0
+        ms += [_measure(mc.OUR_CELL, c, ours), _measure("kit", c, 400.0)]
+    rep = maxreport.Report(ms, {}, {}, "made-up")
+    got = maxreport.short_of_aim(rep)
+    assert len(got) == 1 and got[0].startswith(short)
+
+
+def test_doc_section_written_between_markers(tmp_path):
+    page = tmp_path / "p.md"
+    page.write_text(f"# t\n\nbefore\n\n{maxreport.BEGIN}\nold\n{maxreport.END}\n\nafter\n")
+    maxreport.write_doc(f"{maxreport.BEGIN}\nnew\n{maxreport.END}\n", page)
+    assert page.read_text() == f"# t\n\nbefore\n\n{maxreport.BEGIN}\nnew\n{maxreport.END}\n\nafter\n"
+
+
+def test_doc_created_with_only_the_section(tmp_path):
+    page = tmp_path / "p.md"
+    maxreport.write_doc(f"{maxreport.BEGIN}\nnew\n{maxreport.END}\n", page)
+    assert page.read_text().count(maxreport.BEGIN) == 1
+
+
+@pytest.mark.parametrize("bad", ["{B}\n{B}\n{E}\n", "{E}\n{B}\n", "{B}\nonly\n"])
+def test_doc_with_broken_markers_is_refused(tmp_path, bad):
+    page = tmp_path / "p.md"
+    page.write_text(bad.format(B=maxreport.BEGIN, E=maxreport.END))
+    with pytest.raises(ValueError):
+        maxreport.write_doc(f"{maxreport.BEGIN}\nnew\n{maxreport.END}\n", page)
