@@ -166,3 +166,34 @@ def test_doc_with_broken_markers_is_refused(tmp_path, bad):
     page.write_text(bad.format(B=maxreport.BEGIN, E=maxreport.END))
     with pytest.raises(ValueError):
         maxreport.write_doc(f"{maxreport.BEGIN}\nnew\n{maxreport.END}\n", page)
+
+
+# --------------------------------------------------------------------------- waveform reading
+def _made_up_waves(path: Path, period: float, stage: tuple[float, float], clk_q: tuple[float, float]):
+    """v(clk) v(a) v(y) v(q) with step edges at 1 ps resolution: A toggles halfway
+    between CLK rises, Y follows A after stage[k % 2], Q follows each CLK rise
+    after clk_q[k % 2] (taking the bit of that edge)."""
+    vdd = VDD
+    n = mc.CYCLES
+    ends = [(k + 1.5) * period for k in range(n + 1)]           # A edges
+    rows = []
+    for t in range(0, int((n + 1.5) * period)):
+        clk = vdd if (t % period) < period / 2 and t >= period else 0.0
+        a_edges = sum(1 for e in ends if e <= t)
+        a = vdd if a_edges % 2 == 0 else 0.0
+        y_edges = sum(1 for j, e in enumerate(ends) if e + stage[j % 2] <= t)
+        y = vdd if y_edges % 2 == 0 else 0.0
+        q_edges = sum(1 for j in range(n) if mc.edge_ps(period, j) + clk_q[j % 2] <= t)
+        q = 0.0 if q_edges % 2 == 0 else vdd
+        rows.append(f"{t * 1e-12:.6e} {clk} {a} {y} {q}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("stage,clk_q", [((50, 70), (100, 120)), ((70, 50), (120, 100))])
+def test_limit_takes_the_longest_stage_least_slack_longest_clk_q(tmp_path, stage, clk_q):
+    period = 300.0
+    _made_up_waves(tmp_path / "w", period, stage, clk_q)
+    lim = mc.limit(tmp_path / "w", period, VDD)
+    assert lim.stage_ps == pytest.approx(70, abs=1.5)
+    assert lim.slack_ps == pytest.approx(period / 2 - 70, abs=1.5)
+    assert lim.clk_q_ps == pytest.approx(120, abs=1.5)

@@ -26,6 +26,7 @@ class Report:
     kit_lvs: dict[str, LvsResult]
     notes: dict[str, str]          # tap name -> how its netlist was made
     date: str
+    taps: tuple[mc.Tap, ...] = ()
 
     def get(self, tap: str, corner: str) -> mc.Measure:
         found = [m for m in self.measures if m.tap == tap and m.corner == corner]
@@ -126,6 +127,22 @@ def markdown(rep: Report) -> str:
     return "\n".join(L) + "\n"
 
 
+def doc_periods(page: str) -> dict[tuple[str, str], tuple[float, float]]:
+    """{(corner, tap): (shortest passing, first failing)} from the results table
+    of the section; a section without its table rows fails."""
+    if page.count(BEGIN) != 1 or page.count(END) != 1:
+        raise mc.MaxclockFailed("the maxclock section markers must each appear once")
+    body = page.split(BEGIN)[1].split(END)[0]
+    out = {}
+    for line in body.splitlines():
+        f = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(f) == 8 and f[0].split()[0] in CORNERS and f[1] in (mc.OUR_CELL, "kit"):
+            out[(f[0].split()[0], f[1])] = (float(f[2]), float(f[3]))
+    if not out:
+        raise mc.MaxclockFailed("no result rows in the maxclock section")
+    return out
+
+
 def write_doc(text: str, doc: Path = DOC) -> None:
     """Replace the section between the markers; create the page with only this
     section if it does not exist; append the section if the page has no markers."""
@@ -153,4 +170,5 @@ def collect(work: Path, tap_netlist: Path | None = None, corner_names=("tt", "ss
         ours = mc.our_tap(tap_netlist, f"from the netlist {tap_netlist} given on the command line")
     ms = mc.measure_all([ours, kit_tap], [CORNERS[c] for c in corner_names], work)
     return Report(ms, checks, {mc.OUR_CELL: ours.note, "kit": kit_tap.note},
-                  datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"))
+                  datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+                  (ours, kit_tap))
