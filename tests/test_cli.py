@@ -24,6 +24,7 @@ def run(*args: str) -> subprocess.CompletedProcess:
     ("char", "--corner", "tt,nokit", "irt_dly_1"),   # one bad corner among good ones
     ("char", "--corner", "ff", "irt_dly_1"),
     ("char", "--corner", ",", "irt_dly_1"),
+    ("maxclock", "--corner", "tt,nokit"),
 ])
 def test_unknown_name_or_corner_exits_2_and_writes_nothing(tmp_path: Path, args):
     out = tmp_path / "out"
@@ -81,3 +82,17 @@ def test_python_api_draws_the_sampler():
     with pytest.raises(cells.UnknownCell) as e:
         cells.sati(drive=2)
     assert "irt_sati_1" in str(e.value)
+
+
+def test_maxclock_without_the_kit_fails_and_leaves_the_page(tmp_path: Path):
+    import os
+
+    from irtick.char import maxreport
+    before = maxreport.DOC.read_text() if maxreport.DOC.exists() else None
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    r = subprocess.run([*IRTICK, "maxclock", "--corner", "tt", "--out", str(tmp_path / "out")],
+                       capture_output=True, text=True, env=env)
+    assert r.returncode == 1, r.stderr
+    assert "not found" in r.stderr
+    after = maxreport.DOC.read_text() if maxreport.DOC.exists() else None
+    assert after == before
