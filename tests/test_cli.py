@@ -96,3 +96,18 @@ def test_maxclock_without_the_kit_fails_and_leaves_the_page(tmp_path: Path):
     assert "not found" in r.stderr
     after = maxreport.DOC.read_text() if maxreport.DOC.exists() else None
     assert after == before
+
+
+def test_python_api_draws_the_tdc_tap():
+    """cells.tdctap() is the accessor; its generator is the module cells.tap."""
+    import klayout.db as kdb
+    from irtick import template as T
+    from irtick.cells import tap
+
+    c = cells.tdctap(drive=1)
+    assert c.name == "irt_tdctap_1"
+    outline = c.kdb_cell.bbox_per_layer(c.kdb_cell.layout().layer(189, 4))
+    assert outline == kdb.Box(0, 0, T.cell_width(tap.SITES[1]), T.HEIGHT)
+    with pytest.raises(cells.UnknownCell) as e:
+        cells.tdctap(drive=2)
+    assert "irt_tdctap_1" in str(e.value)
