@@ -53,11 +53,18 @@ def short_of_aim(rep: Report) -> list[str]:
 def limit_text(m: mc.Measure) -> str:
     """What limits one tap at one corner, from what the runs showed."""
     parts = [f"first failure at {m.first_fail_ps:g} ps: {m.fail}"]
+    lim = m.at_fail
+    if lim is not None:
+        cq = ("Q missed an edge" if lim.clk_q_ps is None
+              else f"CLK to Q up to {lim.clk_q_ps:.0f} ps")
+        parts.append(f"there (clock low {m.first_fail_ps / 2:g} ps) Y crossed at least "
+                     f"{lim.slack_ps:.0f} ps before each CLK edge, {cq}, against a read "
+                     f"{m.first_fail_ps - mc.RAMP_PS / 2:g} ps after the edge")
     if m.d_centred_passes is not None:
         if m.d_centred_passes:
             parts.append("the same period passes with the bit centred at Y (A's edges earlier "
-                         "by the stage delay): the limit is the stage delay plus the flop's "
-                         "setup inside half a period")
+                         "by the stage delay): the limit is the stage delay A to Y plus the "
+                         "flop's setup inside half a period, not the flop's clocking")
         else:
             parts.append("the same period still fails with the bit centred at Y: the limit is "
                          "the flop's clocking (pulse widths, clock-to-Q), not the data window")
@@ -120,7 +127,10 @@ def markdown(rep: Report) -> str:
     for c in corner_names:
         for tap in (mc.OUR_CELL, "kit"):
             L.append(f"- {tap} at {c}: {limit_text(rep.get(tap, c))}.")
-    L += ["", "Kit LVS of the extracted kit cells against the kit CDL (run_lvs.py, deep mode, "
+    L += ["", "tests/test_maxclock.py (heavy) compares the tt figures with a fresh run and "
+          "re-simulates each tap in a deck of its own one period above the shortest passing "
+          "period and one below the first failing one.", ""]
+    L += ["Kit LVS of the extracted kit cells against the kit CDL (run_lvs.py, deep mode, "
           "verdict from the log and the cross-reference): " +
           ", ".join(f"{cell} {'match' if r.match else 'MISMATCH: ' + '; '.join(r.problems[:3])}"
                     for cell, r in sorted(rep.kit_lvs.items())) + ".", "", END]
