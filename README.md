@@ -32,6 +32,7 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
     irtick char --corner tt,ss --bias 0.55 irt_dly_1   # Liberty at a second bias: <cell>_<corner>_bias0p55V.lib
     irtick char irt_rbias                    # its Liberty: pins, area, leakage at tt and ss; no arcs
     irtick dctest                            # DC test, mismatch and start-up of irt_rbias -> docs/irt_rbias.md
+    irtick maxclock                          # highest clock of irt_tdctap_1 and the kit tap -> docs/irt_tdctap_1.md
     irtick block                             # build/block: routed test block, its DRC and LVS
     python -m irtick.char.compare            # rewrites the comparison table in docs/compare.md
 
