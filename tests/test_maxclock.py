@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from irtick.char import maxclock as mc
-from irtick.char import maxreport, sim
+from irtick.char import bench, maxreport, sim
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.signoff import pex
 
@@ -88,7 +88,7 @@ def independent_reads(tap: mc.Tap, period_ps: float, work: Path) -> list[float]:
             f"Vclk clk 0 {_pwl(clk)}", f"Va a 0 {_pwl(a)}",
             *_instances(tap, "a", "y", "q", "1"), *_instances(tap, "y", "y2", "q2", "2"),
             f"C1 q 0 {mc.Q_LOAD_FF}f", f"C2 q2 0 {mc.Q_LOAD_FF}f", f"C3 y2 0 {mc.Q_LOAD_FF}f",
-            ".option reltol=1e-5",
+            f".option reltol={bench.RELTOL} trtol={bench.TRTOL}",
             ".control", f"tran 1p {stop:.6e} 0 2p", "set wr_singlescale",
             "wrdata q.txt v(q)", ".endc", ".end"]
     sim.run("\n".join(deck) + "\n", work, "indep")
