@@ -64,4 +64,45 @@ What it costs:
 <!-- liberty:end -->
 
 <!-- maxclock:begin -->
+
+## Highest clock after extraction
+
+Command `.venv/bin/irtick maxclock`, run 2026-12-17 17:10 UTC.  Module irtick.char.maxclock; every figure below is from that run.
+
+### Definition
+
+- Netlists: irt_tdctap_1 drawn by irtick and extracted as `irtick char` extracts it; the kit tap (sg13g2_buf_1 from A to Y, Y into sg13g2_dfrbp_1's D, RESET_B at VDD): each kit cell extracted on its own from the kit GDS (klayout-pex 2.5D, irtick.signoff.pex.extract) and wired in the deck.
+- CLK: ideal clock of period T, 50% duty at VDD/2, linear edges of 20 ps 0-100%.  BIAS 0.7 V (irt_tdctap_1 only).
+- A: data toggling every cycle, edges of 20 ps, each bit centred on a CLK rising edge at the tap input A: A's 50% crossings fall halfway between CLK rising edges, for both taps alike.  The phase is set at A, the tap's input, because A is the node the two taps share and the one a delay line drives; centring at the flop's D would move each tap's bit by its own stage delay and leave that delay out of the figure.
+- 96 sampled clock edges per trial; Q read at the start of the next CLK rise (T - 10 ps after the edge).
+- Loads: Y drives A of a second copy of the same tap on the same CLK; Q, and the second tap's Q and Y, 5 fF each.
+- Pass: every read within 10% of VDD of the expected rail (a read on the wrong side of VDD/2 is a wrong bit, one outside the band on the right side a Q not settled in the cycle).
+- Bisection: 11 halvings of [50, 2098] ps after checking that the lower bound fails and the upper one passes; resolution 1 ps.  It assumes one boundary between them.
+- One ngspice session (one thread) per trial, the kit's cornerMOSlv.lib section of the corner, reltol 1e-05, time step at most 2 ps.
+
+### Results
+
+| corner | tap | shortest passing T (ps) | first failing T (ps) | highest clock (GHz) | A to Y (ps) | Y before CLK, least (ps) | CLK to Q, longest (ps) |
+|---|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | irt_tdctap_1 | 718 | 717 | 1.39 | 352 | 7 | 253 |
+| tt 1.20 V 25 C | kit | 409 | 408 | 2.44 | 63 | 142 | 324 |
+| ss 1.08 V 125 C | irt_tdctap_1 | 864 | 863 | 1.16 | 422 | 10 | 393 |
+| ss 1.08 V 125 C | kit | 657 | 656 | 1.52 | 96 | 233 | 540 |
+
+The last three columns are read from the waveforms at the shortest passing period (50% crossings).
+
+- tt: ratio kit / irt_tdctap_1 = 0.57; **does not meet** the aim of 1.3.
+- ss: ratio kit / irt_tdctap_1 = 0.76; **does not meet** the aim of 1.3.
+
+What limits each:
+
+- irt_tdctap_1 at tt: first failure at 717 ps: not settled at cycle 2 (Q 1.053 V); there (clock low 358.5 ps) Y crossed at least 7 ps before each CLK edge, CLK to Q up to 279 ps, against a read 707 ps after the edge; the same period passes with the bit centred at Y (A's edges earlier by the stage delay): the limit is the stage delay A to Y plus the flop's setup inside half a period, not the flop's clocking.
+- kit at tt: first failure at 408 ps: not settled at cycle 3 (Q 0.199 V); there (clock low 204 ps) Y crossed at least 141 ps before each CLK edge, Q missed an edge, against a read 398 ps after the edge; the same period passes with the bit centred at Y (A's edges earlier by the stage delay): the limit is the stage delay A to Y plus the flop's setup inside half a period, not the flop's clocking.
+- irt_tdctap_1 at ss: first failure at 863 ps: not settled at cycle 2 (Q 0.963 V); there (clock low 431.5 ps) Y crossed at least 9 ps before each CLK edge, CLK to Q up to 415 ps, against a read 853 ps after the edge; the same period passes with the bit centred at Y (A's edges earlier by the stage delay): the limit is the stage delay A to Y plus the flop's setup inside half a period, not the flop's clocking.
+- kit at ss: first failure at 656 ps: not settled at cycle 3 (Q 0.288 V); there (clock low 328 ps) Y crossed at least 232 ps before each CLK edge, Q missed an edge, against a read 646 ps after the edge; the same period passes with the bit centred at Y (A's edges earlier by the stage delay): the limit is the stage delay A to Y plus the flop's setup inside half a period, not the flop's clocking.
+
+tests/test_maxclock.py (heavy) compares the tt figures with a fresh run and re-simulates each tap in a deck of its own one period above the shortest passing period and one below the first failing one.
+
+Kit LVS of the extracted kit cells against the kit CDL (run_lvs.py, deep mode, verdict from the log and the cross-reference): sg13g2_buf_1 match, sg13g2_dfrbp_1 match.
+
 <!-- maxclock:end -->
