@@ -21,18 +21,18 @@ def run(name: str) -> mc.Failure | None:
 
 # --------------------------------------------------------------------------- verdict
 def test_all_settled_passes():
-    assert run("pass_all.log") is None
+    assert run("pass_all.out") is None
 
 
 def test_just_inside_the_band_passes():
-    volts = mc.parse((CASES / "inside_band.log").read_text())
+    volts = mc.parse((CASES / "inside_band.out").read_text())
     # the planted reads lie inside the band by less than 10 mV, on both rails
     assert 0 < volts[56] - (1 - mc.SETTLE_BAND) * VDD < 0.01
     assert 0 < mc.SETTLE_BAND * VDD - volts[57] < 0.01
-    assert run("inside_band.log") is None
+    assert run("inside_band.out") is None
 
 
-@pytest.mark.parametrize("case,cycle", [("one_wrong_bit.log", 56), ("one_wrong_bit_0.log", 57)])
+@pytest.mark.parametrize("case,cycle", [("one_wrong_bit.out", 56), ("one_wrong_bit_0.out", 57)])
 def test_one_wrong_bit_fails(case, cycle):
     volts = mc.parse((CASES / case).read_text())
     assert (volts[cycle] > VDD / 2) != (mc.expected(cycle) == 1)
@@ -42,7 +42,7 @@ def test_one_wrong_bit_fails(case, cycle):
     assert f is not None and f.kind == "wrong bit" and f.cycle == cycle
 
 
-@pytest.mark.parametrize("case,cycle,rail", [("late_settle_high.log", 56, 1), ("late_settle_low.log", 57, 0)])
+@pytest.mark.parametrize("case,cycle,rail", [("late_settle_high.out", 56, 1), ("late_settle_low.out", 57, 0)])
 def test_q_settled_just_past_the_cycle_fails(case, cycle, rail):
     volts = mc.parse((CASES / case).read_text())
     limit = (1 - mc.SETTLE_BAND) * VDD if rail else mc.SETTLE_BAND * VDD
@@ -56,8 +56,8 @@ def test_q_settled_just_past_the_cycle_fails(case, cycle, rail):
     assert f is not None and f.kind == "not settled" and f.cycle == cycle
 
 
-@pytest.mark.parametrize("case", ["no_results.log", "garbled_number.log", "short_line.log",
-                                  "missing_cycle.log", "repeated_cycle.log"])
+@pytest.mark.parametrize("case", ["no_results.out", "garbled_number.out", "short_line.out",
+                                  "missing_cycle.out", "repeated_cycle.out"])
 def test_garbled_or_missing_input_fails(case):
     with pytest.raises(sim.SimFailed):
         run(case)
@@ -110,20 +110,79 @@ def test_bisection_without_a_bracketed_boundary_fails(passes):
 
 
 # --------------------------------------------------------------------------- deck
-def test_deck_centres_the_bit_at_a():
-    """A's edges (a pulse of period 2T) fall halfway between CLK's rising edges."""
+def _pwl_crossings(text: str, name: str, vdd: float) -> list[tuple[float, float]]:
+    """(50% crossing in ps, new level) of each ramp of a PWL source of the deck."""
+    line = next(ln for ln in text.splitlines() if ln.startswith(name + " "))
+    vals = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+    pts = list(zip(vals[0::2], vals[1::2]))
+    out = []
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if v0 != v1:
+            out.append(((t0 + t1) / 2 * 1e12, v1))
+    return out
+
+
+@pytest.mark.parametrize("rise,fall", [(80.0, 30.0), (30.0, 80.0)])
+def test_deck_centres_the_bit_at_y(rise, fall):
+    """Each edge of A comes earlier than halfway between CLK rising edges by the
+    phase's delay for its direction (both orders of unequal delays); the clock
+    starts after the longer one; one read per cycle."""
+    tap = mc.Tap("made_up", (Path("/dev/null"),), ("Xt A CLK Q Y VDD VSS x",))
+    T, vdd = 300.0, CORNERS["tt"].vdd
+    ph = mc.Phase(rise, fall)
+    text = mc.deck(tap, CORNERS["tt"], T, phase=ph)
+    clk = next(ln for ln in text.splitlines() if ln.startswith("Vclk")).split("pulse(")[1].split()
+    r = mc.RAMP_PS * 1e-12
+    clk_edge_ps = (float(clk[2]) + r / 2) * 1e12
+    assert clk_edge_ps == pytest.approx(max(rise, fall) + T)
+    assert float(clk[6].rstrip(")")) == pytest.approx(T * 1e-12)
+    a = _pwl_crossings(text, "Va", vdd)
+    assert len(a) == mc.CYCLES
+    for k, (t, level) in enumerate(a):
+        y_at = clk_edge_ps + k * T + T / 2
+        new = mc.expected(k + 1)
+        assert level == pytest.approx(vdd * new)
+        assert t == pytest.approx(y_at - (rise if new else fall), abs=1e-3)
+    assert text.count("IRT mc ") == mc.CYCLES
+
+
+def test_at_a_phase_centres_the_bit_at_a():
     tap = mc.Tap("made_up", (Path("/dev/null"),), ("Xt A CLK Q Y VDD VSS x",))
     T = 300.0
     text = mc.deck(tap, CORNERS["tt"], T)
-    clk = next(ln for ln in text.splitlines() if ln.startswith("Vclk")).split("pulse(")[1].split()
-    a = next(ln for ln in text.splitlines() if ln.startswith("Va ")).split("pulse(")[1].split()
-    r = mc.RAMP_PS * 1e-12
-    clk_edge = float(clk[2]) + r / 2
-    a_edge = float(a[2]) + r / 2
-    assert float(clk[6].rstrip(")")) == pytest.approx(T * 1e-12)
-    assert float(a[6].rstrip(")")) == pytest.approx(2 * T * 1e-12)
-    assert a_edge - clk_edge == pytest.approx(T / 2 * 1e-12)
-    assert text.count("IRT mc ") == mc.CYCLES
+    a = _pwl_crossings(text, "Va", CORNERS["tt"].vdd)
+    assert [t for t, _ in a] == pytest.approx([T * (k + 1) + T / 2 for k in range(mc.CYCLES)])
+
+
+def test_a_period_without_room_for_the_edges_fails_the_trial(tmp_path):
+    """Rise and fall delays 200 ps apart: at a period of 200 + RAMP_PS - 1 ps A's
+    low pulses would be shorter than one edge; the trial fails without a run."""
+    tap = mc.Tap("made_up", (Path("/dev/null"),), ("Xt A CLK Q Y VDD VSS x",))
+    ph = mc.Phase(250.0, 50.0)
+    with pytest.raises(mc.NoRoom):
+        mc.deck(tap, CORNERS["tt"], 200.0 + mc.RAMP_PS - 1, phase=ph)
+    t = mc.trial(tap, CORNERS["tt"], 200.0 + mc.RAMP_PS - 1, tmp_path, phase=ph)
+    assert not t.passed and t.failure.volts is None
+    mc.deck(tap, CORNERS["tt"], 200.0 + mc.RAMP_PS, phase=ph)      # just room: written
+
+
+@pytest.mark.parametrize("out", [
+    "",                                                    # no line
+    "IRT cal 1e-10\n",                                     # a field missing
+    "IRT cal 1e-10 x\n",                                   # not a number
+    "IRT cal 1e-10 5e-11\nIRT cal 1e-10 5e-11\n",          # twice
+    "IRT cal -1e-11 5e-11\n",                              # Y before A
+    "IRT cal 1e-10 3e-9\n",                                # longer than half the calibration period
+])
+def test_garbled_calibration_fails(out):
+    with pytest.raises(sim.SimFailed):
+        mc.parse_calibration(out)
+
+
+def test_calibration_reads_rise_and_fall_in_order():
+    ph = mc.parse_calibration("IRT cal 3.52e-10 1.5e-10\n")
+    assert (ph.rise_ps, ph.fall_ps) == (352.0, 150.0)
+    assert ph.before(1) == 352.0 and ph.before(0) == 150.0
 
 
 # --------------------------------------------------------------------------- report

@@ -9,7 +9,6 @@ release is cut while it holds a row.
 | item | reason |
 |---|---|
 | listed miss: irt_rbias's edge kinds in the block's forced cases (`test_forced_cases_cover_every_edge_kind_with_irt_rbias`, strict xfail) | 16 of the 18 ordered edge kinds between irt_rbias and an irtick cell, on and off a Metal2 track, are in no forced group: irt_dly_1\|irt_rbias (on, off), irt_dly_2\|irt_rbias (off), irt_sati_1\|irt_rbias (on, off), irt_tdctap_1\|irt_rbias (on, off), irt_rbias\|irt_dly_1 (on, off), irt_rbias\|irt_dly_2 (on, off), irt_rbias\|irt_sati_1 (on), irt_rbias\|irt_tdctap_1 (on, off), irt_rbias\|irt_rbias (on, off).  The block drives its one BIAS net from two irt_rbias, one forced (group G: dly15\|rbias on a track, rbias\|smp8 off) and one left to the placers; every kind would take about twelve generators on one net and rows of more than 204 sites (two irt_rbias; a row holds 135).  `test_forced_cases_cover_every_edge_kind` stays the gate for every other edge kind: it asserts that the missing kinds are exactly the list `RBIAS_EDGES_NOT_FORCED` in `tests/test_block_units.py` (docs/block.md, "What the forced cases leave out") |
-| irt_tdctap_1 (delay stage plus sampling flop) | not built yet |
 | irt_bbpd_1 (bang-bang phase detector) | not built yet |
 | irt_dly_4 and a Vernier tap pair | not built yet |
 | irt_pfd_1 (tri-state PFD with reset) | not built yet |
@@ -31,6 +30,7 @@ release is cut while it holds a row.
 | irt_tdctap_1 at CLK slews above 0.3294 ns | not characterised: CLK's max_transition is 0.3294 ns (docs/irt_tdctap_1.md, "Liberty"); in a trial on the hand-written schematic Q changed on a slow falling clock edge at 2.5074 ns and a 0.02 ns low pulse still stored at 0.6408 ns |
 | listed miss: irt_tdctap_1 min_pulse_width high at ss, a min written for the max (`test_pulse_width_written_is_the_greater_over_the_stored_value[high-ss]`, `test_high_pulse_width_at_the_wider_slew_is_the_greater_over_the_stored_value[ss]`, strict xfail) | the widths of the two stored values lie within 5% of each other at CLK slew 0.174 ns (10 ps apart) and 0.3294 ns (11 ps), so the independent re-simulation cannot tell the lesser from the greater there; at tt and for the low pulse it can |
 | irt_tdctap_1 leakage of the dynamic states | written for the stated window (2 ns starting 3 ns after A's last edge, seqchar.py) only; in a trial on the hand-written schematic an independent deck that averaged 1 ns later after another clock sequence read state !A&!CLK&!Q 9% lower at tt, so in the flop's dynamic states the figure depends on when it is read; with the stated window the two agree within 5% |
+| irt_tdctap_1's longest clock phase in STA | the flop is dynamic: each clock phase may last at most 20 ns (docs/irt_tdctap_1.md, "Why a TSPC flop"; tested by simulation in `tests/test_tdctap_hold.py`), but Liberty carries no longest pulse width, so neither OpenSTA nor the block's STA checks it (the block's clock has 10 ns phases, docs/block.md) |
 | irt_tdctap_1's own capacitance at Q | not written (Q carries `capacitance : 0` and no irt_intrinsic_capacitance; the CLK->Q tables include it) |
 | power of irt_dly_1, irt_dly_2 and irt_sati_1 in STA | their Liberty holds no internal power tables, so OpenSTA counts no internal energy for them; docs/compare.md reports the switching energy of the delay cells from simulation instead (irt_sati_1's is not reported) |
 | energy of the bias | docs/compare.md's energy figures leave out the BIAS source and the bias generator (irt_rbias's static power is in its own Liberty and docs/irt_rbias.md, not in docs/compare.md) |
@@ -41,7 +41,7 @@ release is cut while it holds a row.
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
 | block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2, irt_sati_1, irt_tdctap_1 (a line of 16 taps) and irt_rbias (two, in parallel on BIAS), the cells built so far; not every edge kind of irt_rbias is forced (the listed miss above) |
 | kit fill and decap cells against every irtick edge | the block shows one placement: in the run of docs/block.md decap and fill cells abut irtick cells on both sides and the kit DRC is clean, but no array puts each kit fill and decap cell against each side of each irtick cell, on and off the tracks |
-| CI within 60 minutes over all cells | four of the specification's cells exist; `.ci/run` prints its run time on every run, so the figure over all cells is not known yet |
+| CI within 60 minutes over all cells | five of the specification's cells exist; `.ci/run` prints its run time on every run, so the figure over all cells is not known yet |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |
 | block figures against an independent simulation | the slacks, areas and counts in docs/block.md come from the flow's own reports (OpenSTA with OpenRCX parasitics); no separate simulation checks them |
 | SDC, derates, limits and corner-RC pairs against the specification's values | the specification states none for the block; the test compares the SDC and the flow's corner and RC choice with the values stated in docs/block.md instead |
@@ -58,7 +58,6 @@ release is cut while it holds a row.
 |---|---|
 | PFD reference and feedback inputs swapped: LVS must fail | needs irt_pfd_1 |
 | the bias track shifted one grid: block LVS | not tried on the block; the abutment gate (the bias-track rule on the abutment array) fails on it. The kit's DRC alone does not see a 5 nm jog in Metal2, which is why the track rule exists |
-| TDC tap clock and data swapped: LVS must fail | needs irt_tdctap_1 |
 
 ## Faults that no gate catches
 
