@@ -191,19 +191,52 @@ def test_ratio_both_orders():
     assert maxreport.ratio(200.0, 400.0) == 0.5
 
 
-def _measure(tap, corner, ps):
-    return mc.Measure(tap, corner, ps, ps - 1, mc.Failure(3, "wrong bit", 0.0))
+def _measure(tap, corner, ps, point=None):
+    return mc.Measure(tap, corner, point, ps, ps - 1, mc.Failure(3, "wrong bit", 0.0))
+
+
+def _report(ours_vdd: dict, ours_nominal: dict, kit: dict) -> maxreport.Report:
+    ms = []
+    for c in ("tt", "ss"):
+        ms += [_measure(mc.OUR_CELL, c, ours_vdd[c], "vdd"),
+               _measure(mc.OUR_CELL, c, ours_nominal[c], "nominal"), _measure("kit", c, kit[c])]
+    return maxreport.Report(ms, {}, {}, "made-up")
 
 
 @pytest.mark.parametrize("short", ["tt", "ss"])
 def test_short_of_aim_names_the_one_corner(short):
-    ms = []
-    for c in ("tt", "ss"):
-        ours = 400.0 if c == short else 200.0
-        ms += [_measure(mc.OUR_CELL, c, ours), _measure("kit", c, 400.0)]
-    rep = maxreport.Report(ms, {}, {}, "made-up")
+    """Ours at BIAS = VDD short at one corner only; at the nominal bias short at
+    both, which the aim does not judge."""
+    vdd = {c: 400.0 if c == short else 200.0 for c in ("tt", "ss")}
+    rep = _report(vdd, {"tt": 500.0, "ss": 500.0}, {"tt": 400.0, "ss": 400.0})
     got = maxreport.short_of_aim(rep)
     assert len(got) == 1 and got[0].startswith(short)
+    assert len(maxreport.short_of_aim(rep, "nominal")) == 2
+
+
+def test_aim_is_judged_on_bias_at_vdd_not_the_nominal_bias():
+    """Both orders: ours fast at VDD and slow at nominal passes the aim; the
+    other way round fails it."""
+    fast, slow, kit = {"tt": 200.0, "ss": 200.0}, {"tt": 500.0, "ss": 500.0}, {"tt": 400.0, "ss": 400.0}
+    assert maxreport.short_of_aim(_report(fast, slow, kit)) == []
+    assert len(maxreport.short_of_aim(_report(slow, fast, kit))) == 2
+
+
+def test_every_row_has_one_measure_and_a_label():
+    rep = _report({"tt": 1.0, "ss": 1.0}, {"tt": 2.0, "ss": 2.0}, {"tt": 3.0, "ss": 3.0})
+    for tap, point, name in maxreport.ROWS:
+        assert maxreport.label(tap, point) == name
+        assert rep.get(tap, "tt", point).shortest_ps == {"vdd": 1.0, "nominal": 2.0, None: 3.0}[point]
+    with pytest.raises(mc.MaxclockFailed):
+        rep.get(mc.OUR_CELL, "tt")                     # ours has no row without a bias point
+
+
+def test_bias_points_resolve_per_corner():
+    ss = CORNERS["ss"]
+    assert mc.bias_volts("vdd", ss) == ss.vdd
+    assert mc.bias_volts("nominal", ss) == mc.NOMINAL_BIAS
+    with pytest.raises(mc.MaxclockFailed):
+        mc.bias_volts("half", ss)
 
 
 def test_doc_section_written_between_markers(tmp_path):

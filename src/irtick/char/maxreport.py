@@ -28,11 +28,28 @@ class Report:
     date: str
     taps: tuple[mc.Tap, ...] = ()
 
-    def get(self, tap: str, corner: str) -> mc.Measure:
-        found = [m for m in self.measures if m.tap == tap and m.corner == corner]
+    def get(self, tap: str, corner: str, bias_point: str | None = None) -> mc.Measure:
+        found = [m for m in self.measures
+                 if m.tap == tap and m.corner == corner and m.bias_point == bias_point]
         if len(found) != 1:
-            raise mc.MaxclockFailed(f"{len(found)} measures of {tap} at {corner}, one expected")
+            raise mc.MaxclockFailed(f"{len(found)} measures of {tap} at {corner}, "
+                                    f"bias {bias_point}, one expected")
         return found[0]
+
+
+# Rows of the results, in order: (tap, bias point, label).  The aim is judged on
+# the highest toggle rate, BIAS tied to VDD; the nominal bias is reported beside it.
+ROWS = ((mc.OUR_CELL, "vdd", "irt_tdctap_1, BIAS = VDD"),
+        (mc.OUR_CELL, "nominal", f"irt_tdctap_1, BIAS {NOMINAL_BIAS:.2f} V"),
+        ("kit", None, "kit"))
+AIM_POINT = "vdd"
+
+
+def label(tap: str, bias_point: str | None) -> str:
+    found = [r[2] for r in ROWS if r[:2] == (tap, bias_point)]
+    if len(found) != 1:
+        raise mc.MaxclockFailed(f"no row for {tap} at bias {bias_point}")
+    return found[0]
 
 
 def ratio(kit_ps: float, ours_ps: float) -> float:
@@ -40,13 +57,13 @@ def ratio(kit_ps: float, ours_ps: float) -> float:
     return kit_ps / ours_ps
 
 
-def short_of_aim(rep: Report) -> list[str]:
-    """Corners whose ratio is under RATIO_AIM."""
+def short_of_aim(rep: Report, bias_point: str = AIM_POINT) -> list[str]:
+    """Corners whose ratio (irt_tdctap_1 at `bias_point`) is under RATIO_AIM."""
     out = []
     for c in sorted({m.corner for m in rep.measures}):
-        r = ratio(rep.get("kit", c).shortest_ps, rep.get(mc.OUR_CELL, c).shortest_ps)
+        r = ratio(rep.get("kit", c).shortest_ps, rep.get(mc.OUR_CELL, c, bias_point).shortest_ps)
         if r < RATIO_AIM:
-            out.append(f"{c}: ratio {r:.2f} under {RATIO_AIM}")
+            out.append(f"{c}: ratio {r:.2f} under {RATIO_AIM} ({label(mc.OUR_CELL, bias_point)})")
     return out
 
 
@@ -60,14 +77,6 @@ def limit_text(m: mc.Measure) -> str:
         parts.append(f"there (clock low {m.first_fail_ps / 2:g} ps) Y crossed at least "
                      f"{lim.slack_ps:.0f} ps before each CLK edge, {cq}, against a read "
                      f"{m.first_fail_ps - mc.RAMP_PS / 2:g} ps after the edge")
-    if m.d_centred_passes is not None:
-        if m.d_centred_passes:
-            parts.append("the same period passes with the bit centred at Y (A's edges earlier "
-                         "by the stage delay): the limit is the stage delay A to Y plus the "
-                         "flop's setup inside half a period, not the flop's clocking")
-        else:
-            parts.append("the same period still fails with the bit centred at Y: the limit is "
-                         "the flop's clocking (pulse widths, clock-to-Q), not the data window")
     return "; ".join(parts)
 
 
@@ -85,13 +94,22 @@ def markdown(rep: Report) -> str:
          f"(sg13g2_buf_1 from A to Y, Y into sg13g2_dfrbp_1's D, RESET_B at VDD): "
          f"{rep.notes.get('kit', '')}.",
          f"- CLK: ideal clock of period T, 50% duty at VDD/2, linear edges of {mc.RAMP_PS:g} ps "
-         f"0-100%.  BIAS {NOMINAL_BIAS} V (irt_tdctap_1 only).",
-         f"- A: data toggling every cycle, edges of {mc.RAMP_PS:g} ps, each bit centred on a CLK "
-         "rising edge at the tap input A: A's 50% crossings fall halfway between CLK rising "
-         "edges, for both taps alike.  The phase is set at A, the tap's input, because A is "
-         "the node the two taps share and the one a delay line drives; centring at the flop's "
-         "D would move each tap's bit by its own stage delay and leave that delay out of the "
-         "figure.",
+         "0-100%.",
+         "- BIAS (irt_tdctap_1 only): tied to VDD, where the starved stage is at its fastest, "
+         "for the tap's highest toggle rate; and at the nominal bias of its Liberty, "
+         f"{NOMINAL_BIAS:.2f} V.  The aim is judged on the first.",
+         f"- A: data toggling every cycle, edges of {mc.RAMP_PS:g} ps.  The phase, the same "
+         "for both taps: each bit is centred on its CLK rising edge at the tap's output Y "
+         "(Y's 50% crossings fall halfway between CLK rising edges).  Y is the kit flop's D "
+         "itself, and in irt_tdctap_1 the sibling of the flop's D, both driven from N1 by the "
+         "same inverter.  So each rising edge of A comes earlier by the tap's A-to-Y delay of "
+         "a rising edge and each falling edge by that of a falling edge, both measured first "
+         f"with isolated edges (A toggling every {mc.CAL_PERIOD_PS / 2:g} ps, same corner, "
+         "loads and BIAS; the columns 'A to Y' below).  The stage's delay is the tap's "
+         "latency and a delay line's resolution; centred at A it would sit inside half a "
+         "period, and the figure would measure the stage rather than the sampling.  A period "
+         "at which A's pulses would be shorter than one edge (the rise and fall delays "
+         "differ by nearly T) has no room for this phase and counts as failing.",
          f"- {mc.CYCLES} sampled clock edges per trial; Q read at the start of the next CLK "
          f"rise (T - {mc.RAMP_PS / 2:g} ps after the edge).",
          f"- Loads: Y drives A of a second copy of the same tap on the same CLK; Q, and the "
@@ -106,27 +124,30 @@ def markdown(rep: Report) -> str:
          f"the corner, reltol {mc.bench.RELTOL:g}, time step at most {mc.TMAX_PS:g} ps.", "",
          "### Results", "",
          "| corner | tap | shortest passing T (ps) | first failing T (ps) | highest clock (GHz) "
-         "| A to Y (ps) | Y before CLK, least (ps) | CLK to Q, longest (ps) |",
+         "| A to Y, rise / fall (ps) | Y before CLK, least (ps) | CLK to Q, longest (ps) |",
          "|---|---|---|---|---|---|---|---|"]
     for c in corner_names:
         cn = CORNERS[c]
-        for tap in (mc.OUR_CELL, "kit"):
-            m = rep.get(tap, c)
+        for tap, point, name in ROWS:
+            m = rep.get(tap, c, point)
             lim = m.at_pass
-            L.append(f"| {c} {cn.vdd:.2f} V {cn.temp:g} C | {tap} | {m.shortest_ps:g} | "
-                     f"{m.first_fail_ps:g} | {1000 / m.shortest_ps:.2f} | "
-                     f"{_ps(lim.stage_ps if lim else None)} | {_ps(lim.slack_ps if lim else None)} | "
+            ph = (f"{m.phase.rise_ps:.0f} / {m.phase.fall_ps:.0f}" if m.phase else "n/a")
+            L.append(f"| {c} {cn.vdd:.2f} V {cn.temp:g} C | {name} | {m.shortest_ps:g} | "
+                     f"{m.first_fail_ps:g} | {1000 / m.shortest_ps:.2f} | {ph} | "
+                     f"{_ps(lim.slack_ps if lim else None)} | "
                      f"{_ps(lim.clk_q_ps if lim else None)} |")
-    L += ["", "The last three columns are read from the waveforms at the shortest passing "
-          "period (50% crossings).", ""]
+    L += ["", "'A to Y' is the calibration of the phase (isolated edges); the last two columns "
+          "are read from the waveforms at the shortest passing period (50% crossings).", ""]
     for c in corner_names:
-        r = ratio(rep.get("kit", c).shortest_ps, rep.get(mc.OUR_CELL, c).shortest_ps)
-        verdict = "meets" if r >= RATIO_AIM else "**does not meet**"
-        L.append(f"- {c}: ratio kit / irt_tdctap_1 = {r:.2f}; {verdict} the aim of {RATIO_AIM}.")
+        for tap, point, name in ROWS[:2]:
+            r = ratio(rep.get("kit", c).shortest_ps, rep.get(tap, c, point).shortest_ps)
+            verdict = "meets" if r >= RATIO_AIM else "**does not meet**"
+            aim = "" if point == AIM_POINT else " (reported beside it; the aim is judged on BIAS = VDD)"
+            L.append(f"- {c}: ratio kit / {name} = {r:.2f}; {verdict} the aim of {RATIO_AIM}{aim}.")
     L += ["", "What limits each:", ""]
     for c in corner_names:
-        for tap in (mc.OUR_CELL, "kit"):
-            L.append(f"- {tap} at {c}: {limit_text(rep.get(tap, c))}.")
+        for tap, point, name in ROWS:
+            L.append(f"- {name} at {c}: {limit_text(rep.get(tap, c, point))}.")
     L += ["", "tests/test_maxclock.py (heavy) compares the tt figures with a fresh run and "
           "re-simulates each tap in a deck of its own one period above the shortest passing "
           "period and one below the first failing one.", ""]
@@ -138,15 +159,15 @@ def markdown(rep: Report) -> str:
 
 
 def doc_periods(page: str) -> dict[tuple[str, str], tuple[float, float]]:
-    """{(corner, tap): (shortest passing, first failing)} from the results table
-    of the section; a section without its table rows fails."""
+    """{(corner, row label): (shortest passing, first failing)} from the results
+    table of the section; a section without its table rows fails."""
     if page.count(BEGIN) != 1 or page.count(END) != 1:
         raise mc.MaxclockFailed("the maxclock section markers must each appear once")
     body = page.split(BEGIN)[1].split(END)[0]
     out = {}
     for line in body.splitlines():
         f = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(f) == 8 and f[0].split()[0] in CORNERS and f[1] in (mc.OUR_CELL, "kit"):
+        if len(f) == 8 and f[0].split()[0] in CORNERS and f[1] in [r[2] for r in ROWS]:
             out[(f[0].split()[0], f[1])] = (float(f[2]), float(f[3]))
     if not out:
         raise mc.MaxclockFailed("no result rows in the maxclock section")
