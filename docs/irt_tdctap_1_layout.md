@@ -9,12 +9,12 @@ gives it as a gdsfactory Component).
 
 ## Size
 
-18 sites: 8.64 x 3.78 um (32.6592 um2).  `tdctap.plan()` packs six Activ
+18 sites: 8.64 x 3.78 um (32.6592 um2).  `tap.plan()` packs six Activ
 pairs ("islands") from the left edge, each island Act.b from the next; the
 drawing and its edge keep-out need 8.56 um, so the cell is the least whole
 number of sites that holds them, with 0.08 um spare at the right edge.
 
-## Columns (`tdctap.plan()`)
+## Columns (`tap.plan()`)
 
 Left edges in um; "c" is a contact column, "g" a gate; a gate shared by the
 NMOS and the PMOS of an island is one GatPoly column, a gate of one side only
@@ -69,7 +69,7 @@ The drain and source diffusions of X1, X2 and QB are at the least length the
 rules allow (gate to contact 0.11 um), except the NMOS drains of X2 and QB: a
 contact centred on g X1 (g X2) carries the wire beside them, and their contact
 column keeps M1.b from its Metal1 (gate to contact 0.195 um,
-`tdctap.WIRED_DRAIN`).  Neither PMOS drain of X1 or X2 runs past its gate to
+`tap.WIRED_DRAIN`).  Neither PMOS drain of X1 or X2 runs past its gate to
 the column of the NMOS drain: the two drains are joined by Metal1 in the gap.
 X1 and X2 run under the bias track in the lower row, and the X2 Metal1 in the
 upper row lies over the CLK strip for 0.645 um.
