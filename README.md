@@ -32,13 +32,16 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
     irtick char --corner tt,ss --bias 0.55 irt_dly_1   # Liberty at a second bias: <cell>_<corner>_bias0p55V.lib
     irtick char irt_rbias                    # its Liberty: pins, area, leakage at tt and ss; no arcs
     irtick dctest                            # DC test, mismatch and start-up of irt_rbias -> docs/irt_rbias.md
+    irtick char irt_tdctap_1                 # the TDC tap's sequential Liberty (CLK->Q, setup/hold on A, pulse widths)
     irtick maxclock                          # highest clock of irt_tdctap_1 and the kit tap -> docs/irt_tdctap_1.md
+    python -m irtick.char.tapcosts           # the tap's area, clock load and leakage beside the kit tap -> docs/irt_tdctap_1.md
     irtick block                             # build/block: routed test block, its DRC and LVS
     python -m irtick.char.compare            # rewrites the comparison table in docs/compare.md
 
     from irtick import cells
     cells.dly(drive=2).write_gds("d2.gds")   # a gdsfactory Component (drives 1 and 2)
     cells.sati().write_gds("s1.gds")         # the sampler, drive 1
+    cells.tdctap().write_gds("t1.gds")       # the TDC tap, drive 1
 
 Unknown cell or corner names stop with exit code 2, name the known ones and
 write nothing.
@@ -46,7 +49,7 @@ write nothing.
 ## Layout of the project
 
 - `src/irtick/template.py`: every number of the row template (stated in `docs/template.md`).
-- `src/irtick/cells/`: one generator per family (`delay.py`, `sampler.py`, `rbias.py`), the stage
+- `src/irtick/cells/`: one generator per family (`delay.py`, `sampler.py`, `rbias.py`, `tap.py`), the stage
   row they share (`stages.py`), drawing primitives (`draw.py`),
   hand-written schematics (`schematics/*.cdl`).
 - `src/irtick/views/`: CDL, LEF, Verilog and Liberty writers.
