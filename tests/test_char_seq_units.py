@@ -270,15 +270,20 @@ def test_round_trip_keeps_every_group(tmp_path):
         ("A", "Y", "combinational"), ("CLK", "Q", "rising_edge")]
 
 
-def test_reference_delays_take_the_combinational_arc_only(tmp_path):
+def test_reference_delays_key_the_clock_arc_by_its_edge(tmp_path):
+    """The Verilog specify delays: the combinational arc keyed (A, Y), the
+    rising_edge arc ("posedge CLK", Q), each its own table's entry."""
     v = _view()
     for n, a in enumerate(v.arcs):
         a.index_1, a.index_2 = (0.0186, 0.0966), (0.001, 0.0234)
         a.tables = {t: [[0.1 + n, 0.2 + n], [0.3 + n, 0.4 + n]] for t in liberty.TABLES}
     p = _write(tmp_path, v)
     ay = [a for a in v.arcs if a.output == "Y"][0]
-    assert liberty.reference_delays(p, CELL) == {("A", "Y"): (ay.tables["cell_rise"][1][1],
-                                                               ay.tables["cell_fall"][1][1])}
+    cq = [a for a in v.arcs if a.output == "Q"][0]
+    assert cq.timing_type == "rising_edge"
+    assert liberty.reference_delays(p, CELL) == {
+        ("A", "Y"): (ay.tables["cell_rise"][1][1], ay.tables["cell_fall"][1][1]),
+        ("posedge CLK", "Q"): (cq.tables["cell_rise"][1][1], cq.tables["cell_fall"][1][1])}
 
 
 @pytest.mark.parametrize("mutate", [
