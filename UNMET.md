@@ -24,7 +24,7 @@ release is cut while it holds a row.
 | item | reason |
 |---|---|
 | DCO maximum frequency beside an sg13g2_inv_1 ring; `irtick sweep` | needs irt_dcostg_1; the `sweep` command does not exist yet |
-| fastest clock at which irt_tdctap_1 samples correctly after extraction, beside a tap on sg13g2_dfrbp_1 | needs irt_tdctap_1 |
+| irt_tdctap_1's highest clock at the nominal bias (0.70 V) against the kit tap, tt | 0.94 of the kit tap's rate at tt 1.20 V 25 C (341 ps against 319 ps), under the aim of 1.3 that the tap meets with BIAS tied to VDD (2.18 at tt, 2.29 at ss) and at the nominal bias at ss (1.31); at 0.70 V the starved stage's slow rising edge (352 ps against 70 ps falling) sets the period, not the flop (docs/irt_tdctap_1.md, "Reading the highest clock") |
 | irt_bbpd_1 metastability window | needs irt_bbpd_1 |
 | power of irt_tdctap_1 in STA | its Liberty holds leakage by state but no internal power tables (CLK, A, Q switching), so OpenSTA counts no internal energy for it |
 | irt_tdctap_1 at CLK slews above 0.3294 ns | not characterised: CLK's max_transition is 0.3294 ns (docs/irt_tdctap_1.md, "Liberty"); in a trial on the hand-written schematic Q changed on a slow falling clock edge at 2.5074 ns and a 0.02 ns low pulse still stored at 0.6408 ns |

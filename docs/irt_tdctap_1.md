@@ -181,6 +181,26 @@ the writer that writes the hold tables into the setup group) fails the setup
 entries of this check, while the unpatched copy passes.
 <!-- liberty:end -->
 
+## Reading the highest clock
+
+The section below is written by `irtick maxclock`.  Read with its figures
+(run of 2026-12-17 17:51 UTC):
+
+- With BIAS tied to VDD the starved stage is at its fastest and about
+  symmetric (A to Y 98 / 70 ps at tt); what limits the tap is then the flop:
+  at the first failing period Q has not settled by the end of the cycle.
+  Against the kit tap this is the figure the aim of 1.3 is judged on: 2.18 at
+  tt and 2.29 at ss.
+- At the nominal bias of the Liberty, 0.70 V, the stage's rising edge is slow
+  and its falling edge fast (A to Y 352 / 70 ps at tt, 422 / 107 ps at ss:
+  only the pull-down is starved).  To centre each bit at Y, A's low pulses
+  are shorter than its high pulses by that difference, T - 282 ps at tt, and
+  a starved stage does not pass a pulse much shorter than its own delay; so
+  at this bias the stage, not the flop, sets the period: 341 ps at tt, 0.94
+  of the kit tap's rate (under the aim), and 403 ps at ss (1.31).  A line of
+  taps at this bias is a TDC with a 352 ps step for a rising edge, where the
+  kit buffer's is 58 ps; BIAS sets that step.
+
 <!-- maxclock:begin -->
 
 ## Highest clock after extraction
