@@ -62,3 +62,47 @@ def test_doc_without_the_markers_fails(tmp_path):
     p.write_text("no markers\n")
     with pytest.raises(liberty.LibertyError):
         tapcosts.write_doc("x", p)
+
+
+def test_our_clock_to_q_is_the_liberty_reference_delay():
+    """Read another way: the Verilog specify delay of the rising-edge arc is the
+    same table entry (REFERENCE_INDEX is CLK slew 0.0966 ns, Q load 0.0234 pF)."""
+    for corner in tapcosts.CORNER_NAMES:
+        path = tapcosts.liberty_run.liberty_path(paths.LIB, tapcosts.CELL,
+                                                 tapcosts.CORNERS[corner], tapcosts.NOMINAL_BIAS)
+        ref = liberty.reference_delays(path, tapcosts.CELL)[("posedge CLK", "Q")]
+        got = tapcosts.ours(corner).clk_q_ns
+        assert got == ref and got[0] != got[1]
+
+
+def _raw_kit_entries(corner: str) -> tuple[float, float, float, float]:
+    """CLK->Q cell_rise, cell_fall at (0.0966 ns, 0.0234 pF) and min_pulse_width
+    rise and fall at 0.0186 ns of sg13g2_dfrbp_1, read from the kit Liberty's
+    text by position (second row, second column; first column)."""
+    import re
+    text = tapcosts.compare.kit_liberty(corner).read_text()
+    cell = text[text.index("cell (sg13g2_dfrbp_1)"):]
+    cell = cell[:cell.index("\n  cell (")] if "\n  cell (" in cell else cell
+    q = cell[cell.index("pin (Q)"):]
+    arc = q[q.index("timing_type : rising_edge"):]
+
+    def row(group: str, src: str, r: int) -> list[float]:
+        g = src[src.index(group):]
+        g = g[g.index("values"):]
+        body = g[:g.index(");")]
+        rows = re.findall(r'"([^"]*)"', body)
+        return [float(x) for x in rows[r].split(",")]
+    clk = cell[cell.index("pin (CLK)"):]
+    mpw = clk[clk.index("timing_type : min_pulse_width"):]
+    return (row("cell_rise", arc, 1)[1], row("cell_fall", arc, 1)[1],
+            row("rise_constraint", mpw, 0)[0], row("fall_constraint", mpw, 0)[0])
+
+
+@pytest.mark.parametrize("corner", tapcosts.CORNER_NAMES)
+def test_kit_flop_timing_is_the_kit_liberty_entry(corner):
+    """Rise and fall, high and low, each against the kit's text read by position:
+    a swapped pair or another table fails."""
+    k = tapcosts.kit_tap(corner)
+    r, f, hi, lo = _raw_kit_entries(corner)
+    assert k.clk_q_ns == (r, f) and r != f
+    assert k.pulse_ns == (hi, lo) and hi != lo

@@ -53,18 +53,20 @@ What it costs:
   pulling against the stored bit, and fails unless Q holds; it also shows that
   phases of 200 ns at ff 1.32 V 125 C lose the bit.  Liberty carries no
   longest pulse width, so STA does not check this limit (UNMET.md).
-- Area, clock load and leakage against the kit tap: the table below.  The
+- Area, clock load and leakage against the kit tap: the tables below.  The
   tap is about half the kit tap's area; its CLK load is about twice the kit
   flop's, because CLK drives four full-width gates where sg13g2_dfrbp_1 buffers
   its clock inside; its leakage is several times the kit tap's, because in a
   held state a floating node of the flop can sit part-way and keep a stage
-  partly on (the Liberty section says how leakage is measured).
+  partly on (the Liberty section says how leakage is measured).  What that
+  buys is in the second table: a shorter CLK to Q and far shorter least
+  clock pulses than sg13g2_dfrbp_1's.
 - At the flop's own input D the hold time is positive (once CLK has risen, X1
   must not move before X2 has evaluated); at A, which the stage delays before
   D, setup and hold are the Liberty's (hold on A is negative).
 
 <!-- costs:begin -->
-Area, clock load, input load and leakage of the tap against the kit tap, read from the committed LEF and Liberty of irt_tdctap_1 (BIAS 0.70 V) and the kit's LEF and Liberty of the same corner (`src/irtick/char/tapcosts.py`; `tests/test_tapcosts.py` checks that this table equals what the files give):
+Area, clock load, input load and leakage of the tap against the kit tap, read from the committed LEF and Liberty of irt_tdctap_1 (BIAS 0.70 V) and the kit's LEF and Liberty of the same corner (`src/irtick/char/tapcosts.py`; `tests/test_tapcosts.py` checks that these tables equal what the files give); the flop's CLK to Q at CLK slew 0.0966 ns and Q load 0.0234 pF, its least CLK pulses at CLK slew 0.0186 ns:
 
 | corner | | area (um2) | CLK load (fF) | A load (fF) | leakage (pW) |
 |---|---|---|---|---|---|
@@ -74,6 +76,13 @@ Area, clock load, input load and leakage of the tap against the kit tap, read fr
 | ss | irt_tdctap_1 | 32.66 | 5.94 | 4.27 | 9558.3 |
 | ss | sg13g2_buf_1 + sg13g2_dfrbp_1 | 59.88 | 2.61 | 2.12 | 3165.4 |
 | ss | ratio irtick / kit | 0.55 | 2.27 | 2.02 | 3.02 |
+
+| corner | | CLK to Q rise / fall (ps) | least CLK pulse high / low (ps) |
+|---|---|---|---|
+| tt | irt_tdctap_1 | 171.4 / 200.1 | 66.9 / 35.3 |
+| tt | sg13g2_dfrbp_1 | 286.6 / 261.6 | 111.8 / 131.1 |
+| ss | irt_tdctap_1 | 256.6 / 306.0 | 104.1 / 48.1 |
+| ss | sg13g2_dfrbp_1 | 429.1 / 398.3 | 175.9 / 214.4 |
 <!-- costs:end -->
 
 <!-- liberty:begin -->
