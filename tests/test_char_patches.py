@@ -5,7 +5,6 @@ copy at the re-simulated point only (one 1x1 table at tt), and compares it with
 the independent re-simulation; the same harness on an unpatched copy passes."""
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 import pytest
@@ -13,7 +12,8 @@ import pytest
 from irtick.char import libcheck
 from irtick.views import liberty
 from test_char_shared import (CELL, POINT_LOAD_PF, POINT_SLEW_NS, REPO, committed_lib,
-                              extracted_netlist, independent, run_in_copy, src_copy_with_patch)
+                              extracted_netlist, independent, result_in_copy, run_in_copy,
+                              src_copy_with_patch)
 
 from conftest import patched_source
 
@@ -50,10 +50,7 @@ out.update(a_rise_cap=r.a_rise_cap_pf, a_fall_cap=r.a_fall_cap_pf, bias_cap=r.bi
            y_cap=r.y_cap_pf, **{{"leak_" + k: v for k, v in r.leakage_pw.items()}})
 print("RESULT " + json.dumps(out))
 """
-    out = run_in_copy(src, code)
-    line = [ln for ln in out.splitlines() if ln.startswith("RESULT ")]
-    assert len(line) == 1, out
-    return json.loads(line[0][len("RESULT "):])
+    return result_in_copy(src, code)
 
 
 def verdict(fig: dict, ref: dict) -> list[str]:

@@ -31,7 +31,6 @@ a max: each test below asserts it on the figures, at both corners.
 from __future__ import annotations
 
 import copy
-import json
 from pathlib import Path
 
 import pytest
@@ -41,7 +40,7 @@ from irtick.char import libcheck, seqchar
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.views import liberty
 from test_char_shared import (CORNER_NAMES, committed_lib, extracted_netlist, regenerated_libs,
-                              run_in_copy, shared)
+                              result_in_copy, shared)
 
 from conftest import patched_source
 
@@ -328,10 +327,7 @@ for k in back.constraints:
             out[k.timing_type.split("_")[0] + "_" + edge] = k.tables[edge + "_constraint"][i][j]
 print("RESULT " + json.dumps(out))
 """
-    out = run_in_copy(src, code)
-    line = [ln for ln in out.splitlines() if ln.startswith("RESULT ")]
-    assert len(line) == 1, out
-    return json.loads(line[0][len("RESULT "):])
+    return result_in_copy(src, code)
 
 
 def verdict(fig: dict, sim: dict) -> list[str]:

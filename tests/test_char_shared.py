@@ -302,3 +302,12 @@ def run_in_copy(src: Path, code: str, timeout: int = 600) -> str:
     if proc.returncode != 0:
         raise RuntimeError(f"patched run failed: {proc.stderr[-3000:]}")
     return proc.stdout
+
+
+def result_in_copy(src: Path, code: str) -> dict:
+    """run_in_copy for code that prints one line `RESULT <json>`; that JSON."""
+    out = run_in_copy(src, code)
+    line = [ln for ln in out.splitlines() if ln.startswith("RESULT ")]
+    assert len(line) == 1, out
+    return json.loads(line[0][len("RESULT "):])
+

@@ -70,20 +70,6 @@ def test_python_api_draws_each_built_drive_and_names_them_for_another():
     assert "irt_dly_1" in str(e.value) and "irt_dly_2" in str(e.value)
 
 
-def test_python_api_draws_the_sampler():
-    import klayout.db as kdb
-    from irtick import template as T
-    from irtick.cells import sampler as sati
-
-    c = cells.sati(drive=1)
-    assert c.name == "irt_sati_1"
-    outline = c.kdb_cell.bbox_per_layer(c.kdb_cell.layout().layer(189, 4))
-    assert outline == kdb.Box(0, 0, T.cell_width(sati.SITES[1]), T.HEIGHT)
-    with pytest.raises(cells.UnknownCell) as e:
-        cells.sati(drive=2)
-    assert "irt_sati_1" in str(e.value)
-
-
 def test_maxclock_without_the_kit_fails_and_leaves_the_page(tmp_path: Path):
     import os
 
@@ -98,16 +84,22 @@ def test_maxclock_without_the_kit_fails_and_leaves_the_page(tmp_path: Path):
     assert after == before
 
 
-def test_python_api_draws_the_tdc_tap():
-    """cells.tdctap() is the accessor; its generator is the module cells.tap."""
+@pytest.mark.parametrize("accessor,module,name", [
+    ("sati", "sampler", "irt_sati_1"), ("tdctap", "tap", "irt_tdctap_1")])
+def test_python_api_draws_a_drive_1_only_family(accessor, module, name):
+    """cells.sati() and cells.tdctap() draw drive 1 (their generators are the
+    modules cells.sampler and cells.tap) and name it when asked for another."""
+    import importlib
+
     import klayout.db as kdb
     from irtick import template as T
-    from irtick.cells import tap
+    gen = importlib.import_module(f"irtick.cells.{module}")
 
-    c = cells.tdctap(drive=1)
-    assert c.name == "irt_tdctap_1"
+    c = getattr(cells, accessor)(drive=1)
+    assert c.name == name
     outline = c.kdb_cell.bbox_per_layer(c.kdb_cell.layout().layer(189, 4))
-    assert outline == kdb.Box(0, 0, T.cell_width(tap.SITES[1]), T.HEIGHT)
+    assert outline == kdb.Box(0, 0, T.cell_width(gen.SITES[1]), T.HEIGHT)
     with pytest.raises(cells.UnknownCell) as e:
-        cells.tdctap(drive=2)
-    assert "irt_tdctap_1" in str(e.value)
+        getattr(cells, accessor)(drive=2)
+    assert name in str(e.value)
+

@@ -51,30 +51,15 @@ def _copy(tmp_path, old, new):
     return p
 
 
-def test_clock_to_q_delay_changed_by_two_of_the_last_digit_fails(tmp_path):
-    line, r, f = _clock_line()
-    p = _copy(tmp_path, line, f"(posedge CLK => (Q +: A)) = ({r:.4f}, {f + 0.0002:.4f});")
-    with pytest.raises(libcheck.LibertyCheckFailed):
-        libcheck.check_specify(p, _lib(), CELL)
-
-
-def test_clock_to_q_rise_and_fall_swapped_fails(tmp_path):
+@pytest.mark.parametrize("damage", [
+    lambda r, f: f"(posedge CLK => (Q +: A)) = ({r:.4f}, {f + 0.0002:.4f});",  # two of the last digit
+    lambda r, f: f"(posedge CLK => (Q +: A)) = ({f:.4f}, {r:.4f});",           # rise and fall swapped
+    lambda r, f: f"(CLK => Q) = ({r:.4f}, {f:.4f});",                          # the path without its edge
+    lambda r, f: "",                                                            # the path missing
+], ids=["changed", "swapped", "no-edge", "missing"])
+def test_a_damaged_clock_path_fails(tmp_path, damage):
     line, r, f = _clock_line()
     assert r != f
-    p = _copy(tmp_path, line, f"(posedge CLK => (Q +: A)) = ({f:.4f}, {r:.4f});")
-    with pytest.raises(libcheck.LibertyCheckFailed):
-        libcheck.check_specify(p, _lib(), CELL)
-
-
-def test_clock_path_without_its_edge_fails(tmp_path):
-    line, r, f = _clock_line()
-    p = _copy(tmp_path, line, f"(CLK => Q) = ({r:.4f}, {f:.4f});")
-    with pytest.raises(libcheck.LibertyCheckFailed):
-        libcheck.check_specify(p, _lib(), CELL)
-
-
-def test_clock_path_missing_fails(tmp_path):
-    line, _r, _f = _clock_line()
-    p = _copy(tmp_path, line, "")
+    p = _copy(tmp_path, line, damage(r, f))
     with pytest.raises(libcheck.LibertyCheckFailed):
         libcheck.check_specify(p, _lib(), CELL)

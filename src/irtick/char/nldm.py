@@ -100,18 +100,7 @@ def parse_corner(out: str, cell: str, corner: Corner, bias: float, slews_ns, loa
     """Read the session's output; every table point and each static result must be there."""
     vdd = corner.vdd
     ns, nl = len(slews_ns), len(loads_pf)
-    got: dict[tuple[int, int], list[float]] = {}
-    for f in sim.records(out, "tab", 10):
-        try:
-            key = (int(f[0]), int(f[1]))
-        except ValueError as e:
-            raise sim.SimFailed(f"unparsed table index in {f}") from e
-        if key in got or not (0 <= key[0] < ns and 0 <= key[1] < nl):
-            raise sim.SimFailed(f"unexpected table point {key}")
-        got[key] = [sim.number(x) for x in f[2:]]
-    missing = [(i, j) for i in range(ns) for j in range(nl) if (i, j) not in got]
-    if missing:
-        raise sim.SimFailed(f"{cell} {corner.name}: no result for table points {missing}")
+    got = sim.grid_records(out, "tab", 10, ns, nl, f"{cell} {corner.name} table")
     res = CornerChar(cell, corner, bias, tuple(slews_ns), tuple(loads_pf))
     for name in TABLES:
         res.tables[name] = [[0.0] * nl for _ in range(ns)]

@@ -426,22 +426,6 @@ def greatest_width(widths: list[float]) -> float:
     return nldm.greatest(widths)
 
 
-def _grid_records(out: str, tag: str, nfields: int, ns: int, nl: int, what: str) -> dict:
-    got = {}
-    for f in sim.records(out, tag, nfields):
-        try:
-            key = (int(f[0]), int(f[1]))
-        except ValueError as e:
-            raise sim.SimFailed(f"unparsed {what} index in {f}") from e
-        if key in got or not (0 <= key[0] < ns and 0 <= key[1] < nl):
-            raise sim.SimFailed(f"unexpected {what} point {key}")
-        got[key] = [sim.number(x) for x in f[2:]]
-    missing = [(i, j) for i in range(ns) for j in range(nl) if (i, j) not in got]
-    if missing:
-        raise sim.SimFailed(f"no {what} result for points {missing}")
-    return got
-
-
 def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
           plans: list[Bisection], clk_slews_ns=CLK_SLEWS_NS) -> SeqChar:
     """Read the session's output; every result must be there and pass its checks."""
@@ -452,7 +436,7 @@ def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
     for t in nldm.TABLES:
         res.ay[t] = [[0.0] * nl for _ in range(ns)]
         res.cq[t] = [[0.0] * nl for _ in range(nc)]
-    for (i, j), (dr, df, tr, tf, qr, qf, yh, yl) in _grid_records(out, "ay", 10, ns, nl, "A->Y").items():
+    for (i, j), (dr, df, tr, tf, qr, qf, yh, yl) in sim.grid_records(out, "ay", 10, ns, nl, "A->Y").items():
         if yh < (1 - bench.SETTLED) * vdd or yl > bench.SETTLED * vdd:
             raise sim.SimFailed(f"{cell} {corner.name}: Y not settled at A->Y point {(i, j)}")
         for t, v in zip(nldm.TABLES, (dr, df, tr, tf)):
@@ -462,7 +446,7 @@ def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
         if (i, j) == (0, 0):
             res.caps["a_rise"] = -qr / vdd * 1e12
             res.caps["a_fall"] = qf / vdd * 1e12
-    for (i, j), (dr, df, tr, tf, qcr, qcf, q0, q1, q2) in _grid_records(out, "cq", 11, nc, nl,
+    for (i, j), (dr, df, tr, tf, qcr, qcf, q0, q1, q2) in sim.grid_records(out, "cq", 11, nc, nl,
                                                                      "CLK->Q").items():
         if q0 > bench.SETTLED * vdd or q1 < (1 - bench.SETTLED) * vdd or q2 > bench.SETTLED * vdd:
             raise sim.SimFailed(f"{cell} {corner.name}: Q not at 0, 1, 0 at CLK->Q point {(i, j)} "

@@ -123,3 +123,23 @@ def number(text: str) -> float:
     if v != v or v in (float("inf"), float("-inf")):
         raise SimFailed(f"non-finite number {text!r} in ngspice output")
     return v
+
+
+def grid_records(out: str, tag: str, nfields: int, ni: int, nj: int,
+                 what: str) -> dict[tuple[int, int], list[float]]:
+    """The `IRT <tag> i j ...` records of a ni x nj table, keyed (i, j), their
+    remaining fields as numbers.  Each point must come exactly once; a bad,
+    repeated or missing index fails."""
+    got: dict[tuple[int, int], list[float]] = {}
+    for f in records(out, tag, nfields):
+        try:
+            key = (int(f[0]), int(f[1]))
+        except ValueError as e:
+            raise SimFailed(f"unparsed {what} index in {f}") from e
+        if key in got or not (0 <= key[0] < ni and 0 <= key[1] < nj):
+            raise SimFailed(f"unexpected {what} point {key}")
+        got[key] = [number(x) for x in f[2:]]
+    missing = [(i, j) for i in range(ni) for j in range(nj) if (i, j) not in got]
+    if missing:
+        raise SimFailed(f"no {what} result for points {missing}")
+    return got
