@@ -137,14 +137,8 @@ def compare_views(ref: liberty.CellView, new: liberty.CellView) -> list[str]:
             num(f"pin {p} {attr}", x, y, value_ok)
     if ref.ff != new.ff:
         fails.append(f"ff {ref.ff} against {new.ff}")
-    arcs_a = {(x.related, x.output, x.timing_type): x for x in ref.arcs}
-    arcs_b = {(x.related, x.output, x.timing_type): x for x in new.arcs}
-    if len(arcs_a) != len(ref.arcs) or len(arcs_b) != len(new.arcs):
-        fails.append("an arc given twice")
-    if set(arcs_a) != set(arcs_b):
-        fails.append(f"arcs {sorted(arcs_a)} against {sorted(arcs_b)}")
-    for key in sorted(set(arcs_a) & set(arcs_b)):
-        a, b = arcs_a[key], arcs_b[key]
+    for key, a, b in paired(ref.arcs, new.arcs, lambda x: (x.related, x.output, x.timing_type),
+                            "arc", fails):
         if (a.index_1, a.index_2) != (b.index_1, b.index_2):
             fails.append(f"arc {key}: indices differ")
             continue
@@ -159,18 +153,23 @@ def compare_views(ref: liberty.CellView, new: liberty.CellView) -> list[str]:
     return fails
 
 
+def paired(ref: list, new: list, key, what: str, fails: list[str]) -> list[tuple]:
+    """(key, ref item, new item) for each key on both sides, in key order; a key
+    given twice on a side, or on one side only, is added to `fails`."""
+    ka, kb = {key(x): x for x in ref}, {key(x): x for x in new}
+    if len(ka) != len(ref) or len(kb) != len(new):
+        fails.append(f"a {what} given twice")
+    if set(ka) != set(kb):
+        fails.append(f"{what}s {sorted(ka)} against {sorted(kb)}")
+    return [(k, ka[k], kb[k]) for k in sorted(set(ka) & set(kb))]
+
+
 def compare_constraints(ref: list[liberty.Constraint], new: list[liberty.Constraint]) -> list[str]:
     """Every entry of every setup, hold and pulse-width table (times: time_ok),
     and any check that one side has and the other lacks."""
-    fails = []
-    ka = {(k.pin, k.related, k.timing_type): k for k in ref}
-    kb = {(k.pin, k.related, k.timing_type): k for k in new}
-    if len(ka) != len(ref) or len(kb) != len(new):
-        fails.append("a timing check given twice")
-    if set(ka) != set(kb):
-        fails.append(f"timing checks {sorted(ka)} against {sorted(kb)}")
-    for key in sorted(set(ka) & set(kb)):
-        a, b = ka[key], kb[key]
+    fails: list[str] = []
+    for key, a, b in paired(ref, new, lambda k: (k.pin, k.related, k.timing_type),
+                            "timing check", fails):
         if (a.index_1, a.index_2) != (b.index_1, b.index_2):
             fails.append(f"{key}: indices differ")
             continue
