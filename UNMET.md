@@ -26,6 +26,7 @@ release is cut while it holds a row.
 | DCO maximum frequency beside an sg13g2_inv_1 ring; `irtick sweep` | needs irt_dcostg_1; the `sweep` command does not exist yet |
 | irt_tdctap_1's highest clock at the nominal bias (0.70 V) against the kit tap, tt | 0.94 of the kit tap's rate at tt 1.20 V 25 C (341 ps against 319 ps), under the aim of 1.3 that the tap meets with BIAS tied to VDD (2.18 at tt, 2.29 at ss) and at the nominal bias at ss (1.31); at 0.70 V the starved stage's slow rising edge (352 ps against 70 ps falling) sets the period, not the flop (docs/irt_tdctap_1.md, "Reading the highest clock") |
 | irt_bbpd_1 metastability window | needs irt_bbpd_1 |
+| switching energy of irt_tdctap_1 beside the kit tap | not simulated: docs/irt_tdctap_1.md compares area, clock and input load, leakage, CLK to Q and the least clock pulses with sg13g2_buf_1 + sg13g2_dfrbp_1, but no energy per clock cycle or per data edge |
 | power of irt_tdctap_1 in STA | its Liberty holds leakage by state but no internal power tables (CLK, A, Q switching), so OpenSTA counts no internal energy for it |
 | irt_tdctap_1 at CLK slews above 0.3294 ns | not characterised: CLK's max_transition is 0.3294 ns (docs/irt_tdctap_1.md, "Liberty"); in a trial on the hand-written schematic Q changed on a slow falling clock edge at 2.5074 ns and a 0.02 ns low pulse still stored at 0.6408 ns |
 | listed miss: irt_tdctap_1 min_pulse_width high at ss, a min written for the max (`test_pulse_width_written_is_the_greater_over_the_stored_value[high-ss]`, `test_high_pulse_width_at_the_wider_slew_is_the_greater_over_the_stored_value[ss]`, strict xfail) | the widths of the two stored values lie within 5% of each other at CLK slew 0.174 ns (10 ps apart) and 0.3294 ns (11 ps), so the independent re-simulation cannot tell the lesser from the greater there; at tt and for the low pulse it can |
@@ -36,7 +37,7 @@ release is cut while it holds a row.
 | energy of the bias | docs/compare.md's energy figures leave out the BIAS source and the bias generator (irt_rbias's static power is in its own Liberty and docs/irt_rbias.md, not in docs/compare.md) |
 | kit cells in the comparison | simulated on the kit's SPICE netlist, not extracted; compared at one slew/load point per drive, at tt and ss only (no ff corner, no -40 C); irt_dly_2 is compared with sg13g2_buf_2 only (the kit has no drive-2 delay gate; a delay gate followed by sg13g2_buf_2 is not compared) |
 | irt_sati_1 at a small input swing | its Liberty and Verilog delays describe a full-swing input (0 to VDD) at the kit's thresholds and BIAS 0.70 V; the threshold that irt_rbias sets is measured by the DC test (docs/irt_rbias.md), but the delay for a small swing about it is not characterised (docs/irt_sati_1.md, "Small-swing use") |
-| Liberty at the BIAS that irt_rbias delivers | the delay and sampler Liberty is written at the fixed bias points 0.70 V and 0.55 V; irt_rbias delivers 0.62 V at tt 1.20 V 25 C and 0.57 V at ss 1.08 V 125 C (docs/irt_rbias.md), so a block biased by irt_rbias is timed at a bias it does not have |
+| Liberty at the BIAS that irt_rbias delivers | the delay, sampler and TDC-tap Liberty is written at the fixed bias points 0.70 V and 0.55 V; irt_rbias delivers 0.62 V at tt 1.20 V 25 C and 0.57 V at ss 1.08 V 125 C (docs/irt_rbias.md), so a block biased by irt_rbias is timed at a bias it does not have |
 | Verilog model at the second bias | the Verilog specify delays of irt_dly_1 and irt_dly_2 come from the nominal-bias tt Liberty only |
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
 | block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2, irt_sati_1, irt_tdctap_1 (a line of 16 taps) and irt_rbias (two, in parallel on BIAS), the cells built so far; not every edge kind of irt_rbias is forced (the listed miss above) |
