@@ -73,7 +73,7 @@ def test_python_api_draws_each_built_drive_and_names_them_for_another():
 def test_maxclock_without_the_kit_fails_and_leaves_the_page(tmp_path: Path):
     import os
 
-    from irtick.char import maxreport
+    from irtick.proofs import maxreport
     before = maxreport.DOC.read_text() if maxreport.DOC.exists() else None
     env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
     r = subprocess.run([*IRTICK, "maxclock", "--corner", "tt", "--out", str(tmp_path / "out")],

@@ -12,7 +12,8 @@ from conftest import CASES, draw_with, patched_source
 from test_char_shared import shared
 
 from irtick import cells
-from irtick.char import dcreport, dctest, loopstab, sim
+from irtick.char import sim
+from irtick.proofs import dcreport, dctest, loopstab
 from irtick.char.bench import Dut
 from irtick.corners import DC_POINTS, DC_REFERENCE, RES_SECTION
 from irtick.kit import MissingInput, ngspice_dir

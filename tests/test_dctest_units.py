@@ -1,5 +1,5 @@
-"""The DC test (char/dctest.py) and the start-up and stability check
-(char/loopstab.py) on made-up and damaged inputs, no simulation: the threshold
+"""The DC test (proofs/dctest.py) and the start-up and stability check
+(proofs/loopstab.py) on made-up and damaged inputs, no simulation: the threshold
 crossing, the sweep, loop, waveform and loop-gain readers, the per-point
 verdict, spread/worst/mean_sigma, the probed sampler, the broken loop, the
 loop gain and the start-up waveform.  Every limit is read from the modules."""
@@ -11,9 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from irtick.char import dctest, loopstab
-from irtick.char.dctest import DcTestFailed, NoCrossing, NotSettled, Row
-from irtick.char.loopstab import LoopGain, LoopUnstable, Startup
+from irtick.proofs import dctest, loopstab
+from irtick.proofs.dctest import DcTestFailed, NoCrossing, NotSettled, Row
+from irtick.proofs.loopstab import LoopGain, LoopUnstable, Startup
 from irtick.corners import DC_POINTS
 
 CASES = Path(__file__).parent / "cases" / "dctest"

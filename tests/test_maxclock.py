@@ -10,8 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from irtick.char import maxclock as mc
-from irtick.char import bench, maxreport, sim
+from irtick.proofs import maxclock as mc
+from irtick.char import bench, sim
+from irtick.proofs import maxreport
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.signoff import pex
 

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from irtick.char import maxclock as mc
-from irtick.char import maxreport, sim
+from irtick.proofs import maxclock as mc
+from irtick.char import sim
+from irtick.proofs import maxreport
 from irtick.corners import CORNERS
 
 CASES = Path(__file__).parent / "cases" / "maxclock"

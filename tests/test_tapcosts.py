@@ -8,7 +8,7 @@ import shutil
 import pytest
 
 from irtick import kit, paths
-from irtick.char import tapcosts
+from irtick.proofs import tapcosts
 from irtick.views import liberty
 
 

@@ -1,4 +1,4 @@
-"""The longest clock phase of irt_tdctap_1's dynamic flop (char/dynhold.py):
+"""The longest clock phase of irt_tdctap_1's dynamic flop (proofs/dynhold.py):
 the extracted cell holds Q through phases of LONGEST_PHASE_NS at tt, ss and ff
 125 C; the verdict fails just past each threshold, on one cycle alone, and on
 garbled output; a clock phase long enough to lose the state fails the gate."""
@@ -7,7 +7,8 @@ from __future__ import annotations
 import pytest
 
 from irtick import cells
-from irtick.char import bench, dynhold, functional, sim
+from irtick.char import bench, functional, sim
+from irtick.proofs import dynhold
 from irtick.corners import Corner
 from test_char_shared import extracted_netlist, shared
 

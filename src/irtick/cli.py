@@ -78,7 +78,7 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"irtick: {e}", file=sys.stderr)
                 return EXIT_USAGE
         elif args.cmd == "dctest":
-            from .char import dcreport, dctest, loopstab
+            from .proofs import dcreport, dctest, loopstab
             rep = dcreport.collect(args.out)
             text = dcreport.markdown(rep)
             if args.no_doc:
@@ -91,7 +91,7 @@ def main(argv: list[str] | None = None) -> int:
                 print("irtick dctest: " + "; ".join(bad), file=sys.stderr)
                 return 1
         elif args.cmd == "maxclock":
-            from .char import maxreport
+            from .proofs import maxreport
             from .kit import MissingInput
             names = [c.name for c in corners.parse(args.corner)]
             try:

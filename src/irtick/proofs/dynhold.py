@@ -29,7 +29,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..corners import DC_SUPPLY, NOMINAL_BIAS, Corner
-from . import bench, functional, sim
+from ..char import bench, functional, sim
 
 LONGEST_PHASE_NS = 20.0      # each clock phase may last this long (docs/irt_tdctap_1.md)
 HOLD_TEMP = 125.0

@@ -26,8 +26,8 @@ from pathlib import Path
 
 from ..corners import Corner
 from ..kit import MissingInput
-from . import sim
-from .bench import Dut
+from ..char import sim
+from ..char.bench import Dut
 from .dctest import (RAMP_NS, RUN_NS, SETTLE_PP_V, SETTLE_WINDOW_NS, TMAX_NS, DcTestFailed,
                      Netlists, _g, _header, _number, _records, loop_circuit)
 

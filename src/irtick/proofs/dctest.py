@@ -31,8 +31,8 @@ from pathlib import Path
 
 from ..corners import DC_POINTS, DC_REFERENCE, RES_SECTION, Corner
 from ..kit import MissingInput
-from . import sim
-from .bench import Dut
+from ..char import sim
+from ..char.bench import Dut
 
 # The small swing irt_sati_1 is biased for runs from 4/9 to 6/9 of the supply
 # (docs/irt_rbias.md, "The swing"); its midpoint 5/9 is what irt_rbias's

@@ -12,7 +12,7 @@ from .. import paths
 from ..corners import DC_REFERENCE
 from . import dctest, loopstab
 from .dctest import Netlists, Row
-from .liberty_run import extract
+from ..char.liberty_run import extract
 
 DOC = paths.REPO / "docs" / "irt_rbias.md"
 BEGIN = "<!-- dctest report: begin (written by `irtick dctest`) -->"

@@ -29,7 +29,7 @@ from pathlib import Path
 from .. import kit, paths
 from ..corners import CORNERS, NOMINAL_BIAS
 from ..views import liberty
-from . import compare, liberty_run
+from ..char import compare, liberty_run
 
 CELL = "irt_tdctap_1"
 KIT_BUF, KIT_FLOP = "sg13g2_buf_1", "sg13g2_dfrbp_1"
@@ -181,7 +181,7 @@ def section(kit_name: str = kit.KIT_NAME, lib_dir: Path = paths.LIB) -> str:
     return (f"{BEGIN}\n"
             "Area, clock load, input load and leakage of the tap against the kit tap, "
             "read from the committed LEF and Liberty of irt_tdctap_1 (BIAS 0.70 V) and the "
-            "kit's LEF and Liberty of the same corner (`src/irtick/char/tapcosts.py`; "
+            "kit's LEF and Liberty of the same corner (`src/irtick/proofs/tapcosts.py`; "
             "`tests/test_tapcosts.py` checks that these tables equal what the files give); "
             f"the flop's CLK to Q at CLK slew {CLK_Q_SLEW_NS} ns and Q load {CLK_Q_LOAD_PF} pF, "
             f"its least CLK pulses at CLK slew {PULSE_SLEW_NS} ns:\n\n"
@@ -198,7 +198,7 @@ def write_doc(text: str, doc: Path = DOC) -> Path:
 
 
 def main() -> int:
-    """`python -m irtick.char.tapcosts`: write the table into docs/irt_tdctap_1.md."""
+    """`python -m irtick.proofs.tapcosts`: write the table into docs/irt_tdctap_1.md."""
     print(write_doc(section()))
     return 0
 

@@ -42,7 +42,7 @@ from typing import Callable
 from .. import kit
 from ..corners import NOMINAL_BIAS, Corner
 from ..signoff import lvs, pex
-from . import bench, sim
+from ..char import bench, sim
 
 # --------------------------------------------------------------------------- definition
 CYCLES = 96                  # sampled clock edges a trial
@@ -130,7 +130,7 @@ def extract_kit(work: Path) -> tuple[Tap, dict[str, lvs.LvsResult]]:
 
 
 def extract_ours(work: Path) -> Tap:
-    from .liberty_run import extract
+    from ..char.liberty_run import extract
     dut, _area = extract(OUR_CELL, work)
     return our_tap(dut.netlist, "drawn by irtick and extracted as `irtick char` extracts it")
 

@@ -1,5 +1,5 @@
 """`irtick maxclock`: the highest clock of irt_tdctap_1 and of the kit's tap
-(irtick.char.maxclock), written into docs/irt_tdctap_1.md between the two
+(irtick.proofs.maxclock), written into docs/irt_tdctap_1.md between the two
 markers (only that section; other sections of the page are left as they are)."""
 from __future__ import annotations
 
@@ -87,7 +87,7 @@ def _ps(v: float | None) -> str:
 def markdown(rep: Report) -> str:
     corner_names = [c for c in CORNERS if any(m.corner == c for m in rep.measures)]
     L = [BEGIN, "", "## Highest clock after extraction", "",
-         f"Command `{COMMAND}`, run {rep.date}.  Module irtick.char.maxclock; every figure "
+         f"Command `{COMMAND}`, run {rep.date}.  Module irtick.proofs.maxclock; every figure "
          "below is from that run.", "",
          "### Definition", "",
          f"- Netlists: irt_tdctap_1 {rep.notes.get(mc.OUR_CELL, '')}; the kit tap "

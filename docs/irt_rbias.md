@@ -56,7 +56,7 @@ below); the delay cells' Liberty is written at the nominal bias 0.70 V and at
 
 ## The DC test
 
-`irtick dctest` (`src/irtick/char/dctest.py`, `loopstab.py`, `dcreport.py`)
+`irtick dctest` (`src/irtick/proofs/dctest.py`, `loopstab.py`, `dcreport.py`)
 runs on the extracted netlists and writes the section below.
 
 - **Loads.**  irt_rbias drives the BIAS net, loaded by one irt_sati_1 (its
