@@ -19,5 +19,6 @@ build: venv
 	$(VENV)/bin/irtick build
 
 test: venv
-	$(VENV)/bin/irtick build
+	mkdir -p build
+	/usr/bin/time -f '%U %S %e' -o build/.build-cost $(VENV)/bin/irtick build
 	$(PY) -m pytest -n $(JOBS) --dist loadgroup -q -rA tests

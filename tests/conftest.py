@@ -10,6 +10,9 @@ import pytest
 
 from irtick import paths
 
+# the cost table of the run (tests/costs.py), printed after the tests
+pytest_plugins = ("costs",)
+
 ROOT = paths.REPO
 CASES = ROOT / "tests" / "cases"
 

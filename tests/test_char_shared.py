@@ -30,11 +30,13 @@ import math
 import os
 import subprocess
 import sys
+import time
 import uuid
 from pathlib import Path
 
 import pytest
 
+import costs
 from irtick import cells, paths
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.kit import MissingInput, ngspice_dir
@@ -93,11 +95,14 @@ def shared(name: str, make):
             if "error" in data:
                 raise SharedBuildFailed(f"{name} failed in another worker: {data['error']}")
             return data["value"]
+        c0, t0 = costs.cpu_seconds(), time.monotonic()
         try:
             value = make(ROOT / name)
         except BaseException as e:
             result.write_text(json.dumps({"error": f"{type(e).__name__}: {e}"}))
             raise
+        finally:
+            costs.record_shared(name, costs.cpu_seconds() - c0, time.monotonic() - t0)
         result.write_text(json.dumps({"value": value}))
         return value
 
