@@ -61,6 +61,7 @@ KINDS: tuple[tuple[str, str], ...] = (
     ("test_sati", "build"),
     ("test_cell_structure", "build"),
     ("test_costs", "build"),
+    ("test_parallel", "build"),
 )
 NO_CELL = "(no one cell)"
 

@@ -3,7 +3,6 @@ corner on the extracted netlist at the nominal bias, write one Liberty file per
 cell and corner."""
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as kdb
@@ -11,6 +10,7 @@ import klayout.db as kdb
 from .. import cells
 from ..corners import NOMINAL_BIAS, Corner
 from ..layers import LAYERS
+from ..parallel import map_ordered
 from ..signoff import pex
 from ..views import liberty
 from . import bench, nldm, seqchar, static
@@ -148,10 +148,8 @@ def run_corners(dut: bench.Dut, corner_list: list[Corner], bias: float, work: Pa
                 slews_ns=None, loads_pf=None) -> list[nldm.CornerChar]:
     """One ngspice session per corner, the corners side by side; by default on
     the cell's grid (nldm.grid)."""
-    with ThreadPoolExecutor(max_workers=len(corner_list)) as ex:
-        futs = [ex.submit(nldm.run_corner, dut, c, bias, work / c.name, slews_ns, loads_pf)
-                for c in corner_list]
-        return [f.result() for f in futs]
+    return map_ordered(lambda c: nldm.run_corner(dut, c, bias, work / c.name, slews_ns, loads_pf),
+                       corner_list)
 
 
 class BiasNotApplied(ValueError):
@@ -162,8 +160,7 @@ def characterise_static(dut: bench.Dut, area: float, corner_list: list[Corner], 
                         work: Path) -> list[Path]:
     """Liberty of a cell with no arc (static.py): one operating point per corner,
     the corners side by side."""
-    with ThreadPoolExecutor(max_workers=len(corner_list)) as ex:
-        results = list(ex.map(lambda c: static.run_corner(dut, c, work / c.name), corner_list))
+    results = map_ordered(lambda c: static.run_corner(dut, c, work / c.name), corner_list)
     written = []
     for res in results:
         path = liberty_path(out_dir, dut.cell, res.corner)
@@ -177,8 +174,7 @@ def characterise_sequential(dut: bench.Dut, area: float, corner_list: list[Corne
                             out_dir: Path, work: Path) -> list[Path]:
     """Liberty of a sequential cell (seqchar.py): one session per corner, the
     corners side by side."""
-    with ThreadPoolExecutor(max_workers=len(corner_list)) as ex:
-        results = list(ex.map(lambda c: seqchar.run_corner(dut, c, bias, work / c.name), corner_list))
+    results = map_ordered(lambda c: seqchar.run_corner(dut, c, bias, work / c.name), corner_list)
     written = []
     for res in results:
         path = liberty_path(out_dir, dut.cell, res.corner, bias)

@@ -39,12 +39,14 @@ def netlists(work: Path) -> tuple[Netlists, dict[str, float]]:
     return Netlists(duts["irt_rbias"], duts["irt_sati_1"], duts["irt_dly_1"]), areas
 
 
-def collect(work: Path, workers: int = 3) -> Report:
+def collect(work: Path, workers: int | None = None) -> Report:
+    """Every run of the report; independent sessions side by side, up to `workers`
+    (default: the run's cores)."""
     t0 = time.monotonic()
     nets, areas = netlists(work / "cells")
     rows = dctest.run(nets, work / "dc", workers=workers)
     ops = dctest.op_rows(nets, work / "op", workers=workers)
-    mm = {k: dctest.mismatch(nets, work / f"mismatch_{k}", k, workers=workers) for k in dctest.MISMATCH_KINDS}
+    mm = dctest.mismatch_kinds(nets, work / "mismatch", workers=workers)
     stab = loopstab.run(nets, work / "stab", workers=workers)
     return Report(rows, ops, mm, stab, areas, time.monotonic() - t0,
                   datetime.date.today().isoformat())

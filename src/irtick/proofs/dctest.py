@@ -25,12 +25,12 @@ from __future__ import annotations
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..corners import DC_POINTS, DC_REFERENCE, RES_SECTION, Corner
 from ..kit import MissingInput
+from ..parallel import map_ordered
 from ..char import sim
 from ..char.bench import Dut
 
@@ -305,29 +305,28 @@ def _attempt(fn, *args):
         return None, f"{type(e).__name__}: {e}"
 
 
-def run(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int = 3) -> list[Row]:
+def run(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int | None = None) -> list[Row]:
     """Closed and open loop at every DC point.  A point that cannot be decided
     keeps its reason; `problems` then fails it."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     probed = work / f"{nets.sati.cell}_probe.spice"
     probed.write_text(probe_netlist(nets.sati.netlist.read_text(), nets.sati.cell))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        loops = dict(zip(DC_POINTS, pool.map(
-            lambda p: _attempt(_run_loop, nets, p, work, tracks), DC_POINTS)))
-        ref_state, ref_failure = loops[DC_REFERENCE]
+    loops = dict(zip(DC_POINTS, map_ordered(
+        lambda p: _attempt(_run_loop, nets, p, work, tracks), DC_POINTS, workers)))
+    ref_state, ref_failure = loops[DC_REFERENCE]
 
-        def thresholds(p: Corner):
-            state, failure = loops[p]
-            if failure:
-                return Row(p, failure=failure)
-            biases = [state.bias] + ([ref_state.bias] if ref_state else [])
-            got, failure = _attempt(_thresholds, nets.sati, p, biases, work)
-            if failure:
-                return Row(p, state.bias, failure=failure, current=state.current)
-            return Row(p, state.bias, got[0], got[1] if ref_state else None,
-                       None if ref_state else f"reference point: {ref_failure}", state.current)
-        return list(pool.map(thresholds, DC_POINTS))
+    def thresholds(p: Corner):
+        state, failure = loops[p]
+        if failure:
+            return Row(p, failure=failure)
+        biases = [state.bias] + ([ref_state.bias] if ref_state else [])
+        got, failure = _attempt(_thresholds, nets.sati, p, biases, work)
+        if failure:
+            return Row(p, state.bias, failure=failure, current=state.current)
+        return Row(p, state.bias, got[0], got[1] if ref_state else None,
+                   None if ref_state else f"reference point: {ref_failure}", state.current)
+    return map_ordered(thresholds, DC_POINTS, workers)
 
 
 def problems(rows: list[Row], tolerance: float = TOLERANCE_V) -> list[str]:
@@ -367,7 +366,7 @@ def op_deck(nets: Netlists, point: Corner, tracks: int, seed: float | None = Non
                       *circuit, *nodeset, ".control", "op", "echo IRT op $&v(bias)", ".endc", ".end", ""])
 
 
-def op_rows(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int = 3,
+def op_rows(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int | None = None,
             seeds: dict[str, float] | None = None) -> list[Row]:
     """The threshold at the BIAS of a DC operating point alone, at every DC point;
     `seeds`: a starting guess for BIAS per point (by lib_suffix)."""
@@ -384,8 +383,7 @@ def op_rows(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int = 
         bias = _number(rows[0][0])
         got, failure = _attempt(_thresholds, nets.sati, p, [bias], work)
         return Row(p, bias, got[0] if got else None, failure=failure)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, DC_POINTS))
+    return map_ordered(one, DC_POINTS, workers)
 
 
 # --- mismatch ---------------------------------------------------------------------------
@@ -451,19 +449,28 @@ def read_mismatch(out: str, runs: int) -> list[MismatchRun]:
 
 
 def mismatch(nets: Netlists, work: Path, which: str = "all", seeds=MISMATCH_SEEDS,
-             runs: int = MISMATCH_RUNS, workers: int = 3) -> list[MismatchRun]:
-    """Every mismatch run, seed by seed in order."""
+             runs: int = MISMATCH_RUNS, workers: int | None = None) -> list[MismatchRun]:
+    """Every mismatch run of one kind, seed by seed in order."""
+    return mismatch_kinds(nets, work, (which,), seeds, runs, workers)[which]
+
+
+def mismatch_kinds(nets: Netlists, work: Path, kinds=tuple(MISMATCH_KINDS), seeds=MISMATCH_SEEDS,
+                   runs: int = MISMATCH_RUNS, workers: int | None = None) -> dict[str, list[MismatchRun]]:
+    """Every mismatch run of each kind (seed by seed in order); the sessions of
+    all kinds and seeds run side by side."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"{nets.sati.cell}_probe.spice"
     path.write_text(probe_netlist(nets.sati.netlist.read_text(), nets.sati.cell))
     probe = Dut(path, f"{nets.sati.cell}_probe", nets.sati.ports)
+    sessions = [(k, s) for k in kinds for s in seeds]
 
-    def one(seed: int) -> list[MismatchRun]:
+    def one(ks: tuple[str, int]) -> list[MismatchRun]:
+        which, seed = ks
         out = sim.run(mismatch_deck(nets.rbias, probe, seed, runs, which), work, f"mismatch_{which}_{seed}")
         return read_mismatch(out, runs)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return [r for chunk in pool.map(one, seeds) for r in chunk]
+    chunks = map_ordered(one, sessions, workers)
+    return {k: [r for (kk, _s), chunk in zip(sessions, chunks) if kk == k for r in chunk] for k in kinds}
 
 
 def mean_sigma(values: list[float]) -> tuple[float, float]:

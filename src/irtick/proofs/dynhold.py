@@ -24,10 +24,10 @@ Each cycle echoes `IRT hold <k> <qmin> <qmax>` (volts over its window).
 """
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..parallel import map_ordered
 from ..corners import DC_SUPPLY, NOMINAL_BIAS, Corner
 from ..char import bench, functional, sim
 
@@ -129,5 +129,4 @@ def run(dut: bench.Dut, work: Path) -> list[HoldResult]:
         w = parse(out)
         return HoldResult(c.lib_suffix, tuple(w), tuple(problems(c, w)))
 
-    with ThreadPoolExecutor(max_workers=len(hold_corners())) as ex:
-        return list(ex.map(one, hold_corners()))
+    return map_ordered(one, hold_corners())

@@ -20,12 +20,12 @@ from __future__ import annotations
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..corners import Corner
 from ..kit import MissingInput
+from ..parallel import map_ordered
 from ..char import sim
 from ..char.bench import Dut
 from .dctest import (RAMP_NS, RUN_NS, SETTLE_PP_V, SETTLE_WINDOW_NS, TMAX_NS, DcTestFailed,
@@ -253,15 +253,14 @@ def _one(nets: Netlists, broken: Dut, point: Corner, tracks: int, work: Path) ->
 OP_MATCH_V = 1e-3
 
 
-def run(nets: Netlists, work: Path, workers: int = 3) -> list[StabRow]:
+def run(nets: Netlists, work: Path, workers: int | None = None) -> list[StabRow]:
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"{nets.rbias.cell}_break.spice"
     path.write_text(break_loop(nets.rbias.netlist.read_text(), nets.rbias.cell))
     broken = Dut(path, f"{nets.rbias.cell}_break", nets.rbias.ports)
     cases = [(p, n) for p in STAB_POINTS for n in TRACKS]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda c: _one(nets, broken, c[0], c[1], work), cases))
+    return map_ordered(lambda c: _one(nets, broken, c[0], c[1], work), cases, workers)
 
 
 def problems(rows: list[StabRow]) -> list[str]:
