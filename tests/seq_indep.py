@@ -1,4 +1,5 @@
-"""Independent re-simulation of irt_tdctap_1's Liberty figures; this file holds no tests.
+"""Independent re-simulation of a sequential cell's Liberty figures (the cells of
+liberty_run.SEQUENTIAL_FAMILIES, today irt_tdctap_1); this file holds no tests.
 
 Written without the product's bench, deck or bisection code: its own deck
 (PULSE sources only; a clock with two pulses of different widths is two PULSE
@@ -7,14 +8,18 @@ integrals, current averages, a 100 MHz AC analysis), its own bisection (one
 ngspice run per step, every bisection of the corner a copy of the cell in the
 same run) and its own runner.  It reads from the product only the stated rules
 (seqchar.PUSHOUT, PUSHOUT_MIN_NS, VALID, CHECK_NS, DATA_SLEW_NS,
-CONSTRAINT_LOAD_PF, the slew thresholds) and the extracted netlist.
+CONSTRAINT_LOAD_PF, the slew thresholds), the cell's Liberty grid (nldm.grid and
+seqchar's index tuples: where the points lie) and the extracted netlist.
 
-The points (each the same at tt and ss):
-- A->Y: the last A slew and the first Y load (as the other cells, test_char_arc);
-- CLK->Q: CLK slew CQ_SLEW_NS, Q load CQ_LOAD_PF;
-- setup and hold: A slew CONSTRAINT_A_SLEW_NS, CLK slew CONSTRAINT_SLEW_NS;
-- min_pulse_width: CLK slew MPW_SLEW_NS, both new values (the greater written);
-  the high pulse also at MPW_WIDE_SLEW_NS, where its two new values lie further apart;
+The points (Points, each the same at tt and ss), taken from the cell's grid by
+position (points(cell)); for irt_tdctap_1 the values in brackets:
+- A->Y: the last A slew and the first Y load (2.5074 ns, 0.001 pF; as the other
+  cells, test_char_arc);
+- CLK->Q: the second CLK slew and the first Q load (0.0966 ns, 0.001 pF);
+- setup and hold: the middle A slew and the first CLK slew (0.6408 ns, 0.0186 ns);
+- min_pulse_width: the second CLK slew (0.174 ns), both new values (the greater
+  written); the high pulse also at the last CLK slew (0.3294 ns), where its two
+  new values lie further apart;
 - A and CLK capacitance from the charge of one edge, BIAS from a 20 mV step,
   Y's own capacitance at 100 MHz, leakage in each of the eight states.
 """
@@ -23,21 +28,37 @@ from __future__ import annotations
 import math
 import os
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
-from irtick.char import seqchar
+from irtick.char import nldm, seqchar
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.kit import MissingInput, ngspice_dir
 
-CELL = "irt_tdctap_1"
-AY_SLEW_NS = 2.5074
-AY_LOAD_PF = 0.001
-CQ_SLEW_NS = 0.0966
-CQ_LOAD_PF = 0.001
-CONSTRAINT_A_SLEW_NS = 0.6408
-CONSTRAINT_SLEW_NS = 0.0186         # CLK slew of the setup and hold point
-MPW_SLEW_NS = 0.174
-MPW_WIDE_SLEW_NS = 0.3294           # a second high-pulse point ("_wide" copies)
+
+@dataclass(frozen=True)
+class Points:
+    """Where one cell's figures are re-simulated (ns, pF)."""
+    ay_slew_ns: float
+    ay_load_pf: float
+    cq_slew_ns: float
+    cq_load_pf: float
+    constraint_a_slew_ns: float
+    constraint_slew_ns: float       # CLK slew of the setup and hold point
+    mpw_slew_ns: float
+    mpw_wide_slew_ns: float         # a second high-pulse point ("_wide" copies)
+
+
+def points(cell: str) -> Points:
+    """The points of `cell`, by their positions in its Liberty grid."""
+    slews, loads = nldm.grid(cell)
+    return Points(ay_slew_ns=slews[-1], ay_load_pf=loads[0],
+                  cq_slew_ns=seqchar.CLK_SLEWS_NS[1], cq_load_pf=loads[0],
+                  constraint_a_slew_ns=seqchar.CONSTRAINT_SLEWS_NS[len(seqchar.CONSTRAINT_SLEWS_NS) // 2],
+                  constraint_slew_ns=seqchar.CONSTRAINT_CLK_SLEWS_NS[0],
+                  mpw_slew_ns=seqchar.MPW_SLEWS_NS[1], mpw_wide_slew_ns=seqchar.MPW_SLEWS_NS[-1])
+
+
 # The test's own bisection: bounds (ns) and steps.
 SETUP_NS = (-0.4, 1.6)
 HOLD_NS = (-1.6, 0.4)
@@ -56,20 +77,21 @@ def ramp(slew_ns: float) -> float:
     return slew_ns / 0.6
 
 
-def _ports(netlist: Path) -> list[str]:
+def _ports(netlist: Path, cell: str) -> list[str]:
     for line in netlist.read_text().splitlines():
         f = line.split()
-        if len(f) > 2 and f[0].upper() == ".SUBCKT" and f[1] == CELL:
+        if len(f) > 2 and f[0].upper() == ".SUBCKT" and f[1] == cell:
             return f[2:]
-    raise MissingInput(f"no subcircuit {CELL} in {netlist}")
+    raise MissingInput(f"no subcircuit {cell} in {netlist}")
 
 
 class Deck:
-    def __init__(self, netlist: Path, corner: str):
+    def __init__(self, netlist: Path, corner: str, cell: str):
+        self.cell, self.pts = cell, points(cell)
         self.c = CORNERS[corner]
         self.v = self.c.vdd
-        self.ports = _ports(netlist)
-        self.lines = [f"* independent re-simulation of {CELL} at {corner}",
+        self.ports = _ports(netlist, cell)
+        self.lines = [f"* independent re-simulation of {cell} at {corner}",
                       f".lib cornerMOSlv.lib {self.c.model_section}", f".include {netlist}",
                       f".temp {self.c.temp}", ".option reltol=1e-4",
                       f"VSUP sup 0 {self.v}", "VGND gnd2 0 0", f"VBN bn 0 {NOMINAL_BIAS}"]
@@ -80,7 +102,7 @@ class Deck:
         conn.setdefault("BIAS", "bn")
         conn.setdefault("VDD", "sup")
         conn.setdefault("VSS", "gnd2")
-        self.lines.append(f"X{name} " + " ".join(conn[p] for p in self.ports) + f" {CELL}")
+        self.lines.append(f"X{name} " + " ".join(conn[p] for p in self.ports) + f" {self.cell}")
 
     def pulse(self, name: str, node: str, v0: float, v1: float, at_ns: float, slew_ns: float,
               width_ns: float = 1000.0) -> None:
@@ -129,9 +151,10 @@ def _trial(d: Deck, name: str, x: float) -> tuple[float, int]:
     """One bisection copy at separation or width x (ns); returns (time of the
     sampling edge's 50% crossing, the value it must store)."""
     v = d.v
-    sa = CONSTRAINT_A_SLEW_NS if name.startswith(("setup", "hold")) else seqchar.DATA_SLEW_NS
-    sc = (MPW_WIDE_SLEW_NS if name.endswith("_wide") else MPW_SLEW_NS) if name.startswith("mpw") \
-        else CONSTRAINT_SLEW_NS
+    p = d.pts
+    sa = p.constraint_a_slew_ns if name.startswith(("setup", "hold")) else seqchar.DATA_SLEW_NS
+    sc = (p.mpw_wide_slew_ns if name.endswith("_wide") else p.mpw_slew_ns) if name.startswith("mpw") \
+        else p.constraint_slew_ns
     t2 = T_CLK1 + PERIOD
     node_a, node_c, node_q = f"a_{name}", f"c_{name}", f"q_{name}"
     if name.startswith("setup"):
@@ -159,8 +182,9 @@ def _trial(d: Deck, name: str, x: float) -> tuple[float, int]:
     return t2, new
 
 
-def _bisection_deck(netlist: Path, corner: str, xs: dict[str, float], first: bool) -> tuple[str, float, dict]:
-    d = Deck(netlist, corner)
+def _bisection_deck(netlist: Path, corner: str, xs: dict[str, float], first: bool,
+                    cell: str) -> tuple[str, float, dict]:
+    d = Deck(netlist, corner, cell)
     v = d.v
     h = v / 2
     edges = {}
@@ -175,8 +199,9 @@ def _bisection_deck(netlist: Path, corner: str, xs: dict[str, float], first: boo
     if first:
         # references: CLK->Q with a 3 ns setup, both edges, at the constraint point
         for new in (0, 1):
-            d.pulse(f"AR{new}", f"ar{new}", v * (1 - new), v * new, T_CLK1 + PERIOD - 3.0, CONSTRAINT_SLEW_NS)
-            d.two_pulses(f"CR{new}", f"cr{new}", (T_CLK1, 1.5), (T_CLK1 + PERIOD, 3.0), CONSTRAINT_SLEW_NS)
+            d.pulse(f"AR{new}", f"ar{new}", v * (1 - new), v * new, T_CLK1 + PERIOD - 3.0,
+                    d.pts.constraint_slew_ns)
+            d.two_pulses(f"CR{new}", f"cr{new}", (T_CLK1, 1.5), (T_CLK1 + PERIOD, 3.0), d.pts.constraint_slew_ns)
             d.inst(f"R{new}", A=f"ar{new}", CLK=f"cr{new}", Q=f"qr{new}", Y=f"yr{new}")
             d.lines += [f"CQR{new} qr{new} 0 {seqchar.CONSTRAINT_LOAD_PF}p", f"CYR{new} yr{new} 0 0.001p"]
             d.m(f"ref{new}_tq", f"when v(qr{new})={h} td={T_CLK1 + PERIOD - 0.1}n cross=1")
@@ -196,12 +221,12 @@ def _fixed(d: Deck) -> None:
     v, h = d.v, d.v / 2
     lo, hi = 0.2 * v, 0.8 * v
     # A->Y at the last slew, first load; CLK low
-    ra = ramp(AY_SLEW_NS)
+    ra = ramp(d.pts.ay_slew_ns)
     t_ay = 3.0                          # past half the ramp, so that the PULSE starts after 0
-    d.pulse("AY", "ay_s", 0, v, t_ay, AY_SLEW_NS, 15.0)
+    d.pulse("AY", "ay_s", 0, v, t_ay, d.pts.ay_slew_ns, 15.0)
     d.lines += ["VPAY ay_s ay 0"]
     d.inst("AY", A="ay", CLK="gnd2", Q="qay", Y="yay")
-    d.lines += [f"CYAY yay 0 {AY_LOAD_PF}p", "CQAY qay 0 0.001p"]
+    d.lines += [f"CYAY yay 0 {d.pts.ay_load_pf}p", "CQAY qay 0 0.001p"]
     for k, t in (("ay_ta_r", f"when v(ay)={h} rise=1"), ("ay_ty_r", f"when v(yay)={h} rise=1"),
                  ("ay_ta_f", f"when v(ay)={h} fall=1"), ("ay_ty_f", f"when v(yay)={h} fall=1"),
                  ("ay_20r", f"when v(yay)={lo} rise=1"), ("ay_80r", f"when v(yay)={hi} rise=1"),
@@ -210,14 +235,14 @@ def _fixed(d: Deck) -> None:
                  ("ay_qf", f"integ i(VPAY) from={t_ay + ra + 7.0}n to={FIXED_STOP_NS - 0.1}n")):
         d.m(k, t)
     # CLK->Q: a pulse stores 0, A rises, a pulse stores 1, A falls, a pulse stores 0
-    sc = CQ_SLEW_NS
+    sc = d.pts.cq_slew_ns
     # A rises at 4 ns and falls at 18.5 ns, each while CLK is steady (the stated rule)
     d.pulse("ACQ", "acq", 0, v, 4.0, seqchar.DATA_SLEW_NS, 14.5)
     r = ramp(sc)
     d.lines.append(f"VCCQ cq_s 0 PULSE(0 {v} {2.0 - r / 2}n {r}n {r}n {3.0 - r}n 12n)")
     d.lines.append("VPCQ cq_s cq 0")
     d.inst("CQ", A="acq", CLK="cq", Q="qcq", Y="ycq")
-    d.lines += [f"CQCQ qcq 0 {CQ_LOAD_PF}p", "CYCQ ycq 0 0.001p"]
+    d.lines += [f"CQCQ qcq 0 {d.pts.cq_load_pf}p", "CYCQ ycq 0 0.001p"]
     # clock rises at 2, 14, 26 ns and falls 3 ns after each
     for k, t in (("cq_tc_r", f"when v(cq)={h} td=13n rise=1"), ("cq_tq_r", f"when v(qcq)={h} td=13n rise=1"),
                  ("cq_tc_f", f"when v(cq)={h} td=25n rise=1"), ("cq_tq_f", f"when v(qcq)={h} td=25n fall=1"),
@@ -309,25 +334,25 @@ def bounds(name: str) -> tuple[float, float]:
     return SETUP_NS if name.startswith("setup") else HOLD_NS if name.startswith("hold") else MPW_NS
 
 
-def simulate(netlist: Path, corner: str, work: Path) -> dict[str, float]:
+def simulate(netlist: Path, corner: str, work: Path, cell: str) -> dict[str, float]:
     """Every independent figure at one corner, in Liberty units (ns, pF, pW)."""
     vdd = CORNERS[corner].vdd
     lo = {n: bounds(n)[0] for n in BISECTIONS}
     hi = {n: bounds(n)[1] for n in BISECTIONS}
-    text, _stop, edges = _bisection_deck(netlist, corner, dict(hi), True)
+    text, _stop, edges = _bisection_deck(netlist, corner, dict(hi), True, cell)
     first = run(text, work / "hi")
     ref = {new: first[f"ref{new}_tq"] - first[f"ref{new}_tc"] for new in (0, 1)}
     for n in BISECTIONS:
         if not trial_passes(n, first, edges[n][1], ref, vdd):
             raise RuntimeError(f"{corner} {n}: the upper bound fails")
-    text, _stop, _e = _bisection_deck(netlist, corner, dict(lo), False)
+    text, _stop, _e = _bisection_deck(netlist, corner, dict(lo), False, cell)
     r = run(text, work / "lo")
     for n in BISECTIONS:
         if trial_passes(n, r, edges[n][1], ref, vdd):
             raise RuntimeError(f"{corner} {n}: the lower bound passes")
     for k in range(STEPS):
         mid = {n: (lo[n] + hi[n]) / 2 for n in BISECTIONS}
-        text, _stop, _e = _bisection_deck(netlist, corner, mid, False)
+        text, _stop, _e = _bisection_deck(netlist, corner, mid, False, cell)
         r = run(text, work / f"step{k}")
         for n in BISECTIONS:
             if trial_passes(n, r, edges[n][1], ref, vdd):

@@ -1,13 +1,16 @@
-"""irt_tdctap_1's committed sequential Liberty (tt and ss, the nominal bias):
-OpenSTA reads it with the check arcs, it lies within the specification's limits
-of a regeneration (`irtick char irt_tdctap_1`), and each table type agrees at one
-point with an independent re-simulation (tests/seq_indep.py: its own deck,
-stimulus, measurement, bisection and runner) within 5% or 2 ps, whichever is
-larger (libcheck.arc_ok, the specification's limit for an arc); pin
-capacitances within CAP_REL, leakage within LEAK_REL.
+"""The committed sequential Liberty (tt and ss, the nominal bias) of every cell
+of liberty_run.SEQUENTIAL_FAMILIES (today irt_tdctap_1): OpenSTA reads it with
+the check arcs, it lies within the specification's limits of a regeneration
+(`irtick char <cell>`), and each table type agrees at one point with an
+independent re-simulation (tests/seq_indep.py: its own deck, stimulus,
+measurement, bisection and runner) within 5% or 2 ps, whichever is larger
+(libcheck.arc_ok, the specification's limit for an arc); pin capacitances
+within CAP_REL, leakage within LEAK_REL.  The points lie at fixed positions of
+the cell's Liberty grid (seq_indep.points).
 
 Why each point catches a factor of 2, a swapped edge or sense, and a min for
-a max: each test below asserts it on the figures, at both corners.
+a max on irt_tdctap_1: each test below asserts it on the figures, at both
+corners.
 - CLK->Q at CLK slew 0.0966 ns and the first Q load, 0.001 pF: half or twice
   each figure is off by more than the limit; rise and fall delays and
   transitions differ by more than it (at larger loads the two transitions
@@ -36,40 +39,42 @@ from pathlib import Path
 import pytest
 
 import seq_indep
-from irtick.char import libcheck, seqchar
+from irtick import cells
+from irtick.char import libcheck, liberty_run, nldm, seqchar
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.views import liberty
-from test_char_shared import (CORNER_NAMES, committed_lib, extracted_netlist, regenerated_libs,
+from test_char_shared import (CORNER_NAMES, cell_params, committed_lib, extracted_netlist, regenerated_libs,
                               result_in_copy, shared)
 
 from conftest import patched_source
 
 pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("char-seq")]
 
-TAP = seq_indep.CELL
+SEQ_CELLS = tuple(n for f in liberty_run.SEQUENTIAL_FAMILIES for n in cells.of_family(f))
+EACH_CELL = pytest.mark.parametrize("cell", cell_params("char-seq", SEQ_CELLS))
 CASES = Path(__file__).parent / "cases" / "char"
 CAP_REL = 0.10
 LEAK_REL = 0.05
 
 
-def lib(corner: str) -> Path:
-    return committed_lib(corner, NOMINAL_BIAS, TAP)
+def lib(cell: str, corner: str) -> Path:
+    return committed_lib(corner, NOMINAL_BIAS, cell)
 
 
-def view(corner: str) -> liberty.CellView:
-    return liberty.read_cell(lib(corner), TAP)
+def view(cell: str, corner: str) -> liberty.CellView:
+    return liberty.read_cell(lib(cell, corner), cell)
 
 
-def independent() -> dict[str, dict[str, float]]:
-    netlist = extracted_netlist(TAP)
+def independent(cell: str) -> dict[str, dict[str, float]]:
+    netlist = extracted_netlist(cell)
 
     def make(d: Path):
         from concurrent.futures import ThreadPoolExecutor
         with ThreadPoolExecutor(2) as ex:
-            futs = {c: ex.submit(seq_indep.simulate, netlist, c, d / c) for c in CORNER_NAMES}
+            futs = {c: ex.submit(seq_indep.simulate, netlist, c, d / c, cell) for c in CORNER_NAMES}
             return {c: f.result() for c, f in futs.items()}
 
-    return shared(f"independent-seq-{TAP}", make)
+    return shared(f"independent-seq-{cell}", make)
 
 
 def _arc(v, related, output):
@@ -80,35 +85,35 @@ def _check(v, kind):
     return [k for k in v.constraints if k.timing_type == kind][0]
 
 
-def points(corner: str) -> dict[str, tuple[float, list[float]]]:
+def points(cell: str, corner: str) -> dict[str, tuple[float, list[float]]]:
     """{figure: (table entry at the point, every entry of its table)}."""
-    v = view(corner)
+    v, pts = view(cell, corner), seq_indep.points(cell)
     out = {}
     ay = _arc(v, "A", "Y")
-    i, j = ay.index_1.index(seq_indep.AY_SLEW_NS), ay.index_2.index(seq_indep.AY_LOAD_PF)
+    i, j = ay.index_1.index(pts.ay_slew_ns), ay.index_2.index(pts.ay_load_pf)
     for t in liberty.TABLES:
         out[f"ay_{t}"] = (ay.tables[t][i][j], [x for r in ay.tables[t] for x in r])
     cq = _arc(v, "CLK", "Q")
-    i, j = cq.index_1.index(seq_indep.CQ_SLEW_NS), cq.index_2.index(seq_indep.CQ_LOAD_PF)
+    i, j = cq.index_1.index(pts.cq_slew_ns), cq.index_2.index(pts.cq_load_pf)
     for t in liberty.TABLES:
         out[f"cq_{t}"] = (cq.tables[t][i][j], [x for r in cq.tables[t] for x in r])
     for what in ("setup", "hold"):
         k = _check(v, f"{what}_rising")
-        i = k.index_1.index(seq_indep.CONSTRAINT_A_SLEW_NS)
-        j = k.index_2.index(seq_indep.CONSTRAINT_SLEW_NS)
+        i = k.index_1.index(pts.constraint_a_slew_ns)
+        j = k.index_2.index(pts.constraint_slew_ns)
         for edge in ("rise", "fall"):
             rows = k.tables[f"{edge}_constraint"]
             out[f"{what}_{edge}"] = (rows[i][j], [x for r in rows for x in r])
     k = _check(v, "min_pulse_width")
-    i = k.index_1.index(seq_indep.MPW_SLEW_NS)
+    i = k.index_1.index(pts.mpw_slew_ns)
     for edge, kind in (("rise", "high"), ("fall", "low")):
         row = k.tables[f"{edge}_constraint"][0]
         out[f"mpw_{kind}"] = (row[i], list(row))
     return out
 
 
-def simulated(corner: str) -> dict[str, float]:
-    s = dict(independent()[corner])
+def simulated(cell: str, corner: str) -> dict[str, float]:
+    s = dict(independent(cell)[corner])
     for kind in ("high", "low"):
         s[f"mpw_{kind}"] = max(s[f"mpw_{kind}_0"], s[f"mpw_{kind}_1"])
     return s
@@ -120,15 +125,17 @@ FIGURES = ([f"ay_{t}" for t in liberty.TABLES] + [f"cq_{t}" for t in liberty.TAB
 
 # --------------------------------------------------------------------------- OpenSTA
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_opensta_reads_committed_tap_liberty_with_its_checks(corner):
-    out = libcheck.sta_read(lib(corner), TAP, expect=libcheck.SEQUENTIAL_ARCS)
+@EACH_CELL
+def test_opensta_reads_committed_liberty_with_its_checks(cell, corner):
+    out = libcheck.sta_read(lib(cell, corner), cell, expect=libcheck.SEQUENTIAL_ARCS)
     for pin in (" A input", " BIAS input", " CLK input", " Q output function=IQ", " Y output function=A"):
         assert pin in out
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_committed_tap_liberty_has_every_entry_type(corner):
-    v = view(corner)
+@EACH_CELL
+def test_committed_liberty_has_every_entry_type(cell, corner):
+    v = view(cell, corner)
     assert v.ff == liberty.Flop("IQ", "IQN", "CLK", "A")
     assert v.pins["CLK"].clock
     for p in ("A", "BIAS", "CLK"):
@@ -144,49 +151,54 @@ def test_committed_tap_liberty_has_every_entry_type(corner):
     assert v.pins["CLK"].max_transition == max(seqchar.CLK_SLEWS_NS)
     assert set(v.leakage) == {seqchar.when(*s) for s in seqchar.LEAK_STATES}
     assert v.cell_leakage == pytest.approx(sum(v.leakage.values()) / 8, rel=1e-5)
-    comment = liberty.read_library(lib(corner)).simple("comment")
+    comment = liberty.read_library(lib(cell, corner)).simple("comment")
     assert "bisection" in comment
-    text = lib(corner).read_text()
+    text = lib(cell, corner).read_text()
     assert "next_state names A" in text and "sit on A" in text
 
 
 # --------------------------------------------------------------------------- regeneration
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_committed_tap_liberty_matches_regeneration(corner):
-    libcheck.check_regenerated(lib(corner), regenerated_libs(NOMINAL_BIAS, TAP)[corner], TAP)
+@EACH_CELL
+def test_committed_liberty_matches_regeneration(cell, corner):
+    libcheck.check_regenerated(lib(cell, corner), regenerated_libs(NOMINAL_BIAS, cell)[corner], cell)
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_opensta_reads_regenerated_tap_liberty(corner):
-    libcheck.sta_read(regenerated_libs(NOMINAL_BIAS, TAP)[corner], TAP, expect=libcheck.SEQUENTIAL_ARCS)
+@EACH_CELL
+def test_opensta_reads_regenerated_liberty(cell, corner):
+    libcheck.sta_read(regenerated_libs(NOMINAL_BIAS, cell)[corner], cell, expect=libcheck.SEQUENTIAL_ARCS)
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_setup_as_hold_fails_against_regeneration(tmp_path, corner):
+@EACH_CELL
+def test_setup_as_hold_fails_against_regeneration(tmp_path, cell, corner):
     """A copy of the committed file whose setup group carries the hold tables."""
-    v = view(corner)
+    v = view(cell, corner)
     _check(v, "setup_rising").tables = copy.deepcopy(_check(v, "hold_rising").tables)
     c = CORNERS[corner]
-    info = liberty.LibraryInfo(liberty.read_library(lib(corner)).args[0], c.vdd, c.temp, "damaged copy")
-    p = liberty.write(tmp_path / lib(corner).name, info, [v])
+    info = liberty.LibraryInfo(liberty.read_library(lib(cell, corner)).args[0], c.vdd, c.temp, "damaged copy")
+    p = liberty.write(tmp_path / lib(cell, corner).name, info, [v])
     with pytest.raises(libcheck.LibertyCheckFailed, match="setup_rising"):
-        libcheck.check_regenerated(p, regenerated_libs(NOMINAL_BIAS, TAP)[corner], TAP)
+        libcheck.check_regenerated(p, regenerated_libs(NOMINAL_BIAS, cell)[corner], cell)
 
 
 # --------------------------------------------------------------------------- independent re-simulation
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 @pytest.mark.parametrize("figure", FIGURES)
-def test_entry_matches_independent_simulation(corner, figure):
-    entry, _table = points(corner)[figure]
-    sim = simulated(corner)[figure]
+@EACH_CELL
+def test_entry_matches_independent_simulation(cell, corner, figure):
+    entry, _table = points(cell, corner)[figure]
+    sim = simulated(cell, corner)[figure]
     assert libcheck.arc_ok(entry, sim), (entry, sim)
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 @pytest.mark.parametrize("figure", FIGURES)
-def test_the_point_catches_half_and_twice(corner, figure):
-    entry, _table = points(corner)[figure]
-    sim = simulated(corner)[figure]
+@EACH_CELL
+def test_the_point_catches_half_and_twice(cell, corner, figure):
+    entry, _table = points(cell, corner)[figure]
+    sim = simulated(cell, corner)[figure]
     assert not libcheck.arc_ok(2 * entry, sim) and not libcheck.arc_ok(entry / 2, sim)
 
 
@@ -198,22 +210,24 @@ SWAPS = [("cq_cell_rise", "cq_cell_fall"), ("cq_rise_transition", "cq_fall_trans
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 @pytest.mark.parametrize("x,y", SWAPS)
-def test_the_point_tells_edges_and_checks_apart(corner, x, y):
+@EACH_CELL
+def test_the_point_tells_edges_and_checks_apart(cell, corner, x, y):
     """A swapped edge (rise for fall), a swapped check (setup for hold) or a
     swapped pulse (high for low) fails, both ways."""
-    p, s = points(corner), simulated(corner)
+    p, s = points(cell, corner), simulated(cell, corner)
     assert not libcheck.arc_ok(p[y][0], s[x]) and not libcheck.arc_ok(p[x][0], s[y])
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 @pytest.mark.parametrize("figure", FIGURES)
-def test_the_point_tells_least_from_greatest(corner, figure):
+@EACH_CELL
+def test_the_point_tells_least_from_greatest(cell, corner, figure):
     """The table's greatest and least entries fail against the simulated point
     (a writer that put that extreme in the point's place would fail).  The
     least transitions sit at the point's (first) load and lie within the
     limit of it, as for the other cells (test_char_arc), so they are not used."""
-    entry, table = points(corner)[figure]
-    sim = simulated(corner)[figure]
+    entry, table = points(cell, corner)[figure]
+    sim = simulated(cell, corner)[figure]
     sides = [("greatest", max(table))]
     if not figure.endswith("transition"):
         sides.append(("least", min(table)))
@@ -221,42 +235,45 @@ def test_the_point_tells_least_from_greatest(corner, figure):
         assert ext != entry and not libcheck.arc_ok(ext, sim), (side, ext, entry, sim)
 
 
-# (corner, pulse) where the two stored values' widths at CLK slew 0.174 ns lie
-# within the limit of each other, so the lesser passes too: a listed miss
-# (UNMET.md).  The high pulse is tried again at CLK slew 0.3294 ns (below),
-# where it is told apart at tt but not at ss (GREATER_NOT_TOLD_WIDE).
-GREATER_NOT_TOLD = {("ss", "high")}
-GREATER_NOT_TOLD_WIDE = {"ss"}
+# (cell, corner, pulse) where the two stored values' widths at the pulse-width
+# point (irt_tdctap_1: CLK slew 0.174 ns) lie within the limit of each other, so
+# the lesser passes too: a listed miss (UNMET.md).  The high pulse is tried
+# again at the wide point (irt_tdctap_1: CLK slew 0.3294 ns, below), where it is
+# told apart at tt but not at ss (GREATER_NOT_TOLD_WIDE: (cell, corner)).
+GREATER_NOT_TOLD = {("irt_tdctap_1", "ss", "high")}
+GREATER_NOT_TOLD_WIDE = {("irt_tdctap_1", "ss")}
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 @pytest.mark.parametrize("kind", ["high", "low"])
-def test_pulse_width_written_is_the_greater_over_the_stored_value(request, corner, kind):
+@EACH_CELL
+def test_pulse_width_written_is_the_greater_over_the_stored_value(request, cell, corner, kind):
     """The two stored values give widths that differ by more than the limit;
     the lesser (a min written for the max) fails, the greater passes."""
-    if (corner, kind) in GREATER_NOT_TOLD:
+    if (cell, corner, kind) in GREATER_NOT_TOLD:
         request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: the two widths "
                                               "lie within the limit of each other (UNMET.md)"))
-    s = independent()[corner]
+    s = independent(cell)[corner]
     w0, w1 = s[f"mpw_{kind}_0"], s[f"mpw_{kind}_1"]
-    entry = points(corner)[f"mpw_{kind}"][0]
+    entry = points(cell, corner)[f"mpw_{kind}"][0]
     assert libcheck.arc_ok(entry, max(w0, w1))
     assert not libcheck.arc_ok(entry, min(w0, w1))
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_high_pulse_width_at_the_wider_slew_is_the_greater_over_the_stored_value(request, corner):
-    """At CLK slew 0.3294 ns (the table's last entry) the high pulse's two stored
-    values lie further apart at tt: the entry matches the greater, and the
+@EACH_CELL
+def test_high_pulse_width_at_the_wider_slew_is_the_greater_over_the_stored_value(request, cell, corner):
+    """At the table's last CLK slew (irt_tdctap_1: 0.3294 ns) the high pulse's two
+    stored values lie further apart at tt: the entry matches the greater, and the
     lesser (a min written for the max) fails.  At ss they lie 11 ps apart, within
     the limit: a listed miss (GREATER_NOT_TOLD_WIDE, UNMET.md)."""
-    if corner in GREATER_NOT_TOLD_WIDE:
+    if (cell, corner) in GREATER_NOT_TOLD_WIDE:
         request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: the two widths "
                                               "lie within the limit of each other (UNMET.md)"))
-    s = independent()[corner]
+    s = independent(cell)[corner]
     w0, w1 = s["mpw_high_0_wide"], s["mpw_high_1_wide"]
-    k = _check(view(corner), "min_pulse_width")
-    entry = k.tables["rise_constraint"][0][k.index_1.index(seq_indep.MPW_WIDE_SLEW_NS)]
+    k = _check(view(cell, corner), "min_pulse_width")
+    entry = k.tables["rise_constraint"][0][k.index_1.index(seq_indep.points(cell).mpw_wide_slew_ns)]
     assert libcheck.arc_ok(entry, max(w0, w1)), (entry, w0, w1)
     assert not libcheck.arc_ok(entry, min(w0, w1)), (entry, w0, w1)
 
@@ -266,8 +283,9 @@ def _rel_ok(lib_v, sim_v, rel):
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_pin_capacitances_match_independent_simulation(corner):
-    v, s = view(corner), simulated(corner)
+@EACH_CELL
+def test_pin_capacitances_match_independent_simulation(cell, corner):
+    v, s = view(cell, corner), simulated(cell, corner)
     checks = [(v.pins["A"].rise_capacitance, s["a_rise_cap"]), (v.pins["A"].fall_capacitance, s["a_fall_cap"]),
               (v.pins["CLK"].rise_capacitance, s["clk_rise_cap"]),
               (v.pins["CLK"].fall_capacitance, s["clk_fall_cap"]),
@@ -279,8 +297,9 @@ def test_pin_capacitances_match_independent_simulation(corner):
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_leakage_by_state_matches_independent_simulation(corner):
-    v, s = view(corner), simulated(corner)
+@EACH_CELL
+def test_leakage_by_state_matches_independent_simulation(cell, corner):
+    v, s = view(cell, corner), simulated(cell, corner)
     for state in seqchar.LEAK_STATES:
         w = seqchar.when(*state)
         assert _rel_ok(v.leakage[w], s[f"leak_{w}"], LEAK_REL), (w, v.leakage[w], s[f"leak_{w}"])
@@ -290,12 +309,16 @@ def test_leakage_by_state_matches_independent_simulation(corner):
 
 
 # --------------------------------------------------------------------------- planted patch
-def _setup_hold_point(src: Path, work: Path) -> dict:
+def _setup_hold_point(src: Path, work: Path, cell: str) -> dict:
     """The product's measurement and writer from `src` at the re-simulated point:
-    the four setup and hold bisections at A slew 0.6408 ns and CLK slew 0.0186 ns, written by
-    cell_view into Liberty and read back.  The harness (not the product) fills
-    the tables this run does not measure with the measured entry, so that the
+    the four setup and hold bisections at the setup and hold point
+    (irt_tdctap_1: A slew 0.6408 ns, CLK slew 0.0186 ns), written by cell_view
+    into Liberty and read back.  The A->Y and CLK->Q tables are measured at the
+    grid's first slew and load only.  The harness (not the product) fills the
+    tables this run does not measure with the measured entry, so that the
     writer runs on a complete result."""
+    pts = seq_indep.points(cell)
+    slews, loads = nldm.grid(cell)
     code = f"""
 import json, math
 from pathlib import Path
@@ -303,13 +326,13 @@ from irtick import cells
 from irtick.char import bench, seqchar
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.views import liberty
-dut = bench.Dut.from_netlist(Path({str(extracted_netlist(TAP))!r}), {TAP!r}, cells.get({TAP!r}).ports)
-i = seqchar.CONSTRAINT_SLEWS_NS.index({seq_indep.CONSTRAINT_A_SLEW_NS!r})
-j = seqchar.CONSTRAINT_CLK_SLEWS_NS.index({seq_indep.CONSTRAINT_SLEW_NS!r})
+dut = bench.Dut.from_netlist(Path({str(extracted_netlist(cell))!r}), {cell!r}, cells.get({cell!r}).ports)
+i = seqchar.CONSTRAINT_SLEWS_NS.index({pts.constraint_a_slew_ns!r})
+j = seqchar.CONSTRAINT_CLK_SLEWS_NS.index({pts.constraint_slew_ns!r})
 plans = [b for b in seqchar.bisections() if b.key[0] in seqchar.CONSTRAINT_KINDS and b.key[1:] == (i, j)]
 assert len(plans) == 4
-r = seqchar.run_corner(dut, CORNERS["tt"], NOMINAL_BIAS, Path({str(work)!r}), (0.0186,), (0.001,), plans,
-                       clk_slews_ns=(0.0186,))
+r = seqchar.run_corner(dut, CORNERS["tt"], NOMINAL_BIAS, Path({str(work)!r}), ({slews[0]!r},), ({loads[0]!r},),
+                       plans, clk_slews_ns=({seqchar.CLK_SLEWS_NS[0]!r},))
 for kind, rows in r.constraints.items():
     measured = rows[i][j]
     for row in rows:
@@ -319,7 +342,7 @@ for kind in r.mpw:
     r.mpw[kind] = [1.0] * len(r.mpw[kind])
 v = seqchar.cell_view(r, 10.0)
 p = liberty.write(Path({str(work)!r}) / "x.lib", liberty.LibraryInfo("x", 1.2, 25.0, "x"), [v])
-back = liberty.read_cell(p, {TAP!r})
+back = liberty.read_cell(p, {cell!r})
 out = {{}}
 for k in back.constraints:
     if k.timing_type in ("setup_rising", "hold_rising"):
@@ -337,12 +360,14 @@ def verdict(fig: dict, sim: dict) -> list[str]:
 
 
 @pytest.mark.xdist_group("char-patch")
-def test_unpatched_copy_passes_the_setup_hold_gate(tmp_path):
-    fig = _setup_hold_point(patched_source(tmp_path, None), tmp_path / "run")
-    assert verdict(fig, independent()["tt"]) == []
+@EACH_CELL
+def test_unpatched_copy_passes_the_setup_hold_gate(tmp_path, cell):
+    fig = _setup_hold_point(patched_source(tmp_path, None), tmp_path / "run", cell)
+    assert verdict(fig, independent(cell)["tt"]) == []
 
 
 @pytest.mark.xdist_group("char-patch")
-def test_setup_written_as_hold_fails_the_setup_hold_gate(tmp_path):
-    fig = _setup_hold_point(patched_source(tmp_path, CASES / "setup_as_hold.patch"), tmp_path / "run")
-    assert set(verdict(fig, independent()["tt"])) == {"setup_rise", "setup_fall"}
+@EACH_CELL
+def test_setup_written_as_hold_fails_the_setup_hold_gate(tmp_path, cell):
+    fig = _setup_hold_point(patched_source(tmp_path, CASES / "setup_as_hold.patch"), tmp_path / "run", cell)
+    assert set(verdict(fig, independent(cell)["tt"])) == {"setup_rise", "setup_fall"}

@@ -1,7 +1,9 @@
 """The sequential characterisation's rules, parsers and Liberty gates on made-up
 inputs (no simulation): bisection replay, the pulse-width worst case, the
 pushout limit, garbled or missing session output, the ff and check groups of
-the Liberty reader and comparison, and the OpenSTA verdict on the check arcs."""
+the Liberty reader and comparison, and the OpenSTA verdict on the check arcs;
+the sessions, files and reports are made up for each cell of the sequential
+families (liberty_run.SEQUENTIAL_FAMILIES)."""
 from __future__ import annotations
 
 import copy
@@ -9,13 +11,21 @@ import dataclasses
 
 import pytest
 
-from irtick.char import libcheck, nldm, seqchar, sim
+from irtick import cells
+from irtick.char import libcheck, liberty_run, nldm, seqchar, sim
 from irtick.corners import CORNERS
 from irtick.views import liberty
 
 TT = CORNERS["tt"]
 VDD = TT.vdd
-CELL = "irt_tdctap_1"
+SEQ_cellS = tuple(n for f in liberty_run.SEQUENTIAL_FAMILIES for n in cells.of_family(f))
+
+
+@pytest.fixture(params=SEQ_cellS)
+def cell(request) -> str:
+    """Each cell of the sequential families: the made-up sessions, Liberty files
+    and reports below are written for it."""
+    return request.param
 
 
 # --------------------------------------------------------------------------- made-up sessions
@@ -67,13 +77,13 @@ def fake_out(plans, limits: dict | None = None, drop: str | None = None, garble:
     return text
 
 
-def _parse(text, plans):
-    return seqchar.parse(text, CELL, TT, 0.7, (0.0186,), (0.001,), plans, clk_slews_ns=(0.0186,))
+def _parse(text, plans, cell):
+    return seqchar.parse(text, cell, TT, 0.7, (0.0186,), (0.001,), plans, clk_slews_ns=(0.0186,))
 
 
-def test_made_up_session_parses_and_gives_the_limits():
+def test_made_up_session_parses_and_gives_the_limits(cell):
     plans = _plans()
-    res = _parse(fake_out(plans), plans)
+    res = _parse(fake_out(plans), plans, cell)
     assert res.ay["cell_rise"] == [[pytest.approx(0.3)]]
     assert res.cq["cell_fall"] == [[pytest.approx(0.12)]]
     # with 4 steps between -0.5 and 2.0 ns the least passing x above 0.3 ns is 0.4375
@@ -82,24 +92,24 @@ def test_made_up_session_parses_and_gives_the_limits():
 
 
 @pytest.mark.parametrize("drop", ["IRT ay", "IRT cq", "IRT bend 3", "IRT bstep 5 2", "IRT leak 7", "IRT ac"])
-def test_missing_result_line_fails(drop):
+def test_missing_result_line_fails(drop, cell):
     plans = _plans()
     with pytest.raises(sim.SimFailed):
-        _parse(fake_out(plans, drop=drop), plans)
+        _parse(fake_out(plans, drop=drop), plans, cell)
 
 
 @pytest.mark.parametrize("garble", ["3e-10", "-1e-11", "IRT leak 2 -3e-10"])
-def test_unparsed_number_fails(garble):
+def test_unparsed_number_fails(garble, cell):
     plans = _plans()
     with pytest.raises(sim.SimFailed):
-        _parse(fake_out(plans, garble=garble), plans)
+        _parse(fake_out(plans, garble=garble), plans, cell)
 
 
-def test_repeated_result_line_fails():
+def test_repeated_result_line_fails(cell):
     plans = _plans()
     text = fake_out(plans)
     with pytest.raises(sim.SimFailed):
-        _parse(text + text.splitlines()[0] + "\n", plans)
+        _parse(text + text.splitlines()[0] + "\n", plans, cell)
 
 
 # --------------------------------------------------------------------------- bisection replay
@@ -221,46 +231,46 @@ def test_greatest_width_both_orders(widths):
 
 
 @pytest.mark.parametrize("order", [(0.2, 0.6), (0.6, 0.2)])
-def test_written_pulse_width_is_the_greater_of_the_two_new_values(order):
+def test_written_pulse_width_is_the_greater_of_the_two_new_values(order, cell):
     """The limit of new value 0 and of new value 1 differ; either order, the
     greater is written."""
     plans = _plans(6)
     limits = {b.key: (order[0] if b.key[1] == 0 else order[1]) for b in plans if b.key[0] == "mpw_high"}
-    res = _parse(fake_out(plans, limits), plans)
+    res = _parse(fake_out(plans, limits), plans, cell)
     each = [res.mpw_each[("mpw_high", new, 0)] for new in (0, 1)]
     assert each[0] != each[1]
     assert res.mpw["mpw_high"][0] == max(each)
 
 
-def test_leakage_state_that_lost_q_fails():
+def test_leakage_state_that_lost_q_fails(cell):
     plans = _plans()
     text = fake_out(plans).replace(f"IRT leak 1 -2e-10 {VDD}", "IRT leak 1 -2e-10 0.5")
     with pytest.raises(sim.SimFailed, match="leakage state"):
-        _parse(text, plans)
+        _parse(text, plans, cell)
 
 
-def test_cell_view_refuses_a_part_run():
+def test_cell_view_refuses_a_part_run(cell):
     plans = [b for b in _plans() if b.key[0] != "hold_fall"]
-    res = _parse(fake_out(plans), plans)
+    res = _parse(fake_out(plans), plans, cell)
     with pytest.raises(sim.SimFailed, match="not measured"):
         seqchar.cell_view(res, 10.0)
 
 
 # --------------------------------------------------------------------------- Liberty groups
-def _view():
+def _view(cell):
     plans = _plans()
-    res = _parse(fake_out(plans, {b.key: 0.1 + 0.01 * n for n, b in enumerate(plans)}), plans)
+    res = _parse(fake_out(plans, {b.key: 0.1 + 0.01 * n for n, b in enumerate(plans)}), plans, cell)
     return seqchar.cell_view(res, 20.0)
 
 
-def _write(tmp_path, v, name="x.lib"):
-    info = seqchar.library_info(CELL, TT, 0.7, f"{CELL}_tt")
+def _write(tmp_path, v, cell, name="x.lib"):
+    info = seqchar.library_info(cell, TT, 0.7, f"{cell}_tt")
     return liberty.write(tmp_path / name, info, [v])
 
 
-def test_round_trip_keeps_every_group(tmp_path):
-    v = _view()
-    back = liberty.read_cell(_write(tmp_path, v), CELL)
+def test_round_trip_keeps_every_group(tmp_path, cell):
+    v = _view(cell)
+    back = liberty.read_cell(_write(tmp_path, v, cell), cell)
     assert libcheck.compare_views(v, back) == []
     assert back.ff == liberty.Flop("IQ", "IQN", "CLK", "A")
     assert back.pins["CLK"].clock and not back.pins["A"].clock
@@ -270,18 +280,18 @@ def test_round_trip_keeps_every_group(tmp_path):
         ("A", "Y", "combinational"), ("CLK", "Q", "rising_edge")]
 
 
-def test_reference_delays_key_the_clock_arc_by_its_edge(tmp_path):
+def test_reference_delays_key_the_clock_arc_by_its_edge(tmp_path, cell):
     """The Verilog specify delays: the combinational arc keyed (A, Y), the
     rising_edge arc ("posedge CLK", Q), each its own table's entry."""
-    v = _view()
+    v = _view(cell)
     for n, a in enumerate(v.arcs):
         a.index_1, a.index_2 = (0.0186, 0.0966), (0.001, 0.0234)
         a.tables = {t: [[0.1 + n, 0.2 + n], [0.3 + n, 0.4 + n]] for t in liberty.TABLES}
-    p = _write(tmp_path, v)
+    p = _write(tmp_path, v, cell)
     ay = [a for a in v.arcs if a.output == "Y"][0]
     cq = [a for a in v.arcs if a.output == "Q"][0]
     assert cq.timing_type == "rising_edge"
-    assert liberty.reference_delays(p, CELL) == {
+    assert liberty.reference_delays(p, cell) == {
         ("A", "Y"): (ay.tables["cell_rise"][1][1], ay.tables["cell_fall"][1][1]),
         ("posedge CLK", "Q"): (cq.tables["cell_rise"][1][1], cq.tables["cell_fall"][1][1])}
 
@@ -295,8 +305,8 @@ def test_reference_delays_key_the_clock_arc_by_its_edge(tmp_path):
     lambda v: setattr(v.arcs[1], "timing_type", "falling_edge"),
     lambda v: v.leakage.pop("A&CLK&Q"),
 ])
-def test_missing_or_changed_group_fails_the_comparison(mutate):
-    ref = _view()
+def test_missing_or_changed_group_fails_the_comparison(mutate, cell):
+    ref = _view(cell)
     new = copy.deepcopy(ref)
     mutate(new)
     assert libcheck.compare_views(ref, new)
@@ -306,8 +316,8 @@ def test_missing_or_changed_group_fails_the_comparison(mutate):
 @pytest.mark.parametrize("kind", ["setup_rising", "hold_rising", "min_pulse_width"])
 @pytest.mark.parametrize("table", liberty.CONSTRAINT_TABLES)
 @pytest.mark.parametrize("factor,fails", [(1.0102, True), (0.9898, True), (1.0098, False)])
-def test_one_check_entry_just_past_one_percent(kind, table, factor, fails):
-    ref = _view()
+def test_one_check_entry_just_past_one_percent(kind, table, factor, fails, cell):
+    ref = _view(cell)
     new = copy.deepcopy(ref)
     k = [c for c in new.constraints if c.timing_type == kind][0]
     assert abs(k.tables[table][0][0]) * libcheck.REGEN_REL > libcheck.REGEN_ABS_NS
@@ -318,8 +328,8 @@ def test_one_check_entry_just_past_one_percent(kind, table, factor, fails):
         assert len(out) == 1 and kind in out[0] and table in out[0]
 
 
-def test_setup_written_with_the_hold_values_fails_the_comparison():
-    ref = _view()
+def test_setup_written_with_the_hold_values_fails_the_comparison(cell):
+    ref = _view(cell)
     new = copy.deepcopy(ref)
     setup = [c for c in new.constraints if c.timing_type == "setup_rising"][0]
     hold = [c for c in new.constraints if c.timing_type == "hold_rising"][0]
@@ -331,22 +341,22 @@ def test_setup_written_with_the_hold_values_fails_the_comparison():
     ("ff (IQ, IQN) {", "ffx (IQ, IQN) {"),                      # no ff group read
     ("timing_type : setup_rising;", "timing_type : setup_falling;"),
 ])
-def test_reader_or_comparison_fails_on_a_changed_group(tmp_path, old, new):
-    v = _view()
-    p = _write(tmp_path, v)
+def test_reader_or_comparison_fails_on_a_changed_group(tmp_path, old, new, cell):
+    v = _view(cell)
+    p = _write(tmp_path, v, cell)
     text = p.read_text()
     assert old in text
     q = tmp_path / "changed.lib"
     q.write_text(text.replace(old, new, 1))
     try:
-        back = liberty.read_cell(q, CELL)
+        back = liberty.read_cell(q, cell)
     except liberty.LibertyError:
         return
     assert libcheck.compare_views(v, back)
 
 
-def test_reader_fails_on_a_short_constraint_row(tmp_path):
-    p = _write(tmp_path, _view())
+def test_reader_fails_on_a_short_constraint_row(tmp_path, cell):
+    p = _write(tmp_path, _view(cell), cell)
     text = p.read_text()
     i = text.index("rise_constraint (irt_mpw_3)")
     j = text.index("values ( \\\n", i) + len("values ( \\\n")
@@ -356,11 +366,11 @@ def test_reader_fails_on_a_short_constraint_row(tmp_path):
     q = tmp_path / "short.lib"
     q.write_text(text[:j] + short + text[row_end + 1:])
     with pytest.raises(liberty.LibertyError, match="values"):
-        liberty.read_cell(q, CELL)
+        liberty.read_cell(q, cell)
 
 
-def test_reader_fails_on_a_missing_constraint_table(tmp_path):
-    p = _write(tmp_path, _view())
+def test_reader_fails_on_a_missing_constraint_table(tmp_path, cell):
+    p = _write(tmp_path, _view(cell), cell)
     text = p.read_text()
     i = text.index("timing_type : hold_rising;")
     j = text.index("fall_constraint", i)
@@ -368,37 +378,39 @@ def test_reader_fails_on_a_missing_constraint_table(tmp_path):
     q = tmp_path / "cut.lib"
     q.write_text(text[:j] + text[k:])
     with pytest.raises(liberty.LibertyError, match="fall_constraint"):
-        liberty.read_cell(q, CELL)
+        liberty.read_cell(q, cell)
 
 
 # --------------------------------------------------------------------------- OpenSTA verdict
-GOOD = ("Cell irt_tdctap_1\nLibrary x\n A input 0.00\n\nTiming arcs\n"
-        " CLK -> A\n  setup\n  ^ -> ^\n CLK -> A\n  hold\n  ^ -> ^\n CLK -> CLK\n  width\n  ^ -> v\n"
-        " CLK -> Q\n  Reg Clk to Q\n  ^ -> ^\n A -> Y\n  combinational\n  ^ -> ^\n")
+def _good(cell: str) -> str:
+    """An OpenSTA report of the cell that lists every check arc."""
+    return (f"Cell {cell}\nLibrary x\n A input 0.00\n\nTiming arcs\n"
+            " CLK -> A\n  setup\n  ^ -> ^\n CLK -> A\n  hold\n  ^ -> ^\n CLK -> CLK\n  width\n  ^ -> v\n"
+            " CLK -> Q\n  Reg Clk to Q\n  ^ -> ^\n A -> Y\n  combinational\n  ^ -> ^\n")
 
 
-def test_sta_verdict_sequential_passes_on_the_full_report():
-    assert libcheck.sta_verdict(0, GOOD, CELL, expect=libcheck.SEQUENTIAL_ARCS) == []
+def test_sta_verdict_sequential_passes_on_the_full_report(cell):
+    assert libcheck.sta_verdict(0, _good(cell), cell, expect=libcheck.SEQUENTIAL_ARCS) == []
 
 
 @pytest.mark.parametrize("cut", [" CLK -> A\n  setup\n", " CLK -> A\n  hold\n", " CLK -> CLK\n  width\n",
                                  " CLK -> Q\n  Reg Clk to Q\n", " A -> Y\n  combinational\n"])
-def test_sta_verdict_fails_without_one_check_arc(cut):
-    out = GOOD.replace(cut, "")
-    assert libcheck.sta_verdict(0, out, CELL, expect=libcheck.SEQUENTIAL_ARCS)
+def test_sta_verdict_fails_without_one_check_arc(cut, cell):
+    out = _good(cell).replace(cut, "")
+    assert libcheck.sta_verdict(0, out, cell, expect=libcheck.SEQUENTIAL_ARCS)
 
 
-def test_opensta_reads_a_written_sequential_file_cleanly(tmp_path):
-    out = libcheck.sta_read(_write(tmp_path, _view()), CELL, expect=libcheck.SEQUENTIAL_ARCS)
+def test_opensta_reads_a_written_sequential_file_cleanly(tmp_path, cell):
+    out = libcheck.sta_read(_write(tmp_path, _view(cell), cell), cell, expect=libcheck.SEQUENTIAL_ARCS)
     assert " CLK input" in out and " Q output function=IQ" in out
 
 
-def test_opensta_gate_fails_on_an_unknown_constraint_template(tmp_path):
-    p = _write(tmp_path, _view())
+def test_opensta_gate_fails_on_an_unknown_constraint_template(tmp_path, cell):
+    p = _write(tmp_path, _view(cell), cell)
     q = tmp_path / "bad.lib"
     q.write_text(p.read_text().replace("rise_constraint (irt_mpw_3)", "rise_constraint (irt_mpw_9)", 1))
     with pytest.raises(libcheck.LibertyCheckFailed, match="Warning|Error"):
-        libcheck.sta_read(q, CELL, expect=libcheck.SEQUENTIAL_ARCS)
+        libcheck.sta_read(q, cell, expect=libcheck.SEQUENTIAL_ARCS)
 
 
 def test_table_sizes_are_the_stated_ones():
@@ -410,8 +422,7 @@ def test_table_sizes_are_the_stated_ones():
     assert len(seqchar.bisections()) == 4 * 9 + 2 * 2 * 3
 
 
-def test_the_tap_liberty_is_at_the_nominal_bias_only():
-    from irtick.char import liberty_run
+def test_the_sequential_liberty_is_at_the_nominal_bias_only(cell):
     from irtick.corners import NOMINAL_BIAS
-    assert liberty_run.LIBERTY_BIASES["tdctap"] == (NOMINAL_BIAS,)
-    assert "tdctap" in liberty_run.SEQUENTIAL_FAMILIES
+    assert liberty_run.liberty_biases(cell) == (NOMINAL_BIAS,)
+    assert cells.get(cell).family in liberty_run.SEQUENTIAL_FAMILIES

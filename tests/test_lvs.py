@@ -1,4 +1,6 @@
-"""Kit LVS (run_lvs.py, deep mode) against the hand CDL, and the positional check."""
+"""Kit LVS (run_lvs.py, deep mode) against the hand CDL, and the positional check,
+on every built cell; the planted patches of tests/cases/lvs/, each registered
+with its cell and the checks that must fail on it (PLANTED)."""
 from __future__ import annotations
 
 import re
@@ -11,7 +13,7 @@ from irtick.kit import MissingInput
 from irtick.signoff import lvs
 from irtick.views import cdl as cdl_view
 import layout_faults as F
-from conftest import built
+from conftest import CASES, ROOT, built, draw_with, patched_source
 
 pytestmark = pytest.mark.slow
 CELL = "irt_dly_1"
@@ -213,3 +215,51 @@ def test_two_terminal_resistor_line_is_no_verdict(tmp_path):
     cdl.write_text(new)
     with pytest.raises(MissingInput, match="verdict"):
         lone(built(RBIAS, "gds"), cdl, tmp_path, RBIAS)
+
+
+# --- planted patches (tests/cases/lvs/): a copy of the package with a deliberate bug -----------
+# (cell, patch, the checks that must fail on the cell the patched copy draws and its hand CDL):
+# "lvs" the kit's LVS, "positional" the positional check.  The specification's fault "The TDC
+# tap's clock and data swapped: LVS must fail" in the drawing; and A and CLK exchanged in the
+# .SUBCKT line alone, which the kit's LVS lets through (pins matched by name), so only the
+# positional check is asked to fail.
+PATCHES = CASES / "lvs"
+PLANTED = [
+    ("irt_tdctap_1", "clk_data_swapped.patch", ("lvs", "positional")),
+    ("irt_tdctap_1", "subckt_clk_a_swapped.patch", ("positional",)),
+]
+
+
+def _copy(tmp: Path, cell: str, patch: Path | None) -> tuple[Path, Path]:
+    """The cell drawn by a (patched) copy of the package, and the copy's hand CDL."""
+    src = patched_source(tmp, patch)
+    gds = draw_with(src, cell, tmp / f"{cell}.gds")
+    return gds, src / "irtick" / "cells" / "schematics" / f"{cell}.cdl"
+
+
+def _verdicts(gds: Path, cdl: Path, tmp: Path, cell: str, kinds) -> dict[str, lvs.LvsResult]:
+    run = {"lvs": lambda: lone(gds, cdl, tmp, cell),
+           "positional": lambda: positional(gds, cdl.read_text(), tmp, cell)}
+    return {k: run[k]() for k in kinds}
+
+
+@pytest.mark.parametrize("cell", sorted({c for c, _p, _k in PLANTED}))
+def test_plain_copy_passes_lvs_and_the_positional_check(tmp_path, cell):
+    for kind, r in _verdicts(*_copy(tmp_path, cell, None), tmp_path, cell, ("lvs", "positional")).items():
+        assert r.match, (kind, r.problems)
+
+
+@pytest.mark.parametrize("cell,patch,fails", PLANTED, ids=[f"{c}-{p[:-6]}" for c, p, _k in PLANTED])
+def test_planted_patch_fails(tmp_path, cell, patch, fails):
+    gds, cdl = _copy(tmp_path, cell, PATCHES / patch)
+    touched = re.findall(r"^\+\+\+ b/(\S+)$", (PATCHES / patch).read_text(), re.M)
+    assert touched and all((tmp_path / f).read_text() != (ROOT / f).read_text() for f in touched)
+    for kind, r in _verdicts(gds, cdl, tmp_path, cell, fails).items():
+        assert not r.match, f"{patch} passed the {kind} check"
+        if kind == "lvs":
+            assert r.problems, f"{patch}: the kit's LVS failed without a problem listed"
+
+
+def test_every_planted_patch_is_in_the_registry():
+    assert sorted(PATCHES.glob("*.patch")) == sorted(PATCHES / p for _c, p, _k in PLANTED)
+    assert {c for c, _p, _k in PLANTED} <= set(cells.CELLS)

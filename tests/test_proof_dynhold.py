@@ -1,7 +1,8 @@
-"""The longest clock phase of irt_tdctap_1's dynamic flop (proofs/dynhold.py):
-the extracted cell holds Q through phases of LONGEST_PHASE_NS at tt, ss and ff
-125 C; the verdict fails just past each threshold, on one cycle alone, and on
-garbled output; a clock phase long enough to lose the state fails the gate."""
+"""The longest clock phase of a dynamic flop (proofs/dynhold.py), on every cell
+of the families registered as dynamic (dynhold.FAMILIES): the extracted cell
+holds Q through phases of LONGEST_PHASE_NS at tt, ss and ff 125 C; a clock
+phase long enough to lose the state fails the gate; the verdict fails just past
+each threshold, on one cycle alone, and on garbled output."""
 from __future__ import annotations
 
 import pytest
@@ -10,14 +11,14 @@ from irtick import cells
 from irtick.char import bench, functional, sim
 from irtick.proofs import dynhold
 from irtick.corners import Corner
-from test_char_shared import extracted_netlist, shared
+from test_char_shared import cell_params, extracted_netlist, shared
 
-CELL = "irt_tdctap_1"
+DYNAMIC_CELLS = tuple(n for f in dynhold.FAMILIES for n in cells.of_family(f))
 FF = Corner("ff", "mos_ff", 1.32, 125.0)
 
 
-def _dut():
-    return bench.Dut.from_netlist(extracted_netlist(CELL), CELL, cells.get(CELL).ports)
+def _dut(cell: str) -> bench.Dut:
+    return bench.Dut.from_netlist(extracted_netlist(cell), cell, cells.get(cell).ports)
 
 
 def _held(vdd: float) -> list[tuple[float, float]]:
@@ -26,22 +27,24 @@ def _held(vdd: float) -> list[tuple[float, float]]:
 
 
 @pytest.mark.slow
-@pytest.mark.xdist_group("tdctap-hold")
-def test_extracted_cell_holds_through_the_longest_phase_at_every_corner(tmp_path):
-    got = shared("tdctap-hold", lambda d: [
+@pytest.mark.xdist_group("proof-dynhold")
+@pytest.mark.parametrize("cell", cell_params("proof-dynhold", DYNAMIC_CELLS))
+def test_extracted_cell_holds_through_the_longest_phase_at_every_corner(tmp_path, cell):
+    got = shared(f"dynhold-{cell}", lambda d: [
         {"corner": r.corner, "problems": list(r.problems), "windows": [list(w) for w in r.windows]}
-        for r in dynhold.run(_dut(), d)])
+        for r in dynhold.run(_dut(cell), d)])
     assert sorted(r["corner"] for r in got) == sorted(c.lib_suffix for c in dynhold.hold_corners())
     assert all(r["problems"] == [] for r in got), got
 
 
 @pytest.mark.slow
-@pytest.mark.xdist_group("tdctap-hold")
-def test_a_phase_long_enough_to_lose_the_state_fails(tmp_path, monkeypatch):
+@pytest.mark.xdist_group("proof-dynhold")
+@pytest.mark.parametrize("cell", cell_params("proof-dynhold", DYNAMIC_CELLS))
+def test_a_phase_long_enough_to_lose_the_state_fails(tmp_path, monkeypatch, cell):
     """At ff 1.32 V 125 C phases of 200 ns (ten times the stated limit) lose a
     stored bit: the gate is able to fail on the extracted cell."""
     monkeypatch.setattr(dynhold, "LONGEST_PHASE_NS", 200.0)
-    out = sim.run(dynhold.deck(_dut(), FF), tmp_path, "long")
+    out = sim.run(dynhold.deck(_dut(cell), FF), tmp_path, "long")
     assert dynhold.problems(FF, dynhold.parse(out))
 
 

@@ -31,6 +31,8 @@ from pathlib import Path
 from ..corners import DC_SUPPLY, NOMINAL_BIAS, Corner
 from ..char import bench, functional, sim
 
+# Families whose flop is dynamic: this gate runs on each of their cells.
+FAMILIES = ("tdctap",)
 LONGEST_PHASE_NS = 20.0      # each clock phase may last this long (docs/irt_tdctap_1.md)
 HOLD_TEMP = 125.0
 CYCLES = 4
