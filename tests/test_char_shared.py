@@ -9,7 +9,7 @@ leaves its error there, so every test that needs it fails too.
 
 CELLS: every built logic cell (irtick.cells.LOGIC_CELLS: input A, output Y, the
 arc A->Y); the timing gates run on each.  irt_rbias, which has no arc, has its
-own gates (test_rbias_char.py).
+own gates (test_char_static.py, over the cells of static.FAMILIES).
 DELAY_CELLS: the delay family; the bias-control claims, the second-bias
 Liberty and the comparison with kit cells are theirs (docs/irt_sati_1.md says
 why the sampler has none of these).  SAMPLER_CELLS: the sampler family.

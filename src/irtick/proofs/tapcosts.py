@@ -182,7 +182,7 @@ def section(kit_name: str = kit.KIT_NAME, lib_dir: Path = paths.LIB) -> str:
             "Area, clock load, input load and leakage of the tap against the kit tap, "
             "read from the committed LEF and Liberty of irt_tdctap_1 (BIAS 0.70 V) and the "
             "kit's LEF and Liberty of the same corner (`src/irtick/proofs/tapcosts.py`; "
-            "`tests/test_tapcosts.py` checks that these tables equal what the files give); "
+            "`tests/test_proof_tapcosts.py` checks that these tables equal what the files give); "
             f"the flop's CLK to Q at CLK slew {CLK_Q_SLEW_NS} ns and Q load {CLK_Q_LOAD_PF} pF, "
             f"its least CLK pulses at CLK slew {PULSE_SLEW_NS} ns:\n\n"
             + markdown(rows) + END)

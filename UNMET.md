@@ -29,9 +29,9 @@ release is cut while it holds a row.
 | switching energy of irt_tdctap_1 beside the kit tap | not simulated: docs/irt_tdctap_1.md compares area, clock and input load, leakage, CLK to Q and the least clock pulses with sg13g2_buf_1 + sg13g2_dfrbp_1, but no energy per clock cycle or per data edge |
 | power of irt_tdctap_1 in STA | its Liberty holds leakage by state but no internal power tables (CLK, A, Q switching), so OpenSTA counts no internal energy for it |
 | irt_tdctap_1 at CLK slews above 0.3294 ns | not characterised: CLK's max_transition is 0.3294 ns (docs/irt_tdctap_1.md, "Liberty"); in a trial on the hand-written schematic Q changed on a slow falling clock edge at 2.5074 ns and a 0.02 ns low pulse still stored at 0.6408 ns |
-| listed miss: irt_tdctap_1 min_pulse_width high at ss, a min written for the max (`test_pulse_width_written_is_the_greater_over_the_stored_value[high-ss]`, `test_high_pulse_width_at_the_wider_slew_is_the_greater_over_the_stored_value[ss]`, strict xfail) | the widths of the two stored values lie within 5% of each other at CLK slew 0.174 ns (10 ps apart) and 0.3294 ns (11 ps), so the independent re-simulation cannot tell the lesser from the greater there; at tt and for the low pulse it can |
+| listed miss: irt_tdctap_1 min_pulse_width high at ss, a min written for the max (`tests/test_char_seq.py::test_pulse_width_written_is_the_greater_over_the_stored_value[irt_tdctap_1-high-ss]`, `test_high_pulse_width_at_the_wider_slew_is_the_greater_over_the_stored_value[irt_tdctap_1-ss]`, strict xfail) | the widths of the two stored values lie within 5% of each other at CLK slew 0.174 ns (10 ps apart) and 0.3294 ns (11 ps), so the independent re-simulation cannot tell the lesser from the greater there; at tt and for the low pulse it can |
 | irt_tdctap_1 leakage of the dynamic states | written for the stated window (2 ns starting 3 ns after A's last edge, seqchar.py) only; in a trial on the hand-written schematic an independent deck that averaged 1 ns later after another clock sequence read state !A&!CLK&!Q 9% lower at tt, so in the flop's dynamic states the figure depends on when it is read; with the stated window the two agree within 5% |
-| irt_tdctap_1's longest clock phase in STA | the flop is dynamic: each clock phase may last at most 20 ns (docs/irt_tdctap_1.md, "Why a TSPC flop"; tested by simulation in `tests/test_tdctap_hold.py`), but Liberty carries no longest pulse width, so neither OpenSTA nor the block's STA checks it (the block's clock has 10 ns phases, docs/block.md) |
+| irt_tdctap_1's longest clock phase in STA | the flop is dynamic: each clock phase may last at most 20 ns (docs/irt_tdctap_1.md, "Why a TSPC flop"; tested by simulation in `tests/test_proof_dynhold.py`), but Liberty carries no longest pulse width, so neither OpenSTA nor the block's STA checks it (the block's clock has 10 ns phases, docs/block.md) |
 | irt_tdctap_1's own capacitance at Q | not written (Q carries `capacitance : 0` and no irt_intrinsic_capacitance; the CLK->Q tables include it) |
 | power of irt_dly_1, irt_dly_2 and irt_sati_1 in STA | their Liberty holds no internal power tables, so OpenSTA counts no internal energy for them; docs/compare.md reports the switching energy of the delay cells from simulation instead (irt_sati_1's is not reported) |
 | energy of the bias | docs/compare.md's energy figures leave out the BIAS source and the bias generator (irt_rbias's static power is in its own Liberty and docs/irt_rbias.md, not in docs/compare.md) |

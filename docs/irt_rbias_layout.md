@@ -75,7 +75,7 @@ for this cell.
   without combining device fingers.
 - ngspice operating point on that netlist (`irtick char irt_rbias`): BIAS
   0.6238 V and 42.6 uW at tt (1.2 V, 25 C), 0.5696 V and 27.3 uW at ss
-  (1.08 V, 125 C); the independent transient of `tests/test_rbias_char.py`
+  (1.08 V, 125 C); the independent transient of `tests/test_char_static.py`
   gives the same powers.
 
 ## In the block

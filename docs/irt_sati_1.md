@@ -22,7 +22,7 @@ bias arrives on the template's bias track.
 
 - Input stage MP1, MN1, MNB: the sampler itself.  These are the devices of
   irt_dly_1's first (starved) stage, device for device (MP1, MNI1, MNS1 of
-  `irt_dly_1.cdl`; `tests/test_sati.py` compares them).  irt_rbias holds
+  `irt_dly_1.cdl`; `tests/test_cell_structure.py` compares them).  irt_rbias holds
   a copy of this stage with its input tied to its output and drives BIAS so
   that the threshold sits at the swing midpoint, 5/9 of VDD.
 - Output stage MP2, MN2: one plain inverter that restores full CMOS levels
@@ -40,7 +40,7 @@ stage A -> X (NMOS: VSS | g BIAS | S1 | g A | X; PMOS: VDD | g A | X), then
 the plain stage X -> Y.  **6 sites, 2.88 x 3.78 um (10.8864 um2)**: the
 row needs 2.600 um with every diffusion break at Act.b and the side margins
 of the template's edge rule (`stages.packed_width`), so 6 sites is the least
-whole number that holds it (`stages.least_sites`; `tests/test_sati.py`
+whole number that holds it (`stages.least_sites`; `tests/test_cell_structure.py`
 draws the row into 5 sites and fails).  The spare 0.28 um lies in the
 diffusion break between the two stages.  The committed LEF is
 `lib/irt_sati_1.lef`; A is a Metal1 bar on the input contact (0.655 to 0.885

@@ -48,7 +48,7 @@ What it costs:
   clock); it is not a flop that holds Q while the clock is stopped.  The
   limit the library states is LONGEST_PHASE_NS of `src/irtick/proofs/dynhold.py`:
   **each clock phase at most 20 ns** (a clock of at least 25 MHz at 50 % duty).
-  `tests/test_tdctap_hold.py` simulates the extracted cell at tt, ss and ff,
+  `tests/test_proof_dynhold.py` simulates the extracted cell at tt, ss and ff,
   each at its supply and 125 C, with phases of 20 ns and the data input
   pulling against the stored bit, and fails unless Q holds; it also shows that
   phases of 200 ns at ff 1.32 V 125 C lose the bit.  Liberty carries no
@@ -66,7 +66,7 @@ What it costs:
   D, setup and hold are the Liberty's (hold on A is negative).
 
 <!-- costs:begin -->
-Area, clock load, input load and leakage of the tap against the kit tap, read from the committed LEF and Liberty of irt_tdctap_1 (BIAS 0.70 V) and the kit's LEF and Liberty of the same corner (`src/irtick/proofs/tapcosts.py`; `tests/test_tapcosts.py` checks that these tables equal what the files give); the flop's CLK to Q at CLK slew 0.0966 ns and Q load 0.0234 pF, its least CLK pulses at CLK slew 0.0186 ns:
+Area, clock load, input load and leakage of the tap against the kit tap, read from the committed LEF and Liberty of irt_tdctap_1 (BIAS 0.70 V) and the kit's LEF and Liberty of the same corner (`src/irtick/proofs/tapcosts.py`; `tests/test_proof_tapcosts.py` checks that these tables equal what the files give); the flop's CLK to Q at CLK slew 0.0966 ns and Q load 0.0234 pF, its least CLK pulses at CLK slew 0.0186 ns:
 
 | corner | | area (um2) | CLK load (fF) | A load (fF) | leakage (pW) |
 |---|---|---|---|---|---|

@@ -81,7 +81,9 @@ upper row lies over the CLK strip for 0.645 um.
 - `pytest -n 4 --dist loadgroup tests/test_drc.py tests/test_lvs.py
   tests/test_lef.py tests/test_edges.py tests/test_template.py
   tests/test_xor.py tests/test_pex.py tests/test_cli.py tests/test_tdctap.py`
-  (16:38 to 16:42 UTC): 242 passed.  For irt_tdctap_1 this ran:
+  (16:38 to 16:42 UTC): 242 passed.  (The files as they were on that day; the
+  tap's tests now sit in the tests of their kind: its planted patches in
+  `tests/test_lvs.py`, from `tests/cases/lvs/`.)  For irt_tdctap_1 this ran:
   - the kit's DRC (`run_drc.py --no_density`) on the lone cell, on its
     abutment array with kit cells, and on an array that also puts each other
     irtick cell (irt_dly_1, irt_dly_2, irt_rbias, irt_sati_1) left and right of
