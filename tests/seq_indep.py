@@ -21,13 +21,12 @@ The points (each the same at tt and ss):
 from __future__ import annotations
 
 import math
-import os
-import subprocess
 from pathlib import Path
 
+import indep_ngspice
 from irtick.char import seqchar
 from irtick.corners import CORNERS, NOMINAL_BIAS
-from irtick.kit import MissingInput, ngspice_dir
+from irtick.kit import MissingInput
 
 CELL = "irt_tdctap_1"
 AY_SLEW_NS = 2.5074
@@ -269,15 +268,7 @@ def parse(out: str) -> dict[str, float | None]:
 
 
 def run(deck: str, work: Path) -> dict[str, float | None]:
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text((ngspice_dir() / ".spiceinit").read_text() + "\nset num_threads=1\n")
-    (work / "indep.cir").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", "indep.cir"], cwd=work, env=dict(os.environ, PDK="ihp-sg13g2"),
-                          capture_output=True, text=True, timeout=900)
-    out = proc.stdout + proc.stderr
-    (work / "indep.log").write_text(out)
-    if proc.returncode != 0:
-        raise RuntimeError(f"independent ngspice run failed; see {work / 'indep.log'}")
+    out = indep_ngspice.run(deck, work, "indep")
     # the only errors allowed are crossings that a failing trial does not make
     for line in out.splitlines():
         if "rror" in line and "out of interval" not in line and "no such variable" not in line \

@@ -37,7 +37,9 @@ import pytest
 
 from irtick import cells, paths
 from irtick.corners import CORNERS, NOMINAL_BIAS
-from irtick.kit import MissingInput, ngspice_dir
+from irtick.kit import MissingInput
+
+import indep_ngspice
 
 CELLS = tuple(sorted(cells.LOGIC_CELLS))
 DELAY_CELLS = tuple(cells.of_family("dly"))
@@ -126,7 +128,7 @@ def regenerated_libs(bias: float = NOMINAL_BIAS, cell: str = CELL) -> dict[str, 
         cmd = [sys.executable, "-m", "irtick.cli", "char", "--corner", "tt,ss", cell, "--out", str(d)]
         if not nominal:
             cmd += ["--bias", f"{bias:g}"]
-        proc = subprocess.run(cmd, capture_output=True, text=True, timeout=900, cwd=REPO)
+        proc = subprocess.run(cmd, capture_output=True, text=True, cwd=REPO)
         if proc.returncode != 0:
             raise RuntimeError(f"irtick char exit {proc.returncode}: {proc.stderr[-2000:]}")
         return {c: str(d / Path(committed_lib(c, bias, cell)).name) for c in CORNER_NAMES}
@@ -232,17 +234,9 @@ def parse_indep(out: str, keys: list[str]) -> dict[str, float]:
 def run_indep(netlist: Path, corner: str, work: Path, bias: float = NOMINAL_BIAS,
               cell: str = CELL) -> dict[str, float]:
     """Figures at the re-simulated point, in Liberty units (ns, pF, pW)."""
-    work.mkdir(parents=True, exist_ok=True)
-    init = (ngspice_dir() / ".spiceinit").read_text() + "\nset num_threads=1\n"
-    (work / ".spiceinit").write_text(init)
     deck, keys = _indep_deck(netlist, corner, bias, cell)
-    (work / "indep.cir").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    proc = subprocess.run(["ngspice", "-b", "indep.cir"], cwd=work, env=env,
-                          capture_output=True, text=True, timeout=600)
-    out = proc.stdout + proc.stderr
-    (work / "indep.log").write_text(out)
-    if proc.returncode != 0 or "rror" in out:
+    out = indep_ngspice.run(deck, work, "indep")
+    if "rror" in out:
         raise RuntimeError(f"independent ngspice run failed; see {work / 'indep.log'}")
     r = parse_indep(out, keys)
     vdd = CORNERS[corner].vdd
@@ -293,12 +287,12 @@ def src_copy_with_patch(tmp: Path, patch: Path) -> Path:
     return patched_source(tmp, patch)
 
 
-def run_in_copy(src: Path, code: str, timeout: int = 600) -> str:
+def run_in_copy(src: Path, code: str) -> str:
     """Run Python `code` with the copied (patched) source tree first on the path."""
     env = dict(os.environ, PYTHONPATH=str(src))
     guard = (f"import irtick\nassert irtick.__file__.startswith({str(src)!r}), irtick.__file__\n")
     proc = subprocess.run([sys.executable, "-c", guard + code], env=env, capture_output=True,
-                          text=True, timeout=timeout, cwd=src.parent)
+                          text=True, cwd=src.parent)
     if proc.returncode != 0:
         raise RuntimeError(f"patched run failed: {proc.stderr[-3000:]}")
     return proc.stdout

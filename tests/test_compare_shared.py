@@ -16,15 +16,14 @@ Both are kept as JSON under build/test-char/<run id>/ (test_char_shared.shared).
 from __future__ import annotations
 
 import dataclasses
-import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from irtick.char import libcheck
 from irtick.corners import CORNERS, NOMINAL_BIAS
-from irtick.kit import MissingInput, kit_file, ngspice_dir
+from irtick.kit import MissingInput, kit_file
+import indep_ngspice
 from test_char_shared import extracted_netlist, shared
 
 SECOND_BIAS = 0.55
@@ -219,16 +218,9 @@ def parse(out: str, keys: list[str]) -> dict[str, float]:
 
 def run_corner(corner: str, irt_netlists: dict[str, Path], work: Path) -> dict[str, dict[str, float]]:
     """{key: figures in ns, pF, pW, fJ} at one corner."""
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text((ngspice_dir() / ".spiceinit").read_text()
-                                     + "\nset num_threads=1\n")
     text, info = deck(corner, irt_netlists)
-    (work / "plain.cir").write_text(text)
-    proc = subprocess.run(["ngspice", "-b", "plain.cir"], cwd=work, capture_output=True, text=True,
-                          timeout=600, env=dict(os.environ, PDK="ihp-sg13g2"))
-    out = proc.stdout + proc.stderr
-    (work / "plain.log").write_text(out)
-    if proc.returncode != 0 or re.search(r"^\s*(Error|Warning)\b", out, re.M | re.I):
+    out = indep_ngspice.run(text, work, "plain")
+    if re.search(r"^\s*(Error|Warning)\b", out, re.M | re.I):
         raise RuntimeError(f"plain ngspice run failed; see {work / 'plain.log'}")
     r = parse(out, info["keys"])
     vdd = CORNERS[corner].vdd

@@ -2,21 +2,19 @@
 in docs/irt_rbias.md, and the planted feedback swap (docs/irt_rbias.md)."""
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+import indep_ngspice
 from conftest import CASES, draw_with, patched_source
 from test_char_shared import shared
 
 from irtick import cells
-from irtick.char import sim
 from irtick.proofs import dcreport, dctest, loopstab
 from irtick.char.bench import Dut
 from irtick.corners import DC_POINTS, DC_REFERENCE, RES_SECTION
-from irtick.kit import MissingInput, ngspice_dir
+from irtick.kit import MissingInput
 from irtick.signoff import lvs, pex
 
 # No xdist group: the heavy report is made once per run by `shared` (file lock),
@@ -118,18 +116,13 @@ def test_garbled_netlist_fails_every_point(report, tmp_path):
 
 # --- independent re-simulation ----------------------------------------------------------
 # Decks written here, not by the product's bench code: their own stimulus (a
-# 50 ns supply ramp, a 4 us run), `.meas` cards, their own way of reaching the
-# sampler's first-stage output and their own runner.
+# 50 ns supply ramp, a 4 us run), their own measurements (`meas`), their own way
+# of reaching the sampler's first-stage output and the tests' own runner
+# (indep_ngspice, with its own count limit on each transient).
 
 def _ngspice(deck: str, work: Path) -> str:
-    work.mkdir(parents=True, exist_ok=True)
-    init = (ngspice_dir() / ".spiceinit").read_text() + "\nset num_threads=1\n"
-    (work / ".spiceinit").write_text(init)
-    (work / "deck.cir").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, capture_output=True, text=True,
-                          timeout=900, env={**os.environ, "PDK": "ihp-sg13g2"})
-    out = proc.stdout + proc.stderr
-    assert proc.returncode == 0 and not re.search(r"^\s*(Error|Warning)", out, re.M), out[-2000:]
+    out = indep_ngspice.run(deck, work)
+    assert not re.search(r"^\s*(Error|Warning)", out, re.M), out[-2000:]
     return out
 
 
@@ -190,8 +183,8 @@ def test_independent_loop_and_threshold(report, tmp_path, point):
                       f"VIN in 0 {point.vdd * 5 / 9}",
                       _inst(port, "S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"),
                       *_tracks(port, dctest.DC_TRACKS),
-                      ".tran 1n 4u", ".meas tran bset avg v(bn) from=3u to=4u",
-                      ".meas tran irb avg i(VSR) from=3u to=4u", ".end", ""])
+                      ".control", "tran 1n 4u", "meas tran bset avg v(bn) from=3u to=4u",
+                      "meas tran irb avg i(VSR) from=3u to=4u", ".endc", ".end", ""])
     out = _ngspice(deck, tmp_path / "loop")
     assert abs(_value(out, "bset") - row[1]) <= 0.5e-3
     assert abs(-_value(out, "irb") / row[5] - 1) <= 0.01
@@ -216,7 +209,7 @@ def test_independent_loop_and_threshold(report, tmp_path, point):
 
 def test_independent_start_up_at_the_slowest_point(report, tmp_path):
     """ss 1.08 V -40 C, one track, the same 100 ns supply ramp: the last crossing
-    of either edge of the 1% band and the peak of BIAS, by `.meas` cards, equal
+    of either edge of the 1% band and the peak of BIAS, by `meas` commands, equal
     the report's settle time within 2 ns and its overshoot within 0.2 points of
     a percent."""
     point = loopstab.STAB_POINTS[2]
@@ -229,10 +222,10 @@ def test_independent_start_up_at_the_slowest_point(report, tmp_path):
         f"VSUP sup 0 PWL(0 0 100n {point.vdd})",
         _inst(port, "R", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"), f"VIN in 0 {point.vdd * 5 / 9}",
         _inst(port, "S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"), *_tracks(port, 1),
-        ".tran 0.2n 3u 0 0.2n",
-        f".meas tran tup when v(bn)={final * 1.01} cross=last",
-        f".meas tran tlo when v(bn)={final * 0.99} cross=last",
-        ".meas tran peak max v(bn)", ".end", ""])
+        ".control", "tran 0.2n 3u 0 0.2n",
+        f"meas tran tup when v(bn)={final * 1.01} cross=last",
+        f"meas tran tlo when v(bn)={final * 0.99} cross=last",
+        "meas tran peak max v(bn)", ".endc", ".end", ""])
     out = _ngspice(deck, tmp_path / "startup")
     t_settle = max(_value(out, "tup"), _value(out, "tlo")) * 1e9
     assert abs(t_settle - settle) <= 2.0
@@ -332,8 +325,8 @@ def test_two_generators_in_parallel_settle_where_one_does(report, tmp_path, poin
         _inst(port, "R1", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"),
         _inst(port, "R2", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"), f"VIN in 0 {point.vdd * 5 / 9}",
         _inst(port, "S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"),
-        *_tracks(port, dctest.DC_TRACKS), ".tran 0.5n 3u 0 0.5n", ".meas tran bend find v(bn) at=3u",
-        ".meas tran bpp pp v(bn) from=2u to=3u", ".end", ""])
+        *_tracks(port, dctest.DC_TRACKS), ".control", "tran 0.5n 3u 0 0.5n",
+        "meas tran bend find v(bn) at=3u", "meas tran bpp pp v(bn) from=2u to=3u", ".endc", ".end", ""])
     out = _ngspice(deck, tmp_path / "two")
     assert _value(out, "bpp") <= dctest.SETTLE_PP_V
     assert abs(_value(out, "bend") - single) <= 1e-3

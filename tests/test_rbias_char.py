@@ -8,9 +8,7 @@ averaged over a late window, with its own runner.
 from __future__ import annotations
 
 import copy
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -19,8 +17,8 @@ from irtick import paths, template as T
 from irtick.cells import rbias
 from irtick.char import libcheck
 from irtick.corners import CORNERS, RES_SECTION
-from irtick.kit import ngspice_dir
 from irtick.views import liberty
+import indep_ngspice
 from test_char_shared import CORNER_NAMES, committed_lib, extracted_netlist, parse_tagged, regenerated_libs, shared
 
 CELL = "irt_rbias"
@@ -132,14 +130,8 @@ def _deck(netlist: Path, corner: str) -> str:
 
 
 def _run(netlist: Path, corner: str, work: Path) -> dict[str, float]:
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text((ngspice_dir() / ".spiceinit").read_text() + "\nset num_threads=1\n")
-    (work / "rb.cir").write_text(_deck(netlist, corner))
-    proc = subprocess.run(["ngspice", "-b", "rb.cir"], cwd=work, env=dict(os.environ, PDK="ihp-sg13g2"),
-                          capture_output=True, text=True, timeout=600)
-    out = proc.stdout + proc.stderr
-    (work / "rb.log").write_text(out)
-    if proc.returncode != 0 or "rror" in out:
+    out = indep_ngspice.run(_deck(netlist, corner), work, "rb")
+    if "rror" in out:
         raise RuntimeError(f"independent ngspice run failed; see {work / 'rb.log'}")
     r = parse_tagged(out, "RB", ["iavg", "b0", "b1"])
     return {"power_pw": r["iavg"] * CORNERS[corner].vdd * 1e12, "bias_v": (r["b0"], r["b1"])}

@@ -38,7 +38,6 @@ OR_SEED = 42                      # the detailed router's seed (the flow's only 
 NUM_CORES_ENV = "IRTICK_NUM_CORES"
 DEFAULT_NUM_CORES = 4
 FLOW_TARGET = "finish"
-FLOW_TIMEOUT_S = 1800
 LIB_CORNER = "tt"                 # the Liberty corner the flow times with (ADDITIONAL_TYP_LIBS)
 FLOW_VARIANT = "base"
 # Parasitics: the config sets neither SET_RC_TCL nor RCX_RULES, so the platform's
@@ -195,12 +194,12 @@ def run_orfs(work: Path, config: Path, cores: int) -> Path:
     env.pop("MAKEFLAGS", None)
     env.pop("MFLAGS", None)
     log = work / "flow.log"
+    # No limit in seconds: the flow ends by its own iteration counts (the detailed
+    # router stops after DETAILED_ROUTE_END_ITERATION iterations, 64 unless the
+    # config says otherwise; a route left with violations fails the router gate).
     with log.open("w") as fh:
-        try:
-            proc = subprocess.run(flow_command(config, work, cores), cwd=work, env=env,
-                                  stdout=fh, stderr=subprocess.STDOUT, timeout=FLOW_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise FlowFailed(f"flow timed out after {FLOW_TIMEOUT_S} s; see {log}") from None
+        proc = subprocess.run(flow_command(config, work, cores), cwd=work, env=env,
+                              stdout=fh, stderr=subprocess.STDOUT)
     if proc.returncode != 0:
         raise FlowFailed(f"flow exit {proc.returncode}; see {log}")
     gds = results_dir(work) / "6_final.gds"
@@ -229,7 +228,7 @@ def write_netlist(final_odb: Path, master_cdls: list[Path], out_dir: Path) -> tu
     script.write_text(CDL_TCL.format(odb=final_odb, masters=" ".join(map(str, master_cdls)),
                                      out=top_cdl))
     proc = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
     (out_dir / "write_cdl.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not top_cdl.is_file():
         raise FlowFailed(f"write_cdl failed (exit {proc.returncode}); see {out_dir / 'write_cdl.log'}")
@@ -373,8 +372,8 @@ class BlockResult:
 
 def _version(cmd: list[str]) -> str:
     try:
-        p = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired):
+        p = subprocess.run(cmd, capture_output=True, text=True)
+    except OSError:
         return "unknown"
     out = (p.stdout or p.stderr).strip().splitlines()
     return out[0].strip() if out else "unknown"

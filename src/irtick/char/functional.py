@@ -43,7 +43,6 @@ BEFORE_CLOCK_NS = 2.0
 # A sample above HIGH*VDD reads 1, below LOW*VDD reads 0, anything else is X.
 LOGIC_HIGH = 0.9
 LOGIC_LOW = 0.1
-TIMEOUT_S = 120
 
 
 class FunctionalMismatch(AssertionError):
@@ -164,11 +163,10 @@ def model_samples(model: Path, cell: str, work: Path, bits: str = SEQUENCE) -> l
     tb.write_text(testbench(cell, inputs, bits, outs=outputs(cell), clk=clock(cell)))
     exe = work / "tb.vvp"
     comp = subprocess.run([kit.tool("iverilog"), "-gspecify", "-o", str(exe), str(model), str(tb)],
-                          capture_output=True, text=True, timeout=TIMEOUT_S)
+                          capture_output=True, text=True)
     if comp.returncode != 0:
         raise kit.MissingInput(f"iverilog failed on {model}: {comp.stderr.strip()}")
-    run = subprocess.run([kit.tool("vvp"), "-n", str(exe)], capture_output=True, text=True,
-                         timeout=TIMEOUT_S)
+    run = subprocess.run([kit.tool("vvp"), "-n", str(exe)], capture_output=True, text=True)
     (work / "vvp.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise kit.MissingInput(f"vvp failed (exit {run.returncode}) on {exe}")

@@ -14,7 +14,6 @@ from ..views import liberty
 # times, whichever is larger.  Capacitance and leakage: 1%.
 REGEN_REL = 0.01
 REGEN_ABS_NS = 0.0005
-STA_TIMEOUT_S = 120
 # One arc re-simulated against its table entry (the specification's limit): 5%,
 # or 2 ps, whichever is larger.
 ARC_REL = 0.05
@@ -51,11 +50,8 @@ def sta_read(lib: Path, cell: str, arcs: bool = True, expect=()) -> str:
         script = Path(d) / "read.tcl"
         script.write_text(f"read_liberty {{{lib.resolve()}}}\n"
                           f"report_lib_cell {name[0]}/{cell}\n")
-        try:
-            proc = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
-                                  capture_output=True, text=True, timeout=STA_TIMEOUT_S, cwd=d)
-        except subprocess.TimeoutExpired as e:
-            raise LibertyCheckFailed(f"OpenSTA timed out on {lib}") from e
+        proc = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                              capture_output=True, text=True, cwd=d)
     out = proc.stdout + proc.stderr
     fails = sta_verdict(proc.returncode, out, cell, arcs, expect)
     if fails:

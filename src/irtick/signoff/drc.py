@@ -12,7 +12,6 @@ from .. import kit
 from ..kit import MissingInput
 from . import fresh_run_dir
 
-TIMEOUT_S = 1800
 # the maximal deck defines several hundred rule categories; fewer means a deck
 # that did not run in full (a disabled or broken rule table)
 MIN_CATEGORIES = 300
@@ -86,7 +85,7 @@ def run(gds: Path, top: str, run_dir: Path, extra_args: tuple[str, ...] = ()) ->
     run_dir = fresh_run_dir("DRC", (gds,), run_dir)
     cmd = [kit.kit_python(), str(kit.drc_script()), f"--path={gds}", f"--topcell={top}",
            f"--run_dir={run_dir}", "--no_density", "--mp=1", "--density_thr=1", *extra_args]
-    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S)
+    proc = subprocess.run(cmd, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (run_dir / "run_drc.out").write_text(log)
     reports = sorted(run_dir.glob("*_full.lyrdb"))

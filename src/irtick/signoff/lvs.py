@@ -15,7 +15,6 @@ from .. import kit
 from ..kit import MissingInput
 from . import fresh_run_dir
 
-TIMEOUT_S = 1800
 LOG_MATCH = "Congratulations! Netlists match."
 LOG_MISMATCH = "Netlists don't match"
 
@@ -92,7 +91,7 @@ def run(gds: Path, netlist: Path, top: str, run_dir: Path) -> LvsResult:
     run_dir = fresh_run_dir("LVS", (gds, netlist), run_dir)
     cmd = [kit.kit_python(), str(kit.lvs_script()), f"--layout={gds}", f"--netlist={netlist}",
            f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep"]
-    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S)
+    proc = subprocess.run(cmd, capture_output=True, text=True)
     (run_dir / "run_lvs.out").write_text(proc.stdout + proc.stderr)
     stem = Path(gds).stem
     log, db = run_dir / f"{stem}.log", run_dir / f"{stem}.lvsdb"

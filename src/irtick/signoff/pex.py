@@ -23,8 +23,6 @@ from pathlib import Path
 from ..kit import KIT_NAME, MissingInput
 from . import fresh_run_dir
 
-TIMEOUT_S = 600
-
 
 def _kpex() -> str:
     exe = Path(sys.executable).with_name("kpex")
@@ -45,7 +43,7 @@ def extract(gds: Path, cell: str, cdl: Path, out_dir: Path) -> Path:
     env = dict(os.environ, PDK=KIT_NAME)
     cmd = [_kpex(), "extract", "--pdk", KIT_NAME, "--gds", str(gds), "--cell", cell, "--2.5D",
            "--schematic", str(cdl), "--out-dir", str(out_dir)]
-    proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
+    proc = subprocess.run(cmd, env=env, capture_output=True, text=True)
     (out_dir / "kpex_stdout.log").write_text(proc.stdout + proc.stderr)
     nets = sorted(out_dir.glob(f"*/{cell}_k25d_pex_netlist.spice"))
     if proc.returncode != 0 or not nets:
