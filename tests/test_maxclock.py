@@ -1,9 +1,19 @@
 """The highest clock after extraction (docs/irt_tdctap_1.md, section written by
-`irtick maxclock`), at tt: the page's figures against a fresh run of the
-measure, and an independent deck written here (PWL sources, its own
-calibration of the phase from a waveform file, Q read from the waveform file)
-that re-simulates each tap one period just above its reported shortest
-passing period (must pass) and one just below (must fail)."""
+`irtick maxclock`), checked at its boundary without repeating the search:
+
+- each row of the page (tap x bias point) at tt and ss: one product trial
+  (irtick.proofs.maxclock.check_boundary, the phase calibrated as the search
+  calibrates it) at the reported shortest passing period must pass, one at
+  the reported first failing period must fail, the two at most
+  maxclock.RESOLUTION_PS apart;
+- one row moved by its own gap to either side must fail that check;
+- an independent deck written here (PWL sources, its own calibration of the
+  phase from a waveform file, Q read from the waveform file) re-simulates each
+  tap at tt one period just above its reported shortest passing period (must
+  pass) and one just below its first failing one (must fail).
+
+The taps are extracted once per pytest run (test_char_shared.shared); the
+full search runs only in `irtick maxclock`."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -15,22 +25,34 @@ from irtick.char import bench, sim
 from irtick.proofs import maxreport
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.signoff import pex
+from test_char_shared import extracted_netlist, shared
 
 pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("maxclock")]
 
-CORNER = CORNERS["tt"]
-# The page's periods must equal a fresh run's within one bisection step: the
-# extraction is written in one fixed form and each trial is one deterministic
-# ngspice session, so a larger difference means the page is stale.
-SPREAD_PS = (mc.HI_PS - mc.LO_PS) / 2 ** mc.STEPS
+CORNER = CORNERS["tt"]                 # of the independent deck
+CHECK_CORNERS = ("tt", "ss")           # of the boundary check
 # The independent deck runs this far above the shortest passing period and
 # below the first failing one.
 MARGIN_PS = 2.0
+# The row moved to either side by its gap (the cheapest: the shortest periods).
+MOVED = (mc.OUR_CELL, "vdd", "tt")
+SIDES = ("down", "up")
+
+
+def _kit_netlists(d: Path) -> list[str]:
+    tap, _lvs = mc.extract_kit(d)
+    return [str(p) for p in tap.includes]
 
 
 @pytest.fixture(scope="module")
-def fresh(tmp_path_factory) -> maxreport.Report:
-    return maxreport.collect(tmp_path_factory.mktemp("maxclock"), corner_names=("tt",))
+def taps() -> dict[str, mc.Tap]:
+    """Both taps, extracted once per pytest run: irt_tdctap_1 as `irtick char`
+    extracts it (shared with the char tests), the kit's two cells as
+    `irtick maxclock` extracts them (with their kit LVS)."""
+    ours = mc.our_tap(extracted_netlist(mc.OUR_CELL))
+    buf, flop = shared("maxclock-kit-tap", _kit_netlists)
+    kit = mc.kit_tap(Path(buf), Path(flop))
+    return {ours.name: ours, kit.name: kit}
 
 
 @pytest.fixture(scope="module")
@@ -38,16 +60,50 @@ def page() -> dict:
     return maxreport.doc_periods(maxreport.DOC.read_text())
 
 
+def moved(row: mc.Row, side: str) -> mc.Row:
+    """The row with both periods moved by its gap: down puts the shortest
+    passing period on the first failing one, up the first failing on the
+    shortest passing."""
+    gap = row.shortest_ps - row.first_fail_ps
+    d = -gap if side == "down" else gap
+    return mc.Row(row.tap, row.bias_point, row.corner, row.shortest_ps + d, row.first_fail_ps + d)
+
+
+@pytest.fixture(scope="module")
+def boundary(taps, tmp_path_factory) -> dict:
+    """check_boundary on every row of the page at CHECK_CORNERS and on the
+    moved row, in one call (calibrations and trials side by side)."""
+    rows = maxreport.page_rows(maxreport.DOC.read_text(), CHECK_CORNERS)
+    base = next(r for r in rows if (r.tap, r.bias_point, r.corner) == MOVED)
+    extra = [moved(base, s) for s in SIDES]
+    found = mc.check_boundary(list(taps.values()), rows + extra, tmp_path_factory.mktemp("maxclock"))
+    out = {(r.corner, maxreport.label(r.tap, r.bias_point)): b for r, b in zip(rows, found)}
+    out.update({s: b for s, b in zip(SIDES, found[len(rows):])})
+    return out
+
+
 ROWS = [pytest.param(r, id=r[2]) for r in maxreport.ROWS]
 
 
 @pytest.mark.parametrize("row", ROWS)
-def test_page_equals_a_fresh_run(fresh, page, row):
-    tap, point, name = row
-    m = fresh.get(tap, "tt", point)
-    best, worst = page[("tt", name)]
-    assert abs(best - m.shortest_ps) <= SPREAD_PS, (name, best, m.shortest_ps)
-    assert abs(worst - m.first_fail_ps) <= SPREAD_PS, (name, worst, m.first_fail_ps)
+@pytest.mark.parametrize("corner", CHECK_CORNERS)
+def test_page_holds_at_its_boundary(boundary, corner, row):
+    b = boundary[(corner, row[2])]
+    assert b.at_pass.passed, (corner, row[2], b.row.shortest_ps, str(b.at_pass.failure))
+    assert not b.at_fail.passed, (corner, row[2], b.row.first_fail_ps)
+    assert b.problems() == []
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_row_moved_by_its_gap_fails_the_check(boundary, side):
+    """Just past the boundary on each side: moved down, the reported shortest
+    passing period is the one that fails; moved up, the first failing one passes."""
+    b = boundary[side]
+    assert len(b.problems()) == 1, b.problems()
+    if side == "down":
+        assert not b.at_pass.passed and not b.at_fail.passed
+    else:
+        assert b.at_pass.passed and b.at_fail.passed
 
 
 # --------------------------------------------------------------------------- independent deck
@@ -170,10 +226,9 @@ def independent_pass(reads: list[float] | None) -> bool:
 
 @pytest.mark.parametrize("row", ROWS)
 @pytest.mark.parametrize("side", ["above", "below"])
-def test_independent_deck_resimulates_the_page(fresh, page, row, side, tmp_path):
+def test_independent_deck_resimulates_the_page(taps, page, row, side, tmp_path):
     tap, point, name = row
     best, worst = page[("tt", name)]
-    taps = {t.name: t for t in fresh.taps}
     period = best + MARGIN_PS if side == "above" else worst - MARGIN_PS
     bias = CORNER.vdd if point == "vdd" else NOMINAL_BIAS
     ok = independent_pass(independent_reads(taps[tap], period, tmp_path, bias))

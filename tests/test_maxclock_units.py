@@ -74,40 +74,227 @@ def test_expected_bits_toggle_every_cycle():
     assert all(a != b for a, b in zip(bits, bits[1:]))
 
 
-# --------------------------------------------------------------------------- bisection
+# --------------------------------------------------------------------------- search
 BOUNDARY = 300.3   # not the midpoint of any step, so a swap of the two ends shows
+LO, HI = 100.0, 400.0
 
 
-def test_bisection_returns_the_boundary_in_a_fixed_count():
-    calls = []
+def counting(boundary: float):
+    """A made-up pass/fail function (passes from `boundary` up) and its calls."""
+    calls: list[float] = []
 
-    def passes(p):
+    def passes(p: float) -> bool:
         calls.append(p)
-        return p >= BOUNDARY
+        return p >= boundary
 
-    best, worst = mc.bisect(passes)
-    step = (mc.HI_PS - mc.LO_PS) / 2 ** mc.STEPS
-    assert len(calls) == mc.STEPS + 2
-    assert calls[:2] == [mc.LO_PS, mc.HI_PS]
+    return passes, calls
+
+
+def test_bisection_keeps_failing_lo_and_passing_hi_in_a_fixed_count():
+    passes, calls = counting(BOUNDARY)
+    best, worst = mc.bisect(passes, LO, HI)
+    assert len(calls) == mc.STEPS
     assert worst < BOUNDARY <= best
-    assert best - worst == pytest.approx(step)
+    assert best - worst == pytest.approx((HI - LO) / 2 ** mc.STEPS)
 
 
-@pytest.mark.parametrize("boundary", [60.0, 1500.7])
-def test_bisection_follows_the_boundary(boundary):
-    best, worst = mc.bisect(lambda p: p >= boundary)
-    assert worst < boundary <= best
+@pytest.mark.parametrize("boundary", [LO + 0.01, 250.0, BOUNDARY, HI - 0.01])
+def test_search_step_count_is_fixed(boundary):
+    """Both ends tried, then STEPS halvings, wherever the boundary lies."""
+    passes, calls = counting(boundary)
+    s = mc.search(passes, LO, HI)
+    assert calls[:2] == [LO, HI]
+    assert len(calls) == 2 + mc.STEPS
+    assert s.moves == 0 and s.bracket == (LO, HI) and s.start == (LO, HI)
+    assert s.first_fail_ps < boundary <= s.shortest_ps
+    assert s.ends[1] < boundary <= s.ends[0]
 
 
-def test_bisection_refuses_swapped_bounds():
+def test_search_reports_passing_end_rounded_up_and_failing_end_down():
+    passes, _calls = counting(BOUNDARY)
+    s = mc.search(passes, LO, HI)
+    best, worst = s.ends
+    assert s.shortest_ps == pytest.approx(mc.round_up(best)) and s.shortest_ps >= best
+    assert s.first_fail_ps == pytest.approx(mc.round_down(worst)) and s.first_fail_ps <= worst
+    assert 0 < s.shortest_ps - s.first_fail_ps <= mc.RESOLUTION_PS
+
+
+@pytest.mark.parametrize("x,up,down", [(145.8371, 145.84, 145.83), (145.8321, 145.84, 145.83),
+                                       (146.0, 146.0, 146.0), (146.0000000001, 146.0, 146.0)])
+def test_rounding_to_the_grid(x, up, down):
+    assert mc.round_up(x) == up and mc.round_down(x) == down
+
+
+@pytest.mark.parametrize("boundary,moves,bracket", [
+    (LO / 2 + 1, 1, (LO / 2, LO)),               # lo passes: [lo / 2, lo]
+    (LO / 4 + 1, 2, (LO / 4, LO / 2)),           # twice
+    (HI + 1, 1, (HI, 2 * HI)),                   # hi fails: [hi, 2 hi]
+    (2 * HI + 1, 2, (2 * HI, 4 * HI)),           # twice
+])
+def test_bracket_moves_until_it_brackets(boundary, moves, bracket):
+    passes, calls = counting(boundary)
+    s = mc.search(passes, LO, HI)
+    assert (s.moves, s.bracket, s.start) == (moves, bracket, (LO, HI))
+    assert len(calls) == 2 + moves + mc.STEPS
+    assert s.first_fail_ps < boundary <= s.shortest_ps
+
+
+@pytest.mark.parametrize("boundary", [LO / 4 - 1, 4 * HI + 1])
+def test_bracket_that_never_brackets_fails(boundary):
+    """One move more than WIDENINGS would be needed: the search fails after
+    trying both ends and WIDENINGS moves, with no halving."""
+    passes, calls = counting(boundary)
     with pytest.raises(mc.NoBoundary):
-        mc.bisect(lambda p: p >= BOUNDARY, lo=mc.HI_PS, hi=mc.LO_PS)
+        mc.search(passes, LO, HI)
+    assert len(calls) == 2 + mc.WIDENINGS
 
 
-@pytest.mark.parametrize("passes", [lambda p: True, lambda p: False, lambda p: p < BOUNDARY])
-def test_bisection_without_a_bracketed_boundary_fails(passes):
+@pytest.mark.parametrize("passes", [lambda p: p < BOUNDARY, lambda p: abs(p - LO) < 1e-9])
+def test_passing_lo_with_failing_hi_fails_at_once(passes):
     with pytest.raises(mc.NoBoundary):
-        mc.bisect(passes)
+        mc.search(passes, LO, HI)
+
+
+@pytest.mark.parametrize("lo,hi", [(HI, LO), (LO, LO), (0.0, HI), (-LO, HI)])
+def test_bracket_refuses_swapped_or_empty_bounds(lo, hi):
+    passes, calls = counting(BOUNDARY)
+    with pytest.raises(mc.NoBoundary):
+        mc.search(passes, lo, hi)
+    assert calls == []
+
+
+def test_resolution_just_inside_passes_and_just_past_fails():
+    """A bracket whose halvings leave the failing end on the grid 0.99 ps below
+    the passing one is reported; at 1.01 ps the search fails (TooCoarse)."""
+    for step, ok in ((0.99, True), (1.01, False)):
+        lo, hi = 100.0, 100.0 + step * 2 ** mc.STEPS
+        boundary = lo + step * 1000 + step / 2          # between two trial periods
+        passes, _calls = counting(boundary)
+        if ok:
+            s = mc.search(passes, lo, hi)
+            assert s.shortest_ps - s.first_fail_ps == pytest.approx(step)
+        else:
+            with pytest.raises(mc.TooCoarse):
+                mc.search(passes, lo, hi)
+
+
+@pytest.mark.parametrize("high,low", [(0.066875, 0.0353125), (0.0353125, 0.066875)])
+def test_bracket_from_the_longer_least_pulse(high, low):
+    """Twice the longer pulse, both orders of unequal pulses; the upper bound
+    MULTIPLE times it."""
+    lo, hi = mc.start_from_pulses(high, low)
+    assert lo == pytest.approx(133.75)
+    assert hi == pytest.approx(mc.MULTIPLE * 133.75)
+
+
+@pytest.mark.parametrize("high,low", [(0.0, 0.05), (0.05, -0.01)])
+def test_bracket_from_a_missing_pulse_fails(high, low):
+    with pytest.raises(mc.MaxclockFailed):
+        mc.start_from_pulses(high, low)
+
+
+def _page_rows() -> list[mc.Row]:
+    return maxreport.page_rows(maxreport.DOC.read_text())
+
+
+@pytest.mark.parametrize("row", _page_rows(), ids=lambda r: f"{r.corner}-{r.tap}-{r.bias_point}")
+def test_liberty_bracket_holds_the_page_figures(row):
+    """The bracket the search starts from (committed Liberty, kit Liberty)
+    holds each row of the page without moving: below its first failing period,
+    above its shortest passing one."""
+    lo, hi = mc.liberty_bracket(row.tap, row.corner)
+    assert lo < row.first_fail_ps < row.shortest_ps <= hi
+
+
+@pytest.mark.parametrize("tap,corner", [("kit", "nokit"), (mc.OUR_CELL, "nokit"), ("nokit", "tt")])
+def test_liberty_bracket_without_its_liberty_fails(tap, corner):
+    with pytest.raises(mc.MaxclockFailed):
+        mc.liberty_bracket(tap, corner)
+
+
+# --------------------------------------------------------------------------- boundary check
+@pytest.mark.parametrize("best,worst,ok", [
+    (146.0, 145.0, True),                          # 1 ps: the limit
+    (146.0, 145.99, True),
+    (146.0, 144.99, False),                        # just past 1 ps
+    (146.0, 146.0, False),                         # no gap
+    (145.0, 146.0, False),                         # swapped
+])
+def test_gap_of_the_reported_periods(best, worst, ok):
+    assert (mc.gap_problem(best, worst) is None) == ok
+
+
+def _trial(period: float, passed: bool) -> mc.Trial:
+    return mc.Trial(period, None if passed else mc.Failure(1, "not settled", 0.2), [])
+
+
+@pytest.mark.parametrize("pass_ok,fail_ok,n", [(True, True, 0), (False, True, 1), (True, False, 1),
+                                               (False, False, 2)])
+def test_boundary_problems(pass_ok, fail_ok, n):
+    """A row holds when its shortest passing period passes and its first
+    failing one fails; each of the two that does not is a problem."""
+    row = mc.Row(mc.OUR_CELL, "vdd", "tt", 146.0, 145.0)
+    b = mc.Boundary(row, mc.Phase(98.0, 70.0), _trial(146.0, pass_ok), _trial(145.0, not fail_ok))
+    got = b.problems()
+    assert len(got) == n, got
+    if not pass_ok:
+        assert any("shortest passing period 146" in p for p in got)
+    if not fail_ok:
+        assert any("first failing period 145" in p for p in got)
+
+
+def test_boundary_with_swapped_periods_fails_on_the_gap_alone():
+    row = mc.Row("kit", None, "tt", 318.0, 319.0)
+    b = mc.Boundary(row, mc.Phase(58.0, 63.0), _trial(318.0, True), _trial(319.0, False))
+    assert len(b.problems()) == 1
+
+
+def test_boundary_check_refuses_a_row_without_its_tap(tmp_path):
+    with pytest.raises(mc.MaxclockFailed):
+        mc.check_boundary([], [mc.Row("kit", None, "tt", 319.0, 318.0)], tmp_path)
+
+
+def test_boundary_check_refuses_an_unknown_corner(tmp_path):
+    tap = mc.Tap("kit", (Path("/dev/null"),), ("Xt A CLK Q Y VDD VSS x",))
+    with pytest.raises(mc.MaxclockFailed):
+        mc.check_boundary([tap], [mc.Row("kit", None, "nokit", 319.0, 318.0)], tmp_path)
+
+
+def test_page_rows_are_every_row_at_each_corner():
+    rows = _page_rows()
+    assert [(r.corner, r.tap, r.bias_point) for r in rows] == [
+        (c, tap, point) for c in ("tt", "ss") for tap, point, _ in maxreport.ROWS]
+
+
+def _section(rows: list[str]) -> str:
+    head = ("| corner | tap | shortest passing T (ps) | first failing T (ps) | a | b | c | d |\n"
+            "|---|---|---|---|---|---|---|---|\n")
+    return f"{maxreport.BEGIN}\n{head}" + "".join(r + "\n" for r in rows) + f"{maxreport.END}\n"
+
+
+def _page_lines() -> list[str]:
+    body = maxreport.DOC.read_text().split(maxreport.BEGIN)[1].split(maxreport.END)[0]
+    return [ln for ln in body.splitlines() if ln.startswith("| tt ") or ln.startswith("| ss ")]
+
+
+def test_page_rows_of_the_committed_lines():
+    assert len(maxreport.page_rows(_section(_page_lines()))) == 6
+
+
+@pytest.mark.parametrize("damage", ["drop", "garble", "twice", "no section"])
+def test_page_rows_of_a_damaged_section_fail(damage):
+    lines = _page_lines()
+    if damage == "drop":
+        lines = lines[1:]
+    elif damage == "garble":
+        f = lines[0].split("|")
+        f[3] = " 1x6 "
+        lines[0] = "|".join(f)
+    elif damage == "twice":
+        lines = lines + lines[:1]
+    text = _section(lines) if damage != "no section" else "# no section\n"
+    with pytest.raises(mc.MaxclockFailed):
+        maxreport.page_rows(text)
 
 
 # --------------------------------------------------------------------------- deck
@@ -290,3 +477,32 @@ def test_limit_takes_the_longest_stage_least_slack_longest_clk_q(tmp_path, stage
     assert lim.stage_ps == pytest.approx(70, abs=1.5)
     assert lim.slack_ps == pytest.approx(period / 2 - 70, abs=1.5)
     assert lim.clk_q_ps == pytest.approx(120, abs=1.5)
+
+
+# --------------------------------------------------------------------------- page written and read back
+def test_page_written_by_markdown_reads_back_exactly():
+    """Periods of a search (on the ROUND_PS grid, unequal rows) come back from
+    the written section as they were; the section states the search rule and
+    how the page is checked."""
+    ms = []
+    for c, shift in (("tt", 0.0), ("ss", 100.0)):
+        for k, (tap, point, _name) in enumerate(maxreport.ROWS):
+            best = round(145.84 + shift + 37.5 * k, 2)
+            s = mc.Search((133.75, 535.0), (133.75, 535.0), 0, (best - 0.001, best - 0.091),
+                          best, round(best - 0.09, 2))
+            ms.append(mc.Measure(tap, c, point, s.shortest_ps, s.first_fail_ps,
+                                 mc.Failure(1, "not settled", 0.2), searched=s))
+    text = maxreport.markdown(maxreport.Report(ms, {}, {}, "made-up"))
+    rows = maxreport.page_rows(text)
+    assert [(r.shortest_ps, r.first_fail_ps) for r in rows] == [(m.shortest_ps, m.first_fail_ps) for m in ms]
+    assert maxreport.search_text() in text and maxreport.CHECK_TEXT in text
+    assert "[133.75, 535]" in text
+
+
+@pytest.mark.parametrize("ps,ok", [(145.84, True), (146.0, True), (145.845, False)])
+def test_period_is_written_only_on_the_grid(ps, ok):
+    if ok:
+        assert float(maxreport.period(ps)) == ps
+    else:
+        with pytest.raises(mc.MaxclockFailed):
+            maxreport.period(ps)

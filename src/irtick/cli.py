@@ -60,6 +60,9 @@ def main(argv: list[str] | None = None) -> int:
     m.add_argument("--tap-netlist", type=Path, default=None,
                    help="use this netlist of irt_tdctap_1 instead of extracting it (never "
                         "written into the doc)")
+    m.add_argument("--check", action="store_true",
+                   help="only the boundary check of the page's figures (no search; the doc "
+                        "is not written): exit 1 when a row does not hold")
     k = sub.add_parser("block", help="place and route the test block with OpenROAD")
     k.add_argument("--out", type=Path, default=paths.BUILD / "block")
     args = ap.parse_args(argv)
@@ -94,6 +97,21 @@ def main(argv: list[str] | None = None) -> int:
             from .proofs import maxreport
             from .kit import MissingInput
             names = [c.name for c in corners.parse(args.corner)]
+            if args.check:
+                try:
+                    found = maxreport.check(args.out, names, args.tap_netlist)
+                except MissingInput as e:
+                    print(f"irtick maxclock: {e}", file=sys.stderr)
+                    return 1
+                bad = [p for b in found for p in b.problems()]
+                for b in found:
+                    r = b.row
+                    print(f"{r.corner} {maxreport.label(r.tap, r.bias_point)}: "
+                          f"{r.shortest_ps:g} ps {'passes' if b.at_pass.passed else 'FAILS'}, "
+                          f"{r.first_fail_ps:g} ps {'passes' if b.at_fail.passed else 'fails'}")
+                for p in bad:
+                    print(f"irtick maxclock: {p}", file=sys.stderr)
+                return 1 if bad else 0
             try:
                 rep = maxreport.collect(args.out, args.tap_netlist, names)
             except MissingInput as e:

@@ -3,6 +3,14 @@ still samples correctly, found by a bisection on ngspice runs of its extracted
 netlist.  The same measure for irt_tdctap_1 and for a tap of the kit's cells
 (sg13g2_buf_1 driving sg13g2_dfrbp_1's D, RESET_B tied high).
 
+The proof has two shapes:
+- `measure` / `measure_all`: the full search, run by `irtick maxclock`, which
+  writes the report section (irtick.proofs.maxreport);
+- `check_boundary`: for each row of the report (a tap at a bias point and a
+  corner), one trial at the reported shortest passing period must pass and one
+  at the reported first failing period must fail, each with the phase
+  calibrated as the search calibrates it; the tests call it.
+
 The phase: each bit is centred on its CLK rising edge at the tap's output Y
 (the stage's output: the kit flop's D itself; in irt_tdctap_1 the sibling of
 the flop's D, both driven from N1 by the same inverter).  A's edges are placed
@@ -31,16 +39,36 @@ One trial at period T (one ngspice session, `deck`):
 `verdict` passes a trial when every read lies within SETTLE_BAND * VDD of the
 expected rail.  A read on the wrong side of VDD/2 is a wrong bit; one on the
 right side but outside the band is a Q that did not settle in the cycle.
+
+The search (`search`), a fixed count of trials:
+1. The bracket starts from the Liberty (`liberty_bracket`): the lower bound is
+   twice the longer of the flop's least CLK high and low pulses
+   (min_pulse_width at CLK slew PULSE_SLEW_NS; irt_tdctap_1's committed
+   Liberty at the nominal bias, sg13g2_dfrbp_1's in the kit's Liberty of the
+   corner): with a 50% duty, a shorter period gives one clock phase less than
+   the Liberty allows.  The upper bound is MULTIPLE times the lower one.
+2. The lower bound must fail and the upper one pass (each is tried).  If not,
+   the bracket moves, at most WIDENINGS times in all: a passing lower bound
+   becomes the upper bound over half of it; a failing upper bound becomes the
+   lower bound under twice it.  A bracket still not found fails (NoBoundary).
+3. STEPS halvings of the bracket.  Its passing end is rounded up and its
+   failing end down to ROUND_PS; those are the reported figures, at most
+   RESOLUTION_PS apart (else TooCoarse), and `measure` runs each again: the
+   one must pass and the other fail.
+The widest bracket the rule reaches is 8 times the lower bound (two doublings
+of the upper one); at STEPS halvings that keeps the figures within
+RESOLUTION_PS for lower bounds up to about 500 ps.  The search assumes one
+boundary in the bracket.
 """
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from .. import kit
-from ..corners import NOMINAL_BIAS, Corner
+from .. import kit, parallel
+from ..corners import CORNERS, NOMINAL_BIAS, Corner
 from ..signoff import lvs, pex
 from ..char import bench, sim
 
@@ -49,19 +77,20 @@ CYCLES = 96                  # sampled clock edges a trial
 RAMP_PS = 20.0               # 0-100% edge of CLK and of A (20-80%: 12 ps)
 Q_LOAD_FF = 5.0              # on Q, and on the second tap's Q and Y
 SETTLE_BAND = 0.10           # a read within this fraction of VDD of its rail
-# Bisection: bounds and step count (resolution (HI - LO) / 2**STEPS = 1 ps).
-# The upper bound lies above every period seen to pass in trial runs on both
-# taps at ss (about 1 ns); the lower one below two edge ramps plus a gate delay.
-LO_PS = 50.0
-HI_PS = 2098.0
-STEPS = 11
 TMAX_PS = 2.0
 # Calibration of the phase: A toggles with this period (edges 2 ns apart), and
 # the A-to-Y delays of its CAL_EDGE-th rising and falling edges are taken.
 CAL_PERIOD_PS = 4000.0
 CAL_CYCLES = 4
 CAL_EDGE = 2
-WORKERS = 3                  # ngspice sessions at once
+# The search (module docstring): the bracket from the Liberty, how far it may
+# move, the fixed count of halvings, and the figures' grid and resolution.
+PULSE_SLEW_NS = 0.0186       # CLK slew of the least pulses read (both Liberty files have it)
+MULTIPLE = 4.0               # upper bound over lower bound
+WIDENINGS = 2                # moves of the bracket at most
+STEPS = 12                   # halvings
+ROUND_PS = 0.01              # the reported periods: passing end up, failing end down to this
+RESOLUTION_PS = 1.0          # the reported periods at most this far apart
 # The bias points of irt_tdctap_1's measure: the nominal bias of its Liberty,
 # and BIAS tied to VDD, where the starved stage is at its fastest (the highest
 # toggle rate the tap reaches).  The kit tap has no BIAS (its points: None).
@@ -77,7 +106,8 @@ TAP_PORTS = ("A", "CLK", "BIAS", "Q", "Y", "VDD", "VSS")
 
 
 class MaxclockFailed(kit.MissingInput):
-    """The measure could not be made (bounds not bracketing, missing input)."""
+    """The measure could not be made or does not hold (bounds not bracketing,
+    figures too far apart or not confirmed, missing input)."""
 
 
 # --------------------------------------------------------------------------- taps
@@ -297,21 +327,96 @@ def verdict(volts: list[float], vdd: float) -> Failure | None:
     return None
 
 
-# --------------------------------------------------------------------------- bisection
+# --------------------------------------------------------------------------- the search
 class NoBoundary(MaxclockFailed):
-    """The bounds do not bracket a pass/fail boundary."""
+    """The bounds do not bracket a pass/fail boundary, even after moving."""
 
 
-def bisect(passes: Callable[[float], bool], lo: float = LO_PS, hi: float = HI_PS,
+class TooCoarse(MaxclockFailed):
+    """The reported periods lie further apart than RESOLUTION_PS."""
+
+
+def start_from_pulses(high_ns: float, low_ns: float, multiple: float = MULTIPLE) -> tuple[float, float]:
+    """The starting bracket (ps) from a flop's least CLK high and low pulses
+    (ns): twice the longer of the two, rounded down to ROUND_PS, and `multiple`
+    times that."""
+    if not (high_ns > 0 and low_ns > 0):
+        raise MaxclockFailed(f"least CLK pulses {high_ns} / {low_ns} ns: both must be positive")
+    lo = round_down(2 * max(high_ns, low_ns) * 1e3)
+    return lo, round_up(multiple * lo)
+
+
+def liberty_bracket(tap_name: str, corner_name: str) -> tuple[float, float]:
+    """The starting bracket of a tap at a corner, from the least CLK pulses of
+    its flop in the Liberty (irt_tdctap_1's committed file at the nominal bias;
+    sg13g2_dfrbp_1's in the kit's file of the corner) at CLK slew PULSE_SLEW_NS."""
+    from . import tapcosts
+    try:
+        if tap_name == OUR_CELL:
+            pulses = tapcosts.ours(corner_name).pulse_ns
+        elif tap_name == "kit":
+            pulses = tapcosts.kit_tap(corner_name).pulse_ns
+        else:
+            raise MaxclockFailed(f"no Liberty for a tap named {tap_name!r}")
+    except KeyError as e:
+        raise MaxclockFailed(f"no Liberty of {tap_name} at corner {corner_name!r}: {e}") from e
+    if tapcosts.PULSE_SLEW_NS != PULSE_SLEW_NS:
+        raise MaxclockFailed(f"least pulses read at CLK slew {tapcosts.PULSE_SLEW_NS} ns, "
+                             f"{PULSE_SLEW_NS} ns expected")
+    return start_from_pulses(*pulses)
+
+
+def round_up(ps: float) -> float:
+    """Up to the ROUND_PS grid (a value on the grid, give or take float error, stays)."""
+    return round(math.ceil(ps / ROUND_PS - 1e-6) * ROUND_PS, 6)
+
+
+def round_down(ps: float) -> float:
+    return round(math.floor(ps / ROUND_PS + 1e-6) * ROUND_PS, 6)
+
+
+def gap_problem(shortest_ps: float, first_fail_ps: float) -> str | None:
+    """Reported periods must have the passing one above the failing one by at
+    most RESOLUTION_PS."""
+    gap = shortest_ps - first_fail_ps
+    if not gap > 0:
+        return (f"shortest passing period {shortest_ps:g} ps not above the first failing "
+                f"one {first_fail_ps:g} ps")
+    if gap > RESOLUTION_PS + 1e-9:
+        return (f"shortest passing {shortest_ps:g} ps and first failing {first_fail_ps:g} ps "
+                f"are {gap:g} ps apart, more than {RESOLUTION_PS:g} ps")
+    return None
+
+
+def bracket(passes: Callable[[float], bool], lo: float, hi: float,
+            widenings: int = WIDENINGS) -> tuple[float, float, int]:
+    """(failing lo, passing hi, moves made): both ends are tried; a passing lo
+    becomes hi over lo / 2, a failing hi becomes lo under 2 * hi, at most
+    `widenings` moves in all."""
+    if not 0 < lo < hi:
+        raise NoBoundary(f"lower bound {lo} ps not above 0 and below the upper bound {hi} ps")
+    lo_passes, hi_passes = passes(lo), passes(hi)
+    if lo_passes and not hi_passes:
+        raise NoBoundary(f"passes at the lower bound {lo} ps and fails at the upper one {hi} ps")
+    moves = 0
+    while lo_passes or not hi_passes:
+        if moves == widenings:
+            side = f"passes at the lower bound {lo} ps" if lo_passes else f"fails at the upper bound {hi} ps"
+            raise NoBoundary(f"{side} after {moves} moves of the bracket")
+        moves += 1
+        if lo_passes:
+            lo, hi = lo / 2, lo
+            lo_passes = passes(lo)
+        else:
+            lo, hi = hi, hi * 2
+            hi_passes = passes(hi)
+    return lo, hi, moves
+
+
+def bisect(passes: Callable[[float], bool], lo: float, hi: float,
            steps: int = STEPS) -> tuple[float, float]:
-    """(shortest passing, longest failing period) after `steps` halvings of
-    [lo, hi]; lo must fail and hi must pass (each is tried first)."""
-    if not lo < hi:
-        raise NoBoundary(f"lower bound {lo} not below upper bound {hi}")
-    if passes(lo):
-        raise NoBoundary(f"passes at the lower bound {lo} ps")
-    if not passes(hi):
-        raise NoBoundary(f"fails at the upper bound {hi} ps")
+    """(passing end, failing end) after `steps` halvings of [lo, hi], where lo
+    fails and hi passes (already tried)."""
     for _ in range(steps):
         mid = (lo + hi) / 2
         if passes(mid):
@@ -319,6 +424,27 @@ def bisect(passes: Callable[[float], bool], lo: float = LO_PS, hi: float = HI_PS
         else:
             lo = mid
     return hi, lo
+
+
+@dataclass(frozen=True)
+class Search:
+    start: tuple[float, float]        # the bracket from the Liberty (ps)
+    bracket: tuple[float, float]      # the bracket searched: failing lo, passing hi
+    moves: int                        # how often the bracket moved
+    ends: tuple[float, float]         # passing, failing end after STEPS halvings
+    shortest_ps: float                # the passing end rounded up to ROUND_PS
+    first_fail_ps: float              # the failing end rounded down
+
+
+def search(passes: Callable[[float], bool], lo: float, hi: float) -> Search:
+    """The search of the module docstring on a pass/fail function of the period."""
+    blo, bhi, moves = bracket(passes, lo, hi)
+    best, worst = bisect(passes, blo, bhi)
+    shortest, first_fail = round_up(best), round_down(worst)
+    bad = gap_problem(shortest, first_fail)
+    if bad:
+        raise TooCoarse(f"{bad} after {STEPS} halvings of [{blo:g}, {bhi:g}] ps")
+    return Search((lo, hi), (blo, bhi), moves, (best, worst), shortest, first_fail)
 
 
 # --------------------------------------------------------------------------- one tap, one corner
@@ -333,9 +459,14 @@ class Trial:
         return self.failure is None
 
 
+def trial_name(period_ps: float) -> str:
+    """The deck's file name for a period: distinct for periods 1e-6 ps apart."""
+    return "p" + f"{period_ps:.6f}".rstrip("0").rstrip(".")
+
+
 def trial(tap: Tap, corner: Corner, period_ps: float, work: Path, bias: float = NOMINAL_BIAS,
           phase: Phase = AT_A, waves: bool = False) -> Trial:
-    name = f"p{period_ps:g}"
+    name = trial_name(period_ps)
     wfile = f"{name}.waves" if waves else None
     try:
         text = deck(tap, corner, period_ps, bias, phase, wfile)
@@ -366,6 +497,7 @@ class Measure:
     phase: Phase | None = None
     at_pass: Limit | None = None
     at_fail: Limit | None = None
+    searched: Search | None = None     # how the figures were found
 
 
 def crossings(t: list[float], v: list[float], level: float) -> list[float]:
@@ -425,8 +557,14 @@ def bias_points(tap: Tap) -> tuple[str | None, ...]:
 
 
 def measure(tap: Tap, corner: Corner, work: Path, bias_point: str | None = "nominal",
-            diagnose: bool = True) -> Measure:
+            diagnose: bool = True, start: tuple[float, float] | None = None) -> Measure:
+    """The search for one tap at one bias point and corner (`start`: the
+    bracket, by default `liberty_bracket`).  The two reported periods are run
+    again (with waveforms when `diagnose`): the shortest passing one must pass
+    and the first failing one fail, else MaxclockFailed."""
     bias = bias_volts(bias_point, corner)
+    if start is None:
+        start = liberty_bracket(tap.name, corner.name)
     phase = calibrate(tap, corner, work, bias)
     trials: dict[float, Trial] = {}
 
@@ -434,23 +572,102 @@ def measure(tap: Tap, corner: Corner, work: Path, bias_point: str | None = "nomi
         trials[p] = trial(tap, corner, p, work, bias, phase)
         return trials[p].passed
 
-    best, worst = bisect(passes)
-    m = Measure(tap.name, corner.name, bias_point, best, worst, trials[worst].failure,
-                [trials[p] for p in trials], phase)
+    s = search(passes, *start)
+    report = work / "report"
+    at_best = trial(tap, corner, s.shortest_ps, report, bias, phase, waves=diagnose)
+    at_worst = trial(tap, corner, s.first_fail_ps, report, bias, phase, waves=diagnose)
+    if not at_best.passed or at_worst.passed:
+        raise MaxclockFailed(
+            f"{tap.name} at {corner.name}, bias {bias_point}: the reported periods do not hold "
+            f"({s.shortest_ps:g} ps {'passes' if at_best.passed else 'fails: ' + str(at_best.failure)}, "
+            f"{s.first_fail_ps:g} ps {'passes' if at_worst.passed else 'fails'})")
+    m = Measure(tap.name, corner.name, bias_point, s.shortest_ps, s.first_fail_ps, at_worst.failure,
+                list(trials.values()), phase, searched=s)
     if diagnose:
-        trial(tap, corner, best, work / "waves", bias, phase, waves=True)
-        m.at_pass = limit(work / "waves" / f"p{best:g}.waves", best, corner.vdd, phase.lead_ps)
-        if trials[worst].volts:          # the failing period was run
-            trial(tap, corner, worst, work / "waves", bias, phase, waves=True)
-            m.at_fail = limit(work / "waves" / f"p{worst:g}.waves", worst, corner.vdd,
-                              phase.lead_ps)
+        m.at_pass = limit(report / f"{trial_name(s.shortest_ps)}.waves", s.shortest_ps,
+                          corner.vdd, phase.lead_ps)
+        if at_worst.volts:               # the failing period was run
+            m.at_fail = limit(report / f"{trial_name(s.first_fail_ps)}.waves", s.first_fail_ps,
+                              corner.vdd, phase.lead_ps)
     return m
 
 
 def measure_all(taps: list[Tap], corner_list: list[Corner], work: Path,
                 diagnose: bool = True) -> list[Measure]:
+    """Every tap at each of its bias points and each corner, side by side
+    (irtick.parallel: sized to the run's cores; results in this order)."""
     jobs = [(t, c, b) for t in taps for c in corner_list for b in bias_points(t)]
-    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
-        futs = [ex.submit(measure, t, c, work / t.name / c.name / (b or "-"), b, diagnose)
-                for t, c, b in jobs]
-        return [f.result() for f in futs]
+    return parallel.map_ordered(
+        lambda j: measure(j[0], j[1], work / j[0].name / j[1].name / (j[2] or "-"), j[2], diagnose),
+        jobs)
+
+
+# --------------------------------------------------------------------------- the boundary check
+@dataclass(frozen=True)
+class Row:
+    """One row of the report: a tap at a bias point and a corner, with its two periods."""
+    tap: str
+    bias_point: str | None
+    corner: str
+    shortest_ps: float
+    first_fail_ps: float
+
+    @property
+    def key(self) -> tuple[str, str, str | None]:
+        return self.tap, self.corner, self.bias_point
+
+
+@dataclass
+class Boundary:
+    """The boundary check of one row: the trials at its two periods."""
+    row: Row
+    phase: Phase
+    at_pass: Trial
+    at_fail: Trial
+
+    def problems(self) -> list[str]:
+        r = self.row
+        where = f"{r.tap} at {r.corner}, bias {r.bias_point}"
+        out = []
+        gap = gap_problem(r.shortest_ps, r.first_fail_ps)
+        if gap:
+            out.append(f"{where}: {gap}")
+        if not self.at_pass.passed:
+            out.append(f"{where}: fails at the reported shortest passing period "
+                       f"{r.shortest_ps:g} ps: {self.at_pass.failure}")
+        if self.at_fail.passed:
+            out.append(f"{where}: passes at the reported first failing period {r.first_fail_ps:g} ps")
+        return out
+
+
+def check_boundary(taps: list[Tap], rows: list[Row], work: Path) -> list[Boundary]:
+    """For each row, its tap's phase calibrated as the search calibrates it,
+    then one trial at the shortest passing and one at the first failing period.
+    The calibrations, then the trials, run side by side (irtick.parallel); a
+    calibration or trial shared by two rows runs once.  Results in row order."""
+    by_name = {t.name: t for t in taps}
+    missing = sorted({r.tap for r in rows} - set(by_name))
+    if missing:
+        raise MaxclockFailed(f"no netlist for the taps {missing}")
+    corners = {}
+    for r in rows:
+        if r.corner not in CORNERS:
+            raise MaxclockFailed(f"unknown corner {r.corner!r} in a row of the report")
+        corners[r.corner] = CORNERS[r.corner]
+
+    def folder(key) -> Path:
+        tap, corner, point = key
+        return work / tap / corner / (point or "-")
+
+    def bias(key) -> float:
+        return bias_volts(key[2], corners[key[1]])
+
+    keys = list(dict.fromkeys(r.key for r in rows))
+    phases = dict(zip(keys, parallel.map_ordered(
+        lambda k: calibrate(by_name[k[0]], corners[k[1]], folder(k), bias(k)), keys)))
+    runs = list(dict.fromkeys((r.key, p) for r in rows for p in (r.shortest_ps, r.first_fail_ps)))
+    done = dict(zip(runs, parallel.map_ordered(
+        lambda kp: trial(by_name[kp[0][0]], corners[kp[0][1]], kp[1], folder(kp[0]), bias(kp[0]),
+                         phases[kp[0]]), runs)))
+    return [Boundary(r, phases[r.key], done[(r.key, r.shortest_ps)], done[(r.key, r.first_fail_ps)])
+            for r in rows]

@@ -1,6 +1,8 @@
 """`irtick maxclock`: the highest clock of irt_tdctap_1 and of the kit's tap
 (irtick.proofs.maxclock), written into docs/irt_tdctap_1.md between the two
-markers (only that section; other sections of the page are left as they are)."""
+markers (only that section; other sections of the page are left as they are).
+`page_rows` reads the rows of that section back, and `check` (`irtick maxclock
+--check`) runs the boundary check of maxclock on them without a search."""
 from __future__ import annotations
 
 import datetime
@@ -80,6 +82,51 @@ def limit_text(m: mc.Measure) -> str:
     return "; ".join(parts)
 
 
+def search_text() -> str:
+    """The rule of the search, for the Definition list."""
+    return (f"- Search: the bracket starts from the Liberty: its lower bound is twice the longer "
+            f"of the flop's least CLK high and low pulses (min_pulse_width at CLK slew "
+            f"{mc.PULSE_SLEW_NS:g} ns; irt_tdctap_1's committed Liberty at BIAS "
+            f"{NOMINAL_BIAS:.2f} V, sg13g2_dfrbp_1's in the kit's Liberty of the corner), below "
+            f"which a 50% duty gives one clock phase less than the Liberty allows; its upper bound "
+            f"is {mc.MULTIPLE:g} times that.  The lower bound must fail and the upper one pass; if "
+            f"not, the bracket moves at most {mc.WIDENINGS} times (a passing lower bound becomes "
+            f"the upper bound over half of it, a failing upper bound the lower bound under twice "
+            f"it), else the measure fails.  Then {mc.STEPS} halvings; the passing end rounded up "
+            f"and the failing end rounded down to {mc.ROUND_PS:g} ps are the figures below, run "
+            f"again (the one must pass, the other fail) and at most {mc.RESOLUTION_PS:g} ps apart, "
+            f"else the measure fails.  It assumes one boundary in the bracket.")
+
+
+def bracket_text(m: mc.Measure) -> str:
+    s = m.searched
+    if s is None:
+        return "n/a"
+    moved = "" if s.moves == 0 else f", moved {s.moves} times to [{s.bracket[0]:g}, {s.bracket[1]:g}]"
+    return f"[{s.start[0]:g}, {s.start[1]:g}]{moved}"
+
+
+# How the page is checked (tests/test_maxclock.py), for the page's text.
+CHECK_TEXT = (
+    "tests/test_maxclock.py (heavy) checks each row at its boundary at tt and ss "
+    "(irtick.proofs.maxclock.check_boundary, the product's trial and phase calibration, on "
+    "the taps extracted in the test run): a trial at the shortest passing period must pass, "
+    "one at the first failing period must fail, and the two must lie at most "
+    f"{mc.RESOLUTION_PS:g} ps apart; the row irt_tdctap_1, BIAS = VDD at tt moved by its own "
+    "gap to either side must fail that check.  It also re-simulates each tap at tt in a deck "
+    "of its own, 2 ps above the shortest passing period (must pass) and 2 ps below the first "
+    f"failing one (must fail).  `{COMMAND} --check` runs the same check on the page's rows; the "
+    f"full search runs only in `{COMMAND}`.")
+
+
+def period(ps: float) -> str:
+    """A reported period as the page writes it: exactly, on the ROUND_PS grid."""
+    text = f"{ps:.2f}".rstrip("0").rstrip(".")
+    if abs(float(text) - ps) > 1e-9:
+        raise mc.MaxclockFailed(f"period {ps!r} ps is not on the {mc.ROUND_PS:g} ps grid")
+    return text
+
+
 def _ps(v: float | None) -> str:
     return "n/a" if v is None else f"{v:.0f}"
 
@@ -117,9 +164,7 @@ def markdown(rep: Report) -> str:
          f"- Pass: every read within {mc.SETTLE_BAND:.0%} of VDD of the expected rail (a read "
          "on the wrong side of VDD/2 is a wrong bit, one outside the band on the right side a Q "
          "not settled in the cycle).",
-         f"- Bisection: {mc.STEPS} halvings of [{mc.LO_PS:g}, {mc.HI_PS:g}] ps after checking "
-         f"that the lower bound fails and the upper one passes; resolution "
-         f"{(mc.HI_PS - mc.LO_PS) / 2 ** mc.STEPS:g} ps.  It assumes one boundary between them.",
+         search_text(),
          "- One ngspice session (one thread) per trial, the kit's cornerMOSlv.lib section of "
          f"the corner, reltol {mc.bench.RELTOL:g}, time step at most {mc.TMAX_PS:g} ps.", "",
          "### Results", "",
@@ -132,12 +177,15 @@ def markdown(rep: Report) -> str:
             m = rep.get(tap, c, point)
             lim = m.at_pass
             ph = (f"{m.phase.rise_ps:.0f} / {m.phase.fall_ps:.0f}" if m.phase else "n/a")
-            L.append(f"| {c} {cn.vdd:.2f} V {cn.temp:g} C | {name} | {m.shortest_ps:g} | "
-                     f"{m.first_fail_ps:g} | {1000 / m.shortest_ps:.2f} | {ph} | "
+            L.append(f"| {c} {cn.vdd:.2f} V {cn.temp:g} C | {name} | {period(m.shortest_ps)} | "
+                     f"{period(m.first_fail_ps)} | {1000 / m.shortest_ps:.2f} | {ph} | "
                      f"{_ps(lim.slack_ps if lim else None)} | "
                      f"{_ps(lim.clk_q_ps if lim else None)} |")
     L += ["", "'A to Y' is the calibration of the phase (isolated edges); the last two columns "
-          "are read from the waveforms at the shortest passing period (50% crossings).", ""]
+          "are read from the waveforms at the shortest passing period (50% crossings).", "",
+          "Brackets of the search (ps): " + "; ".join(
+              f"{c} {name} {bracket_text(rep.get(tap, c, point))}"
+              for c in corner_names for tap, point, name in ROWS) + ".", ""]
     for c in corner_names:
         for tap, point, name in ROWS[:2]:
             r = ratio(rep.get("kit", c).shortest_ps, rep.get(tap, c, point).shortest_ps)
@@ -148,9 +196,7 @@ def markdown(rep: Report) -> str:
     for c in corner_names:
         for tap, point, name in ROWS:
             L.append(f"- {name} at {c}: {limit_text(rep.get(tap, c, point))}.")
-    L += ["", "tests/test_maxclock.py (heavy) compares the tt figures with a fresh run and "
-          "re-simulates each tap in a deck of its own one period above the shortest passing "
-          "period and one below the first failing one.", ""]
+    L += ["", CHECK_TEXT, ""]
     L += ["Kit LVS of the extracted kit cells against the kit CDL (run_lvs.py, deep mode, "
           "verdict from the log and the cross-reference): " +
           ", ".join(f"{cell} {'match' if r.match else 'MISMATCH: ' + '; '.join(r.problems[:3])}"
@@ -168,9 +214,29 @@ def doc_periods(page: str) -> dict[tuple[str, str], tuple[float, float]]:
     for line in body.splitlines():
         f = [x.strip() for x in line.strip().strip("|").split("|")]
         if len(f) == 8 and f[0].split()[0] in CORNERS and f[1] in [r[2] for r in ROWS]:
-            out[(f[0].split()[0], f[1])] = (float(f[2]), float(f[3]))
+            key = (f[0].split()[0], f[1])
+            if key in out:
+                raise mc.MaxclockFailed(f"row '{f[1]}' at {key[0]} twice in the maxclock section")
+            try:
+                out[key] = (float(f[2]), float(f[3]))
+            except ValueError as e:
+                raise mc.MaxclockFailed(f"unparsed period in the maxclock row {line.strip()!r}") from e
     if not out:
         raise mc.MaxclockFailed("no result rows in the maxclock section")
+    return out
+
+
+def page_rows(page: str, corner_names=("tt", "ss")) -> list[mc.Row]:
+    """Every row of ROWS at each corner, with its periods from the page; a row
+    the page lacks fails."""
+    periods = doc_periods(page)
+    out = []
+    for c in corner_names:
+        for tap, point, name in ROWS:
+            if (c, name) not in periods:
+                raise mc.MaxclockFailed(f"no row '{name}' at {c} in the maxclock section")
+            best, worst = periods[(c, name)]
+            out.append(mc.Row(tap, point, c, best, worst))
     return out
 
 
@@ -192,13 +258,27 @@ def write_doc(text: str, doc: Path = DOC) -> None:
     doc.write_text(head + text.rstrip("\n") + tail)
 
 
-def collect(work: Path, tap_netlist: Path | None = None, corner_names=("tt", "ss")) -> Report:
-    """Extract both taps, measure each at each corner."""
+def taps(work: Path, tap_netlist: Path | None = None) -> tuple[mc.Tap, mc.Tap, dict[str, LvsResult]]:
+    """Both taps extracted (ours from `tap_netlist` when given), and the kit LVS."""
     kit_tap, checks = mc.extract_kit(work / "kit")
     if tap_netlist is None:
         ours = mc.extract_ours(work / mc.OUR_CELL / "extract")
     else:
         ours = mc.our_tap(tap_netlist, f"from the netlist {tap_netlist} given on the command line")
+    return ours, kit_tap, checks
+
+
+def check(work: Path, corner_names=("tt", "ss"), tap_netlist: Path | None = None,
+          doc: Path = DOC) -> list[mc.Boundary]:
+    """The boundary check of every row of the page at each corner."""
+    rows = page_rows(doc.read_text(), corner_names)
+    ours, kit_tap, _checks = taps(work, tap_netlist)
+    return mc.check_boundary([ours, kit_tap], rows, work / "check")
+
+
+def collect(work: Path, tap_netlist: Path | None = None, corner_names=("tt", "ss")) -> Report:
+    """Extract both taps, measure each at each corner."""
+    ours, kit_tap, checks = taps(work, tap_netlist)
     ms = mc.measure_all([ours, kit_tap], [CORNERS[c] for c in corner_names], work)
     return Report(ms, checks, {mc.OUR_CELL: ours.note, "kit": kit_tap.note},
                   datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),

@@ -214,7 +214,7 @@ The section below is written by `irtick maxclock`.  Read with its figures
 
 ## Highest clock after extraction
 
-Command `.venv/bin/irtick maxclock`, run 2026-12-17 18:05 UTC.  Module irtick.proofs.maxclock; every figure below is from that run.
+Command `.venv/bin/irtick maxclock`, run 2026-12-17 18:05 UTC.  Module irtick.proofs.maxclock; every figure below is from that run.  That run searched by the earlier rule: 11 halvings of [50, 2098] ps after checking that the lower bound fails and the upper one passes (resolution 1 ps).  The command now searches as the item 'Search' below says, from brackets taken from the Liberty, and would report periods on a 0.01 ps grid; it was not run again by that rule.  The periods below hold by the boundary check (last paragraphs), run by tests/test_maxclock.py on 2026-12-17 at tt and ss (`irtick maxclock --check` at tt gave the same).
 
 ### Definition
 
@@ -225,7 +225,7 @@ Command `.venv/bin/irtick maxclock`, run 2026-12-17 18:05 UTC.  Module irtick.pr
 - 96 sampled clock edges per trial; Q read at the start of the next CLK rise (T - 10 ps after the edge).
 - Loads: Y drives A of a second copy of the same tap on the same CLK; Q, and the second tap's Q and Y, 5 fF each.
 - Pass: every read within 10% of VDD of the expected rail (a read on the wrong side of VDD/2 is a wrong bit, one outside the band on the right side a Q not settled in the cycle).
-- Bisection: 11 halvings of [50, 2098] ps after checking that the lower bound fails and the upper one passes; resolution 1 ps.  It assumes one boundary between them.
+- Search: the bracket starts from the Liberty: its lower bound is twice the longer of the flop's least CLK high and low pulses (min_pulse_width at CLK slew 0.0186 ns; irt_tdctap_1's committed Liberty at BIAS 0.70 V, sg13g2_dfrbp_1's in the kit's Liberty of the corner), below which a 50% duty gives one clock phase less than the Liberty allows; its upper bound is 4 times that.  The lower bound must fail and the upper one pass; if not, the bracket moves at most 2 times (a passing lower bound becomes the upper bound over half of it, a failing upper bound the lower bound under twice it), else the measure fails.  Then 12 halvings; the passing end rounded up and the failing end rounded down to 0.01 ps are the figures below, run again (the one must pass, the other fail) and at most 1 ps apart, else the measure fails.  It assumes one boundary in the bracket.
 - One ngspice session (one thread) per trial, the kit's cornerMOSlv.lib section of the corner, reltol 1e-05, time step at most 2 ps.
 
 ### Results
@@ -241,6 +241,8 @@ Command `.venv/bin/irtick maxclock`, run 2026-12-17 18:05 UTC.  Module irtick.pr
 
 'A to Y' is the calibration of the phase (isolated edges); the last two columns are read from the waveforms at the shortest passing period (50% crossings).
 
+Brackets the search now starts from, from the committed and the kit's Liberty (ps; the run above searched [50, 2098]): tt irt_tdctap_1, BIAS = VDD [133.75, 535]; tt irt_tdctap_1, BIAS 0.70 V [133.75, 535]; tt kit [262.14, 1048.56]; ss irt_tdctap_1, BIAS = VDD [208.12, 832.48]; ss irt_tdctap_1, BIAS 0.70 V [208.12, 832.48]; ss kit [428.77, 1715.08].
+
 - tt: ratio kit / irt_tdctap_1, BIAS = VDD = 2.18; meets the aim of 1.3.
 - tt: ratio kit / irt_tdctap_1, BIAS 0.70 V = 0.94; **does not meet** the aim of 1.3 (reported beside it; the aim is judged on BIAS = VDD).
 - ss: ratio kit / irt_tdctap_1, BIAS = VDD = 2.29; meets the aim of 1.3.
@@ -255,7 +257,7 @@ What limits each:
 - irt_tdctap_1, BIAS 0.70 V at ss: first failure at 402 ps: not settled at cycle 1 (Q 0.165 V); there (clock low 201 ps) Y crossed at least 205 ps before each CLK edge, CLK to Q up to 275 ps, against a read 392 ps after the edge.
 - kit at ss: first failure at 527 ps: not settled at cycle 16 (Q 0.972 V); there (clock low 263.5 ps) Y crossed at least 264 ps before each CLK edge, CLK to Q up to 420 ps, against a read 517 ps after the edge.
 
-tests/test_maxclock.py (heavy) compares the tt figures with a fresh run and re-simulates each tap in a deck of its own one period above the shortest passing period and one below the first failing one.
+tests/test_maxclock.py (heavy) checks each row at its boundary at tt and ss (irtick.proofs.maxclock.check_boundary, the product's trial and phase calibration, on the taps extracted in the test run): a trial at the shortest passing period must pass, one at the first failing period must fail, and the two must lie at most 1 ps apart; the row irt_tdctap_1, BIAS = VDD at tt moved by its own gap to either side must fail that check.  It also re-simulates each tap at tt in a deck of its own, 2 ps above the shortest passing period (must pass) and 2 ps below the first failing one (must fail).  `.venv/bin/irtick maxclock --check` runs the same check on the page's rows; the full search runs only in `.venv/bin/irtick maxclock`.
 
 Kit LVS of the extracted kit cells against the kit CDL (run_lvs.py, deep mode, verdict from the log and the cross-reference): sg13g2_buf_1 match, sg13g2_dfrbp_1 match.
 
