@@ -33,7 +33,8 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
     irtick char irt_rbias                    # its Liberty: pins, area, leakage at tt and ss; no arcs
     irtick dctest                            # DC test, mismatch and start-up of irt_rbias -> docs/irt_rbias.md
     irtick char irt_tdctap_1                 # the TDC tap's sequential Liberty (CLK->Q, setup/hold on A, pulse widths)
-    irtick maxclock                          # highest clock of irt_tdctap_1 and the kit tap -> docs/irt_tdctap_1.md
+    irtick maxclock                          # highest clock of irt_tdctap_1 and the kit tap (full search) -> docs/irt_tdctap_1.md
+    irtick maxclock --check                  # only the check of the page: each row passes at its period and fails at the next
     python -m irtick.proofs.tapcosts           # the tap's area, clock load and leakage beside the kit tap -> docs/irt_tdctap_1.md
     irtick block                             # build/block: routed test block, its DRC and LVS
     python -m irtick.char.compare            # rewrites the comparison table in docs/compare.md

@@ -193,7 +193,7 @@ entries of this check, while the unpatched copy passes.
 ## Reading the highest clock
 
 The section below is written by `irtick maxclock`.  Read with its figures
-(run of 2026-12-17 17:51 UTC):
+(the run that the section names, 2026-12-17 18:05 UTC):
 
 - With BIAS tied to VDD the starved stage is at its fastest and about
   symmetric (A to Y 98 / 70 ps at tt); what limits the tap is then the flop:
