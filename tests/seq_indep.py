@@ -4,12 +4,43 @@ liberty_run.SEQUENTIAL_FAMILIES, today irt_tdctap_1); this file holds no tests.
 Written without the product's bench, deck or bisection code: its own deck
 (PULSE sources only; a clock with two pulses of different widths is two PULSE
 sources in series), its own measurements (`meas when` crossings, charge
-integrals, current averages, a 100 MHz AC analysis), its own bisection (one
-ngspice run per step, every bisection of the corner a copy of the cell in the
-same run) and its own runner.  It reads from the product only the stated rules
-(seqchar.PUSHOUT, PUSHOUT_MIN_NS, VALID, CHECK_NS, DATA_SLEW_NS,
-CONSTRAINT_LOAD_PF, the slew thresholds), the cell's Liberty grid (nldm.grid and
-seqchar's index tuples: where the points lie) and the extracted netlist.
+integrals, current averages, a 100 MHz AC analysis), its own pass/fail rule for
+a capture and its own runner (indep_ngspice).  It reads from the product only
+the stated rules (seqchar.PUSHOUT, PUSHOUT_MIN_NS, VALID, CHECK_NS,
+DATA_SLEW_NS, CONSTRAINT_LOAD_PF, the slew thresholds), the cell's Liberty grid
+(nldm.grid and seqchar's index tuples: where the points lie), the extracted
+netlist, and the arc limit (libcheck.ARC_REL, ARC_ABS_NS).  The caller gives
+the committed Liberty entries of the figures the product finds by bisection.
+
+What simulate runs: three ngspice runs per corner, side by side (RUNS).
+- "fixed": the copies measured once: A->Y, CLK->Q, the pin charges, the BIAS
+  step, Y's AC current and leakage in each of the eight states (40 ns).
+- "upper": a copy of the cell for each bounded figure (BOUNDED: setup and hold,
+  rise and fall; min_pulse_width high and low, and high at a second CLK slew),
+  one for each value it must store (two for a pulse width), each at L + m,
+  where L is the committed entry and m = arc_limit(L), the limit of
+  libcheck.arc_ok (5% of |L| or 2 ps, whichever is larger); the copies must
+  pass.
+- "lower": the same copies at L - m, where they must fail; and for each stored
+  value of a pulse width a second copy BELOW_NS under L - m, which passes when
+  that value's width lies under the band (the lesser of the two, which a min
+  written for the max would put in the table).
+Each boundary run (10 ns) holds two reference copies (CLK->Q with a 3 ns setup)
+for the pushout limit of its setup and hold copies.  A copy passes
+(trial_passes) when Q held the old value before the sampling edge, lies within
+VALID of the new rail CHECK_NS after it (after the pulse's end for a high
+pulse), and (setup, hold) its CLK->Q delay is within the pushout limit of the
+reference's.  No bisection is run: the product's bisection found the entries.
+
+The boundary runs give each stored value's trials, (value, passed); interval()
+makes of them the Interval where the independent figure lies (above the
+greatest value that failed, at most the least that passed): L - m < figure
+<= L + m when the upper copies pass and the lower ones fail, inside the band
+of arc_ok.  greater() and lesser()
+give the intervals of the greater and the lesser of two figures; shown_right()
+and shown_wrong() judge any value against an interval (or a measured figure):
+a value is shown wrong when no figure inside the interval would let arc_ok
+pass, shown right when every one would, and neither is undecided.
 
 The points (Points, each the same at tt and ss), taken from the cell's grid by
 position (points(cell)); for irt_tdctap_1 the values in brackets:
@@ -26,11 +57,12 @@ position (points(cell)); for irt_tdctap_1 the values in brackets:
 from __future__ import annotations
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import indep_ngspice
-from irtick.char import nldm, seqchar
+from irtick.char import libcheck, nldm, seqchar
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.kit import MissingInput
 
@@ -45,7 +77,7 @@ class Points:
     constraint_a_slew_ns: float
     constraint_slew_ns: float       # CLK slew of the setup and hold point
     mpw_slew_ns: float
-    mpw_wide_slew_ns: float         # a second high-pulse point ("_wide" copies)
+    mpw_wide_slew_ns: float         # a second high-pulse point (figure mpw_high_wide)
 
 
 def points(cell: str) -> Points:
@@ -58,17 +90,140 @@ def points(cell: str) -> Points:
                   mpw_slew_ns=seqchar.MPW_SLEWS_NS[1], mpw_wide_slew_ns=seqchar.MPW_SLEWS_NS[-1])
 
 
-# The test's own bisection: bounds (ns) and steps.
-SETUP_NS = (-0.4, 1.6)
-HOLD_NS = (-1.6, 0.4)
-MPW_NS = (0.005, 1.0)
-STEPS = 14
+# --------------------------------------------------------------------------- the boundary check
+BOUNDED = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "mpw_high", "mpw_low", "mpw_high_wide")
+# The separations (setup, hold) and widths (pulses) this deck can apply (ns):
+# A moves while CLK is steady, between the first pulse and the sampling edge.
+DECK_RANGE_NS = {"setup": (-0.4, 1.6), "hold": (-1.6, 0.4), "mpw": (0.005, 1.0)}
+# A stored value's second copy sits this far under the band (ns): 10 fs, far
+# under the step of the product's bisection (0.31 ps).
+BELOW_NS = 1e-5
+SIDES = ("upper", "lower")
+
+
+def arc_limit(entry: float) -> float:
+    """The distance from a table entry that libcheck.arc_ok allows (ns)."""
+    return max(libcheck.ARC_REL * abs(entry), libcheck.ARC_ABS_NS)
+
+
+def check_of(figure: str) -> str:
+    """setup, hold, mpw_high or mpw_low."""
+    return figure.rsplit("_", 1)[0] if figure.startswith(("setup", "hold")) else figure.removesuffix("_wide")
+
+
+def stored(figure: str) -> tuple[tuple[str, int], ...]:
+    """(key, the value the sampling edge must store) of each copy of `figure`:
+    setup and hold store the value A moves to (rise: 1) before the edge, or
+    holds (rise: 0 after the edge); a pulse width is checked for both values."""
+    if figure.startswith("setup"):
+        return ((figure, int(figure.endswith("rise"))),)
+    if figure.startswith("hold"):
+        return ((figure, int(figure.endswith("fall"))),)
+    return tuple((f"{figure}_{new}", new) for new in (0, 1))
+
+
+@dataclass(frozen=True)
+class Copy:
+    """One copy of the cell in a boundary run."""
+    name: str           # unique in its run: names its sources and nodes
+    key: str            # the stored value's key (stored()); trials are kept by it
+    figure: str
+    new: int            # the value the sampling edge must store
+    x_ns: float         # the separation or width applied
+
+
+def copies(entries: dict[str, float], side: str) -> list[Copy]:
+    """The copies of a boundary run: each stored value of each BOUNDED figure at
+    its entry plus (upper) or minus (lower) arc_limit; in the lower run each
+    stored value of a pulse width also BELOW_NS under that."""
+    if side not in SIDES:
+        raise ValueError(f"no side {side!r}")
+    out = []
+    for figure in BOUNDED:
+        entry = entries[figure]
+        x = entry + arc_limit(entry) if side == "upper" else entry - arc_limit(entry)
+        for key, new in stored(figure):
+            out.append(Copy(key, key, figure, new, x))
+            if side == "lower" and figure.startswith("mpw"):
+                out.append(Copy(f"{key}_below", key, figure, new, x - BELOW_NS))
+    for c in out:
+        lo, hi = DECK_RANGE_NS[c.figure.split("_")[0]]
+        if not lo <= c.x_ns <= hi:
+            raise ValueError(f"{c.name}: {c.x_ns} ns lies outside what the deck applies, {lo} to {hi} ns")
+    return out
+
+
+@dataclass(frozen=True)
+class Interval:
+    """Where an independent figure lies: above `above` (a value that failed;
+    -inf when none did) and at most `at_most` (a value that passed; inf when
+    none did)."""
+    above: float
+    at_most: float
+
+
+class Undecided(RuntimeError):
+    """Trials whose verdicts no single figure explains (a pass under a fail)."""
+
+
+def interval(trials: list[tuple[float, bool]] | list[list]) -> Interval:
+    """The Interval of one stored value's trials (value, passed)."""
+    if not trials:
+        raise Undecided("no trials")
+    above = max((x for x, ok in trials if not ok), default=-math.inf)
+    at_most = min((x for x, ok in trials if ok), default=math.inf)
+    if above >= at_most:
+        raise Undecided(f"a trial at {at_most} ns passed and one at {above} ns failed")
+    return Interval(above, at_most)
+
+
+def greater(a: Interval, b: Interval) -> Interval:
+    """Where the greater of two figures lies."""
+    return Interval(max(a.above, b.above), max(a.at_most, b.at_most))
+
+
+def lesser(a: Interval, b: Interval) -> Interval:
+    """Where the lesser of two figures lies."""
+    return Interval(min(a.above, b.above), min(a.at_most, b.at_most))
+
+
+def shown_wrong(value: float, truth: float | Interval) -> bool:
+    """No figure inside `truth` (an Interval, or a measured figure) would let
+    libcheck.arc_ok(value, figure) pass."""
+    if not isinstance(truth, Interval):
+        return not libcheck.arc_ok(value, truth)
+    m = arc_limit(value)
+    return value - m > truth.at_most or value + m <= truth.above
+
+
+def shown_right(value: float, truth: float | Interval) -> bool:
+    """Every figure inside `truth` would let libcheck.arc_ok(value, figure) pass."""
+    if not isinstance(truth, Interval):
+        return libcheck.arc_ok(value, truth)
+    m = arc_limit(value)
+    return value - m <= truth.above and truth.at_most <= value + m
+
+
+def figure_intervals(trials: dict[str, list]) -> dict[str, Interval]:
+    """{figure: Interval} of each BOUNDED figure; a pulse width's is the greater
+    of its two stored values' (the written width is the greater)."""
+    out = {}
+    for figure in BOUNDED:
+        each = [interval(trials[key]) for key, _new in stored(figure)]
+        out[figure] = each[0] if len(each) == 1 else greater(*each)
+    return out
+
+
+def lesser_stored_value(trials: dict[str, list], figure: str) -> Interval:
+    """Where the lesser of a pulse width's two stored values lies."""
+    return lesser(*(interval(trials[key]) for key, _new in stored(figure)))
+
+
+# --------------------------------------------------------------------------- the deck
 T_CLK1 = 1.0        # 50% of the first clock edge (ns)
 T_DATA = 3.6        # A's first edge where it follows the first pulse's fall (ns): A moves
                     # only while CLK is steady, as the stated rule (seqchar's docstring)
 PERIOD = 6.0        # first to second clock edge (ns)
-BISECTIONS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall",
-              "mpw_high_0", "mpw_high_1", "mpw_low_0", "mpw_low_1", "mpw_high_0_wide", "mpw_high_1_wide")
 STATES = tuple((a, c, q) for a in (0, 1) for c in (0, 1) for q in (0, 1))
 
 
@@ -146,73 +301,73 @@ class Deck:
         return "\n".join(body + [".endc", ".end"]) + "\n"
 
 
-def _trial(d: Deck, name: str, x: float) -> tuple[float, int]:
-    """One bisection copy at separation or width x (ns); returns (time of the
-    sampling edge's 50% crossing, the value it must store)."""
-    v = d.v
-    p = d.pts
-    sa = p.constraint_a_slew_ns if name.startswith(("setup", "hold")) else seqchar.DATA_SLEW_NS
-    sc = (p.mpw_wide_slew_ns if name.endswith("_wide") else p.mpw_slew_ns) if name.startswith("mpw") \
-        else p.constraint_slew_ns
+def _trial(d: Deck, c: Copy) -> None:
+    """One copy at separation or width c.x_ns, sampled by the clock edge at
+    T_CLK1 + PERIOD, with its measurements."""
+    v, p, n, x = d.v, d.pts, c.name, c.x_ns
+    check = check_of(c.figure)
+    sa = p.constraint_a_slew_ns if check in ("setup", "hold") else seqchar.DATA_SLEW_NS
+    sc = p.constraint_slew_ns if check in ("setup", "hold") else \
+        p.mpw_wide_slew_ns if c.figure.endswith("_wide") else p.mpw_slew_ns
     t2 = T_CLK1 + PERIOD
-    node_a, node_c, node_q = f"a_{name}", f"c_{name}", f"q_{name}"
-    if name.startswith("setup"):
-        new = 1 if name.endswith("rise") else 0
-        d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, t2 - x, sa)
-        d.two_pulses(f"C_{name}", node_c, (T_CLK1, 1.5), (t2, 3.0), sc)
-    elif name.startswith("hold"):
-        new = 0 if name.endswith("rise") else 1
-        t_first = T_DATA
-        d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, t_first, sa, t2 + x - t_first)
-        d.two_pulses(f"C_{name}", node_c, (T_CLK1, 1.5), (t2, 3.0), sc)
-    elif name.startswith("mpw_high"):
-        new = int(name.split("_")[2])
-        d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, T_DATA, sa)
-        d.two_pulses(f"C_{name}", node_c, (T_CLK1, 1.5), (t2, x), sc)
+    node_a, node_c, node_q = f"a_{n}", f"c_{n}", f"q_{n}"
+    old, new = v * (1 - c.new), v * c.new
+    if check == "setup":
+        d.pulse(f"A_{n}", node_a, old, new, t2 - x, sa)
+        d.two_pulses(f"C_{n}", node_c, (T_CLK1, 1.5), (t2, 3.0), sc)
+    elif check == "hold":
+        # A holds the value to store from T_DATA and leaves it x after the edge
+        d.pulse(f"A_{n}", node_a, old, new, T_DATA, sa, t2 + x - T_DATA)
+        d.two_pulses(f"C_{n}", node_c, (T_CLK1, 1.5), (t2, 3.0), sc)
+    elif check == "mpw_high":
+        d.pulse(f"A_{n}", node_a, old, new, T_DATA, sa)
+        d.two_pulses(f"C_{n}", node_c, (T_CLK1, 1.5), (t2, x), sc)
     else:
-        new = int(name.split("_")[2])
-        d.pulse(f"A_{name}", node_a, v * (1 - new), v * new, T_CLK1 + 1.5, sa)
+        d.pulse(f"A_{n}", node_a, old, new, T_CLK1 + 1.5, sa)
         # high from T_CLK1, low for x ending at t2: a high level minus a low pulse
-        d.shaped(f"C_{name}a", node_c, f"{node_c}_m", 1, T_CLK1, 1000.0, sc)
-        d.shaped(f"C_{name}b", f"{node_c}_m", "0", -1, t2 - x, x, sc)
-    d.inst(f"B_{name}", A=node_a, CLK=node_c, Q=node_q, Y=f"y_{name}")
-    d.lines.append(f"CQ_{name} {node_q} 0 {seqchar.CONSTRAINT_LOAD_PF}p")
-    d.lines.append(f"CY_{name} y_{name} 0 0.001p")
-    return t2, new
-
-
-def _bisection_deck(netlist: Path, corner: str, xs: dict[str, float], first: bool,
-                    cell: str) -> tuple[str, float, dict]:
-    d = Deck(netlist, corner, cell)
-    v = d.v
+        d.shaped(f"C_{n}a", node_c, f"{node_c}_m", 1, T_CLK1, 1000.0, sc)
+        d.shaped(f"C_{n}b", f"{node_c}_m", "0", -1, t2 - x, x, sc)
+    d.inst(f"B_{n}", A=node_a, CLK=node_c, Q=node_q, Y=f"y_{n}")
+    d.lines.append(f"CQ_{n} {node_q} 0 {seqchar.CONSTRAINT_LOAD_PF}p")
+    d.lines.append(f"CY_{n} y_{n} 0 0.001p")
+    end = t2 + (max(x, 0.0) if check == "mpw_high" else 0.0)
     h = v / 2
-    edges = {}
-    for name, x in xs.items():
-        t2, new = _trial(d, name, x)
-        edges[name] = (t2, new)
-        end = t2 + (max(x, 0.0) if name.startswith("mpw_high") else 0.0)
-        d.m(f"old_{name}", f"find v(q_{name}) at={t2 - 0.1}n")
-        d.m(f"val_{name}", f"find v(q_{name}) at={end + seqchar.CHECK_NS + 0.02}n")
-        d.m(f"tq_{name}", f"when v(q_{name})={h} td={t2 - 0.1}n cross=1")
-        d.m(f"tc_{name}", f"when v(c_{name})={h} td={t2 - 0.1}n rise=1")
-    if first:
-        # references: CLK->Q with a 3 ns setup, both edges, at the constraint point
-        for new in (0, 1):
-            d.pulse(f"AR{new}", f"ar{new}", v * (1 - new), v * new, T_CLK1 + PERIOD - 3.0,
-                    d.pts.constraint_slew_ns)
-            d.two_pulses(f"CR{new}", f"cr{new}", (T_CLK1, 1.5), (T_CLK1 + PERIOD, 3.0), d.pts.constraint_slew_ns)
-            d.inst(f"R{new}", A=f"ar{new}", CLK=f"cr{new}", Q=f"qr{new}", Y=f"yr{new}")
-            d.lines += [f"CQR{new} qr{new} 0 {seqchar.CONSTRAINT_LOAD_PF}p", f"CYR{new} yr{new} 0 0.001p"]
-            d.m(f"ref{new}_tq", f"when v(qr{new})={h} td={T_CLK1 + PERIOD - 0.1}n cross=1")
-            d.m(f"ref{new}_tc", f"when v(cr{new})={h} td={T_CLK1 + PERIOD - 0.1}n rise=1")
-        _fixed(d)
-    stop = T_CLK1 + PERIOD + MPW_NS[1] + seqchar.CHECK_NS + 1.0
-    if first:
-        stop = max(stop, FIXED_STOP_NS)
-    return d.text(stop, first), stop, edges
+    d.m(f"old_{n}", f"find v({node_q}) at={t2 - 0.1}n")
+    d.m(f"val_{n}", f"find v({node_q}) at={end + seqchar.CHECK_NS + 0.02}n")
+    d.m(f"tq_{n}", f"when v({node_q})={h} td={t2 - 0.1}n cross=1")
+    d.m(f"tc_{n}", f"when v({node_c})={h} td={t2 - 0.1}n rise=1")
+
+
+def _references(d: Deck) -> None:
+    """CLK->Q with a 3 ns setup, both edges, at the setup and hold point."""
+    v, h = d.v, d.v / 2
+    for new in (0, 1):
+        d.pulse(f"AR{new}", f"ar{new}", v * (1 - new), v * new, T_CLK1 + PERIOD - 3.0,
+                d.pts.constraint_slew_ns)
+        d.two_pulses(f"CR{new}", f"cr{new}", (T_CLK1, 1.5), (T_CLK1 + PERIOD, 3.0), d.pts.constraint_slew_ns)
+        d.inst(f"R{new}", A=f"ar{new}", CLK=f"cr{new}", Q=f"qr{new}", Y=f"yr{new}")
+        d.lines += [f"CQR{new} qr{new} 0 {seqchar.CONSTRAINT_LOAD_PF}p", f"CYR{new} yr{new} 0 0.001p"]
+        d.m(f"ref{new}_tq", f"when v(qr{new})={h} td={T_CLK1 + PERIOD - 0.1}n cross=1")
+        d.m(f"ref{new}_tc", f"when v(cr{new})={h} td={T_CLK1 + PERIOD - 0.1}n rise=1")
+
+
+def boundary_deck(netlist: Path, corner: str, cell: str, trial_copies: list[Copy]) -> str:
+    """A boundary run: the references and `trial_copies`."""
+    d = Deck(netlist, corner, cell)
+    _references(d)
+    for c in trial_copies:
+        _trial(d, c)
+    return d.text(T_CLK1 + PERIOD + DECK_RANGE_NS["mpw"][1] + seqchar.CHECK_NS + 1.0, False)
 
 
 FIXED_STOP_NS = 40.0
+
+
+def fixed_deck(netlist: Path, corner: str, cell: str) -> str:
+    """The run of the copies measured once (_fixed) and Y's AC analysis."""
+    d = Deck(netlist, corner, cell)
+    _fixed(d)
+    return d.text(FIXED_STOP_NS, True)
 
 
 def _fixed(d: Deck) -> None:
@@ -302,57 +457,33 @@ def run(deck: str, work: Path) -> dict[str, float | None]:
     return parse(out)
 
 
-def trial_passes(name: str, r: dict, new: int, ref: dict[int, float], vdd: float) -> bool:
+def trial_passes(c: Copy, r: dict, vdd: float) -> bool:
     """The stated rule: Q held the old value before the edge, is within VALID of
     the new rail at the check, and (setup, hold) its CLK->Q is at most the
-    reference's plus PUSHOUT of it or PUSHOUT_MIN_NS, whichever is more."""
-    old = r[f"old_{name}"]
+    reference's (of the same run) plus PUSHOUT of it or PUSHOUT_MIN_NS,
+    whichever is more."""
+    n, new = c.name, c.new
+    old = r[f"old_{n}"]
     if old is None or not (old < seqchar.VALID * vdd if new else old > (1 - seqchar.VALID) * vdd):
-        raise RuntimeError(f"{name}: Q {old} V before the sampling edge")
-    val = r[f"val_{name}"]
+        raise RuntimeError(f"{n}: Q {old} V before the sampling edge")
+    val = r[f"val_{n}"]
     if val is None or not (val > (1 - seqchar.VALID) * vdd if new else val < seqchar.VALID * vdd):
         return False
-    if name.startswith("mpw"):
+    if c.figure.startswith("mpw"):
         return True
-    tq, tc = r[f"tq_{name}"], r[f"tc_{name}"]
-    if tq is None or tc is None:
-        raise RuntimeError(f"{name}: Q right but no crossing")
-    d = tq - tc
-    return d <= ref[new] + max(abs(ref[new]) * seqchar.PUSHOUT, seqchar.PUSHOUT_MIN_NS * 1e-9)
+    tq, tc = r[f"tq_{n}"], r[f"tc_{n}"]
+    rq, rc = r[f"ref{new}_tq"], r[f"ref{new}_tc"]
+    if tq is None or tc is None or rq is None or rc is None:
+        raise RuntimeError(f"{n}: Q right but no crossing of it or of its reference")
+    ref = rq - rc
+    return tq - tc <= ref + max(abs(ref) * seqchar.PUSHOUT, seqchar.PUSHOUT_MIN_NS * 1e-9)
 
 
-def bounds(name: str) -> tuple[float, float]:
-    return SETUP_NS if name.startswith("setup") else HOLD_NS if name.startswith("hold") else MPW_NS
-
-
-def simulate(netlist: Path, corner: str, work: Path, cell: str) -> dict[str, float]:
-    """Every independent figure at one corner, in Liberty units (ns, pF, pW)."""
+def _measured(f: dict[str, float | None], corner: str) -> dict[str, float]:
+    """The figures of the copies measured once, in Liberty units (ns, pF, pW)."""
     vdd = CORNERS[corner].vdd
-    lo = {n: bounds(n)[0] for n in BISECTIONS}
-    hi = {n: bounds(n)[1] for n in BISECTIONS}
-    text, _stop, edges = _bisection_deck(netlist, corner, dict(hi), True, cell)
-    first = run(text, work / "hi")
-    ref = {new: first[f"ref{new}_tq"] - first[f"ref{new}_tc"] for new in (0, 1)}
-    for n in BISECTIONS:
-        if not trial_passes(n, first, edges[n][1], ref, vdd):
-            raise RuntimeError(f"{corner} {n}: the upper bound fails")
-    text, _stop, _e = _bisection_deck(netlist, corner, dict(lo), False, cell)
-    r = run(text, work / "lo")
-    for n in BISECTIONS:
-        if trial_passes(n, r, edges[n][1], ref, vdd):
-            raise RuntimeError(f"{corner} {n}: the lower bound passes")
-    for k in range(STEPS):
-        mid = {n: (lo[n] + hi[n]) / 2 for n in BISECTIONS}
-        text, _stop, _e = _bisection_deck(netlist, corner, mid, False, cell)
-        r = run(text, work / f"step{k}")
-        for n in BISECTIONS:
-            if trial_passes(n, r, edges[n][1], ref, vdd):
-                hi[n] = mid[n]
-            else:
-                lo[n] = mid[n]
-    f = {k: v for k, v in first.items() if v is not None}
     need = ["ay_ta_r", "ay_ty_r", "cq_tq_r", "cq_tq_f", "cy0", "cy1"] + [f"il{n}" for n in range(8)]
-    missing = [k for k in need if k not in f]
+    missing = [k for k in need if f.get(k) is None]
     if missing:
         raise RuntimeError(f"{corner}: no value for {missing}")
     for n, (a, c, q) in enumerate(STATES):
@@ -377,6 +508,26 @@ def simulate(netlist: Path, corner: str, work: Path, cell: str) -> dict[str, flo
     }
     for n, st in enumerate(STATES):
         out["leak_" + seqchar.when(*st)] = -f[f"il{n}"] * vdd * 1e12
-    for n in BISECTIONS:
-        out[n] = hi[n]
     return out
+
+
+RUNS = ("fixed",) + SIDES
+
+
+def simulate(netlist: Path, corner: str, work: Path, cell: str, entries: dict[str, float]) -> dict:
+    """The three runs of one corner (RUNS: the measured copies, the upper and
+    the lower boundary run), side by side, the boundary runs at the committed
+    `entries` ({figure: entry (ns)} of every BOUNDED figure).  Returns
+    {"measured": {figure: value} (ns, pF, pW), "trials": {stored-value key:
+    [[value (ns), passed], ...]}}."""
+    vdd = CORNERS[corner].vdd
+    side_copies = {side: copies(entries, side) for side in SIDES}
+    decks = {"fixed": fixed_deck(netlist, corner, cell)}
+    decks |= {side: boundary_deck(netlist, corner, cell, side_copies[side]) for side in SIDES}
+    with ThreadPoolExecutor(len(RUNS)) as ex:
+        results = dict(zip(RUNS, ex.map(lambda name: run(decks[name], work / name), RUNS)))
+    trials: dict[str, list] = {}
+    for side in SIDES:
+        for c in side_copies[side]:
+            trials.setdefault(c.key, []).append([c.x_ns, trial_passes(c, results[side], vdd)])
+    return {"measured": _measured(results["fixed"], corner), "trials": trials}

@@ -3,14 +3,23 @@ of liberty_run.SEQUENTIAL_FAMILIES (today irt_tdctap_1): OpenSTA reads it with
 the check arcs, it lies within the specification's limits of a regeneration
 (`irtick char <cell>`), and each table type agrees at one point with an
 independent re-simulation (tests/seq_indep.py: its own deck, stimulus,
-measurement, bisection and runner) within 5% or 2 ps, whichever is larger
-(libcheck.arc_ok, the specification's limit for an arc); pin capacitances
-within CAP_REL, leakage within LEAK_REL.  The points lie at fixed positions of
-the cell's Liberty grid (seq_indep.points).
+measurement, pass rule and runner), three ngspice runs per corner:
+- measured figures (A->Y, CLK->Q, pin capacitances, leakage): within 5% or
+  2 ps, whichever is larger, of the entry (libcheck.arc_ok, the specification's
+  limit for an arc); pin capacitances within CAP_REL, leakage within LEAK_REL;
+- setup, hold and min_pulse_width, which the product finds by bisection: a
+  boundary check at the committed entry L instead of a second bisection; the
+  cell's copies pass at L plus arc_ok's limit and fail at L minus it (one run
+  for each side, every figure of the corner in it), so the independent figure
+  lies inside arc_ok's band.
+The points lie at fixed positions of the cell's Liberty grid (seq_indep.points).
 
-Why each point catches a factor of 2, a swapped edge or sense, and a min for
-a max on irt_tdctap_1: each test below asserts it on the figures, at both
-corners.
+The wrong values below (half, twice, a swapped edge, the table's extremes, the
+lesser stored value) are judged on what the runs establish: a measured figure
+by arc_ok, a bounded one by its interval (seq_indep.shown_wrong: no figure
+inside the interval would let arc_ok pass).  Why each point catches a factor
+of 2, a swapped edge or sense, and a min for a max on irt_tdctap_1, at both
+corners:
 - CLK->Q at CLK slew 0.0966 ns and the first Q load, 0.001 pF: half or twice
   each figure is off by more than the limit; rise and fall delays and
   transitions differ by more than it (at larger loads the two transitions
@@ -20,15 +29,19 @@ corners.
 - Setup and hold at A slew 0.6408 ns and CLK slew 0.0186 ns: setup is positive
   and hold negative, each over 0.2 ns in size, so a setup written with the
   hold value (the planted patch) fails, as does half or twice either; rise and
-  fall differ by more than the limit; the greatest and least entries of each
-  table lie beyond it (at A slew 0.0186 ns the point would itself be the least
+  fall differ by more than the sum of their limits (an interval is as wide as
+  its band); the greatest and least entries of each table lie further from the
+  point than that too (at A slew 0.0186 ns the point would itself be the least
   setup_fall and the greatest hold_fall).
-- Minimum pulse width at CLK slew 0.174 ns: high and low differ by more than the
-  limit; the written width is the greater over the stored value, and the
-  lesser (the min written for the max) fails for the low pulse at tt and ss
-  and for the high pulse at tt (also at CLK slew 0.3294 ns); for the high
-  pulse at ss the two stored values' widths lie within the limit of each
-  other at both slews: listed misses (strict xfail, UNMET.md).
+- Minimum pulse width at CLK slew 0.174 ns: high and low differ by more than
+  the sum of their limits; the written width is the greater over the stored
+  value, and the lesser (the min written for the max) passes under the band
+  (its copy seq_indep.BELOW_NS under it) for the low pulse at tt and ss and for
+  the high pulse at tt (also at CLK slew 0.3294 ns); for the high pulse at ss
+  the two stored values' widths lie within the limit of each other at both
+  slews: listed misses (strict xfail, UNMET.md).  The greatest low-pulse entry
+  at tt (0.1078 ns) is shown wrong by 1 ps: its band starts 1 ps above the
+  interval.
 - A->Y at the last A slew and first load, as the other cells (test_char_arc).
 """
 from __future__ import annotations
@@ -65,13 +78,15 @@ def view(cell: str, corner: str) -> liberty.CellView:
     return liberty.read_cell(lib(cell, corner), cell)
 
 
-def independent(cell: str) -> dict[str, dict[str, float]]:
+def independent(cell: str) -> dict[str, dict]:
+    """seq_indep.simulate at tt and ss (side by side), at the committed entries."""
     netlist = extracted_netlist(cell)
 
     def make(d: Path):
         from concurrent.futures import ThreadPoolExecutor
-        with ThreadPoolExecutor(2) as ex:
-            futs = {c: ex.submit(seq_indep.simulate, netlist, c, d / c, cell) for c in CORNER_NAMES}
+        entries = {c: {f: points(cell, c)[f][0] for f in seq_indep.BOUNDED} for c in CORNER_NAMES}
+        with ThreadPoolExecutor(len(CORNER_NAMES)) as ex:
+            futs = {c: ex.submit(seq_indep.simulate, netlist, c, d / c, cell, entries[c]) for c in CORNER_NAMES}
             return {c: f.result() for c, f in futs.items()}
 
     return shared(f"independent-seq-{cell}", make)
@@ -109,18 +124,21 @@ def points(cell: str, corner: str) -> dict[str, tuple[float, list[float]]]:
     for edge, kind in (("rise", "high"), ("fall", "low")):
         row = k.tables[f"{edge}_constraint"][0]
         out[f"mpw_{kind}"] = (row[i], list(row))
+    row = k.tables["rise_constraint"][0]
+    out["mpw_high_wide"] = (row[k.index_1.index(pts.mpw_wide_slew_ns)], list(row))
     return out
 
 
-def simulated(cell: str, corner: str) -> dict[str, float]:
-    s = dict(independent(cell)[corner])
-    for kind in ("high", "low"):
-        s[f"mpw_{kind}"] = max(s[f"mpw_{kind}_0"], s[f"mpw_{kind}_1"])
-    return s
+def truth(cell: str, corner: str) -> dict[str, float | seq_indep.Interval]:
+    """{figure: the independent figure}: a measured value, or for a bounded
+    figure (setup, hold, pulse width) the Interval its boundary runs establish."""
+    s = independent(cell)[corner]
+    return {**s["measured"], **seq_indep.figure_intervals(s["trials"])}
 
 
+CONSTRAINT_FIGURES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 FIGURES = ([f"ay_{t}" for t in liberty.TABLES] + [f"cq_{t}" for t in liberty.TABLES]
-           + ["setup_rise", "setup_fall", "hold_rise", "hold_fall", "mpw_high", "mpw_low"])
+           + list(CONSTRAINT_FIGURES) + ["mpw_high", "mpw_low"])
 
 
 # --------------------------------------------------------------------------- OpenSTA
@@ -188,9 +206,11 @@ def test_setup_as_hold_fails_against_regeneration(tmp_path, cell, corner):
 @pytest.mark.parametrize("figure", FIGURES)
 @EACH_CELL
 def test_entry_matches_independent_simulation(cell, corner, figure):
+    """A measured figure within libcheck.arc_ok of the entry; a bounded figure
+    passes at the entry plus the limit and fails at the entry minus it."""
     entry, _table = points(cell, corner)[figure]
-    sim = simulated(cell, corner)[figure]
-    assert libcheck.arc_ok(entry, sim), (entry, sim)
+    t = truth(cell, corner)[figure]
+    assert seq_indep.shown_right(entry, t), (entry, t)
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
@@ -198,8 +218,8 @@ def test_entry_matches_independent_simulation(cell, corner, figure):
 @EACH_CELL
 def test_the_point_catches_half_and_twice(cell, corner, figure):
     entry, _table = points(cell, corner)[figure]
-    sim = simulated(cell, corner)[figure]
-    assert not libcheck.arc_ok(2 * entry, sim) and not libcheck.arc_ok(entry / 2, sim)
+    t = truth(cell, corner)[figure]
+    assert seq_indep.shown_wrong(2 * entry, t) and seq_indep.shown_wrong(entry / 2, t), (entry, t)
 
 
 SWAPS = [("cq_cell_rise", "cq_cell_fall"), ("cq_rise_transition", "cq_fall_transition"),
@@ -214,8 +234,8 @@ SWAPS = [("cq_cell_rise", "cq_cell_fall"), ("cq_rise_transition", "cq_fall_trans
 def test_the_point_tells_edges_and_checks_apart(cell, corner, x, y):
     """A swapped edge (rise for fall), a swapped check (setup for hold) or a
     swapped pulse (high for low) fails, both ways."""
-    p, s = points(cell, corner), simulated(cell, corner)
-    assert not libcheck.arc_ok(p[y][0], s[x]) and not libcheck.arc_ok(p[x][0], s[y])
+    p, t = points(cell, corner), truth(cell, corner)
+    assert seq_indep.shown_wrong(p[y][0], t[x]) and seq_indep.shown_wrong(p[x][0], t[y])
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
@@ -227,37 +247,40 @@ def test_the_point_tells_least_from_greatest(cell, corner, figure):
     least transitions sit at the point's (first) load and lie within the
     limit of it, as for the other cells (test_char_arc), so they are not used."""
     entry, table = points(cell, corner)[figure]
-    sim = simulated(cell, corner)[figure]
+    t = truth(cell, corner)[figure]
     sides = [("greatest", max(table))]
     if not figure.endswith("transition"):
         sides.append(("least", min(table)))
     for side, ext in sides:
-        assert ext != entry and not libcheck.arc_ok(ext, sim), (side, ext, entry, sim)
+        assert ext != entry and seq_indep.shown_wrong(ext, t), (side, ext, entry, t)
 
 
-# (cell, corner, pulse) where the two stored values' widths at the pulse-width
-# point (irt_tdctap_1: CLK slew 0.174 ns) lie within the limit of each other, so
-# the lesser passes too: a listed miss (UNMET.md).  The high pulse is tried
-# again at the wide point (irt_tdctap_1: CLK slew 0.3294 ns, below), where it is
-# told apart at tt but not at ss (GREATER_NOT_TOLD_WIDE: (cell, corner)).
-GREATER_NOT_TOLD = {("irt_tdctap_1", "ss", "high")}
-GREATER_NOT_TOLD_WIDE = {("irt_tdctap_1", "ss")}
+# (cell, corner, figure) where the lesser of the two stored values' widths is
+# not shown to lie outside the limit of the entry: a listed miss (UNMET.md).
+# irt_tdctap_1 at ss: the high pulse's two widths lie within the limit of each
+# other, at CLK slew 0.174 ns (mpw_high) and 0.3294 ns (mpw_high_wide).
+GREATER_NOT_TOLD = {("irt_tdctap_1", "ss", "mpw_high"), ("irt_tdctap_1", "ss", "mpw_high_wide")}
+
+
+def _greater_over_the_stored_value(request, cell: str, corner: str, figure: str) -> None:
+    if (cell, corner, figure) in GREATER_NOT_TOLD:
+        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: the two widths "
+                                              "lie within the limit of each other (UNMET.md)"))
+    entry = points(cell, corner)[figure][0]
+    trials = independent(cell)[corner]["trials"]
+    greatest, least = truth(cell, corner)[figure], seq_indep.lesser_stored_value(trials, figure)
+    assert seq_indep.shown_right(entry, greatest), (entry, greatest)
+    assert seq_indep.shown_wrong(entry, least), (entry, least)
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 @pytest.mark.parametrize("kind", ["high", "low"])
 @EACH_CELL
 def test_pulse_width_written_is_the_greater_over_the_stored_value(request, cell, corner, kind):
-    """The two stored values give widths that differ by more than the limit;
-    the lesser (a min written for the max) fails, the greater passes."""
-    if (cell, corner, kind) in GREATER_NOT_TOLD:
-        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: the two widths "
-                                              "lie within the limit of each other (UNMET.md)"))
-    s = independent(cell)[corner]
-    w0, w1 = s[f"mpw_{kind}_0"], s[f"mpw_{kind}_1"]
-    entry = points(cell, corner)[f"mpw_{kind}"][0]
-    assert libcheck.arc_ok(entry, max(w0, w1))
-    assert not libcheck.arc_ok(entry, min(w0, w1))
+    """At the pulse-width point (irt_tdctap_1: CLK slew 0.174 ns) the entry
+    matches the greater of the two stored values' widths, and the lesser (a min
+    written for the max) is shown to fail: its copy passes under the limit."""
+    _greater_over_the_stored_value(request, cell, corner, f"mpw_{kind}")
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
@@ -265,17 +288,9 @@ def test_pulse_width_written_is_the_greater_over_the_stored_value(request, cell,
 def test_high_pulse_width_at_the_wider_slew_is_the_greater_over_the_stored_value(request, cell, corner):
     """At the table's last CLK slew (irt_tdctap_1: 0.3294 ns) the high pulse's two
     stored values lie further apart at tt: the entry matches the greater, and the
-    lesser (a min written for the max) fails.  At ss they lie 11 ps apart, within
-    the limit: a listed miss (GREATER_NOT_TOLD_WIDE, UNMET.md)."""
-    if (cell, corner) in GREATER_NOT_TOLD_WIDE:
-        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: the two widths "
-                                              "lie within the limit of each other (UNMET.md)"))
-    s = independent(cell)[corner]
-    w0, w1 = s["mpw_high_0_wide"], s["mpw_high_1_wide"]
-    k = _check(view(cell, corner), "min_pulse_width")
-    entry = k.tables["rise_constraint"][0][k.index_1.index(seq_indep.points(cell).mpw_wide_slew_ns)]
-    assert libcheck.arc_ok(entry, max(w0, w1)), (entry, w0, w1)
-    assert not libcheck.arc_ok(entry, min(w0, w1)), (entry, w0, w1)
+    lesser (a min written for the max) is shown to fail.  At ss they lie within
+    the limit of each other: a listed miss (GREATER_NOT_TOLD, UNMET.md)."""
+    _greater_over_the_stored_value(request, cell, corner, "mpw_high_wide")
 
 
 def _rel_ok(lib_v, sim_v, rel):
@@ -285,7 +300,7 @@ def _rel_ok(lib_v, sim_v, rel):
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 @EACH_CELL
 def test_pin_capacitances_match_independent_simulation(cell, corner):
-    v, s = view(cell, corner), simulated(cell, corner)
+    v, s = view(cell, corner), independent(cell)[corner]["measured"]
     checks = [(v.pins["A"].rise_capacitance, s["a_rise_cap"]), (v.pins["A"].fall_capacitance, s["a_fall_cap"]),
               (v.pins["CLK"].rise_capacitance, s["clk_rise_cap"]),
               (v.pins["CLK"].fall_capacitance, s["clk_fall_cap"]),
@@ -299,7 +314,7 @@ def test_pin_capacitances_match_independent_simulation(cell, corner):
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 @EACH_CELL
 def test_leakage_by_state_matches_independent_simulation(cell, corner):
-    v, s = view(cell, corner), simulated(cell, corner)
+    v, s = view(cell, corner), independent(cell)[corner]["measured"]
     for state in seqchar.LEAK_STATES:
         w = seqchar.when(*state)
         assert _rel_ok(v.leakage[w], s[f"leak_{w}"], LEAK_REL), (w, v.leakage[w], s[f"leak_{w}"])
@@ -353,21 +368,23 @@ print("RESULT " + json.dumps(out))
     return result_in_copy(src, code)
 
 
-def verdict(fig: dict, sim: dict) -> list[str]:
-    """The independent-simulation gate on the setup and hold entries."""
-    return [k for k in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
-            if not libcheck.arc_ok(fig[k], sim[k])]
+def verdict(fig: dict, t: dict) -> list[str]:
+    """The independent-simulation gate on the setup and hold entries: the
+    figures not shown right by the boundary runs (shown wrong, or undecided)."""
+    return [k for k in CONSTRAINT_FIGURES if not seq_indep.shown_right(fig[k], t[k])]
 
 
 @pytest.mark.xdist_group("char-patch")
 @EACH_CELL
 def test_unpatched_copy_passes_the_setup_hold_gate(tmp_path, cell):
     fig = _setup_hold_point(patched_source(tmp_path, None), tmp_path / "run", cell)
-    assert verdict(fig, independent(cell)["tt"]) == []
+    assert verdict(fig, truth(cell, "tt")) == []
 
 
 @pytest.mark.xdist_group("char-patch")
 @EACH_CELL
 def test_setup_written_as_hold_fails_the_setup_hold_gate(tmp_path, cell):
     fig = _setup_hold_point(patched_source(tmp_path, CASES / "setup_as_hold.patch"), tmp_path / "run", cell)
-    assert set(verdict(fig, independent(cell)["tt"])) == {"setup_rise", "setup_fall"}
+    t = truth(cell, "tt")
+    assert set(verdict(fig, t)) == {"setup_rise", "setup_fall"}
+    assert all(seq_indep.shown_wrong(fig[k], t[k]) for k in ("setup_rise", "setup_fall")), (fig, t)

@@ -3,13 +3,21 @@ inputs (no simulation): bisection replay, the pulse-width worst case, the
 pushout limit, garbled or missing session output, the ff and check groups of
 the Liberty reader and comparison, and the OpenSTA verdict on the check arcs;
 the sessions, files and reports are made up for each cell of the sequential
-families (liberty_run.SEQUENTIAL_FAMILIES)."""
+families (liberty_run.SEQUENTIAL_FAMILIES).  Also the rules of the independent
+boundary check (tests/seq_indep.py), on made-up numbers: where its copies sit
+(the entry plus and minus libcheck.arc_ok's limit), the interval their verdicts
+establish, the greater and lesser of two such intervals, the verdict on a
+value from an interval (shown right, shown wrong) and its pass rule for a
+capture."""
 from __future__ import annotations
 
 import copy
 import dataclasses
+import math
 
 import pytest
+
+import seq_indep
 
 from irtick import cells
 from irtick.char import libcheck, liberty_run, nldm, seqchar, sim
@@ -426,3 +434,165 @@ def test_the_sequential_liberty_is_at_the_nominal_bias_only(cell):
     from irtick.corners import NOMINAL_BIAS
     assert liberty_run.liberty_biases(cell) == (NOMINAL_BIAS,)
     assert cells.get(cell).family in liberty_run.SEQUENTIAL_FAMILIES
+
+
+# --------------------------------------------------------------------------- the independent boundary check
+# seq_indep's rules on made-up numbers: where the boundary runs put the copies,
+# the interval their verdicts establish, and the verdict on a value from it.
+ENTRIES = {"setup_rise": 0.5, "setup_fall": 0.3, "hold_rise": -0.4, "hold_fall": -0.25,
+           "mpw_high": 0.15, "mpw_low": 0.01, "mpw_high_wide": 0.2}
+
+
+@pytest.mark.parametrize("entry", [0.01, -0.01, 0.4854, -0.4164])
+def test_arc_limit_is_the_limit_of_arc_ok(entry):
+    """Both regimes (2 ps; 5%), both signs of the entry, both sides of it."""
+    m = seq_indep.arc_limit(entry)
+    for sign in (1, -1):
+        assert libcheck.arc_ok(entry, entry + sign * m * (1 - 1e-9))
+        assert not libcheck.arc_ok(entry, entry + sign * m * (1 + 1e-9))
+
+
+def test_boundary_copies_sit_at_the_limit_of_each_entry():
+    upper, lower = seq_indep.copies(ENTRIES, "upper"), seq_indep.copies(ENTRIES, "lower")
+    keys = {k for f in seq_indep.BOUNDED for k, _new in seq_indep.stored(f)}
+    assert {c.key for c in upper} == {c.key for c in lower} == keys
+    assert len({c.name for c in upper}) == len(upper) and len({c.name for c in lower}) == len(lower)
+    for c in upper:
+        assert c.x_ns == ENTRIES[c.figure] + seq_indep.arc_limit(ENTRIES[c.figure])
+    for c in lower:
+        below = seq_indep.BELOW_NS if c.name.endswith("_below") else 0.0
+        assert c.x_ns == ENTRIES[c.figure] - seq_indep.arc_limit(ENTRIES[c.figure]) - below
+    assert {c.key for c in lower if c.name.endswith("_below")} == {k for k in keys if k.startswith("mpw")}
+    assert [c for c in upper if c.figure == "mpw_low"][0].x_ns == pytest.approx(0.012)   # the 2 ps regime
+    assert {(c.figure, c.new) for c in upper if not c.figure.startswith("mpw")} == {
+        ("setup_rise", 1), ("setup_fall", 0), ("hold_rise", 0), ("hold_fall", 1)}
+
+
+@pytest.mark.parametrize("figure,value", [("setup_rise", 1.6), ("hold_fall", 0.39), ("mpw_low", 0.006)])
+def test_a_copy_the_deck_cannot_apply_fails(figure, value):
+    with pytest.raises(ValueError, match="outside"):
+        seq_indep.copies(dict(ENTRIES, **{figure: value}), "upper" if value > 0.1 else "lower")
+
+
+@pytest.mark.parametrize("trials", [
+    [(0.3, True), (0.2, True), (0.1, False), (0.05, False)],
+    [(0.05, False), (0.1, False), (0.2, True), (0.3, True)],
+    [(0.2, True), (0.05, False), (0.3, True), (0.1, False)],
+])
+def test_interval_lies_between_the_greatest_fail_and_the_least_pass(trials):
+    assert seq_indep.interval(trials) == seq_indep.Interval(0.1, 0.2)
+
+
+def test_interval_without_a_fail_or_a_pass_is_open_on_that_side():
+    assert seq_indep.interval([(0.2, True)]) == seq_indep.Interval(-math.inf, 0.2)
+    assert seq_indep.interval([(0.2, False)]) == seq_indep.Interval(0.2, math.inf)
+
+
+@pytest.mark.parametrize("trials", [[(0.1, True), (0.2, False)], [(0.2, True), (0.2, False)], []])
+def test_interval_refuses_a_pass_at_or_under_a_fail_and_no_trials(trials):
+    with pytest.raises(seq_indep.Undecided):
+        seq_indep.interval(trials)
+
+
+@pytest.mark.parametrize("a,b,greater,lesser", [
+    ((0.10, 0.12), (0.13, 0.15), (0.13, 0.15), (0.10, 0.12)),           # apart
+    ((0.10, 0.15), (0.12, 0.13), (0.12, 0.15), (0.10, 0.13)),           # one inside the other
+    ((-math.inf, 0.09), (0.14, 0.16), (0.14, 0.16), (-math.inf, 0.09)),  # one passed at every value
+])
+def test_greater_and_lesser_of_two_intervals_both_orders(a, b, greater, lesser):
+    ia, ib = seq_indep.Interval(*a), seq_indep.Interval(*b)
+    for x, y in ((ia, ib), (ib, ia)):
+        assert seq_indep.greater(x, y) == seq_indep.Interval(*greater)
+        assert seq_indep.lesser(x, y) == seq_indep.Interval(*lesser)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pulse_width_interval_is_the_greater_stored_value_and_the_lesser_is_kept(order):
+    """The two stored values' trials, either way round: the figure's interval
+    is the greater's, lesser_stored_value the lesser's."""
+    wide, narrow = [[0.16, True], [0.14, False], [0.13999, False]], [[0.16, True], [0.14, True], [0.13999, True]]
+    each = (wide, narrow) if order == (0, 1) else (narrow, wide)
+    trials = {k: [[ENTRIES[f] + 0.01, True], [ENTRIES[f] - 0.01, False]]
+              for f in seq_indep.BOUNDED for k, _n in seq_indep.stored(f)}
+    trials |= {"mpw_high_0": each[0], "mpw_high_1": each[1]}
+    assert seq_indep.figure_intervals(trials)["mpw_high"] == seq_indep.Interval(0.14, 0.16)
+    assert seq_indep.lesser_stored_value(trials, "mpw_high") == seq_indep.Interval(-math.inf, 0.13999)
+
+
+@pytest.mark.parametrize("entry", [0.5, -0.4, 0.01, 0.15])
+def test_an_entry_passing_above_and_failing_below_its_limit_is_shown_right(entry):
+    m = seq_indep.arc_limit(entry)
+    truth = seq_indep.interval([(entry + m, True), (entry - m, False)])
+    assert seq_indep.shown_right(entry, truth) and not seq_indep.shown_wrong(entry, truth)
+
+
+@pytest.mark.parametrize("entry", [0.5, -0.4, 0.01])
+@pytest.mark.parametrize("side", [1, -1])
+def test_an_interval_just_past_the_limit_on_either_side_is_not_shown_right(entry, side):
+    m = seq_indep.arc_limit(entry)
+    lo, hi = entry - m, entry + m
+    truth = seq_indep.Interval(lo, hi + 1e-9) if side > 0 else seq_indep.Interval(lo - 1e-9, hi)
+    assert not seq_indep.shown_right(entry, truth)
+    # a failing upper run or a passing lower run: the entry does not match
+    assert not seq_indep.shown_right(entry, seq_indep.interval([(hi, False)]))
+    assert not seq_indep.shown_right(entry, seq_indep.interval([(lo, True)]))
+
+
+@pytest.mark.parametrize("truth,value,wrong", [
+    ((0.010, 0.020), 0.0221, True), ((0.010, 0.020), 0.0219, False),      # above, the 2 ps regime
+    ((0.010, 0.020), 0.0079, True), ((0.010, 0.020), 0.0081, False),      # below
+    ((0.95, 1.05), 1.106, True), ((0.95, 1.05), 1.10, False),             # above, the 5% regime
+    ((0.95, 1.05), 0.90, True), ((0.95, 1.05), 0.91, False),              # below
+    ((-0.44, -0.40), -0.38, True), ((-0.44, -0.40), -0.385, False),       # negative entries
+    ((-0.44, -0.40), -0.47, True), ((-0.44, -0.40), -0.46, False),
+    ((-math.inf, 0.14), 0.1497, True), ((-math.inf, 0.14), 0.1473, False),  # a lesser stored value
+    ((0.002, 0.010), 0.0, True),      # the limit reaches the value that failed: not in the interval
+    ((-0.010, -0.002), 0.0, False),   # the limit reaches the value that passed: in the interval
+])
+def test_a_value_is_shown_wrong_when_no_figure_in_the_interval_lets_it_pass(truth, value, wrong):
+    t = seq_indep.Interval(*truth)
+    assert seq_indep.shown_wrong(value, t) == wrong
+    # and then no figure of the interval passes arc_ok, while one at its edge does otherwise
+    lo, hi = max(t.above, -10.0), t.at_most
+    inside = [lo + (hi - lo) * k / 1000 for k in range(1, 1001)]
+    assert any(libcheck.arc_ok(value, x) for x in inside) == (not wrong)
+
+
+@pytest.mark.parametrize("value,figure", [(0.2, 0.2095), (0.2, 0.2105), (0.01, 0.0119), (0.01, 0.0121)])
+def test_a_measured_figure_is_judged_by_arc_ok(value, figure):
+    ok = libcheck.arc_ok(value, figure)
+    assert seq_indep.shown_right(value, figure) == ok and seq_indep.shown_wrong(value, figure) == (not ok)
+
+
+def _copy(figure: str, new: int) -> seq_indep.Copy:
+    return seq_indep.Copy(figure, figure, figure, new, 0.5)
+
+
+def _measures(c: seq_indep.Copy, old: float, val: float, delay_s: float, ref_s: float) -> dict:
+    return {f"old_{c.name}": old, f"val_{c.name}": val, f"tq_{c.name}": 7e-9 + delay_s, f"tc_{c.name}": 7e-9,
+            f"ref{c.new}_tq": 7e-9 + ref_s, f"ref{c.new}_tc": 7e-9}
+
+
+@pytest.mark.parametrize("ref_s,extra_s,passes", [
+    (2e-10, 2e-10 * 0.099, True), (2e-10, 2e-10 * 0.101, False),        # 10% of the reference
+    (2e-11, 9.9e-12, True), (2e-11, 10.1e-12, False),                   # the 10 ps floor
+])
+def test_independent_trial_pushout_limit(ref_s, extra_s, passes):
+    c = _copy("setup_rise", 1)
+    assert seq_indep.trial_passes(c, _measures(c, 0.0, VDD, ref_s + extra_s, ref_s), VDD) == passes
+
+
+@pytest.mark.parametrize("figure,new", [("hold_fall", 1), ("setup_fall", 0), ("mpw_low", 0)])
+@pytest.mark.parametrize("share,passes", [(0.91, True), (0.89, False)])
+def test_independent_trial_value_within_valid_of_the_rail(figure, new, share, passes):
+    c = _copy(figure, new)
+    old, val = (0.0, share * VDD) if new else (VDD, (1 - share) * VDD)
+    assert seq_indep.trial_passes(c, _measures(c, old, val, 1e-10, 1e-10), VDD) == passes
+
+
+def test_independent_trial_whose_q_did_not_hold_the_old_value_fails():
+    c = _copy("setup_rise", 1)
+    with pytest.raises(RuntimeError, match="before the sampling edge"):
+        seq_indep.trial_passes(c, _measures(c, VDD / 2, VDD, 1e-10, 1e-10), VDD)
+    with pytest.raises(RuntimeError, match="no crossing"):
+        seq_indep.trial_passes(c, dict(_measures(c, 0.0, VDD, 1e-10, 1e-10), **{"ref1_tq": None}), VDD)
