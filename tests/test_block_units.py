@@ -855,18 +855,6 @@ def test_flow_without_final_gds_fails(tmp_path, monkeypatch, rc):
         flow.run_orfs(tmp_path, config, 1)
 
 
-def test_flow_time_out_fails(tmp_path, monkeypatch):
-    import subprocess
-
-    def late(*a, **k):
-        raise subprocess.TimeoutExpired("make", flow.FLOW_TIMEOUT_S)
-
-    monkeypatch.setattr(flow.subprocess, "run", late)
-    config = tmp_path / "config.mk"
-    config.write_text("")
-    with pytest.raises(flow.FlowFailed):
-        flow.run_orfs(tmp_path, config, 1)
-
 
 def _result(tmp_path, router=0, drc_counts=None, lvs_match=True, forced=()) -> flow.BlockResult:
     from irtick.signoff import drc as kit_drc

@@ -151,8 +151,6 @@ def test_indep_point_limit_without_tmax_takes_the_step_when_smaller():
     assert indep_ngspice.point_limit("tran 1p 1u uic") == 20_000_000
 
 
-@pytest.mark.xfail(strict=True, reason="sim.point_limit takes a fiftieth of the span as the longest "
-                                       "step without tmax; ngspice takes tstep when it is smaller")
 def test_product_run_without_tmax_keeps_its_small_steps_within_the_count(tmp_path):
     """`tran 1p 1u` needs about 1000000 accepted points (the RC's 1 ps steps)."""
     out = sim.run(_deck(RC, "tran 1p 1u"), tmp_path, "small_steps")

@@ -64,9 +64,13 @@ def point_limit(tran_line: str) -> int:
     f = tran_line.split()
     if len(f) < 3 or f[0].lower() != "tran":
         raise SimFailed(f"unparsed transient command {tran_line.strip()!r}")
-    v = [spice_number(x) for x in f[1:5]]
+    words = [x for x in f[1:] if x.lower() != "uic"]
+    if len(words) > 4:
+        raise SimFailed(f"unparsed transient command {tran_line.strip()!r}")
+    v = [spice_number(x) for x in words]
     span = v[1] - (v[2] if len(v) > 2 else 0.0)
-    longest = v[3] if len(v) > 3 else span / 50       # ngspice's default longest step
+    # without tmax ngspice keeps its steps within tstep and a fiftieth of the span
+    longest = v[3] if len(v) > 3 else min(v[0], span / 50)
     if span <= 0 or longest <= 0:
         raise SimFailed(f"transient without a positive span or step: {tran_line.strip()!r}")
     return max(MIN_POINTS, int(POINTS_PER_STEP * span / longest))

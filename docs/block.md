@@ -250,6 +250,7 @@ placement: it does not put every decap cell against every irtick edge.
 | PLACE_DENSITY | the platform's (0.65) | |
 | DONT_USE_CELLS | irt_dly_1 irt_dly_2 irt_rbias irt_sati_1 irt_tdctap_1, added to the platform's | the resizer must never insert an irtick cell |
 | OR_SEED | 42 | the router's seed, fixed |
+| DETAILED_ROUTE_END_ITERATION | 64 (the flow's default, stated) | the router's bound is a count of iterations, not a time (docs/ci.md); a route left with violations fails the router gate |
 | NUM_CORES | `$IRTICK_NUM_CORES`, default 4 | |
 | ADDITIONAL_LEFS | `lib/<cell>.lef` of irt_dly_1, irt_dly_2, irt_rbias, irt_sati_1, irt_tdctap_1 (committed) | |
 | ADDITIONAL_GDS | `build/<cell>.gds` of the same cells (from `irtick build`) | |

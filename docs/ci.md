@@ -1,0 +1,75 @@
+# CI: what it runs, what it costs, and its budget
+
+`.ci/run` installs what the tests use, runs `make test` (`irtick build`, then
+`pytest -n $(JOBS) --dist loadgroup tests`, JOBS = the cores the run may use),
+prints the cost table and `UNMET.md`, and ends with its run time.
+
+## Budget
+
+The specification gives CI 60 minutes ("CI ... ends within 60 minutes") for
+the 20 to 30 cells it asks for, and a later machine may have 2 cores.  So:
+
+- at most **20 minutes on 2 cores** for today's five cells (irt_dly_1,
+  irt_dly_2, irt_sati_1, irt_rbias, irt_tdctap_1) with every gate, planted
+  patch and independent check;
+- about **80 s on 2 cores for each added cell** (160 CPU seconds), so that
+  thirty cells fit the 60 minutes.
+
+## No verdict decided by the clock
+
+Every limit that can decide a verdict is a count:
+
+- ngspice, product and tests alike: before every `tran` of a deck's `.control`
+  block a breakpoint `stop after N` halts the transient after N accepted time
+  points, N = 20 for each longest time step of its span and at least 200 000
+  (`irtick.char.sim.point_limit`; the tests' own runner `tests/indep_ngspice.py`
+  applies the same rule, written apart).  A halted transient fails the run; a
+  `.tran` card outside a `.control` block is refused, since it cannot be given
+  the breakpoint.  Operating points and DC sweeps end by ngspice's own
+  iteration limits (itl1, itl2, at their defaults) and the number of points
+  the deck states; AC sweeps by their points.  `tests/test_counts.py` shows that
+  a transient stopped by its count fails in both runners.
+- Bisections and searches take a fixed number of steps from a stated bracket
+  (the sequential characterisation, the highest clock, the DC test's sweeps).
+- The flow: the detailed router's iteration count (the flow's
+  DETAILED_ROUTE_END_ITERATION); a route left with violations fails the router gate.
+- KLayout DRC and LVS, klayout-pex, OpenSTA, Icarus Verilog: these end by
+  themselves on their inputs.
+
+One limit in seconds is left, and it decides no verdict of a working run: the
+whole-run guard of `.ci/run`, `timeout` of 4 hours around `make test`, only
+against a hung tool.  A run that reaches it fails.
+
+## Computed once, checked at the boundary
+
+Each heavy result of a test run is made once and read by every test that
+needs it, across the pytest workers (`tests/test_char_shared.py`, `shared`: a
+file lock and a JSON result under `build/test-char/<run>/`, one folder per
+result): each cell's extraction, each Liberty regeneration (`irtick char`), the
+independent re-simulations, the DC-test report, the extracted taps of the
+highest clock, the routed block.
+
+The proofs (`src/irtick/proofs/`) have two shapes: the full search, run by
+the command that writes its report section (`irtick dctest`, `irtick
+maxclock`), and a check at the reported boundary, which the tests call.  The
+highest clock: each row of docs/irt_tdctap_1.md at tt and ss must pass at
+its reported shortest passing period and fail at its first failing period
+(`irtick maxclock --check` runs the same check).
+
+Independent simulations inside a proof (corners, rows, points, mismatch
+sessions) run side by side, one ngspice thread each, as many as the run has
+cores (`irtick.parallel`; `IRTICK_JOBS` may hold a run to fewer), results in a
+fixed order.
+
+## The cost table
+
+After the tests, pytest prints a cost table (`tests/costs.py`): the 15 most
+expensive tests and heavy results by CPU seconds (a heavy result is counted
+once, on its own line, and left out of the test that made it), and the CPU
+seconds by gate kind (build, DRC, LVS, extraction, characterisation, proofs,
+block) and by cell.  CPU seconds, unlike wall time, hardly change with the
+machine's load, so the growth per cell can be read run against run.
+
+## Figures of named runs
+
+<!-- figures: filled from the runs named below -->
