@@ -149,9 +149,17 @@ width, CLK->Q Reg Clk to Q and A->Y combinational.
 
 Figures at the re-simulated points (`tests/test_char_seq.py`; the independent
 deck is `tests/seq_indep.py`: PULSE sources, `meas when` crossings, its own
-bisection of 14 steps with all its copies in each run, its own runner), Liberty
-against the independent simulation, ns; the simulated figures are those of the
-run of 2026-12-17 at 17:03 UTC (`pytest -n 3 --dist loadgroup tests/test_char_seq.py`):
+runner), Liberty against the independent simulation, ns.  The simulated
+figures below are those of the run of 2026-12-17 at 17:03 UTC (`pytest -n 3
+--dist loadgroup tests/test_char_seq.py`), when the independent deck still
+bisected setup, hold and the pulse widths (14 steps).  Since the CI work of
+2026-12-17 evening it no longer bisects: each of those entries is simulated at
+the entry plus and minus the limit below (one run on each side per corner, all
+copies in the run; each stored pulse-width value also 10 fs under the lower
+side), which shows that the independent value lies within the limit of the
+entry; half, twice, the other edge and the table's extremes are judged against
+the interval those runs establish.  The A->Y, CLK->Q, capacitance and leakage
+figures are still measured directly.
 
 | figure | point | tt Liberty | tt simulated | ss Liberty | ss simulated |
 |---|---|---|---|---|---|
