@@ -16,7 +16,9 @@ not yet built or met is listed in `UNMET.md`.
     make build      # makes .venv (Python 3.12, uv) if missing, installs, writes build/<cell>.{gds,cdl,lef,v}
     make test       # makes .venv if missing, builds, runs every test and gate
 
-`.ci/run` installs what it uses and calls `make test`; it prints `UNMET.md`.
+`.ci/run` installs what it uses and calls `make test`; it prints the cost table
+(CPU seconds by test, gate kind and cell) and `UNMET.md`.  docs/ci.md states CI's
+budget, its limits by count and the figures of a named run.
 
 The venv holds gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, scikit-rf,
 klayout-pex, pytest and pytest-xdist, and ihp-gdsfactory 2.0.1 installed with
@@ -35,7 +37,7 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
     irtick char irt_tdctap_1                 # the TDC tap's sequential Liberty (CLK->Q, setup/hold on A, pulse widths)
     irtick maxclock                          # highest clock of irt_tdctap_1 and the kit tap (full search) -> docs/irt_tdctap_1.md
     irtick maxclock --check                  # only the check of the page: each row passes at its period and fails at the next
-    python -m irtick.proofs.tapcosts           # the tap's area, clock load and leakage beside the kit tap -> docs/irt_tdctap_1.md
+    python -m irtick.proofs.tapcosts         # the tap's area, clock load and leakage beside the kit tap -> docs/irt_tdctap_1.md
     irtick block                             # build/block: routed test block, its DRC and LVS
     python -m irtick.char.compare            # rewrites the comparison table in docs/compare.md
 
@@ -57,7 +59,14 @@ write nothing.
 - `src/irtick/signoff/`: kit DRC and LVS runners and their verdict parsers, the positional
   LVS wrapper, klayout-pex extraction, the abutment array and its bias-track rule, the
   LEF check, the template's edge rule (`edges.py`), the XOR against kit cells.
-- `src/irtick/char/`: ngspice benches and characterisation.
+- `src/irtick/char/`: ngspice benches, the ngspice runner (`sim.py`, limits by count) and
+  Liberty characterisation.
+- `src/irtick/proofs/`: the specification's proofs, one module each (the DC test and loop
+  stability of irt_rbias, the highest clock, the tap's costs, the dynamic hold): the full
+  search of each writes its report section; the tests check the reported boundary.
+- `src/irtick/parallel.py`: independent simulations side by side, sized to the run's cores.
 - `src/irtick/block/`: the OpenROAD block.
-- `lib/`: committed LEF and Liberty; `tests/`: the tests; `tests/cases/`: inputs we wrote
+- `lib/`: committed LEF and Liberty; `tests/`: the tests, one file per gate kind (a registered
+  cell joins the tests of its kind), one per proof (`test_proof_*`, `test_dctest*`,
+  `test_maxclock*`); `tests/costs.py`: the cost table; `tests/cases/`: inputs we wrote
   (planted-bug patches among them); `tests/fixtures/`: files taken from elsewhere.
