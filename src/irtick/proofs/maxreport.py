@@ -106,9 +106,9 @@ def bracket_text(m: mc.Measure) -> str:
     return f"[{s.start[0]:g}, {s.start[1]:g}]{moved}"
 
 
-# How the page is checked (tests/test_maxclock.py), for the page's text.
+# How the page is checked (tests/test_proof_maxclock.py), for the page's text.
 CHECK_TEXT = (
-    "tests/test_maxclock.py (heavy) checks each row at its boundary at tt and ss "
+    "tests/test_proof_maxclock.py (heavy) checks each row at its boundary at tt and ss "
     "(irtick.proofs.maxclock.check_boundary, the product's trial and phase calibration, on "
     "the taps extracted in the test run): a trial at the shortest passing period must pass, "
     "one at the first failing period must fail, and the two must lie at most "

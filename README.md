@@ -67,6 +67,6 @@ write nothing.
 - `src/irtick/parallel.py`: independent simulations side by side, sized to the run's cores.
 - `src/irtick/block/`: the OpenROAD block.
 - `lib/`: committed LEF and Liberty; `tests/`: the tests, one file per gate kind (a registered
-  cell joins the tests of its kind), one per proof (`test_proof_*`, `test_dctest*`,
-  `test_maxclock*`); `tests/costs.py`: the cost table; `tests/cases/`: inputs we wrote
+  cell joins the tests of its kind), one per proof (`test_proof_*`, `test_dctest*`);
+  `tests/costs.py`: the cost table; `tests/cases/`: inputs we wrote
   (planted-bug patches among them); `tests/fixtures/`: files taken from elsewhere.

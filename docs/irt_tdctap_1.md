@@ -222,7 +222,7 @@ The section below is written by `irtick maxclock`.  Read with its figures
 
 ## Highest clock after extraction
 
-Command `.venv/bin/irtick maxclock`, run 2026-12-17 18:05 UTC.  Module irtick.proofs.maxclock; every figure below is from that run.  That run searched by the earlier rule: 11 halvings of [50, 2098] ps after checking that the lower bound fails and the upper one passes (resolution 1 ps).  The command now searches as the item 'Search' below says, from brackets taken from the Liberty, and would report periods on a 0.01 ps grid; it was not run again by that rule.  The periods below hold by the boundary check (last paragraphs), run by tests/test_maxclock.py on 2026-12-17 at tt and ss (`irtick maxclock --check` at tt gave the same).
+Command `.venv/bin/irtick maxclock`, run 2026-12-17 18:05 UTC.  Module irtick.proofs.maxclock; every figure below is from that run.  That run searched by the earlier rule: 11 halvings of [50, 2098] ps after checking that the lower bound fails and the upper one passes (resolution 1 ps).  The command now searches as the item 'Search' below says, from brackets taken from the Liberty, and would report periods on a 0.01 ps grid; it was not run again by that rule.  The periods below hold by the boundary check (last paragraphs), run by tests/test_proof_maxclock.py on 2026-12-17 at tt and ss (`irtick maxclock --check` at tt gave the same).
 
 ### Definition
 
@@ -265,7 +265,7 @@ What limits each:
 - irt_tdctap_1, BIAS 0.70 V at ss: first failure at 402 ps: not settled at cycle 1 (Q 0.165 V); there (clock low 201 ps) Y crossed at least 205 ps before each CLK edge, CLK to Q up to 275 ps, against a read 392 ps after the edge.
 - kit at ss: first failure at 527 ps: not settled at cycle 16 (Q 0.972 V); there (clock low 263.5 ps) Y crossed at least 264 ps before each CLK edge, CLK to Q up to 420 ps, against a read 517 ps after the edge.
 
-tests/test_maxclock.py (heavy) checks each row at its boundary at tt and ss (irtick.proofs.maxclock.check_boundary, the product's trial and phase calibration, on the taps extracted in the test run): a trial at the shortest passing period must pass, one at the first failing period must fail, and the two must lie at most 1 ps apart; the row irt_tdctap_1, BIAS = VDD at tt moved by its own gap to either side must fail that check.  It also re-simulates each tap at tt in a deck of its own, 2 ps above the shortest passing period (must pass) and 2 ps below the first failing one (must fail).  `.venv/bin/irtick maxclock --check` runs the same check on the page's rows; the full search runs only in `.venv/bin/irtick maxclock`.
+tests/test_proof_maxclock.py (heavy) checks each row at its boundary at tt and ss (irtick.proofs.maxclock.check_boundary, the product's trial and phase calibration, on the taps extracted in the test run): a trial at the shortest passing period must pass, one at the first failing period must fail, and the two must lie at most 1 ps apart; the row irt_tdctap_1, BIAS = VDD at tt moved by its own gap to either side must fail that check.  It also re-simulates each tap at tt in a deck of its own, 2 ps above the shortest passing period (must pass) and 2 ps below the first failing one (must fail).  `.venv/bin/irtick maxclock --check` runs the same check on the page's rows; the full search runs only in `.venv/bin/irtick maxclock`.
 
 Kit LVS of the extracted kit cells against the kit CDL (run_lvs.py, deep mode, verdict from the log and the cross-reference): sg13g2_buf_1 match, sg13g2_dfrbp_1 match.
 
