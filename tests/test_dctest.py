@@ -1,17 +1,30 @@
 """The DC test of irt_rbias and irt_sati_1 on the extracted netlists, its report
-in docs/irt_rbias.md, and the planted feedback swap (docs/irt_rbias.md)."""
+in docs/irt_rbias.md, and the planted feedback swap (docs/irt_rbias.md).
+
+What the tests simulate and what they read: the DC test at every point, the DC
+operating points and the start-up and stability runs are made anew (`_report`,
+once per test run) and compared with the committed report.  Of the mismatch
+runs (three kinds x seeds 11, 12 and 13 x 20 runs, committed with their values
+in docs/irt_rbias_mismatch.tsv by `irtick dctest`), the tests re-simulate the 20
+runs of seed 11 of each kind (dcreport.RESIMULATED_SEEDS) and require each run's
+BIAS and threshold to equal the table's within dcreport.RUN_MATCH_V; the runs of
+seeds 12 and 13 they read from the table without re-simulating them.  The
+report's mismatch rows and the mismatch gate are computed from the whole table.
+"""
 from __future__ import annotations
 
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 import indep_ngspice
 from conftest import CASES, draw_with, patched_source
-from test_char_shared import shared
+from test_char_shared import extracted_netlist, shared
 
 from irtick import cells
 from irtick.proofs import dcreport, dctest, loopstab
+from irtick.proofs.dctest import DcTestFailed, MismatchRun
 from irtick.char.bench import Dut
 from irtick.corners import DC_POINTS, DC_REFERENCE, RES_SECTION
 from irtick.kit import MissingInput
@@ -20,24 +33,33 @@ from irtick.signoff import lvs, pex
 # No xdist group: the heavy report is made once per run by `shared` (file lock),
 # and the tests that need it wait for it on whichever worker they land.
 PATCHES = CASES / "rbias"
+CELLS = ("irt_rbias", "irt_sati_1", "irt_dly_1")
 
 
 def _report() -> dict:
+    """The report made anew but for the mismatch runs of the seeds outside
+    dcreport.RESIMULATED_SEEDS, on the extracted netlists that the
+    characterisation tests share; its markdown takes the mismatch section from
+    the committed runs (None, with the reason, when they cannot be read)."""
+    netlists = {n: str(extracted_netlist(n)) for n in CELLS}
+
     def make(d: Path):
-        rep = dcreport.collect(d)
-        return {"markdown": dcreport.markdown(rep),
+        rep = dcreport.collect(d, seeds=dcreport.RESIMULATED_SEEDS, nets=_nets({"netlists": netlists}))
+        try:
+            text, error = dcreport.markdown(replace(rep, mismatch=dcreport.read_runs())), None
+        except DcTestFailed as e:
+            text, error = None, f"{type(e).__name__}: {e}"
+        return {"markdown": text, "markdown_error": error,
                 "problems": dctest.problems(rep.rows),
                 "stab_problems": loopstab.problems(rep.stability),
                 "rows": [[r.point.lib_suffix, r.bias, r.threshold, r.open_threshold, r.failure, r.current]
                          for r in rep.rows],
-                "mismatch": {k: dctest.mean_sigma([x.threshold - dctest.midpoint(DC_REFERENCE) for x in v])
-                             for k, v in rep.mismatch.items()},
+                "resimulated": [[r.kind, r.seed, r.index, r.bias, r.threshold] for r in rep.mismatch],
                 "stability": [[r.point.lib_suffix, r.tracks, r.gain.unity_hz if r.gain else None,
                                r.gain.phase_margin if r.gain else None,
                                r.startup.final if r.startup else None, r.startup.settle_ns if r.startup else None,
                                r.startup.overshoot if r.startup else None] for r in rep.stability],
-                "netlists": {n: str(d / "cells" / n / "pex" / f"{n}.pex.spice")
-                             for n in ("irt_rbias", "irt_sati_1", "irt_dly_1")}}
+                "netlists": netlists}
     return shared("dctest-report", make)
 
 
@@ -69,10 +91,71 @@ def test_start_up_and_stability_pass(report):
     assert report["stab_problems"] == []
 
 
-def test_mismatch_three_sigma_fits_in_half_the_swing(report):
-    half = (dctest.SWING_HIGH_FRACTION - dctest.SWING_LOW_FRACTION) / 2 * DC_REFERENCE.vdd
-    mean, sigma = report["mismatch"]["all"]
-    assert abs(mean) + 3 * sigma < half
+# --- mismatch: the committed runs, a third of them re-simulated -------------------------
+
+def test_mismatch_three_sigma_fits_in_half_the_swing():
+    """The mismatch gate on every committed run (docs/irt_rbias_mismatch.tsv,
+    read, not simulated here; test_resimulated_mismatch_runs_equal_the_committed_ones
+    re-simulates seed 11)."""
+    runs = dcreport.read_runs()
+    assert dctest.mismatch_problems(runs) == []
+    mean, sigma = dctest.mean_sigma(dctest.mismatch_errors(runs, "all"))
+    assert abs(mean) + 3 * sigma < dctest.half_swing()
+
+
+def _doc_mismatch_lines() -> list[str]:
+    body = dcreport.DOC.read_text().split(dcreport.BEGIN)[1].split(dcreport.END)[0].splitlines()
+    start = next(k for k, ln in enumerate(body) if ln.startswith("### Mismatch"))
+    end = next(k for k, ln in enumerate(body) if ln.startswith("### Start-up"))
+    return body[start:end]
+
+
+def _section_lines(runs: list[MismatchRun]) -> list[str]:
+    return dcreport.mismatch_lines(runs)[1:]       # without the blank line before the heading
+
+
+def test_mismatch_rows_recompute_from_the_committed_runs():
+    """docs/irt_rbias.md's mismatch section (mean, sigma, 3 sigma, BIAS mean and
+    sigma of each kind, the verdict) is exactly what the committed runs give."""
+    assert _section_lines(dcreport.read_runs()) == _doc_mismatch_lines()
+
+
+@pytest.mark.parametrize("field", ["bias", "threshold"])
+def test_a_changed_committed_run_changes_the_mismatch_rows(field):
+    """One run of seed 12 (read, not re-simulated) moved by 10 mV: the section
+    computed from the runs no longer equals the committed one."""
+    runs = dcreport.read_runs()
+    k = dctest.mismatch_keys().index(("all", 12, 5))
+    runs[k] = replace(runs[k], **{field: getattr(runs[k], field) + 0.010})
+    assert _section_lines(runs) != _doc_mismatch_lines()
+
+
+def _resimulated(report: dict) -> list[MismatchRun]:
+    return [MismatchRun(*r) for r in report["resimulated"]]
+
+
+def test_resimulated_mismatch_runs_equal_the_committed_ones(report):
+    """The 20 runs of seed 11 of each kind, simulated anew (the same deck, the
+    same seed): each run's BIAS and threshold equal the committed table's within
+    dcreport.RUN_MATCH_V.  The runs of seeds 12 and 13 are not re-simulated."""
+    fresh = _resimulated(report)
+    assert dcreport.RESIMULATED_SEEDS == (11,)
+    assert [r.key for r in fresh] == dctest.mismatch_keys(seeds=dcreport.RESIMULATED_SEEDS)
+    assert dcreport.run_differences(dcreport.read_runs(), fresh) == []
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["up", "down"])
+@pytest.mark.parametrize("field", ["bias", "threshold"])
+@pytest.mark.parametrize("kind", list(dctest.MISMATCH_KINDS))
+def test_a_committed_run_changed_past_the_tolerance_fails_the_resimulation(report, kind, field, sign):
+    """One re-simulated run of the committed table moved by twice the tolerance
+    and 1 uV (past it whatever the run's own difference within the tolerance)."""
+    committed = dcreport.read_runs()
+    k = dctest.mismatch_keys().index((kind, 11, 7))
+    moved = getattr(committed[k], field) + sign * (2 * dcreport.RUN_MATCH_V + 1e-6)
+    committed[k] = replace(committed[k], **{field: moved})
+    got = dcreport.run_differences(committed, _resimulated(report))
+    assert len(got) == 1 and str((kind, 11, 7)) in got[0], got
 
 
 def _numbers(line: str) -> list[float]:
@@ -86,7 +169,10 @@ def _section(text: str) -> list[str]:
 
 def test_committed_report_regenerates(report):
     """Each figure of docs/irt_rbias.md's report equals a new run within 1% or
-    two units of its last written digit; the text around them is the same."""
+    two units of its last written digit; the text around them is the same.  The
+    mismatch section of the new run is computed from the committed runs (the
+    tests above check those)."""
+    assert report["markdown"] is not None, report["markdown_error"]
     old = _section(dcreport.DOC.read_text())
     new = _section(report["markdown"])
     assert len(old) == len(new)
@@ -98,6 +184,43 @@ def test_committed_report_regenerates(report):
 
 
 # --- damaged inputs -----------------------------------------------------------------------
+
+def _damage_runs(lines: list[str], how: str) -> list[str]:
+    if how == "header":
+        return ["kind\tseed\trun\tthreshold_V\tbias_V", *lines[1:]]
+    if how == "garbled number":
+        return lines[:9] + [lines[9].replace(".", ",", 1)] + lines[10:]
+    if how == "not a number":
+        f = lines[30].split("\t")
+        return lines[:30] + ["\t".join(f[:4] + ["nan"])] + lines[31:]
+    if how == "dropped line":
+        return lines[:100] + lines[101:]
+    if how == "repeated line":
+        return lines[:100] + [lines[99]] + lines[100:]
+    if how == "dropped column":
+        return lines[:50] + ["\t".join(lines[50].split("\t")[:4])] + lines[51:]
+    if how == "blank line":
+        return lines[:70] + [""] + lines[70:]
+    raise ValueError(how)
+
+
+DAMAGES = ["header", "garbled number", "not a number", "dropped line", "repeated line", "dropped column",
+           "blank line"]
+
+
+@pytest.mark.parametrize("how", DAMAGES)
+def test_a_damaged_copy_of_the_committed_runs_fails(tmp_path, how):
+    lines = dcreport.RUNS.read_text().splitlines()
+    bad = tmp_path / dcreport.RUNS.name
+    bad.write_text("\n".join(_damage_runs(lines, how)) + "\n")
+    with pytest.raises(DcTestFailed):
+        dcreport.read_runs(bad)
+
+
+def test_missing_runs_table_fails(tmp_path):
+    with pytest.raises(DcTestFailed):
+        dcreport.read_runs(tmp_path / dcreport.RUNS.name)
+
 
 def test_missing_netlist_fails(report, tmp_path):
     with pytest.raises(MissingInput):

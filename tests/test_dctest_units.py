@@ -2,17 +2,20 @@
 (proofs/loopstab.py) on made-up and damaged inputs, no simulation: the threshold
 crossing, the sweep, loop, waveform and loop-gain readers, the per-point
 verdict, spread/worst/mean_sigma, the probed sampler, the broken loop, the
-loop gain and the start-up waveform.  Every limit is read from the modules."""
+loop gain and the start-up waveform, the mismatch gate, the mismatch runs'
+table (proofs/dcreport.py) and the comparison of re-simulated runs with it.
+Every limit is read from the modules."""
 from __future__ import annotations
 
 import math
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from irtick.proofs import dctest, loopstab
-from irtick.proofs.dctest import DcTestFailed, NoCrossing, NotSettled, Row
+from irtick.proofs import dcreport, dctest, loopstab
+from irtick.proofs.dctest import DcTestFailed, MismatchRun, NoCrossing, NotSettled, Row
 from irtick.proofs.loopstab import LoopGain, LoopUnstable, Startup
 from irtick.corners import DC_POINTS
 
@@ -576,3 +579,183 @@ def test_read_waveform_fails_on_a_garbled_line(tmp_path, bad):
     lines[100] = bad
     with pytest.raises(DcTestFailed):
         loopstab.read_waveform(_write(tmp_path / "w.txt", lines))
+
+
+# =========================================================================== the mismatch gate
+def _mismatch_runs(mean: float, sigma: float, reverse: bool = False) -> list[MismatchRun]:
+    """Every run of dctest.mismatch_keys(); the threshold errors of the gate's
+    kind alternate mean + a and mean - a so that their mean and sample sigma are
+    `mean` and `sigma`; the other kinds sit at the midpoint."""
+    keys = dctest.mismatch_keys()
+    n = sum(k[0] == dctest.MISMATCH_GATE_KIND for k in keys)
+    a = sigma * math.sqrt((n - 1) / n)
+    mid = dctest.midpoint(dctest.DC_REFERENCE)
+    out, j = [], 0
+    for kind, seed, index in keys:
+        err = 0.0
+        if kind == dctest.MISMATCH_GATE_KIND:
+            err = mean + (a if (j % 2) != reverse else -a)
+            j += 1
+        out.append(MismatchRun(kind, seed, index, 0.62, mid + err))
+    return out
+
+
+def _gate_runs(margin: float, sign: int, reverse: bool = False) -> list[MismatchRun]:
+    """|mean| + 3 sigma = half the swing - margin, the mean of sign `sign`."""
+    mean = 0.02
+    sigma = (dctest.half_swing() - margin - mean) / 3
+    return _mismatch_runs(sign * mean, sigma, reverse)
+
+
+def test_mismatch_runs_made_up_here_have_the_mean_and_sigma_asked():
+    m, s = dctest.mean_sigma(dctest.mismatch_errors(_mismatch_runs(-0.004, 0.013), "all"))
+    assert m == pytest.approx(-0.004, abs=1e-12) and s == pytest.approx(0.013, rel=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["order", "reversed"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["mean above", "mean below"])
+def test_mismatch_gate_passes_just_inside_half_the_swing(sign, reverse):
+    assert dctest.mismatch_problems(_gate_runs(PAST_V, sign, reverse)) == []
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["order", "reversed"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["mean above", "mean below"])
+def test_mismatch_gate_fails_just_past_half_the_swing(sign, reverse):
+    got = dctest.mismatch_problems(_gate_runs(-PAST_V, sign, reverse))
+    assert len(got) == 1 and "half the swing" in got[0], got
+    m, s3 = (float(x) for x in re.findall(r"(\d+\.\d) mV", got[0])[:2])
+    assert m + s3 > dctest.half_swing() * 1e3                # past the limit as written, too
+
+
+def test_mismatch_gate_judges_the_gate_kind_only():
+    """Runs of the other kinds far outside the limit do not move the verdict."""
+    runs = [r if r.kind == dctest.MISMATCH_GATE_KIND else replace(r, threshold=r.threshold + 0.2 * (r.index % 2))
+            for r in _gate_runs(PAST_V, 1)]
+    assert dctest.mismatch_problems(runs) == []
+
+
+@pytest.mark.parametrize("how", ["missing", "repeated", "other seed"])
+def test_mismatch_gate_fails_without_every_run_once(how):
+    runs = _gate_runs(PAST_V, 1)
+    if how == "missing":
+        runs = runs[:10] + runs[11:]
+    elif how == "repeated":
+        runs = runs[:10] + [runs[9]] + runs[11:]
+    else:
+        runs[10] = replace(runs[10], seed=99)
+    got = dctest.mismatch_problems(runs)
+    assert len(got) == 1 and "once" in got[0], got
+
+
+# =========================================================================== the mismatch runs' table
+def _table_runs() -> list[MismatchRun]:
+    return [MismatchRun(k, s, i, round(0.6 + 1e-4 * n, 6), round(0.66 + 1e-5 * n, 6))
+            for n, (k, s, i) in enumerate(dctest.mismatch_keys())]
+
+
+def test_runs_table_reads_back_what_was_written(tmp_path):
+    runs = _table_runs()
+    dcreport.write_runs(runs, tmp_path / "runs.tsv")
+    lines = (tmp_path / "runs.tsv").read_text().splitlines()
+    assert lines[0] == dcreport.RUNS_HEADER and len(lines) == len(runs) + 1
+    assert dcreport.read_runs(tmp_path / "runs.tsv") == runs
+
+
+@pytest.mark.parametrize("how", ["missing", "out of order"])
+def test_write_runs_refuses_runs_that_are_not_every_run_in_order(tmp_path, how):
+    runs = _table_runs()
+    runs = runs[1:] if how == "missing" else [runs[1], runs[0], *runs[2:]]
+    with pytest.raises(DcTestFailed):
+        dcreport.write_runs(runs, tmp_path / "runs.tsv")
+    assert not (tmp_path / "runs.tsv").exists()
+
+
+def _damaged_table(tmp_path: Path, line: int, text: str | None) -> Path:
+    """The made-up table with line `line` (0: the header) replaced by `text`,
+    or removed (None)."""
+    path = tmp_path / "runs.tsv"
+    dcreport.write_runs(_table_runs(), path)
+    lines = path.read_text().splitlines()
+    lines[line:line + 1] = [] if text is None else [text]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("line,text", [
+    (0, "kind seed run bias_V threshold_V"),                    # spaces, not tabs
+    (0, None),                                                  # no header
+    (5, "all\t11\t4\t0.6004"),                                 # a field short
+    (5, "all\t11\t4\t0.6004\t0.66004\t1"),                     # a field more
+    (5, "all\t11\t4\t0.6004\tnan"),
+    (5, "all\t11\t4\t0.6004\t0.66004V"),
+    (5, "all\t11\tfour\t0.6004\t0.66004"),
+    (5, "al\t11\t4\t0.6004\t0.66004"),                          # no such kind
+    (5, "all\t14\t4\t0.6004\t0.66004"),                         # no such seed
+    (5, "all\t11\t3\t0.6004\t0.66004"),                         # run 3 twice, run 4 missing
+    (5, None),                                                  # a run missing
+    (5, ""),                                                    # a blank line
+    (180, "res\t13\t20\t0.6179\t0.66179"),                      # a run past the last
+], ids=["spaces", "no header", "short", "long", "nan", "unit", "index", "kind", "seed", "repeated",
+        "missing", "blank", "extra"])
+def test_read_runs_fails_on_a_damaged_table(tmp_path, line, text):
+    with pytest.raises(DcTestFailed):
+        dcreport.read_runs(_damaged_table(tmp_path, line, text))
+
+
+def test_read_runs_fails_on_an_extra_line_at_the_end(tmp_path):
+    path = tmp_path / "runs.tsv"
+    dcreport.write_runs(_table_runs(), path)
+    path.write_text(path.read_text() + "res\t13\t20\t0.6\t0.66\n")
+    with pytest.raises(DcTestFailed):
+        dcreport.read_runs(path)
+
+
+def test_read_runs_fails_on_a_missing_table(tmp_path):
+    with pytest.raises(DcTestFailed):
+        dcreport.read_runs(tmp_path / "absent.tsv")
+
+
+# =========================================================================== re-simulated runs against the table
+def _fresh(runs: list[MismatchRun]) -> list[MismatchRun]:
+    return [r for r in runs if r.seed in dcreport.RESIMULATED_SEEDS]
+
+
+def test_run_differences_pass_equal_runs():
+    runs = _table_runs()
+    assert dcreport.run_differences(runs, _fresh(runs)) == []
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["up", "down"])
+@pytest.mark.parametrize("field", ["bias", "threshold"])
+def test_run_differences_pass_a_run_just_inside_the_tolerance(field, sign):
+    runs = _table_runs()
+    fresh = _fresh(runs)
+    fresh[7] = replace(fresh[7], **{field: getattr(fresh[7], field) + sign * (dcreport.RUN_MATCH_V - 1e-7)})
+    assert dcreport.run_differences(runs, fresh) == []
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["up", "down"])
+@pytest.mark.parametrize("field", ["bias", "threshold"])
+def test_run_differences_fail_a_run_just_past_the_tolerance(field, sign):
+    runs = _table_runs()
+    fresh = _fresh(runs)
+    fresh[7] = replace(fresh[7], **{field: getattr(fresh[7], field) + sign * (dcreport.RUN_MATCH_V + 1e-7)})
+    got = dcreport.run_differences(runs, fresh)
+    assert len(got) == 1 and str(fresh[7].key) in got[0], got
+    assert ("BIAS" if field == "bias" else "threshold") in got[0]
+
+
+def test_run_differences_fail_a_run_that_is_not_in_the_table():
+    runs = _table_runs()
+    fresh = _fresh(runs)
+    fresh[3] = replace(fresh[3], index=dctest.MISMATCH_RUNS)
+    assert len(dcreport.run_differences(runs, fresh)) == 1
+
+
+def test_run_differences_fail_without_a_fresh_run():
+    assert dcreport.run_differences(_table_runs(), []) != []
+
+
+def test_run_differences_fail_a_table_holding_a_run_twice():
+    runs = _table_runs()
+    assert dcreport.run_differences(runs + [runs[0]], _fresh(runs)) != []

@@ -49,9 +49,11 @@ def main(argv: list[str] | None = None) -> int:
                    help="voltage on BIAS; at a bias other than the nominal one the files "
                         "are named <cell>_<corner>_bias<V>.lib")
     t = sub.add_parser("dctest", help="the DC test, mismatch and start-up of irt_rbias; "
-                                      "writes its report into docs/irt_rbias.md")
+                                      "writes its report into docs/irt_rbias.md and every "
+                                      "mismatch run into docs/irt_rbias_mismatch.tsv")
     t.add_argument("--out", type=Path, default=paths.BUILD / "dctest")
-    t.add_argument("--no-doc", action="store_true", help="print the report instead of writing the doc")
+    t.add_argument("--no-doc", action="store_true",
+                   help="print the report instead of writing the doc and the mismatch runs")
     m = sub.add_parser("maxclock", help="the highest clock of irt_tdctap_1 and of the kit's tap "
                                          "after extraction; writes its section of docs/irt_tdctap_1.md")
     m.add_argument("--out", type=Path, default=paths.BUILD / "maxclock")
@@ -84,9 +86,12 @@ def main(argv: list[str] | None = None) -> int:
             if args.no_doc:
                 print(text)
             else:
+                dcreport.write_runs(rep.mismatch)
                 dcreport.write_doc(text)
+                print(dcreport.RUNS)
                 print(dcreport.DOC)
-            bad = dctest.problems(rep.rows) + loopstab.problems(rep.stability)
+            bad = (dctest.problems(rep.rows) + dctest.mismatch_problems(rep.mismatch)
+                   + loopstab.problems(rep.stability))
             if bad:
                 print("irtick dctest: " + "; ".join(bad), file=sys.stderr)
                 return 1

@@ -1,6 +1,7 @@
 """`irtick dctest`: run the DC test, the mismatch runs and the start-up and
-stability runs of irt_rbias on the extracted netlists, and write their report
-into docs/irt_rbias.md between the two REPORT markers."""
+stability runs of irt_rbias on the extracted netlists, write their report into
+docs/irt_rbias.md between the two REPORT markers, and every mismatch run's
+values into RUNS (docs/irt_rbias_mismatch.tsv)."""
 from __future__ import annotations
 
 import datetime
@@ -8,10 +9,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import paths
+from .. import parallel, paths
 from ..corners import DC_REFERENCE
 from . import dctest, loopstab
-from .dctest import Netlists, Row
+from .dctest import DcTestFailed, MismatchRun, Netlists, Row
 from ..char.liberty_run import extract
 
 DOC = paths.REPO / "docs" / "irt_rbias.md"
@@ -19,37 +20,118 @@ BEGIN = "<!-- dctest report: begin (written by `irtick dctest`) -->"
 END = "<!-- dctest report: end -->"
 COMMAND = ".venv/bin/irtick dctest"
 
+# Every mismatch run of the report, one line each: kind, seed, run, BIAS and
+# threshold as ngspice wrote them (six significant digits).
+RUNS = paths.REPO / "docs" / "irt_rbias_mismatch.tsv"
+RUNS_HEADER = "kind\tseed\trun\tbias_V\tthreshold_V"
+# The sessions that the tests re-simulate (tests/test_dctest.py); the runs of
+# the other seeds they read from RUNS.
+RESIMULATED_SEEDS = (11,)
+# A re-simulated run's BIAS and threshold must equal RUNS's within this (V).
+# ngspice draws the same device values for a given seed: on 2026-12-17 the 60
+# runs of seed 11 simulated by the tests gave each BIAS and threshold to the
+# same six digits as `irtick dctest` had written, on netlists extracted
+# separately.  The margin, ten units of the last digit written (1 uV), is left
+# for the last digits of a Newton-converged voltage on another processor; it
+# is over a thousand times below the runs' spread (a sigma of about 10 mV),
+# so a run with other device values cannot pass.
+RUN_MATCH_V = 10e-6
+
 
 @dataclass(frozen=True)
 class Report:
     rows: list[Row]
     op_rows: list[Row]
-    mismatch: dict[str, list[dctest.MismatchRun]]
+    mismatch: list[MismatchRun]
     stability: list[loopstab.StabRow]
-    areas: dict[str, float]
     seconds: float
     date: str
+    cores: int
 
 
-def netlists(work: Path) -> tuple[Netlists, dict[str, float]]:
+def netlists(work: Path) -> Netlists:
     """The three cells drawn and extracted as `irtick char` extracts them."""
-    duts, areas = {}, {}
-    for name in ("irt_rbias", "irt_sati_1", "irt_dly_1"):
-        duts[name], areas[name] = extract(name, work / name)
-    return Netlists(duts["irt_rbias"], duts["irt_sati_1"], duts["irt_dly_1"]), areas
+    duts = {name: extract(name, work / name)[0] for name in ("irt_rbias", "irt_sati_1", "irt_dly_1")}
+    return Netlists(duts["irt_rbias"], duts["irt_sati_1"], duts["irt_dly_1"])
 
 
-def collect(work: Path, workers: int | None = None) -> Report:
-    """Every run of the report; independent sessions side by side, up to `workers`
-    (default: the run's cores)."""
+def collect(work: Path, workers: int | None = None, seeds=dctest.MISMATCH_SEEDS,
+            nets: Netlists | None = None) -> Report:
+    """Every run of the report, the mismatch sessions of `seeds` only;
+    independent sessions side by side, up to `workers` (default: the run's
+    cores).  `nets`: the extracted netlists, when already made."""
     t0 = time.monotonic()
-    nets, areas = netlists(work / "cells")
+    nets = nets or netlists(work / "cells")
     rows = dctest.run(nets, work / "dc", workers=workers)
     ops = dctest.op_rows(nets, work / "op", workers=workers)
-    mm = dctest.mismatch_kinds(nets, work / "mismatch", workers=workers)
+    mm = dctest.mismatch_kinds(nets, work / "mismatch", seeds=seeds, workers=workers)
     stab = loopstab.run(nets, work / "stab", workers=workers)
-    return Report(rows, ops, mm, stab, areas, time.monotonic() - t0,
-                  datetime.date.today().isoformat())
+    return Report(rows, ops, mm, stab, time.monotonic() - t0, datetime.date.today().isoformat(),
+                  workers or parallel.cores())
+
+
+# --- the mismatch runs' table -------------------------------------------------------------
+
+def runs_text(runs: list[MismatchRun]) -> str:
+    return "\n".join([RUNS_HEADER, *(f"{r.kind}\t{r.seed}\t{r.index}\t{r.bias:.9g}\t{r.threshold:.9g}"
+                                     for r in runs)]) + "\n"
+
+
+def write_runs(runs: list[MismatchRun], path: Path = RUNS) -> None:
+    if [r.key for r in runs] != dctest.mismatch_keys():
+        raise DcTestFailed("the mismatch runs are not every kind, seed and run once, in order")
+    path.write_text(runs_text(runs))
+
+
+def read_runs(path: Path = RUNS) -> list[MismatchRun]:
+    """Every run of RUNS: the header, then each run of dctest.mismatch_keys()
+    once and in its order; anything else fails."""
+    if not path.is_file():
+        raise DcTestFailed(f"mismatch runs missing: {path}")
+    lines = path.read_text().split("\n")
+    if lines[-1] == "":
+        lines.pop()
+    if not lines or lines[0] != RUNS_HEADER:
+        raise DcTestFailed(f"{path}: header {lines[0] if lines else None!r}, not {RUNS_HEADER!r}")
+    runs = []
+    for n, line in enumerate(lines[1:], 2):
+        f = line.split("\t")
+        if len(f) != 5 or f[0] not in dctest.MISMATCH_KINDS:
+            raise DcTestFailed(f"{path}:{n}: unparsed line {line!r}")
+        try:
+            seed, index = int(f[1]), int(f[2])
+        except ValueError as e:
+            raise DcTestFailed(f"{path}:{n}: unparsed line {line!r}") from e
+        runs.append(MismatchRun(f[0], seed, index, dctest._number(f[3]), dctest._number(f[4])))
+    want = dctest.mismatch_keys()
+    got = [r.key for r in runs]
+    if got != want:
+        wrong = next((k for k, (a, b) in enumerate(zip(got, want)) if a != b), min(len(got), len(want)))
+        raise DcTestFailed(f"{path}: {len(got)} runs, {len(want)} expected (each kind, seed and run "
+                           f"once, in order); first difference at run line {wrong + 2}")
+    return runs
+
+
+def run_differences(committed: list[MismatchRun], fresh: list[MismatchRun],
+                    tolerance: float = RUN_MATCH_V) -> list[str]:
+    """Each fresh run against the committed run of the same kind, seed and
+    index: BIAS and threshold within `tolerance`."""
+    table = {r.key: r for r in committed}
+    if len(table) != len(committed):
+        return ["a committed run appears twice"]
+    if not fresh:
+        return ["no re-simulated run"]
+    out = []
+    for r in fresh:
+        c = table.get(r.key)
+        if c is None:
+            out.append(f"run {r.key}: not in the committed runs")
+            continue
+        for what, a, b in (("BIAS", r.bias, c.bias), ("threshold", r.threshold, c.threshold)):
+            if not abs(a - b) <= tolerance:
+                out.append(f"run {r.key}: {what} {a:.6f} V, committed {b:.6f} V "
+                           f"(tolerance {tolerance * 1e6:g} uV)")
+    return out
 
 
 def _mv(v: float) -> str:
@@ -61,15 +143,52 @@ def _pt(r) -> str:
     return f"{p.name} {p.vdd:.2f} V {p.temp:g} C"
 
 
+MISMATCH_NAMES = {"all": "MOS and rhigh", "mos": "MOS only", "res": "rhigh only"}
+
+
+def _listed(items) -> str:
+    items = [str(x) for x in items]
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def mismatch_lines(runs: list[MismatchRun]) -> list[str]:
+    """The report's mismatch section from every run (RUNS's or a new run's)."""
+    seeds = dctest.MISMATCH_SEEDS
+    read = [s for s in seeds if s not in RESIMULATED_SEEDS]
+    L = ["", f"### Mismatch at tt 1.20 V 25 C ({len(seeds) * dctest.MISMATCH_RUNS} runs of each kind: seeds "
+         f"{', '.join(str(s) for s in seeds)}, {dctest.MISMATCH_RUNS} runs each)", "",
+         f"Every run's BIAS and threshold are in `docs/{RUNS.name}`, written by the same command.  "
+         f"The tests (`tests/test_dctest.py`) compute the rows below and the verdict from that table, "
+         f"and re-simulate the {dctest.MISMATCH_RUNS} runs of seed "
+         f"{_listed(RESIMULATED_SEEDS)} of each kind, whose BIAS and threshold must "
+         f"equal the table's within {RUN_MATCH_V * 1e6:g} uV; the runs of seeds "
+         f"{_listed(read)} they read, without re-simulating them.", "",
+         "| devices varied | mean error (mV) | sigma (mV) | 3 sigma (mV) | BIAS mean (V) | BIAS sigma (mV) |",
+         "|---|---|---|---|---|---|"]
+    for k in dctest.MISMATCH_KINDS:
+        m, s = dctest.mean_sigma(dctest.mismatch_errors(runs, k))
+        bm, bs = dctest.mean_sigma([x.bias for x in runs if x.kind == k])
+        L.append(f"| {MISMATCH_NAMES[k]} | {_mv(m)} | {s * 1e3:.1f} | {3 * s * 1e3:.1f} | {bm:.4f} | "
+                 f"{bs * 1e3:.1f} |")
+    m, s = dctest.mean_sigma(dctest.mismatch_errors(runs, dctest.MISMATCH_GATE_KIND))
+    bad = dctest.mismatch_problems(runs)
+    L += ["", f"Half the swing at tt 1.20 V: {dctest.half_swing() * 1e3:.1f} mV.  With "
+          f"{MISMATCH_NAMES[dctest.MISMATCH_GATE_KIND]} varying, |mean| + 3 sigma is "
+          f"{(abs(m) + 3 * s) * 1e3:.1f} mV; it must lie inside half the swing.  Verdict: "
+          f"**{'pass' if not bad else 'FAIL: ' + '; '.join(bad)}**.", ""]
+    return L
+
+
 def markdown(rep: Report) -> str:
     ok = not dctest.problems(rep.rows)
     closed = [r.error for r in rep.rows if r.threshold is not None]
     opened = [r.open_error for r in rep.rows if r.open_threshold is not None]
     ref = next(r for r in rep.rows if r.point == DC_REFERENCE)
     L = [BEGIN, "",
-         f"Made by `{COMMAND}` on {rep.date} ({rep.seconds:.0f} s wall), on the klayout-pex 2.5D "
-         f"netlists of irt_rbias, irt_sati_1 and irt_dly_1 drawn from the source; BIAS loaded by one "
-         f"irt_sati_1 and the tracks of {dctest.DC_TRACKS} irt_dly_1.", "",
+         f"Made by `{COMMAND}` on {rep.date} ({rep.seconds:.0f} s wall, up to {rep.cores} ngspice "
+         f"sessions side by side), on the klayout-pex 2.5D netlists of irt_rbias, irt_sati_1 and "
+         f"irt_dly_1 drawn from the source; BIAS loaded by one irt_sati_1 and the tracks of "
+         f"{dctest.DC_TRACKS} irt_dly_1.", "",
          "### Closed loop", "",
          "| point | BIAS (V) | midpoint (V) | threshold (V) | error (mV) | irt_rbias current (uA) |",
          "|---|---|---|---|---|---|"]
@@ -97,18 +216,7 @@ def markdown(rep: Report) -> str:
     for r in rep.op_rows:
         L.append(f"| {_pt(r)} | {r.bias:.4f} | "
                  + (f"{_mv(r.error)} |" if r.threshold is not None else f"not decided: {r.failure} |"))
-    n_runs = len(dctest.MISMATCH_SEEDS) * dctest.MISMATCH_RUNS
-    half = (dctest.SWING_HIGH_FRACTION - dctest.SWING_LOW_FRACTION) / 2 * DC_REFERENCE.vdd
-    L += ["", f"### Mismatch at tt 1.20 V 25 C ({n_runs} runs: seeds "
-          f"{', '.join(str(s) for s in dctest.MISMATCH_SEEDS)}, {dctest.MISMATCH_RUNS} runs each)", "",
-          "| devices varied | mean error (mV) | sigma (mV) | 3 sigma (mV) | BIAS mean (V) | BIAS sigma (mV) |",
-          "|---|---|---|---|---|---|"]
-    names = {"all": "MOS and rhigh", "mos": "MOS only", "res": "rhigh only"}
-    for k, runs in rep.mismatch.items():
-        m, s = dctest.mean_sigma([x.threshold - dctest.midpoint(DC_REFERENCE) for x in runs])
-        bm, bs = dctest.mean_sigma([x.bias for x in runs])
-        L.append(f"| {names[k]} | {_mv(m)} | {s * 1e3:.1f} | {3 * s * 1e3:.1f} | {bm:.4f} | {bs * 1e3:.1f} |")
-    L += ["", f"Half the swing at tt 1.20 V: {half * 1e3:.1f} mV.", ""]
+    L += mismatch_lines(rep.mismatch)
     L += ["### Start-up and stability", "",
           "| point | tracks | final BIAS (V) | within 1% after (ns) | overshoot (%) | DC loop gain | "
           "unity gain (MHz) | phase margin (deg) |", "|---|---|---|---|---|---|---|---|"]

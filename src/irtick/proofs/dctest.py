@@ -435,29 +435,31 @@ def mismatch_deck(rbias: Dut, probe: Dut, seed: int, runs: int, which: str = "al
 
 @dataclass(frozen=True)
 class MismatchRun:
-    bias: float
-    threshold: float
+    kind: str            # a key of MISMATCH_KINDS
+    seed: int            # the session's seed
+    index: int           # the run within its session, from 0
+    bias: float          # settled BIAS (V)
+    threshold: float     # irt_sati_1's threshold at that BIAS (V)
+
+    @property
+    def key(self) -> tuple[str, int, int]:
+        return self.kind, self.seed, self.index
 
 
-def read_mismatch(out: str, runs: int) -> list[MismatchRun]:
+def read_mismatch(out: str, which: str, seed: int, runs: int) -> list[MismatchRun]:
     got = []
-    for f in sim.indexed_records(out, "mc", 5, runs, "mismatch run"):
+    for k, f in enumerate(sim.indexed_records(out, "mc", 5, runs, "mismatch run")):
         bias, lo, hi, thr = (sim.number(v) for v in f)
         settled(LoopState(bias, hi - lo))
-        got.append(MismatchRun(bias, thr))
+        got.append(MismatchRun(which, seed, k, bias, thr))
     return got
 
 
-def mismatch(nets: Netlists, work: Path, which: str = "all", seeds=MISMATCH_SEEDS,
-             runs: int = MISMATCH_RUNS, workers: int | None = None) -> list[MismatchRun]:
-    """Every mismatch run of one kind, seed by seed in order."""
-    return mismatch_kinds(nets, work, (which,), seeds, runs, workers)[which]
-
-
 def mismatch_kinds(nets: Netlists, work: Path, kinds=tuple(MISMATCH_KINDS), seeds=MISMATCH_SEEDS,
-                   runs: int = MISMATCH_RUNS, workers: int | None = None) -> dict[str, list[MismatchRun]]:
-    """Every mismatch run of each kind (seed by seed in order); the sessions of
-    all kinds and seeds run side by side."""
+                   runs: int = MISMATCH_RUNS, workers: int | None = None) -> list[MismatchRun]:
+    """Every mismatch run of each kind and seed, in the order of `kinds`, then
+    `seeds`, then run; the sessions run side by side.  A session's runs depend
+    on its kind and seed only, not on which other sessions run."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"{nets.sati.cell}_probe.spice"
@@ -468,9 +470,45 @@ def mismatch_kinds(nets: Netlists, work: Path, kinds=tuple(MISMATCH_KINDS), seed
     def one(ks: tuple[str, int]) -> list[MismatchRun]:
         which, seed = ks
         out = sim.run(mismatch_deck(nets.rbias, probe, seed, runs, which), work, f"mismatch_{which}_{seed}")
-        return read_mismatch(out, runs)
-    chunks = map_ordered(one, sessions, workers)
-    return {k: [r for (kk, _s), chunk in zip(sessions, chunks) if kk == k for r in chunk] for k in kinds}
+        return read_mismatch(out, which, seed, runs)
+    return [r for chunk in map_ordered(one, sessions, workers) for r in chunk]
+
+
+def mismatch_keys(kinds=tuple(MISMATCH_KINDS), seeds=MISMATCH_SEEDS,
+                  runs: int = MISMATCH_RUNS) -> list[tuple[str, int, int]]:
+    """(kind, seed, run) of every mismatch run, in the order mismatch_kinds gives them."""
+    return [(k, s, i) for k in kinds for s in seeds for i in range(runs)]
+
+
+def half_swing(point: Corner = DC_REFERENCE) -> float:
+    """Half the swing irt_sati_1 is biased for (V)."""
+    return (SWING_HIGH_FRACTION - SWING_LOW_FRACTION) / 2 * point.vdd
+
+
+def mismatch_errors(runs: list[MismatchRun], kind: str, point: Corner = DC_REFERENCE) -> list[float]:
+    """Threshold minus midpoint of every run of `kind` (V)."""
+    return [r.threshold - midpoint(point) for r in runs if r.kind == kind]
+
+
+# The mismatch gate: with MOS and rhigh varying, |mean| + 3 sigma of the
+# threshold error over every run lies inside half the swing.
+MISMATCH_GATE_KIND = "all"
+
+
+def mismatch_problems(runs: list[MismatchRun]) -> list[str]:
+    """The mismatch gate over the runs of MISMATCH_GATE_KIND; every run of
+    mismatch_keys() must be there exactly once."""
+    keys = [r.key for r in runs]
+    if sorted(keys) != sorted(mismatch_keys()):
+        return [f"{len(keys)} mismatch runs, not each of the {len(mismatch_keys())} runs "
+                f"({', '.join(MISMATCH_KINDS)} x seeds {', '.join(map(str, MISMATCH_SEEDS))} "
+                f"x {MISMATCH_RUNS}) once"]
+    m, s = mean_sigma(mismatch_errors(runs, MISMATCH_GATE_KIND))
+    half = half_swing()
+    if not abs(m) + 3 * s < half:
+        return [f"mismatch ({MISMATCH_GATE_KIND}): |mean| {abs(m) * 1e3:.1f} mV + 3 sigma "
+                f"{3 * s * 1e3:.1f} mV is not inside half the swing {half * 1e3:.1f} mV"]
+    return []
 
 
 def mean_sigma(values: list[float]) -> tuple[float, float]:
