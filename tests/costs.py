@@ -38,8 +38,6 @@ KINDS: tuple[tuple[str, str], ...] = (
     ("test_lvs", "LVS"),
     ("test_pex", "extraction"),
     ("test_proof", "proofs"),
-    ("test_dctest", "proofs"),
-    ("test_maxclock", "proofs"),
     ("test_char", "characterisation"),
     ("test_liberty", "characterisation"),
     ("test_functional", "characterisation"),

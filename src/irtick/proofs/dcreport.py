@@ -24,7 +24,7 @@ COMMAND = ".venv/bin/irtick dctest"
 # threshold as ngspice wrote them (six significant digits).
 RUNS = paths.REPO / "docs" / "irt_rbias_mismatch.tsv"
 RUNS_HEADER = "kind\tseed\trun\tbias_V\tthreshold_V"
-# The sessions that the tests re-simulate (tests/test_dctest.py); the runs of
+# The sessions that the tests re-simulate (tests/test_proof_dctest.py); the runs of
 # the other seeds they read from RUNS.
 RESIMULATED_SEEDS = (11,)
 # A re-simulated run's BIAS and threshold must equal RUNS's within this (V).
@@ -158,7 +158,7 @@ def mismatch_lines(runs: list[MismatchRun]) -> list[str]:
     L = ["", f"### Mismatch at tt 1.20 V 25 C ({len(seeds) * dctest.MISMATCH_RUNS} runs of each kind: seeds "
          f"{', '.join(str(s) for s in seeds)}, {dctest.MISMATCH_RUNS} runs each)", "",
          f"Every run's BIAS and threshold are in `docs/{RUNS.name}`, written by the same command.  "
-         f"The tests (`tests/test_dctest.py`) compute the rows below and the verdict from that table, "
+         f"The tests (`tests/test_proof_dctest.py`) compute the rows below and the verdict from that table, "
          f"and re-simulate the {dctest.MISMATCH_RUNS} runs of seed "
          f"{_listed(RESIMULATED_SEEDS)} of each kind, whose BIAS and threshold must "
          f"equal the table's within {RUN_MATCH_V * 1e6:g} uV; the runs of seeds "

@@ -34,6 +34,7 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
     irtick char --corner tt,ss --bias 0.55 irt_dly_1   # Liberty at a second bias: <cell>_<corner>_bias0p55V.lib
     irtick char irt_rbias                    # its Liberty: pins, area, leakage at tt and ss; no arcs
     irtick dctest                            # DC test, mismatch and start-up of irt_rbias -> docs/irt_rbias.md
+                                             #   (and every mismatch run -> docs/irt_rbias_mismatch.tsv)
     irtick char irt_tdctap_1                 # the TDC tap's sequential Liberty (CLK->Q, setup/hold on A, pulse widths)
     irtick maxclock                          # highest clock of irt_tdctap_1 and the kit tap (full search) -> docs/irt_tdctap_1.md
     irtick maxclock --check                  # only the check of the page: each row passes at its period and fails at the next
@@ -67,6 +68,6 @@ write nothing.
 - `src/irtick/parallel.py`: independent simulations side by side, sized to the run's cores.
 - `src/irtick/block/`: the OpenROAD block.
 - `lib/`: committed LEF and Liberty; `tests/`: the tests, one file per gate kind (a registered
-  cell joins the tests of its kind), one per proof (`test_proof_*`, `test_dctest*`);
+  cell joins the tests of its kind), one per proof (`test_proof_*`);
   `tests/costs.py`: the cost table; `tests/cases/`: inputs we wrote
   (planted-bug patches among them); `tests/fixtures/`: files taken from elsewhere.

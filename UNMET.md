@@ -16,7 +16,7 @@ release is cut while it holds a row.
 | irt_dcocap_1 (binary-weighted MOS load bank) | not built yet |
 | irt_bubble_1 (thermometer bubble corrector) | not built yet |
 | bias feed, bias decap, bias tie and fill cells | not built yet; in the block the outputs of the two irt_rbias reach the 64 BIAS pins through the routed net BIAS alone |
-| two irt_rbias in parallel on one BIAS net | the block drives BIAS from two generators, their outputs in parallel; without mismatch two settle within 1 mV of the BIAS one delivers at tt 1.20 V 25 C and ss 1.08 V -40 C (`tests/test_dctest.py`), but the DC test at nine points, the mismatch runs and the loop gain (docs/irt_rbias.md) are of one generator: how the mismatch of two loops shares out between them, and their stability together, are not simulated |
+| two irt_rbias in parallel on one BIAS net | the block drives BIAS from two generators, their outputs in parallel; without mismatch two settle within 1 mV of the BIAS one delivers at tt 1.20 V 25 C and ss 1.08 V -40 C (`tests/test_proof_dctest.py`), but the DC test at nine points, the mismatch runs and the loop gain (docs/irt_rbias.md) are of one generator: how the mismatch of two loops shares out between them, and their stability together, are not simulated |
 | npn13G2 wired-OR hit detector (next release) | not built: next release |
 
 ## Proofs and figures
@@ -49,7 +49,7 @@ release is cut while it holds a row.
 | internal power in Liberty | not written: the Liberty files hold leakage only, no internal_power tables |
 | extraction with resistance | klayout-pex runs in 2.5D capacitance mode; no wire resistance is extracted (`--mode RC` is not used) |
 | characterisation input waveform | linear ramps (20-80 % slew), not the output of a real driving cell; the kit's tables came from other waveforms, so figures differ by an unknown amount |
-| independent re-simulation of irt_rbias's mismatch figures and DC-operating-point table | docs/irt_rbias.md reports them from the product's benches alone: tests/test_dctest.py re-simulates the closed- and open-loop thresholds, BIAS and irt_rbias's current at two points, the settle time and overshoot at ss 1.08 V -40 C and the loop gain at one point with decks of its own, but not the mismatch means and sigmas (60 runs each) nor the table of DC operating points |
+| independent re-simulation of irt_rbias's mismatch figures and DC-operating-point table | docs/irt_rbias.md reports them from the product's benches alone: tests/test_proof_dctest.py re-simulates the closed- and open-loop thresholds, BIAS and irt_rbias's current at two points, the settle time and overshoot at ss 1.08 V -40 C and the loop gain at one point with decks of its own, but not the mismatch means and sigmas (60 runs each) nor the table of DC operating points.  Of the mismatch runs, CI re-simulates seed 11's 20 runs of each kind with the product's own deck (each within 10 uV of `docs/irt_rbias_mismatch.tsv`) and reads the runs of seeds 12 and 13 from that table; all 180 are simulated only by `irtick dctest` |
 | independence of the arc re-simulation | its deck, stimulus, measurement and runner are separate from the product's, but it uses the same extracted netlist and models |
 | least transition at the re-simulated point | at that table point the smallest transition entries lie within the 5 % / 2 ps limit (irt_dly_1 and irt_dly_2), so a writer that put the least transition there would not be caught; the greatest transition and the least delay would |
 

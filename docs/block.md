@@ -44,7 +44,7 @@ as a library user would write them:
   its own dummy sampler; with no mismatch between the two cells both loops
   settle at the same BIAS.  Without mismatch, two generators on one net
   settle within 1 mV of the BIAS one delivers at tt 1.20 V 25 C and ss
-  1.08 V -40 C (`tests/test_dctest.py`); the DC test, the mismatch runs and
+  1.08 V -40 C (`tests/test_proof_dctest.py`); the DC test, the mismatch runs and
   the loop gain of docs/irt_rbias.md are of one generator (UNMET.md).  `rbias` is forced
   (group G), `rbias1` is left to the placers.
 

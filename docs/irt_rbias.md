@@ -175,7 +175,7 @@ Spread with the loop open: 106.6 mV (worst error +61.7 mV), against 3.8 mV close
 
 ### Mismatch at tt 1.20 V 25 C (60 runs of each kind: seeds 11, 12, 13, 20 runs each)
 
-Every run's BIAS and threshold are in `docs/irt_rbias_mismatch.tsv`, written by the same command.  The tests (`tests/test_dctest.py`) compute the rows below and the verdict from that table, and re-simulate the 20 runs of seed 11 of each kind, whose BIAS and threshold must equal the table's within 10 uV; the runs of seeds 12 and 13 they read, without re-simulating them.
+Every run's BIAS and threshold are in `docs/irt_rbias_mismatch.tsv`, written by the same command.  The tests (`tests/test_proof_dctest.py`) compute the rows below and the verdict from that table, and re-simulate the 20 runs of seed 11 of each kind, whose BIAS and threshold must equal the table's within 10 uV; the runs of seeds 12 and 13 they read, without re-simulating them.
 
 | devices varied | mean error (mV) | sigma (mV) | 3 sigma (mV) | BIAS mean (V) | BIAS sigma (mV) |
 |---|---|---|---|---|---|
@@ -238,7 +238,7 @@ in a copy of the drawing code and in its hand schematic alike: the mirror's
 diode moves to the drain of the pair device on MID and the output to the drain
 of the device on T, and the schematic swaps the two devices' gates.  The kit's
 LVS matches the copy against its schematic; the DC test fails at all nine
-points (`tests/test_dctest.py`).  On 2026-12-17 the swapped loop latched BIAS
+points (`tests/test_proof_dctest.py`).  On 2026-12-17 the swapped loop latched BIAS
 low (0.23 to 0.43 V) at seven points, the threshold then lying 205 to 313 mV
 above the midpoint, and had not settled in 3 us at ss 1.08 V -40 C and 25 C.
 DC operating points started from the good loop's BIAS (`.nodeset`) sat on the
