@@ -50,6 +50,17 @@ DC_TRACKS = 32
 RAMP_NS = 100.0
 RUN_NS = 3000.0
 TMAX_NS = 0.5
+# The DC test and the mismatch runs read the loop only once it has settled, so
+# their transients cap the time step at SETTLED_TMAX_NS instead (ngspice's step
+# control still shortens the steps wherever a node moves).  Compared on
+# 2026-12-17 on the tt 1.20 V 25 C loop deck: the settled BIAS, its peak to
+# peak and irt_rbias's current equal to every printed digit at caps of 0.5, 1,
+# 2 and 5 ns (19.1, 9.7, 5.2 and 2.5 s of CPU); `irtick dctest` with 5 ns then
+# rewrote every figure of docs/irt_rbias.md unchanged but one last digit (the
+# current at ss 1.08 V 25 C, 19.3 to 19.2 uA) and one mismatch run's BIAS (1 uV
+# in docs/irt_rbias_mismatch.tsv), in 325 CPU s instead of 697.  The start-up
+# and stability runs (loopstab.py), whose figures are times, keep TMAX_NS.
+SETTLED_TMAX_NS = 5.0
 SETTLE_WINDOW_NS = 1000.0
 SETTLE_PP_V = 0.2e-3
 # DC sweep of the sampler's input (V).
@@ -171,7 +182,7 @@ def loop_deck(nets: Netlists, point: Corner, tracks: int = DC_TRACKS) -> str:
                  [nets.rbias, nets.sati, nets.dly]),
         *loop_circuit(nets, point, tracks),
         ".control",
-        f"tran {_g(TMAX_NS * 1e-9)} {_g(end)} 0 {_g(TMAX_NS * 1e-9)}",
+        f"tran {_g(SETTLED_TMAX_NS * 1e-9)} {_g(end)} 0 {_g(SETTLED_TMAX_NS * 1e-9)}",
         f"meas tran bend find v(bias) at={_g(end)}",
         f"meas tran bmin min v(bias) from={_g(w0)} to={_g(end)}",
         f"meas tran bmax max v(bias) from={_g(w0)} to={_g(end)}",
@@ -421,7 +432,7 @@ def mismatch_deck(rbias: Dut, probe: Dut, seed: int, runs: int, which: str = "al
         "RHOLD bias bhold 1e12", "VHOLD bhold 0 0",
         ".control", f"setseed {seed}", "let k = 0", f"while k < {runs}",
         "  mc_source", "  alter RHOLD = 1e12",
-        f"  tran {_g(TMAX_NS * 1e-9)} {_g(end)} 0 {_g(TMAX_NS * 1e-9)}",
+        f"  tran {_g(SETTLED_TMAX_NS * 1e-9)} {_g(end)} 0 {_g(SETTLED_TMAX_NS * 1e-9)}",
         f"  meas tran bend find v(bias) at={_g(end)}",
         f"  meas tran bmin min v(bias) from={_g(w0)} to={_g(end)}",
         f"  meas tran bmax max v(bias) from={_g(w0)} to={_g(end)}",

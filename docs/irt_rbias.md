@@ -64,7 +64,9 @@ runs on the extracted netlists and writes the section below.
   32 taps, inputs low).
 - **The loop's state** comes from a transient that starts with every node at
   0 V and ramps both supplies from 0 V in 100 ns; the run lasts 3 us with a
-  time-step cap of 0.5 ns, and BIAS must have settled (at most 0.2 mV peak to
+  time-step cap of 5 ns (0.5 ns in the start-up runs below, whose figures are
+  times; the caps of 0.5 and 5 ns gave the same report but for one last digit,
+  `SETTLED_TMAX_NS` in `src/irtick/proofs/dctest.py`), and BIAS must have settled (at most 0.2 mV peak to
   peak in the last 1 us).  A DC operating point alone is never used: with the
   amplifier's inputs swapped, a DC solution can sit on the loop's unstable
   balance point and pass a broken loop.
@@ -125,7 +127,7 @@ runs on the extracted netlists and writes the section below.
 
 <!-- dctest report: begin (written by `irtick dctest`) -->
 
-Made by `.venv/bin/irtick dctest` on 2026-12-17 (263 s wall, up to 8 ngspice sessions side by side), on the klayout-pex 2.5D netlists of irt_rbias, irt_sati_1 and irt_dly_1 drawn from the source; BIAS loaded by one irt_sati_1 and the tracks of 32 irt_dly_1.
+Made by `.venv/bin/irtick dctest` on 2026-12-17 (123 s wall, up to 8 ngspice sessions side by side), on the klayout-pex 2.5D netlists of irt_rbias, irt_sati_1 and irt_dly_1 drawn from the source; BIAS loaded by one irt_sati_1 and the tracks of 32 irt_dly_1.
 
 ### Closed loop
 
@@ -135,7 +137,7 @@ Made by `.venv/bin/irtick dctest` on 2026-12-17 (263 s wall, up to 8 ngspice ses
 | tt 1.20 V 25 C | 0.6238 | 0.6667 | 0.6657 | -0.9 | 35.5 |
 | tt 1.20 V 125 C | 0.6885 | 0.6667 | 0.6657 | -0.9 | 45.7 |
 | ss 1.08 V -40 C | 0.5156 | 0.6000 | 0.5999 | -0.1 | 16.9 |
-| ss 1.08 V 25 C | 0.5314 | 0.6000 | 0.5996 | -0.4 | 19.3 |
+| ss 1.08 V 25 C | 0.5314 | 0.6000 | 0.5996 | -0.4 | 19.2 |
 | ss 1.08 V 125 C | 0.5696 | 0.6000 | 0.5984 | -1.6 | 25.3 |
 | ff 1.32 V -40 C | 0.7129 | 0.7333 | 0.7332 | -0.2 | 62.3 |
 | ff 1.32 V 25 C | 0.7331 | 0.7333 | 0.7325 | -0.9 | 67.8 |
