@@ -5,11 +5,10 @@ What the tests simulate and what they read: the DC test at every point, the DC
 operating points and the start-up and stability runs are made anew (`_report`,
 once per test run) and compared with the committed report.  Of the mismatch
 runs (three kinds x seeds 11, 12 and 13 x 20 runs, committed with their values
-in docs/irt_rbias_mismatch.tsv by `irtick dctest`), the tests re-simulate the 20
-runs of seed 11 of each kind (dcreport.RESIMULATED_SEEDS) and require each run's
-BIAS and threshold to equal the table's within dcreport.RUN_MATCH_V; the runs of
-seeds 12 and 13 they read from the table without re-simulating them.  The
-report's mismatch rows and the mismatch gate are computed from the whole table.
+in docs/irt_rbias_mismatch.tsv by `irtick dctest`), the tests re-simulate every
+run (dcreport.RESIMULATED_SEEDS: every seed) and require each run's BIAS and
+threshold to equal the table's within dcreport.RUN_MATCH_V.  The report's
+mismatch rows and the mismatch gate are computed from the whole table.
 """
 from __future__ import annotations
 
@@ -91,12 +90,12 @@ def test_start_up_and_stability_pass(report):
     assert report["stab_problems"] == []
 
 
-# --- mismatch: the committed runs, a third of them re-simulated -------------------------
+# --- mismatch: the committed runs, every one re-simulated ----------------------------------
 
 def test_mismatch_three_sigma_fits_in_half_the_swing():
     """The mismatch gate on every committed run (docs/irt_rbias_mismatch.tsv,
     read, not simulated here; test_resimulated_mismatch_runs_equal_the_committed_ones
-    re-simulates seed 11)."""
+    re-simulates every run)."""
     runs = dcreport.read_runs()
     assert dctest.mismatch_problems(runs) == []
     mean, sigma = dctest.mean_sigma(dctest.mismatch_errors(runs, "all"))
@@ -135,11 +134,11 @@ def _resimulated(report: dict) -> list[MismatchRun]:
 
 
 def test_resimulated_mismatch_runs_equal_the_committed_ones(report):
-    """The 20 runs of seed 11 of each kind, simulated anew (the same deck, the
-    same seed): each run's BIAS and threshold equal the committed table's within
-    dcreport.RUN_MATCH_V.  The runs of seeds 12 and 13 are not re-simulated."""
+    """Every mismatch run, simulated anew (the same deck, the same seeds): each
+    run's BIAS and threshold equal the committed table's within
+    dcreport.RUN_MATCH_V."""
     fresh = _resimulated(report)
-    assert dcreport.RESIMULATED_SEEDS == (11,)
+    assert dcreport.RESIMULATED_SEEDS == dctest.MISMATCH_SEEDS
     assert [r.key for r in fresh] == dctest.mismatch_keys(seeds=dcreport.RESIMULATED_SEEDS)
     assert dcreport.run_differences(dcreport.read_runs(), fresh) == []
 

@@ -24,9 +24,10 @@ COMMAND = ".venv/bin/irtick dctest"
 # threshold as ngspice wrote them (six significant digits).
 RUNS = paths.REPO / "docs" / "irt_rbias_mismatch.tsv"
 RUNS_HEADER = "kind\tseed\trun\tbias_V\tthreshold_V"
-# The sessions that the tests re-simulate (tests/test_proof_dctest.py); the runs of
-# the other seeds they read from RUNS.
-RESIMULATED_SEEDS = (11,)
+# The sessions that the tests re-simulate (tests/test_proof_dctest.py): every
+# seed, since the loop's settled state is read with a 5 ns step cap
+# (dctest.SETTLED_TMAX_NS); a seed left out would be read from RUNS alone.
+RESIMULATED_SEEDS = dctest.MISMATCH_SEEDS
 # A re-simulated run's BIAS and threshold must equal RUNS's within this (V).
 # ngspice draws the same device values for a given seed: on 2026-12-17 the 60
 # runs of seed 11 simulated by the tests gave each BIAS and threshold to the
@@ -159,10 +160,11 @@ def mismatch_lines(runs: list[MismatchRun]) -> list[str]:
          f"{', '.join(str(s) for s in seeds)}, {dctest.MISMATCH_RUNS} runs each)", "",
          f"Every run's BIAS and threshold are in `docs/{RUNS.name}`, written by the same command.  "
          f"The tests (`tests/test_proof_dctest.py`) compute the rows below and the verdict from that table, "
-         f"and re-simulate the {dctest.MISMATCH_RUNS} runs of seed "
-         f"{_listed(RESIMULATED_SEEDS)} of each kind, whose BIAS and threshold must "
-         f"equal the table's within {RUN_MATCH_V * 1e6:g} uV; the runs of seeds "
-         f"{_listed(read)} they read, without re-simulating them.", "",
+         f"and re-simulate the {dctest.MISMATCH_RUNS} runs of seed"
+         f"{'s' if len(RESIMULATED_SEEDS) > 1 else ''} {_listed(RESIMULATED_SEEDS)} of each kind, whose BIAS "
+         f"and threshold must equal the table's within {RUN_MATCH_V * 1e6:g} uV"
+         + (f"; the runs of seed{'s' if len(read) > 1 else ''} {_listed(read)} they read, without "
+            f"re-simulating them." if read else "."), "",
          "| devices varied | mean error (mV) | sigma (mV) | 3 sigma (mV) | BIAS mean (V) | BIAS sigma (mV) |",
          "|---|---|---|---|---|---|"]
     for k in dctest.MISMATCH_KINDS:

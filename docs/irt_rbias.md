@@ -102,17 +102,13 @@ runs on the extracted netlists and writes the section below.
   writes every one of the 180 mismatch runs there (tab-separated, one run a
   line after the header: kind `all`, `mos` or `res`, seed, run index from 0
   within its session, the settled BIAS and the threshold in V, as ngspice
-  wrote them with six significant digits).  The tests do not repeat all 180
-  runs: they compute the report's mismatch rows and the mismatch verdict from
-  this table, and re-simulate only the 20 runs of seed 11 of each kind (60
-  runs, a third), each of whose BIAS and threshold must equal the table's
-  within 10 uV (ngspice draws the same device values for the same seed, and a
+  wrote them with six significant digits).  The tests compute the report's
+  mismatch rows and the mismatch verdict from this table, and re-simulate all
+  180 runs, each of whose BIAS and threshold must equal the table's within
+  10 uV (ngspice draws the same device values for the same seed, and a
   re-simulation gives the same six digits; see `RUN_MATCH_V` in
-  `dcreport.py`).  The runs of seeds 12 and 13 are read from the table, not
-  re-simulated, by the tests; `irtick dctest` simulates all of them.  A
-  missing or garbled table fails the tests, and so does a value of a
-  re-simulated run changed by more than 10 uV; a value of a run that is only
-  read fails them when it moves a figure of the mismatch rows as written.
+  `dcreport.py`).  A missing or garbled table fails the tests, and so does a
+  run's value changed by more than 10 uV.
 - **Start-up and stability** (`loopstab.py`): at tt 1.20 V 25 C, ss 1.08 V
   125 C and ss 1.08 V -40 C (the slowest), with BIAS loaded by irt_sati_1 and
   the tracks of 1 and of 64 irt_dly_1.  From the same supply ramp, BIAS must
@@ -127,7 +123,7 @@ runs on the extracted netlists and writes the section below.
 
 <!-- dctest report: begin (written by `irtick dctest`) -->
 
-Made by `.venv/bin/irtick dctest` on 2026-12-17 (123 s wall, up to 8 ngspice sessions side by side), on the klayout-pex 2.5D netlists of irt_rbias, irt_sati_1 and irt_dly_1 drawn from the source; BIAS loaded by one irt_sati_1 and the tracks of 32 irt_dly_1.
+Made by `.venv/bin/irtick dctest` on 2026-12-17 (124 s wall, up to 8 ngspice sessions side by side), on the klayout-pex 2.5D netlists of irt_rbias, irt_sati_1 and irt_dly_1 drawn from the source; BIAS loaded by one irt_sati_1 and the tracks of 32 irt_dly_1.
 
 ### Closed loop
 
@@ -177,7 +173,7 @@ Spread with the loop open: 106.6 mV (worst error +61.7 mV), against 3.8 mV close
 
 ### Mismatch at tt 1.20 V 25 C (60 runs of each kind: seeds 11, 12, 13, 20 runs each)
 
-Every run's BIAS and threshold are in `docs/irt_rbias_mismatch.tsv`, written by the same command.  The tests (`tests/test_proof_dctest.py`) compute the rows below and the verdict from that table, and re-simulate the 20 runs of seed 11 of each kind, whose BIAS and threshold must equal the table's within 10 uV; the runs of seeds 12 and 13 they read, without re-simulating them.
+Every run's BIAS and threshold are in `docs/irt_rbias_mismatch.tsv`, written by the same command.  The tests (`tests/test_proof_dctest.py`) compute the rows below and the verdict from that table, and re-simulate the 20 runs of seeds 11, 12 and 13 of each kind, whose BIAS and threshold must equal the table's within 10 uV.
 
 | devices varied | mean error (mV) | sigma (mV) | 3 sigma (mV) | BIAS mean (V) | BIAS sigma (mV) |
 |---|---|---|---|---|---|
