@@ -294,16 +294,29 @@ class Row:
         return self.open_threshold - self.midpoint
 
 
+def derived_dut(dut: Dut, work: Path, suffix: str, text: str) -> Dut:
+    """`text`, a rewritten copy of `dut`'s netlist whose subcircuit is named
+    <cell>_<suffix>, written into `work`, as a Dut with `dut`'s ports."""
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    path = work / f"{dut.cell}_{suffix}.spice"
+    path.write_text(text)
+    return Dut(path, f"{dut.cell}_{suffix}", dut.ports)
+
+
+def probed_sampler(sati: Dut, work: Path) -> Dut:
+    """irt_sati_1 with its first-stage output brought out (probe_netlist)."""
+    return derived_dut(sati, work, "probe", probe_netlist(sati.netlist.read_text(), sati.cell))
+
+
 def _run_loop(nets: Netlists, point: Corner, work: Path, tracks: int) -> LoopState:
     out = sim.run(loop_deck(nets, point, tracks), work, f"loop_{point.lib_suffix}")
     return read_loop(out)
 
 
-def _thresholds(sati: Dut, point: Corner, biases: list[float], work: Path) -> list[float]:
+def _thresholds(probe: Dut, point: Corner, biases: list[float], work: Path) -> list[float]:
     data = f"sweep_{point.lib_suffix}.txt"
-    probed = work / f"{sati.cell}_probe.spice"
-    sim.run(sweep_deck(Dut(probed, f"{sati.cell}_probe", sati.ports), point, biases, data),
-            work, f"sweep_{point.lib_suffix}")
+    sim.run(sweep_deck(probe, point, biases, data), work, f"sweep_{point.lib_suffix}")
     a, xs = read_sweep(work / data, len(biases))
     return [crossing(a, x) for x in xs]
 
@@ -320,9 +333,7 @@ def run(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int | None
     """Closed and open loop at every DC point.  A point that cannot be decided
     keeps its reason; `problems` then fails it."""
     work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    probed = work / f"{nets.sati.cell}_probe.spice"
-    probed.write_text(probe_netlist(nets.sati.netlist.read_text(), nets.sati.cell))
+    probe = probed_sampler(nets.sati, work)
     loops = dict(zip(DC_POINTS, map_ordered(
         lambda p: _attempt(_run_loop, nets, p, work, tracks), DC_POINTS, workers)))
     ref_state, ref_failure = loops[DC_REFERENCE]
@@ -332,7 +343,7 @@ def run(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int | None
         if failure:
             return Row(p, failure=failure)
         biases = [state.bias] + ([ref_state.bias] if ref_state else [])
-        got, failure = _attempt(_thresholds, nets.sati, p, biases, work)
+        got, failure = _attempt(_thresholds, probe, p, biases, work)
         if failure:
             return Row(p, state.bias, failure=failure, current=state.current)
         return Row(p, state.bias, got[0], got[1] if ref_state else None,
@@ -382,9 +393,7 @@ def op_rows(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int | 
     """The threshold at the BIAS of a DC operating point alone, at every DC point;
     `seeds`: a starting guess for BIAS per point (by lib_suffix)."""
     work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    probed = work / f"{nets.sati.cell}_probe.spice"
-    probed.write_text(probe_netlist(nets.sati.netlist.read_text(), nets.sati.cell))
+    probe = probed_sampler(nets.sati, work)
 
     def one(p: Corner) -> Row:
         out = sim.run(op_deck(nets, p, tracks, (seeds or {}).get(p.lib_suffix)), work, f"op_{p.lib_suffix}")
@@ -392,7 +401,7 @@ def op_rows(nets: Netlists, work: Path, tracks: int = DC_TRACKS, workers: int | 
         if len(rows) != 1:
             raise DcTestFailed(f"{len(rows)} operating-point results, 1 expected")
         bias = _number(rows[0][0])
-        got, failure = _attempt(_thresholds, nets.sati, p, [bias], work)
+        got, failure = _attempt(_thresholds, probe, p, [bias], work)
         return Row(p, bias, got[0] if got else None, failure=failure)
     return map_ordered(one, DC_POINTS, workers)
 
@@ -472,10 +481,7 @@ def mismatch_kinds(nets: Netlists, work: Path, kinds=tuple(MISMATCH_KINDS), seed
     `seeds`, then run; the sessions run side by side.  A session's runs depend
     on its kind and seed only, not on which other sessions run."""
     work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    path = work / f"{nets.sati.cell}_probe.spice"
-    path.write_text(probe_netlist(nets.sati.netlist.read_text(), nets.sati.cell))
-    probe = Dut(path, f"{nets.sati.cell}_probe", nets.sati.ports)
+    probe = probed_sampler(nets.sati, work)
     sessions = [(k, s) for k in kinds for s in seeds]
 
     def one(ks: tuple[str, int]) -> list[MismatchRun]:

@@ -29,7 +29,7 @@ from ..parallel import map_ordered
 from ..char import sim
 from ..char.bench import Dut
 from .dctest import (RAMP_NS, RUN_NS, SETTLE_PP_V, SETTLE_WINDOW_NS, TMAX_NS, DcTestFailed,
-                     Netlists, _g, _header, _number, _records, loop_circuit)
+                     Netlists, _g, _header, _number, _records, derived_dut, loop_circuit)
 
 STAB_POINTS = (Corner("tt", "mos_tt", 1.20, 25.0), Corner("ss", "mos_ss", 1.08, 125.0),
                Corner("ss", "mos_ss", 1.08, -40.0))
@@ -255,10 +255,7 @@ OP_MATCH_V = 1e-3
 
 def run(nets: Netlists, work: Path, workers: int | None = None) -> list[StabRow]:
     work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    path = work / f"{nets.rbias.cell}_break.spice"
-    path.write_text(break_loop(nets.rbias.netlist.read_text(), nets.rbias.cell))
-    broken = Dut(path, f"{nets.rbias.cell}_break", nets.rbias.ports)
+    broken = derived_dut(nets.rbias, work, "break", break_loop(nets.rbias.netlist.read_text(), nets.rbias.cell))
     cases = [(p, n) for p in STAB_POINTS for n in TRACKS]
     return map_ordered(lambda c: _one(nets, broken, c[0], c[1], work), cases, workers)
 
