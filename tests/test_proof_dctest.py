@@ -248,6 +248,13 @@ def _ngspice(deck: str, work: Path) -> str:
     return out
 
 
+# Longest time step of this file's decks that read only the settled loop (BIAS
+# and currents averaged or held over the last microsecond): the loop settles in
+# about 150 ns, and ngspice's step control shortens the steps wherever a node
+# moves.  The start-up deck, whose figures are times, keeps its 0.2 ns.
+SETTLED_STEP = "5n"
+
+
 def _value(out: str, name: str) -> float:
     m = re.findall(rf"^{name}\s*=\s*(\S+)", out, re.M)
     assert len(m) == 1, f"no single value of {name}"
@@ -305,7 +312,7 @@ def test_independent_loop_and_threshold(report, tmp_path, point):
                       f"VIN in 0 {point.vdd * 5 / 9}",
                       _inst(port, "S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"),
                       *_tracks(port, dctest.DC_TRACKS),
-                      ".control", "tran 1n 4u", "meas tran bset avg v(bn) from=3u to=4u",
+                      ".control", f"tran {SETTLED_STEP} 4u 0 {SETTLED_STEP}", "meas tran bset avg v(bn) from=3u to=4u",
                       "meas tran irb avg i(VSR) from=3u to=4u", ".endc", ".end", ""])
     out = _ngspice(deck, tmp_path / "loop")
     assert abs(_value(out, "bset") - row[1]) <= 0.5e-3
@@ -447,7 +454,7 @@ def test_two_generators_in_parallel_settle_where_one_does(report, tmp_path, poin
         _inst(port, "R1", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"),
         _inst(port, "R2", "irt_rbias", BIAS="bn", VDD="sup", VSS="0"), f"VIN in 0 {point.vdd * 5 / 9}",
         _inst(port, "S", "irt_sati_1", A="in", BIAS="bn", Y="ys", VDD="sup", VSS="0"),
-        *_tracks(port, dctest.DC_TRACKS), ".control", "tran 0.5n 3u 0 0.5n",
+        *_tracks(port, dctest.DC_TRACKS), ".control", f"tran {SETTLED_STEP} 3u 0 {SETTLED_STEP}",
         "meas tran bend find v(bn) at=3u", "meas tran bpp pp v(bn) from=2u to=3u", ".endc", ".end", ""])
     out = _ngspice(deck, tmp_path / "two")
     assert _value(out, "bpp") <= dctest.SETTLE_PP_V
