@@ -42,7 +42,7 @@ release is cut while it holds a row.
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
 | block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2, irt_sati_1, irt_tdctap_1 (a line of 16 taps) and irt_rbias (two, in parallel on BIAS), the cells built so far; not every edge kind of irt_rbias is forced (the listed miss above) |
 | kit fill and decap cells against every irtick edge | the block shows one placement: in the run of docs/block.md decap and fill cells abut irtick cells on both sides and the kit DRC is clean, but no array puts each kit fill and decap cell against each side of each irtick cell, on and off the tracks |
-| CI within 60 minutes over all cells | five of the specification's cells exist; `.ci/run` prints its run time on every run, so the figure over all cells is not known yet |
+| CI within 60 minutes over all cells | five of the specification's cells exist; with them `.ci/run` took 1089 s on 2 cores (docs/ci.md, run of 52548e7), within the budget of 20 minutes, and prints its cost table on every run.  A plain row cell costs 60 to 120 CPU seconds, within the 160 (80 s on 2 cores) budgeted for each added cell; irt_tdctap_1 with its highest clock and sequential Liberty costs about 800.  The proofs still to come (metastability window, DCO sweep, PFD) are not built, so whether thirty cells fit the 60 minutes is not known |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |
 | block figures against an independent simulation | the slacks, areas and counts in docs/block.md come from the flow's own reports (OpenSTA with OpenRCX parasitics); no separate simulation checks them |
 | SDC, derates, limits and corner-RC pairs against the specification's values | the specification states none for the block; the test compares the SDC and the flow's corner and RC choice with the values stated in docs/block.md instead |

@@ -72,4 +72,37 @@ machine's load, so the growth per cell can be read run against run.
 
 ## Figures of named runs
 
-<!-- figures: filled from the runs named below -->
+Each run: `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, on 2026-12-17
+(UTC).  The CPU seconds are those of the cost table the run printed.
+
+| run | commit | cores | result | CI time | pytest wall | CPU |
+|---|---|---|---|---|---|---|
+| `taskset -c 0,1` (JOBS=2), the other six cores nearly idle, 23:51 | 52548e7 | 2 | 1753 passed, 3 xfailed | **1089 s** | 1070 s | 2026 s |
+| `taskset -c 0,1` (JOBS=2), at the same time as the two runs below on the other six cores (load average about 20), 23:25 | b87b8e9 | 2 | 1753 passed, 3 xfailed | 1189 s | 1168 s | 2189 s |
+| two at once, each `taskset -c 2-7` (JOBS=6), 23:25 | b87b8e9 | 6 shared by both | both green: 1753 passed, 3 xfailed | 955 s and 939 s | 936 s and 919 s | 2406 s and 2384 s |
+| all eight cores (JOBS=8), the machine otherwise idle | EIGHT_COMMIT | 8 | EIGHT_RESULT | EIGHT_TIME | EIGHT_WALL | EIGHT_CPU |
+
+For comparison, before this work (commit 5d8b467, from the issue that asked
+for it): 2657 to 2694 s on 2 cores, and a run on 6 cores of a machine loaded by
+other simulations failed 15 tests on limits in seconds.
+
+Where the 2-core run of 52548e7 spent its 2026 CPU seconds, by gate kind:
+proofs 774, characterisation 617, block 241, LVS 195, DRC 149, build 35,
+extraction 16.  By cell (a test or heavy result that names one cell):
+
+| cell | CPU s | on 2 cores, about | what costs most |
+|---|---|---|---|
+| irt_tdctap_1 | 807 | 400 s | its Liberty regeneration (289: 48 bisections of 15 transients a corner), the highest-clock boundary check at tt and ss (249, the kit tap's rows included: they run in the same shared result), the independent sequential deck (81), the independent highest-clock deck of its own rows (59) |
+| irt_dly_2 | 119 | 60 s | Liberty at two biases (36), DRC and LVS cases |
+| irt_dly_1 | 111 | 56 s | as irt_dly_2 |
+| irt_sati_1 | 74 | 37 s | Liberty (10), DRC and LVS cases |
+| irt_rbias | 60 | 30 s | DRC, LVS, its static Liberty |
+| no one cell | 855 | 430 s | the DC-test report of irt_rbias with irt_sati_1 and irt_dly_1 (300) and its planted feedback swap (43), the routed block (about 190 with its planted DRC case), the independent highest-clock deck of the kit tap's rows (66) and its extraction (20), arrays of several cells |
+
+A plain row cell (a delay stage, the sampler) thus costs 60 to 120 CPU
+seconds, within the budget of about 160 CPU seconds (80 s on 2 cores) for each
+added cell.  A cell that brings a proof of its own costs several times that:
+the TDC tap with its highest clock and sequential Liberty about 800.  Whether
+thirty cells fit the specification's 60 minutes therefore depends on the
+proofs still to come (the phase detector's metastability window, the DCO
+sweep, the PFD), which are not built; UNMET.md keeps that row.
