@@ -29,8 +29,13 @@ Every limit that can decide a verdict is a count:
   iteration limits (itl1, itl2, at their defaults) and the number of points
   the deck states; AC sweeps by their points.  `tests/test_counts.py` shows that
   a transient stopped by its count fails in both runners.
-- Bisections and searches take a fixed number of steps from a stated bracket
-  (the sequential characterisation, the highest clock, the DC test's sweeps).
+- Bisections and searches take a fixed number of steps from a stated bracket.
+  The highest clock starts from a bracket taken from the Liberty files (the
+  flops' least clock pulses), moved at most twice, then 12 halvings.  The
+  sequential characterisation's bisections (`irtick char` of irt_tdctap_1)
+  still start from fixed bounds (`seqchar.SETUP_BOUNDS_NS`, `HOLD_BOUNDS_NS`,
+  `MPW_BOUNDS_NS`; 13 and 12 steps), not from the committed Liberty; the DC
+  test's sweeps cover 0 V to VDD in fixed steps.
 - The flow: the detailed router's iteration count (the flow's
   DETAILED_ROUTE_END_ITERATION); a route left with violations fails the router gate.
 - KLayout DRC and LVS, klayout-pex, OpenSTA, Icarus Verilog: these end by
