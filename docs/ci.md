@@ -85,7 +85,7 @@ Each run: `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, on 2026-12-17
 | `taskset -c 0,1` (JOBS=2), the other six cores nearly idle, 23:51 | 52548e7 | 2 | 1753 passed, 3 xfailed | **1089 s** | 1070 s | 2026 s |
 | `taskset -c 0,1` (JOBS=2), at the same time as the two runs below on the other six cores (load average about 20), 23:25 | b87b8e9 | 2 | 1753 passed, 3 xfailed | 1189 s | 1168 s | 2189 s |
 | two at once, each `taskset -c 2-7` (JOBS=6), 23:25 | b87b8e9 | 6 shared by both | both green: 1753 passed, 3 xfailed | 955 s and 939 s | 936 s and 919 s | 2406 s and 2384 s |
-| all eight cores (JOBS=8), the machine otherwise idle | EIGHT_COMMIT | 8 | EIGHT_RESULT | EIGHT_TIME | EIGHT_WALL | EIGHT_CPU |
+| all eight cores (JOBS=8), the machine otherwise idle, 00:10 (2026-12-18) | 52548e7 | 8 | 1753 passed, 3 xfailed | **342 s** | 325 s | 2064 s |
 
 For comparison, before this work (commit 5d8b467, from the issue that asked
 for it): 2657 to 2694 s on 2 cores, and a run on 6 cores of a machine loaded by
