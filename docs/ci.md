@@ -78,7 +78,8 @@ machine's load, so the growth per cell can be read run against run.
 ## Figures of named runs
 
 Each run: `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, on 2026-12-17
-(UTC).  The CPU seconds are those of the cost table the run printed.
+(UTC; the 8-core run began just after midnight).  The CPU seconds are those of
+the cost table the run printed.
 
 | run | commit | cores | result | CI time | pytest wall | CPU |
 |---|---|---|---|---|---|---|
