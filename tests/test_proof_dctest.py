@@ -6,7 +6,7 @@ operating points and the start-up and stability runs are made anew (`_report`,
 once per test run) and compared with the committed report.  Of the mismatch
 runs (three kinds x seeds 11, 12 and 13 x 20 runs, committed with their values
 in docs/irt_rbias_mismatch.tsv by `irtick dctest`), the tests re-simulate every
-run (dcreport.RESIMULATED_SEEDS: every seed) and require each run's BIAS and
+run and require each run's BIAS and
 threshold to equal the table's within dcreport.RUN_MATCH_V.  The report's
 mismatch rows and the mismatch gate are computed from the whole table.
 """
@@ -36,14 +36,14 @@ CELLS = ("irt_rbias", "irt_sati_1", "irt_dly_1")
 
 
 def _report() -> dict:
-    """The report made anew but for the mismatch runs of the seeds outside
-    dcreport.RESIMULATED_SEEDS, on the extracted netlists that the
-    characterisation tests share; its markdown takes the mismatch section from
-    the committed runs (None, with the reason, when they cannot be read)."""
+    """The report made anew, every mismatch run included, on the extracted
+    netlists that the characterisation tests share; its markdown takes the
+    mismatch section from the committed runs (None, with the reason, when they
+    cannot be read), which the new runs are compared with run by run."""
     netlists = {n: str(extracted_netlist(n)) for n in CELLS}
 
     def make(d: Path):
-        rep = dcreport.collect(d, seeds=dcreport.RESIMULATED_SEEDS, nets=_nets({"netlists": netlists}))
+        rep = dcreport.collect(d, nets=_nets({"netlists": netlists}))
         try:
             text, error = dcreport.markdown(replace(rep, mismatch=dcreport.read_runs())), None
         except DcTestFailed as e:
@@ -121,8 +121,8 @@ def test_mismatch_rows_recompute_from_the_committed_runs():
 
 @pytest.mark.parametrize("field", ["bias", "threshold"])
 def test_a_changed_committed_run_changes_the_mismatch_rows(field):
-    """One run of seed 12 (read, not re-simulated) moved by 10 mV: the section
-    computed from the runs no longer equals the committed one."""
+    """One committed run of seed 12 moved by 10 mV: the section computed from
+    the runs no longer equals the committed one."""
     runs = dcreport.read_runs()
     k = dctest.mismatch_keys().index(("all", 12, 5))
     runs[k] = replace(runs[k], **{field: getattr(runs[k], field) + 0.010})
@@ -138,8 +138,7 @@ def test_resimulated_mismatch_runs_equal_the_committed_ones(report):
     run's BIAS and threshold equal the committed table's within
     dcreport.RUN_MATCH_V."""
     fresh = _resimulated(report)
-    assert dcreport.RESIMULATED_SEEDS == dctest.MISMATCH_SEEDS
-    assert [r.key for r in fresh] == dctest.mismatch_keys(seeds=dcreport.RESIMULATED_SEEDS)
+    assert [r.key for r in fresh] == dctest.mismatch_keys()
     assert dcreport.run_differences(dcreport.read_runs(), fresh) == []
 
 

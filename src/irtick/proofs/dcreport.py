@@ -24,15 +24,12 @@ COMMAND = ".venv/bin/irtick dctest"
 # threshold as ngspice wrote them (six significant digits).
 RUNS = paths.REPO / "docs" / "irt_rbias_mismatch.tsv"
 RUNS_HEADER = "kind\tseed\trun\tbias_V\tthreshold_V"
-# The sessions that the tests re-simulate (tests/test_proof_dctest.py): every
-# seed, since the loop's settled state is read with a 5 ns step cap
-# (dctest.SETTLED_TMAX_NS); a seed left out would be read from RUNS alone.
-RESIMULATED_SEEDS = dctest.MISMATCH_SEEDS
 # A re-simulated run's BIAS and threshold must equal RUNS's within this (V).
 # ngspice draws the same device values for a given seed: on 2026-12-17 the 60
 # runs of seed 11 simulated by the tests gave each BIAS and threshold to the
 # same six digits as `irtick dctest` had written, on netlists extracted
-# separately.  The margin, ten units of the last digit written (1 uV), is left
+# separately, and the CI runs of commit 52548e7 re-simulated all 180 within
+# this margin.  The margin, ten units of the last digit written (1 uV), is left
 # for the last digits of a Newton-converged voltage on another processor; it
 # is over a thousand times below the runs' spread (a sigma of about 10 mV),
 # so a run with other device values cannot pass.
@@ -56,16 +53,15 @@ def netlists(work: Path) -> Netlists:
     return Netlists(duts["irt_rbias"], duts["irt_sati_1"], duts["irt_dly_1"])
 
 
-def collect(work: Path, workers: int | None = None, seeds=dctest.MISMATCH_SEEDS,
-            nets: Netlists | None = None) -> Report:
-    """Every run of the report, the mismatch sessions of `seeds` only;
-    independent sessions side by side, up to `workers` (default: the run's
-    cores).  `nets`: the extracted netlists, when already made."""
+def collect(work: Path, workers: int | None = None, nets: Netlists | None = None) -> Report:
+    """Every run of the report; independent sessions side by side, up to
+    `workers` (default: the run's cores).  `nets`: the extracted netlists,
+    when already made."""
     t0 = time.monotonic()
     nets = nets or netlists(work / "cells")
     rows = dctest.run(nets, work / "dc", workers=workers)
     ops = dctest.op_rows(nets, work / "op", workers=workers)
-    mm = dctest.mismatch_kinds(nets, work / "mismatch", seeds=seeds, workers=workers)
+    mm = dctest.mismatch_kinds(nets, work / "mismatch", workers=workers)
     stab = loopstab.run(nets, work / "stab", workers=workers)
     return Report(rows, ops, mm, stab, time.monotonic() - t0, datetime.date.today().isoformat(),
                   workers or parallel.cores())
@@ -155,16 +151,12 @@ def _listed(items) -> str:
 def mismatch_lines(runs: list[MismatchRun]) -> list[str]:
     """The report's mismatch section from every run (RUNS's or a new run's)."""
     seeds = dctest.MISMATCH_SEEDS
-    read = [s for s in seeds if s not in RESIMULATED_SEEDS]
     L = ["", f"### Mismatch at tt 1.20 V 25 C ({len(seeds) * dctest.MISMATCH_RUNS} runs of each kind: seeds "
          f"{', '.join(str(s) for s in seeds)}, {dctest.MISMATCH_RUNS} runs each)", "",
          f"Every run's BIAS and threshold are in `docs/{RUNS.name}`, written by the same command.  "
          f"The tests (`tests/test_proof_dctest.py`) compute the rows below and the verdict from that table, "
-         f"and re-simulate the {dctest.MISMATCH_RUNS} runs of seed"
-         f"{'s' if len(RESIMULATED_SEEDS) > 1 else ''} {_listed(RESIMULATED_SEEDS)} of each kind, whose BIAS "
-         f"and threshold must equal the table's within {RUN_MATCH_V * 1e6:g} uV"
-         + (f"; the runs of seed{'s' if len(read) > 1 else ''} {_listed(read)} they read, without "
-            f"re-simulating them." if read else "."), "",
+         f"and re-simulate the {dctest.MISMATCH_RUNS} runs of seeds {_listed(seeds)} of each kind, "
+         f"whose BIAS and threshold must equal the table's within {RUN_MATCH_V * 1e6:g} uV.", "",
          "| devices varied | mean error (mV) | sigma (mV) | 3 sigma (mV) | BIAS mean (V) | BIAS sigma (mV) |",
          "|---|---|---|---|---|---|"]
     for k in dctest.MISMATCH_KINDS:
