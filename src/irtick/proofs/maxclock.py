@@ -576,11 +576,11 @@ def measure(tap: Tap, corner: Corner, work: Path, bias_point: str | None = "nomi
     report = work / "report"
     at_best = trial(tap, corner, s.shortest_ps, report, bias, phase, waves=diagnose)
     at_worst = trial(tap, corner, s.first_fail_ps, report, bias, phase, waves=diagnose)
-    if not at_best.passed or at_worst.passed:
-        raise MaxclockFailed(
-            f"{tap.name} at {corner.name}, bias {bias_point}: the reported periods do not hold "
-            f"({s.shortest_ps:g} ps {'passes' if at_best.passed else 'fails: ' + str(at_best.failure)}, "
-            f"{s.first_fail_ps:g} ps {'passes' if at_worst.passed else 'fails'})")
+    # the same verdict as the tests' boundary check of a report row
+    row = Row(tap.name, bias_point, corner.name, s.shortest_ps, s.first_fail_ps)
+    bad = Boundary(row, phase, at_best, at_worst).problems()
+    if bad:
+        raise MaxclockFailed("the reported periods do not hold: " + "; ".join(bad))
     m = Measure(tap.name, corner.name, bias_point, s.shortest_ps, s.first_fail_ps, at_worst.failure,
                 list(trials.values()), phase, searched=s)
     if diagnose:
