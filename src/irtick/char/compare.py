@@ -31,12 +31,12 @@ import argparse
 import datetime
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import cells, kit, paths
 from ..corners import CORNERS, NOMINAL_BIAS, Corner
+from ..parallel import map_ordered
 from ..signoff import pex
 from ..views import liberty
 from . import bench, libcheck, liberty_run, nldm, sim
@@ -401,9 +401,7 @@ def simulate_energy(irt_netlists: dict[str, Path], work: Path,
         out = sim.run(deck, Path(work) / corner.name, f"energy_{corner.name}")
         return parse_energy(out, corner, duts)
 
-    with ThreadPoolExecutor(max_workers=len(CORNER_NAMES)) as ex:
-        futs = {c: ex.submit(one, CORNERS[c]) for c in CORNER_NAMES}
-        return {c: f.result() for c, f in futs.items()}
+    return dict(zip(CORNER_NAMES, map_ordered(lambda c: one(CORNERS[c]), CORNER_NAMES)))
 
 
 def run(work: Path, irt_netlists: dict[str, Path] | None = None,

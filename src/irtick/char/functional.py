@@ -17,13 +17,13 @@ import datetime
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells, kit, paths
 from ..views import verilog
 from ..corners import CORNERS, NOMINAL_BIAS, Corner
+from ..parallel import map_ordered
 from . import bench, nldm, sim
 
 # Both edges, both levels held, a single-period pulse of each polarity.
@@ -224,9 +224,8 @@ def check(dut: bench.Dut, corner_list: list[Corner], model: Path, work: Path,
           bias: float = NOMINAL_BIAS) -> Result:
     """Raise FunctionalMismatch unless every corner's samples equal the model's."""
     expect = model_samples(model, dut.cell, work / "model")
-    with ThreadPoolExecutor(max_workers=len(corner_list)) as ex:
-        futs = {c.name: ex.submit(spice_samples, dut, c, work / c.name, bias) for c in corner_list}
-        volts = {n: f.result() for n, f in futs.items()}
+    volts = dict(zip((c.name for c in corner_list),
+                     map_ordered(lambda c: spice_samples(dut, c, work / c.name, bias), corner_list)))
     fails = []
     for c in corner_list:
         fails += compare(c.name, volts[c.name], c.vdd, expect, outputs(dut.cell),

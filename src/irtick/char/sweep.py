@@ -8,11 +8,11 @@ from __future__ import annotations
 import argparse
 import datetime
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import paths
 from ..corners import CORNERS, NOMINAL_BIAS, Corner
+from ..parallel import map_ordered
 from . import bench, nldm, sim
 
 # Bias points (V): 0.40 to 1.20 in 0.05 steps, plus the ss supply 1.08.
@@ -61,9 +61,8 @@ def parse_corner(out: str, corner: Corner, biases) -> list[tuple[float, float, f
 
 def run(dut: bench.Dut, corner_list: list[Corner], work: Path, **kw) -> dict[str, list]:
     """Both corners side by side, one session each."""
-    with ThreadPoolExecutor(max_workers=len(corner_list)) as ex:
-        futs = {c.name: ex.submit(run_corner, dut, c, work / c.name, **kw) for c in corner_list}
-        return {n: f.result() for n, f in futs.items()}
+    return dict(zip((c.name for c in corner_list),
+                    map_ordered(lambda c: run_corner(dut, c, work / c.name, **kw), corner_list)))
 
 
 def judge(sweeps: dict[str, list[tuple[float, float, float]]], lo: float, hi: float) -> list[str]:
