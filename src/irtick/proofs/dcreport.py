@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .. import parallel, paths
 from ..corners import DC_REFERENCE
-from . import dctest, loopstab
+from . import dctest, loopstab, section
 from .dctest import DcTestFailed, MismatchRun, Netlists, Row
 from ..char.liberty_run import extract
 
@@ -231,9 +231,4 @@ def markdown(rep: Report) -> str:
 
 
 def write_doc(text: str, doc: Path = DOC) -> None:
-    page = doc.read_text()
-    if page.count(BEGIN) != 1 or page.count(END) != 1:
-        raise ValueError(f"{doc}: the report markers must each appear once")
-    head, rest = page.split(BEGIN)
-    _old, tail = rest.split(END)
-    doc.write_text(head + text + tail)
+    section.replace(doc, BEGIN, END, text)

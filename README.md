@@ -11,6 +11,18 @@ generator that drives the track of its row and sets that threshold at the
 swing midpoint (`docs/irt_rbias.md`).  What the specification asks for and is
 not yet built or met is listed in `UNMET.md`.
 
+## Faults not mended
+
+- **irt_sati_1 does not sample its swing at ss 1.08 V.**  With irt_rbias live
+  on BIAS, a swing from 4/9 to 6/9 of VDD about the 5/9 midpoint is resolved to
+  full levels at Y at a 2 ns period at tt 1.20 V and ff 1.32 V (-40, 25 and
+  125 C), but not at ss 1.08 V: there the least period that passes is
+  2.125 ns at 125 C, 8.5 ns at 25 C and 34 ns at -40 C (docs/irt_sati_1.md,
+  "Where it samples", from `python -m irtick.proofs.sampling` on 2026-12-18).
+  At the 5/9 midpoint the input stage runs below its threshold voltage at ss;
+  a mend needs a redesign of irt_sati_1 and irt_rbias together and is not
+  done.  The three ss points are listed misses in the tests and in UNMET.md.
+
 ## Set-up on a fresh machine: two commands
 
     make build      # makes .venv (Python 3.12, uv) if missing, installs, writes build/<cell>.{gds,cdl,lef,v}
@@ -35,6 +47,8 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
     irtick char irt_rbias                    # its Liberty: pins, area, leakage at tt and ss; no arcs
     irtick dctest                            # DC test, mismatch and start-up of irt_rbias -> docs/irt_rbias.md
                                              #   (and every mismatch run -> docs/irt_rbias_mismatch.tsv)
+    python -m irtick.proofs.sampling         # irt_sati_1 sampling with irt_rbias live on BIAS, nine points
+                                             #   (verdict at 2 ns, least period) -> docs/irt_sati_1.md
     irtick char irt_tdctap_1                 # the TDC tap's sequential Liberty (CLK->Q, setup/hold on A, pulse widths)
     irtick maxclock                          # highest clock of irt_tdctap_1 and the kit tap (full search) -> docs/irt_tdctap_1.md
     irtick maxclock --check                  # only the check of the page: each row passes at its period and fails at the next
@@ -55,16 +69,17 @@ write nothing.
 - `src/irtick/template.py`: every number of the row template (stated in `docs/template.md`).
 - `src/irtick/cells/`: one generator per family (`delay.py`, `sampler.py`, `rbias.py`, `tap.py`), the stage
   row they share (`stages.py`), drawing primitives (`draw.py`),
-  hand-written schematics (`schematics/*.cdl`).
+  schematics written as source, not extracted from the layout (`schematics/*.cdl`).
 - `src/irtick/views/`: CDL, LEF, Verilog and Liberty writers.
 - `src/irtick/signoff/`: kit DRC and LVS runners and their verdict parsers, the positional
   LVS wrapper, klayout-pex extraction, the abutment array and its bias-track rule, the
   LEF check, the template's edge rule (`edges.py`), the XOR against kit cells.
 - `src/irtick/char/`: ngspice benches, the ngspice runner (`sim.py`, limits by count) and
   Liberty characterisation.
-- `src/irtick/proofs/`: the specification's proofs, one module each (the DC test and loop
-  stability of irt_rbias, the highest clock, the tap's costs, the dynamic hold): the full
-  search of each writes its report section; the tests check the reported boundary.
+- `src/irtick/proofs/`: the proofs, one module each (the DC test and loop stability of
+  irt_rbias, the highest clock, the tap's costs, the dynamic hold, and irt_sati_1 sampling
+  with the loop's BIAS, `sampling.py`): the full search of each writes its report section;
+  the tests check the reported boundary.
 - `src/irtick/parallel.py`: independent simulations side by side, sized to the run's cores.
 - `src/irtick/block/`: the OpenROAD block.
 - `lib/`: committed LEF and Liberty; `tests/`: the tests, one file per gate kind (a registered

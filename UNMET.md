@@ -26,15 +26,15 @@ release is cut while it holds a row.
 | DCO maximum frequency beside an sg13g2_inv_1 ring; `irtick sweep` | needs irt_dcostg_1; the `sweep` command does not exist yet |
 | irt_tdctap_1's highest clock at the nominal bias (0.70 V) against the kit tap, tt | 0.94 of the kit tap's rate at tt 1.20 V 25 C (341 ps against 319 ps), under the aim of 1.3 that the tap meets with BIAS tied to VDD (2.18 at tt, 2.29 at ss) and at the nominal bias at ss (1.31); at 0.70 V the starved stage's slow rising edge (352 ps against 70 ps falling) sets the period, not the flop (docs/irt_tdctap_1.md, "Reading the highest clock") |
 | irt_bbpd_1 metastability window | needs irt_bbpd_1 |
-| irt_sati_1 as a sampler with the loop's live BIAS at ss 1.08 V, -40 C and 25 C | the DC test shows only where the threshold sits.  A trial recorded on the project's issue tracker (extracted irt_rbias live on BIAS, irt_sati_1 and one irt_dly_1 track of commit 5d8b467; A a 2 ns square wave about the midpoint) found that irt_sati_1 does not resolve the stated swing (2/9 VDD) there, up to a nearly rail-to-rail input, and leaves 8 mV of margin at ss 125 C.  The loop sets BIAS to about 0.52 V at ss -40 C, near the NMOS threshold, and starves the first stage's pull-down.  Not rerun in this work; no test yet samples with the loop's BIAS; the sampler's Liberty (full swing, BIAS 0.70 V, ss at 125 C only) does not show it |
+| listed miss: irt_sati_1 as a sampler with the loop's live BIAS at ss 1.08 V, -40, 25 and 125 C (`tests/test_proof_sampling.py::test_sampler_resolves_the_swing_at_2_ns`, strict xfail at the three ss points) | with irt_rbias live on BIAS (both extracted) and A a square wave from 4/9 to 6/9 of VDD, Y does not reach full levels at the end of every half period at a 2 ns period at ss: the least period that passes is 2.125 ns (125 C), 8.5 ns (25 C) and 34 ns (-40 C); at tt and ff it passes at 2 ns (docs/irt_sati_1.md, "Where it samples", `python -m irtick.proofs.sampling` on 2026-12-18; the tests re-simulate the case and each least period at its boundary).  At the 5/9 midpoint the input stage's PMOS runs below its threshold voltage at ss and the loop sets BIAS near the NMOS threshold, so X falls slowly.  Not mended: a mend needs a lower midpoint, an input stage that holds it and an amplifier in irt_rbias that works at it, a redesign of both cells.  Not tried: mismatch, other swings and loads, a BIAS net shared with delay-cell tracks or with other samplers |
 | irt_tdctap_1 samples at the boundary | a trial recorded on the issue tracker (extracted irt_tdctap_1 of 5d8b467, CLK through sg13g2_buf_4, A through sg13g2_buf_1, tt) found that within about 1.5 to 2.2 ps of the sampling boundary Q stays between 0.3 and 1.0 V through the 3 ns high phase: the TSPC flop does not regenerate, where sg13g2_dfrbp_1 reaches a rail within about 1 ns.  Not rerun in this work; no test samples at the boundary |
 | irt_tdctap_1's highest clock with a real clock driver and pseudo-random data | docs/irt_tdctap_1.md measures with an ideal clock at the pin and data toggling every cycle.  A trial recorded on the issue tracker with CLK through sg13g2_buf_4, PRBS7 data and A through sg13g2_buf_1 gave a kit/ours ratio of 1.88 (tt) and 1.89 (ss) at BIAS = VDD, against 2.18 and 2.29 on the page.  Not rerun in this work |
 | Liberty of the bias-controlled cells at cold and fast corners | written at tt 1.20 V 25 C and ss 1.08 V 125 C only; a starved stage is slowest cold (ss -40 C), and no -40 C or ff Liberty exists.  A trial recorded on the issue tracker also found irt_tdctap_1's A to Y rising delay bending between the load points 1 fF and 23.4 fF, so that interpolation reads a tap-to-tap load (about 4.4 fF) about 13 ps (tt) and 18 ps (ss) short |
 | switching energy of irt_tdctap_1 beside the kit tap | not simulated: docs/irt_tdctap_1.md compares area, clock and input load, leakage, CLK to Q and the least clock pulses with sg13g2_buf_1 + sg13g2_dfrbp_1, but no energy per clock cycle or per data edge |
 | power of irt_tdctap_1 in STA | its Liberty holds leakage by state but no internal power tables (CLK, A, Q switching), so OpenSTA counts no internal energy for it |
-| irt_tdctap_1 at CLK slews above 0.3294 ns | not characterised: CLK's max_transition is 0.3294 ns (docs/irt_tdctap_1.md, "Liberty"); in a trial on the hand-written schematic Q changed on a slow falling clock edge at 2.5074 ns and a 0.02 ns low pulse still stored at 0.6408 ns |
+| irt_tdctap_1 at CLK slews above 0.3294 ns | not characterised: CLK's max_transition is 0.3294 ns (docs/irt_tdctap_1.md, "Liberty"); in a trial on the source schematic (not extracted) Q changed on a slow falling clock edge at 2.5074 ns and a 0.02 ns low pulse still stored at 0.6408 ns |
 | listed miss: irt_tdctap_1 min_pulse_width high at ss, a min written for the max (`tests/test_char_seq.py::test_pulse_width_written_is_the_greater_over_the_stored_value[irt_tdctap_1-high-ss]`, `test_high_pulse_width_at_the_wider_slew_is_the_greater_over_the_stored_value[irt_tdctap_1-ss]`, strict xfail) | the widths of the two stored values lie within 5% of each other at CLK slew 0.174 ns (10 ps apart) and 0.3294 ns (11 ps), so the independent re-simulation cannot tell the lesser from the greater there; at tt and for the low pulse it can |
-| irt_tdctap_1 leakage of the dynamic states | written for the stated window (2 ns starting 3 ns after A's last edge, seqchar.py) only; in a trial on the hand-written schematic an independent deck that averaged 1 ns later after another clock sequence read state !A&!CLK&!Q 9% lower at tt, so in the flop's dynamic states the figure depends on when it is read; with the stated window the two agree within 5% |
+| irt_tdctap_1 leakage of the dynamic states | written for the stated window (2 ns starting 3 ns after A's last edge, seqchar.py) only; in a trial on the source schematic (not extracted) an independent deck that averaged 1 ns later after another clock sequence read state !A&!CLK&!Q 9% lower at tt, so in the flop's dynamic states the figure depends on when it is read; with the stated window the two agree within 5% |
 | irt_tdctap_1's longest clock phase in STA | the flop is dynamic: each clock phase may last at most 20 ns (docs/irt_tdctap_1.md, "Why a TSPC flop"; tested by simulation in `tests/test_proof_dynhold.py`), but Liberty carries no longest pulse width, so neither OpenSTA nor the block's STA checks it (the block's clock has 10 ns phases, docs/block.md) |
 | irt_tdctap_1's own capacitance at Q | not written (Q carries `capacitance : 0` and no irt_intrinsic_capacitance; the CLK->Q tables include it) |
 | power of irt_dly_1, irt_dly_2 and irt_sati_1 in STA | their Liberty holds no internal power tables, so OpenSTA counts no internal energy for them; docs/compare.md reports the switching energy of the delay cells from simulation instead (irt_sati_1's is not reported) |

@@ -59,7 +59,12 @@ the command that writes its report section (`irtick dctest`, `irtick
 maxclock`), and a check at the reported boundary, which the tests call.  The
 highest clock: each row of docs/irt_tdctap_1.md at tt and ss must pass at
 its reported shortest passing period and fail at its first failing period
-(`irtick maxclock --check` runs the same check).
+(`irtick maxclock --check` runs the same check).  irt_sati_1 with the loop's BIAS
+(`python -m irtick.proofs.sampling`, docs/irt_sati_1.md): the tests run the
+case c-sampler-live at its nine points once with a deck of their own, and each
+reported least period at its boundary (a pass at the least passing period, a
+fail at the greatest failing one beside it), 18 runs; the search itself runs
+only in the command.
 
 Independent simulations inside a proof (corners, rows, points, mismatch
 sessions) run side by side, one ngspice thread each, as many as the run has

@@ -1,8 +1,8 @@
 # irt_rbias: the replica-bias generator
 
 irt_rbias drives the bias track of its row.  Its one signal port, BIAS, is an
-output; ports `BIAS VDD VSS` (hand schematic
-`src/irtick/cells/schematics/irt_rbias.cdl`).  It has no logic: the
+output; ports `BIAS VDD VSS` (schematic written as source, not
+extracted from the layout: `src/irtick/cells/schematics/irt_rbias.cdl`).  It has no logic: the
 specification ("First release") gives it a DC test instead of a logic check,
 reported below.
 
@@ -219,8 +219,13 @@ Limits: within 1% of the final value no later than 500 ns after the supply start
   sampler, and the amplifier's offset) and 9.6 mV with the rhigh resistors
   alone (the divider's ratio: the kit gives rhigh a 5% sheet-resistance
   mismatch figure at its reference size, against 1.5% for rppd).  3 sigma
-  plus the mean, 42.6 mV, fits inside half the swing (133.3 mV at tt 1.20 V),
-  so a 4/9 to 6/9 swing is resolved at 3 sigma.  BIAS itself moves with a
+  plus the mean, 42.6 mV, fits inside half the swing (133.3 mV at tt 1.20 V):
+  at 3 sigma the threshold still lies between the swing's two levels, at tt
+  1.20 V 25 C.  That is a DC statement.  Whether irt_sati_1 resolves the swing
+  in time is another: with the loop's BIAS and no mismatch it does at a 2 ns
+  period at tt and ff and does not at ss 1.08 V, where it needs 2.125 ns
+  (125 C) to 34 ns (-40 C) (docs/irt_sati_1.md, "Where it samples"); with
+  mismatch it is not simulated.  BIAS itself moves with a
   sigma of 31 mV under mismatch.
 - **Start-up**: BIAS enters its 1% band 105 to 160 ns after the supply starts
   to rise (the ramp lasts 100 ns); the largest overshoot, 3.8%, and the least
@@ -232,7 +237,7 @@ Limits: within 1% of the final value no later than 500 ns after the supply start
 ## The planted feedback swap
 
 `tests/cases/rbias/amp_inputs_swapped.patch` swaps the amplifier's two inputs
-in a copy of the drawing code and in its hand schematic alike: the mirror's
+in a copy of the drawing code and in its source schematic alike: the mirror's
 diode moves to the drain of the pair device on MID and the output to the drain
 of the device on T, and the schematic swaps the two devices' gates.  The kit's
 LVS matches the copy against its schematic; the DC test fails at all nine

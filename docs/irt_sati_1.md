@@ -1,7 +1,7 @@
 # irt_sati_1: self-aligned threshold inverter sampler
 
-A to Y, non-inverting.  Ports `A BIAS Y VDD VSS` (hand schematic
-`src/irtick/cells/schematics/irt_sati_1.cdl`).  The circuit is the
+A to Y, non-inverting.  Ports `A BIAS Y VDD VSS` (schematic written as
+source, not extracted from the layout: `src/irtick/cells/schematics/irt_sati_1.cdl`).  The circuit is the
 self-aligned threshold inverter of '0.5-um 3.3-V BiCMOS Standard Cells with
 32-kilobyte Cache and Ten-Port Register File', section III-A: an inverter of
 three MOSFETs whose pull-down runs through an NMOS (the paper's N1) with its
@@ -56,7 +56,7 @@ Sign-off, run on 2026-12-17 by the tests that run over every cell of
 |---|---|
 | kit DRC (`run_drc.py --no_density`, maximal deck, 862 rule categories), lone cell | 0 items |
 | kit DRC on the abutment array (`irtick.signoff.abut`: the cell beside sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_fill_1 and itself, R0 and MX rows), and the bias-track rule | 0 items; track rule clean |
-| kit LVS (`run_lvs.py`, deep) against the hand CDL | netlists match |
+| kit LVS (`run_lvs.py`, deep) against the source CDL | netlists match |
 | positional LVS (ports in the canonical order) | match; A/Y, A/BIAS and VDD/VSS swapped in the `.SUBCKT` line each fail |
 | W of MN2 changed by 2e-6 (either way) in the CDL | mismatch; 2e-7 matches |
 | XOR of Activ, GatPoly, Metal1 against every kit cell | equal to none |
@@ -119,15 +119,79 @@ within 5% of the same run; the specify delays equal the reference entries
 
 The Liberty files describe the sampler driven by a full-swing input, 0 to
 VDD, timed at the kit's thresholds (50% of VDD for delays, 20-80% for slews),
-with BIAS at the nominal 0.70 V.  That is not how the cell is meant to be
-used: in its intended use the input swings a little about the threshold that
-irt_rbias sets (the swing midpoint, 5/9 of VDD: the swing runs from 4/9 to
-6/9 of VDD), and the cell resolves that small swing to full CMOS levels at Y.
-The BIAS that irt_rbias then delivers is not 0.70 V (0.62 V at tt 1.20 V
-25 C, 0.57 V at ss 1.08 V 125 C; docs/irt_rbias.md).  The threshold the loop
-sets is measured by the DC test of irt_rbias and reported in
-docs/irt_rbias.md, at nine points and under mismatch.  The delays for a small
-swing are not in the Liberty files and are not characterised here (UNMET.md).
+with BIAS at the nominal 0.70 V.  The cell is meant for a small input swing
+about the threshold that irt_rbias sets: the swing midpoint, 5/9 of VDD, with
+the swing from 4/9 to 6/9 of VDD.  The BIAS that irt_rbias then delivers is
+not 0.70 V (0.62 V at tt 1.20 V 25 C, 0.57 V at ss 1.08 V 125 C, 0.52 V at
+ss 1.08 V -40 C; docs/irt_rbias.md).  The DC test of irt_rbias places the
+threshold (docs/irt_rbias.md, at nine points and under mismatch); whether the
+cell then resolves the swing in time is the next section.  The delays for a
+small swing are not in the Liberty files and are not characterised (UNMET.md).
+
+**Where it samples.**  With irt_rbias live on BIAS and no mismatch, the
+4/9-to-6/9 swing is resolved to full levels at Y at a 2 ns period at tt 1.20 V
+and ff 1.32 V, each at -40, 25 and 125 C.  **At ss 1.08 V it is not**, at any
+of the three temperatures: there it needs a period of at least 2.125 ns
+(125 C), 8.5 ns (25 C) and 34 ns (-40 C); at tt 1.20 V -40 C the least period
+is 1.75 ns, close under 2 ns.  These are the least periods of the table below,
+for that swing, 20 cycles and 1 fF on Y; other swings, loads and mismatch are
+not tried.  The tests check each row's two periods (a pass at the least, a
+fail at the greatest failing one) and not the periods above the least: that a
+longer period also passes is not checked.  The misses at ss are listed in UNMET.md.
+
+**Why, and why it is not mended.**  At its threshold the input stage carries
+the current of MP1 with a source-gate voltage of 4/9 of VDD, 0.48 V at ss
+1.08 V.  There MP1 runs near or below its threshold voltage (most so cold),
+and the loop sets BIAS close to the NMOS threshold (0.516 V at -40 C) to hold
+the threshold at the midpoint.  When A rises, MP1 turns off, but the pull-down
+through MN1 and MNB carries little more than that same small current (MNB,
+with BIAS on its gate near its threshold, limits it), so X falls slowly, and
+slowest cold.  The stage's speed is set by the midpoint, the supply and the
+devices, not by the loop's accuracy.  In trials on the schematic on
+2026-12-18 (scripts not kept), MP1 or the two NMOS twice as wide at the 5/9
+midpoint, and a 1/2 midpoint with wider NMOS, still failed at ss 1.08 V -40 C
+at 2 ns.  A mend would need a lower midpoint (more
+source-gate voltage on MP1), an input stage whose pull-down holds that
+threshold at every corner, and an amplifier in irt_rbias whose inputs work at
+that lower common-mode level: a redesign of irt_rbias and irt_sati_1 together,
+with every figure of both cells made anew.  It is not done in this work.
+
+## Sampling with the loop's BIAS
+
+`src/irtick/proofs/sampling.py` runs irt_sati_1 with irt_rbias live on its
+BIAS, both extracted (klayout-pex 2.5D) from the drawn layout, with the kit's
+models at the nine points of the DC test (tt, ss and ff at their supplies, each
+at -40, 25 and 125 C; the rhigh resistors in the matching resistor section).
+BIAS drives irt_sati_1 alone.  The run starts from ngspice's operating point,
+which for this loop is the state that the DC test's supply ramp settles to
+(the tests compare each row's BIAS with the closed-loop table of
+docs/irt_rbias.md).  The set-up is that of the case c-sampler-live
+(`tests/fixtures/c-sampler-live/README.md`); `tests/test_proof_sampling.py`
+runs that case at all nine points with a deck of its own (a PULSE source, the
+waveform read back with `wrdata`) and must reproduce the case's table, checks
+every row below against that deck, and checks each least period at its
+boundary with the same deck.  The three ss points are listed misses (strict
+xfail) of `test_sampler_resolves_the_swing_at_2_ns`.
+
+<!-- sampling report: begin (written by `python -m irtick.proofs.sampling`) -->
+
+Made by `.venv/bin/python -m irtick.proofs.sampling` on 2026-12-18 (58 s wall, up to 8 ngspice sessions side by side), on the klayout-pex 2.5D netlists of irt_rbias and irt_sati_1 drawn from the source.  A: 20 periods of a square wave from 4/9 to 6/9 of VDD, 50 ps edges; Y loaded by 1 fF; pass when Y is above 90% of VDD 1 ps before the end of every high half and below 10% before the end of every low half.  The least period comes from doubling or halving 2 ns until the verdict changes (within 0.25 to 256 ns), then 4 halvings of the bracket.
+
+| point | BIAS (V) | verdict at 2 ns | least Y at a high half's end (V) | greatest Y at a low half's end (V) | least period that passes (ns) | greatest period found failing (ns) |
+|---|---|---|---|---|---|---|
+| tt 1.20 V -40 C | 0.6080 | pass | 1.194 | 0.000 | 1.75 | 1.6875 |
+| tt 1.20 V 25 C | 0.6238 | pass | 1.200 | 0.000 | 1.125 | 1.0625 |
+| tt 1.20 V 125 C | 0.6886 | pass | 1.200 | 0.000 | 0.625 | 0.59375 |
+| ss 1.08 V -40 C | 0.5156 | FAIL | 0.000 | 0.000 | 34 | 32 |
+| ss 1.08 V 25 C | 0.5314 | FAIL | -0.001 | 0.000 | 8.5 | 8 |
+| ss 1.08 V 125 C | 0.5696 | FAIL | 0.931 | 0.000 | 2.125 | 2 |
+| ff 1.32 V -40 C | 0.7129 | pass | 1.320 | 0.000 | 0.484375 | 0.46875 |
+| ff 1.32 V 25 C | 0.7331 | pass | 1.320 | 0.000 | 0.421875 | 0.40625 |
+| ff 1.32 V 125 C | 0.8513 | pass | 1.320 | 0.000 | 0.34375 | 0.328125 |
+
+Verdict at 2 ns: **FAIL at 3 of 9 points: ss 1.08 V -40 C, ss 1.08 V 25 C, ss 1.08 V 125 C**.
+
+<!-- sampling report: end -->
 
 ## Bias sweep
 
