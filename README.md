@@ -19,9 +19,9 @@ not yet built or met is listed in `UNMET.md`.
   125 C), but not at ss 1.08 V: there the least period that passes is
   2.125 ns at 125 C, 8.5 ns at 25 C and 34 ns at -40 C (docs/irt_sati_1.md,
   "Where it samples", from `python -m irtick.proofs.sampling` on 2026-12-18).
-  At the 5/9 midpoint the input stage runs below its threshold voltage at ss;
-  a mend needs a redesign of irt_sati_1 and irt_rbias together and is not
-  done.  The three ss points are listed misses in the tests and in UNMET.md.
+  At the 5/9 midpoint the input stage runs near or below its threshold voltage
+  at ss (most so cold); a mend would need a redesign of irt_sati_1 and
+  irt_rbias together and is not done.  The three ss points are listed misses in the tests and in UNMET.md.
 
 ## Set-up on a fresh machine: two commands
 
