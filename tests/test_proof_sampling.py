@@ -8,7 +8,8 @@ The independent deck drives A with a PULSE source (the product writes a PWL),
 writes Y and BIAS with `wrdata` and reads Y at the sampling times by linear
 interpolation here (the product uses `meas ... find ... at=`).  It shares with
 the product the extracted netlists (one extraction per test run) and the
-kit's models.
+kit's models.  The product's own deck runs at two points only,
+against the committed rows.
 
 Listed misses (strict xfail, UNMET.md): at ss 1.08 V, -40, 25 and 125 C, the
 sampler does not resolve the swing at a 2 ns period.
@@ -26,13 +27,15 @@ from conftest import ROOT
 from seq_indep import _ports
 from test_char_shared import extracted_netlist, shared
 
+from irtick import cells
+from irtick.char.bench import Dut
 from irtick.corners import DC_POINTS, RES_SECTION, Corner
 from irtick.proofs import sampling
 from irtick.proofs.sampling import SamplingFailed
 
 CASE = ROOT / "tests" / "fixtures" / "c-sampler-live" / "README.md"
 RBIAS_DOC = ROOT / "docs" / "irt_rbias.md"
-LABELS = [sampling.label(p) for p in DC_POINTS]
+LABELS = [p.label for p in DC_POINTS]
 
 # The case's conditions, read from its README and written here again.
 PERIOD_NS, CYCLES, LEAD_NS, EDGE_NS, LOAD_F = 2.0, 20, 10.0, 0.05, 1e-15
@@ -114,7 +117,7 @@ def indep_run(point: Corner, period_ns: float, work: Path) -> IndepResult:
 
 
 def _point(label: str) -> Corner:
-    return next(p for p in DC_POINTS if sampling.label(p) == label)
+    return next(p for p in DC_POINTS if p.label == label)
 
 
 def _case_runs() -> dict[str, list]:
@@ -122,7 +125,7 @@ def _case_runs() -> dict[str, list]:
     def make(d: Path):
         from irtick.parallel import map_ordered
         res = map_ordered(lambda p: indep_run(p, PERIOD_NS, d / p.lib_suffix), DC_POINTS)
-        return {sampling.label(p): [r.bias, r.least_high, r.greatest_low, r.passed]
+        return {p.label: [r.bias, r.least_high, r.greatest_low, r.passed]
                 for p, r in zip(DC_POINTS, res)}
     return shared("sampling-case-indep", make)
 
@@ -239,8 +242,25 @@ def test_report_least_period_at_its_boundary(reported, label, side, tmp_path):
     greatest failing period beside it."""
     r = reported[label]
     period = r.least_pass_ns if side == "least passing" else r.greatest_fail_ns
-    got = indep_run(_point(label), period, tmp_path)
-    assert got.passed == (side == "least passing"), (period, got)
+    if period == PERIOD_NS:        # the case's run at this point is that run
+        passed = _case_runs()[label][3]
+    else:
+        passed = indep_run(_point(label), period, tmp_path).passed
+    assert passed == (side == "least passing"), period
+
+
+@pytest.mark.parametrize("label", ["tt 1.20 V 25 C", "ss 1.08 V 125 C"])
+def test_product_deck_gives_the_reported_row(reported, label, tmp_path):
+    """The product's own run at 2 ns (the command runs it only when it writes the
+    report) still gives the committed row: a pass and a fail, at two points."""
+    nets = sampling.Netlists(*(Dut.from_netlist(extracted_netlist(n), n, cells.get(n).ports)
+                               for n in sampling.CELLS))
+    got = sampling.run_point(nets, _point(label), sampling.CASE_PERIOD_NS, tmp_path)
+    r = reported[label]
+    assert got.verdict.passed == r.passed
+    assert abs(got.bias - r.bias) <= BIAS_MATCH_V
+    assert abs(got.verdict.least_high - r.least_high) <= 1e-3
+    assert abs(got.verdict.greatest_low - r.greatest_low) <= 1e-3
 
 
 # --- the gate's parts, without simulation -----------------------------------------------------
@@ -288,7 +308,7 @@ def test_missing_samples_fail():
         sampling.judge(highs, [], VDD)
 
 
-@pytest.mark.parametrize("point", [DC_POINTS[0], DC_POINTS[5]], ids=sampling.label)
+@pytest.mark.parametrize("point", [DC_POINTS[0], DC_POINTS[5]], ids=lambda p: p.label)
 def test_product_reads_y_inside_each_half(point):
     """The product's read times fall on the flat top of each high half and the flat
     bottom of each low half of its own A waveform."""

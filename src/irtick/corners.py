@@ -18,6 +18,11 @@ class Corner:
         t = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
         return f"{self.name}_{v}V_{t}C"
 
+    @property
+    def label(self) -> str:
+        """The corner as the reports name it, e.g. `ss 1.08 V -40 C`."""
+        return f"{self.name} {self.vdd:.2f} V {self.temp:g} C"
+
 
 CORNERS: dict[str, Corner] = {
     "tt": Corner("tt", "mos_tt", 1.20, 25.0),

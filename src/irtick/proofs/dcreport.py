@@ -136,8 +136,7 @@ def _mv(v: float) -> str:
 
 
 def _pt(r) -> str:
-    p = r.point
-    return f"{p.name} {p.vdd:.2f} V {p.temp:g} C"
+    return r.point.label
 
 
 MISMATCH_NAMES = {"all": "MOS and rhigh", "mos": "MOS only", "res": "rhigh only"}

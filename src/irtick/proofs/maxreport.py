@@ -172,12 +172,11 @@ def markdown(rep: Report) -> str:
          "| A to Y, rise / fall (ps) | Y before CLK, least (ps) | CLK to Q, longest (ps) |",
          "|---|---|---|---|---|---|---|---|"]
     for c in corner_names:
-        cn = CORNERS[c]
         for tap, point, name in ROWS:
             m = rep.get(tap, c, point)
             lim = m.at_pass
             ph = (f"{m.phase.rise_ps:.0f} / {m.phase.fall_ps:.0f}" if m.phase else "n/a")
-            L.append(f"| {c} {cn.vdd:.2f} V {cn.temp:g} C | {name} | {period(m.shortest_ps)} | "
+            L.append(f"| {CORNERS[c].label} | {name} | {period(m.shortest_ps)} | "
                      f"{period(m.first_fail_ps)} | {1000 / m.shortest_ps:.2f} | {ph} | "
                      f"{_ps(lim.slack_ps if lim else None)} | "
                      f"{_ps(lim.clk_q_ps if lim else None)} |")

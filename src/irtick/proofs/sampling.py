@@ -37,10 +37,10 @@ from .. import parallel, paths
 from ..char import sim
 from ..char.bench import Dut
 from ..char.liberty_run import extract
-from ..corners import DC_POINTS, RES_SECTION, Corner
+from ..corners import DC_POINTS, Corner
 from ..kit import MissingInput
 from . import section
-from .dctest import SWING_HIGH_FRACTION, SWING_LOW_FRACTION
+from .dctest import SWING_HIGH_FRACTION, SWING_LOW_FRACTION, _g, _header
 from .maxclock import bisect
 
 DOC = paths.REPO / "docs" / "irt_sati_1.md"
@@ -116,10 +116,6 @@ def judge(highs: list[float], lows: list[float], vdd: float) -> Verdict:
 
 # --- the deck --------------------------------------------------------------------------
 
-def _g(v: float) -> str:
-    return f"{v:.9g}"
-
-
 def levels(point: Corner) -> tuple[float, float]:
     """A's low and high level (V) at a point."""
     return SWING_LOW_FRACTION * point.vdd, SWING_HIGH_FRACTION * point.vdd
@@ -156,11 +152,8 @@ def deck(nets: Netlists, point: Corner, period_ns: float) -> str:
                  f"meas tran yl{k} find v(y) at={_g(tl * 1e-9)}"]
         echo.append(f"echo IRT cyc {k} $&yh{k} $&yl{k}")
     return "\n".join([
-        f"* irt_sati_1 with irt_rbias live on BIAS at {point.lib_suffix}, period {period_ns:g} ns",
-        f".lib cornerMOSlv.lib {point.model_section}",
-        f".lib cornerRES.lib {RES_SECTION[point.name]}",
-        f".include {nets.rbias.netlist}", f".include {nets.sati.netlist}",
-        f".temp {_g(point.temp)}",
+        *_header(f"irt_sati_1 with irt_rbias live on BIAS at {point.lib_suffix}, period {period_ns:g} ns",
+                 point, [nets.rbias, nets.sati]),
         f"VDD vdd 0 {_g(point.vdd)}",
         nets.rbias.instance("rbias", {"BIAS": "bias", "VDD": "vdd", "VSS": "0"}),
         nets.sati.instance("sati", {"A": "a", "BIAS": "bias", "Y": "y", "VDD": "vdd", "VSS": "0"}),
@@ -254,11 +247,6 @@ def _period(v: float | None) -> str:
     return "-" if v is None else f"{v:.7g}"
 
 
-def label(point: Corner) -> str:
-    """A point as the DC test's report names it: `ss 1.08 V -40 C`."""
-    return f"{point.name} {point.vdd:.2f} V {point.temp:g} C"
-
-
 def _volts(v: float) -> str:
     return f"{v + 0.0:.3f}".replace("-0.000", "0.000")
 
@@ -270,14 +258,14 @@ def table(rows: list[Row]) -> list[str]:
          "|---|---|---|---|---|---|---|"]
     for r in rows:
         c = r.case
-        L.append(f"| {label(c.point)} | {c.bias:.4f} | {'pass' if c.verdict.passed else 'FAIL'} "
+        L.append(f"| {c.point.label} | {c.bias:.4f} | {'pass' if c.verdict.passed else 'FAIL'} "
                  f"| {_volts(c.verdict.least_high)} | {_volts(c.verdict.greatest_low)} "
                  f"| {_period(r.search.least_pass_ns)} | {_period(r.search.greatest_fail_ns)} |")
     return L
 
 
 def markdown(rep: Report) -> str:
-    failing = [label(r.case.point) for r in rep.rows if not r.case.verdict.passed]
+    failing = [r.case.point.label for r in rep.rows if not r.case.verdict.passed]
     verdict = ("pass at every point" if not failing
                else f"FAIL at {len(failing)} of {len(rep.rows)} points: " + ", ".join(failing))
     L = [BEGIN, "",
@@ -302,7 +290,7 @@ def write_doc(text: str, doc: Path = DOC) -> None:
 
 @dataclass(frozen=True)
 class ReportedRow:
-    point: str                      # label(point)
+    point: str                      # Corner.label
     bias: float
     passed: bool
     least_high: float
@@ -335,7 +323,7 @@ def read_report(doc: Path = DOC) -> list[ReportedRow]:
         p, b, v, h, lo, lp, gf = m.groups()
         rows.append(ReportedRow(p, float(b), v == "pass", float(h), float(lo),
                                 None if lp == "-" else float(lp), None if gf == "-" else float(gf)))
-    want = [label(p) for p in DC_POINTS]
+    want = [p.label for p in DC_POINTS]
     if [r.point for r in rows] != want:
         raise SamplingFailed(f"{doc}: sampling report rows {[r.point for r in rows]}, expected {want}")
     return rows
@@ -347,7 +335,7 @@ def main() -> int:
     write_doc(markdown(rep))
     for r in rep.rows:
         c = r.case
-        print(f"{label(c.point)}: BIAS {c.bias:.4f} V, {'pass' if c.verdict.passed else 'FAIL'} at "
+        print(f"{c.point.label}: BIAS {c.bias:.4f} V, {'pass' if c.verdict.passed else 'FAIL'} at "
               f"{CASE_PERIOD_NS:g} ns, least period {_period(r.search.least_pass_ns)} ns")
     print(DOC)
     return 0

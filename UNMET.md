@@ -26,7 +26,7 @@ release is cut while it holds a row.
 | DCO maximum frequency beside an sg13g2_inv_1 ring; `irtick sweep` | needs irt_dcostg_1; the `sweep` command does not exist yet |
 | irt_tdctap_1's highest clock at the nominal bias (0.70 V) against the kit tap, tt | 0.94 of the kit tap's rate at tt 1.20 V 25 C (341 ps against 319 ps), under the aim of 1.3 that the tap meets with BIAS tied to VDD (2.18 at tt, 2.29 at ss) and at the nominal bias at ss (1.31); at 0.70 V the starved stage's slow rising edge (352 ps against 70 ps falling) sets the period, not the flop (docs/irt_tdctap_1.md, "Reading the highest clock") |
 | irt_bbpd_1 metastability window | needs irt_bbpd_1 |
-| listed miss: irt_sati_1 as a sampler with the loop's live BIAS at ss 1.08 V, -40, 25 and 125 C (`tests/test_proof_sampling.py::test_sampler_resolves_the_swing_at_2_ns`, strict xfail at the three ss points) | with irt_rbias live on BIAS (both extracted) and A a square wave from 4/9 to 6/9 of VDD, Y does not reach full levels at the end of every half period at a 2 ns period at ss: the least period that passes is 2.125 ns (125 C), 8.5 ns (25 C) and 34 ns (-40 C); at tt and ff it passes at 2 ns (docs/irt_sati_1.md, "Where it samples", `python -m irtick.proofs.sampling` on 2026-12-18; the tests re-simulate the case and each least period at its boundary).  At the 5/9 midpoint the input stage's PMOS runs near or below its threshold voltage at ss (most so cold) and the loop sets BIAS near the NMOS threshold, so X falls slowly.  Not mended: a mend would need a lower midpoint, an input stage that holds it and an amplifier in irt_rbias that works at it, a redesign of both cells.  Not tried: mismatch, other swings and loads, a BIAS net shared with delay-cell tracks or with other samplers |
+| listed miss: irt_sati_1 as a sampler with the loop's live BIAS at ss 1.08 V, -40, 25 and 125 C (`tests/test_proof_sampling.py::test_sampler_resolves_the_swing_at_2_ns`, strict xfail at the three ss points) | with irt_rbias live on BIAS (both extracted) and A a square wave from 4/9 to 6/9 of VDD, Y does not reach full levels at the end of every half period at a 2 ns period at ss: the least period that passes is 2.125 ns (125 C), 8.5 ns (25 C) and 34 ns (-40 C); at tt and ff it passes at 2 ns (docs/irt_sati_1.md, "Where it samples", `python -m irtick.proofs.sampling` on 2026-12-18; the tests re-simulate the case and each least period at its boundary).  At the 5/9 midpoint the input stage's PMOS runs near or below its threshold voltage at ss (most so cold) and the loop sets BIAS near the NMOS threshold, so X falls slowly.  Not mended: a mend would need a lower midpoint, an input stage that holds it and an amplifier in irt_rbias that works at it, a redesign of both cells.  Not tried: mismatch, other swings and loads, a BIAS net shared with delay-cell tracks or with other samplers; not checked: that every period above a point's least period passes too (the tests check the least passing and the greatest failing period only) |
 | irt_tdctap_1 samples at the boundary | a trial recorded on the issue tracker (extracted irt_tdctap_1 of 5d8b467, CLK through sg13g2_buf_4, A through sg13g2_buf_1, tt) found that within about 1.5 to 2.2 ps of the sampling boundary Q stays between 0.3 and 1.0 V through the 3 ns high phase: the TSPC flop does not regenerate, where sg13g2_dfrbp_1 reaches a rail within about 1 ns.  Not rerun in this work; no test samples at the boundary |
 | irt_tdctap_1's highest clock with a real clock driver and pseudo-random data | docs/irt_tdctap_1.md measures with an ideal clock at the pin and data toggling every cycle.  A trial recorded on the issue tracker with CLK through sg13g2_buf_4, PRBS7 data and A through sg13g2_buf_1 gave a kit/ours ratio of 1.88 (tt) and 1.89 (ss) at BIAS = VDD, against 2.18 and 2.29 on the page.  Not rerun in this work |
 | Liberty of the bias-controlled cells at cold and fast corners | written at tt 1.20 V 25 C and ss 1.08 V 125 C only; a starved stage is slowest cold (ss -40 C), and no -40 C or ff Liberty exists.  A trial recorded on the issue tracker also found irt_tdctap_1's A to Y rising delay bending between the load points 1 fF and 23.4 fF, so that interpolation reads a tap-to-tap load (about 4.4 fF) about 13 ps (tt) and 18 ps (ss) short |

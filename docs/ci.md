@@ -63,8 +63,9 @@ its reported shortest passing period and fail at its first failing period
 (`python -m irtick.proofs.sampling`, docs/irt_sati_1.md): the tests run the
 case c-sampler-live at its nine points once with a deck of their own, and each
 reported least period at its boundary (a pass at the least passing period, a
-fail at the greatest failing one beside it), 18 runs; the search itself runs
-only in the command.
+fail at the greatest failing one beside it; 17 runs, as one boundary is the
+case's own 2 ns run), and the product's own deck at 2 ns at two points; the
+search itself runs only in the command.
 
 Independent simulations inside a proof (corners, rows, points, mismatch
 sessions) run side by side, one ngspice thread each, as many as the run has

@@ -169,13 +169,14 @@ docs/irt_rbias.md).  The set-up is that of the case c-sampler-live
 (`tests/fixtures/c-sampler-live/README.md`); `tests/test_proof_sampling.py`
 runs that case at all nine points with a deck of its own (a PULSE source, the
 waveform read back with `wrdata`) and must reproduce the case's table, checks
-every row below against that deck, and checks each least period at its
-boundary with the same deck.  The three ss points are listed misses (strict
+every row below against that deck, checks each least period at its boundary
+with the same deck, and runs the product's own deck at 2 ns at tt 1.20 V 25 C
+and ss 1.08 V 125 C against the table.  The three ss points are listed misses (strict
 xfail) of `test_sampler_resolves_the_swing_at_2_ns`.
 
 <!-- sampling report: begin (written by `python -m irtick.proofs.sampling`) -->
 
-Made by `.venv/bin/python -m irtick.proofs.sampling` on 2026-12-18 (58 s wall, up to 8 ngspice sessions side by side), on the klayout-pex 2.5D netlists of irt_rbias and irt_sati_1 drawn from the source.  A: 20 periods of a square wave from 4/9 to 6/9 of VDD, 50 ps edges; Y loaded by 1 fF; pass when Y is above 90% of VDD 1 ps before the end of every high half and below 10% before the end of every low half.  The least period comes from doubling or halving 2 ns until the verdict changes (within 0.25 to 256 ns), then 4 halvings of the bracket.
+Made by `.venv/bin/python -m irtick.proofs.sampling` on 2026-12-18 (142 s wall, up to 8 ngspice sessions side by side), on the klayout-pex 2.5D netlists of irt_rbias and irt_sati_1 drawn from the source.  A: 20 periods of a square wave from 4/9 to 6/9 of VDD, 50 ps edges; Y loaded by 1 fF; pass when Y is above 90% of VDD 1 ps before the end of every high half and below 10% before the end of every low half.  The least period comes from doubling or halving 2 ns until the verdict changes (within 0.25 to 256 ns), then 4 halvings of the bracket.
 
 | point | BIAS (V) | verdict at 2 ns | least Y at a high half's end (V) | greatest Y at a low half's end (V) | least period that passes (ns) | greatest period found failing (ns) |
 |---|---|---|---|---|---|---|
