@@ -23,6 +23,9 @@ not yet built or met is listed in `UNMET.md`.
   at ss (most so cold); a mend would need a redesign of irt_sati_1 and
   irt_rbias together and is not done.  The three ss points are listed misses in the tests and in UNMET.md.
 
+Other faults found against what has landed and not yet mended are listed in
+`UNMET.md`, section "Faults recorded on the issue tracker, not yet mended".
+
 ## Set-up on a fresh machine: two commands
 
     make build      # makes .venv (Python 3.12, uv) if missing, installs, writes build/<cell>.{gds,cdl,lef,v}

@@ -46,7 +46,7 @@ release is cut while it holds a row.
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
 | block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2, irt_sati_1, irt_tdctap_1 (a line of 16 taps) and irt_rbias (two, in parallel on BIAS), the cells built so far; not every edge kind of irt_rbias is forced (the listed miss above) |
 | kit fill and decap cells against every irtick edge | the block shows one placement: in the run of docs/block.md decap and fill cells abut irtick cells on both sides and the kit DRC is clean, but no array puts each kit fill and decap cell against each side of each irtick cell, on and off the tracks |
-| CI within 60 minutes over all cells | five of the specification's cells exist; with them `.ci/run` took 1089 s on 2 cores (docs/ci.md, run of 52548e7), within the budget of 20 minutes, and prints its cost table on every run.  A plain row cell costs 60 to 120 CPU seconds, within the 160 (80 s on 2 cores) budgeted for each added cell; irt_tdctap_1 with its highest clock and sequential Liberty costs about 800.  The proofs still to come (metastability window, DCO sweep, PFD) are not built, so whether thirty cells fit the 60 minutes is not known |
+| CI within 60 minutes over all cells; the budget of 20 minutes on 2 cores | not shown to hold.  docs/ci.md's named run of 52548e7 took 1089 s on 2 cores (2026 CPU s), but a trial recorded on the issue tracker took 2109 s on 2 cores for the same commit, and 2345 s for c4b3700 (3920 and 4384 CPU s), on another machine of the project's kind: CPU seconds change with the machine.  On 2026-12-18 `HOME=$(mktemp -d) CI=true bash .ci/run` on clean clones of this work's commits (c9c0c82, ec45a8d) took 935 s and 918 s on 8 cores, 5637 CPU s, on this machine; on 2 cores it was not run.  So the 20-minute budget for today's cells is not met on every machine CI may run on, and whether thirty cells fit the 60 minutes is not known.  A plain row cell costs 60 to 120 CPU seconds on the machine of the named run; irt_tdctap_1 with its highest clock and sequential Liberty about 800; the proofs still to come (metastability window, DCO sweep, PFD) are not built |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |
 | block figures against an independent simulation | the slacks, areas and counts in docs/block.md come from the flow's own reports (OpenSTA with OpenRCX parasitics); no separate simulation checks them |
 | SDC, derates, limits and corner-RC pairs against the specification's values | the specification states none for the block; the test compares the SDC and the flow's corner and RC choice with the values stated in docs/block.md instead |
@@ -63,6 +63,20 @@ release is cut while it holds a row.
 |---|---|
 | PFD reference and feedback inputs swapped: LVS must fail | needs irt_pfd_1 |
 | the bias track shifted one grid: block LVS | not tried on the block; the abutment gate (the bias-track rule on the abutment array) fails on it. The kit's DRC alone does not see a 5 nm jog in Metal2, which is why the track rule exists |
+
+## Faults recorded on the issue tracker, not yet mended
+
+Each found by a trial recorded on the project's issue tracker against what
+has landed; not rerun in this work unless a row says so.  (irt_sati_1 at ss
+with the loop's BIAS, and irt_tdctap_1's boundary band, are rows above.)
+
+| item | reason |
+|---|---|
+| irt_tdctap_1's Verilog model stores another value than the extracted cell for A edges between the Liberty's hold limit and the clock edge | the model samples A at the CLK edge; the cell samples A after the starved stage, so an A edge 0.05 to 0.2 ns before CLK is not stored by the cell (tt and ss, BIAS 0.70 V) while the model stores it.  The logic check holds A still around each edge and does not see it; no test runs the tracker's case (c-tap-model) |
+| irt_tdctap_1's Liberty said to be at "the bias the replica-bias generator holds" | docs/irt_tdctap_1.md and the comment above `LIBERTY_BIASES` say so; the Liberty is at BIAS 0.70 V, and at the generator's BIAS the setup on A was 1.7 (tt) and 2.6 (ss) times the written one in the tracker's trial.  The row "Liberty at the BIAS that irt_rbias delivers" above is the unmet figure; the false sentence is not yet corrected |
+| `irtick char --bias` takes any number; a repeated cell name crashes `irtick build` | in the tracker's trial `--bias 99` wrote a Liberty file with exit 0, `--bias -5` and `--bias nan` ended in a traceback after simulating, and `irtick build irt_dly_1 irt_dly_1` ended in a traceback; no accepted range of BIAS is stated or checked |
+| irt_tdctap_1's CLK capacitance is that of A held high | the written CLK capacitance (6.23 fF at tt) comes from a run with A high; with A low the tracker's trial read 8.0 fF at tt (7.6 fF at ss), 23 to 34 % more, so the costs table and its ratio to the kit tap understate the clock load |
+| files that say a person did something | "hand-written", "placed by hand" and "by hand" remain in the schematics' headers, the cells' and views' docstrings, docs/irt_tdctap_1.md, docs/block.md, the block's design files and a test comment; this work reworded README.md, UNMET.md, docs/irt_sati_1.md and docs/irt_rbias.md only, and no check keeps such words out |
 
 ## Faults that no gate catches
 
