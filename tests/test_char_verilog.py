@@ -131,3 +131,75 @@ def test_a_damaged_clock_path_fails(tmp_path, cell, damage):
     p = _copy(tmp_path, cell, line, damage(r, f))
     with pytest.raises(libcheck.LibertyCheckFailed):
         libcheck.check_specify(p, committed_lib("tt", cell=cell), cell)
+
+
+# --------------------------------------------------------------------------- a clocked cell's capture window
+def _window_line(cell, name):
+    line = [ln for ln in _model(cell).read_text().splitlines() if f"parameter real {name} =" in ln]
+    assert len(line) == 1
+    return line[0]
+
+
+@pytest.mark.parametrize("cell", CLOCKED_CELLS)
+def test_built_model_window_equals_liberty_setup_and_hold(cell):
+    clk, data, _q = verilog.CLOCKED[cells.get(cell).family]
+    lib = committed_lib("tt", cell=cell)
+    v = liberty.read_cell(lib, cell)
+    i, j = liberty.WINDOW_INDEX
+    want = {}
+    for c in v.constraints:
+        if (c.pin, c.related) == (data, clk) and c.timing_type in ("setup_rising", "hold_rising"):
+            want[c.timing_type] = c
+    assert (want["setup_rising"].index_1[i], want["setup_rising"].index_2[j]) == (0.0186, 0.0186)
+    expected = {e: (round(want["setup_rising"].tables[f"{e}_constraint"][i][j], 4),
+                    round(want["hold_rising"].tables[f"{e}_constraint"][i][j], 4)) for e in ("rise", "fall")}
+    assert libcheck.check_window(_model(cell), lib, cell) == expected
+
+
+WINDOW_DAMAGES = [
+    ("changed", lambda t, w: t.replace(_window_line_text(w, "SETUP_RISE"),
+                                       f"  parameter real SETUP_RISE = {w['rise'][0] + 0.0002:.4f};")),
+    ("swapped", lambda t, w: t.replace(_window_line_text(w, "SETUP_RISE"), "@@").replace(
+        _window_line_text(w, "SETUP_FALL"), f"  parameter real SETUP_FALL = {w['rise'][0]:.4f};").replace(
+        "@@", f"  parameter real SETUP_RISE = {w['fall'][0]:.4f};")),
+    ("sign", lambda t, w: t.replace(_window_line_text(w, "HOLD_FALL"),
+                                    f"  parameter real HOLD_FALL = {-w['fall'][1]:.4f};")),
+]
+
+
+def _window_line_text(w, name):
+    edge = "rise" if name.endswith("RISE") else "fall"
+    value = w[edge][0 if name.startswith("SETUP") else 1]
+    return f"  parameter real {name} = {value:.4f};"
+
+
+@pytest.mark.parametrize("cell", CLOCKED_CELLS)
+@pytest.mark.parametrize("name,damage", WINDOW_DAMAGES, ids=[d[0] for d in WINDOW_DAMAGES])
+def test_a_damaged_window_fails(tmp_path, cell, name, damage):
+    text = _model(cell).read_text()
+    w = libcheck.model_window(text, cell)
+    p = tmp_path / _model(cell).name
+    p.write_text(damage(text, w))
+    assert p.read_text() != text
+    with pytest.raises(libcheck.LibertyCheckFailed):
+        libcheck.check_window(p, committed_lib("tt", cell=cell), cell)
+
+
+@pytest.mark.parametrize("cell", CLOCKED_CELLS)
+def test_window_against_the_other_corner_fails(cell):
+    with pytest.raises(libcheck.LibertyCheckFailed):
+        libcheck.check_window(_model(cell), committed_lib("ss", cell=cell), cell)
+
+
+@pytest.mark.parametrize("cell", CLOCKED_CELLS)
+def test_missing_or_repeated_window_parameter_fails(tmp_path, cell):
+    text = _model(cell).read_text()
+    line = _window_line(cell, "HOLD_RISE") + "\n"
+    for bad in (text.replace(line, ""), text.replace(line, line + line),
+                text.replace(line, line.replace("= ", "= x"))):
+        p = tmp_path / _model(cell).name
+        p.write_text(bad)
+        with pytest.raises(MissingInput):
+            libcheck.check_window(p, committed_lib("tt", cell=cell), cell)
+    with pytest.raises(MissingInput):
+        libcheck.check_window(tmp_path / "none.v", committed_lib("tt", cell=cell), cell)

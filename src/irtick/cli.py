@@ -20,7 +20,7 @@ def _names(given: list[str]) -> list[str]:
 def build(names: list[str], out: Path) -> list[Path]:
     """GDS, CDL, LEF and Verilog of each cell into `out`."""
     from .views import cdl, lef, verilog
-    from .views.liberty import reference_delays
+    from .views.liberty import capture_window, reference_delays
 
     out.mkdir(parents=True, exist_ok=True)
     written = []
@@ -31,7 +31,9 @@ def build(names: list[str], out: Path) -> list[Path]:
         lib = paths.committed_liberty(n, corners.CORNERS["tt"].lib_suffix)
         timed = n in cells.LOGIC_CELLS or cells.get(n).family in verilog.CLOCKED
         delays = reference_delays(lib, n) if lib.exists() and timed else None
-        written.append(verilog.write(n, out / f"{n}.v", delays))
+        clocked = verilog.CLOCKED.get(cells.get(n).family)
+        window = capture_window(lib, n, clocked[1], clocked[0]) if clocked and lib.exists() else None
+        written.append(verilog.write(n, out / f"{n}.v", delays, window))
     return written
 
 

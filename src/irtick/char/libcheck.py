@@ -244,3 +244,50 @@ def check_specify(model: Path, lib: Path, cell: str) -> dict:
     if fails:
         raise LibertyCheckFailed(f"{model} against {lib}: " + "; ".join(fails))
     return got
+
+
+# one window parameter of a clocked cell's model: `parameter real SETUP_RISE = 0.3911;`
+_WINDOW_LINE = re.compile(r"\s*parameter\s+real\s+(\w+)\s*=\s*([-0-9.eE+]+)\s*;\s*")
+
+
+def model_window(text: str, cell: str) -> dict[str, tuple[float, float]]:
+    """{"rise": (setup, hold), "fall": (setup, hold)} of the capture-window
+    parameters (views.verilog.WINDOW_PARAMETERS) of `module cell`; a parameter
+    missing, given twice or unparsed raises MissingInput."""
+    from ..views import verilog
+    m = re.search(rf"\bmodule\s+{re.escape(cell)}\b(.*?)\bendmodule\b", text, re.S)
+    if m is None:
+        raise kit.MissingInput(f"no module {cell} in the Verilog model")
+    got: dict[str, float] = {}
+    for line in m.group(1).splitlines():
+        if not re.match(r"\s*parameter\b", line):
+            continue
+        pm = _WINDOW_LINE.fullmatch(line)
+        if pm is None or pm.group(1) in got:
+            raise kit.MissingInput(f"module {cell}: unparsed or repeated parameter {line.strip()!r}")
+        got[pm.group(1)] = float(pm.group(2))
+    names = verilog.WINDOW_PARAMETERS
+    if set(got) != set(names.values()):
+        raise kit.MissingInput(f"module {cell}: window parameters {sorted(got)}, "
+                               f"wanted {sorted(names.values())}")
+    return {edge: (got[names[(edge, 0)]], got[names[(edge, 1)]]) for edge in ("rise", "fall")}
+
+
+def check_window(model: Path, lib: Path, cell: str) -> dict[str, tuple[float, float]]:
+    """Raise LibertyCheckFailed unless a clocked cell's model window equals the
+    Liberty's setup and hold entries (liberty.capture_window) to SPECIFY_DIGITS."""
+    from ..cells import get
+    from ..views import verilog
+    model = Path(model)
+    if not model.is_file():
+        raise kit.MissingInput(f"Verilog model missing: {model}")
+    clk, data, _q = verilog.CLOCKED[get(cell).family]
+    got = model_window(model.read_text(), cell)
+    want = liberty.capture_window(lib, cell, data, clk)
+    fails = [f"{data} {edge} {what}: model {g}, Liberty {w}"
+             for edge in ("rise", "fall")
+             for what, g, w in zip(("setup", "hold"), got[edge], want[edge])
+             if abs(g - round(w, SPECIFY_DIGITS)) > 0.5 * 10 ** -SPECIFY_DIGITS]
+    if fails:
+        raise LibertyCheckFailed(f"{model} against {lib}: " + "; ".join(fails))
+    return got

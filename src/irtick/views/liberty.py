@@ -21,6 +21,10 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # at drive 1, 0.0468 pF at drive 2), the same point as the bias sweep in
 # docs/irt_dly_1.md and docs/irt_dly_2.md.
 REFERENCE_INDEX = (1, 1)
+# The setup and hold entry that goes into a clocked cell's Verilog model (its
+# capture window): the first entry of both indices, the fastest data and clock
+# edges of the grid (0.0186 ns each for irt_tdctap_1).
+WINDOW_INDEX = (0, 0)
 
 
 class LibertyError(MissingInput):
@@ -555,3 +559,25 @@ def reference_delays(lib: Path, cell: str) -> dict[tuple[str, str], tuple[float,
         key = (a.related if a.timing_type == "combinational" else f"posedge {a.related}", a.output)
         out[key] = (a.tables["cell_rise"][i][j], a.tables["cell_fall"][i][j])
     return out
+
+
+def capture_window(lib: Path, cell: str, data: str, clock: str) -> dict[str, tuple[float, float]]:
+    """{"rise": (setup, hold), "fall": (setup, hold)} in ns of `data` against
+    the rising edge of `clock` at the entry WINDOW_INDEX of the setup_rising and
+    hold_rising tables (rise_constraint for a rising data edge, fall_constraint
+    for a falling one), read from a Liberty file (the Verilog model's window)."""
+    view = read_cell(lib, cell)
+    i, j = WINDOW_INDEX
+    found = {}
+    for c in view.constraints:
+        if (c.pin, c.related) != (data, clock) or c.timing_type not in ("setup_rising", "hold_rising"):
+            continue
+        if c.timing_type in found:
+            raise LibertyError(f"{lib}: {cell}: {c.timing_type} on {data} given twice")
+        if c.index_2 is None or len(c.index_1) <= i or len(c.index_2) <= j:
+            raise LibertyError(f"{lib}: {cell} {c.timing_type} on {data}: no entry {WINDOW_INDEX}")
+        found[c.timing_type] = {edge: c.tables[f"{edge}_constraint"][i][j] for edge in ("rise", "fall")}
+    if set(found) != {"setup_rising", "hold_rising"}:
+        raise LibertyError(f"{lib}: {cell}: setup_rising and hold_rising on {data} against {clock} "
+                           f"wanted, found {sorted(found)}")
+    return {edge: (found["setup_rising"][edge], found["hold_rising"][edge]) for edge in ("rise", "fall")}

@@ -8,7 +8,8 @@ non-inverting delay stages of drive 1 and 2 whose delay follows the voltage on
 BIAS; `irt_sati_1`, the self-aligned threshold inverter sampler whose
 threshold BIAS sets (`docs/irt_sati_1.md`); and `irt_rbias`, the replica-bias
 generator that drives the track of its row and sets that threshold at the
-swing midpoint (`docs/irt_rbias.md`).  What the specification asks for and is
+swing midpoint (`docs/irt_rbias.md`); and `irt_tdctap_1`, a TDC tap, a delay
+stage and a flop that samples it (`docs/irt_tdctap_1.md`).  What the specification asks for and is
 not yet built or met is listed in `UNMET.md`.
 
 ## Faults not mended
@@ -22,6 +23,19 @@ not yet built or met is listed in `UNMET.md`.
   At the 5/9 midpoint the input stage runs near or below its threshold voltage
   at ss (most so cold); a mend would need a redesign of irt_sati_1 and
   irt_rbias together and is not done.  The three ss points are listed misses in the tests and in UNMET.md.
+
+- **irt_tdctap_1's Verilog model carries one capture window.**  The model that
+  `irtick build` writes stores what the extracted cell stores when A moves
+  near the clock edge (an A edge after the hold limit keeps the old value, one
+  inside the window stores x), with the window of the tt Liberty at its
+  fastest A and CLK edges; `tests/test_functional_window.py` runs the case
+  c-tap-model and trials 10 ps outside each corner's window at tt and ss.  The
+  cell's window moves with the corner, A's slew and BIAS, and the model does
+  not follow: at ss a falling A 0.131 to 0.175 ns before CLK is stored by the
+  model and not by the cell (listed miss).  For another corner, set the four
+  window parameters from its Liberty file (docs/irt_tdctap_1.md, "Verilog
+  model").  Icarus Verilog runs no timing checks, so no SDF file carries the
+  window.
 
 Other faults found against what has landed and not yet mended are listed in
 `UNMET.md`, section "Faults recorded on the issue tracker, not yet mended".

@@ -1,6 +1,6 @@
 # irt_dly_1: bias-controlled delay stage
 
-A to Y, non-inverting.  Ports `A BIAS Y VDD VSS` (hand schematic
+A to Y, non-inverting.  Ports `A BIAS Y VDD VSS` (schematic written as source,
 `src/irtick/cells/schematics/irt_dly_1.cdl`).  Stages 1 and 2 are inverters
 whose pull-down runs through an NMOS gated by BIAS; stages 3 and 4 are plain
 inverters.  A rising edge on A is slowed in stage 1 (its output falls through
@@ -105,6 +105,12 @@ netlist; a missing model, a model without the module, a missing netlist, a
 netlist without transistors; garbled ngspice or vvp output; a sample just past
 either logic threshold (each alone).
 
+The same check runs on every logic cell and on irt_tdctap_1 (Q sampled before
+and after each clock edge).  Its sequence holds A still for nanoseconds around
+each clock edge, so it says nothing of A moving near the edge; for the tap that
+is checked apart, against the model's capture window (docs/irt_tdctap_1.md,
+"Verilog model").
+
 ## Liberty
 
 `irtick char --corner tt,ss irt_dly_1` writes `irt_dly_1_tt_1p20V_25C.lib` and
@@ -165,8 +171,8 @@ most 0.4 ps at the nominal bias and 1.1 ps at 0.55 V (ss cell_fall both).
 
 Time step control: `.option reltol=1e-5 trtol=0.5` and a 50 ps cap on the
 step.  In one run with a 5 ps cap instead (2026-12-17, the tt table at input
-slews 0.0966 and 2.5074 ns and loads 0.001 and 0.0234 pF only, a script run by
-hand, not repeated by a test), the reference point's cell_rise read 0.378395 ns
+slews 0.0966 and 2.5074 ns and loads 0.001 and 0.0234 pF only, a script run once
+outside the tests, not repeated by a test), the reference point's cell_rise read 0.378395 ns
 against 0.378380 ns in the committed file, and the rise transition at the
 largest slew and first load 17.971 ps against 17.975 ps.  On the layout before
 the edge rule (2026-12-17, not repeated on the present one), with ngspice's

@@ -6,7 +6,7 @@ edge of CLK into Q.  A line of taps abutted on one row shares BIAS through the
 template's track; each tap's Q holds whether the edge had passed that tap when
 CLK rose.
 
-Ports (the .SUBCKT order of the hand schematic `src/irtick/cells/schematics/irt_tdctap_1.cdl`):
+Ports (the .SUBCKT order of the schematic `src/irtick/cells/schematics/irt_tdctap_1.cdl`):
 A, BIAS, CLK (inputs), Q, Y (outputs), VDD, VSS.  No QN and no reset: a TDC
 line reads each Q once per clock and has no state to clear, and a reset would
 add a device to every stack of the flop's clocked path (see below).
@@ -134,7 +134,7 @@ Table sizes (the cost): A->Y 7x7 (the kit's grid of drive 1); CLK->Q 4x7, CLK
 slews 0.0186, 0.0966, 0.174, 0.3294 ns; setup and hold 3x3, A slews 0.0186,
 0.6408, 2.5074 ns x CLK slews 0.0186, 0.174, 0.3294 ns; min_pulse_width 3
 (CLK slews 0.0186, 0.174, 0.3294 ns).  CLK's max_transition is 0.3294 ns: in a
-trial of the whole 7-slew grid on the hand-written schematic (devices of the
+trial of the whole 7-slew grid on the schematic written as source (devices of the
 CDL, a few made-up node capacitances, no extraction), Q changed on a slow
 falling clock edge at a CLK slew of 2.5074 ns, and at 0.6408 ns a low pulse of
 0.02 ns (the bisection's lower bound) still stored the new value, so those
@@ -197,6 +197,98 @@ fails.  The planted patch `tests/cases/char/setup_as_hold.patch` (a copy of
 the writer that writes the hold tables into the setup group) fails the setup
 entries of this check, while the unpatched copy passes.
 <!-- liberty:end -->
+
+## Verilog model
+
+`irtick build irt_tdctap_1` writes `build/irt_tdctap_1.v`: Y follows A (`buf`),
+the path delays A->Y and CLK->Q are the tt Liberty's at its reference point
+(as the other cells), and the flop stores what the cell's flop stores when A
+moves near the clock edge.  The cell's flop samples D, which follows A only
+after the starved stage, so A's capture window lies before the rising edge of
+CLK (a negative hold).  At each rising edge of CLK the model looks back over
+A's last four edges, newest first: an edge less than -HOLD before the clock
+edge takes no part (the old value stays, as in the cell); an edge inside the
+window (between -HOLD and SETUP before the clock edge) stores x; the first
+edge at least SETUP before the clock edge gives the value stored.  The window
+is four module parameters, one setup and one hold for a rising and for a
+falling A, from the setup_rising and hold_rising tables of
+`lib/irt_tdctap_1_tt_1p20V_25C.lib` at their first entry, the fastest A and
+CLK edges of the grid (0.0186 ns):
+
+| parameter | tt (written) | ss (`lib/irt_tdctap_1_ss_1p08V_125C.lib`, same entry) |
+|---|---|---|
+| SETUP_RISE | 0.3911 | 0.4784 |
+| HOLD_RISE | -0.3240 | -0.3804 |
+| SETUP_FALL | 0.1311 | 0.2010 |
+| HOLD_FALL | -0.1137 | -0.1747 |
+
+`tests/test_char_verilog.py` checks the written parameters against the tt
+file's entries (a changed figure, setup rise and fall exchanged, a hold of the
+wrong sign, the ss file, a missing or repeated parameter each fail).
+
+### Against the extracted cell
+
+`tests/test_functional_window.py` runs the extracted cell (klayout-pex 2.5D,
+BIAS 0.70 V, Q loaded by 0.0234 pF, Y by 1 fF) at tt 1.20 V 25 C and ss
+1.08 V 125 C in a deck of its own, and the model under iverilog.  Each trial:
+Q first stores the old value, A makes its edges OFFSET ns before the sampling
+edge of CLK (edges of 0.0186 ns 20-80 %), Q is read 2 ns after it.  The
+trials: the ten of the case c-tap-model of the project's issue tracker
+(`tests/fixtures/c-tap-model/`, with the case's own testbench); 10 ps past each
+end of the tt window and of the ss window, each edge of A; and two trials of
+two A edges (one 0.6 ns before the clock edge, the other 0.05 ns before it).
+Results of `pytest tests/test_functional_window.py` on 2026-12-18 (cell: Q
+read 1 above 90 % of VDD, 0 below 10 %; model: the written one, and the
+same with its parameters set to the ss file's figures by `defparam`):
+
+| A's edges (ns before CLK) | cell tt | cell ss | model | model, ss figures |
+|---|---|---|---|---|
+| rise 0.050, 0.100, 0.200 (case) | 0 | 0 | 0 | 0 |
+| rise 0.314 (tt hold limit - 10 ps) | 0 | 0 | 0 | 0 |
+| rise 0.370 (ss hold limit - 10 ps) | 1 | 0 | x | 0 |
+| rise 0.401 (tt setup limit + 10 ps) | 1 | 0 | 1 | x |
+| rise 0.488 (ss setup limit + 10 ps) | 1 | 1 | 1 | 1 |
+| rise 0.600, 2.000 (case) | 1 | 1 | 1 | 1 |
+| fall 0.050, 0.100 (case) | 1 | 1 | 1 | 1 |
+| fall 0.104 (tt hold limit - 10 ps) | 1 | 1 | 1 | 1 |
+| fall 0.141 (tt setup limit + 10 ps) | 0 | 1 | 0 | 1 |
+| fall 0.165 (ss hold limit - 10 ps) | 0 | 1 | 0 | 1 |
+| fall 0.200 (case) | 0 | 0 | 0 | x |
+| fall 0.211 (ss setup limit + 10 ps) | 0 | 0 | 0 | 0 |
+| fall 0.600, 2.000 (case) | 0 | 0 | 0 | 0 |
+| rise 0.600 then fall 0.050 | 1 | 1 | 1 | 1 |
+| fall 0.600 then rise 0.050 | 0 | 0 | 0 | 0 |
+
+What the tests require: the written model equals the cell at all ten trials
+of the case at tt and at ss; at each corner, the model with that corner's
+figures equals the cell 10 ps outside that corner's window and on the two
+trials of two edges; the written model equals the cell at both corners
+outside the union of the two windows; the model stores x inside its window.
+Two planted bugs fail the case comparison
+(`tests/cases/char/model_window_zero.patch`, the old model that stores A's
+value at the clock edge, five trials differ;
+`tests/cases/char/window_rise_fall_swapped.patch`, which also fails the
+parameter check).
+
+### Where the model does not follow the cell
+
+- **At ss with the written (tt) figures**, just after the ss hold limit: a
+  falling A 0.131 to 0.175 ns before CLK is stored by the model and not by the
+  cell, and a rising A 0.324 to 0.380 ns before CLK gives x where the cell keeps
+  the old value (rows 0.370 and 0.165 above).  Listed misses (strict xfail,
+  `UNMET.md`).  To simulate at ss, set the four parameters to the ss file's
+  figures, as the test does.
+- **One point of the window's tables.**  The window moves with A's slew (at tt
+  the rising setup is 0.391 ns at an A slew of 0.0186 ns and 0.766 ns at
+  2.5074 ns), with the corner and with BIAS (the stage's delay).  The written
+  figures hold for fast A and CLK edges at BIAS 0.70 V; with slower edges or
+  another BIAS the model errs for A edges near the window, by up to the shift
+  of the window in the Liberty tables.  Not checked away from the fastest
+  edges and BIAS 0.70 V.
+- **No timing checks and no SDF.**  Icarus Verilog does not run `$setuphold`,
+  so the window is written as behaviour, and an SDF file annotates the path
+  delays but not these parameters.  More than four A edges inside one window
+  store x.  The minimum pulse widths of CLK are not modelled.
 
 ## Reading the highest clock
 
