@@ -27,7 +27,6 @@ and the cell at ss keeps the old value.
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -40,8 +39,8 @@ from conftest import ROOT, patched_source
 from seq_indep import _ports
 from test_char_shared import committed_lib, extracted_netlist, run_in_copy, shared
 
-from irtick import cells, kit, paths
-from irtick.char import libcheck
+from irtick import cells, paths
+from irtick.char import functional, libcheck
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.kit import MissingInput
 from irtick.views import liberty, verilog
@@ -224,28 +223,21 @@ def cell_bits(cell: str) -> dict[str, dict[str, str]]:
 
 
 # --------------------------------------------------------------------------- the model, in iverilog
-def _module_ports(model: Path, cell: str) -> list[str]:
-    m = re.search(rf"\bmodule\s+{re.escape(cell)}\s*\(([^)]*)\)", model.read_text())
-    if m is None:
-        raise MissingInput(f"no module {cell} in {model}")
-    return [p.strip() for p in m.group(1).split(",")]
-
-
 def model_tb(model: Path, cell: str, trials: dict[str, Trial], window: verilog.Window | None) -> str:
     """The case's testbench form for any trials; `window` sets the model's
     window parameters (None: the built model's own)."""
     clk, data, q = verilog.CLOCKED[cells.get(cell).family]
-    ports = _module_ports(model, cell)
-    regs = [p for p in ports if p not in (q, "Y")]
-    lines = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(regs)};", f"  wire {q}, Y;",
-             f"  {cell} dut(" + ", ".join(f".{p}({p})" for p in ports) + ");"]
+    ins, outs = functional.model_ports(model.read_text(), cell)
+    lines = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(ins)};", f"  wire {', '.join(outs)};",
+             f"  {cell} dut(" + ", ".join(f".{p}({p})" for p in outs + ins) + ");"]
     if window is not None:
-        lines += [f"  defparam dut.{verilog.WINDOW_PARAMETERS[(e, k)]} = {window[e][k]};"
-                  for e in ("rise", "fall") for k in (0, 1)]
+        lines += [f"  defparam dut.{name} = {value};"
+                  for edge, names in verilog.WINDOW_PARAMETERS.items()
+                  for name, value in zip(names, window[edge])]
     lines.append("  initial begin")
     lo, hi = STORE_OLD_NS
+    others = "".join(f" {p} = 1;" for p in ins if p not in (clk, data))
     for name, t in sorted(trials.items()):
-        others = "".join(f" {p} = 1;" for p in regs if p not in (clk, data))
         lines.append(f"    {data} = {t.old}; {clk} = 0;{others}")
         lines.append(f"    #{lo} {clk} = 1; #{hi - lo} {clk} = 0;")
         now = hi
@@ -260,24 +252,14 @@ def model_tb(model: Path, cell: str, trials: dict[str, Trial], window: verilog.W
     return "\n".join(lines) + "\n"
 
 
-def run_model(model: Path, tb_text: str | None, work: Path, tb_file: Path | None = None) -> dict[str, str]:
-    """{trial: Q} printed by the testbench ("TRIAL <name> Q=<v>"); x and z read as X."""
-    if not Path(model).is_file():
-        raise MissingInput(f"Verilog model missing: {model}")
+def run_model(model: Path, tb_text: str, work: Path) -> dict[str, str]:
+    """{trial: Q} printed by the testbench ("TRIAL <name> Q=<v>"), run by the
+    product's iverilog runner (functional.run_testbench); x and z read as X."""
     work.mkdir(parents=True, exist_ok=True)
-    tb = tb_file or work / "tb.v"
-    if tb_file is None:
-        tb.write_text(tb_text)
-    exe = work / "tb.vvp"
-    comp = subprocess.run([kit.tool("iverilog"), "-gspecify", "-o", str(exe), str(tb), str(model)],
-                          capture_output=True, text=True)
-    if comp.returncode != 0:
-        raise MissingInput(f"iverilog failed: {comp.stderr.strip()}")
-    run = subprocess.run([kit.tool("vvp"), "-n", str(exe)], capture_output=True, text=True)
-    if run.returncode != 0:
-        raise MissingInput(f"vvp failed: {run.stderr.strip()}")
+    tb = work / "tb.v"
+    tb.write_text(tb_text)
     got = {}
-    for line in run.stdout.splitlines():
+    for line in functional.run_testbench(model, tb, work).splitlines():
         if not line.startswith("TRIAL"):
             continue
         m = re.fullmatch(r"TRIAL (.+) Q=([01xz])", line.strip())
@@ -289,7 +271,7 @@ def run_model(model: Path, tb_text: str | None, work: Path, tb_file: Path | None
 
 def case_model_bits(model: Path, work: Path) -> dict[str, str]:
     """The case's own testbench on `model`, keyed by the case's trial keys."""
-    got = run_model(model, None, work, CASE_DIR / "tb_tap_offsets.v")
+    got = run_model(model, (CASE_DIR / "tb_tap_offsets.v").read_text(), work)
     out = {}
     for k, v in got.items():
         edge, offset = k.split()

@@ -29,10 +29,10 @@ def build(names: list[str], out: Path) -> list[Path]:
         cells.component(n).write_gds(str(gds))
         written += [gds, cdl.write(n, out / f"{n}.cdl"), lef.write(gds, n, out / f"{n}.lef")]
         lib = paths.committed_liberty(n, corners.CORNERS["tt"].lib_suffix)
-        timed = n in cells.LOGIC_CELLS or cells.get(n).family in verilog.CLOCKED
-        delays = reference_delays(lib, n) if lib.exists() and timed else None
-        clocked = verilog.CLOCKED.get(cells.get(n).family)
-        window = capture_window(lib, n, clocked[1], clocked[0]) if clocked and lib.exists() else None
+        clocked = verilog.CLOCKED.get(cells.get(n).family)     # (clock, data, output) or None
+        has_lib = lib.exists()
+        delays = reference_delays(lib, n) if has_lib and (n in cells.LOGIC_CELLS or clocked) else None
+        window = capture_window(lib, n, clocked[1], clocked[0]) if has_lib and clocked else None
         written.append(verilog.write(n, out / f"{n}.v", delays, window))
     return written
 

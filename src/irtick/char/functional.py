@@ -161,6 +161,16 @@ def model_samples(model: Path, cell: str, work: Path, bits: str = SEQUENCE) -> l
     inputs, _outs = model_ports(model.read_text(), cell)
     tb = work / "tb.v"
     tb.write_text(testbench(cell, inputs, bits, outs=outputs(cell), clk=clock(cell)))
+    n = len(sample_times_ns(bits, clock(cell) is not None)) * len(outputs(cell))
+    return parse_model_output(run_testbench(model, tb, work), n)
+
+
+def run_testbench(model: Path, tb: Path, work: Path) -> str:
+    """vvp's output of testbench `tb` on `model` (iverilog -gspecify, kept in
+    work/vvp.log); a missing model or a failed compile or run raises MissingInput."""
+    if not Path(model).is_file():
+        raise kit.MissingInput(f"Verilog model missing: {model}")
+    work.mkdir(parents=True, exist_ok=True)
     exe = work / "tb.vvp"
     comp = subprocess.run([kit.tool("iverilog"), "-gspecify", "-o", str(exe), str(model), str(tb)],
                           capture_output=True, text=True)
@@ -170,8 +180,7 @@ def model_samples(model: Path, cell: str, work: Path, bits: str = SEQUENCE) -> l
     (work / "vvp.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise kit.MissingInput(f"vvp failed (exit {run.returncode}) on {exe}")
-    n = len(sample_times_ns(bits, clock(cell) is not None)) * len(outputs(cell))
-    return parse_model_output(run.stdout, n)
+    return run.stdout
 
 
 def parse_model_output(text: str, n: int) -> list[str]:

@@ -204,12 +204,21 @@ _SPECIFY_LINE = re.compile(
     r"\s*=\s*\(\s*([-0-9.eE+]+)\s*,\s*([-0-9.eE+]+)\s*\)\s*;\s*")
 
 
-def specify_delays(text: str, cell: str) -> dict[tuple[str, str], tuple[float, float]]:
-    """{(input, output): (rise, fall)} of the specify block of `module cell`."""
+def _module_body(text: str, cell: str) -> str:
     m = re.search(rf"\bmodule\s+{re.escape(cell)}\b(.*?)\bendmodule\b", text, re.S)
     if m is None:
         raise kit.MissingInput(f"no module {cell} in the Verilog model")
-    sp = re.search(r"\bspecify\b(.*?)\bendspecify\b", m.group(1), re.S)
+    return m.group(1)
+
+
+def _as_written(model_value: float, liberty_value: float) -> bool:
+    """A model figure equals the Liberty's rounded to SPECIFY_DIGITS."""
+    return abs(model_value - round(liberty_value, SPECIFY_DIGITS)) <= 0.5 * 10 ** -SPECIFY_DIGITS
+
+
+def specify_delays(text: str, cell: str) -> dict[tuple[str, str], tuple[float, float]]:
+    """{(input, output): (rise, fall)} of the specify block of `module cell`."""
+    sp = re.search(r"\bspecify\b(.*?)\bendspecify\b", _module_body(text, cell), re.S)
     if sp is None:
         raise kit.MissingInput(f"module {cell} has no specify block")
     out = {}
@@ -239,7 +248,7 @@ def check_specify(model: Path, lib: Path, cell: str) -> dict:
         fails.append(f"arcs {sorted(got)} in the model, {sorted(want)} in {lib}")
     for k in sorted(set(got) & set(want)):
         for edge, g, w in zip(("rise", "fall"), got[k], want[k]):
-            if abs(g - round(w, SPECIFY_DIGITS)) > 0.5 * 10 ** -SPECIFY_DIGITS:
+            if not _as_written(g, w):
                 fails.append(f"{k[0]}->{k[1]} {edge}: model {g}, Liberty {w}")
     if fails:
         raise LibertyCheckFailed(f"{model} against {lib}: " + "; ".join(fails))
@@ -255,22 +264,18 @@ def model_window(text: str, cell: str) -> dict[str, tuple[float, float]]:
     parameters (views.verilog.WINDOW_PARAMETERS) of `module cell`; a parameter
     missing, given twice or unparsed raises MissingInput."""
     from ..views import verilog
-    m = re.search(rf"\bmodule\s+{re.escape(cell)}\b(.*?)\bendmodule\b", text, re.S)
-    if m is None:
-        raise kit.MissingInput(f"no module {cell} in the Verilog model")
     got: dict[str, float] = {}
-    for line in m.group(1).splitlines():
+    for line in _module_body(text, cell).splitlines():
         if not re.match(r"\s*parameter\b", line):
             continue
         pm = _WINDOW_LINE.fullmatch(line)
         if pm is None or pm.group(1) in got:
             raise kit.MissingInput(f"module {cell}: unparsed or repeated parameter {line.strip()!r}")
         got[pm.group(1)] = float(pm.group(2))
-    names = verilog.WINDOW_PARAMETERS
-    if set(got) != set(names.values()):
-        raise kit.MissingInput(f"module {cell}: window parameters {sorted(got)}, "
-                               f"wanted {sorted(names.values())}")
-    return {edge: (got[names[(edge, 0)]], got[names[(edge, 1)]]) for edge in ("rise", "fall")}
+    wanted = {n for pair in verilog.WINDOW_PARAMETERS.values() for n in pair}
+    if set(got) != wanted:
+        raise kit.MissingInput(f"module {cell}: window parameters {sorted(got)}, wanted {sorted(wanted)}")
+    return {edge: (got[s], got[h]) for edge, (s, h) in verilog.WINDOW_PARAMETERS.items()}
 
 
 def check_window(model: Path, lib: Path, cell: str) -> dict[str, tuple[float, float]]:
@@ -287,7 +292,7 @@ def check_window(model: Path, lib: Path, cell: str) -> dict[str, tuple[float, fl
     fails = [f"{data} {edge} {what}: model {g}, Liberty {w}"
              for edge in ("rise", "fall")
              for what, g, w in zip(("setup", "hold"), got[edge], want[edge])
-             if abs(g - round(w, SPECIFY_DIGITS)) > 0.5 * 10 ** -SPECIFY_DIGITS]
+             if not _as_written(g, w)]
     if fails:
         raise LibertyCheckFailed(f"{model} against {lib}: " + "; ".join(fails))
     return got

@@ -61,8 +61,8 @@ def model(name: str, arc_delays_ns: dict[tuple[str, str], tuple[float, float]] |
     return "\n".join(lines) + "\n"
 
 
-WINDOW_PARAMETERS = {("rise", 0): "SETUP_RISE", ("rise", 1): "HOLD_RISE",
-                     ("fall", 0): "SETUP_FALL", ("fall", 1): "HOLD_FALL"}
+# edge of the data input -> (setup, hold) parameter of the model
+WINDOW_PARAMETERS = {"rise": ("SETUP_RISE", "HOLD_RISE"), "fall": ("SETUP_FALL", "HOLD_FALL")}
 
 
 def capture_lines(clk: str, data: str, q: str, window_ns: Window | None) -> list[str]:
@@ -73,25 +73,23 @@ def capture_lines(clk: str, data: str, q: str, window_ns: Window | None) -> list
     the value stored.  The window is a module parameter per data edge, so an
     instance can take the figures of another Liberty file."""
     if window_ns is None:
-        source = ["no Liberty file yet:", "a window of 0, the data input's value at the clock edge."]
+        source = "no Liberty file yet, a window of 0 (the value at the clock edge)"
         window_ns = {"rise": (0.0, 0.0), "fall": (0.0, 0.0)}
     else:
-        source = ["from the Liberty file of the path",
-                  "delays below, at its fastest data and clock edges (liberty.WINDOW_INDEX);",
-                  "an instance may set the figures of another file.  The flop samples after",
-                  "the stage: an edge less than -HOLD before the clock edge is not taken,",
-                  "one inside the window stores x."]
+        source = "the Liberty file of the path delays, at its fastest edges"
     for edge, (setup, hold) in window_ns.items():
         if hold > 0 or setup + hold < 0:
             raise ValueError(f"capture window of a {edge} {data}: setup {setup} ns, hold {hold} ns; "
                              "the model needs a hold of at most 0 and a window of at least 0")
-    params = [f"  parameter real {WINDOW_PARAMETERS[(edge, k)]} = {window_ns[edge][k]:.4f};"
-              for edge in ("rise", "fall") for k in (0, 1)]
+    params = [f"  parameter real {name} = {value:.4f};"
+              for edge, names in WINDOW_PARAMETERS.items() for name, value in zip(names, window_ns[edge])]
     n = KEPT_EDGES
     return [
-        f"  // Capture window of {data} before the rising edge of {clk} (ns), for a rising",
-        f"  // and a falling {data}; {source[0]}",
-        *[f"  // {line}" for line in source[1:]],
+        f"  // The flop samples {data} after the stage.  Capture window of {data} before the",
+        f"  // rising edge of {clk} (ns), for a rising and a falling {data}: an edge less than",
+        "  // -HOLD before the clock edge is not taken, one inside the window stores x.",
+        f"  // Figures: {source};",
+        "  // an instance may set those of another Liberty file.",
         *params,
         f"  realtime {data}_time [0:{n - 1}];   // {data}'s last edges, newest first",
         f"  reg {data}_after [0:{n - 1}];       // {data}'s value after each",

@@ -237,9 +237,12 @@ trials: the ten of the case c-tap-model of the project's issue tracker
 (`tests/fixtures/c-tap-model/`, with the case's own testbench); 10 ps past each
 end of the tt window and of the ss window, each edge of A; and two trials of
 two A edges (one 0.6 ns before the clock edge, the other 0.05 ns before it).
-Results of `pytest tests/test_functional_window.py` on 2026-12-18 (cell: Q
-read 1 above 90 % of VDD, 0 below 10 %; model: the written one, and the
-same with its parameters set to the ss file's figures by `defparam`):
+The cell columns are the deck of `pytest tests/test_functional_window.py`
+as run on 2026-12-18 (Q read 1 above 90 % of VDD, 0 below 10 %); the model
+columns are that module's testbench run the same day on the same trials
+(its `run_model`, called outside pytest) with the written model, and with
+its parameters set to the ss file's figures by `defparam`.  The x entries
+lie inside a window; the tests assert no row whose model entry is x.
 
 | A's edges (ns before CLK) | cell tt | cell ss | model | model, ss figures |
 |---|---|---|---|---|
