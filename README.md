@@ -37,6 +37,20 @@ not yet built or met is listed in `UNMET.md`.
   model").  Icarus Verilog runs no timing checks, so no SDF file carries the
   window.
 
+- **irt_tdctap_1's flop does not regenerate.**  An edge of A within a few
+  picoseconds of the tap's flip point leaves Q between 10 % and 90 % of VDD
+  1 ns after the clock edge, at a level set by the offset: at BIAS 0.70 V, A
+  rising, a band of 2.75 ps at tt 25 C and 7.00 to 9.00 ps at ss, where the
+  kit's sg13g2_dfrbp_1 (its SPICE netlist) in the same bench leaves none at
+  tt and one step of 0.25 ps at ss 125 C (docs/irt_tdctap_1.md, "At the
+  boundary", `python -m irtick.proofs.boundary` on 2026-12-18).  In a TDC
+  line that happens to up to 3.45 % of the edges measured (BIAS at VDD, ss
+  125 C).  A user of the tap must resolve each Q with a flop that regenerates
+  before logic reads it (in that run a kit sg13g2_dfrbp_1 on the next clock
+  edge was at a rail 1 ns after it at every in-band step, at the nine
+  points), and decode the line's code so that a bubble of one tap costs one
+  step.  Mending it needs a redesign of the flop.
+
 Other faults found against what has landed and not yet mended are listed in
 `UNMET.md`, section "Faults recorded on the issue tracker, not yet mended".
 
@@ -70,6 +84,7 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
     irtick maxclock                          # highest clock of irt_tdctap_1 and the kit tap (full search) -> docs/irt_tdctap_1.md
     irtick maxclock --check                  # only the check of the page: each row passes at its period and fails at the next
     python -m irtick.proofs.tapcosts         # the tap's area, clock load and leakage beside the kit tap -> docs/irt_tdctap_1.md
+    python -m irtick.proofs.boundary         # irt_tdctap_1 and sg13g2_dfrbp_1 sampling an edge at their flip point -> docs/irt_tdctap_1.md
     irtick block                             # build/block: routed test block, its DRC and LVS
     python -m irtick.char.compare            # rewrites the comparison table in docs/compare.md
 

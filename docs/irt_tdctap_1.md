@@ -29,7 +29,10 @@ add a device to every stack of the flop's clocked path (see below).
 ## Why a TSPC flop
 
 The cell is chosen for the highest clock at which it still samples correctly
-(the specification, "Proof for this project").  The kit's sg13g2_dfrbp_1 is
+(the specification, "Proof for this project"); "correctly" there means edges
+of A that keep clear of the flop's flip point (those of the highest-clock
+measure do): an edge within a few picoseconds of it leaves Q between the
+rails ("At the boundary" below).  The kit's sg13g2_dfrbp_1 is
 a static master-slave flop with a reset (what limits the kit tap's period is
 in "Highest clock" below).  The TSPC flop:
 
@@ -61,9 +64,125 @@ What it costs:
   partly on (the Liberty section says how leakage is measured).  What that
   buys is in the second table: a shorter CLK to Q and far shorter least
   clock pulses than sg13g2_dfrbp_1's.
+- **It does not regenerate.**  Nothing feeds QB or Q back into the flop, so
+  a sample taken as D moves is not driven to a rail: an edge of A within a
+  few picoseconds of the flip point leaves Q at a level between the rails
+  ("At the boundary" below, with what a user of the tap must do).
 - At the flop's own input D the hold time is positive (once CLK has risen, X1
   must not move before X2 has evaluated); at A, which the stage delays before
   D, setup and hold are the Liberty's (hold on A is negative).
+
+## At the boundary
+
+A TDC tap samples an edge that keeps no fixed time against its clock, so an
+edge of A close to the point where the stored value flips is part of its
+normal work.  A flop that regenerates drives such a sample to a rail, taking
+longer the nearer the edge is to that point.  **irt_tdctap_1's flop does not
+regenerate**, and this is not mended:
+
+- Why: once CLK has risen, X2 is discharged through MN2A and MN2B for as
+  long as X1 is high.  An edge of D during that evaluation stops the
+  discharge part-way: a rising A makes D rise and MN1 pull X1 low; a falling
+  A leaves X1 part-way up and floating (MP1B is off).  No device feeds QB or
+  Q back into X2 or X1, so X2 keeps the level it reached; stage 3 and the
+  output inverter pass that level on, and Q holds a level set by the offset,
+  between the rails, moving only as fast as the floating nodes leak.
+- How wide: the table below gives, for each point and edge of A, the
+  *band*: the steps of S (0.25 ps apart) after which Q, 1 ns after the
+  sampling edge, lies between 10 % and 90 % of VDD.  At BIAS 0.70 V, A
+  rising, it is 2.75 ps wide at tt 25 C and 7.00 ps at ss
+  (9.00 ps at ss -40 C); A falling, 0.50 ps at tt and none at ss.
+  With BIAS at VDD (where the highest clock is judged) it is 1.75 ps at
+  tt and 5.25 ps at ss for a rising A.  In the same bench the kit's
+  sg13g2_dfrbp_1 (its SPICE netlist, not extracted) leaves no step in the
+  band at tt, and one (Q at 0.924 V, 0.25 ps past its flip point) for a
+  rising D at ss 125 C: it regenerates, and so close to its flip point it
+  takes more than 1 ns at ss.  A falling A's flip point also depends on the
+  flop's history by about a picosecond: M1, between MP1A and MP1B, floats
+  while D is high and keeps the charge earlier cycles left there
+  (`src/irtick/proofs/boundary.py` says how far).  And for a falling A the
+  band lies after the flip point: between them (2.75 ps at tt 25 C) Q still
+  reads the old value 1 ns after the edge and the new one 3.9 ns after it,
+  flipping late and slowly.
+- Where: the band lies inside the window between the Liberty's hold and
+  setup on A (tt, A rising: S from 0.324 to 0.391 ns; the band from
+  0.3590 to 0.3618 ns), so a design that meets setup and hold never
+  samples in it.  A TDC cannot meet them: its edges come at any time.  The
+  share of edges that leave one tap of a line in the band is the column
+  "band / step": up to 3.45 % (BIAS at VDD, ss 125 C).
+
+What a user of the tap must do:
+
+- Read no Q straight into logic.  Resolve each Q with a flop that
+  regenerates, clocked by the same CLK, before anything reads it, such as the
+  kit's sg13g2_dfrbp_1 sampling it at the next rising edge.  The table's last
+  column: at every in-band step of the grid at BIAS 0.70 V, at all nine
+  points, that kit flop's Q is within 10 % of a rail 1 ns after its edge.
+  Only those steps were run; a level right at the kit flop's own flip point
+  would leave it undecided for longer, as it does any flop.  This costs one
+  clock of latency and a kit flop per tap.
+- Decode the line's thermometer code so that a tap that resolves either way
+  costs at most one step (a bubble of one tap).
+
+Why it is not mended: a flop that regenerates needs positive feedback from
+QB or Q into the node that holds the sample, and a latch that closes on the
+clock edge.  A trial on 2026-12-18, not kept, on the extracted netlist with
+devices written into it: a PMOS keeper from VDD to X2 gated by QB (W 0.15 or
+0.30 um, L 0.13 um) still left up to 7 steps of the grid in the band 1 ns
+after the edge at ss 125 C (A rising), because that keeper is barely on
+until QB has fallen, and 3 steps at ss 125 C for a falling A, where X1 is
+left floating part-way; an NMOS keeper of the same size from X2 to the
+clocked foot of stage 3, gated by QB, added to it, lost the new value after
+an old 0 at tt at every offset up to 1 ns, because the old QB discharges X2
+before stage 3 switches.  (That trial ran from ngspice's operating point with
+12 to 33 copies of the cell in one deck, each time step at most 5 ps.)  A flop that
+regenerates at every offset is a redesign of the flop (and of its layout,
+Liberty, highest clock, costs and block), not done in this work.
+
+The measure (`src/irtick/proofs/boundary.py`): the bench of the case
+c-tap-boundary of the project's issue tracker, run at every point of the DC
+test at BIAS 0.70 V, at tt 25 C and ss 125 C with BIAS at VDD, and on the kit
+flop at those two points.  `tests/test_proof_boundary.py` runs the case (the
+bisection and the 33 steps at tt and ss, both edges of A) with a deck of its
+own, reproduces the case's figures, and checks every other row at its
+boundary (the steps beside the flip point and beside each end of the band);
+the case's expectation, no step in the band, is a listed miss where it fails
+(tt, both edges; ss, A rising).
+
+<!-- boundary report: begin (written by `python -m irtick.proofs.boundary`) -->
+
+Made by `.venv/bin/python -m irtick.proofs.boundary` on 2026-12-18 (549 s wall, up to 8 ngspice sessions side by side).  irt_tdctap_1: the klayout-pex 2.5D netlist of the cell drawn from the source; sg13g2_dfrbp_1: the kit's SPICE netlist (not extracted), A into D, RESET_B at VDD.  Q loaded by 23.4 fF (the tap's Y by 1 fF).  CLK high from 3 to 5 ns (the old value), sampling edge at 10 ns, high until 14 ns; A makes one edge S before it; edges of 0.0186 ns 20-80 %.  Flip point: the S at which Q, 3.9 ns after the edge, crosses VDD/2 (bisected to under 1 fs).  Grid: S in steps of 0.25 ps, 16 to each side of the flip point (widened by 16 where the band reaches an end); a step is in the band when Q, 1 ns after the edge, lies between 10% and 90% of VDD.  Line step: A to Y of a tap whose Y drives a second tap's A, 50 % to 50 %, in a run of its own at the middle step; band / step is the share of edges, arriving at random against the clock, that leave one tap of such a line in the band, with the band taken as the steps in it times 0.25 ps (the span runs from the first to the last of them, so one step in the band has a span of 0).  Second stage (irt_tdctap_1 at BIAS 0.70 V): the in-band steps again, the tap's Q into the D of a kit sg13g2_dfrbp_1 on the same CLK, whose next rising edge is at 15 ns; the kit flop's Q read 1 ns after it.
+
+| point | flop | BIAS (V) | A | flip point S (ns) | steps in band | first in band (ps from the flip point) | last in band (ps) | band span (ps) | Q in band (V) | line step A to Y (ps) | band / step (%) | in band after a kit flop on the next edge |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.20 V -40 C | irt_tdctap_1 | 0.70 | rise | 0.4582649 | 13 of 33 | -0.25 | +2.75 | 3.00 | 0.165 to 1.065 | 437.1 | 0.74 | 0 |
+| tt 1.20 V -40 C | irt_tdctap_1 | 0.70 | fall | 0.1112894 | 3 of 33 | +2.50 | +3.00 | 0.50 | 0.243 to 1.040 | 71.7 | 1.05 | 0 |
+| tt 1.20 V 25 C | irt_tdctap_1 | 0.70 | rise | 0.3595110 | 12 of 33 | -0.50 | +2.25 | 2.75 | 0.133 to 1.029 | 348.1 | 0.86 | 0 |
+| tt 1.20 V 25 C | irt_tdctap_1 | VDD | rise | 0.0932099 | 8 of 33 | -0.25 | +1.50 | 1.75 | 0.160 to 1.010 | 100.5 | 1.99 | - |
+| tt 1.20 V 25 C | sg13g2_dfrbp_1 | - | rise | 0.0939537 | 0 of 33 | - | - | 0.00 | - | - | - | - |
+| tt 1.20 V 25 C | irt_tdctap_1 | 0.70 | fall | 0.1111871 | 3 of 33 | +2.75 | +3.25 | 0.50 | 0.435 to 1.077 | 72.9 | 1.03 | 0 |
+| tt 1.20 V 25 C | irt_tdctap_1 | VDD | fall | 0.1106435 | 2 of 33 | +3.00 | +3.25 | 0.25 | 0.449 to 0.831 | 72.8 | 0.69 | - |
+| tt 1.20 V 25 C | sg13g2_dfrbp_1 | - | fall | 0.0980965 | 0 of 33 | - | - | 0.00 | - | - | - | - |
+| tt 1.20 V 125 C | irt_tdctap_1 | 0.70 | rise | 0.2759570 | 13 of 33 | -0.75 | +2.25 | 3.00 | 0.134 to 1.057 | 273.0 | 1.19 | 0 |
+| tt 1.20 V 125 C | irt_tdctap_1 | 0.70 | fall | 0.1083504 | 4 of 49 | +3.50 | +4.25 | 0.75 | 0.253 to 1.044 | 74.2 | 1.35 | 0 |
+| ss 1.08 V -40 C | irt_tdctap_1 | 0.70 | rise | 0.8305935 | 37 of 65 | +1.50 | +10.50 | 9.00 | 0.118 to 0.970 | 776.8 | 1.19 | 0 |
+| ss 1.08 V -40 C | irt_tdctap_1 | 0.70 | fall | 0.1800348 | 0 of 33 | - | - | 0.00 | - | 110.8 | 0.00 | 0 |
+| ss 1.08 V 25 C | irt_tdctap_1 | 0.70 | rise | 0.6193441 | 32 of 65 | +0.25 | +8.00 | 7.75 | 0.109 to 0.951 | 587.6 | 1.36 | 0 |
+| ss 1.08 V 25 C | irt_tdctap_1 | 0.70 | fall | 0.1784147 | 0 of 33 | - | - | 0.00 | - | 111.5 | 0.00 | 0 |
+| ss 1.08 V 125 C | irt_tdctap_1 | 0.70 | rise | 0.4314357 | 29 of 49 | -0.50 | +6.50 | 7.00 | 0.113 to 0.971 | 419.0 | 1.73 | 0 |
+| ss 1.08 V 125 C | irt_tdctap_1 | VDD | rise | 0.1520962 | 22 of 49 | -0.25 | +5.00 | 5.25 | 0.125 to 0.971 | 159.2 | 3.45 | - |
+| ss 1.08 V 125 C | sg13g2_dfrbp_1 | - | rise | 0.1606427 | 1 of 33 | +0.25 | +0.25 | 0.00 | 0.924 to 0.924 | - | - | - |
+| ss 1.08 V 125 C | irt_tdctap_1 | 0.70 | fall | 0.1696092 | 0 of 33 | - | - | 0.00 | - | 110.0 | 0.00 | 0 |
+| ss 1.08 V 125 C | irt_tdctap_1 | VDD | fall | 0.1690828 | 0 of 33 | - | - | 0.00 | - | 109.9 | 0.00 | - |
+| ss 1.08 V 125 C | sg13g2_dfrbp_1 | - | fall | 0.1572074 | 0 of 33 | - | - | 0.00 | - | - | - | - |
+| ff 1.32 V -40 C | irt_tdctap_1 | 0.70 | rise | 0.2763404 | 7 of 33 | -0.50 | +1.00 | 1.50 | 0.150 to 1.147 | 269.2 | 0.65 | 0 |
+| ff 1.32 V -40 C | irt_tdctap_1 | 0.70 | fall | 0.0744394 | 1 of 33 | +1.75 | +1.75 | 0.00 | 0.929 to 0.929 | 50.0 | 0.50 | 0 |
+| ff 1.32 V 25 C | irt_tdctap_1 | 0.70 | rise | 0.2305397 | 7 of 33 | -0.50 | +1.00 | 1.50 | 0.176 to 1.152 | 227.9 | 0.77 | 0 |
+| ff 1.32 V 25 C | irt_tdctap_1 | 0.70 | fall | 0.0746118 | 2 of 33 | +2.00 | +2.25 | 0.25 | 0.389 to 1.050 | 51.3 | 0.97 | 0 |
+| ff 1.32 V 125 C | irt_tdctap_1 | 0.70 | rise | 0.1931783 | 10 of 33 | -0.75 | +1.50 | 2.25 | 0.152 to 1.183 | 194.4 | 1.29 | 0 |
+| ff 1.32 V 125 C | irt_tdctap_1 | 0.70 | fall | 0.0732564 | 3 of 33 | +2.75 | +3.25 | 0.50 | 0.200 to 1.103 | 53.3 | 1.41 | 0 |
+
+<!-- boundary report: end -->
 
 <!-- costs:begin -->
 Area, clock load, input load and leakage of the tap against the kit tap, read from the committed LEF and Liberty of irt_tdctap_1 (BIAS 0.70 V) and the kit's LEF and Liberty of the same corner (`src/irtick/proofs/tapcosts.py`; `tests/test_proof_tapcosts.py` checks that these tables equal what the files give); the flop's CLK to Q at CLK slew 0.0966 ns and Q load 0.0234 pF, its least CLK pulses at CLK slew 0.0186 ns:
