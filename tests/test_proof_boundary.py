@@ -8,10 +8,11 @@ The independent deck drives A with a PULSE source (the product writes a PWL),
 writes Q with `wrdata` and reads it at the read times by linear interpolation
 here (the product uses `meas ... find ... at=`), and runs on the tests' own
 runner.  It shares with the product the extracted netlist (one extraction per
-test run), the kit's models and the kit's SPICE netlist of sg13g2_dfrbp_1, and
-the way it asks ngspice for short time steps (breakpoints every 2 ps around the
+test run), the kit's models and the kit's SPICE netlist of sg13g2_dfrbp_1, the
+way it asks ngspice for short time steps (breakpoints every 2 ps around the
 edges, at most 20 ps elsewhere), without which a flip point moves by tenths of
-a picosecond.
+a picosecond, and one ngspice session per step, each from the operating point
+(boundary.py says why).
 
 The case, at each corner and edge: the flip point bisected to under 1 fs from
 the committed Liberty's capture window at its first entry, widened by WIDEN_NS
@@ -364,13 +365,9 @@ def test_report_equals_the_case_run(reported, corner, rising):
 
 
 def _boundary_rows() -> list:
-    """Every reported row but those the case's run checks in full."""
-    out = []
-    for c in boundary.cases():
-        if c.flop == TAP and c.bias == BIAS_V and c.point.label in ("tt 1.20 V 25 C", "ss 1.08 V 125 C"):
-            continue
-        out.append(pytest.param(c, id=c.key.replace(" | ", "-").replace(" ", "")))
-    return out
+    """Every reported row (the case's run covers only 33 steps of the four at its
+    points, where the band may reach further)."""
+    return [pytest.param(c, id=c.key.replace(" | ", "-").replace(" ", "")) for c in boundary.cases()]
 
 
 @pytest.mark.slow

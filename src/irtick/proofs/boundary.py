@@ -28,11 +28,11 @@ The bench (the project's issue case c-tap-boundary, tests/fixtures/c-tap-boundar
   which samples it at a second rising edge (SECOND_EDGE_NS); the kit flop's Q
   is read READ_NS after it.
 
-Time steps: at most STEP_CAP_NS, and a breakpoint every FINE_NS from FINE_BEFORE_NS
-before the earlier of A's earliest edge and the sampling edge to FINE_AFTER_NS
-after the later of A's latest edge and that edge (and after the second edge) (a uniform
-cap of 5 ps moved Q at a given S as a shift of about 0.3 ps of S against
-1 ps; breakpoints every 2 ps and every 1 ps agree within 0.01 ps).
+Time steps: at most STEP_CAP_NS; a breakpoint every FINE_NS from FINE_BEFORE_NS
+before the earlier of A's edge and the sampling edge to FINE_AFTER_NS after the
+later one (and after the second edge).  In a trial a uniform cap of 5 ps moved
+Q at a given S as much as a shift of S by about 0.3 ps does, against a cap of
+1 ps; breakpoints every 2 ps and every 1 ps agreed within 0.01 ps.
 
 Each offset runs in an ngspice session of its own, from ngspice's operating
 point.  With 35 copies in one deck at ss -40 C ngspice found the operating
