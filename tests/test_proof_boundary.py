@@ -112,48 +112,44 @@ class Bench:
     bias: float | None = BIAS_V     # None: BIAS tied to VDD (the tap)
 
 
-def indep_deck(b: Bench, offsets: list[float], data: str, tap: Path, second: bool = False,
+def indep_deck(b: Bench, offset: float, data: str, tap: Path, second: bool = False,
                line: bool = False) -> tuple[str, list[str]]:
-    """The case's bench, one copy per offset; returns the deck and the vectors wrdata writes."""
+    """The case's bench with A's edge `offset` before CLK: the flop (and, with
+    `second`, a kit flop on its Q), or with `line` a line of two taps instead.
+    Returns the deck and the vectors wrdata writes."""
     vdd, spice = b.corner.vdd, kit.stdcell("spice")
     v1, v2 = (0.0, vdd) if b.rising else (vdd, 0.0)
-    lo = min(SAMPLE_NS, SAMPLE_NS - max(offsets)) - RAMP_NS - 0.08
-    hi = max(SAMPLE_NS, SAMPLE_NS - min(offsets)) + 0.5
-    marks = _breaks(lo, hi) + (_breaks(SECOND_EDGE_NS - 0.05, SECOND_EDGE_NS + 0.5) if second else [])
+    a_edge = SAMPLE_NS - offset
+    marks = _breaks(min(SAMPLE_NS, a_edge) - RAMP_NS - 0.08, max(SAMPLE_NS, a_edge) + 0.5)
+    if second:
+        marks += _breaks(SECOND_EDGE_NS - 0.05, SECOND_EDGE_NS + 0.5)
     bias = "vdd" if b.bias is None else "bn"
     lines = [f"* tests: {b.flop} near its flip point", f".lib cornerMOSlv.lib {b.corner.model_section}",
              f".include {tap}" if b.flop == TAP else "", f".include {spice}" if b.flop == KIT_FLOP or second else "",
              f".temp {b.corner.temp}", f"Vsupply vdd 0 dc {vdd}", f"Vbias bn 0 dc {b.bias or 0}",
              f"Vclock clk 0 {_clock(vdd, second)}",
-             f"Vmarks marks 0 {_pwl_ns([(0.0, 0.0)] + [(t, 0.0) for t in marks])}", "Rmarks marks 0 1k"]
+             f"Vmarks marks 0 {_pwl_ns([(0.0, 0.0)] + [(t, 0.0) for t in marks])}", "Rmarks marks 0 1k",
+             f"Va in 0 pulse({v1} {v2} {_ns(a_edge - RAMP_NS / 2)} {_ns(RAMP_NS)} {_ns(RAMP_NS)} 100n 200n)"]
     tap_ports, kit_ports = _ports(tap, TAP), _ports(spice, KIT_FLOP)
-    vectors = []
-    for k, s in enumerate(offsets):
-        td = SAMPLE_NS - s - RAMP_NS / 2
-        lines.append(f"Va{k} in{k} 0 pulse({v1} {v2} {_ns(td)} {_ns(RAMP_NS)} {_ns(RAMP_NS)} 100n 200n)")
-        if b.flop == TAP:
-            nets = {"A": f"in{k}", "BIAS": bias, "CLK": "clk", "Q": f"out{k}", "Y": f"y{k}", "VDD": "vdd", "VSS": "0"}
-            lines += [f"Xt{k} " + " ".join(nets[p] for p in tap_ports) + f" {TAP}", f"Cy{k} y{k} 0 {Y_LOAD_F}"]
-        else:
-            nets = {"Q": f"out{k}", "Q_N": f"nq{k}", "CLK": "clk", "D": f"in{k}", "RESET_B": "vdd",
-                    "VDD": "vdd", "VSS": "0"}
-            lines.append(f"Xf{k} " + " ".join(nets[p] for p in kit_ports) + f" {KIT_FLOP}")
-        lines.append(f"Cq{k} out{k} 0 {Q_LOAD_F}")
-        vectors.append(f"v(out{k})")
-        if second:
-            nets = {"Q": f"sec{k}", "Q_N": f"nsec{k}", "CLK": "clk", "D": f"out{k}", "RESET_B": "vdd",
-                    "VDD": "vdd", "VSS": "0"}
-            lines += [f"Xs{k} " + " ".join(nets[p] for p in kit_ports) + f" {KIT_FLOP}", f"Cs{k} sec{k} 0 {Q_LOAD_F}"]
-            vectors.append(f"v(sec{k})")
     if line:
-        s = offsets[len(offsets) // 2]
-        td = SAMPLE_NS - s - RAMP_NS / 2
-        lines.append(f"Vline lin 0 pulse({v1} {v2} {_ns(td)} {_ns(RAMP_NS)} {_ns(RAMP_NS)} 100n 200n)")
-        for n, (a, y) in enumerate((("lin", "ly0"), ("ly0", "ly1"))):
+        for n, (a, y) in enumerate((("in", "ly0"), ("ly0", "ly1"))):
             nets = {"A": a, "BIAS": bias, "CLK": "clk", "Q": f"lq{n}", "Y": y, "VDD": "vdd", "VSS": "0"}
             lines += [f"Xl{n} " + " ".join(nets[p] for p in tap_ports) + f" {TAP}", f"Clq{n} lq{n} 0 {Q_LOAD_F}"]
         lines.append(f"Cly ly1 0 {Y_LOAD_F}")
-        vectors += ["v(lin)", "v(ly0)"]
+        vectors = ["v(in)", "v(ly0)"]
+    else:
+        if b.flop == TAP:
+            nets = {"A": "in", "BIAS": bias, "CLK": "clk", "Q": "out", "Y": "y", "VDD": "vdd", "VSS": "0"}
+            lines += ["Xt " + " ".join(nets[p] for p in tap_ports) + f" {TAP}", f"Cy y 0 {Y_LOAD_F}"]
+        else:
+            nets = {"Q": "out", "Q_N": "nq", "CLK": "clk", "D": "in", "RESET_B": "vdd", "VDD": "vdd", "VSS": "0"}
+            lines.append("Xf " + " ".join(nets[p] for p in kit_ports) + f" {KIT_FLOP}")
+        lines.append(f"Cq out 0 {Q_LOAD_F}")
+        vectors = ["v(out)"]
+        if second:
+            nets = {"Q": "sec", "Q_N": "nsec", "CLK": "clk", "D": "out", "RESET_B": "vdd", "VDD": "vdd", "VSS": "0"}
+            lines += ["Xs " + " ".join(nets[p] for p in kit_ports) + f" {KIT_FLOP}", f"Cs sec 0 {Q_LOAD_F}"]
+            vectors.append("v(sec)")
     end = (SECOND_EDGE_NS if second else SAMPLE_NS) + FLIP_AFTER_NS + 0.1
     lines += [".control", f"tran 1p {end}n 0 {CAP_NS * 1e3:g}p", f"wrdata {data} " + " ".join(vectors),
               ".endc", ".end", ""]
@@ -183,11 +179,11 @@ class Reads:
     step_ns: float | None
 
 
-def _one_session(b: Bench, offsets: list[float], work: Path, second: bool, line: bool
+def _one_session(b: Bench, offset: float, work: Path, second: bool, line: bool
                  ) -> tuple[list[float], list[list[float]]]:
     work.mkdir(parents=True, exist_ok=True)
     data = work / "q.txt"
-    deck, vectors = indep_deck(b, offsets, data.name, extracted_netlist(TAP), second, line)
+    deck, vectors = indep_deck(b, offset, data.name, extracted_netlist(TAP), second, line)
     indep_ngspice.run(deck, work)
     return _waves(data, len(vectors))
 
@@ -199,16 +195,16 @@ def indep_run(b: Bench, offsets: list[float], work: Path, second: bool = False, 
     falling A's flip point); the line of two taps in one more session."""
     q, q_flip, sec = [], [], []
     for k, s in enumerate(offsets):
-        ts, ys = _one_session(b, [s], work / f"s{k}", second, False)
+        ts, ys = _one_session(b, s, work / f"s{k}", second, False)
         q.append(_interp(ts, ys[0], SAMPLE_NS + READ_AFTER_NS))
         q_flip.append(_interp(ts, ys[0], SAMPLE_NS + FLIP_AFTER_NS))
         if second:
             sec.append(_interp(ts, ys[1], SECOND_EDGE_NS + READ_AFTER_NS))
     step = None
     if line:
-        ts, ys = _one_session(b, [offsets[len(offsets) // 2]], work / "line", False, True)
+        ts, ys = _one_session(b, offsets[len(offsets) // 2], work / "line", False, True)
         half = b.corner.vdd / 2
-        step = _cross(ts, ys[-1], half, b.rising) - _cross(ts, ys[-2], half, b.rising)
+        step = _cross(ts, ys[1], half, b.rising) - _cross(ts, ys[0], half, b.rising)
     return Reads(q, q_flip, sec if second else None, step)
 
 
@@ -526,3 +522,26 @@ def test_agreement_at_a_band_end_is_judged_within_its_shift(want_in):
     assert _agrees(inside if want_in else outside, want_in, VDD, 0.0)
     assert not _agrees(outside if want_in else inside, want_in, VDD, 1e-3)
     assert _agrees(outside if want_in else inside, want_in, VDD, 3e-3)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner,rising", [("tt", True), ("ss", True)], ids=["tt-rise", "ss-rise"])
+def test_product_deck_gives_the_reported_row(reported, corner, rising, tmp_path):
+    """The product's own deck (the command runs it only when it writes the report)
+    still gives the committed row at its boundary: the flip point between the steps
+    beside it, the band's ends in the band, the steps beside them outside, the
+    line's step, and the second stage at the band's ends."""
+    c = boundary.Case(CORNERS[corner], TAP, BIAS_V, rising)
+    r = reported[c.key]
+    nets = boundary.Netlists(boundary.Dut.from_netlist(extracted_netlist(TAP), TAP, boundary.TAP_PORTS),
+                             kit.stdcell("spice"))
+    first, last = r.flip_ns + r.first_ps * 1e-3, r.flip_ns + r.last_ps * 1e-3
+    # the line runs at the middle offset, the flip point, as in the report
+    offs = [r.flip_ns - STEP_NS, r.flip_ns + STEP_NS, first, r.flip_ns, last, first - STEP_NS, last + STEP_NS]
+    got = boundary.run(nets, c, offs, tmp_path, "check", line=True)
+    vdd = c.point.vdd
+    assert not _new(got.q_flip[0], vdd, rising) and _new(got.q_flip[1], vdd, rising), got.q_flip[:2]
+    assert _band([got.q[2], got.q[4]], vdd) == [0, 1] and not _band(got.q[5:7], vdd), got.q
+    assert abs(got.step_ns * 1e3 - r.step_ps) <= 0.05, (got.step_ns, r.step_ps)
+    second = boundary.run(nets, c, [first, last], tmp_path, "second", second_stage=True)
+    assert not _band(second.kit_q, vdd) and r.after_kit_in_band == 0, second.kit_q

@@ -213,24 +213,21 @@ def _clock(vdd: float, second_edge: bool) -> str:
     return f"VCLK clk 0 {_edges(0.0, vdd, edges)}"
 
 
-def _flop_line(nets: Netlists, c: Case, k: int, a: str, q: str) -> str:
+def _flop_line(nets: Netlists, c: Case) -> str:
+    """The flop under test: A on `a`, Q on `q`."""
     if c.flop == TAP:
         bias = "vdd" if c.bias is None else "bias"
-        return nets.tap.instance(f"t{k}", {"A": a, "BIAS": bias, "CLK": "clk", "Q": q, "Y": f"y{k}",
-                                           "VDD": "vdd", "VSS": "0"}) + f"\nCY{k} y{k} 0 {_g(Y_LOAD_PF * 1e-12)}"
-    conn = {"Q": q, "Q_N": f"qn{k}", "CLK": "clk", "D": a, "RESET_B": "vdd", "VDD": "vdd", "VSS": "0"}
-    return f"Xf{k} " + " ".join(conn[p] for p in KIT_FLOP_PORTS) + f" {KIT_FLOP}"
+        return nets.tap.instance("t", {"A": "a", "BIAS": bias, "CLK": "clk", "Q": "q", "Y": "y",
+                                       "VDD": "vdd", "VSS": "0"}) + f"\nCY y 0 {_g(Y_LOAD_PF * 1e-12)}"
+    conn = {"Q": "q", "Q_N": "qn", "CLK": "clk", "D": "a", "RESET_B": "vdd", "VDD": "vdd", "VSS": "0"}
+    return "Xf " + " ".join(conn[p] for p in KIT_FLOP_PORTS) + f" {KIT_FLOP}"
 
 
-def deck(nets: Netlists, c: Case, offsets: list[float], second_stage: bool = False,
-         line: bool = False) -> str:
-    """One copy of the flop per offset (ns).  Echoes `IRT q k Q(READ) Q(FLIP_READ)`
-    per copy; with `second_stage`, `IRT s k kitQ(READ after the second edge)`;
-    with `line`, `IRT step <A to Y, ns>` of a line of two taps."""
+def _head(nets: Netlists, c: Case, offset: float, second_stage: bool) -> list[str]:
+    """Models, netlists, supplies, CLK and the breakpoints of a deck whose A edge is `offset` before CLK."""
     p, vdd = c.point, c.point.vdd
-    old = 0.0 if c.rising else vdd
-    first, last = SAMPLE_NS - max(offsets), SAMPLE_NS - min(offsets)
-    regions = [(min(first, SAMPLE_NS) - RAMP_NS - FINE_BEFORE_NS, max(last, SAMPLE_NS) + FINE_AFTER_NS)]
+    a_edge = SAMPLE_NS - offset
+    regions = [(min(a_edge, SAMPLE_NS) - RAMP_NS - FINE_BEFORE_NS, max(a_edge, SAMPLE_NS) + FINE_AFTER_NS)]
     if second_stage:
         regions.append((SECOND_EDGE_NS - RAMP_NS, SECOND_EDGE_NS + FINE_AFTER_NS))
     includes = [nets.tap.netlist] if c.flop == TAP else [nets.kit_spice]
@@ -243,40 +240,59 @@ def deck(nets: Netlists, c: Case, offsets: list[float], second_stage: bool = Fal
         L.append(f"VBIAS bias 0 {_g(c.bias)}")
     if second_stage:
         L.append(f".option rshunt={_g(SECOND_STAGE_RSHUNT)}")
+    return L
+
+
+def _tail(end_ns: float, meas: list[str], echo: list[str]) -> list[str]:
+    return [".control", f"tran 1p {_g(end_ns * 1e-9)} 0 {_g(STEP_CAP_NS * 1e-9)}", *meas, *echo,
+            ".endc", ".end", ""]
+
+
+def deck(nets: Netlists, c: Case, offset: float, second_stage: bool = False) -> str:
+    """The flop with A's edge `offset` (ns) before the sampling edge.  Echoes
+    `IRT q Q(READ) Q(FLIP_READ)`; with `second_stage` (a kit flop on Q, sampling
+    at SECOND_EDGE_NS) also `IRT s kitQ(READ after that edge)`."""
+    vdd = c.point.vdd
+    old = 0.0 if c.rising else vdd
+    L = _head(nets, c, offset, second_stage)
+    L += [f"VA a 0 {_edges(old, vdd, [(SAMPLE_NS - offset, c.rising)])}", _flop_line(nets, c),
+          f"CQ q 0 {_g(Q_LOAD_PF * 1e-12)}"]
+    meas = [f"meas tran qa find v(q) at={_g((SAMPLE_NS + READ_NS) * 1e-9)}",
+            f"meas tran qb find v(q) at={_g((SAMPLE_NS + FLIP_READ_NS) * 1e-9)}"]
+    echo = ["echo IRT q $&qa $&qb"]
+    if second_stage:
+        conn = {"Q": "kq", "Q_N": "kqn", "CLK": "clk", "D": "q", "RESET_B": "vdd", "VDD": "vdd", "VSS": "0"}
+        L += ["Xk " + " ".join(conn[x] for x in KIT_FLOP_PORTS) + f" {KIT_FLOP}",
+              f"CK kq 0 {_g(Q_LOAD_PF * 1e-12)}"]
+        meas.append(f"meas tran sk find v(kq) at={_g((SECOND_EDGE_NS + READ_NS) * 1e-9)}")
+        echo.append("echo IRT s $&sk")
     end = (SECOND_EDGE_NS if second_stage else SAMPLE_NS) + max(READ_NS, FLIP_READ_NS) + 0.05
-    meas, echo = [], []
-    for k, s in enumerate(offsets):
-        L.append(f"VA{k} a{k} 0 {_edges(old, vdd, [(SAMPLE_NS - s, c.rising)])}")
-        L.append(_flop_line(nets, c, k, f"a{k}", f"q{k}"))
-        L.append(f"CQ{k} q{k} 0 {_g(Q_LOAD_PF * 1e-12)}")
-        meas += [f"meas tran qa{k} find v(q{k}) at={_g((SAMPLE_NS + READ_NS) * 1e-9)}",
-                 f"meas tran qb{k} find v(q{k}) at={_g((SAMPLE_NS + FLIP_READ_NS) * 1e-9)}"]
-        echo.append(f"echo IRT q {k} $&qa{k} $&qb{k}")
-        if second_stage:
-            conn = {"Q": f"kq{k}", "Q_N": f"kqn{k}", "CLK": "clk", "D": f"q{k}", "RESET_B": "vdd",
-                    "VDD": "vdd", "VSS": "0"}
-            L.append(f"Xk{k} " + " ".join(conn[x] for x in KIT_FLOP_PORTS) + f" {KIT_FLOP}")
-            L.append(f"CK{k} kq{k} 0 {_g(Q_LOAD_PF * 1e-12)}")
-            meas.append(f"meas tran sk{k} find v(kq{k}) at={_g((SECOND_EDGE_NS + READ_NS) * 1e-9)}")
-            echo.append(f"echo IRT s {k} $&sk{k}")
-    if line:
-        # a line of two taps: the first one's A makes the edge of the copy at the
-        # flip point, its Y drives the second one's A
-        mid = offsets[len(offsets) // 2]
-        bias = "vdd" if c.bias is None else "bias"
-        L.append(f"VAL al 0 {_edges(old, vdd, [(SAMPLE_NS - mid, c.rising)])}")
-        for n, (a, y) in enumerate((("al", "yl0"), ("yl0", "yl1"))):
-            L.append(nets.tap.instance(f"l{n}", {"A": a, "BIAS": bias, "CLK": "clk", "Q": f"ql{n}", "Y": y,
-                                                 "VDD": "vdd", "VSS": "0"}))
-            L.append(f"CQL{n} ql{n} 0 {_g(Q_LOAD_PF * 1e-12)}")
-        L.append(f"CYL yl1 0 {_g(Y_LOAD_PF * 1e-12)}")
-        sense, td = "rise" if c.rising else "fall", _g(STORE_OLD_NS[1] * 1e-9)
-        meas.append(f"meas tran aty trig v(al) val={_g(vdd / 2)} td={td} {sense}=1 "
-                    f"targ v(yl0) val={_g(vdd / 2)} td={td} {sense}=1")
-        echo.append("echo IRT step $&aty")
-    L += [".control", f"tran 1p {_g(end * 1e-9)} 0 {_g(STEP_CAP_NS * 1e-9)}", *meas, *echo,
-          ".endc", ".end", ""]
-    return "\n".join(L)
+    return "\n".join(L + _tail(end, meas, echo))
+
+
+def line_deck(nets: Netlists, c: Case, offset: float) -> str:
+    """A line of two taps: the first one's A makes its edge `offset` before the
+    sampling edge, its Y drives the second one's A.  Echoes `IRT step <A to Y, s>`."""
+    vdd = c.point.vdd
+    old = 0.0 if c.rising else vdd
+    bias = "vdd" if c.bias is None else "bias"
+    L = _head(nets, c, offset, False) + [f"VAL al 0 {_edges(old, vdd, [(SAMPLE_NS - offset, c.rising)])}"]
+    for n, (a, y) in enumerate((("al", "yl0"), ("yl0", "yl1"))):
+        L.append(nets.tap.instance(f"l{n}", {"A": a, "BIAS": bias, "CLK": "clk", "Q": f"ql{n}", "Y": y,
+                                             "VDD": "vdd", "VSS": "0"}))
+        L.append(f"CQL{n} ql{n} 0 {_g(Q_LOAD_PF * 1e-12)}")
+    L.append(f"CYL yl1 0 {_g(Y_LOAD_PF * 1e-12)}")
+    sense, td = "rise" if c.rising else "fall", _g(STORE_OLD_NS[1] * 1e-9)
+    meas = [f"meas tran aty trig v(al) val={_g(vdd / 2)} td={td} {sense}=1 "
+            f"targ v(yl0) val={_g(vdd / 2)} td={td} {sense}=1"]
+    return "\n".join(L + _tail(SAMPLE_NS + READ_NS, meas, ["echo IRT step $&aty"]))
+
+
+def _one(out: str, tag: str, nfields: int, where: str) -> list[float]:
+    rec = sim.records(out, tag, nfields)
+    if len(rec) != 1:
+        raise BoundaryFailed(f"{where}: {len(rec)} '{tag}' results, 1 expected")
+    return [sim.number(x) for x in rec[0]]
 
 
 @dataclass(frozen=True)
@@ -291,21 +307,18 @@ def run(nets: Netlists, c: Case, offsets: list[float], work: Path, name: str,
         second_stage: bool = False, line: bool = False) -> Reads:
     """Each offset in a session of its own (see the module's docstring); with
     `line`, the line of two taps in one more, at the middle offset."""
-    q, s = [], []
+    q, kit_q = [], []
     for k, offset in enumerate(offsets):
-        out = sim.run(deck(nets, c, [offset], second_stage), work, f"{name}_{k}")
-        q += sim.indexed_records(out, "q", 3, 1, "copy")
+        where = f"{work / name}_{k}"
+        out = sim.run(deck(nets, c, offset, second_stage), work, f"{name}_{k}")
+        q.append(_one(out, "q", 2, where))
         if second_stage:
-            s += sim.indexed_records(out, "s", 2, 1, "second-stage copy")
+            kit_q += _one(out, "s", 1, where)
     step = None
     if line:
-        out = sim.run(deck(nets, c, [offsets[len(offsets) // 2]], line=True), work, f"{name}_line")
-        rec = sim.records(out, "step", 1)
-        if len(rec) != 1:
-            raise BoundaryFailed(f"{work / name}_line: {len(rec)} step results, 1 expected")
-        step = sim.number(rec[0][0]) * 1e9
-    return Reads([sim.number(f[0]) for f in q], [sim.number(f[1]) for f in q],
-                 [sim.number(f[0]) for f in s] if second_stage else None, step)
+        out = sim.run(line_deck(nets, c, offsets[len(offsets) // 2]), work, f"{name}_line")
+        step = _one(out, "step", 1, f"{work / name}_line")[0] * 1e9
+    return Reads([x[0] for x in q], [x[1] for x in q], kit_q if second_stage else None, step)
 
 
 # --- the measures -------------------------------------------------------------------------
@@ -506,16 +519,8 @@ def _opt(s: str, kind=float):
 def read_report(doc: Path = DOC) -> list[ReportedRow]:
     """The committed table: one row per case of `cases()`, in their order; a
     missing section or a garbled, missing or extra row fails."""
-    if not doc.is_file():
-        raise BoundaryFailed(f"{doc} missing")
-    page = doc.read_text()
-    if page.count(BEGIN) != 1 or page.count(END) != 1:
-        raise BoundaryFailed(f"{doc}: no boundary report (its markers must each appear once)")
-    body = page.split(BEGIN)[1].split(END)[0]
     rows = []
-    for line in body.splitlines():
-        if not line.startswith("| ") or line.startswith("| point "):
-            continue
+    for line in section.table_rows(doc, BEGIN, END, "| point ", BoundaryFailed):
         m = _ROW.match(line)
         if m is None:
             raise BoundaryFailed(f"{doc}: unparsed boundary report row {line!r}")

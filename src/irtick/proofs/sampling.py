@@ -308,13 +308,7 @@ _ROW = re.compile(rf"^\| (\w+ \d\.\d\d V -?\d+ C) \| {_NUM} \| (pass|FAIL) \| {_
 def read_report(doc: Path = DOC) -> list[ReportedRow]:
     """The table of the committed section: one row per point of DC_POINTS, in
     their order; a missing section, a garbled or missing row fails."""
-    if not doc.is_file():
-        raise SamplingFailed(f"{doc} missing")
-    page = doc.read_text()
-    if page.count(BEGIN) != 1 or page.count(END) != 1:
-        raise SamplingFailed(f"{doc}: no sampling report (its markers must each appear once)")
-    body = page.split(BEGIN)[1].split(END)[0]
-    lines = [x for x in body.splitlines() if x.startswith("| ") and not x.startswith("| point ")]
+    lines = section.table_rows(doc, BEGIN, END, "| point ", SamplingFailed)
     rows = []
     for line in lines:
         m = _ROW.match(line)

@@ -4,12 +4,28 @@ from __future__ import annotations
 from pathlib import Path
 
 
+def _check(page: str, doc: Path, begin: str, end: str, error: type[Exception]) -> None:
+    if page.count(begin) != 1 or page.count(end) != 1 or page.index(begin) > page.index(end):
+        raise error(f"{doc}: the report markers must each appear once, begin before end")
+
+
 def replace(doc: Path, begin: str, end: str, text: str, error: type[Exception] = ValueError) -> None:
     """Write `text` (markers included) over the section of `doc` between `begin`
     and `end`; each marker must appear once, else `error` is raised."""
     page = doc.read_text()
-    if page.count(begin) != 1 or page.count(end) != 1 or page.index(begin) > page.index(end):
-        raise error(f"{doc}: the report markers must each appear once, begin before end")
+    _check(page, doc, begin, end, error)
     head, rest = page.split(begin)
     _old, tail = rest.split(end)
     doc.write_text(head + text + tail)
+
+
+def table_rows(doc: Path, begin: str, end: str, header: str, error: type[Exception] = ValueError) -> list[str]:
+    """The lines of the section's table that start with "| ", but its header row
+    (the one that starts with `header`); a missing page or markers that do not
+    each appear once, begin before end, raise `error`."""
+    if not doc.is_file():
+        raise error(f"{doc} missing")
+    page = doc.read_text()
+    _check(page, doc, begin, end, error)
+    body = page.split(begin)[1].split(end)[0]
+    return [x for x in body.splitlines() if x.startswith("| ") and not x.startswith(header)]

@@ -70,8 +70,8 @@ irtick.proofs.boundary`, docs/irt_tdctap_1.md, "At the boundary"): the tests
 run the case c-tap-boundary (the bisection and the 33 steps, tt and ss, each
 edge of A) once with a deck of their own, and every reported row at its
 boundary (the steps beside its flip point and beside each end of its band,
-one ngspice session per step); the bisections of the rows run only in the
-command.
+one ngspice session per step), and the product's own deck at the boundary of
+two rows; the bisections of the rows run only in the command.
 
 Independent simulations inside a proof (corners, rows, points, mismatch
 sessions) run side by side, one ngspice thread each, as many as the run has

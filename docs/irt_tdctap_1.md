@@ -144,8 +144,9 @@ c-tap-boundary of the project's issue tracker, run at every point of the DC
 test at BIAS 0.70 V, at tt 25 C and ss 125 C with BIAS at VDD, and on the kit
 flop at those two points.  `tests/test_proof_boundary.py` runs the case (the
 bisection and the 33 steps at tt and ss, both edges of A) with a deck of its
-own, reproduces the case's figures, and checks every row at its boundary
-(the steps beside the flip point and beside each end of the band);
+own, reproduces the case's figures, checks every row at its boundary (the
+steps beside the flip point and beside each end of the band), and runs the
+product's own deck at the boundary of two rows (tt and ss, A rising);
 the case's expectation, no step in the band, is a listed miss where it fails
 (tt, both edges; ss, A rising).
 
