@@ -1,5 +1,5 @@
 library (irt_dly_2_tt_1p20V_25C_bias0p55V) {
-  comment : "irtick char: irt_dly_2 at BIAS 0.550 V, mos_tt, ngspice on the klayout-pex 2.5D netlist; linear input ramps (20-80% slew), A capacitance from the charge of a full swing, BIAS and Y capacitance small-signal at 1e+06 Hz, leakage from VDD";
+  comment : "irtick char: irt_dly_2 at BIAS 0.550 V, mos_tt, ngspice on the klayout-pex 2.5D netlist; linear input ramps (20-80% slew), A capacitance from the charge of a full swing, BIAS and Y capacitance small-signal at 1e+06 Hz, leakage from VDD; BIAS from an ideal source, not from irt_rbias (the BIAS irt_rbias holds at each corner: docs/irt_rbias.md, Closed loop; figures of irt_dly_2 at that BIAS: docs/irt_dly_2.md, At the BIAS irt_rbias holds)";
   delay_model : table_lookup;
   define (irt_intrinsic_capacitance, pin, float);
   capacitive_load_unit (1,pf);

@@ -1,5 +1,5 @@
 library (irt_tdctap_1_ss_1p08V_125C) {
-  comment : "irtick char: irt_tdctap_1 at BIAS 0.700 V, mos_ss, ngspice on the klayout-pex 2.5D netlist; linear input ramps (20-80% slew); setup, hold and minimum pulse width by bisection (irtick.char.seqchar); A and CLK capacitance from the charge of a full swing, BIAS and Y capacitance small-signal at 1e+06 Hz; leakage from VDD by state of A, CLK and the stored Q";
+  comment : "irtick char: irt_tdctap_1 at BIAS 0.700 V, mos_ss, ngspice on the klayout-pex 2.5D netlist; linear input ramps (20-80% slew); setup, hold and minimum pulse width by bisection (irtick.char.seqchar); A and CLK capacitance from the charge of a full swing, BIAS and Y capacitance small-signal at 1e+06 Hz; leakage from VDD by state of A, CLK and the stored Q; BIAS from an ideal source, not from irt_rbias (the BIAS irt_rbias holds at each corner: docs/irt_rbias.md, Closed loop; figures of irt_tdctap_1 at that BIAS: docs/irt_tdctap_1.md, At the BIAS irt_rbias holds)";
   delay_model : table_lookup;
   define (irt_intrinsic_capacitance, pin, float);
   capacitive_load_unit (1,pf);

@@ -10,7 +10,8 @@ the stated rules (seqchar.PUSHOUT, PUSHOUT_MIN_NS, VALID, CHECK_NS,
 DATA_SLEW_NS, CONSTRAINT_LOAD_PF, the slew thresholds), the cell's Liberty grid
 (nldm.grid and seqchar's index tuples: where the points lie), the extracted
 netlist, and the arc limit (libcheck.ARC_REL, ARC_ABS_NS).  The caller gives
-the committed Liberty entries of the figures the product finds by bisection.
+the BIAS (for a committed file, the one its comment states) and the Liberty
+entries of the figures the product finds by bisection.
 
 What simulate runs: three ngspice runs per corner, side by side (RUNS).
 - "fixed": the copies measured once: A->Y, CLK->Q, the pin charges, the BIAS
@@ -63,7 +64,7 @@ from pathlib import Path
 
 import indep_ngspice
 from irtick.char import libcheck, nldm, seqchar
-from irtick.corners import CORNERS, NOMINAL_BIAS
+from irtick.corners import CORNERS
 from irtick.kit import MissingInput
 
 
@@ -240,15 +241,15 @@ def _ports(netlist: Path, cell: str) -> list[str]:
 
 
 class Deck:
-    def __init__(self, netlist: Path, corner: str, cell: str):
-        self.cell, self.pts = cell, points(cell)
+    def __init__(self, netlist: Path, corner: str, cell: str, bias: float):
+        self.cell, self.pts, self.bias = cell, points(cell), bias
         self.c = CORNERS[corner]
         self.v = self.c.vdd
         self.ports = _ports(netlist, cell)
         self.lines = [f"* independent re-simulation of {cell} at {corner}",
                       f".lib cornerMOSlv.lib {self.c.model_section}", f".include {netlist}",
                       f".temp {self.c.temp}", ".option reltol=1e-4",
-                      f"VSUP sup 0 {self.v}", "VGND gnd2 0 0", f"VBN bn 0 {NOMINAL_BIAS}"]
+                      f"VSUP sup 0 {self.v}", "VGND gnd2 0 0", f"VBN bn 0 {bias}"]
         self.meas: list[str] = []
         self.keys: list[str] = []
 
@@ -351,9 +352,9 @@ def _references(d: Deck) -> None:
         d.m(f"ref{new}_tc", f"when v(cr{new})={h} td={T_CLK1 + PERIOD - 0.1}n rise=1")
 
 
-def boundary_deck(netlist: Path, corner: str, cell: str, trial_copies: list[Copy]) -> str:
+def boundary_deck(netlist: Path, corner: str, cell: str, trial_copies: list[Copy], bias: float) -> str:
     """A boundary run: the references and `trial_copies`."""
-    d = Deck(netlist, corner, cell)
+    d = Deck(netlist, corner, cell, bias)
     _references(d)
     for c in trial_copies:
         _trial(d, c)
@@ -363,9 +364,9 @@ def boundary_deck(netlist: Path, corner: str, cell: str, trial_copies: list[Copy
 FIXED_STOP_NS = 40.0
 
 
-def fixed_deck(netlist: Path, corner: str, cell: str) -> str:
+def fixed_deck(netlist: Path, corner: str, cell: str, bias: float) -> str:
     """The run of the copies measured once (_fixed) and Y's AC analysis."""
-    d = Deck(netlist, corner, cell)
+    d = Deck(netlist, corner, cell, bias)
     _fixed(d)
     return d.text(FIXED_STOP_NS, True)
 
@@ -407,7 +408,7 @@ def _fixed(d: Deck) -> None:
         d.m(k, t)
     # BIAS: a 20 mV step into two static copies (A low, A high; CLK low)
     for s, a in (("0", "gnd2"), ("1", "sup")):
-        d.lines += [f"VBS{s} bs{s} 0 PWL(0 {NOMINAL_BIAS} 12n {NOMINAL_BIAS} 13n {NOMINAL_BIAS + 0.02})",
+        d.lines += [f"VBS{s} bs{s} 0 PWL(0 {d.bias} 12n {d.bias} 13n {d.bias + 0.02})",
                     f"VPB{s} bs{s} pb{s} 0"]
         d.inst(f"S{s}", A=a, BIAS=f"pb{s}", CLK="gnd2", Q=f"qs{s}", Y=f"ys{s}")
         d.m(f"ib{s}", f"avg i(VPB{s}) from=5n to=10n")
@@ -514,16 +515,17 @@ def _measured(f: dict[str, float | None], corner: str) -> dict[str, float]:
 RUNS = ("fixed",) + SIDES
 
 
-def simulate(netlist: Path, corner: str, work: Path, cell: str, entries: dict[str, float]) -> dict:
+def simulate(netlist: Path, corner: str, work: Path, cell: str, entries: dict[str, float],
+             bias: float) -> dict:
     """The three runs of one corner (RUNS: the measured copies, the upper and
-    the lower boundary run), side by side, the boundary runs at the committed
-    `entries` ({figure: entry (ns)} of every BOUNDED figure).  Returns
+    the lower boundary run), side by side, BIAS held at `bias` (V), the
+    boundary runs at `entries` ({figure: entry (ns)} of every BOUNDED figure).  Returns
     {"measured": {figure: value} (ns, pF, pW), "trials": {stored-value key:
     [[value (ns), passed], ...]}}."""
     vdd = CORNERS[corner].vdd
     side_copies = {side: copies(entries, side) for side in SIDES}
-    decks = {"fixed": fixed_deck(netlist, corner, cell)}
-    decks |= {side: boundary_deck(netlist, corner, cell, side_copies[side]) for side in SIDES}
+    decks = {"fixed": fixed_deck(netlist, corner, cell, bias)}
+    decks |= {side: boundary_deck(netlist, corner, cell, side_copies[side], bias) for side in SIDES}
     with ThreadPoolExecutor(len(RUNS)) as ex:
         results = dict(zip(RUNS, ex.map(lambda name: run(decks[name], work / name), RUNS)))
     trials: dict[str, list] = {}

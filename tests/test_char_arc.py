@@ -12,7 +12,7 @@ from irtick.char import libcheck
 from irtick.char.liberty_run import SECOND_BIAS
 from irtick.views import liberty
 from test_char_shared import (CORNER_NAMES, POINT_LOAD_PF, POINT_SLEW_NS, cell_bias_params,
-                              committed_lib, independent)
+                              committed_lib, independent, stated_bias)
 
 pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("char-arc")]
 
@@ -34,6 +34,13 @@ POINT_IS_LEAST = {("irt_dly_1", "tt", SECOND_BIAS, "cell_fall"),
                   ("irt_dly_2", "tt", SECOND_BIAS, "cell_fall")}
 
 
+def made_at(cell, corner, bias):
+    """The BIAS the committed file at this bias point states it was made at: the
+    independent run is made at that BIAS, so a file whose comment names another
+    BIAS than its figures' fails against it."""
+    return stated_bias(committed_lib(corner, bias, cell), cell)
+
+
 def _point(cell, corner, bias):
     v = liberty.read_cell(committed_lib(corner, bias, cell), cell)
     a = v.arcs[0]
@@ -46,7 +53,7 @@ def _point(cell, corner, bias):
 @pytest.mark.parametrize("table", liberty.TABLES)
 def test_arc_entry_matches_independent_simulation(cell, corner, table, bias):
     _v, a, i, j = _point(cell, corner, bias)
-    sim = independent(bias, cell)[corner][table]
+    sim = independent(made_at(cell, corner, bias), cell)[corner][table]
     assert libcheck.arc_ok(a.tables[table][i][j], sim), (a.tables[table][i][j], sim)
 
 
@@ -55,7 +62,7 @@ def test_arc_entry_matches_independent_simulation(cell, corner, table, bias):
 def test_the_point_tells_edges_apart(cell, corner, bias):
     """At this point a swapped rise/fall, in delay or in transition, fails the arc limit."""
     _v, a, i, j = _point(cell, corner, bias)
-    sim = independent(bias, cell)[corner]
+    sim = independent(made_at(cell, corner, bias), cell)[corner]
     for x, y in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
         assert not libcheck.arc_ok(a.tables[y][i][j], sim[x])
         assert not libcheck.arc_ok(a.tables[x][i][j], sim[y])
@@ -72,7 +79,7 @@ def test_the_point_tells_least_from_greatest(cell, corner, bias):
     with input slew), the least and the entry are one number and that case is
     left out; every greatest is still checked."""
     _v, a, i, j = _point(cell, corner, bias)
-    sim = independent(bias, cell)[corner]
+    sim = independent(made_at(cell, corner, bias), cell)[corner]
     for t in liberty.TABLES:
         flat = [x for r in a.tables[t] for x in r]
         assert max(flat) != a.tables[t][i][j]
@@ -94,7 +101,7 @@ def _rel_ok(lib, sim, rel):
 @pytest.mark.parametrize("cell,bias", CELL_BIASES)
 def test_pin_capacitances_match_independent_simulation(cell, corner, bias):
     v, *_ = _point(cell, corner, bias)
-    sim = independent(bias, cell)[corner]
+    sim = independent(made_at(cell, corner, bias), cell)[corner]
     checks = [(v.pins["A"].rise_capacitance, sim["a_rise_cap"]),
               (v.pins["A"].fall_capacitance, sim["a_fall_cap"]),
               (v.pins["A"].capacitance, (sim["a_rise_cap"] + sim["a_fall_cap"]) / 2),
@@ -109,7 +116,7 @@ def test_pin_capacitances_match_independent_simulation(cell, corner, bias):
 @pytest.mark.parametrize("cell,bias", CELL_BIASES)
 def test_leakage_matches_independent_simulation(cell, corner, bias):
     v, *_ = _point(cell, corner, bias)
-    sim = independent(bias, cell)[corner]
+    sim = independent(made_at(cell, corner, bias), cell)[corner]
     for when in ("!A", "A"):
         s = sim[f"leak_{when}"]
         assert s > 0 and _rel_ok(v.leakage[when], s, LEAK_REL), (when, v.leakage[when], s)

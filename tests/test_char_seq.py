@@ -57,7 +57,7 @@ from irtick.char import libcheck, liberty_run, nldm, seqchar
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.views import liberty
 from test_char_shared import (CORNER_NAMES, cell_params, committed_lib, extracted_netlist, regenerated_libs,
-                              result_in_copy, shared)
+                              result_in_copy, shared, stated_bias)
 
 from conftest import patched_source
 
@@ -79,14 +79,16 @@ def view(cell: str, corner: str) -> liberty.CellView:
 
 
 def independent(cell: str) -> dict[str, dict]:
-    """seq_indep.simulate at tt and ss (side by side), at the committed entries."""
+    """seq_indep.simulate at tt and ss (side by side), at the committed entries
+    and at the BIAS each committed file states it was made at."""
     netlist = extracted_netlist(cell)
 
     def make(d: Path):
         from concurrent.futures import ThreadPoolExecutor
         entries = {c: {f: points(cell, c)[f][0] for f in seq_indep.BOUNDED} for c in CORNER_NAMES}
         with ThreadPoolExecutor(len(CORNER_NAMES)) as ex:
-            futs = {c: ex.submit(seq_indep.simulate, netlist, c, d / c, cell, entries[c]) for c in CORNER_NAMES}
+            futs = {c: ex.submit(seq_indep.simulate, netlist, c, d / c, cell, entries[c],
+                                 stated_bias(lib(cell, c), cell)) for c in CORNER_NAMES}
             return {c: f.result() for c, f in futs.items()}
 
     return shared(f"independent-seq-{cell}", make)

@@ -28,6 +28,7 @@ import fcntl
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -112,6 +113,20 @@ def shared(name: str, make):
 def committed_lib(corner: str, bias: float = NOMINAL_BIAS, cell: str = CELL) -> Path:
     from irtick.char import liberty_run
     return liberty_run.liberty_path(paths.LIB, cell, CORNERS[corner], bias)
+
+
+_STATED_BIAS = re.compile(r"^irtick char: (\S+) at BIAS (\d+\.\d{3}) V, ")
+
+
+def stated_bias(lib: Path, cell: str) -> float:
+    """The BIAS (V) a Liberty file's comment states it was made at; a file
+    without one, or of another cell, fails."""
+    from irtick.views import liberty
+    comment = liberty.read_library(lib).simple("comment")
+    m = _STATED_BIAS.match(comment or "")
+    if m is None or m.group(1) != cell:
+        raise AssertionError(f"{lib}: no stated BIAS of {cell} in its comment {comment!r}")
+    return float(m.group(2))
 
 
 def extracted_netlist(cell: str = CELL) -> Path:

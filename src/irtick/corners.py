@@ -33,8 +33,10 @@ CORNERS: dict[str, Corner] = {
 # sweep of irt_dly_1 in docs/irt_dly_1.md: delay falls with bias on both edges
 # at tt and ss from 0.45 to 1.08 V, and at 0.70 V the starved pull-downs still
 # set a large part of the delay while a 10 mV bias error moves it by about 4%.
-# The replica loop (irt_rbias) will later drive it.  irt_sati_1's Liberty is
-# written at the same bias (docs/irt_sati_1.md).
+# The Liberty of irt_dly_*, irt_sati_1 and irt_tdctap_1 is made at it from an
+# ideal source.  In a block irt_rbias drives BIAS, and it holds other values
+# (docs/irt_rbias.md, "Closed loop"; each cell's figures there: its page,
+# "At the BIAS irt_rbias holds").
 NOMINAL_BIAS = 0.70
 
 

@@ -37,6 +37,15 @@ TMAX_S = 50e-12
 SETTLED = 0.01
 
 
+def bias_note(cell: str) -> str:
+    """What a Liberty comment says of where the cell's BIAS comes from: an ideal
+    source in every run, and where the BIAS that irt_rbias holds is found, with
+    the figures there (the comment states the value itself)."""
+    return ("BIAS from an ideal source, not from irt_rbias (the BIAS irt_rbias holds "
+            f"at each corner: docs/irt_rbias.md, Closed loop; figures of {cell} at that BIAS: "
+            f"docs/{cell}.md, At the BIAS irt_rbias holds)")
+
+
 def ramp_ns(slew_ns: float) -> float:
     """0-100% duration of a linear ramp whose 20-80% time is slew_ns."""
     return slew_ns / (SLEW_HIGH - SLEW_LOW)

@@ -193,9 +193,15 @@ def check_regenerated(committed: Path, regenerated: Path, cell: str) -> None:
                                  + "; ".join(fails[:8]))
 
 
+def arc_limit(table: float) -> float:
+    """How far (ns) a figure may lie from its table entry: ARC_REL of the entry
+    or ARC_ABS_NS, whichever is larger."""
+    return max(ARC_REL * abs(table), ARC_ABS_NS)
+
+
 def arc_ok(table: float, simulated: float) -> bool:
     """An independently simulated arc figure against its table entry."""
-    return time_ok(table, simulated, ARC_REL, ARC_ABS_NS)
+    return abs(simulated - table) <= arc_limit(table)
 
 
 # one specify path: `(A => Y) = (r, f);` or `(posedge CLK => (Q +: A)) = (r, f);`

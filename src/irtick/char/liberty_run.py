@@ -28,10 +28,12 @@ SECOND_BIAS = 0.55
 # (docs/irt_sati_1.md, section "Liberty": its BIAS sets a threshold that the
 # replica-bias generator holds, not a delay).
 # The TDC tap at the nominal bias only: its stage is irt_dly_1's, whose Liberty
-# at the second bias point already shows how the bias moves that delay; the
-# tap's own figures (CLK->Q, setup, hold, pulse widths) are those of the bias
-# that the replica-bias generator holds on the track (docs/irt_tdctap_1.md,
-# section "Liberty").
+# at the second bias point already shows how the bias moves that delay.
+# Every point is a BIAS held by an ideal source: none is the BIAS that
+# irt_rbias holds at a corner (docs/irt_rbias.md, "Closed loop"; 0.6238 V at
+# tt 1.20 V 25 C, 0.5696 V at ss 1.08 V 125 C), and each cell's page, section
+# "At the BIAS irt_rbias holds" (`python -m irtick.proofs.heldbias`), gives
+# how far that moves each figure.
 LIBERTY_BIASES = {"dly": (NOMINAL_BIAS, SECOND_BIAS), "sati": (NOMINAL_BIAS,),
                   "tdctap": (NOMINAL_BIAS,)}
 # Families characterised as sequential cells (seqchar.py).
@@ -141,7 +143,19 @@ def library_info(cell: str, corner: Corner, bias: float) -> liberty.LibraryInfo:
         f"irtick char: {cell} at BIAS {bias:.3f} V, {corner.model_section}, ngspice on the "
         "klayout-pex 2.5D netlist; linear input ramps (20-80% slew), A capacitance from "
         "the charge of a full swing, BIAS and Y capacitance small-signal at "
-        f"{bench.AC_FREQ_HZ:g} Hz, leakage from VDD")
+        f"{bench.AC_FREQ_HZ:g} Hz, leakage from VDD; {bench.bias_note(cell)}")
+
+
+def info_for(cell: str, corner: Corner, bias: float = NOMINAL_BIAS) -> liberty.LibraryInfo:
+    """The library name, conditions and comment that `characterise` writes for
+    this cell, corner and bias (a cell that drives BIAS: the nominal bias only)."""
+    family = cells.get(cell).family
+    name = library_name(cell, corner, bias)
+    if family in static.FAMILIES:
+        return static.library_info(cell, corner, name)
+    if family in SEQUENTIAL_FAMILIES:
+        return seqchar.library_info(cell, corner, bias, name)
+    return library_info(cell, corner, bias)
 
 
 def run_corners(dut: bench.Dut, corner_list: list[Corner], bias: float, work: Path,
@@ -164,8 +178,7 @@ def characterise_static(dut: bench.Dut, area: float, corner_list: list[Corner], 
     written = []
     for res in results:
         path = liberty_path(out_dir, dut.cell, res.corner)
-        info = static.library_info(dut.cell, res.corner, library_name(dut.cell, res.corner, NOMINAL_BIAS))
-        liberty.write(path, info, [static.cell_view(res, area)])
+        liberty.write(path, info_for(dut.cell, res.corner), [static.cell_view(res, area)])
         written.append(path)
     return written
 
@@ -178,8 +191,7 @@ def characterise_sequential(dut: bench.Dut, area: float, corner_list: list[Corne
     written = []
     for res in results:
         path = liberty_path(out_dir, dut.cell, res.corner, bias)
-        info = seqchar.library_info(dut.cell, res.corner, bias, library_name(dut.cell, res.corner, bias))
-        liberty.write(path, info, [seqchar.cell_view(res, area)])
+        liberty.write(path, info_for(dut.cell, res.corner, bias), [seqchar.cell_view(res, area)])
         written.append(path)
     return written
 
@@ -206,6 +218,6 @@ def characterise(names: list[str], corner_list: list[Corner], out_dir: Path,
         results = run_corners(dut, corner_list, bias, work)
         for res in results:
             path = liberty_path(out_dir, name, res.corner, bias)
-            liberty.write(path, library_info(name, res.corner, bias), [cell_view(res, area)])
+            liberty.write(path, info_for(name, res.corner, bias), [cell_view(res, area)])
             written.append(path)
     return written

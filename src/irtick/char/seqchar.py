@@ -579,4 +579,4 @@ def library_info(cell: str, corner: Corner, bias: float, name: str) -> liberty.L
         "klayout-pex 2.5D netlist; linear input ramps (20-80% slew); setup, hold and minimum "
         "pulse width by bisection (irtick.char.seqchar); A and CLK capacitance from the charge "
         f"of a full swing, BIAS and Y capacitance small-signal at {bench.AC_FREQ_HZ:g} Hz; "
-        "leakage from VDD by state of A, CLK and the stored Q")
+        f"leakage from VDD by state of A, CLK and the stored Q; {bench.bias_note(cell)}")

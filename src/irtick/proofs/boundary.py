@@ -51,7 +51,6 @@ of its own and checks every row at its boundary.
 """
 from __future__ import annotations
 
-import datetime
 import re
 import time
 from dataclasses import dataclass
@@ -406,13 +405,6 @@ def measure(nets: Netlists, c: Case, work: Path) -> Row:
 
 # --- the report ---------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Report:
-    rows: list[Row]
-    seconds: float
-    date: str
-    cores: int
-
 
 def netlists(work: Path) -> Netlists:
     from ..char.liberty_run import extract
@@ -421,7 +413,7 @@ def netlists(work: Path) -> Netlists:
 
 
 def collect(work: Path, workers: int | None = None, nets: Netlists | None = None,
-            which: list[Case] | None = None) -> Report:
+            which: list[Case] | None = None) -> section.Report[Row]:
     t0 = time.monotonic()
     nets = nets or netlists(work)
     todo = which or cases()
@@ -431,8 +423,7 @@ def collect(work: Path, workers: int | None = None, nets: Netlists | None = None
         return measure(nets, c, work / tag)
 
     rows = parallel.map_ordered(one, todo, workers)
-    return Report(rows, time.monotonic() - t0, datetime.date.today().isoformat(),
-                  workers or parallel.cores())
+    return section.report(rows, t0, workers)
 
 
 def _num(v: float | None, fmt: str) -> str:
@@ -459,7 +450,7 @@ TABLE_HEAD = ("| point | flop | BIAS (V) | A | flip point S (ns) | steps in band
               "| band / step (%) | in band after a kit flop on the next edge |")
 
 
-def markdown(rep: Report) -> str:
+def markdown(rep: section.Report[Row]) -> str:
     L = [BEGIN, "",
          f"Made by `{COMMAND}` on {rep.date} ({rep.seconds:.0f} s wall, up to {rep.cores} ngspice sessions "
          "side by side).  irt_tdctap_1: the klayout-pex 2.5D netlist of the cell drawn from the source; "

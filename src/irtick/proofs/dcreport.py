@@ -5,12 +5,13 @@ values into RUNS (docs/irt_rbias_mismatch.tsv)."""
 from __future__ import annotations
 
 import datetime
+import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import parallel, paths
-from ..corners import DC_REFERENCE
+from ..corners import DC_POINTS, DC_REFERENCE
 from . import dctest, loopstab, section
 from .dctest import DcTestFailed, MismatchRun, Netlists, Row
 from ..char.liberty_run import extract
@@ -231,3 +232,31 @@ def markdown(rep: Report) -> str:
 
 def write_doc(text: str, doc: Path = DOC) -> None:
     section.replace(doc, BEGIN, END, text)
+
+
+# --- the committed report ---------------------------------------------------------------------
+
+_CLOSED_ROW = re.compile(r"^\| (\w+ \d\.\d\d V -?\d+ C) \| (\d\.\d{4}) \| ")
+
+
+def closed_loop_bias(doc: Path = DOC) -> dict[str, float]:
+    """{point label: BIAS (V)} of the committed closed-loop table, at every DC
+    point; a missing section or table, a point without a BIAS (not decided), or
+    a missing, repeated or garbled row raises DcTestFailed."""
+    lines = section.table_rows(doc, BEGIN, END, "| point ", DcTestFailed)
+    page = doc.read_text().split(BEGIN)[1]
+    if "### Closed loop" not in page:
+        raise DcTestFailed(f"{doc}: no closed-loop table")
+    table = page.split("### Closed loop", 1)[1].split("###", 1)[0]
+    rows: dict[str, float] = {}
+    for line in table.splitlines():
+        if not line.startswith("| ") or line.startswith("| point "):
+            continue
+        m = _CLOSED_ROW.match(line)
+        if m is None or m.group(1) in rows or line not in lines:
+            raise DcTestFailed(f"{doc}: unparsed or repeated closed-loop row {line!r}")
+        rows[m.group(1)] = float(m.group(2))
+    want = [p.label for p in DC_POINTS]
+    if sorted(rows) != sorted(want):
+        raise DcTestFailed(f"{doc}: closed-loop rows for {sorted(rows)}, expected {sorted(want)}")
+    return rows

@@ -27,7 +27,6 @@ one) with a deck of their own.
 """
 from __future__ import annotations
 
-import datetime
 import re
 import time
 from dataclasses import dataclass
@@ -213,20 +212,13 @@ def least_period(nets: Netlists, point: Corner, work: Path, first: Sample | None
 
 # --- the report --------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Report:
-    rows: list[Row]
-    seconds: float
-    date: str
-    cores: int
-
 
 def netlists(work: Path) -> Netlists:
     duts = {name: extract(name, work / name)[0] for name in CELLS}
     return Netlists(duts["irt_rbias"], duts["irt_sati_1"])
 
 
-def collect(work: Path, workers: int | None = None, nets: Netlists | None = None) -> Report:
+def collect(work: Path, workers: int | None = None, nets: Netlists | None = None) -> section.Report[Row]:
     t0 = time.monotonic()
     nets = nets or netlists(work / "cells")
 
@@ -236,8 +228,7 @@ def collect(work: Path, workers: int | None = None, nets: Netlists | None = None
         return Row(case, least_period(nets, point, w, case))
 
     rows = parallel.map_ordered(one, DC_POINTS, workers)
-    return Report(rows, time.monotonic() - t0, datetime.date.today().isoformat(),
-                  workers or parallel.cores())
+    return section.report(rows, t0, workers)
 
 
 def _period(v: float | None) -> str:
@@ -264,7 +255,7 @@ def table(rows: list[Row]) -> list[str]:
     return L
 
 
-def markdown(rep: Report) -> str:
+def markdown(rep: section.Report[Row]) -> str:
     failing = [r.case.point.label for r in rep.rows if not r.case.verdict.passed]
     verdict = ("pass at every point" if not failing
                else f"FAIL at {len(failing)} of {len(rep.rows)} points: " + ", ".join(failing))

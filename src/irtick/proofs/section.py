@@ -1,7 +1,31 @@
 """A report section of a page: the text between its two markers, replaced whole."""
 from __future__ import annotations
 
+import datetime
+import time
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Generic, TypeVar
+
+from .. import parallel
+
+R = TypeVar("R")
+
+
+@dataclass(frozen=True)
+class Report(Generic[R]):
+    """The rows of one run of a proof, with what its section says of the run."""
+    rows: list[R]
+    seconds: float          # wall time of the run
+    date: str               # ISO date of the run
+    cores: int              # ngspice sessions side by side at most
+
+
+def report(rows: list[R], started: float, workers: int | None) -> Report[R]:
+    """The Report of rows made since `started` (time.monotonic()) by `workers`
+    (None: parallel.cores())."""
+    return Report(rows, time.monotonic() - started, datetime.date.today().isoformat(),
+                  workers or parallel.cores())
 
 
 def _check(page: str, doc: Path, begin: str, end: str, error: type[Exception]) -> None:

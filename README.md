@@ -51,6 +51,24 @@ not yet built or met is listed in `UNMET.md`.
   points), and decode the line's code so that a bubble of one tap costs one
   step.  Mending it needs a redesign of the flop.
 
+- **The Liberty of irt_dly_1, irt_dly_2, irt_sati_1 and irt_tdctap_1 is at
+  BIAS 0.70 V, not at the BIAS irt_rbias holds.**  Every committed file is made
+  with BIAS from an ideal source at 0.70 V (irt_dly_1 and irt_dly_2 also at
+  0.55 V), and says so in its name and header comment; irt_rbias holds
+  0.6238 V at tt 1.20 V 25 C and 0.5696 V at ss 1.08 V 125 C
+  (docs/irt_rbias.md, "Closed loop").  There the delays of every cell move
+  outside the specification's arc limit: at the tests' point, A to Y rising
+  from 0.6587 to 0.8681 ns (irt_dly_1, tt) and from 0.8148 to 1.2998 ns (ss);
+  the tap's setup on a rising A from 0.4854 to 0.7439 ns (tt) and from 0.5986
+  to 1.2539 ns (ss), its CLK to Q and least clock pulses within the limit
+  (each cell's page, "At the BIAS irt_rbias holds", from `python -m
+  irtick.proofs.heldbias` on 2026-12-18).  So a block biased by irt_rbias, as
+  `irtick block`'s is, is timed by OpenSTA at a BIAS it does not have, with
+  the tap's setup on a rising A too short by about 0.26 ns (tt) and 0.66 ns
+  (ss) at that point.  Liberty at the held BIAS (one more file per cell and
+  corner, each with its regeneration and independent checks in CI) is not
+  written; UNMET.md keeps the row.
+
 Other faults found against what has landed and not yet mended are listed in
 `UNMET.md`, section "Faults recorded on the issue tracker, not yet mended".
 
@@ -73,7 +91,7 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
 ## Use
 
     irtick build irt_dly_1 irt_sati_1        # build/<cell>.gds .cdl .lef .v (never committed)
-    irtick char --corner tt,ss irt_dly_1     # build/char/irt_dly_1_<corner>.lib (nominal bias 0.70 V)
+    irtick char --corner tt,ss irt_dly_1     # build/char/irt_dly_1_<corner>.lib (BIAS 0.70 V, an ideal source)
     irtick char --corner tt,ss --bias 0.55 irt_dly_1   # Liberty at a second bias: <cell>_<corner>_bias0p55V.lib
     irtick char irt_rbias                    # its Liberty: pins, area, leakage at tt and ss; no arcs
     irtick dctest                            # DC test, mismatch and start-up of irt_rbias -> docs/irt_rbias.md
@@ -85,6 +103,7 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
     irtick maxclock --check                  # only the check of the page: each row passes at its period and fails at the next
     python -m irtick.proofs.tapcosts         # the tap's area, clock load and leakage beside the kit tap -> docs/irt_tdctap_1.md
     python -m irtick.proofs.boundary         # irt_tdctap_1 and sg13g2_dfrbp_1 sampling an edge at their flip point -> docs/irt_tdctap_1.md
+    python -m irtick.proofs.heldbias         # each bias-controlled cell's figures at the BIAS irt_rbias holds -> docs/<cell>.md
     irtick block                             # build/block: routed test block, its DRC and LVS
     python -m irtick.char.compare            # rewrites the comparison table in docs/compare.md
 
@@ -109,8 +128,9 @@ write nothing.
 - `src/irtick/char/`: ngspice benches, the ngspice runner (`sim.py`, limits by count) and
   Liberty characterisation.
 - `src/irtick/proofs/`: the proofs, one module each (the DC test and loop stability of
-  irt_rbias, the highest clock, the tap's costs, the dynamic hold, and irt_sati_1 sampling
-  with the loop's BIAS, `sampling.py`): the full search of each writes its report section;
+  irt_rbias, the highest clock, the tap's costs, the dynamic hold, irt_sati_1 sampling
+  with the loop's BIAS, `sampling.py`, the tap at its flip point, `boundary.py`, and the
+  Liberty figures at the BIAS irt_rbias holds, `heldbias.py`): the full search of each writes its report section;
   the tests check the reported boundary.
 - `src/irtick/parallel.py`: independent simulations side by side, sized to the run's cores.
 - `src/irtick/block/`: the OpenROAD block.

@@ -273,7 +273,12 @@ flop; they
 are not taken from the specification.  The TDC taps' CLK is the block clock
 `clk`: OpenSTA checks each tap's A against the setup and hold of its tt
 Liberty (`lib/irt_tdctap_1_tt_1p20V_25C.lib`) and times CLK to Q into the
-encoder.  The 20 ns period gives 10 ns clock phases at 50 % duty, inside the
+encoder.  That file, like every irtick Liberty the block reads, is made at
+BIAS 0.70 V from an ideal source, while the block's BIAS comes from irt_rbias,
+which holds 0.6238 V at tt 1.20 V 25 C (docs/irt_rbias.md, "Closed loop"): the
+slacks below are those of a BIAS of 0.70 V, not of the BIAS the block has
+(each cell's page, "At the BIAS irt_rbias holds", gives how far its figures
+move there; UNMET.md).  The 20 ns period gives 10 ns clock phases at 50 % duty, inside the
 tap's longest clock phase of 20 ns (docs/irt_tdctap_1.md), which STA does not
 check.  `tests/test_block_units.py::test_sdc_matches_docs` reads
 the SDC (and the flow's corner and RC choice) and compares every entry with

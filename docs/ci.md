@@ -71,7 +71,12 @@ run the case c-tap-boundary (the bisection and the 33 steps, tt and ss, each
 edge of A) once with a deck of their own, and every reported row at its
 boundary (the steps beside its flip point and beside each end of its band,
 one ngspice session per step), and the product's own deck at the boundary of
-two rows; the bisections of the rows run only in the command.
+two rows; the bisections of the rows run only in the command.  The Liberty
+figures at the BIAS irt_rbias holds (`python -m irtick.proofs.heldbias`, each
+bias-controlled cell's page): the tests re-simulate every row at the held
+BIAS with decks of their own (the tap's setup, hold and pulse widths at their
+boundary, as for the committed Liberty) and re-run the product's benches for
+irt_dly_1 and irt_tdctap_1 at tt.
 
 Independent simulations inside a proof (corners, rows, points, mismatch
 sessions) run side by side, one ngspice thread each, as many as the run has

@@ -121,7 +121,12 @@ made again after the extraction's fixed form came in: byte for byte the
 same).
 It draws the cell with klayout.db (the same drawing code as `irtick build`),
 extracts it with klayout-pex, and runs one ngspice session per corner (the two
-corners side by side) at BIAS 0.70 V.
+corners side by side) at BIAS 0.70 V from an ideal source, which is not the
+BIAS irt_rbias holds (section "At the BIAS irt_rbias holds" below).
+On 2026-12-18 the comment line of each committed file was replaced by the one
+`irtick char` writes since (`liberty_run.info_for`: it names the BIAS source
+and where the BIAS irt_rbias holds is given; `tests/test_liberty_bias.py`
+compares them); no figure was made again.
 
 Contents, in the kit's units (ns, pF, pW) and kit-style thresholds (slews
 20-80%, delays 50%):
@@ -191,6 +196,44 @@ each index, `liberty.REFERENCE_INDEX`), to 4 decimals of a ns:
 `tests/test_char_verilog.py` compares the built model with the table entry it
 reads itself, and fails on a changed delay, swapped rise and fall, the ss file,
 a missing model, specify block or Liberty file.
+
+## At the BIAS irt_rbias holds
+
+The committed Liberty is made at BIAS 0.70 V from an ideal source (and at the
+second bias point, 0.55 V); irt_rbias holds neither. The table below gives the
+cell's figures with BIAS held at the closed-loop BIAS of irt_rbias at each
+Liberty corner, beside the committed 0.70 V entries, at the point where the
+tests re-simulate the committed files. The starved stage sets both edges' delay,
+and both move outside the limit. `tests/test_proof_heldbias.py` re-simulates
+every row at the held BIAS with a deck of its own. The rest of each table was
+not run at the held BIAS.
+
+<!-- heldbias report: begin (written by `python -m irtick.proofs.heldbias`) -->
+
+Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall for all 4 cells, up to 8 ngspice sessions side by side).  irt_dly_1: the klayout-pex 2.5D netlist of the cell drawn from the source, BIAS held by an ideal source at the closed-loop BIAS of irt_rbias at the corner's DC point (docs/irt_rbias.md, "Closed loop"), the product's characterisation benches at one point of each table (the rules of the section "Liberty" above), the pin capacitances and the mean leakage as the Liberty writes them.  Beside each, the committed Liberty's entry at BIAS 0.70 V at the same point.  Arc limit: 5 % of the entry or 2 ps, whichever is larger (libcheck.arc_ok, the specification's limit for an arc); outside it, the entry does not describe the cell at the held BIAS.  Nothing else of the tables was run at the held BIAS.
+
+| corner | BIAS held (V) | figure | point | Liberty, BIAS 0.70 V | at BIAS held | held / Liberty | held - Liberty | change / arc limit | outside the arc limit |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | 0.6238 | A->Y cell_rise (ns) | A 2.5074 ns, Y 1 fF | 0.6587 | 0.8681 | 1.32 | +0.2094 | 6.36 | yes |
+| tt 1.20 V 25 C | 0.6238 | A->Y cell_fall (ns) | A 2.5074 ns, Y 1 fF | 0.3965 | 0.5248 | 1.32 | +0.1283 | 6.47 | yes |
+| tt 1.20 V 25 C | 0.6238 | A->Y rise_transition (ns) | A 2.5074 ns, Y 1 fF | 0.0180 | 0.0198 | 1.10 | +0.0018 | 0.90 | no |
+| tt 1.20 V 25 C | 0.6238 | A->Y fall_transition (ns) | A 2.5074 ns, Y 1 fF | 0.0240 | 0.0334 | 1.39 | +0.0094 | 4.68 | yes |
+| tt 1.20 V 25 C | 0.6238 | A rise_capacitance (fF) | - | 4.403 | 4.405 | 1.00 | +0.002 | - | - |
+| tt 1.20 V 25 C | 0.6238 | A fall_capacitance (fF) | - | 4.402 | 4.403 | 1.00 | +0.001 | - | - |
+| tt 1.20 V 25 C | 0.6238 | BIAS capacitance (fF) | - | 3.315 | 3.248 | 0.98 | -0.067 | - | - |
+| tt 1.20 V 25 C | 0.6238 | Y own capacitance (fF) | - | 2.126 | 2.126 | 1.00 | +0.000 | - | - |
+| tt 1.20 V 25 C | 0.6238 | cell_leakage_power (pW) | - | 224.3 | 224.3 | 1.00 | +0.0 | - | - |
+| ss 1.08 V 125 C | 0.5696 | A->Y cell_rise (ns) | A 2.5074 ns, Y 1 fF | 0.8148 | 1.2998 | 1.60 | +0.4851 | 11.91 | yes |
+| ss 1.08 V 125 C | 0.5696 | A->Y cell_fall (ns) | A 2.5074 ns, Y 1 fF | 0.6152 | 1.0053 | 1.63 | +0.3901 | 12.68 | yes |
+| ss 1.08 V 125 C | 0.5696 | A->Y rise_transition (ns) | A 2.5074 ns, Y 1 fF | 0.0266 | 0.0314 | 1.18 | +0.0047 | 2.37 | yes |
+| ss 1.08 V 125 C | 0.5696 | A->Y fall_transition (ns) | A 2.5074 ns, Y 1 fF | 0.0333 | 0.0586 | 1.76 | +0.0252 | 12.62 | yes |
+| ss 1.08 V 125 C | 0.5696 | A rise_capacitance (fF) | - | 4.271 | 4.215 | 0.99 | -0.057 | - | - |
+| ss 1.08 V 125 C | 0.5696 | A fall_capacitance (fF) | - | 4.221 | 4.151 | 0.98 | -0.070 | - | - |
+| ss 1.08 V 125 C | 0.5696 | BIAS capacitance (fF) | - | 3.190 | 3.042 | 0.95 | -0.148 | - | - |
+| ss 1.08 V 125 C | 0.5696 | Y own capacitance (fF) | - | 2.193 | 2.193 | 1.00 | +0.000 | - | - |
+| ss 1.08 V 125 C | 0.5696 | cell_leakage_power (pW) | - | 1234.5 | 1234.5 | 1.00 | +0.0 | - | - |
+
+<!-- heldbias report: end -->
 
 ## Gates and their tests
 

@@ -36,7 +36,9 @@ Files: `irt_dly_2_tt_1p20V_25C.lib`, `irt_dly_2_ss_1p08V_125C.lib`,
 `irt_dly_2_ss_1p08V_125C_bias0p55V.lib`.
 Benches, corners, thresholds, entries and pins are those of irt_dly_1's files
 (docs/irt_dly_1.md, section "Liberty"), at the same nominal bias 0.70 V and
-second bias 0.55 V, both chosen on irt_dly_1's sweep.  The grid is the kit's
+second bias 0.55 V, both chosen on irt_dly_1's sweep, each from an ideal
+source and neither the BIAS irt_rbias holds (section "At the BIAS irt_rbias
+holds" below).  On 2026-12-18 the comment line of each committed file was replaced by the one `irtick char` writes since (`liberty_run.info_for`: it names the BIAS source and where the BIAS irt_rbias holds is given; `tests/test_liberty_bias.py` compares them); no figure was made again.  The grid is the kit's
 grid of drive-2 cells (`nldm.grid`; a test compares it with the kit's
 sg13g2_buf_2 tables): input slew 0.0186 to 2.5074 ns as for drive 1, load
 0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6 pF, so `max_capacitance` is
@@ -60,6 +62,44 @@ at tt.
 
 The Verilog model `build/irt_dly_2.v` (written by `irtick build` from the
 committed tt file) holds `(A => Y) = (0.3925, 0.4183)`.
+
+## At the BIAS irt_rbias holds
+
+The committed Liberty is made at BIAS 0.70 V from an ideal source (and at the
+second bias point, 0.55 V); irt_rbias holds neither. The table below gives the
+cell's figures with BIAS held at the closed-loop BIAS of irt_rbias at each
+Liberty corner, beside the committed 0.70 V entries, at the point where the
+tests re-simulate the committed files. The starved stage sets both edges' delay,
+and both move outside the limit. `tests/test_proof_heldbias.py` re-simulates
+every row at the held BIAS with a deck of its own. The rest of each table was
+not run at the held BIAS.
+
+<!-- heldbias report: begin (written by `python -m irtick.proofs.heldbias`) -->
+
+Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall for all 4 cells, up to 8 ngspice sessions side by side).  irt_dly_2: the klayout-pex 2.5D netlist of the cell drawn from the source, BIAS held by an ideal source at the closed-loop BIAS of irt_rbias at the corner's DC point (docs/irt_rbias.md, "Closed loop"), the product's characterisation benches at one point of each table (the rules of the section "Liberty" above), the pin capacitances and the mean leakage as the Liberty writes them.  Beside each, the committed Liberty's entry at BIAS 0.70 V at the same point.  Arc limit: 5 % of the entry or 2 ps, whichever is larger (libcheck.arc_ok, the specification's limit for an arc); outside it, the entry does not describe the cell at the held BIAS.  Nothing else of the tables was run at the held BIAS.
+
+| corner | BIAS held (V) | figure | point | Liberty, BIAS 0.70 V | at BIAS held | held / Liberty | held - Liberty | change / arc limit | outside the arc limit |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | 0.6238 | A->Y cell_rise (ns) | A 2.5074 ns, Y 1 fF | 0.6687 | 0.8793 | 1.32 | +0.2107 | 6.30 | yes |
+| tt 1.20 V 25 C | 0.6238 | A->Y cell_fall (ns) | A 2.5074 ns, Y 1 fF | 0.4140 | 0.5495 | 1.33 | +0.1355 | 6.54 | yes |
+| tt 1.20 V 25 C | 0.6238 | A->Y rise_transition (ns) | A 2.5074 ns, Y 1 fF | 0.0187 | 0.0204 | 1.09 | +0.0017 | 0.86 | no |
+| tt 1.20 V 25 C | 0.6238 | A->Y fall_transition (ns) | A 2.5074 ns, Y 1 fF | 0.0258 | 0.0363 | 1.41 | +0.0105 | 5.25 | yes |
+| tt 1.20 V 25 C | 0.6238 | A rise_capacitance (fF) | - | 4.403 | 4.403 | 1.00 | -0.000 | - | - |
+| tt 1.20 V 25 C | 0.6238 | A fall_capacitance (fF) | - | 4.402 | 4.424 | 1.01 | +0.022 | - | - |
+| tt 1.20 V 25 C | 0.6238 | BIAS capacitance (fF) | - | 3.363 | 3.296 | 0.98 | -0.067 | - | - |
+| tt 1.20 V 25 C | 0.6238 | Y own capacitance (fF) | - | 3.445 | 3.445 | 1.00 | +0.000 | - | - |
+| tt 1.20 V 25 C | 0.6238 | cell_leakage_power (pW) | - | 283.1 | 283.1 | 1.00 | +0.0 | - | - |
+| ss 1.08 V 125 C | 0.5696 | A->Y cell_rise (ns) | A 2.5074 ns, Y 1 fF | 0.8297 | 1.3177 | 1.59 | +0.4880 | 11.76 | yes |
+| ss 1.08 V 125 C | 0.5696 | A->Y cell_fall (ns) | A 2.5074 ns, Y 1 fF | 0.6369 | 1.0468 | 1.64 | +0.4100 | 12.88 | yes |
+| ss 1.08 V 125 C | 0.5696 | A->Y rise_transition (ns) | A 2.5074 ns, Y 1 fF | 0.0279 | 0.0326 | 1.17 | +0.0046 | 2.32 | yes |
+| ss 1.08 V 125 C | 0.5696 | A->Y fall_transition (ns) | A 2.5074 ns, Y 1 fF | 0.0349 | 0.0641 | 1.84 | +0.0292 | 14.58 | yes |
+| ss 1.08 V 125 C | 0.5696 | A rise_capacitance (fF) | - | 4.272 | 4.172 | 0.98 | -0.100 | - | - |
+| ss 1.08 V 125 C | 0.5696 | A fall_capacitance (fF) | - | 4.217 | 4.215 | 1.00 | -0.002 | - | - |
+| ss 1.08 V 125 C | 0.5696 | BIAS capacitance (fF) | - | 3.238 | 3.090 | 0.95 | -0.148 | - | - |
+| ss 1.08 V 125 C | 0.5696 | Y own capacitance (fF) | - | 3.489 | 3.489 | 1.00 | -0.000 | - | - |
+| ss 1.08 V 125 C | 0.5696 | cell_leakage_power (pW) | - | 1543.5 | 1543.5 | 1.00 | +0.0 | - | - |
+
+<!-- heldbias report: end -->
 
 ## Bias sweep
 

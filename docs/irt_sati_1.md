@@ -89,7 +89,8 @@ the two ngspice sessions side by side), copied into `lib/`.  Benches, grid
 (the kit's drive-1 7x7 grid), thresholds (slews 20-80%, delays 50%, input
 full swing 0 to VDD), entries and pins are those of irt_dly_1's files
 (docs/irt_dly_1.md, section "Liberty"), at the nominal bias 0.70 V
-(`irtick.corners.NOMINAL_BIAS`).  The function is `Y = A`, positive unate.
+(`irtick.corners.NOMINAL_BIAS`) from an ideal source, which is not the BIAS
+irt_rbias holds (section "At the BIAS irt_rbias holds" below).  On 2026-12-18 the comment line of each committed file was replaced by the one `irtick char` writes since (`liberty_run.info_for`: it names the BIAS source and where the BIAS irt_rbias holds is given; `tests/test_liberty_bias.py` compares them); no figure was made again.  The function is `Y = A`, positive unate.
 
 | | tt 1.20 V 25 C | ss 1.08 V 125 C |
 |---|---|---|
@@ -114,6 +115,46 @@ fails at both corners, and so do the greatest entry of each table and the
 least delay; the A, BIAS and Y capacitances lie within 10% and the leakage
 within 5% of the same run; the specify delays equal the reference entries
 (`tests/test_char_verilog.py`).
+
+## At the BIAS irt_rbias holds
+
+The committed Liberty is made at BIAS 0.70 V from an ideal source, a BIAS that
+irt_rbias does not hold. The table below gives the cell's figures with BIAS held
+at the closed-loop BIAS of irt_rbias at each Liberty corner, beside the
+committed 0.70 V entries, at the point where the tests re-simulate the committed
+files. BIAS sets the sampler's threshold and the pull-down of its input stage;
+the rising delay and transition move outside the limit, and with a full-swing
+input the falling delay moves too (the section "Small-swing use" below says what
+these files do not describe). `tests/test_proof_heldbias.py` re-simulates every
+row at the held BIAS with a deck of its own. The rest of each table was not run
+at the held BIAS.
+
+<!-- heldbias report: begin (written by `python -m irtick.proofs.heldbias`) -->
+
+Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall for all 4 cells, up to 8 ngspice sessions side by side).  irt_sati_1: the klayout-pex 2.5D netlist of the cell drawn from the source, BIAS held by an ideal source at the closed-loop BIAS of irt_rbias at the corner's DC point (docs/irt_rbias.md, "Closed loop"), the product's characterisation benches at one point of each table (the rules of the section "Liberty" above), the pin capacitances and the mean leakage as the Liberty writes them.  Beside each, the committed Liberty's entry at BIAS 0.70 V at the same point.  Arc limit: 5 % of the entry or 2 ps, whichever is larger (libcheck.arc_ok, the specification's limit for an arc); outside it, the entry does not describe the cell at the held BIAS.  Nothing else of the tables was run at the held BIAS.
+
+| corner | BIAS held (V) | figure | point | Liberty, BIAS 0.70 V | at BIAS held | held / Liberty | held - Liberty | change / arc limit | outside the arc limit |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | 0.6238 | A->Y cell_rise (ns) | A 2.5074 ns, Y 1 fF | 0.5492 | 0.7438 | 1.35 | +0.1945 | 7.08 | yes |
+| tt 1.20 V 25 C | 0.6238 | A->Y cell_fall (ns) | A 2.5074 ns, Y 1 fF | 0.1750 | 0.1480 | 0.85 | -0.0270 | 3.08 | yes |
+| tt 1.20 V 25 C | 0.6238 | A->Y rise_transition (ns) | A 2.5074 ns, Y 1 fF | 0.0935 | 0.1230 | 1.32 | +0.0296 | 6.32 | yes |
+| tt 1.20 V 25 C | 0.6238 | A->Y fall_transition (ns) | A 2.5074 ns, Y 1 fF | 0.0722 | 0.0750 | 1.04 | +0.0029 | 0.79 | no |
+| tt 1.20 V 25 C | 0.6238 | A rise_capacitance (fF) | - | 4.408 | 4.402 | 1.00 | -0.006 | - | - |
+| tt 1.20 V 25 C | 0.6238 | A fall_capacitance (fF) | - | 4.418 | 4.409 | 1.00 | -0.009 | - | - |
+| tt 1.20 V 25 C | 0.6238 | BIAS capacitance (fF) | - | 1.682 | 1.648 | 0.98 | -0.033 | - | - |
+| tt 1.20 V 25 C | 0.6238 | Y own capacitance (fF) | - | 2.127 | 2.127 | 1.00 | -0.000 | - | - |
+| tt 1.20 V 25 C | 0.6238 | cell_leakage_power (pW) | - | 106.8 | 106.8 | 1.00 | -0.0 | - | - |
+| ss 1.08 V 125 C | 0.5696 | A->Y cell_rise (ns) | A 2.5074 ns, Y 1 fF | 0.6546 | 1.0894 | 1.66 | +0.4348 | 13.28 | yes |
+| ss 1.08 V 125 C | 0.5696 | A->Y cell_fall (ns) | A 2.5074 ns, Y 1 fF | 0.3384 | 0.3141 | 0.93 | -0.0243 | 1.43 | yes |
+| ss 1.08 V 125 C | 0.5696 | A->Y rise_transition (ns) | A 2.5074 ns, Y 1 fF | 0.1198 | 0.2037 | 1.70 | +0.0839 | 14.00 | yes |
+| ss 1.08 V 125 C | 0.5696 | A->Y fall_transition (ns) | A 2.5074 ns, Y 1 fF | 0.0930 | 0.0963 | 1.04 | +0.0033 | 0.70 | no |
+| ss 1.08 V 125 C | 0.5696 | A rise_capacitance (fF) | - | 4.197 | 4.220 | 1.01 | +0.023 | - | - |
+| ss 1.08 V 125 C | 0.5696 | A fall_capacitance (fF) | - | 4.194 | 4.189 | 1.00 | -0.004 | - | - |
+| ss 1.08 V 125 C | 0.5696 | BIAS capacitance (fF) | - | 1.619 | 1.545 | 0.95 | -0.074 | - | - |
+| ss 1.08 V 125 C | 0.5696 | Y own capacitance (fF) | - | 2.193 | 2.193 | 1.00 | +0.000 | - | - |
+| ss 1.08 V 125 C | 0.5696 | cell_leakage_power (pW) | - | 616.3 | 616.3 | 1.00 | +0.0 | - | - |
+
+<!-- heldbias report: end -->
 
 ## Small-swing use
 

@@ -212,10 +212,17 @@ Area, clock load, input load and leakage of the tap against the kit tap, read fr
 written on 2026-12-17 (16:53 to 16:57 UTC) by `irtick char irt_tdctap_1 --out DIR`
 (both corners, then copied into `lib/`) on the klayout-pex 2.5D extraction, one
 ngspice session per corner.  BIAS is 0.70 V only (`LIBERTY_BIASES` in
-`src/irtick/char/liberty_run.py`): the stage is irt_dly_1's, whose Liberty at
-the second bias point already shows how BIAS moves that delay, and the tap's
-own figures are those of the bias the replica-bias generator holds.  The
-rules are in the docstring of `src/irtick/char/seqchar.py`; in short:
+`src/irtick/char/liberty_run.py`), held by an ideal source; the stage is
+irt_dly_1's, whose Liberty at the second bias point shows how BIAS moves that
+delay.  0.70 V is not the BIAS that irt_rbias holds at either corner
+(docs/irt_rbias.md, "Closed loop": 0.6238 V at tt 1.20 V 25 C, 0.5696 V at
+ss 1.08 V 125 C), and there A to Y (most of all its rising edge) and the
+setup and hold on A for a rising A lie outside the specification's arc limit
+of these entries: the next section, "At the BIAS
+irt_rbias holds", gives every figure there at one point of its table.  A
+block whose BIAS comes from irt_rbias, as `irtick block`'s does, is timed with
+these files at a BIAS it does not have.  On 2026-12-18 the comment line of each committed file was replaced by the one `irtick char` writes since (`liberty_run.info_for`: it names the BIAS source and where the BIAS irt_rbias holds is given; `tests/test_liberty_bias.py` compares them); no figure was made again.  The rules are in the docstring of
+`src/irtick/char/seqchar.py`; in short:
 
 - **ff group**: `ff (IQ, IQN) { clocked_on : "CLK"; next_state : "A"; }`, Q's
   function `IQ`.  The flop samples D, the output of the stage A->N1 and the
@@ -317,6 +324,71 @@ fails.  The planted patch `tests/cases/char/setup_as_hold.patch` (a copy of
 the writer that writes the hold tables into the setup group) fails the setup
 entries of this check, while the unpatched copy passes.
 <!-- liberty:end -->
+
+## At the BIAS irt_rbias holds
+
+The committed Liberty above is made at BIAS 0.70 V from an ideal source.  The
+table below gives the tap's figures with BIAS held at the closed-loop BIAS of
+irt_rbias at each Liberty corner, beside the committed entries, at the
+points where the tests re-simulate the committed files.  The starved stage's
+rising edge slows, and the setup and hold on A for a rising A move with it
+(the flop samples D, behind the stage); CLK to Q and the least clock pulses
+stay within the limit.  `tests/test_proof_heldbias.py`
+re-simulates every row at the held BIAS with decks of its own and re-runs the
+product's benches at tt.  The rest of each table was not run at the held BIAS.
+
+<!-- heldbias report: begin (written by `python -m irtick.proofs.heldbias`) -->
+
+Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall for all 4 cells, up to 8 ngspice sessions side by side).  irt_tdctap_1: the klayout-pex 2.5D netlist of the cell drawn from the source, BIAS held by an ideal source at the closed-loop BIAS of irt_rbias at the corner's DC point (docs/irt_rbias.md, "Closed loop"), the product's characterisation benches at one point of each table (the rules of the section "Liberty" above), the pin capacitances and the mean leakage as the Liberty writes them.  Beside each, the committed Liberty's entry at BIAS 0.70 V at the same point.  Arc limit: 5 % of the entry or 2 ps, whichever is larger (libcheck.arc_ok, the specification's limit for an arc); outside it, the entry does not describe the cell at the held BIAS.  Nothing else of the tables was run at the held BIAS.
+
+| corner | BIAS held (V) | figure | point | Liberty, BIAS 0.70 V | at BIAS held | held / Liberty | held - Liberty | change / arc limit | outside the arc limit |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | 0.6238 | A->Y cell_rise (ns) | A 2.5074 ns, Y 1 fF | 0.6770 | 0.9398 | 1.39 | +0.2629 | 7.77 | yes |
+| tt 1.20 V 25 C | 0.6238 | A->Y cell_fall (ns) | A 2.5074 ns, Y 1 fF | 0.2694 | 0.2485 | 0.92 | -0.0209 | 1.56 | yes |
+| tt 1.20 V 25 C | 0.6238 | A->Y rise_transition (ns) | A 2.5074 ns, Y 1 fF | 0.1252 | 0.1823 | 1.46 | +0.0572 | 9.14 | yes |
+| tt 1.20 V 25 C | 0.6238 | A->Y fall_transition (ns) | A 2.5074 ns, Y 1 fF | 0.0876 | 0.0903 | 1.03 | +0.0027 | 0.62 | no |
+| tt 1.20 V 25 C | 0.6238 | CLK->Q cell_rise (ns) | CLK 0.0966 ns, Q 1 fF | 0.1043 | 0.1043 | 1.00 | +0.0000 | 0.00 | no |
+| tt 1.20 V 25 C | 0.6238 | CLK->Q cell_fall (ns) | CLK 0.0966 ns, Q 1 fF | 0.1376 | 0.1376 | 1.00 | -0.0000 | 0.00 | no |
+| tt 1.20 V 25 C | 0.6238 | CLK->Q rise_transition (ns) | CLK 0.0966 ns, Q 1 fF | 0.0229 | 0.0228 | 1.00 | -0.0001 | 0.04 | no |
+| tt 1.20 V 25 C | 0.6238 | CLK->Q fall_transition (ns) | CLK 0.0966 ns, Q 1 fF | 0.0162 | 0.0163 | 1.00 | +0.0000 | 0.01 | no |
+| tt 1.20 V 25 C | 0.6238 | setup_rising on A, A rising (ns) | A 0.6408 ns, CLK 0.0186 ns | 0.4854 | 0.7439 | 1.53 | +0.2585 | 10.65 | yes |
+| tt 1.20 V 25 C | 0.6238 | setup_rising on A, A falling (ns) | A 0.6408 ns, CLK 0.0186 ns | 0.2797 | 0.2788 | 1.00 | -0.0009 | 0.07 | no |
+| tt 1.20 V 25 C | 0.6238 | hold_rising on A, A rising (ns) | A 0.6408 ns, CLK 0.0186 ns | -0.4164 | -0.6588 | 1.58 | -0.2423 | 11.64 | yes |
+| tt 1.20 V 25 C | 0.6238 | hold_rising on A, A falling (ns) | A 0.6408 ns, CLK 0.0186 ns | -0.2611 | -0.2602 | 1.00 | +0.0009 | 0.07 | no |
+| tt 1.20 V 25 C | 0.6238 | min_pulse_width of CLK, high (ns) | CLK 0.174 ns | 0.1497 | 0.1497 | 1.00 | +0.0000 | 0.00 | no |
+| tt 1.20 V 25 C | 0.6238 | min_pulse_width of CLK, low (ns) | CLK 0.174 ns | 0.0966 | 0.0963 | 1.00 | -0.0003 | 0.06 | no |
+| tt 1.20 V 25 C | 0.6238 | min_pulse_width of CLK, high (ns) | CLK 0.3294 ns | 0.2009 | 0.2009 | 1.00 | -0.0000 | 0.00 | no |
+| tt 1.20 V 25 C | 0.6238 | A rise_capacitance (fF) | - | 4.384 | 4.378 | 1.00 | -0.006 | - | - |
+| tt 1.20 V 25 C | 0.6238 | A fall_capacitance (fF) | - | 4.431 | 4.430 | 1.00 | -0.001 | - | - |
+| tt 1.20 V 25 C | 0.6238 | CLK rise_capacitance (fF) | - | 6.531 | 6.534 | 1.00 | +0.004 | - | - |
+| tt 1.20 V 25 C | 0.6238 | CLK fall_capacitance (fF) | - | 5.939 | 5.988 | 1.01 | +0.049 | - | - |
+| tt 1.20 V 25 C | 0.6238 | BIAS capacitance (fF) | - | 2.241 | 2.208 | 0.99 | -0.034 | - | - |
+| tt 1.20 V 25 C | 0.6238 | Y own capacitance (fF) | - | 2.200 | 2.200 | 1.00 | -0.000 | - | - |
+| tt 1.20 V 25 C | 0.6238 | cell_leakage_power (pW) | - | 6090.9 | 6141.7 | 1.01 | +50.8 | - | - |
+| ss 1.08 V 125 C | 0.5696 | A->Y cell_rise (ns) | A 2.5074 ns, Y 1 fF | 0.8123 | 1.4287 | 1.76 | +0.6163 | 15.17 | yes |
+| ss 1.08 V 125 C | 0.5696 | A->Y cell_fall (ns) | A 2.5074 ns, Y 1 fF | 0.4578 | 0.4408 | 0.96 | -0.0170 | 0.74 | no |
+| ss 1.08 V 125 C | 0.5696 | A->Y rise_transition (ns) | A 2.5074 ns, Y 1 fF | 0.1564 | 0.3083 | 1.97 | +0.1519 | 19.42 | yes |
+| ss 1.08 V 125 C | 0.5696 | A->Y fall_transition (ns) | A 2.5074 ns, Y 1 fF | 0.1114 | 0.1141 | 1.02 | +0.0027 | 0.49 | no |
+| ss 1.08 V 125 C | 0.5696 | CLK->Q cell_rise (ns) | CLK 0.0966 ns, Q 1 fF | 0.1511 | 0.1511 | 1.00 | +0.0000 | 0.00 | no |
+| ss 1.08 V 125 C | 0.5696 | CLK->Q cell_fall (ns) | CLK 0.0966 ns, Q 1 fF | 0.2025 | 0.2025 | 1.00 | -0.0000 | 0.00 | no |
+| ss 1.08 V 125 C | 0.5696 | CLK->Q rise_transition (ns) | CLK 0.0966 ns, Q 1 fF | 0.0362 | 0.0362 | 1.00 | +0.0000 | 0.00 | no |
+| ss 1.08 V 125 C | 0.5696 | CLK->Q fall_transition (ns) | CLK 0.0966 ns, Q 1 fF | 0.0262 | 0.0263 | 1.00 | +0.0000 | 0.01 | no |
+| ss 1.08 V 125 C | 0.5696 | setup_rising on A, A rising (ns) | A 0.6408 ns, CLK 0.0186 ns | 0.5986 | 1.2539 | 2.09 | +0.6552 | 21.89 | yes |
+| ss 1.08 V 125 C | 0.5696 | setup_rising on A, A falling (ns) | A 0.6408 ns, CLK 0.0186 ns | 0.4024 | 0.4030 | 1.00 | +0.0006 | 0.03 | no |
+| ss 1.08 V 125 C | 0.5696 | hold_rising on A, A rising (ns) | A 0.6408 ns, CLK 0.0186 ns | -0.4991 | -1.1074 | 2.22 | -0.6082 | 24.37 | yes |
+| ss 1.08 V 125 C | 0.5696 | hold_rising on A, A falling (ns) | A 0.6408 ns, CLK 0.0186 ns | -0.3759 | -0.3765 | 1.00 | -0.0006 | 0.03 | no |
+| ss 1.08 V 125 C | 0.5696 | min_pulse_width of CLK, high (ns) | CLK 0.174 ns | 0.2053 | 0.2053 | 1.00 | +0.0000 | 0.00 | no |
+| ss 1.08 V 125 C | 0.5696 | min_pulse_width of CLK, low (ns) | CLK 0.174 ns | 0.1434 | 0.1425 | 0.99 | -0.0009 | 0.13 | no |
+| ss 1.08 V 125 C | 0.5696 | min_pulse_width of CLK, high (ns) | CLK 0.3294 ns | 0.2781 | 0.2781 | 1.00 | +0.0000 | 0.00 | no |
+| ss 1.08 V 125 C | 0.5696 | A rise_capacitance (fF) | - | 4.315 | 4.259 | 0.99 | -0.056 | - | - |
+| ss 1.08 V 125 C | 0.5696 | A fall_capacitance (fF) | - | 4.232 | 4.242 | 1.00 | +0.010 | - | - |
+| ss 1.08 V 125 C | 0.5696 | CLK rise_capacitance (fF) | - | 6.226 | 6.242 | 1.00 | +0.016 | - | - |
+| ss 1.08 V 125 C | 0.5696 | CLK fall_capacitance (fF) | - | 5.660 | 5.765 | 1.02 | +0.106 | - | - |
+| ss 1.08 V 125 C | 0.5696 | BIAS capacitance (fF) | - | 2.179 | 2.105 | 0.97 | -0.074 | - | - |
+| ss 1.08 V 125 C | 0.5696 | Y own capacitance (fF) | - | 2.266 | 2.266 | 1.00 | +0.000 | - | - |
+| ss 1.08 V 125 C | 0.5696 | cell_leakage_power (pW) | - | 9558.3 | 10105.2 | 1.06 | +546.9 | - | - |
+
+<!-- heldbias report: end -->
 
 ## Verilog model
 
