@@ -70,7 +70,7 @@ from .seqbench import Run
 CONSTRAINT_SLEWS_NS = (0.0186, 0.6408, 2.5074)
 # CLK slews: the first four of nldm.SLEWS_NS for CLK->Q, and three of them for
 # setup, hold and pulse width; CLK's max_transition is the greatest.  A trial of
-# the whole grid on the hand-written schematic (docs/irt_tdctap_1.md, section
+# the whole grid on the schematic written as source (docs/irt_tdctap_1.md, section
 # "Liberty") found the flop unfit for slower clocks: at a CLK slew of 2.5074 ns Q
 # changed on a slow falling clock edge, and at 0.6408 ns a low pulse whose 50% width
 # was the bisection's lower bound (0.02 ns) still stored the new value.

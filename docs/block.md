@@ -68,8 +68,8 @@ placement blockage or region is set.
 
 ### Forced cases
 
-Beside the free placement, twelve groups of instances are placed by hand,
-edge to edge, and LOCKED (DEF FIXED), in the same flow run.  They cover, each
+Beside the free placement, twelve groups of instances are placed at fixed
+positions (forced, by `src/irtick/block/placement.py`), edge to edge, and LOCKED (DEF FIXED), in the same flow run.  They cover, each
 at least once: irtick|irtick edges on a Metal2 routing track and off the
 tracks for every order of two of irt_dly_1, irt_dly_2, irt_sati_1 and
 irt_tdctap_1; kit|irtick edges (a flop or buffer on the left) and irtick|kit

@@ -238,7 +238,7 @@ tt unless said otherwise.
 - Input load is its weak point: A presents 4.4 fF, about three times the
   kit's delay gates (1.5 fF) and twice sg13g2_buf_1 (2.3 fF).  Its first stage
   uses the same widths as its output stage (NMOS 0.64 um, PMOS 1.2 um in the
-  hand schematic) where the kit's delay gates start with 0.42 um devices
+  schematic written as source) where the kit's delay gates start with 0.42 um devices
   (kit SPICE netlist).  A smaller first stage is the obvious revision; it has
   not been tried here.
 - Output transition is kit-like (0.097 / 0.094 ns rise / fall at tt against
@@ -250,9 +250,10 @@ tt unless said otherwise.
   11.8 to 14.2 fJ).  At 0.55 V the simulated energy rises to 18.8 fJ; the
   cause was not analysed here.
 - From tt to ss at a fixed bias its slower edge grows by 1.33 times, less
-  than the kit's delay gates (1.49 to 1.54 times).  In use the bias loop, not built
-  yet, is meant to set the bias per corner, so this is not a claim about the
-  delay the loop will hold.
+  than the kit's delay gates (1.49 to 1.54 times).  In a block irt_rbias
+  sets BIAS, at another value at each corner (docs/irt_rbias.md, "Closed
+  loop"), so this is no claim about the delay there (the figures at that BIAS,
+  at another point: docs/irt_dly_1.md, "At the BIAS irt_rbias holds").
 
 ### irt_dly_2 (drive 2)
 
@@ -271,7 +272,8 @@ tt unless said otherwise.
 - The A capacitance is irt_dly_1's (4.4 fF, the same first stage); BIAS adds
   3.4 fF per cell to the track at tt (from its Liberty).
 - From tt to ss at a fixed bias its slower edge grows by 1.33 times, against
-  1.45 times for sg13g2_buf_2; the same caveat about the bias loop holds.
+  1.45 times for sg13g2_buf_2; the same caveat about the BIAS irt_rbias holds
+  applies.
 - Its energy per transition rises to 22.6 fJ at 0.55 V (20.8 fJ at 0.70 V),
   as irt_dly_1's does; the cause was not analysed here.
 
@@ -281,7 +283,8 @@ tt unless said otherwise.
   power analysis run on their Liberty counts no internal energy for them; the
   energy in this table is the only figure.
 - Energy delivered by the BIAS source is not counted, nor the static current
-  of the bias generator (irt_rbias is not built).
+  of the bias generator (irt_rbias's static power is in its own Liberty and
+  docs/irt_rbias.md).
 - One slew/load point per drive only: no other point, no dependence on input
   slew or load, no other kit cells (drive 4 and above, inverter chains, a
   delay gate followed by sg13g2_buf_2), no ff corner, no -40 C.

@@ -1,7 +1,7 @@
 # irt_dly_2: bias-controlled delay stage, drive 2
 
-A to Y, non-inverting.  Ports `A BIAS Y VDD VSS` (hand schematic
-`src/irtick/cells/schematics/irt_dly_2.cdl`).  The circuit of irt_dly_1
+A to Y, non-inverting.  Ports `A BIAS Y VDD VSS` (schematic written
+as source, `src/irtick/cells/schematics/irt_dly_2.cdl`).  The circuit of irt_dly_1
 (docs/irt_dly_1.md) with a stronger output stage: stages 1 and 2 are inverters
 whose pull-down runs through an NMOS gated by BIAS, stage 3 is a plain
 inverter, and stage 4, the output inverter, has two gate fingers (NMOS 2 x
