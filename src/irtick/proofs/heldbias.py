@@ -41,7 +41,7 @@ from . import dcreport, section
 BEGIN = "<!-- heldbias report: begin (written by `python -m irtick.proofs.heldbias`) -->"
 END = "<!-- heldbias report: end -->"
 COMMAND = ".venv/bin/python -m irtick.proofs.heldbias"
-LIBERTY_CORNERS = ("tt", "ss")          # the corners of the committed Liberty
+LIBERTY_CORNERS = tuple(CORNERS)         # the corners of the committed Liberty: all `irtick char` knows
 
 
 class HeldBiasFailed(MissingInput):
