@@ -9,7 +9,7 @@ a capture and its own runner (indep_ngspice).  It reads from the product only
 the stated rules (seqchar.PUSHOUT, PUSHOUT_MIN_NS, VALID, CHECK_NS,
 DATA_SLEW_NS, CONSTRAINT_LOAD_PF, the slew thresholds), the cell's Liberty grid
 (nldm.grid and seqchar's index tuples: where the points lie), the extracted
-netlist, and the arc limit (libcheck.ARC_REL, ARC_ABS_NS).  The caller gives
+netlist, and the arc limit (libcheck.arc_limit).  The caller gives
 the BIAS (for a committed file, the one its comment states) and the Liberty
 entries of the figures the product finds by bisection.
 
@@ -102,9 +102,8 @@ BELOW_NS = 1e-5
 SIDES = ("upper", "lower")
 
 
-def arc_limit(entry: float) -> float:
-    """The distance from a table entry that libcheck.arc_ok allows (ns)."""
-    return max(libcheck.ARC_REL * abs(entry), libcheck.ARC_ABS_NS)
+# The distance from a table entry that libcheck.arc_ok allows (ns).
+arc_limit = libcheck.arc_limit
 
 
 def check_of(figure: str) -> str:

@@ -6,7 +6,7 @@ cell's page, section "At the BIAS irt_rbias holds", written by
   figure where the tests' independent runs of the committed Liberty read it
   (tests/test_char_shared.py's point; tests/seq_indep.py's points).
 - Its BIAS column is the closed-loop BIAS of docs/irt_rbias.md at the
-  corner's DC point (read here with a parser of the tests), its Liberty column
+  corner's DC point (read with the tests' parser, test_proof_sampling), its Liberty column
   the committed file's entry (read here by position in the file's indices).
 - Its held column agrees with the tests' own decks at the held BIAS
   (test_char_shared.run_indep for the logic cells; seq_indep.simulate for the
@@ -34,6 +34,7 @@ import pytest
 
 import seq_indep
 from conftest import ROOT
+from test_proof_sampling import _closed_loop_bias
 from test_char_shared import (POINT_LOAD_PF, POINT_SLEW_NS, committed_lib, extracted_netlist, run_indep,
                               shared)
 
@@ -65,14 +66,6 @@ def reported(cell: str, corner: str) -> dict[str, heldbias.ReportedRow]:
     return {r.key: r for r in heldbias.read_report(cell) if r.corner == corner}
 
 
-def _closed_loop(doc: Path = RBIAS_DOC) -> dict[str, float]:
-    """The closed-loop table of docs/irt_rbias.md, read here: {point: BIAS}."""
-    part = doc.read_text().split("### Closed loop", 1)[1].split("###", 1)[0]
-    rows = dict(re.findall(r"^\| (\w+ \d\.\d\d V -?\d+ C) \| (\d\.\d{4}) \|", part, re.M))
-    assert sorted(rows) == sorted(p.label for p in DC_POINTS)
-    return {k: float(v) for k, v in rows.items()}
-
-
 def _sequential(cell: str) -> bool:
     return cells.get(cell).family == "tdctap"
 
@@ -98,7 +91,7 @@ def test_points_are_those_of_the_tests_independent_runs(cell):
 @pytest.mark.parametrize("cell,corner", EACH)
 def test_bias_column_is_the_closed_loop_bias(cell, corner):
     c = CORNERS[corner]
-    want = _closed_loop()[f"{c.name} {c.vdd:.2f} V {c.temp:g} C"]
+    want = _closed_loop_bias()[f"{c.name} {c.vdd:.2f} V {c.temp:g} C"]
     assert {r.bias for r in reported(cell, corner).values()} == {want}
 
 
@@ -332,7 +325,7 @@ def test_the_closed_loop_reader_fails_on_a_garbled_or_missing_row(tmp_path):
     p.write_text(text.replace(row, row.replace("| 0.", "| O.", 1), 1))
     with pytest.raises(dcreport.DcTestFailed):
         dcreport.closed_loop_bias(p)
-    assert dcreport.closed_loop_bias() == _closed_loop()
+    assert dcreport.closed_loop_bias() == _closed_loop_bias()
 
 
 def test_a_corner_without_a_dc_point_fails():

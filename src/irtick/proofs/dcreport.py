@@ -243,17 +243,16 @@ def closed_loop_bias(doc: Path = DOC) -> dict[str, float]:
     """{point label: BIAS (V)} of the committed closed-loop table, at every DC
     point; a missing section or table, a point without a BIAS (not decided), or
     a missing, repeated or garbled row raises DcTestFailed."""
-    lines = section.table_rows(doc, BEGIN, END, "| point ", DcTestFailed)
-    page = doc.read_text().split(BEGIN)[1]
-    if "### Closed loop" not in page:
+    text = section.body(doc, BEGIN, END, DcTestFailed)
+    if "### Closed loop" not in text:
         raise DcTestFailed(f"{doc}: no closed-loop table")
-    table = page.split("### Closed loop", 1)[1].split("###", 1)[0]
+    table = text.split("### Closed loop", 1)[1].split("###", 1)[0]
     rows: dict[str, float] = {}
     for line in table.splitlines():
         if not line.startswith("| ") or line.startswith("| point "):
             continue
         m = _CLOSED_ROW.match(line)
-        if m is None or m.group(1) in rows or line not in lines:
+        if m is None or m.group(1) in rows:
             raise DcTestFailed(f"{doc}: unparsed or repeated closed-loop row {line!r}")
         rows[m.group(1)] = float(m.group(2))
     want = [p.label for p in DC_POINTS]

@@ -43,13 +43,18 @@ def replace(doc: Path, begin: str, end: str, text: str, error: type[Exception] =
     doc.write_text(head + text + tail)
 
 
-def table_rows(doc: Path, begin: str, end: str, header: str, error: type[Exception] = ValueError) -> list[str]:
-    """The lines of the section's table that start with "| ", but its header row
-    (the one that starts with `header`); a missing page or markers that do not
-    each appear once, begin before end, raise `error`."""
+def body(doc: Path, begin: str, end: str, error: type[Exception] = ValueError) -> str:
+    """The text between the section's markers; a missing page or markers that
+    do not each appear once, begin before end, raise `error`."""
     if not doc.is_file():
         raise error(f"{doc} missing")
     page = doc.read_text()
     _check(page, doc, begin, end, error)
-    body = page.split(begin)[1].split(end)[0]
-    return [x for x in body.splitlines() if x.startswith("| ") and not x.startswith(header)]
+    return page.split(begin)[1].split(end)[0]
+
+
+def table_rows(doc: Path, begin: str, end: str, header: str, error: type[Exception] = ValueError) -> list[str]:
+    """The lines of the section's table that start with "| ", but its header row
+    (the one that starts with `header`); as body() for a missing page or markers."""
+    return [x for x in body(doc, begin, end, error).splitlines()
+            if x.startswith("| ") and not x.startswith(header)]
