@@ -42,7 +42,7 @@ release is cut while it holds a row.
 | energy of the bias | docs/compare.md's energy figures leave out the BIAS source and the bias generator (irt_rbias's static power is in its own Liberty and docs/irt_rbias.md, not in docs/compare.md) |
 | kit cells in the comparison | simulated on the kit's SPICE netlist, not extracted; compared at one slew/load point per drive, at tt and ss only (no ff corner, no -40 C); irt_dly_2 is compared with sg13g2_buf_2 only (the kit has no drive-2 delay gate; a delay gate followed by sg13g2_buf_2 is not compared) |
 | irt_sati_1 at a small input swing | its Liberty and Verilog delays describe a full-swing input (0 to VDD) at the kit's thresholds and BIAS 0.70 V; the threshold that irt_rbias sets is measured by the DC test (docs/irt_rbias.md), but the delay for a small swing about it is not characterised (docs/irt_sati_1.md, "Small-swing use") |
-| Liberty at the BIAS that irt_rbias delivers | the delay, sampler and TDC-tap Liberty is written at BIAS 0.70 V (the delay cells also at 0.55 V) from an ideal source, and says so in its header; irt_rbias holds 0.6238 V at tt 1.20 V 25 C and 0.5696 V at ss 1.08 V 125 C (docs/irt_rbias.md), so a block biased by irt_rbias is timed at a bias it does not have.  At that BIAS, at one point of each table, every cell's A to Y delay and the tap's setup and hold on a rising A lie outside the arc limit of the written entries (irt_dly_1's A to Y rising 1.32 times at tt and 1.60 times at ss, the tap's setup on a rising A 1.53 times at tt and 2.09 times at ss; each cell's page, "At the BIAS irt_rbias holds", `python -m irtick.proofs.heldbias` on 2026-12-18, checked against decks of the tests' own in CI).  Liberty at the held BIAS is not written: one more file per cell and corner, each with its regeneration and independent checks in CI; the rest of each table was not run at the held BIAS |
+| Liberty at the BIAS that irt_rbias delivers | the delay, sampler and TDC-tap Liberty is written at BIAS 0.70 V (the delay cells also at 0.55 V) from an ideal source, and says so in its header; irt_rbias holds 0.6238 V at tt 1.20 V 25 C and 0.5696 V at ss 1.08 V 125 C (docs/irt_rbias.md), so a block biased by irt_rbias is timed at a bias it does not have.  At that BIAS, at one point of each table, every cell's A to Y delay and the tap's setup and hold on a rising A lie outside the arc limit of the written entries (irt_dly_1's A to Y rising 1.32 times at tt and 1.60 times at ss, the tap's setup on a rising A 1.53 times at tt and 2.09 times at ss; each cell's page, "At the BIAS irt_rbias holds", `python -m irtick.proofs.heldbias` on 2026-12-18, checked against decks of the tests' own in CI).  Liberty at the held BIAS is not written: one more file per cell and corner, each with its regeneration and independent checks in CI; the rest of each table was not run at the held BIAS.  The report's verdict "outside the arc limit" is checked against the tests' decks only where the change lies at least a quarter of the limit away from it (`tests/test_proof_heldbias.py`, SPREAD): nearer, the product's and the tests' decks can fall on either side (irt_dly_2's rise transition at tt: 0.85 of the limit in one, 1.04 in the other) |
 | Verilog model at the second bias | the Verilog specify delays of irt_dly_1 and irt_dly_2 come from the nominal-bias tt Liberty only |
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
 | block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2, irt_sati_1, irt_tdctap_1 (a line of 16 taps) and irt_rbias (two, in parallel on BIAS), the cells built so far; not every edge kind of irt_rbias is forced (the listed miss above) |
