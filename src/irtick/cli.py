@@ -10,11 +10,36 @@ from . import cells, corners, paths
 EXIT_USAGE = 2
 
 
+class UsageError(ValueError):
+    """Input the command refuses before it runs or writes anything."""
+
+
 def _names(given: list[str]) -> list[str]:
-    names = given or sorted(cells.CELLS)
+    """The cells named (all when none), each once, in the order first given."""
+    names = list(dict.fromkeys(given)) or sorted(cells.CELLS)
     for n in names:
         cells.get(n)          # raises UnknownCell before anything is written
     return names
+
+
+def _joined_bias(argv: list[str]) -> list[str]:
+    """`--bias V` as `--bias=V`: the word after --bias is its value even where it
+    starts with '-' (argparse would take `-inf` for an option)."""
+    out, it = [], iter(argv)
+    for word in it:
+        if word == "--bias":
+            value = next(it, None)
+            out.append(word if value is None else f"--bias={value}")
+        else:
+            out.append(word)
+    return out
+
+
+def _folder(path: Path) -> Path:
+    """An --out folder: refused when a file (not a folder) is there already."""
+    if path.exists() and not path.is_dir():
+        raise UsageError(f"--out {path} is a file, not a folder")
+    return path
 
 
 def build(names: list[str], out: Path) -> list[Path]:
@@ -47,9 +72,10 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("cells", nargs="+")
     c.add_argument("--corner", default="tt,ss")
     c.add_argument("--out", type=Path, default=paths.BUILD / "char")
-    c.add_argument("--bias", type=float, default=corners.NOMINAL_BIAS,
-                   help="voltage on BIAS; at a bias other than the nominal one the files "
-                        "are named <cell>_<corner>_bias<V>.lib")
+    c.add_argument("--bias", default=str(corners.NOMINAL_BIAS),
+                   help=f"voltage on BIAS, {corners.accepted_bias_text()}; at a bias "
+                        "other than the nominal one the files are named "
+                        "<cell>_<corner>_bias<V>.lib")
     t = sub.add_parser("dctest", help="the DC test, mismatch and start-up of irt_rbias; "
                                       "writes its report into docs/irt_rbias.md and every "
                                       "mismatch run into docs/irt_rbias_mismatch.tsv")
@@ -69,17 +95,19 @@ def main(argv: list[str] | None = None) -> int:
                         "is not written): exit 1 when a row does not hold")
     k = sub.add_parser("block", help="place and route the test block with OpenROAD")
     k.add_argument("--out", type=Path, default=paths.BUILD / "block")
-    args = ap.parse_args(argv)
+    args = ap.parse_args(_joined_bias(sys.argv[1:] if argv is None else argv))
     try:
+        _folder(args.out)
         if args.cmd == "build":
             for p in build(_names(args.cells), args.out):
                 print(p)
         elif args.cmd == "char":
             names = _names(args.cells)
             corner_list = corners.parse(args.corner)
+            bias = corners.parse_bias(args.bias)
             from .char import liberty_run
             try:
-                for p in liberty_run.characterise(names, corner_list, args.out, bias=args.bias):
+                for p in liberty_run.characterise(names, corner_list, args.out, bias=bias):
                     print(p)
             except liberty_run.BiasNotApplied as e:
                 print(f"irtick: {e}", file=sys.stderr)
@@ -140,7 +168,7 @@ def main(argv: list[str] | None = None) -> int:
             except (flow.GateFailed, flow.FlowFailed, MissingInput) as e:
                 print(f"irtick block: {e}", file=sys.stderr)
                 return 1
-    except (cells.UnknownCell, corners.UnknownCorner) as e:
+    except (cells.UnknownCell, corners.UnknownCorner, corners.BiasOutOfRange, UsageError) as e:
         print(f"irtick: {e.args[0]}", file=sys.stderr)
         return EXIT_USAGE
     return 0

@@ -84,10 +84,20 @@ def tdctap(drive: int = 1):
     return component(f"irt_tdctap_{drive}")
 
 
-def component(name: str):
-    d = get(name)
-    import gdsfactory as gf  # heavy import: only where a Component is asked for
+# Components drawn in this process, by name: gdsfactory's layout holds one cell
+# of a name, so a cell asked for again is the one drawn first.
+_drawn: dict[str, object] = {}
 
-    c = gf.Component(name)
-    d.draw(Canvas(c.kdb_cell), d.drive)
-    return c
+
+def component(name: str):
+    """The cell as a gdsfactory Component, drawn on its first call and locked;
+    every later call returns that same Component (copy it to change it)."""
+    d = get(name)
+    if name not in _drawn:
+        import gdsfactory as gf  # heavy import: only where a Component is asked for
+
+        c = gf.Component(name)
+        d.draw(Canvas(c.kdb_cell), d.drive)
+        c.lock()
+        _drawn[name] = c
+    return _drawn[name]

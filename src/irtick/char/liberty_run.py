@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import cells
-from ..corners import NOMINAL_BIAS, Corner
+from ..corners import BIAS_EPS_V, NOMINAL_BIAS, Corner, check_bias
 from ..layers import LAYERS
 from ..parallel import map_ordered
 from ..signoff import pex
@@ -100,11 +100,17 @@ def liberty_biases(cell: str) -> tuple[float, ...]:
     return LIBERTY_BIASES[family]
 
 
+def bias_tag(bias: float) -> str:
+    """The bias as the file name carries it: 0p55, or 0p624 where the mV digit is not 0."""
+    text = f"{bias:.2f}" if abs(bias - round(bias, 2)) <= BIAS_EPS_V else f"{bias:.3f}"
+    return text.replace(".", "p")
+
+
 def library_name(cell: str, corner: Corner, bias: float) -> str:
     """<cell>_<corner suffix>, with _bias<V> appended when bias is not the nominal one."""
     name = f"{cell}_{corner.lib_suffix}"
-    if abs(bias - NOMINAL_BIAS) > 1e-9:
-        name += "_bias" + f"{bias:.2f}".replace(".", "p") + "V"
+    if abs(bias - NOMINAL_BIAS) > BIAS_EPS_V:
+        name += f"_bias{bias_tag(bias)}V"
     return name
 
 
@@ -202,8 +208,9 @@ def characterise(names: list[str], corner_list: list[Corner], out_dir: Path,
     (at another bias than the nominal one, see library_name).  Nothing is
     written for a cell unless all its corners ran."""
     out_dir = Path(out_dir)
+    bias = check_bias(bias)
     fixed = [n for n in names if cells.get(n).family in static.FAMILIES]
-    if fixed and abs(bias - NOMINAL_BIAS) > 1e-9:
+    if fixed and abs(bias - NOMINAL_BIAS) > BIAS_EPS_V:
         raise BiasNotApplied(f"{', '.join(fixed)} drive BIAS: no bias is applied to them")
     written = []
     for name in names:

@@ -113,7 +113,29 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
     cells.tdctap().write_gds("t1.gds")       # the TDC tap, drive 1
 
 Unknown cell or corner names stop with exit code 2, name the known ones and
-write nothing.
+write nothing.  A cell or corner named twice is taken once.  An `--out` that
+is a file, not a folder, stops with exit code 2.
+
+`irtick char --bias` takes 0.55 V to 1.08 V in steps of 1 mV
+(`CHAR_BIAS_RANGE` in `src/irtick/corners.py`).  Any other value (outside,
+between two steps, `nan`, `inf`, not a number) stops with exit code 2 before
+anything runs, with one line that names the range, and writes nothing.  The
+top end is the ss supply and the top of the range of control (docs/irt_dly_1.md,
+0.45 V to 1.08 V).  The bottom end is irt_tdctap_1's: the benches' windows are
+sized for the nominal bias, and at 0.54 V the tap's setup on a rising A (last
+A slew, first CLK slew) passes the upper bound of its bisection (2.0 ns), at
+0.50 V its CLK to Q run fails, and at 0.45 V the A to Y table of every
+bias-controlled cell fails.  The delay cells and irt_sati_1 run to the end at
+0.50 V, but the range is one for all cells.  So `irtick char` takes no BIAS
+from 0.45 to 0.549 V, inside the range of control (not mended: the benches'
+windows would have to grow with the stage delay).  Runs of 2026-12-18:
+`irtick char --corner tt,ss --bias 1.08` of irt_dly_1, irt_dly_2, irt_sati_1
+and irt_tdctap_1 and `--bias 0.55` of irt_sati_1 and
+irt_tdctap_1 ran to the end, and OpenSTA read each file (`libcheck.sta_read`;
+irt_dly_1 and irt_dly_2 at 0.55 V are the committed files); `--bias 0.50` of irt_tdctap_1 and `--bias 0.45` of each
+failed as above.  `tests/test_char_bias_range.py` runs the product's benches
+again at both ends where their windows are shortest, and 10 mV below the
+bottom end, where the tap's run must fail.
 
 ## Layout of the project
 

@@ -76,7 +76,13 @@ figures at the BIAS irt_rbias holds (`python -m irtick.proofs.heldbias`, each
 bias-controlled cell's page): the tests re-simulate every row at the held
 BIAS with decks of their own (the tap's setup, hold and pulse widths at their
 boundary, as for the committed Liberty) and re-run the product's benches for
-irt_dly_1 and irt_tdctap_1 at tt.
+irt_dly_1 and irt_tdctap_1 at tt.  The BIAS `irtick char` takes
+(`CHAR_BIAS_RANGE`, README "Use"): the full `irtick char` at each end ran
+from the command line (the README names the runs), not in CI; the tests run the product's
+benches at each end where their windows are shortest
+(`tests/test_char_bias_range.py`) and 10 mV below the bottom end,
+where the tap's run must fail.  The issue tracker's case c-cli-input runs in
+`tests/test_cli.py`.
 
 Independent simulations inside a proof (corners, rows, points, mismatch
 sessions) run side by side, one ngspice thread each, as many as the run has

@@ -29,7 +29,8 @@ slew/0.6); delays are 50%-50%; Y drives only the stated load capacitor.
   at ss.  The top end is the ss supply.  At the bottom end the tt delay is
   already 8.8 times (rise) and 9.7 times (fall) its value at the nominal bias.
   The points at 0.40 V and above 1.08 V were swept and are shown, but they are
-  outside the claim.
+  outside the claim.  `irtick char --bias` takes less: 0.55 V to 1.08 V, where
+  its benches run to the end for every bias-controlled cell (README, "Use").
 - Why 0.70 V: the starved pull-downs still set a large part of the delay (the
   tt rise delay is 1.7 times its value at 1.20 V), so the bias moves the delay
   both ways: at tt the rise delay goes from 0.3784 ns to 0.2229 ns at 1.20 V
