@@ -117,6 +117,14 @@ def test_an_out_that_is_a_file_exits_2_and_leaves_it(tmp_path: Path, args):
     assert f.read_text() == "a file\n"
 
 
+def test_a_tap_netlist_that_is_not_there_exits_2_before_anything(tmp_path: Path):
+    out = tmp_path / "out"
+    r = run("maxclock", "--corner", "tt", "--tap-netlist", str(tmp_path / "none.spice"), "--out", str(out))
+    assert r.returncode == 2, r.stderr
+    assert "none.spice is not a file" in r.stderr and "Traceback" not in r.stderr
+    assert not out.exists()
+
+
 def test_the_issue_case_c_cli_input_passes():
     """The case c-cli-input of the issue tracker (tests/fixtures/c-cli-input/,
     copied unchanged), run as it is written, from the project's root."""

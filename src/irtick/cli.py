@@ -132,6 +132,8 @@ def main(argv: list[str] | None = None) -> int:
             from .proofs import maxreport
             from .kit import MissingInput
             names = [c.name for c in corners.parse(args.corner)]
+            if args.tap_netlist is not None and not args.tap_netlist.is_file():
+                raise UsageError(f"--tap-netlist {args.tap_netlist} is not a file")
             if args.check:
                 try:
                     found = maxreport.check(args.out, names, args.tap_netlist)
