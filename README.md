@@ -114,7 +114,8 @@ OpenROAD-flow-scripts at `$FLOW_HOME`, Icarus Verilog.
 
 Unknown cell or corner names stop with exit code 2, name the known ones and
 write nothing.  A cell or corner named twice is taken once.  An `--out` that
-is a file, not a folder, stops with exit code 2.
+is a file, not a folder, and a `--tap-netlist` that is not a file, stop with
+exit code 2.
 
 `irtick char --bias` takes 0.55 V to 1.08 V in steps of 1 mV
 (`CHAR_BIAS_RANGE` in `src/irtick/corners.py`).  Any other value (outside,
