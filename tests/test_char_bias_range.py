@@ -39,9 +39,10 @@ from test_char_shared import extracted_netlist, shared
 from irtick import cells, corners
 from irtick.char import bench, liberty_run, nldm, seqchar
 from irtick.corners import CORNERS
+from irtick.proofs import heldbias
 
 LO, HI = corners.CHAR_BIAS_RANGE
-BIAS_CELLS = tuple(n for f in liberty_run.LIBERTY_BIASES for n in cells.of_family(f))
+BIAS_CELLS = tuple(heldbias.bias_cells())
 TAP_TOP_CORNERS = ("tt",)
 
 
@@ -120,7 +121,6 @@ def test_the_range_lies_inside_the_range_of_control_and_the_supplies():
 def test_the_bias_irt_rbias_holds_at_each_liberty_corner_is_taken():
     """irtick char can be run at the BIAS the loop holds at the point of each of
     its corners (docs/irt_rbias.md, Closed loop)."""
-    from irtick.proofs import heldbias
     for c in CORNERS.values():
         corners.check_bias(round(heldbias.held_bias(c), 3))
 
