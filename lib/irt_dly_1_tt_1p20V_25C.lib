@@ -1,5 +1,5 @@
 library (irt_dly_1_tt_1p20V_25C) {
-  comment : "irtick char: irt_dly_1 at BIAS 0.700 V, mos_tt, ngspice on the klayout-pex 2.5D netlist; linear input ramps (20-80% slew), A capacitance from the charge of a full swing, BIAS and Y capacitance small-signal at 1e+06 Hz, leakage from VDD; BIAS from an ideal source, not from irt_rbias (the BIAS irt_rbias holds at each corner: docs/irt_rbias.md, Closed loop; figures of irt_dly_1 at that BIAS: docs/irt_dly_1.md, At the BIAS irt_rbias holds)";
+  comment : "irtick char: irt_dly_1 at BIAS 0.700 V, mos_tt, ngspice on the klayout-pex 2.5D netlist; linear input ramps (20-80% slew), A capacitance from the charge of a full swing, BIAS and Y capacitance small-signal at 1e+06 Hz, the greatest over A low and A high (each in a note of the cell), leakage from VDD; BIAS from an ideal source, not from irt_rbias (the BIAS irt_rbias holds at each corner: docs/irt_rbias.md, Closed loop; figures of irt_dly_1 at that BIAS: docs/irt_dly_1.md, At the BIAS irt_rbias holds)";
   delay_model : table_lookup;
   define (irt_intrinsic_capacitance, pin, float);
   capacitive_load_unit (1,pf);
@@ -47,6 +47,8 @@ library (irt_dly_1_tt_1p20V_25C) {
       when : "A";
       related_pg_pin : VDD;
     }
+    /* BIAS capacitance: the greatest over the states, 3.315 fF (each state, fF: !A 3.315, A 3.315) */
+    /* Y own capacitance: the greatest over the states, 2.252 fF (each state, fF: !A 2.001, A 2.252) */
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -78,7 +80,7 @@ library (irt_dly_1_tt_1p20V_25C) {
       capacitance : 0;
       max_capacitance : 0.3;
       min_capacitance : 0.001;
-      irt_intrinsic_capacitance : 0.00212641;
+      irt_intrinsic_capacitance : 0.00225177;
       function : "A";
       timing () {
         related_pin : "A";

@@ -1,5 +1,5 @@
 library (irt_dly_2_ss_1p08V_125C) {
-  comment : "irtick char: irt_dly_2 at BIAS 0.700 V, mos_ss, ngspice on the klayout-pex 2.5D netlist; linear input ramps (20-80% slew), A capacitance from the charge of a full swing, BIAS and Y capacitance small-signal at 1e+06 Hz, leakage from VDD; BIAS from an ideal source, not from irt_rbias (the BIAS irt_rbias holds at each corner: docs/irt_rbias.md, Closed loop; figures of irt_dly_2 at that BIAS: docs/irt_dly_2.md, At the BIAS irt_rbias holds)";
+  comment : "irtick char: irt_dly_2 at BIAS 0.700 V, mos_ss, ngspice on the klayout-pex 2.5D netlist; linear input ramps (20-80% slew), A capacitance from the charge of a full swing, BIAS and Y capacitance small-signal at 1e+06 Hz, the greatest over A low and A high (each in a note of the cell), leakage from VDD; BIAS from an ideal source, not from irt_rbias (the BIAS irt_rbias holds at each corner: docs/irt_rbias.md, Closed loop; figures of irt_dly_2 at that BIAS: docs/irt_dly_2.md, At the BIAS irt_rbias holds)";
   delay_model : table_lookup;
   define (irt_intrinsic_capacitance, pin, float);
   capacitive_load_unit (1,pf);
@@ -47,6 +47,8 @@ library (irt_dly_2_ss_1p08V_125C) {
       when : "A";
       related_pg_pin : VDD;
     }
+    /* BIAS capacitance: the greatest over the states, 3.238 fF (each state, fF: !A 3.238, A 3.238) */
+    /* Y own capacitance: the greatest over the states, 3.712 fF (each state, fF: !A 3.267, A 3.712) */
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -78,7 +80,7 @@ library (irt_dly_2_ss_1p08V_125C) {
       capacitance : 0;
       max_capacitance : 0.6;
       min_capacitance : 0.001;
-      irt_intrinsic_capacitance : 0.00348925;
+      irt_intrinsic_capacitance : 0.00371157;
       function : "A";
       timing () {
         related_pin : "A";

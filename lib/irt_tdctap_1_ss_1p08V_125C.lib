@@ -1,5 +1,5 @@
 library (irt_tdctap_1_ss_1p08V_125C) {
-  comment : "irtick char: irt_tdctap_1 at BIAS 0.700 V, mos_ss, ngspice on the klayout-pex 2.5D netlist; linear input ramps (20-80% slew); setup, hold and minimum pulse width by bisection (irtick.char.seqchar); A and CLK capacitance from the charge of a full swing, BIAS and Y capacitance small-signal at 1e+06 Hz; leakage from VDD by state of A, CLK and the stored Q; BIAS from an ideal source, not from irt_rbias (the BIAS irt_rbias holds at each corner: docs/irt_rbias.md, Closed loop; figures of irt_tdctap_1 at that BIAS: docs/irt_tdctap_1.md, At the BIAS irt_rbias holds)";
+  comment : "irtick char: irt_tdctap_1 at BIAS 0.700 V, mos_ss, ngspice on the klayout-pex 2.5D netlist; linear input ramps (20-80% slew); setup, hold and minimum pulse width by bisection (irtick.char.seqchar); A and CLK capacitance from the charge of a full swing, BIAS and Y capacitance small-signal at 1e+06 Hz, each the greatest over the states of the other inputs and the stored Q (each in a note of the cell); leakage from VDD by state of A, CLK and the stored Q; BIAS from an ideal source, not from irt_rbias (the BIAS irt_rbias holds at each corner: docs/irt_rbias.md, Closed loop; figures of irt_tdctap_1 at that BIAS: docs/irt_tdctap_1.md, At the BIAS irt_rbias holds)";
   delay_model : table_lookup;
   define (irt_intrinsic_capacitance, pin, float);
   capacitive_load_unit (1,pf);
@@ -97,6 +97,12 @@ library (irt_tdctap_1_ss_1p08V_125C) {
     /* setup_rising and hold_rising sit on A for the same reason: D cannot be named in Liberty, and the stage delay A->D lies inside each constraint */
     /* setup/hold: least passing separation of a bisection (irtick.char.seqchar); pass: Q right 1 ns after CLK and CLK->Q within 10% of a long setup */
     /* min_pulse_width: least width that still stores the new value, the greater of new value 0 and 1 */
+    /* A rise_capacitance: the greatest over the states, 4.315 fF (each state, fF: !CLK 4.315, CLK 4.241) */
+    /* A fall_capacitance: the greatest over the states, 4.232 fF (each state, fF: !CLK 4.232, CLK 4.225) */
+    /* CLK rise_capacitance: the greatest over the states, 7.627 fF (each state, fF: !A&!Q 7.627, !A&Q 7.134, A&!Q 6.234, A&Q 5.572) */
+    /* CLK fall_capacitance: the greatest over the states, 7.407 fF (each state, fF: !A&!Q 7.407, !A&Q 7.293, A&!Q 6.329, A&Q 5.428) */
+    /* BIAS capacitance: the greatest over the states, 2.179 fF (each state, fF: !A&!CLK 2.179, !A&CLK 2.178, A&!CLK 2.179, A&CLK 2.179) */
+    /* Y own capacitance: the greatest over the states, 2.391 fF (each state, fF: !A&!CLK 2.141, !A&CLK 2.141, A&!CLK 2.391, A&CLK 2.391) */
     ff (IQ, IQN) {
       clocked_on : "CLK";
       next_state : "A";
@@ -166,16 +172,16 @@ library (irt_tdctap_1_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00217873;
+      capacitance : 0.00217874;
     }
     pin (CLK) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00594275;
+      capacitance : 0.00751685;
       clock : true;
-      rise_capacitance : 0.00622582;
-      fall_capacitance : 0.00565968;
+      rise_capacitance : 0.00762656;
+      fall_capacitance : 0.00740714;
       max_transition : 0.3294;
       timing () {
         related_pin : "CLK";
@@ -255,7 +261,7 @@ library (irt_tdctap_1_ss_1p08V_125C) {
       capacitance : 0;
       max_capacitance : 0.3;
       min_capacitance : 0.001;
-      irt_intrinsic_capacitance : 0.00226612;
+      irt_intrinsic_capacitance : 0.00239076;
       function : "A";
       timing () {
         related_pin : "A";

@@ -1,5 +1,5 @@
 library (irt_tdctap_1_tt_1p20V_25C) {
-  comment : "irtick char: irt_tdctap_1 at BIAS 0.700 V, mos_tt, ngspice on the klayout-pex 2.5D netlist; linear input ramps (20-80% slew); setup, hold and minimum pulse width by bisection (irtick.char.seqchar); A and CLK capacitance from the charge of a full swing, BIAS and Y capacitance small-signal at 1e+06 Hz; leakage from VDD by state of A, CLK and the stored Q; BIAS from an ideal source, not from irt_rbias (the BIAS irt_rbias holds at each corner: docs/irt_rbias.md, Closed loop; figures of irt_tdctap_1 at that BIAS: docs/irt_tdctap_1.md, At the BIAS irt_rbias holds)";
+  comment : "irtick char: irt_tdctap_1 at BIAS 0.700 V, mos_tt, ngspice on the klayout-pex 2.5D netlist; linear input ramps (20-80% slew); setup, hold and minimum pulse width by bisection (irtick.char.seqchar); A and CLK capacitance from the charge of a full swing, BIAS and Y capacitance small-signal at 1e+06 Hz, each the greatest over the states of the other inputs and the stored Q (each in a note of the cell); leakage from VDD by state of A, CLK and the stored Q; BIAS from an ideal source, not from irt_rbias (the BIAS irt_rbias holds at each corner: docs/irt_rbias.md, Closed loop; figures of irt_tdctap_1 at that BIAS: docs/irt_tdctap_1.md, At the BIAS irt_rbias holds)";
   delay_model : table_lookup;
   define (irt_intrinsic_capacitance, pin, float);
   capacitive_load_unit (1,pf);
@@ -97,6 +97,12 @@ library (irt_tdctap_1_tt_1p20V_25C) {
     /* setup_rising and hold_rising sit on A for the same reason: D cannot be named in Liberty, and the stage delay A->D lies inside each constraint */
     /* setup/hold: least passing separation of a bisection (irtick.char.seqchar); pass: Q right 1 ns after CLK and CLK->Q within 10% of a long setup */
     /* min_pulse_width: least width that still stores the new value, the greater of new value 0 and 1 */
+    /* A rise_capacitance: the greatest over the states, 4.384 fF (each state, fF: !CLK 4.384, CLK 4.377) */
+    /* A fall_capacitance: the greatest over the states, 4.431 fF (each state, fF: !CLK 4.431, CLK 4.430) */
+    /* CLK rise_capacitance: the greatest over the states, 7.767 fF (each state, fF: !A&!Q 7.767, !A&Q 7.523, A&!Q 6.511, A&Q 5.777) */
+    /* CLK fall_capacitance: the greatest over the states, 7.816 fF (each state, fF: !A&!Q 7.816, !A&Q 7.719, A&!Q 6.605, A&Q 5.502) */
+    /* BIAS capacitance: the greatest over the states, 2.241 fF (each state, fF: !A&!CLK 2.241, !A&CLK 2.241, A&!CLK 2.241, A&CLK 2.241) */
+    /* Y own capacitance: the greatest over the states, 2.325 fF (each state, fF: !A&!CLK 2.074, !A&CLK 2.074, A&!CLK 2.325, A&CLK 2.325) */
     ff (IQ, IQN) {
       clocked_on : "CLK";
       next_state : "A";
@@ -172,10 +178,10 @@ library (irt_tdctap_1_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0062347;
+      capacitance : 0.0077917;
       clock : true;
-      rise_capacitance : 0.00653057;
-      fall_capacitance : 0.00593883;
+      rise_capacitance : 0.00776721;
+      fall_capacitance : 0.00781618;
       max_transition : 0.3294;
       timing () {
         related_pin : "CLK";
@@ -255,7 +261,7 @@ library (irt_tdctap_1_tt_1p20V_25C) {
       capacitance : 0;
       max_capacitance : 0.3;
       min_capacitance : 0.001;
-      irt_intrinsic_capacitance : 0.0021997;
+      irt_intrinsic_capacitance : 0.00232506;
       function : "A";
       timing () {
         related_pin : "A";

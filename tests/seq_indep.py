@@ -14,8 +14,9 @@ the BIAS (for a committed file, the one its comment states) and the Liberty
 entries of the figures the product finds by bisection.
 
 What simulate runs: three ngspice runs per corner, side by side (RUNS).
-- "fixed": the copies measured once: A->Y, CLK->Q, the pin charges, the BIAS
-  step, Y's AC current and leakage in each of the eight states (40 ns).
+- "fixed": the copies measured once: A->Y, CLK->Q, the pin charges in each
+  state, the BIAS step, Y's AC current and leakage in each of the eight
+  states (40 ns).
 - "upper": a copy of the cell for each bounded figure (BOUNDED: setup and hold,
   rise and fall; min_pulse_width high and low, and high at a second CLK slew),
   one for each value it must store (two for a pulse width), each at L + m,
@@ -52,8 +53,15 @@ position (points(cell)); for irt_tdctap_1 the values in brackets:
 - min_pulse_width: the second CLK slew (0.174 ns), both new values (the greater
   written); the high pulse also at the last CLK slew (0.3294 ns), where its two
   new values lie further apart;
-- A and CLK capacitance from the charge of one edge, BIAS from a 20 mV step,
-  Y's own capacitance at 100 MHz, leakage in each of the eight states.
+- A capacitance from the charge of each half of a pulse, with CLK low and
+  with CLK high; CLK capacitance from the charge of the second of two clock
+  pulses (CLK slew 0.0186 ns) in four copies: A held low, A held high, and A
+  moved to the other level while CLK is low and back while it is high, so
+  that each rising edge state (A, Q before the edge) and each falling edge
+  state (A, Q) is met once; BIAS from a 20 mV step and Y's own capacitance
+  at 100 MHz, each in every state of A and CLK.  Each figure is given by
+  state and as the greatest of its states; leakage in each of the eight
+  states.
 """
 from __future__ import annotations
 
@@ -79,6 +87,7 @@ class Points:
     constraint_slew_ns: float       # CLK slew of the setup and hold point
     mpw_slew_ns: float
     mpw_wide_slew_ns: float         # a second high-pulse point (figure mpw_high_wide)
+    cap_clk_slew_ns: float          # CLK slew of the CLK capacitance copies
 
 
 def points(cell: str) -> Points:
@@ -88,7 +97,8 @@ def points(cell: str) -> Points:
                   cq_slew_ns=seqchar.CLK_SLEWS_NS[1], cq_load_pf=loads[0],
                   constraint_a_slew_ns=seqchar.CONSTRAINT_SLEWS_NS[len(seqchar.CONSTRAINT_SLEWS_NS) // 2],
                   constraint_slew_ns=seqchar.CONSTRAINT_CLK_SLEWS_NS[0],
-                  mpw_slew_ns=seqchar.MPW_SLEWS_NS[1], mpw_wide_slew_ns=seqchar.MPW_SLEWS_NS[-1])
+                  mpw_slew_ns=seqchar.MPW_SLEWS_NS[1], mpw_wide_slew_ns=seqchar.MPW_SLEWS_NS[-1],
+                  cap_clk_slew_ns=seqchar.CLK_SLEWS_NS[0])
 
 
 # --------------------------------------------------------------------------- the boundary check
@@ -225,6 +235,10 @@ T_DATA = 3.6        # A's first edge where it follows the first pulse's fall (ns
                     # only while CLK is steady, as the stated rule (seqchar's docstring)
 PERIOD = 6.0        # first to second clock edge (ns)
 STATES = tuple((a, c, q) for a in (0, 1) for c in (0, 1) for q in (0, 1))
+# The states (A, CLK) of the static copies (BIAS, Y) and the CLK copies
+# (kind, A's level at the measured rising edge): see _fixed.
+PIN_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))
+CLK_COPIES = (("hold", 0), ("hold", 1), ("flip", 0), ("flip", 1))
 
 
 def ramp(slew_ns: float) -> float:
@@ -296,8 +310,9 @@ class Deck:
         body = self.lines + [".control", f"tran 1p {stop_ns}n 0 5p"] + self.meas
         body += [f'echo "INDEP {k} $&{k}"' for k in self.keys]
         if ac:
-            body += ["ac lin 1 100meg 100meg", "let cy0 = imag(i(VYF0))", "let cy1 = imag(i(VYF1))",
-                     'echo "INDEP cy0 $&cy0"', 'echo "INDEP cy1 $&cy1"']
+            body.append("ac lin 1 100meg 100meg")
+            for n in range(len(PIN_STATES)):
+                body += [f"let cy{n} = imag(i(VYF{n}))", f'echo "INDEP cy{n} $&cy{n}"']
         return "\n".join(body + [".endc", ".end"]) + "\n"
 
 
@@ -401,19 +416,46 @@ def _fixed(d: Deck) -> None:
     for k, t in (("cq_tc_r", f"when v(cq)={h} td=13n rise=1"), ("cq_tq_r", f"when v(qcq)={h} td=13n rise=1"),
                  ("cq_tc_f", f"when v(cq)={h} td=25n rise=1"), ("cq_tq_f", f"when v(qcq)={h} td=25n fall=1"),
                  ("cq_20r", f"when v(qcq)={lo} td=13n rise=1"), ("cq_80r", f"when v(qcq)={hi} td=13n rise=1"),
-                 ("cq_80f", f"when v(qcq)={hi} td=25n fall=1"), ("cq_20f", f"when v(qcq)={lo} td=25n fall=1"),
-                 ("cq_qcr", "integ i(VPCQ) from=13.7n to=14.3n"),
-                 ("cq_qcf", "integ i(VPCQ) from=16.7n to=17.3n")):
+                 ("cq_80f", f"when v(qcq)={hi} td=25n fall=1"), ("cq_20f", f"when v(qcq)={lo} td=25n fall=1")):
         d.m(k, t)
-    # BIAS: a 20 mV step into two static copies (A low, A high; CLK low)
-    for s, a in (("0", "gnd2"), ("1", "sup")):
+    # A with CLK high: as the A->Y copy, CLK held at the supply
+    d.pulse("AH", "ah_s", 0, v, t_ay, d.pts.ay_slew_ns, 15.0)
+    d.lines += ["VPAH ah_s ah 0"]
+    d.inst("AH", A="ah", CLK="sup", Q="qah", Y="yah")
+    d.lines += [f"CYAH yah 0 {d.pts.ay_load_pf}p", "CQAH qah 0 0.001p"]
+    d.m("ah_qr", f"integ i(VPAH) from=0.2n to={t_ay + ra + 7.0}n")
+    d.m("ah_qf", f"integ i(VPAH) from={t_ay + ra + 7.0}n to={FIXED_STOP_NS - 0.1}n")
+    # CLK in each state: four copies under one clock shape, rising at 2 and 16 ns
+    # and falling at 7 and 21 ns; the charge of the second pulse is measured.
+    # "hold" copies keep A at v; "flip" copies start at 1 - v, move A to v at
+    # 11 ns (CLK low) and back at 18.5 ns (CLK high).
+    rc, ra_d = ramp(d.pts.cap_clk_slew_ns), ramp(seqchar.DATA_SLEW_NS)
+    win = rc / 2 + 0.3
+    for kind, first in CLK_COPIES:
+        n = f"{kind}{first}"
+        d.lines.append(f"VCK{n} ck{n}_s 0 PULSE(0 {v} {2.0 - rc / 2}n {rc}n {rc}n {5.0 - rc}n 14n)")
+        d.lines.append(f"VPK{n} ck{n}_s ck{n} 0")
+        if kind == "hold":
+            a = "sup" if first else "gnd2"
+        else:
+            a = f"ak{n}"
+            d.pulse(f"AK{n}", a, v * (1 - first), v * first, 11.0, seqchar.DATA_SLEW_NS, 7.5)
+        d.inst(f"K{n}", A=a, CLK=f"ck{n}", Q=f"qk{n}", Y=f"yk{n}")
+        d.lines += [f"CQK{n} qk{n} 0 {d.pts.cq_load_pf}p", f"CYK{n} yk{n} 0 0.001p"]
+        d.m(f"k{n}_qr", f"integ i(VPK{n}) from={16.0 - win}n to={16.0 + win}n")
+        d.m(f"k{n}_qf", f"integ i(VPK{n}) from={21.0 - win}n to={21.0 + win}n")
+        d.m(f"k{n}_before", f"find v(qk{n}) at=15.5n")
+        d.m(f"k{n}_after", f"find v(qk{n}) at=23n")
+    # BIAS: a 20 mV step into static copies, one per state of A and CLK
+    level = {0: "gnd2", 1: "sup"}
+    for s, (a, c) in enumerate(PIN_STATES):
         d.lines += [f"VBS{s} bs{s} 0 PWL(0 {d.bias} 12n {d.bias} 13n {d.bias + 0.02})",
                     f"VPB{s} bs{s} pb{s} 0"]
-        d.inst(f"S{s}", A=a, BIAS=f"pb{s}", CLK="gnd2", Q=f"qs{s}", Y=f"ys{s}")
+        d.inst(f"S{s}", A=level[a], BIAS=f"pb{s}", CLK=level[c], Q=f"qs{s}", Y=f"ys{s}")
         d.m(f"ib{s}", f"avg i(VPB{s}) from=5n to=10n")
         d.m(f"qb{s}", f"integ i(VPB{s}) from=11n to=25n")
-        d.lines.append(f"VYF{s} yf{s} 0 DC {v if s == '1' else 0} AC 1")
-        d.inst(f"F{s}", A=a, CLK="gnd2", Q=f"qf{s}", Y=f"yf{s}")
+        d.lines.append(f"VYF{s} yf{s} 0 DC {v if a else 0} AC 1")
+        d.inst(f"F{s}", A=level[a], CLK=level[c], Q=f"qf{s}", Y=f"yf{s}")
     # leakage: a pulse stores q, then CLK and A take the state's levels; the
     # stated timing (seqchar): A's edge AFTER_NS after the last clock ramp, the
     # window LEAK_WAIT_NS after A's ramp, LEAK_AVG_NS long
@@ -479,10 +521,36 @@ def trial_passes(c: Copy, r: dict, vdd: float) -> bool:
     return tq - tc <= ref + max(abs(ref) * seqchar.PUSHOUT, seqchar.PUSHOUT_MIN_NS * 1e-9)
 
 
-def _measured(f: dict[str, float | None], corner: str) -> dict[str, float]:
-    """The figures of the copies measured once, in Liberty units (ns, pF, pW)."""
+def state_name(**levels: int) -> str:
+    """A state as a Liberty `when`: state_name(A=0, Q=1) is `!A&Q`."""
+    return "&".join(("" if x else "!") + pin for pin, x in levels.items())
+
+
+def clk_states(f: dict[str, float | None], vdd: float) -> dict[str, dict[str, float]]:
+    """CLK's charge over the second pulse of each copy of CLK_COPIES, over the
+    supply (pF), by edge and state (A, Q before the edge); Q must have held
+    what the pulses store."""
+    out: dict[str, dict[str, float]] = {"rise": {}, "fall": {}}
+    for kind, first in CLK_COPIES:
+        n = f"{kind}{first}"
+        old, new = (first, first) if kind == "hold" else (1 - first, first)
+        for key, want in ((f"k{n}_before", old), (f"k{n}_after", new)):
+            if abs(f[key] - want * vdd) > 0.1 * vdd:
+                raise RuntimeError(f"CLK copy {n}: Q {f[key]} V, {want} expected")
+        a_fall = first if kind == "hold" else 1 - first
+        out["rise"][state_name(A=first, Q=old)] = f[f"k{n}_qr"] / vdd * 1e12
+        out["fall"][state_name(A=a_fall, Q=new)] = -f[f"k{n}_qf"] / vdd * 1e12
+    return out
+
+
+def _measured(f: dict[str, float | None], corner: str) -> dict:
+    """The figures of the copies measured once, in Liberty units (ns, pF, pW).
+    A pin capacitance in several states is given as "<figure>_states"
+    ({state: pF}) and as "<figure>", the greatest of them."""
     vdd = CORNERS[corner].vdd
-    need = ["ay_ta_r", "ay_ty_r", "cq_tq_r", "cq_tq_f", "cy0", "cy1"] + [f"il{n}" for n in range(8)]
+    need = (["ay_ta_r", "ay_ty_r", "cq_tq_r", "cq_tq_f", "ah_qr", "ah_qf"]
+            + [f"cy{n}" for n in range(len(PIN_STATES))] + [f"il{n}" for n in range(8)]
+            + [f"k{k}{v}_{x}" for k, v in CLK_COPIES for x in ("qr", "qf", "before", "after")])
     missing = [k for k in need if f.get(k) is None]
     if missing:
         raise RuntimeError(f"{corner}: no value for {missing}")
@@ -490,6 +558,15 @@ def _measured(f: dict[str, float | None], corner: str) -> dict[str, float]:
         if (f[f"ql{n}"] > vdd / 2) != bool(q):
             raise RuntimeError(f"{corner}: leakage state {n} lost Q")
     w = 2 * math.pi * 1e8
+    clk = clk_states(f, vdd)
+    pin_names = [state_name(A=a, CLK=c) for a, c in PIN_STATES]
+    states = {
+        "a_rise_cap": {"!CLK": f["ay_qr"] / vdd * 1e12, "CLK": f["ah_qr"] / vdd * 1e12},
+        "a_fall_cap": {"!CLK": -f["ay_qf"] / vdd * 1e12, "CLK": -f["ah_qf"] / vdd * 1e12},
+        "clk_rise_cap": clk["rise"], "clk_fall_cap": clk["fall"],
+        "bias_cap": {nm: (f[f"qb{s}"] - f[f"ib{s}"] * 14e-9) / 0.02 * 1e12 for s, nm in enumerate(pin_names)},
+        "y_cap": {nm: -f[f"cy{s}"] / w * 1e12 for s, nm in enumerate(pin_names)},
+    }
     out = {
         "ay_cell_rise": (f["ay_ty_r"] - f["ay_ta_r"]) * 1e9,
         "ay_cell_fall": (f["ay_ty_f"] - f["ay_ta_f"]) * 1e9,
@@ -499,13 +576,10 @@ def _measured(f: dict[str, float | None], corner: str) -> dict[str, float]:
         "cq_cell_fall": (f["cq_tq_f"] - f["cq_tc_f"]) * 1e9,
         "cq_rise_transition": (f["cq_80r"] - f["cq_20r"]) * 1e9,
         "cq_fall_transition": (f["cq_20f"] - f["cq_80f"]) * 1e9,
-        "a_rise_cap": f["ay_qr"] / vdd * 1e12,
-        "a_fall_cap": -f["ay_qf"] / vdd * 1e12,
-        "clk_rise_cap": f["cq_qcr"] / vdd * 1e12,
-        "clk_fall_cap": -f["cq_qcf"] / vdd * 1e12,
-        "bias_cap": sum((f[f"qb{s}"] - f[f"ib{s}"] * 14e-9) / 0.02 for s in "01") / 2 * 1e12,
-        "y_cap": sum(-f[f"cy{s}"] / w for s in "01") / 2 * 1e12,
     }
+    for figure, by_state in states.items():
+        out[f"{figure}_states"] = by_state
+        out[figure] = max(by_state.values())
     for n, st in enumerate(STATES):
         out["leak_" + seqchar.when(*st)] = -f[f"il{n}"] * vdd * 1e12
     return out

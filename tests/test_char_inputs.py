@@ -31,6 +31,21 @@ def test_table_parser_reads_a_good_run():
     assert r.bias_cap_pf > 0 and r.y_cap_pf > 0
 
 
+@pytest.mark.parametrize("pin", ["bias", "y"])
+@pytest.mark.parametrize("high_greater", [True, False])
+def test_static_capacitance_written_is_the_greater_over_a(pin, high_greater):
+    """BIAS and Y are measured with A low and A high; two unequal figures in
+    either order: the greater is written, each state kept beside it."""
+    low, high = ("-1e-8", "-3e-8") if high_greater else ("-3e-8", "-1e-8")
+    ac = f"IRT ac {low} {high} -1.3e-8 -1.3e-8" if pin == "bias" else f"IRT ac -2e-8 -2e-8 {low} {high}"
+    r = _parse(_table_out(ac=ac))
+    got = r.bias_cap_pf if pin == "bias" else r.y_cap_pf
+    each = {"!A": bench.cap_from_ac(float(low)) * 1e12, "A": bench.cap_from_ac(float(high)) * 1e12}
+    assert r.cap_states[pin] == pytest.approx(each)
+    assert got == pytest.approx(bench.cap_from_ac(-3e-8) * 1e12)
+    assert got != pytest.approx(bench.cap_from_ac(-1e-8) * 1e12)
+
+
 @pytest.mark.parametrize("out", [
     _table_out(points=((0, 0),)),                                          # a point missing
     _table_out(points=((0, 0), (0, 1), (0, 1))),                           # a point twice

@@ -6,7 +6,9 @@ independent re-simulation (tests/seq_indep.py: its own deck, stimulus,
 measurement, pass rule and runner), three ngspice runs per corner:
 - measured figures (A->Y, CLK->Q, pin capacitances, leakage): within 5% or
   2 ps, whichever is larger, of the entry (libcheck.arc_ok, the specification's
-  limit for an arc); pin capacitances within CAP_REL, leakage within LEAK_REL;
+  limit for an arc); pin capacitances within CAP_REL of the greatest over
+  the states the independent run measures them in, and under none of those
+  states by more than CAP_REL (cap_misses); leakage within LEAK_REL;
 - setup, hold and min_pulse_width, which the product finds by bisection: a
   boundary check at the committed entry L instead of a second bisection; the
   cell's copies pass at L plus arc_ok's limit and fail at L minus it (one run
@@ -299,18 +301,100 @@ def _rel_ok(lib_v, sim_v, rel):
     return abs(lib_v - sim_v) <= rel * abs(sim_v)
 
 
+# The pin capacitances measured in several states, and the Liberty entry of each.
+STATE_CAPS = {"a_rise_cap": ("A", "rise_capacitance"), "a_fall_cap": ("A", "fall_capacitance"),
+              "clk_rise_cap": ("CLK", "rise_capacitance"), "clk_fall_cap": ("CLK", "fall_capacitance"),
+              "bias_cap": ("BIAS", "capacitance"), "y_cap": ("Y", "intrinsic_capacitance")}
+
+
+def cap_misses(written: dict[str, float], s: dict) -> list[str]:
+    """The capacitance gate: each written figure (pF, keys of STATE_CAPS) lies
+    within CAP_REL of the greatest over the states of the independent run
+    (`s`, seq_indep's measured figures) and is at least each state's figure
+    less CAP_REL of it.  Returns the figures that miss, with the state."""
+    misses = []
+    for figure, value in written.items():
+        states = s[f"{figure}_states"]
+        if not _rel_ok(value, max(states.values()), CAP_REL):
+            misses.append(f"{figure}: {value} against the greatest {max(states.values())}")
+        misses += [f"{figure}: {value} under state {st} ({x})" for st, x in states.items()
+                   if value < x * (1 - CAP_REL)]
+    return misses
+
+
+def _written_caps(v: liberty.CellView) -> dict[str, float]:
+    return {figure: getattr(v.pins[pin], attr) for figure, (pin, attr) in STATE_CAPS.items()}
+
+
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 @EACH_CELL
 def test_pin_capacitances_match_independent_simulation(cell, corner):
+    """Each written pin capacitance against the independent run's states (A and
+    CLK: the other's level, and Q for CLK; BIAS and Y: A and CLK): within
+    CAP_REL of the greatest and covering each state; twice or half of it fails,
+    and so does CLK's mean of the written rise and fall figures."""
     v, s = view(cell, corner), independent(cell)[corner]["measured"]
-    checks = [(v.pins["A"].rise_capacitance, s["a_rise_cap"]), (v.pins["A"].fall_capacitance, s["a_fall_cap"]),
-              (v.pins["CLK"].rise_capacitance, s["clk_rise_cap"]),
-              (v.pins["CLK"].fall_capacitance, s["clk_fall_cap"]),
-              (v.pins["CLK"].capacitance, (s["clk_rise_cap"] + s["clk_fall_cap"]) / 2),
-              (v.pins["BIAS"].capacitance, s["bias_cap"]), (v.pins["Y"].intrinsic_capacitance, s["y_cap"])]
-    for lib_v, sim_v in checks:
-        assert sim_v > 0 and _rel_ok(lib_v, sim_v, CAP_REL), (lib_v, sim_v)
-        assert not _rel_ok(2 * lib_v, sim_v, CAP_REL) and not _rel_ok(lib_v / 2, sim_v, CAP_REL)
+    written = _written_caps(v)
+    assert cap_misses(written, s) == []
+    for figure, value in written.items():
+        assert cap_misses({figure: 2 * value}, s) and cap_misses({figure: value / 2}, s)
+    assert _rel_ok(v.pins["CLK"].capacitance, (s["clk_rise_cap"] + s["clk_fall_cap"]) / 2, CAP_REL)
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("figure", ["clk_rise_cap", "clk_fall_cap"])
+@EACH_CELL
+def test_clk_capacitance_covers_each_state_of_a_and_q(cell, corner, figure):
+    """CLK's load differs with A and the stored Q by more than CAP_REL at this
+    point (irt_tdctap_1 at tt: about 5.7 fF with A and Q high, 7.9 fF with both
+    low): the written figure passes the gate, and the least state's figure (a
+    min written for the max) and the state of A held high that stores 1 or
+    keeps it (the figure of a run with A high only) fail it."""
+    v, s = view(cell, corner), independent(cell)[corner]["measured"]
+    states = s[f"{figure}_states"]
+    assert sorted(states) == ["!A&!Q", "!A&Q", "A&!Q", "A&Q"]
+    assert cap_misses({figure: _written_caps(v)[figure]}, s) == []
+    a_high = states["A&!Q"] if figure == "clk_rise_cap" else states["A&Q"]
+    for wrong in (min(states.values()), a_high):
+        assert cap_misses({figure: wrong}, s), (figure, wrong, states)
+
+
+def _cap_point(src: Path, work: Path, cell: str) -> dict:
+    """The pin capacitances of the product's run from `src` at tt (the grid's
+    first A slew, first load and first CLK slew, no bisection), in pF."""
+    slews, loads = nldm.grid(cell)
+    code = f"""
+import json
+from pathlib import Path
+from irtick import cells
+from irtick.char import bench, seqchar
+from irtick.corners import CORNERS, NOMINAL_BIAS
+dut = bench.Dut.from_netlist(Path({str(extracted_netlist(cell))!r}), {cell!r}, cells.get({cell!r}).ports)
+r = seqchar.run_corner(dut, CORNERS["tt"], NOMINAL_BIAS, Path({str(work)!r}), ({slews[0]!r},), ({loads[0]!r},),
+                       [], clk_slews_ns=({seqchar.CLK_SLEWS_NS[0]!r},))
+print("RESULT " + json.dumps(r.caps))
+"""
+    caps = result_in_copy(src, code)
+    names = {"a_rise": "a_rise_cap", "a_fall": "a_fall_cap", "clk_rise": "clk_rise_cap",
+             "clk_fall": "clk_fall_cap", "bias": "bias_cap", "y": "y_cap"}
+    return {names[k]: v for k, v in caps.items()}
+
+
+@pytest.mark.xdist_group("char-patch")
+@EACH_CELL
+def test_unpatched_copy_passes_the_capacitance_gate(tmp_path, cell):
+    caps = _cap_point(patched_source(tmp_path, None), tmp_path / "run", cell)
+    assert cap_misses(caps, independent(cell)["tt"]["measured"]) == []
+
+
+@pytest.mark.xdist_group("char-patch")
+@pytest.mark.parametrize("patch", ["clk_cap_a_high.patch", "pin_cap_least_state.patch"])
+@EACH_CELL
+def test_clk_capacitance_of_one_state_fails_the_capacitance_gate(tmp_path, cell, patch):
+    caps = _cap_point(patched_source(tmp_path, CASES / patch), tmp_path / "run", cell)
+    misses = cap_misses(caps, independent(cell)["tt"]["measured"])
+    assert any(m.startswith("clk_rise_cap") for m in misses), misses
+    assert any(m.startswith("clk_fall_cap") for m in misses), misses
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)

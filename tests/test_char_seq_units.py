@@ -64,11 +64,27 @@ def _trials(b: seqchar.Bisection, limit_ns: float, dref_s: float = 1e-10) -> tup
     return rows, (lo, hi)
 
 
-def fake_out(plans, limits: dict | None = None, drop: str | None = None, garble: str | None = None) -> str:
+# Made-up CLK charges (C) of the two ccap runs, [first A level][edge of
+# seqchar.CCAP_EDGES]: rising edges draw charge (negative), falling edges return it.
+CCAP_CHARGES = ((-9.0e-18, 9.1e-18, -7.8e-18, 7.9e-18), (-6.9e-18, 6.6e-18, -8.6e-18, 8.0e-18))
+
+
+def _ccap_lines(charges=CCAP_CHARGES) -> list[str]:
+    out = []
+    for first, q in enumerate(charges):
+        levels = [first, first, 1 - first, 1 - first]
+        out.append(f"IRT ccap {first} " + " ".join(f"{x:.6g}" for x in q) + " "
+                   + " ".join(f"{v * VDD:g}" for v in levels))
+    return out
+
+
+def fake_out(plans, limits: dict | None = None, drop: str | None = None, garble: str | None = None,
+             ccap=CCAP_CHARGES, acap: str = "-5e-18 5.5e-18 1.2 0",
+             ac: str = "-1e-11 -1e-11 -1e-11 -1e-11 -2e-11 -2e-11 -2e-11 -2e-11") -> str:
     """A session's IRT lines for a 1x1 grid, one CLK slew, and `plans`."""
     limits = limits or {}
     L = ["IRT ay 0 0 3e-10 2e-10 5e-11 4e-11 -4e-18 4e-18 1.2 0",
-         "IRT cq 0 0 1e-10 1.2e-10 3e-11 2e-11 -6e-18 6e-18 0 1.2 0"]
+         "IRT cq 0 0 1e-10 1.2e-10 3e-11 2e-11 0 1.2 0", f"IRT acap {acap}"] + _ccap_lines(ccap)
     for n, b in enumerate(plans):
         rows, end = _trials(b, limits.get(b.key, 0.3))
         for k, (x, qo, qv, dq, ok) in enumerate(rows):
@@ -76,7 +92,7 @@ def fake_out(plans, limits: dict | None = None, drop: str | None = None, garble:
         L.append(f"IRT bend {n} {end[0]:.6g} {end[1]:.6g}")
     for n, (a, c, q) in enumerate(seqchar.LEAK_STATES):
         L.append(f"IRT leak {n} -{(n + 1) * 1e-10:.6g} {VDD if q else 0.0}")
-    L.append("IRT ac -1e-11 -1e-11 -2e-11 -2e-11")
+    L.append(f"IRT ac {ac}")
     text = "\n".join(L) + "\n"
     if drop:
         text = "\n".join(x for x in text.splitlines() if not x.startswith(drop)) + "\n"
@@ -99,7 +115,8 @@ def test_made_up_session_parses_and_gives_the_limits(cell):
     assert len(res.leakage_pw) == 8 and res.caps["bias"] > 0
 
 
-@pytest.mark.parametrize("drop", ["IRT ay", "IRT cq", "IRT bend 3", "IRT bstep 5 2", "IRT leak 7", "IRT ac"])
+@pytest.mark.parametrize("drop", ["IRT ay", "IRT cq", "IRT bend 3", "IRT bstep 5 2", "IRT leak 7", "IRT ac",
+                                  "IRT acap", "IRT ccap 0", "IRT ccap 1"])
 def test_missing_result_line_fails(drop, cell):
     plans = _plans()
     with pytest.raises(sim.SimFailed):
@@ -248,6 +265,89 @@ def test_written_pulse_width_is_the_greater_of_the_two_new_values(order, cell):
     each = [res.mpw_each[("mpw_high", new, 0)] for new in (0, 1)]
     assert each[0] != each[1]
     assert res.mpw["mpw_high"][0] == max(each)
+
+
+# The states each ccap charge meets (seqchar.CCAP_EDGES), in the order of CCAP_CHARGES.
+RISE_STATES = {(0, 0): "!A&!Q", (0, 2): "A&!Q", (1, 0): "A&Q", (1, 2): "!A&Q"}
+FALL_STATES = {(0, 1): "!A&!Q", (0, 3): "!A&Q", (1, 1): "A&Q", (1, 3): "A&!Q"}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("order", ["up", "down"])
+def test_clk_capacitance_written_is_the_greatest_over_the_states(cell, edge, order):
+    """Four unequal charges, one per state of (A, Q), in either order over the
+    states: the written figure is the greatest, each state keeps its own, and
+    the least is not written."""
+    states = RISE_STATES if edge == "rise" else FALL_STATES
+    sizes = [5e-18, 6e-18, 7e-18, 9e-18]
+    if order == "down":
+        sizes.reverse()
+    charges = [list(q) for q in CCAP_CHARGES]
+    for (first, k), size in zip(states, sizes):
+        charges[first][k] = -size if edge == "rise" else size
+    plans = _plans()
+    res = _parse(fake_out(plans, ccap=charges), plans, cell)
+    got = res.cap_states[f"clk_{edge}"]
+    want = {name: size / VDD * 1e12 for name, size in zip(states.values(), sizes)}
+    assert got == pytest.approx(want)
+    assert res.caps[f"clk_{edge}"] == pytest.approx(max(sizes) / VDD * 1e12)
+    assert res.caps[f"clk_{edge}"] != pytest.approx(min(sizes) / VDD * 1e12)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("clk_high_greater", [True, False])
+def test_a_capacitance_written_is_the_greater_over_clk(cell, edge, clk_high_greater):
+    """A's charge with CLK low (the A->Y point, 4e-18 C) and with CLK high
+    (the acap run), either one the greater."""
+    other = 6e-18 if clk_high_greater else 2e-18
+    acap = f"-{other:g} {4e-18:g} 1.2 0" if edge == "rise" else f"-{4e-18:g} {other:g} 1.2 0"
+    plans = _plans()
+    res = _parse(fake_out(plans, acap=acap), plans, cell)
+    assert res.cap_states[f"a_{edge}"] == pytest.approx({"!CLK": 4e-18 / VDD * 1e12, "CLK": other / VDD * 1e12})
+    assert res.caps[f"a_{edge}"] == pytest.approx(max(4e-18, other) / VDD * 1e12)
+
+
+@pytest.mark.parametrize("pin", ["bias", "y"])
+@pytest.mark.parametrize("order", ["up", "down"])
+def test_static_capacitance_written_is_the_greatest_over_a_and_clk(cell, pin, order):
+    """BIAS and Y in each state of A and CLK, four unequal figures in either order."""
+    sizes = [1e-11, 2e-11, 3e-11, 5e-11]
+    if order == "down":
+        sizes.reverse()
+    fixed = ["-1e-11"] * 4
+    mine = [f"-{x:g}" for x in sizes]
+    ac = " ".join(mine + fixed if pin == "bias" else fixed + mine)
+    plans = _plans()
+    res = _parse(fake_out(plans, ac=ac), plans, cell)
+    from irtick.char import bench
+    caps = [bench.cap_from_ac(-x) * 1e12 for x in sizes]
+    names = ["!A&!CLK", "!A&CLK", "A&!CLK", "A&CLK"]
+    assert res.cap_states[pin] == pytest.approx(dict(zip(names, caps)))
+    assert res.caps[pin] == pytest.approx(max(caps))
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_clk_charge_run_whose_q_is_wrong_fails(cell, first):
+    """A ccap run in which Q did not store what the edges store is no measurement."""
+    plans = _plans()
+    lines = fake_out(plans).splitlines()
+    n = next(k for k, x in enumerate(lines) if x.startswith(f"IRT ccap {first} "))
+    f = lines[n].split()
+    f[-2] = f"{0.5 * VDD:g}"
+    lines[n] = " ".join(f)
+    with pytest.raises(sim.SimFailed, match="CLK charge run"):
+        _parse("\n".join(lines) + "\n", plans, cell)
+
+
+def test_each_state_of_a_pin_capacitance_is_written_beside_it(tmp_path, cell):
+    """The Liberty file carries a note per written pin capacitance with the
+    greatest and each state's figure."""
+    text = _write(tmp_path, _view(cell), cell).read_text()
+    for _key, what in seqchar.CAP_NOTES:
+        assert f"/* {what}: the greatest over the states," in text
+    clk = next(x for x in text.splitlines() if "CLK rise_capacitance: the greatest" in x)
+    for name in RISE_STATES.values():
+        assert f" {name} " in clk
 
 
 def test_leakage_state_that_lost_q_fails(cell):

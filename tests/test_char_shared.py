@@ -252,8 +252,10 @@ def parse_indep(out: str, keys: list[str]) -> dict[str, float]:
 
 
 def run_indep(netlist: Path, corner: str, work: Path, bias: float = NOMINAL_BIAS,
-              cell: str = CELL) -> dict[str, float]:
-    """Figures at the re-simulated point, in Liberty units (ns, pF, pW)."""
+              cell: str = CELL) -> dict:
+    """Figures at the re-simulated point, in Liberty units (ns, pF, pW); the
+    BIAS and Y capacitances the greater over A low and A high, each state's
+    figure under "<figure>_states"."""
     deck, keys = _indep_deck(netlist, corner, bias, cell)
     out = indep_ngspice.run(deck, work, "indep")
     if "rror" in out:
@@ -261,6 +263,10 @@ def run_indep(netlist: Path, corner: str, work: Path, bias: float = NOMINAL_BIAS
     r = parse_indep(out, keys)
     vdd = CORNERS[corner].vdd
     w = 2 * math.pi * 1e8
+    # BIAS: charge for the 20 mV step, less the steady gate current over the window
+    states = {"bias_cap": {
+                  st: (r[f"qb{s}"] - r[f"ib{s}"] * 14e-9) / 0.02 * 1e12 for s, st in (("0", "!A"), ("1", "A"))},
+              "y_cap": {st: -r[f"cy{s}"] / w * 1e12 for s, st in (("0", "!A"), ("1", "A"))}}
     return {
         "cell_rise": (r["ty_r"] - r["ta_r"]) * 1e9,
         "cell_fall": (r["ty_f"] - r["ta_f"]) * 1e9,
@@ -268,9 +274,9 @@ def run_indep(netlist: Path, corner: str, work: Path, bias: float = NOMINAL_BIAS
         "fall_transition": (r["y20_f"] - r["y80_f"]) * 1e9,
         "a_rise_cap": r["qa_r"] / vdd * 1e12,
         "a_fall_cap": -r["qa_f"] / vdd * 1e12,
-        # charge for the 20 mV step, less the steady gate current over the window
-        "bias_cap": sum((r[f"qb{s}"] - r[f"ib{s}"] * 14e-9) / 0.02 for s in "01") / 2 * 1e12,
-        "y_cap": sum(-r[f"cy{s}"] / w for s in "01") / 2 * 1e12,
+        # the greater over A low and A high, and each state's figure
+        "bias_cap": max(states["bias_cap"].values()), "bias_cap_states": states["bias_cap"],
+        "y_cap": max(states["y_cap"].values()), "y_cap_states": states["y_cap"],
         "leak_!A": -r["il0"] * vdd * 1e12,
         "leak_A": -r["il1"] * vdd * 1e12,
     }

@@ -13,7 +13,7 @@ from ..layers import LAYERS
 from ..parallel import map_ordered
 from ..signoff import pex
 from ..views import liberty
-from . import bench, nldm, seqchar, static
+from . import bench, nldm, pincap, seqchar, static
 
 # The second bias point of the delay Liberty (V): the specification, section
 # "Proof for this project", asks for delay Liberty at the nominal bias and at one
@@ -88,8 +88,10 @@ def cell_view(res: nldm.CornerChar, area: float) -> liberty.CellView:
         arcs.append(liberty.Arc(related, out, sense, res.slews_ns, res.loads_pf,
                                 {t: res.tables[t] for t in liberty.TABLES}))
     leak = dict(res.leakage_pw)
+    notes = [pincap.note("BIAS capacitance", res.cap_states["bias"]),
+             pincap.note("Y own capacitance", res.cap_states["y"])]
     return liberty.CellView(res.cell, area, leak, sum(leak.values()) / len(leak), pins, arcs,
-                            {"VDD": "primary_power", "VSS": "primary_ground"})
+                            {"VDD": "primary_power", "VSS": "primary_ground"}, notes=notes)
 
 
 def liberty_biases(cell: str) -> tuple[float, ...]:
@@ -149,7 +151,8 @@ def library_info(cell: str, corner: Corner, bias: float) -> liberty.LibraryInfo:
         f"irtick char: {cell} at BIAS {bias:.3f} V, {corner.model_section}, ngspice on the "
         "klayout-pex 2.5D netlist; linear input ramps (20-80% slew), A capacitance from "
         "the charge of a full swing, BIAS and Y capacitance small-signal at "
-        f"{bench.AC_FREQ_HZ:g} Hz, leakage from VDD; {bench.bias_note(cell)}")
+        f"{bench.AC_FREQ_HZ:g} Hz, the greatest over A low and A high (each in a note of "
+        f"the cell), leakage from VDD; {bench.bias_note(cell)}")
 
 
 def info_for(cell: str, corner: Corner, bias: float = NOMINAL_BIAS) -> liberty.LibraryInfo:

@@ -8,7 +8,7 @@ from pathlib import Path
 from .. import cells
 from ..corners import Corner
 from ..views import liberty
-from . import bench, sim
+from . import bench, pincap, sim
 
 # The kit's 7x7 grid of sg13g2_stdcell cells: input slew (ns, 20-80%), the
 # same at every drive, and output load (pF) by drive, as the kit's own cells of
@@ -76,8 +76,10 @@ class CornerChar:
     tables: dict[str, list[list[float]]] = field(default_factory=dict)   # [slew][load]
     a_rise_cap_pf: float = 0.0
     a_fall_cap_pf: float = 0.0
-    bias_cap_pf: float = 0.0
+    bias_cap_pf: float = 0.0            # the greatest over the states of A (pincap)
     y_cap_pf: float = 0.0
+    # each state's figure: {"bias": {"!A": .., "A": ..}, "y": {..}}
+    cap_states: dict[str, dict[str, float]] = field(default_factory=dict)
     leakage_pw: dict[str, float] = field(default_factory=dict)   # {"!A": .., "A": ..}
 
 
@@ -86,7 +88,8 @@ def run_corner(dut: bench.Dut, corner: Corner, bias: float, work: Path,
     """One ngspice session: the table, then the static circuit (leakage, BIAS and Y
     capacitance).  The A capacitances are the charge into A over the rising and
     the falling half of the first table point (first slew, first load) over the
-    supply.  The grid is the cell's (grid()) unless given."""
+    supply; the BIAS and Y capacitances the greatest over A low and A high
+    (pincap.py).  The grid is the cell's (grid()) unless given."""
     grid_slews, grid_loads = grid(dut.cell)
     slews_ns = tuple(grid_slews if slews_ns is None else slews_ns)
     loads_pf = tuple(grid_loads if loads_pf is None else loads_pf)
@@ -123,8 +126,9 @@ def parse_corner(out: str, cell: str, corner: Corner, bias: float, slews_ns, loa
     # the branch current of a supply that delivers current is negative
     res.leakage_pw = {"!A": -l0 * vdd * 1e12, "A": -l1 * vdd * 1e12}
     b0, b1, y0, y1 = (bench.cap_from_ac(sim.number(x)) * 1e12 for x in ac[0])
-    res.bias_cap_pf = (b0 + b1) / 2
-    res.y_cap_pf = (y0 + y1) / 2
+    res.cap_states = {"bias": {"!A": b0, "A": b1}, "y": {"!A": y0, "A": y1}}
+    res.bias_cap_pf = pincap.written(res.cap_states["bias"])
+    res.y_cap_pf = pincap.written(res.cap_states["y"])
     for what, v in (("A rise capacitance", res.a_rise_cap_pf), ("A fall capacitance", res.a_fall_cap_pf),
                     ("BIAS capacitance", res.bias_cap_pf), ("Y capacitance", res.y_cap_pf),
                     ("leakage !A", res.leakage_pw["!A"]), ("leakage A", res.leakage_pw["A"])):

@@ -105,25 +105,30 @@ def at(ns: float) -> str:
     return _g(ns * 1e-9)
 
 
+# The states (A, CLK) of the static copies, in the order of the `IRT ac` record.
+STATIC_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))
+
+
 def static_deck(dut: bench.Dut, corner: Corner, bias: float) -> str:
-    """Sourced at the end of the session: two copies with A low and A high, CLK
-    low, whose BIAS (Vb0/Vb1) and Y (Vy0/Vy1) sources carry `ac 1`."""
+    """Sourced at the end of the session: a copy in each state of STATIC_STATES
+    (A and CLK held), whose BIAS (Vb<n>) and Y (Vy<n>) sources carry `ac 1`."""
     vdd = corner.vdd
     lines = bench.header(f"irtick static {dut.cell} {corner.lib_suffix} bias {bias} V", dut, corner)
-    lines += ["Vvss vss 0 0", f"Vvdd vdd 0 {_g(vdd)}", f"Vahi ahi 0 {_g(vdd)}"]
-    for s, a in (("0", "vss"), ("1", "ahi")):
-        lines += [f"Vb{s} biasl{s} 0 dc {_g(bias)} ac 1",
-                  f"Vy{s} yy{s} 0 dc {_g(vdd if s == '1' else 0.0)} ac 1",
-                  dut.instance(f"S{s}", {"A": a, "BIAS": f"biasl{s}", "CLK": "vss", "Q": f"qs{s}",
-                                         "Y": f"yy{s}", "VDD": "vdd", "VSS": "vss"})]
+    lines += ["Vvss vss 0 0", f"Vvdd vdd 0 {_g(vdd)}", f"Vhi hi 0 {_g(vdd)}"]
+    level = {0: "vss", 1: "hi"}
+    for n, (a, c) in enumerate(STATIC_STATES):
+        lines += [f"Vb{n} biasl{n} 0 dc {_g(bias)} ac 1",
+                  f"Vy{n} yy{n} 0 dc {_g(vdd if a else 0.0)} ac 1",
+                  dut.instance(f"S{n}", {"A": level[a], "BIAS": f"biasl{n}", "CLK": level[c],
+                                         "Q": f"qs{n}", "Y": f"yy{n}", "VDD": "vdd", "VSS": "vss"})]
     lines += [".end"]
     return "\n".join(lines) + "\n"
 
 
 def static_runs() -> list[str]:
-    """Control lines that run the static circuit: `IRT ac b0 b1 y0 y1`."""
-    return ["source static.cir", "op",
-            f"ac lin 1 {_g(bench.AC_FREQ_HZ)} {_g(bench.AC_FREQ_HZ)}",
-            "let b0 = imag(i(Vb0))", "let b1 = imag(i(Vb1))",
-            "let y0 = imag(i(Vy0))", "let y1 = imag(i(Vy1))",
-            "echo \"IRT ac $&b0 $&b1 $&y0 $&y1\""]
+    """Control lines that run the static circuit: `IRT ac b<n>.. y<n>..`, the
+    BIAS then the Y figures in the order of STATIC_STATES."""
+    n = range(len(STATIC_STATES))
+    return (["source static.cir", "op", f"ac lin 1 {_g(bench.AC_FREQ_HZ)} {_g(bench.AC_FREQ_HZ)}"]
+            + [f"let b{k} = imag(i(Vb{k}))" for k in n] + [f"let y{k} = imag(i(Vy{k}))" for k in n]
+            + ["echo \"IRT ac " + " ".join([f"$&b{k}" for k in n] + [f"$&y{k}" for k in n]) + "\""])

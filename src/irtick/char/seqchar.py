@@ -43,11 +43,20 @@ crossings, slews 20-80% of the supply, as bench.py):
   the widest pulse tried (no delay limit: "the flop still captures").  w is
   bisected as above between MPW_BOUNDS_NS in MPW_STEPS steps, once for each new
   value (0 and 1); the written width is the greater of the two.
-- Pin capacitances: A rise/fall from the charge into A over the rising and the
-  falling half of the first A->Y point, over the supply (as nldm.py); CLK rise/fall
-  from the charge into CLK over the rising edge that stores 1 and the falling edge
-  after it, at the first CLK->Q point; BIAS and Y's own capacitance small-signal
-  at bench.AC_FREQ_HZ (A low and A high, CLK low).
+- Pin capacitances, each measured in every state of the cell's other inputs
+  and the stored value, the greatest written (pincap.py), at the first A slew,
+  the first CLK slew and the first load:
+  - A rise/fall: the charge into A over its rising and its falling half, over
+    the supply (as nldm.py), with CLK low (the first A->Y point) and with CLK
+    high (a run of its own, acap_run).
+  - CLK rise/fall: the charge into CLK over a clock edge (from CAP_WINDOW_NS
+    before its ramp to CAP_WINDOW_NS after), over the supply, in two runs
+    (ccap_run), one for each first level of A.  They cover each rising edge
+    state (A, the value stored before the edge: Q) and each falling edge state
+    (A, Q), A moving only while CLK is steady, SETTLE_NS before the measured
+    edge.
+  - BIAS and Y's own capacitance: small-signal at bench.AC_FREQ_HZ in each
+    state of A and CLK.
 - Leakage by state (A, CLK, stored Q): a clock pulse stores Q, then CLK and A
   take the state's levels; the power is the mean current from VDD over
   LEAK_AVG_NS starting LEAK_WAIT_NS after A's last edge, times the supply; Q
@@ -61,11 +70,11 @@ from pathlib import Path
 
 from ..corners import Corner
 from ..views import liberty
-from . import bench, nldm, seqbench, sim
+from . import bench, nldm, pincap, seqbench, sim
 from .seqbench import Run
 
 # Table sizes (the cost: about 100 table transients, 48 bisections of 14 or 15
-# transients and 8 leakage transients per corner).
+# transients, 8 leakage transients and 3 pin-charge transients per corner).
 # A slews of the setup and hold tables: the first, middle and last of nldm.SLEWS_NS.
 CONSTRAINT_SLEWS_NS = (0.0186, 0.6408, 2.5074)
 # CLK slews: the first four of nldm.SLEWS_NS for CLK->Q, and three of them for
@@ -97,6 +106,7 @@ SETTLE_NS = 2.0        # A edge to the clock edge that samples it, beyond the ra
 AFTER_NS = 1.0         # after a sampling clock edge before A moves
 LEAK_WAIT_NS = 3.0
 LEAK_AVG_NS = 2.0
+CAP_WINDOW_NS = 0.2    # a charge window runs this far beyond each end of the clock ramp
 
 CONSTRAINT_KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 MPW_KINDS = ("mpw_high", "mpw_low")
@@ -220,6 +230,49 @@ def cq_run(slew: float, load: float) -> tuple[Run, dict[str, float]]:
     return run, {"e3": e3, "e4": e4, "e5": e5, "end": end, "rc": rc}
 
 
+def acap_run(slew: float, load: float, c_slew: float) -> tuple[Run, dict[str, float]]:
+    """A's charge with CLK high: CLK rises (storing A low) and stays high, then
+    A rises and falls as at an A->Y point.  The run and its times (ns): the
+    start of A's rising half (t1), of its falling half (t3), the end."""
+    r, rc = _r(slew), _r(c_slew)
+    hold = bench.hold_ns(slew, load)
+    e1 = T0_NS + rc / 2
+    t1 = e1 + rc / 2 + AFTER_NS
+    t3 = t1 + r + hold
+    tend = t3 + r + hold
+    run = Run((0, 1, 0), (t1 + r / 2, t3 + r / 2), r, rc, [e1], tend + 0.1,
+              nldm.LOADS_PF_BY_DRIVE[1][0], load)
+    return run, {"t1": t1, "t3": t3, "end": tend}
+
+
+# The clock edges of a ccap_run whose charge is measured, each with the state
+# it meets as a function of A's first level v: (edge, rise?, A, Q before it).
+CCAP_EDGES = (("e3", True, lambda v: v, lambda v: v),
+              ("e4", False, lambda v: v, lambda v: v),
+              ("e5", True, lambda v: 1 - v, lambda v: v),
+              ("e6", False, lambda v: v, lambda v: 1 - v))
+
+
+def ccap_run(first: int, c_slew: float, load: float) -> tuple[Run, dict[str, float]]:
+    """CLK's charge in each state: A starts at `first` and a pulse stores it
+    (e1, e2); the next pulse meets A = Q = first (e3 rise, e4 fall); A moves
+    while CLK is low and e5 stores it; A moves back while CLK is high and e6
+    falls with A and Q apart.  The run and its times (ns)."""
+    ra, rc = _r(DATA_SLEW_NS), _r(c_slew)
+    e1 = T0_NS + rc / 2
+    e2 = e1 + rc + GAP_NS
+    e3 = e2 + rc + GAP_NS
+    e4 = e3 + rc + GAP_NS
+    ea1 = e4 + rc / 2 + AFTER_NS + ra / 2
+    e5 = ea1 + ra / 2 + SETTLE_NS + rc / 2
+    ea2 = e5 + rc / 2 + AFTER_NS + ra / 2
+    e6 = ea2 + ra / 2 + SETTLE_NS + rc / 2
+    end = e6 + rc / 2 + CHECK_NS
+    run = Run((first, 1 - first, first), (ea1, ea2), ra, rc, [e1, e2, e3, e4, e5, e6], end + 0.1,
+              load, nldm.LOADS_PF_BY_DRIVE[1][0])
+    return run, {"e3": e3, "e4": e4, "e5": e5, "e6": e6, "end": end, "rc": rc}
+
+
 def leak_run(a: int, c: int, q: int) -> tuple[Run, float]:
     ra = rc = _r(DATA_SLEW_NS)
     e1 = T0_NS + rc / 2
@@ -284,6 +337,31 @@ def _bisection_lines(n: int, b: Bisection, vdd: float) -> list[str]:
     return L
 
 
+def _cap_lines(a_slew: float, load: float, c_slew: float, vdd: float) -> list[str]:
+    """The runs of the pin charges that no table run gives: A with CLK high
+    (`IRT acap qr qf y_high y_low`) and CLK in each state (`IRT ccap v q3 q4 q5
+    q6 Q_e3 Q_e5 Q_e6 Q_end`, the charges over the edges CCAP_EDGES and Q
+    before e3, e5, e6 and at the end)."""
+    run, t = acap_run(a_slew, load, c_slew)
+    L = seqbench.alter(_levels(run, vdd)) + ["reset", seqbench.tran(run.stop)]
+    L += [f"meas tran qr integ i(Va) from={seqbench.at(t['t1'])} to={seqbench.at(t['t3'])}",
+          f"meas tran qf integ i(Va) from={seqbench.at(t['t3'])} to={seqbench.at(t['end'])}",
+          f"meas tran yh find v(y) at={seqbench.at(t['t3'])}",
+          f"meas tran yl find v(y) at={seqbench.at(t['end'])}",
+          "echo \"IRT acap $&qr $&qf $&yh $&yl\"", "destroy all"]
+    for first in (0, 1):
+        run, t = ccap_run(first, c_slew, load)
+        w = t["rc"] / 2 + CAP_WINDOW_NS
+        L += seqbench.alter(_levels(run, vdd)) + ["reset", seqbench.tran(run.stop)]
+        for e, _rise, _a, _q in CCAP_EDGES:
+            L.append(f"meas tran q{e[1]} integ i(Vc) from={seqbench.at(t[e] - w)} to={seqbench.at(t[e] + w)}")
+        for e in ("e3", "e5", "e6"):
+            L.append(f"meas tran v{e[1]} find v(q) at={seqbench.at(t[e] - t['rc'] / 2 - 0.01)}")
+        L += [f"meas tran vend find v(q) at={seqbench.at(t['end'])}",
+              f"echo \"IRT ccap {first} $&q3 $&q4 $&q5 $&q6 $&v3 $&v5 $&v6 $&vend\"", "destroy all"]
+    return L
+
+
 def deck(dut: bench.Dut, corner: Corner, bias: float, slews_ns, loads_pf,
          plans: list[Bisection], clk_slews_ns=CLK_SLEWS_NS) -> str:
     vdd = corner.vdd
@@ -305,17 +383,15 @@ def deck(dut: bench.Dut, corner: Corner, bias: float, slews_ns, loads_pf,
             L += seqbench.alter(_levels(run, vdd)) + ["reset", seqbench.tran(run.stop)]
             r_td = seqbench.at(t["e3"] - t["rc"] / 2 - 0.01)
             f_td = seqbench.at(t["e5"] - t["rc"] / 2 - 0.01)
-            w = t["rc"] / 2 + 0.2
             L += [f"meas tran dr trig v(clk) val={mid:.9g} td={r_td} rise=1 targ v(q) val={mid:.9g} td={r_td} rise=1",
                   f"meas tran df trig v(clk) val={mid:.9g} td={f_td} rise=1 targ v(q) val={mid:.9g} td={f_td} fall=1",
                   f"meas tran tr trig v(q) val={lo:.9g} td={r_td} rise=1 targ v(q) val={hi:.9g} td={r_td} rise=1",
                   f"meas tran tf trig v(q) val={hi:.9g} td={f_td} fall=1 targ v(q) val={lo:.9g} td={f_td} fall=1",
-                  f"meas tran qcr integ i(Vc) from={seqbench.at(t['e3'] - w)} to={seqbench.at(t['e3'] + w)}",
-                  f"meas tran qcf integ i(Vc) from={seqbench.at(t['e4'] - w)} to={seqbench.at(t['e4'] + w)}",
                   f"meas tran q0 find v(q) at={r_td}",
                   f"meas tran q1 find v(q) at={f_td}",
                   f"meas tran q2 find v(q) at={seqbench.at(t['end'])}",
-                  f"echo \"IRT cq {i} {j} $&dr $&df $&tr $&tf $&qcr $&qcf $&q0 $&q1 $&q2\"", "destroy all"]
+                  f"echo \"IRT cq {i} {j} $&dr $&df $&tr $&tf $&q0 $&q1 $&q2\"", "destroy all"]
+    L += _cap_lines(slews_ns[0], loads_pf[0], clk_slews_ns[0], vdd)
     for n, b in enumerate(plans):
         L += _bisection_lines(n, b, vdd)
     for n, (a, c, q) in enumerate(LEAK_STATES):
@@ -346,7 +422,10 @@ class SeqChar:
     mpw: dict[str, list[float]] = field(default_factory=dict)
     # each pulse-width bisection: {("mpw_high", new, j): width}
     mpw_each: dict[tuple, float] = field(default_factory=dict)
+    # the written pin capacitances (pF): {"a_rise": .., "clk_fall": .., "bias": .., "y": ..},
+    # each the greatest of its states in cap_states ({"clk_rise": {"!A&Q": ..}})
     caps: dict[str, float] = field(default_factory=dict)
+    cap_states: dict[str, dict[str, float]] = field(default_factory=dict)
     leakage_pw: dict[str, float] = field(default_factory=dict)
 
 
@@ -436,6 +515,7 @@ def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
     for t in nldm.TABLES:
         res.ay[t] = [[0.0] * nl for _ in range(ns)]
         res.cq[t] = [[0.0] * nl for _ in range(nc)]
+    states: dict[str, dict[str, float]] = {}
     for (i, j), (dr, df, tr, tf, qr, qf, yh, yl) in sim.grid_records(out, "ay", 10, ns, nl, "A->Y").items():
         if yh < (1 - bench.SETTLED) * vdd or yl > bench.SETTLED * vdd:
             raise sim.SimFailed(f"{cell} {corner.name}: Y not settled at A->Y point {(i, j)}")
@@ -444,10 +524,9 @@ def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
                 raise sim.SimFailed(f"{cell} {corner.name}: A->Y {t} {v} s at {(i, j)}")
             res.ay[t][i][j] = v * 1e9
         if (i, j) == (0, 0):
-            res.caps["a_rise"] = -qr / vdd * 1e12
-            res.caps["a_fall"] = qf / vdd * 1e12
-    for (i, j), (dr, df, tr, tf, qcr, qcf, q0, q1, q2) in sim.grid_records(out, "cq", 11, nc, nl,
-                                                                     "CLK->Q").items():
+            states.setdefault("a_rise", {})["!CLK"] = -qr / vdd * 1e12
+            states.setdefault("a_fall", {})["!CLK"] = qf / vdd * 1e12
+    for (i, j), (dr, df, tr, tf, q0, q1, q2) in sim.grid_records(out, "cq", 9, nc, nl, "CLK->Q").items():
         if q0 > bench.SETTLED * vdd or q1 < (1 - bench.SETTLED) * vdd or q2 > bench.SETTLED * vdd:
             raise sim.SimFailed(f"{cell} {corner.name}: Q not at 0, 1, 0 at CLK->Q point {(i, j)} "
                                 f"({q0:.4g}, {q1:.4g}, {q2:.4g} V)")
@@ -457,9 +536,7 @@ def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
             if t.endswith("transition") and v <= 0:
                 raise sim.SimFailed(f"{cell} {corner.name}: CLK->Q {t} {v} s at {(i, j)}")
             res.cq[t][i][j] = v * 1e9
-        if (i, j) == (0, 0):
-            res.caps["clk_rise"] = -qcr / vdd * 1e12
-            res.caps["clk_fall"] = qcf / vdd * 1e12
+    _cap_states(out, cell, corner, states)
     steps: dict[int, dict[int, list[float]]] = {}
     for f in sim.records(out, "bstep", 7):
         try:
@@ -495,16 +572,56 @@ def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
             raise sim.SimFailed(f"{cell} {corner.name}: Q is {ql} V in leakage state {when(a, c, q)}")
         # the branch current of a supply that delivers current is negative
         res.leakage_pw[when(a, c, q)] = -il * vdd * 1e12
-    ac = sim.records(out, "ac", 4)
+    ac = sim.records(out, "ac", 2 * len(seqbench.STATIC_STATES))
     if len(ac) != 1:
         raise sim.SimFailed(f"{cell} {corner.name}: {len(ac)} AC result lines")
-    b0, b1, y0, y1 = (bench.cap_from_ac(sim.number(x)) * 1e12 for x in ac[0])
-    res.caps["bias"] = (b0 + b1) / 2
-    res.caps["y"] = (y0 + y1) / 2
-    for what, v in list(res.caps.items()) + list(res.leakage_pw.items()):
+    caps = [bench.cap_from_ac(sim.number(x)) * 1e12 for x in ac[0]]
+    n = len(seqbench.STATIC_STATES)
+    names = [pincap.when(A=a, CLK=c) for a, c in seqbench.STATIC_STATES]
+    states["bias"] = dict(zip(names, caps[:n]))
+    states["y"] = dict(zip(names, caps[n:]))
+    for what, by_state in states.items():
+        for state, v in by_state.items():
+            if not v > 0:
+                raise sim.SimFailed(f"{cell} {corner.name}: {what} capacitance in state {state} is {v}")
+    res.cap_states = states
+    res.caps = {what: pincap.written(by_state) for what, by_state in states.items()}
+    for what, v in list(res.leakage_pw.items()):
         if not v > 0:
             raise sim.SimFailed(f"{cell} {corner.name}: {what} is {v}")
     return res
+
+
+def _cap_states(out: str, cell: str, corner: Corner, states: dict[str, dict[str, float]]) -> None:
+    """A with CLK high and CLK in each state, from the acap and ccap records,
+    into `states`; each run must have done what it was meant to (Y followed A,
+    Q held the values the edges store)."""
+    vdd = corner.vdd
+    acap = sim.records(out, "acap", 4)
+    if len(acap) != 1:
+        raise sim.SimFailed(f"{cell} {corner.name}: {len(acap)} acap result lines")
+    qr, qf, yh, yl = (sim.number(x) for x in acap[0])
+    if yh < (1 - bench.SETTLED) * vdd or yl > bench.SETTLED * vdd:
+        raise sim.SimFailed(f"{cell} {corner.name}: Y not settled in the run of A with CLK high")
+    states.setdefault("a_rise", {})["CLK"] = -qr / vdd * 1e12
+    states.setdefault("a_fall", {})["CLK"] = qf / vdd * 1e12
+    for first, rec in enumerate(sim.indexed_records(out, "ccap", 9, 2, "CLK charge run")):
+        charges, q = [sim.number(x) for x in rec[:4]], [sim.number(x) for x in rec[4:]]
+        want = (first, first, 1 - first, 1 - first)
+        if any(abs(v - w * vdd) > bench.SETTLED * vdd for v, w in zip(q, want)):
+            raise sim.SimFailed(f"{cell} {corner.name}: Q is {q} V in the CLK charge run from A={first}, "
+                                f"not {want}")
+        for (_e, rise, a, qb), charge in zip(CCAP_EDGES, charges):
+            key, sign = ("clk_rise", -1) if rise else ("clk_fall", 1)
+            by_state = states.setdefault(key, {})
+            state = pincap.when(A=a(first), Q=qb(first))
+            if state in by_state:
+                raise sim.SimFailed(f"{cell} {corner.name}: CLK state {state} measured twice")
+            by_state[state] = sign * charge / vdd * 1e12
+    for key in ("clk_rise", "clk_fall"):
+        got = sorted(states.get(key, {}))
+        if len(got) != 4:
+            raise sim.SimFailed(f"{cell} {corner.name}: {key} in states {got}, four expected")
 
 
 def run_corner(dut: bench.Dut, corner: Corner, bias: float, work: Path, slews_ns=None,
@@ -532,6 +649,13 @@ NOTES = (
     "min_pulse_width: least width that still stores the new value, the greater of "
     "new value 0 and 1",
 )
+
+
+# The pin capacitances whose states a note of the cell lists (Q: the value stored
+# before a clock edge).
+CAP_NOTES = (("a_rise", "A rise_capacitance"), ("a_fall", "A fall_capacitance"),
+             ("clk_rise", "CLK rise_capacitance"), ("clk_fall", "CLK fall_capacitance"),
+             ("bias", "BIAS capacitance"), ("y", "Y own capacitance"))
 
 
 def cell_view(res: SeqChar, area: float) -> liberty.CellView:
@@ -566,10 +690,11 @@ def cell_view(res: SeqChar, area: float) -> liberty.CellView:
                                    {"rise_constraint": [list(res.mpw["mpw_high"])],
                                     "fall_constraint": [list(res.mpw["mpw_low"])]}))
     leak = dict(res.leakage_pw)
+    notes = list(NOTES) + [pincap.note(what, res.cap_states[key]) for key, what in CAP_NOTES]
     return liberty.CellView(res.cell, area, leak, sum(leak.values()) / len(leak), pins, arcs,
                             {"VDD": "primary_power", "VSS": "primary_ground"},
                             ff=liberty.Flop("IQ", "IQN", "CLK", "A"), constraints=cons,
-                            notes=list(NOTES))
+                            notes=notes)
 
 
 def library_info(cell: str, corner: Corner, bias: float, name: str) -> liberty.LibraryInfo:
@@ -578,5 +703,7 @@ def library_info(cell: str, corner: Corner, bias: float, name: str) -> liberty.L
         f"irtick char: {cell} at BIAS {bias:.3f} V, {corner.model_section}, ngspice on the "
         "klayout-pex 2.5D netlist; linear input ramps (20-80% slew); setup, hold and minimum "
         "pulse width by bisection (irtick.char.seqchar); A and CLK capacitance from the charge "
-        f"of a full swing, BIAS and Y capacitance small-signal at {bench.AC_FREQ_HZ:g} Hz; "
+        f"of a full swing, BIAS and Y capacitance small-signal at {bench.AC_FREQ_HZ:g} Hz, each "
+        "the greatest over the states of the other inputs and the stored Q (each in a note of "
+        "the cell); "
         f"leakage from VDD by state of A, CLK and the stored Q; {bench.bias_note(cell)}")

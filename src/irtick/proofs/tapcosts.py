@@ -6,6 +6,9 @@ The kit tap is sg13g2_buf_1 driving sg13g2_dfrbp_1 (docs/irt_tdctap_1.md,
 - area: the SIZE of each macro in irtick's committed LEF and the kit's LEF;
 - CLK load: the `capacitance` of pin CLK in irtick's committed Liberty and in
   the kit's Liberty for sg13g2_dfrbp_1 (the kit tap's only clocked cell);
+  irtick's is the mean of its rise and fall capacitance, each the greatest
+  over the states of A and the stored Q (a note in the Liberty lists each
+  state's figure);
 - input load at A: pin A of irt_tdctap_1, pin A of sg13g2_buf_1;
 - leakage: `cell_leakage_power` of each file (the kit tap's is the sum of its
   two cells);
@@ -182,6 +185,9 @@ def section(kit_name: str = kit.KIT_NAME, lib_dir: Path = paths.LIB) -> str:
             "Area, clock load, input load and leakage of the tap against the kit tap, "
             "read from the committed LEF and Liberty of irt_tdctap_1 (BIAS 0.70 V) and the "
             "kit's LEF and Liberty of the same corner (`src/irtick/proofs/tapcosts.py`; "
+            "irt_tdctap_1's CLK load is the mean of its rise and fall capacitance, each the "
+            "greatest over the states of A and the stored Q, whose figures a note of the "
+            "Liberty cell lists; "
             "`tests/test_proof_tapcosts.py` checks that these tables equal what the files give); "
             f"the flop's CLK to Q at CLK slew {CLK_Q_SLEW_NS} ns and Q load {CLK_Q_LOAD_PF} pF, "
             f"its least CLK pulses at CLK slew {PULSE_SLEW_NS} ns:\n\n"

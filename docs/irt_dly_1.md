@@ -124,10 +124,7 @@ It draws the cell with klayout.db (the same drawing code as `irtick build`),
 extracts it with klayout-pex, and runs one ngspice session per corner (the two
 corners side by side) at BIAS 0.70 V from an ideal source, which is not the
 BIAS irt_rbias holds (section "At the BIAS irt_rbias holds" below).
-On 2026-12-18 the comment line of each committed file was replaced by the one
-`irtick char` writes since (`liberty_run.info_for`: it names the BIAS source
-and where the BIAS irt_rbias holds is given; `tests/test_liberty_bias.py`
-compares them); no figure was made again.
+On 2026-12-18 every committed file was written again, by `irtick char --corner tt,ss irt_tdctap_1 irt_dly_1 irt_dly_2 irt_sati_1 --out DIR` (3 min wall, this machine, 8 cores) and, for the 0.55 V files, `irtick char --corner tt,ss --bias 0.55 irt_dly_1 irt_dly_2 --out DIR` (22 s), then copied into `lib/`, when each pin capacitance measured in more than one state became the greatest over the states, each state's figure in a note of the cell (`src/irtick/char/pincap.py`).  Against the files before, only that changed: Y's own capacitance (the greater of A low and A high instead of their mean), the comment line and the notes; every table, leakage and area entry came out the same (BIAS capacitances within 1e-8 pF: A low and A high give the same figure).
 
 Contents, in the kit's units (ns, pF, pW) and kit-style thresholds (slews
 20-80%, delays 50%):
@@ -142,10 +139,12 @@ Contents, in the kit's units (ns, pF, pW) and kit-style thresholds (slews
   a full rising and falling swing at the first table point, over the supply;
   `capacitance` their mean; `max_transition` the greatest slew of the grid.
 - Pin BIAS: input, no timing arc; `capacitance` small-signal at 1 MHz at the
-  nominal bias, mean of A low and A high.
+  nominal bias, the greater of A low and A high (here the two are the same
+  to five digits); each state's figure is in a note of the cell.
 - Pin Y: `function : "A"`, `max_capacitance` and `min_capacitance` the
   greatest and least load of the grid.  Y's own capacitance (small-signal at
-  1 MHz, mean of both levels) is written as `irt_intrinsic_capacitance` (a
+  1 MHz, the greater of A low and A high, about 12% apart; each in a note of
+  the cell) is written as `irt_intrinsic_capacitance` (a
   `define`d attribute) and `capacitance : 0`: the tables already include it,
   and OpenSTA 3.1.0 adds a driver pin's `capacitance` to the load it sees
   (a run of `report_checks` on a one-cell netlist with 0.1 pF written on Y
@@ -157,7 +156,9 @@ Contents, in the kit's units (ns, pF, pW) and kit-style thresholds (slews
 
 Figures of the committed files, made by `irtick char --corner tt,ss
 irt_dly_1` on 2026-12-17 (20 s wall for this command and the one at 0.55 V
-below, one after the other), on the layout with the template's edge rule:
+below, one after the other), on the layout with the template's edge rule;
+Y's own capacitance from the same command on 2026-12-18 (the greater of A's
+states, above):
 
 | | tt 1.20 V 25 C | ss 1.08 V 125 C |
 |---|---|---|
@@ -167,7 +168,7 @@ below, one after the other), on the layout with the template's edge rule:
 | cell_rise / cell_fall at 2.5074 ns, 0.3 pF (ns) | 1.4324 / 1.1734 | 2.0270 / 1.9121 |
 | A capacitance (pF) | 0.00440 | 0.00425 |
 | BIAS capacitance (pF) | 0.00331 | 0.00319 |
-| Y own capacitance (pF) | 0.00213 | 0.00219 |
+| Y own capacitance (pF) | 0.00225 | 0.00232 |
 | leakage !A / A (pW) | 235.0 / 213.7 | 1236.5 / 1232.5 |
 
 The files committed before the edge rule (same command, same day, on the
@@ -222,7 +223,7 @@ Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall fo
 | tt 1.20 V 25 C | 0.6238 | A rise_capacitance (fF) | - | 4.403 | 4.405 | 1.00 | +0.002 | - | - |
 | tt 1.20 V 25 C | 0.6238 | A fall_capacitance (fF) | - | 4.402 | 4.403 | 1.00 | +0.001 | - | - |
 | tt 1.20 V 25 C | 0.6238 | BIAS capacitance (fF) | - | 3.315 | 3.248 | 0.98 | -0.067 | - | - |
-| tt 1.20 V 25 C | 0.6238 | Y own capacitance (fF) | - | 2.126 | 2.126 | 1.00 | +0.000 | - | - |
+| tt 1.20 V 25 C | 0.6238 | Y own capacitance (fF) | - | 2.252 | 2.252 | 1.00 | +0.000 | - | - |
 | tt 1.20 V 25 C | 0.6238 | cell_leakage_power (pW) | - | 224.3 | 224.3 | 1.00 | +0.0 | - | - |
 | ss 1.08 V 125 C | 0.5696 | A->Y cell_rise (ns) | A 2.5074 ns, Y 1 fF | 0.8148 | 1.2998 | 1.60 | +0.4851 | 11.91 | yes |
 | ss 1.08 V 125 C | 0.5696 | A->Y cell_fall (ns) | A 2.5074 ns, Y 1 fF | 0.6152 | 1.0053 | 1.63 | +0.3901 | 12.68 | yes |
@@ -231,7 +232,7 @@ Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall fo
 | ss 1.08 V 125 C | 0.5696 | A rise_capacitance (fF) | - | 4.271 | 4.215 | 0.99 | -0.057 | - | - |
 | ss 1.08 V 125 C | 0.5696 | A fall_capacitance (fF) | - | 4.221 | 4.151 | 0.98 | -0.070 | - | - |
 | ss 1.08 V 125 C | 0.5696 | BIAS capacitance (fF) | - | 3.190 | 3.042 | 0.95 | -0.148 | - | - |
-| ss 1.08 V 125 C | 0.5696 | Y own capacitance (fF) | - | 2.193 | 2.193 | 1.00 | +0.000 | - | - |
+| ss 1.08 V 125 C | 0.5696 | Y own capacitance (fF) | - | 2.317 | 2.317 | 1.00 | -0.000 | - | - |
 | ss 1.08 V 125 C | 0.5696 | cell_leakage_power (pW) | - | 1234.5 | 1234.5 | 1.00 | +0.0 | - | - |
 
 <!-- heldbias report: end -->

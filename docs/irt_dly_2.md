@@ -38,7 +38,7 @@ Benches, corners, thresholds, entries and pins are those of irt_dly_1's files
 (docs/irt_dly_1.md, section "Liberty"), at the same nominal bias 0.70 V and
 second bias 0.55 V, both chosen on irt_dly_1's sweep, each from an ideal
 source and neither the BIAS irt_rbias holds (section "At the BIAS irt_rbias
-holds" below).  On 2026-12-18 the comment line of each committed file was replaced by the one `irtick char` writes since (`liberty_run.info_for`: it names the BIAS source and where the BIAS irt_rbias holds is given; `tests/test_liberty_bias.py` compares them); no figure was made again.  The grid is the kit's
+holds" below).  On 2026-12-18 every committed file was written again, by `irtick char --corner tt,ss irt_tdctap_1 irt_dly_1 irt_dly_2 irt_sati_1 --out DIR` (3 min wall, this machine, 8 cores) and, for the 0.55 V files, `irtick char --corner tt,ss --bias 0.55 irt_dly_1 irt_dly_2 --out DIR` (22 s), then copied into `lib/`, when each pin capacitance measured in more than one state became the greatest over the states, each state's figure in a note of the cell (`src/irtick/char/pincap.py`).  Against the files before, only that changed: Y's own capacitance (the greater of A low and A high instead of their mean), the comment line and the notes; every table, leakage and area entry came out the same (BIAS capacitances within 1e-8 pF: A low and A high give the same figure).  The grid is the kit's
 grid of drive-2 cells (`nldm.grid`; a test compares it with the kit's
 sg13g2_buf_2 tables): input slew 0.0186 to 2.5074 ns as for drive 1, load
 0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6 pF, so `max_capacitance` is
@@ -50,7 +50,7 @@ entry of each index, is input slew 0.0966 ns and load 0.0468 pF.
 | cell_rise / cell_fall at 0.0966 ns, 0.0468 pF (ns) | 0.3925 / 0.4183 | 0.5273 / 0.5553 | 0.9939 / 1.0818 | 1.1677 / 1.2525 |
 | rise / fall transition there (ns) | 0.0977 / 0.0963 | 0.1513 / 0.1559 | 0.0993 / 0.1240 | 0.1523 / 0.1781 |
 | cell_rise / cell_fall at 2.5074 ns, 0.6 pF (ns) | 1.4477 / 1.1980 | 2.0501 / 1.9438 | 2.2297 / 1.7236 | 2.7369 / 2.5270 |
-| A / BIAS / Y own capacitance (fF) | 4.40 / 3.36 / 3.44 | 4.24 / 3.24 / 3.49 | 4.39 / 3.19 / 3.44 | 4.26 / 3.06 / 3.49 |
+| A / BIAS / Y own capacitance (fF) | 4.40 / 3.36 / 3.67 | 4.24 / 3.24 / 3.71 | 4.39 / 3.19 / 3.67 | 4.26 / 3.06 / 3.71 |
 | leakage !A / A (pW) | 313.5 / 252.7 | 1744.0 / 1342.9 | 313.5 / 252.7 | 1744.0 / 1342.9 |
 
 Each delay of the 0.55 V files over the nominal file's at the same point,
@@ -87,7 +87,7 @@ Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall fo
 | tt 1.20 V 25 C | 0.6238 | A rise_capacitance (fF) | - | 4.403 | 4.403 | 1.00 | -0.000 | - | - |
 | tt 1.20 V 25 C | 0.6238 | A fall_capacitance (fF) | - | 4.402 | 4.424 | 1.01 | +0.022 | - | - |
 | tt 1.20 V 25 C | 0.6238 | BIAS capacitance (fF) | - | 3.363 | 3.296 | 0.98 | -0.067 | - | - |
-| tt 1.20 V 25 C | 0.6238 | Y own capacitance (fF) | - | 3.445 | 3.445 | 1.00 | +0.000 | - | - |
+| tt 1.20 V 25 C | 0.6238 | Y own capacitance (fF) | - | 3.673 | 3.673 | 1.00 | +0.000 | - | - |
 | tt 1.20 V 25 C | 0.6238 | cell_leakage_power (pW) | - | 283.1 | 283.1 | 1.00 | +0.0 | - | - |
 | ss 1.08 V 125 C | 0.5696 | A->Y cell_rise (ns) | A 2.5074 ns, Y 1 fF | 0.8297 | 1.3177 | 1.59 | +0.4880 | 11.76 | yes |
 | ss 1.08 V 125 C | 0.5696 | A->Y cell_fall (ns) | A 2.5074 ns, Y 1 fF | 0.6369 | 1.0468 | 1.64 | +0.4100 | 12.88 | yes |
@@ -96,7 +96,7 @@ Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall fo
 | ss 1.08 V 125 C | 0.5696 | A rise_capacitance (fF) | - | 4.272 | 4.172 | 0.98 | -0.100 | - | - |
 | ss 1.08 V 125 C | 0.5696 | A fall_capacitance (fF) | - | 4.217 | 4.215 | 1.00 | -0.002 | - | - |
 | ss 1.08 V 125 C | 0.5696 | BIAS capacitance (fF) | - | 3.238 | 3.090 | 0.95 | -0.148 | - | - |
-| ss 1.08 V 125 C | 0.5696 | Y own capacitance (fF) | - | 3.489 | 3.489 | 1.00 | -0.000 | - | - |
+| ss 1.08 V 125 C | 0.5696 | Y own capacitance (fF) | - | 3.712 | 3.712 | 1.00 | +0.000 | - | - |
 | ss 1.08 V 125 C | 0.5696 | cell_leakage_power (pW) | - | 1543.5 | 1543.5 | 1.00 | +0.0 | - | - |
 
 <!-- heldbias report: end -->

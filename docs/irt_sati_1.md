@@ -90,14 +90,14 @@ the two ngspice sessions side by side), copied into `lib/`.  Benches, grid
 full swing 0 to VDD), entries and pins are those of irt_dly_1's files
 (docs/irt_dly_1.md, section "Liberty"), at the nominal bias 0.70 V
 (`irtick.corners.NOMINAL_BIAS`) from an ideal source, which is not the BIAS
-irt_rbias holds (section "At the BIAS irt_rbias holds" below).  On 2026-12-18 the comment line of each committed file was replaced by the one `irtick char` writes since (`liberty_run.info_for`: it names the BIAS source and where the BIAS irt_rbias holds is given; `tests/test_liberty_bias.py` compares them); no figure was made again.  The function is `Y = A`, positive unate.
+irt_rbias holds (section "At the BIAS irt_rbias holds" below).  On 2026-12-18 every committed file was written again, by `irtick char --corner tt,ss irt_tdctap_1 irt_dly_1 irt_dly_2 irt_sati_1 --out DIR` (3 min wall, this machine, 8 cores), then copied into `lib/`, when each pin capacitance measured in more than one state became the greatest over the states, each state's figure in a note of the cell (`src/irtick/char/pincap.py`).  Against the files before, only that changed: Y's own capacitance (the greater of A low and A high instead of their mean), the comment line and the notes; every table, leakage and area entry came out the same (BIAS capacitances within 1e-8 pF: A low and A high give the same figure).  The function is `Y = A`, positive unate.
 
 | | tt 1.20 V 25 C | ss 1.08 V 125 C |
 |---|---|---|
 | cell_rise / cell_fall at 0.0966 ns, 0.0234 pF (ns) | 0.3299 / 0.1433 | 0.4176 / 0.2128 |
 | rise / fall transition there (ns) | 0.1313 / 0.0910 | 0.1805 / 0.1512 |
 | cell_rise / cell_fall at 2.5074 ns, 0.3 pF (ns) | 1.4046 / 1.0008 | 1.9620 / 1.6792 |
-| A / BIAS / Y own capacitance (fF) | 4.41 / 1.68 / 2.13 | 4.20 / 1.62 / 2.19 |
+| A / BIAS / Y own capacitance (fF) | 4.41 / 1.68 / 2.25 | 4.20 / 1.62 / 2.32 |
 | leakage !A / A (pW) | 117.5 / 96.2 | 618.2 / 614.3 |
 
 The Verilog model `build/irt_sati_1.v` (written by `irtick build` from the
@@ -142,7 +142,7 @@ Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall fo
 | tt 1.20 V 25 C | 0.6238 | A rise_capacitance (fF) | - | 4.408 | 4.402 | 1.00 | -0.006 | - | - |
 | tt 1.20 V 25 C | 0.6238 | A fall_capacitance (fF) | - | 4.418 | 4.409 | 1.00 | -0.009 | - | - |
 | tt 1.20 V 25 C | 0.6238 | BIAS capacitance (fF) | - | 1.682 | 1.648 | 0.98 | -0.033 | - | - |
-| tt 1.20 V 25 C | 0.6238 | Y own capacitance (fF) | - | 2.127 | 2.127 | 1.00 | -0.000 | - | - |
+| tt 1.20 V 25 C | 0.6238 | Y own capacitance (fF) | - | 2.252 | 2.252 | 1.00 | -0.000 | - | - |
 | tt 1.20 V 25 C | 0.6238 | cell_leakage_power (pW) | - | 106.8 | 106.8 | 1.00 | -0.0 | - | - |
 | ss 1.08 V 125 C | 0.5696 | A->Y cell_rise (ns) | A 2.5074 ns, Y 1 fF | 0.6546 | 1.0894 | 1.66 | +0.4348 | 13.28 | yes |
 | ss 1.08 V 125 C | 0.5696 | A->Y cell_fall (ns) | A 2.5074 ns, Y 1 fF | 0.3384 | 0.3141 | 0.93 | -0.0243 | 1.43 | yes |
@@ -151,7 +151,7 @@ Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall fo
 | ss 1.08 V 125 C | 0.5696 | A rise_capacitance (fF) | - | 4.197 | 4.220 | 1.01 | +0.023 | - | - |
 | ss 1.08 V 125 C | 0.5696 | A fall_capacitance (fF) | - | 4.194 | 4.189 | 1.00 | -0.004 | - | - |
 | ss 1.08 V 125 C | 0.5696 | BIAS capacitance (fF) | - | 1.619 | 1.545 | 0.95 | -0.074 | - | - |
-| ss 1.08 V 125 C | 0.5696 | Y own capacitance (fF) | - | 2.193 | 2.193 | 1.00 | +0.000 | - | - |
+| ss 1.08 V 125 C | 0.5696 | Y own capacitance (fF) | - | 2.318 | 2.318 | 1.00 | +0.000 | - | - |
 | ss 1.08 V 125 C | 0.5696 | cell_leakage_power (pW) | - | 616.3 | 616.3 | 1.00 | +0.0 | - | - |
 
 <!-- heldbias report: end -->

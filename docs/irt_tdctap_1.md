@@ -57,9 +57,9 @@ What it costs:
   phases of 200 ns at ff 1.32 V 125 C lose the bit.  Liberty carries no
   longest pulse width, so STA does not check this limit (UNMET.md).
 - Area, clock load and leakage against the kit tap: the tables below.  The
-  tap is about half the kit tap's area; its CLK load is about twice the kit
-  flop's, because CLK drives four full-width gates where sg13g2_dfrbp_1 buffers
-  its clock inside; its leakage is several times the kit tap's, because in a
+  tap is about half the kit tap's area; its CLK load (the greatest over the
+  states of A and Q) is nearly three times the kit flop's, because CLK drives
+  four full-width gates where sg13g2_dfrbp_1 buffers its clock inside; its leakage is several times the kit tap's, because in a
   held state a floating node of the flop can sit part-way and keep a stage
   partly on (the Liberty section says how leakage is measured).  What that
   buys is in the second table: a shorter CLK to Q and far shorter least
@@ -186,16 +186,16 @@ Made by `.venv/bin/python -m irtick.proofs.boundary` on 2026-12-18 (549 s wall, 
 <!-- boundary report: end -->
 
 <!-- costs:begin -->
-Area, clock load, input load and leakage of the tap against the kit tap, read from the committed LEF and Liberty of irt_tdctap_1 (BIAS 0.70 V) and the kit's LEF and Liberty of the same corner (`src/irtick/proofs/tapcosts.py`; `tests/test_proof_tapcosts.py` checks that these tables equal what the files give); the flop's CLK to Q at CLK slew 0.0966 ns and Q load 0.0234 pF, its least CLK pulses at CLK slew 0.0186 ns:
+Area, clock load, input load and leakage of the tap against the kit tap, read from the committed LEF and Liberty of irt_tdctap_1 (BIAS 0.70 V) and the kit's LEF and Liberty of the same corner (`src/irtick/proofs/tapcosts.py`; irt_tdctap_1's CLK load is the mean of its rise and fall capacitance, each the greatest over the states of A and the stored Q, whose figures a note of the Liberty cell lists; `tests/test_proof_tapcosts.py` checks that these tables equal what the files give); the flop's CLK to Q at CLK slew 0.0966 ns and Q load 0.0234 pF, its least CLK pulses at CLK slew 0.0186 ns:
 
 | corner | | area (um2) | CLK load (fF) | A load (fF) | leakage (pW) |
 |---|---|---|---|---|---|
-| tt | irt_tdctap_1 | 32.66 | 6.23 | 4.41 | 6090.9 |
+| tt | irt_tdctap_1 | 32.66 | 7.79 | 4.41 | 6090.9 |
 | tt | sg13g2_buf_1 + sg13g2_dfrbp_1 | 59.88 | 2.80 | 2.26 | 677.3 |
-| tt | ratio irtick / kit | 0.55 | 2.23 | 1.95 | 8.99 |
-| ss | irt_tdctap_1 | 32.66 | 5.94 | 4.27 | 9558.3 |
+| tt | ratio irtick / kit | 0.55 | 2.79 | 1.95 | 8.99 |
+| ss | irt_tdctap_1 | 32.66 | 7.52 | 4.27 | 9558.3 |
 | ss | sg13g2_buf_1 + sg13g2_dfrbp_1 | 59.88 | 2.61 | 2.12 | 3165.4 |
-| ss | ratio irtick / kit | 0.55 | 2.27 | 2.02 | 3.02 |
+| ss | ratio irtick / kit | 0.55 | 2.88 | 2.02 | 3.02 |
 
 | corner | | CLK to Q rise / fall (ps) | least CLK pulse high / low (ps) |
 |---|---|---|---|
@@ -221,7 +221,7 @@ setup and hold on A for a rising A lie outside the specification's arc limit
 of these entries: the next section, "At the BIAS
 irt_rbias holds", gives every figure there at one point of its table.  A
 block whose BIAS comes from irt_rbias, as `irtick block`'s does, is timed with
-these files at a BIAS it does not have.  On 2026-12-18 the comment line of each committed file was replaced by the one `irtick char` writes since (`liberty_run.info_for`: it names the BIAS source and where the BIAS irt_rbias holds is given; `tests/test_liberty_bias.py` compares them); no figure was made again.  The rules are in the docstring of
+these files at a BIAS it does not have.  On 2026-12-18 every committed file was written again, by `irtick char --corner tt,ss irt_tdctap_1 irt_dly_1 irt_dly_2 irt_sati_1 --out DIR` (3 min wall, this machine, 8 cores), then copied into `lib/`, when each pin capacitance measured in more than one state became the greatest over the states, each state's figure in a note of the cell (`src/irtick/char/pincap.py`).  Against the files before, only that changed: the CLK capacitances (rise 6.53 to 7.77 fF and fall 5.94 to 7.82 fF at tt; 6.23 to 7.63 and 5.66 to 7.41 fF at ss), Y's own capacitance (the greater of A low and A high instead of their mean), the comment line and the notes; every table, leakage and area entry came out the same (BIAS capacitances within 1e-8 pF: A low and A high give the same figure).  The rules are in the docstring of
 `src/irtick/char/seqchar.py`; in short:
 
 - **ff group**: `ff (IQ, IQN) { clocked_on : "CLK"; next_state : "A"; }`, Q's
@@ -249,7 +249,16 @@ these files at a BIAS it does not have.  On 2026-12-18 the comment line of each 
 - **CLK->Q** (rising_edge): cell_rise/cell_fall/rise_transition/fall_transition
   over CLK slew x Q load; **A->Y** as the other cells.
 - **Pin capacitances**: A and CLK from the charge of a full swing (rise and fall),
-  BIAS and Y's own capacitance small-signal at 1 MHz.
+  BIAS and Y's own capacitance small-signal at 1 MHz, each measured in every
+  state of the other inputs and the stored Q, and the greatest written, with
+  each state's figure in a note of the cell (`src/irtick/char/pincap.py`):
+  A with CLK low and high; CLK over each rising edge in each state of A and
+  the value stored before it, and over each falling edge in each state of A
+  and Q (two runs at the first CLK slew and load, A moving only while CLK is
+  steady, 2 ns before the measured edge); BIAS and Y in each state of A and
+  CLK.  CLK's load depends most on A: at tt the rising edge draws 7.77 fF
+  with A and Q low and 5.78 fF with both high (the notes of the committed
+  files).  `capacitance` is the mean of the written rise and fall figures.
 - **Leakage** in each of the eight states of A, CLK and the stored Q (`when`),
   the mean current from VDD over 2 ns starting 3 ns after A's last edge;
   cell_leakage_power is the mean of the eight.  The flop is dynamic: in some
@@ -323,6 +332,39 @@ pass there (listed misses, UNMET.md); at tt and for the low pulse the lesser
 fails.  The planted patch `tests/cases/char/setup_as_hold.patch` (a copy of
 the writer that writes the hold tables into the setup group) fails the setup
 entries of this check, while the unpatched copy passes.
+
+Pin capacitances are judged against the independent run's own states (its
+own copies: A held low or high or moved while CLK is steady, two clock
+pulses, the second measured, at CLK slew 0.0186 ns; A with CLK low and high;
+BIAS and Y in each state of A and CLK): each written figure must lie within
+10% of the greatest state and not under any state by more than 10%
+(`cap_misses` in `tests/test_char_seq.py`).  CLK's states lie further apart
+than that, so the least state's figure and the figure of A held high (what
+these files carried before 2026-12-18: 6.53 / 5.94 fF at tt) fail; so do the
+planted patches `tests/cases/char/clk_cap_a_high.patch` (the A-high figures
+written) and `pin_cap_least_state.patch` (the least state written), run from
+a copy at tt, while the unpatched copy passes.  CLK by state (fF; Q is the
+value stored before the edge), the Liberty notes of the committed files and
+the independent run of `pytest tests/test_char_seq.py -k capacitance` on
+2026-12-18:
+
+| corner | edge | !A&!Q | !A&Q | A&!Q | A&Q | written |
+|---|---|---|---|---|---|---|
+| tt | rise, Liberty | 7.767 | 7.523 | 6.511 | 5.777 | 7.767 |
+| tt | rise, independent | 7.926 | 7.570 | 6.518 | 5.745 | |
+| tt | fall, Liberty | 7.816 | 7.719 | 6.605 | 5.502 | 7.816 |
+| tt | fall, independent | 7.879 | 7.725 | 6.611 | 5.687 | |
+| ss | rise, Liberty | 7.627 | 7.134 | 6.234 | 5.572 | 7.627 |
+| ss | rise, independent | 7.542 | 7.185 | 6.239 | 5.495 | |
+| ss | fall, Liberty | 7.407 | 7.293 | 6.329 | 5.428 | 7.407 |
+| ss | fall, independent | 7.475 | 7.323 | 6.347 | 5.434 | |
+
+A differs by less than 2% between CLK low and high, BIAS by less than 0.1%
+between any states; Y's own capacitance is about 12% higher with A high.
+Where the states lie within 10% of each other the independent run cannot
+tell the greatest from the least; `tests/test_char_seq_units.py` and
+`tests/test_char_inputs.py` give the parser unequal made-up figures in both
+orders for each pin and check that the greatest is written.
 <!-- liberty:end -->
 
 ## At the BIAS irt_rbias holds
@@ -360,10 +402,10 @@ Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall fo
 | tt 1.20 V 25 C | 0.6238 | min_pulse_width of CLK, high (ns) | CLK 0.3294 ns | 0.2009 | 0.2009 | 1.00 | -0.0000 | 0.00 | no |
 | tt 1.20 V 25 C | 0.6238 | A rise_capacitance (fF) | - | 4.384 | 4.378 | 1.00 | -0.006 | - | - |
 | tt 1.20 V 25 C | 0.6238 | A fall_capacitance (fF) | - | 4.431 | 4.430 | 1.00 | -0.001 | - | - |
-| tt 1.20 V 25 C | 0.6238 | CLK rise_capacitance (fF) | - | 6.531 | 6.534 | 1.00 | +0.004 | - | - |
-| tt 1.20 V 25 C | 0.6238 | CLK fall_capacitance (fF) | - | 5.939 | 5.988 | 1.01 | +0.049 | - | - |
+| tt 1.20 V 25 C | 0.6238 | CLK rise_capacitance (fF) | - | 7.767 | 7.767 | 1.00 | -0.000 | - | - |
+| tt 1.20 V 25 C | 0.6238 | CLK fall_capacitance (fF) | - | 7.816 | 7.816 | 1.00 | +0.000 | - | - |
 | tt 1.20 V 25 C | 0.6238 | BIAS capacitance (fF) | - | 2.241 | 2.208 | 0.99 | -0.034 | - | - |
-| tt 1.20 V 25 C | 0.6238 | Y own capacitance (fF) | - | 2.200 | 2.200 | 1.00 | -0.000 | - | - |
+| tt 1.20 V 25 C | 0.6238 | Y own capacitance (fF) | - | 2.325 | 2.325 | 1.00 | +0.000 | - | - |
 | tt 1.20 V 25 C | 0.6238 | cell_leakage_power (pW) | - | 6090.9 | 6141.7 | 1.01 | +50.8 | - | - |
 | ss 1.08 V 125 C | 0.5696 | A->Y cell_rise (ns) | A 2.5074 ns, Y 1 fF | 0.8123 | 1.4287 | 1.76 | +0.6163 | 15.17 | yes |
 | ss 1.08 V 125 C | 0.5696 | A->Y cell_fall (ns) | A 2.5074 ns, Y 1 fF | 0.4578 | 0.4408 | 0.96 | -0.0170 | 0.74 | no |
@@ -382,10 +424,10 @@ Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall fo
 | ss 1.08 V 125 C | 0.5696 | min_pulse_width of CLK, high (ns) | CLK 0.3294 ns | 0.2781 | 0.2781 | 1.00 | +0.0000 | 0.00 | no |
 | ss 1.08 V 125 C | 0.5696 | A rise_capacitance (fF) | - | 4.315 | 4.259 | 0.99 | -0.056 | - | - |
 | ss 1.08 V 125 C | 0.5696 | A fall_capacitance (fF) | - | 4.232 | 4.242 | 1.00 | +0.010 | - | - |
-| ss 1.08 V 125 C | 0.5696 | CLK rise_capacitance (fF) | - | 6.226 | 6.242 | 1.00 | +0.016 | - | - |
-| ss 1.08 V 125 C | 0.5696 | CLK fall_capacitance (fF) | - | 5.660 | 5.765 | 1.02 | +0.106 | - | - |
+| ss 1.08 V 125 C | 0.5696 | CLK rise_capacitance (fF) | - | 7.627 | 7.627 | 1.00 | +0.000 | - | - |
+| ss 1.08 V 125 C | 0.5696 | CLK fall_capacitance (fF) | - | 7.407 | 7.407 | 1.00 | +0.000 | - | - |
 | ss 1.08 V 125 C | 0.5696 | BIAS capacitance (fF) | - | 2.179 | 2.105 | 0.97 | -0.074 | - | - |
-| ss 1.08 V 125 C | 0.5696 | Y own capacitance (fF) | - | 2.266 | 2.266 | 1.00 | +0.000 | - | - |
+| ss 1.08 V 125 C | 0.5696 | Y own capacitance (fF) | - | 2.391 | 2.391 | 1.00 | +0.000 | - | - |
 | ss 1.08 V 125 C | 0.5696 | cell_leakage_power (pW) | - | 9558.3 | 10105.2 | 1.06 | +546.9 | - | - |
 
 <!-- heldbias report: end -->
