@@ -227,8 +227,8 @@ flop, so the resizer's buffer removal does not apply to it, and no other
 cell has its function.  The forced-case gate confirms that the forced ones
 kept their master and place, and the netlist gate counts all 16.  The config puts every
 irtick cell on `DONT_USE_CELLS`.  It no longer sets `DONT_BUFFER_PORTS`
-(that was for the BIAS port): the flow buffers the ports `rst_n`, `start`
-and `code0` .. `code3` (see Results).
+(that was for the BIAS port): the flow buffers the ports `rst_n`, `start`,
+`code0` .. `code3` and `tcode0` .. `tcode3` (see Results).
 
 ## Fill
 
@@ -329,8 +329,8 @@ exits with an error (`flow.GateFailed`) when any gate fails:
    switched on IGNORE_TOP_PORTS_MISMATCH by itself counts as a mismatch.  One
    kind of entry is set apart and listed in the report: a kit cell's pin that
    the routed netlist leaves open on every instance (the flops' unused `Q_N`,
-   the output of the clock tree's load inverter) has no pin on the layout side,
-   and KLayout pairs it as a Match with a layout pin of none.
+   the outputs of the clock tree's load inverters and buffers) has no pin on
+   the layout side, and KLayout pairs it as a Match with a layout pin of none.
 4. Netlist: the routed netlist holds the 66 irtick cells (16 irt_dly_1, 16
    irt_dly_2, 16 irt_sati_1, 16 irt_tdctap_1, 2 irt_rbias); its BIAS net is no port of the
    block, is driven by the BIAS outputs of both irt_rbias instances, and
@@ -389,21 +389,28 @@ DRC and LVS run side by side after the flow.
 ## Results
 
 Made by `IRTICK_NUM_CORES=3 .venv/bin/irtick block` (output `build/block/`)
-on 2026-12-17, 17:18 to 17:20 UTC, with NUM_CORES=3, OR_SEED=42, OpenROAD
-26Q2, KLayout 0.30.8, the committed `lib/<cell>.lef` and
+on 2026-12-18, 12:44 to 12:47 UTC, after that day's change to the Liberty:
+irt_tdctap_1's CLK capacitance became the greatest over the states of A and
+Q (7.77 / 7.82 fF rise / fall at tt instead of 6.53 / 5.94 fF), and every
+cell's Y own capacitance (`irt_intrinsic_capacitance`) the greater of A low
+and A high instead of their mean (docs/irt_tdctap_1.md).  NUM_CORES=3,
+OR_SEED=42, OpenROAD 26Q2, KLayout 0.30.8, the `lib/<cell>.lef` and
 `lib/<cell>_tt_1p20V_25C.lib` of irt_dly_1, irt_dly_2, irt_rbias, irt_sati_1
-and irt_tdctap_1, and their `build/<cell>.gds` and `.cdl` from `irtick build`
-of the same tree.  Wall time 111 s on a shared 8-core machine (`time`: 1 min
-51 s): flow 71 s, then DRC 39 s and LVS 7 s side by side.  The flow's logs
-hold no Warning or Error from reading the Liberty files (the only warnings
-are the platform's DRT-0349 on LEF58_ENCLOSURE, EST-0027 before placement
-and the GUI's on image names).  The whole of `tests/test_block_units.py`
-and `tests/test_block_flow.py`, which runs the flow once more, took 261 s
-(4 min 22 s wall, 158 tests: 157 passed, and the listed miss
+and irt_tdctap_1 as now committed, and their `build/<cell>.gds` and `.cdl`
+from `irtick build` of the same tree.  Wall time 162 s on a shared 8-core
+machine with other work running (`time`: 2 min 42 s for the whole command):
+flow 113 s, then DRC 49 s and LVS 8 s side by side.  The flow's logs hold no
+Warning or Error from reading the Liberty files (the only warnings are the
+platform's DRT-0349 on LEF58_ENCLOSURE, EST-0027 before placement and the
+GUI's: GUI-0010 on image file names, GUI-0066 on empty heat maps, GUI-0076
+on XDG_RUNTIME_DIR).  On 2026-12-17 (from 17:21 UTC), on the Liberty before
+that change, the whole of `tests/test_block_units.py` and
+`tests/test_block_flow.py`, which runs the flow once more, took 261 s (4 min
+22 s wall, 158 tests: 157 passed, and the listed miss
 `test_forced_cases_cover_every_edge_kind_with_irt_rbias` xfailed as marked)
-with `IRTICK_NUM_CORES=3 .venv/bin/python -m pytest -n 3` (2026-12-17, from
-17:21 UTC); the run before the taps took 234 s with `-n 4`.  No 2-core
-machine was tried.
+with `IRTICK_NUM_CORES=3 .venv/bin/python -m pytest -n 3`; the run before the
+taps took 234 s with `-n 4`.  No timing of these tests on the Liberty now
+committed is recorded here.  No 2-core machine was tried.
 `tests/test_block_flow.py::test_docs_state_this_runs_figures` reruns the flow
 and compares the counts and verdicts below with its own run (worst slack
 within 0.05 ns).
@@ -413,10 +420,10 @@ within 0.05 ns).
 |---|---|
 | cells (without fill) | 167 |
 | irtick cells | 66 |
-| fill cells | 295 |
-| cell area | 3670.5 um2 |
+| fill cells | 280 |
+| cell area | 3799.3 um2 |
 | core area / die area | 6368.5 / 13651.5 um2 |
-| utilization | 57.6 % |
+| utilization | 59.7 % |
 | setup worst slack | 8.217 ns |
 | hold worst slack | 0.234 ns |
 | worst slack | 0.234 ns |
@@ -433,20 +440,24 @@ sg13g2_xor2_1, 16 sg13g2_or4_1, 8 sg13g2_or2_1, 15 sg13g2_buf_1 (the 3 line
 buffers `seg1` .. `seg3`, the flow's port buffers `input1`, `input2` on
 `rst_n` and `start` and `output3` .. `output10` on `code0` .. `code3` and
 `tcode0` .. `tcode3`, and `place16`, `place17`, which the resizer added),
-and the clock tree's 10 sg13g2_buf_4, 2 sg13g2_inv_2 and 3 sg13g2_inv_4
-(load inverters whose outputs are open).  The 295 fill cells are 173
-sg13g2_decap_8, 38 sg13g2_decap_4, 40 sg13g2_fill_2 and 44 sg13g2_fill_1.
+and the clock tree's 9 sg13g2_buf_4 (`clkbuf_0_clk` and
+`clkbuf_3_0__f_clk` .. `clkbuf_3_7__f_clk`) and its six loads `clkload0` ..
+`clkload5` (CTS-0207 "Dummy loads inserted 6" in `4_1_cts.log`), whose
+outputs are open: 1 sg13g2_inv_2, 2 sg13g2_buf_8 and 3 sg13g2_buf_16.  The
+280 fill cells are 166 sg13g2_decap_8, 33 sg13g2_decap_4, 41 sg13g2_fill_2
+and 40 sg13g2_fill_1 (the counts read from `6_final.def`).
 Slacks are OpenSTA's at the end of the flow with OpenRCX parasitics,
 typical corner only.  The worst hold path is launch to `ttap0`'s A (arrival
 0.44 ns; the tap's Liberty hold on A is -0.13 ns, clock uncertainty 0.1 ns):
 slack 0.234 ns, where the run before the taps had 0.848 ns on kit flops.
 The worst setup path is launch to `tap15` through line 1 (8.217 ns).  The
-LVS set three entries apart (the flops' open `Q_N` and the load inverters'
-open `Y` of sg13g2_inv_2 and sg13g2_inv_4; see gate 3); `ttap15`'s open Y
-needed no such entry.  In the routed netlist BIAS is no port (`irt_blk.cdl`:
-`Xrbias BIAS VDD VSS irt_rbias`, `Xrbias1 BIAS VDD VSS irt_rbias` and the 64
-stages, samplers and taps on BIAS); the LVS netlist `irt_blk_lvs.cdl` holds
-irt_rbias's subcircuit with its nine rhigh lines.
+LVS set four entries apart (the flops' open `Q_N`, the open `Y` of the load
+sg13g2_inv_2 and the open `X` of the loads sg13g2_buf_8 and sg13g2_buf_16;
+see gate 3); `ttap15`'s open Y needed no such entry.  In the routed netlist
+BIAS is no port (`irt_blk.cdl`: `Xrbias BIAS VDD VSS irt_rbias`, `Xrbias1
+BIAS VDD VSS irt_rbias` and the 64 stages, samplers and taps on BIAS); the
+LVS netlist `irt_blk_lvs.cdl` holds irt_rbias's subcircuit with its nine
+rhigh lines.
 
 Every forced edge landed where the table states (the forced-case gate
 passed); the 19 on a Metal2 track are at x = 43.68 um (dly0|dly1, row 2),
@@ -460,16 +471,29 @@ dly31|ttap12, row 20) and 50.40 (ttap14|dly14, row 23); the other 27 off
 the tracks.  The placers put `rbias1` in row 1 (MX) at the row's left end
 (x = 17.76 um, the core's edge), with the kit flop `tap0` on its right, off
 the tracks (66.72 um).  Shared edges that the placers made with an irtick
-cell on one side, fill and decap cells apart (from `6_final.def`): 2
-irtick|irtick, both off the tracks (dly4|dly5, ttap13|ttap14 at 41.76 um,
-left of the forced group L); 7 irtick|kit (one on a track: smp0|clkbuf at
-63.84 um; among them ttap1|thot0, ttap10|thot8 and ttap15|tenc2b) and 1
-kit|irtick (clkbuf|dly29 on a track at 60.48 um); 15 with a decap or fill
-cell on the right of an irtick cell and 20 on its left (one on a track,
-sg13g2_fill_2|dly30 at 57.12 um); taps among them on both sides of
-sg13g2_decap_4 and sg13g2_decap_8 and right of sg13g2_fill_1 and
-sg13g2_fill_2.  The router needed four iterations (violation counts 75, 27,
-20, 0) and ended with 0.
+cell on one side, fill and decap cells apart (from `6_final.def`): 1
+irtick|irtick, off the tracks (ttap13|ttap14 at 41.76 um, left of the
+forced group L); 6 irtick|kit, none on a track (dly5|clkload3,
+rbias1|tap0, smp4|place16, ttap1|thot0, ttap10|thot8 and ttap15|tenc2b);
+and 3 kit|irtick, none on a track (clkbuf_3_3__f_clk|smp2 at 61.44 um,
+clkbuf_3_6__f_clk|dly4 at 53.28 um and tap3|smp0 at 62.88 um); 17 with a
+decap or fill cell on the right of an irtick cell and 19 on its left (two
+on a track, sg13g2_fill_2|dly30 at 57.12 um and sg13g2_decap_4|dly29 at
+60.48 um); taps among them on both sides of sg13g2_decap_4 and
+sg13g2_decap_8 and right of sg13g2_fill_1 and sg13g2_fill_2.  The router
+needed six iterations (violation counts 72, 27, 15, 1, 1, 0 in
+`5_2_route.log`) and ended with 0.
+
+The same command on commit 70123c8, the tree before the Liberty change
+(2026-12-18, 12:49 to 12:52 UTC), gave the block that this page described
+before, from its run of 2026-12-17, 17:18 to 17:20 UTC (wall time 111 s:
+flow 71 s, DRC 39 s, LVS 7 s): the same slacks, router, DRC and LVS
+verdicts and forced edges, with 295 fill cells, a cell area of 3670.5 um2
+(57.6 %), the clock tree's six loads one sg13g2_buf_4, 2 sg13g2_inv_2 and 3
+sg13g2_inv_4 (three LVS entries set apart), the placed shared edges
+dly4|dly5 and ttap13|ttap14 (irtick|irtick), 7 irtick|kit (among them
+smp0|clkbuf_3_2__f_clk on a track) and 1 kit|irtick (clkbuf_3_3__f_clk|dly29
+on a track), and four router iterations (75, 27, 20, 0).
 
 The run before the taps (2026-12-17, 15:01 UTC, 17 rows, 113 cells, no
 irt_tdctap_1) gave: router 0 violations, kit DRC 0 items, kit LVS match,

@@ -1,6 +1,6 @@
 # irt_rbias: layout and views
 
-The replica-bias generator.  Ports `BIAS VDD VSS` (hand schematic
+The replica-bias generator.  Ports `BIAS VDD VSS` (schematic written as source,
 `src/irtick/cells/schematics/irt_rbias.cdl`); BIAS is its output: the cell
 drives the bias track of its own row.  This page states how the cell is drawn
 and what was run on it; the circuit's DC test belongs to the cell's own page.
@@ -70,7 +70,7 @@ for this cell.
   line) all fail.  The deck joins series resistors: it compares R1..R4 as one
   rhigh of 8 um and R5..R9 as one of 10 um.
 - klayout-pex 2.5D: nine rhigh (w 0.5, l 2 um, substrate VSS), 12 NMOS and 3
-  PMOS fingers, those of the hand CDL (`tests/test_pex.py`).  kpex's own LVS
+  PMOS fingers, those of the CDL written as source (`tests/test_pex.py`).  kpex's own LVS
   step reports "Netlists don't match", as it does for irt_dly_2: it runs
   without combining device fingers.
 - ngspice operating point on that netlist (`irtick char irt_rbias`): BIAS
@@ -84,7 +84,8 @@ for this cell.
 net BIAS in parallel: `rbias`, forced in row 8 between the stage dly15 (the
 shared edge on a Metal2 track) and the sampler smp8 (off the tracks), and
 `rbias1`, placed by the flow's placers.  The router joins BIAS to the BIAS pin
-of the 32 stages and 16 samplers (docs/block.md).  In the run of docs/block.md
-(2026-12-17, 15:01 UTC) the block's kit LVS matched with irt_rbias's CDL, its
-rhigh devices included.  Two generators in parallel were not simulated
+of the 32 stages, 16 samplers and 16 TDC taps (docs/block.md).  In the runs
+of docs/block.md (2026-12-17, 15:01 UTC, before the taps; 2026-12-18, 12:44
+UTC, with them) the block's kit LVS matched with irt_rbias's CDL, its rhigh
+devices included.  Two generators in parallel were not simulated
 (UNMET.md).
