@@ -275,7 +275,8 @@ CDL, a few made-up node capacitances, no extraction), Q changed on a slow
 falling clock edge at a CLK slew of 2.5074 ns, and at 0.6408 ns a low pulse of
 0.02 ns (the bisection's lower bound) still stored the new value, so those
 slews are left out.  One session per corner: 98 table transients, 48
-bisections of 14 or 15 transients, 8 leakage transients; on the extraction the
+bisections of 14 or 15 transients, 8 leakage transients and (since
+2026-12-18) 3 pin-charge transients; on the extraction, on 2026-12-17, the
 tt session ran 197 s and the ss session 168 s (single-threaded, side by side;
 the whole command 371 s of CPU with the extraction).
 
