@@ -8,8 +8,9 @@ integrals, current averages, a 100 MHz AC analysis), its own pass/fail rule for
 a capture and its own runner (indep_ngspice).  It reads from the product only
 the stated rules (seqchar.PUSHOUT, PUSHOUT_MIN_NS, VALID, CHECK_NS,
 DATA_SLEW_NS, CONSTRAINT_LOAD_PF, the slew thresholds), the cell's Liberty grid
-(nldm.grid and seqchar's index tuples: where the points lie), the extracted
-netlist, and the arc limit (libcheck.arc_limit).  The caller gives
+(nldm.grid and seqchar's index tuples: where the points lie), the names
+of the states (pincap.when, seqchar.when), the extracted netlist, and the
+arc limit (libcheck.arc_limit).  The caller gives
 the BIAS (for a committed file, the one its comment states) and the Liberty
 entries of the figures the product finds by bisection.
 
@@ -71,7 +72,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import indep_ngspice
-from irtick.char import libcheck, nldm, seqchar
+from irtick.char import libcheck, nldm, pincap, seqchar
 from irtick.corners import CORNERS
 from irtick.kit import MissingInput
 
@@ -521,11 +522,6 @@ def trial_passes(c: Copy, r: dict, vdd: float) -> bool:
     return tq - tc <= ref + max(abs(ref) * seqchar.PUSHOUT, seqchar.PUSHOUT_MIN_NS * 1e-9)
 
 
-def state_name(**levels: int) -> str:
-    """A state as a Liberty `when`: state_name(A=0, Q=1) is `!A&Q`."""
-    return "&".join(("" if x else "!") + pin for pin, x in levels.items())
-
-
 def clk_states(f: dict[str, float | None], vdd: float) -> dict[str, dict[str, float]]:
     """CLK's charge over the second pulse of each copy of CLK_COPIES, over the
     supply (pF), by edge and state (A, Q before the edge); Q must have held
@@ -538,8 +534,8 @@ def clk_states(f: dict[str, float | None], vdd: float) -> dict[str, dict[str, fl
             if abs(f[key] - want * vdd) > 0.1 * vdd:
                 raise RuntimeError(f"CLK copy {n}: Q {f[key]} V, {want} expected")
         a_fall = first if kind == "hold" else 1 - first
-        out["rise"][state_name(A=first, Q=old)] = f[f"k{n}_qr"] / vdd * 1e12
-        out["fall"][state_name(A=a_fall, Q=new)] = -f[f"k{n}_qf"] / vdd * 1e12
+        out["rise"][pincap.when(A=first, Q=old)] = f[f"k{n}_qr"] / vdd * 1e12
+        out["fall"][pincap.when(A=a_fall, Q=new)] = -f[f"k{n}_qf"] / vdd * 1e12
     return out
 
 
@@ -559,7 +555,7 @@ def _measured(f: dict[str, float | None], corner: str) -> dict:
             raise RuntimeError(f"{corner}: leakage state {n} lost Q")
     w = 2 * math.pi * 1e8
     clk = clk_states(f, vdd)
-    pin_names = [state_name(A=a, CLK=c) for a, c in PIN_STATES]
+    pin_names = [pincap.when(A=a, CLK=c) for a, c in PIN_STATES]
     states = {
         "a_rise_cap": {"!CLK": f["ay_qr"] / vdd * 1e12, "CLK": f["ah_qr"] / vdd * 1e12},
         "a_fall_cap": {"!CLK": -f["ay_qf"] / vdd * 1e12, "CLK": -f["ah_qf"] / vdd * 1e12},

@@ -120,7 +120,7 @@ class Undecided(sim.SimFailed):
 
 def when(a: int, c: int, q: int) -> str:
     """Liberty `when` of a leakage state."""
-    return "&".join(("" if v else "!") + n for n, v in (("A", a), ("CLK", c), ("Q", q)))
+    return pincap.when(A=a, CLK=c, Q=q)
 
 
 # --------------------------------------------------------------------------- plans
@@ -245,12 +245,10 @@ def acap_run(slew: float, load: float, c_slew: float) -> tuple[Run, dict[str, fl
     return run, {"t1": t1, "t3": t3, "end": tend}
 
 
-# The clock edges of a ccap_run whose charge is measured, each with the state
-# it meets as a function of A's first level v: (edge, rise?, A, Q before it).
-CCAP_EDGES = (("e3", True, lambda v: v, lambda v: v),
-              ("e4", False, lambda v: v, lambda v: v),
-              ("e5", True, lambda v: 1 - v, lambda v: v),
-              ("e6", False, lambda v: v, lambda v: 1 - v))
+# The clock edges of a ccap_run whose charge is measured, and the state each
+# meets: (edge, rising, A differs from A's first level, Q (before a rising
+# edge) differs from it).
+CCAP_EDGES = (("e3", True, 0, 0), ("e4", False, 0, 0), ("e5", True, 1, 0), ("e6", False, 0, 1))
 
 
 def ccap_run(first: int, c_slew: float, load: float) -> tuple[Run, dict[str, float]]:
@@ -611,10 +609,10 @@ def _cap_states(out: str, cell: str, corner: Corner, states: dict[str, dict[str,
         if any(abs(v - w * vdd) > bench.SETTLED * vdd for v, w in zip(q, want)):
             raise sim.SimFailed(f"{cell} {corner.name}: Q is {q} V in the CLK charge run from A={first}, "
                                 f"not {want}")
-        for (_e, rise, a, qb), charge in zip(CCAP_EDGES, charges):
+        for (_e, rise, a_flip, q_flip), charge in zip(CCAP_EDGES, charges):
             key, sign = ("clk_rise", -1) if rise else ("clk_fall", 1)
             by_state = states.setdefault(key, {})
-            state = pincap.when(A=a(first), Q=qb(first))
+            state = pincap.when(A=first ^ a_flip, Q=first ^ q_flip)
             if state in by_state:
                 raise sim.SimFailed(f"{cell} {corner.name}: CLK state {state} measured twice")
             by_state[state] = sign * charge / vdd * 1e12
