@@ -53,6 +53,7 @@ KINDS: tuple[tuple[str, str], ...] = (
     ("test_cell_structure", "build"),
     ("test_costs", "build"),
     ("test_parallel", "build"),
+    ("test_wording", "build"),
 )
 NO_CELL = "(no one cell)"
 

@@ -98,12 +98,12 @@ def _subckt_lines(text: str, name: str) -> list[str]:
 
 def test_lvs_netlist_carries_the_generator_resistors(block):
     """The LVS netlist holds irt_rbias's subcircuit with the rhigh resistors of its CDL."""
-    hand = [l for l in _subckt_lines(cells.schematic(checks.BIAS_DRIVER), checks.BIAS_DRIVER)
-            if l.upper().startswith("R") and " rhigh " in l]
-    assert len(hand) == 9, hand
+    in_cdl = [l for l in _subckt_lines(cells.schematic(checks.BIAS_DRIVER), checks.BIAS_DRIVER)
+             if l.upper().startswith("R") and " rhigh " in l]
+    assert len(in_cdl) == 9, in_cdl
     text = (lvs_dir(block) / f"{TOP}_lvs.cdl").read_text()
     used = [l for l in _subckt_lines(text, checks.BIAS_DRIVER) if l.upper().startswith("R") and " rhigh " in l]
-    assert used == hand
+    assert used == in_cdl
 
 
 def test_lvs_compares_the_generator_resistors(block):

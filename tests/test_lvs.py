@@ -1,4 +1,4 @@
-"""Kit LVS (run_lvs.py, deep mode) against the hand CDL, and the positional check,
+"""Kit LVS (run_lvs.py, deep mode) against the CDL schematic, and the positional check,
 on every built cell; the planted patches of tests/cases/lvs/, each registered
 with its cell and the checks that must fail on it (PLANTED)."""
 from __future__ import annotations
@@ -28,7 +28,7 @@ def positional(gds: Path, cdl_text: str, tmp: Path, cell: str = CELL) -> lvs.Lvs
 
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
-def test_layout_matches_the_hand_schematic(tmp_path, name):
+def test_layout_matches_the_schematic(tmp_path, name):
     r = lvs.run(built(name, "gds"), built(name, "cdl"), name, tmp_path / "lvs")
     assert r.match, r.problems
 
@@ -52,7 +52,7 @@ def _resize(text: str, device: str, factor: float) -> str:
 
 def output_nmos(text: str) -> list[str]:
     """The NMOS whose drain is an output pin of the cell, one per output pin, read
-    from the hand CDL: MN4 of irt_dly_1 (one finger) and irt_dly_2 (two); MN2 of
+    from the CDL schematic: MN4 of irt_dly_1 (one finger) and irt_dly_2 (two); MN2 of
     irt_sati_1; MA2 of irt_rbias (output BIAS); MNQ and MNY of irt_tdctap_1
     (outputs Q and Y)."""
     outs = [p for p, d in cdl_view.pin_info(text).items() if d == "O"]
@@ -62,7 +62,7 @@ def output_nmos(text: str) -> list[str]:
     return found
 
 
-# each output NMOS of each cell, changed alone (read from the hand CDL at collection)
+# each output NMOS of each cell, changed alone (read from the CDL schematic at collection)
 OUTPUT_NMOS = [(n, dev) for n in sorted(cells.CELLS) for dev in output_nmos(cells.schematic(n))]
 
 
@@ -218,7 +218,7 @@ def test_two_terminal_resistor_line_is_no_verdict(tmp_path):
 
 
 # --- planted patches (tests/cases/lvs/): a copy of the package with a deliberate bug -----------
-# (cell, patch, the checks that must fail on the cell the patched copy draws and its hand CDL):
+# (cell, patch, the checks that must fail on the cell the patched copy draws and its CDL schematic):
 # "lvs" the kit's LVS, "positional" the positional check.  The specification's fault "The TDC
 # tap's clock and data swapped: LVS must fail" in the drawing; and A and CLK exchanged in the
 # .SUBCKT line alone, which the kit's LVS lets through (pins matched by name), so only the
@@ -231,7 +231,7 @@ PLANTED = [
 
 
 def _copy(tmp: Path, cell: str, patch: Path | None) -> tuple[Path, Path]:
-    """The cell drawn by a (patched) copy of the package, and the copy's hand CDL."""
+    """The cell drawn by a (patched) copy of the package, and the copy's CDL schematic."""
     src = patched_source(tmp, patch)
     gds = draw_with(src, cell, tmp / f"{cell}.gds")
     return gds, src / "irtick" / "cells" / "schematics" / f"{cell}.cdl"

@@ -193,7 +193,7 @@ def test_extractions_of_one_layout_give_one_netlist(tmp_path, dly_gds, dly_cdl):
 
 # --------------------------------------------------------------------------- irt_rbias
 def _cdl_fingers(text: str) -> list[tuple[str, float, float]]:
-    """(model, w um, l um) of every device finger of a hand CDL: MOS lines
+    """(model, w um, l um) of every device finger of a CDL schematic: MOS lines
     (M name d g s b model w= l= ng=) split into ng fingers, rhigh lines (R name
     a b sub rhigh w= l=) as they are."""
     out = []
@@ -225,7 +225,7 @@ def _extracted_devices(text: str) -> list[tuple[str, float, float]]:
 @pytest.mark.xdist_group("pex-rbias")
 def test_rbias_extraction_keeps_every_device_of_the_schematic():
     """The nine rhigh segments come through klayout-pex with their size and their
-    substrate on VSS, and every transistor finger of the hand CDL is there."""
+    substrate on VSS, and every transistor finger of the CDL schematic is there."""
     from test_char_shared import extracted_netlist
     from conftest import built
     text = extracted_netlist("irt_rbias").read_text()

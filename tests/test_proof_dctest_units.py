@@ -342,7 +342,7 @@ def _two_pole() -> tuple[list[float], list[float], list[float]]:
 
 
 def test_loop_gain_phase_margin_of_a_two_pole_response():
-    # By hand: |L| = 1 where u = f^2 solves u^2/(F1 F2)^2 + u (1/F1^2 + 1/F2^2) + 1 - A0^2 = 0,
+    # Closed form: |L| = 1 where u = f^2 solves u^2/(F1 F2)^2 + u (1/F1^2 + 1/F2^2) + 1 - A0^2 = 0,
     # fu = 7.8615 MHz; phase margin 180 - atan(fu/F1) - atan(fu/F2) = 51.900 deg.
     qa, qb, qc = 1 / (F1_HZ * F2_HZ) ** 2, 1 / F1_HZ ** 2 + 1 / F2_HZ ** 2, 1 - A0 ** 2
     fu = math.sqrt((-qb + math.sqrt(qb * qb - 4 * qa * qc)) / (2 * qa))

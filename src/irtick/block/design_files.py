@@ -27,11 +27,12 @@ ROW_ORIENTS = ("R0", "MX")
 
 @dataclass(frozen=True)
 class ForcedGroup:
-    """Instances placed by hand, edge to edge from left to right in one row, and
-    FIXED there.  `row` counts the core's rows from the bottom (0); `edges` gives,
-    for each shared edge from the left, whether it must lie on a Metal2 track.
-    The group starts at the site nearest the middle of the row at which every
-    edge has its stated kind (irtick.block.placement computes it)."""
+    """Instances at fixed positions (forced): edge to edge from left to right in
+    one row, and FIXED there.  `row` counts the core's rows from the bottom (0);
+    `edges` gives, for each shared edge from the left, whether it must lie on a
+    Metal2 track.  The group starts at the site nearest the middle of the row at
+    which every edge has its stated kind (irtick.block.placement computes it and
+    writes the placements)."""
     name: str
     row: int
     orient: str

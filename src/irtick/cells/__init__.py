@@ -64,7 +64,7 @@ def draw_into(layout: kdb.Layout, name: str) -> tuple[kdb.Cell, list[Pin]]:
 
 
 def schematic(name: str) -> str:
-    """The hand-written CDL source of a cell (never derived from the layout)."""
+    """The CDL schematic of a cell, written as source (never extracted from the layout)."""
     get(name)
     return resources.files(__package__).joinpath("schematics", f"{name}.cdl").read_text()
 

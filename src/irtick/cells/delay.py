@@ -1,6 +1,6 @@
 """The bias-controlled delay-stage family (irt_dly_<drive>).
 
-Circuit (hand-written schematics: schematics/irt_dly_<drive>.cdl): two
+Circuit (schematics written as source: schematics/irt_dly_<drive>.cdl): two
 inverters whose pull-down runs through an NMOS with its gate on BIAS (the
 current-starved stages; they set the fall of N1 after A rises and the fall of
 N2 after A falls, so both output edges follow BIAS), then two plain inverters

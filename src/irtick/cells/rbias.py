@@ -1,6 +1,6 @@
 """The replica-bias generator irt_rbias (family "rbias"): it drives the bias track of its row.
 
-Circuit (hand-written schematic: schematics/irt_rbias.cdl): nine equal rhigh
+Circuit (schematic written as source: schematics/irt_rbias.cdl): nine equal rhigh
 segments from VDD to VSS with the tap MID four segments below VDD; a dummy copy
 of irt_sati_1's input stage (the starved first stage of irt_dly_1: MNBD on BIAS,
 MND and MPD with their gates on their own output T); a five-transistor
@@ -43,7 +43,7 @@ from .. import template as T
 from .stages import BIAS_CONT_Y0, IN_CONT_X0, UPPER_CONT_Y0, Stage, place
 from .draw import Canvas, frame
 
-# --- device sizes of the hand schematic (nm) -------------------------------------------
+# --- device sizes of the schematic (nm) ------------------------------------------------
 RES_SEGMENTS = 9        # R1..R9, equal, VDD to VSS
 RES_W = 500             # rhigh width (Rhi.a)
 RES_L = 2000            # rhigh body length

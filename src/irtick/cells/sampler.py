@@ -1,6 +1,6 @@
 """The self-aligned threshold inverter sampler (irt_sati_<drive>).
 
-Circuit (hand-written schematic: schematics/irt_sati_1.cdl), after the
+Circuit (schematic written as source: schematics/irt_sati_1.cdl), after the
 self-aligned threshold inverter of '0.5-um 3.3-V BiCMOS Standard Cells with
 32-kilobyte Cache and Ten-Port Register File', section III-A: a three-MOSFET
 inverter on A whose pull-down runs through an NMOS (the paper's N1, here MNB)

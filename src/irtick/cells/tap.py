@@ -1,6 +1,6 @@
 """The TDC tap (irt_tdctap_<drive>): a delay stage and a TSPC flop on one row.
 
-Circuit: the hand-written schematic schematics/irt_tdctap_1.cdl (18 devices):
+Circuit: the schematic written as source, schematics/irt_tdctap_1.cdl (18 devices):
 irt_dly_1's starved stage A->N1 (pull-down through MNS, gate on BIAS), two
 inverters reading N1 (Y, and the flop's input D), a true single-phase clock
 flop (stages 1..3, nodes X1, X2, QB) and the output inverter QB->Q.

@@ -1,4 +1,4 @@
-"""The CDL view: the hand-written schematic, plus a reader for its header."""
+"""The CDL view: the schematic written as source, plus a reader for its header."""
 from __future__ import annotations
 
 import re

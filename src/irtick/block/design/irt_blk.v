@@ -19,8 +19,8 @@
 // the block.
 //
 // A gate-level netlist of library cells; the flow takes it as it is
-// (SYNTH_NETLIST_FILES).  Which instances are placed by hand is stated in
-// irtick.block.design_files.FORCED_GROUPS; the placer places the others.
+// (SYNTH_NETLIST_FILES).  Which instances sit at fixed positions (forced) is
+// stated in irtick.block.design_files.FORCED_GROUPS; the placer places the others.
 
 module irt_blk (clk, rst_n, start, code0, code1, code2, code3, tcode0, tcode1, tcode2, tcode3);
   input clk;

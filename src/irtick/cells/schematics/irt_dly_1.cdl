@@ -1,5 +1,5 @@
 * irt_dly_1: bias-controlled non-inverting delay stage, drive 1.
-* Hand-written schematic; the layout is checked against it by LVS.
+* Schematic written as source (not extracted); the layout is checked against it by LVS.
 * Stages 1 and 2 are inverters whose pull-down runs through an NMOS gated by
 * BIAS; stages 3 and 4 restore the edges.  Bulk of every NMOS is VSS, of every
 * PMOS VDD.

@@ -1,5 +1,5 @@
 * irt_dly_2: bias-controlled non-inverting delay stage, drive 2.
-* Hand-written schematic; the layout is checked against it by LVS.
+* Schematic written as source (not extracted); the layout is checked against it by LVS.
 * Stages 1 and 2 are inverters whose pull-down runs through an NMOS gated by
 * BIAS (as in irt_dly_1); stage 3 restores the edge; stage 4 is the output
 * inverter with two gate fingers (w is the total width of both fingers).

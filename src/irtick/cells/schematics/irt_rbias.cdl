@@ -1,5 +1,5 @@
 * irt_rbias: replica-bias generator; drives the bias track (BIAS is its output).
-* Hand-written schematic; the layout is checked against it by LVS.
+* Schematic written as source (not extracted); the layout is checked against it by LVS.
 * After the replica biasing scheme of the self-aligned threshold inverter
 * ('0.5-um 3.3-V BiCMOS Standard Cells with 32-kilobyte Cache and Ten-Port
 * Register File', section III-A): a differential amplifier, a dummy cell and a

@@ -1,5 +1,5 @@
 * irt_sati_1: self-aligned threshold inverter sampler, drive 1.
-* Hand-written schematic; the layout is checked against it by LVS.
+* Schematic written as source (not extracted); the layout is checked against it by LVS.
 * The input stage is the three-MOSFET inverter of the self-aligned threshold
 * inverter: MP1 and MN1 on A, with MNB (the paper's N1) in series under MN1,
 * its gate on BIAS, which sets the stage's logic threshold.  The devices are

@@ -1,6 +1,6 @@
 * irt_tdctap_1: TDC tap, drive 1: one bias-controlled delay stage A->Y and a
 * flop that samples the stage on the rising edge of CLK into Q.
-* Hand-written schematic; the layout is checked against it by LVS.
+* Schematic written as source (not extracted); the layout is checked against it by LVS.
 * Delay stage: MNI/MPI on A form an inverter whose pull-down runs through MNS,
 * gated by BIAS (irt_dly_1's starved stage), to N1.  Two inverters read N1: MNY/MPY
 * drive Y (the next tap's A), MND/MPD drive the flop's input D, so the load on Y

@@ -69,8 +69,9 @@ not yet built or met is listed in `UNMET.md`.
   corner, each with its regeneration and independent checks in CI) is not
   written; UNMET.md keeps the row.
 
-Other faults found against what has landed and not yet mended are listed in
-`UNMET.md`, section "Faults recorded on the issue tracker, not yet mended".
+Other faults found against what has landed and not yet mended are rows of
+`UNMET.md`; among them, CI's time on 2 cores (row "CI within 60 minutes over
+all cells").
 
 ## Set-up on a fresh machine: two commands
 
@@ -159,5 +160,7 @@ bottom end, where the tap's run must fail.
 - `src/irtick/block/`: the OpenROAD block.
 - `lib/`: committed LEF and Liberty; `tests/`: the tests, one file per gate kind (a registered
   cell joins the tests of its kind), one per proof (`test_proof_*`);
-  `tests/costs.py`: the cost table; `tests/cases/`: inputs we wrote
-  (planted-bug patches among them); `tests/fixtures/`: files taken from elsewhere.
+  `tests/costs.py`: the cost table; `tests/test_wording.py`: no file may say that a
+  person did what was done here (a search of every file git tracks or would track, with
+  the phrases it must and must not catch in `tests/cases/wording/`); `tests/cases/`:
+  inputs we wrote (planted-bug patches among them); `tests/fixtures/`: files taken from elsewhere.

@@ -65,16 +65,6 @@ release is cut while it holds a row.
 | PFD reference and feedback inputs swapped: LVS must fail | needs irt_pfd_1 |
 | the bias track shifted one grid: block LVS | not tried on the block; the abutment gate (the bias-track rule on the abutment array) fails on it. The kit's DRC alone does not see a 5 nm jog in Metal2, which is why the track rule exists |
 
-## Faults recorded on the issue tracker, not yet mended
-
-Each found by a trial recorded on the project's issue tracker against what
-has landed; not rerun in this work unless a row says so.  (irt_sati_1 at ss
-with the loop's BIAS, and irt_tdctap_1's boundary band, are rows above.)
-
-| item | reason |
-|---|---|
-| files that say a person did something | "hand-written", "hand schematic", "placed by hand" and "by hand" remain in the schematics' headers, the docstrings of `src/irtick/cells/` and `src/irtick/views/cdl.py`, the block's design files (`irt_blk.v`, `design_files.py`), docs/irt_tdctap_1_layout.md, a comment of `tests/test_proof_dctest_units.py` and the headers of three planted patches; earlier work reworded README.md, UNMET.md, docs/irt_sati_1.md and docs/irt_rbias.md, and the work on the Liberty's BIAS (2026-12-18) docs/block.md's forced cases, docs/irt_dly_2.md, docs/compare.md and one comment of `src/irtick/char/seqchar.py`, and the work on the pin capacitances (2026-12-18) docs/irt_rbias_layout.md; no check keeps such words out |
-
 ## Faults that no gate catches
 
 Damages that an earlier trial of random damages on copies of irt_dly_1 (on the

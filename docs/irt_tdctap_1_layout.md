@@ -1,7 +1,7 @@
 # irt_tdctap_1: layout
 
 The TDC tap's drawing on the irtick row template (docs/template.md).  Ports
-`A BIAS CLK Q Y VDD VSS`, hand schematic
+`A BIAS CLK Q Y VDD VSS`, schematic written as source
 `src/irtick/cells/schematics/irt_tdctap_1.cdl` (18 devices); the circuit and
 its reasons are on the cell's own page, docs/irt_tdctap_1.md.  Generator:
 `src/irtick/cells/tap.py` (family `tdctap`, drive 1 only; `cells.tdctap()`
@@ -30,7 +30,7 @@ ends in the N/P gap.
 | FQ, output inverter | c VSS, g QB (MNQ), c Q | the same, VDD | 7.585, 7.855, 8.095 |
 
 Every W is the template's band (NMOS 0.64, PMOS 1.2 um), every L 0.13 um.
-The devices are those of the hand CDL, in the order its stacks name
+The devices are those of the CDL schematic, in the order its stacks name
 (MP1B next to X1, MN2B and MN3B next to VSS).
 
 ## Where each net runs
@@ -88,7 +88,7 @@ upper row lies over the CLK strip for 0.645 um.
     abutment array with kit cells, and on an array that also puts each other
     irtick cell (irt_dly_1, irt_dly_2, irt_rbias, irt_sati_1) left and right of
     it in every row: clean, and the bias-track rule holds on both arrays;
-  - the kit's LVS (`run_lvs.py`, deep) against the hand CDL: match, and the
+  - the kit's LVS (`run_lvs.py`, deep) against the CDL schematic: match, and the
     positional check: match; W of MNQ and of MNY, each alone, 2e-6 past the
     tolerance either way: fail, 2e-7 inside: match; A/Y, A/BIAS, VDD/VSS,
     BIAS/VDD, A/CLK and Q/Y swapped in the .SUBCKT line: the positional check
@@ -106,8 +106,8 @@ upper row lies over the CLK strip for 0.645 um.
     in both.  In a run of the same helpers at 16:37 UTC the LVS
     cross-reference paired the layout's CLK with the schematic's D.
 - klayout-pex 2.5D (`irtick.signoff.pex.extract` on the built GDS, 16:38
-  UTC): 18 devices (10 NMOS W 0.64, 8 PMOS W 1.2, L 0.13), those of the hand
-  CDL.  Summed extracted capacitance (wires and overlaps, not the devices' own
+  UTC): 18 devices (10 NMOS W 0.64, 8 PMOS W 1.2, L 0.13), those of the CDL
+  schematic.  Summed extracted capacitance (wires and overlaps, not the devices' own
   junction and gate capacitance) of the flop's nodes: X1 0.647 fF, X2
   0.802 fF, QB 0.685 fF, M1 0.031 fF, M2 and M3 0.021 fF each; of that, to
   CLK: X1 0.101, X2 0.159, QB 0.078 fF; to BIAS: X1 0.048, X2 0.047,
