@@ -211,12 +211,9 @@ def test_a_listed_file_that_is_gone_fails(tmp_path):
         search_repository(root)
 
 
-def test_the_left_out_case_file_holds_only_caught_phrases():
-    """person.txt is left out of the repository search: each of its lines that
-    is not a comment must be a phrase the search catches, so nothing else can
-    hide in it."""
-    for ln in PERSON_CASES.read_text().splitlines():
-        if ln.strip() and not ln.strip().startswith("#"):
-            assert search(ln), ln
-        elif ln.strip().startswith("#"):
-            assert not search(ln), ln
+def test_the_left_out_case_file_hides_nothing_in_its_comments():
+    """person.txt is left out of the repository search: each of its other lines
+    is a case that must be caught (test_each_person_phrase_is_caught), and its
+    comment lines may hold no phrase, so nothing else can hide in it."""
+    comments = [ln for ln in PERSON_CASES.read_text().splitlines() if ln.strip().startswith("#")]
+    assert comments and not search("\n".join(comments))
