@@ -89,9 +89,14 @@ def sta_verdict(returncode: int, out: str, cell: str, arcs: bool = True, expect=
     return fails
 
 
+def time_limit(ref: float, rel: float = REGEN_REL, abs_ns: float = REGEN_ABS_NS) -> float:
+    """How far (ns) a figure may lie from `ref`: rel of ref or abs_ns, whichever is larger."""
+    return max(rel * abs(ref), abs_ns)
+
+
 def time_ok(ref: float, new: float, rel: float = REGEN_REL, abs_ns: float = REGEN_ABS_NS) -> bool:
-    """|new - ref| within rel of ref, or within abs_ns, whichever is larger."""
-    return abs(new - ref) <= max(rel * abs(ref), abs_ns)
+    """|new - ref| within time_limit(ref, rel, abs_ns)."""
+    return abs(new - ref) <= time_limit(ref, rel, abs_ns)
 
 
 def value_ok(ref: float, new: float, rel: float = REGEN_REL) -> bool:
@@ -194,14 +199,13 @@ def check_regenerated(committed: Path, regenerated: Path, cell: str) -> None:
 
 
 def arc_limit(table: float) -> float:
-    """How far (ns) a figure may lie from its table entry: ARC_REL of the entry
-    or ARC_ABS_NS, whichever is larger."""
-    return max(ARC_REL * abs(table), ARC_ABS_NS)
+    """How far (ns) a figure may lie from its table entry (ARC_REL, ARC_ABS_NS)."""
+    return time_limit(table, ARC_REL, ARC_ABS_NS)
 
 
 def arc_ok(table: float, simulated: float) -> bool:
     """An independently simulated arc figure against its table entry."""
-    return abs(simulated - table) <= arc_limit(table)
+    return time_ok(table, simulated, ARC_REL, ARC_ABS_NS)
 
 
 # one specify path: `(A => Y) = (r, f);` or `(posedge CLK => (Q +: A)) = (r, f);`
