@@ -21,4 +21,4 @@ build: venv
 test: venv
 	mkdir -p build
 	/usr/bin/time -f '%U %S %e' -o build/.build-cost $(VENV)/bin/irtick build
-	$(PY) -m pytest -n $(JOBS) --dist loadgroup -q -rA tests
+	IRTICK_REFERENCE=1 $(PY) -m pytest -n $(JOBS) --dist loadgroup -q -rA tests

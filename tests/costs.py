@@ -9,7 +9,14 @@ test that made it.  At the end the controller prints:
   of their own figure and shown on their own lines;
 - CPU seconds by gate kind (KINDS, from the test module's name; heavy results
   take the kind of the test that made them) and by cell (the registered cell
-  that a test or a heavy result names; none or several: "(no one cell)").
+  that a test or a heavy result names; none or several: "(no one cell)");
+- when `make test` asks for it (REFERENCE_ENV), the cost in reference units:
+  the reference run (reference_run.py) is timed on this machine before and
+  after the tests, one copy per pytest worker, and the run's CPU seconds are
+  divided by one copy's (1 RU).  CALIBRATION turns RU into seconds on the
+  slowest machine of the project's kind known, and the budget of docs/ci.md
+  into RU.  The budget is a score printed, not a gate; a reference run that
+  fails, or a cost table that cannot be made, fails the test run.
 
 The records are JSON lines under build/test-costs/<run>/, one file per process.
 """
@@ -165,7 +172,101 @@ def totals(costs: list[Cost], key: str) -> list[tuple[str, float]]:
     return sorted(sums.items(), key=lambda kv: (-kv[1], kv[0]))
 
 
-def table(costs: list[Cost], wall: float | None = None) -> str:
+# --------------------------------------------------------------------------- reference units
+REFERENCE_ENV = "IRTICK_REFERENCE"      # "1": time the reference run before and after the tests
+
+# docs/ci.md, "Budget": 20 minutes on 2 cores for the five cells built, about
+# 80 s more on 2 cores for each added cell, on the slowest machine of the
+# project's kind known.
+BUDGET_2CORE_S = 1200.0
+PER_CELL_2CORE_S = 80.0
+
+
+@dataclass(frozen=True)
+class Calibration:
+    """One commit's CI run measured in RU on one machine and in seconds on the
+    slowest machine of the project's kind known: the pair that turns RU into
+    seconds there (docs/ci.md, "The reference run", names both runs)."""
+    commit: str
+    ru: float               # its cost in RU (CPU seconds over the reference run's, same machine, same run)
+    slow_cpu_s: float       # its CPU seconds on the slow machine (cost table)
+    slow_2core_s: float     # its CI time there on 2 cores
+
+    def slow_cpu(self, ru: float) -> float:
+        return ru * self.slow_cpu_s / self.ru
+
+    def slow_2core(self, ru: float) -> float:
+        return ru * self.slow_2core_s / self.ru
+
+    def ru_of_2core(self, seconds: float) -> float:
+        return seconds * self.ru / self.slow_2core_s
+
+
+CALIBRATION = Calibration(commit="52548e7", ru=230.7, slow_cpu_s=3920.0, slow_2core_s=2109.0)
+
+
+def machine() -> str:
+    """The CPU model and the cores this process may use, as the kernel reports them."""
+    model = "CPU model not reported"
+    try:
+        for line in Path("/proc/cpuinfo").read_text().splitlines():
+            if line.startswith("model name"):
+                model = line.split(":", 1)[1].strip()
+                break
+    except OSError:
+        pass
+    return f"{model}, {len(os.sched_getaffinity(0))} of {os.cpu_count()} cores"
+
+
+@dataclass(frozen=True)
+class ReferenceTimes:
+    """The reference run's CPU seconds of each copy, before and after the tests."""
+    before: tuple[float, ...]
+    after: tuple[float, ...]
+
+    @property
+    def unit(self) -> float:
+        """One RU in CPU seconds: the mean copy over both measurements."""
+        both = self.before + self.after
+        if not both or min(both) <= 0:
+            raise ValueError(f"reference run: no positive copy time in {both!r}")
+        return sum(both) / len(both)
+
+    @property
+    def least(self) -> float:
+        return min(self.before + self.after)
+
+    @property
+    def greatest(self) -> float:
+        return max(self.before + self.after)
+
+
+def verdict(ru: float, budget: float) -> str:
+    return f"met ({ru:.0f} RU)" if ru <= budget else f"NOT MET ({ru:.0f} RU, {ru / budget:.2f} times the budget)"
+
+
+def reference_lines(ref: ReferenceTimes, total_cpu: float, cal: Calibration = CALIBRATION) -> list[str]:
+    """The cost in RU, its estimate on the slow machine and the budget's verdict (a score)."""
+    unit = ref.unit
+    ru = total_cpu / unit
+    budget = cal.ru_of_2core(BUDGET_2CORE_S)
+    per_cell = cal.ru_of_2core(PER_CELL_2CORE_S)
+    mean = lambda xs: sum(xs) / len(xs)                 # noqa: E731
+    L = ["", f"reference run (tests/reference_run.py, {len(ref.before)} copies at once) on {machine()}:",
+         f"  a copy took {mean(ref.before):.2f} CPU s before the tests and {mean(ref.after):.2f} after "
+         f"(copies from {ref.least:.2f} to {ref.greatest:.2f}); 1 RU = {unit:.2f} CPU s here",
+         f"  this run: {total_cpu:.0f} CPU s = {ru:.0f} RU",
+         f"  on the slowest machine of the kind known (calibration: {cal.commit} = {cal.ru:.0f} RU, "
+         f"{cal.slow_cpu_s:.0f} CPU s and {cal.slow_2core_s:.0f} s on 2 cores there): "
+         f"about {cal.slow_cpu(ru):.0f} CPU s, about {cal.slow_2core(ru):.0f} s on 2 cores",
+         f"  budget (docs/ci.md): {BUDGET_2CORE_S:.0f} s on 2 cores there = {budget:.0f} RU: "
+         f"{verdict(ru, budget)}; a score, not a gate",
+         f"  each added cell: {PER_CELL_2CORE_S:.0f} s on 2 cores there = {per_cell:.1f} RU "
+         f"(each cell's RU: the table by cell)"]
+    return L
+
+
+def table(costs: list[Cost], wall: float | None = None, ref: ReferenceTimes | None = None) -> str:
     total = sum(c.cpu for c in costs)
     L = ["", "==================== cost table (CPU seconds, this run) ====================",
          f"total CPU {total:.0f} s over {sum(not c.shared for c in costs)} tests and "
@@ -176,13 +277,28 @@ def table(costs: list[Cost], wall: float | None = None) -> str:
         L.append(f"  {c.cpu:8.1f}  {c.wall:8.1f} wall  {'*' if c.shared else ' '} {c.name}")
     L += ["", "by gate kind:"]
     L += [f"  {v:8.1f}  {k}" for k, v in totals(costs, "kind")]
-    L += ["", "by cell:"]
-    L += [f"  {v:8.1f}  {k}" for k, v in totals(costs, "cell")]
+    unit = ref.unit if ref is not None else None
+    L += ["", "by cell:" + (" (CPU s, RU)" if unit else "")]
+    L += [f"  {v:8.1f}  " + (f"{v / unit:6.1f} RU  " if unit else "") + k for k, v in totals(costs, "cell")]
+    if ref is None:
+        L += ["", f"reference run: not run ({REFERENCE_ENV} unset; `make test` sets it), so no cost in RU"]
+    else:
+        L += reference_lines(ref, total)
     return "\n".join(L)
 
 
 # --------------------------------------------------------------------------- hooks
 _started: list[float] = []
+_before: list[tuple[float, ...]] = []
+_text: list[str] = []
+
+
+def _reference(config: pytest.Config, when: str) -> tuple[float, ...]:
+    """One measurement of the reference run, one copy per pytest worker."""
+    import reference_run
+    copies = int(getattr(config.option, "numprocesses", None) or 1)
+    got = reference_run.measure(copies, Path(os.environ[ENV]) / f"reference-{when}")
+    return tuple(got.totals)
 
 
 def pytest_configure(config: pytest.Config) -> None:
@@ -191,6 +307,8 @@ def pytest_configure(config: pytest.Config) -> None:
     d = paths.BUILD / "test-costs" / f"{time.strftime('%Y%m%dT%H%M%S')}-{uuid.uuid4().hex[:8]}"
     d.mkdir(parents=True, exist_ok=True)
     os.environ[ENV] = str(d)                     # inherited by the xdist workers
+    if os.environ.get(REFERENCE_ENV) == "1":
+        _before.append(_reference(config, "before"))    # before any worker starts
     _started.append(time.monotonic())
 
 
@@ -205,15 +323,30 @@ def pytest_runtest_protocol(item: pytest.Item, nextitem):
         _record({"test": item.nodeid, "cpu": cpu_seconds() - c0, "wall": time.monotonic() - t0})
 
 
-def pytest_terminal_summary(terminalreporter, exitstatus, config: pytest.Config) -> None:
+def pytest_sessionfinish(session: pytest.Session, exitstatus) -> None:
+    """The cost table, made after the tests (and the second reference run); a
+    table that cannot be made fails the run."""
+    config = session.config
     if hasattr(config, "workerinput") or not os.environ.get(ENV):
         return
     d = Path(os.environ[ENV])
     wall = time.monotonic() - _started[0] if _started else None
     try:
+        ref = None
+        if os.environ.get(REFERENCE_ENV) == "1":
+            if not _before:
+                raise ValueError("reference run: no measurement before the tests")
+            ref = ReferenceTimes(_before[0], _reference(config, "after"))
+            (d / "reference.json").write_text(json.dumps({"before": ref.before, "after": ref.after}) + "\n")
         b = build_cost()
-        text = table(read(d) + ([b] if b else []), wall)
-    except ValueError as e:
-        text = f"cost table: {e}"
-    terminalreporter.write_line(text)
+        text = table(read(d) + ([b] if b else []), wall, ref)
+    except Exception as e:                       # noqa: BLE001 -- any failure fails the run, named
+        text = f"cost table: FAILED: {type(e).__name__}: {e}"
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED
+    _text.append(text)
     (d / "table.txt").write_text(text + "\n")
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config: pytest.Config) -> None:
+    if _text:
+        terminalreporter.write_line(_text[-1])

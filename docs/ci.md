@@ -7,13 +7,70 @@ prints the cost table and `UNMET.md`, and ends with its run time.
 ## Budget
 
 The specification gives CI 60 minutes ("CI ... ends within 60 minutes") for
-the 20 to 30 cells it asks for, and a later machine may have 2 cores.  So:
+the 20 to 30 cells it asks for, and a later machine may have 2 cores.  So, on
+the slowest machine of the project's kind known:
 
 - at most **20 minutes on 2 cores** for today's five cells (irt_dly_1,
   irt_dly_2, irt_sati_1, irt_rbias, irt_tdctap_1) with every gate, planted
   patch and independent check;
-- about **80 s on 2 cores for each added cell** (160 CPU seconds), so that
-  thirty cells fit the 60 minutes.
+- about **80 s on 2 cores** for each added cell, so that thirty cells fit
+  the 60 minutes.
+
+Seconds are a figure of one machine: the same commit (52548e7) took 1150 s
+and 2145 CPU s on 2 cores of this work's machine and 2109 s and 3920 CPU s on
+2 cores of the machine of a trial recorded on the issue tracker.  So the
+budget is kept in reference units (RU, next section), which a run measures
+on its own machine, and CI prints the run's cost in RU beside the budget in
+RU.  The budget is a score, not a gate: a test run's verdict never depends on
+it.  Whether it is met is stated in UNMET.md (row "CI within 60 minutes over
+all cells").
+
+## The reference run
+
+A fixed piece of work, `tests/reference_run.py` on the inputs
+`tests/cases/reference/` (never edited; `tests/test_costs.py` pins their
+hashes), in the mix of tools that CI's CPU seconds go to: an ngspice
+transient of an 11-stage ring with the kit's models (about 4.2 CPU s on this
+work's machine), KLayout region operations (3.0), OpenSTA reading the kit's
+Liberty (0.8), plain Python (1.2).  `make test` runs it on the same machine as
+the tests, once before them and once after, each time one copy per pytest
+worker at once (so that the cores are as busy and as hot as under the tests),
+and each part's CPU seconds come from the kernel's account of that one child.
+One reference unit (RU) is the mean CPU seconds of one copy; the run's cost in
+RU is its total CPU seconds (the cost table's) over that.  A part that fails,
+is halted by its count limit or does not print its expected line fails the
+test run, and so does a cost table that cannot be made.
+
+A slower machine takes longer for the reference run as for the tests, so a
+cost in RU moves from one machine to the other where seconds do not; that
+holds as far as the reference's mix of tools and memory traffic is that of
+the tests.  The calibration turns RU into seconds on the slowest machine of
+the kind known, from one commit measured in RU here and in seconds there:
+
+| row | commit | RU (here) | CPU s there | CI time on 2 cores there |
+|---|---|---|---|---|
+| calibration | 52548e7 | 230.7 | 3920 | 2109 |
+
+- RU here: a run of 2026-12-18 14:38 UTC on a clean clone of 52548e7: the
+  reference run of this work's tree (`taskset -c 0,1 python
+  tests/reference_run.py 2 DIR`) before, 9.25 CPU s a copy, then `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`
+  (1753 passed, 3 xfailed, 1150 s, 2145 CPU s), then the reference run again,
+  9.35 CPU s; 2145 / 9.30 = 230.7 RU.  The machine: AMD EPYC (KVM guest, CPU
+  family 25 model 1), 8 cores, the other six nearly idle.
+- There: the trial recorded on the issue tracker, `HOME=$(mktemp -d) CI=true
+  taskset -c 0,1 bash .ci/run` of 52548e7 on a machine of the project's kind
+  with 8 cores, the other six idle: 2109 s, 3920 CPU s.  Its CPU model is not
+  recorded; its time for the reference run is not measured (the reference run
+  did not exist then) and is taken as 3920 / 230.7 = 17.0 CPU s, 1.83 times
+  this machine's.
+
+So the budget is 230.7 x 1200 / 2109 = **131 RU** for today's five cells,
+and **8.8 RU** (230.7 x 80 / 2109) for each added cell.  The cost table
+prints these, and for the run the CPU seconds and the CI time on 2 cores it
+would take on the calibration's machine (its RU times 3920 / 230.7 and times
+2109 / 230.7; the latter assumes the same use of the two cores as 52548e7's
+run).  A run on another machine states its own 1 RU; where a machine slower
+than the calibration's is found, the calibration is measured again there.
 
 ## No verdict decided by the clock
 
@@ -95,8 +152,14 @@ After the tests, pytest prints a cost table (`tests/costs.py`): the 15 most
 expensive tests and heavy results by CPU seconds (a heavy result is counted
 once, on its own line, and left out of the test that made it), and the CPU
 seconds by gate kind (build, DRC, LVS, extraction, characterisation, proofs,
-block) and by cell.  CPU seconds, unlike wall time, hardly change with the
-machine's load, so the growth per cell can be read run against run.
+block) and by cell (with each cell's RU), then the reference run's lines:
+1 RU on this machine (the CPU model and the cores), the run's cost in RU,
+its estimate on the calibration's machine, the budget in RU and whether the
+run is within it.  CPU seconds change with the machine and with its load (on
+the issue tracker's machine c4b3700 took 4384 CPU s with the other cores
+idle and 5253 s with three more CI runs on them), so runs are compared in RU,
+not in CPU seconds; `.ci/run` also prints the CPU model and the load average
+at its start and end.
 
 ## Figures of named runs
 
