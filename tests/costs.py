@@ -29,6 +29,7 @@ import resource
 import time
 import uuid
 from dataclasses import dataclass
+from statistics import fmean
 from pathlib import Path
 
 import pytest
@@ -228,9 +229,9 @@ class ReferenceTimes:
     def unit(self) -> float:
         """One RU in CPU seconds: the mean copy over both measurements."""
         both = self.before + self.after
-        if not both or min(both) <= 0:
-            raise ValueError(f"reference run: no positive copy time in {both!r}")
-        return sum(both) / len(both)
+        if not self.before or not self.after or min(both) <= 0:
+            raise ValueError(f"reference run: a measurement without positive copy times: {self!r}")
+        return fmean(both)
 
     @property
     def least(self) -> float:
@@ -251,9 +252,8 @@ def reference_lines(ref: ReferenceTimes, total_cpu: float, cal: Calibration = CA
     ru = total_cpu / unit
     budget = cal.ru_of_2core(BUDGET_2CORE_S)
     per_cell = cal.ru_of_2core(PER_CELL_2CORE_S)
-    mean = lambda xs: sum(xs) / len(xs)                 # noqa: E731
     L = ["", f"reference run (tests/reference_run.py, {len(ref.before)} copies at once) on {machine()}:",
-         f"  a copy took {mean(ref.before):.2f} CPU s before the tests and {mean(ref.after):.2f} after "
+         f"  a copy took {fmean(ref.before):.2f} CPU s before the tests and {fmean(ref.after):.2f} after "
          f"(copies from {ref.least:.2f} to {ref.greatest:.2f}); 1 RU = {unit:.2f} CPU s here",
          f"  this run: {total_cpu:.0f} CPU s = {ru:.0f} RU",
          f"  on the slowest machine of the kind known (calibration: {cal.commit} = {cal.ru:.0f} RU, "

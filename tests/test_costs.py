@@ -1,14 +1,22 @@
 """The cost table (tests/costs.py): every test module has a gate kind, the
 greatest costs come first whatever the order of the records, costs are summed
-by kind and by cell, and a garbled record fails the reading."""
+by kind and by cell, and a garbled record fails the reading; the reference run
+(tests/reference_run.py) and the cost in RU: its unit, the calibration, the
+budget's verdict on each side, its inputs pinned, a part that fails, and the
+test run failing when the table or the reference run cannot be made."""
 from __future__ import annotations
 
+import hashlib
 import json
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 import costs
+import reference_run
 
 TESTS = Path(__file__).parent
 
@@ -76,7 +84,7 @@ def test_the_reference_unit_is_the_mean_copy_in_either_order():
         assert (ref.least, ref.greatest) == (9.0, 13.0)
 
 
-@pytest.mark.parametrize("before,after", [((), ()), ((0.0,), (9.0,)), ((9.0,), (-1.0,))])
+@pytest.mark.parametrize("before,after", [((), ()), ((), (9.0,)), ((0.0,), (9.0,)), ((9.0,), (-1.0,))])
 def test_a_reference_without_positive_times_fails(before, after):
     with pytest.raises(ValueError):
         costs.ReferenceTimes(before, after).unit
@@ -135,14 +143,12 @@ REFERENCE_INPUTS = {
 
 
 def test_the_reference_inputs_are_unchanged():
-    import hashlib
     d = TESTS / "cases" / "reference"
     got = {p.name: hashlib.sha256(p.read_bytes()).hexdigest() for p in sorted(d.iterdir())}
     assert got == REFERENCE_INPUTS
 
 
 def _fake_tool(tmp_path: Path, name: str, script: str) -> dict:
-    import os
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir(exist_ok=True)
     (bin_dir / name).write_text("#!/bin/sh\n" + script + "\n")
@@ -156,7 +162,6 @@ def _fake_tool(tmp_path: Path, name: str, script: str) -> dict:
     ("echo 'condition met: stop'; echo 'reference ring period 6.2E-10'", "count limit"),
 ])
 def test_a_reference_part_that_does_not_end_as_expected_fails(tmp_path, monkeypatch, script, message):
-    import reference_run
     for k, v in _fake_tool(tmp_path, "ngspice", script).items():
         monkeypatch.setenv(k, v)
     with pytest.raises(reference_run.ReferenceFailed, match=message):
@@ -164,7 +169,6 @@ def test_a_reference_part_that_does_not_end_as_expected_fails(tmp_path, monkeypa
 
 
 def test_a_missing_reference_tool_fails(tmp_path, monkeypatch):
-    import reference_run
     monkeypatch.setenv("PATH", str(tmp_path))                  # no tool at all
     with pytest.raises(reference_run.ReferenceFailed, match="not found"):
         reference_run.measure(1, tmp_path / "work")
@@ -172,9 +176,6 @@ def test_a_missing_reference_tool_fails(tmp_path, monkeypatch):
 
 # The plugin's own verdict: a pytest run of one passing test, in a folder of its own.
 def _inner_pytest(tmp_path: Path, body: str, env_extra: dict) -> tuple[int, str]:
-    import os
-    import subprocess
-    import sys
     (tmp_path / "conftest.py").write_text('pytest_plugins = ("costs",)\n')
     (tmp_path / "test_inner.py").write_text(body)
     env = {k: v for k, v in os.environ.items() if k not in (costs.ENV, costs.REFERENCE_ENV)}
