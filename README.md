@@ -69,9 +69,20 @@ not yet built or met is listed in `UNMET.md`.
   corner, each with its regeneration and independent checks in CI) is not
   written; UNMET.md keeps the row.
 
+- **CI is over its budget.**  The budget (docs/ci.md, "Budget") is 20
+  minutes on 2 cores on the slowest machine of the project's kind known,
+  kept as 131 reference units (RU: CPU seconds over those of a fixed
+  reference run timed on the run's own machine, before and after the tests).
+  `.ci/run` of 37446ee on 2 cores cost 285 RU on 2026-12-18, 2.17 times the
+  budget: 1527 s on this work's machine, about 2607 s (43 minutes) on the
+  slow one, within the specification's 60 minutes for today's five cells but
+  not within the budget that keeps thirty cells inside them.  Halving CI's
+  cost needs fewer or cheaper proof and characterisation runs and is not
+  done; the cost table prints each run's RU and the verdict, and UNMET.md
+  keeps the row "CI within 60 minutes over all cells".
+
 Other faults found against what has landed and not yet mended are rows of
-`UNMET.md`; among them, CI's time on 2 cores (row "CI within 60 minutes over
-all cells").
+`UNMET.md`.
 
 ## Set-up on a fresh machine: two commands
 
@@ -79,8 +90,10 @@ all cells").
     make test       # makes .venv if missing, builds, runs every test and gate
 
 `.ci/run` installs what it uses and calls `make test`; it prints the cost table
-(CPU seconds by test, gate kind and cell) and `UNMET.md`.  docs/ci.md states CI's
-budget, its limits by count and the figures of a named run.
+(CPU seconds by test, gate kind and cell; the run in reference units beside the
+budget), `UNMET.md`, the CPU model and the load.  docs/ci.md states CI's
+budget, the reference run and its calibration, its limits by count and the
+figures of named runs, each with its machine.
 
 The venv holds gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, scikit-rf,
 klayout-pex, pytest and pytest-xdist, and ihp-gdsfactory 2.0.1 installed with

@@ -47,7 +47,7 @@ release is cut while it holds a row.
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
 | block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2, irt_sati_1, irt_tdctap_1 (a line of 16 taps) and irt_rbias (two, in parallel on BIAS), the cells built so far; not every edge kind of irt_rbias is forced (the listed miss above) |
 | kit fill and decap cells against every irtick edge | the block shows one placement: in the run of docs/block.md decap and fill cells abut irtick cells on both sides and the kit DRC is clean, but no array puts each kit fill and decap cell against each side of each irtick cell, on and off the tracks |
-| CI within 60 minutes over all cells; the budget of 20 minutes on 2 cores | not shown to hold.  docs/ci.md's named run of 52548e7 took 1089 s on 2 cores (2026 CPU s), but a trial recorded on the issue tracker took 2109 s on 2 cores for the same commit, and 2345 s for c4b3700 (3920 and 4384 CPU s), on another machine of the project's kind: CPU seconds change with the machine.  On 2026-12-18 `HOME=$(mktemp -d) CI=true bash .ci/run` on clean clones of this work's commits (c9c0c82, ec45a8d) took 935 s and 918 s on 8 cores, 5637 CPU s, on this machine; on 2 cores it was not run.  So the 20-minute budget for today's cells is not met on every machine CI may run on, and whether thirty cells fit the 60 minutes is not known.  A plain row cell costs 60 to 120 CPU seconds on the machine of the named run; irt_tdctap_1 with its highest clock and sequential Liberty about 800; the proofs still to come (metastability window, DCO sweep, PFD) are not built |
+| CI within 60 minutes over all cells; the budget of 20 minutes on 2 cores | **not met.**  The budget is kept in reference units (docs/ci.md, "Budget" and "The reference run"): 20 minutes on 2 cores on the slowest machine of the project's kind known is 131 RU, and each added cell 8.8 RU.  `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` of 37446ee on 2026-12-18 cost 285 RU (2833 CPU s and 1527 s on this work's machine, where 1 RU = 9.93 CPU s), 2.17 times the budget; on the calibration's machine that is about 2607 s (43 minutes) on 2 cores.  So today's five cells fit the specification's 60 minutes on that estimate, but the budget that keeps thirty cells inside them is not met (the 60 minutes there are 394 RU, which leaves 4.4 RU for each of 25 more cells): by cell, irt_dly_1 13.3 RU, irt_dly_2 14.1, irt_sati_1 8.7 and irt_rbias 7.2 against 8.8; irt_tdctap_1 118.7 with its highest clock and sequential Liberty; 123.3 RU name no one cell (the DC-test report, the block); the proofs still to come (metastability window, DCO sweep, PFD) are not built.  The calibration rests on one commit timed on each machine, and the reference run's time on the slow machine is inferred from it, not measured; two commits that cost the same here differed by 12 % there, so the calibration is uncertain by about that much |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |
 | block figures against an independent simulation | the slacks, areas and counts in docs/block.md come from the flow's own reports (OpenSTA with OpenRCX parasitics); no separate simulation checks them |
 | SDC, derates, limits and corner-RC pairs against the specification's values | the specification states none for the block; the test compares the SDC and the flow's corner and RC choice with the values stated in docs/block.md instead |

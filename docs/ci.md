@@ -163,38 +163,70 @@ at its start and end.
 
 ## Figures of named runs
 
-Each run: `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, on 2026-12-17
-(UTC; the 8-core run began just after midnight).  The CPU seconds are those of
-the cost table the run printed.
+Each run below: `HOME=$(mktemp -d) CI=true taskset -c <two cores> bash
+.ci/run` on a clean clone, on 2026-12-18 (UTC), on this work's machine: AMD
+EPYC (KVM guest, CPU family 25 model 1), 8 cores.  The CPU seconds are those
+of the cost table the run printed.  1 RU is the mean copy of the reference run
+before and after the tests; for commits older than the reference run (marked
+*) it is the reference run of this work's tree (`python tests/reference_run.py
+2 DIR` on the same two cores), run just before and just after the CI.  The
+last column is the run's RU times 2109 / 230.7 (the calibration).
 
-| run | commit | cores | result | CI time | pytest wall | CPU |
-|---|---|---|---|---|---|---|
-| `taskset -c 0,1` (JOBS=2), the other six cores nearly idle, 23:51 | 52548e7 | 2 | 1753 passed, 3 xfailed | **1089 s** | 1070 s | 2026 s |
-| `taskset -c 0,1` (JOBS=2), at the same time as the two runs below on the other six cores (load average about 20), 23:25 | b87b8e9 | 2 | 1753 passed, 3 xfailed | 1189 s | 1168 s | 2189 s |
-| two at once, each `taskset -c 2-7` (JOBS=6), 23:25 | b87b8e9 | 6 shared by both | both green: 1753 passed, 3 xfailed | 955 s and 939 s | 936 s and 919 s | 2406 s and 2384 s |
-| all eight cores (JOBS=8), the machine otherwise idle, 00:10 (2026-12-18) | 52548e7 | 8 | 1753 passed, 3 xfailed | **342 s** | 325 s | 2064 s |
+| start | commit | load on the other six cores | result | CI time | CPU s | 1 RU (before / after) | RU | on the calibration's machine, 2 cores, about |
+|---|---|---|---|---|---|---|---|---|
+| 14:38 | 52548e7 | nearly idle | 1753 passed, 3 xfailed | 1150 s | 2145 | 9.30 s (9.25 / 9.35) * | 230.7 | 2109 s (the calibration) |
+| 14:59 | 37446ee | nearly idle | 2309 passed, 11 xfailed | **1527 s** | 2833 | 9.93 s (9.42 / 10.44) | **285** | **2607 s** |
+| 15:37 | 8f29753 | the three runs below | 2310 passed, 11 xfailed | 1524 s | 2833 | 9.98 s (10.67 / 9.30) | 284 | 2594 s |
+| 15:37 | 52548e7 | the other three runs | 1753 passed, 3 xfailed | 1172 s | 2168 | 9.63 s (9.15 / 10.12) * | 225.0 | 2057 s |
+| 15:37 | 52548e7 | the other three runs | 1753 passed, 3 xfailed | 1186 s | 2177 | 9.45 s (9.25 / 9.65) * | 230.4 | 2106 s |
+| 15:37 | c4b3700 | the other three runs | 1753 passed, 3 xfailed | 1171 s | 2159 | 9.88 s (9.38 / 10.38) * | 218.5 | 1998 s |
 
-For comparison, before this work (commit 5d8b467, from the issue that asked
-for it): 2657 to 2694 s on 2 cores, and a run on 6 cores of a machine loaded by
-other simulations failed 15 tests on limits in seconds.
+On another machine, from the trial recorded on the issue tracker (a machine
+of the project's kind with 8 cores, its CPU model not recorded, no reference
+run): 52548e7 on 2 cores, the other six idle, 2109 s and 3920 CPU s; c4b3700
+likewise 2345 s and 4384 CPU s, and with three more CI runs on the other six
+cores 2953 s and 5253 CPU s.  On 2026-12-17 this work's machine of that day
+(its CPU model not recorded) ran 52548e7 in 1089 s on 2 cores (2026 CPU s)
+and 342 s on 8 (2064 CPU s); before the limits by count (commit 5d8b467),
+2657 to 2694 s on 2 cores.
 
-Where the 2-core run of 52548e7 spent its 2026 CPU seconds, by gate kind:
-proofs 774, characterisation 617, block 241, LVS 195, DRC 149, build 35,
-extraction 16.  By cell (a test or heavy result that names one cell):
+What these runs show, and what they do not:
 
-| cell | CPU s | on 2 cores, about | what costs most |
+- The same commit costs 1.83 times the seconds and CPU seconds on the
+  tracker's machine (2109 against 1150 s, 3920 against 2145 CPU s): seconds
+  are a figure of one machine, and the budget is judged in RU.
+- Here c4b3700 and 52548e7 cost the same under the same load (2159 against
+  2168 and 2177 CPU s); there c4b3700 cost 12 % more (4384 against 3920).
+  The trials there thus spread by about 12 %, and the calibration, taken from
+  one of them, is uncertain by as much.  The verdict on the budget (2.17
+  times it) lies far outside that.
+- Load: three more CI runs on the other six cores changed CPU seconds here by
+  1 % or less (52548e7: 2145 against 2168 and 2177; the newest commit: 2833
+  and 2833) and RU by 2.5 % or less.  The 20 % that the tracker's machine
+  showed did not occur here, so whether RU takes such a change out is not
+  shown.
+- The reference run's own spread: six measurements in a row on idle cores 0
+  and 1 gave 9.16 to 9.34 CPU s a copy; before and after a CI run the two
+  differed by up to 15 %, either way (10.67 against 9.30, 9.42 against 10.44),
+  which is why the unit is the mean of both.
+
+Where the 2-core run of 37446ee spent its 2833 CPU seconds, by gate kind:
+proofs 1340, characterisation 752, block 259, LVS 222, DRC 165, build 79,
+extraction 16.  By cell (a test or heavy result that names one cell), against
+the budget of 8.8 RU for each added cell:
+
+| cell | CPU s | RU | against 8.8 RU |
 |---|---|---|---|
-| irt_tdctap_1 | 807 | 400 s | its Liberty regeneration (289: 48 bisections of 15 transients a corner), the highest-clock boundary check at tt and ss (249, the kit tap's rows included: they run in the same shared result), the independent sequential deck (81), the independent highest-clock deck of its own rows (59) |
-| irt_dly_2 | 119 | 60 s | Liberty at two biases (36), DRC and LVS cases |
-| irt_dly_1 | 111 | 56 s | as irt_dly_2 |
-| irt_sati_1 | 74 | 37 s | Liberty (10), DRC and LVS cases |
-| irt_rbias | 60 | 30 s | DRC, LVS, its static Liberty |
-| no one cell | 855 | 430 s | the DC-test report of irt_rbias with irt_sati_1 and irt_dly_1 (300) and its planted feedback swap (43), the routed block (about 190 with its planted DRC case), the independent highest-clock deck of the kit tap's rows (66) and its extraction (20), arrays of several cells |
+| irt_tdctap_1 | 1179 | 118.7 | 13.5 times: its Liberty regeneration, the highest-clock boundary check at tt and ss, the independent sequential and highest-clock decks, its figures at the held BIAS |
+| irt_dly_2 | 140 | 14.1 | 1.6 times |
+| irt_dly_1 | 132 | 13.3 | 1.5 times |
+| irt_sati_1 | 87 | 8.7 | within |
+| irt_rbias | 72 | 7.2 | within |
+| no one cell | 1225 | 123.3 | the DC-test report of irt_rbias with irt_sati_1 and irt_dly_1, the routed block, the kit tap's rows of the highest clock, arrays of several cells |
 
-A plain row cell (a delay stage, the sampler) thus costs 60 to 120 CPU
-seconds, within the budget of about 160 CPU seconds (80 s on 2 cores) for each
-added cell.  A cell that brings a proof of its own costs several times that:
-the TDC tap with its highest clock and sequential Liberty about 800.  Whether
-thirty cells fit the specification's 60 minutes therefore depends on the
-proofs still to come (the phase detector's metastability window, the DCO
-sweep, the PFD), which are not built; UNMET.md keeps that row.
+So the budget is not met: 285 RU against 131.  The specification's 60
+minutes are 60 x 60 x 230.7 / 2109 = 394 RU on the calibration's machine;
+today's cells leave 109 RU of them, 4.4 RU for each of 25 more cells, half
+the budget of one and less than any cell built costs.  The proofs still to
+come (the phase detector's metastability window, the DCO sweep, the PFD) are
+not built.  UNMET.md keeps the row.
