@@ -29,11 +29,12 @@ import resource
 import time
 import uuid
 from dataclasses import dataclass
-from statistics import fmean
 from pathlib import Path
+from statistics import fmean
 
 import pytest
 
+import reference_run
 from irtick import cells, paths
 
 ENV = "IRTICK_COST_DIR"
@@ -295,7 +296,6 @@ _text: list[str] = []
 
 def _reference(config: pytest.Config, when: str) -> tuple[float, ...]:
     """One measurement of the reference run, one copy per pytest worker."""
-    import reference_run
     copies = int(getattr(config.option, "numprocesses", None) or 1)
     got = reference_run.measure(copies, Path(os.environ[ENV]) / f"reference-{when}")
     return tuple(got.totals)

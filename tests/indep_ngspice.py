@@ -80,6 +80,11 @@ def limited(deck: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+def halted(out: str) -> bool:
+    """Whether ngspice's output says a transient was halted by its count limit."""
+    return _HALTED.search(out) is not None
+
+
 def run(deck: str, work: Path, name: str = "deck") -> str:
     """Run `deck` (given its count limits) as work/<name>.cir; return stdout and
     stderr, also kept in work/<name>.log.  Fails on a non-zero exit and on a
@@ -96,7 +101,7 @@ def run(deck: str, work: Path, name: str = "deck") -> str:
     log.write_text(out)
     if proc.returncode != 0:
         raise IndepRunFailed(f"independent ngspice run exit {proc.returncode}; see {log}")
-    if _HALTED.search(out):
+    if halted(out):
         raise IndepRunFailed(f"independent ngspice run: a transient was halted at its count limit "
                              f"of accepted time points; see {log}")
     return out

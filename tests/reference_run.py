@@ -80,7 +80,7 @@ def run_copy(work: Path) -> dict[str, float]:
     cpu = {}
     for part in parts():
         seconds, text = _cpu_of(part.argv, work, work / f"{part.name}.log")
-        if part.name == "ngspice" and indep_ngspice._HALTED.search(text):
+        if part.name == "ngspice" and indep_ngspice.halted(text):
             raise ReferenceFailed(f"reference part ngspice: halted at its count limit; see {work}/ngspice.log")
         if not part.expect.search(text):
             raise ReferenceFailed(f"reference part {part.name}: its expected line "
