@@ -180,6 +180,7 @@ last column is the run's RU times 2109 / 230.7 (the calibration).
 | 15:37 | 52548e7 | the other three runs | 1753 passed, 3 xfailed | 1172 s | 2168 | 9.63 s (9.15 / 10.12) * | 225.0 | 2057 s |
 | 15:37 | 52548e7 | the other three runs | 1753 passed, 3 xfailed | 1186 s | 2177 | 9.45 s (9.25 / 9.65) * | 230.4 | 2106 s |
 | 15:37 | c4b3700 | the other three runs | 1753 passed, 3 xfailed | 1171 s | 2159 | 9.88 s (9.38 / 10.38) * | 218.5 | 1998 s |
+| 16:15, all eight cores (`bash .ci/run`, JOBS=8, no taskset) | f7c0d53 | none: the run had every core | 2310 passed, 11 xfailed | 486 s | 2764 | 9.28 s (9.38 / 9.18) | 298 | 2724 s |
 
 On another machine, from the trial recorded on the issue tracker (a machine
 of the project's kind with 8 cores, its CPU model not recorded, no reference
@@ -205,6 +206,11 @@ What these runs show, and what they do not:
   and 2833) and RU by 2.5 % or less.  The 20 % that the tracker's machine
   showed did not occur here, so whether RU takes such a change out is not
   shown.
+- Cores: the same tests cost 298 RU on eight cores (f7c0d53) against 284
+  and 285 on two (8f29753, 37446ee; between these commits only
+  tests/costs.py, tests/test_costs.py and the docs changed, one test case
+  added), 5 % more; the budget is stated for 2 cores, so
+  the 2-core runs are the ones judged.
 - The reference run's own spread: six measurements in a row on idle cores 0
   and 1 gave 9.16 to 9.34 CPU s a copy; before and after a CI run the two
   differed by up to 15 %, either way (10.67 against 9.30, 9.42 against 10.44),
