@@ -5,7 +5,7 @@ machine (docs/ci.md, "The reference run"); this file holds no tests.
 Four parts, in the mix of the tools that CI's CPU seconds go to: an ngspice
 transient with the kit's models, KLayout region operations, OpenSTA reading
 the kit's Liberty, plain Python.  Their inputs are tests/cases/reference/,
-never edited.  `measure(copies)` runs `copies` of the whole set at once, one
+whose work never changes (tests/test_costs.py pins them).  `measure(copies)` runs `copies` of the whole set at once, one
 per core that the tests use, so that the cores are as busy as under the tests;
 each part's CPU seconds come from the kernel's account of that one child
 (os.wait4).  A part that exits non-zero, is halted by its count limit or does

@@ -134,10 +134,13 @@ def test_the_budget_and_the_calibration_are_those_docs_ci_states():
 
 # The reference run's inputs are fixed: an edit changes what 1 RU is and voids
 # CALIBRATION, which must then be measured again (docs/ci.md, "The reference run").
+# After the calibration ring.cir's three comment lines were reworded (its circuit
+# and analysis unchanged); three measurements after it gave 9.07 to 9.28 CPU s a
+# copy, within the spread of those before (9.16 to 9.34).
 REFERENCE_INPUTS = {
     "liberty.tcl": "c475ff96496c5e25d7603a1314509e5c6d0e926e345d4314c0751cb124e09357",
     "regions.rb": "99f229242aa3c60fc1264648f983eb5814911b4761f3ecc714b87a012551f76b",
-    "ring.cir": "ab77a7208e12ef71a809cbd9dc4435b1f9db01cd80353f17f708632ae26e4a85",
+    "ring.cir": "ae96d91549775cefd38c870d75cb08991d76dd7b82078f5de74649c32ab1d8d1",
     "words.py": "35a40d9a6eb06f67e80964807c63ed2928dbd0be5126803436c039fe785a89af",
 }
 

@@ -1,6 +1,6 @@
-* CI reference run, part 1 of 4: an 11-stage ring of the kit's sg13_lv devices
-* at tt, 1.20 V, 25 C.  Fixed: never edited, so that its CPU seconds measure
-* the machine, not the project (docs/ci.md, "The reference run").
+* CI reference run, part 1 of 4: an 11-stage ring of the kit's sg13_lv_nmos and sg13_lv_pmos
+* at tt, 1.20 V, 25 C.  Fixed: its circuit and analysis never change, so that its CPU
+* seconds measure the machine, not the project (docs/ci.md, "The reference run").
 .lib cornerMOSlv.lib mos_tt
 .param wn=0.5u wp=1.0u l=0.13u
 .subckt inv a y vdd vss

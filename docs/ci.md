@@ -28,8 +28,10 @@ all cells").
 ## The reference run
 
 A fixed piece of work, `tests/reference_run.py` on the inputs
-`tests/cases/reference/` (never edited; `tests/test_costs.py` pins their
-hashes), in the mix of tools that CI's CPU seconds go to: an ngspice
+`tests/cases/reference/` (their work never changes; `tests/test_costs.py`
+pins their hashes; after the calibration, ring.cir's three comment lines were
+reworded, its circuit unchanged, and the reference run gave 9.07 to 9.28 CPU s
+a copy in three measurements against 9.16 to 9.34 before), in the mix of tools that CI's CPU seconds go to: an ngspice
 transient of an 11-stage ring with the kit's models (about 4.2 CPU s on this
 work's machine), KLayout region operations (3.0), OpenSTA reading the kit's
 Liberty (0.8), plain Python (1.2).  `make test` runs it on the same machine as
