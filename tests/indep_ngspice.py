@@ -85,17 +85,22 @@ def halted(out: str) -> bool:
     return _HALTED.search(out) is not None
 
 
+def prepare(work: Path) -> dict[str, str]:
+    """Make `work` with the kit's .spiceinit and one simulation thread; the environment to run ngspice in."""
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text((ngspice_dir() / ".spiceinit").read_text() + "\nset num_threads=1\n")
+    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+
 def run(deck: str, work: Path, name: str = "deck") -> str:
     """Run `deck` (given its count limits) as work/<name>.cir; return stdout and
     stderr, also kept in work/<name>.log.  Fails on a non-zero exit and on a
     transient halted by its count limit; other checks of the output are the caller's."""
     text = limited(deck)
     work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text((ngspice_dir() / ".spiceinit").read_text() + "\nset num_threads=1\n")
+    env = prepare(work)
     (work / f"{name}.cir").write_text(text)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=work, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    proc = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=work, capture_output=True, text=True, env=env)
     out = proc.stdout + proc.stderr
     log = work / f"{name}.log"
     log.write_text(out)

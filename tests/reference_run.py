@@ -23,7 +23,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import indep_ngspice
-from irtick.kit import kit_file, ngspice_dir
+from irtick.kit import kit_file
 
 CASES = Path(__file__).parent / "cases" / "reference"
 
@@ -52,16 +52,11 @@ def parts() -> tuple[Part, ...]:
     )
 
 
-def _env() -> dict[str, str]:
-    lib_dir = kit_file("libs.ref/sg13g2_stdcell/lib")
-    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", REF_LIBERTY_DIR=str(lib_dir))
-
-
-def _cpu_of(argv: tuple[str, ...], work: Path, log: Path) -> tuple[float, str]:
+def _cpu_of(argv: tuple[str, ...], work: Path, log: Path, env: dict[str, str]) -> tuple[float, str]:
     """Run argv in `work`; its own CPU seconds (user + system, children included) and its output."""
     with open(log, "w") as out:
         try:
-            p = subprocess.Popen(argv, cwd=work, stdout=out, stderr=subprocess.STDOUT, env=_env())
+            p = subprocess.Popen(argv, cwd=work, stdout=out, stderr=subprocess.STDOUT, env=env)
         except FileNotFoundError as err:
             raise ReferenceFailed(f"reference part {argv[0]}: not found") from err
         _, status, usage = os.wait4(p.pid, 0)
@@ -74,12 +69,11 @@ def _cpu_of(argv: tuple[str, ...], work: Path, log: Path) -> tuple[float, str]:
 
 def run_copy(work: Path) -> dict[str, float]:
     """One copy of the four parts, one after another in `work`: CPU seconds by part."""
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text((ngspice_dir() / ".spiceinit").read_text() + "\nset num_threads=1\n")
+    env = dict(indep_ngspice.prepare(work), REF_LIBERTY_DIR=str(kit_file("libs.ref/sg13g2_stdcell/lib")))
     (work / "ring.cir").write_text(indep_ngspice.limited((CASES / "ring.cir").read_text()))
     cpu = {}
     for part in parts():
-        seconds, text = _cpu_of(part.argv, work, work / f"{part.name}.log")
+        seconds, text = _cpu_of(part.argv, work, work / f"{part.name}.log", env)
         if part.name == "ngspice" and indep_ngspice.halted(text):
             raise ReferenceFailed(f"reference part ngspice: halted at its count limit; see {work}/ngspice.log")
         if not part.expect.search(text):
