@@ -95,8 +95,10 @@ library (irt_tdctap_1_ss_1p08V_125C) {
     }
     /* ff: the flop samples the internal node D, the stage A->N1 and the inverter N1->D after A (A to D does not invert), so next_state names A, the pin the user drives */
     /* setup_rising and hold_rising sit on A for the same reason: D cannot be named in Liberty, and the stage delay A->D lies inside each constraint */
-    /* setup/hold: least passing separation of a bisection (irtick.char.seqchar); pass: Q right 1 ns after CLK and CLK->Q within 10% of a long setup */
-    /* min_pulse_width: least width that still stores the new value, the greater of new value 0 and 1 */
+    /* setup/hold: least passing separation of a bisection (irtick.char.seqchar); pass: Q within 10% of its rail from 1 ns after the CLK edge to the end of a clock phase of 20 ns (the longest this cell allows: Q may still change ns after an edge near the window) and, where Q changes, CLK->Q within 10% of a long setup */
+    /* min_pulse_width: least width that still stores the new value, the greater of new value 0 and 1; Q judged as for setup and hold over the phase after the pulse */
+    /* hold_rising rise_constraint: the greater of two bisections, after a stored opposite value (Q changes at the edge) and after the same value (Q kept); rows by A slew, CLK slew across, ns: changed -0.3804 -0.3102 -0.2617 / -0.4991 -0.4290 -0.3804 / -0.8232 -0.7527 -0.7057; kept -0.4299 -0.3731 -0.3405 / -0.5498 -0.4921 -0.4595 / -0.8815 -0.8217 -0.7891 */
+    /* hold_rising fall_constraint: the greater of two bisections, after a stored opposite value (Q changes at the edge) and after the same value (Q kept); rows by A slew, CLK slew across, ns: changed -0.1650 -0.2031 -0.2175 / -0.3655 -0.4024 -0.4171 / -0.5733 -0.6093 -0.6246; kept -0.1644 -0.1995 -0.2117 / -0.3649 -0.3990 -0.4113 / -0.5724 -0.6060 -0.6191 */
     /* A rise_capacitance: the greatest over the states, 4.315 fF (each state, fF: !CLK 4.315, CLK 4.241) */
     /* A fall_capacitance: the greatest over the states, 4.232 fF (each state, fF: !CLK 4.232, CLK 4.225) */
     /* CLK rise_capacitance: the greatest over the states, 7.627 fF (each state, fF: !A&!Q 7.627, !A&Q 7.134, A&!Q 6.234, A&Q 5.572) */
@@ -161,9 +163,9 @@ library (irt_tdctap_1_ss_1p08V_125C) {
           index_1 ("0.0186, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.3294");
           values ( \
-            "-0.174744, -0.222046, -0.24707", \
-            "-0.375855, -0.421936, -0.447266", \
-            "-0.586122, -0.630676, -0.655701" \
+            "-0.164368, -0.199463, -0.21167", \
+            "-0.364869, -0.399049, -0.411255", \
+            "-0.572389, -0.605958, -0.619079" \
           );
         }
       }
@@ -195,7 +197,7 @@ library (irt_tdctap_1_ss_1p08V_125C) {
         fall_constraint (irt_mpw_3) {
           index_1 ("0.0186, 0.174, 0.3294");
           values ( \
-            "0.048125, 0.143438, 0.184063" \
+            "0.0478125, 0.143438, 0.18375" \
           );
         }
       }

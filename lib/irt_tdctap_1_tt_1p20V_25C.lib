@@ -95,8 +95,10 @@ library (irt_tdctap_1_tt_1p20V_25C) {
     }
     /* ff: the flop samples the internal node D, the stage A->N1 and the inverter N1->D after A (A to D does not invert), so next_state names A, the pin the user drives */
     /* setup_rising and hold_rising sit on A for the same reason: D cannot be named in Liberty, and the stage delay A->D lies inside each constraint */
-    /* setup/hold: least passing separation of a bisection (irtick.char.seqchar); pass: Q right 1 ns after CLK and CLK->Q within 10% of a long setup */
-    /* min_pulse_width: least width that still stores the new value, the greater of new value 0 and 1 */
+    /* setup/hold: least passing separation of a bisection (irtick.char.seqchar); pass: Q within 10% of its rail from 1 ns after the CLK edge to the end of a clock phase of 20 ns (the longest this cell allows: Q may still change ns after an edge near the window) and, where Q changes, CLK->Q within 10% of a long setup */
+    /* min_pulse_width: least width that still stores the new value, the greater of new value 0 and 1; Q judged as for setup and hold over the phase after the pulse */
+    /* hold_rising rise_constraint: the greater of two bisections, after a stored opposite value (Q changes at the edge) and after the same value (Q kept); rows by A slew, CLK slew across, ns: changed -0.3240 -0.2684 -0.2373 / -0.4164 -0.3612 -0.3301 / -0.6887 -0.6334 -0.6032; kept -0.3588 -0.3166 -0.2953 / -0.4528 -0.4100 -0.3887 / -0.7305 -0.6856 -0.6646 */
+    /* hold_rising fall_constraint: the greater of two bisections, after a stored opposite value (Q changes at the edge) and after the same value (Q kept); rows by A slew, CLK slew across, ns: changed -0.1091 -0.1335 -0.1332 / -0.2556 -0.2800 -0.2791 / -0.3517 -0.3771 -0.3768; kept -0.1085 -0.1299 -0.1281 / -0.2553 -0.2764 -0.2742 / -0.3514 -0.3743 -0.3725 */
     /* A rise_capacitance: the greatest over the states, 4.384 fF (each state, fF: !CLK 4.384, CLK 4.377) */
     /* A fall_capacitance: the greatest over the states, 4.431 fF (each state, fF: !CLK 4.431, CLK 4.430) */
     /* CLK rise_capacitance: the greatest over the states, 7.767 fF (each state, fF: !A&!Q 7.767, !A&Q 7.523, A&!Q 6.511, A&Q 5.777) */
@@ -161,9 +163,9 @@ library (irt_tdctap_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.3294");
           values ( \
-            "-0.113709, -0.145753, -0.152773", \
-            "-0.261108, -0.292542, -0.299256", \
-            "-0.35907, -0.390505, -0.397828" \
+            "-0.10852, -0.129883, -0.128053", \
+            "-0.255311, -0.276367, -0.274231", \
+            "-0.351442, -0.37433, -0.372498" \
           );
         }
       }
@@ -195,7 +197,7 @@ library (irt_tdctap_1_tt_1p20V_25C) {
         fall_constraint (irt_mpw_3) {
           index_1 ("0.0186, 0.174, 0.3294");
           values ( \
-            "0.0353125, 0.0965625, 0.107813" \
+            "0.0353125, 0.0975, 0.10875" \
           );
         }
       }

@@ -7,7 +7,8 @@ sources in series), its own measurements (`meas when` crossings, charge
 integrals, current averages, a 100 MHz AC analysis), its own pass/fail rule for
 a capture and its own runner (indep_ngspice).  It reads from the product only
 the stated rules (seqchar.PUSHOUT, PUSHOUT_MIN_NS, VALID, CHECK_NS,
-DATA_SLEW_NS, CONSTRAINT_LOAD_PF, the slew thresholds), the cell's Liberty grid
+LONGEST_PHASE_NS, DATA_SLEW_NS, CONSTRAINT_LOAD_PF, the slew thresholds), the
+cell's Liberty grid
 (nldm.grid and seqchar's index tuples: where the points lie), the names
 of the states (pincap.when, seqchar.when), the extracted netlist, and the
 arc limit (libcheck.arc_limit).  The caller gives
@@ -28,12 +29,18 @@ What simulate runs: three ngspice runs per corner, side by side (RUNS).
   value of a pulse width a second copy BELOW_NS under L - m, which passes when
   that value's width lies under the band (the lesser of the two, which a min
   written for the max would put in the table).
-Each boundary run (10 ns) holds two reference copies (CLK->Q with a 3 ns setup)
-for the pushout limit of its setup and hold copies.  A copy passes
-(trial_passes) when Q held the old value before the sampling edge, lies within
-VALID of the new rail CHECK_NS after it (after the pulse's end for a high
-pulse), and (setup, hold) its CLK->Q delay is within the pushout limit of the
-reference's.  No bisection is run: the product's bisection found the entries.
+Each boundary run (30 ns, time steps of at most 20 ps) holds two reference
+copies (CLK->Q with a 3 ns setup)
+for the pushout limit of its setup and hold copies.  After the sampling edge
+each copy's clock holds its phase for seqchar.LONGEST_PHASE_NS, the longest
+the library allows (high after a rising sampling edge, then low; low after a
+high pulse).  A copy passes (trial_passes) when Q held the old value before the
+sampling edge, stays within VALID of the new rail from CHECK_NS after it
+(after the pulse's end for a high pulse) to the end of that phase (CHECK_NS
+past the falling edge that ends a high phase), its least value for a new 1 and
+its greatest for a new 0, and (setup, hold) its CLK->Q delay is within the
+pushout limit of the reference's.  No bisection is run: the product's
+bisection found the entries.
 
 The boundary runs give each stored value's trials, (value, passed); interval()
 makes of them the Interval where the independent figure lies (above the
@@ -125,12 +132,19 @@ def check_of(figure: str) -> str:
 def stored(figure: str) -> tuple[tuple[str, int], ...]:
     """(key, the value the sampling edge must store) of each copy of `figure`:
     setup and hold store the value A moves to (rise: 1) before the edge, or
-    holds (rise: 0 after the edge); a pulse width is checked for both values."""
+    holds (rise: 0 after the edge); a hold is checked after a first pulse that
+    stores the opposite value and after one that stores the same value (key
+    ending in KEPT); a pulse width is checked for both values."""
     if figure.startswith("setup"):
         return ((figure, int(figure.endswith("rise"))),)
     if figure.startswith("hold"):
-        return ((figure, int(figure.endswith("fall"))),)
+        new = int(figure.endswith("fall"))
+        return ((figure, new), (figure + KEPT, new))
     return tuple((f"{figure}_{new}", new) for new in (0, 1))
+
+
+# The key suffix of a hold copy whose first pulse stores the value the edge stores.
+KEPT = "_kept"
 
 
 @dataclass(frozen=True)
@@ -142,11 +156,22 @@ class Copy:
     new: int            # the value the sampling edge must store
     x_ns: float         # the separation or width applied
 
+    @property
+    def kept(self) -> bool:
+        """The first pulse stores the value the edge stores: Q keeps it."""
+        return self.key.endswith(KEPT)
+
+    @property
+    def prior(self) -> int:
+        """The value Q holds before the sampling edge."""
+        return self.new if self.kept else 1 - self.new
+
 
 def copies(entries: dict[str, float], side: str) -> list[Copy]:
     """The copies of a boundary run: each stored value of each BOUNDED figure at
     its entry plus (upper) or minus (lower) arc_limit; in the lower run each
-    stored value of a pulse width also BELOW_NS under that."""
+    stored value of a figure with two (a pulse width, a hold) also BELOW_NS
+    under that."""
     if side not in SIDES:
         raise ValueError(f"no side {side!r}")
     out = []
@@ -155,7 +180,7 @@ def copies(entries: dict[str, float], side: str) -> list[Copy]:
         x = entry + arc_limit(entry) if side == "upper" else entry - arc_limit(entry)
         for key, new in stored(figure):
             out.append(Copy(key, key, figure, new, x))
-            if side == "lower" and figure.startswith("mpw"):
+            if side == "lower" and len(stored(figure)) > 1:
                 out.append(Copy(f"{key}_below", key, figure, new, x - BELOW_NS))
     for c in out:
         lo, hi = DECK_RANGE_NS[c.figure.split("_")[0]]
@@ -307,8 +332,8 @@ class Deck:
         self.meas.append(f"meas tran {key} {text}")
         self.keys.append(key)
 
-    def text(self, stop_ns: float, ac: bool) -> str:
-        body = self.lines + [".control", f"tran 1p {stop_ns}n 0 5p"] + self.meas
+    def text(self, stop_ns: float, ac: bool, tmax_ps: float = 5.0) -> str:
+        body = self.lines + [".control", f"tran 1p {stop_ns}n 0 {tmax_ps:g}p"] + self.meas
         body += [f'echo "INDEP {k} $&{k}"' for k in self.keys]
         if ac:
             body.append("ac lin 1 100meg 100meg")
@@ -328,20 +353,27 @@ def _trial(d: Deck, c: Copy) -> None:
     t2 = T_CLK1 + PERIOD
     node_a, node_c, node_q = f"a_{n}", f"c_{n}", f"q_{n}"
     old, new = v * (1 - c.new), v * c.new
+    phase = seqchar.LONGEST_PHASE_NS
     if check == "setup":
         d.pulse(f"A_{n}", node_a, old, new, t2 - x, sa)
-        d.two_pulses(f"C_{n}", node_c, (T_CLK1, 1.5), (t2, 3.0), sc)
+        d.two_pulses(f"C_{n}", node_c, (T_CLK1, 1.5), (t2, phase), sc)
     elif check == "hold":
-        # A holds the value to store from T_DATA and leaves it x after the edge
-        d.pulse(f"A_{n}", node_a, old, new, T_DATA, sa, t2 + x - T_DATA)
-        d.two_pulses(f"C_{n}", node_c, (T_CLK1, 1.5), (t2, 3.0), sc)
+        if c.kept:
+            # A holds the value to store from the start (the first pulse stores
+            # it too) and leaves it x after the edge
+            d.pulse(f"A_{n}", node_a, new, old, t2 + x, sa)
+        else:
+            # A holds the value to store from T_DATA and leaves it x after the edge
+            d.pulse(f"A_{n}", node_a, old, new, T_DATA, sa, t2 + x - T_DATA)
+        d.two_pulses(f"C_{n}", node_c, (T_CLK1, 1.5), (t2, phase), sc)
     elif check == "mpw_high":
         d.pulse(f"A_{n}", node_a, old, new, T_DATA, sa)
         d.two_pulses(f"C_{n}", node_c, (T_CLK1, 1.5), (t2, x), sc)
     else:
         d.pulse(f"A_{n}", node_a, old, new, T_CLK1 + 1.5, sa)
-        # high from T_CLK1, low for x ending at t2: a high level minus a low pulse
-        d.shaped(f"C_{n}a", node_c, f"{node_c}_m", 1, T_CLK1, 1000.0, sc)
+        # high from T_CLK1 to the end of the phase after t2, low for x ending
+        # at t2: a high pulse minus a low one
+        d.shaped(f"C_{n}a", node_c, f"{node_c}_m", 1, T_CLK1, t2 + phase - T_CLK1, sc)
         d.shaped(f"C_{n}b", f"{node_c}_m", "0", -1, t2 - x, x, sc)
     d.inst(f"B_{n}", A=node_a, CLK=node_c, Q=node_q, Y=f"y_{n}")
     d.lines.append(f"CQ_{n} {node_q} 0 {seqchar.CONSTRAINT_LOAD_PF}p")
@@ -349,7 +381,9 @@ def _trial(d: Deck, c: Copy) -> None:
     end = t2 + (max(x, 0.0) if check == "mpw_high" else 0.0)
     h = v / 2
     d.m(f"old_{n}", f"find v({node_q}) at={t2 - 0.1}n")
-    d.m(f"val_{n}", f"find v({node_q}) at={end + seqchar.CHECK_NS + 0.02}n")
+    # Q's worst over the window: the least for a new 1, the greatest for a new 0
+    d.m(f"val_{n}", f"{'min' if c.new else 'max'} v({node_q}) from={end + seqchar.CHECK_NS + 0.02}n "
+                    f"to={window_end(check, x)}n")
     d.m(f"tq_{n}", f"when v({node_q})={h} td={t2 - 0.1}n cross=1")
     d.m(f"tc_{n}", f"when v({node_c})={h} td={t2 - 0.1}n rise=1")
 
@@ -367,13 +401,31 @@ def _references(d: Deck) -> None:
         d.m(f"ref{new}_tc", f"when v(cr{new})={h} td={T_CLK1 + PERIOD - 0.1}n rise=1")
 
 
+def window_end(check: str, x_ns: float) -> float:
+    """The end (ns) of the window where a copy's Q must hold the new value: the
+    low phase after a high pulse of width x_ns, else CHECK_NS past the falling
+    edge that ends the high phase after the sampling edge."""
+    t2 = T_CLK1 + PERIOD
+    if check == "mpw_high":
+        return t2 + x_ns + seqchar.LONGEST_PHASE_NS
+    return t2 + seqchar.LONGEST_PHASE_NS + seqchar.CHECK_NS
+
+
 def boundary_deck(netlist: Path, corner: str, cell: str, trial_copies: list[Copy], bias: float) -> str:
     """A boundary run: the references and `trial_copies`."""
     d = Deck(netlist, corner, cell, bias)
     _references(d)
     for c in trial_copies:
         _trial(d, c)
-    return d.text(T_CLK1 + PERIOD + DECK_RANGE_NS["mpw"][1] + seqchar.CHECK_NS + 1.0, False)
+    stop = max([window_end(check_of(c.figure), c.x_ns) for c in trial_copies]
+               + [window_end("setup", 0.0)]) + 0.5
+    return d.text(stop, False, BOUNDARY_TMAX_PS)
+
+
+# The boundary runs' longest time step: the sources' corners are breakpoints,
+# so every edge starts on time; within an edge ngspice's error control sets
+# the step.
+BOUNDARY_TMAX_PS = 20.0
 
 
 FIXED_STOP_NS = 40.0
@@ -501,18 +553,19 @@ def run(deck: str, work: Path) -> dict[str, float | None]:
 
 
 def trial_passes(c: Copy, r: dict, vdd: float) -> bool:
-    """The stated rule: Q held the old value before the edge, is within VALID of
-    the new rail at the check, and (setup, hold) its CLK->Q is at most the
+    """The stated rule: Q held the prior value (c.prior) before the edge, stays
+    within VALID of the new rail over the window, and (setup, hold, where Q
+    changes at the edge) its CLK->Q is at most the
     reference's (of the same run) plus PUSHOUT of it or PUSHOUT_MIN_NS,
     whichever is more."""
     n, new = c.name, c.new
     old = r[f"old_{n}"]
-    if old is None or not (old < seqchar.VALID * vdd if new else old > (1 - seqchar.VALID) * vdd):
+    if old is None or not (old > (1 - seqchar.VALID) * vdd if c.prior else old < seqchar.VALID * vdd):
         raise RuntimeError(f"{n}: Q {old} V before the sampling edge")
     val = r[f"val_{n}"]
     if val is None or not (val > (1 - seqchar.VALID) * vdd if new else val < seqchar.VALID * vdd):
         return False
-    if c.figure.startswith("mpw"):
+    if c.figure.startswith("mpw") or c.kept:
         return True
     tq, tc = r[f"tq_{n}"], r[f"tc_{n}"]
     rq, rc = r[f"ref{new}_tq"], r[f"ref{new}_tc"]

@@ -68,7 +68,8 @@ def tap_plans(end: str) -> list[seqchar.Bisection]:
     bisection's bounds are nearest."""
     last_a, last_clk = len(seqchar.CONSTRAINT_SLEWS_NS) - 1, len(seqchar.CONSTRAINT_CLK_SLEWS_NS) - 1
     i, j = (last_a, 0) if end == "bottom" else (0, last_clk)
-    return [b for b in seqchar.bisections() if b.key in {(k, i, j) for k in seqchar.CONSTRAINT_KINDS}]
+    kinds = seqchar.CONSTRAINT_KINDS + seqchar.KEPT_KINDS
+    return [b for b in seqchar.bisections() if b.key in {(k, i, j) for k in kinds}]
 
 
 def measure(cell: str, end: str, bias: float, corner: str, work: Path) -> dict[str, list]:

@@ -34,7 +34,10 @@ corners:
   fall differ by more than the sum of their limits (an interval is as wide as
   its band); the greatest and least entries of each table lie further from the
   point than that too (at A slew 0.0186 ns the point would itself be the least
-  setup_fall and the greatest hold_fall).
+  setup_fall and the greatest hold_fall).  Each hold is the greater of two
+  bisections (after a stored opposite value, after the same one; both copies
+  run here): for a rising A the lesser fails; for a falling A the two lie
+  within the limit of each other (listed misses, GREATER_NOT_TOLD).
 - Minimum pulse width at CLK slew 0.174 ns: high and low differ by more than
   the sum of their limits; the written width is the greater over the stored
   value, and the lesser (the min written for the max) passes under the band
@@ -49,6 +52,7 @@ corners:
 from __future__ import annotations
 
 import copy
+import re
 from pathlib import Path
 
 import pytest
@@ -259,16 +263,19 @@ def test_the_point_tells_least_from_greatest(cell, corner, figure):
         assert ext != entry and seq_indep.shown_wrong(ext, t), (side, ext, entry, t)
 
 
-# (cell, corner, figure) where the lesser of the two stored values' widths is
+# (cell, corner, figure) where the lesser of the two stored values' figures is
 # not shown to lie outside the limit of the entry: a listed miss (UNMET.md).
 # irt_tdctap_1 at ss: the high pulse's two widths lie within the limit of each
-# other, at CLK slew 0.174 ns (mpw_high) and 0.3294 ns (mpw_high_wide).
-GREATER_NOT_TOLD = {("irt_tdctap_1", "ss", "mpw_high"), ("irt_tdctap_1", "ss", "mpw_high_wide")}
+# other, at CLK slew 0.174 ns (mpw_high) and 0.3294 ns (mpw_high_wide); at tt
+# and ss the hold of a falling A after a stored opposite value and after the
+# same value (0.3 to 0.6 ps apart at this point, under its 13 ps limit).
+GREATER_NOT_TOLD = {("irt_tdctap_1", "ss", "mpw_high"), ("irt_tdctap_1", "ss", "mpw_high_wide"),
+                    ("irt_tdctap_1", "tt", "hold_fall"), ("irt_tdctap_1", "ss", "hold_fall")}
 
 
 def _greater_over_the_stored_value(request, cell: str, corner: str, figure: str) -> None:
     if (cell, corner, figure) in GREATER_NOT_TOLD:
-        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: the two widths "
+        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: the two figures "
                                               "lie within the limit of each other (UNMET.md)"))
     entry = points(cell, corner)[figure][0]
     trials = independent(cell)[corner]["trials"]
@@ -285,6 +292,40 @@ def test_pulse_width_written_is_the_greater_over_the_stored_value(request, cell,
     matches the greater of the two stored values' widths, and the lesser (a min
     written for the max) is shown to fail: its copy passes under the limit."""
     _greater_over_the_stored_value(request, cell, corner, f"mpw_{kind}")
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@EACH_CELL
+def test_hold_written_is_the_greater_over_the_stored_value(request, cell, corner, edge):
+    """At the setup and hold point the hold entry matches the later of the two
+    stored values' holds (after a stored opposite value, Q changes; after the
+    same value, Q keeps it), and the earlier one (a min written for the max)
+    is shown to fail.  A rising A: the changed value's is later by 36 ps (tt)
+    and 51 ps (ss); a falling A: the two lie within the limit of each other,
+    a listed miss (GREATER_NOT_TOLD, UNMET.md; tests/test_char_hold_phase.py
+    tells them apart at another point with probes of its own)."""
+    _greater_over_the_stored_value(request, cell, corner, f"hold_{edge}")
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@EACH_CELL
+def test_committed_hold_is_the_greater_of_its_two_bisections(cell, corner):
+    """The cell's notes give both bisections of each hold table; every entry is
+    the greater of the two, and each table has entries where either is the
+    greater or they differ (so a min written for the max would show)."""
+    text = lib(cell, corner).read_text()
+    v = view(cell, corner)
+    hold = _check(v, "hold_rising")
+    for table in ("rise_constraint", "fall_constraint"):
+        m = re.search(rf"hold_rising {table}: the greater of two bisections.*?ns: changed ([-0-9. /]+); "
+                      rf"kept ([-0-9. /]+) \*/", text)
+        assert m, table
+        changed, kept = ([[float(x) for x in row.split()] for row in g.split("/")] for g in m.groups())
+        for row, rc, rk in zip(hold.tables[table], changed, kept):
+            for entry, c, k in zip(row, rc, rk):
+                assert abs(entry - max(c, k)) <= 5e-5, (table, entry, c, k)
+        assert any(c != k for rc, rk in zip(changed, kept) for c, k in zip(rc, rk)), table
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
@@ -412,8 +453,9 @@ def test_leakage_by_state_matches_independent_simulation(cell, corner):
 # --------------------------------------------------------------------------- planted patch
 def _setup_hold_point(src: Path, work: Path, cell: str) -> dict:
     """The product's measurement and writer from `src` at the re-simulated point:
-    the four setup and hold bisections at the setup and hold point
-    (irt_tdctap_1: A slew 0.6408 ns, CLK slew 0.0186 ns), written by cell_view
+    the setup and hold bisections at the setup and hold point, hold from each
+    value stored before the edge (irt_tdctap_1: A slew 0.6408 ns, CLK slew
+    0.0186 ns), written by cell_view
     into Liberty and read back.  The A->Y and CLK->Q tables are measured at the
     grid's first slew and load only.  The harness (not the product) fills the
     tables this run does not measure with the measured entry, so that the
@@ -430,8 +472,9 @@ from irtick.views import liberty
 dut = bench.Dut.from_netlist(Path({str(extracted_netlist(cell))!r}), {cell!r}, cells.get({cell!r}).ports)
 i = seqchar.CONSTRAINT_SLEWS_NS.index({pts.constraint_a_slew_ns!r})
 j = seqchar.CONSTRAINT_CLK_SLEWS_NS.index({pts.constraint_slew_ns!r})
-plans = [b for b in seqchar.bisections() if b.key[0] in seqchar.CONSTRAINT_KINDS and b.key[1:] == (i, j)]
-assert len(plans) == 4
+plans = [b for b in seqchar.bisections()
+         if b.key[0] in seqchar.CONSTRAINT_KINDS + seqchar.KEPT_KINDS and b.key[1:] == (i, j)]
+assert len(plans) == 6
 r = seqchar.run_corner(dut, CORNERS["tt"], NOMINAL_BIAS, Path({str(work)!r}), ({slews[0]!r},), ({loads[0]!r},),
                        plans, clk_slews_ns=({seqchar.CLK_SLEWS_NS[0]!r},))
 for kind, rows in r.constraints.items():

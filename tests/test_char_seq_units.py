@@ -50,12 +50,14 @@ def _trials(b: seqchar.Bisection, limit_ns: float, dref_s: float = 1e-10) -> tup
     """The trials a bisection makes on a cell whose limit is limit_ns (x >= limit passes)."""
     lo, hi = seqchar._sig6(b.lo * 1e-9), seqchar._sig6(b.hi * 1e-9)
     rows = []
-    old = 0.0 if b.new else VDD
+    prior = VDD if b.prior else 0.0
     for k in range(b.steps + 2):
         x = hi if k == 0 else lo if k == 1 else seqchar._sig6((lo + hi) / 2)
         ok = x >= limit_ns * 1e-9
-        qv = (VDD if b.new else 0.0) if ok else old
-        rows.append([x, old, qv, dref_s if ok else seqchar.NO_DELAY_S, 1.0 if ok else 0.0])
+        qv = (VDD if b.new else 0.0) if ok else (0.0 if b.new else VDD)
+        # a kept value has no CLK->Q (the deck does not measure it)
+        dq = dref_s if ok and b.prior != b.new else seqchar.NO_DELAY_S
+        rows.append([x, prior, qv, dq, 1.0 if ok else 0.0])
         if k >= 2:
             if ok:
                 hi = x
@@ -208,11 +210,11 @@ def test_a_verdict_on_the_limit_to_six_digits_stands():
     assert seqchar.replay(b, rows, tuple(hi_lo), VDD) == pytest.approx(hi_lo[1] * 1e9)
 
 
-def test_a_trial_whose_q_did_not_hold_the_old_value_fails():
+def test_a_trial_whose_q_did_not_hold_the_prior_value_fails():
     b = _one()
     rows, end = _trials(b, 0.3)
     rows[2][1] = VDD / 2
-    with pytest.raises(sim.SimFailed, match="old value"):
+    with pytest.raises(sim.SimFailed, match="prior value"):
         seqchar.replay(b, rows, end, VDD)
 
 
@@ -367,7 +369,7 @@ def test_cell_view_refuses_a_part_run(cell):
 # --------------------------------------------------------------------------- Liberty groups
 def _view(cell):
     plans = _plans()
-    res = _parse(fake_out(plans, {b.key: 0.1 + 0.01 * n for n, b in enumerate(plans)}), plans, cell)
+    res = _parse(fake_out(plans, {b.key: 0.1 + 0.005 * n for n, b in enumerate(plans)}), plans, cell)
     return seqchar.cell_view(res, 20.0)
 
 
@@ -527,7 +529,8 @@ def test_table_sizes_are_the_stated_ones():
     assert seqchar.CLK_SLEWS_NS == nldm.SLEWS_NS[:4]
     assert set(seqchar.CONSTRAINT_CLK_SLEWS_NS) <= set(seqchar.CLK_SLEWS_NS)
     assert set(seqchar.CONSTRAINT_SLEWS_NS) <= set(nldm.SLEWS_NS)
-    assert len(seqchar.bisections()) == 4 * 9 + 2 * 2 * 3
+    # setup and hold 3x3, each hold from both stored values; pulse widths 2 x 2 x 3
+    assert len(seqchar.bisections()) == (2 + 2 * 2) * 9 + 2 * 2 * 3
 
 
 def test_the_sequential_liberty_is_at_the_nominal_bias_only(cell):
@@ -562,10 +565,12 @@ def test_boundary_copies_sit_at_the_limit_of_each_entry():
     for c in lower:
         below = seq_indep.BELOW_NS if c.name.endswith("_below") else 0.0
         assert c.x_ns == ENTRIES[c.figure] - seq_indep.arc_limit(ENTRIES[c.figure]) - below
-    assert {c.key for c in lower if c.name.endswith("_below")} == {k for k in keys if k.startswith("mpw")}
+    assert {c.key for c in lower if c.name.endswith("_below")} == {
+        k for k in keys if k.startswith(("mpw", "hold"))}
     assert [c for c in upper if c.figure == "mpw_low"][0].x_ns == pytest.approx(0.012)   # the 2 ps regime
-    assert {(c.figure, c.new) for c in upper if not c.figure.startswith("mpw")} == {
-        ("setup_rise", 1), ("setup_fall", 0), ("hold_rise", 0), ("hold_fall", 1)}
+    assert {(c.figure, c.new, c.prior) for c in upper if not c.figure.startswith("mpw")} == {
+        ("setup_rise", 1, 0), ("setup_fall", 0, 1), ("hold_rise", 0, 1), ("hold_fall", 1, 0),
+        ("hold_rise", 0, 0), ("hold_fall", 1, 1)}
 
 
 @pytest.mark.parametrize("figure,value", [("setup_rise", 1.6), ("hold_fall", 0.39), ("mpw_low", 0.006)])
@@ -696,3 +701,142 @@ def test_independent_trial_whose_q_did_not_hold_the_old_value_fails():
         seq_indep.trial_passes(c, _measures(c, VDD / 2, VDD, 1e-10, 1e-10), VDD)
     with pytest.raises(RuntimeError, match="no crossing"):
         seq_indep.trial_passes(c, dict(_measures(c, 0.0, VDD, 1e-10, 1e-10), **{"ref1_tq": None}), VDD)
+
+
+# --------------------------------------------------------------------------- the whole-phase window
+def _clk_edges(b: seqchar.Bisection, x: float) -> list[float]:
+    """The run's clock edges (ns) at x; a setup or hold trial moves an A edge."""
+    edges = list(b.run.edges)
+    if b.vary[1:].isdigit():
+        edges[int(b.vary[1:]) - 1] = b.base_ns + b.sign * x
+    return edges
+
+
+@pytest.mark.parametrize("b", seqchar.bisections(), ids=lambda b: "-".join(map(str, b.key)))
+def test_each_trial_holds_its_phase_for_the_longest_phase_and_judges_q_over_it(b):
+    """The phase after the sampling edge lasts LONGEST_PHASE_NS (a low phase after
+    a high pulse); Q's window runs from the check to CHECK_NS past the falling
+    edge that ends a high phase, or to the end of the low phase after a high
+    pulse, at both bounds of the bisection; the run covers it."""
+    for x in (b.lo, b.hi):
+        edges, end = _clk_edges(b, x), b.window_end(x)
+        if b.key[0] == "mpw_high":
+            fall = edges[3]
+            assert end == pytest.approx(fall + seqchar.LONGEST_PHASE_NS)
+        else:
+            rise = edges[2]
+            fall = edges[3]
+            assert fall - rise == pytest.approx(seqchar.LONGEST_PHASE_NS)
+            assert end == pytest.approx(fall + b.run.rc / 2 + seqchar.CHECK_NS)
+        assert b.t_check < end <= b.run.stop
+
+
+@pytest.mark.parametrize("new,worst", [(1, "min"), (0, "max")])
+def test_trial_takes_qs_least_for_a_new_1_and_greatest_for_a_new_0(new, worst):
+    """The deck judges Q's worst over the window: its least value when the edge
+    must store 1, its greatest when it must store 0 (the other would judge the
+    best)."""
+    b = [b for b in seqchar.bisections() if b.key[0] == "setup_rise" and b.new == new
+         or b.key[0] == "setup_fall" and b.new == new][0]
+    lines = seqchar._bisection_lines(0, b, VDD)
+    qv = [ln.strip() for ln in lines if ln.strip().startswith("meas tran qv ")]
+    assert len(qv) == 1 and qv[0].startswith(f"meas tran qv {worst} v(q) from="), qv
+    assert qv[0].endswith("to=$tes")
+
+
+@pytest.mark.parametrize("figure,new", [("hold_fall", 1), ("setup_fall", 0), ("mpw_high", 1), ("mpw_low", 0)])
+def test_independent_copy_judges_qs_worst_over_the_whole_phase(figure, new):
+    """The independent deck's copies: CLK holds the phase after the sampling
+    edge for LONGEST_PHASE_NS and Q is judged by its least (new 1) or greatest
+    (new 0) value from CHECK_NS after the edge to the window's end."""
+    c = _copy(figure, new)
+    d = seq_indep.Deck.__new__(seq_indep.Deck)
+    d.v, d.pts, d.lines, d.meas, d.keys = VDD, seq_indep.points(SEQ_cellS[0]), [], [], []
+    d.ports, d.cell = ["A", "BIAS", "CLK", "Q", "Y", "VDD", "VSS"], SEQ_cellS[0]
+    seq_indep._trial(d, c)
+    val = [m for m in d.meas if m.startswith(f"meas tran val_{c.name} ")]
+    check = seq_indep.check_of(figure)
+    t2 = seq_indep.T_CLK1 + seq_indep.PERIOD
+    start = t2 + (c.x_ns if check == "mpw_high" else 0.0) + seqchar.CHECK_NS
+    end = seq_indep.window_end(check, c.x_ns)
+    assert end - start >= seqchar.LONGEST_PHASE_NS - seqchar.CHECK_NS
+    worst = "min" if new else "max"
+    assert len(val) == 1 and val[0].startswith(f"meas tran val_{c.name} {worst} v(q_{c.name}) from="), val
+    assert val[0].endswith(f"to={end}n")
+
+
+# --------------------------------------------------------------------------- hold from each stored value
+@pytest.mark.parametrize("changed,kept", [(-0.30, -0.35), (-0.35, -0.30)])
+def test_written_hold_is_the_greater_over_the_stored_value(cell, changed, kept):
+    """Made-up sessions where the bisection after a stored opposite value and the
+    one after the same value differ, in both orders: the entry is the greater
+    (the later limit), each is kept in hold_each and in the cell's note."""
+    plans = _plans(steps=8)
+    limits = {}
+    for b in plans:
+        if b.key[0] == "hold_fall":
+            limits[b.key] = changed
+        elif b.key[0] == "hold_fall_kept":
+            limits[b.key] = kept
+    res = _parse(fake_out(plans, limits), plans, cell)
+    got = res.constraints["hold_fall"][0][0]
+    each = res.hold_each["hold_fall"][0][0], res.hold_each["hold_fall_kept"][0][0]
+    assert got == max(each) and each[0] != each[1]
+    assert abs(each[0] - changed) < 0.02 and abs(each[1] - kept) < 0.02
+    note = [n for n in seqchar.cell_view(res, 10.0).notes if n.startswith("hold_rising fall_constraint")]
+    assert len(note) == 1
+    assert f"changed {each[0]:.4f}" in note[0] and f"kept {each[1]:.4f}" in note[0]
+
+
+@pytest.mark.parametrize("changed,kept", [(-0.3, float("nan")), (float("nan"), -0.3)])
+def test_a_hold_with_either_bisection_missing_is_not_measured(changed, kept):
+    assert seqchar.greatest_hold(changed, kept) != seqchar.greatest_hold(changed, kept)
+
+
+def test_greatest_hold_in_both_orders():
+    assert seqchar.greatest_hold(-0.2, -0.3) == -0.2
+    assert seqchar.greatest_hold(-0.3, -0.2) == -0.2
+
+
+def _kept() -> seqchar.Bisection:
+    return [b for b in seqchar.bisections() if b.key == ("hold_fall_kept", 0, 0)][0]
+
+
+def test_kept_trial_needs_no_delay_and_fails_when_q_leaves():
+    """A hold trial after the same stored value: Q holds it before the edge and
+    must keep it over the window; there is no CLK->Q to judge."""
+    b = _kept()
+    assert b.prior == b.new == 1 and not b.pushout
+    assert seqchar.judge(b, VDD, 0.95 * VDD, seqchar.NO_DELAY_S, None, VDD)
+    assert not seqchar.judge(b, VDD, 0.85 * VDD, seqchar.NO_DELAY_S, None, VDD)
+    with pytest.raises(sim.SimFailed, match="prior value"):
+        seqchar.judge(b, 0.0, VDD, seqchar.NO_DELAY_S, None, VDD)
+    lines = seqchar._bisection_lines(0, b, VDD)
+    assert not any("meas tran dq" in ln for ln in lines)
+    assert b.run.a[0] == b.run.a[1] == 1 and b.run.a[2] == 0
+
+
+def test_independent_kept_copy_judges_the_prior_value_and_needs_no_crossing():
+    """A hold copy whose first pulse stores the value the edge stores: Q must
+    hold it before the edge and keep it over the window; it has no CLK->Q."""
+    c = seq_indep.Copy("hold_fall_kept", "hold_fall_kept", "hold_fall", 1, -0.2)
+    assert c.kept and c.prior == 1
+    r = {"old_hold_fall_kept": VDD, "val_hold_fall_kept": 0.95 * VDD, "tq_hold_fall_kept": None,
+         "tc_hold_fall_kept": 7e-9, "ref1_tq": None, "ref1_tc": None}
+    assert seq_indep.trial_passes(c, r, VDD)
+    assert not seq_indep.trial_passes(c, dict(r, val_hold_fall_kept=0.85 * VDD), VDD)
+    with pytest.raises(RuntimeError, match="before the sampling edge"):
+        seq_indep.trial_passes(c, dict(r, old_hold_fall_kept=0.0), VDD)
+
+
+@pytest.mark.parametrize("changed,kept", [((-0.30, -0.29), (-0.35, -0.34)), ((-0.35, -0.34), (-0.30, -0.29))])
+def test_independent_hold_is_the_greater_over_the_stored_value(changed, kept):
+    """The hold's interval is the greater of the two copies' (both orders); the
+    lesser is the other one."""
+    trials = {k: [[v, False], [w, True]] for k, (v, w) in (("hold_fall", changed), ("hold_fall_kept", kept))}
+    for f in seq_indep.BOUNDED:
+        for k, _new in seq_indep.stored(f):
+            trials.setdefault(k, [[0.1, False], [0.2, True]])
+    got = seq_indep.figure_intervals(trials)["hold_fall"]
+    assert got == seq_indep.Interval(-0.30, -0.29)
+    assert seq_indep.lesser_stored_value(trials, "hold_fall") == seq_indep.Interval(-0.35, -0.34)

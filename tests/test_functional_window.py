@@ -61,6 +61,9 @@ Q_LOAD_PF, Y_LOAD_PF = 0.0234, 0.001
 CASE_WINDOWS = {"tt": {"rise": (0.391, -0.324), "fall": (0.131, -0.114)},
                 "ss": {"rise": (0.478, -0.380), "fall": (0.201, -0.175)}}
 CASE_ROUNDING_NS = 0.0006
+# How far the hold of a falling A moved later with the whole-phase rule (at the
+# first entry, tt: 0.114 to 0.1085 ns; ss: 0.175 to 0.1644 ns before CLK).
+FALL_HOLD_MOVED_NS = 0.015
 # Past each end of a window: the window is the Liberty's bisection (to 0.15 ps)
 # on the same netlist, rounded to 0.1 ps in the model; the offsets are rounded
 # to 1 ps; 10 ps clears both.
@@ -314,11 +317,19 @@ def test_case_table_shows_the_old_model_differs():
 
 
 def test_case_windows_are_the_committed_liberty():
+    """The case's windows are those of the Liberty it was filed against.  Since
+    then the hold of a falling A is judged over the whole clock phase, from
+    each value stored before the edge (src/irtick/char/seqchar.py), and came
+    out later, by FALL_HOLD_MOVED_NS at most; every other end is the case's."""
     ws = windows(CASE_CELL)
     for c in CORNER_NAMES:
         for edge in ("rise", "fall"):
-            for got, stated in zip(ws[c][edge], CASE_WINDOWS[c][edge]):
-                assert abs(got - stated) <= CASE_ROUNDING_NS, (c, edge)
+            (setup, hold), (case_setup, case_hold) = ws[c][edge], CASE_WINDOWS[c][edge]
+            assert abs(setup - case_setup) <= CASE_ROUNDING_NS, (c, edge)
+            if edge == "rise":
+                assert abs(hold - case_hold) <= CASE_ROUNDING_NS, (c, edge)
+            else:
+                assert case_hold + CASE_ROUNDING_NS < hold <= case_hold + FALL_HOLD_MOVED_NS, (c, hold)
 
 
 def test_garbled_or_missing_case_fails(tmp_path, monkeypatch):

@@ -20,9 +20,17 @@ crossings, slews 20-80% of the supply, as bench.py):
   A first clock pulse stores the value opposite to the one the measured clock
   edge must store.  Setup: A moves to the new value at `s` before the clock
   edge.  Hold: A moves to the value to be stored long before the edge (SETTLE_NS
-  plus the hold bounds), and moves away again at `h` after the edge.  A trial
-  passes when Q lies within VALID of the stored value's rail CHECK_NS after the
-  clock edge, and its CLK->Q delay is at most that of the trial at the upper
+  plus the hold bounds), and moves away again at `h` after the edge; each hold
+  is bisected twice, once after a first pulse that stores the opposite value
+  (Q changes at the edge) and once after one that stores the same value (Q
+  keeps it: KEPT_KINDS), and the greater of the two is written.  CLK stays
+  high after the measured edge for LONGEST_PHASE_NS, the longest clock phase the
+  library allows.  A trial passes when Q lies within VALID of the stored value's
+  rail over the whole window from CHECK_NS after the clock edge to CHECK_NS
+  after the falling edge that ends that phase (the flop does not regenerate: a
+  sample taken as D moves can leave X1 part-way, and X2 then discharges slowly,
+  so Q may still change several nanoseconds after the edge), and, where Q
+  changes at the edge, its CLK->Q delay is at most that of the trial at the upper
   bound plus PUSHOUT of it (the reference trial: a long setup, or a late
   hold), or plus PUSHOUT_MIN_NS, whichever is more (at slow clock
   slews the 50%-50% CLK->Q delay is near zero: the flop switches before CLK
@@ -38,9 +46,12 @@ crossings, slews 20-80% of the supply, as bench.py):
   high pulse: a pulse stores the old value, A moves to the new value, and a
   pulse of width w (50% to 50%) must store it; low pulse: CLK rises and stores
   the old value, A moves to the new value while CLK is high, CLK falls for w
-  and rises again, and that edge must store the new value.  A trial passes
-  when Q lies within VALID of the new value's rail CHECK_NS after the end of
-  the widest pulse tried (no delay limit: "the flop still captures").  w is
+  and rises again, and that edge must store the new value, CLK then high for
+  LONGEST_PHASE_NS.  A trial passes when Q lies within VALID of the new value's
+  rail over the window from CHECK_NS after the end of the widest pulse tried to
+  the end of the phase after the pulse (high pulse: the low phase of
+  LONGEST_PHASE_NS after its falling edge; low pulse: as setup and hold); no
+  delay limit: "the flop still captures".  w is
   bisected as above between MPW_BOUNDS_NS in MPW_STEPS steps, once for each new
   value (0 and 1); the written width is the greater of the two.
 - Pin capacitances, each measured in every state of the cell's other inputs
@@ -73,8 +84,9 @@ from ..views import liberty
 from . import bench, nldm, pincap, seqbench, sim
 from .seqbench import Run
 
-# Table sizes (the cost: about 100 table transients, 48 bisections of 14 or 15
-# transients, 8 leakage transients and 3 pin-charge transients per corner).
+# Table sizes (the cost: about 100 table transients, 66 bisections of 14 or 15
+# transients of at least LONGEST_PHASE_NS each, 8 leakage transients and 3
+# pin-charge transients per corner).
 # A slews of the setup and hold tables: the first, middle and last of nldm.SLEWS_NS.
 CONSTRAINT_SLEWS_NS = (0.0186, 0.6408, 2.5074)
 # CLK slews: the first four of nldm.SLEWS_NS for CLK->Q, and three of them for
@@ -94,6 +106,10 @@ PUSHOUT_MIN_NS = 0.01     # least allowed pushout, where 10% of CLK->Q is smalle
 NO_DELAY_S = 1.0          # ngspice's CLK->Q (s) of a trial whose Q value is wrong
 VALID = 0.10
 CHECK_NS = 1.0
+# The longest clock phase the library allows (docs/irt_tdctap_1.md, "Why a TSPC
+# flop"; proofs/dynhold.py shows that Q holds through it).  Every bisection trial
+# holds the phase after its sampling edge this long and judges Q over all of it.
+LONGEST_PHASE_NS = 20.0
 SETUP_BOUNDS_NS = (-0.5, 2.0)
 HOLD_BOUNDS_NS = (-2.0, 0.5)
 BISECT_STEPS = 13                                # 2.5 ns / 2**13 = 0.31 ps
@@ -109,6 +125,10 @@ LEAK_AVG_NS = 2.0
 CAP_WINDOW_NS = 0.2    # a charge window runs this far beyond each end of the clock ramp
 
 CONSTRAINT_KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+# The hold bisections from a first pulse that stores the value the edge stores
+# (Q keeps it); a hold entry is the greater of its kind's and its kept kind's.
+HOLD_KEPT = {"hold_rise": "hold_rise_kept", "hold_fall": "hold_fall_kept"}
+KEPT_KINDS = tuple(HOLD_KEPT.values())
 MPW_KINDS = ("mpw_high", "mpw_low")
 LEAK_STATES = tuple((a, c, q) for a in (0, 1) for c in (0, 1) for q in (0, 1))
 
@@ -136,9 +156,16 @@ class Bisection:
     hi: float
     steps: int
     new: int                        # the value the sampling edge must store
-    t_old: float                    # Q sampled here must hold the old value (ns)
-    t_check: float                  # Q sampled here must hold the new value (ns)
+    prior: int                      # the value stored before it
+    t_old: float                    # Q sampled here must hold the prior value (ns)
+    t_check: float                  # from here Q must hold the new value (ns) ...
+    t_end: float                    # ... to here, at x = 0 (ns)
+    end_moves: bool                 # the window's end moves with x (base + sign*x) too
     pushout: bool
+
+    def window_end(self, x_ns: float) -> float:
+        """The end of the window where Q must hold the new value, at x (ns)."""
+        return self.t_end + (self.sign * x_ns if self.end_moves else 0.0)
 
 
 def _r(slew: float) -> float:
@@ -148,7 +175,8 @@ def _r(slew: float) -> float:
 def constraint_plan(kind: str, a_slew: float, c_slew: float, key) -> Bisection:
     ra, rc = _r(a_slew), _r(c_slew)
     setup = kind.startswith("setup")
-    rising = kind.endswith("rise")
+    kept = kind in KEPT_KINDS
+    rising = kind.removesuffix("_kept").endswith("rise")
     e1 = T0_NS + rc / 2
     e2 = e1 + rc + GAP_NS
     if setup:
@@ -157,6 +185,7 @@ def constraint_plan(kind: str, a_slew: float, c_slew: float, key) -> Bisection:
         old = 1 - new
         e3 = max(e2 + rc + GAP_NS, e2 + rc / 2 + AFTER_NS + ra / 2 + hi)
         a = (old, new, new)
+        prior = old
         ea = (e3 - hi, e3 + hi + 10.0)          # ea1 is moved: e3 - x
         vary, base, sign = "ea1", e3, -1
     else:
@@ -164,17 +193,18 @@ def constraint_plan(kind: str, a_slew: float, c_slew: float, key) -> Bisection:
         # hold_rise: A rises after the edge, so the edge must store 0
         new = 0 if rising else 1
         old = 1 - new
+        prior = new if kept else old
         ea1 = e2 + rc / 2 + AFTER_NS + ra / 2
         e3 = max(e2 + rc + GAP_NS, ea1 + ra + SETTLE_NS - lo)
-        a = (old, new, old)
+        a = (prior, new, old)
         ea = (ea1, e3 + hi)                      # ea2 is moved: e3 + x
         vary, base, sign = "ea2", e3, 1
-    e4 = e3 + rc + CHECK_NS + max(hi, 0.0) + ra + GAP_NS
-    t_check = e3 + CHECK_NS
-    run = Run(a, ea, ra, rc, [e1, e2, e3, e4], t_check + 0.1, CONSTRAINT_LOAD_PF,
+    e4 = e3 + LONGEST_PHASE_NS                  # the phase after the sampling edge
+    t_check, t_end = e3 + CHECK_NS, e4 + rc / 2 + CHECK_NS
+    run = Run(a, ea, ra, rc, [e1, e2, e3, e4], t_end + 0.1, CONSTRAINT_LOAD_PF,
               nldm.LOADS_PF_BY_DRIVE[1][0])
-    return Bisection(key, run, vary, base, sign, lo, hi, BISECT_STEPS, new, e3 - rc / 2 - 0.01,
-                     t_check, True)
+    return Bisection(key, run, vary, base, sign, lo, hi, BISECT_STEPS, new, prior, e3 - rc / 2 - 0.01,
+                     t_check, t_end, False, not kept)
 
 
 def mpw_plan(kind: str, new: int, c_slew: float, key) -> Bisection:
@@ -189,16 +219,21 @@ def mpw_plan(kind: str, new: int, c_slew: float, key) -> Bisection:
         edges = [e1, e2, e3, e3 + hi]           # e4 moved: e3 + x
         vary, base, sign = "e4", e3, 1
         t_check = e3 + hi + rc / 2 + CHECK_NS
+        # the low phase after the pulse, from its falling edge e4 = e3 + x
+        t_end, end_moves, stop = e3 + LONGEST_PHASE_NS, True, e3 + hi + LONGEST_PHASE_NS
     else:
         ea1 = e1 + rc / 2 + AFTER_NS + ra / 2
         e3 = ea1 + ra / 2 + SETTLE_NS + rc + hi
-        edges = [e1, e3 - hi, e3]               # e2 moved: e3 - x
+        e4 = e3 + LONGEST_PHASE_NS              # the high phase after the sampling edge
+        edges = [e1, e3 - hi, e3, e4]           # e2 moved: e3 - x
         vary, base, sign = "e2", e3, -1
         t_check = e3 + rc / 2 + CHECK_NS
-    run = Run((old, new, new), (ea1, t_check + 10.0), ra, rc, edges, t_check + 0.1,
+        t_end, end_moves = e4 + rc / 2 + CHECK_NS, False
+        stop = t_end
+    run = Run((old, new, new), (ea1, stop + 10.0), ra, rc, edges, stop + 0.1,
               CONSTRAINT_LOAD_PF, nldm.LOADS_PF_BY_DRIVE[1][0])
-    return Bisection(key, run, vary, base, sign, lo, hi, MPW_STEPS, new, e3 - rc / 2 - 0.01,
-                     t_check, False)
+    return Bisection(key, run, vary, base, sign, lo, hi, MPW_STEPS, new, old, e3 - rc / 2 - 0.01,
+                     t_check, t_end, end_moves, False)
 
 
 def ay_run(slew: float, load: float) -> tuple[Run, float, float]:
@@ -286,7 +321,7 @@ def leak_run(a: int, c: int, q: int) -> tuple[Run, float]:
 
 def bisections() -> list[Bisection]:
     out = []
-    for kind in CONSTRAINT_KINDS:
+    for kind in CONSTRAINT_KINDS + KEPT_KINDS:
         for i, sa in enumerate(CONSTRAINT_SLEWS_NS):
             for j, sc in enumerate(CONSTRAINT_CLK_SLEWS_NS):
                 out.append(constraint_plan(kind, sa, sc, (kind, i, j)))
@@ -307,6 +342,9 @@ def _bisection_lines(n: int, b: Bisection, vdd: float) -> list[str]:
     mid = bench.DELAY_THRESHOLD * vdd
     run = _levels(b.run, vdd)
     test = f"qv > {vdd * (1 - VALID):.9g}" if b.new else f"qv < {vdd * VALID:.9g}"
+    # qv: Q's worst over the window (the least for a new 1, the greatest for a new 0)
+    worst = "min" if b.new else "max"
+    end = (f"{b.t_end * 1e-9:.12g} + ({b.sign}) * x" if b.end_moves else f"{b.t_end * 1e-9:.12g}")
     td = seqbench.at(b.t_old)
     L = [f"* bisection {n}: {b.key}"] + seqbench.alter(run) + [
         f"set lo = {b.lo * 1e-9:.6g}", f"set hi = {b.hi * 1e-9:.6g}", "set dmax = 1",
@@ -317,12 +355,15 @@ def _bisection_lines(n: int, b: Bisection, vdd: float) -> list[str]:
         "  set xs = \"$&x\"", "  set pvs = \"$&pv\"",
         f"  alterparam {b.vary} = $pvs", "  reset", "  " + seqbench.tran(b.run.stop),
         f"  meas tran qold find v(q) at={td}",
-        f"  meas tran qv find v(q) at={seqbench.at(b.t_check)}",
+        f"  let te = {end}", "  set tes = \"$&te\"",
+        f"  meas tran qv {worst} v(q) from={seqbench.at(b.t_check)} to=$tes",
         f"  let dq = {NO_DELAY_S:g}", "  let ok = 0",
-        f"  if {test}",
-        f"    meas tran dq trig v(clk) val={mid:.9g} td={td} rise=1 targ v(q) val={mid:.9g} "
-        f"td={td} cross=1",
-        "    let ok = 1", "  end"]
+        f"  if {test}"]
+    if b.prior != b.new:
+        # Q changes at the edge: its CLK->Q (a kept value has none)
+        L += [f"    meas tran dq trig v(clk) val={mid:.9g} td={td} rise=1 targ v(q) val={mid:.9g} "
+              f"td={td} cross=1"]
+    L += ["    let ok = 1", "  end"]
     if b.pushout:
         L += ["  if dq > $dmax", "    let ok = 0", "  end",
               "  if k < 0.5", f"    let dl = abs(dq) * {PUSHOUT:.9g}",
@@ -414,8 +455,10 @@ class SeqChar:
     clk_slews_ns: tuple[float, ...]
     ay: dict[str, list[list[float]]] = field(default_factory=dict)
     cq: dict[str, list[list[float]]] = field(default_factory=dict)
-    # {"setup_rise": [[..]]} over [A slew][CLK slew]
+    # {"setup_rise": [[..]]} over [A slew][CLK slew]; a hold the greater of hold_each's
     constraints: dict[str, list[list[float]]] = field(default_factory=dict)
+    # each hold bisection, by kind: "hold_fall" (Q changes at the edge), "hold_fall_kept"
+    hold_each: dict[str, list[list[float]]] = field(default_factory=dict)
     # {"mpw_high": [greatest over the new values, per CLK slew]}
     mpw: dict[str, list[float]] = field(default_factory=dict)
     # each pulse-width bisection: {("mpw_high", new, j): width}
@@ -439,16 +482,19 @@ def pushout_limit(dref_s: float) -> float:
 
 
 def judge(b: Bisection, qold: float, qv: float, dq: float, dmax: float | None, vdd: float) -> bool:
-    """One bisection trial: Q held the old value before the edge (else the run is
-    not a trial: raises), Q within VALID of the new rail at the check, and (for
-    setup and hold) the delay at most dmax."""
-    old_ok = qold < VALID * vdd if b.new else qold > (1 - VALID) * vdd
-    if not old_ok:
+    """One bisection trial: Q held the prior value before the edge (else the run
+    is not a trial: raises), Q within VALID of the new rail over the window (qv:
+    its least for a new 1, its greatest for a new 0), and (for setup and hold
+    where Q changes at the edge) the delay at most dmax."""
+    prior_ok = qold > (1 - VALID) * vdd if b.prior else qold < VALID * vdd
+    if not prior_ok:
         raise sim.SimFailed(f"bisection {b.key}: Q is {qold} V before the sampling edge, "
-                            f"not the old value {1 - b.new}")
+                            f"not the prior value {b.prior}")
     value_ok = qv > (1 - VALID) * vdd if b.new else qv < VALID * vdd
     if not value_ok:
         return False
+    if b.prior == b.new:
+        return True
     if dq == NO_DELAY_S:
         raise sim.SimFailed(f"bisection {b.key}: Q is right but no CLK->Q delay")
     return dmax is None or dq <= dmax
@@ -456,7 +502,7 @@ def judge(b: Bisection, qold: float, qv: float, dq: float, dmax: float | None, v
 
 def replay(b: Bisection, steps: list[list[float]], end: tuple[float, float], vdd: float) -> float:
     """Re-judge every trial of one bisection by the rule (judge); each row is
-    (x, Q before the edge, Q at the check, CLK->Q, ngspice's verdict).  The trials
+    (x, Q before the edge, Q's worst over the window, CLK->Q, ngspice's verdict).  The trials
     must be the upper bound, the lower bound, then each midpoint of the bounds
     so far; the upper bound must pass and the lower fail; ngspice's verdict must
     be the rule's but on the limit to the echo's six digits.  Returns the least
@@ -503,6 +549,14 @@ def greatest_width(widths: list[float]) -> float:
     return nldm.greatest(widths)
 
 
+def greatest_hold(changed: float, kept: float) -> float:
+    """The written hold: the greater (the later limit) of the bisections from
+    each value stored before the edge; NaN where either was not run."""
+    if changed != changed or kept != kept:
+        return float("nan")
+    return nldm.greatest([changed, kept])
+
+
 def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
           plans: list[Bisection], clk_slews_ns=CLK_SLEWS_NS) -> SeqChar:
     """Read the session's output; every result must be there and pass its checks."""
@@ -545,7 +599,7 @@ def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
             raise sim.SimFailed(f"unexpected bisection step {f}")
         steps[n][k] = [sim.number(x) for x in f[2:]]
     ends = sim.indexed_records(out, "bend", 3, len(plans), "bisection end")
-    for kind in CONSTRAINT_KINDS:
+    for kind in CONSTRAINT_KINDS + KEPT_KINDS:
         res.constraints[kind] = [[float("nan")] * len(CONSTRAINT_CLK_SLEWS_NS)
                                  for _ in CONSTRAINT_SLEWS_NS]
     for n, b in enumerate(plans):
@@ -555,10 +609,17 @@ def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
             raise Undecided(f"bisection {b.key}: trials {sorted(got)}")
         x = replay(b, trials, tuple(sim.number(v) for v in ends[n]), vdd)
         kind = b.key[0]
-        if kind in CONSTRAINT_KINDS:
+        if kind in CONSTRAINT_KINDS + KEPT_KINDS:
             res.constraints[kind][b.key[1]][b.key[2]] = x
         else:
             res.mpw_each[b.key] = x
+    # each hold entry: the greater over the value stored before the edge (an
+    # entry with either bisection missing is not measured)
+    res.hold_each = {kind: [row[:] for row in res.constraints[kind]] for kind in HOLD_KEPT}
+    for kind, kept in HOLD_KEPT.items():
+        res.hold_each[kept] = res.constraints.pop(kept)
+        res.constraints[kind] = [[greatest_hold(a, b) for a, b in zip(ra, rb)]
+                                 for ra, rb in zip(res.hold_each[kind], res.hold_each[kept])]
     for kind in MPW_KINDS:
         res.mpw[kind] = [greatest_width([res.mpw_each[(kind, new, j)] for new in (0, 1)])
                          if all((kind, new, j) in res.mpw_each for new in (0, 1)) else float("nan")
@@ -643,10 +704,23 @@ NOTES = (
     "setup_rising and hold_rising sit on A for the same reason: D cannot be named in "
     "Liberty, and the stage delay A->D lies inside each constraint",
     "setup/hold: least passing separation of a bisection (irtick.char.seqchar); pass: "
-    f"Q right {CHECK_NS:g} ns after CLK and CLK->Q within {PUSHOUT * 100:g}% of a long setup",
+    f"Q within {VALID * 100:g}% of its rail from {CHECK_NS:g} ns after the CLK edge to the end of "
+    f"a clock phase of {LONGEST_PHASE_NS:g} ns (the longest this cell allows: Q may still change "
+    f"ns after an edge near the window) and, where Q changes, CLK->Q within {PUSHOUT * 100:g}% "
+    "of a long setup",
     "min_pulse_width: least width that still stores the new value, the greater of "
-    "new value 0 and 1",
+    "new value 0 and 1; Q judged as for setup and hold over the phase after the pulse",
 )
+
+
+def hold_note(kind: str, changed: list[list[float]], kept: list[list[float]]) -> str:
+    """A Liberty comment: a hold table's two bisections, rows by A slew (ns)."""
+    def rows(t):
+        return " / ".join(" ".join(f"{v:.4f}" for v in r) for r in t)
+    table = "rise_constraint" if kind.endswith("rise") else "fall_constraint"
+    return (f"hold_rising {table}: the greater of two bisections, after a stored opposite value "
+            f"(Q changes at the edge) and after the same value (Q kept); rows by A slew, CLK slew "
+            f"across, ns: changed {rows(changed)}; kept {rows(kept)}")
 
 
 # The pin capacitances whose states a note of the cell lists (Q: the value stored
@@ -688,7 +762,8 @@ def cell_view(res: SeqChar, area: float) -> liberty.CellView:
                                    {"rise_constraint": [list(res.mpw["mpw_high"])],
                                     "fall_constraint": [list(res.mpw["mpw_low"])]}))
     leak = dict(res.leakage_pw)
-    notes = list(NOTES) + [pincap.note(what, res.cap_states[key]) for key, what in CAP_NOTES]
+    notes = list(NOTES) + [hold_note(k, res.hold_each[k], res.hold_each[kept]) for k, kept in HOLD_KEPT.items()]
+    notes += [pincap.note(what, res.cap_states[key]) for key, what in CAP_NOTES]
     return liberty.CellView(res.cell, area, leak, sum(leak.values()) / len(leak), pins, arcs,
                             {"VDD": "primary_power", "VSS": "primary_ground"},
                             ff=liberty.Flop("IQ", "IQN", "CLK", "A"), constraints=cons,

@@ -29,11 +29,13 @@ from pathlib import Path
 
 from ..parallel import map_ordered
 from ..corners import DC_SUPPLY, NOMINAL_BIAS, Corner
-from ..char import bench, functional, sim
+from ..char import bench, functional, seqchar, sim
 
 # Families whose flop is dynamic: this gate runs on each of their cells.
 FAMILIES = ("tdctap",)
-LONGEST_PHASE_NS = 20.0      # each clock phase may last this long (docs/irt_tdctap_1.md)
+# Each clock phase may last this long (docs/irt_tdctap_1.md): the characterisation's
+# setup, hold and pulse-width trials hold their phase this long too (seqchar).
+LONGEST_PHASE_NS = seqchar.LONGEST_PHASE_NS
 HOLD_TEMP = 125.0
 CYCLES = 4
 FIRST_BIT = 1

@@ -259,7 +259,7 @@ def seq_plans(cell: str) -> list[seqchar.Bisection]:
     i = seqchar.CONSTRAINT_SLEWS_NS.index(p.constraint_a_slew_ns)
     j = seqchar.CONSTRAINT_CLK_SLEWS_NS.index(p.constraint_clk_slew_ns)
     m, w = seqchar.MPW_SLEWS_NS.index(p.mpw_slew_ns), seqchar.MPW_SLEWS_NS.index(p.mpw_wide_slew_ns)
-    wanted = {(k, i, j) for k in seqchar.CONSTRAINT_KINDS}
+    wanted = {(k, i, j) for k in seqchar.CONSTRAINT_KINDS + seqchar.KEPT_KINDS}
     wanted |= {(k, new, m) for k in seqchar.MPW_KINDS for new in (0, 1)}
     wanted |= {("mpw_high", new, w) for new in (0, 1)}
     return [b for b in seqchar.bisections() if b.key in wanted]

@@ -31,7 +31,7 @@ not yet built or met is listed in `UNMET.md`.
   fastest A and CLK edges; `tests/test_functional_window.py` runs the case
   c-tap-model and trials 10 ps outside each corner's window at tt and ss.  The
   cell's window moves with the corner, A's slew and BIAS, and the model does
-  not follow: at ss a falling A 0.131 to 0.175 ns before CLK is stored by the
+  not follow: at ss a falling A 0.131 to 0.164 ns before CLK is stored by the
   model and not by the cell (listed miss).  For another corner, set the four
   window parameters from its Liberty file (docs/irt_tdctap_1.md, "Verilog
   model").  Icarus Verilog runs no timing checks, so no SDF file carries the
@@ -50,6 +50,21 @@ not yet built or met is listed in `UNMET.md`.
   edge was at a rail 1 ns after it at every in-band step, at the nine
   points), and decode the line's code so that a bubble of one tap costs one
   step.  Mending it needs a redesign of the flop.
+
+- **irt_tdctap_1's setup, hold and pulse widths hold only for clock phases
+  of at most 20 ns.**  Its flop is dynamic and does not regenerate: an A edge
+  that reaches the flop as CLK rises can leave a node part-way, and Q then
+  changes 1 to 20 ns after the edge.  Since 2026-12-18 `irtick char` judges Q
+  over the whole 20 ns phase after the edge, with each hold bisected from both
+  values stored before it, which moved every hold of a falling A later, by 5
+  to 37 ps (docs/irt_tdctap_1.md, "Liberty"; `tests/test_char_hold_phase.py`
+  runs the case c-tap-lateflip and checks the hold at its boundary).  With a
+  longer phase an A edge that meets the hold can still change Q late (tt,
+  CLK slew 0.3294 ns, CLK high for 60 ns: A edges 1.1 and 3.1 ps inside the
+  hold changed Q 30.4 and 45.2 ns after the clock edge, in trials on
+  2026-12-18 on the extracted cell with Q already holding the stored value),
+  and no STA checks the phase (Liberty carries no longest pulse width;
+  UNMET.md).
 
 - **The Liberty of irt_dly_1, irt_dly_2, irt_sati_1 and irt_tdctap_1 is at
   BIAS 0.70 V, not at the BIAS irt_rbias holds.**  Every committed file is made

@@ -28,15 +28,16 @@ release is cut while it holds a row.
 | irt_bbpd_1 metastability window | needs irt_bbpd_1 |
 | listed miss: irt_sati_1 as a sampler with the loop's live BIAS at ss 1.08 V, -40, 25 and 125 C (`tests/test_proof_sampling.py::test_sampler_resolves_the_swing_at_2_ns`, strict xfail at the three ss points) | with irt_rbias live on BIAS (both extracted) and A a square wave from 4/9 to 6/9 of VDD, Y does not reach full levels at the end of every half period at a 2 ns period at ss: the least period that passes is 2.125 ns (125 C), 8.5 ns (25 C) and 34 ns (-40 C); at tt and ff it passes at 2 ns (docs/irt_sati_1.md, "Where it samples", `python -m irtick.proofs.sampling` on 2026-12-18; the tests re-simulate the case and each least period at its boundary).  At the 5/9 midpoint the input stage's PMOS runs near or below its threshold voltage at ss (most so cold) and the loop sets BIAS near the NMOS threshold, so X falls slowly.  Not mended: a mend would need a lower midpoint, an input stage that holds it and an amplifier in irt_rbias that works at it, a redesign of both cells.  Not tried: mismatch, other swings and loads, a BIAS net shared with delay-cell tracks or with other samplers; not checked: that every period above a point's least period passes too (the tests check the least passing and the greatest failing period only) |
 | listed miss: irt_tdctap_1's flop does not regenerate near its flip point (`tests/test_proof_boundary.py::test_no_step_leaves_q_between_10_and_90_percent`, strict xfail at tt with either edge of A and at ss with A rising) | an edge of A within a few picoseconds of the flip point leaves Q between 10 % and 90 % of VDD 1 ns after the clock edge, at a level set by the offset: at BIAS 0.70 V, A rising, a band of 2.75 ps at tt 25 C, 7.00 ps at ss 125 C and 9.00 ps at ss -40 C, where the kit's sg13g2_dfrbp_1 in the same bench leaves none at tt and one step of 0.25 ps at ss 125 C (docs/irt_tdctap_1.md, "At the boundary", `python -m irtick.proofs.boundary` on 2026-12-18).  No device feeds QB or Q back into the TSPC flop; a flop that regenerates is a redesign of the flop (a trial with keepers on X2 did not mend it), not done.  What a user of the tap must do is stated there: a regenerating flop after each Q, and a decoder that takes a bubble of one tap.  Not tried: CLK through a kit clock buffer, A slews other than 0.0186 ns, the BIAS that irt_rbias holds (0.62 V at tt), mismatch |
-| listed miss: irt_tdctap_1's Verilog model at ss with the capture window it is written with (`tests/test_functional_window.py::test_built_model_at_ss_just_after_the_ss_hold_limit`, strict xfail) | `irtick build` writes A's capture window from the tt Liberty at its fastest A and CLK edges (0.0186 ns): an A edge later than the hold limit before CLK keeps the old value, one inside the window stores x.  At ss the cell's window lies later (A rising 0.380 to 0.478 ns before CLK, falling 0.175 to 0.201 ns, against 0.324 to 0.391 and 0.114 to 0.131 ns at tt), so a falling A 0.131 to 0.175 ns before CLK is stored by the model and not by the cell at ss, and a rising A 0.324 to 0.380 ns before CLK gives x where the cell keeps the old value.  With its four parameters set to the ss file's figures the model follows the cell at ss in the tests.  Not checked: the window away from the fastest edges and BIAS 0.70 V, where it moves (at tt the rising setup is 0.391 ns at an A slew of 0.0186 ns and 0.766 ns at 2.5074 ns).  No Verilog timing check or SDF annotation carries the window: Icarus Verilog runs no `$setuphold` (docs/irt_tdctap_1.md, "Verilog model") |
+| listed miss: irt_tdctap_1's Verilog model at ss with the capture window it is written with (`tests/test_functional_window.py::test_built_model_at_ss_just_after_the_ss_hold_limit`, strict xfail) | `irtick build` writes A's capture window from the tt Liberty at its fastest A and CLK edges (0.0186 ns): an A edge later than the hold limit before CLK keeps the old value, one inside the window stores x.  At ss the cell's window lies later (A rising 0.380 to 0.478 ns before CLK, falling 0.164 to 0.201 ns, against 0.324 to 0.391 and 0.109 to 0.131 ns at tt), so a falling A 0.131 to 0.164 ns before CLK is stored by the model and not by the cell at ss, and a rising A 0.324 to 0.380 ns before CLK gives x where the cell keeps the old value.  With its four parameters set to the ss file's figures the model follows the cell at ss in the tests.  Not checked: the window away from the fastest edges and BIAS 0.70 V, where it moves (at tt the rising setup is 0.391 ns at an A slew of 0.0186 ns and 0.766 ns at 2.5074 ns).  No Verilog timing check or SDF annotation carries the window: Icarus Verilog runs no `$setuphold` (docs/irt_tdctap_1.md, "Verilog model") |
 | irt_tdctap_1's highest clock with a real clock driver and pseudo-random data | docs/irt_tdctap_1.md measures with an ideal clock at the pin and data toggling every cycle.  A trial recorded on the issue tracker with CLK through sg13g2_buf_4, PRBS7 data and A through sg13g2_buf_1 gave a kit/ours ratio of 1.88 (tt) and 1.89 (ss) at BIAS = VDD, against 2.18 and 2.29 on the page.  Not rerun in this work |
 | Liberty of the bias-controlled cells at cold and fast corners | written at tt 1.20 V 25 C and ss 1.08 V 125 C only; a starved stage is slowest cold (ss -40 C), and no -40 C or ff Liberty exists.  A trial recorded on the issue tracker also found irt_tdctap_1's A to Y rising delay bending between the load points 1 fF and 23.4 fF, so that interpolation reads a tap-to-tap load (about 4.4 fF) about 13 ps (tt) and 18 ps (ss) short |
 | switching energy of irt_tdctap_1 beside the kit tap | not simulated: docs/irt_tdctap_1.md compares area, clock and input load, leakage, CLK to Q and the least clock pulses with sg13g2_buf_1 + sg13g2_dfrbp_1, but no energy per clock cycle or per data edge |
 | power of irt_tdctap_1 in STA | its Liberty holds leakage by state but no internal power tables (CLK, A, Q switching), so OpenSTA counts no internal energy for it |
 | irt_tdctap_1 at CLK slews above 0.3294 ns | not characterised: CLK's max_transition is 0.3294 ns (docs/irt_tdctap_1.md, "Liberty"); in a trial on the source schematic (not extracted) Q changed on a slow falling clock edge at 2.5074 ns and a 0.02 ns low pulse still stored at 0.6408 ns |
 | listed miss: irt_tdctap_1 min_pulse_width high at ss, a min written for the max (`tests/test_char_seq.py::test_pulse_width_written_is_the_greater_over_the_stored_value[irt_tdctap_1-high-ss]`, `test_high_pulse_width_at_the_wider_slew_is_the_greater_over_the_stored_value[irt_tdctap_1-ss]`, strict xfail) | the widths of the two stored values lie within 5% of each other at CLK slew 0.174 ns (10 ps apart) and 0.3294 ns (11 ps), so the independent re-simulation cannot tell the lesser from the greater there; at tt and for the low pulse it can |
+| listed miss: irt_tdctap_1 hold_rising fall_constraint, a min written for the max at the independent point (`tests/test_char_seq.py::test_hold_written_is_the_greater_over_the_stored_value[irt_tdctap_1-fall-tt]` and `[irt_tdctap_1-fall-ss]`, strict xfail) | each hold is bisected after a stored opposite value and after the same value and the greater written; for a falling A at A slew 0.6408 ns and CLK slew 0.0186 ns the two lie 0.3 ps (tt) and 0.6 ps (ss) apart, under the 13 and 18 ps limit of the entry, so the independent re-simulation cannot tell the lesser from the greater there.  `tests/test_char_hold_phase.py` tells them apart at tt, A slew 0.0186 ns, CLK slew 0.3294 ns (5.1 ps apart) with probes of its own; not at ss |
 | irt_tdctap_1 leakage of the dynamic states | written for the stated window (2 ns starting 3 ns after A's last edge, seqchar.py) only; in a trial on the source schematic (not extracted) an independent deck that averaged 1 ns later after another clock sequence read state !A&!CLK&!Q 9% lower at tt, so in the flop's dynamic states the figure depends on when it is read; with the stated window the two agree within 5% |
-| irt_tdctap_1's longest clock phase in STA | the flop is dynamic: each clock phase may last at most 20 ns (docs/irt_tdctap_1.md, "Why a TSPC flop"; tested by simulation in `tests/test_proof_dynhold.py`), but Liberty carries no longest pulse width, so neither OpenSTA nor the block's STA checks it (the block's clock has 10 ns phases, docs/block.md) |
+| irt_tdctap_1's longest clock phase in STA | the flop is dynamic: each clock phase may last at most 20 ns (docs/irt_tdctap_1.md, "Why a TSPC flop"; tested by simulation in `tests/test_proof_dynhold.py`), and its Liberty's setup, hold and pulse widths are judged over phases of that length (with a longer high phase an A edge that meets the hold can still change Q late: README, "Faults not mended"), but Liberty carries no longest pulse width, so neither OpenSTA nor the block's STA checks it (the block's clock has 10 ns phases, docs/block.md) |
 | irt_tdctap_1's own capacitance at Q | not written (Q carries `capacitance : 0` and no irt_intrinsic_capacitance; the CLK->Q tables include it) |
 | power of irt_dly_1, irt_dly_2 and irt_sati_1 in STA | their Liberty holds no internal power tables, so OpenSTA counts no internal energy for them; docs/compare.md reports the switching energy of the delay cells from simulation instead (irt_sati_1's is not reported) |
 | energy of the bias | docs/compare.md's energy figures leave out the BIAS source and the bias generator (irt_rbias's static power is in its own Liberty and docs/irt_rbias.md, not in docs/compare.md) |

@@ -49,8 +49,16 @@ What it costs:
   CLK is low; leakage moves them, so each clock phase has a longest duration.
   The cell is for a clock that keeps running (a TDC sampled by a reference
   clock); it is not a flop that holds Q while the clock is stopped.  The
-  limit the library states is LONGEST_PHASE_NS of `src/irtick/proofs/dynhold.py`:
+  limit the library states is LONGEST_PHASE_NS of `src/irtick/char/seqchar.py`
+  (which `src/irtick/proofs/dynhold.py` proves):
   **each clock phase at most 20 ns** (a clock of at least 25 MHz at 50 % duty).
+  The Liberty's setup, hold and pulse widths are judged over a phase of that
+  length too (section "Liberty"); with a longer high phase, a falling A that
+  meets the hold by a few picoseconds can still change Q late (at tt, CLK
+  slew 0.3294 ns, hold -0.1281 ns, Q already holding the stored value: A
+  edges 0.1270 and 0.1250 ns before CLK changed Q 30.4 and 45.2 ns after the
+  clock edge with CLK high for 60 ns, in trials on 2026-12-18 on the
+  extracted cell, time steps of at most 1.9 ps).
   `tests/test_proof_dynhold.py` simulates the extracted cell at tt, ss and ff,
   each at its supply and 125 C, with phases of 20 ns and the data input
   pulling against the stored bit, and fails unless Q holds; it also shows that
@@ -103,11 +111,20 @@ regenerate**, and this is not mended:
   (`src/irtick/proofs/boundary.py` says how far).  And for a falling A the
   band lies after the flip point: between them (2.75 ps at tt 25 C) Q still
   reads the old value 1 ns after the edge and the new one 3.9 ns after it,
-  flipping late and slowly.
-- Where: the band lies inside the window between the Liberty's hold and
-  setup on A (tt, A rising: S from 0.324 to 0.391 ns; the band from
-  0.3590 to 0.3618 ns), so a design that meets setup and hold never
-  samples in it.  A TDC cannot meet them: its edges come at any time.  The
+  flipping late and slowly.  Earlier A edges change Q later still, within a
+  20 ns phase: at the fastest edges, tt 25 C, those from 0.1085 ns before
+  CLK (the Liberty's hold) up to the flip point, and at slower clock edges a
+  wider span (the case c-tap-lateflip of the project's issue tracker: up to
+  25 ps at ss, CLK slew 0.3294 ns).
+- Where: the band and the late changes lie inside the window between the
+  Liberty's hold and setup on A (tt, A rising: S from 0.324 to 0.391 ns; the
+  band from 0.3590 to 0.3618 ns; A falling: S from 0.1085 to 0.1311 ns at
+  the fastest edges, the latest A edge that kept Q through a 20 ns phase in
+  the characterisation's trials), so a design that meets setup and hold, with
+  clock phases of at most 20 ns, never samples in them: since 2026-12-18 the
+  Liberty judges each trial over the whole phase (section "Liberty"); before,
+  the written hold of a falling A was short by 5 to 37 ps.  A TDC cannot meet
+  them: its edges come at any time.  The
   share of edges that leave one tap of a line in the band is the column
   "band / step": up to 3.45 % (BIAS at VDD, ss 125 C).
 
@@ -201,7 +218,7 @@ Area, clock load, input load and leakage of the tap against the kit tap, read fr
 |---|---|---|---|
 | tt | irt_tdctap_1 | 171.4 / 200.1 | 66.9 / 35.3 |
 | tt | sg13g2_dfrbp_1 | 286.6 / 261.6 | 111.8 / 131.1 |
-| ss | irt_tdctap_1 | 256.6 / 306.0 | 104.1 / 48.1 |
+| ss | irt_tdctap_1 | 256.6 / 306.0 | 104.1 / 47.8 |
 | ss | sg13g2_dfrbp_1 | 429.1 / 398.3 | 175.9 / 214.4 |
 <!-- costs:end -->
 
@@ -221,7 +238,23 @@ setup and hold on A for a rising A lie outside the specification's arc limit
 of these entries: the next section, "At the BIAS
 irt_rbias holds", gives every figure there at one point of its table.  A
 block whose BIAS comes from irt_rbias, as `irtick block`'s does, is timed with
-these files at a BIAS it does not have.  On 2026-12-18 every committed file was written again, by `irtick char --corner tt,ss irt_tdctap_1 irt_dly_1 irt_dly_2 irt_sati_1 --out DIR` (3 min wall, this machine, 8 cores), then copied into `lib/`, when each pin capacitance measured in more than one state became the greatest over the states, each state's figure in a note of the cell (`src/irtick/char/pincap.py`).  Against the files before, only that changed: the CLK capacitances (rise 6.53 to 7.77 fF and fall 5.94 to 7.82 fF at tt; 6.23 to 7.63 and 5.66 to 7.41 fF at ss), Y's own capacitance (the greater of A low and A high instead of their mean), the comment line and the notes; every table, leakage and area entry came out the same (BIAS capacitances within 1e-8 pF: A low and A high give the same figure).  The rules are in the docstring of
+these files at a BIAS it does not have.
+
+On 2026-12-18 the tap's two files were written again, by `irtick char --corner
+tt,ss irt_tdctap_1 --out DIR` (562 s wall, 1054 s of CPU with the extraction,
+this machine; the tt session ran 551 s and the ss session 507 s), then copied
+into `lib/`, when the setup, hold and pulse-width trials began to judge Q over
+the whole clock phase after the sampling edge and each hold was bisected from
+both values stored before the edge (the case c-tap-lateflip of the project's
+issue tracker: a falling A that met the hold was still stored, 1 to 10 ns
+after the edge).  Against the files before, only these changed: every entry
+of hold_rising's fall_constraint came out later: by 5 to 8 ps (tt) and 10 to
+14 ps (ss) at CLK slew 0.0186 ns, by 25 ps (tt) and 35 to 37 ps (ss) at CLK
+slew 0.3294 ns (tt, first A slew: -0.1137, -0.1458, -0.1528 ns became -0.1085,
+-0.1299, -0.1281 ns; ss: -0.1747, -0.2220, -0.2471 ns became -0.1644, -0.1995,
+-0.2117 ns), the low pulse widths by under 1 ps (the bisection's step is
+0.31 ps), and the comment and notes; every other table, pin and leakage entry
+came out the same.  Earlier, on 2026-12-18, every committed file was written again, by `irtick char --corner tt,ss irt_tdctap_1 irt_dly_1 irt_dly_2 irt_sati_1 --out DIR` (3 min wall, this machine, 8 cores), then copied into `lib/`, when each pin capacitance measured in more than one state became the greatest over the states, each state's figure in a note of the cell (`src/irtick/char/pincap.py`).  Against the files before, only that changed: the CLK capacitances (rise 6.53 to 7.77 fF and fall 5.94 to 7.82 fF at tt; 6.23 to 7.63 and 5.66 to 7.41 fF at ss), Y's own capacitance (the greater of A low and A high instead of their mean), the comment line and the notes; every table, leakage and area entry came out the same (BIAS capacitances within 1e-8 pF: A low and A high give the same figure).  The rules are in the docstring of
 `src/irtick/char/seqchar.py`; in short:
 
 - **ff group**: `ff (IQ, IQN) { clocked_on : "CLK"; next_state : "A"; }`, Q's
@@ -235,14 +268,28 @@ these files at a BIAS it does not have.  On 2026-12-18 every committed file was 
   fall_constraint for A falling.  Each entry is the least passing separation
   (A 50% to CLK 50%, or CLK to A for hold) found by a bisection of 13 steps
   between -0.5 and 2.0 ns (setup) or -2.0 and 0.5 ns (hold), 0.31 ps apart at
-  the end; a trial passes when Q is within 10% of the stored value's rail 1 ns
-  after the clock edge and its CLK->Q delay is at most that of the trial at the
-  upper bound plus 10% of it, or plus 10 ps where 10% is less.  The upper bound
-  must pass and the lower bound fail, or the characterisation fails.
+  the end.  CLK stays high for 20 ns after the measured edge, the longest
+  clock phase the cell allows (`LONGEST_PHASE_NS`), and a trial passes when Q
+  lies within 10% of the stored value's rail over the whole window from 1 ns
+  after the clock edge to 1 ns after CLK falls (its least value for a stored
+  1, its greatest for a stored 0) and, where Q changes at the edge, its CLK->Q
+  delay is at most that of the trial at the upper bound plus 10% of it, or
+  plus 10 ps where 10% is less.  The whole window, not one read 1 ns after
+  the edge: the flop does not regenerate, and an A edge that reaches D as
+  CLK rises can leave X1 part-way up, so that X2 discharges slowly and Q
+  changes 1 to 20 ns after the edge (the case c-tap-lateflip).  Each hold is
+  bisected twice, after a first clock pulse that stores the opposite value
+  (Q changes at the edge) and after one that stores the same value (Q keeps
+  it, as in that case), and the greater (the later limit) is written; both
+  tables are in a note of the cell.  For a rising A the first is the later
+  (by 35 to 61 ps at tt, 50 to 83 ps at ss), for a falling A the second (by
+  0.3 to 5.1 ps at tt, 0.6 to 5.8 ps at ss).  The upper
+  bound must pass and the lower bound fail, or the characterisation fails.
 - **min_pulse_width on CLK** (timing_type min_pulse_width, related_pin CLK;
   rise_constraint the high pulse, fall_constraint the low pulse, as OpenSTA
   reads them): the least 50%-to-50% width that still stores the new value
-  (Q within 10% of its rail 1 ns after the widest pulse tried), by a bisection
+  (Q within 10% of its rail from 1 ns after the widest pulse tried to the end
+  of the 20 ns phase after the pulse), by a bisection
   of 12 steps between 0.02 and 1.3 ns, for new value 0 and new value 1; the
   greater of the two is written.  A pulse narrower than the clock ramp is a
   triangle with the ramp's slope.
@@ -274,11 +321,13 @@ trial of the whole 7-slew grid on the schematic written as source (devices of th
 CDL, a few made-up node capacitances, no extraction), Q changed on a slow
 falling clock edge at a CLK slew of 2.5074 ns, and at 0.6408 ns a low pulse of
 0.02 ns (the bisection's lower bound) still stored the new value, so those
-slews are left out.  One session per corner: 98 table transients, 48
-bisections of 14 or 15 transients, 8 leakage transients and (since
-2026-12-18) 3 pin-charge transients; on the extraction, on 2026-12-17, the
-tt session ran 197 s and the ss session 168 s (single-threaded, side by side;
-the whole command 371 s of CPU with the extraction).
+slews are left out.  One session per corner: 98 table transients, 66
+bisections of 14 or 15 transients (18 of them the holds after the same stored
+value, since 2026-12-18), 8 leakage transients and (since 2026-12-18) 3
+pin-charge transients; each bisection transient runs through its 20 ns
+phase.  On the extraction, on 2026-12-18, the tt session ran 551 s and the ss
+session 507 s (single-threaded, side by side; the whole command 1054 s of CPU
+with the extraction; before the whole-phase rule, 574 s).
 
 OpenSTA 3.1.0 (`libcheck.sta_read` with `SEQUENTIAL_ARCS`) reads both files with
 no Warning or Error and reports the arcs CLK->A setup, CLK->A hold, CLK->CLK
@@ -296,7 +345,15 @@ copies in the run; each stored pulse-width value also 10 fs under the lower
 side), which shows that the independent value lies within the limit of the
 entry; half, twice, the other edge and the table's extremes are judged against
 the interval those runs establish.  The A->Y, CLK->Q, capacitance and leakage
-figures are still measured directly.
+figures are still measured directly.  Since 2026-12-18 the independent copies
+judge Q over the whole 20 ns phase as the product does (each hold from both
+stored values, the greater judged), and the Liberty columns below are the
+files written that day; the simulated setup, hold and pulse-width figures
+are still those of 2026-12-17, made under the earlier rule (one read of Q
+1 ns after the edge).  That rule's hold of a falling A is not the present
+entry's figure: for it the simulated column gives the interval that the
+boundary runs of `pytest -n 6 tests/test_char_seq.py` (2026-12-18) put it
+in, within the limit of the entry on either side.
 
 | figure | point | tt Liberty | tt simulated | ss Liberty | ss simulated |
 |---|---|---|---|---|---|
@@ -311,9 +368,9 @@ figures are still measured directly.
 | setup rise | A slew 0.6408, CLK slew 0.0186 | 0.4854 | 0.4855 | 0.5986 | 0.5985 |
 | setup fall | A slew 0.6408, CLK slew 0.0186 | 0.2797 | 0.2794 | 0.4024 | 0.4022 |
 | hold rise | A slew 0.6408, CLK slew 0.0186 | -0.4164 | -0.4168 | -0.4991 | -0.4997 |
-| hold fall | A slew 0.6408, CLK slew 0.0186 | -0.2611 | -0.2609 | -0.3759 | -0.3755 |
+| hold fall | A slew 0.6408, CLK slew 0.0186 | -0.2553 | -0.2681 to -0.2425 | -0.3649 | -0.3832 to -0.3467 |
 | min_pulse_width high | CLK slew 0.174 (greater of new 0, 1) | 0.1497 | 0.1503 | 0.2053 | 0.2084 |
-| min_pulse_width low | CLK slew 0.174 (greater of new 0, 1) | 0.0966 | 0.0972 | 0.1434 | 0.1448 |
+| min_pulse_width low | CLK slew 0.174 (greater of new 0, 1) | 0.0975 | 0.0972 | 0.1434 | 0.1448 |
 | min_pulse_width high_0 (one new value) | | | 0.1503 | | 0.2084 |
 | min_pulse_width high_1 (one new value) | | | 0.1364 | | 0.1989 |
 | min_pulse_width low_0 (one new value) | | | 0.0626 | | 0.1160 |
@@ -326,11 +383,15 @@ time above; pin capacitances within 10% and leakage within 5% (as the other
 cells).  At each point a factor of 2, a swapped edge (rise for fall, high for
 low), setup for hold and the table's greatest entry (and least delay or
 constraint) fail; `tests/test_char_seq.py` asserts each at both corners.  The
-one case it cannot tell: the high pulse at ss, where the widths of the two
+cases it cannot tell: the high pulse at ss, where the widths of the two
 stored values lie within the limit of each other (11 ps apart at 0.3294 ns,
 10 ps at 0.174 ns), so a pulse width written as the lesser of the two would
-pass there (listed misses, UNMET.md); at tt and for the low pulse the lesser
-fails.  The planted patch `tests/cases/char/setup_as_hold.patch` (a copy of
+pass there; and the hold of a falling A at tt and ss, whose two bisections
+lie 0.3 and 0.6 ps apart at this point (listed misses, UNMET.md).  At tt and
+for the low pulse, and for the hold of a rising A, the lesser fails.
+`tests/test_char_hold_phase.py` tells the falling A's two holds apart at tt,
+first A slew, CLK slew 0.3294 ns, where they lie 5.1 ps apart, with probes of
+its own (section "Liberty" above).  The planted patch `tests/cases/char/setup_as_hold.patch` (a copy of
 the writer that writes the hold tables into the setup group) fails the setup
 entries of this check, while the unpatched copy passes.
 
@@ -382,7 +443,7 @@ product's benches at tt.  The rest of each table was not run at the held BIAS.
 
 <!-- heldbias report: begin (written by `python -m irtick.proofs.heldbias`) -->
 
-Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall for all 4 cells, up to 8 ngspice sessions side by side).  irt_tdctap_1: the klayout-pex 2.5D netlist of the cell drawn from the source, BIAS held by an ideal source at the closed-loop BIAS of irt_rbias at the corner's DC point (docs/irt_rbias.md, "Closed loop"), the product's characterisation benches at one point of each table (the rules of the section "Liberty" above), the pin capacitances and the mean leakage as the Liberty writes them.  Beside each, the committed Liberty's entry at BIAS 0.70 V at the same point.  Arc limit: 5 % of the entry or 2 ps, whichever is larger (libcheck.arc_ok, the specification's limit for an arc); outside it, the entry does not describe the cell at the held BIAS.  Nothing else of the tables was run at the held BIAS.
+Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (100 s wall for all 4 cells, up to 8 ngspice sessions side by side).  irt_tdctap_1: the klayout-pex 2.5D netlist of the cell drawn from the source, BIAS held by an ideal source at the closed-loop BIAS of irt_rbias at the corner's DC point (docs/irt_rbias.md, "Closed loop"), the product's characterisation benches at one point of each table (the rules of the section "Liberty" above), the pin capacitances and the mean leakage as the Liberty writes them.  Beside each, the committed Liberty's entry at BIAS 0.70 V at the same point.  Arc limit: 5 % of the entry or 2 ps, whichever is larger (libcheck.arc_ok, the specification's limit for an arc); outside it, the entry does not describe the cell at the held BIAS.  Nothing else of the tables was run at the held BIAS.
 
 | corner | BIAS held (V) | figure | point | Liberty, BIAS 0.70 V | at BIAS held | held / Liberty | held - Liberty | change / arc limit | outside the arc limit |
 |---|---|---|---|---|---|---|---|---|---|
@@ -397,9 +458,9 @@ Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall fo
 | tt 1.20 V 25 C | 0.6238 | setup_rising on A, A rising (ns) | A 0.6408 ns, CLK 0.0186 ns | 0.4854 | 0.7439 | 1.53 | +0.2585 | 10.65 | yes |
 | tt 1.20 V 25 C | 0.6238 | setup_rising on A, A falling (ns) | A 0.6408 ns, CLK 0.0186 ns | 0.2797 | 0.2788 | 1.00 | -0.0009 | 0.07 | no |
 | tt 1.20 V 25 C | 0.6238 | hold_rising on A, A rising (ns) | A 0.6408 ns, CLK 0.0186 ns | -0.4164 | -0.6588 | 1.58 | -0.2423 | 11.64 | yes |
-| tt 1.20 V 25 C | 0.6238 | hold_rising on A, A falling (ns) | A 0.6408 ns, CLK 0.0186 ns | -0.2611 | -0.2602 | 1.00 | +0.0009 | 0.07 | no |
+| tt 1.20 V 25 C | 0.6238 | hold_rising on A, A falling (ns) | A 0.6408 ns, CLK 0.0186 ns | -0.2553 | -0.2544 | 1.00 | +0.0009 | 0.07 | no |
 | tt 1.20 V 25 C | 0.6238 | min_pulse_width of CLK, high (ns) | CLK 0.174 ns | 0.1497 | 0.1497 | 1.00 | +0.0000 | 0.00 | no |
-| tt 1.20 V 25 C | 0.6238 | min_pulse_width of CLK, low (ns) | CLK 0.174 ns | 0.0966 | 0.0963 | 1.00 | -0.0003 | 0.06 | no |
+| tt 1.20 V 25 C | 0.6238 | min_pulse_width of CLK, low (ns) | CLK 0.174 ns | 0.0975 | 0.0969 | 0.99 | -0.0006 | 0.13 | no |
 | tt 1.20 V 25 C | 0.6238 | min_pulse_width of CLK, high (ns) | CLK 0.3294 ns | 0.2009 | 0.2009 | 1.00 | -0.0000 | 0.00 | no |
 | tt 1.20 V 25 C | 0.6238 | A rise_capacitance (fF) | - | 4.384 | 4.378 | 1.00 | -0.006 | - | - |
 | tt 1.20 V 25 C | 0.6238 | A fall_capacitance (fF) | - | 4.431 | 4.430 | 1.00 | -0.001 | - | - |
@@ -419,7 +480,7 @@ Made by `.venv/bin/python -m irtick.proofs.heldbias` on 2026-12-18 (33 s wall fo
 | ss 1.08 V 125 C | 0.5696 | setup_rising on A, A rising (ns) | A 0.6408 ns, CLK 0.0186 ns | 0.5986 | 1.2539 | 2.09 | +0.6552 | 21.89 | yes |
 | ss 1.08 V 125 C | 0.5696 | setup_rising on A, A falling (ns) | A 0.6408 ns, CLK 0.0186 ns | 0.4024 | 0.4030 | 1.00 | +0.0006 | 0.03 | no |
 | ss 1.08 V 125 C | 0.5696 | hold_rising on A, A rising (ns) | A 0.6408 ns, CLK 0.0186 ns | -0.4991 | -1.1074 | 2.22 | -0.6082 | 24.37 | yes |
-| ss 1.08 V 125 C | 0.5696 | hold_rising on A, A falling (ns) | A 0.6408 ns, CLK 0.0186 ns | -0.3759 | -0.3765 | 1.00 | -0.0006 | 0.03 | no |
+| ss 1.08 V 125 C | 0.5696 | hold_rising on A, A falling (ns) | A 0.6408 ns, CLK 0.0186 ns | -0.3649 | -0.3655 | 1.00 | -0.0006 | 0.03 | no |
 | ss 1.08 V 125 C | 0.5696 | min_pulse_width of CLK, high (ns) | CLK 0.174 ns | 0.2053 | 0.2053 | 1.00 | +0.0000 | 0.00 | no |
 | ss 1.08 V 125 C | 0.5696 | min_pulse_width of CLK, low (ns) | CLK 0.174 ns | 0.1434 | 0.1425 | 0.99 | -0.0009 | 0.13 | no |
 | ss 1.08 V 125 C | 0.5696 | min_pulse_width of CLK, high (ns) | CLK 0.3294 ns | 0.2781 | 0.2781 | 1.00 | +0.0000 | 0.00 | no |
@@ -455,7 +516,7 @@ CLK edges of the grid (0.0186 ns):
 | SETUP_RISE | 0.3911 | 0.4784 |
 | HOLD_RISE | -0.3240 | -0.3804 |
 | SETUP_FALL | 0.1311 | 0.2010 |
-| HOLD_FALL | -0.1137 | -0.1747 |
+| HOLD_FALL | -0.1085 | -0.1644 |
 
 `tests/test_char_verilog.py` checks the written parameters against the tt
 file's entries (a changed figure, setup rise and fall exchanged, a hold of the
@@ -473,10 +534,13 @@ trials: the ten of the case c-tap-model of the project's issue tracker
 end of the tt window and of the ss window, each edge of A; and two trials of
 two A edges (one 0.6 ns before the clock edge, the other 0.05 ns before it).
 The cell columns are the deck of `pytest tests/test_functional_window.py`
-as run on 2026-12-18 (Q read 1 above 90 % of VDD, 0 below 10 %); the model
-columns are that module's testbench run the same day on the same trials
-(its `run_model`, called outside pytest) with the written model, and with
-its parameters set to the ss file's figures by `defparam`.  The x entries
+(Q read 1 above 90 % of VDD, 0 below 10 %); the model columns are that
+module's testbench on the same trials (its `run_model`, called outside
+pytest) with the written model, and with its parameters set to the ss file's
+figures by `defparam`; both run again on 2026-12-18 after the tap's Liberty
+was written again (the hold of a falling A moved later, section "Liberty"),
+which moved the two trials beside the falling A's hold limits (0.104 to
+0.099 ns at tt, 0.165 to 0.154 ns at ss) and changed no entry.  The x entries
 lie inside a window; the tests assert no row whose model entry is x.
 
 | A's edges (ns before CLK) | cell tt | cell ss | model | model, ss figures |
@@ -488,9 +552,9 @@ lie inside a window; the tests assert no row whose model entry is x.
 | rise 0.488 (ss setup limit + 10 ps) | 1 | 1 | 1 | 1 |
 | rise 0.600, 2.000 (case) | 1 | 1 | 1 | 1 |
 | fall 0.050, 0.100 (case) | 1 | 1 | 1 | 1 |
-| fall 0.104 (tt hold limit - 10 ps) | 1 | 1 | 1 | 1 |
+| fall 0.099 (tt hold limit - 10 ps) | 1 | 1 | 1 | 1 |
 | fall 0.141 (tt setup limit + 10 ps) | 0 | 1 | 0 | 1 |
-| fall 0.165 (ss hold limit - 10 ps) | 0 | 1 | 0 | 1 |
+| fall 0.154 (ss hold limit - 10 ps) | 0 | 1 | 0 | 1 |
 | fall 0.200 (case) | 0 | 0 | 0 | x |
 | fall 0.211 (ss setup limit + 10 ps) | 0 | 0 | 0 | 0 |
 | fall 0.600, 2.000 (case) | 0 | 0 | 0 | 0 |
@@ -511,9 +575,9 @@ parameter check).
 ### Where the model does not follow the cell
 
 - **At ss with the written (tt) figures**, just after the ss hold limit: a
-  falling A 0.131 to 0.175 ns before CLK is stored by the model and not by the
+  falling A 0.131 to 0.164 ns before CLK is stored by the model and not by the
   cell, and a rising A 0.324 to 0.380 ns before CLK gives x where the cell keeps
-  the old value (rows 0.370 and 0.165 above).  Listed misses (strict xfail,
+  the old value (rows 0.370 and 0.154 above).  Listed misses (strict xfail,
   `UNMET.md`).  To simulate at ss, set the four parameters to the ss file's
   figures, as the test does.
 - **One point of the window's tables.**  The window moves with A's slew (at tt
