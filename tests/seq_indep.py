@@ -21,26 +21,29 @@ What simulate runs: three ngspice runs per corner, side by side (RUNS).
   states (40 ns).
 - "upper": a copy of the cell for each bounded figure (BOUNDED: setup and hold,
   rise and fall; min_pulse_width high and low, and high at a second CLK slew),
-  one for each value it must store (two for a pulse width), each at L + m,
+  one for each value it must store (two for a pulse width) and, for a hold,
+  one after a first pulse of each value (stored()), each at L + m,
   where L is the committed entry and m = arc_limit(L), the limit of
   libcheck.arc_ok (5% of |L| or 2 ps, whichever is larger); the copies must
   pass.
 - "lower": the same copies at L - m, where they must fail; and for each stored
-  value of a pulse width a second copy BELOW_NS under L - m, which passes when
-  that value's width lies under the band (the lesser of the two, which a min
-  written for the max would put in the table).
+  value of a pulse width, and each first pulse of a hold, a second copy
+  BELOW_NS under L - m, which passes when that copy's figure lies under the
+  band (the lesser of the two, which a min written for the max would put in
+  the table).
 Each boundary run (30 ns, time steps of at most 20 ps) holds two reference
-copies (CLK->Q with a 3 ns setup)
-for the pushout limit of its setup and hold copies.  After the sampling edge
-each copy's clock holds its phase for seqchar.LONGEST_PHASE_NS, the longest
-the library allows (high after a rising sampling edge, then low; low after a
-high pulse).  A copy passes (trial_passes) when Q held the old value before the
-sampling edge, stays within VALID of the new rail from CHECK_NS after it
-(after the pulse's end for a high pulse) to the end of that phase (CHECK_NS
-past the falling edge that ends a high phase), its least value for a new 1 and
-its greatest for a new 0, and (setup, hold) its CLK->Q delay is within the
-pushout limit of the reference's.  No bisection is run: the product's
-bisection found the entries.
+copies (CLK->Q with a 3 ns setup) for the pushout limit of its setup and hold
+copies.  After the sampling edge each copy's clock holds its phase for
+seqchar.LONGEST_PHASE_NS, the longest the library allows (high after a rising
+sampling edge, then low; low after a high pulse).  A copy passes
+(trial_passes) when Q held the prior value before the sampling edge (the old
+one; for a hold copy after a first pulse of the same value, that value),
+stays within VALID of the new rail from CHECK_NS after it (after the pulse's
+end for a high pulse) to the end of that phase (CHECK_NS past the falling
+edge that ends a high phase), its least value for a new 1 and its greatest
+for a new 0, and (setup, hold, where Q changes at the edge) its CLK->Q delay
+is within the pushout limit of the reference's.  No bisection is run: the
+product's bisection found the entries.
 
 The boundary runs give each stored value's trials, (value, passed); interval()
 makes of them the Interval where the independent figure lies (above the
@@ -544,7 +547,8 @@ def parse(out: str) -> dict[str, float | None]:
 
 def run(deck: str, work: Path) -> dict[str, float | None]:
     out = indep_ngspice.run(deck, work, "indep")
-    # the only errors allowed are crossings that a failing trial does not make
+    # the only errors allowed are crossings that a failing trial, or a copy
+    # whose Q keeps its value, does not make
     for line in out.splitlines():
         if "rror" in line and "out of interval" not in line and "no such variable" not in line \
                 and "meas" not in line.lower():
