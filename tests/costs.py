@@ -204,7 +204,11 @@ class Calibration:
         return seconds * self.ru / self.slow_2core_s
 
 
-CALIBRATION = Calibration(commit="52548e7", ru=230.7, slow_cpu_s=3920.0, slow_2core_s=2109.0)
+# 52548e7 on 2 cores of the slowest machine of the kind known (an Intel Xeon
+# at 2.00 GHz, 2026-12-18 23:00 UTC; docs/ci.md, "The reference run"): RU and
+# seconds from the same run.  Before, the AMD EPYC's RU with a slower
+# machine's seconds: Calibration("52548e7", 230.7, 3920.0, 2109.0).
+CALIBRATION = Calibration(commit="52548e7", ru=225.4, slow_cpu_s=5048.0, slow_2core_s=2723.0)
 
 
 def machine() -> str:

@@ -84,17 +84,22 @@ not yet built or met is listed in `UNMET.md`.
   corner, each with its regeneration and independent checks in CI) is not
   written; UNMET.md keeps the row.
 
-- **CI is over its budget.**  The budget (docs/ci.md, "Budget") is 20
+- **CI is over its budget, and on the slowest machine known over the
+  specification's 60 minutes.**  The budget (docs/ci.md, "Budget") is 20
   minutes on 2 cores on the slowest machine of the project's kind known,
-  kept as 131 reference units (RU: CPU seconds over those of a fixed
-  reference run timed on the run's own machine, before and after the tests).
-  `.ci/run` of 37446ee on 2 cores cost 285 RU on 2026-12-18, 2.17 times the
-  budget: 1527 s on this work's machine, about 2607 s (43 minutes) on the
-  slow one, within the specification's 60 minutes for today's five cells but
-  not within the budget that keeps thirty cells inside them.  Halving CI's
-  cost needs fewer or cheaper proof and characterisation runs and is not
-  done; the cost table prints each run's RU and the verdict, and UNMET.md
-  keeps the row "CI within 60 minutes over all cells".
+  kept as reference units (RU: CPU seconds over those of a fixed reference
+  run timed on the run's own machine, before and after the tests): 99.3 RU
+  since that machine, an Intel Xeon at 2.00 GHz, was found and the
+  calibration measured there on 2026-12-18.  `.ci/run` of fc54841 on 2 of
+  its cores took 4076 s (68 minutes) and 302 RU that day, 3.04 times the
+  budget and over the specification's 60 minutes (298 RU) for today's five
+  cells.  The tap's whole-phase characterisation (the bullet on
+  irt_tdctap_1's clock phases above) added to it: the tap's Liberty
+  regeneration alone takes 1.8 times the CPU seconds it took before.
+  Bringing CI under 60 minutes there, let alone within the budget, needs
+  fewer or cheaper proof and characterisation runs and is not done; the
+  cost table prints each run's RU and the verdict, and UNMET.md keeps the
+  row "CI within 60 minutes over all cells".
 
 Other faults found against what has landed and not yet mended are rows of
 `UNMET.md`.

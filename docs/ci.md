@@ -17,8 +17,10 @@ the slowest machine of the project's kind known:
   the 60 minutes.
 
 Seconds are a figure of one machine: the same commit (52548e7) took 1150 s
-and 2145 CPU s on 2 cores of this work's machine and 2109 s and 3920 CPU s on
-2 cores of the machine of a trial recorded on the issue tracker.  So the
+and 2145 CPU s on 2 cores of an AMD EPYC machine of this work, 2109 s and
+3920 CPU s on 2 cores of the machine of a trial recorded on the issue
+tracker, and 2723 s and 5048 CPU s on 2 cores of an Intel Xeon machine of
+this work (the slowest known; the calibration below).  So the
 budget is kept in reference units (RU, next section), which a run measures
 on its own machine, and CI prints the run's cost in RU beside the budget in
 RU.  The budget is a score, not a gate: a test run's verdict never depends on
@@ -47,13 +49,30 @@ A slower machine takes longer for the reference run as for the tests, so a
 cost in RU moves from one machine to the other where seconds do not; that
 holds as far as the reference's mix of tools and memory traffic is that of
 the tests.  The calibration turns RU into seconds on the slowest machine of
-the kind known, from one commit measured in RU here and in seconds there:
+the kind known, from one commit measured in RU and in seconds:
 
-| row | commit | RU (here) | CPU s there | CI time on 2 cores there |
+| row | commit | RU | CPU s there | CI time on 2 cores there |
 |---|---|---|---|---|
-| calibration | 52548e7 | 230.7 | 3920 | 2109 |
+| calibration | 52548e7 | 225.4 | 5048 | 2723 |
+| calibration before 2026-12-18 23:00 UTC | 52548e7 | 230.7 | 3920 | 2109 |
 
-- RU here: a run of 2026-12-18 14:38 UTC on a clean clone of 52548e7: the
+- Since 2026-12-18 23:00 UTC: one run of the slowest machine known, an Intel
+  Xeon at 2.00 GHz (KVM guest, 8 cores; `grep 'model name' /proc/cpuinfo`
+  gives "Intel(R) Xeon(R) Processor @ 2.00GHz"): the reference run of this
+  work's tree (`taskset -c 0,1 python tests/reference_run.py 2 DIR`) before,
+  23.20 and 23.68 CPU s a copy, then `HOME=$(mktemp -d) CI=true taskset -c
+  0,1 bash .ci/run` on a clean clone of 52548e7 (1753 passed, 3 xfailed,
+  2723 s, 5048 CPU s), then the reference run again, 20.15 and 22.55 CPU s;
+  1 RU = 22.40 CPU s, 5048 / 22.40 = 225.4 RU.  Here the machine of the
+  calibration and of the seconds is the same one, so nothing is inferred.
+  It is slower than the tracker's machine (2723 against 2109 s for the same
+  commit), which is why the calibration was measured again (the rule at the
+  end of this section).  52548e7 cost 225.4 RU here and 230.7 RU on the AMD
+  EPYC: 2 % apart.
+
+The calibration before, kept for the runs below that were judged by it:
+
+- RU: a run of 2026-12-18 14:38 UTC on a clean clone of 52548e7: the
   reference run of this work's tree (`taskset -c 0,1 python
   tests/reference_run.py 2 DIR`) before, 9.25 CPU s a copy, then `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`
   (1753 passed, 3 xfailed, 1150 s, 2145 CPU s), then the reference run again,
@@ -64,13 +83,15 @@ the kind known, from one commit measured in RU here and in seconds there:
   with 8 cores, the other six idle: 2109 s, 3920 CPU s.  Its CPU model is not
   recorded; its time for the reference run is not measured (the reference run
   did not exist then) and is taken as 3920 / 230.7 = 17.0 CPU s, 1.83 times
-  this machine's.
+  the AMD EPYC's.
 
-So the budget is 230.7 x 1200 / 2109 = **131 RU** for today's five cells,
-and **8.8 RU** (230.7 x 80 / 2109) for each added cell.  The cost table
+So the budget is 225.4 x 1200 / 2723 = **99.3 RU** for today's five cells,
+and **6.6 RU** (225.4 x 80 / 2723) for each added cell; the specification's
+60 minutes are 225.4 x 3600 / 2723 = 298 RU.  (With the calibration before:
+131 RU, 8.8 RU and 394 RU.)  The cost table
 prints these, and for the run the CPU seconds and the CI time on 2 cores it
-would take on the calibration's machine (its RU times 3920 / 230.7 and times
-2109 / 230.7; the latter assumes the same use of the two cores as 52548e7's
+would take on the calibration's machine (its RU times 5048 / 225.4 and times
+2723 / 225.4; the latter assumes the same use of the two cores as 52548e7's
 run).  A run on another machine states its own 1 RU; where a machine slower
 than the calibration's is found, the calibration is measured again there.
 
@@ -166,13 +187,16 @@ at its start and end.
 ## Figures of named runs
 
 Each run below: `HOME=$(mktemp -d) CI=true taskset -c <two cores> bash
-.ci/run` on a clean clone, on 2026-12-18 (UTC), on this work's machine: AMD
-EPYC (KVM guest, CPU family 25 model 1), 8 cores.  The CPU seconds are those
+.ci/run` on a clean clone, on 2026-12-18 (UTC), on the AMD EPYC machine of
+this work (KVM guest, CPU family 25 model 1), 8 cores (the runs on the Intel
+Xeon machine: the last section).  The CPU seconds are those
 of the cost table the run printed.  1 RU is the mean copy of the reference run
 before and after the tests; for commits older than the reference run (marked
 *) it is the reference run of this work's tree (`python tests/reference_run.py
 2 DIR` on the same two cores), run just before and just after the CI.  The
-last column is the run's RU times 2109 / 230.7 (the calibration).
+last column is the run's RU times 2109 / 230.7 (the calibration of the day;
+with the calibration since 2026-12-18 23:00 UTC, times 2723 / 225.4, 1.32
+times as long).
 
 | start | commit | load on the other six cores | result | CI time | CPU s | 1 RU (before / after) | RU | on the calibration's machine, 2 cores, about |
 |---|---|---|---|---|---|---|---|---|
@@ -232,9 +256,51 @@ the budget of 8.8 RU for each added cell:
 | irt_rbias | 72 | 7.2 | within |
 | no one cell | 1225 | 123.3 | the DC-test report of irt_rbias with irt_sati_1 and irt_dly_1, the routed block, the kit tap's rows of the highest clock, arrays of several cells |
 
-So the budget is not met: 285 RU against 131.  The specification's 60
-minutes are 60 x 60 x 230.7 / 2109 = 394 RU on the calibration's machine;
-today's cells leave 109 RU of them, 4.4 RU for each of 25 more cells, half
-the budget of one and less than any cell built costs.  The proofs still to
+So the budget was not met: 285 RU against 131 (the calibration of the day).
+The specification's 60 minutes were then 60 x 60 x 230.7 / 2109 = 394 RU on
+the calibration's machine; today's cells left 109 RU of them, 4.4 RU for each
+of 25 more cells, half the budget of one and less than any cell built costs.
+With the calibration of 2026-12-18 23:00 UTC and after the whole-phase rule
+of the tap's characterisation (next section), it is worse: see below.  The proofs still to
 come (the phase detector's metastability window, the DCO sweep, the PFD) are
 not built.  UNMET.md keeps the row.
+
+## Runs on the Intel Xeon machine (2026-12-18, evening)
+
+After the tap's setup, hold and pulse-width trials began to judge Q over the
+whole 20 ns clock phase and each hold was bisected from both stored values
+(commit fc54841, docs/irt_tdctap_1.md, "Liberty"), on the Intel Xeon machine
+of the calibration above, clean clones, `HOME=$(mktemp -d) CI=true bash
+.ci/run`:
+
+| start (UTC) | commit | cores | result | CI time | CPU s | 1 RU (before / after) | RU |
+|---|---|---|---|---|---|---|---|
+| 21:27 | fc54841 | all 8 (JOBS=8) | 2439 passed, 13 xfailed | 1260 s | 7781 | 23.91 s (22.17 / 25.64) | 325 |
+| 21:49 | fc54841 | 2 (`taskset -c 0,1`), the other six nearly idle | 2439 passed, 13 xfailed | **4076 s** | 7669 | 25.39 s (24.34 / 26.44) | **302** |
+| 23:00 | 52548e7 | 2 (`taskset -c 0,1`), the other six nearly idle | 1753 passed, 3 xfailed | 2723 s | 5048 | 22.40 s (23.44 / 21.35) * | 225.4 (the calibration) |
+
+(*: the reference run of this work's tree, before and after, as above.)
+
+- **CI over the specification's 60 minutes.**  fc54841 on 2 cores of the
+  slowest machine known took 4076 s, 68 minutes, for today's five cells:
+  302 RU against the 298 RU of 60 minutes and 3.04 times the budget of
+  99.3 RU.  In RU it is 6 % over 37446ee's 285 RU (2 cores, the AMD EPYC);
+  by cell it spent irt_tdctap_1 141.9 RU (118.7 in 37446ee's run), irt_dly_2
+  13.1, irt_dly_1 12.6, irt_sati_1 9.3, irt_rbias 6.6 and no one cell 118.5.
+  The tap's Liberty regeneration alone took 1171 CPU s (46 RU; 574 CPU s
+  before the whole-phase rule, timed on this machine the same day with
+  `irtick char --corner tt,ss irt_tdctap_1`, 1054 after it).
+- Its 4076 s are 12 % more than its RU give through the calibration (302 x
+  2723 / 225.4 = 3648 s): a run's seconds on 2 cores are not its CPU
+  seconds over 2, and its share of idle core time differs from 52548e7's
+  (why was not measured).
+- 8 cores cost 7.6 % more RU than 2 (325 against 302), as on the AMD EPYC (5 %).
+- The reference run spreads more here: two copies at once gave 20.15 to
+  26.46 CPU s a copy across these runs, and eight at once 17.59 to 27.20.
+
+Not done: making CI cheaper.  The run is over the specification's 60 minutes
+on this machine for today's cells; bringing it under them needs fewer or
+cheaper proof and characterisation runs (the largest: the tap's Liberty
+regeneration, the DC-test report, the highest clock's boundary check at tt).
+UNMET.md keeps the row.
+
