@@ -78,3 +78,22 @@ def views_with(src: Path, cell: str, out_dir: Path) -> tuple[Path, Path]:
     )
     subprocess.run([sys.executable, "-c", code], check=True)
     return gds, lef
+
+
+def assert_case_reader_refuses(read, case: Path, tmp: Path, garbled: tuple[str, str], dropped: str,
+                               short_match: str) -> None:
+    """A reader of a case README (`read(path)`) fails on a garbled row (the
+    first `garbled[0]` written as `garbled[1]`), on the lines holding `dropped`
+    left out (its message matching `short_match`) and on a missing file."""
+    text = case.read_text()
+    assert garbled[0] in text and dropped in text, (garbled, dropped)
+    bad = tmp / "garbled.md"
+    bad.write_text(text.replace(garbled[0], garbled[1], 1))
+    with pytest.raises(AssertionError, match="unparsed case row"):
+        read(bad)
+    short = tmp / "short.md"
+    short.write_text("\n".join(x for x in text.splitlines() if dropped not in x))
+    with pytest.raises(AssertionError, match=short_match):
+        read(short)
+    with pytest.raises(AssertionError, match="missing"):
+        read(tmp / "none.md")

@@ -44,9 +44,10 @@ from pathlib import Path
 import pytest
 
 import indep_ngspice
-from conftest import ROOT, patched_source
+from conftest import ROOT, assert_case_reader_refuses, patched_source
 from seq_indep import _ports
-from test_char_shared import committed_lib, extracted_netlist, result_in_copy, shared
+from test_char_shared import committed_lib, extracted_netlist, hold_note_tables, result_in_copy, shared
+from test_proof_boundary import _breaks, _pwl_ns, _waves
 from test_proof_sampling import _interp
 
 from irtick.char import libcheck, seqchar
@@ -72,10 +73,10 @@ READS_RUNNING = (1.0, 2.4, 3.5, 4.9)
 RUNNING_SLEW_NS = 0.3294
 # This deck's numerics: where A and CLK move (from BREAK_BEFORE_NS before the
 # earlier of their edges to BREAK_AFTER_NS after CLK's) a breakpoint every
-# BREAK_NS, so that ngspice takes steps of at most 2 ps there, as the case does
-# throughout (the charge the sample leaves on X1 is set there); elsewhere steps
-# of at most TMAX_PS.
-BREAK_NS, BREAK_BEFORE_NS, BREAK_AFTER_NS = 0.002, 0.08, 0.5
+# 2 ps (test_proof_boundary's _breaks), so that ngspice's steps there are at
+# most 2 ps, as the case's are throughout (the charge the sample leaves on X1
+# is set there); elsewhere steps of at most TMAX_PS.
+BREAK_BEFORE_NS, BREAK_AFTER_NS = 0.08, 0.5
 TMAX_PS = 20
 
 # The case prints Q to 1 mV from another deck.  Where Q moves fast a shift of
@@ -136,10 +137,6 @@ def case_trials(path: Path = CASE) -> list[Trial]:
 
 
 # --------------------------------------------------------------------------- the deck
-def _pwl(points: list[tuple[float, float]]) -> str:
-    return "pwl(" + " ".join(f"{t:.6f}n {v:.6g}" for t, v in points) + ")"
-
-
 def _edges(vdd: float, ramp: float, changes: list[tuple[float, float]], start: float) -> list[tuple[float, float]]:
     """A PWL of linear ramps of `ramp` (0-100 %), one per (50 % time, new level)."""
     pts, level = [(0.0, start)], start
@@ -160,24 +157,17 @@ def deck(corner: str, clk_slew_ns: float, lead_ns: float, high_end_ns: float, st
     a = _edges(vdd, A_SLEW_NS / 0.6, [(SAMPLE_NS - lead_ns, 0.0)], vdd)
     t0 = min(SAMPLE_NS - lead_ns, SAMPLE_NS) - clk_slew_ns / 0.6 - BREAK_BEFORE_NS
     t1 = SAMPLE_NS + clk_slew_ns / 0.6 + BREAK_AFTER_NS
-    marks = [(0.0, 0.0)] + [(t0 + k * BREAK_NS, 0.0) for k in range(int((t1 - t0) / BREAK_NS) + 1)]
+    marks = [(0.0, 0.0)] + [(t, 0.0) for t in _breaks(t0, t1)]
     nets = {"A": "a", "BIAS": "bn", "CLK": "clk", "Q": "q", "Y": "y", "VDD": "vdd", "VSS": "0"}
     return "\n".join([
         f"* tests: {TAP}, a falling A {lead_ns} ns before CLK, CLK high to {high_end_ns} ns",
         f".lib cornerMOSlv.lib {c.model_section}", f".include {tap}", f".temp {c.temp}",
         f"Vsupply vdd 0 dc {vdd}", f"Vbias bn 0 dc {BIAS_V}",
-        f"Vclock clk 0 {_pwl(clk)}", f"Va a 0 {_pwl(a)}",
-        f"Vmarks marks 0 {_pwl(marks)}", "Rmarks marks 0 1k",
+        f"Vclock clk 0 {_pwl_ns(clk)}", f"Va a 0 {_pwl_ns(a)}",
+        f"Vmarks marks 0 {_pwl_ns(marks)}", "Rmarks marks 0 1k",
         "Xtap " + " ".join(nets[p] for p in _ports(tap, TAP)) + f" {TAP}",
         f"Cq q 0 {Q_LOAD_F}", f"Cy y 0 {Y_LOAD_F}",
         ".control", f"tran 1p {stop_ns}n 0 {TMAX_PS}p", f"wrdata {data} v(q)", ".endc", ".end", ""])
-
-
-def _wave(path: Path) -> tuple[list[float], list[float]]:
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not rows or any(len(r) != 2 for r in rows):
-        raise AssertionError(f"{path}: wrdata rows of 2 columns expected")
-    return [float(r[0]) * 1e9 for r in rows], [float(r[1]) for r in rows]
 
 
 def simulate(corner: str, clk_slew_ns: float, lead_ns: float, high_end_ns: float, stop_ns: float,
@@ -185,7 +175,17 @@ def simulate(corner: str, clk_slew_ns: float, lead_ns: float, high_end_ns: float
     """One trial in an ngspice session of its own, from the operating point."""
     work.mkdir(parents=True, exist_ok=True)
     indep_ngspice.run(deck(corner, clk_slew_ns, lead_ns, high_end_ns, stop_ns, "q.txt"), work)
-    return _wave(work / "q.txt")
+    ts, (q,) = _waves(work / "q.txt", 1)
+    return ts, q
+
+
+def least_in_phase(corner: str, clk_slew_ns: float, lead_ns: float, work: Path) -> float:
+    """CLK high for the longest phase after the sampling edge: Q's least value
+    from CHECK_NS after the edge to CHECK_NS after CLK falls."""
+    phase, check = seqchar.LONGEST_PHASE_NS, seqchar.CHECK_NS
+    end = SAMPLE_NS + phase + check
+    ts, q = simulate(corner, clk_slew_ns, lead_ns, SAMPLE_NS + phase, end + 0.05, work)
+    return min(v for t, v in zip(ts, q) if SAMPLE_NS + check <= t <= end)
 
 
 def _case_runs() -> dict[str, list[float]]:
@@ -244,16 +244,8 @@ def test_case_tables_read_and_a_garbled_or_missing_one_fails(tmp_path):
     assert (first.table, first.corner, first.clk_slew_ns, first.hold_ns, first.lead_ns) == \
         ("long", "tt", 0.0186, 0.1137, 0.1087)
     assert [t for t in trials if t.table == "running"][-1].q == (1.080, 1.025, 0.233, 0.093)
-    bad = tmp_path / "README.md"
-    bad.write_text(CASE.read_text().replace("| 0.1112 | 1.200 |", "| 0.1112 | 1.2x0 |"))
-    with pytest.raises(AssertionError, match="unparsed case row"):
-        case_trials(bad)
-    short = tmp_path / "short.md"
-    short.write_text("\n".join(x for x in CASE.read_text().splitlines() if "| 0.23200 |" not in x))
-    with pytest.raises(AssertionError, match="19 and 11 expected"):
-        case_trials(short)
-    with pytest.raises(AssertionError, match="missing"):
-        case_trials(tmp_path / "none.md")
+    assert_case_reader_refuses(case_trials, CASE, tmp_path, ("| 0.1112 | 1.200 |", "| 0.1112 | 1.2x0 |"),
+                               "| 0.23200 |", "19 and 11 expected")
 
 
 @pytest.mark.parametrize("trial", case_trials(), ids=lambda t: t.id)
@@ -306,12 +298,9 @@ def test_misses_is_judged_on_each_read_and_each_side_of_the_hold():
 POINTS = [(c, s) for c in ("tt", "ss") for s in seqchar.CONSTRAINT_CLK_SLEWS_NS]
 
 
-def _boundary_runs() -> dict[str, dict[str, list[float]]]:
+def _boundary_runs() -> dict[str, dict[str, float]]:
     """At each point of POINTS, an A edge inside and one outside the committed
-    hold by its arc limit, CLK high for the longest phase: Q's least value from
-    1 ns after the edge to 1 ns after CLK falls, and Q there."""
-    phase, check = seqchar.LONGEST_PHASE_NS, seqchar.CHECK_NS
-
+    hold by its arc limit: Q's least value over the longest phase."""
     def make(d: Path):
         from irtick.parallel import map_ordered
 
@@ -319,10 +308,7 @@ def _boundary_runs() -> dict[str, dict[str, list[float]]]:
             (corner, slew), side = job
             hold = committed_hold(corner, slew)
             lead = hold - libcheck.arc_limit(hold) if side == "meets" else hold + libcheck.arc_limit(hold)
-            end = SAMPLE_NS + phase + check
-            ts, q = simulate(corner, slew, lead, SAMPLE_NS + phase, end + 0.05, d / f"{corner}-{slew}-{side}")
-            window = [v for t, v in zip(ts, q) if SAMPLE_NS + check <= t <= end]
-            return {"lead": lead, "least": min(window), "end": _interp(ts, q, end)}
+            return {"lead": lead, "least": least_in_phase(corner, slew, lead, d / f"{corner}-{slew}-{side}")}
         jobs = [(p, side) for p in POINTS for side in ("meets", "misses")]
         got = map_ordered(one, jobs)
         return {f"{c}-{s}-{side}": g for ((c, s), side), g in zip(jobs, got)}
@@ -357,15 +343,12 @@ def _probe_runs() -> dict[str, float]:
     """{LEAD: Q's least value in the window} at PRODUCT_POINT."""
     corner, j = PRODUCT_POINT
     slew = seqchar.CONSTRAINT_CLK_SLEWS_NS[j]
-    phase, check = seqchar.LONGEST_PHASE_NS, seqchar.CHECK_NS
 
     def make(d: Path):
         from irtick.parallel import map_ordered
 
         def one(lead: float) -> float:
-            end = SAMPLE_NS + phase + check
-            ts, q = simulate(corner, slew, lead, SAMPLE_NS + phase, end + 0.05, d / f"lead-{lead:g}")
-            return min(v for t, v in zip(ts, q) if SAMPLE_NS + check <= t <= end)
+            return least_in_phase(corner, slew, lead, d / f"lead-{lead:g}")
         return {f"{lead:g}": least for lead, least in zip(PROBE_LEADS_NS, map_ordered(one, PROBE_LEADS_NS))}
     return shared("hold-phase-probes", make)
 
@@ -412,19 +395,11 @@ print("RESULT " + json.dumps({{"written": r.constraints["hold_fall"][0][{j}],
     return {k: -v for k, v in result_in_copy(src, code).items()}
 
 
-_NOTE = re.compile(r"hold_rising fall_constraint: the greater of two bisections.*?ns: changed ([-0-9. /]+); "
-                   r"kept ([-0-9. /]+) \*/")
-
-
 def note_holds(corner: str, j: int, lib: Path | None = None) -> dict[str, float]:
     """The two bisections of the falling A's hold at the first A slew and CLK
     slew j, from the note of the committed Liberty cell, as -hold (ns)."""
-    path = lib or committed_lib(corner, cell=TAP)
-    m = _NOTE.search(path.read_text())
-    if m is None:
-        raise AssertionError(f"{path}: no note of the falling A's two hold bisections")
-    first_rows = [g.split("/")[0].split() for g in m.groups()]
-    return {"changed": -float(first_rows[0][j]), "kept": -float(first_rows[1][j])}
+    changed, kept = hold_note_tables(lib or committed_lib(corner, cell=TAP), "fall_constraint")
+    return {"changed": -changed[0][j], "kept": -kept[0][j]}
 
 
 def test_committed_hold_is_the_later_of_its_two_and_the_earlier_is_refuted():

@@ -52,7 +52,6 @@ corners:
 from __future__ import annotations
 
 import copy
-import re
 from pathlib import Path
 
 import pytest
@@ -62,8 +61,8 @@ from irtick import cells
 from irtick.char import libcheck, liberty_run, nldm, seqchar
 from irtick.corners import CORNERS, NOMINAL_BIAS
 from irtick.views import liberty
-from test_char_shared import (CORNER_NAMES, cell_params, committed_lib, extracted_netlist, regenerated_libs,
-                              result_in_copy, shared, stated_bias)
+from test_char_shared import (CORNER_NAMES, cell_params, committed_lib, extracted_netlist, hold_note_tables,
+                              regenerated_libs, result_in_copy, shared, stated_bias)
 
 from conftest import patched_source
 
@@ -314,14 +313,9 @@ def test_committed_hold_is_the_greater_of_its_two_bisections(cell, corner):
     """The cell's notes give both bisections of each hold table; every entry is
     the greater of the two, and each table has entries where either is the
     greater or they differ (so a min written for the max would show)."""
-    text = lib(cell, corner).read_text()
-    v = view(cell, corner)
-    hold = _check(v, "hold_rising")
+    hold = _check(view(cell, corner), "hold_rising")
     for table in ("rise_constraint", "fall_constraint"):
-        m = re.search(rf"hold_rising {table}: the greater of two bisections.*?ns: changed ([-0-9. /]+); "
-                      rf"kept ([-0-9. /]+) \*/", text)
-        assert m, table
-        changed, kept = ([[float(x) for x in row.split()] for row in g.split("/")] for g in m.groups())
+        changed, kept = hold_note_tables(lib(cell, corner), table)
         for row, rc, rk in zip(hold.tables[table], changed, kept):
             for entry, c, k in zip(row, rc, rk):
                 assert abs(entry - max(c, k)) <= 5e-5, (table, entry, c, k)

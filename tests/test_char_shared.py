@@ -110,6 +110,18 @@ def shared(name: str, make):
         return value
 
 
+def hold_note_tables(lib: Path, table: str) -> tuple[list[list[float]], list[list[float]]]:
+    """A sequential cell's note of a hold table's two bisections (seqchar's
+    hold_note; `table` rise_constraint or fall_constraint): (after a stored
+    opposite value, after the same value), rows by A slew, ns."""
+    m = re.search(rf"hold_rising {table}: the greater of two bisections.*?ns: changed ([-0-9. /]+); "
+                  rf"kept ([-0-9. /]+) \*/", lib.read_text())
+    if m is None:
+        raise AssertionError(f"{lib}: no note of the two bisections of hold_rising {table}")
+    changed, kept = ([[float(x) for x in row.split()] for row in g.split("/")] for g in m.groups())
+    return changed, kept
+
+
 def committed_lib(corner: str, bias: float = NOMINAL_BIAS, cell: str = CELL) -> Path:
     from irtick.char import liberty_run
     return liberty_run.liberty_path(paths.LIB, cell, CORNERS[corner], bias)

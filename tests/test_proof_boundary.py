@@ -29,7 +29,7 @@ from pathlib import Path
 import pytest
 
 import indep_ngspice
-from conftest import ROOT
+from conftest import ROOT, assert_case_reader_refuses
 from seq_indep import _ports
 from test_char_shared import committed_lib, extracted_netlist, shared
 from test_proof_sampling import _interp
@@ -288,16 +288,8 @@ def case_table(path: Path = CASE) -> dict[str, tuple[float, int, float]]:
 
 def test_case_table_reads_and_a_garbled_or_missing_one_fails(tmp_path):
     assert case_table()["tt-rise"] == (0.3596, 12, 2.75)
-    bad = tmp_path / "README.md"
-    bad.write_text(CASE.read_text().replace("| 12 of 33 |", "| 12 of 3x |"))
-    with pytest.raises(AssertionError, match="unparsed case row"):
-        case_table(bad)
-    short = tmp_path / "short.md"
-    short.write_text("\n".join(x for x in CASE.read_text().splitlines() if not x.startswith("| ss,")))
-    with pytest.raises(AssertionError, match="case rows"):
-        case_table(short)
-    with pytest.raises(AssertionError, match="missing"):
-        case_table(tmp_path / "none.md")
+    assert_case_reader_refuses(case_table, CASE, tmp_path, ("| 12 of 33 |", "| 12 of 3x |"), "| ss,",
+                               "case rows")
 
 
 @pytest.mark.slow

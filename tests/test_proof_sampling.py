@@ -23,7 +23,7 @@ from pathlib import Path
 
 import pytest
 import indep_ngspice
-from conftest import ROOT
+from conftest import ROOT, assert_case_reader_refuses
 from seq_indep import _ports
 from test_char_shared import extracted_netlist, shared
 
@@ -138,6 +138,8 @@ _CASE_ROW = re.compile(r"^\| (tt|ss|ff) (\d\.\d\d) V (-?\d+) C \| (\d\.\d{4}) \|
 
 def case_table(path: Path = CASE) -> dict[str, tuple[float, bool, float, float]]:
     """The case README's table: point -> (BIAS, passed, least high Y, greatest low Y)."""
+    if not path.is_file():
+        raise AssertionError(f"case file missing: {path}")
     rows = {}
     for line in path.read_text().splitlines():
         if not line.startswith("| ") or line.startswith("| point") or line.startswith("|---"):
@@ -152,16 +154,10 @@ def case_table(path: Path = CASE) -> dict[str, tuple[float, bool, float, float]]
     return rows
 
 
-def test_case_table_reads_and_a_garbled_one_fails(tmp_path):
+def test_case_table_reads_and_a_garbled_or_missing_one_fails(tmp_path):
     assert len(case_table()) == 9
-    bad = tmp_path / "README.md"
-    bad.write_text(CASE.read_text().replace("| 0.6238 |", "| 0.62x8 |"))
-    with pytest.raises(AssertionError, match="unparsed case row"):
-        case_table(bad)
-    short = tmp_path / "short.md"
-    short.write_text("\n".join(x for x in CASE.read_text().splitlines() if "ff 1.32 V 125 C" not in x))
-    with pytest.raises(AssertionError, match="case rows"):
-        case_table(short)
+    assert_case_reader_refuses(case_table, CASE, tmp_path, ("| 0.6238 |", "| 0.62x8 |"), "ff 1.32 V 125 C",
+                               "case rows")
 
 
 @pytest.mark.parametrize("label", LABELS)

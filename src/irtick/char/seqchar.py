@@ -615,11 +615,10 @@ def parse(out: str, cell: str, corner: Corner, bias: float, slews_ns, loads_pf,
             res.mpw_each[b.key] = x
     # each hold entry: the greater over the value stored before the edge (an
     # entry with either bisection missing is not measured)
-    res.hold_each = {kind: [row[:] for row in res.constraints[kind]] for kind in HOLD_KEPT}
     for kind, kept in HOLD_KEPT.items():
-        res.hold_each[kept] = res.constraints.pop(kept)
-        res.constraints[kind] = [[greatest_hold(a, b) for a, b in zip(ra, rb)]
-                                 for ra, rb in zip(res.hold_each[kind], res.hold_each[kept])]
+        changed, same = res.constraints[kind], res.constraints.pop(kept)
+        res.hold_each[kind], res.hold_each[kept] = changed, same
+        res.constraints[kind] = [[greatest_hold(a, b) for a, b in zip(ra, rb)] for ra, rb in zip(changed, same)]
     for kind in MPW_KINDS:
         res.mpw[kind] = [greatest_width([res.mpw_each[(kind, new, j)] for new in (0, 1)])
                          if all((kind, new, j) in res.mpw_each for new in (0, 1)) else float("nan")

@@ -34,9 +34,10 @@ A fixed piece of work, `tests/reference_run.py` on the inputs
 pins their hashes; after the calibration, ring.cir's three comment lines were
 reworded, its circuit unchanged, and the reference run gave 9.07 to 9.28 CPU s
 a copy in three measurements against 9.16 to 9.34 before), in the mix of tools that CI's CPU seconds go to: an ngspice
-transient of an 11-stage ring with the kit's models (about 4.2 CPU s on this
-work's machine), KLayout region operations (3.0), OpenSTA reading the kit's
-Liberty (0.8), plain Python (1.2).  `make test` runs it on the same machine as
+transient of an 11-stage ring with the kit's models (about 4.2 CPU s on the
+AMD EPYC machine of this work, 11 on the Intel Xeon one), KLayout region
+operations (3.0; 7), OpenSTA reading the kit's Liberty (0.8; 1.8), plain Python
+(1.2; 2.8).  `make test` runs it on the same machine as
 the tests, once before them and once after, each time one copy per pytest
 worker at once (so that the cores are as busy and as hot as under the tests),
 and each part's CPU seconds come from the kernel's account of that one child.
