@@ -298,6 +298,11 @@ of the calibration above, clean clones, `HOME=$(mktemp -d) CI=true bash
 - 8 cores cost 7.6 % more RU than 2 (325 against 302), as on the AMD EPYC (5 %).
 - The reference run spreads more here: two copies at once gave 20.15 to
   26.46 CPU s a copy across these runs, and eight at once 17.59 to 27.20.
+  A later 8-core run of the same tests (0965cd7, 00:22 UTC, which changed
+  only tests' helpers and docs) cost 6781 CPU s with 1 RU = 18.13 CPU s (15.23
+  before, 21.04 after): 374 RU against fc54841's 325.  So on 8 cores of this
+  machine an RU figure is uncertain by some 15 %; the 2-core runs spread
+  less (16 % at most between before and after).
 
 Not done: making CI cheaper.  The run is over the specification's 60 minutes
 on this machine for today's cells; bringing it under them needs fewer or
