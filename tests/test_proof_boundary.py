@@ -17,19 +17,29 @@ a picosecond, and one ngspice session per step, each from the operating point
 The case, at each corner and edge: the flip point bisected to under 1 fs from
 the committed Liberty's capture window at its first entry, widened by WIDEN_NS
 on each side (the ends must store the old and the new value), then the 33
-steps.  Listed misses (strict xfail, UNMET.md): where a step of the 33 leaves Q
-between 10 % and 90 % of VDD 1 ns after the edge (the flop does not regenerate).
+steps.  Where Q 1 ns after the edge has not reached the old value at the
+first of them or the new value at the last, this deck looks beyond that end
+in its own way: it bisects the steps of the same grid, out to the widened
+window's end, for the two beside which Q 1 ns after the edge crosses VDD/2
+(for a falling A at ss Q is still in the band past the 33 steps: the case
+c-tap-fallband, tests/test_proof_boundary_fallband.py).  Listed misses
+(strict xfail, UNMET.md): where a step of these leaves Q between 10 % and
+90 % of VDD 1 ns after the edge (the flop does not regenerate).
 """
 from __future__ import annotations
 
+import math
+import os
 import re
+import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
 import indep_ngspice
-from conftest import ROOT, assert_case_reader_refuses
+from conftest import ROOT, assert_case_reader_refuses, patched_source
 from seq_indep import _ports
 from test_char_shared import committed_lib, extracted_netlist, shared
 from test_proof_sampling import _interp
@@ -41,6 +51,7 @@ from irtick.proofs.boundary import BoundaryFailed
 from irtick.views import liberty
 
 CASE = ROOT / "tests" / "fixtures" / "c-tap-boundary" / "README.md"
+PATCHES = ROOT / "tests" / "cases" / "boundary"
 TAP, KIT_FLOP = "irt_tdctap_1", "sg13g2_dfrbp_1"
 
 # The case's conditions, read from its README and written here again.
@@ -113,10 +124,11 @@ class Bench:
 
 
 def indep_deck(b: Bench, offset: float, data: str, tap: Path, second: bool = False,
-               line: bool = False) -> tuple[str, list[str]]:
+               line: bool = False, cap_ns: float = CAP_NS) -> tuple[str, list[str]]:
     """The case's bench with A's edge `offset` before CLK: the flop (and, with
-    `second`, a kit flop on its Q), or with `line` a line of two taps instead.
-    Returns the deck and the vectors wrdata writes."""
+    `second`, a kit flop on its Q), or with `line` a line of two taps instead;
+    time steps of at most `cap_ns` outside the breakpoints.  Returns the deck
+    and the vectors wrdata writes."""
     vdd, spice = b.corner.vdd, kit.stdcell("spice")
     v1, v2 = (0.0, vdd) if b.rising else (vdd, 0.0)
     a_edge = SAMPLE_NS - offset
@@ -151,7 +163,7 @@ def indep_deck(b: Bench, offset: float, data: str, tap: Path, second: bool = Fal
             lines += ["Xs " + " ".join(nets[p] for p in kit_ports) + f" {KIT_FLOP}", f"Cs sec 0 {Q_LOAD_F}"]
             vectors.append("v(sec)")
     end = (SECOND_EDGE_NS if second else SAMPLE_NS) + FLIP_AFTER_NS + 0.1
-    lines += [".control", f"tran 1p {end}n 0 {CAP_NS * 1e3:g}p", f"wrdata {data} " + " ".join(vectors),
+    lines += [".control", f"tran 1p {end}n 0 {cap_ns * 1e3:g}p", f"wrdata {data} " + " ".join(vectors),
               ".endc", ".end", ""]
     return "\n".join(x for x in lines if x) + "\n", vectors
 
@@ -179,30 +191,31 @@ class Reads:
     step_ns: float | None
 
 
-def _one_session(b: Bench, offset: float, work: Path, second: bool, line: bool
+def _one_session(b: Bench, offset: float, work: Path, second: bool, line: bool, cap_ns: float
                  ) -> tuple[list[float], list[list[float]]]:
     work.mkdir(parents=True, exist_ok=True)
     data = work / "q.txt"
-    deck, vectors = indep_deck(b, offset, data.name, extracted_netlist(TAP), second, line)
+    deck, vectors = indep_deck(b, offset, data.name, extracted_netlist(TAP), second, line, cap_ns)
     indep_ngspice.run(deck, work)
     return _waves(data, len(vectors))
 
 
-def indep_run(b: Bench, offsets: list[float], work: Path, second: bool = False, line: bool = False) -> Reads:
+def indep_run(b: Bench, offsets: list[float], work: Path, second: bool = False, line: bool = False,
+              cap_ns: float = CAP_NS) -> Reads:
     """Each offset in an ngspice session of its own (as the product: with many
     copies in one deck ngspice's operating point at ss -40 C falls back to its
     last resort, and the charge a floating node of the flop starts with moves a
     falling A's flip point); the line of two taps in one more session."""
     q, q_flip, sec = [], [], []
     for k, s in enumerate(offsets):
-        ts, ys = _one_session(b, s, work / f"s{k}", second, False)
+        ts, ys = _one_session(b, s, work / f"s{k}", second, False, cap_ns)
         q.append(_interp(ts, ys[0], SAMPLE_NS + READ_AFTER_NS))
         q_flip.append(_interp(ts, ys[0], SAMPLE_NS + FLIP_AFTER_NS))
         if second:
             sec.append(_interp(ts, ys[1], SECOND_EDGE_NS + READ_AFTER_NS))
     step = None
     if line:
-        ts, ys = _one_session(b, offsets[len(offsets) // 2], work / "line", False, True)
+        ts, ys = _one_session(b, offsets[len(offsets) // 2], work / "line", False, True, cap_ns)
         half = b.corner.vdd / 2
         step = _cross(ts, ys[1], half, b.rising) - _cross(ts, ys[0], half, b.rising)
     return Reads(q, q_flip, sec if second else None, step)
@@ -247,6 +260,38 @@ def liberty_bracket(corner: str, rising: bool) -> tuple[float, float]:
     return -hold - WIDEN_NS, setup + WIDEN_NS
 
 
+def beyond_steps(b: Bench, flip: float, q: list[float], bracket: tuple[float, float], work: Path
+                 ) -> dict[int, float]:
+    """Q 1 ns after the edge at steps of the grid (k: S = flip + k * STEP_NS)
+    beyond the 33 (`q`), where its first step does not read the old value or
+    its last the new one: the steps out to the bracket's end on that side are
+    bisected for the two beside which Q crosses VDD/2.  Every step run is
+    returned; the bracket's end must read the value of its side."""
+    vdd, out = b.corner.vdd, {}
+
+    def new_at(k: int) -> bool:
+        out[k] = indep_run(b, [flip + k * STEP_NS], work / f"k{k}").q[0]
+        return _new(out[k], vdd, b.rising)
+
+    sides = []
+    if _new(q[0], vdd, b.rising):
+        sides.append((math.floor((bracket[0] - flip) / STEP_NS), -HALF_STEPS))
+    if not _new(q[-1], vdd, b.rising):
+        sides.append((HALF_STEPS, math.ceil((bracket[1] - flip) / STEP_NS)))
+    for lo, hi in sides:
+        far = lo if hi == -HALF_STEPS else hi
+        if new_at(far) != (far == hi):
+            raise AssertionError(f"the bracket's end {flip + far * STEP_NS:.5f} ns reads Q {out[far]:.3f} V "
+                                 "1 ns after the edge: not the value of its side")
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if new_at(mid):
+                hi = mid
+            else:
+                lo = mid
+    return out
+
+
 def _case_runs() -> dict[str, dict]:
     """The case at tt and ss, both edges, by the independent deck, once per test run."""
     def make(d: Path):
@@ -256,12 +301,21 @@ def _case_runs() -> dict[str, dict]:
             corner, rising = combo
             b = Bench(CORNERS[corner], TAP, rising)
             w = d / _combo_id(corner, rising)
-            flip = indep_flip(b, *liberty_bracket(corner, rising), w / "flip")
+            bracket = liberty_bracket(corner, rising)
+            flip = indep_flip(b, *bracket, w / "flip")
             r = indep_run(b, [flip + k * STEP_NS for k in range(-HALF_STEPS, HALF_STEPS + 1)], w / "grid",
                           line=True)
-            return {"flip": flip, "q": r.q, "step": r.step_ns}
+            beyond = beyond_steps(b, flip, r.q, bracket, w / "beyond")
+            return {"flip": flip, "q": r.q, "step": r.step_ns, "beyond": sorted(beyond.items())}
         return dict(zip([_combo_id(*c) for c in COMBOS], map_ordered(one, COMBOS)))
     return shared("boundary-case-indep", make)
+
+
+def case_steps(got: dict) -> dict[int, float]:
+    """Every step the case's run read (k from the flip point): the 33 and those beyond."""
+    steps = {k - HALF_STEPS: q for k, q in enumerate(got["q"])}
+    steps.update({int(k): q for k, q in got["beyond"]})
+    return steps
 
 
 # --------------------------------------------------------------------------- the case's table
@@ -307,7 +361,7 @@ def test_case_reproduced(combo):
 
 
 def _regenerates_params() -> list:
-    misses = {"tt-rise", "tt-fall", "ss-rise"}
+    misses = {"tt-rise", "tt-fall", "ss-rise", "ss-fall"}
     return [pytest.param(c, marks=pytest.mark.xfail(strict=True, reason="listed miss (UNMET.md): the TSPC flop "
                                                     "does not regenerate; Q stays between the rails"))
             if c in misses else c for c in (_combo_id(*x) for x in COMBOS)]
@@ -317,11 +371,13 @@ def _regenerates_params() -> list:
 @pytest.mark.parametrize("combo", _regenerates_params())
 def test_no_step_leaves_q_between_10_and_90_percent(combo):
     """The case's expectation: as for the kit flop, no step of the grid leaves Q
-    between 10 % and 90 % of VDD 1 ns after the edge."""
-    got = _case_runs()[combo]
+    between 10 % and 90 % of VDD 1 ns after the edge; the grid's 33 steps and
+    the steps beyond them that this deck's search ran."""
+    steps = case_steps(_case_runs()[combo])
     vdd = CORNERS[combo.split("-")[0]].vdd
-    band = _band(got["q"], vdd)
-    assert not band, f"{len(band)} of 33 steps in the band: Q {[round(got['q'][k], 3) for k in band]} V"
+    band = [k for k, q in sorted(steps.items()) if LOW * vdd < q < HIGH * vdd]
+    assert not band, f"{len(band)} steps in the band (k from the flip point): " \
+                     f"{[(k, round(steps[k], 3)) for k in band]} V"
 
 
 # --------------------------------------------------------------------------- the committed report
@@ -338,17 +394,21 @@ def _key(corner: Corner, flop: str, bias: str, rising: bool) -> str:
 @pytest.mark.parametrize("corner,rising", COMBOS, ids=[_combo_id(*c) for c in COMBOS])
 def test_report_equals_the_case_run(reported, corner, rising):
     """At the case's points the report's flip point, band and line step equal the
-    independent run's (the report's band clipped to the 33 steps)."""
+    independent run's: every step that run read (the 33 and those beyond) lies
+    in the report's band if and only if it is in the band there, but at the
+    ends of either band, where one step either way is allowed."""
     r = reported[_key(CORNERS[corner], TAP, f"{BIAS_V:.2f}", rising)]
     got = _case_runs()[_combo_id(corner, rising)]
     assert abs(r.flip_ns - got["flip"]) <= FLIP_REPORT_NS, (r.flip_ns, got["flip"])
-    band = [k - HALF_STEPS for k in _band(got["q"], CORNERS[corner].vdd)]
-    if r.first_ps is None:
-        assert not band
-    else:
-        first, last = round(r.first_ps / (STEP_NS * 1e3)), round(r.last_ps / (STEP_NS * 1e3))
-        want = [k for k in range(first, last + 1) if -HALF_STEPS <= k <= HALF_STEPS]
-        assert band and abs(band[0] - want[0]) <= 1 and abs(band[-1] - want[-1]) <= 1, (band, want)
+    vdd, steps = CORNERS[corner].vdd, case_steps(got)
+    band = {k for k, q in steps.items() if LOW * vdd < q < HIGH * vdd}
+    want = set()
+    if r.first_ps is not None:
+        want = set(range(round(r.first_ps / (STEP_NS * 1e3)), round(r.last_ps / (STEP_NS * 1e3)) + 1))
+    ends = {e + d for e in (min(band | want, default=0), max(band | want, default=0)) for d in (-1, 0, 1)}
+    differ = sorted((band ^ want) & set(steps))
+    assert all(k in ends for k in differ), f"steps read here {sorted(band)}, the report's band {sorted(want)}"
+    assert bool(band) == bool(want), (sorted(band), sorted(want))
     assert abs(r.step_ps - got["step"] * 1e3) <= max(0.05 * r.step_ps, 2.0), (r.step_ps, got["step"])
 
 
@@ -364,7 +424,9 @@ def test_report_row_at_its_boundary(reported, case, tmp_path):
     """The independent deck at the reported steps: Q 3.9 ns after the edge on the old
     side of VDD/2 one step before the flip point and on the new side one step after;
     the first and last in-band steps in the band and the steps beside them outside;
-    the line's step within 5 % or 2 ps."""
+    where no step is in the band, the two steps of the grid beside the read point
+    (where Q 1 ns after the edge crosses VDD/2) outside it; the line's step within
+    5 % or 2 ps."""
     r = reported[case.key]
     b = Bench(case.point, case.flop, case.rising, case.bias)
     vdd = case.point.vdd
@@ -374,6 +436,9 @@ def test_report_row_at_its_boundary(reported, case, tmp_path):
         first, last = r.first_ps * 1e-3, r.last_ps * 1e-3
         inside = [r.flip_ns + first, r.flip_ns + last]
         outside = [r.flip_ns + first - STEP_NS, r.flip_ns + last + STEP_NS]
+    else:
+        k = math.floor(r.read_ps / (STEP_NS * 1e3))
+        outside = [r.flip_ns + k * STEP_NS, r.flip_ns + (k + 1) * STEP_NS]
     got = indep_run(b, offs + inside + outside, tmp_path, line=case.flop == TAP)
     q = got.q
     assert not _new(got.q_flip[0], vdd, case.rising) and _new(got.q_flip[1], vdd, case.rising), got.q_flip[:2]
@@ -383,7 +448,9 @@ def test_report_row_at_its_boundary(reported, case, tmp_path):
             assert _agrees(q_in, True, vdd, tol) and _agrees(q_out, False, vdd, tol), \
                 f"an end of the reported band reads {q_in:.4f} V, the step beside it {q_out:.4f} V"
     else:
-        assert not _band(q[:2], vdd)
+        tol = abs(q[2] - q[3]) * SHIFT_NS / STEP_NS + 1e-3
+        assert _agrees(q[2], False, vdd, tol) and _agrees(q[3], False, vdd, tol), \
+            f"beside the read point Q reads {q[2]:.4f} and {q[3]:.4f} V 1 ns after the edge: in the band"
     if case.flop == TAP:
         assert abs(r.step_ps - got.step_ns * 1e3) <= max(0.05 * r.step_ps, 2.0), (r.step_ps, got.step_ns)
 
@@ -405,9 +472,16 @@ def test_report_second_stage(reported, corner, rising, tmp_path):
 
 
 def test_report_rows_are_consistent(reported):
+    """Each row's figures agree with one another: the read point (where Q 1 ns
+    after the edge crosses VDD/2) within a step of the band, the second stage
+    run on the band of every tap row at the Liberty's bias."""
     for r in reported.values():
         vdd = next(p.vdd for p in DC_POINTS if r.key.startswith(p.label))
         step = STEP_NS * 1e3
+        if f"| {TAP} | {BIAS_V:.2f} |" in r.key:
+            assert r.after_kit_in_band is not None and 0 <= r.after_kit_in_band <= r.in_band, r.key
+        else:
+            assert r.after_kit_in_band is None, r.key
         if r.in_band == 0:
             assert r.first_ps is None and r.last_ps is None and r.span_ps == 0 and r.levels is None
             continue
@@ -415,6 +489,7 @@ def test_report_rows_are_consistent(reported):
         assert r.span_ps == pytest.approx(r.last_ps - r.first_ps, abs=1e-9)
         assert LOW * vdd < r.levels[0] <= r.levels[1] < HIGH * vdd
         assert r.steps >= 2 * HALF_STEPS + 1
+        assert r.first_ps - step <= r.read_ps <= r.last_ps + step, (r.key, r.read_ps)
         if r.share_pct is not None:
             assert r.share_pct == pytest.approx(100 * r.in_band * step / r.step_ps, abs=0.01)
 
@@ -461,22 +536,26 @@ def test_band_span_and_polarity():
     assert boundary.stores_new(0.5, VDD, False) and not boundary.stores_new(0.7, VDD, False)
 
 
-def _fake_runs(monkeypatch, q_of_offset):
+def _fake_runs(monkeypatch, q_read, q_flip=None):
+    """boundary.run replaced: Q READ_NS after the edge is q_read(S), Q
+    FLIP_READ_NS after it q_flip(S) (default the same)."""
+    q_flip = q_flip or q_read
+
     def fake(nets, c, offsets, work, name, second_stage=False, line=False):
-        q = [q_of_offset(s) for s in offsets]
-        return boundary.Reads(q, q, [0.0] * len(q) if second_stage else None, 0.1 if line else None)
+        return boundary.Reads([q_read(s) for s in offsets], [q_flip(s) for s in offsets],
+                              [0.0] * len(offsets) if second_stage else None, 0.1 if line else None)
     monkeypatch.setattr(boundary, "run", fake)
 
 
-def _case() -> boundary.Case:
-    return boundary.Case(DC_POINTS[1], TAP, BIAS_V, True)
+def _case(rising: bool = True) -> boundary.Case:
+    return boundary.Case(DC_POINTS[1], TAP, BIAS_V, rising)
 
 
 def test_grid_widens_where_the_band_reaches_an_end(monkeypatch, tmp_path):
     """A band from -20 to +3 steps: the grid widens once on the low side only."""
     step = boundary.STEP_NS
-    _fake_runs(monkeypatch, lambda s: 0.6 if -20.5 * step < s < 3.5 * step else 0.0)
-    g = boundary.grid(None, _case(), 0.0, tmp_path)
+    _fake_runs(monkeypatch, lambda s: 0.6 if -20.5 * step < s < 3.5 * step else 0.0 if s < 0 else 1.2)
+    g = boundary.grid(None, _case(), 0.0, 0.0, tmp_path)
     assert g.first == -2 * boundary.HALF_STEPS and len(g.q) == 3 * boundary.HALF_STEPS + 1
     band = boundary.band_indices(g.q, VDD)
     assert g.first + band[0] == -20 and g.first + band[-1] == 3
@@ -485,15 +564,103 @@ def test_grid_widens_where_the_band_reaches_an_end(monkeypatch, tmp_path):
 def test_grid_too_wide_fails(monkeypatch, tmp_path):
     _fake_runs(monkeypatch, lambda s: 0.6)
     with pytest.raises(BoundaryFailed, match="widenings"):
-        boundary.grid(None, _case(), 0.0, tmp_path)
+        boundary.grid(None, _case(), 0.0, 0.0, tmp_path)
 
 
-def test_flip_point_bisects_and_a_bracket_without_it_fails(monkeypatch, tmp_path):
-    _fake_runs(monkeypatch, lambda s: 1.2 if s > 0.3125 else 0.0)
-    assert boundary.flip_point(None, _case(), tmp_path) == pytest.approx(0.3125, abs=boundary.FLIP_RESOLUTION_NS)
-    _fake_runs(monkeypatch, lambda s: 0.0)
-    with pytest.raises(BoundaryFailed, match="bracket"):
-        boundary.flip_point(None, _case(), tmp_path)
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+@pytest.mark.parametrize("band_at", [(18, 25), (-31, -24), (-3, 2)], ids=["after", "before", "around"])
+def test_search_finds_the_band_where_q_read_crosses(monkeypatch, tmp_path, rising, band_at):
+    """Q 3.9 ns after the edge flips at S = 0; Q 1 ns after it goes from the old
+    to the new value through a band of steps that lies after the flip point,
+    before it (each beyond HALF_STEPS) or around it: the measure finds every
+    step of it, and the second stage runs on them."""
+    step, (lo, hi) = boundary.STEP_NS, band_at
+    old, new = (0.0, VDD) if rising else (VDD, 0.0)
+
+    def q_read(s: float) -> float:
+        k = round(s / step)
+        return old if k < lo else new if k > hi else old + (new - old) * (k - lo + 1) / (hi - lo + 2)
+    _fake_runs(monkeypatch, q_read, lambda s: old if s < 0 else new)
+    row = boundary.measure(None, _case(rising), tmp_path)
+    assert [row.grid.first + k for k in row.band] == list(range(lo, hi + 1))
+    assert lo - 1 <= (row.read_ns - row.flip_ns) / step <= hi + 1
+    assert row.after_kit_in_band == 0
+    assert row_line_band(boundary.row_line(row)) == \
+        (hi - lo + 1, round(lo * step * 1e3, 2), round(hi * step * 1e3, 2))
+
+
+def row_line_band(line: str) -> tuple[int, float, float]:
+    """A report row's count of steps in the band and its first and last step (ps)."""
+    cells = [x.strip() for x in line.strip("|").split("|")]
+    return int(cells[6].split(" of ")[0]), float(cells[7]), float(cells[8])
+
+
+def test_grid_whose_ends_do_not_read_old_and_new_fails(monkeypatch, tmp_path):
+    """Q 1 ns after the edge reads the new value at both ends of the grid (it
+    does not move one way as S grows): the measure fails."""
+    _fake_runs(monkeypatch, lambda s: VDD, lambda s: 0.0 if s < 0 else VDD)
+    with pytest.raises(BoundaryFailed, match="not the old and the new value"):
+        boundary.grid(None, _case(), 0.0, 0.0, tmp_path)
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_flip_and_read_points_bisect_and_a_bracket_without_them_fails(monkeypatch, tmp_path, rising):
+    """The flip point from Q 3.9 ns after the edge, the read point from Q 1 ns
+    after it, each where its own read crosses VDD/2."""
+    old, new = (0.0, VDD) if rising else (VDD, 0.0)
+    _fake_runs(monkeypatch, lambda s: new if s > 0.3150 else old, lambda s: new if s > 0.3125 else old)
+    assert boundary.flip_point(None, _case(rising), tmp_path) == \
+        pytest.approx(0.3125, abs=boundary.FLIP_RESOLUTION_NS)
+    assert boundary.read_point(None, _case(rising), tmp_path) == \
+        pytest.approx(0.3150, abs=boundary.READ_RESOLUTION_NS)
+    _fake_runs(monkeypatch, lambda s: old)
+    for find in (boundary.flip_point, boundary.read_point):
+        with pytest.raises(BoundaryFailed, match="bracket"):
+            find(None, _case(rising), tmp_path)
+
+
+def test_grid_span_covers_the_flip_and_the_read_point():
+    h, step = boundary.HALF_STEPS, boundary.STEP_NS
+    assert boundary.grid_span(0.0, 0.0) == (-h, h)
+    assert boundary.grid_span(0.0, 5.1 * step) == (-h, 6 + h)
+    assert boundary.grid_span(0.0, -5.1 * step) == (-6 - h, h)
+
+
+def test_planted_grid_at_the_flip_point_fails(tmp_path):
+    """The planted bug tests/cases/boundary/grid_at_flip_point.patch (the grid
+    HALF_STEPS to each side of the flip point only, as the search was before
+    it looked for the read point) with a band 18 to 25 steps after the flip
+    point: the measure fails, as the grid's last step does not read the new
+    value; the same code on a plain copy finds the band's 8 steps."""
+    code = f"""
+import irtick
+assert irtick.__file__.startswith(SRC), irtick.__file__
+from pathlib import Path
+from irtick.corners import DC_POINTS
+from irtick.proofs import boundary
+step = boundary.STEP_NS
+def q_read(s):
+    k = round(s / step)
+    return {VDD} if k < 18 else 0.0 if k > 25 else {VDD} * (26 - k) / 9
+def fake(nets, c, offsets, work, name, second_stage=False, line=False):
+    return boundary.Reads([q_read(s) for s in offsets], [{VDD} if s < 0 else 0.0 for s in offsets],
+                          [0.0] * len(offsets) if second_stage else None, 0.1 if line else None)
+boundary.run = fake
+try:
+    row = boundary.measure(None, boundary.Case(DC_POINTS[1], "{TAP}", {BIAS_V}, False), Path({str(tmp_path)!r}))
+    print("RESULT", len(row.band))
+except boundary.BoundaryFailed as e:
+    print("RESULT failed", "not the old and the new value" in str(e))
+"""
+    found = {}
+    for name, patch in (("plain", None), ("planted", PATCHES / "grid_at_flip_point.patch")):
+        src = patched_source(tmp_path / name, patch)
+        out = subprocess.run([sys.executable, "-c", f"SRC = {str(src)!r}\n" + code], capture_output=True,
+                             text=True, env={**os.environ, "PYTHONPATH": str(src)})
+        lines = [x for x in out.stdout.splitlines() if x.startswith("RESULT ")]
+        assert out.returncode == 0 and len(lines) == 1, out.stderr
+        found[name] = lines[0].split(maxsplit=1)[1]
+    assert found == {"plain": "8", "planted": "failed True"}, found
 
 
 @pytest.mark.parametrize("corner,rising", COMBOS, ids=[_combo_id(*c) for c in COMBOS])

@@ -10,11 +10,22 @@ The bench (the project's issue case c-tap-boundary, tests/fixtures/c-tap-boundar
 - The flip point: the S at which Q, read FLIP_READ_NS after the edge, crosses
   VDD/2, bisected from BRACKET_NS until its ends lie under FLIP_RESOLUTION_NS
   apart (the ends must store the old and the new value).
-- The grid: S stepped by STEP_NS over HALF_STEPS steps to each side of the flip
-  point; Q read READ_NS after the edge; a step is in the band when Q lies
-  strictly between BAND_LOW and BAND_HIGH of VDD.  A band that reaches an end of
-  the grid widens the grid on that side by HALF_STEPS steps, at most
-  MAX_WIDENINGS times, else the measure fails.
+- The read point: the S at which Q, read READ_NS after the edge, crosses
+  VDD/2, bisected from BRACKET_NS to under READ_RESOLUTION_NS (the ends must
+  read the old and the new value then too).  There Q, READ_NS after the
+  edge, is at VDD/2, inside the band (below); so the band lies around the
+  read point, which need not lie near the flip point: for a falling A it lies
+  several picoseconds after it, further at ss than at tt.
+- The grid: S stepped by STEP_NS from the flip point, from HALF_STEPS steps
+  below the lesser of the flip point and the read point to HALF_STEPS above
+  the greater; Q read READ_NS after the edge; a step is in the band when Q
+  lies strictly between BAND_LOW and BAND_HIGH of VDD.  A band that reaches an
+  end of the grid widens the grid on that side by HALF_STEPS steps, at most
+  MAX_WIDENINGS times, else the measure fails; so does a grid whose first step
+  does not read the old value or whose last does not read the new one.  The
+  search assumes that Q READ_NS after the edge moves one way as S grows: a
+  second band beyond the grid's ends, with old and new values between, would
+  not be found.
 - irt_tdctap_1: BIAS at a fixed voltage or tied to VDD, Q loaded by Q_LOAD_PF,
   Y by Y_LOAD_PF.  The step of a TDC line (A to Y with Y driving a second tap's
   A, 50 % to 50 %) is measured in a session of its own, A's edge at the
@@ -51,6 +62,7 @@ of its own and checks every row at its boundary.
 """
 from __future__ import annotations
 
+import math
 import re
 import time
 from dataclasses import dataclass
@@ -80,19 +92,25 @@ READ_NS = 1.0                   # Q read this long after its sampling edge
 FLIP_READ_NS = 3.9              # the flip point is judged this long after the edge
 BRACKET_NS = (-0.5, 1.0)        # S: A's edge after / before the clock edge
 FLIP_RESOLUTION_NS = 1e-6       # 1 fs
+READ_RESOLUTION_NS = 1e-5       # 0.01 ps: the read point only places the grid
 STEP_NS = 0.00025               # 0.25 ps
 HALF_STEPS = 16                 # 33 steps
 MAX_WIDENINGS = 4
 BAND_LOW, BAND_HIGH = 0.1, 0.9  # of VDD
 Q_LOAD_PF, Y_LOAD_PF = 0.0234, 0.001
 SECOND_EDGE_NS = 15.0           # the kit flop's sampling edge (CLK low from CLK_FALL_NS)
-# ohms from every node to ground in the second stage's deck only: without it
-# ngspice's operating point of the tap and the kit flop at tt -40 C fell back
-# to its last resort (gmin stepping failed), which sim.run counts as a failed
-# run; with it the tap's Q at the first in-band step there read 1.0497 V
-# against 1.0466 V from that fallback and 1.0398 V in the grid's deck, which
-# has no kit flop on Q
-SECOND_STAGE_RSHUNT = 1e13
+# ohms from every node to ground in the second stage's deck only.  The tap's Q
+# floats while CLK is low and the kit flop holds a state, so ngspice's operating
+# point of the pair may fall back to its last resort (gmin stepping failed),
+# which sim.run counts as a failed run.  One second-stage run at each of the
+# nine points and both edges (the operating point does not depend on S), on
+# 2026-12-19: with no shunt (and 1000 DC iterations) tt -40 C failed with a
+# falling A; with 1e13 ohms ss 25 C failed with a falling A; with 3e12 and
+# 1e12 ohms all 18 passed.  The tap's Q 1 ns after the edge at ss 25 C, a
+# falling A, at its first in-band step read 0.976 V with 1e12 ohms and 0.961 V
+# with no shunt (and 1000 DC iterations); the second stage judges only the kit
+# flop's Q.
+SECOND_STAGE_RSHUNT = 1e12
 STEP_CAP_NS = 0.020
 FINE_NS = 0.002
 FINE_BEFORE_NS = 0.05
@@ -322,24 +340,43 @@ def run(nets: Netlists, c: Case, offsets: list[float], work: Path, name: str,
 
 # --- the measures -------------------------------------------------------------------------
 
-def flip_point(nets: Netlists, c: Case, work: Path, bracket: tuple[float, float] = BRACKET_NS) -> float:
-    """The S at which Q, FLIP_READ_NS after the edge, crosses VDD/2 (the middle of
-    the last bracket, whose ends lie under FLIP_RESOLUTION_NS apart)."""
+def _crossing(nets: Netlists, c: Case, work: Path, name: str, at_flip_read: bool, resolution: float,
+              bracket: tuple[float, float]) -> float:
+    """The S at which Q, FLIP_READ_NS (`at_flip_read`) or READ_NS after the
+    edge, crosses VDD/2: the middle of the last bracket, whose ends lie under
+    `resolution` apart.  The bracket's ends must read the old and the new value."""
     vdd = c.point.vdd
+
+    def q_at(offsets: list[float], tag: str) -> list[float]:
+        r = run(nets, c, offsets, work, tag)
+        return r.q_flip if at_flip_read else r.q
+
     lo, hi = bracket
-    ends = run(nets, c, [lo, hi], work, "flip_ends").q_flip
+    ends = q_at([lo, hi], f"{name}_ends")
     if stores_new(ends[0], vdd, c.rising) or not stores_new(ends[1], vdd, c.rising):
-        raise BoundaryFailed(f"{c.key}: the bracket {bracket} ns does not hold the flip point "
-                             f"(Q {ends[0]:.3f} V at {lo} ns, {ends[1]:.3f} V at {hi} ns)")
+        read = FLIP_READ_NS if at_flip_read else READ_NS
+        raise BoundaryFailed(f"{c.key}: the bracket {bracket} ns does not hold the crossing of VDD/2 "
+                             f"{read:g} ns after the edge (Q {ends[0]:.3f} V at {lo} ns, "
+                             f"{ends[1]:.3f} V at {hi} ns)")
     k = 0
-    while hi - lo >= FLIP_RESOLUTION_NS:
+    while hi - lo >= resolution:
         mid = (lo + hi) / 2
-        if stores_new(run(nets, c, [mid], work, f"flip{k}").q_flip[0], vdd, c.rising):
+        if stores_new(q_at([mid], f"{name}{k}")[0], vdd, c.rising):
             hi = mid
         else:
             lo = mid
         k += 1
     return (lo + hi) / 2
+
+
+def flip_point(nets: Netlists, c: Case, work: Path, bracket: tuple[float, float] = BRACKET_NS) -> float:
+    """The S at which Q, FLIP_READ_NS after the edge, crosses VDD/2 (to under FLIP_RESOLUTION_NS)."""
+    return _crossing(nets, c, work, "flip", True, FLIP_RESOLUTION_NS, bracket)
+
+
+def read_point(nets: Netlists, c: Case, work: Path, bracket: tuple[float, float] = BRACKET_NS) -> float:
+    """The S at which Q, READ_NS after the edge, crosses VDD/2 (to under READ_RESOLUTION_NS)."""
+    return _crossing(nets, c, work, "read", False, READ_RESOLUTION_NS, bracket)
 
 
 @dataclass(frozen=True)
@@ -352,16 +389,28 @@ class Grid:
         return list(range(self.first, self.first + len(self.q)))
 
 
-def grid(nets: Netlists, c: Case, flip: float, work: Path) -> Grid:
-    """The steps around the flip point, widened while the band reaches an end."""
+def grid_span(flip: float, read: float) -> tuple[int, int]:
+    """The first and last step of the grid before widening (0 is the flip point):
+    HALF_STEPS beyond each of the flip point and the read point."""
+    k = (read - flip) / STEP_NS
+    return min(0, math.floor(k)) - HALF_STEPS, max(0, math.ceil(k)) + HALF_STEPS
+
+
+def grid(nets: Netlists, c: Case, flip: float, read: float, work: Path) -> Grid:
+    """The steps around the flip point and the read point, widened while the band
+    reaches an end; the first step must read the old value and the last the new one."""
     vdd = c.point.vdd
-    lo, hi = -HALF_STEPS, HALF_STEPS
+    lo, hi = grid_span(flip, read)
     r = run(nets, c, [flip + k * STEP_NS for k in range(lo, hi + 1)], work, "grid", line=c.flop == TAP)
     q, step = r.q, r.step_ns
     for w in range(MAX_WIDENINGS + 1):
         band = band_indices(q, vdd)
         wider_low, wider_high = bool(band) and band[0] == 0, bool(band) and band[-1] == len(q) - 1
         if not wider_low and not wider_high:
+            if stores_new(q[0], vdd, c.rising) or not stores_new(q[-1], vdd, c.rising):
+                raise BoundaryFailed(f"{c.key}: Q {READ_NS:g} ns after the edge reads {q[0]:.3f} V at the "
+                                     f"grid's first step and {q[-1]:.3f} V at its last: not the old and "
+                                     "the new value")
             return Grid(lo, q, step)
         if w == MAX_WIDENINGS:
             break
@@ -380,6 +429,7 @@ def grid(nets: Netlists, c: Case, flip: float, work: Path) -> Grid:
 class Row:
     case: Case
     flip_ns: float
+    read_ns: float                      # the read point
     grid: Grid
     after_kit_in_band: int | None       # second stage: the kit flop's Q in the band
 
@@ -390,7 +440,8 @@ class Row:
 
 def measure(nets: Netlists, c: Case, work: Path) -> Row:
     flip = flip_point(nets, c, work)
-    g = grid(nets, c, flip, work)
+    read = read_point(nets, c, work)
+    g = grid(nets, c, flip, read, work)
     vdd, after = c.point.vdd, None
     if c.flop == TAP and c.bias == NOMINAL_BIAS:
         band = band_indices(g.q, vdd)
@@ -400,7 +451,7 @@ def measure(nets: Netlists, c: Case, work: Path) -> Row:
             after = len(band_indices(r.kit_q, vdd))
         else:
             after = 0
-    return Row(c, flip, g, after)
+    return Row(c, flip, read, g, after)
 
 
 # --- the report ---------------------------------------------------------------------------
@@ -440,12 +491,14 @@ def row_line(r: Row) -> str:
     share = "-" if step_ps is None else f"{100 * len(band) * STEP_NS * 1e3 / step_ps:.2f}"
     first = "-" if not band else f"{(r.grid.first + band[0]) * STEP_NS * 1e3:+.2f}"
     last = "-" if not band else f"{(r.grid.first + band[-1]) * STEP_NS * 1e3:+.2f}"
-    return (f"| {c.key} | {r.flip_ns:.7f} | {len(band)} of {len(r.grid.q)} | {first} | {last} "
+    read = f"{(r.read_ns - r.flip_ns) * 1e3:+.2f}"
+    return (f"| {c.key} | {r.flip_ns:.7f} | {read} | {len(band)} of {len(r.grid.q)} | {first} | {last} "
             f"| {span_ps:.2f} | {lv} | {_num(step_ps, '.1f')} | {share} "
             f"| {_num(r.after_kit_in_band, 'd')} |")
 
 
-TABLE_HEAD = ("| point | flop | BIAS (V) | A | flip point S (ns) | steps in band | first in band (ps from "
+TABLE_HEAD = ("| point | flop | BIAS (V) | A | flip point S (ns) | read point (ps from the flip point) "
+              "| steps in band | first in band (ps from "
               "the flip point) | last in band (ps) | band span (ps) | Q in band (V) | line step A to Y (ps) "
               "| band / step (%) | in band after a kit flop on the next edge |")
 
@@ -459,14 +512,18 @@ def markdown(rep: section.Report[Row]) -> str:
          f"{STORE_OLD_NS[0]:g} to {STORE_OLD_NS[1]:g} ns (the old value), sampling edge at {SAMPLE_NS:g} ns, "
          f"high until {CLK_FALL_NS:g} ns; A makes one edge S before it; edges of 0.0186 ns 20-80 %.  "
          f"Flip point: the S at which Q, {FLIP_READ_NS:g} ns after the edge, crosses VDD/2 (bisected to "
-         f"under {FLIP_RESOLUTION_NS * 1e6:g} fs).  Grid: S in steps of {STEP_NS * 1e3:g} ps, "
-         f"{HALF_STEPS} to each side of the flip point (widened by {HALF_STEPS} where the band reaches an "
-         f"end); a step is in the band when Q, {READ_NS:g} ns after the edge, lies between "
-         f"{BAND_LOW:.0%} and {BAND_HIGH:.0%} of VDD.  Line step: A to Y of a tap whose Y drives a second "
-         "tap's A, 50 % to 50 %, in a run of its own at the middle step; band / step is the share of edges, "
-         "arriving at random against the clock, that leave one tap of such a line in the band, with the band "
-         f"taken as the steps in it times {STEP_NS * 1e3:g} ps (the span runs from the first to the last of "
-         "them, so one step in the band has a span of 0).  Second stage (irt_tdctap_1 "
+         f"under {FLIP_RESOLUTION_NS * 1e6:g} fs).  Read point: the S at which Q, {READ_NS:g} ns after the "
+         f"edge, crosses VDD/2 (bisected to under {READ_RESOLUTION_NS * 1e3:g} ps).  Grid: S in steps of "
+         f"{STEP_NS * 1e3:g} ps from the flip point, from {HALF_STEPS} steps below the lesser of the flip "
+         f"point and the read point to {HALF_STEPS} above the greater (widened by {HALF_STEPS} where the "
+         f"band reaches an end; its first step must read the old value and its last the new one, "
+         f"{READ_NS:g} ns after the edge); a step is in the band when Q, {READ_NS:g} ns after the edge, "
+         f"lies between {BAND_LOW:.0%} and {BAND_HIGH:.0%} of VDD.  The search assumes that Q "
+         f"{READ_NS:g} ns after the edge moves one way as S grows.  Line step: A to Y of a tap whose Y "
+         "drives a second tap's A, 50 % to 50 %, in a run of its own at the middle step; band / step is "
+         "the share of edges, arriving at random against the clock, that leave one tap of such a line in "
+         f"the band, with the band taken as the steps in it times {STEP_NS * 1e3:g} ps (the span runs "
+         "from the first to the last of them, so one step in the band has a span of 0).  Second stage (irt_tdctap_1 "
          f"at BIAS {NOMINAL_BIAS:.2f} V): the in-band steps again, the tap's Q into the D of a kit "
          f"sg13g2_dfrbp_1 on the same CLK, whose next rising edge is at {SECOND_EDGE_NS:g} ns; the kit "
          f"flop's Q read {READ_NS:g} ns after it.", "",
@@ -485,6 +542,7 @@ def write_doc(text: str, doc: Path = DOC) -> None:
 class ReportedRow:
     key: str
     flip_ns: float
+    read_ps: float              # the read point, from the flip point
     in_band: int
     steps: int
     first_ps: float | None
@@ -499,7 +557,8 @@ class ReportedRow:
 _D = r"(-|\d+)"
 _F = r"(-|[+-]?\d+\.\d+)"
 _ROW = re.compile(r"^\| (\w+ \d\.\d\d V -?\d+ C \| \w+ \| (?:-|VDD|\d\.\d\d) \| (?:rise|fall)) "
-                  rf"\| (\d\.\d{{7}}|-\d\.\d{{7}}) \| (\d+) of (\d+) \| {_F} \| {_F} \| (\d+\.\d\d) "
+                  rf"\| (\d\.\d{{7}}|-\d\.\d{{7}}) \| ([+-]\d+\.\d\d) \| (\d+) of (\d+) \| {_F} \| {_F} "
+                  rf"\| (\d+\.\d\d) "
                   rf"\| (-|\d\.\d{{3}} to \d\.\d{{3}}) \| {_F} \| {_F} \| {_D} \|$")
 
 
@@ -515,10 +574,10 @@ def read_report(doc: Path = DOC) -> list[ReportedRow]:
         m = _ROW.match(line)
         if m is None:
             raise BoundaryFailed(f"{doc}: unparsed boundary report row {line!r}")
-        key, flip, n, of, first, last, span, lv, step, share, after = m.groups()
+        key, flip, read, n, of, first, last, span, lv, step, share, after = m.groups()
         levels = None if lv == "-" else tuple(float(x) for x in lv.split(" to "))
-        rows.append(ReportedRow(key, float(flip), int(n), int(of), _opt(first), _opt(last), float(span),
-                                levels, _opt(step), _opt(share), _opt(after, int)))
+        rows.append(ReportedRow(key, float(flip), float(read), int(n), int(of), _opt(first), _opt(last),
+                                float(span), levels, _opt(step), _opt(share), _opt(after, int)))
     want = [c.key for c in cases()]
     if [r.key for r in rows] != want:
         raise BoundaryFailed(f"{doc}: boundary report rows {[r.key for r in rows]}, expected {want}")

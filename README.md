@@ -40,12 +40,13 @@ not yet built or met is listed in `UNMET.md`.
 - **irt_tdctap_1's flop does not regenerate.**  An edge of A within a few
   picoseconds of the tap's flip point leaves Q between 10 % and 90 % of VDD
   1 ns after the clock edge, at a level set by the offset: at BIAS 0.70 V, A
-  rising, a band of 2.75 ps at tt 25 C and 7.00 to 9.00 ps at ss, where the
-  kit's sg13g2_dfrbp_1 (its SPICE netlist) in the same bench leaves none at
-  tt and one step of 0.25 ps at ss 125 C (docs/irt_tdctap_1.md, "At the
-  boundary", `python -m irtick.proofs.boundary` on 2026-12-18).  In a TDC
-  line that happens to up to 3.45 % of the edges measured (BIAS at VDD, ss
-  125 C).  A user of the tap must resolve each Q with a flop that regenerates
+  rising, a band of 2.75 ps at tt 25 C and 7.00 to 9.00 ps at ss; A falling,
+  0.50 ps at tt 25 C and 1.25 to 2.00 ps at ss, 5 to 8 ps after the flip
+  point; where the kit's sg13g2_dfrbp_1 (its SPICE netlist) in the same bench
+  leaves none at tt and one step of 0.25 ps at ss 125 C (docs/irt_tdctap_1.md,
+  "At the boundary", `python -m irtick.proofs.boundary` on 2026-12-19).  In a
+  TDC line that happens to up to 3.46 % of the edges measured (BIAS at VDD,
+  ss 125 C).  A user of the tap must resolve each Q with a flop that regenerates
   before logic reads it (in that run a kit sg13g2_dfrbp_1 on the next clock
   edge was at a rail 1 ns after it at every in-band step, at the nine
   points), and decode the line's code so that a bubble of one tap costs one

@@ -149,8 +149,11 @@ case's own 2 ns run), and the product's own deck at 2 ns at two points; the
 search itself runs only in the command.  irt_tdctap_1 at its flip point (`python -m
 irtick.proofs.boundary`, docs/irt_tdctap_1.md, "At the boundary"): the tests
 run the case c-tap-boundary (the bisection and the 33 steps, tt and ss, each
-edge of A) once with a deck of their own, and every reported row at its
-boundary (the steps beside its flip point and beside each end of its band,
+edge of A, and where Q 1 ns after the edge has not reached the old or the new
+value at an end of the 33, a bisection of the steps beyond it) and the case
+c-tap-fallband (38 steps at ss, a falling A) once with a deck of their own,
+every reported row at its boundary (the steps beside its flip point and
+beside each end of its band, or beside its read point where it has no band;
 one ngspice session per step), and the product's own deck at the boundary of
 two rows; the bisections of the rows run only in the command.  The Liberty
 figures at the BIAS irt_rbias holds (`python -m irtick.proofs.heldbias`, each

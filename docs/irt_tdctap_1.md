@@ -99,9 +99,13 @@ regenerate**, and this is not mended:
   *band*: the steps of S (0.25 ps apart) after which Q, 1 ns after the
   sampling edge, lies between 10 % and 90 % of VDD.  At BIAS 0.70 V, A
   rising, it is 2.75 ps wide at tt 25 C and 7.00 ps at ss
-  (9.00 ps at ss -40 C); A falling, 0.50 ps at tt and none at ss.
+  (9.00 ps at ss -40 C); A falling, 0.50 ps at tt 25 C and 1.25 to
+  2.00 ps at ss (-40 to 125 C), 5.00 to 7.75 ps after the flip point.
   With BIAS at VDD (where the highest clock is judged) it is 1.75 ps at
-  tt and 5.25 ps at ss for a rising A.  In the same bench the kit's
+  tt and 5.25 ps at ss for a rising A, 0.25 ps at tt and 2.00 ps at ss
+  for a falling one.  (Until 2026-12-19 the report looked only 4 ps to each
+  side of the flip point and gave a falling A no band at ss; the measure
+  below says how it searches now.)  In the same bench the kit's
   sg13g2_dfrbp_1 (its SPICE netlist, not extracted) leaves no step in the
   band at tt, and one (Q at 0.924 V, 0.25 ps past its flip point) for a
   rising D at ss 125 C: it regenerates, and so close to its flip point it
@@ -109,7 +113,8 @@ regenerate**, and this is not mended:
   flop's history by about a picosecond: M1, between MP1A and MP1B, floats
   while D is high and keeps the charge earlier cycles left there
   (`src/irtick/proofs/boundary.py` says how far).  And for a falling A the
-  band lies after the flip point: between them (2.75 ps at tt 25 C) Q still
+  band lies after the flip point: between them (2.75 ps at tt 25 C, 5.00
+  to 5.75 ps at ss) Q still
   reads the old value 1 ns after the edge and the new one 3.9 ns after it,
   flipping late and slowly.  Earlier A edges change Q later still, within a
   20 ns phase: at the fastest edges, tt 25 C, those from 0.1085 ns before
@@ -126,7 +131,8 @@ regenerate**, and this is not mended:
   the written hold of a falling A was short by 5 to 37 ps.  A TDC cannot meet
   them: its edges come at any time.  The
   share of edges that leave one tap of a line in the band is the column
-  "band / step": up to 3.45 % (BIAS at VDD, ss 125 C).
+  "band / step": up to 3.46 % (BIAS at VDD, ss 125 C, A rising; 1.35 to
+  2.05 % for a falling A at ss).
 
 What a user of the tap must do:
 
@@ -159,46 +165,67 @@ Liberty, highest clock, costs and block), not done in this work.
 The measure (`src/irtick/proofs/boundary.py`): the bench of the case
 c-tap-boundary of the project's issue tracker, run at every point of the DC
 test at BIAS 0.70 V, at tt 25 C and ss 125 C with BIAS at VDD, and on the kit
-flop at those two points.  `tests/test_proof_boundary.py` runs the case (the
-bisection and the 33 steps at tt and ss, both edges of A) with a deck of its
-own, reproduces the case's figures, checks every row at its boundary (the
-steps beside the flip point and beside each end of the band), and runs the
-product's own deck at the boundary of two rows (tt and ss, A rising);
-the case's expectation, no step in the band, is a listed miss where it fails
-(tt, both edges; ss, A rising).
+flop at those two points.  The grid of steps covers both the flip point and
+the read point (where Q, 1 ns after the edge, crosses VDD/2), because the
+band lies around the read point: for a falling A several picoseconds after
+the flip point, further at ss than at tt.  Until 2026-12-19 the grid covered
+only 4 ps to each side of the flip point and was widened only where the band
+reached one of its ends; at ss with a falling A the band lay beyond it (the
+case c-tap-fallband of the project's issue tracker), and the report gave
+those rows no step in the band.  The search assumes that Q 1 ns after the
+edge moves one way as S grows, and fails where the grid's first step does not
+read the old value or its last the new one; a second band beyond those ends
+would not be found.
+
+`tests/test_proof_boundary.py` runs the case c-tap-boundary (the bisection
+and the 33 steps at tt and ss, both edges of A, and, where Q 1 ns after the
+edge has not reached the old or the new value at an end of the 33, a
+bisection of the steps beyond it) with a deck of its own, reproduces the
+case's figures, checks every row at its boundary (the steps beside the flip
+point and beside each end of the band, or beside the read point where a row
+has no band), and runs the product's own deck at the boundary of two rows
+(tt and ss, A rising); the case's expectation, no step in the band, is a
+listed miss where it fails (tt and ss, both edges).
+`tests/test_proof_boundary_fallband.py` runs the 38 steps of the case
+c-tap-fallband with the same deck (time steps of at most 2 ps, as the
+case's) and checks that the report's four rows give the band it finds, to a
+step: at ss -40 C that deck puts the band's ends one step (0.25 ps) earlier
+than the report, whose time steps are at most 2 ps only near the edges and
+up to 20 ps elsewhere (a run of that deck with the report's steps moved Q at
+a step as a shift of S by about 0.2 ps does, on 2026-12-19).
 
 <!-- boundary report: begin (written by `python -m irtick.proofs.boundary`) -->
 
-Made by `.venv/bin/python -m irtick.proofs.boundary` on 2026-12-18 (549 s wall, up to 8 ngspice sessions side by side).  irt_tdctap_1: the klayout-pex 2.5D netlist of the cell drawn from the source; sg13g2_dfrbp_1: the kit's SPICE netlist (not extracted), A into D, RESET_B at VDD.  Q loaded by 23.4 fF (the tap's Y by 1 fF).  CLK high from 3 to 5 ns (the old value), sampling edge at 10 ns, high until 14 ns; A makes one edge S before it; edges of 0.0186 ns 20-80 %.  Flip point: the S at which Q, 3.9 ns after the edge, crosses VDD/2 (bisected to under 1 fs).  Grid: S in steps of 0.25 ps, 16 to each side of the flip point (widened by 16 where the band reaches an end); a step is in the band when Q, 1 ns after the edge, lies between 10% and 90% of VDD.  Line step: A to Y of a tap whose Y drives a second tap's A, 50 % to 50 %, in a run of its own at the middle step; band / step is the share of edges, arriving at random against the clock, that leave one tap of such a line in the band, with the band taken as the steps in it times 0.25 ps (the span runs from the first to the last of them, so one step in the band has a span of 0).  Second stage (irt_tdctap_1 at BIAS 0.70 V): the in-band steps again, the tap's Q into the D of a kit sg13g2_dfrbp_1 on the same CLK, whose next rising edge is at 15 ns; the kit flop's Q read 1 ns after it.
+Made by `.venv/bin/python -m irtick.proofs.boundary` on 2026-12-19 (318 s wall, up to 8 ngspice sessions side by side).  irt_tdctap_1: the klayout-pex 2.5D netlist of the cell drawn from the source; sg13g2_dfrbp_1: the kit's SPICE netlist (not extracted), A into D, RESET_B at VDD.  Q loaded by 23.4 fF (the tap's Y by 1 fF).  CLK high from 3 to 5 ns (the old value), sampling edge at 10 ns, high until 14 ns; A makes one edge S before it; edges of 0.0186 ns 20-80 %.  Flip point: the S at which Q, 3.9 ns after the edge, crosses VDD/2 (bisected to under 1 fs).  Read point: the S at which Q, 1 ns after the edge, crosses VDD/2 (bisected to under 0.01 ps).  Grid: S in steps of 0.25 ps from the flip point, from 16 steps below the lesser of the flip point and the read point to 16 above the greater (widened by 16 where the band reaches an end; its first step must read the old value and its last the new one, 1 ns after the edge); a step is in the band when Q, 1 ns after the edge, lies between 10% and 90% of VDD.  The search assumes that Q 1 ns after the edge moves one way as S grows.  Line step: A to Y of a tap whose Y drives a second tap's A, 50 % to 50 %, in a run of its own at the middle step; band / step is the share of edges, arriving at random against the clock, that leave one tap of such a line in the band, with the band taken as the steps in it times 0.25 ps (the span runs from the first to the last of them, so one step in the band has a span of 0).  Second stage (irt_tdctap_1 at BIAS 0.70 V): the in-band steps again, the tap's Q into the D of a kit sg13g2_dfrbp_1 on the same CLK, whose next rising edge is at 15 ns; the kit flop's Q read 1 ns after it.
 
-| point | flop | BIAS (V) | A | flip point S (ns) | steps in band | first in band (ps from the flip point) | last in band (ps) | band span (ps) | Q in band (V) | line step A to Y (ps) | band / step (%) | in band after a kit flop on the next edge |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.20 V -40 C | irt_tdctap_1 | 0.70 | rise | 0.4582649 | 13 of 33 | -0.25 | +2.75 | 3.00 | 0.165 to 1.065 | 437.1 | 0.74 | 0 |
-| tt 1.20 V -40 C | irt_tdctap_1 | 0.70 | fall | 0.1112894 | 3 of 33 | +2.50 | +3.00 | 0.50 | 0.243 to 1.040 | 71.7 | 1.05 | 0 |
-| tt 1.20 V 25 C | irt_tdctap_1 | 0.70 | rise | 0.3595110 | 12 of 33 | -0.50 | +2.25 | 2.75 | 0.133 to 1.029 | 348.1 | 0.86 | 0 |
-| tt 1.20 V 25 C | irt_tdctap_1 | VDD | rise | 0.0932099 | 8 of 33 | -0.25 | +1.50 | 1.75 | 0.160 to 1.010 | 100.5 | 1.99 | - |
-| tt 1.20 V 25 C | sg13g2_dfrbp_1 | - | rise | 0.0939537 | 0 of 33 | - | - | 0.00 | - | - | - | - |
-| tt 1.20 V 25 C | irt_tdctap_1 | 0.70 | fall | 0.1111871 | 3 of 33 | +2.75 | +3.25 | 0.50 | 0.435 to 1.077 | 72.9 | 1.03 | 0 |
-| tt 1.20 V 25 C | irt_tdctap_1 | VDD | fall | 0.1106435 | 2 of 33 | +3.00 | +3.25 | 0.25 | 0.449 to 0.831 | 72.8 | 0.69 | - |
-| tt 1.20 V 25 C | sg13g2_dfrbp_1 | - | fall | 0.0980965 | 0 of 33 | - | - | 0.00 | - | - | - | - |
-| tt 1.20 V 125 C | irt_tdctap_1 | 0.70 | rise | 0.2759570 | 13 of 33 | -0.75 | +2.25 | 3.00 | 0.134 to 1.057 | 273.0 | 1.19 | 0 |
-| tt 1.20 V 125 C | irt_tdctap_1 | 0.70 | fall | 0.1083504 | 4 of 49 | +3.50 | +4.25 | 0.75 | 0.253 to 1.044 | 74.2 | 1.35 | 0 |
-| ss 1.08 V -40 C | irt_tdctap_1 | 0.70 | rise | 0.8305935 | 37 of 65 | +1.50 | +10.50 | 9.00 | 0.118 to 0.970 | 776.8 | 1.19 | 0 |
-| ss 1.08 V -40 C | irt_tdctap_1 | 0.70 | fall | 0.1800348 | 0 of 33 | - | - | 0.00 | - | 110.8 | 0.00 | 0 |
-| ss 1.08 V 25 C | irt_tdctap_1 | 0.70 | rise | 0.6193441 | 32 of 65 | +0.25 | +8.00 | 7.75 | 0.109 to 0.951 | 587.6 | 1.36 | 0 |
-| ss 1.08 V 25 C | irt_tdctap_1 | 0.70 | fall | 0.1784147 | 0 of 33 | - | - | 0.00 | - | 111.5 | 0.00 | 0 |
-| ss 1.08 V 125 C | irt_tdctap_1 | 0.70 | rise | 0.4314357 | 29 of 49 | -0.50 | +6.50 | 7.00 | 0.113 to 0.971 | 419.0 | 1.73 | 0 |
-| ss 1.08 V 125 C | irt_tdctap_1 | VDD | rise | 0.1520962 | 22 of 49 | -0.25 | +5.00 | 5.25 | 0.125 to 0.971 | 159.2 | 3.45 | - |
-| ss 1.08 V 125 C | sg13g2_dfrbp_1 | - | rise | 0.1606427 | 1 of 33 | +0.25 | +0.25 | 0.00 | 0.924 to 0.924 | - | - | - |
-| ss 1.08 V 125 C | irt_tdctap_1 | 0.70 | fall | 0.1696092 | 0 of 33 | - | - | 0.00 | - | 110.0 | 0.00 | 0 |
-| ss 1.08 V 125 C | irt_tdctap_1 | VDD | fall | 0.1690828 | 0 of 33 | - | - | 0.00 | - | 109.9 | 0.00 | - |
-| ss 1.08 V 125 C | sg13g2_dfrbp_1 | - | fall | 0.1572074 | 0 of 33 | - | - | 0.00 | - | - | - | - |
-| ff 1.32 V -40 C | irt_tdctap_1 | 0.70 | rise | 0.2763404 | 7 of 33 | -0.50 | +1.00 | 1.50 | 0.150 to 1.147 | 269.2 | 0.65 | 0 |
-| ff 1.32 V -40 C | irt_tdctap_1 | 0.70 | fall | 0.0744394 | 1 of 33 | +1.75 | +1.75 | 0.00 | 0.929 to 0.929 | 50.0 | 0.50 | 0 |
-| ff 1.32 V 25 C | irt_tdctap_1 | 0.70 | rise | 0.2305397 | 7 of 33 | -0.50 | +1.00 | 1.50 | 0.176 to 1.152 | 227.9 | 0.77 | 0 |
-| ff 1.32 V 25 C | irt_tdctap_1 | 0.70 | fall | 0.0746118 | 2 of 33 | +2.00 | +2.25 | 0.25 | 0.389 to 1.050 | 51.3 | 0.97 | 0 |
-| ff 1.32 V 125 C | irt_tdctap_1 | 0.70 | rise | 0.1931783 | 10 of 33 | -0.75 | +1.50 | 2.25 | 0.152 to 1.183 | 194.4 | 1.29 | 0 |
-| ff 1.32 V 125 C | irt_tdctap_1 | 0.70 | fall | 0.0732564 | 3 of 33 | +2.75 | +3.25 | 0.50 | 0.200 to 1.103 | 53.3 | 1.41 | 0 |
+| point | flop | BIAS (V) | A | flip point S (ns) | read point (ps from the flip point) | steps in band | first in band (ps from the flip point) | last in band (ps) | band span (ps) | Q in band (V) | line step A to Y (ps) | band / step (%) | in band after a kit flop on the next edge |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.20 V -40 C | irt_tdctap_1 | 0.70 | rise | 0.4582649 | +1.23 | 13 of 38 | -0.25 | +2.75 | 3.00 | 0.165 to 1.065 | 437.1 | 0.74 | 0 |
+| tt 1.20 V -40 C | irt_tdctap_1 | 0.70 | fall | 0.1112894 | +2.81 | 3 of 45 | +2.50 | +3.00 | 0.50 | 0.243 to 1.040 | 71.7 | 1.05 | 0 |
+| tt 1.20 V 25 C | irt_tdctap_1 | 0.70 | rise | 0.3595110 | +0.99 | 12 of 37 | -0.50 | +2.25 | 2.75 | 0.133 to 1.029 | 348.1 | 0.86 | 0 |
+| tt 1.20 V 25 C | irt_tdctap_1 | VDD | rise | 0.0932099 | +0.68 | 8 of 36 | -0.25 | +1.50 | 1.75 | 0.160 to 1.010 | 100.5 | 1.99 | - |
+| tt 1.20 V 25 C | sg13g2_dfrbp_1 | - | rise | 0.0939537 | -0.00 | 0 of 34 | - | - | 0.00 | - | - | - | - |
+| tt 1.20 V 25 C | irt_tdctap_1 | 0.70 | fall | 0.1111871 | +3.15 | 3 of 46 | +2.75 | +3.25 | 0.50 | 0.435 to 1.077 | 72.9 | 1.03 | 0 |
+| tt 1.20 V 25 C | irt_tdctap_1 | VDD | fall | 0.1106435 | +3.16 | 2 of 46 | +3.00 | +3.25 | 0.25 | 0.449 to 0.831 | 72.8 | 0.69 | - |
+| tt 1.20 V 25 C | sg13g2_dfrbp_1 | - | fall | 0.0980965 | -0.00 | 0 of 34 | - | - | 0.00 | - | - | - | - |
+| tt 1.20 V 125 C | irt_tdctap_1 | 0.70 | rise | 0.2759570 | +0.85 | 13 of 37 | -0.75 | +2.25 | 3.00 | 0.134 to 1.057 | 273.0 | 1.19 | 0 |
+| tt 1.20 V 125 C | irt_tdctap_1 | 0.70 | fall | 0.1083504 | +3.96 | 4 of 49 | +3.50 | +4.25 | 0.75 | 0.253 to 1.044 | 74.2 | 1.35 | 0 |
+| ss 1.08 V -40 C | irt_tdctap_1 | 0.70 | rise | 0.8305935 | +6.41 | 37 of 75 | +1.50 | +10.50 | 9.00 | 0.118 to 0.970 | 776.8 | 1.19 | 0 |
+| ss 1.08 V -40 C | irt_tdctap_1 | 0.70 | fall | 0.1800348 | +5.62 | 6 of 56 | +5.00 | +6.25 | 1.25 | 0.173 to 0.910 | 110.8 | 1.35 | 0 |
+| ss 1.08 V 25 C | irt_tdctap_1 | 0.70 | rise | 0.6193441 | +4.60 | 32 of 52 | +0.25 | +8.00 | 7.75 | 0.109 to 0.951 | 587.6 | 1.36 | 0 |
+| ss 1.08 V 25 C | irt_tdctap_1 | 0.70 | fall | 0.1784147 | +6.05 | 7 of 58 | +5.25 | +6.75 | 1.50 | 0.175 to 0.956 | 111.5 | 1.57 | 0 |
+| ss 1.08 V 125 C | irt_tdctap_1 | 0.70 | rise | 0.4314357 | +3.12 | 29 of 46 | -0.50 | +6.50 | 7.00 | 0.113 to 0.971 | 419.0 | 1.73 | 0 |
+| ss 1.08 V 125 C | irt_tdctap_1 | VDD | rise | 0.1520962 | +2.42 | 22 of 43 | -0.25 | +5.00 | 5.25 | 0.125 to 0.971 | 159.2 | 3.46 | - |
+| ss 1.08 V 125 C | sg13g2_dfrbp_1 | - | rise | 0.1606427 | +0.09 | 1 of 34 | +0.25 | +0.25 | 0.00 | 0.924 to 0.924 | - | - | - |
+| ss 1.08 V 125 C | irt_tdctap_1 | 0.70 | fall | 0.1696092 | +6.69 | 9 of 60 | +5.75 | +7.75 | 2.00 | 0.114 to 0.956 | 110.0 | 2.05 | 0 |
+| ss 1.08 V 125 C | irt_tdctap_1 | VDD | fall | 0.1690828 | +6.69 | 9 of 60 | +5.75 | +7.75 | 2.00 | 0.113 to 0.957 | 109.9 | 2.05 | - |
+| ss 1.08 V 125 C | sg13g2_dfrbp_1 | - | fall | 0.1572074 | +0.08 | 0 of 34 | - | - | 0.00 | - | - | - | - |
+| ff 1.32 V -40 C | irt_tdctap_1 | 0.70 | rise | 0.2763404 | +0.32 | 7 of 35 | -0.50 | +1.00 | 1.50 | 0.150 to 1.147 | 269.2 | 0.65 | 0 |
+| ff 1.32 V -40 C | irt_tdctap_1 | 0.70 | fall | 0.0744394 | +1.84 | 1 of 41 | +1.75 | +1.75 | 0.00 | 0.929 to 0.929 | 50.0 | 0.50 | 0 |
+| ff 1.32 V 25 C | irt_tdctap_1 | 0.70 | rise | 0.2305397 | +0.29 | 7 of 35 | -0.50 | +1.00 | 1.50 | 0.176 to 1.152 | 227.8 | 0.77 | 0 |
+| ff 1.32 V 25 C | irt_tdctap_1 | 0.70 | fall | 0.0746118 | +2.16 | 2 of 42 | +2.00 | +2.25 | 0.25 | 0.389 to 1.050 | 51.3 | 0.98 | 0 |
+| ff 1.32 V 125 C | irt_tdctap_1 | 0.70 | rise | 0.1931783 | +0.46 | 10 of 35 | -0.75 | +1.50 | 2.25 | 0.152 to 1.183 | 194.4 | 1.29 | 0 |
+| ff 1.32 V 125 C | irt_tdctap_1 | 0.70 | fall | 0.0732564 | +3.02 | 3 of 46 | +2.75 | +3.25 | 0.50 | 0.200 to 1.103 | 53.3 | 1.41 | 0 |
 
 <!-- boundary report: end -->
 
