@@ -536,15 +536,20 @@ def test_band_span_and_polarity():
     assert boundary.stores_new(0.5, VDD, False) and not boundary.stores_new(0.7, VDD, False)
 
 
-def _fake_runs(monkeypatch, q_read, q_flip=None):
+def _fake_runs(monkeypatch, q_read, q_flip=None) -> list[float]:
     """boundary.run replaced: Q READ_NS after the edge is q_read(S), Q
-    FLIP_READ_NS after it q_flip(S) (default the same)."""
+    FLIP_READ_NS after it q_flip(S) (default the same).  Returns the list to
+    which every offset of a second-stage run is added."""
     q_flip = q_flip or q_read
+    second: list[float] = []
 
     def fake(nets, c, offsets, work, name, second_stage=False, line=False):
+        if second_stage:
+            second.extend(offsets)
         return boundary.Reads([q_read(s) for s in offsets], [q_flip(s) for s in offsets],
                               [0.0] * len(offsets) if second_stage else None, 0.1 if line else None)
     monkeypatch.setattr(boundary, "run", fake)
+    return second
 
 
 def _case(rising: bool = True) -> boundary.Case:
@@ -580,10 +585,11 @@ def test_search_finds_the_band_where_q_read_crosses(monkeypatch, tmp_path, risin
     def q_read(s: float) -> float:
         k = round(s / step)
         return old if k < lo else new if k > hi else old + (new - old) * (k - lo + 1) / (hi - lo + 2)
-    _fake_runs(monkeypatch, q_read, lambda s: old if s < 0 else new)
+    second = _fake_runs(monkeypatch, q_read, lambda s: old if s < 0 else new)
     row = boundary.measure(None, _case(rising), tmp_path)
     assert [row.grid.first + k for k in row.band] == list(range(lo, hi + 1))
     assert lo - 1 <= (row.read_ns - row.flip_ns) / step <= hi + 1
+    assert [round((s - row.flip_ns) / step) for s in second] == list(range(lo, hi + 1))
     assert row.after_kit_in_band == 0
     assert row_line_band(boundary.row_line(row)) == \
         (hi - lo + 1, round(lo * step * 1e3, 2), round(hi * step * 1e3, 2))
