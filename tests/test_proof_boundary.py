@@ -236,6 +236,11 @@ def _band(qs: list[float], vdd: float) -> list[int]:
     return [k for k, q in enumerate(qs) if LOW * vdd < q < HIGH * vdd]
 
 
+def band_steps(steps: dict[int, float], vdd: float) -> list[int]:
+    """The steps (k: Q) whose Q lies between LOW and HIGH of VDD, in order."""
+    return [k for k, q in sorted(steps.items()) if LOW * vdd < q < HIGH * vdd]
+
+
 def indep_flip(b: Bench, lo: float, hi: float, work: Path) -> float:
     vdd = b.corner.vdd
     ends = indep_run(b, [lo, hi], work / "ends").q_flip
@@ -375,7 +380,7 @@ def test_no_step_leaves_q_between_10_and_90_percent(combo):
     the steps beyond them that this deck's search ran."""
     steps = case_steps(_case_runs()[combo])
     vdd = CORNERS[combo.split("-")[0]].vdd
-    band = [k for k, q in sorted(steps.items()) if LOW * vdd < q < HIGH * vdd]
+    band = band_steps(steps, vdd)
     assert not band, f"{len(band)} steps in the band (k from the flip point): " \
                      f"{[(k, round(steps[k], 3)) for k in band]} V"
 
@@ -401,7 +406,7 @@ def test_report_equals_the_case_run(reported, corner, rising):
     got = _case_runs()[_combo_id(corner, rising)]
     assert abs(r.flip_ns - got["flip"]) <= FLIP_REPORT_NS, (r.flip_ns, got["flip"])
     vdd, steps = CORNERS[corner].vdd, case_steps(got)
-    band = {k for k, q in steps.items() if LOW * vdd < q < HIGH * vdd}
+    band = set(band_steps(steps, vdd))
     want = set()
     if r.first_ps is not None:
         want = set(range(round(r.first_ps / (STEP_NS * 1e3)), round(r.last_ps / (STEP_NS * 1e3)) + 1))
@@ -591,14 +596,10 @@ def test_search_finds_the_band_where_q_read_crosses(monkeypatch, tmp_path, risin
     assert lo - 1 <= (row.read_ns - row.flip_ns) / step <= hi + 1
     assert [round((s - row.flip_ns) / step) for s in second] == list(range(lo, hi + 1))
     assert row.after_kit_in_band == 0
-    assert row_line_band(boundary.row_line(row)) == \
+    line = boundary.parse_row(boundary.row_line(row))
+    assert (line.in_band, line.first_ps, line.last_ps) == \
         (hi - lo + 1, round(lo * step * 1e3, 2), round(hi * step * 1e3, 2))
-
-
-def row_line_band(line: str) -> tuple[int, float, float]:
-    """A report row's count of steps in the band and its first and last step (ps)."""
-    cells = [x.strip() for x in line.strip("|").split("|")]
-    return int(cells[6].split(" of ")[0]), float(cells[7]), float(cells[8])
+    assert line.read_ps == round((row.read_ns - row.flip_ns) * 1e3, 2)
 
 
 def test_grid_whose_ends_do_not_read_old_and_new_fails(monkeypatch, tmp_path):

@@ -24,9 +24,9 @@ import pytest
 
 from conftest import ROOT, assert_case_reader_refuses
 from test_char_shared import shared
-from test_proof_boundary import HIGH, LOW, STEP_NS, TAP, Bench, indep_run
+from test_proof_boundary import STEP_NS, TAP, Bench, _band, indep_run
 
-from irtick.corners import DC_POINTS
+from irtick.corners import DC_POINTS, Corner
 from irtick.proofs import boundary
 
 CASE = ROOT / "tests" / "fixtures" / "c-tap-fallband" / "README.md"
@@ -47,6 +47,10 @@ class CaseRow:
     last_ns: float
     q: list[float]              # Q 1 ns after the edge, from the step before the first to the one after the last
     in_band: int
+
+    @property
+    def corner(self) -> Corner:
+        return next(p for p in DC_POINTS if p.label == self.point)
 
     @property
     def key(self) -> str:
@@ -99,23 +103,14 @@ def _runs() -> dict[str, list[float]]:
 
         def one(item) -> float:
             r, j, s = item
-            point = next(p for p in DC_POINTS if p.label == r.point)
             tag = r.key.replace(" | ", "_").replace(" ", "")
-            return indep_run(Bench(point, TAP, False, r.bias), [s], d / tag / f"s{j}", cap_ns=CASE_CAP_NS).q[0]
+            return indep_run(Bench(r.corner, TAP, False, r.bias), [s], d / tag / f"s{j}", cap_ns=CASE_CAP_NS).q[0]
         qs = map_ordered(one, todo)
         out: dict[str, list[float]] = {}
         for (r, _j, _s), q in zip(todo, qs):
             out.setdefault(r.key, []).append(q)
         return out
     return shared(f"boundary-fallband-{TAP}", make)
-
-
-def _in_band(q: float, vdd: float) -> bool:
-    return LOW * vdd < q < HIGH * vdd
-
-
-def _vdd(r: CaseRow) -> float:
-    return next(p.vdd for p in DC_POINTS if p.label == r.point)
 
 
 def test_case_table_reads_and_a_garbled_or_missing_one_fails(tmp_path):
@@ -137,13 +132,13 @@ def test_case_reproduced(row):
     """The tests' deck gives each of the case's Q within a shift of S by SHIFT_NS
     (the slope taken from the steps beside it) and EXTRA_V, and the same steps in
     the band."""
-    got, vdd = _runs()[row.key], _vdd(row)
+    got, vdd = _runs()[row.key], row.corner.vdd
     assert len(got) == len(row.q)
     for j, (mine, case) in enumerate(zip(got, row.q)):
         slope = max(abs(row.q[i] - row.q[j]) for i in (j - 1, j + 1) if 0 <= i < len(row.q))
         assert abs(mine - case) <= slope * SHIFT_NS / STEP_NS + EXTRA_V, \
             f"step {j} (S {row.offsets()[j]:.7f} ns): Q {mine:.4f} V here, {case:.3f} V in the case"
-    band = [j for j, q in enumerate(got) if _in_band(q, vdd)]
+    band = _band(got, vdd)
     assert band == list(range(1, row.in_band + 1)), f"steps in the band here {band}, the case's 1..{row.in_band}"
 
 
@@ -155,8 +150,8 @@ def test_report_gives_the_case_band(row):
     step of this deck's, as many steps in it within one, and the second stage
     run on them at BIAS 0.70 V."""
     r = {x.key: x for x in boundary.read_report()}[row.key]
-    got, vdd, offs = _runs()[row.key], _vdd(row), row.offsets()
-    band = [offs[j] for j, q in enumerate(got) if _in_band(q, vdd)]
+    got, offs = _runs()[row.key], row.offsets()
+    band = [offs[j] for j in _band(got, row.corner.vdd)]
     assert band and r.first_ps is not None, f"the report gives no step in the band: {r}"
     first, last = r.flip_ns + r.first_ps * 1e-3, r.flip_ns + r.last_ps * 1e-3
     tol = STEP_NS + 1e-9

@@ -566,18 +566,21 @@ def _opt(s: str, kind=float):
     return None if s == "-" else kind(s)
 
 
+def parse_row(line: str, where: str = "boundary report") -> ReportedRow:
+    """One row of the table, as row_line writes it; a garbled row fails."""
+    m = _ROW.match(line)
+    if m is None:
+        raise BoundaryFailed(f"{where}: unparsed boundary report row {line!r}")
+    key, flip, read, n, of, first, last, span, lv, step, share, after = m.groups()
+    levels = None if lv == "-" else tuple(float(x) for x in lv.split(" to "))
+    return ReportedRow(key, float(flip), float(read), int(n), int(of), _opt(first), _opt(last),
+                       float(span), levels, _opt(step), _opt(share), _opt(after, int))
+
+
 def read_report(doc: Path = DOC) -> list[ReportedRow]:
     """The committed table: one row per case of `cases()`, in their order; a
     missing section or a garbled, missing or extra row fails."""
-    rows = []
-    for line in section.table_rows(doc, BEGIN, END, "| point ", BoundaryFailed):
-        m = _ROW.match(line)
-        if m is None:
-            raise BoundaryFailed(f"{doc}: unparsed boundary report row {line!r}")
-        key, flip, read, n, of, first, last, span, lv, step, share, after = m.groups()
-        levels = None if lv == "-" else tuple(float(x) for x in lv.split(" to "))
-        rows.append(ReportedRow(key, float(flip), float(read), int(n), int(of), _opt(first), _opt(last),
-                                float(span), levels, _opt(step), _opt(share), _opt(after, int)))
+    rows = [parse_row(line, str(doc)) for line in section.table_rows(doc, BEGIN, END, "| point ", BoundaryFailed)]
     want = [c.key for c in cases()]
     if [r.key for r in rows] != want:
         raise BoundaryFailed(f"{doc}: boundary report rows {[r.key for r in rows]}, expected {want}")

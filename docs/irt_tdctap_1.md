@@ -103,9 +103,8 @@ regenerate**, and this is not mended:
   2.00 ps at ss (-40 to 125 C), 5.00 to 7.75 ps after the flip point.
   With BIAS at VDD (where the highest clock is judged) it is 1.75 ps at
   tt and 5.25 ps at ss for a rising A, 0.25 ps at tt and 2.00 ps at ss
-  for a falling one.  (Until 2026-12-19 the report looked only 4 ps to each
-  side of the flip point and gave a falling A no band at ss; the measure
-  below says how it searches now.)  In the same bench the kit's
+  for a falling one (until 2026-12-19 the report missed the falling A's band
+  at ss: "The measure" below).  In the same bench the kit's
   sg13g2_dfrbp_1 (its SPICE netlist, not extracted) leaves no step in the
   band at tt, and one (Q at 0.924 V, 0.25 ps past its flip point) for a
   rising D at ss 125 C: it regenerates, and so close to its flip point it
