@@ -6,9 +6,10 @@ operating points and the start-up and stability runs are made anew (`_report`,
 once per test run) and compared with the committed report.  Of the mismatch
 runs (three kinds x seeds 11, 12 and 13 x 20 runs, committed with their values
 in docs/irt_rbias_mismatch.tsv by `irtick dctest`), the tests re-simulate every
-run and require each run's BIAS and
-threshold to equal the table's within dcreport.RUN_MATCH_V.  The report's
-mismatch rows and the mismatch gate are computed from the whole table.
+run with the product's deck and require each run's BIAS and threshold to equal
+the table's within dcreport.RUN_MATCH_V.  The report's mismatch rows and the
+mismatch gate are computed from the whole table.  The runs and the rows
+against a deck of the tests' own: tests/test_proof_mismatch_indep.py.
 """
 from __future__ import annotations
 
@@ -17,6 +18,7 @@ from dataclasses import replace
 from pathlib import Path
 
 import pytest
+import indep_mismatch
 import indep_ngspice
 from conftest import CASES, draw_with, patched_source
 from test_char_shared import extracted_netlist, shared
@@ -238,7 +240,7 @@ def test_garbled_netlist_fails_every_point(report, tmp_path):
 # --- independent re-simulation ----------------------------------------------------------
 # Decks written here, not by the product's bench code: their own stimulus (a
 # 50 ns supply ramp, a 4 us run), their own measurements (`meas`), their own way
-# of reaching the sampler's first-stage output and the tests' own runner
+# of reaching the sampler's first-stage output (indep_mismatch.sampler_with_x) and the tests' own runner
 # (indep_ngspice, with its own count limit on each transient).
 
 def _ngspice(deck: str, work: Path) -> str:
@@ -281,22 +283,6 @@ def _tracks(ports: dict[str, list[str]], count: int) -> list[str]:
             for k in range(count)]
 
 
-def _expose_x(netlist: Path, work: Path) -> Path:
-    """A copy of irt_sati_1 whose subcircuit also brings out the net driven by
-    the PMOS gated by A (written here without dctest.probe_netlist)."""
-    text = netlist.read_text()
-    xs = {ln.split()[1] if ln.split()[3] == "VDD" else ln.split()[3]
-          for ln in text.splitlines() if ln.startswith("X") and "sg13_lv_pmos" in ln and ln.split()[2] == "A"}
-    assert len(xs) == 1
-    out = text.replace(".SUBCKT irt_sati_1 ", ".SUBCKT sati_x XNODE_PLACEHOLDER ", 1)
-    ports = re.search(r"^\.SUBCKT sati_x XNODE_PLACEHOLDER (.*)$", out, re.M).group(1)
-    out = out.replace(f".SUBCKT sati_x XNODE_PLACEHOLDER {ports}", f".SUBCKT sati_x {ports} {xs.pop()}")
-    out = re.sub(r"^\.ENDS.*$", ".ENDS sati_x", out, flags=re.M)
-    path = work / "sati_x.spice"
-    path.write_text(out)
-    return path
-
-
 @pytest.mark.parametrize("point", [DC_REFERENCE, DC_POINTS[3]], ids=lambda p: p.lib_suffix)
 def test_independent_loop_and_threshold(report, tmp_path, point):
     """BIAS settled in an independent run within 0.5 mV of the report's and
@@ -317,7 +303,7 @@ def test_independent_loop_and_threshold(report, tmp_path, point):
     assert abs(_value(out, "bset") - row[1]) <= 0.5e-3
     assert abs(-_value(out, "irb") / row[5] - 1) <= 0.01
 
-    sati_x = _expose_x(Path(nets["irt_sati_1"]), tmp_path)
+    sati_x = indep_mismatch.sampler_with_x(Path(nets["irt_sati_1"]), tmp_path)
     thr = row[2]
     deck = "\n".join([f"* independent threshold at {point.lib_suffix}",
                       f".lib cornerMOSlv.lib {point.model_section}", f".include {sati_x}",

@@ -155,8 +155,10 @@ def mismatch_lines(runs: list[MismatchRun]) -> list[str]:
          f"{', '.join(str(s) for s in seeds)}, {dctest.MISMATCH_RUNS} runs each)", "",
          f"Every run's BIAS and threshold are in `docs/{RUNS.name}`, written by the same command.  "
          f"The tests (`tests/test_proof_dctest.py`) compute the rows below and the verdict from that table, "
-         f"and re-simulate the {dctest.MISMATCH_RUNS} runs of seeds {_listed(seeds)} of each kind, "
-         f"whose BIAS and threshold must equal the table's within {RUN_MATCH_V * 1e6:g} uV.", "",
+         f"and re-simulate the {dctest.MISMATCH_RUNS} runs of seeds {_listed(seeds)} of each kind "
+         f"with this command's deck, whose BIAS and threshold must equal the table's within "
+         f"{RUN_MATCH_V * 1e6:g} uV; `tests/test_proof_mismatch_indep.py` draws every run again with a "
+         f"deck of its own, and draws of its own (\"The mismatch figures drawn again\").", "",
          "| devices varied | mean error (mV) | sigma (mV) | 3 sigma (mV) | BIAS mean (V) | BIAS sigma (mV) |",
          "|---|---|---|---|---|---|"]
     for k in dctest.MISMATCH_KINDS:

@@ -56,7 +56,7 @@ release is cut while it holds a row.
 | internal power in Liberty | not written: the Liberty files hold leakage only, no internal_power tables |
 | extraction with resistance | klayout-pex runs in 2.5D capacitance mode; no wire resistance is extracted (`--mode RC` is not used) |
 | characterisation input waveform | linear ramps (20-80 % slew), not the output of a real driving cell; the kit's tables came from other waveforms, so figures differ by an unknown amount |
-| independent re-simulation of irt_rbias's mismatch figures and DC-operating-point table | docs/irt_rbias.md reports them from the product's benches alone: tests/test_proof_dctest.py re-simulates the closed- and open-loop thresholds, BIAS and irt_rbias's current at two points, the settle time and overshoot at ss 1.08 V -40 C and the loop gain at one point with decks of its own, but not the mismatch means and sigmas (60 runs each) nor the table of DC operating points.  CI re-simulates every mismatch run with the product's own deck (each within 10 uV of `docs/irt_rbias_mismatch.tsv`), not with a deck of its own |
+| independent re-simulation of irt_rbias's DC-operating-point table | docs/irt_rbias.md reports it from the product's bench alone: tests/test_proof_dctest.py re-simulates the closed- and open-loop thresholds, BIAS and irt_rbias's current at two points, the settle time and overshoot at ss 1.08 V -40 C and the loop gain at one point with decks of its own, and tests/test_proof_mismatch_indep.py the mismatch runs and figures (docs/irt_rbias.md, "The mismatch figures drawn again"), but no test re-simulates the table "What a DC operating point alone gives" with a deck of its own |
 | independence of the arc re-simulation | its deck, stimulus, measurement and runner are separate from the product's, but it uses the same extracted netlist and models |
 | least transition at the re-simulated point | at that table point the smallest transition entries lie within the 5 % / 2 ps limit (irt_dly_1 and irt_dly_2), so a writer that put the least transition there would not be caught; the greatest transition and the least delay would |
 

@@ -165,7 +165,12 @@ irt_dly_1 and irt_tdctap_1 at tt.  The BIAS `irtick char` takes
 from the command line (the README names the runs), not in CI; the tests run the product's
 benches at each end where their windows are shortest
 (`tests/test_char_bias_range.py`) and 10 mV below the bottom end,
-where the tap's run must fail.  The issue tracker's case c-cli-input runs in
+where the tap's run must fail.  irt_rbias's mismatch figures (docs/irt_rbias.md,
+"The mismatch figures drawn again"): the tests draw the 180 committed runs
+again and 900 draws of their own with a deck of their own, one DC operating
+point a draw, in 18 ngspice sessions (36 CPU s on 8 cores of the AMD EPYC
+machine of this work, `pytest tests/test_proof_mismatch_indep.py` on
+2026-12-19).  The issue tracker's case c-cli-input runs in
 `tests/test_cli.py`.
 
 Independent simulations inside a proof (corners, rows, points, mismatch

@@ -173,7 +173,7 @@ Spread with the loop open: 106.6 mV (worst error +61.7 mV), against 3.8 mV close
 
 ### Mismatch at tt 1.20 V 25 C (60 runs of each kind: seeds 11, 12, 13, 20 runs each)
 
-Every run's BIAS and threshold are in `docs/irt_rbias_mismatch.tsv`, written by the same command.  The tests (`tests/test_proof_dctest.py`) compute the rows below and the verdict from that table, and re-simulate the 20 runs of seeds 11, 12 and 13 of each kind, whose BIAS and threshold must equal the table's within 10 uV.
+Every run's BIAS and threshold are in `docs/irt_rbias_mismatch.tsv`, written by the same command.  The tests (`tests/test_proof_dctest.py`) compute the rows below and the verdict from that table, and re-simulate the 20 runs of seeds 11, 12 and 13 of each kind with this command's deck, whose BIAS and threshold must equal the table's within 10 uV; `tests/test_proof_mismatch_indep.py` draws every run again with a deck of its own, and draws of its own ("The mismatch figures drawn again").
 
 | devices varied | mean error (mV) | sigma (mV) | 3 sigma (mV) | BIAS mean (V) | BIAS sigma (mV) |
 |---|---|---|---|---|---|
@@ -225,14 +225,80 @@ Limits: within 1% of the final value no later than 500 ns after the supply start
   in time is another: with the loop's BIAS and no mismatch it does at a 2 ns
   period at tt and ff and does not at ss 1.08 V, where it needs 2.125 ns
   (125 C) to 34 ns (-40 C) (docs/irt_sati_1.md, "Where it samples"); with
-  mismatch it is not simulated.  BIAS itself moves with a
-  sigma of 31 mV under mismatch.
+  mismatch it is not simulated.  BIAS itself moves with a sigma of 31 mV
+  under mismatch in the report's 60 runs and 42 mV in the tests' own draws
+  (300; "The mismatch figures drawn again"): its spread has a long upper
+  tail, and 60 runs pin it down loosely.  The tests' own draws give a sigma of
+  15.5 mV with MOS and rhigh varying and |mean| + 3 sigma of 47.7 mV, also
+  inside half the swing.
 - **Start-up**: BIAS enters its 1% band 105 to 160 ns after the supply starts
   to rise (the ramp lasts 100 ns); the largest overshoot, 3.8%, and the least
   phase margin, 69 degrees, are at ss 1.08 V -40 C with one track, where the
   loop gain is highest and the load on BIAS least.  MC sets the dominant pole;
   64 tracks add about 0.2 pF to BIAS, lower the unity-gain frequency and raise
   the phase margin.
+
+## The mismatch figures drawn again
+
+`tests/test_proof_mismatch_indep.py` checks the mismatch section of the
+report with a deck of the tests' own (`tests/indep_mismatch.py`, written
+apart from the product's mismatch deck in `dctest.py`):
+
+- **Its own choice of the kit's sections** for each row, read from the row's
+  name: MOS only, `mos_tt_mismatch` with `res_typ`; rhigh only, `mos_tt` with
+  `res_typ_mismatch`; MOS and rhigh, the two mismatch sections.  The kinds
+  `all`, `mos` and `res` of `docs/irt_rbias_mismatch.tsv` are read as those
+  rows.
+- **Its own analysis**: after each `mc_source`, one DC operating point of
+  irt_rbias and one irt_sati_1 whose input is tied to its first-stage output X,
+  so that the input settles where X equals it, at the threshold (the product
+  takes the loop from a supply ramp and sweeps the input with BIAS held).
+  Newton's method starts from BIAS at half the supply and the input at the
+  midpoint, and stops at a relative tolerance of 1e-5: at ngspice's 1e-3 it
+  stopped up to 0.12 mV short of the BIAS the transient settles at.
+- **The same draws**: every run of the table drawn again with its seed
+  (ngspice draws the same device values for the same seed and the devices in
+  the same order, irt_rbias before irt_sati_1 as in the product's deck).
+  BIAS and threshold must equal the table's within 10 uV.  The page's rows
+  must be the table's figures, computed by the tests' own code, to the
+  printed digit.  This catches a changed run, a row computed wrongly, and
+  kinds whose sections are exchanged, run by run.
+- **Draws of its own**: 100 draws in each of three sessions, seeds 101, 102
+  and 103, for each row.  Each figure of the report's rows (mean error,
+  sigma, BIAS mean, BIAS sigma) and the ratio of the MOS-only to the
+  rhigh-only sigma must lie within 3 standard deviations of what 60 of these
+  draws give: the standard deviation over 2,000 resamples of 60 with
+  replacement (seed 7), widened by sqrt(1 + 60/300) for the spread of the own
+  draws themselves; sigmas and their ratio as logarithms.  A 60-run sigma
+  spreads too widely for one row alone to tell 12.3 from 9.6 mV apart
+  surely; the ratio of the two rows, which an exchange of the kinds turns
+  over, does (the table below).  A doubled BIAS sigma with MOS and rhigh
+  varying stays inside 3 standard deviations (BIAS has a long upper tail
+  under mismatch, so its 60-run sigma spreads more widely still); the same
+  draws catch it.
+- **The planted exchange** (`tests/cases/rbias/mismatch_kinds_exchanged.patch`,
+  applied to a copy): the product's MOS-only runs take the rhigh mismatch
+  section and its rhigh-only runs the MOS one.  The copy's first five runs of
+  seed 11 of each kind equal the committed runs of the other kind, so the
+  copy writes the committed table with the kinds `mos` and `res` exchanged;
+  each of those runs fails the same draws, and the rows written from the
+  exchanged table fail the own draws (below).
+
+`pytest tests/test_proof_mismatch_indep.py` on 2026-12-19:
+
+<!-- mismatch drawn again: begin (the lines up to the end marker are checked by tests/test_proof_mismatch_indep.py) -->
+
+The same draws: at most 2 uV from the table.  The own draws, and the report's rows against them:
+
+| devices varied | own draws | mean error (mV) | sigma (mV) | \|mean\| + 3 sigma (mV) | BIAS mean (V) | BIAS sigma (mV) | the report's row: largest \|z\| |
+|---|---|---|---|---|---|---|---|
+| MOS and rhigh | 300 | -1.2 | 15.5 | 47.7 | 0.6337 | 41.6 | -1.69 (BIAS sigma) |
+| MOS only | 300 | -1.2 | 12.4 | 38.5 | 0.6269 | 25.3 | +1.17 (mean error) |
+| rhigh only | 300 | -1.3 | 9.2 | 28.8 | 0.6282 | 24.3 | +1.26 (mean error) |
+
+The ratio of the MOS-only to the rhigh-only sigma: 1.28 in the report, 1.35 from the own draws (z -0.36).  With the table's kinds `mos` and `res` exchanged and the rows written from it: the rhigh only row's sigma at z +3.05 and the ratio at z -3.64 past 3: fail.
+
+<!-- mismatch drawn again: end -->
 
 ## The planted feedback swap
 
