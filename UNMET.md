@@ -49,7 +49,7 @@ release is cut while it holds a row.
 | listed miss: min/max test of the arc re-simulation at tt, 0.55 V, cell_fall (irt_dly_1 and irt_dly_2) | in `test_the_point_tells_least_from_greatest` this case cannot tell the least entry from the greatest, because at the re-simulated point the entry is itself the least cell_fall of its table; the test excludes these two cases (`POINT_IS_LEAST`), asserts that the point holds the least there, and asserts for every other case that it does not |
 | block that uses every cell of the specification | the block uses irt_dly_1, irt_dly_2, irt_sati_1, irt_tdctap_1 (a line of 16 taps) and irt_rbias (two, in parallel on BIAS), the cells built so far; not every edge kind of irt_rbias is forced (the listed miss above) |
 | kit fill and decap cells against every irtick edge | the block shows one placement: in the run of docs/block.md decap and fill cells abut irtick cells on both sides and the kit DRC is clean, but no array puts each kit fill and decap cell against each side of each irtick cell, on and off the tracks |
-| CI within 60 minutes over all cells; the budget of 20 minutes on 2 cores | **not met, and over 60 minutes for today's cells on the slowest machine known.**  The budget is kept in reference units (docs/ci.md, "Budget" and "The reference run"): 20 minutes on 2 cores on the slowest machine of the project's kind known, since 2026-12-18 23:00 UTC an Intel Xeon at 2.00 GHz where the calibration was measured (52548e7: 225.4 RU, 2723 s on 2 cores), is 99.3 RU, and each added cell 6.6 RU; 60 minutes there are 298 RU.  `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` of fc54841 there on 2026-12-18 took 4076 s and 302 RU (7669 CPU s, 1 RU = 25.39 CPU s), 3.04 times the budget and over the specification's 60 minutes for today's five cells (before the tap's whole-phase characterisation, 37446ee cost 285 RU on the AMD EPYC machine).  By cell in that run: irt_tdctap_1 141.9 RU with its Liberty regeneration (1171 CPU s), highest clock and independent decks; irt_dly_2 13.1, irt_dly_1 12.6, irt_sati_1 9.3 and irt_rbias 6.6, against 6.6 RU for each added cell; 118.5 RU name no one cell (the DC-test report, the block).  The proofs still to come (metastability window, DCO sweep, PFD) are not built.  The calibration rests on one run of one commit on that machine; there the reference run spread by up to 16 % between before and after on 2 cores and by up to 38 % on 8 (two 8-core runs of the same tests, fc54841 and 0965cd7, gave 325 and 374 RU), so RU figures from that machine are uncertain by that much, most of all on 8 cores.  Since then CI also runs the 38 steps of the case c-tap-fallband (83 CPU s) and a search beyond the 33 steps of c-tap-boundary; the clean-clone run of b36830d on 8 cores of the AMD EPYC machine on 2026-12-19 took 904 s, 5445 CPU s and 329 RU (irt_tdctap_1 156.1 RU) |
+| CI within 60 minutes over all cells; the budget of 20 minutes on 2 cores | **not met, and over 60 minutes for today's cells on the slowest machine known.**  The budget is kept in reference units (docs/ci.md, "Budget" and "The reference run"): 20 minutes on 2 cores on the slowest machine of the project's kind known, since 2026-12-18 23:00 UTC an Intel Xeon at 2.00 GHz where the calibration was measured (52548e7: 225.4 RU, 2723 s on 2 cores), is 99.3 RU, and each added cell 6.6 RU; 60 minutes there are 298 RU.  `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` of fc54841 there on 2026-12-18 took 4076 s and 302 RU (7669 CPU s, 1 RU = 25.39 CPU s), 3.04 times the budget and over the specification's 60 minutes for today's five cells (before the tap's whole-phase characterisation, 37446ee cost 285 RU on the AMD EPYC machine).  By cell in that run: irt_tdctap_1 141.9 RU with its Liberty regeneration (1171 CPU s), highest clock and independent decks; irt_dly_2 13.1, irt_dly_1 12.6, irt_sati_1 9.3 and irt_rbias 6.6, against 6.6 RU for each added cell; 118.5 RU name no one cell (the DC-test report, the block).  The proofs still to come (metastability window, DCO sweep, PFD) are not built.  The calibration rests on one run of one commit on that machine; there the reference run spread by up to 16 % between before and after on 2 cores and by up to 38 % on 8 (two 8-core runs of the same tests, fc54841 and 0965cd7, gave 325 and 374 RU), so RU figures from that machine are uncertain by that much, most of all on 8 cores.  Since then CI also runs the 38 steps of the case c-tap-fallband (83 CPU s) and a search beyond the 33 steps of c-tap-boundary; the clean-clone run of b36830d on 8 cores of the AMD EPYC machine on 2026-12-19 took 904 s, 5445 CPU s and 329 RU (irt_tdctap_1 156.1 RU).  CI then added the mismatch draws of the tests' own deck (docs/irt_rbias.md, "The mismatch figures drawn again"): the clean-clone run of c5f527d on 8 cores of an AMD EPYC machine on 2026-12-19 took 435 s, 2681 CPU s and 338 RU (the draws 35 CPU s; irt_rbias 12.2 RU) |
 | block timed at a slow corner | the block's OpenSTA run reads the tt Liberty only (`ADDITIONAL_TYP_LIBS`); the ss Liberty is written and read by OpenSTA on its own but not used in the block |
 | block figures against an independent simulation | the slacks, areas and counts in docs/block.md come from the flow's own reports (OpenSTA with OpenRCX parasitics); no separate simulation checks them |
 | SDC, derates, limits and corner-RC pairs against the specification's values | the specification states none for the block; the test compares the SDC and the flow's corner and RC choice with the values stated in docs/block.md instead |
