@@ -354,7 +354,7 @@ def test_the_kinds_exchanged_fail_the_own_draws(spread, tmp_path):
     MOS-only and rhigh-only rows exchanged, which the ratio of their sigmas catches."""
     runs = dcreport.read_runs(_exchanged_table(tmp_path))
     lines = dcreport.mismatch_lines(runs)[1:]
-    n, rows = doc_rows(lines)
+    _, rows = doc_rows(lines)
     got = own_problems(rows, spread)
     assert any(g.startswith("ratio sigma:") for g in got), got
 
@@ -542,6 +542,11 @@ END = "<!-- mismatch drawn again: end -->"
 NAMES = {"mean": "mean error", "sigma": "sigma", "bias_mean": "BIAS mean", "bias_sigma": "BIAS sigma"}
 
 
+def farthest(z: dict[str, float]) -> tuple[str, float]:
+    """The figure whose z lies farthest from 0, with its z (sign kept)."""
+    return max(z.items(), key=lambda fz: abs(fz[1]))
+
+
 def same_draw_gap(runs: list[TableRun], same: dict) -> float:
     """The largest difference of BIAS or threshold between a run of the table and its draw (V)."""
     return max(max(abs(same[r.row][str(r.seed)][r.index][0] - r.bias),
@@ -562,7 +567,7 @@ def own_lines(draws: dict, rows: dict[str, dict[str, float]], spread: dict[tuple
          "|---|---|---|---|---|---|---|---|"]
     for row in SECTIONS:
         g = figures(own[row])
-        f, worst = max(((f, z[row, f]) for f in FIGURES), key=lambda fz: abs(fz[1]))
+        f, worst = farthest({f: z[row, f] for f in FIGURES})
         L.append(f"| {row} | {len(own[row])} | {g['mean'] * 1e3:+.1f} | {g['sigma'] * 1e3:.1f} | "
                  f"{(abs(g['mean']) + 3 * g['sigma']) * 1e3:.1f} | {g['bias_mean']:.4f} | {g['bias_sigma'] * 1e3:.1f} | "
                  f"{worst:+.2f} ({NAMES[f]}) |")
@@ -576,6 +581,17 @@ def own_lines(draws: dict, rows: dict[str, dict[str, float]], spread: dict[tuple
               f"rows written from it: {' and '.join(failing) or 'nothing'} past {Z_MAX:g}: "
               f"{'fail' if failing else 'pass'}.", "", END]
     return L
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["as-given", "reversed"])
+def test_the_farthest_z_and_the_largest_gap_are_the_greatest(order):
+    """The page's largest |z| of a row and the same draws' largest difference,
+    on unequal inputs in both orders: the least would give other answers."""
+    z = list({"mean": 0.4, "sigma": -2.5, "bias_mean": 1.9, "bias_sigma": -0.1}.items())[::order]
+    assert farthest(dict(z)) == ("sigma", -2.5)
+    runs = [TableRun("MOS only", 11, k, 0.6, 0.66) for k in range(3)][::order]
+    same = {"MOS only": {"11": [[0.6 + 3e-6, 0.66], [0.6, 0.66 - 7e-6], [0.6, 0.66 + 1e-6]]}}
+    assert same_draw_gap(runs, same) == pytest.approx(7e-6, abs=1e-12)
 
 
 def _page_block(text: str) -> list[str]:
