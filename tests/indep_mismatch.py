@@ -20,7 +20,6 @@ the product's deck, draws the same device values as the product's session.
 from __future__ import annotations
 
 import re
-import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -53,10 +52,6 @@ class DrawsFailed(RuntimeError):
 class Draw:
     bias: float          # V, the loop's BIAS
     threshold: float     # V, the input at which irt_sati_1's first-stage output equals it
-
-    @property
-    def error(self) -> float:
-        return self.threshold - MIDPOINT
 
 
 def sampler_with_x(netlist: Path, work: Path) -> Path:
@@ -124,6 +119,3 @@ def session(row: str, seed: int, draws: int, rbias: Path, sati: Path, rbias_port
                             f"mm_{SECTIONS[row][0]}_{SECTIONS[row][1]}_{seed}")
     return read(out, draws)
 
-
-def mean_sigma(values: list[float]) -> tuple[float, float]:
-    return statistics.fmean(values), statistics.stdev(values)

@@ -267,8 +267,11 @@ def spreads(own: dict[str, list[list[float]]], runs: int) -> dict[tuple[str, str
         samples["ratio", "sigma"].append(math.log(got[RATIO[0]]["sigma"] / got[RATIO[1]]["sigma"]))
     widen = {row: math.sqrt(1 + runs / len(own[row])) for row in SECTIONS}
     widen["ratio"] = math.sqrt(1 + runs / min(len(own[r]) for r in RATIO))
-    return {key: Spread(*_mean_sigma(vals)[:1], _mean_sigma(vals)[1] * widen[key[0]])
-            for key, vals in samples.items()}
+    out = {}
+    for key, vals in samples.items():
+        centre, sd = _mean_sigma(vals)
+        out[key] = Spread(centre, sd * widen[key[0]])
+    return out
 
 
 def z_scores(rows: dict[str, dict[str, float]], spread: dict[tuple[str, str], Spread]) -> dict[tuple[str, str], float]:
