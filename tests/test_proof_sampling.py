@@ -24,6 +24,7 @@ from pathlib import Path
 import pytest
 import indep_ngspice
 from conftest import ROOT, assert_case_reader_refuses
+from sampling_decks import bias_faults
 from seq_indep import _ports
 from test_char_shared import extracted_netlist, shared
 
@@ -98,11 +99,12 @@ def _interp(ts: list[float], ys: list[float], t: float) -> float:
     return ys[lo] + f * (ys[hi] - ys[lo])
 
 
-def indep_run(point: Corner, period_ns: float, work: Path) -> IndepResult:
+def indep_run(point: Corner, period_ns: float, work: Path, deck=indep_deck) -> IndepResult:
+    """`deck` (indep_deck, or a change of it) run and read."""
     rbias, sati = extracted_netlist("irt_rbias"), extracted_netlist("irt_sati_1")
     work.mkdir(parents=True, exist_ok=True)
     data = work / "wave.txt"
-    indep_ngspice.run(indep_deck(point, period_ns, rbias, sati, data.name), work)
+    indep_ngspice.run(deck(point, period_ns, rbias, sati, data.name), work)
     rows = [line.split() for line in data.read_text().splitlines() if line.strip()]
     if not rows or any(len(r) != 4 for r in rows):
         raise AssertionError(f"{data}: wrdata rows of 4 columns expected")
@@ -248,10 +250,15 @@ def test_report_least_period_at_its_boundary(reported, label, side, tmp_path):
 @pytest.mark.parametrize("label", ["tt 1.20 V 25 C", "ss 1.08 V 125 C"])
 def test_product_deck_gives_the_reported_row(reported, label, tmp_path):
     """The product's own run at 2 ns (the command runs it only when it writes the
-    report) still gives the committed row: a pass and a fail, at two points."""
+    report) still gives the committed row: a pass and a fail, at two points.
+    The deck that ngspice ran holds irt_rbias live on BIAS and nothing else on it
+    (sampling_decks.bias_faults)."""
     nets = sampling.Netlists(*(Dut.from_netlist(extracted_netlist(n), n, cells.get(n).ports)
                                for n in sampling.CELLS))
     got = sampling.run_point(nets, _point(label), sampling.CASE_PERIOD_NS, tmp_path)
+    ran = list(tmp_path.glob("*.cir"))
+    assert len(ran) == 1, ran
+    assert bias_faults(ran[0].read_text(), tmp_path, {n: extracted_netlist(n) for n in sampling.CELLS}) == []
     r = reported[label]
     assert got.verdict.passed == r.passed
     assert abs(got.bias - r.bias) <= BIAS_MATCH_V

@@ -23,6 +23,13 @@ not yet built or met is listed in `UNMET.md`.
   At the 5/9 midpoint the input stage runs near or below its threshold voltage
   at ss (most so cold); a mend would need a redesign of irt_sati_1 and
   irt_rbias together and is not done.  The three ss points are listed misses in the tests and in UNMET.md.
+  These figures do not by themselves show that the loop is live: with the one
+  sampler of the proof on BIAS, an ideal source at the closed-loop BIAS gives
+  the same verdicts (docs/irt_sati_1.md, "What the figures do not show").  The
+  tests read every deck the proof hands to ngspice and fail unless irt_rbias
+  alone drives BIAS (`tests/test_proof_sampling_deck.py`).  Whether the loop
+  holds its BIAS under the block's load (32 stages, 16 samplers and 16 taps on
+  two irt_rbias) is not run.
 
 - **irt_tdctap_1's Verilog model carries one capture window.**  The model that
   `irtick build` writes stores what the extracted cell stores when A moves

@@ -27,7 +27,7 @@ release is cut while it holds a row.
 | irt_tdctap_1's highest clock at the nominal bias (0.70 V) against the kit tap, tt | 0.94 of the kit tap's rate at tt 1.20 V 25 C (341 ps against 319 ps), under the aim of 1.3 that the tap meets with BIAS tied to VDD (2.18 at tt, 2.29 at ss) and at the nominal bias at ss (1.31); at 0.70 V the starved stage's slow rising edge (352 ps against 70 ps falling) sets the period, not the flop (docs/irt_tdctap_1.md, "Reading the highest clock") |
 | irt_bbpd_1 metastability window | needs irt_bbpd_1 |
 | listed miss: irt_sati_1 as a sampler with the loop's live BIAS at ss 1.08 V, -40, 25 and 125 C (`tests/test_proof_sampling.py::test_sampler_resolves_the_swing_at_2_ns`, strict xfail at the three ss points) | with irt_rbias live on BIAS (both extracted) and A a square wave from 4/9 to 6/9 of VDD, Y does not reach full levels at the end of every half period at a 2 ns period at ss: the least period that passes is 2.125 ns (125 C), 8.5 ns (25 C) and 34 ns (-40 C); at tt and ff it passes at 2 ns (docs/irt_sati_1.md, "Where it samples", `python -m irtick.proofs.sampling` on 2026-12-18; the tests re-simulate the case and each least period at its boundary).  At the 5/9 midpoint the input stage's PMOS runs near or below its threshold voltage at ss (most so cold) and the loop sets BIAS near the NMOS threshold, so X falls slowly.  Not mended: a mend would need a lower midpoint, an input stage that holds it and an amplifier in irt_rbias that works at it, a redesign of both cells.  Not tried: mismatch, other swings and loads, a BIAS net shared with delay-cell tracks or with other samplers; not checked: that every period above a point's least period passes too (the tests check the least passing and the greatest failing period only) |
-| a check that the sampling proof's deck holds irt_rbias live on BIAS | `python -m irtick.proofs.sampling` runs irt_sati_1 with irt_rbias live on its BIAS (docs/irt_sati_1.md, "Sampling with the loop's BIAS"), but no test checks that.  The project's issue 39 reports that a copy whose deck feeds BIAS from an ideal source at the closed-loop BIAS passed CI, and that with one sampler on BIAS a source and the live loop gave the same verdicts and least periods at the points it ran (not re-run here; the issue is next in order, not mended yet).  Not built: a check of the deck's BIAS source, or a case where a live loop and a source differ (several samplers, or delay tracks, on one BIAS) |
+| irt_sati_1 sampling with the loop's BIAS under the block's load | `python -m irtick.proofs.sampling` runs one irt_sati_1 on irt_rbias's BIAS; with that one sampler an ideal source at the closed-loop BIAS gives the same verdicts (docs/irt_sati_1.md, "What the figures do not show"), so its figures do not show the loop's drive.  The tests read the proof's decks and fail unless irt_rbias alone drives BIAS (`tests/test_proof_sampling_deck.py`).  Not built: a case where the live loop and a source differ, such as the block's load (32 delay stages, 16 samplers and 16 taps on two irt_rbias, docs/block.md) or several samplers switching together, run with the loop live and compared with a deck of the tests' own |
 | listed miss: irt_tdctap_1's flop does not regenerate near its flip point (`tests/test_proof_boundary.py::test_no_step_leaves_q_between_10_and_90_percent`, strict xfail at tt and ss with either edge of A) | an edge of A within a few picoseconds of the flip point leaves Q between 10 % and 90 % of VDD 1 ns after the clock edge, at a level set by the offset: at BIAS 0.70 V, A rising, a band of 2.75 ps at tt 25 C, 7.00 ps at ss 125 C and 9.00 ps at ss -40 C; A falling, 0.50 ps at tt 25 C and 1.25 to 2.00 ps at ss, 5.00 to 7.75 ps after the flip point (the case c-tap-fallband, `tests/test_proof_boundary_fallband.py`); where the kit's sg13g2_dfrbp_1 in the same bench leaves none at tt and one step of 0.25 ps at ss 125 C (docs/irt_tdctap_1.md, "At the boundary", `python -m irtick.proofs.boundary` on 2026-12-19).  The search assumes that Q 1 ns after the edge moves one way as S grows (a second band beyond the grid's ends would not be found; not tried).  No device feeds QB or Q back into the TSPC flop; a flop that regenerates is a redesign of the flop (a trial with keepers on X2 did not mend it), not done.  What a user of the tap must do is stated there: a regenerating flop after each Q, and a decoder that takes a bubble of one tap.  Not tried: CLK through a kit clock buffer, A slews other than 0.0186 ns, the BIAS that irt_rbias holds (0.62 V at tt), mismatch |
 | listed miss: irt_tdctap_1's Verilog model at ss with the capture window it is written with (`tests/test_functional_window.py::test_built_model_at_ss_just_after_the_ss_hold_limit`, strict xfail) | `irtick build` writes A's capture window from the tt Liberty at its fastest A and CLK edges (0.0186 ns): an A edge later than the hold limit before CLK keeps the old value, one inside the window stores x.  At ss the cell's window lies later (A rising 0.380 to 0.478 ns before CLK, falling 0.164 to 0.201 ns, against 0.324 to 0.391 and 0.109 to 0.131 ns at tt), so a falling A 0.131 to 0.164 ns before CLK is stored by the model and not by the cell at ss, and a rising A 0.324 to 0.380 ns before CLK gives x where the cell keeps the old value.  With its four parameters set to the ss file's figures the model follows the cell at ss in the tests.  Not checked: the window away from the fastest edges and BIAS 0.70 V, where it moves (at tt the rising setup is 0.391 ns at an A slew of 0.0186 ns and 0.766 ns at 2.5074 ns).  No Verilog timing check or SDF annotation carries the window: Icarus Verilog runs no `$setuphold` (docs/irt_tdctap_1.md, "Verilog model") |
 | irt_tdctap_1's highest clock with a real clock driver and pseudo-random data | docs/irt_tdctap_1.md measures with an ideal clock at the pin and data toggling every cycle.  A trial recorded on the issue tracker with CLK through sg13g2_buf_4, PRBS7 data and A through sg13g2_buf_1 gave a kit/ours ratio of 1.88 (tt) and 1.89 (ss) at BIAS = VDD, against 2.18 and 2.29 on the page.  Not rerun in this work |

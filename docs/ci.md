@@ -146,7 +146,14 @@ case c-sampler-live at its nine points once with a deck of their own, and each
 reported least period at its boundary (a pass at the least passing period, a
 fail at the greatest failing one beside it; 17 runs, as one boundary is the
 case's own 2 ns run), and the product's own deck at 2 ns at two points; the
-search itself runs only in the command.  irt_tdctap_1 at its flip point (`python -m
+search itself runs only in the command.  Since one sampler on an ideal source
+gives the loop's verdicts, `tests/test_proof_sampling_deck.py` reads the decks
+for irt_rbias live on BIAS and nothing else on it: the 36 decks of the
+command's own entry point with ngspice answering a canned pass, copies with
+four planted patches, one deck changed in 20 ways, and two runs of the tests'
+own deck with a source in place of the loop (37 tests, 26 s wall on 8 cores of
+the AMD EPYC machine, `pytest tests/test_proof_sampling_deck.py -n 8` on
+2026-12-19, with the extractions already made).  irt_tdctap_1 at its flip point (`python -m
 irtick.proofs.boundary`, docs/irt_tdctap_1.md, "At the boundary"): the tests
 run the case c-tap-boundary (the bisection and the 33 steps, tt and ss, each
 edge of A, and where Q 1 ns after the edge has not reached the old or the new

@@ -215,6 +215,34 @@ with the same deck, and runs the product's own deck at 2 ns at tt 1.20 V 25 C
 and ss 1.08 V 125 C against the table.  The three ss points are listed misses (strict
 xfail) of `test_sampler_resolves_the_swing_at_2_ns`.
 
+**What the figures do not show: that the loop is live.**  With one sampler on
+BIAS, an ideal voltage source at the closed-loop BIAS of docs/irt_rbias.md in
+place of irt_rbias gives the same verdicts: in the tests' own deck at 2 ns,
+the least Y at a high half's end is 1.19963 V with the loop and 1.19962 V with
+the source at tt 1.20 V 25 C (both pass), 0.9314 V and 0.9259 V at ss 1.08 V
+125 C (both fail) (`pytest tests/test_proof_sampling_deck.py` on 2026-12-19;
+`test_one_sampler_cannot_tell_the_loop_from_a_source` checks the two points,
+the same verdict and Y within 10 mV).  So no figure of the table tells a live
+loop from a source, and the tests read the decks instead
+(`tests/sampling_decks.py`, `bias_faults`, with the tests' own SPICE reader
+`tests/spice_deck.py`): each instance is of the two cells, each included from
+the file this run's extraction wrote and holding devices and parasitics only;
+every element on the samplers' BIAS net is an irt_rbias or irt_sati_1 instance
+on its BIAS port (no source, controlled source, capacitor or resistor); one
+VDD and VSS pair; besides, only the kit's corner libraries, `.temp`,
+`.option` and a `tran` without `uic`.  This check runs on every deck the
+command hands to ngspice (the command's own entry point, with ngspice
+answering a canned pass: 36 decks), on the deck of each of the two real runs
+above, on copies of the product with four planted patches
+(`tests/cases/sampling/`: a source at the closed-loop BIAS, the loop behind an
+ideal buffer, a 1 nF capacitor on BIAS, an irt_rbias subcircuit that holds a
+source), each found in every deck, and on one deck changed in 20 ways, each
+of which must fail.  The check reads what the deck holds; it does not show
+that the loop would hold a heavier load.  The proof's BIAS drives one sampler,
+whereas the block of docs/block.md drives 32 delay stages, 16 samplers and 16
+taps from two irt_rbias on one BIAS net; a case where the live loop and a source differ (several samplers
+switching together, delay tracks on the same BIAS) is not run (UNMET.md).
+
 <!-- sampling report: begin (written by `python -m irtick.proofs.sampling`) -->
 
 Made by `.venv/bin/python -m irtick.proofs.sampling` on 2026-12-18 (142 s wall, up to 8 ngspice sessions side by side), on the klayout-pex 2.5D netlists of irt_rbias and irt_sati_1 drawn from the source.  A: 20 periods of a square wave from 4/9 to 6/9 of VDD, 50 ps edges; Y loaded by 1 fF; pass when Y is above 90% of VDD 1 ps before the end of every high half and below 10% before the end of every low half.  The least period comes from doubling or halving 2 ns until the verdict changes (within 0.25 to 256 ns), then 4 halvings of the bracket.
