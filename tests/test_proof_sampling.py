@@ -99,6 +99,11 @@ def _interp(ts: list[float], ys: list[float], t: float) -> float:
     return ys[lo] + f * (ys[hi] - ys[lo])
 
 
+def extractions() -> dict[str, Path]:
+    """The run's shared extraction of each cell the proof runs."""
+    return {n: extracted_netlist(n) for n in sampling.CELLS}
+
+
 def indep_run(point: Corner, period_ns: float, work: Path, deck=indep_deck) -> IndepResult:
     """`deck` (indep_deck, or a change of it) run and read."""
     rbias, sati = extracted_netlist("irt_rbias"), extracted_netlist("irt_sati_1")
@@ -253,12 +258,11 @@ def test_product_deck_gives_the_reported_row(reported, label, tmp_path):
     report) still gives the committed row: a pass and a fail, at two points.
     The deck that ngspice ran holds irt_rbias live on BIAS and nothing else on it
     (sampling_decks.bias_faults)."""
-    nets = sampling.Netlists(*(Dut.from_netlist(extracted_netlist(n), n, cells.get(n).ports)
-                               for n in sampling.CELLS))
+    nets = sampling.Netlists(*(Dut.from_netlist(p, n, cells.get(n).ports) for n, p in extractions().items()))
     got = sampling.run_point(nets, _point(label), sampling.CASE_PERIOD_NS, tmp_path)
     ran = list(tmp_path.glob("*.cir"))
     assert len(ran) == 1, ran
-    assert bias_faults(ran[0].read_text(), tmp_path, {n: extracted_netlist(n) for n in sampling.CELLS}) == []
+    assert bias_faults(ran[0].read_text(), tmp_path, extractions()) == []
     r = reported[label]
     assert got.verdict.passed == r.passed
     assert abs(got.bias - r.bias) <= BIAS_MATCH_V

@@ -19,10 +19,7 @@ tests' own reader spice_deck):
 """
 from __future__ import annotations
 
-import json
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -30,30 +27,25 @@ import spice_deck
 from conftest import CASES, ROOT, patched_source
 from sampling_decks import bias_faults, product_decks
 from spice_deck import DeckUnread
-from test_char_shared import extracted_netlist
-from test_proof_sampling import _case_runs, _point, indep_deck, indep_run
+from test_char_shared import result_in_copy
+from test_proof_sampling import _case_runs, _point, extractions, indep_deck, indep_run
 
 from irtick.corners import DC_POINTS
 from irtick.proofs import sampling
 
 PATCHES = CASES / "sampling"
-CELLS = ("irt_rbias", "irt_sati_1")
-
-
-def _extraction() -> dict[str, Path]:
-    return {c: extracted_netlist(c) for c in CELLS}
 
 
 @pytest.fixture(scope="module")
 def decks(tmp_path_factory) -> list[str]:
-    return product_decks(tmp_path_factory.mktemp("decks"), _extraction())
+    return product_decks(tmp_path_factory.mktemp("decks"), extractions())
 
 
 def test_command_decks_hold_the_live_loop(decks):
     # the search from 2 ns with every run passing: 2, 1, 0.5 and 0.25 ns at each point
     assert len(decks) == 4 * len(DC_POINTS)
     for d in decks:
-        assert bias_faults(d, ROOT, _extraction()) == [], d.splitlines()[0]
+        assert bias_faults(d, ROOT, extractions()) == [], d.splitlines()[0]
 
 
 # --- planted patches: a copy of the product whose deck departs from the loop ------------------
@@ -68,23 +60,16 @@ PLANTED = {
 
 
 def _copy_faults(tmp: Path, patch: Path | None) -> list[list[str]]:
-    src = patched_source(tmp, patch)
-    ext = {c: str(p) for c, p in _extraction().items()}
+    """bias_faults of every deck that a copy of the product, `patch` applied, hands to ngspice."""
+    ext = {c: str(p) for c, p in extractions().items()}
     code = (
-        "import sys, json\n"
-        f"sys.path[:0] = [{str(src)!r}, {str(ROOT / 'tests')!r}]\n"
-        "from pathlib import Path\n"
-        "from irtick.proofs import sampling\n"
-        f"assert sampling.__file__.startswith({str(src)!r}), sampling.__file__\n"
-        "import sampling_decks\n"
+        f"import json, sys\nsys.path.insert(0, {str(ROOT / 'tests')!r})\n"
+        "from pathlib import Path\nimport sampling_decks\n"
         f"ext = {{c: Path(p) for c, p in {ext!r}.items()}}\n"
         f"decks = sampling_decks.product_decks(Path({str(tmp / 'work')!r}), ext)\n"
-        f"print('FAULTS', json.dumps([sampling_decks.bias_faults(d, Path({str(tmp)!r}), ext) for d in decks]))\n")
-    proc = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True)
-    assert proc.returncode == 0, proc.stderr[-2000:]
-    lines = [x for x in proc.stdout.splitlines() if x.startswith("FAULTS ")]
-    assert len(lines) == 1, proc.stdout[-2000:]
-    return json.loads(lines[0].split(maxsplit=1)[1])
+        f"print('RESULT ' + json.dumps({{'faults': [sampling_decks.bias_faults(d, Path({str(tmp)!r}), ext) "
+        "for d in decks]}))\n")
+    return result_in_copy(patched_source(tmp, patch), code)["faults"]
 
 
 def test_plain_copy_holds_the_live_loop(tmp_path):
@@ -162,21 +147,21 @@ MUTATIONS = {
 @pytest.mark.parametrize("name", sorted(MUTATIONS))
 def test_a_deck_changed_fails(decks, name):
     change, fault = MUTATIONS[name]
-    assert bias_faults(decks[0], ROOT, _extraction()) == []
-    got = bias_faults(change(decks[0]), ROOT, _extraction())
+    assert bias_faults(decks[0], ROOT, extractions()) == []
+    got = bias_faults(change(decks[0]), ROOT, extractions())
     assert any(fault in f for f in got), got
 
 
 def test_an_included_cell_other_than_the_extraction_fails(decks, tmp_path):
-    rbias = _extraction()["irt_rbias"]
+    rbias = extractions()["irt_rbias"]
     text = rbias.read_text()
     m = re.search(r"^(Cext_1 \S+ \S+ )(\S+)$", text, re.M)
     assert m, "no Cext_1 in the extraction"
     other = tmp_path / "irt_rbias.spice"
     other.write_text(text.replace(m.group(0), m.group(1) + "1f"))
-    got = bias_faults(decks[0].replace(str(rbias), str(other)), ROOT, _extraction())
+    got = bias_faults(decks[0].replace(str(rbias), str(other)), ROOT, extractions())
     assert any("not the run's extraction" in f for f in got), got
-    missing = bias_faults(decks[0].replace(str(rbias), str(tmp_path / "none.spice")), ROOT, _extraction())
+    missing = bias_faults(decks[0].replace(str(rbias), str(tmp_path / "none.spice")), ROOT, extractions())
     assert any("included file missing" in f for f in missing) and any("no included file defines irt_rbias" in f
                                                                       for f in missing), missing
 
@@ -186,9 +171,9 @@ def test_more_loops_and_samplers_on_one_bias_hold(decks):
     and two samplers on the one BIAS (as in the block) hold it."""
     d = _after(decks[0], RBIAS_LINE, "Xrbias1 bias vdd 0 irt_rbias")
     d = _after(d, SATI_LINE, "Xsati1 a bias y1 vdd 0 irt_sati_1\nCY1 y1 0 1e-15")
-    assert bias_faults(d, ROOT, _extraction()) == []
+    assert bias_faults(d, ROOT, extractions()) == []
     split = _with(d, "Xsati1 a bias y1", "Xsati1 a bias1 y1")
-    assert any("on 2 nets" in f for f in bias_faults(split, ROOT, _extraction()))
+    assert any("on 2 nets" in f for f in bias_faults(split, ROOT, extractions()))
 
 
 @pytest.mark.parametrize("change,match", [
@@ -199,14 +184,14 @@ def test_more_loops_and_samplers_on_one_bias_hold(decks):
 ], ids=["unknown letter", "no .end", "short element", "open .control"])
 def test_a_deck_that_cannot_be_read_fails(decks, change, match):
     with pytest.raises(DeckUnread, match=match):
-        bias_faults(change(decks[0]), ROOT, _extraction())
+        bias_faults(change(decks[0]), ROOT, extractions())
 
 
 def test_an_unreadable_included_file_fails(decks, tmp_path):
     bad = tmp_path / "irt_rbias.spice"
-    bad.write_text(re.sub(r"^\.ENDS.*$", "", _extraction()["irt_rbias"].read_text(), flags=re.M | re.I))
+    bad.write_text(re.sub(r"^\.ENDS.*$", "", extractions()["irt_rbias"].read_text(), flags=re.M | re.I))
     with pytest.raises(DeckUnread, match="has no .ends"):
-        bias_faults(decks[0].replace(str(_extraction()["irt_rbias"]), str(bad)), ROOT, _extraction())
+        bias_faults(decks[0].replace(str(extractions()["irt_rbias"]), str(bad)), ROOT, extractions())
 
 
 def test_reader_joins_continuations_and_drops_comments():
